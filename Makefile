@@ -1,0 +1,40 @@
+PYTHON ?= .venv/bin/python
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCHEMATICS = $(wildcard xschem/*.sch)
+NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+CONFIGS = $(wildcard signoff/*.toml)
+
+.PHONY: all netlist venv test signoff loop clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/xschem -N $*.spice $<
+	@test -s $@
+
+venv: .venv/.done
+
+.venv/.done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: venv netlist
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit 1; done
+
+signoff: venv netlist
+	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
+		signoff run $$config || exit 1; done
+
+loop: venv netlist
+	signoff sim signoff/dorac.toml loop --corner tt
+
+clean:
+	rm -rf build

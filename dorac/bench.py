@@ -1,0 +1,22 @@
+import importlib
+import sys
+
+from dorac.spice import Simulator, print_figures
+
+BENCHES = ("ring", "pump", "sector", "model", "loop", "dividers")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print("usage: python -m dorac.bench " + "|".join(BENCHES), file=sys.stderr)
+        return 2
+    name = argv[1]
+    sim = Simulator.from_environment()
+    module = importlib.import_module(f"dorac.{name}")
+    figures = module.measure(sim)
+    print_figures(name, figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
