@@ -106,7 +106,7 @@ class Simulator:
     def deck(self, name, circuit, control, includes=()):
         lines = [f"* dorac {name} at {self.corner.name}", f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {SPICE_DIR / inc}" for inc in includes]
-        texts = [circuit] + [(SPICE_DIR / inc).read_text() for inc in includes]
+        texts = [circuit, self.netlist.read_text()] + [(SPICE_DIR / inc).read_text() for inc in includes]
         kit = self.kit_cells(name, texts)
         if kit:
             lines.append(f".include {kit}")
@@ -128,9 +128,11 @@ class Simulator:
             raise SimulationError(f"ngspice exited {proc.returncode} on {path}")
         for line in log.splitlines():
             low = line.lower()
-            if "error" not in low and "failed" not in low:
+            fatal = ("error" in low and "warning" not in low) or "timestep too small" in low
+            fatal = fatal or ("failed" in low and ("meas" in low or "analysis" in low))
+            if not fatal or "error(s)" in low:
                 continue
-            if "error(s)" in low or any(re.search(rf"\b{re.escape(m)}\b", line) for m in may_fail):
+            if any(re.search(rf"\b{re.escape(m)}\b", line) for m in may_fail):
                 continue
             raise SimulationError(f"{path}: {line.strip()}")
         values = {}

@@ -1,0 +1,209 @@
+import numpy as np
+
+EDGES = ("rise", "fall", "both")
+
+
+def _samples(name, values):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric") from error
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size == 0:
+        raise ValueError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds non-finite values")
+    return array
+
+
+def _waveform(t, v, name="v"):
+    t = _samples("t", t)
+    v = _samples(name, v)
+    if len(t) != len(v):
+        raise ValueError(f"t has {len(t)} samples and {name} has {len(v)}")
+    if len(t) < 2:
+        raise ValueError("a waveform needs at least two samples")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t is not in time order")
+    if t[-1] <= t[0]:
+        raise ValueError("t spans no time")
+    return t, v
+
+
+def _scalar(name, value):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    if np.ndim(value) != 0:
+        raise ValueError(f"{name} must be a single number")
+    return _samples(name, [value])[0]
+
+
+def _level(name, level, v):
+    if np.ndim(level) == 0:
+        return np.full_like(v, _scalar(name, level))
+    level = _samples(name, level)
+    if len(level) != len(v):
+        raise ValueError(f"{name} has {len(level)} samples and the waveform has {len(v)}")
+    return level
+
+
+def _edges(name, edges, least):
+    edges = _samples(name, edges)
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name} are not strictly increasing")
+    if len(edges) < least:
+        raise ValueError(f"{len(edges)} {name} given, at least {least} needed")
+    return edges
+
+
+def crossings(t, v, threshold, edge="rise"):
+    """times where v crosses threshold (scalar or waveform), linear between samples; may be empty"""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {', '.join(EDGES)}, got {edge!r}")
+    t, v = _waveform(t, v)
+    difference = v - _level("threshold", threshold, v)
+
+    # a sample exactly on the threshold counts as high, so every crossing is found once
+    high = difference >= 0
+    rising = ~high[:-1] & high[1:]
+    falling = high[:-1] & ~high[1:]
+    if edge == "rise":
+        index = np.flatnonzero(rising)
+    elif edge == "fall":
+        index = np.flatnonzero(falling)
+    else:
+        index = np.flatnonzero(rising | falling)
+
+    before, after = difference[index], difference[index + 1]
+    fraction = before / (before - after)
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def _rises(t, v, threshold, least):
+    rises = crossings(t, v, threshold, "rise")
+    if len(rises) < least:
+        raise ValueError(f"{len(rises)} rising crossings found, at least {least} needed")
+    return rises
+
+
+def period(t, v, threshold):
+    """mean period in s over the whole cycles between the first and last rising crossings"""
+    rises = _rises(t, v, threshold, 2)
+    return float((rises[-1] - rises[0]) / (len(rises) - 1))
+
+
+def frequency(t, v, threshold):
+    """mean frequency in Hz over the whole cycles between the first and last rising crossings"""
+    return 1.0 / period(t, v, threshold)
+
+
+def duty(t, v, threshold):
+    """mean high time over mean period, whole cycles from the first rising crossing"""
+    rises = _rises(t, v, threshold, 2)
+    falls = crossings(t, v, threshold, "fall")
+
+    # crossings alternate, so the first fall after each rise ends its high time
+    first_fall = np.searchsorted(falls, rises[:-1], side="right")
+    high_time = falls[first_fall] - rises[:-1]
+    cycle = (rises[-1] - rises[0]) / (len(rises) - 1)
+    return float(np.mean(high_time) / cycle)
+
+
+def _pair(ref_edges, fb_edges):
+    ref = _edges("ref_edges", ref_edges, 2)
+    fb = _edges("fb_edges", fb_edges, 1)
+    ref_period = (ref[-1] - ref[0]) / (len(ref) - 1)
+
+    # nearest fb edge on either side of each ref edge
+    after = np.searchsorted(fb, ref)
+    later = fb[np.minimum(after, len(fb) - 1)] - ref
+    earlier = fb[np.maximum(after - 1, 0)] - ref
+    error = np.where(np.abs(later) <= np.abs(earlier), later, earlier)
+    paired = np.abs(error) < ref_period / 2
+    return error, paired
+
+
+def phase_errors(ref_edges, fb_edges):
+    """fb minus ref in s (positive when fb lags) for every ref edge with a fb edge within half a period"""
+    error, paired = _pair(ref_edges, fb_edges)
+    if not np.any(paired):
+        raise ValueError("no fb edge lies within half a reference period of a ref edge")
+    return error[paired]
+
+
+def settled_error(ref_edges, fb_edges, last):
+    """largest |phase error| in s over the last `last` ref edges, each of which must have a fb edge"""
+    if isinstance(last, (bool, np.bool_)) or not isinstance(last, (int, np.integer)) or last < 1:
+        raise ValueError(f"last must be a positive whole number of cycles, got {last!r}")
+    error, paired = _pair(ref_edges, fb_edges)
+    if last > len(error):
+        raise ValueError(f"{len(error)} ref edges given, {last} asked for")
+    if not np.all(paired[-last:]):
+        missing = int(np.count_nonzero(~paired[-last:]))
+        raise ValueError(f"{missing} of the last {last} ref edges have no fb edge within half a period")
+    return float(np.max(np.abs(error[-last:])))
+
+
+def pp_time_error(t, v, threshold):
+    """peak-to-peak time error in s of the rising crossings, least-squares mean period removed"""
+    rises = _rises(t, v, threshold, 3)
+    cycle = np.arange(len(rises)) - (len(rises) - 1) / 2
+    elapsed = rises - rises[0]
+
+    slope = np.sum(cycle * elapsed) / np.sum(cycle**2)
+    residual = elapsed - np.mean(elapsed) - slope * cycle
+    return float(np.ptp(residual))
+
+
+def spur_dbc(t, ripple, f_ref, kvco_hz_per_v):
+    """reference spur in dBc from the f_ref component of a ripple in V, over its last whole periods (two or more)"""
+    t, ripple = _waveform(t, ripple, "ripple")
+    f_ref = _scalar("f_ref", f_ref)
+    kvco = _scalar("kvco_hz_per_v", kvco_hz_per_v)
+    if f_ref <= 0:
+        raise ValueError(f"f_ref must be positive, got {f_ref}")
+    if kvco == 0:
+        raise ValueError("kvco_hz_per_v is zero")
+
+    # the last whole reference periods, with a sample on every period boundary
+    cycles = int(np.floor((t[-1] - t[0]) * f_ref + 1e-9))
+    if cycles < 2:
+        raise ValueError("the ripple spans less than two reference periods")
+    start = max(t[-1] - cycles / f_ref, t[0])
+    boundaries = start + np.arange(cycles) / f_ref
+    time = np.union1d(t[t > start], boundaries)
+    value = np.interp(time, t, ripple)
+
+    # the trapezoid weights below lose accuracy when a step covers much of a cycle
+    if np.max(np.diff(time)) > 1 / (20 * f_ref):
+        raise ValueError("time steps longer than a twentieth of the reference period")
+
+    # Take the drift from the mean of each period, which no harmonic of f_ref disturbs.
+    # A line fitted to the whole record picks up the harmonics and biases the spur low.
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    limits = np.searchsorted(time, np.append(boundaries, time[-1]))
+    means = np.diff(area[limits]) * f_ref
+    middle = start + cycles / (2 * f_ref)
+    centers = boundaries + 0.5 / f_ref - middle
+    slope = np.sum(centers * (means - np.mean(means))) / np.sum(centers**2)
+    residual = value - np.mean(means) - slope * (time - middle)
+
+    span = time[-1] - time[0]
+    phase = 2 * np.pi * f_ref * (time - start)
+    in_phase = 2 / span * np.trapezoid(residual * np.cos(phase), time)
+    quadrature = 2 / span * np.trapezoid(residual * np.sin(phase), time)
+
+    amplitude = np.hypot(in_phase, quadrature)
+    if amplitude == 0:
+        raise ValueError("the ripple holds no reference component")
+    return float(20 * np.log10(abs(kvco) * amplitude / (2 * f_ref)))
+
+
+def mean_power(t, drawn_current, voltage):
+    """time average in W of current times voltage (scalar or waveform), current drawn from the supply positive"""
+    t, drawn_current = _waveform(t, drawn_current, "drawn_current")
+    voltage = _level("voltage", voltage, drawn_current)
+    return float(np.trapezoid(drawn_current * voltage, t) / (t[-1] - t[0]))

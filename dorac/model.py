@@ -1,0 +1,357 @@
+import bisect
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from dorac.measure import phase_errors, settled_error
+
+BANDS = 8
+DAC_CODES = 64
+PUMP_CODES = 16
+BANDWIDTH_TARGET_HZ = 2.1e6
+RELOCK_ERROR_S = 100e-12
+SETTLED_CYCLES = 40
+
+
+def _dac_levels(vdd_v=1.8):
+    return tuple(vdd_v * (0.42 + 0.34 * code / (DAC_CODES - 1)) for code in range(DAC_CODES))
+
+
+def _pump_codes():
+    return tuple(15e-6 + 7e-6 * code for code in range(PUMP_CODES))
+
+
+@dataclass
+class LoopParameters:
+    """loop figures at one corner, with grid frequency tabulated against vctrl through the regulator"""
+
+    tuning_vctrl_v: np.ndarray
+    tuning_hz: np.ndarray
+    f_ref_hz: float = 50e6
+    n: int = 16
+    regulator_gain_v_per_v: float = 0.95
+    regulator_tau_s: float = 1 / (2 * math.pi * 30e6)
+    pump_up_a: float = 45e-6
+    pump_down_a: float = 45e-6
+    pump_leakage_a: float = 0.0
+    r_ohm: float = 4e3
+    c1_f: float = 115e-12
+    c2_f: float = 2e-12
+    pfd_reset_s: float = 250e-12
+    latency_s: float = 1.5e-9
+    dac_levels_v: tuple = field(default_factory=_dac_levels)
+    icp_per_code_a: tuple = field(default_factory=_pump_codes)
+    near_window_s: float = 150e-12
+
+    def __post_init__(self):
+        self.tuning_vctrl_v = vctrl = np.asarray(self.tuning_vctrl_v, dtype=float)
+        self.tuning_hz = table = np.asarray(self.tuning_hz, dtype=float)
+        if vctrl.ndim != 1 or len(vctrl) < 2 or np.any(np.diff(vctrl) <= 0):
+            raise ValueError("tuning_vctrl_v must hold at least two increasing voltages")
+        if table.shape != (BANDS, len(vctrl)):
+            raise ValueError(f"tuning_hz must be {BANDS} bands by {len(vctrl)} points, got {table.shape}")
+        if len(self.dac_levels_v) != DAC_CODES or len(self.icp_per_code_a) != PUMP_CODES:
+            raise ValueError(f"dac_levels_v needs {DAC_CODES} entries and icp_per_code_a {PUMP_CODES}")
+
+    @property
+    def t_ref_s(self):
+        return 1 / self.f_ref_hz
+
+
+class CalibrationError(ValueError):
+    def __init__(self, message, band, dac_code):
+        super().__init__(message)
+        self.band = band
+        self.dac_code = dac_code
+
+
+# tuning table
+
+def _curve(p, band):
+    """f(vctrl) of one band as a fast scalar function, linear beyond the table ends"""
+    points = [float(v) for v in p.tuning_vctrl_v]
+    values = [float(f) for f in p.tuning_hz[band]]
+    last = len(points) - 2
+
+    def frequency(vctrl):
+        index = min(max(bisect.bisect_right(points, vctrl) - 1, 0), last)
+        slope = (values[index + 1] - values[index]) / (points[index + 1] - points[index])
+        return max(values[index] + slope * (vctrl - points[index]), 0.0)
+
+    return frequency
+
+
+def ring_frequency(p, band, vctrl):
+    curve = _curve(p, band)
+    return np.vectorize(curve, otypes=[float])(vctrl)
+
+
+def kvco(p, band, vctrl, step_v=1e-3):
+    """Hz/V seen from vctrl, regulator gain included; a breakpoint gives the mean of its two segments"""
+    curve = _curve(p, band)
+    return (curve(vctrl + step_v) - curve(vctrl - step_v)) / (2 * step_v)
+
+
+def _pump_currents(p, icp):
+    """up and down currents at a mean of icp, keeping the measured up/down ratio"""
+    mean = (p.pump_up_a + p.pump_down_a) / 2
+    return icp * p.pump_up_a / mean, icp * p.pump_down_a / mean
+
+
+# linear loop
+
+def open_loop(p, band, vctrl, icp, f):
+    """G(j2pi f) with the reference sampling taken as a delay of half a reference period, exp(-s T/2)"""
+    s = 2j * math.pi * np.asarray(f, dtype=float)
+    c_series = p.c1_f * p.c2_f / (p.c1_f + p.c2_f)
+    filter_impedance = (1 + s * p.r_ohm * p.c1_f) / (s * (p.c1_f + p.c2_f) * (1 + s * p.r_ohm * c_series))
+    regulator = 1 / (1 + s * p.regulator_tau_s)
+    delay = np.exp(-s * (p.t_ref_s / 2 + p.latency_s))
+
+    # the 2pi of the pump gain (icp/2pi A/rad) cancels the 2pi of the ring gain (rad/s/V)
+    return icp * filter_impedance * regulator * kvco(p, band, vctrl) / (s * p.n) * delay
+
+
+def _unwrapped_phase(gain):
+    phase = np.unwrap(np.angle(gain))
+
+    # below crossover the two integrators put the phase near -180 degrees, never near +180
+    if phase[0] > 0:
+        phase -= 2 * math.pi
+    return phase
+
+
+def crossover(p, band, vctrl, icp, f_low_hz=1e3, f_high_hz=None, points=4000):
+    """(bandwidth_hz, phase_margin_deg) at the first unity-gain crossing of |G|"""
+    f_high_hz = f_high_hz or 10 * p.f_ref_hz
+    f = np.geomspace(f_low_hz, f_high_hz, points)
+    magnitude = np.abs(open_loop(p, band, vctrl, icp, f))
+    if magnitude[0] <= 1:
+        raise ValueError(f"|G| is below one already at {f_low_hz:g} Hz")
+    below = np.flatnonzero(magnitude < 1)
+    if len(below) == 0:
+        raise ValueError(f"|G| stays above one up to {f_high_hz:g} Hz")
+
+    # bisect on log f between the grid points around the crossing
+    low, high = f[below[0] - 1], f[below[0]]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if abs(open_loop(p, band, vctrl, icp, middle)) >= 1:
+            low = middle
+        else:
+            high = middle
+    bandwidth = math.sqrt(low * high)
+
+    sweep = np.append(f[: below[0]], bandwidth)
+    phase = _unwrapped_phase(open_loop(p, band, vctrl, icp, sweep))[-1]
+    return bandwidth, 180 + math.degrees(phase)
+
+
+def step_response(p, band, vctrl, icp, times, step_s=None):
+    """fb edge shift per unit reference step from the linear closed loop G/(1+G), by inverse FFT"""
+    times = np.asarray(times, dtype=float)
+    step_s = step_s or p.t_ref_s / 50
+    window = max(20e-6, 4 * float(np.max(times)))
+    count = 1 << math.ceil(math.log2(window / step_s))
+    f = np.fft.rfftfreq(count, step_s)
+
+    closed = np.ones(len(f), dtype=complex)
+    gain = open_loop(p, band, vctrl, icp, f[1:])
+    closed[1:] = gain / (1 + gain)
+    response = np.cumsum(np.fft.irfft(closed, count))
+    return np.interp(times, np.arange(count) * step_s, response)
+
+
+# calibration
+
+def _band_search(p, target_hz, vctrl):
+    """3-bit successive approximation: keep a bit while the counted frequency stays on the slow side"""
+    rising = ring_frequency(p, BANDS - 1, vctrl) > ring_frequency(p, 0, vctrl)
+    band = 0
+    for bit in (4, 2, 1):
+        trial = band | bit
+        slow = ring_frequency(p, trial, vctrl) <= target_hz
+        if slow == rising:
+            band = trial
+    return band
+
+
+def calibrate(p, bandwidth_hz=BANDWIDTH_TARGET_HZ):
+    """(band, dac_code, icp_code) for n times the reference"""
+    target = p.n * p.f_ref_hz
+    band = _band_search(p, target, p.dac_levels_v[DAC_CODES // 2])
+
+    levels = np.asarray(p.dac_levels_v)
+    frequencies = ring_frequency(p, band, levels)
+    dac_code = int(np.argmin(np.abs(frequencies - target)))
+    if not min(frequencies) <= target <= max(frequencies):
+        end = "an end band" if band in (0, BANDS - 1) else "a middle band"
+        raise CalibrationError(
+            f"DAC search saturates at code {dac_code} in {end} (band {band}): "
+            f"{frequencies[dac_code] / 1e6:.1f} MHz for a target of {target / 1e6:.1f} MHz",
+            band,
+            dac_code,
+        )
+    vctrl = levels[dac_code]
+
+    # closed form first, then the neighbours judged by the numeric crossover
+    gain = p.r_ohm * kvco(p, band, vctrl) / (2 * math.pi * p.n)
+    estimate = int(np.argmin([abs(icp * gain - bandwidth_hz) for icp in p.icp_per_code_a]))
+    candidates = range(max(estimate - 1, 0), min(estimate + 2, PUMP_CODES))
+    icp_code = min(
+        candidates,
+        key=lambda code: abs(crossover(p, band, vctrl, p.icp_per_code_a[code])[0] - bandwidth_hz),
+    )
+    return band, dac_code, icp_code
+
+
+# edge-to-edge simulation
+
+def _propagator(p, step_s):
+    """exact state transition over step_s for x = (v_c1, vctrl, vreg) under a constant pump current"""
+    r, c1, c2 = p.r_ohm, p.c1_f, p.c2_f
+    tau, gain = p.regulator_tau_s, p.regulator_gain_v_per_v
+    augmented = np.array(
+        [
+            [-1 / (r * c1), 1 / (r * c1), 0, 0],
+            [1 / (r * c2), -1 / (r * c2), 0, 1 / c2],
+            [0, gain / tau, -1 / tau, 0],
+            [0, 0, 0, 0],
+        ]
+    ) * step_s
+    transition = _expm(augmented)
+    return [list(map(float, row)) for row in transition[:3]]
+
+
+def _expm(matrix):
+    """scaling and squaring with a Taylor series, ample for a 4x4 with small entries"""
+    norm = np.max(np.sum(np.abs(matrix), axis=1))
+    squarings = max(0, math.ceil(math.log2(norm / 0.25))) if norm > 0 else 0
+    scaled = matrix / 2**squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for order in range(1, 20):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def _advance(transition, state, current):
+    return [row[0] * state[0] + row[1] * state[1] + row[2] * state[2] + row[3] * current for row in transition]
+
+
+def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step_cycle=None, steps_per_cycle=200):
+    """ref edge times, fb edge times at the PFD and vctrl at each ref edge, both filter nodes preset to vctrl0"""
+    if (ref_step_s is None) != (step_cycle is None):
+        raise ValueError("a reference step needs both ref_step_s and step_cycle")
+    period = p.t_ref_s
+    substep = period / steps_per_cycle
+    frequency = _curve(p, band)
+    gain = p.regulator_gain_v_per_v
+    up_a, down_a = _pump_currents(p, icp)
+    transitions = {}
+
+    def transition(step):
+        key = round(step / substep * 2**20)
+        if key not in transitions:
+            transitions[key] = _propagator(p, step)
+        return transitions[key]
+
+    # first ref edge on the sub-step grid, late enough for a leading fb edge
+    first_ref = substep * math.ceil((max(p.latency_s - phase_error0_s, 0.0) + substep) / substep)
+    ref_times = first_ref + period * np.arange(cycles)
+    if ref_step_s is not None:
+        ref_times[step_cycle:] += ref_step_s
+    end_time = ref_times[-1] + period / 2
+
+    # divided ring phase in fb cycles, placed so the first fb edge lands phase_error0_s after the first ref edge
+    crossing = first_ref + phase_error0_s - p.latency_s
+    phase = -frequency(vctrl0) * crossing / p.n
+    threshold = math.floor(phase) + 1
+
+    state = [vctrl0, vctrl0, gain * vctrl0]
+    time = 0.0
+    up = down = False
+    reset_at = None
+    fb_arrivals = []
+    next_ref = 0
+    ref_edges, fb_edges, vctrl_at_ref = [], [], []
+
+    while time < end_time:
+        events = [end_time, math.floor(time / substep + 1e-9) * substep + substep]
+        if next_ref < cycles:
+            events.append(ref_times[next_ref])
+        if fb_arrivals:
+            events.append(fb_arrivals[0])
+        if reset_at is not None:
+            events.append(reset_at)
+        stop = min(events)
+
+        current = up * up_a - down * down_a + p.pump_leakage_a
+        start_rate = frequency(state[2] / gain) / p.n
+        new_state = _advance(transition(stop - time), state, current)
+        end_rate = frequency(new_state[2] / gain) / p.n
+        step = stop - time
+        new_phase = phase + step * (start_rate + end_rate) / 2
+
+        # ring crossing: the rate is linear across the step, so solve the quadratic
+        if new_phase >= threshold:
+            slope = (end_rate - start_rate) / step
+            need = threshold - phase
+            if abs(slope) * step > 1e-9 * start_rate:
+                into = (-start_rate + math.sqrt(start_rate**2 + 2 * slope * need)) / slope
+            else:
+                into = need / start_rate
+            arrival = time + into + p.latency_s
+            fb_arrivals.append(arrival)
+            threshold += 1
+            if arrival < stop:
+                stop = arrival
+                step = stop - time
+                new_state = _advance(transition(step), state, current)
+                end_rate = frequency(new_state[2] / gain) / p.n
+                new_phase = phase + step * (start_rate + end_rate) / 2
+
+        time, state, phase = stop, new_state, new_phase
+
+        # PFD events at this instant; edges during the reset pulse are lost
+        if next_ref < cycles and ref_times[next_ref] <= time:
+            ref_edges.append(time)
+            vctrl_at_ref.append(state[1])
+            next_ref += 1
+            if reset_at is None:
+                up = True
+        if fb_arrivals and fb_arrivals[0] <= time:
+            fb_edges.append(fb_arrivals.pop(0))
+            if reset_at is None:
+                down = True
+        if reset_at is not None and reset_at <= time:
+            up = down = False
+            reset_at = None
+        if up and down and reset_at is None:
+            reset_at = time + p.pfd_reset_s
+
+    return np.array(ref_edges), np.array(fb_edges), np.array(vctrl_at_ref)
+
+
+def near(p, ref_edges, fb_edges):
+    """lock indication per paired ref edge: neither pump pulse outlasts the reset by the near window"""
+    return np.abs(phase_errors(ref_edges, fb_edges)) < p.near_window_s
+
+
+def relock_time(p, band, dac_code, icp, phase_error0_s, start_delay_s=0.3e-6, cycles=150):
+    """wake with stored codes: start delay, then time to the last ref edge with more than 100 ps of error"""
+    ref, fb, _ = simulate(p, band, p.dac_levels_v[dac_code], icp, phase_error0_s, cycles)
+    if settled_error(ref, fb, SETTLED_CYCLES) > RELOCK_ERROR_S:
+        raise ValueError(f"not relocked within {cycles} reference cycles")
+
+    # nearest fb edge on either side, so a slipped cycle counts as a large error
+    after = np.searchsorted(fb, ref)
+    later = np.abs(fb[np.minimum(after, len(fb) - 1)] - ref)
+    earlier = np.abs(fb[np.maximum(after - 1, 0)] - ref)
+    late = np.flatnonzero(np.minimum(later, earlier) > RELOCK_ERROR_S)
+    settled_from = ref[late[-1]] if len(late) else 0.0
+    return start_delay_s + settled_from

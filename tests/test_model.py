@@ -1,0 +1,134 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from dorac import model
+from dorac.measure import phase_errors, settled_error
+
+VCTRL_POINTS = np.array([0.6, 0.8, 1.05, 1.3, 1.5])
+DAC_MID_V = 1.8 * (0.42 + 0.34 * 32 / 63)
+
+
+def linear_table(centre_hz, band_step_hz, kvco_hz_per_v, centre_v=1.05):
+    return [[centre_hz + band * band_step_hz + kvco_hz_per_v * (v - centre_v) for v in VCTRL_POINTS] for band in range(8)]
+
+
+@pytest.fixture
+def loop():
+    return model.LoopParameters(tuning_vctrl_v=VCTRL_POINTS, tuning_hz=linear_table(800e6, 0.0, 1.2e9))
+
+
+def closed_form_hz(p, icp):
+    return icp * p.r_ohm * model.kvco(p, 0, 1.05) / (2 * math.pi * p.n)
+
+
+def analytic_margin_deg(p, f):
+    omega = 2 * math.pi * f
+    c_series = p.c1_f * p.c2_f / (p.c1_f + p.c2_f)
+    radians = (
+        math.atan(omega * p.r_ohm * p.c1_f)
+        - math.atan(omega * p.r_ohm * c_series)
+        - math.atan(omega * p.regulator_tau_s)
+        - omega * (p.t_ref_s / 2 + p.latency_s)
+    )
+    return math.degrees(radians)
+
+
+# tuning
+
+def test_kvco_from_table(loop):
+    assert model.kvco(loop, 3, 1.05) == pytest.approx(1.2e9, rel=1e-6)
+    assert model.ring_frequency(loop, 3, 1.30) == pytest.approx(1.1e9)
+
+
+# linear loop
+
+def test_crossover_matches_closed_form_far_from_zero_and_pole(loop):
+    p = replace(loop, c1_f=10e-9, c2_f=0.1e-12, regulator_tau_s=1e-12, latency_s=0.0)
+    bandwidth, _ = model.crossover(p, 0, 1.05, 45e-6)
+    assert bandwidth == pytest.approx(closed_form_hz(p, 45e-6), rel=0.05)
+
+
+def test_phase_margin_matches_analytic(loop):
+    bandwidth, margin = model.crossover(loop, 0, 1.05, 45e-6)
+    assert bandwidth == pytest.approx(closed_form_hz(loop, 45e-6), rel=0.05)
+    assert margin == pytest.approx(analytic_margin_deg(loop, closed_form_hz(loop, 45e-6)), abs=2.0)
+
+
+def test_step_response_settles_to_one(loop):
+    assert model.step_response(loop, 0, 1.05, 45e-6, [0.0, 15e-6]) == pytest.approx([0.0, 1.0], abs=0.01)
+
+
+# edge-to-edge simulation
+
+@pytest.mark.parametrize("phase_error0_s", [2e-9, -2e-9])
+def test_settles_from_phase_error(loop, phase_error0_s):
+    ref, fb, vctrl = model.simulate(loop, 0, 1.05, 45e-6, phase_error0_s, 150)
+    assert phase_errors(ref, fb)[0] == pytest.approx(phase_error0_s, abs=1e-12)
+    assert settled_error(ref, fb, 40) < 100e-12
+    assert vctrl[-1] == pytest.approx(1.05, abs=1e-3)
+    assert np.all(model.near(loop, ref[-40:], fb[-40:]))
+
+
+def test_phase_step_peak_matches_linear(loop):
+    step, cycle = 1e-9, 10
+    ref, fb, _ = model.simulate(loop, 0, 1.05, 45e-6, 0.0, 90, ref_step_s=step, step_cycle=cycle)
+    shift = (phase_errors(ref, fb)[cycle:] + step) / step
+    linear = model.step_response(loop, 0, 1.05, 45e-6, np.linspace(0, 3e-6, 3001))
+    assert shift.max() == pytest.approx(linear.max(), rel=0.10)
+
+
+def test_leakage_offset(loop):
+    p = replace(loop, pump_leakage_a=100e-9)
+    ref, fb, _ = model.simulate(p, 0, 1.05, 45e-6, 0.0, 300)
+    expected = -p.pump_leakage_a * p.t_ref_s / 45e-6
+    assert np.mean(phase_errors(ref, fb)[-40:]) == pytest.approx(expected, abs=2e-12)
+
+
+def test_mismatch_offset(loop):
+    p = replace(loop, pump_up_a=47.25e-6, pump_down_a=42.75e-6)
+    ref, fb, _ = model.simulate(p, 0, 1.05, 45e-6, 0.0, 300)
+    expected = -p.pfd_reset_s * (p.pump_up_a - p.pump_down_a) / p.pump_down_a
+    assert np.mean(phase_errors(ref, fb)[-40:]) == pytest.approx(expected, abs=2e-12)
+
+
+def test_relock_within_limit(loop):
+    band, dac_code, icp_code = model.calibrate(loop)
+    relock = model.relock_time(loop, band, dac_code, loop.icp_per_code_a[icp_code], 2e-9)
+    assert 0.3e-6 < relock < 2e-6
+
+
+# calibration
+
+def test_calibrate_rising_bands(loop):
+    p = replace(loop, n=12, tuning_hz=linear_table(400e6, 60e6, 400e6, DAC_MID_V))
+    band, dac_code, icp_code = model.calibrate(p)
+    assert band == 3
+    step_hz = 400e6 * (p.dac_levels_v[1] - p.dac_levels_v[0])
+    assert model.ring_frequency(p, band, p.dac_levels_v[dac_code]) == pytest.approx(600e6, abs=step_hz / 2)
+
+    bandwidths = [model.crossover(p, band, p.dac_levels_v[dac_code], icp)[0] for icp in p.icp_per_code_a]
+    assert icp_code == int(np.argmin(np.abs(np.array(bandwidths) - 2.1e6)))
+
+
+def test_calibrate_falling_bands(loop):
+    p = replace(loop, n=12, tuning_hz=linear_table(820e6, -60e6, 400e6, DAC_MID_V))
+    band, dac_code, _ = model.calibrate(p)
+    assert band == 3
+    assert dac_code < 32
+
+
+def test_calibrate_clamps_at_top(loop):
+    p = replace(loop, n=16, tuning_hz=linear_table(300e6, 10e6, 100e6, DAC_MID_V))
+    with pytest.raises(model.CalibrationError) as failure:
+        model.calibrate(p)
+    assert (failure.value.band, failure.value.dac_code) == (7, 63)
+
+
+def test_calibrate_clamps_at_bottom(loop):
+    p = replace(loop, n=8, tuning_hz=linear_table(900e6, 10e6, 100e6, DAC_MID_V))
+    with pytest.raises(model.CalibrationError) as failure:
+        model.calibrate(p)
+    assert (failure.value.band, failure.value.dac_code) == (0, 0)
