@@ -19,7 +19,7 @@ aout [dup dupb ddn ddnb dhigh dlow] [up upb dn dnb near ref_lost] pfd_out
 .subckt cp up upb dn dnb icp0 icp1 icp2 icp3 en ibias vctrl vdd vss
 .param iunit=7.5u
 bcode code vss v = (v(icp0)>0.9) + 2*(v(icp1)>0.9) + 4*(v(icp2)>0.9) + 8*(v(icp3)>0.9)
-bpump vss vctrl i = (v(en)>0.9) * (15u + iunit*v(code)) * ((v(up)>0.9) - (v(dn)>0.9))
+bpump vss vctrl i = (v(en)>0.9) * (15u + iunit*v(code)) * (v(up) - v(dn)) / 1.8
 .ends cp
 
 .subckt lpf vctrl preset dacout vdd vss
@@ -38,6 +38,9 @@ rout level dacout 500
 .ends dac
 
 .subckt bias en ibias_cp ibias_reg ibias_ls vdd vss
+r1 ibias_cp vss 1meg
+r2 ibias_reg vss 1meg
+r3 ibias_ls vss 1meg
 .ends bias
 
 .subckt reg vin vreg en ibias vdd vss
@@ -56,7 +59,7 @@ bout out vss v = v(vreg) * (0.5 + 0.5 * tanh(20 * sin(2 * 3.14159265 * v(phase))
 .ends ring
 
 .subckt ls in en out vreg vclk vss
-bout out vss v = 1.8 * (v(in) > v(vreg) / 2) * (v(en) > 0.9)
+bout out vss v = 1.8 * (0.5 + 0.5 * tanh(40 * (v(in) - v(vreg) / 2))) * (v(en) > 0.9)
 .ends ls
 
 .subckt vclkf vdd vclk vss
@@ -84,4 +87,5 @@ aout [dout] [out] div_out
 ain [clk] [dclk] divm_in
 adiv dclk dfb divm_eight
 aout [dfb] [fb] divm_out
+rswallow swallow vss 1meg
 .ends divm

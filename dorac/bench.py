@@ -3,7 +3,14 @@ import sys
 
 from dorac.spice import Simulator, print_figures
 
-BENCHES = ("ring", "pump", "sector", "model", "loop", "dividers")
+BENCHES = {
+    "ring": "dorac.ring",
+    "pump": "dorac.pump",
+    "sector": "dorac.sector",
+    "dividers": "dorac.dividers",
+    "model": "dorac.characterise",
+    "loop": "dorac.loop",
+}
 
 
 def main(argv):
@@ -12,7 +19,7 @@ def main(argv):
         return 2
     name = argv[1]
     sim = Simulator.from_environment()
-    module = importlib.import_module(f"dorac.{name}")
+    module = importlib.import_module(BENCHES[name])
     figures = module.measure(sim)
     print_figures(name, figures)
     return 0

@@ -160,5 +160,7 @@ def read_table(path):
 
 
 def print_figures(bench, figures):
-    for key, value in figures.items():
+    """a dict, or a list of (name, value) pairs where a name repeats (one figure for each N)"""
+    pairs = figures.items() if isinstance(figures, dict) else figures
+    for key, value in pairs:
         print(f"{key} = {value:.6g}")

@@ -1,0 +1,17 @@
+# Grid edge shift under a rail step
+
+## Seen
+
+With a plain CMOS small stage (80 um nfet, 200 um pfet, no resistor) the grid's rising crossings of half the rail moved by 4.9 ps within 6.25 ns of a 50 mV rail step at 800 MHz (tt, sector buffer input driven directly). The budget is 4 ps for the final stage and 1.5 ps for the level shifter and pre-drivers.
+
+## Cause
+
+The pfet gate swings to ground, so its drive follows the raw rail. The nfet gate only reaches the filtered vclk. After the step the pull-up gains strength against the pull-down, and the grid's mean (held through the coils by the midrail capacitor) moves by more than the 25 mV shift of the threshold.
+
+## Fix
+
+A kit resistor (res_high_po, 15 ohm as first tried, 12.5 ohm now) sets most of the small stage's output resistance, and its transistors were enlarged (now 200 um and 500 um) to keep the 800 MHz swing at ss. With 15 ohm the same test gave 3.5 ps.
+
+## Still open
+
+In the sector bench, with the level shifter in the path, the shift is 6.0 ps at tt and 7.6 ps at ss, of which 3.4 ps (3.9 ps at ss) is already present at the final pfet gate. The level shifter and pre-drivers run from vclk, which rises by about 9 mV in 6.25 ns after the step with the 5 MHz filter, and that alone moves their delay by 2 to 3 ps. Meeting 1.5 ps needs a lower filter corner or a shorter chain ahead of the final stage.
