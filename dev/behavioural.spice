@@ -49,13 +49,13 @@ rlag target vreg 20
 clag vreg vss 265p
 .ends reg
 
-* ring: phase integrator with 800 MHz at vreg 0.98 V and 1.2 GHz per volt, 100 MHz per band step
+* ring: controlled digital oscillator, 800 MHz at vreg 0.98 V and 1.2 GHz per volt in band 6, 100 MHz per band step
 .subckt ring vreg band0 band1 band2 en out vss
-bfreq freq vss v = max(50e6, 8e8 + 1.2e9*(v(vreg) - 0.98) + 1e8*(3 - (v(band0)>0.9) - 2*(v(band1)>0.9) - 4*(v(band2)>0.9) + 3))
-bphase vss phase i = v(freq) * 1e-9
-cphase phase vss 1n
-bout out vss v = v(vreg) * (0.5 + 0.5 * tanh(20 * sin(2 * 3.14159265 * v(phase))))
-.ic v(phase)=0.3
+.model ring_osc d_osc(cntl_array=[0.4 1.6] freq_array=[104e6 1544e6] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+.model ring_out dac_bridge(out_low=0 out_high=1.0 t_rise=30p t_fall=30p)
+bshift control vss v = v(vreg) + (6 - (v(band0)>0.9) - 2*(v(band1)>0.9) - 4*(v(band2)>0.9)) * 1e8 / 1.2e9 - 0.0
+aosc control dout ring_osc
+aout [dout] [out] ring_out
 .ends ring
 
 .subckt ls in en out vreg vclk vss
@@ -86,6 +86,7 @@ aout [dout] [out] div_out
 .model divm_eight d_fdiv(div_factor=8 high_cycles=4 i_count=0 rise_delay=50p fall_delay=50p)
 ain [clk] [dclk] divm_in
 adiv dclk dfb divm_eight
-aout [dfb] [fb] divm_out
+aout [dfb] [fbraw] divm_out
+bfb fb vss v = v(fbraw) * (v(rstb) > 0.9)
 rswallow swallow vss 1meg
 .ends divm

@@ -1,8 +1,8 @@
 """Whole-loop development runs outside sign-off, with chosen blocks behavioural.
 
-usage: .venv/bin/python dev/loop_dev.py FOLDER [BLOCK ...]
+usage: .venv/bin/python dev/loop_dev.py FOLDER BAND DAC_CODE ICP_CODE [BLOCK ...]
 BLOCK names a cell (or sector) to take from dev/behavioural.spice; every other cell is
-taken from build/xschem as transistors. Presets are fixed by hand for the tt corner.
+taken from build/xschem as transistors. Presets are given by hand for the tt corner.
 """
 import os
 import re
@@ -26,7 +26,8 @@ def behavioural(names):
 
 def main(argv):
     folder = Path(argv[1])
-    swapped = set(argv[2:])
+    band, dac_code, icp_code = (int(value) for value in argv[2:5])
+    swapped = set(argv[5:])
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
@@ -41,7 +42,7 @@ def main(argv):
     if "sector" not in swapped:
         includes.append("sector.spice")
     sim = Simulator(folder, header, netlist, Corner("tt", "tt", 1.8, 27))
-    presets = {"band": 6, "vctrl_v": 1.054, "dac_code": 31, "icp_code": 4}
+    presets = {"band": band, "vctrl_v": float("nan"), "dac_code": dac_code, "icp_code": icp_code}
     figures = loop.measure(sim, presets=presets, includes=tuple(includes))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

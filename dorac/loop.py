@@ -10,9 +10,9 @@ F_REF_HZ = 50e6
 T_REF_S = 1 / F_REF_HZ
 CROSSOVER_HZ = 2.1e6
 PHASE_ERROR_S = 2e-9
-RELEASE_S = 150e-9
+RELEASE_S = 60e-9
 RING_START_S = 5e-9
-CYCLES = 200
+CYCLES = 60
 LAST = 40
 VCTRL_WINDOW = (0.80, 1.30)
 
@@ -74,17 +74,23 @@ def bits(value, width):
 
 
 def logic_sources(vdd, levels, edges):
-    """constant codes and timed controls, each through a kit buffer as the logic would drive them"""
+    """codes and controls through kit buffers as the logic would drive them
+
+    Constant bits share one buffer for each level, to keep the device count of the whole-loop deck down.
+    Returns the source lines and the node that drives each input.
+    """
     lines = ["vlogic logic 0 {vdd}"]
-    for name, level in levels.items():
-        lines.append(f"vs_{name} s_{name} 0 {level * vdd:.4f}")
-        lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} sky130_fd_sc_hd__buf_2")
+    for level in (0, 1):
+        lines.append(f"vs_tie{level} s_tie{level} 0 {level * vdd:.4f}")
+        lines.append(f"xb_tie{level} s_tie{level} 0 0 logic logic tie{level} sky130_fd_sc_hd__buf_2")
+    nodes = {name: f"tie{level}" for name, level in levels.items()}
     for name, (start, switch_time) in edges.items():
         end = 1 - start
         lines.append(f"vs_{name} s_{name} 0 pwl(0 {start * vdd:.4f} {switch_time:.4e} {start * vdd:.4f} "
                      f"{switch_time + 50e-12:.4e} {end * vdd:.4f})")
         lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} sky130_fd_sc_hd__buf_2")
-    return "\n".join(lines)
+        nodes[name] = name
+    return "\n".join(lines), nodes
 
 
 def loop_deck(sim, presets, stop_s, first_ref_s=None, pump_on=True, n=N):
@@ -118,7 +124,8 @@ def loop_deck(sim, presets, stop_s, first_ref_s=None, pump_on=True, n=N):
     supplies = PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES + SECTOR_SUPPLIES
     lines = ["vrail rail 0 {vdd}"]
     lines += [f"vi_{name} rail vdd_{name} 0" for name in supplies]
-    lines.append(logic_sources(vdd, levels, edges))
+    sources, nodes = logic_sources(vdd, levels, edges)
+    lines.append(sources)
 
     # reference through a kit inverter; the source idles high so ref idles low
     if first_ref_s is None:
@@ -131,9 +138,9 @@ def loop_deck(sim, presets, stop_s, first_ref_s=None, pump_on=True, n=N):
              "code0 code1 code2 code3 code4 code5 icp0 icp1 icp2 icp3 band0 band1 band2 "
              "m0 m1 m2 odd div_rstb strong en_sbuf coil_on near ref_lost vctrl vreg fb grid "
              "vdd_pfd vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_vclkf vdd_div23 vdd_divm "
-             "vdd_sbuf vdd_sbuf_vclkf vdd_coilsw vdd_local vdd_tap 0")
-    lines.append(f"xdut {ports} dorac")
-    lines.append(".option method=trap")
+             "vdd_sbuf vdd_sbuf_vclkf vdd_coilsw vdd_local vdd_tap 0").split()
+    lines.append("xdut " + " ".join(nodes.get(port, port) for port in ports) + " dorac")
+    lines.append(".option method=trap klu")
     step = 1 / (n * F_REF_HZ) / 50
     lines.append(f".tran {step:.4e} {stop_s:.6e} 0 {step:.4e}")
     saved = " ".join(f"i(vi_{name})" for name in supplies)
@@ -165,7 +172,7 @@ def measure(sim, presets=None, includes=INCLUDES):
     _, waves = run_loop(sim, presets, RELEASE_S + 60e-9, pump_on=False, name="loop_release",
                         includes=includes)
     fb_edges = crossings(waves["time"], waves["v(fb)"], threshold)
-    fb_edges = fb_edges[fb_edges > RELEASE_S]
+    fb_edges = fb_edges[fb_edges > RELEASE_S + PHASE_ERROR_S + 1e-9]
     if len(fb_edges) == 0:
         raise SimulationError("no fb edge after the dividers were released")
     first_ref = fb_edges[0] - PHASE_ERROR_S

@@ -17,7 +17,7 @@ xsbuf clk strong en grid vclk vdd_sbuf vss sbuf
 
 * grid capacitance
 xcgrid grid vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=5 m=5
-xcgrid_trim grid vss sky130_fd_pr__cap_mim_m3_1 W=12 L=12 MF=1 m=1
+xcgrid_trim grid vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
 cwire_grid grid vss 400f
 
 * local buffers
@@ -25,34 +25,10 @@ xlocal1 grid vss vss vdd_local vdd_local local1 sky130_fd_sc_hd__clkinv_4
 xlocal2 grid vss vss vdd_local vdd_local local2 sky130_fd_sc_hd__clkinv_4
 xlocal3 grid vss vss vdd_local vdd_local local3 sky130_fd_sc_hd__clkinv_4
 xlocal4 grid vss vss vdd_local vdd_local local4 sky130_fd_sc_hd__clkinv_4
-xlocal5 grid vss vss vdd_local vdd_local local5 sky130_fd_sc_hd__clkinv_4
-xlocal6 grid vss vss vdd_local vdd_local local6 sky130_fd_sc_hd__clkinv_4
-xlocal7 grid vss vss vdd_local vdd_local local7 sky130_fd_sc_hd__clkinv_4
-xlocal8 grid vss vss vdd_local vdd_local local8 sky130_fd_sc_hd__clkinv_4
-xlocal9 grid vss vss vdd_local vdd_local local9 sky130_fd_sc_hd__clkinv_4
-xlocal10 grid vss vss vdd_local vdd_local local10 sky130_fd_sc_hd__clkinv_4
-xlocal11 grid vss vss vdd_local vdd_local local11 sky130_fd_sc_hd__clkinv_4
-xlocal12 grid vss vss vdd_local vdd_local local12 sky130_fd_sc_hd__clkinv_4
-xlocal13 grid vss vss vdd_local vdd_local local13 sky130_fd_sc_hd__clkinv_4
-xlocal14 grid vss vss vdd_local vdd_local local14 sky130_fd_sc_hd__clkinv_4
-xlocal15 grid vss vss vdd_local vdd_local local15 sky130_fd_sc_hd__clkinv_4
-xlocal16 grid vss vss vdd_local vdd_local local16 sky130_fd_sc_hd__clkinv_4
 xload1 local1 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xload2 local2 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xload3 local3 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xload4 local4 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xload5 local5 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xload6 local6 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xload7 local7 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xload8 local8 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xload9 local9 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xload10 local10 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xload11 local11 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xload12 local12 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xload13 local13 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xload14 local14 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xload15 local15 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
-xload16 local16 vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 
 * coils to the midrail
 xcoil1 grid coil1 vss coil

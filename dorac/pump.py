@@ -1,0 +1,474 @@
+import math
+import re
+
+import numpy as np
+
+from dorac.measure import mean_power, spur_dbc
+from dorac.spice import SimulationError, read_table
+
+F_REF_HZ = 50e6
+T_REF_S = 1 / F_REF_HZ
+EDGE_S = 50e-12
+ARM_S = 1e-9
+FIRST_REF_S = 5e-9
+
+ICP_CODE = 4
+N_VALUES = (8, 12, 16)
+VCTRL_WINDOW = (0.80, 1.30)
+RIPPLE_VCTRLS = (0.80, 1.05, 1.30)
+MISMATCH_VCTRLS = tuple(np.round(np.arange(0.80, 1.301, 0.05), 3))
+MISMATCH_VDD = 1.71
+CURRENT_VCTRL = 1.05
+
+LOCK_CYCLES = 4
+RIPPLE_CYCLES = 2
+LOCK_STEP_S = 400e-12
+INTERPOLATION_S = 5e-12
+OFFSET_TOLERANCE_S = 1e-12
+OVERSHOOT = 1.2
+SEARCHES = 7
+DROOP_S = 1e-6
+DROOP_STEP_S = 2e-9
+
+WIRE_F = 20e-15
+TRAN_OPTIONS = ".option method=trap trtol=1"
+SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias")
+
+# kit model constants behind the filter values (res_high_po and cap_mim_m3_1)
+HEAD_OHM_SQ = 345.8312
+BODY_OHM_SQ = {"typ": 325.0, "high": 370.0, "low": 277.0}
+HEAD_FACTOR = {"typ": 1.0, "high": 1.125, "low": 0.875}
+BODY_TC1, BODY_TC2, BODY_TNOM = 0.514e-3, 0.122e-5, 30.0
+POLY_CD_M = {"ss": 5.5e-9, "ff": -5.5e-9}
+MIM_F_UM2 = {"typ": 2.0e-15, "high": 2.23e-15, "low": 1.78e-15}
+MIM_DW_UM = {"typ": 0.15, "high": 0.245, "low": 0.055}
+
+_cache = {}
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def logic_lines(vdd, levels, edges=None):
+    """codes and controls, each through a kit buffer from a source with 50 ps edges"""
+    lines = [f"vlogic logic 0 {vdd}"]
+    for name, level in levels.items():
+        lines.append(f"vs_{name} s_{name} 0 {level * vdd:.4f}")
+        lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} sky130_fd_sc_hd__buf_2")
+    for name, (start, time) in (edges or {}).items():
+        end = 1 - start
+        lines.append(f"vs_{name} s_{name} 0 pwl(0 {start * vdd:.4f} {time:.4e} {start * vdd:.4f} "
+                     f"{time + EDGE_S:.4e} {end * vdd:.4f})")
+        lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def clock_lines(name, rises, stop, vdd):
+    """kit inverter fed by a pwl source, so the clock rises at each of rises plus the inverter delay"""
+    points = [(0.0, vdd)]
+    for rise in rises:
+        points += [(rise, vdd), (rise + EDGE_S, 0.0), (rise + T_REF_S / 2, 0.0),
+                   (rise + T_REF_S / 2 + EDGE_S, vdd)]
+    points.append((max(stop, points[-1][0] + EDGE_S), vdd))
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    return [f"vs_{name} s_{name} 0 pwl({text})",
+            f"xs_{name} s_{name} 0 0 logic logic {name} sky130_fd_sc_hd__inv_2"]
+
+
+def supply_lines(vdd):
+    lines = [f"vrail rail 0 {vdd}"]
+    lines += [f"vi_{name} rail vdd_{name} 0" for name in SUPPLIES]
+    return lines
+
+
+def bias_lines():
+    """bias cell with its other two outputs sunk by the diodes their consumers hold"""
+    return [
+        "xbias en_bias ibias_cp ibias_reg ibias_ls vdd_bias 0 bias",
+        "xload_reg ibias_reg ibias_reg 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1",
+        "xload_ls ibias_ls ibias_ls 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1",
+    ]
+
+
+def pump_line():
+    return "xcp up upb dn dnb icp0 icp1 icp2 icp3 en_cp ibias_cp vctrl vdd_cp 0 cp"
+
+
+# pump currents at a forced vctrl
+
+def _static_pump(vdd, code, vctrl):
+    levels = {"en_bias": 1, "en_cp": 1, "up": 1, "upb": 0, "dn": 0, "dnb": 1}
+    levels.update({f"icp{k}": bit for k, bit in enumerate(bits(code, 4))})
+    lines = supply_lines(vdd) + logic_lines(vdd, levels) + bias_lines()
+    lines.append(pump_line())
+    lines.append(f"vforce vctrl 0 {vctrl}")
+    return lines
+
+
+def _steer(direction, vdd):
+    """control lines that steer the pump up (to vctrl) or down, the other current to the replica"""
+    up = 1 if direction == "up" else 0
+    return [f"alter vs_up dc = {up * vdd:.4f}", f"alter vs_upb dc = {(1 - up) * vdd:.4f}",
+            f"alter vs_dn dc = {(1 - up) * vdd:.4f}", f"alter vs_dnb dc = {up * vdd:.4f}"]
+
+
+def pump_currents(sim):
+    """(i_up, i_down) in A for every code at vctrl 1.05 V and the corner supply"""
+    key = ("currents", str(sim.folder))
+    if key in _cache:
+        return _cache[key]
+    vdd = sim.corner.vdd
+    control = []
+    for code in range(16):
+        for k, bit in enumerate(bits(code, 4)):
+            control.append(f"alter vs_icp{k} dc = {bit * vdd:.4f}")
+        for direction in ("up", "down"):
+            control += _steer(direction, vdd)
+            control += ["op", f"let i_{direction}_{code} = {'' if direction == 'up' else '-'}i(vforce)",
+                        f"print i_{direction}_{code}"]
+    result = sim.run("pump_currents", "\n".join(_static_pump(vdd, 0, CURRENT_VCTRL)), "\n".join(control))
+    currents = [(result[f"i_up_{code}"], result[f"i_down_{code}"]) for code in range(16)]
+    for code, (up, down) in enumerate(currents):
+        if not (0 < up < 1e-3 and 0 < down < 1e-3):
+            raise SimulationError(f"pump code {code}: up {up:.3e} A, down {down:.3e} A")
+    _cache[key] = currents
+    return currents
+
+
+def pump_current(sim, code):
+    """(i_up, i_down) in A at vctrl 1.05 V for one pump code"""
+    if code not in range(16):
+        raise ValueError(f"pump code {code} is outside 0..15")
+    return pump_currents(sim)[code]
+
+
+def mismatch(sim, code=ICP_CODE):
+    """largest |up - down| over their mean in % across the vctrl window, supply at 1.71 V"""
+    vdd = MISMATCH_VDD
+    lines = _static_pump(vdd, code, CURRENT_VCTRL)
+    control = []
+    for index, vctrl in enumerate(MISMATCH_VCTRLS):
+        control.append(f"alter vforce dc = {vctrl}")
+        for direction in ("up", "down"):
+            control += _steer(direction, vdd)
+            sign = "" if direction == "up" else "-"
+            control += ["op", f"let m_{direction}_{index} = {sign}i(vforce)", f"print m_{direction}_{index}"]
+    result = sim.run("pump_mismatch", "\n".join(lines), "\n".join(control))
+    worst = 0.0
+    for index in range(len(MISMATCH_VCTRLS)):
+        up, down = result[f"m_up_{index}"], result[f"m_down_{index}"]
+        if up <= 0 or down <= 0:
+            raise SimulationError(f"pump mismatch at {MISMATCH_VCTRLS[index]} V: up {up:.3e}, down {down:.3e}")
+        worst = max(worst, abs(up - down) / ((up + down) / 2))
+    return 100 * worst
+
+
+# dac and filter
+
+def dac_levels(sim, codes):
+    """dacout in V for each dac code, enabled and unloaded, at the corner supply"""
+    key = ("dac", str(sim.folder))
+    if key not in _cache:
+        vdd = sim.corner.vdd
+        levels = {f"code{k}": 0 for k in range(6)}
+        levels["dac_en"] = 1
+        lines = supply_lines(vdd) + logic_lines(vdd, levels)
+        lines.append("xdac code0 code1 code2 code3 code4 code5 dac_en dacout vdd_dac 0 dac")
+        lines.append(f"cwire dacout 0 {WIRE_F}")
+        control = []
+        for code in range(64):
+            for k, bit in enumerate(bits(code, 6)):
+                control.append(f"alter vs_code{k} dc = {bit * vdd:.4f}")
+            control += ["op", f"let dac_{code} = v(dacout)", f"print dac_{code}"]
+        result = sim.run("dac_levels", "\n".join(lines), "\n".join(control))
+        _cache[key] = [result[f"dac_{code}"] for code in range(64)]
+    table = _cache[key]
+    for code in codes:
+        if code not in range(64):
+            raise ValueError(f"dac code {code} is outside 0..63")
+    return [table[code] for code in codes]
+
+
+def _lpf_devices(netlist):
+    text = netlist.read_text()
+    match = re.search(r"^\.subckt\s+lpf\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError(f"no lpf subcircuit in {netlist}")
+    body = match.group(0).replace("\n+", " ")
+    resistors, capacitors = [], []
+    for line in body.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        params = {key.lower(): value for key, value in re.findall(r"(\w+)=([-+.\deE]+)", line)}
+        if "res_high_po" in line.lower() or "res_xhigh_po" in line.lower():
+            resistors.append((words[1:3], params))
+        elif "cap_mim_m3_1" in line.lower():
+            capacitors.append((words[1:3], params))
+    if len(resistors) != 1 or len(capacitors) != 2:
+        raise SimulationError(f"lpf holds {len(resistors)} resistors and {len(capacitors)} capacitors")
+    return resistors[0], capacitors
+
+
+def filter_values(sim=None):
+    """R, C1 and C2 of the lpf from its netlisted sizes and the kit models, at the corner of sim
+    (process, res, cap, temperature) or nominal (tt, 27 C) without one"""
+    from pathlib import Path
+
+    if sim is None:
+        netlist = Path(__file__).resolve().parent.parent / "build/xschem/lpf.spice"
+        process, res, cap, temp = "tt", "typ", "typ", 27.0
+    else:
+        netlist = sim.netlist
+        corner = sim.corner
+        process, res, cap, temp = corner.process, corner.res, corner.cap, corner.temp
+    (_, rparams), capacitors = _lpf_devices(netlist)
+
+    w, l = float(rparams["w"]), float(rparams["l"])
+    cd = POLY_CD_M.get(process, 0.0)
+    weff = w - 0.001 + cd * 2e6 - 0.0672 * max(0.69 - w, 0.0) + 2 * cd
+    head = HEAD_OHM_SQ * HEAD_FACTOR[res] / (weff + 0.1558)
+    dt = temp - BODY_TNOM
+    body = BODY_OHM_SQ[res] * (l + 0.247) / weff * (1 + BODY_TC1 * dt + BODY_TC2 * dt * dt)
+    r_ohm = (head + body) / float(rparams.get("mult", 1))
+
+    values = {"r_ohm": r_ohm}
+    for nodes, params in capacitors:
+        dw = MIM_DW_UM[cap]
+        c = MIM_F_UM2[cap] * (float(params["w"]) + dw) * (float(params["l"]) + dw) * float(params.get("mf", 1))
+        values["c2_f" if "vctrl" in nodes else "c1_f"] = c
+    if set(values) != {"r_ohm", "c1_f", "c2_f"}:
+        raise SimulationError("lpf capacitors are not one on vctrl and one on the resistor")
+    return values
+
+
+# locked pump ripple
+
+def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None):
+    vdd = sim.corner.vdd
+    levels = {"en_bias": 1, "en_cp": 1, "preset": 0}
+    levels.update({f"icp{k}": bit for k, bit in enumerate(bits(ICP_CODE, 4))})
+    lines = supply_lines(vdd) + logic_lines(vdd, levels, {"arm": (0, ARM_S)}) + bias_lines()
+
+    ref_stop = ref_stop_s if ref_stop_s is not None else stop_s
+    ref_rises = np.arange(FIRST_REF_S, ref_stop - T_REF_S / 2, T_REF_S)
+    fb_stop = fb_stop_s if fb_stop_s is not None else stop_s
+    fb_rises = np.arange(FIRST_REF_S, fb_stop - T_REF_S / 2, T_REF_S) + offset_s
+    lines += clock_lines("ref", ref_rises, stop_s, vdd)
+    lines += clock_lines("fb", fb_rises, stop_s, vdd)
+
+    lines.append("xpfd ref fb arm up upb dn dnb near ref_lost vdd_pfd 0 pfd")
+    lines.append(pump_line())
+    lines.append("xlpf vctrl preset dacout vdd_lpf 0 lpf")
+
+    # The disabled dac is stood in for by the capacitance of its output switches, because its 600 idle
+    # transistors would triple the run time. Its leakage is read on its own by dac_leakage.
+    lines.append("xdac_load dacout 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1")
+
+    # wire loads, and the regulator input with its wire on vctrl
+    for node in ("up", "upb", "dn", "dnb", "dacout"):
+        lines.append(f"cwire_{node} {node} 0 {WIRE_F}")
+    lines.append(f"cwire_vctrl vctrl 0 {WIRE_F}")
+
+    lines.append(f".ic v(vctrl)={vctrl:.4f} v(xlpf.nc1)={vctrl:.4f}")
+    lines.append(TRAN_OPTIONS)
+    return lines
+
+
+def _charge_drift(waves, filters, stop_s):
+    """net pump charge per reference cycle in C, from the filter charge between quiet instants"""
+    t = waves["time"]
+    charge = filters["c1_f"] * waves["v(xlpf.nc1)"] + filters["c2_f"] * waves["v(vctrl)"]
+    quiet = np.arange(FIRST_REF_S, stop_s, T_REF_S) + T_REF_S / 4
+    quiet = quiet[(quiet > FIRST_REF_S + T_REF_S) & (quiet < t[-1])]
+    if len(quiet) < 3:
+        raise SimulationError("too few settled cycles to read the pump charge")
+    samples = np.interp(quiet, t, charge)
+    return float(np.polyfit(np.arange(len(samples)), samples, 1)[0])
+
+
+def _run_locked(sim, vctrl, offset_s, name, filters):
+    stop = FIRST_REF_S + LOCK_CYCLES * T_REF_S
+    lines = _loop_lines(sim, vctrl, offset_s, stop)
+    lines.append(f".tran {LOCK_STEP_S:.3e} {stop:.6e} 0 {LOCK_STEP_S:.3e}")
+    control = ["run", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {name}.txt v(vctrl) v(xlpf.nc1) v(ref) v(fb) v(up) v(dn) i(vi_cp)"]
+    sim.run(name, "\n".join(lines), "\n".join(control))
+    waves = read_table(sim.path(f"{name}.txt"))
+    return waves, _charge_drift(waves, filters, stop)
+
+
+def _ripple_window(waves):
+    t = waves["time"]
+    keep = t >= t[-1] - RIPPLE_CYCLES * T_REF_S - LOCK_STEP_S
+    return t[keep], waves["v(vctrl)"][keep]
+
+
+def locked_ripple(sim, vctrl, filters, name, icp, offset=0.0):
+    """vctrl ripple in lock, as (t, v, fb offset, pump power in W). The fb offset that leaves no net
+    pump charge per cycle is bracketed by false position, and the ripples of the bracketing runs are
+    interpolated to it."""
+    # a later fb edge lengthens the up pulse and shortens the down pulse, hence twice the pump current
+    tolerance = 2 * icp * OFFSET_TOLERANCE_S
+    low = high = last = None
+    weights = {"low": 1.0, "high": 1.0}
+    previous = None
+    for search in range(SEARCHES):
+        waves, charge = _run_locked(sim, vctrl, offset, f"{name}_{search}", filters)
+        run = (offset, charge, waves)
+        slope = 2 * icp
+        if last is not None and last[0] != offset and (charge - last[1]) / (offset - last[0]) > 0:
+            slope = (charge - last[1]) / (offset - last[0])
+        last = run
+        if abs(charge) < tolerance:
+            low = high = run
+            break
+        side = "low" if charge < 0 else "high"
+        if side == "low":
+            low = run
+        else:
+            high = run
+
+        # Illinois rule: the end kept twice in a row counts half, because near a PFD dead zone the
+        # charge is flat on one side and plain false position would creep along it. Until both sides
+        # are found, steps follow the secant of the last two runs.
+        weights[side] = 1.0
+        if side == previous:
+            weights["high" if side == "low" else "low"] /= 2
+        previous = side
+
+        if low is not None and high is not None:
+            if abs(high[0] - low[0]) < INTERPOLATION_S:
+                break
+            q_low, q_high = low[1] * weights["low"], high[1] * weights["high"]
+            offset = low[0] - q_low * (high[0] - low[0]) / (q_high - q_low)
+        else:
+            # overshoot a little, so the next run lands on the other side
+            offset -= OVERSHOOT * charge / slope
+    else:
+        raise SimulationError(f"no balanced fb offset near {vctrl} V in {SEARCHES} runs")
+
+    (x0, q0, w0), (x1, q1, w1) = low, high
+    t0, v0 = _ripple_window(w0)
+    t1, v1 = _ripple_window(w1)
+    t = np.union1d(t0, t1)
+    if w0 is w1:
+        share, balanced = 0.0, x0
+    else:
+        share = -q0 / (q1 - q0)
+        balanced = x0 + share * (x1 - x0)
+    v = (1 - share) * np.interp(t, t0, v0) + share * np.interp(t, t1, v1)
+    keep = w0["time"] >= t[0]
+    power = mean_power(w0["time"][keep], w0["i(vi_cp)"][keep], sim.corner.vdd)
+    return t, v, balanced, power
+
+
+def ripple_amplitude(t, v):
+    """f_ref amplitude of a vctrl ripple in V, over its whole reference periods"""
+    # spur_dbc with a ring gain of 2 f_ref Hz/V reads the amplitude itself in dB
+    return 10 ** (spur_dbc(t, v, F_REF_HZ, 2 * F_REF_HZ) / 20)
+
+
+def ring_points(sim):
+    """(n, band, vctrl, kvco) for each n of N_VALUES, the band whose vctrl lies nearest the middle of the window"""
+    try:
+        from dorac import ring
+    except ImportError as error:
+        raise SimulationError("dorac.ring is needed for the ring gain") from error
+
+    vctrls = np.array([VCTRL_WINDOW[0], sum(VCTRL_WINDOW) / 2, VCTRL_WINDOW[1]])
+    table = ring.tuning(sim, list(range(8)), list(vctrls))
+    middle = sum(VCTRL_WINDOW) / 2
+    points = []
+    for n in N_VALUES:
+        target = n * F_REF_HZ
+        best = None
+        for band, row in enumerate(table):
+            order = np.argsort(row)
+            if not row[order[0]] <= target <= row[order[-1]]:
+                continue
+            vctrl = float(np.interp(target, np.asarray(row)[order], vctrls[order]))
+            if best is None or abs(vctrl - middle) < abs(best[1] - middle):
+                best = (band, vctrl)
+        if best is None:
+            raise SimulationError(f"no band reaches {target / 1e6:.0f} MHz inside the vctrl window")
+        band, vctrl = best
+        frequency, kvco = ring.gain(sim, band, vctrl)
+        vctrl = min(max(vctrl - (frequency - target) / kvco, VCTRL_WINDOW[0]), VCTRL_WINDOW[1])
+        points.append((n, band, vctrl, kvco))
+    return points
+
+
+def droop(sim, vctrl, offset_s):
+    """vctrl fall in V over 1 us after the reference stops while locked"""
+    stop_ref = FIRST_REF_S + 3 * T_REF_S
+    stop = stop_ref + DROOP_S + T_REF_S
+
+    # fb stops once ref_lost has gated the pump, which leaves the hold to the leakage alone
+    lines = _loop_lines(sim, vctrl, offset_s, stop, ref_stop_s=stop_ref, fb_stop_s=stop_ref + 3 * T_REF_S)
+    lines.append(f".tran {DROOP_STEP_S:.3e} {stop:.6e} 0 {DROOP_STEP_S:.3e}")
+    before = stop_ref - T_REF_S / 4
+    after = before + DROOP_S
+    control = ["run", f"meas tran v_before find v(vctrl) at={before:.6e}",
+               f"meas tran v_after find v(vctrl) at={after:.6e}",
+               f"meas tran lost find v(ref_lost) at={stop_ref + 2 * T_REF_S:.6e}"]
+    result = sim.run("pump_droop", "\n".join(lines), "\n".join(control))
+    if result["lost"] < sim.corner.vdd / 2:
+        raise SimulationError("ref_lost was not raised after the reference stopped")
+    return result["v_before"] - result["v_after"]
+
+
+def dac_leakage(sim, vctrl):
+    """current in A that the disabled dac pushes into its output held at vctrl"""
+    vdd = sim.corner.vdd
+    levels = {f"code{k}": 0 for k in range(6)}
+    levels["dac_en"] = 0
+    lines = supply_lines(vdd) + logic_lines(vdd, levels)
+    lines.append("xdac code0 code1 code2 code3 code4 code5 dac_en dacout vdd_dac 0 dac")
+    lines.append(f"vhold dacout 0 {vctrl}")
+    result = sim.run("dac_leakage", "\n".join(lines), "op\nlet leak = i(vhold)\nprint leak")
+    return result["leak"]
+
+
+def measure(sim):
+    filters = filter_values(sim)
+    up, down = pump_current(sim, ICP_CODE)
+
+    # the search starts at the middle of the window and carries its offset outwards
+    amplitudes = {}
+    offsets = {}
+    powers = {}
+    offset = 0.0
+    for vctrl in sorted(RIPPLE_VCTRLS, key=lambda v: abs(v - CURRENT_VCTRL)):
+        name = f"pump_lock_{vctrl:.2f}".replace(".", "p")
+        t, v, offset, power = locked_ripple(sim, vctrl, filters, name, (up + down) / 2, offset)
+        offsets[vctrl] = offset
+        powers[vctrl] = power
+        amplitudes[vctrl] = ripple_amplitude(t, v)
+
+    figures = {}
+    spurs = []
+    for n, band, vctrl, kvco in ring_points(sim):
+        # the larger ripple of the two window points either side
+        amplitude = max(a for v, a in amplitudes.items() if abs(v - vctrl) <= 0.25 + 1e-9)
+        spur = 20 * math.log10(abs(kvco) * amplitude / (2 * F_REF_HZ))
+        spurs.append(spur)
+        figures[f"spur_n{n}_dbc"] = spur
+        figures[f"kvco_n{n}_mhz_per_v"] = kvco / 1e6
+        figures[f"vctrl_n{n}_v"] = vctrl
+
+    middle = RIPPLE_VCTRLS[1]
+    figures = {
+        "spur_dbc": max(spurs),
+        "droop_mv": 1e3 * droop(sim, middle, offsets[middle]),
+        "mismatch_pct": mismatch(sim),
+        "dac_leak_na": 1e9 * dac_leakage(sim, middle),
+        "icp_ua": 1e6 * (up + down) / 2,
+        "cp_power_mw": 1e3 * powers[middle],
+        **figures,
+        **{f"ripple_{v:.2f}_uv".replace(".", "p"): 1e6 * amplitudes[v] for v in RIPPLE_VCTRLS},
+        **{f"offset_{v:.2f}_ps".replace(".", "p"): 1e12 * offsets[v] for v in RIPPLE_VCTRLS},
+        "cpu_s": sim.cpu_seconds,
+    }
+    return figures
