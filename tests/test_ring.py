@@ -1,0 +1,39 @@
+import numpy as np
+import pytest
+
+from dorac import ring
+from dorac.spice import SimulationError
+
+
+def test_band_overlap_takes_least_pair():
+    table = np.array([[500.0, 1000.0], [400.0, 800.0], [300.0, 420.0]])
+    # bands 0 and 1 share 500..800, bands 1 and 2 share 400..420
+    assert ring.band_overlap(table) == pytest.approx(100 * 20 / 410)
+
+
+def test_band_overlap_negative_on_gap():
+    table = np.array([[500.0, 1000.0], [300.0, 450.0]])
+    assert ring.band_overlap(table) < 0
+
+
+def test_point_near_prefers_middle_of_window():
+    vctrls = [0.8, 1.05, 1.3]
+    table = np.array([[700e6, 900e6, 1100e6], [500e6, 800e6, 1000e6], [400e6, 600e6, 800e6]])
+    band, vctrl = ring.point_near(table, vctrls, 800e6)
+    assert band == 1
+    assert vctrl == pytest.approx(1.05)
+
+
+def test_point_near_raises_when_out_of_reach():
+    with pytest.raises(SimulationError):
+        ring.point_near(np.array([[100e6, 200e6]]), [0.8, 1.3], 800e6)
+
+
+def test_staircase_holds_each_level_for_its_window():
+    levels = [0.8, 0.9, 1.0]
+    text = ring.staircase(levels, 20e-9)
+    values = [float(x) for x in text.split()]
+    times, volts = values[0::2], values[1::2]
+    assert times == sorted(times)
+    for (begin, end), level in zip(ring.windows(len(levels), 20e-9), levels):
+        assert np.interp((begin + end) / 2, times, volts) == pytest.approx(level)

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -20 60 -20 60 60 -60 60 -60 -20 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vin dir=in}
+T {vin} -55 -6 0 0 0.2 0.2 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vreg dir=out}
+T {vreg} 55 -6 0 1 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=en dir=in}
+T {en} -55 14 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=ibias dir=in}
+T {ibias} -55 34 0 0 0.2 0.2 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
+T {vdd} 55 14 0 1 0.2 0.2 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
+T {vss} 55 34 0 1 0.2 0.2 {}
+T {@symname} -40 65 0 0 0.2 0.2 {}
+T {@name} -40 -40 0 0 0.2 0.2 {}

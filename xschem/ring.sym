@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -20 60 -20 60 80 -60 80 -60 -20 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vreg dir=inout}
+T {vreg} 55 -6 0 1 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=band0 dir=in}
+T {band0} -55 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=band1 dir=in}
+T {band1} -55 14 0 0 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=band2 dir=in}
+T {band2} -55 34 0 0 0.2 0.2 {}
+L 4 -80 60 -60 60 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=en dir=in}
+T {en} -55 54 0 0 0.2 0.2 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=out dir=out}
+T {out} 55 14 0 1 0.2 0.2 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
+T {vss} 55 34 0 1 0.2 0.2 {}
+T {@symname} -40 85 0 0 0.2 0.2 {}
+T {@name} -40 -40 0 0 0.2 0.2 {}
