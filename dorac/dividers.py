@@ -360,4 +360,8 @@ def measure(sim):
     figures.update(ref_lost_figures(sim))
     figures.update(divider_figures(sim))
     figures["cpu_s"] = sim.cpu_seconds
-    return figures
+
+    # one count_error for each N, judged by the divider_count row
+    pairs = list(figures.items())
+    pairs += [("count_error", value) for key, value in figures.items() if key.startswith("count_error_n")]
+    return pairs

@@ -1,72 +1,22 @@
-import math
-
 import numpy as np
 
+from dorac import characterise
 from dorac.measure import crossings, phase_errors, settled_error
 from dorac.spice import SimulationError, read_table
 
 N = 16
 F_REF_HZ = 50e6
 T_REF_S = 1 / F_REF_HZ
-CROSSOVER_HZ = 2.1e6
 PHASE_ERROR_S = 2e-9
 RELEASE_S = 60e-9
 RING_START_S = 5e-9
+DAC_OFF_DELAY_S = 20e-9
 CYCLES = 60
 LAST = 40
-VCTRL_WINDOW = (0.80, 1.30)
 
 PLL_SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias", "reg", "vclkf", "div23", "divm", "tap")
 SECTOR_BUFFER_SUPPLIES = ("sbuf", "sbuf_vclkf")
 SECTOR_SUPPLIES = ("coilsw", "local")
-
-CONTROLS = ("en_bias", "en_reg", "en_ring", "en_ls", "en_cp", "preset", "dac_en", "div_rstb", "arm",
-            "strong", "en_sbuf", "coil_on")
-
-
-def choose_presets(sim, n=N):
-    """band, dac code and pump code for n times the reference, from block measurements"""
-    from dorac import pump, ring
-
-    target = n * F_REF_HZ
-    vctrls = np.array([VCTRL_WINDOW[0], 1.05, VCTRL_WINDOW[1]])
-    table = ring.tuning(sim, list(range(8)), list(vctrls))
-
-    middle = sum(VCTRL_WINDOW) / 2
-    best = None
-    for band, row in enumerate(table):
-        order = np.argsort(row)
-        if not row[order[0]] <= target <= row[order[-1]]:
-            continue
-        vctrl = float(np.interp(target, row[order], vctrls[order]))
-        if best is None or abs(vctrl - middle) < abs(best[1] - middle):
-            best = (band, vctrl)
-    if best is None:
-        raise SimulationError(f"no band reaches {target / 1e6:.0f} MHz inside the vctrl window")
-    band, vctrl = best
-
-    frequency, kvco = ring.gain(sim, band, vctrl)
-    vctrl -= (frequency - target) / kvco
-
-    codes = list(range(64))
-    levels = np.asarray(pump.dac_levels(sim, codes))
-    dac_code = int(np.argmin(np.abs(levels - vctrl)))
-
-    r_ohm = pump.filter_values(sim)["r_ohm"]
-    wanted = 2 * math.pi * n * CROSSOVER_HZ / (r_ohm * kvco)
-    currents = [np.mean(pump.pump_current(sim, code)) for code in range(16)]
-    icp_code = int(np.argmin([abs(math.log(i / wanted)) for i in currents]))
-
-    return {
-        "band": band,
-        "vctrl_v": vctrl,
-        "dac_code": dac_code,
-        "dac_v": float(levels[dac_code]),
-        "icp_code": icp_code,
-        "icp_a": float(currents[icp_code]),
-        "kvco_hz_per_v": kvco,
-        "r_ohm": r_ohm,
-    }
 
 
 def bits(value, width):
@@ -93,7 +43,7 @@ def logic_sources(vdd, levels, edges):
     return "\n".join(lines), nodes
 
 
-def loop_deck(sim, presets, stop_s, first_ref_s=None, pump_on=True, n=N):
+def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N):
     vdd = sim.corner.vdd
     m = (n // 2) % 8
     levels = {}
@@ -109,17 +59,16 @@ def loop_deck(sim, presets, stop_s, first_ref_s=None, pump_on=True, n=N):
     resonant = 1 if n >= 12 else 0
     levels.update(en_bias=1, en_reg=1, en_ls=1, en_sbuf=1, coil_on=resonant, strong=1 - resonant)
 
+    # the pump is powered through the preset so that its replica buffer has settled; arm holds the PFD clear
+    levels["en_cp"] = 1
+
     edges = {
         "en_ring": (0, RING_START_S),
         "preset": (1, RELEASE_S),
-        "dac_en": (1, RELEASE_S),
+        "dac_en": (1, RELEASE_S + DAC_OFF_DELAY_S),
         "div_rstb": (0, RELEASE_S),
         "arm": (0, RELEASE_S),
     }
-    if pump_on:
-        edges["en_cp"] = (0, RELEASE_S)
-    else:
-        levels["en_cp"] = 0
 
     supplies = PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES + SECTOR_SUPPLIES
     lines = ["vrail rail 0 {vdd}"]
@@ -151,8 +100,8 @@ def loop_deck(sim, presets, stop_s, first_ref_s=None, pump_on=True, n=N):
 INCLUDES = ("pll_core.spice", "sector.spice", "dorac.spice")
 
 
-def run_loop(sim, presets, stop_s, first_ref_s=None, pump_on=True, name="loop", window=None, includes=INCLUDES):
-    circuit, supplies = loop_deck(sim, presets, stop_s, first_ref_s, pump_on)
+def run_loop(sim, presets, stop_s, first_ref_s=None, name="loop", window=None, includes=INCLUDES):
+    circuit, supplies = loop_deck(sim, presets, stop_s, first_ref_s)
     control = ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(ref) v(fb) v(vctrl)"]
     if window:
         start, stop = window
@@ -164,12 +113,12 @@ def run_loop(sim, presets, stop_s, first_ref_s=None, pump_on=True, name="loop", 
 
 
 def measure(sim, presets=None, includes=INCLUDES):
-    presets = presets or choose_presets(sim)
+    presets = presets or characterise.presets(sim, N)
     vdd = sim.corner.vdd
     threshold = vdd / 2
 
-    # first fb edge after the dividers are released, with the pump off
-    _, waves = run_loop(sim, presets, RELEASE_S + 60e-9, pump_on=False, name="loop_release",
+    # first fb edge after the dividers are released; the same deck without a reference
+    _, waves = run_loop(sim, presets, RELEASE_S + 60e-9, name="loop_release",
                         includes=includes)
     fb_edges = crossings(waves["time"], waves["v(fb)"], threshold)
     fb_edges = fb_edges[fb_edges > RELEASE_S + PHASE_ERROR_S + 1e-9]
