@@ -16,9 +16,11 @@ TUNING_VCTRLS = tuple(np.round(np.linspace(0.80, 1.30, 6), 3))
 # this is the loop model's own estimate and is not simulated here
 LATENCY_S = 1.5e-9
 
-# the dividers are released out of step with ref, so a wake can start from any error within half a
-# reference period; 9.5 ns keeps the first fb edge paired with the intended ref edge
-RELOCK_ERRORS_S = (-9.5e-9, -5e-9, -2e-9, 2e-9, 5e-9, 9.5e-9)
+# CLOSE releases the dividers on a ref edge with the PFD held clear, and the first fb edge follows
+# 2M clk edges and the divider delay later, against the next ref edge; the delay spans the corners
+# (0.58 ns tt, 0.78 ns ss in the dividers bench) with margin, and 2 ns either way covers a stale preset
+DIVIDER_DELAYS_S = (0.3e-9, 1.0e-9)
+PRESET_ERRORS_S = (-2e-9, 2e-9)
 RELOCK_CYCLES = 150
 RELOCK_CYCLES_LONG = 400
 
@@ -291,11 +293,18 @@ def presets(source, n):
     return choose(p, n, currents)[1]
 
 
-def relock(p, chosen):
+def wake_errors(n):
+    """phase errors at the first PFD comparison after a wake, fb minus ref"""
+    grid_period = 1 / (n * F_REF_HZ)
+    swallowed = (2 * (n // 2) - n) * grid_period
+    return tuple(swallowed + delay for delay in DIVIDER_DELAYS_S) + PRESET_ERRORS_S
+
+
+def relock(p, chosen, n):
     """worst relock time in s over the starting errors and the error that gave it, or None with
     the error that never relocked"""
     worst = None
-    for error in RELOCK_ERRORS_S:
+    for error in wake_errors(n):
         time = None
         for cycles in (RELOCK_CYCLES, RELOCK_CYCLES_LONG):
             try:
@@ -334,7 +343,7 @@ def loop_figures(p, n, currents):
         (f"phase_margin_n{n}_deg", margin),
     ]
 
-    relock_s, start_error = relock(p, chosen)
+    relock_s, start_error = relock(p, chosen, n)
     if relock_s is None:
         detail.append((f"relock_failed_n{n}", 1))
         return judged, detail, f"N={n}: not relocked in {RELOCK_CYCLES_LONG} cycles from {start_error * 1e9:g} ns"

@@ -17,7 +17,7 @@ xsbuf clk strong en grid vclk vdd_sbuf vss sbuf
 
 * grid capacitance
 xcgrid grid vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=5 m=5
-xcgrid_trim grid vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
+xcgrid_trim grid vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1
 cwire_grid grid vss 400f
 
 * local buffers

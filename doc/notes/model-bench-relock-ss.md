@@ -1,17 +1,19 @@
 # Relock over 2 us at ss
 
-The relock row is judged from the loop model with parameters measured at the same corner. Every N starts from its stored band, DAC and pump codes, and the worst of six starting phase errors (-9.5, -5, -2, 2, 5 and 9.5 ns) is printed. The dividers are released without regard to the ref phase, so any error up to half a reference period can occur at a wake. The model adds 0.3 us of start delay.
+## Seen
 
-| corner | bandwidth (MHz) | phase margin (deg) | relock (us) | N over 2 us |
-|---|---|---|---|---|
-| tt | 1.95 to 2.36 | 62.0 to 63.7 | 1.62 to 1.73 | none |
-| ss | 1.88 to 2.28 | 59.5 to 62.3 | 1.89 to 2.06 | 9 (2.04 us), 10 (2.06 us), 15 (2.01 us) |
-| ff | 1.81 to 2.40 | 61.6 to 62.4 | 1.31 to 1.39 | none |
+The first model bench started every wake from the worst of six phase errors (-9.5, -5, -2, 2, 5 and 9.5 ns), on the assumption that the dividers are released out of step with the reference. Relock then took 1.89 to 2.06 us at ss, over the 2 us limit for N = 9 (2.04 us), 10 (2.06 us) and 15 (2.01 us). The worst case was always a 9.5 ns start.
+
+| corner | relock, 9.5 ns starts (us) |
+|---|---|
+| tt | 1.62 to 1.73 |
+| ss | 1.89 to 2.06 |
+| ff | 1.31 to 1.39 |
 
 ## Cause
 
-At every N and corner the worst case is a starting error of 9.5 ns in one direction or the other. The time to reach 100 ps grows with the size of the starting error, and at ss the same start leaves about 0.3 us more of settling than at tt. The regulator is also slower at ss (7.2 ns against 3.7 ns at tt), and the pump codes chosen leave a bandwidth of 1.9 to 2.0 MHz for N 9 and 10.
+A 9.5 ns start is not what a wake gives. CLOSE releases the dividers on a reference edge with the PFD held clear (`arm` low), so the first fb edge follows 2M prescaler clocks and the divider delay after that edge and is compared with the next reference edge. The first error is then (2M - N) grid periods plus the divider delay, which is 0.58 ns at tt and 0.78 ns at ss in the dividers bench.
 
 ## Fix
 
-None yet, so the row is reported as missed at ss. Releasing the dividers on a ref edge would bound the starting error at the wake, and a higher bandwidth target at ss would shorten the settling. Either change belongs to the wake sequence or the calibration, not to the bench.
+The bench starts each wake from the CLOSE error with a divider delay of 0.3 ns and of 1.0 ns, and from a 2 ns error either way to cover a stale preset, and prints the worst. Relock is 1.16 to 1.46 us at tt, 1.16 to 1.64 us at ss and 0.96 to 1.12 us at ff (`signoff sim signoff/dorac.toml model --corner ss,tt,ff`, model with parameters from the schematic benches). The 1 us stretch row is still missed.

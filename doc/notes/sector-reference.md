@@ -1,6 +1,6 @@
 # Clock sector
 
-The sector drives a 10 pF clock grid (kit MIM capacitors and sixteen kit clkinv_4 local buffers, each with a 4 um by 4 um MIM load) from the sector buffer `sbuf`. Two 14.6 nH coils tie the grid to a 99 pF MIM midrail capacitor, each through its own `coilsw`. With the coils in, the calculated resonance is about 615 MHz (7.3 nH against the grid in series with the midrail capacitor), and the small stage of the buffer only has to supply the tank's loss. In bypass mode the coils are switched out and the strong leg drives the grid as a plain capacitor. A kit clkbuf_2 on its own supply takes the feedback clock from the grid. The netlist is in `spice/sector.spice`.
+The sector drives a 10 pF clock grid (kit MIM capacitors and four kit clkinv_4 local buffers, each with a 4 um by 4 um MIM load) from the sector buffer `sbuf`. Two 14.6 nH coils tie the grid to a 99 pF MIM midrail capacitor, each through its own `coilsw`. With the coils in, the calculated resonance is about 615 MHz (7.3 nH against the grid in series with the midrail capacitor), and the small stage of the buffer only has to supply the tank's loss. In bypass mode the coils are switched out and the strong leg drives the grid as a plain capacitor. A kit clkbuf_2 on its own supply takes the feedback clock from the grid. The netlist is in `spice/sector.spice`.
 
 ## Ports
 
