@@ -49,8 +49,8 @@ First review
      - critical
      - The search clamps to the end bands and FAIL is raised only when the DAC search saturates
        in an end band. The DAC spans 0.42 to 0.76 of the rail.
-     - model ``calibrate`` with clamp tests (``tests/test_model.py``); logic bench cold starts
-       (pending)
+     - model ``calibrate`` with clamp tests (``tests/test_model.py``) and the model bench's
+       calibration at every N and corner; logic bench cold starts (pending)
    * - R5
      - Dividers held in reset while BAND and DAC count fb give zero counts and every cold start
        fails.
@@ -111,8 +111,10 @@ Second review
        PFD can read an 18 ns lag in place of a 2 ns lead.
      - major
      - The PFD flip-flops are held clear while ``arm`` is low. CLOSE releases the dividers on a
-       reference edge with ``arm`` low and raises ``arm`` before the first fb edge.
-     - not yet covered (``signoff/pending`` row ``review_pfd_release``)
+       reference edge with ``arm`` low and raises ``arm`` before the first fb edge. The pump is
+       enabled from POWER, because its replica buffer needs time to settle.
+     - PFD part: dividers bench (``arm`` clears the PFD) and the loop bench's release sequence.
+       CLOSE itself: not yet covered (``signoff/pending`` row ``review_pfd_release``)
    * - S3
      - Calibrated at 1.71 V, then the rail rises to 1.89 V while locked. After standby the stored
        DAC code presets 1.33 V, about 19 % fast, and relock takes about 2.3 us.

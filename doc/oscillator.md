@@ -8,7 +8,7 @@ With en low the first stage is held high and the second low, so the ring stops i
 
 The regulator is a folded-cascode amplifier with an lvt NMOS input pair (240 uA tail) and lvt PMOS fold sources of 140 uA each. Its output current flows into a diode-connected lvt PMOS (W 2.33 um) that holds the pass device gate (pgate) one source-gate voltage below the rail. The pass device (W 140 um, L 0.35 um) mirrors that diode 60 times, so pgate follows rail ripple and the pass device sees little of it. About 300 pF of NMOS gate capacitance (L 4 um, for low series resistance) on vreg sets the dominant pole. A 100 uA sink on vreg keeps the pass device out of weak inversion at the slowest band. All bias currents are copies of the 10 uA at ibias. The input draws no DC current.
 
-The level shifter is described in ls-ac-coupled.md. The bias cell is a constant-gm (beta multiplier) core with a 4:1 NMOS ratio and a res_high_po of about 9 kOhm, a start-up kick that releases once the core conducts, and three 1:1 lvt PMOS copies of 10 uA.
+The level shifter is described in the note on its AC-coupled input (doc/notes). The bias cell is a constant-gm (beta multiplier) core with a 4:1 NMOS ratio and a res_high_po of about 9 kOhm, a start-up kick that releases once the core conducts, and three 1:1 lvt PMOS copies of 10 uA.
 
 ## Ports
 

@@ -1,0 +1,53 @@
+# DORAC
+
+DORAC is a 400 to 800 MHz supply-regulated ring PLL on SKY130 that generates the SoC's general clock from a 50 MHz reference (integer N from 8 to 16). It drives one resonant-load clock sector and takes its feedback from the sector's grid, so the loop regulates the clock that the flip-flops receive. From 600 to 800 MHz two switched 14.6 nH coils resonate the 10 pF grid against a 100 pF midrail capacitor and a small buffer stage swings it full-rail. Below 600 MHz the coils are switched out and a strong buffer leg drives the grid. The supply is 1.8 V within 5 %, over -40 to 125 C.
+
+```
+ ref 50 MHz -> PFD -> CP -> LPF --vctrl--> REG --vreg--> RING -> LS -> SBUF -> grid (10 pF)
+               ^  |    ^     ^                            ^                |   +- 2 coils - COILSW - 100 pF midrail
+               |  near icp   DAC preset                  band          strong  local buffers
+               |  ref_lost                                                 |
+               +------ DIVM (/4..8) <- DIV23 (TSPC /2,/3) <- fb tap <------+
+ BIAS (constant-gm) feeds CP and REG. VCLKF filters the rail for LS and the SBUF pre-drivers.
+```
+
+Leaf cells are xschem schematics in `xschem/`. The PLL core (`spice/pll_core.spice`), the sector (`spice/sector.spice`) and the top (`spice/dorac.spice`) are hand-written SPICE above them. The benches and the measurement code are in the Python package `dorac/`, and the loop model is `dorac/model.py`.
+
+## Blocks
+
+| Cell | Function | Ports |
+|---|---|---|
+| `pfd` | tri-state PFD of kit flip-flops, 278 ps reset overlap at tt, `near` window about 157 ps, `ref_lost` stops the pump, `arm` low holds it clear | ref fb arm up upb dn dnb near ref_lost vdd vss |
+| `cp` | current-steering pump with a unity-gain replica buffer, Icp = 7.5 uA x (2 + code) from VDD/4 across the filter's resistor type | up upb dn dnb icp0..icp3 en ibias vctrl vdd vss |
+| `lpf` | R 4.0 kOhm (res_high_po), C1 114.5 pF and C2 2.0 pF (MIM), preset switches with dummies | vctrl preset dacout vdd vss |
+| `dac` | 6-bit resistor string from 0.42 to 0.76 of the rail, on only while presetting | code0..code5 en dacout vdd vss |
+| `bias` | constant-gm bias with start-up, 10 uA outputs | en ibias_cp ibias_reg ibias_ls vdd vss |
+| `reg` | folded-cascode error amplifier, PMOS pass device, 300 pF on vreg | vin vreg en ibias vdd vss |
+| `ring` | three-stage inverter ring on vreg with a 3-bit MIM band bank per stage (band 0 fastest) | vreg band0 band1 band2 en out vss |
+| `ls` | AC-coupled level shifter from the vreg swing to vclk | in en out vreg vclk vss |
+| `vclkf` | the rail through 31 Ohm and 1 nF of MOS capacitance (corner 5 MHz) | vdd vclk vss |
+| `sbuf` | tapered pre-drivers on vclk, small stage behind 12.5 Ohm and tri-state strong leg on the rail | in strong en grid vclk vdd vss |
+| `coilsw` | 5000 um lvt NMOS switch at the coil's midrail end, damping resistor, midrail keeper | coil mid on vdd vss |
+| `div23` | TSPC divide-by-2 that divides by 3 once on swallow | clk swallow rstb out vdd vss |
+| `divm` | down-counter with reload, M = 4 to 8, swallow request for odd N | clk m0 m1 m2 odd rstb fb swallow vdd vss |
+
+Every cell has its own supply pin. PLL power is the current that every cell but the sector buffer draws from the 1.8 V rail, including the regulator's drop. The sector buffer belongs to the clock sector, as in Uniform-phase uniform-amplitude resonant-load global clock distributions (IEEE Journal of Solid-State Circuits, 2005), Section II. Block details are in `doc/oscillator.md` and `doc/sector.md`, and each design failure met so far has a note with its cause and fix in `doc/notes/`.
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+The project needs `signoff`, the sign-off command of this design flow, on the PATH, with ngspice 45, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make loop` | sets up the Python environment, netlists the schematics and runs the whole transistor loop at tt (`signoff sim signoff/dorac.toml loop --corner tt`) |
+| `make test` | sets up the same, runs the pytest cases of the measurement code and the model, then `signoff run` on every configuration in `signoff/` |
+
+`signoff sim signoff/dorac.toml BENCH --corner CORNER` runs one bench at one corner. The benches are `ring`, `pump`, `sector`, `dividers`, `model` and `loop`. `dev/loop_dev.py` runs the whole loop outside sign-off with chosen blocks taken from the behavioural stand-ins in `dev/behavioural.spice`.
+
+## Not yet built
+
+The control logic (`rtl/dorac_ctrl.sv`), its cocotb bench and its OpenROAD flow, the noise estimate, the drawn ring, the planted faults and the datasheet are not built yet. They stand in `signoff/pending` with every row that is not met.
