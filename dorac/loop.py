@@ -1,6 +1,6 @@
 import numpy as np
 
-from dorac import characterise
+from dorac import characterise, model
 from dorac.measure import crossings, phase_errors, settled_error
 from dorac.spice import SimulationError, read_table
 
@@ -89,7 +89,9 @@ def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N):
              "vdd_pfd vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_vclkf vdd_div23 vdd_divm "
              "vdd_sbuf vdd_sbuf_vclkf vdd_coilsw vdd_local vdd_tap 0").split()
     lines.append("xdut " + " ".join(nodes.get(port, port) for port in ports) + " dorac")
-    lines.append(".option method=trap klu")
+    # rshunt ties the DAC's floating nodes, once it is off, to ground through 1 Tohm (1 pA at 1 V) so the time
+    # step does not collapse on them
+    lines.append(".option method=trap klu rshunt=1e12")
     step = 1 / (n * F_REF_HZ) / 50
     lines.append(f".tran {step:.4e} {stop_s:.6e} 0 {step:.4e}")
     saved = " ".join(f"i(vi_{name})" for name in supplies)
@@ -102,7 +104,8 @@ INCLUDES = ("pll_core.spice", "sector.spice", "dorac.spice")
 
 def run_loop(sim, presets, stop_s, first_ref_s=None, name="loop", window=None, includes=INCLUDES):
     circuit, supplies = loop_deck(sim, presets, stop_s, first_ref_s)
-    control = ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(ref) v(fb) v(vctrl)"]
+    # the operating point may fall back on a transient; bound it to 1 us of simulated time
+    control = ["optran 1 1 1 100n 1u 0", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(ref) v(fb) v(vctrl)"]
     if window:
         start, stop = window
         for supply in supplies:
@@ -112,8 +115,21 @@ def run_loop(sim, presets, stop_s, first_ref_s=None, name="loop", window=None, i
     return result, waves
 
 
+def model_error(parameters, presets, vctrl0, errors):
+    """largest model-minus-transistor difference in PFD phase error, as a share of the first error"""
+    ref_edges, fb_edges, _ = model.simulate(parameters, presets["band"], vctrl0, presets["icp_a"], errors[0],
+                                            len(errors) + 2)
+    predicted = phase_errors(ref_edges, fb_edges)[:len(errors)]
+    if len(predicted) < len(errors):
+        raise SimulationError("the model lost lock where the transistors did not")
+    return float(np.max(np.abs(predicted - errors)) / abs(errors[0]))
+
+
 def measure(sim, presets=None, includes=INCLUDES):
-    presets = presets or characterise.presets(sim, N)
+    parameters = None
+    if presets is None:
+        parameters, currents = characterise.parameters(sim)
+        parameters, presets = characterise.choose(parameters, N, currents)
     vdd = sim.corner.vdd
     threshold = vdd / 2
 
@@ -140,6 +156,13 @@ def measure(sim, presets=None, includes=INCLUDES):
     def power(names):
         return sum(result[f"i_{name}"] for name in names) * vdd
 
+    # model against transistors on the response to the starting phase error
+    vctrl_release = float(np.interp(RELEASE_S + DAC_OFF_DELAY_S, t, waves["v(vctrl)"]))
+    comparison = {}
+    if parameters is not None:
+        share = model_error(parameters, presets, vctrl_release, errors[:CYCLES])
+        comparison = {"model_error_pct": 100 * share}
+
     last_fb = fb_edges[fb_edges > window[0]]
     f_grid = N * (len(last_fb) - 1) / (last_fb[-1] - last_fb[0])
     return {
@@ -153,5 +176,6 @@ def measure(sim, presets=None, includes=INCLUDES):
         "preset_dac_code": presets["dac_code"],
         "preset_icp_code": presets["icp_code"],
         "preset_vctrl_v": presets["vctrl_v"],
+        **comparison,
         "cpu_s": sim.cpu_seconds,
     }
