@@ -11,7 +11,7 @@ PHASE_ERROR_S = 2e-9
 RELEASE_S = 60e-9
 RING_START_S = 5e-9
 DAC_OFF_DELAY_S = 20e-9
-CYCLES = 60
+CYCLES = 100
 LAST = 40
 
 PLL_SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias", "reg", "vclkf", "div23", "divm", "tap")

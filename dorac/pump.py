@@ -13,7 +13,7 @@ ARM_S = 1e-9
 FIRST_REF_S = 5e-9
 
 ICP_CODE = 4
-N_VALUES = (8, 12, 16)
+N_VALUES = tuple(range(8, 17))
 VCTRL_WINDOW = (0.80, 1.30)
 RIPPLE_VCTRLS = (0.80, 1.05, 1.30)
 MISMATCH_VCTRLS = tuple(np.round(np.arange(0.80, 1.301, 0.05), 3))
@@ -29,6 +29,17 @@ OVERSHOOT = 1.2
 SEARCHES = 7
 DROOP_S = 1e-6
 DROOP_STEP_S = 2e-9
+
+# ring runs, timed for a band switch at a fixed vctrl to settle within 5 ns and a 50 mV vctrl step within 30 ns
+BANDS = 8
+SURVEY_VCTRLS = (1.025, 1.075)
+GAIN_STEP_V = 0.05
+START_SETTLE_S = 40e-9
+VCTRL_SETTLE_S = 30e-9
+BAND_SETTLE_S = 5e-9
+READ_S = 7e-9
+VCTRL_RAMP_S = 1e-9
+SURVEY_FASTEST = 1.25
 
 WIRE_F = 20e-15
 TRAN_OPTIONS = ".option method=trap trtol=1"
@@ -82,17 +93,17 @@ def supply_lines(vdd):
     return lines
 
 
-def bias_lines():
+def bias_lines(enable="en_bias"):
     """bias cell with its other two outputs sunk by the diodes their consumers hold"""
     return [
-        "xbias en_bias ibias_cp ibias_reg ibias_ls vdd_bias 0 bias",
+        f"xbias {enable} ibias_cp ibias_reg ibias_ls vdd_bias 0 bias",
         "xload_reg ibias_reg ibias_reg 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1",
         "xload_ls ibias_ls ibias_ls 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1",
     ]
 
 
-def pump_line():
-    return "xcp up upb dn dnb icp0 icp1 icp2 icp3 en_cp ibias_cp vctrl vdd_cp 0 cp"
+def pump_line(codes=("icp0", "icp1", "icp2", "icp3"), enable="en_cp"):
+    return f"xcp up upb dn dnb {' '.join(codes)} {enable} ibias_cp vctrl vdd_cp 0 cp"
 
 
 # pump currents at a forced vctrl
@@ -113,27 +124,33 @@ def _steer(direction, vdd):
             f"alter vs_dn dc = {(1 - up) * vdd:.4f}", f"alter vs_dnb dc = {up * vdd:.4f}"]
 
 
+def code_currents(sim, codes):
+    """(i_up, i_down) in A for each of codes at vctrl 1.05 V and the corner supply"""
+    table = _cache.setdefault(("currents", str(sim.folder)), {})
+    missing = [code for code in codes if code not in table]
+    if missing:
+        vdd = sim.corner.vdd
+        control = []
+        for code in missing:
+            for k, bit in enumerate(bits(code, 4)):
+                control.append(f"alter vs_icp{k} dc = {bit * vdd:.4f}")
+            for direction in ("up", "down"):
+                control += _steer(direction, vdd)
+                control += ["op", f"let i_{direction}_{code} = {'' if direction == 'up' else '-'}i(vforce)",
+                            f"print i_{direction}_{code}"]
+        name = "pump_currents" if len(missing) > 1 else f"pump_current_{missing[0]}"
+        result = sim.run(name, "\n".join(_static_pump(vdd, 0, CURRENT_VCTRL)), "\n".join(control))
+        for code in missing:
+            up, down = result[f"i_up_{code}"], result[f"i_down_{code}"]
+            if not (0 < up < 1e-3 and 0 < down < 1e-3):
+                raise SimulationError(f"pump code {code}: up {up:.3e} A, down {down:.3e} A")
+            table[code] = (up, down)
+    return [table[code] for code in codes]
+
+
 def pump_currents(sim):
     """(i_up, i_down) in A for every code at vctrl 1.05 V and the corner supply"""
-    key = ("currents", str(sim.folder))
-    if key in _cache:
-        return _cache[key]
-    vdd = sim.corner.vdd
-    control = []
-    for code in range(16):
-        for k, bit in enumerate(bits(code, 4)):
-            control.append(f"alter vs_icp{k} dc = {bit * vdd:.4f}")
-        for direction in ("up", "down"):
-            control += _steer(direction, vdd)
-            control += ["op", f"let i_{direction}_{code} = {'' if direction == 'up' else '-'}i(vforce)",
-                        f"print i_{direction}_{code}"]
-    result = sim.run("pump_currents", "\n".join(_static_pump(vdd, 0, CURRENT_VCTRL)), "\n".join(control))
-    currents = [(result[f"i_up_{code}"], result[f"i_down_{code}"]) for code in range(16)]
-    for code, (up, down) in enumerate(currents):
-        if not (0 < up < 1e-3 and 0 < down < 1e-3):
-            raise SimulationError(f"pump code {code}: up {up:.3e} A, down {down:.3e} A")
-    _cache[key] = currents
-    return currents
+    return code_currents(sim, range(16))
 
 
 def pump_current(sim, code):
@@ -247,9 +264,9 @@ def filter_values(sim=None):
 
 def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None):
     vdd = sim.corner.vdd
-    levels = {"en_bias": 1, "en_cp": 1, "preset": 0}
-    levels.update({f"icp{k}": bit for k, bit in enumerate(bits(ICP_CODE, 4))})
-    lines = supply_lines(vdd) + logic_lines(vdd, levels, {"arm": (0, ARM_S)}) + bias_lines()
+    # constant inputs share one buffer for each level, which keeps the lock runs short
+    lines = supply_lines(vdd) + logic_lines(vdd, {"high": 1, "low": 0}, {"arm": (0, ARM_S)})
+    lines += bias_lines("high")
 
     ref_stop = ref_stop_s if ref_stop_s is not None else stop_s
     ref_rises = np.arange(FIRST_REF_S, ref_stop - T_REF_S / 2, T_REF_S)
@@ -259,12 +276,13 @@ def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None):
     lines += clock_lines("fb", fb_rises, stop_s, vdd)
 
     lines.append("xpfd ref fb arm up upb dn dnb near ref_lost vdd_pfd 0 pfd")
-    lines.append(pump_line())
-    lines.append("xlpf vctrl preset dacout vdd_lpf 0 lpf")
+    levels = {0: "low", 1: "high"}
+    lines.append(pump_line([levels[bit] for bit in bits(ICP_CODE, 4)], "high"))
+    lines.append("xlpf vctrl low dacout vdd_lpf 0 lpf")
 
-    # The disabled dac is stood in for by the capacitance of its output switches, because its 600 idle
-    # transistors would triple the run time. Its leakage is read on its own by dac_leakage.
-    lines.append("xdac_load dacout 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1")
+    # The disabled dac is stood in for by its output capacitance (1.65 pF at tt), and its leakage is read
+    # on its own by dac_leakage.
+    lines.append("xdac_load dacout 0 sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5 MF=1 m=1")
 
     # wire loads, and the regulator input with its wire on vctrl
     for node in ("up", "upb", "dn", "dnb", "dacout"):
@@ -370,33 +388,148 @@ def ripple_amplitude(t, v):
     return 10 ** (spur_dbc(t, v, F_REF_HZ, 2 * F_REF_HZ) / 20)
 
 
-def ring_points(sim):
-    """(n, band, vctrl, kvco) for each n of N_VALUES, the band whose vctrl lies nearest the middle of the window"""
-    try:
-        from dorac import ring
-    except ImportError as error:
-        raise SimulationError("dorac.ring is needed for the ring gain") from error
+def _ring_run(sim, name, levels, fastest_hz):
+    """one ring transient through a list of (band, vctrl, settle, read) levels, the band inputs
+    switched through kit buffers; returns the frequency in Hz read at each level"""
+    from dorac import ring
 
-    vctrls = np.array([VCTRL_WINDOW[0], sum(VCTRL_WINDOW) / 2, VCTRL_WINDOW[1]])
-    table = ring.tuning(sim, list(range(8)), list(vctrls))
+    vdd = sim.corner.vdd
+    circuit = ring.chain(sim, 0, "vctrl vctrl 0 pwl(VCTRL)")
+    static = "xring vreg logic_low logic_low logic_low "
+    if circuit.count(static) != 1:
+        raise SimulationError("ring chain has no static band inputs to replace")
+    circuit = circuit.replace(static, "xring vreg band0 band1 band2 ")
+
+    vctrl_points = [(0.0, levels[0][1])]
+    band_points = {k: [(0.0, bits(levels[0][0], 3)[k])] for k in range(3)}
+    spans = []
+    time = 0.0
+    for index, (band, vctrl, settle, read) in enumerate(levels):
+        if index:
+            vctrl_points += [(time, vctrl_points[-1][1]), (time + VCTRL_RAMP_S, vctrl)]
+            for k, bit in enumerate(bits(band, 3)):
+                band_points[k] += [(time, band_points[k][-1][1]), (time + EDGE_S, bit)]
+        spans.append((time + settle, time + settle + read))
+        time += settle + read
+
+    circuit = circuit.replace("VCTRL", " ".join(f"{t:.6e} {v:.4f}" for t, v in vctrl_points))
+    lines = [circuit]
+    for k in range(3):
+        points = " ".join(f"{t:.6e} {bit * vdd:.4f}" for t, bit in band_points[k])
+        lines.append(f"vs_band{k} s_band{k} 0 pwl({points})")
+        lines.append(f"xs_band{k} s_band{k} 0 0 vdd vdd band{k} sky130_fd_sc_hd__buf_2")
+
+    step = ring.max_step(fastest_hz)
+    data = sim.path(f"{name}.txt")
+    control = "\n".join([f"tran {step:.3e} {time:.6e} 0 {step:.3e}", "set wr_singlescale", "set wr_vecnames",
+                         f"wrdata {data} v(ls_out) v(vclk) v(vreg) v(vctrl)"])
+    sim.run(name, "\n".join(lines), control)
+    return [p["frequency"] for p in ring.read_points(read_table(data), spans)]
+
+
+def _ring_table(sim):
+    return _cache.setdefault(("ring", str(sim.folder)), {})
+
+
+def band_survey(sim):
+    """frequency of every band at the two survey levels either side of the window middle, in one run:
+    the bands are stepped at the lower level, vctrl is raised, and the bands are stepped back"""
+    low, high = SURVEY_VCTRLS
+    order = list(range(BANDS - 1, -1, -1))
+    levels = [(order[0], low, START_SETTLE_S, READ_S)]
+    levels += [(band, low, BAND_SETTLE_S, READ_S) for band in order[1:]]
+    levels += [(order[-1], high, VCTRL_SETTLE_S, READ_S)]
+    levels += [(band, high, BAND_SETTLE_S, READ_S) for band in reversed(order[:-1])]
+    frequencies = _ring_run(sim, "ring_survey", levels, SURVEY_FASTEST * max(N_VALUES) * F_REF_HZ)
+    table = _ring_table(sim)
+    for (band, vctrl, _, _), frequency in zip(levels, frequencies):
+        table[(band, round(vctrl, 4))] = frequency
+    return table
+
+
+def band_staircase(sim, band, vctrls, fastest_hz):
+    """frequency of one band at vctrl levels, added to the table"""
+    # rising steps only, because vreg falls at the pace of the ring load
+    vctrls = sorted(vctrls)
+    levels = [(band, vctrls[0], START_SETTLE_S, READ_S)]
+    levels += [(band, v, VCTRL_SETTLE_S, READ_S) for v in vctrls[1:]]
+    frequencies = _ring_run(sim, f"ring_band{band}", levels, fastest_hz)
+    table = _ring_table(sim)
+    for vctrl, frequency in zip(vctrls, frequencies):
+        table[(band, round(vctrl, 4))] = frequency
+    return table
+
+
+def _band_curve(table, band):
+    points = sorted((v, f) for (b, v), f in table.items() if b == band)
+    vctrls = np.array([p[0] for p in points])
+    frequencies = np.array([p[1] for p in points])
+    if len(points) < 2 or np.any(np.diff(frequencies) <= 0):
+        raise SimulationError(f"band {band} frequency does not rise with vctrl: {points}")
+    return vctrls, frequencies
+
+
+def _operating_point(vctrls, frequencies, target):
+    """vctrl that reaches target on the piecewise-linear curve, and the slope of the segment there;
+    a target outside the curve is extrapolated along the end segment"""
+    segment = int(np.clip(np.searchsorted(frequencies, target) - 1, 0, len(vctrls) - 2))
+    slope = (frequencies[segment + 1] - frequencies[segment]) / (vctrls[segment + 1] - vctrls[segment])
+    vctrl = vctrls[segment] + (target - frequencies[segment]) / slope
+    inside = frequencies[0] <= target <= frequencies[-1]
+    if inside and len(vctrls) > 2:
+        # gain at the point itself, between the slopes of the neighbouring segments
+        middles = (vctrls[1:] + vctrls[:-1]) / 2
+        slopes = np.diff(frequencies) / np.diff(vctrls)
+        slope = float(np.interp(vctrl, middles, slopes))
+    return float(vctrl), float(slope), inside
+
+
+def ring_points(sim):
+    """(n, band, vctrl, kvco) for each n of N_VALUES. The band is the one whose vctrl lies nearest the
+    middle of the window. A survey run reads every band either side of the middle; a band whose
+    chosen point lies outside the survey levels is then stepped over the vctrls it needs, and every
+    simulated level serves each n that falls near it."""
+    table = dict(band_survey(sim))
     middle = sum(VCTRL_WINDOW) / 2
-    points = []
+
+    choices = {}
     for n in N_VALUES:
         target = n * F_REF_HZ
         best = None
-        for band, row in enumerate(table):
-            order = np.argsort(row)
-            if not row[order[0]] <= target <= row[order[-1]]:
+        for band in range(BANDS):
+            vctrl, _, _ = _operating_point(*_band_curve(table, band), target)
+            if not VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1]:
                 continue
-            vctrl = float(np.interp(target, np.asarray(row)[order], vctrls[order]))
             if best is None or abs(vctrl - middle) < abs(best[1] - middle):
                 best = (band, vctrl)
         if best is None:
             raise SimulationError(f"no band reaches {target / 1e6:.0f} MHz inside the vctrl window")
-        band, vctrl = best
-        frequency, kvco = ring.gain(sim, band, vctrl)
-        vctrl = min(max(vctrl - (frequency - target) / kvco, VCTRL_WINDOW[0]), VCTRL_WINDOW[1])
-        points.append((n, band, vctrl, kvco))
+        choices[n] = best
+
+    # a grid of levels GAIN_STEP_V apart through the survey levels, so that each point outside them
+    # lies between two simulated levels
+    low, high = SURVEY_VCTRLS
+    wanted = {}
+    for band, vctrl in choices.values():
+        if not low <= vctrl <= high:
+            below = math.floor((vctrl - low) / GAIN_STEP_V + 1e-9)
+            wanted.setdefault(band, set()).update({below, below + 1})
+    for band, steps in sorted(wanted.items()):
+        vctrls = [round(low + k * GAIN_STEP_V, 4) for k in range(min(steps), max(steps) + 1)]
+        while len(vctrls) > 1 and (band, vctrls[-1]) in table:
+            vctrls.pop()
+        while len(vctrls) > 1 and (band, vctrls[0]) in table:
+            vctrls.pop(0)
+        fastest = SURVEY_FASTEST * max(table[(band, round(high, 4))], max(N_VALUES) * F_REF_HZ)
+        table.update(band_staircase(sim, band, vctrls, fastest))
+
+    points = []
+    for n in N_VALUES:
+        band = choices[n][0]
+        vctrl, kvco, inside = _operating_point(*_band_curve(table, band), n * F_REF_HZ)
+        if not inside:
+            raise SimulationError(f"n {n}: band {band} was not simulated around {vctrl:.3f} V")
+        points.append((n, band, min(max(vctrl, VCTRL_WINDOW[0]), VCTRL_WINDOW[1]), kvco))
     return points
 
 
@@ -433,7 +566,7 @@ def dac_leakage(sim, vctrl):
 
 def measure(sim):
     filters = filter_values(sim)
-    up, down = pump_current(sim, ICP_CODE)
+    (up, down), = code_currents(sim, [ICP_CODE])
 
     # the search starts at the middle of the window and carries its offset outwards
     amplitudes = {}
@@ -455,6 +588,7 @@ def measure(sim):
         spur = 20 * math.log10(abs(kvco) * amplitude / (2 * F_REF_HZ))
         spurs.append(spur)
         figures[f"spur_n{n}_dbc"] = spur
+        figures[f"band_n{n}"] = band
         figures[f"kvco_n{n}_mhz_per_v"] = kvco / 1e6
         figures[f"vctrl_n{n}_v"] = vctrl
 
