@@ -28,7 +28,7 @@ At tt this takes two runs (the survey and a staircase of band 7 at 0.875, 0.925 
 
 ## Result
 
-`spur_dbc` is now reported for every N from 8 to 16. One sample at tt takes 134 s of ngspice CPU, against 308 s for three N values before. The points agree with the previous bench within 0.2 % in kvco and 0.3 mV in vctrl. Points inside the survey levels take the chord over 50 mV as their gain, which is why N 15 and N 16 show the same figure.
+`spur_dbc` is now reported for every N from 8 to 16. The nominal run at tt takes 134 s of ngspice CPU, against 308 s for three N values before, and two mismatch samples took 132 s and 150 s. About 70 s of each sample is the locked ripple search (7 or 8 runs), which is now the largest part, and the two ring runs take about 35 to 40 s. The points agree with the previous bench within 0.2 % in kvco and 0.3 mV in vctrl. Points inside the survey levels take the chord over 50 mV as their gain, which is why N 15 and N 16 show the same figure.
 
 | N | band | vctrl (V) | kvco (MHz/V) | spur (dBc) |
 |---|---|---|---|---|
@@ -43,3 +43,15 @@ At tt this takes two runs (the survey and a staircase of band 7 at 0.875, 0.925 
 | 16 | 3 | 1.064 | 1687 | -49.6 |
 
 The spur of each N uses the larger ripple of the two lock points either side of its vctrl, so N 12 and N 16, whose points lie just above 1.05 V, take the ripple at 1.30 V (197 uV) and set the worst figure.
+
+Under mismatch the spur moved from -49.56 dBc (nominal) to -49.43 and -49.83 dBc in the two samples, and the band of N 13 and N 15 moved to the slower neighbour (6 and 4), because those points lie close to half way between two bands.
+
+At the other corners the same two ring runs serve all nine N values.
+
+| corner | worst spur | at N (band, vctrl) | CPU |
+|---|---|---|---|
+| tt | -49.6 dBc | 16 (3, 1.064 V) | 134 s |
+| ss | -47.9 dBc | 15 (1, 1.063 V) | 144 s |
+| ff | -62.0 dBc | 16 (6, 1.039 V) | 156 s |
+
+At ff band 7 reaches N 8 to 15 and its staircase runs from 0.825 V. The survey step is set by 1.25 times the highest N frequency, so the fastest bands at ff (above 1.2 GHz) are read with fewer than 50 steps per period. They are only read to rule them out, and no N lands in them.
