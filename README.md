@@ -35,7 +35,40 @@ Every cell has its own supply pin. PLL power is the current that every cell but 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (every block as transistors, with junction areas and estimated wire loads) or from the loop model with parameters measured on those schematics at the same corner. Nothing is extracted from a layout yet. The figures are those of one `signoff run signoff/dorac.toml` at tt (1.80 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| range_low (slowest band at vctrl 0.80 V) | 400 MHz or less | 282 | 244 | 355 | ring bench, schematic |
+| range_high (fastest band at vctrl 1.30 V) | 800 MHz or more | 1482 | 1143 | 1920 | ring bench, schematic |
+| band_overlap | 10 % or more | 91.9 | 80.8 | 96.9 | ring bench, schematic |
+| spur, worst N and worst of 10 mismatch samples | -35 dBc or less | -47.9 | | | pump bench, schematic |
+| buffer_current (resonant over bypass at 700 MHz) | 80 % or less | 35.0 | 36.9 | 36.0 | sector bench, schematic |
+| swing_resonant at 700 MHz | 90 % or more | 108.0 | 100.4 | 113.3 | sector bench, schematic |
+| swing_bypass at 700 MHz | 90 % or more | 96.2 | 91.1 | 99.6 | sector bench, schematic |
+| swing_resonant_600 (project row) | 90 % or more | 115.3 | 109.4 | 119.4 | sector bench, schematic |
+| swing_resonant_800 (project row) | 90 % or more | 100.3 | 91.0 | 106.8 | sector bench, schematic |
+| bandwidth, every N from 8 to 16 | 1.5 to 3.0 MHz | 1.95 to 2.36 | 1.88 to 2.28 | 1.81 to 2.40 | model bench, model |
+| phase_margin, every N | 55 deg or more | 62.0 | 59.5 | 61.6 | model bench, model |
+| relock, every N | 2.0 us or less | 1.46 | 1.64 | 1.14 | model bench, model |
+| jitter | 12 ps rms or less | not built | | | |
+LOOP_ROWS
+| deterministic_jitter | 10 ps or less | not built | | | |
+
+The stretch rows are printed and gate nothing: the resonant buffer current is 35.0 to 36.9 % of bypass (stretch 50 %, met), and relock is 1.14 to 1.64 us (stretch 1 us, missed).
+
+Every signed bench simulates the transistor netlists that xschem writes from the schematics, through `$SIGNOFF_NETLIST`. No behavioural block stands in any signed bench. The only ideal element is the coil, a pi model of 14.6 nH with a Q of 11 at 600 MHz (`spice/sector.spice`), and the benches drive clocks and codes through kit cells.
+
+| Cell | Benches that simulate its transistors |
+|---|---|
+| `pfd` | pump, dividers, model, loop |
+| `cp`, `lpf`, `dac` | pump, model, loop |
+| `bias`, `reg`, `ring` | ring, pump, model, loop |
+| `ls`, `vclkf` | ring, pump, sector, model, loop |
+| `sbuf`, `coilsw` | sector, loop |
+| `div23`, `divm` | dividers, loop |
+
+LOOP_TEXT
 
 ## Use
 
