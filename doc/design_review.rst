@@ -68,14 +68,14 @@ First review
      - A plain divide-by-2 prescaler gives only even N, so 450, 550, 650 and 750 MHz are refused.
      - major
      - The TSPC prescaler divides by 3 once per output cycle on a swallow request, N = 2M + s.
-     - dividers bench ``count_error_n9`` and ``count_error_n15``
+     - project row ``divider_count`` (dividers bench, N = 8, 9, 12, 15 and 16 at every corner)
    * - R8
      - With the reference lost in lock, DN stays high and a watchdog of 4N fb cycles drains
        56 pC, so vctrl falls about 0.75 V and the clock is lost.
      - major
      - A ``ref_lost`` flip-flop in the PFD, set by a second fb edge with no reference edge
        between, turns the pump off at once.
-     - dividers bench ``ref_lost_ok``; pump bench ``droop_mv``
+     - project row ``ref_lost_stops_pump`` (dividers bench); pump bench ``droop_mv``
    * - R9
      - Counting the sector buffer (11 to 12.5 mW in resonant mode at 800 MHz) puts PLL power near
        17 to 18 mW.

@@ -52,7 +52,10 @@ Every figure below comes from the schematics (every block as transistors, with j
 | phase_margin, every N | 55 deg or more | 62.0 | 59.5 | 61.6 | model bench, model |
 | relock, every N | 2.0 us or less | 1.46 | 1.64 | 1.14 | model bench, model |
 | jitter | 12 ps rms or less | not built | | | |
-LOOP_ROWS
+| lock_typical (largest PFD error, last 40 reference cycles, tt only) | 100 ps or less | 47 over cycles 38 to 78, run stopped at 1.647 us | | | loop bench, schematic |
+| lock (every corner) | 100 ps or less | as lock_typical | run stopped at 388 ns | not confirmed | loop bench, schematic |
+| model_agreement | 20 % or less | no figure | no figure | not confirmed | loop bench, schematic and model |
+| power at 800 MHz, sector excluded | 14 mW or less | no figure (2.41 in a development run) | | | loop bench, schematic |
 | deterministic_jitter | 10 ps or less | not built | | | |
 
 The stretch rows are printed and gate nothing: the resonant buffer current is 35.0 to 36.9 % of bypass (stretch 50 %, met), and relock is 1.14 to 1.64 us (stretch 1 us, missed).
@@ -68,7 +71,7 @@ Every signed bench simulates the transistor netlists that xschem writes from the
 | `sbuf`, `coilsw` | sector, loop |
 | `div23`, `divm` | dividers, loop |
 
-LOOP_TEXT
+The whole transistor loop runs at N = 16 in resonant mode from the codes that the loop model chooses on the measured blocks (band 3, DAC code 31, pump code 2 at tt), with the reference placed 2 ns ahead of the first fb edge after the dividers are released. In the sign-off run at tt the phase error fell from 1943 ps to below 100 ps in 17 reference cycles and stayed between -13 and -47 ps from cycle 28 to cycle 78. The transient then stopped at 1.647 us, before its 100 cycles, with "Timestep too small" on a node of the idle DAC, so the row `lock_typical` is not met in sign-off and stands in `signoff/pending` with that figure. At ss the run stopped at 388 ns inside a PFD flip-flop. The run at tt took 42 minutes of CPU for its 1.6 us, after 4 minutes of block measurements and 3 minutes for the release run. A development run of the same loop at tt (`dev/loop_dev.py`, DAC code 32, 60 cycles, schematic) drew 2.41 mW of PLL power and 22.1 mW with the sector buffer.
 
 ## Use
 

@@ -10,4 +10,6 @@ With `en` low the DAC's column lines are left with nothing but junction and gate
 
 ## Fix
 
-The whole-loop deck sets `rshunt=1e12`, which puts 1 Tohm from every node to ground. It draws 1 pA at 1 V, so on the 117 pF of the filter it moves vctrl by less than 10 nV in a microsecond. A DAC that ties its internal nodes when it is off would remove the need for it.
+The whole-loop deck sets `rshunt=1e12`, which puts 1 Tohm from every node to ground. It draws 1 pA at 1 V, so on the 117 pF of the filter it moves vctrl by less than 10 nV in a microsecond.
+
+This was not enough. In the sign-off run at tt (100 reference cycles) the transient stopped again at 1.647 us with "Timestep too small; trouble with node xdut.xcore.xdac.code0b", inside the idle DAC. The waveform written up to that point shows the loop locked: the phase error fell from 1943 ps to below 100 ps at cycle 17 and stayed between -13 and -47 ps from cycle 28 to cycle 78, so the largest error over cycles 38 to 78 is 47 ps. A DAC with far fewer devices and no floating nodes when off (an R-2R ladder of 62 devices) has been designed and is kept apart from the main line until it has been run in the whole loop.
