@@ -47,7 +47,7 @@ Each coil is a pi model of ideal elements: 14.6 nH in series with 4.9 ohm, and 6
 
 ## Results
 
-The `sector` testbench (`dorac/sector.py`) drives clk from the level shifter `ls` (vreg at 1.2 V, its own vclkf instance) and measures after 30 ns of running. The swing is the smallest per-cycle peak-to-peak grid voltage over 10 ns, as a share of the rail. The buffer current is vdd_sbuf plus vdd_vclkf. The edge shift is the peak-to-peak movement of the grid's rising crossings of half the rail, from 5 ns before to 6.25 ns after a 50 mV rail step at 800 MHz, with the trend before the step removed. The driver part is the same figure taken at the small leg's pfet gate.
+The `sector` testbench (`dorac/sector.py`) drives clk from the level shifter `ls` (vreg at 1.2 V, its own vclkf instance) and measures after 30 ns of running. The swing is the smallest per-cycle peak-to-peak grid voltage over 10 ns, as a share of the rail. The buffer current is vdd_sbuf plus vdd_vclkf. The figures below are from `signoff sim signoff/dorac.toml sector --corner tt,ss,ff` on the schematic, run with the earlier grid of sixteen local buffers. The sign-off run with four local buffers and the larger trim capacitor gave 35.0, 36.9 and 36.0 % for the current ratio and 100.3, 91.0 and 106.8 % for the resonant swing at 800 MHz. The edge shift is the peak-to-peak movement of the grid's rising crossings of half the rail, from 5 ns before to 6.25 ns after a 50 mV rail step at 800 MHz, with the trend before the step removed. The driver part is the same figure taken at the small leg's pfet gate.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
