@@ -32,7 +32,7 @@ The level shifter is described in the note on its AC-coupled input (doc/notes). 
 
 ## Results
 
-The figures below are from `signoff sim signoff/dorac.toml ring --corner tt,ss,ff` on the schematic, and the sign-off run gave the same values to the digits shown.
+The figures below are from `signoff sim signoff/dorac.toml ring --corner tt,ss,ff` on the schematic, and the sign-off run gave the same range, overlap, follower gain, rejection and normalised gain to the digits shown.
 
 The ring bench (dorac/ring.py) runs bias, regulator, ring, level shifter on its own vclkf, and an inv_4 input with 30 fF as load. Frequencies are read at the level shifter output after each vctrl level has settled.
 
