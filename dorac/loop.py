@@ -1,8 +1,11 @@
+import math
+import re
+
 import numpy as np
 
 from dorac import characterise, model
 from dorac.measure import crossings, phase_errors, settled_error
-from dorac.spice import SimulationError, read_table
+from dorac.spice import SimulationError, read_operating_point, read_table
 
 N = 16
 F_REF_HZ = 50e6
@@ -13,6 +16,18 @@ RING_START_S = 5e-9
 DAC_OFF_DELAY_S = 20e-9
 CYCLES = 100
 LAST = 40
+
+# largest time step, a fiftieth of the grid period
+STEPS_PER_PERIOD = 50
+# a transient stops after this many times as many time points as its largest steps would take: the runs
+# that reached their end took 1.01 (ss) to 1.07 (tt) times as many
+POINT_LIMIT = 2.5
+
+# The first PROBE_S of the release deck is run first, and the bench stops where it needs more Newton
+# iterations a time point than ITERATIONS_PER_POINT: at that rate the whole loop cannot finish within the
+# bench's time. In a probe of this length tt took 5.7 and ss 2.9 iterations a point, and ff (-40 C) 34.6.
+PROBE_S = 10e-9
+ITERATIONS_PER_POINT = 15
 
 PLL_SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias", "reg", "vclkf", "div23", "divm", "tap")
 SECTOR_BUFFER_SUPPLIES = ("sbuf", "sbuf_vclkf")
@@ -43,7 +58,7 @@ def logic_sources(vdd, levels, edges):
     return "\n".join(lines), nodes
 
 
-def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N):
+def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None):
     vdd = sim.corner.vdd
     m = (n // 2) % 8
     levels = {}
@@ -89,10 +104,14 @@ def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N):
              "vdd_pfd vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_vclkf vdd_div23 vdd_divm "
              "vdd_sbuf vdd_sbuf_vclkf vdd_coilsw vdd_local vdd_tap 0").split()
     lines.append("xdut " + " ".join(nodes.get(port, port) for port in ports) + " dorac")
-    # rshunt ties the DAC's floating nodes, once it is off, to ground through 1 Tohm (1 pA at 1 V) so the time
-    # step does not collapse on them
+    # rshunt puts 1 Tohm from every node to ground (1 pA at 1 V), so that a node that a disabled block leaves
+    # without a DC path cannot collapse the time step
     lines.append(".option method=trap klu rshunt=1e12")
-    step = 1 / (n * F_REF_HZ) / 50
+    for node, volts in (nodesets or {}).items():
+        lines.append(f".nodeset v({node})={volts:.6g}")
+    if stop_s is None:
+        return "\n".join(lines), supplies
+    step = largest_step(n)
     lines.append(f".tran {step:.4e} {stop_s:.6e} 0 {step:.4e}")
     saved = " ".join(f"i(vi_{name})" for name in supplies)
     lines.append(f".save v(ref) v(fb) v(vctrl) v(vreg) v(grid) v(near) {saved}")
@@ -102,16 +121,68 @@ def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N):
 INCLUDES = ("pll_core.spice", "sector.spice", "dorac.spice")
 
 
-def run_loop(sim, presets, stop_s, first_ref_s=None, name="loop", window=None, includes=INCLUDES):
-    circuit, supplies = loop_deck(sim, presets, stop_s, first_ref_s)
-    # the operating point may fall back on a transient; bound it to 1 us of simulated time
-    control = ["optran 1 1 1 100n 1u 0", "run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(ref) v(fb) v(vctrl)"]
+def largest_step(n=N):
+    return 1 / (n * F_REF_HZ) / STEPS_PER_PERIOD
+
+
+def operating_guess(sim, presets, includes=INCLUDES):
+    """node voltages of the whole-loop deck at t = 0, solved at 27 C with the corner's models and supply
+
+    At -40 C (ff) Newton iteration, gmin stepping and source stepping all fail on the deck's operating
+    point, while at 27 C it converges. Its node voltages seed the operating point at the corner's own
+    temperature through .nodeset, which only sets the first Newton guess.
+    """
+    circuit, _ = loop_deck(sim, presets, None)
+    control = "option temp=27\nop\nset filetype=ascii\nwrite loop_guess.raw all"
+    sim.run("loop_guess", circuit, control, includes=includes)
+    return read_operating_point(sim.path("loop_guess.raw"))
+
+
+def iterations_per_point(log):
+    """Newton iterations for each accepted time point, from the rusage lines of an ngspice log"""
+    found = {}
+    for key in ("Transient iterations", "Accepted timepoints"):
+        match = re.search(rf"^{key}\s*=\s*(\d+)\s*$", log, re.M)
+        if not match:
+            raise SimulationError(f"'{key}' is missing from the ngspice log")
+        found[key] = int(match.group(1))
+    if found["Accepted timepoints"] == 0:
+        raise SimulationError("the transient accepted no time point")
+    return found["Transient iterations"] / found["Accepted timepoints"]
+
+
+def probe(sim, presets, nodesets, includes=INCLUDES):
+    """Newton iterations a time point over the first PROBE_S of the release deck"""
+    result, _ = run_loop(sim, presets, PROBE_S, name="loop_probe", includes=includes, nodesets=nodesets,
+                         usage=True)
+    rate = iterations_per_point(result.log)
+    if rate > ITERATIONS_PER_POINT:
+        raise SimulationError(f"the whole-loop deck takes {rate:.1f} Newton iterations a time point over its "
+                              f"first {PROBE_S * 1e9:.0f} ns at {sim.corner.name}, above {ITERATIONS_PER_POINT}: "
+                              "the loop run would not finish within the bench's time")
+    return rate
+
+
+def run_loop(sim, presets, stop_s, first_ref_s=None, name="loop", window=None, includes=INCLUDES, nodesets=None,
+             usage=False):
+    circuit, supplies = loop_deck(sim, presets, stop_s, first_ref_s, nodesets=nodesets)
+    points = math.ceil(POINT_LIMIT * stop_s / largest_step())
+    # the operating point falls back on 1 us of pseudo-transient where Newton iteration, gmin stepping and
+    # source stepping fail, in place of ngspice's default 10 us
+    control = ["optran 0 1 1 100n 1u 0", f"stop after {points}", "run", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {name}.txt v(ref) v(fb) v(vctrl)"]
+    if usage:
+        control.append("rusage all")
     if window:
         start, stop = window
         for supply in supplies:
             control.append(f"meas tran i_{supply} avg i(vi_{supply}) from={start:.6e} to={stop:.6e}")
     result = sim.run(name, circuit, "\n".join(control), includes=includes)
     waves = read_table(sim.path(f"{name}.txt"))
+    reached = waves["time"][-1]
+    if reached < stop_s * (1 - 1e-6):
+        raise SimulationError(f"{name}: the transient stopped at its limit of {points} time points, "
+                              f"at {reached * 1e9:.1f} ns of {stop_s * 1e9:.1f} ns")
     return result, waves
 
 
@@ -133,9 +204,12 @@ def measure(sim, presets=None, includes=INCLUDES):
     vdd = sim.corner.vdd
     threshold = vdd / 2
 
+    nodesets = operating_guess(sim, presets, includes)
+    iterations = probe(sim, presets, nodesets, includes)
+
     # first fb edge after the dividers are released; the same deck without a reference
     _, waves = run_loop(sim, presets, RELEASE_S + 60e-9, name="loop_release",
-                        includes=includes)
+                        includes=includes, nodesets=nodesets)
     fb_edges = crossings(waves["time"], waves["v(fb)"], threshold)
     fb_edges = fb_edges[fb_edges > RELEASE_S + PHASE_ERROR_S + 1e-9]
     if len(fb_edges) == 0:
@@ -145,7 +219,8 @@ def measure(sim, presets=None, includes=INCLUDES):
     # the whole loop from presets, ref leading fb by the phase error
     stop = first_ref + (CYCLES + 0.5) * T_REF_S
     window = (first_ref + (CYCLES - LAST) * T_REF_S, first_ref + CYCLES * T_REF_S)
-    result, waves = run_loop(sim, presets, stop, first_ref_s=first_ref, window=window, includes=includes)
+    result, waves = run_loop(sim, presets, stop, first_ref_s=first_ref, window=window, includes=includes,
+                             nodesets=nodesets)
     t = waves["time"]
     ref_edges = crossings(t, waves["v(ref)"], threshold)
     fb_edges = crossings(t, waves["v(fb)"], threshold)
@@ -157,10 +232,11 @@ def measure(sim, presets=None, includes=INCLUDES):
         return sum(result[f"i_{name}"] for name in names) * vdd
 
     # model against transistors on the response to the starting phase error
-    vctrl_release = float(np.interp(RELEASE_S + DAC_OFF_DELAY_S, t, waves["v(vctrl)"]))
+    # vctrl 1 ns before the first reference edge: the first pump pulse moves it by Icp R at once
+    vctrl_start = float(np.interp(first_ref - 1e-9, t, waves["v(vctrl)"]))
     comparison = {}
     if parameters is not None:
-        share = model_error(parameters, presets, vctrl_release, errors[:CYCLES])
+        share = model_error(parameters, presets, vctrl_start, errors[:CYCLES])
         comparison = {"model_error_pct": 100 * share}
 
     last_fb = fb_edges[fb_edges > window[0]]
@@ -177,5 +253,6 @@ def measure(sim, presets=None, includes=INCLUDES):
         "preset_icp_code": presets["icp_code"],
         "preset_vctrl_v": presets["vctrl_v"],
         **comparison,
+        "probe_iterations_per_point": iterations,
         "cpu_s": sim.cpu_seconds,
     }

@@ -280,8 +280,9 @@ def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None):
     lines.append(pump_line([levels[bit] for bit in bits(ICP_CODE, 4)], "high"))
     lines.append("xlpf vctrl low dacout vdd_lpf 0 lpf")
 
-    # The disabled dac is stood in for by about 1.7 pF of MIM, close to its output capacitance, because its
-    # idle transistors would triple the run time. Its leakage is read on its own by dac_leakage.
+    # The disabled dac is stood in for by about 1.7 pF of MIM, close to the output capacitance of the R-2R
+    # ladder with its switches off (1.65 pF at tt), so that each mismatch sample does not carry its idle
+    # devices. Its leakage is read on its own by dac_leakage.
     lines.append("xdac_load dacout 0 sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5 MF=1 m=1")
 
     # wire loads, and the regulator input with its wire on vctrl

@@ -159,6 +159,37 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def read_operating_point(path):
+    """node voltages of an ngspice ascii raw file holding one operating point
+
+    Returns {node: volts} for the circuit's nodes: currents and the internal nodes that devices add
+    (names starting with m. or holding # before their end) are left out. Kit cell nodes such as a_27_47#
+    are kept.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise SimulationError(f"{path}: not an ascii raw file") from error
+    names = [lines[start + k].split("\t")[2] for k in range(count)]
+    numbers = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+    if len(numbers) != count:
+        raise SimulationError(f"{path}: {count} names for {len(numbers)} values")
+    nodes = {}
+    for name, number in zip(names, numbers):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if name.startswith(("i(", "m.")) or ("#" in name and not name.endswith("#")):
+            continue
+        nodes[name] = float(number)
+    return nodes
+
+
 def print_figures(bench, figures):
     """a dict, or a list of (name, value) pairs where a name repeats (one figure for each N)"""
     pairs = figures.items() if isinstance(figures, dict) else figures

@@ -20,7 +20,7 @@ Leaf cells are xschem schematics in `xschem/`. The PLL core (`spice/pll_core.spi
 | `pfd` | tri-state PFD of kit flip-flops, 278 ps reset overlap at tt, `near` window about 157 ps, `ref_lost` stops the pump, `arm` low holds it clear | ref fb arm up upb dn dnb near ref_lost vdd vss |
 | `cp` | current-steering pump with a unity-gain replica buffer, Icp = 7.5 uA x (2 + code) from VDD/4 across the filter's resistor type | up upb dn dnb icp0..icp3 en ibias vctrl vdd vss |
 | `lpf` | R 4.0 kOhm (res_high_po), C1 114.5 pF and C2 2.0 pF (MIM), preset switches with dummies | vctrl preset dacout vdd vss |
-| `dac` | 6-bit resistor string from 0.42 to 0.76 of the rail, on only while presetting | code0..code5 en dacout vdd vss |
+| `dac` | 6-bit R-2R ladder of 560 Ohm units from 0.42 to 0.76 of the rail, on only while presetting, every node tied to `dacout` through resistors when off | code0..code5 en dacout vdd vss |
 | `bias` | constant-gm bias with start-up, 10 uA outputs | en ibias_cp ibias_reg ibias_ls vdd vss |
 | `reg` | folded-cascode error amplifier, PMOS pass device, 300 pF on vreg | vin vreg en ibias vdd vss |
 | `ring` | three-stage inverter ring on vreg with a 3-bit MIM band bank per stage (band 0 fastest) | vreg band0 band1 band2 en out vss |

@@ -11,3 +11,5 @@ Not found yet. The node is inside a kit cell, whose SPICE has no junction areas,
 ## Fix
 
 None yet. The row `lock` stays on the pending list for ss.
+
+With the R-2R DAC in place of the string DAC and nothing else changed, the loop bench at ss ran its 100 reference cycles through (`signoff sim signoff/dorac.toml loop --corner ss`, 2892 s of CPU) and the message was not met again. Whether the string DAC's idle nodes set the time step that made the flip-flop node fail was not shown.

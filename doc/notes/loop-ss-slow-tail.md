@@ -1,0 +1,15 @@
+# Whole loop at ss: the phase error settles too slowly
+
+## Seen
+
+The loop bench at ss (`signoff sim signoff/dorac.toml loop --corner ss`, R-2R DAC, schematic; band 0, DAC code 35, pump code 3) ran its 100 reference cycles and printed `lock_error_ps` 157.9 against 100. The phase error fell from 1940 ps through zero at cycle 10, undershot to -255 ps at cycle 24 and crept back to -110 ps at cycle 100, about 1 % a cycle.
+
+At tt the error held between -59 and -71 ps from cycle 40 to cycle 100 (`lock_error_ps` 68.5, met), so the transistor loop sits about 60 ps from zero there too.
+
+## Cause
+
+Not found yet. The loop model with the parameters measured on the same blocks at ss, started from the same vctrl, undershoots only to -81 ps and is within 10 ps of zero by cycle 70; its largest difference from the transistor run is 9.7 % of the starting error. Both the larger undershoot and the slow tail point at a charge that the model does not have, such as a static offset between the pump's up and down charge per cycle or leakage on vctrl at 125 C, or at a pump gain that falls for small phase errors. None of these has been measured on its own yet.
+
+## Fix
+
+None yet. The row `lock` stays on the pending list for ss with 158 ps.
