@@ -393,6 +393,7 @@ def _ring_run(sim, name, levels, fastest_hz):
     """one ring transient through a list of (band, vctrl, settle, read) levels, the band inputs
     switched through kit buffers; returns the frequency in Hz read at each level"""
     from dorac import ring
+    from dorac.characterise import VREG_START_SHORTFALL_V
 
     vdd = sim.corner.vdd
     circuit = ring.chain(sim, 0, "vctrl vctrl 0 pwl(VCTRL)")
@@ -414,7 +415,10 @@ def _ring_run(sim, name, levels, fastest_hz):
         time += settle + read
 
     circuit = circuit.replace("VCTRL", " ".join(f"{t:.6e} {v:.4f}" for t, v in vctrl_points))
-    lines = [circuit]
+    # vreg starts just below its first level, as in the model bench's tuning runs: with the ring still
+    # disabled at the operating point, nothing loads the regulator, and under mismatch the operating point
+    # put vreg at 1.62 V, which the ring then took 200 ns to discharge
+    lines = [circuit, f".ic v(vreg)={levels[0][1] - VREG_START_SHORTFALL_V:.4f}"]
     for k in range(3):
         points = " ".join(f"{t:.6e} {bit * vdd:.4f}" for t, bit in band_points[k])
         lines.append(f"vs_band{k} s_band{k} 0 pwl({points})")

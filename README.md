@@ -42,7 +42,7 @@ Every figure below comes from the schematics (every block as transistors, with j
 | range_low (slowest band at vctrl 0.80 V) | 400 MHz or less | 282 | 244 | 355 | ring bench, schematic |
 | range_high (fastest band at vctrl 1.30 V) | 800 MHz or more | 1482 | 1143 | 1920 | ring bench, schematic |
 | band_overlap | 10 % or more | 91.9 | 80.8 | 96.9 | ring bench, schematic |
-| spur, worst N and worst of 10 mismatch samples | -35 dBc or less | -47.9 | | | pump bench, schematic |
+| spur, worst N and worst of 10 mismatch samples | -35 dBc or less | -47.9 | | | pump bench (`signoff sim signoff/dorac.toml pump --corner tt --samples 10`, after the fix in `doc/notes/pump-survey-vreg-start.md`), schematic |
 | buffer_current (resonant over bypass at 700 MHz) | 80 % or less | 35.0 | 36.9 | 36.0 | sector bench, schematic |
 | swing_resonant at 700 MHz | 90 % or more | 108.0 | 100.4 | 113.3 | sector bench, schematic |
 | swing_bypass at 700 MHz | 90 % or more | 96.2 | 91.1 | 99.6 | sector bench, schematic |
@@ -50,15 +50,15 @@ Every figure below comes from the schematics (every block as transistors, with j
 | swing_resonant_800 (project row) | 90 % or more | 100.3 | 91.0 | 106.8 | sector bench, schematic |
 | bandwidth, every N from 8 to 16 | 1.5 to 3.0 MHz | 1.95 to 2.36 | 1.88 to 2.28 | 1.81 to 2.40 | model bench, model |
 | phase_margin, every N | 55 deg or more | 62.0 | 59.5 | 61.6 | model bench, model |
-| relock, every N | 2.0 us or less | 1.46 | 1.64 | 1.14 | model bench, model |
+| relock, every N | 2.0 us or less | 1.36 | 1.66 | 1.16 | model bench, model |
 | jitter | 12 ps rms or less | not built | | | |
-| lock_typical (largest PFD error, last 40 reference cycles, tt only) | 100 ps or less | 47 over cycles 38 to 78, run stopped at 1.647 us | | | loop bench, schematic |
-| lock (every corner) | 100 ps or less | as lock_typical | run stopped at 388 ns | not confirmed | loop bench, schematic |
-| model_agreement | 20 % or less | no figure | no figure | not confirmed | loop bench, schematic and model |
-| power at 800 MHz, sector excluded | 14 mW or less | no figure (2.41 in a development run) | | | loop bench, schematic |
+| lock_typical (largest PFD error, last 40 reference cycles, tt only) | 100 ps or less | 68.5 | | | loop bench, schematic |
+| lock (every corner) | 100 ps or less | 68.5 | 157.9 | no run (the bench stops after its probe) | loop bench, schematic |
+| model_agreement (on the starting error, not yet a step on the locked loop) | 20 % or less | 23.4 | 9.7 | no run | loop bench, schematic and model |
+| power at 800 MHz, sector excluded | 14 mW or less | 2.42 (21.96 with the sector buffer) | | | loop bench, schematic |
 | deterministic_jitter | 10 ps or less | not built | | | |
 
-The stretch rows are printed and gate nothing: the resonant buffer current is 35.0 to 36.9 % of bypass (stretch 50 %, met), and relock is 1.14 to 1.64 us (stretch 1 us, missed).
+The stretch rows are printed and gate nothing: the resonant buffer current is 35.0 to 36.9 % of bypass (stretch 50 %, met), and the worst relock of each corner is 1.16 to 1.66 us (stretch 1 us, missed).
 
 Every signed bench simulates the transistor netlists that xschem writes from the schematics, through `$SIGNOFF_NETLIST`. No behavioural block stands in any signed bench. The only ideal element is the coil, a pi model of 14.6 nH with a Q of 11 at 600 MHz (`spice/sector.spice`), and the benches drive clocks and codes through kit cells.
 
@@ -71,7 +71,7 @@ Every signed bench simulates the transistor netlists that xschem writes from the
 | `sbuf`, `coilsw` | sector, loop |
 | `div23`, `divm` | dividers, loop |
 
-The whole transistor loop runs at N = 16 in resonant mode from the codes that the loop model chooses on the measured blocks (band 3, DAC code 31, pump code 2 at tt), with the reference placed 2 ns ahead of the first fb edge after the dividers are released. In the sign-off run at tt the phase error fell from 1943 ps to below 100 ps in 17 reference cycles and stayed between -13 and -47 ps from cycle 28 to cycle 78. The transient then stopped at 1.647 us, before its 100 cycles, with "Timestep too small" on a node of the idle DAC, so the row `lock_typical` is not met in sign-off and stands in `signoff/pending` with that figure. At ss the run stopped at 388 ns inside a PFD flip-flop. The run at tt took 42 minutes of CPU for its 1.6 us, after 4 minutes of block measurements and 3 minutes for the release run. A development run of the same loop at tt (`dev/loop_dev.py`, DAC code 32, 60 cycles, schematic) drew 2.41 mW of PLL power and 22.1 mW with the sector buffer.
+The whole transistor loop runs at N = 16 in resonant mode from the codes that the loop model chooses on the measured blocks (band 3, DAC code 31, pump code 2 at tt; band 0, DAC code 35, pump code 3 at ss), with the reference placed 2 ns ahead of the first fb edge after the dividers are released, for 100 reference cycles. At tt the phase error fell from 1946 ps to below 100 ps in 18 reference cycles and held between -59 and -71 ps from cycle 40 to cycle 100, so the row `lock_typical` is met with 68.5 ps. At ss it fell through zero at cycle 10, undershot to -255 ps and crept back only to -110 ps by cycle 100 (157.9 ps over the last 40 cycles), so the row `lock` stands pending for ss (`doc/notes/loop-ss-slow-tail.md`). At ff the deck needs 34.6 Newton iterations for each time point where tt needs 5.7, which would put the run near 12 hours of CPU, so the bench stops after a 10 ns probe and `lock` stands pending for ff too (`doc/notes/loop-ff-operating-point.md`). The run at tt took 3672 s of CPU in all (block measurements, 27 C seed, probe, release run and the 2.1 us loop), and the one at ss 3108 s.
 
 ## Use
 
