@@ -52,8 +52,8 @@ Every figure below comes from the schematics (every block as transistors, with j
 | phase_margin, every N | 55 deg or more | 62.0 | 59.5 | 61.6 | model bench, model |
 | relock, every N | 2.0 us or less | 1.36 | 1.66 | 1.16 | model bench, model |
 | jitter | 12 ps rms or less | not built | | | |
-| lock_typical (largest PFD error, last 40 reference cycles, tt only) | 100 ps or less | 68.5 | | | loop bench, schematic |
-| lock (every corner) | 100 ps or less | 68.5 | 157.9 | no run (the bench stops after its probe) | loop bench, schematic |
+| lock_typical (largest PFD error, last 40 reference cycles, tt only) | 100 ps or less | 68.4 | | | loop bench, schematic |
+| lock (every corner) | 100 ps or less | 68.4 | 158.0 | no run (the bench stops after its probe) | loop bench, schematic |
 | model_agreement (on the starting error, not yet a step on the locked loop) | 20 % or less | 23.4 | 9.7 | no run | loop bench, schematic and model |
 | power at 800 MHz, sector excluded | 14 mW or less | 2.42 (21.96 with the sector buffer) | | | loop bench, schematic |
 | deterministic_jitter | 10 ps or less | not built | | | |
@@ -71,7 +71,7 @@ Every signed bench simulates the transistor netlists that xschem writes from the
 | `sbuf`, `coilsw` | sector, loop |
 | `div23`, `divm` | dividers, loop |
 
-The whole transistor loop runs at N = 16 in resonant mode from the codes that the loop model chooses on the measured blocks (band 3, DAC code 31, pump code 2 at tt; band 0, DAC code 35, pump code 3 at ss), with the reference placed 2 ns ahead of the first fb edge after the dividers are released, for 100 reference cycles. At tt the phase error fell from 1946 ps to below 100 ps in 18 reference cycles and held between -59 and -71 ps from cycle 40 to cycle 100, so the row `lock_typical` is met with 68.5 ps. At ss it fell through zero at cycle 10, undershot to -255 ps and crept back only to -110 ps by cycle 100 (157.9 ps over the last 40 cycles), so the row `lock` stands pending for ss (`doc/notes/loop-ss-slow-tail.md`). At ff the deck needs 34.6 Newton iterations for each time point where tt needs 5.7, which would put the run near 12 hours of CPU, so the bench stops after a 10 ns probe and `lock` stands pending for ff too (`doc/notes/loop-ff-operating-point.md`). The run at tt took 3672 s of CPU in all (block measurements, 27 C seed, probe, release run and the 2.1 us loop), and the one at ss 3108 s.
+The whole transistor loop runs at N = 16 in resonant mode from the codes that the loop model chooses on the measured blocks (band 3, DAC code 31, pump code 2 at tt; band 0, DAC code 35, pump code 3 at ss), with the reference placed 2 ns ahead of the first fb edge after the dividers are released, for 100 reference cycles. At tt the phase error fell from 1946 ps to below 100 ps in 18 reference cycles and held between -59 and -71 ps from cycle 40 to cycle 100, so the row `lock_typical` is met with 68.4 ps. At ss it fell through zero at cycle 10, undershot to -255 ps and crept back only to -110 ps by cycle 100 (158.0 ps over the last 40 cycles), so the row `lock` stands pending for ss (`doc/notes/loop-ss-slow-tail.md`). At ff the deck needs 34.6 Newton iterations for each time point where tt needs 5.7, which would put the run near 12 hours of CPU, so the bench stops after a 10 ns probe and `lock` stands pending for ff too (`doc/notes/loop-ff-operating-point.md`). The run at tt took 3672 s of CPU in all (block measurements, 27 C seed, probe, release run and the 2.1 us loop), and the one at ss 3108 s.
 
 ## Use
 
