@@ -25,7 +25,7 @@ POINT_LIMIT = 2.5
 
 # The first PROBE_S of the release deck is run first, and the bench stops where it needs more Newton
 # iterations a time point than ITERATIONS_PER_POINT: at that rate the whole loop cannot finish within the
-# bench's time. In a probe of this length tt took 5.7 and ss 2.9 iterations a point, and ff (-40 C) 34.6.
+# bench's time. In the sign-off run the probe took 4.6 iterations a point at tt, 3.0 at ss and 34.6 at ff (-40 C).
 PROBE_S = 10e-9
 ITERATIONS_PER_POINT = 15
 

@@ -71,7 +71,7 @@ Every signed bench simulates the transistor netlists that xschem writes from the
 | `sbuf`, `coilsw` | sector, loop |
 | `div23`, `divm` | dividers, loop |
 
-The whole transistor loop runs at N = 16 in resonant mode from the codes that the loop model chooses on the measured blocks (band 3, DAC code 31, pump code 2 at tt; band 0, DAC code 35, pump code 3 at ss), with the reference placed 2 ns ahead of the first fb edge after the dividers are released, for 100 reference cycles. At tt the phase error fell from 1946 ps to below 100 ps in 18 reference cycles and held between -59 and -71 ps from cycle 40 to cycle 100, so the row `lock_typical` is met with 68.4 ps. At ss it fell through zero at cycle 10, undershot to -255 ps and crept back only to -110 ps by cycle 100 (158.0 ps over the last 40 cycles), so the row `lock` stands pending for ss (`doc/notes/loop-ss-slow-tail.md`). At ff the deck needs 34.6 Newton iterations for each time point where tt needs 5.7, which would put the run near 12 hours of CPU, so the bench stops after a 10 ns probe and `lock` stands pending for ff too (`doc/notes/loop-ff-operating-point.md`). The run at tt took 3672 s of CPU in all (block measurements, 27 C seed, probe, release run and the 2.1 us loop), and the one at ss 3108 s.
+The whole transistor loop runs at N = 16 in resonant mode from the codes that the loop model chooses on the measured blocks (band 3, DAC code 31, pump code 2 at tt; band 0, DAC code 35, pump code 3 at ss), with the reference placed 2 ns ahead of the first fb edge after the dividers are released, for 100 reference cycles. At tt the phase error fell from 1946 ps to below 100 ps in 18 reference cycles and held between -59 and -71 ps from cycle 40 to cycle 100, so the row `lock_typical` is met with 68.4 ps. At ss it fell through zero at cycle 10, undershot to -255 ps and crept back only to -110 ps by cycle 100 (158.0 ps over the last 40 cycles), so the row `lock` stands pending for ss (`doc/notes/loop-ss-slow-tail.md`). At ff the deck needs 34.6 Newton iterations for each time point where tt needs 4.6 (sign-off run, probe figure `probe_iterations_per_point`), which would put the run near 12 hours of CPU, so the bench stops after a 10 ns probe and `lock` stands pending for ff too (`doc/notes/loop-ff-operating-point.md`). The run at tt took 3672 s of CPU in all (block measurements, 27 C seed, probe, release run and the 2.1 us loop), and the one at ss 3108 s.
 
 ## Use
 

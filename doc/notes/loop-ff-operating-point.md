@@ -11,6 +11,6 @@ The kit's standard cells at -40 C. A deck of the R-2R DAC alone with its six cod
 ## Fix
 
 1. The loop bench first solves the deck at 27 C with the corner's models and supply (`option temp=27`) and gives every node voltage of that solution to the corner's run as `.nodeset`. At ss (125 C) the transient's operating point then converges by plain Newton iteration in about 10 s. At ff it still does not: plain Newton, gmin and source stepping fail again, and ngspice falls back on its transient operating point, which the bench bounds at 1 us of simulated time (`optran 0 1 1 100n 1u 0`) in place of the default 10 us. That took about 4 minutes.
-2. After it, the ff transient is the obstacle. The first 10 ns of the release deck took 34.6 Newton iterations for each accepted time point at ff, with 274 of 826 time points rejected, against 5.7 at tt and 2.9 at ss; 40 ns took 837 s of CPU, which puts the 2.1 us loop run near 12 hours. The bench now runs those first 10 ns as a probe and stops with an error above 15 iterations a point, so the ff run ends in bounded time and the row `lock` stays pending for ff.
+2. After it, the ff transient is the obstacle. The first 10 ns of the release deck took 34.6 Newton iterations for each accepted time point at ff, with 274 of 826 time points rejected, against 5.7 at tt and 2.9 at ss in the same probe run by hand on the deck without the 27 C seed (4.6 and 3.0 in the sign-off run); 40 ns took 837 s of CPU, which puts the 2.1 us loop run near 12 hours. The bench now runs those first 10 ns as a probe and stops with an error above 15 iterations a point, so the ff run ends in bounded time and the row `lock` stays pending for ff.
 
 The cause of the slow ff transient is not found yet; the same kit cells are the first suspects.
