@@ -4,7 +4,7 @@ SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all netlist venv test signoff loop clean
+.PHONY: all netlist venv test signoff loop loop-whole clean
 
 all: netlist
 
@@ -35,6 +35,10 @@ signoff: venv netlist
 
 loop: venv netlist
 	signoff sim signoff/dorac.toml loop --corner tt
+
+# the whole transistor loop from presets, about an hour of CPU; not run by CI
+loop-whole: venv netlist
+	DORAC_LOOP_WHOLE=1 signoff sim signoff/dorac.toml loop --corner tt --out build/signoff/loop-whole
 
 clean:
 	rm -rf build

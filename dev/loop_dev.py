@@ -43,7 +43,7 @@ def main(argv):
         includes.append("sector.spice")
     sim = Simulator(folder, header, netlist, Corner("tt", "tt", 1.8, 27))
     presets = {"band": band, "vctrl_v": float("nan"), "dac_code": dac_code, "icp_code": icp_code}
-    figures = loop.measure(sim, presets=presets, includes=tuple(includes))
+    figures = loop.whole_loop(sim, presets=presets, includes=tuple(includes))
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
 

@@ -1,37 +1,78 @@
 import math
+import os
 import re
 
 import numpy as np
 
-from dorac import characterise, model
-from dorac.measure import crossings, phase_errors, settled_error
+from dorac import characterise, model, ring
+from dorac.measure import (crossings, indexed_errors, largest_difference, mean_power, phase_errors,
+                           ripple_jitter, settled_error)
 from dorac.spice import SimulationError, read_operating_point, read_table
 
 N = 16
 F_REF_HZ = 50e6
 T_REF_S = 1 / F_REF_HZ
+EDGE_S = 50e-12
+
+# make loop-whole sets this to run the whole transistor loop from presets in place of the three runs
+WHOLE_RUN = "DORAC_LOOP_WHOLE"
+
+# settling run and the whole run: preset codes, 2 ns of phase error, 100 reference cycles
 PHASE_ERROR_S = 2e-9
 RELEASE_S = 60e-9
 RING_START_S = 5e-9
 DAC_OFF_DELAY_S = 20e-9
 CYCLES = 100
 LAST = 40
+SETTLING_STEP_S = float(os.environ.get('DEV_SETTLING_STEP', '500e-12'))
 
-# largest time step, a fiftieth of the grid period
-STEPS_PER_PERIOD = 50
-# a transient stops after this many times as many time points as its largest steps would take: the runs
-# that reached their end took 1.01 (ss) to 1.07 (tt) times as many
+# oscillator fit: a rising vctrl staircase in the chosen band around the model's locking vctrl
+FIT_SPAN_V = 0.15
+FIT_LEVELS = 7
+FIT_RESIDUAL = 0.01
+FIT_TABLE_POINTS = 13
+
+# lock start on transistors
+LOCK_RING_START_S = 0.5e-9
+LOCK_RELEASE_S = 10e-9
+LEAD_S = 200e-9
+LEAD_STEPS = 25
+RESTART_S = 3e-9
+STEP_S = 300e-12
+STEP_CYCLES = 10
+
+# ripple run; the rail is fed through SOURCE_OHM
+RIPPLE_HZ = 80e6
+RIPPLE_V = 0.05
+RIPPLE_PERIODS = 8
+RIPPLE_SKIPPED = 1
+SOURCE_OHM = 0.1
+LOCK_STEPS = 50
+JITTER_STEPS = 200
+
+# whole run: a transient stops after POINT_LIMIT times the time points its largest steps would take
+# (the runs that ended took 1.01 to 1.07 times), and after a PROBE_S probe above ITERATIONS_PER_POINT
 POINT_LIMIT = 2.5
-
-# The first PROBE_S of the release deck is run first, and the bench stops where it needs more Newton
-# iterations a time point than ITERATIONS_PER_POINT: at that rate the whole loop cannot finish within the
-# bench's time. In the sign-off run the probe took 4.6 iterations a point at tt, 3.0 at ss and 34.6 at ff (-40 C).
 PROBE_S = 10e-9
 ITERATIONS_PER_POINT = 15
 
 PLL_SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias", "reg", "vclkf", "div23", "divm", "tap")
 SECTOR_BUFFER_SUPPLIES = ("sbuf", "sbuf_vclkf")
 SECTOR_SUPPLIES = ("coilsw", "local")
+SUPPLIES = PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES + SECTOR_SUPPLIES
+SETTLING_SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias", "reg", "divm")
+
+DORAC_PORTS = ("ref arm en_bias en_reg en_ring en_ls en_cp preset dac_en "
+               "code0 code1 code2 code3 code4 code5 icp0 icp1 icp2 icp3 band0 band1 band2 "
+               "m0 m1 m2 odd div_rstb strong en_sbuf coil_on near ref_lost vctrl vreg fb grid "
+               "vdd_pfd vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_vclkf vdd_div23 vdd_divm "
+               "vdd_sbuf vdd_sbuf_vclkf vdd_coilsw vdd_local vdd_tap 0").split()
+SETTLING_PORTS = ("ref arm en_bias en_reg en_cp preset dac_en code0 code1 code2 code3 code4 code5 "
+                  "icp0 icp1 icp2 icp3 div_rstb near ref_lost vctrl vreg fb "
+                  "vdd_pfd vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_divm 0").split()
+INCLUDES = ("pll_core.spice", "sector.spice", "dorac.spice")
+SETTLING_INCLUDES = ("pll_settling.spice",)
+FILTER_NODE = "xdut.xcore.xlpf.nc1"
 
 
 def bits(value, width):
@@ -44,23 +85,24 @@ def logic_sources(vdd, levels, edges):
     Constant bits share one buffer for each level, to keep the device count of the whole-loop deck down.
     Returns the source lines and the node that drives each input.
     """
-    lines = ["vlogic logic 0 {vdd}"]
+    lines = [f"vlogic logic 0 {vdd}"]
     for level in (0, 1):
         lines.append(f"vs_tie{level} s_tie{level} 0 {level * vdd:.4f}")
         lines.append(f"xb_tie{level} s_tie{level} 0 0 logic logic tie{level} sky130_fd_sc_hd__buf_2")
     nodes = {name: f"tie{level}" for name, level in levels.items()}
     for name, (start, switch_time) in edges.items():
         end = 1 - start
-        lines.append(f"vs_{name} s_{name} 0 pwl(0 {start * vdd:.4f} {switch_time:.4e} {start * vdd:.4f} "
-                     f"{switch_time + 50e-12:.4e} {end * vdd:.4f})")
+        if switch_time is None:
+            lines.append(f"vs_{name} s_{name} 0 {start * vdd:.4f}")
+        else:
+            lines.append(f"vs_{name} s_{name} 0 pwl(0 {start * vdd:.4f} {switch_time:.4e} {start * vdd:.4f} "
+                         f"{switch_time + EDGE_S:.4e} {end * vdd:.4f})")
         lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} sky130_fd_sc_hd__buf_2")
         nodes[name] = name
     return "\n".join(lines), nodes
 
 
-def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None):
-    vdd = sim.corner.vdd
-    m = (n // 2) % 8
+def code_levels(presets, n=N):
     levels = {}
     for k, bit in enumerate(bits(presets["band"], 3)):
         levels[f"band{k}"] = bit
@@ -68,15 +110,505 @@ def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None):
         levels[f"code{k}"] = bit
     for k, bit in enumerate(bits(presets["icp_code"], 4)):
         levels[f"icp{k}"] = bit
-    for k, bit in enumerate(bits(m, 3)):
+    for k, bit in enumerate(bits((n // 2) % 8, 3)):
         levels[f"m{k}"] = bit
     levels["odd"] = n % 2
     resonant = 1 if n >= 12 else 0
-    levels.update(en_bias=1, en_reg=1, en_ls=1, en_sbuf=1, coil_on=resonant, strong=1 - resonant)
+    levels.update(en_bias=1, en_reg=1, en_ls=1, en_sbuf=1, en_cp=1, coil_on=resonant, strong=1 - resonant)
+    return levels
+
+
+def reference_source(vdd, first_ref_s):
+    """the source idles high so ref idles low; ref rises a kit inverter delay after first_ref_s"""
+    if first_ref_s is None:
+        return [f"vs_ref s_ref 0 {vdd}", "xb_ref s_ref 0 0 logic logic ref sky130_fd_sc_hd__inv_2"]
+    return [f"vs_ref s_ref 0 pulse({vdd} 0 {first_ref_s:.6e} {EDGE_S:.0e} {EDGE_S:.0e} "
+            f"{T_REF_S / 2 - EDGE_S:.4e} {T_REF_S:.4e})",
+            "xb_ref s_ref 0 0 logic logic ref sky130_fd_sc_hd__inv_2"]
+
+
+def grid_step(n=N, steps=LOCK_STEPS):
+    return 1 / (n * F_REF_HZ) / steps
+
+
+# settling run: oscillator and dividers behavioural, fitted at the corner
+
+def ring_fit(sim, band, centre_v):
+    """grid frequency and ring current against vreg on the ring bench's chain, in the chosen band"""
+    vctrls = [round(float(v), 4) for v in centre_v + np.linspace(-FIT_SPAN_V, FIT_SPAN_V, FIT_LEVELS)]
+    start = ring.START_LEVEL_S
+    stop = start + len(vctrls) * (ring.SETTLE_S + ring.READ_S)
+    vctrl = f"vctrl vctrl 0 pwl({ring.staircase(vctrls, start)})"
+    circuit = ring.chain(sim, band, vctrl).replace("xring vreg ", "vm_ring vreg vreg_ring 0\nxring vreg_ring ")
+    if "vm_ring" not in circuit:
+        raise SimulationError("ring supply meter not placed")
+    step = ring.max_step(1.3 * N * F_REF_HZ * (1 + 3 * FIT_SPAN_V))
+    control = [f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", "set wr_singlescale", "set wr_vecnames",
+               "wrdata loop_fit.txt v(ls_out) v(vreg) v(vclk) i(vm_ring)"]
+    sim.run("loop_fit", circuit, "\n".join(control))
+    table = read_table(sim.path("loop_fit.txt"))
+    points = ring.read_points(table, ring.windows(len(vctrls), start))
+    vreg = np.array([p["vreg"] for p in points])
+    frequency = np.array([p["frequency"] for p in points])
+    current = np.array([float(np.mean(table["i(vm_ring)"][p["keep"]])) for p in points])
+    if np.any(np.diff(vreg) <= 0) or np.any(np.diff(frequency) <= 0):
+        raise SimulationError("ring frequency or vreg does not rise with vctrl in the fit run")
+    if np.any(current <= 0):
+        raise SimulationError("the ring draws no current from vreg in the fit run")
+
+    # quadratic in vreg; its residual at the measured points is the fit's own figure
+    coefficients = np.polyfit(vreg, frequency, 2)
+    residual = float(np.max(np.abs(np.polyval(coefficients, vreg) / frequency - 1)))
+    if residual > FIT_RESIDUAL:
+        raise SimulationError(f"the quadratic fit of frequency against vreg departs {100 * residual:.2f} %")
+    target = N * F_REF_HZ
+    if not frequency[0] < target < frequency[-1]:
+        raise SimulationError(f"the fit run spans {frequency[0] / 1e6:.1f} to {frequency[-1] / 1e6:.1f} MHz, "
+                              f"not {target / 1e6:.0f} MHz")
+    by_vctrl = np.polyfit(vctrls, frequency, 2)
+    roots = [r.real for r in np.roots(by_vctrl - np.array([0, 0, target])) if abs(r.imag) < 1e-12]
+    roots = [r for r in roots if vctrls[0] <= r <= vctrls[-1]]
+    if len(roots) != 1:
+        raise SimulationError("no single locking vctrl inside the fit run")
+    vctrl_lock = float(roots[0])
+    return {
+        "vctrl": np.array(vctrls),
+        "vreg": vreg,
+        "frequency": frequency,
+        "current": current,
+        "coefficients": coefficients,
+        "residual": residual,
+        "vctrl_lock": vctrl_lock,
+        "vreg_lock": float(np.interp(vctrl_lock, vctrls, vreg)),
+        "current_lock": float(np.interp(vctrl_lock, vctrls, current)),
+    }
+
+
+def osc_divider(vdd, fit, delay_s, n=N):
+    """fb from the fitted tuning through vreg; the gate opens on the first oscillator fall after rstb,
+    so the first fb edge follows a whole oscillator cycle as the divider's does"""
+    vreg = np.linspace(fit["vreg"][0], fit["vreg"][-1], FIT_TABLE_POINTS)
+    frequency = np.polyval(fit["coefficients"], vreg) / n
+    current = ", ".join(f"{v:.5f}, {i:.5e}" for v, i in zip(fit["vreg"], fit["current"]))
+    return "\n".join([
+        ".subckt osc_divider vreg rstb fb vdd vss",
+        f".model osc_table d_osc(cntl_array=[{' '.join(f'{v:.5f}' for v in vreg)}] "
+        f"freq_array=[{' '.join(f'{f:.6e}' for f in frequency)}] duty_cycle=0.5 init_phase=0 "
+        f"rise_delay={delay_s:.4e} fall_delay={delay_s:.4e})",
+        f".model osc_in adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)",
+        ".model osc_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model osc_gate d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 "
+        "fall_delay=1e-12)",
+        ".model osc_and d_and(rise_delay=1e-12 fall_delay=1e-12)",
+        f".model osc_out dac_bridge(out_low=0 out_high={vdd:.4f} t_rise={EDGE_S:.0e} t_fall={EDGE_S:.0e})",
+        "aosc vreg dosc osc_table",
+        "ain [rstb] [drstb] osc_in",
+        "ainv dosc doscb osc_inv",
+        "agate drstb doscb null null dopen null osc_gate",
+        "aand [dosc dopen] dfb osc_and",
+        "aout [dfb] [fbraw] osc_out",
+        f"bring vreg vss i = pwl(v(vreg), {current})",
+        "xbuf fbraw vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
+        "cw_fbraw fbraw vss 5f",
+        ".ends osc_divider",
+    ])
+
+
+def settling_deck(sim, presets, fit, delay_s, stop_s, first_ref_s=None):
+    vdd = sim.corner.vdd
+    levels = code_levels(presets)
+    edges = {
+        "preset": (1, RELEASE_S),
+        "dac_en": (1, RELEASE_S + DAC_OFF_DELAY_S),
+        "div_rstb": (0, RELEASE_S),
+        "arm": (0, RELEASE_S),
+    }
+    lines = [f"vrail rail 0 {vdd}"]
+    lines += [f"vi_{name} rail vdd_{name} 0" for name in SETTLING_SUPPLIES]
+    sources, nodes = logic_sources(vdd, levels, edges)
+    lines.append(sources)
+    lines += reference_source(vdd, first_ref_s)
+    lines.append("xdut " + " ".join(nodes.get(port, port) for port in SETTLING_PORTS) + " pll_settling")
+    lines.append(osc_divider(vdd, fit, delay_s))
+    lines.append(".option method=trap klu rshunt=1e12")
+    if os.environ.get("DEV_BYPASS"):
+        lines.append(".option bypass=1")
+    lines.append(f".tran {SETTLING_STEP_S:.4e} {stop_s:.6e} 0 {SETTLING_STEP_S:.4e}")
+    return "\n".join(lines)
+
+
+def run_settling(sim, name, presets, fit, delay_s, stop_s, first_ref_s=None):
+    circuit = settling_deck(sim, presets, fit, delay_s, stop_s, first_ref_s)
+    control = ["run", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {name}.txt v(ref) v(fb) v(vctrl) v(vreg) v(xdut.xosc.fbraw)", "rusage all"]
+    result = sim.run(name, circuit, "\n".join(control), includes=SETTLING_INCLUDES)
+    print(f"{name}_cpu_s = {result.cpu_seconds:.1f}")
+    print(f"{name}_iterations_per_point = {iterations_per_point(result.log):.2f}")
+    waves = read_table(sim.path(f"{name}.txt"))
+    if waves["time"][-1] < stop_s * (1 - 1e-6):
+        raise SimulationError(f"{name} stopped at {waves['time'][-1] * 1e9:.1f} ns of {stop_s * 1e9:.1f} ns")
+    return waves
+
+
+def settling(sim, presets, fit, latency_s):
+    """largest PFD phase error over the last LAST of CYCLES reference cycles, from presets"""
+    vdd = sim.corner.vdd
+    threshold = vdd / 2
+
+    # release run without a reference: first fb edge, and the fb buffer's delay taken off the latency
+    waves = run_settling(sim, "settling_release", presets, fit, latency_s, RELEASE_S + 2 * T_REF_S)
+    t = waves["time"]
+    fb = crossings(t, waves["v(fb)"], threshold)
+    raw = crossings(t, waves["v(xdut.xosc.fbraw)"], threshold)
+    fb = fb[fb > RELEASE_S]
+    if len(fb) == 0:
+        raise SimulationError("no fb edge after the behavioural divider was released")
+    launched = raw[raw < fb[0]]
+    if len(launched) == 0:
+        raise SimulationError("no fbraw edge before the first fb edge")
+    buffer_delay = fb[0] - launched[-1] + EDGE_S / 2
+    delay = latency_s - buffer_delay
+    if delay <= 0:
+        raise SimulationError(f"latency {latency_s * 1e12:.0f} ps is shorter than the fb buffer's "
+                              f"{buffer_delay * 1e12:.0f} ps")
+    first_ref = fb[0] + (latency_s - delay - buffer_delay) - PHASE_ERROR_S
+
+    stop = first_ref + (CYCLES - 0.5) * T_REF_S
+    waves = run_settling(sim, "settling", presets, fit, delay, stop, first_ref)
+    t = waves["time"]
+    ref_edges = crossings(t, waves["v(ref)"], threshold)
+    fb_edges = crossings(t, waves["v(fb)"], threshold)
+    fb_edges = fb_edges[fb_edges > RELEASE_S]
+    errors = phase_errors(ref_edges, fb_edges)
+    if len(ref_edges) != CYCLES:
+        raise SimulationError(f"{len(ref_edges)} reference edges in the settling run, {CYCLES} expected")
+    window = t > ref_edges[CYCLES - LAST]
+    return {
+        "lock_error_ps": settled_error(ref_edges, fb_edges, LAST) * 1e12,
+        "settling_initial_error_ps": errors[0] * 1e12,
+        "settling_vctrl_v": float(np.mean(waves["v(vctrl)"][window])),
+        "settling_vreg_v": float(np.mean(waves["v(vreg)"][window])),
+        "fb_buffer_delay_ps": buffer_delay * 1e12,
+    }
+
+
+# transistor runs started in lock
+
+def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, arm_at_s=None, ripple_at_s=None,
+              initial=None, save_from_s=0.0):
+    """the whole deck in lock; stage is operating (the 27 C solution), lead (the ring's start from it) or
+    restart (from the lead's last point)"""
+    vdd = sim.corner.vdd
+    levels = code_levels(presets)
+    levels.update(preset=0, dac_en=0)
+    edges = {"en_ring": (1, None), "div_rstb": (1, None), "arm": (0, None)}
+    if stage == "operating":
+        edges.update(en_ring=(0, None), div_rstb=(0, None))
+    elif stage == "lead":
+        edges.update(en_ring=(0, LOCK_RING_START_S), div_rstb=(0, LOCK_RELEASE_S))
+    elif arm_at_s is not None:
+        edges["arm"] = (0, arm_at_s)
+
+    lines = [f"vsupply supply 0 {vdd}"]
+    if ripple_at_s is None:
+        lines.append("vripple ripple supply 0")
+    else:
+        lines.append(f"vripple ripple supply pwl({ripple_points(ripple_at_s, stop_s)})")
+    lines.append(f"rsource ripple rail {SOURCE_OHM}")
+    lines += [f"vi_{name} rail vdd_{name} 0" for name in SUPPLIES]
+    sources, nodes = logic_sources(vdd, levels, edges)
+    lines.append(sources)
+    lines += reference_source(vdd, first_ref_s)
+    lines.append("xdut " + " ".join(nodes.get(port, port) for port in DORAC_PORTS) + " dorac")
+
+    # rshunt puts 1 Tohm from every node to ground (1 pA at 1 V), so that a node that a disabled block leaves
+    # without a DC path cannot collapse the time step
+    lines.append(".option method=trap klu rshunt=1e12")
+    if stage == "operating":
+        # vctrl is held at its locked level for the solution only; the transient starts with the filter floating
+        lines.append(f"vhold vctrl 0 {initial['vctrl']:.6f}")
+        return "\n".join(lines)
+    if stage == "lead":
+        lines.append(".option bypass=1")
+    for node, volts in initial.items():
+        if not node.startswith("i("):
+            lines.append(f".ic v({node})={volts:.9g}")
+    lines.append(f".tran {step_s:.4e} {stop_s:.6e} {save_from_s:.6e} {step_s:.4e} uic")
+    return "\n".join(lines)
+
+
+def ripple_points(start_s, stop_s):
+    """square ripple of RIPPLE_V peak to peak from start_s, with 50 ps edges"""
+    half = 1 / (2 * RIPPLE_HZ)
+    points = [(0.0, 0.0), (start_s, 0.0)]
+    level = RIPPLE_V / 2
+    time = start_s
+    while time < stop_s:
+        points.append((time + EDGE_S, level))
+        points.append((time + half, level))
+        level = -level
+        time += half
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def read_raw_point(path, time_s):
+    """every vector of an ngspice binary raw file at its last time point not after time_s"""
+    data = path.read_bytes() if path.exists() else b""
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode()
+    count = int(re.search(r"^No\. Variables:\s*(\d+)", header, re.M).group(1))
+    names = re.findall(r"^\t\d+\t(\S+)\t", header.split("Variables:\n", 2)[-1], re.M)
+    if len(names) != count or names[0] != "time":
+        raise SimulationError(f"{path}: {len(names)} names for {count} variables")
+    values = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype=np.float64)
+    points = values[:len(values) // count * count].reshape(-1, count)
+    earlier = np.flatnonzero(points[:, 0] <= time_s)
+    if len(earlier) == 0:
+        raise SimulationError(f"{path} holds no time point before {time_s:.4e} s")
+    return dict(zip(names, points[earlier[-1]]))
+
+
+def snapshot(values):
+    """node voltages and coil currents for a restart; device-internal nodes are left to ngspice"""
+    state = {}
+    for name, value in values.items():
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        elif name.startswith("i(l."):
+            state[name] = float(value)
+            continue
+        else:
+            continue
+        if name.startswith("m.") or ("#" in name and not name.endswith("#")):
+            continue
+        state[name] = float(value)
+    if not any(name.startswith("i(l.") for name in state):
+        raise SimulationError("no coil current in the lead's last point")
+    return state
+
+
+def locked_start(sim, presets, fit):
+    """the 27 C solution with vctrl held at its locked level, the filter released and the ring stopped"""
+    circuit = lock_deck(sim, presets, "operating", initial={"vctrl": fit["vctrl_lock"]})
+    control = "option temp=27\nop\nset filetype=ascii\nwrite lock_start.raw all"
+    sim.run("lock_start", circuit, control, includes=INCLUDES)
+    nodes = read_operating_point(sim.path("lock_start.raw"))
+    for node in ("vctrl", FILTER_NODE):
+        if node not in nodes:
+            raise SimulationError(f"node {node} missing from the 27 C solution")
+    return nodes
+
+
+def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref_s=None, arm_at_s=None,
+             ripple_at_s=None, save_from_s=0.0):
+    step = grid_step(steps=steps)
+    circuit = lock_deck(sim, presets, stage, stop_s, step, first_ref_s, arm_at_s, ripple_at_s, initial,
+                        save_from_s)
+    points = math.ceil(POINT_LIMIT * stop_s / step)
+    control = [f"stop after {points}"]
+    control += [f"alter @{name[2:-1]}[ic]={value:.9g}" for name, value in initial.items() if name.startswith("i(l.")]
+    control += ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(saved)}", "rusage all"]
+    if stage == "lead":
+        control += ["set filetype=binary", f"write {name}.raw"]
+    result = sim.run(name, circuit, "\n".join(control), includes=INCLUDES)
+    waves = read_table(sim.path(f"{name}.txt"))
+    if waves["time"][-1] < stop_s * (1 - 1e-6):
+        raise SimulationError(f"{name}: the transient stopped at its limit of {points} time points, "
+                              f"at {waves['time'][-1] * 1e9:.1f} ns of {stop_s * 1e9:.1f} ns")
+    print(f"{name}_cpu_s = {result.cpu_seconds:.1f}")
+    print(f"{name}_iterations_per_point = {iterations_per_point(result.log):.2f}")
+    return waves
+
+
+EDGE_NODES = ("v(ref)", "v(fb)", "v(vreg)", "v(vctrl)", "v(rail)", "v(xdut.xcore.ring_out)", "v(xdut.fbtap)")
+
+
+def last_before(edges, times):
+    index = np.searchsorted(edges, times) - 1
+    if np.any(index < 0):
+        raise SimulationError("an edge has no earlier edge to launch it")
+    return edges[index]
+
+
+def lead(sim, presets, initial):
+    """the ring started from the 27 C solution and run into lock with the PFD held clear; its last point,
+    the next fb edge after it, the grid frequency and the latency"""
+    vdd = sim.corner.vdd
+    save_from = LEAD_S - T_REF_S - RESTART_S - 1e-9
+    waves = run_lock(sim, "lock_lead", presets, "lead", initial, LEAD_S, LEAD_STEPS, EDGE_NODES,
+                     save_from_s=save_from)
+    t = waves["time"]
+    fb = crossings(t, waves["v(fb)"], vdd / 2)
+    ring_edges = crossings(t, waves["v(xdut.xcore.ring_out)"], waves["v(vreg)"] / 2)
+    tap = crossings(t, waves["v(xdut.fbtap)"], vdd / 2)
+    if len(fb) == 0 or len(ring_edges) < 4:
+        raise SimulationError("no fb edge or too few ring edges in the lead's last reference period")
+    grid_hz = float((len(ring_edges) - 1) / (ring_edges[-1] - ring_edges[0]))
+
+    # the divider and the tap each launch their edge within one grid period of the edge before
+    launch_tap = last_before(tap, fb[-1:])[0]
+    launch_ring = last_before(ring_edges, np.array([launch_tap]))[0]
+
+    # the restart begins RESTART_S before the last fb edge that leaves room for it
+    usable = fb[fb - RESTART_S >= t[0]]
+    if len(usable) == 0:
+        raise SimulationError("no fb edge in the lead's saved window leaves room for the restart")
+    values = read_raw_point(sim.path("lock_lead.raw"), usable[-1] - RESTART_S)
+    return snapshot(values), {
+        "next_fb_s": float(usable[-1] - values["time"]),
+        "grid_hz": grid_hz,
+        "latency_s": float(fb[-1] - launch_ring),
+        "tap_to_fb_s": float(fb[-1] - launch_tap),
+        "ring_to_tap_s": float(launch_tap - launch_ring),
+    }
+
+
+def grid_count_error(tap_edges, fb_edges):
+    """grid edges counted between the first and last fb edges, minus N for every fb period"""
+    inside = np.count_nonzero((tap_edges >= fb_edges[0]) & (tap_edges < fb_edges[-1]))
+    return int(inside - N * (len(fb_edges) - 1))
+
+
+def correction_sign(errors):
+    """1 when the mean error of the three cycles after the step lies closer to zero than the step's own"""
+    if len(errors) < 4:
+        raise SimulationError("too few cycles to judge the correction")
+    first, after = errors[0], float(np.mean(errors[1:4]))
+    return int(np.sign(first) * np.sign(first - after)) if first != after else 0
+
+
+def stepped(sim, presets, p, state, locked):
+    """ten reference cycles from lock with a reference step at the first, against the model"""
+    vdd = sim.corner.vdd
+    first_ref = locked["next_fb_s"] + STEP_S
+    stop = first_ref + (STEP_CYCLES - 0.5) * T_REF_S
+    waves = run_lock(sim, "lock_step", presets, "restart", state, stop, LOCK_STEPS, EDGE_NODES,
+                     first_ref_s=first_ref, arm_at_s=1e-9)
+    t = waves["time"]
+    ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
+    fb_edges = crossings(t, waves["v(fb)"], vdd / 2)
+    fb_edges = fb_edges[fb_edges > 1e-9]
+    if len(ref_edges) != STEP_CYCLES:
+        raise SimulationError(f"{len(ref_edges)} reference edges in the step run, {STEP_CYCLES} expected")
+    errors = indexed_errors(ref_edges, fb_edges)
+    paired_fb = ref_edges + errors
+    tap = crossings(t, waves["v(xdut.fbtap)"], vdd / 2)
+    unpaired_fb = len(fb_edges) - len(ref_edges)
+    count_error = max(grid_count_error(tap, paired_fb), unpaired_fb, key=abs)
+
+    # the model from the same state: locked at the grid frequency the transistors ran at, the same step
+    step = -errors[0]
+    sweep = np.linspace(p.tuning_vctrl_v[0], p.tuning_vctrl_v[-1], 20001)
+    frequencies = model.ring_frequency(p, presets["band"], sweep)
+    vctrl_model = float(sweep[int(np.argmin(np.abs(frequencies - locked["grid_hz"])))])
+    ref_model, fb_model, _ = model.simulate(p, presets["band"], vctrl_model, presets["icp_a"], 0.0, STEP_CYCLES,
+                                            ref_step_s=step, step_cycle=0)
+    predicted = indexed_errors(ref_model, fb_model)
+    for k, (measured, modelled) in enumerate(zip(errors, predicted)):
+        print(f"step cycle {k}: transistors {measured * 1e12:8.1f} ps, model {modelled * 1e12:8.1f} ps")
+    return {
+        "count_error": count_error,
+        "correction_sign": correction_sign(errors),
+        "model_error_pct": 100 * largest_difference(predicted, errors, step),
+        "step_ps": step * 1e12,
+        "step_final_error_ps": errors[-1] * 1e12,
+        "model_final_error_ps": predicted[-1] * 1e12,
+        "model_start_vctrl_v": vctrl_model,
+    }
+
+
+def rippled(sim, presets, state, locked):
+    """grid time error under the rail ripple, and power over the reference cycle before it"""
+    vdd = sim.corner.vdd
+    first_ref = locked["next_fb_s"]
+    power_from = first_ref + 1e-9
+    ripple_at = power_from + T_REF_S + 1e-9
+    judged = (ripple_at + RIPPLE_SKIPPED / RIPPLE_HZ, ripple_at + (RIPPLE_SKIPPED + RIPPLE_PERIODS) / RIPPLE_HZ)
+    stop = judged[1] + 0.5e-9
+    saved = ("v(ref)", "v(fb)", "v(grid)", "v(rail)", "v(vreg)") + tuple(f"i(vi_{name})" for name in SUPPLIES)
+    waves = run_lock(sim, "lock_ripple", presets, "restart", state, stop, JITTER_STEPS, saved,
+                     first_ref_s=first_ref, arm_at_s=1e-9, ripple_at_s=ripple_at)
+    t = waves["time"]
+    keep = (t >= power_from) & (t <= power_from + T_REF_S)
+
+    def power(names):
+        return sum(mean_power(t[keep], waves[f"i(vi_{name})"][keep], waves["v(rail)"][keep]) for name in names)
+
+    inside = (t >= judged[0]) & (t <= judged[1])
+    ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
+    fb_edges = crossings(t, waves["v(fb)"], vdd / 2)
+    errors = indexed_errors(ref_edges, fb_edges[fb_edges > 1e-9])
+    return {
+        "dj_pp_ps": ripple_jitter(t, waves["v(grid)"], waves["v(rail)"], *judged) * 1e12,
+        "rail_ripple_pp_mv": float(np.ptp(waves["v(rail)"][inside])) * 1e3,
+        "ripple_run_error_ps": float(np.max(np.abs(errors))) * 1e12,
+        "power_mw": power(PLL_SUPPLIES) * 1e3,
+        "power_with_sector_buffer_mw": power(PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES) * 1e3,
+    }
+
+
+def measure(sim):
+    if os.environ.get(WHOLE_RUN):
+        return whole_loop(sim)
+
+    parameters, currents = characterise.parameters(sim)
+    p, presets = characterise.choose(parameters, N, currents)
+    blocks_cpu = sim.cpu_seconds
+
+    fit = ring_fit(sim, presets["band"], presets["vctrl_v"])
+    fit_cpu = sim.cpu_seconds - blocks_cpu
+
+    before = sim.cpu_seconds
+    state, locked = lead(sim, presets, locked_start(sim, presets, fit))
+    lead_cpu = sim.cpu_seconds - before
+
+    before = sim.cpu_seconds
+    step_figures = stepped(sim, presets, p, state, locked)
+    step_cpu = sim.cpu_seconds - before
+
+    before = sim.cpu_seconds
+    ripple_figures = rippled(sim, presets, state, locked)
+    ripple_cpu = sim.cpu_seconds - before
+
+    before = sim.cpu_seconds
+    settling_figures = settling(sim, presets, fit, locked["latency_s"])
+    settling_cpu = sim.cpu_seconds - before
+
+    return {
+        **settling_figures,
+        **step_figures,
+        **ripple_figures,
+        "fit_residual_pct": 100 * fit["residual"],
+        "fit_vctrl_lock_v": fit["vctrl_lock"],
+        "fit_vreg_lock_v": fit["vreg_lock"],
+        "fit_ring_current_ma": fit["current_lock"] * 1e3,
+        "latency_ps": locked["latency_s"] * 1e12,
+        "ring_to_tap_ps": locked["ring_to_tap_s"] * 1e12,
+        "tap_to_fb_ps": locked["tap_to_fb_s"] * 1e12,
+        "start_frequency_error_ppm": (locked["grid_hz"] / (N * F_REF_HZ) - 1) * 1e6,
+        "preset_band": presets["band"],
+        "preset_dac_code": presets["dac_code"],
+        "preset_icp_code": presets["icp_code"],
+        "preset_vctrl_v": presets["vctrl_v"],
+        "blocks_cpu_s": blocks_cpu,
+        "fit_cpu_s": fit_cpu,
+        "lead_cpu_s": lead_cpu,
+        "settling_cpu_s": settling_cpu,
+        "step_cpu_s": step_cpu,
+        "ripple_cpu_s": ripple_cpu,
+        "cpu_s": sim.cpu_seconds,
+    }
+
+
+# the whole transistor loop from presets, kept for make loop-whole
+
+def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None):
+    vdd = sim.corner.vdd
+    levels = code_levels(presets, n)
 
     # the pump is powered through the preset so that its replica buffer has settled; arm holds the PFD clear
-    levels["en_cp"] = 1
-
     edges = {
         "en_ring": (0, RING_START_S),
         "preset": (1, RELEASE_S),
@@ -84,45 +616,22 @@ def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None):
         "div_rstb": (0, RELEASE_S),
         "arm": (0, RELEASE_S),
     }
-
-    supplies = PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES + SECTOR_SUPPLIES
-    lines = ["vrail rail 0 {vdd}"]
-    lines += [f"vi_{name} rail vdd_{name} 0" for name in supplies]
+    lines = [f"vrail rail 0 {vdd}"]
+    lines += [f"vi_{name} rail vdd_{name} 0" for name in SUPPLIES]
     sources, nodes = logic_sources(vdd, levels, edges)
     lines.append(sources)
-
-    # reference through a kit inverter; the source idles high so ref idles low
-    if first_ref_s is None:
-        lines.append("vs_ref s_ref 0 {vdd}")
-    else:
-        lines.append(f"vs_ref s_ref 0 pulse({vdd} 0 {first_ref_s:.6e} 50p 50p {T_REF_S / 2 - 50e-12:.4e} {T_REF_S:.4e})")
-    lines.append("xb_ref s_ref 0 0 logic logic ref sky130_fd_sc_hd__inv_2")
-
-    ports = ("ref arm en_bias en_reg en_ring en_ls en_cp preset dac_en "
-             "code0 code1 code2 code3 code4 code5 icp0 icp1 icp2 icp3 band0 band1 band2 "
-             "m0 m1 m2 odd div_rstb strong en_sbuf coil_on near ref_lost vctrl vreg fb grid "
-             "vdd_pfd vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_vclkf vdd_div23 vdd_divm "
-             "vdd_sbuf vdd_sbuf_vclkf vdd_coilsw vdd_local vdd_tap 0").split()
-    lines.append("xdut " + " ".join(nodes.get(port, port) for port in ports) + " dorac")
-    # rshunt puts 1 Tohm from every node to ground (1 pA at 1 V), so that a node that a disabled block leaves
-    # without a DC path cannot collapse the time step
+    lines += reference_source(vdd, first_ref_s)
+    lines.append("xdut " + " ".join(nodes.get(port, port) for port in DORAC_PORTS) + " dorac")
     lines.append(".option method=trap klu rshunt=1e12")
     for node, volts in (nodesets or {}).items():
         lines.append(f".nodeset v({node})={volts:.6g}")
     if stop_s is None:
-        return "\n".join(lines), supplies
-    step = largest_step(n)
+        return "\n".join(lines)
+    step = grid_step(n)
     lines.append(f".tran {step:.4e} {stop_s:.6e} 0 {step:.4e}")
-    saved = " ".join(f"i(vi_{name})" for name in supplies)
+    saved = " ".join(f"i(vi_{name})" for name in SUPPLIES)
     lines.append(f".save v(ref) v(fb) v(vctrl) v(vreg) v(grid) v(near) {saved}")
-    return "\n".join(lines), supplies
-
-
-INCLUDES = ("pll_core.spice", "sector.spice", "dorac.spice")
-
-
-def largest_step(n=N):
-    return 1 / (n * F_REF_HZ) / STEPS_PER_PERIOD
+    return "\n".join(lines)
 
 
 def operating_guess(sim, presets, includes=INCLUDES):
@@ -132,7 +641,7 @@ def operating_guess(sim, presets, includes=INCLUDES):
     point, while at 27 C it converges. Its node voltages seed the operating point at the corner's own
     temperature through .nodeset, which only sets the first Newton guess.
     """
-    circuit, _ = loop_deck(sim, presets, None)
+    circuit = loop_deck(sim, presets, None)
     control = "option temp=27\nop\nset filetype=ascii\nwrite loop_guess.raw all"
     sim.run("loop_guess", circuit, control, includes=includes)
     return read_operating_point(sim.path("loop_guess.raw"))
@@ -165,8 +674,8 @@ def probe(sim, presets, nodesets, includes=INCLUDES):
 
 def run_loop(sim, presets, stop_s, first_ref_s=None, name="loop", window=None, includes=INCLUDES, nodesets=None,
              usage=False):
-    circuit, supplies = loop_deck(sim, presets, stop_s, first_ref_s, nodesets=nodesets)
-    points = math.ceil(POINT_LIMIT * stop_s / largest_step())
+    circuit = loop_deck(sim, presets, stop_s, first_ref_s, nodesets=nodesets)
+    points = math.ceil(POINT_LIMIT * stop_s / grid_step())
     # the operating point falls back on 1 us of pseudo-transient where Newton iteration, gmin stepping and
     # source stepping fail, in place of ngspice's default 10 us
     control = ["optran 0 1 1 100n 1u 0", f"stop after {points}", "run", "set wr_singlescale", "set wr_vecnames",
@@ -175,7 +684,7 @@ def run_loop(sim, presets, stop_s, first_ref_s=None, name="loop", window=None, i
         control.append("rusage all")
     if window:
         start, stop = window
-        for supply in supplies:
+        for supply in SUPPLIES:
             control.append(f"meas tran i_{supply} avg i(vi_{supply}) from={start:.6e} to={stop:.6e}")
     result = sim.run(name, circuit, "\n".join(control), includes=includes)
     waves = read_table(sim.path(f"{name}.txt"))
@@ -186,7 +695,7 @@ def run_loop(sim, presets, stop_s, first_ref_s=None, name="loop", window=None, i
     return result, waves
 
 
-def model_error(parameters, presets, vctrl0, errors):
+def whole_model_error(parameters, presets, vctrl0, errors):
     """largest model-minus-transistor difference in PFD phase error, as a share of the first error"""
     ref_edges, fb_edges, _ = model.simulate(parameters, presets["band"], vctrl0, presets["icp_a"], errors[0],
                                             len(errors) + 2)
@@ -196,7 +705,7 @@ def model_error(parameters, presets, vctrl0, errors):
     return float(np.max(np.abs(predicted - errors)) / abs(errors[0]))
 
 
-def measure(sim, presets=None, includes=INCLUDES):
+def whole_loop(sim, presets=None, includes=INCLUDES):
     parameters = None
     if presets is None:
         parameters, currents = characterise.parameters(sim)
@@ -208,8 +717,7 @@ def measure(sim, presets=None, includes=INCLUDES):
     iterations = probe(sim, presets, nodesets, includes)
 
     # first fb edge after the dividers are released; the same deck without a reference
-    _, waves = run_loop(sim, presets, RELEASE_S + 60e-9, name="loop_release",
-                        includes=includes, nodesets=nodesets)
+    _, waves = run_loop(sim, presets, RELEASE_S + 60e-9, name="loop_release", includes=includes, nodesets=nodesets)
     fb_edges = crossings(waves["time"], waves["v(fb)"], threshold)
     fb_edges = fb_edges[fb_edges > RELEASE_S + PHASE_ERROR_S + 1e-9]
     if len(fb_edges) == 0:
@@ -231,21 +739,19 @@ def measure(sim, presets=None, includes=INCLUDES):
     def power(names):
         return sum(result[f"i_{name}"] for name in names) * vdd
 
-    # model against transistors on the response to the starting phase error
     # vctrl 1 ns before the first reference edge: the first pump pulse moves it by Icp R at once
     vctrl_start = float(np.interp(first_ref - 1e-9, t, waves["v(vctrl)"]))
     comparison = {}
     if parameters is not None:
-        share = model_error(parameters, presets, vctrl_start, errors[:CYCLES])
-        comparison = {"model_error_pct": 100 * share}
+        comparison = {"whole_model_error_pct": 100 * whole_model_error(parameters, presets, vctrl_start,
+                                                                       errors[:CYCLES])}
 
     last_fb = fb_edges[fb_edges > window[0]]
     f_grid = N * (len(last_fb) - 1) / (last_fb[-1] - last_fb[0])
     return {
         "lock_error_ps": lock_error * 1e12,
         "initial_phase_error_ps": errors[0] * 1e12,
-        "power_mw": power(PLL_SUPPLIES) * 1e3,
-        "power_with_sector_buffer_mw": power(PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES) * 1e3,
+        "whole_power_mw": power(PLL_SUPPLIES) * 1e3,
         "grid_mhz": f_grid / 1e6,
         "vctrl_locked_v": float(np.mean(waves["v(vctrl)"][t > window[0]])),
         "preset_band": presets["band"],

@@ -147,6 +147,31 @@ def settled_error(ref_edges, fb_edges, last):
     return float(np.max(np.abs(error[-last:])))
 
 
+def indexed_errors(ref_edges, fb_edges):
+    """fb minus ref in s for every ref edge, in ref-edge order; a ref edge with no fb edge within half a
+    reference period, or two ref edges sharing one fb edge, fails"""
+    error, paired = _pair(ref_edges, fb_edges)
+    if not np.all(paired):
+        missing = np.flatnonzero(~paired)
+        raise ValueError(f"ref edges {missing.tolist()} have no fb edge within half a reference period")
+    fb_used = np.asarray(ref_edges, dtype=float) + error
+    if len(np.unique(fb_used)) != len(fb_used):
+        raise ValueError("two ref edges are paired with the same fb edge")
+    return error
+
+
+def largest_difference(predicted, measured, scale):
+    """largest |predicted - measured| over matching indices, as a share of |scale|; lengths must agree"""
+    predicted = _samples("predicted", predicted)
+    measured = _samples("measured", measured)
+    scale = _scalar("scale", scale)
+    if len(predicted) != len(measured):
+        raise ValueError(f"{len(predicted)} predicted values for {len(measured)} measured")
+    if scale == 0:
+        raise ValueError("scale is zero")
+    return float(np.max(np.abs(predicted - measured)) / abs(scale))
+
+
 def pp_time_error(t, v, threshold):
     """peak-to-peak time error in s of the rising crossings, least-squares mean period removed"""
     rises = _rises(t, v, threshold, 3)
@@ -207,3 +232,23 @@ def mean_power(t, drawn_current, voltage):
     t, drawn_current = _waveform(t, drawn_current, "drawn_current")
     voltage = _level("voltage", voltage, drawn_current)
     return float(np.trapezoid(drawn_current * voltage, t) / (t[-1] - t[0]))
+
+
+def ripple_jitter(t, v, rail, start, stop):
+    """peak-to-peak time error in s of the rising crossings of half the instantaneous rail between start
+    and stop, least-squares mean period removed"""
+    t, v = _waveform(t, v)
+    rail = _level("rail", rail, v)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:.4e} to {stop:.4e} s lies outside the waveform")
+    rises = crossings(t, v, rail / 2, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 3:
+        raise ValueError(f"{len(rises)} rising crossings in the window, at least 3 needed")
+    cycle = np.arange(len(rises)) - (len(rises) - 1) / 2
+    elapsed = rises - rises[0]
+    slope = np.sum(cycle * elapsed) / np.sum(cycle**2)
+    residual = elapsed - np.mean(elapsed) - slope * cycle
+    return float(np.ptp(residual))

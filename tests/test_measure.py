@@ -5,10 +5,13 @@ from dorac.measure import (
     crossings,
     duty,
     frequency,
+    indexed_errors,
+    largest_difference,
     mean_power,
     period,
     phase_errors,
     pp_time_error,
+    ripple_jitter,
     settled_error,
     spur_dbc,
 )
@@ -205,6 +208,59 @@ def test_settled_error_refuses():
         settled_error(ref, fb[:-1], 5)
 
 
+# pairing by reference-edge index
+
+@pytest.mark.parametrize("offset", [-300e-12, 45e-12])
+def test_indexed_errors_keep_every_edge_in_order(offset):
+    ref = reference_edges(10)
+    error = offset * 0.8 ** np.arange(10)
+    errors = indexed_errors(ref, ref + error)
+    assert np.allclose(errors, error, rtol=0, atol=1e-15)
+
+
+def test_indexed_errors_ignore_extra_fb_edges_far_from_ref():
+    ref = reference_edges(10)
+    fb = np.sort(np.concatenate((ref + 20e-12, [ref[0] - 0.7 * T_REF])))
+    assert np.allclose(indexed_errors(ref, fb), 20e-12, rtol=0, atol=1e-15)
+
+
+def test_indexed_errors_fail_on_a_slipped_cycle():
+    # one fb edge missing in the middle: pairing by order would shift every later error by a period
+    ref = reference_edges(10)
+    fb = np.delete(ref + 30e-12, 4)
+    with pytest.raises(ValueError, match=r"\[4\]"):
+        indexed_errors(ref, fb)
+
+
+def test_indexed_errors_fail_on_a_shared_fb_edge():
+    ref = np.array([0.0, 0.4, 1.0, 2.0, 3.0]) * T_REF
+    fb = np.array([0.2, 1.0, 2.0, 3.0]) * T_REF
+    with pytest.raises(ValueError):
+        indexed_errors(ref, fb)
+
+
+@pytest.mark.parametrize("predicted, measured, worst", [
+    ([-300e-12, -200e-12, -100e-12], [-300e-12, -260e-12, -90e-12], 0.2),
+    ([-300e-12, -260e-12, -90e-12], [-300e-12, -200e-12, -100e-12], 0.2),
+    ([-300e-12, -200e-12, -130e-12], [-300e-12, -210e-12, -100e-12], 0.1),
+])
+def test_largest_difference_picks_worst_in_either_order(predicted, measured, worst):
+    assert largest_difference(predicted, measured, 300e-12) == pytest.approx(worst, rel=1e-9)
+    assert largest_difference(predicted, measured, -300e-12) == pytest.approx(worst, rel=1e-9)
+
+
+def test_largest_difference_refuses():
+    good = [1e-12, 2e-12]
+    for bad in (None, [], [1e-12], [np.nan, 1e-12], "ab"):
+        with pytest.raises(ValueError):
+            largest_difference(bad, good, 1e-12)
+        with pytest.raises(ValueError):
+            largest_difference(good, bad, 1e-12)
+    for scale in (0.0, None, np.nan, [1e-12]):
+        with pytest.raises(ValueError):
+            largest_difference(good, good, scale)
+
+
 # deterministic jitter
 
 def edges_to_waveform(edges, points_per_cycle=200, seed=3):
@@ -252,6 +308,54 @@ def test_pp_time_error_with_waveform_threshold():
     t, v = edges_to_waveform(edges)
     rail = 1.8 + 0.05 * np.sign(np.sin(2 * np.pi * 80e6 * t))
     assert pp_time_error(t, v * rail / 1.8, rail / 2) == pytest.approx(10e-12, abs=0.5e-12)
+
+
+def rippled_grid(amplitude, count=80, f_grid=800e6, f_ripple=80e6, seed=3, middle=39.5):
+    """grid on a rail with a square ripple; its rising edges move by +-amplitude with the ripple"""
+    index = np.arange(count)
+    edges = 2e-9 + index / f_grid
+
+    # even about the middle edge, so the fitted mean period is the true one
+    time_error = amplitude * np.sign(np.cos(2 * np.pi * f_ripple / f_grid * (index - middle)))
+    t, v = edges_to_waveform(edges + time_error, seed=seed)
+    rail = 1.8 + 0.025 * np.sign(np.sin(2 * np.pi * f_ripple * t + 0.3))
+    return t, v * rail / 1.8, rail, edges
+
+
+@pytest.mark.parametrize("amplitude", [2e-12, 4e-12])
+def test_ripple_jitter_known(amplitude):
+    t, v, rail, edges = rippled_grid(amplitude)
+    assert ripple_jitter(t, v, rail, edges[0] - 0.2e-9, edges[-1] + 0.2e-9) == pytest.approx(2 * amplitude,
+                                                                                            abs=0.2e-12)
+
+
+def test_ripple_jitter_removes_the_mean_period():
+    t, v, rail, edges = rippled_grid(3e-12, f_grid=805e6)
+    assert ripple_jitter(t, v, rail, edges[0] - 0.2e-9, edges[-1] + 0.2e-9) == pytest.approx(6e-12, abs=0.2e-12)
+
+
+def test_ripple_jitter_uses_the_window_only():
+    t, v, rail, edges = rippled_grid(3e-12, count=100)
+    v = np.where((t > edges[90]) & (t < edges[91]), 0.0, v)
+    assert ripple_jitter(t, v, rail, edges[0] - 0.2e-9, edges[79] + 0.2e-9) == pytest.approx(6e-12, abs=0.2e-12)
+
+
+def test_ripple_jitter_refuses():
+    t, v, rail, edges = rippled_grid(3e-12)
+    start, stop = edges[0] - 0.2e-9, edges[-1]
+    for args in [
+        (t, v, rail, stop, start),
+        (t, v, rail, start, t[-1] + 1e-9),
+        (t, v, rail, t[0] - 1e-9, stop),
+        (t, v, rail[:-1], start, stop),
+        (t, v, None, start, stop),
+        (t, v, rail, None, stop),
+        (t, v, rail, start, start + 1e-12),
+        (t[::-1], v, rail, start, stop),
+        (t, np.full(len(t), 0.5), rail, start, stop),
+    ]:
+        with pytest.raises(ValueError):
+            ripple_jitter(*args)
 
 
 # reference spur
