@@ -20,6 +20,8 @@ MISMATCH_VCTRLS = tuple(np.round(np.arange(0.80, 1.301, 0.05), 3))
 MISMATCH_VDD = 1.71
 CURRENT_VCTRL = 1.05
 
+CHARGE_OFFSETS_PS = (-50, -20, -10, 0, 10, 20, 50)
+
 LOCK_CYCLES = 4
 RIPPLE_CYCLES = 2
 LOCK_STEP_S = 400e-12
@@ -280,10 +282,7 @@ def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None):
     lines.append(pump_line([levels[bit] for bit in bits(ICP_CODE, 4)], "high"))
     lines.append("xlpf vctrl low dacout vdd_lpf 0 lpf")
 
-    # The disabled dac is stood in for by about 1.7 pF of MIM, close to the output capacitance of the R-2R
-    # ladder with its switches off (1.65 pF at tt), so that each mismatch sample does not carry its idle
-    # devices. Its leakage is read on its own by dac_leakage.
-    lines.append("xdac_load dacout 0 sky130_fd_pr__cap_mim_m3_1 W=27.5 L=27.5 MF=1 m=1")
+    lines.append("xdac low low low low low low low dacout vdd_dac 0 dac")
 
     # wire loads, and the regulator input with its wire on vctrl
     for node in ("up", "upb", "dn", "dnb", "dacout"):
@@ -324,13 +323,25 @@ def _ripple_window(waves):
     return t[keep], waves["v(vctrl)"][keep]
 
 
-def locked_ripple(sim, vctrl, filters, name, icp, offset=0.0):
+def _bracket(runs):
+    """the runs either side of zero charge nearest to it, as (low, high); either may be None"""
+    below = [run for run in runs if run[1] < 0]
+    above = [run for run in runs if run[1] >= 0]
+    low = max(below, key=lambda run: run[1]) if below else None
+    high = min(above, key=lambda run: run[1]) if above else None
+    return low, high
+
+
+def locked_ripple(sim, vctrl, filters, name, icp, offset=0.0, runs=()):
     """vctrl ripple in lock, as (t, v, fb offset, pump power in W). The fb offset that leaves no net
     pump charge per cycle is bracketed by false position, and the ripples of the bracketing runs are
-    interpolated to it."""
+    interpolated to it. Runs already made at this vctrl, as (offset, charge, waves), seed the bracket."""
     # a later fb edge lengthens the up pulse and shortens the down pulse, hence twice the pump current
     tolerance = 2 * icp * OFFSET_TOLERANCE_S
-    low = high = last = None
+    low, high = _bracket(runs)
+    last = None
+    if low is not None and high is not None:
+        offset = low[0] - low[1] * (high[0] - low[0]) / (high[1] - low[1])
     weights = {"low": 1.0, "high": 1.0}
     previous = None
     for search in range(SEARCHES):
@@ -538,6 +549,101 @@ def ring_points(sim):
     return points
 
 
+# charge against phase offset and leakage on vctrl
+
+def leakage(sim, vctrl=CURRENT_VCTRL):
+    """steady current in A into vctrl from each device on it, with the pump enabled and idle, the
+    preset open and the dac off: keys cp, lpf (its preset switches, carrying what the dac pushes into
+    dacout), dac (into dacout) and reg (the regulator input)"""
+    key = ("leakage", str(sim.folder), round(vctrl, 4))
+    if key in _cache:
+        return _cache[key]
+    vdd = sim.corner.vdd
+    levels = {0: "low", 1: "high"}
+    lines = supply_lines(vdd) + ["vi_reg rail vdd_reg 0"] + logic_lines(vdd, {"high": 1, "low": 0})
+    lines += ["xbias high ibias_cp ibias_reg ibias_ls vdd_bias 0 bias",
+              "xload_ls ibias_ls ibias_ls 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1"]
+    lines.append(f"xcp low high low high {' '.join(levels[bit] for bit in bits(ICP_CODE, 4))} high ibias_cp "
+                 "pin_cp vdd_cp 0 cp")
+    lines.append("xlpf pin_lpf low dacout vdd_lpf 0 lpf")
+    lines.append("xdac low low low low low low low pin_dac vdd_dac 0 dac")
+    lines.append("vm_dac pin_dac dacout 0")
+    lines.append("xreg pin_reg vreg high ibias_reg vdd_reg 0 reg")
+    lines.append("xring vreg low low low high ring_out 0 ring")
+    lines.append(f"cwire_ring ring_out 0 {WIRE_F}")
+    lines += [f"vm_{name} vctrl pin_{name} 0" for name in ("cp", "lpf", "reg")]
+    lines.append(f"vforce vctrl 0 {vctrl}")
+
+    control = ["op"]
+    for name in ("cp", "lpf", "reg"):
+        control += [f"let leak_{name} = -i(vm_{name})", f"print leak_{name}"]
+    control += ["let leak_dac = i(vm_dac)", "print leak_dac"]
+    result = sim.run("pump_leakage", "\n".join(lines), "\n".join(control))
+    currents = {name: result[f"leak_{name}"] for name in ("cp", "lpf", "dac", "reg")}
+    for name, current in currents.items():
+        if not abs(current) < 1e-5:
+            raise SimulationError(f"leakage from {name} into vctrl reads {current:.3e} A")
+    _cache[key] = currents
+    return currents
+
+
+def _charge_runs(sim, vctrl, filters):
+    """(offset, charge per cycle, waves) of the lock runs at CHARGE_OFFSETS_PS, kept for the ripple"""
+    key = ("charge", str(sim.folder), round(vctrl, 4))
+    if key not in _cache:
+        runs = []
+        for offset_ps in CHARGE_OFFSETS_PS:
+            sign = "m" if offset_ps < 0 else ""
+            name = f"pump_charge_{vctrl:.2f}_{sign}{abs(offset_ps)}ps".replace(".", "p")
+            waves, charge = _run_locked(sim, vctrl, offset_ps * 1e-12, name, filters)
+            runs.append((offset_ps * 1e-12, charge, waves))
+        _cache[key] = runs
+    return _cache[key]
+
+
+def charge_characteristic(sim, vctrl=CURRENT_VCTRL):
+    """net charge per reference cycle that the PFD and pump put into vctrl against the fb offset
+    (fb edge minus ref edge, positive when fb is late), with vctrl held near a level on the filter.
+
+    offsets_s and charge_c are arrays of the same length. charge_c holds the pulses' charge alone:
+    the idle leakage of every device on vctrl is leakage_a, a steady current that flows through the
+    whole cycle, so a cycle puts charge_c + leakage_a / f_ref into vctrl."""
+    filters = filter_values(sim)
+    currents = leakage(sim, vctrl)
+    runs = _charge_runs(sim, vctrl, filters)
+
+    # the lock runs carry the pump, filter and dac, so their idle share is taken out
+    in_runs = currents["cp"] + currents["lpf"]
+    return {
+        "offsets_s": np.array([run[0] for run in runs]),
+        "charge_c": np.array([run[1] - in_runs * T_REF_S for run in runs]),
+        "leakage_a": float(sum(currents.values()) - currents["dac"]),
+        "vctrl_v": vctrl,
+        "icp_code": ICP_CODE,
+    }
+
+
+def static_offset(offsets_s, charge_c, leakage_a, t_ref_s=T_REF_S):
+    """fb offset in s where the charge per cycle, leakage included, is zero, linear between points;
+    outside the points it follows the end segment"""
+    offsets = np.asarray(offsets_s, dtype=float)
+    charges = np.asarray(charge_c, dtype=float)
+    if offsets.ndim != 1 or len(offsets) < 2 or offsets.shape != charges.shape:
+        raise ValueError("offsets and charges must be arrays of the same length, at least two")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges)) and np.isfinite(leakage_a)):
+        raise ValueError("offsets, charges and leakage must be finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order] + leakage_a * t_ref_s
+    if np.any(np.diff(offsets) <= 0):
+        raise ValueError("offsets repeat")
+    if np.any(np.diff(charges) <= 0):
+        raise SimulationError("the charge per cycle does not rise with the fb offset")
+    segment = int(np.clip(np.searchsorted(charges, 0.0) - 1, 0, len(offsets) - 2))
+    x0, x1 = offsets[segment], offsets[segment + 1]
+    q0, q1 = charges[segment], charges[segment + 1]
+    return float(x0 - q0 * (x1 - x0) / (q1 - q0))
+
+
 def droop(sim, vctrl, offset_s):
     """vctrl fall in V over 1 us after the reference stops while locked"""
     stop_ref = FIRST_REF_S + 3 * T_REF_S
@@ -557,30 +663,23 @@ def droop(sim, vctrl, offset_s):
     return result["v_before"] - result["v_after"]
 
 
-def dac_leakage(sim, vctrl):
-    """current in A that the disabled dac pushes into its output held at vctrl"""
-    vdd = sim.corner.vdd
-    levels = {f"code{k}": 0 for k in range(6)}
-    levels["dac_en"] = 0
-    lines = supply_lines(vdd) + logic_lines(vdd, levels)
-    lines.append("xdac code0 code1 code2 code3 code4 code5 dac_en dacout vdd_dac 0 dac")
-    lines.append(f"vhold dacout 0 {vctrl}")
-    result = sim.run("dac_leakage", "\n".join(lines), "op\nlet leak = i(vhold)\nprint leak")
-    return result["leak"]
-
-
 def measure(sim):
     filters = filter_values(sim)
     (up, down), = code_currents(sim, [ICP_CODE])
 
     # the search starts at the middle of the window and carries its offset outwards
+    characteristic = charge_characteristic(sim)
+    balance = static_offset(characteristic["offsets_s"], characteristic["charge_c"], characteristic["leakage_a"])
+    currents = leakage(sim)
+
     amplitudes = {}
     offsets = {}
     powers = {}
-    offset = 0.0
+    offset = balance
     for vctrl in sorted(RIPPLE_VCTRLS, key=lambda v: abs(v - CURRENT_VCTRL)):
         name = f"pump_lock_{vctrl:.2f}".replace(".", "p")
-        t, v, offset, power = locked_ripple(sim, vctrl, filters, name, (up + down) / 2, offset)
+        runs = _charge_runs(sim, vctrl, filters) if vctrl == CURRENT_VCTRL else ()
+        t, v, offset, power = locked_ripple(sim, vctrl, filters, name, (up + down) / 2, offset, runs)
         offsets[vctrl] = offset
         powers[vctrl] = power
         amplitudes[vctrl] = ripple_amplitude(t, v)
@@ -597,12 +696,19 @@ def measure(sim):
         figures[f"kvco_n{n}_mhz_per_v"] = kvco / 1e6
         figures[f"vctrl_n{n}_v"] = vctrl
 
+    for offset, charge in zip(characteristic["offsets_s"], characteristic["charge_c"]):
+        label = f"{'m' if offset < 0 else ''}{abs(round(offset * 1e12))}ps"
+        figures[f"charge_{label}_fc"] = charge * 1e15
+    for name, current in currents.items():
+        figures[f"leak_{name}_na"] = current * 1e9
+
     middle = RIPPLE_VCTRLS[1]
     figures = {
+        "static_offset_ps": balance * 1e12,
+        "leakage_na": characteristic["leakage_a"] * 1e9,
         "spur_dbc": max(spurs),
         "droop_mv": 1e3 * droop(sim, middle, offsets[middle]),
         "mismatch_pct": mismatch(sim),
-        "dac_leak_na": 1e9 * dac_leakage(sim, middle),
         "icp_ua": 1e6 * (up + down) / 2,
         "cp_power_mw": 1e3 * powers[middle],
         **figures,

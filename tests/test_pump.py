@@ -1,0 +1,79 @@
+import numpy as np
+import pytest
+
+from dorac import pump
+from dorac.spice import SimulationError
+
+OFFSETS_S = np.array([-50, -20, -10, 0, 10, 20, 50]) * 1e-12
+
+
+def characteristic(icp_a, shift_s):
+    """charge of an ideal pump whose balance sits at shift_s"""
+    return icp_a * (OFFSETS_S - shift_s)
+
+
+# static offset
+
+def test_static_offset_known_answer():
+    charges = characteristic(40e-6, 7e-12)
+    assert pump.static_offset(OFFSETS_S, charges, 0.0) == pytest.approx(7e-12, abs=1e-15)
+
+
+def test_static_offset_leakage_moves_the_balance_down():
+    # 0.2 uA over a 20 ns cycle is 4 fC, which 40 uA cancels with 100 ps of DN-dominant offset
+    charges = characteristic(40e-6, 0.0)
+    offset = pump.static_offset(OFFSETS_S, charges, 0.2e-6)
+    assert offset == pytest.approx(-100e-12, rel=1e-6)
+
+
+def test_static_offset_sign_of_leakage():
+    charges = characteristic(40e-6, 0.0)
+    assert pump.static_offset(OFFSETS_S, charges, -0.02e-6) == pytest.approx(10e-12, rel=1e-6)
+
+
+def test_static_offset_ignores_point_order():
+    charges = characteristic(30e-6, -12e-12)
+    order = np.array([6, 0, 3, 1, 5, 2, 4])
+    forward = pump.static_offset(OFFSETS_S, charges, 0.0)
+    shuffled = pump.static_offset(OFFSETS_S[order], charges[order], 0.0)
+    assert forward == pytest.approx(-12e-12, abs=1e-15)
+    assert shuffled == pytest.approx(forward, abs=1e-18)
+
+
+def test_static_offset_follows_the_segment_it_lies_in():
+    # steeper near zero, as with the PFD gain of 1.3 there
+    offsets = np.array([-50, -10, 10, 50]) * 1e-12
+    charges = np.array([-2.0, -0.26, 0.52, 2.0]) * 1e-15
+    expected = -10e-12 + 0.26 / 0.78 * 20e-12
+    assert pump.static_offset(offsets, charges, 0.0) == pytest.approx(expected, rel=1e-9)
+
+
+def test_static_offset_rejects_a_falling_characteristic():
+    with pytest.raises(SimulationError):
+        pump.static_offset(OFFSETS_S, -characteristic(40e-6, 0.0), 0.0)
+
+
+@pytest.mark.parametrize("offsets, charges, leakage", [
+    (OFFSETS_S[:3], characteristic(40e-6, 0.0), 0.0),
+    (OFFSETS_S, np.full(7, np.nan), 0.0),
+    (OFFSETS_S, characteristic(40e-6, 0.0), float("nan")),
+    (OFFSETS_S[:1], characteristic(40e-6, 0.0)[:1], 0.0),
+    (np.zeros(7), characteristic(40e-6, 0.0), 0.0),
+])
+def test_static_offset_garbled_input_fails(offsets, charges, leakage):
+    with pytest.raises((ValueError, SimulationError)):
+        pump.static_offset(offsets, charges, leakage)
+
+
+# bracket of the lock runs
+
+def test_bracket_picks_the_runs_nearest_zero_in_both_orders():
+    runs = [(-20e-12, -3e-15, None), (-5e-12, -0.5e-15, None), (5e-12, 0.4e-15, None), (30e-12, 4e-15, None)]
+    for order in (runs, runs[::-1]):
+        low, high = pump._bracket(order)
+        assert low[0] == -5e-12 and high[0] == 5e-12
+
+
+def test_bracket_with_one_side_only():
+    low, high = pump._bracket([(0.0, -1e-15, None), (10e-12, -0.2e-15, None)])
+    assert low[0] == 10e-12 and high is None
