@@ -24,18 +24,18 @@ RING_START_S = 5e-9
 DAC_OFF_DELAY_S = 20e-9
 CYCLES = 100
 LAST = 40
-SETTLING_STEP_S = float(os.environ.get('DEV_SETTLING_STEP', '500e-12'))
+SETTLING_STEP_S = 500e-12
 
 # oscillator fit: a rising vctrl staircase in the chosen band around the model's locking vctrl
-FIT_SPAN_V = 0.15
-FIT_LEVELS = 7
+FIT_SPAN_V = 0.12
+FIT_LEVELS = 5
 FIT_RESIDUAL = 0.01
 FIT_TABLE_POINTS = 13
 
 # lock start on transistors
 LOCK_RING_START_S = 0.5e-9
 LOCK_RELEASE_S = 10e-9
-LEAD_S = 200e-9
+LEAD_S = 150e-9
 LEAD_STEPS = 25
 RESTART_S = 3e-9
 STEP_S = 300e-12
@@ -231,8 +231,6 @@ def settling_deck(sim, presets, fit, delay_s, stop_s, first_ref_s=None):
     lines.append("xdut " + " ".join(nodes.get(port, port) for port in SETTLING_PORTS) + " pll_settling")
     lines.append(osc_divider(vdd, fit, delay_s))
     lines.append(".option method=trap klu rshunt=1e12")
-    if os.environ.get("DEV_BYPASS"):
-        lines.append(".option bypass=1")
     lines.append(f".tran {SETTLING_STEP_S:.4e} {stop_s:.6e} 0 {SETTLING_STEP_S:.4e}")
     return "\n".join(lines)
 
@@ -451,13 +449,15 @@ def lead(sim, presets, initial):
     launch_tap = last_before(tap, fb[-1:])[0]
     launch_ring = last_before(ring_edges, np.array([launch_tap]))[0]
 
-    # the restart begins RESTART_S before the last fb edge that leaves room for it
+    # The restart begins RESTART_S before the last fb edge that leaves room for it, and the reference comes
+    # one fb period later. The uic start leaves the device body nodes at 0 V, which disturbs vreg for
+    # some 20 ns, and the PFD is held clear through it.
     usable = fb[fb - RESTART_S >= t[0]]
     if len(usable) == 0:
         raise SimulationError("no fb edge in the lead's saved window leaves room for the restart")
     values = read_raw_point(sim.path("lock_lead.raw"), usable[-1] - RESTART_S)
     return snapshot(values), {
-        "next_fb_s": float(usable[-1] - values["time"]),
+        "next_fb_s": float(usable[-1] - values["time"] + N / grid_hz),
         "grid_hz": grid_hz,
         "latency_s": float(fb[-1] - launch_ring),
         "tap_to_fb_s": float(fb[-1] - launch_tap),
@@ -472,11 +472,13 @@ def grid_count_error(tap_edges, fb_edges):
 
 
 def correction_sign(errors):
-    """1 when the mean error of the three cycles after the step lies closer to zero than the step's own"""
+    """1 when the mean error of the last three cycles lies between the step's own error and zero"""
     if len(errors) < 4:
         raise SimulationError("too few cycles to judge the correction")
-    first, after = errors[0], float(np.mean(errors[1:4]))
-    return int(np.sign(first) * np.sign(first - after)) if first != after else 0
+    first, last = errors[0], float(np.mean(errors[-3:]))
+    if first == last:
+        return 0
+    return 1 if np.sign(first - last) == np.sign(first) and abs(last) < abs(first) else -1
 
 
 def stepped(sim, presets, p, state, locked):
@@ -485,11 +487,11 @@ def stepped(sim, presets, p, state, locked):
     first_ref = locked["next_fb_s"] + STEP_S
     stop = first_ref + (STEP_CYCLES - 0.5) * T_REF_S
     waves = run_lock(sim, "lock_step", presets, "restart", state, stop, LOCK_STEPS, EDGE_NODES,
-                     first_ref_s=first_ref, arm_at_s=1e-9)
+                     first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2)
     t = waves["time"]
     ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
     fb_edges = crossings(t, waves["v(fb)"], vdd / 2)
-    fb_edges = fb_edges[fb_edges > 1e-9]
+    fb_edges = fb_edges[fb_edges > locked["next_fb_s"] - T_REF_S / 2]
     if len(ref_edges) != STEP_CYCLES:
         raise SimulationError(f"{len(ref_edges)} reference edges in the step run, {STEP_CYCLES} expected")
     errors = indexed_errors(ref_edges, fb_edges)
@@ -522,14 +524,16 @@ def stepped(sim, presets, p, state, locked):
 def rippled(sim, presets, state, locked):
     """grid time error under the rail ripple, and power over the reference cycle before it"""
     vdd = sim.corner.vdd
-    first_ref = locked["next_fb_s"]
+
+    # the reference takes the first fb edge after the restart; the first ripple period covers the disturbance
+    first_ref = locked["next_fb_s"] - N / locked["grid_hz"]
     power_from = first_ref + 1e-9
     ripple_at = power_from + T_REF_S + 1e-9
     judged = (ripple_at + RIPPLE_SKIPPED / RIPPLE_HZ, ripple_at + (RIPPLE_SKIPPED + RIPPLE_PERIODS) / RIPPLE_HZ)
     stop = judged[1] + 0.5e-9
     saved = ("v(ref)", "v(fb)", "v(grid)", "v(rail)", "v(vreg)") + tuple(f"i(vi_{name})" for name in SUPPLIES)
     waves = run_lock(sim, "lock_ripple", presets, "restart", state, stop, JITTER_STEPS, saved,
-                     first_ref_s=first_ref, arm_at_s=1e-9, ripple_at_s=ripple_at)
+                     first_ref_s=first_ref, arm_at_s=first_ref - T_REF_S / 2, ripple_at_s=ripple_at)
     t = waves["time"]
     keep = (t >= power_from) & (t <= power_from + T_REF_S)
 
@@ -539,7 +543,7 @@ def rippled(sim, presets, state, locked):
     inside = (t >= judged[0]) & (t <= judged[1])
     ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
     fb_edges = crossings(t, waves["v(fb)"], vdd / 2)
-    errors = indexed_errors(ref_edges, fb_edges[fb_edges > 1e-9])
+    errors = indexed_errors(ref_edges, fb_edges[fb_edges > first_ref - T_REF_S / 2])
     return {
         "dj_pp_ps": ripple_jitter(t, waves["v(grid)"], waves["v(rail)"], *judged) * 1e12,
         "rail_ripple_pp_mv": float(np.ptp(waves["v(rail)"][inside])) * 1e3,

@@ -1,0 +1,55 @@
+# Loop bench
+
+The loop bench judges the closed loop at N = 16 in resonant mode (800 MHz) at each corner. The whole transistor loop takes about an hour of CPU a corner, so the bench splits it into three runs, as the specification allows where the whole loop takes over 30 minutes. Every run uses the presets that the loop model's calibration chooses on the blocks measured at that corner, and every block fit is measured again at that corner. Nothing is shared between corners or benches.
+
+`signoff sim signoff/dorac.toml loop --corner tt` runs the bench at one corner. `make loop-whole` runs the whole transistor loop at tt instead. That run is not part of CI.
+
+## Block fits
+
+The bench first measures the blocks as the model bench does (filter, pump currents, DAC levels, regulator, PFD reset and the tuning of every band) and lets the model choose the band, DAC code and pump code. A rising vctrl staircase of five levels, 60 mV apart around the model's locking vctrl, is then run on the ring bench's chain in the chosen band. It gives the grid frequency, vreg and the ring's mean current from vreg at each level. The frequency is fitted by a quadratic in vreg, and the bench fails when the fit departs from a measured point by more than 1 %. The locking vctrl and vreg come from the same staircase.
+
+The latency from a ring edge to fb is measured on transistors in the lead run of the locked start (below), as the ring-to-tap delay plus the tap-to-fb delay.
+
+## Settling run
+
+The PFD, pump, filter, DAC, bias and regulator are transistors (`spice/pll_settling.spice`). The ring, level shifter, sector and dividers are replaced by one behavioural block, `osc_divider`, that the bench writes at each corner:
+
+| Part | Content |
+|---|---|
+| oscillator | XSPICE `d_osc` driven by vreg, the fitted grid frequency divided by N in 13 points over the measured vreg span |
+| latency | the oscillator's output delay, the measured latency less the fb buffer's delay |
+| start | a gate opened by the first oscillator fall after `div_rstb` rises, so that the first fb edge follows a whole cycle |
+| fb output | a bridge with 50 ps edges into a kit `buf_2` on the divider supply |
+| ring load | a current drawn from vreg, piecewise linear through the measured points |
+
+No node runs at the grid frequency, so the largest time step is 500 ps. The filter is preset until 60 ns and the DAC is switched off 20 ns later. A release run without a reference finds the first fb edge, and the reference then leads it by 2 ns. The run lasts 100 reference cycles, and `lock_error_ps` is the largest PFD phase error over the last 40.
+
+## Ten cycles from lock
+
+The whole transistor deck (`dorac`) is solved at 27 C with the corner's models and supply, the preset released and vctrl held at the locked level. A lead run starts from that solution with `uic` at the corner's temperature, starts the ring and releases the dividers with the PFD held clear, and runs 150 ns. The step run restarts from the lead's point 3 ns before an fb edge. The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles.
+
+Phase errors are paired by reference-edge index. A reference edge with no fb edge within half a reference period fails the run, so a slipped cycle cannot shift the sequence.
+
+| Figure | Meaning |
+|---|---|
+| `count_error` | grid edges between the first and last paired fb edges minus N for each fb period, or fb edges minus reference edges, whichever is larger in size |
+| `correction_sign` | 1 when the mean phase error of the last three cycles lies between the first error and zero |
+| `model_error_pct` | largest difference over the ten cycles between the model (`model.simulate` with the same step, started locked at the grid frequency that the transistors ran at) and the transistors, as a share of the step |
+| `step_ps` | the step as the PFD sees it, the negated first phase error |
+
+## Ripple run
+
+The ripple run restarts from the same point with no step, and the reference rises on the fb edge. The 1.8 V rail is fed through 0.1 Ω. Power is read over the reference cycle that starts 1 ns after the first reference edge. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, starting 1 ns after the power window. The run uses 200 steps a grid cycle and lasts nine ripple periods, and the first period is skipped.
+
+| Figure | Meaning |
+|---|---|
+| `dj_pp_ps` | peak-to-peak time error of the grid's rising crossings of half the instantaneous rail over eight ripple periods, mean period removed by least squares |
+| `power_mw` | every cell except the sector buffer, at the rail, before the ripple |
+| `power_with_sector_buffer_mw` | the same with `sbuf` and its `vclkf` |
+| `rail_ripple_pp_mv` | the ripple at the rail after the source resistance |
+
+## Results
+
+## Whole transistor loop
+
+`make loop-whole` sets `DORAC_LOOP_WHOLE`, and the bench then runs the whole transistor loop at tt from the presets with a 2 ns phase error for 100 reference cycles, every block as transistors. Its last recorded result is 68.4 ps (`lock_error_ps`, row `lock_typical`) for 3672 s of CPU.
