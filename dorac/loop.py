@@ -214,7 +214,7 @@ def osc_divider(vdd, fit, delay_s, n=N):
     ])
 
 
-def settling_deck(sim, presets, fit, delay_s, stop_s, first_ref_s=None):
+def settling_deck(sim, presets, fit, delay_s, stop_s=None, first_ref_s=None, initial=None):
     vdd = sim.corner.vdd
     levels = code_levels(presets)
     edges = {
@@ -231,15 +231,40 @@ def settling_deck(sim, presets, fit, delay_s, stop_s, first_ref_s=None):
     lines.append("xdut " + " ".join(nodes.get(port, port) for port in SETTLING_PORTS) + " pll_settling")
     lines.append(osc_divider(vdd, fit, delay_s))
     lines.append(".option method=trap klu rshunt=1e12")
-    lines.append(f".tran {SETTLING_STEP_S:.4e} {stop_s:.6e} 0 {SETTLING_STEP_S:.4e}")
+    if stop_s is None:
+        return "\n".join(lines)
+    for node, volts in (initial or {}).items():
+        lines.append(f".ic v({node})={volts:.9g}")
+    start = " uic" if initial else ""
+    lines.append(f".tran {SETTLING_STEP_S:.4e} {stop_s:.6e} 0 {SETTLING_STEP_S:.4e}{start}")
     return "\n".join(lines)
 
 
+def settling_start(sim, presets, fit, delay_s):
+    """the settling deck's 27 C solution, for a corner where its own operating point fails"""
+    circuit = settling_deck(sim, presets, fit, delay_s)
+    control = "option temp=27\nop\nset filetype=ascii\nwrite settling_start.raw all"
+    sim.run("settling_start", circuit, control, includes=SETTLING_INCLUDES)
+    return read_operating_point(sim.path("settling_start.raw"))
+
+
 def run_settling(sim, name, presets, fit, delay_s, stop_s, first_ref_s=None):
-    circuit = settling_deck(sim, presets, fit, delay_s, stop_s, first_ref_s)
-    control = ["run", "set wr_singlescale", "set wr_vecnames",
+    """the settling deck from its operating point at the corner, or from the 27 C solution with uic where
+    that fails (the kit cells at -40 C)"""
+    # the pseudo-transient operating point is bounded at 1 us, in place of ngspice's default 10 us
+    control = ["optran 0 1 1 100n 1u 0", "run", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}.txt v(ref) v(fb) v(vctrl) v(vreg) v(xdut.xosc.fbraw)", "rusage all"]
-    result = sim.run(name, circuit, "\n".join(control), includes=SETTLING_INCLUDES)
+    try:
+        result = sim.run(name, settling_deck(sim, presets, fit, delay_s, stop_s, first_ref_s), "\n".join(control),
+                         includes=SETTLING_INCLUDES)
+    except SimulationError as error:
+        log = sim.path(f"{name}.log").read_text() if sim.path(f"{name}.log").exists() else ""
+        if "operating point" not in log.lower() and "gmin" not in log.lower():
+            raise
+        print(f"{name}: no operating point at {sim.corner.name} ({error}); started from the 27 C solution")
+        initial = settling_start(sim, presets, fit, delay_s)
+        result = sim.run(name, settling_deck(sim, presets, fit, delay_s, stop_s, first_ref_s, initial),
+                         "\n".join(control), includes=SETTLING_INCLUDES)
     print(f"{name}_cpu_s = {result.cpu_seconds:.1f}")
     print(f"{name}_iterations_per_point = {iterations_per_point(result.log):.2f}")
     waves = read_table(sim.path(f"{name}.txt"))
