@@ -1,0 +1,25 @@
+# Model against transistors on a reference step
+
+## Seen
+
+The step run restarts the whole transistor deck in lock and delays the reference by 300 ps at its first cycle. The PFD saw a step of 418 ps at tt and 454 ps at ss (the kit inverter on ref and the restart disturbance add to the 300 ps). The model was started locked at the grid frequency that the transistors ran at before the step, with the same step.
+
+| Cycle | tt transistors (ps) | tt model (ps) | ss transistors (ps) | ss model (ps) |
+|---|---|---|---|---|
+| 0 | -417.9 | -417.9 | -453.9 | -453.9 |
+| 1 | -385.1 | -316.5 | -428.9 | -315.7 |
+| 2 | -343.2 | -214.8 | -362.9 | -160.5 |
+| 3 | -303.2 | -133.1 | -297.6 | -30.1 |
+| 5 | -236.5 | -22.2 | -197.0 | 141.3 |
+| 7 | -186.2 | 40.7 | -137.3 | 227.4 |
+| 9 | -152.1 | 74.3 | -103.8 | 264.6 |
+
+The transistors correct the step about three times more slowly than the model, and the model overshoots through zero. The largest difference is 54 % of the step at tt and 81 % at ss, against a limit of 20 %.
+
+## Cause
+
+In the first trial at tt, the DN pulse of a 386 ps step moved 7 fC onto the filter where Icp times the error gives 11.6 fC, and the pump's output responded some 0.45 ns after fb. The model applies the ideal Icp times the error at once. At ss the lead run ended 0.35 % below 800 MHz, and the model, started at that frequency, drifts late while the transistors do not, which points to a difference in the frequency after the restart as well.
+
+## Fix
+
+None in the bench. The pump's measured charge against phase offset and its response delay belong in the model, and the row `model_agreement` stays pending until the model carries them.
