@@ -15,11 +15,6 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=coil}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=on}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=mid}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {75 ohm damps the open coil end} 290 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 260 0 0 0 {name=RD W=5.73 L=4.0 model=res_high_po spiceprefix=X mult=4}
-C {lab_pin.sym} 260 -30 0 1 {name=l5 lab=coil}
-C {lab_pin.sym} 260 30 0 1 {name=l6 lab=mid}
-C {lab_pin.sym} 240 0 0 0 {name=l7 lab=vss}
 T {200k keeper, 4.5 uA} 550 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 520 0 0 0 {name=RK1 W=0.35 L=35 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 -30 0 1 {name=l8 lab=vdd}
