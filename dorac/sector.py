@@ -6,8 +6,9 @@ from dorac.spice import SimulationError, read_table
 EDGE_S = 50e-12
 VREG = 1.2
 ENABLE_S = 1e-9
-SETTLE_S = 30e-9
-WINDOW_S = 10e-9
+SETTLE_S = 20e-9
+EDGE_SETTLE_S = 30e-9
+WINDOW_CYCLES = 6
 
 RIPPLE_V = 0.05
 RIPPLE_HALF_PERIOD_S = 6.25e-9
@@ -21,7 +22,7 @@ COIL_Q = (10, 11, 12)
 NOMINAL_Q = 11
 
 STOP_S = 200e-9
-STANDBY_RUN_S = 60e-9
+STANDBY_RUN_S = 80e-9
 LEVEL_TOLERANCE_V = 10e-3
 BYPASS_DROP_RATIO = 2.2
 RESONANT_DROP_V = 0.05
@@ -109,12 +110,12 @@ def sector_deck(sim, frequency, mode, stop, max_step, rail_step_at=None, start=N
 
     if start:
         lines.append(".ic " + " ".join(f"v({node})={level:.5f}" for node, level in start.items()))
-    lines.append(".option method=trap")
+    lines.append(".option method=trap klu")
     lines.append(f".tran {max_step:.4e} {stop:.6e} 0 {max_step:.4e}")
     return "\n".join(lines)
 
 
-PROBES = (["v(grid)", "v(rail)", "v(s_clock)", "v(en)", "v(coil_on)", "v(fbtap)", "v(xsector.vclk)",
+PROBES = (["v(grid)", "v(rail)", "v(s_clock)", "v(ring_out)", "v(en)", "v(coil_on)", "v(fbtap)", "v(xsector.vclk)",
            "v(xsector.xsbuf.small_pg)", "v(xsector.mid)", "v(vclk_ls)"]
           + [f"i(vi_{pin})" for pin in SUPPLIES]
           + [f"v(xsector.coil{k})" for k in COILS]
@@ -204,20 +205,22 @@ def filter_level(tail, supply, node, vdd, filter_):
 def buffer_point(sim, frequency, mode, filter_, start, q=NOMINAL_Q):
     """grid swing, buffer current and coil power in steady running, the filters started at their loaded levels
 
-    start holds the guessed levels of vclk, the level shifter's vclk and the midrail. A run whose settled
+    start holds the guessed levels of vclk, the level shifter's vclk and input, and the midrail. A run whose settled
     vclk lands more than LEVEL_TOLERANCE_V from its start is repeated from the settled levels.
     """
     vdd = sim.corner.vdd
     period = 1 / frequency
-    stop = ENABLE_S + SETTLE_S + WINDOW_S
+    span = WINDOW_CYCLES * period
+    stop = ENABLE_S + SETTLE_S + span
     for attempt in range(3):
         name = f"{mode}_{frequency / 1e6:.0f}_q{q}" + (f"_{attempt}" if attempt else "")
         waves = run_sector(sim, name, frequency, mode, stop, period / 50, start=start, q=q)
-        tail = window(waves, stop - WINDOW_S, stop)
+        tail = window(waves, stop - span, stop)
         vclk, predriver_current = filter_level(tail, "vclkf", "xsector.vclk", vdd, filter_)
         vclk_ls, _ = filter_level(tail, "ls", "vclk_ls", vdd, filter_)
         settled = {"xsector.vclk": vclk, "vclk_ls": vclk_ls,
-                   "xsector.mid": average(tail["time"], tail["v(xsector.mid)"])}
+                   "xsector.mid": average(tail["time"], tail["v(xsector.mid)"]),
+                   "ring_out": average(tail["time"], tail["v(ring_out)"])}
         if max(abs(vclk - start["xsector.vclk"]), abs(vclk_ls - start["vclk_ls"])) < LEVEL_TOLERANCE_V:
             break
         start = settled
@@ -253,7 +256,7 @@ def step_response(edges, reference, period, step_at, start, end):
 def edge_shift(sim, levels, frequency=800e6):
     """grid and final pfet gate edges across a 50 mV rail step in resonant mode: peak-to-peak shift and drift"""
     period = 1 / frequency
-    step_at = ENABLE_S + SETTLE_S
+    step_at = ENABLE_S + EDGE_SETTLE_S
     stop = step_at + RIPPLE_HALF_PERIOD_S + period
     waves = run_sector(sim, "edge_shift", frequency, "resonant", stop, period / 200, rail_step_at=step_at, start=levels)
     t = waves["time"]
@@ -267,7 +270,7 @@ def edge_shift(sim, levels, frequency=800e6):
     return [step_response(edges, source[0], period, step_at, start, end) for edges in (grid, gates)]
 
 
-def standby_entry(sim, levels, frequency=700e6):
+def standby_entry(sim, levels, filter_, frequency=600e6):
     """resonant running, en low, the coil switches opened STOP_S later, then the grid held"""
     vdd = sim.corner.vdd
     period = 1 / frequency
@@ -296,8 +299,10 @@ def standby_entry(sim, levels, frequency=700e6):
                "grid_stopped_v": average(stopped["time"], stopped["v(grid)"]),
                "grid_held_v": float(np.max(np.abs(held["v(grid)"])))}
     for label, part in (("stopped", stopped), ("held", held)):
-        for pin in ("sbuf", "vclkf", "local", "tap"):
+        for pin in ("sbuf", "local", "tap"):
             figures[f"i_{pin}_{label}_ua"] = 1e6 * average(part["time"], part[f"i(vi_{pin})"])
+        _, predrivers = filter_level(part, "vclkf", "xsector.vclk", vdd, filter_)
+        figures[f"i_vclkf_{label}_ua"] = 1e6 * predrivers
 
     # coil current from the switch opening on
     after = window(waves, coil_fall[0] - 1e-9, stop)
@@ -330,7 +335,7 @@ def worst(points, key, pick):
 def measure(sim):
     vdd = sim.corner.vdd
     filter_ = filter_capacitance(sim)
-    start = {"xsector.vclk": vdd - RESONANT_DROP_V, "vclk_ls": vdd, "xsector.mid": vdd / 2}
+    start = {"xsector.vclk": vdd - RESONANT_DROP_V, "vclk_ls": vdd, "xsector.mid": vdd / 2, "ring_out": VREG / 2}
 
     # every swing point at each coil Q, each started from the levels of the point before it
     points = {}
@@ -343,12 +348,16 @@ def measure(sim):
             start = points[mode, frequency, NOMINAL_Q]["levels"]
         previous = (mode, frequency, NOMINAL_Q)
 
+    # coil loss where bypass mode runs
+    low_bypass = buffer_point(sim, 500e6, "bypass", filter_,
+                              scaled_levels(points[previous], previous, "bypass", 500e6, vdd))
+
     def swing(mode, frequency):
         return 100 * worst([points[mode, frequency, q] for q in COIL_Q], "swing", min)
 
     ratios = [points["resonant", 700e6, q]["current"] / points["bypass", 700e6, q]["current"] for q in COIL_Q]
     shift, drivers = edge_shift(sim, points["resonant", 800e6, NOMINAL_Q]["levels"])
-    standby = standby_entry(sim, points["resonant", 700e6, NOMINAL_Q]["levels"])
+    standby = standby_entry(sim, points["resonant", 600e6, NOMINAL_Q]["levels"], filter_)
     nominal = {mode: points[mode, 700e6, NOMINAL_Q] for mode in MODES}
 
     figures = {
@@ -361,10 +370,12 @@ def measure(sim):
         "sbuf_current_bypass_ma": 1e3 * nominal["bypass"]["current"],
         "coil_power_resonant_mw": 1e3 * nominal["resonant"]["coil_power"],
         "coil_power_bypass_mw": 1e3 * nominal["bypass"]["coil_power"],
+        "coil_power_bypass_500_mw": 1e3 * low_bypass["coil_power"],
+        "sbuf_current_bypass_500_ma": 1e3 * low_bypass["current"],
         "edge_shift_pp_ps": 1e12 * shift[0],
         "edge_shift_drivers_pp_ps": 1e12 * drivers[0],
-        "edge_drift_ps_per_ns": 1e3 * shift[1],
-        "edge_drift_drivers_ps_per_ns": 1e3 * drivers[1],
+        "edge_drift_ps_per_ns": 1e3 * abs(shift[1]),
+        "edge_drift_drivers_ps_per_ns": 1e3 * abs(drivers[1]),
         "vclkf_drop_bypass_mv": 1e3 * nominal["bypass"]["drop"],
         "vclkf_corner_mhz": filter_["corner"] / 1e6,
         "vclkf_nf": filter_["capacitance"] * 1e9,

@@ -22,7 +22,7 @@ xsbuf clk strong en grid vclk vdd_sbuf vss sbuf
 * are a DC path from the midrail. It is a weak cell, so a switch still conducting while the grid
 * falls carries no more than the hold current.
 xhold_en en coil_on vss vss vdd_sbuf vdd_sbuf hold_b sky130_fd_sc_hd__or2_1
-xhold vss hold_b vss vss vdd_sbuf vdd_sbuf grid sky130_fd_sc_hd__ebufn_4
+xhold vss hold_b vss vss vdd_sbuf vdd_sbuf grid sky130_fd_sc_hd__ebufn_8
 
 * grid capacitance
 xcgrid grid vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=5 m=5

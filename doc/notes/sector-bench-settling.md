@@ -11,3 +11,13 @@ The vclkf time constant is 32 ns. The buffer starts from a quiescent operating p
 ## Fix
 
 The bench now measures the filter capacitance in an ac run, adds the charge that the capacitor gives up during the measurement window to the supply current, and starts the edge-shift run with `.ic` on vclk, the level shifter's vclk and the midrail at their loaded levels. The level shifter's own self-bias still creeps before the step, so the line through the edges before the step is removed from the delays.
+
+## Drift still counted
+
+Taking a line through the edges before the step away hides a bench that has not settled, and at ss and -40 C the edges still drifted by 1.1 ps/ns before the step. With the 3.5 nF filter (time constant about 110 ns) vclk also settles too slowly to start anywhere but at its loaded level.
+
+The creep was the level shifter's coupling capacitor. The operating point charges it with the clock source low, while running it holds the input's mean, and it recovers through the 150 kOhm bias resistor with a time constant of about 8 ns. At 31 ns the final pfet gate edges still moved by 0.14 ps/ns at ss.
+
+## Second fix
+
+Every run now starts with `.ic` on the level shifter input (ring_out) at its running mean, as well as on both vclk nodes and the midrail. Each running point repeats its run when its settled vclk lands more than 10 mV from the level it was started at. No line is removed from the edge delays any more, and the bench prints the drift before the step (0.007 ps/ns at tt, 0.043 ps/ns at ss).
