@@ -4,7 +4,7 @@ SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all netlist venv test signoff loop clean
+.PHONY: all netlist venv test signoff loop logic-params logic clean
 
 all: netlist
 
@@ -35,6 +35,20 @@ signoff: venv netlist
 
 loop: venv netlist
 	signoff sim signoff/dorac.toml loop --corner tt
+
+# the model bench writes each corner's LoopParameters beside its figures
+logic-params: venv netlist
+	@for corner in tt ss ff; do \
+		rm -rf build/logic_params/$$corner; \
+		signoff sim signoff/dorac.toml model --corner $$corner --out build/logic_params/$$corner \
+			> build/logic_params_$$corner.log 2>&1; \
+		tail -n 2 build/logic_params_$$corner.log; \
+		$(PYTHON) -m dorac.parameters_file build/logic_params/$$corner tests/cases/loop_parameters_$$corner.json \
+			"make logic-params (signoff sim signoff/dorac.toml model --corner $$corner)" || exit 1; \
+	done
+
+logic: venv
+	$(PYTHON) -m tests.logic.run
 
 clean:
 	rm -rf build

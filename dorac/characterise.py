@@ -373,6 +373,7 @@ def block_figures(p, currents):
 
 def measure(sim):
     p, currents = parameters(sim)
+    __import__("dorac.parameters_file").parameters_file.write(p, sim.path("loop_parameters.json"), corner=sim.corner.name)
     figures = block_figures(p, currents)
     failed = []
     for n in N_VALUES:

@@ -82,6 +82,11 @@ def _curve(p, band):
     return frequency
 
 
+def frequency_curve(p, band):
+    """f(vctrl) of one band as a scalar function, as simulate uses it"""
+    return _curve(p, band)
+
+
 def ring_frequency(p, band, vctrl):
     curve = _curve(p, band)
     return np.vectorize(curve, otypes=[float])(vctrl)
@@ -222,6 +227,11 @@ def _propagator(p, step_s):
     ) * step_s
     transition = _expm(augmented)
     return [list(map(float, row)) for row in transition[:3]]
+
+
+def filter_transition(p, step_s):
+    """rows giving (v_c1, vctrl, vreg) after step_s from (v_c1, vctrl, vreg, pump current), as simulate uses them"""
+    return _propagator(p, step_s)
 
 
 def _expm(matrix):

@@ -1,0 +1,688 @@
+`timescale 1ns / 1ps
+
+module dorac_ctrl (
+    input  logic       \ref ,
+    input  logic       rst_n,
+    input  logic       fb,
+    input  logic       near,
+    input  logic       ref_lost,
+    input  logic       wake,
+
+    input  logic [3:0] addr,
+    input  logic [7:0] wdata,
+    input  logic       we,
+    output logic [7:0] rdata,
+
+    output logic       en_bias,
+    output logic       en_reg,
+    output logic       en_ring,
+    output logic       en_ls,
+    output logic       en_cp,
+    output logic       preset,
+    output logic       dac_en,
+    output logic [5:0] code,
+    output logic [3:0] icp,
+    output logic [2:0] band,
+    output logic [2:0] m,
+    output logic       odd,
+    output logic       div_rstb,
+    output logic       arm,
+    output logic       \strong ,
+    output logic       en_sbuf,
+    output logic       coil_on
+);
+
+  typedef enum logic [3:0] {
+    S_RESET   = 4'd0,
+    S_POWER   = 4'd1,
+    S_BAND    = 4'd2,
+    S_DAC     = 4'd3,
+    S_GAIN    = 4'd4,
+    S_ICP     = 4'd5,
+    S_CLOSE   = 4'd6,
+    S_LOCKED  = 4'd7,
+    S_STANDBY = 4'd8,
+    S_WAKE    = 4'd9,
+    S_FAIL    = 4'd10
+  } state_t;
+
+  localparam int COUNT_BITS = 14;
+  localparam logic [COUNT_BITS-1:0] SHORT_WINDOW = 14'd256;
+  localparam logic [COUNT_BITS-1:0] LONG_WINDOW = 14'd1024;
+
+  // 12 cycles (240 ns) between a buffer stop and a coil switch, so the stop lasts at least 200 ns
+  localparam logic [3:0] STOP_CYCLES = 4'd11;
+  localparam logic [4:0] SETTLE_CYCLES = 5'd16;
+  localparam logic [6:0] NEAR_CYCLES = 7'd64;
+  localparam logic [2:0] UNLOCK_CYCLES = 3'd4;
+  localparam logic [11:0] CLOSE_TIMEOUT = 12'd2047;
+
+  localparam logic [5:0] DAC_MID = 6'd32;
+  localparam logic [2:0] BAND_RESET = 3'd4;
+  localparam logic [3:0] ICP_RESET = 4'd8;
+  localparam logic [4:0] N_RESET = 5'd16;
+
+  // lowest gain (counts per 16 codes over 1024 cycles) for pump codes 0 to 14, code 0 in the low bits
+  localparam logic [15*12-1:0] ICP_THRESHOLDS = {
+    12'd85, 12'd90, 12'd97, 12'd104, 12'd112, 12'd122, 12'd133, 12'd148,
+    12'd165, 12'd187, 12'd216, 12'd256, 12'd313, 12'd404, 12'd572
+  };
+
+  // fb counter: toggle prescaler ahead of a gray counter
+
+  logic fb_toggle;
+  logic [COUNT_BITS-2:0] fb_binary, fb_gray;
+
+  always_ff @(posedge fb or negedge rst_n)
+    if (!rst_n) fb_toggle <= 1'b0;
+    else fb_toggle <= ~fb_toggle;
+
+  always_ff @(negedge fb_toggle or negedge rst_n)
+    if (!rst_n) begin
+      fb_binary <= '0;
+      fb_gray <= '0;
+    end else begin
+      fb_binary <= fb_binary + 1'b1;
+      fb_gray <= (fb_binary + 1'b1) ^ ((fb_binary + 1'b1) >> 1);
+    end
+
+  // The count, near and ref_lost are sampled on the falling edge of ref. In lock every fb edge sits
+  // near a rising edge, so the samples are half a period away from it and the count is exact.
+  logic [COUNT_BITS-1:0] sample_first, sample_second;
+  logic near_sample, lost_sample;
+
+  always_ff @(negedge \ref  or negedge rst_n)
+    if (!rst_n) begin
+      sample_first <= '0;
+      sample_second <= '0;
+      near_sample <= 1'b0;
+      lost_sample <= 1'b0;
+    end else begin
+      sample_first <= {fb_gray, fb_toggle};
+      sample_second <= sample_first;
+      near_sample <= near;
+      lost_sample <= ref_lost;
+    end
+
+  logic [COUNT_BITS-1:0] fb_count_now;
+
+  always_comb begin : gray_to_binary
+    logic [COUNT_BITS-2:0] upper;
+    upper[COUNT_BITS-2] = sample_second[COUNT_BITS-1];
+    for (int i = COUNT_BITS - 3; i >= 0; i--) upper[i] = upper[i+1] ^ sample_second[i+1];
+    fb_count_now = {upper, sample_second[0]};
+  end
+
+  // wake request, held while ref is stopped
+
+  state_t state;
+  logic [2:0] phase;
+  logic wake_held, wake_meta, wake_sync, wake_ack, wake_reset;
+
+  // the wake pin clocks its own flip-flop, which only a cycle of ref outside standby clears
+  assign wake_reset = !rst_n || wake_ack;
+
+  always_ff @(posedge wake or posedge wake_reset)
+    if (wake_reset) wake_held <= 1'b0;
+    else wake_held <= 1'b1;
+
+  always_ff @(posedge \ref  or negedge rst_n)
+    if (!rst_n) begin
+      wake_meta <= 1'b0;
+      wake_sync <= 1'b0;
+      wake_ack <= 1'b0;
+    end else begin
+      wake_meta <= wake_held;
+      wake_sync <= wake_meta;
+      wake_ack <= state != S_STANDBY;
+    end
+
+  // registers
+
+  logic enable, standby_request, wake_request, retry_request, code_override, mode_override;
+  logic mode_written;
+  logic [4:0] n_value;
+  logic n_error, fail_flag, locked_flag, codes_valid;
+  logic [COUNT_BITS-1:0] last_count;
+  logic [11:0] gain;
+  logic write_n, n_valid, resonant;
+
+  assign write_n = we && addr == 4'd1;
+  assign n_valid = wdata >= 8'd8 && wdata <= 8'd16;
+  assign resonant = mode_override ? mode_written : n_value >= 5'd12;
+  assign m = n_value[3:1];
+  assign odd = n_value[0];
+
+  always_comb begin
+    case (addr)
+      4'd0: rdata = {2'b00, mode_override, code_override, retry_request, wake_request, standby_request, enable};
+      4'd1: rdata = {3'b000, n_value};
+      4'd2: rdata = {codes_valid, n_error, fail_flag, locked_flag, state};
+      4'd3: rdata = {5'b00000, band};
+      4'd4: rdata = {2'b00, code};
+      4'd5: rdata = {4'h0, icp};
+      4'd6: rdata = {4'h0, mode_override, mode_written, \strong , coil_on};
+      4'd7: rdata = last_count[7:0];
+      4'd8: rdata = {2'b00, last_count[COUNT_BITS-1:8]};
+      4'd9: rdata = gain[7:0];
+      4'd10: rdata = {4'h0, gain[11:8]};
+      default: rdata = 8'h00;
+    endcase
+  end
+
+  // count windows
+
+  logic window_request, window_long, window_settle;
+  logic [COUNT_BITS-1:0] window_base, window_left, window_count;
+  logic [4:0] settle_left;
+  logic window_busy, window_done;
+
+  always_ff @(posedge \ref  or negedge rst_n)
+    if (!rst_n) begin
+      window_base <= '0;
+      window_left <= '0;
+      window_count <= '0;
+      settle_left <= '0;
+      window_busy <= 1'b0;
+      window_done <= 1'b0;
+      last_count <= '0;
+    end else begin
+      window_done <= 1'b0;
+      if (window_request) begin
+        window_busy <= 1'b1;
+        window_left <= window_long ? LONG_WINDOW : SHORT_WINDOW;
+        settle_left <= window_settle ? SETTLE_CYCLES : 5'd0;
+        window_base <= fb_count_now;
+      end else if (window_busy) begin
+        if (settle_left != 0) begin
+          settle_left <= settle_left - 1'b1;
+          window_base <= fb_count_now;
+        end else if (window_left != 1) begin
+          window_left <= window_left - 1'b1;
+        end else begin
+          window_count <= fb_count_now - window_base;
+          last_count <= fb_count_now - window_base;
+          window_busy <= 1'b0;
+          window_done <= 1'b1;
+        end
+      end
+    end
+
+  // sequencer
+
+  logic [3:0] stop_cycles, wait_cycles;
+  logic [6:0] near_run;
+  logic [2:0] far_run;
+  logic [11:0] close_cycles;
+  logic [2:0] trial_bit;
+  logic [5:0] dac_bit, searched_code;
+  logic kept_any, rejected_any, band_stepped, arm_request;
+  logic [COUNT_BITS-1:0] kept_count, rejected_count, low_count;
+  logic signed [4:0] band_found;
+
+  function automatic logic [2:0] clamp_band(input logic signed [4:0] value);
+    if (value < 0) return 3'd0;
+    if (value > 7) return 3'd7;
+    return value[2:0];
+  endfunction
+
+  function automatic logic [3:0] pump_code(input logic [11:0] counts);
+    for (int c = 0; c < 15; c++)
+      if (counts >= ICP_THRESHOLDS[c*12 +: 12]) return 4'(c);
+    return 4'd15;
+  endfunction
+
+  function automatic logic [COUNT_BITS-1:0] distance(input logic [COUNT_BITS-1:0] a,
+                                                     input logic [COUNT_BITS-1:0] b);
+    return a > b ? a - b : b - a;
+  endfunction
+
+  function automatic logic [5:0] gain_start(input logic [5:0] searched);
+    if (searched < 6'd8) return 6'd0;
+    if (searched > 6'd55) return 6'd47;
+    return searched - 6'd8;
+  endfunction
+
+  logic fast, dac_slow;
+  logic [2:0] band_kept;
+  logic [5:0] code_kept;
+  logic [2:0] far_next;
+
+  assign fast = window_count > SHORT_WINDOW;
+  assign band_kept = fast ? band : band & ~trial_bit;
+  assign dac_slow = window_count <= SHORT_WINDOW;
+  assign code_kept = dac_slow ? code : code & ~dac_bit;
+  assign far_next = near_sample ? 3'd0 : far_run + 1'b1;
+
+  logic closing, lock_now, unlock, to_dac, timeout;
+
+  assign closing = state == S_CLOSE && phase == 3'd2;
+  assign lock_now = closing && window_done && near_run == NEAR_CYCLES && window_count == SHORT_WINDOW;
+  assign unlock = state == S_LOCKED && (far_next == UNLOCK_CYCLES
+                  || window_done && distance(window_count, SHORT_WINDOW) > 1);
+  assign to_dac = (closing || state == S_LOCKED) && (lost_sample || unlock);
+  assign timeout = closing && close_cycles == CLOSE_TIMEOUT && !to_dac && !lock_now;
+
+  always_ff @(posedge \ref  or negedge rst_n)
+    if (!rst_n) begin
+      state <= S_RESET;
+      phase <= '0;
+      enable <= 1'b0;
+      standby_request <= 1'b0;
+      wake_request <= 1'b0;
+      retry_request <= 1'b0;
+      code_override <= 1'b0;
+      mode_override <= 1'b0;
+      mode_written <= 1'b0;
+      n_value <= N_RESET;
+      n_error <= 1'b0;
+      fail_flag <= 1'b0;
+      locked_flag <= 1'b0;
+      codes_valid <= 1'b0;
+      gain <= '0;
+      window_request <= 1'b0;
+      window_long <= 1'b0;
+      window_settle <= 1'b0;
+      stop_cycles <= '0;
+      wait_cycles <= '0;
+      near_run <= '0;
+      far_run <= '0;
+      close_cycles <= '0;
+      trial_bit <= '0;
+      dac_bit <= '0;
+      searched_code <= DAC_MID;
+      kept_any <= 1'b0;
+      rejected_any <= 1'b0;
+      band_stepped <= 1'b0;
+      arm_request <= 1'b0;
+      kept_count <= '0;
+      rejected_count <= '0;
+      low_count <= '0;
+      band_found <= '0;
+      en_bias <= 1'b0;
+      en_reg <= 1'b0;
+      en_ring <= 1'b0;
+      en_ls <= 1'b0;
+      en_cp <= 1'b0;
+      preset <= 1'b0;
+      dac_en <= 1'b0;
+      code <= DAC_MID;
+      icp <= ICP_RESET;
+      band <= BAND_RESET;
+      div_rstb <= 1'b0;
+      \strong  <= 1'b0;
+      en_sbuf <= 1'b0;
+      coil_on <= 1'b0;
+    end else begin
+      window_request <= 1'b0;
+
+      if (en_sbuf) stop_cycles <= '0;
+      else if (stop_cycles != 4'hf) stop_cycles <= stop_cycles + 1'b1;
+
+      // register writes
+      if (we) begin
+        case (addr)
+          4'd0: begin
+            enable <= wdata[0];
+            if (wdata[1]) standby_request <= 1'b1;
+            if (wdata[2]) wake_request <= 1'b1;
+            if (wdata[3]) retry_request <= 1'b1;
+            code_override <= wdata[4];
+            mode_override <= wdata[5];
+          end
+          4'd1: begin
+            n_error <= !n_valid;
+            if (n_valid) begin
+              n_value <= wdata[4:0];
+              codes_valid <= 1'b0;
+            end
+          end
+          4'd3: band <= wdata[2:0];
+          4'd4: code <= wdata[5:0];
+          4'd5: icp <= wdata[3:0];
+          4'd6: mode_written <= wdata[2];
+          default: ;
+        endcase
+      end
+
+      case (state)
+        S_RESET: begin
+          if (enable) begin
+            state <= S_POWER;
+            phase <= '0;
+          end
+        end
+
+        // blocks on with the DAC presetting the filter, coils set with the buffer stopped
+        S_POWER, S_WAKE: begin
+          en_bias <= 1'b1;
+          en_reg <= 1'b1;
+          en_ring <= 1'b1;
+          en_ls <= 1'b1;
+          en_cp <= 1'b1;
+          dac_en <= 1'b1;
+          preset <= 1'b1;
+          div_rstb <= 1'b1;
+          \strong  <= 1'b1;
+          arm_request <= 1'b0;
+          locked_flag <= 1'b0;
+          wait_cycles <= wait_cycles + 1'b1;
+          case (phase)
+            3'd0: begin
+              if (state == S_POWER && !code_override) code <= DAC_MID;
+              wait_cycles <= '0;
+              if (coil_on == resonant) begin
+                en_sbuf <= 1'b1;
+                phase <= 3'd2;
+              end else begin
+                en_sbuf <= 1'b0;
+                phase <= 3'd1;
+              end
+            end
+            3'd1: begin
+              if (coil_on != resonant && !en_sbuf && stop_cycles >= STOP_CYCLES) begin
+                coil_on <= resonant;
+                wait_cycles <= '0;
+              end else if (coil_on == resonant && wait_cycles == STOP_CYCLES) begin
+                en_sbuf <= 1'b1;
+                wait_cycles <= '0;
+                phase <= 3'd2;
+              end
+            end
+            default: begin
+              if (wait_cycles == SETTLE_CYCLES[3:0] - 1'b1) begin
+                phase <= '0;
+                if (state == S_WAKE || code_override) begin
+                  state <= S_CLOSE;
+                end else begin
+                  state <= S_BAND;
+                  band <= 3'd4;
+                  code <= DAC_MID;
+                  trial_bit <= 3'd4;
+                  kept_any <= 1'b0;
+                  rejected_any <= 1'b0;
+                  band_stepped <= 1'b0;
+                  window_request <= 1'b1;
+                  window_long <= 1'b0;
+                  window_settle <= 1'b1;
+                end
+              end
+            end
+          endcase
+        end
+
+        // band by successive approximation at mid-code, band 0 the fastest
+        S_BAND: begin
+          case (phase)
+            3'd0: if (window_done) begin
+              if (fast) begin
+                kept_any <= 1'b1;
+                kept_count <= window_count;
+              end else begin
+                rejected_any <= 1'b1;
+                rejected_count <= window_count;
+              end
+              if (trial_bit != 3'd1) begin
+                band <= band_kept | (trial_bit >> 1);
+                trial_bit <= trial_bit >> 1;
+                window_request <= 1'b1;
+              end else if (!kept_any && !fast) begin
+                band <= 3'd0;
+                phase <= 3'd1;
+                window_request <= 1'b1;
+              end else begin
+                band <= band_kept;
+                phase <= 3'd2;
+              end
+            end
+
+            // band 0 itself, never a trial of the search
+            3'd1: if (window_done) begin
+              if (fast) begin
+                kept_count <= window_count;
+                phase <= 3'd2;
+              end else begin
+                band_found <= -5'sd1;
+                phase <= 3'd3;
+              end
+            end
+
+            // the nearer of the two bands around the target, or one past the slowest
+            3'd2: begin
+              if (!rejected_any) band_found <= 5'sd8;
+              else if (distance(kept_count, SHORT_WINDOW) <= distance(rejected_count, SHORT_WINDOW))
+                band_found <= $signed({2'b00, band});
+              else band_found <= $signed({2'b00, band}) + 5'sd1;
+              phase <= 3'd3;
+            end
+
+            default: begin
+              band <= clamp_band(band_found);
+              state <= S_DAC;
+              phase <= '0;
+              code <= DAC_MID;
+              dac_bit <= 6'd32;
+              window_request <= 1'b1;
+            end
+          endcase
+        end
+
+        // DAC code by successive approximation to the target count
+        S_DAC: begin
+          if (phase == 3'd0 && window_done) begin
+            if (dac_bit != 6'd1) begin
+              code <= code_kept | (dac_bit >> 1);
+              dac_bit <= dac_bit >> 1;
+              window_request <= 1'b1;
+            end else if (code_kept == 6'd63 && window_count < SHORT_WINDOW) begin
+              phase <= 3'd2;
+            end else if (code_kept == 6'd0) begin
+              code <= 6'd0;
+              phase <= 3'd1;
+              window_request <= 1'b1;
+            end else begin
+              searched_code <= code_kept;
+              code <= gain_start(code_kept);
+              state <= S_GAIN;
+              phase <= '0;
+              window_request <= 1'b1;
+              window_long <= 1'b1;
+            end
+          end else if (phase == 3'd1 && window_done) begin
+            if (window_count > SHORT_WINDOW) begin
+              phase <= 3'd3;
+            end else begin
+              searched_code <= 6'd0;
+              code <= 6'd0;
+              state <= S_GAIN;
+              phase <= '0;
+              window_request <= 1'b1;
+              window_long <= 1'b1;
+            end
+          end else if (phase >= 3'd2) begin
+            // saturated: one band step toward the target, and FAIL in an end band
+            if (band_stepped || (phase == 3'd2 ? band == 3'd0 : band == 3'd7)) begin
+              fail_flag <= 1'b1;
+              state <= S_FAIL;
+            end else begin
+              band <= phase == 3'd2 ? band - 1'b1 : band + 1'b1;
+              band_stepped <= 1'b1;
+              code <= DAC_MID;
+              dac_bit <= 6'd32;
+              phase <= '0;
+              window_request <= 1'b1;
+            end
+          end
+        end
+
+        // counts 16 codes apart over 1024 cycles
+        S_GAIN: begin
+          if (window_done) begin
+            if (phase == 3'd0) begin
+              low_count <= window_count;
+              code <= code + 6'd16;
+              phase <= 3'd1;
+              window_request <= 1'b1;
+            end else begin
+              code <= searched_code;
+              wait_cycles <= '0;
+              if (window_count > low_count && window_count - low_count < 14'd4096) begin
+                gain <= 12'(window_count - low_count);
+                state <= S_ICP;
+              end else begin
+                fail_flag <= 1'b1;
+                state <= S_FAIL;
+              end
+            end
+          end
+        end
+
+        S_ICP: begin
+          if (!code_override) icp <= pump_code(gain);
+          codes_valid <= 1'b1;
+          wait_cycles <= wait_cycles + 1'b1;
+          if (wait_cycles == SETTLE_CYCLES[3:0] - 1'b1) begin
+            state <= S_CLOSE;
+            phase <= '0;
+          end
+        end
+
+        // dividers held for one cycle, then released with arm low; arm follows half a cycle later
+        S_CLOSE: begin
+          case (phase)
+            3'd0: begin
+              div_rstb <= 1'b0;
+              arm_request <= 1'b0;
+              phase <= 3'd1;
+            end
+            3'd1: begin
+              div_rstb <= 1'b1;
+              preset <= 1'b0;
+              dac_en <= 1'b0;
+              en_cp <= 1'b1;
+              arm_request <= 1'b1;
+              if (resonant) \strong  <= 1'b0;
+              close_cycles <= '0;
+              near_run <= '0;
+              phase <= 3'd2;
+              window_request <= 1'b1;
+              window_long <= 1'b0;
+              window_settle <= 1'b0;
+            end
+            default: begin
+              close_cycles <= close_cycles + 1'b1;
+              if (!near_sample) near_run <= '0;
+              else if (near_run != NEAR_CYCLES) near_run <= near_run + 1'b1;
+              if (window_done) window_request <= 1'b1;
+
+              if (lock_now && !to_dac) begin
+                state <= S_LOCKED;
+                locked_flag <= 1'b1;
+                far_run <= '0;
+              end
+            end
+          endcase
+        end
+
+        S_LOCKED: begin
+          far_run <= far_next;
+          if (window_done) window_request <= 1'b1;
+          if (!to_dac && standby_request) begin
+            standby_request <= 1'b0;
+            state <= S_STANDBY;
+            phase <= '0;
+            locked_flag <= 1'b0;
+          end
+        end
+
+        // buffer stopped with the pump, then coils open, then regulator and ring off
+        S_STANDBY: begin
+          en_cp <= 1'b0;
+          arm_request <= 1'b0;
+          preset <= 1'b0;
+          dac_en <= 1'b0;
+          en_sbuf <= 1'b0;
+          case (phase)
+            3'd0: if (!en_sbuf && stop_cycles >= STOP_CYCLES) begin
+              coil_on <= 1'b0;
+              phase <= 3'd1;
+            end
+            3'd1: begin
+              en_reg <= 1'b0;
+              en_ring <= 1'b0;
+              en_ls <= 1'b0;
+              en_bias <= 1'b0;
+              div_rstb <= 1'b0;
+              phase <= 3'd2;
+            end
+            default: begin
+              if (!enable) begin
+                state <= S_RESET;
+                phase <= '0;
+              end else if (wake_sync || wake_request) begin
+                wake_request <= 1'b0;
+                if (codes_valid) state <= S_WAKE;
+                else state <= S_POWER;
+                phase <= '0;
+              end
+            end
+          endcase
+        end
+
+        S_FAIL: begin
+          if (retry_request) begin
+            retry_request <= 1'b0;
+            fail_flag <= 1'b0;
+            state <= S_POWER;
+            phase <= '0;
+          end
+        end
+
+        default: state <= S_RESET;
+      endcase
+
+      // back to the DAC search, or to the band search when CLOSE times out
+      if (to_dac || timeout) begin
+        if (to_dac) state <= S_DAC;
+        else state <= S_BAND;
+        phase <= '0;
+        locked_flag <= 1'b0;
+        preset <= 1'b1;
+        dac_en <= 1'b1;
+        arm_request <= 1'b0;
+        \strong  <= 1'b1;
+        code <= DAC_MID;
+        dac_bit <= 6'd32;
+        trial_bit <= 3'd4;
+        kept_any <= 1'b0;
+        rejected_any <= 1'b0;
+        band_stepped <= 1'b0;
+        window_request <= 1'b1;
+        window_long <= 1'b0;
+        window_settle <= 1'b1;
+        if (timeout) band <= 3'd4;
+      end
+
+      // a valid N restarts from POWER; in standby it waits for the wake
+      if (write_n && n_valid && state != S_RESET && state != S_STANDBY) begin
+        state <= S_POWER;
+        phase <= '0;
+        fail_flag <= 1'b0;
+        locked_flag <= 1'b0;
+        arm_request <= 1'b0;
+      end
+
+      // disabling stops the buffer through the standby sequence first
+      if (we && addr == 4'd0 && !wdata[0] && state != S_RESET && state != S_STANDBY) begin
+        state <= S_STANDBY;
+        phase <= '0;
+        locked_flag <= 1'b0;
+        codes_valid <= 1'b0;
+      end
+    end
+
+  always_ff @(negedge \ref  or negedge rst_n)
+    if (!rst_n) arm <= 1'b0;
+    else arm <= arm_request;
+
+endmodule
