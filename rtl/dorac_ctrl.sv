@@ -104,14 +104,19 @@ module dorac_ctrl (
       lost_sample <= ref_lost;
     end
 
-  logic [COUNT_BITS-1:0] fb_count_now;
+  logic [COUNT_BITS-1:0] fb_count_now, fb_count_next;
 
+  // converted and registered on the rising edge, so the subtractions below get a whole period
   always_comb begin : gray_to_binary
     logic [COUNT_BITS-2:0] upper;
     upper[COUNT_BITS-2] = sample_second[COUNT_BITS-1];
     for (int i = COUNT_BITS - 3; i >= 0; i--) upper[i] = upper[i+1] ^ sample_second[i+1];
-    fb_count_now = {upper, sample_second[0]};
+    fb_count_next = {upper, sample_second[0]};
   end
+
+  always_ff @(posedge \ref  or negedge rst_n)
+    if (!rst_n) fb_count_now <= '0;
+    else fb_count_now <= fb_count_next;
 
   // wake request, held while ref is stopped
 
