@@ -10,6 +10,7 @@ SEARCH_CYCLES = 9000
 LOCK_CYCLES = 3000
 HELD_CYCLES = 300
 BANDWIDTH_HZ = (1.5e6, 3.0e6)
+VCTRL_WINDOW_V = (0.80, 1.30)
 HELD_SHARE = 0.02
 SEARCH_STATES = {"POWER", "BAND", "DAC", "GAIN", "ICP"}
 
@@ -36,6 +37,8 @@ def expect_lock(h, n, locked):
     h.check(o["coil_on"] == (n >= 12) and o["strong"] == (n < 12),
             f"N={n}: coil_on {o['coil_on']} strong {o['strong']} in lock")
     h.check(0 < o["code"] < 63, f"N={n}: DAC code {o['code']} at an end")
+    h.check(VCTRL_WINDOW_V[0] <= h.plant.vctrl <= VCTRL_WINDOW_V[1],
+            f"N={n}: locked at vctrl {h.plant.vctrl:.3f} V in band {o['band']}")
     bandwidth, _ = h.crossover_hz()
     h.check(BANDWIDTH_HZ[0] <= bandwidth <= BANDWIDTH_HZ[1],
             f"N={n}: crossover {bandwidth / 1e6:.2f} MHz with pump code {o['icp']}")
