@@ -48,7 +48,7 @@ logic-params: venv netlist
 	done
 
 logic: venv
-	$(PYTHON) -m tests.logic.run
+	$(PYTHON) tests/logic/run.py
 
 clean:
 	rm -rf build
