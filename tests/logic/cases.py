@@ -39,7 +39,9 @@ def expect_lock(h, n, locked):
     h.check(0 < o["code"] < 63, f"N={n}: DAC code {o['code']} at an end")
     h.check(VCTRL_WINDOW_V[0] <= h.plant.vctrl <= VCTRL_WINDOW_V[1],
             f"N={n}: locked at vctrl {h.plant.vctrl:.3f} V in band {o['band']}")
-    bandwidth, _ = h.crossover_hz()
+    bandwidth, margin = h.crossover_hz()
+    h.dut._log.info(f"N={n}: band {o['band']} code {o['code']} icp {o['icp']} vctrl {h.plant.vctrl:.3f} V "
+                    f"crossover {bandwidth / 1e6:.2f} MHz margin {margin:.1f} deg")
     h.check(BANDWIDTH_HZ[0] <= bandwidth <= BANDWIDTH_HZ[1],
             f"N={n}: crossover {bandwidth / 1e6:.2f} MHz with pump code {o['icp']}")
 
