@@ -132,3 +132,27 @@ The cocotb bench (`tests/logic/cases.py`, run by `tests/logic/run.py` as the `lo
 | register access | reset values, write and read back, override start straight to CLOSE, count of 256 in lock |
 
 A case that fails and cannot be mended at once is listed with its reason in `tests/logic/known_misses.txt`. The bench prints `failures` (failed cases not on that list) and `unknown_outputs` from the reset test. The reset test (`tests/logic/reset_tb.sv`) holds `rst_n` low, then runs the reference and fb and sweeps the register address, and counts the outputs that ever show an x or z bit.
+
+## Results
+
+The table gives the codes the logic chose in the cold starts and the crossover of the model's linear loop at those codes and the locked vctrl. It comes from `signoff sim signoff/dorac.toml logic --corner tt`, with the model parameters of each corner measured on the schematics by the model bench. The phase margin at these codes is 59.9 to 64.2 degrees. At ff every band is faster than the target at DAC code 32 for every N, so the search ends one past band 7 and is clamped there.
+
+| N | tt band / code / icp | tt crossover (MHz) | ss band / code / icp | ss crossover (MHz) | ff band / code / icp | ff crossover (MHz) |
+|---|---|---|---|---|---|---|
+| 8 | 7 / 14 / 1 | 2.12 | 7 / 28 / 2 | 1.97 | 7 / 4 / 0 | 2.02 |
+| 9 | 7 / 18 / 1 | 1.98 | 6 / 30 / 2 | 1.95 | 7 / 7 / 0 | 1.81 |
+| 10 | 7 / 22 / 1 | 1.79 | 5 / 32 / 2 | 1.87 | 7 / 10 / 1 | 2.40 |
+| 11 | 7 / 26 / 2 | 2.22 | 4 / 33 / 3 | 2.23 | 7 / 13 / 1 | 2.33 |
+| 12 | 7 / 30 / 2 | 2.04 | 3 / 33 / 3 | 2.20 | 7 / 16 / 1 | 2.15 |
+| 13 | 6 / 31 / 2 | 1.99 | 2 / 33 / 3 | 2.14 | 7 / 18 / 1 | 1.99 |
+| 14 | 5 / 32 / 2 | 1.97 | 1 / 32 / 3 | 2.10 | 7 / 21 / 1 | 1.92 |
+| 15 | 4 / 32 / 2 | 1.95 | 0 / 31 / 3 | 2.05 | 7 / 24 / 2 | 2.36 |
+| 16 | 3 / 31 / 2 | 1.95 | 0 / 35 / 3 | 1.92 | 7 / 27 / 2 | 2.22 |
+
+| figure | value |
+|---|---|
+| failed cases (37 run) | 0 |
+| outputs unknown after reset | 0 |
+| frequency moved without the reference, 20 to 100 periods after the stop (N = 16, tt) | 1.19 % (limit 2 %) |
+| bench CPU time | 118 s |
+| failed cases with the band-clamp fault | 11, among them N = 16 at ss and N = 8 at ff |
