@@ -4,7 +4,7 @@ SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all netlist venv test signoff loop logic-params logic clean
+.PHONY: all netlist venv test signoff loop logic-params logic logic-timing clean
 
 all: netlist
 
@@ -49,6 +49,16 @@ logic-params: venv netlist
 
 logic: venv
 	$(PYTHON) tests/logic/run.py
+
+# a quick synthesis and timing check of the logic ahead of the stock flow
+LIBERTY_SS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+logic-timing:
+	@mkdir -p build/logic_timing
+	yosys -q -l build/logic_timing/yosys.log -p "read_slang rtl/dorac_ctrl.sv; synth -top dorac_ctrl -flatten; \
+		dfflibmap -liberty $(LIBERTY_SS); abc -liberty $(LIBERTY_SS); opt_clean -purge; setundef -zero; \
+		hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; splitnets -ports; \
+		write_verilog -noattr build/logic_timing/dorac_ctrl.v"
+	sta -no_splash -exit tests/logic/timing.tcl
 
 clean:
 	rm -rf build

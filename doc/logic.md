@@ -111,7 +111,13 @@ With `code override` set, POWER goes straight to CLOSE with the band, DAC and pu
 
 ## Timing
 
-The fb domain must count at the fastest fb the ring can produce at N = 8 (about 240 MHz with the ring at 1.9 GHz at ff). Only the toggle flip-flop runs at the fb rate, and the Gray counter runs at half of it. The stock flow with a 5 % derate at `ss_100C_1v60` has not been run on the logic yet.
+The fb domain must count at the fastest fb the ring can produce at N = 8 (about 240 MHz with the ring at 1.9 GHz at ff). Only the toggle flip-flop runs at the fb rate, and the Gray counter runs at half of it. `make logic-timing` synthesises the logic with Yosys and times it in OpenSTA with ideal clocks, no wires and a 5 % derate, fb at 250 MHz and `ref` at 50 MHz. The count crosses between the two clock domains only through its Gray code, so the domains are asynchronous to each other. The stock flow has not been run on the logic yet.
+
+| clock | setup slack at ss_100C_1v60 (ns) | hold slack at ss_100C_1v60 (ns) | setup slack at ff_n40C_1v95 (ns) | hold slack at ff_n40C_1v95 (ns) |
+|---|---|---|---|---|
+| ref | 3.78 | 0.30 | 8.14 | 0.08 |
+| fb | 3.39 | 0.24 | 3.86 | 0.07 |
+| fb / 2 | 4.21 | 0.63 | 6.87 | 0.20 |
 
 ## Verification
 
