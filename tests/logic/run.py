@@ -120,8 +120,12 @@ def main():
     before = os.times()
 
     misses = known_misses()
+    # outside signoff the cells come from the xschem build
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    problems = interface_errors(netlist) if netlist else []
+    if not netlist:
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "build" / "xschem").glob("*.spice"))))
+    problems = interface_errors(netlist)
     reset = run_reset(folder)
     cases, failed = run_cases(folder, args.filter)
 
