@@ -2,8 +2,8 @@ from dataclasses import replace
 
 import cocotb
 
-from harness import (BAND, CONTROL, COUNT_HIGH, COUNT_LOW, DAC_CODE, ENABLE, F_REF_HZ, MODE, N_REGISTER,
-                     PUMP_CODE, RETRY, STANDBY, STATUS, CODE_OVERRIDE, Harness, parameters, unreachable)
+from harness import (BAND, CODE_OVERRIDE, CONTROL, COUNT_HIGH, COUNT_LOW, DAC_CODE, ENABLE, F_REF_HZ, MODE,
+                     MODE_OVERRIDE, N_REGISTER, PUMP_CODE, RETRY, STANDBY, STATUS, Harness, parameters, unreachable)
 from dorac import model
 
 SEARCH_CYCLES = 9000
@@ -268,16 +268,27 @@ async def register_access(dut):
         h.check(read == value, f"register {address} reads {read} after writing {value}")
     await h.write(MODE, 0x04)
     h.check(await h.read(MODE) & 0x04, "mode register bit 2 not written")
+    await h.write(MODE, 0x00)
 
+    # bypass mode forced at an N of resonant mode
     started = h.now_ps
-    await h.write(CONTROL, ENABLE | CODE_OVERRIDE)
+    await h.write(CONTROL, ENABLE | CODE_OVERRIDE | MODE_OVERRIDE)
     locked = await h.wait_state("LOCKED", LOCK_CYCLES)
     visited = set(h.visited(started))
     h.check(locked and not visited & {"BAND", "DAC", "GAIN"}, f"override start visited {sorted(visited)}")
     h.check((h.outputs["band"], h.outputs["code"], h.outputs["icp"]) == (band, code, icp), "written codes moved")
+    h.check(not h.outputs["coil_on"] and h.outputs["strong"], "mode override to bypass not followed")
     await h.cycles(HELD_CYCLES)
     count = await h.read(COUNT_LOW) + 256 * await h.read(COUNT_HIGH)
     status = await h.read(STATUS)
     h.check(count == 256, f"count reads {count} in lock")
     h.check(status & 0x1F == 0x17, f"status {status:#04x} in lock")
+
+    # disabling stops the sector through the standby sequence
+    await h.write(CONTROL, 0)
+    stopped = await h.wait_state("RESET", 40)
+    o = h.outputs
+    h.check(stopped and "STANDBY" in h.visited(started), "disable did not pass through standby to RESET")
+    h.check(not any(o[key] for key in ("en_bias", "en_reg", "en_ring", "en_cp", "en_sbuf", "coil_on", "arm")),
+            "blocks left on after disable")
     finish(h)

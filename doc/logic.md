@@ -135,7 +135,7 @@ The cocotb bench (`tests/logic/cases.py`, run by `tests/logic/run.py` as the `lo
 | new N while locked | 16 to 10: buffer stopped before the coils open, new search, lock in bypass mode |
 | new N in standby | codes cleared, the wake searches again and locks at N = 15 |
 | CLOSE timeout | with `near` never high CLOSE returns to BAND |
-| register access | reset values, write and read back, override start straight to CLOSE, count of 256 in lock |
+| register access | reset values, write and read back, override start straight to CLOSE with bypass mode forced at N = 14, count of 256 in lock, disable through STANDBY to RESET |
 
 A case that fails and cannot be mended at once is listed with its reason in `tests/logic/known_misses.txt`. The bench prints `failures` (failed cases not on that list) and `unknown_outputs` from the reset test. The reset test (`tests/logic/reset_tb.sv`) holds `rst_n` low, then runs the reference and fb and sweeps the register address, and counts the outputs that ever show an x or z bit.
 
