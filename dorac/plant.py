@@ -39,6 +39,7 @@ class Plant:
         self.fb_time = None
         self.near = False
         self.ref_lost = False
+        self.comparisons = []
         self.transitions = {}
 
     # state read by the bench
@@ -219,8 +220,9 @@ class Plant:
             self.pulse_from = time
 
     def _reset(self, events):
-        error = abs(self.fb_time - self.ref_time)
-        self._set(events, self.reset_at, "near", error < self.p.near_window_s)
+        error = self.fb_time - self.ref_time
+        self.comparisons.append((self.ref_time, error))
+        self._set(events, self.reset_at, "near", abs(error) < self.p.near_window_s)
         self.up = self.down = False
         self.reset_at = self.pulse_from = None
 

@@ -13,6 +13,8 @@ BANDWIDTH_HZ = (1.5e6, 3.0e6)
 VCTRL_WINDOW_V = (0.80, 1.30)
 HELD_SHARE = 0.02
 SEARCH_STATES = {"POWER", "BAND", "DAC", "GAIN", "ICP"}
+RELOCK_ERROR_S = 100e-12
+RELOCK_S = 2e-6
 
 
 async def cold_start(dut, p, n, limit=SEARCH_CYCLES):
@@ -67,8 +69,9 @@ async def cold_start_at_every_n(dut, corner, n):
 
 
 @cocotb.test()
-async def standby_and_wake(dut):
-    h, locked = await cold_start(dut, parameters("tt"), 16)
+@cocotb.parametrize(corner=["tt", "ss", "ff"])
+async def standby_and_wake(dut, corner):
+    h, locked = await cold_start(dut, parameters(corner), 16)
     expect_lock(h, 16, locked)
     codes = {key: h.outputs[key] for key in ("band", "code", "icp")}
 
@@ -88,6 +91,13 @@ async def standby_and_wake(dut):
     await h.pulse_wake()
     locked = await h.wait_state("LOCKED", LOCK_CYCLES)
     h.check(locked, "no relock after wake")
+
+    # relock from the wake pulse to the last comparison more than 100 ps off
+    errors = [(time, error) for time, error in h.plant.comparisons if time > woke * 1e-12]
+    late = [time for time, error in errors if abs(error) > RELOCK_ERROR_S]
+    relock = (late[-1] if late else errors[0][0]) - woke * 1e-12
+    h.dut._log.info(f"relock {relock * 1e6:.2f} us from the wake pulse")
+    h.check(errors and relock <= RELOCK_S, f"relock took {relock * 1e6:.2f} us")
     visited = set(h.visited(woke))
     h.check(not visited & SEARCH_STATES, f"searched after wake: {sorted(visited)}")
     h.check({key: h.outputs[key] for key in codes} == codes, "codes changed by the wake")

@@ -126,7 +126,7 @@ The cocotb bench (`tests/logic/cases.py`, run by `tests/logic/run.py` as the `lo
 | case | checks |
 |---|---|
 | cold start, N = 8 to 16 at tt, ss and ff | lock within 9000 cycles, no FAIL, frequency within 1 %, m and odd, mode outputs, DAC code away from its ends, model crossover 1.5 to 3 MHz at the chosen codes, lock held 300 cycles with a count of 256 |
-| standby and wake | standby outputs, one coil move, ring stopped, codes kept; wake relocks through WAKE and CLOSE with no search |
+| standby and wake, N = 16 at tt, ss and ff | standby outputs, one coil move, ring stopped, codes kept; wake relocks through WAKE and CLOSE with no search, to within 100 ps at the PFD in 2 us or less from the wake pulse |
 | search that cannot succeed | every band too slow for 800 MHz: FAIL raised, codes kept, retry searches and fails again |
 | reference lost in standby, with a wake pulse | no wake without a request; a pulse while the reference is stopped is held and relocks through WAKE when it returns |
 | reference lost while locked | `ref_lost` set, frequency held within 2 %, relock through DAC without a band search |
@@ -160,5 +160,6 @@ The table gives the codes the logic chose in the cold starts and the crossover o
 | failed cases (37 run) | 0 |
 | outputs unknown after reset | 0 |
 | frequency moved without the reference, 20 to 100 periods after the stop (N = 16, tt) | 1.19 % (limit 2 %) |
+| relock from the wake pulse to the last comparison over 100 ps (N = 16, tt / ss / ff) | 1.33 / 0.93 / 1.33 us |
 | bench CPU time | 118 s |
 | failed cases with the band-clamp fault | 11, among them N = 16 at ss and N = 8 at ff |
