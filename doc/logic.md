@@ -155,7 +155,7 @@ The table gives the codes the logic chose in the cold starts and the crossover o
 | 15 | 4 / 32 / 2 | 1.95 | 0 / 31 / 3 | 2.05 | 7 / 24 / 2 | 2.36 |
 | 16 | 3 / 31 / 2 | 1.95 | 0 / 35 / 3 | 1.92 | 7 / 27 / 2 | 2.22 |
 
-The relock time below includes the logic's own wake sequence. The plant starts the regulator from zero with its measured time constant, so a slower start from the wake bench would add to it only beyond the 0.56 us that WAKE waits before CLOSE.
+The relock time below includes the logic's own wake sequence. The plant starts the regulator from zero with its measured time constant, so a slower start from the wake bench would add to it only beyond the 0.6 us that WAKE waits before CLOSE in resonant mode.
 
 | figure | value |
 |---|---|
