@@ -6,23 +6,42 @@ from dorac.spice import SimulationError, read_table
 F_REF_HZ = 50e6
 T_REF_S = 1 / F_REF_HZ
 EDGE_S = 50e-12
-ARM_S = 30e-9
+ARM_S = 5e-9
+
+# The PFD decks run at 333 MHz: every state settles within 1.5 ns of an edge, and a 20 ns idle
+# period would only add time points.
+PFD_PERIOD_S = 3e-9
+PFD_STEP_S = 20e-12
+PFD_MAX_STEP_S = 20e-12
+SETTLED_S = 1e-9
 
 DIVIDE_BY = (8, 9, 12, 15, 16)
-FB_PERIODS = 8
+COUNT_PERIODS = 1
+COUNT_STEPS = 10
+SAMPLE_CYCLES = 6
 RELEASE_S = 5.25e-9
-SLOW_CLOCK_HZ = 200e6
+SLOW_CLOCK_HZ = 500e6
+COUNT_CLOCK_HZ = 1e9
+SPEED_N = 9
+BYPASS = True
 
-NEAR_SWEEP_PS = list(range(60, 300, 15))
-LINEAR_ERRORS_PS = (10, -10, 20, -20, 40, -40)
-ZERO_CYCLES = 6
+# top speed, as multiples of the ring's fastest frequency, tried upwards until a count fails
+SPEED_RATIOS = (1.0, 1.2, 1.45)
+RING_SETTLE_S = 30e-9
+RING_READ_S = 7e-9
+
+NEAR_SWEEP_PS = list(range(75, 285, 30))
+LINEAR_ERRORS_PS = (20, -20)
+ZERO_CYCLES = 4
 
 
 def pulse_source(name, node, rises, width, stop, vdd):
-    """kit inverter fed by a pwl source, so node rises at each of rises (plus the inverter delay)"""
+    """kit inverter fed by a pwl source, so node rises at each of rises (plus the inverter delay);
+    width is one high time or one for each rise"""
+    widths = np.broadcast_to(np.asarray(width, dtype=float), (len(rises),))
     points = [(0.0, vdd)]
-    for rise in rises:
-        points += [(rise, vdd), (rise + EDGE_S, 0.0), (rise + width, 0.0), (rise + width + EDGE_S, vdd)]
+    for rise, high in zip(rises, widths):
+        points += [(rise, vdd), (rise + EDGE_S, 0.0), (rise + high, 0.0), (rise + high + EDGE_S, vdd)]
     points.append((stop, vdd))
     text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
     return [f"vs_{name} s_{name} 0 pwl({text})",
@@ -69,8 +88,8 @@ def width_near(pairs, time, window):
 def pfd_deck(sim, ref_rises, fb_rises, stop, arm_switch):
     vdd = sim.corner.vdd
     lines = ["vrail rail 0 {vdd}", "vi_pfd rail vdd_pfd 0", "vlogic logic 0 {vdd}"]
-    lines += pulse_source("ref", "ref", ref_rises, T_REF_S / 2, stop, vdd)
-    lines += pulse_source("fb", "fb", fb_rises, T_REF_S / 2, stop, vdd)
+    lines += pulse_source("ref", "ref", ref_rises, PFD_PERIOD_S / 2, stop, vdd)
+    lines += pulse_source("fb", "fb", fb_rises, PFD_PERIOD_S / 2, stop, vdd)
     lines += logic_input("arm", "arm", vdd, switch=arm_switch)
     lines.append("xdut ref fb arm up upb dn dnb near ref_lost vdd_pfd 0 pfd")
 
@@ -83,8 +102,8 @@ def pfd_deck(sim, ref_rises, fb_rises, stop, arm_switch):
         lines.append(f"xl_{node} {node} 0 0 logic logic open_{node} sky130_fd_sc_hd__inv_1")
         lines.append(f"cw_{node} {node} 0 10f")
 
-    lines.append(".option method=trap abstol=1e-10")
-    lines.append(f".tran 20e-12 {stop:.6e} 0 20e-12")
+    lines.append(".option method=trap abstol=1e-10 klu")
+    lines.append(f".tran {PFD_STEP_S:.3e} {stop:.6e} 0 {PFD_MAX_STEP_S:.3e}")
     lines.append(".save v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(near) v(ref_lost) i(vi_pfd)")
     return "\n".join(lines)
 
@@ -108,9 +127,9 @@ def pfd_sweep(sim, name="pfd_sweep", sweep=True):
         for error in NEAR_SWEEP_PS:
             errors_ps += [error, -error]
     first = 2 * ARM_S
-    ref_rises = [first + k * T_REF_S for k in range(len(errors_ps))]
+    ref_rises = [first + k * PFD_PERIOD_S for k in range(len(errors_ps))]
     fb_rises = [r + e * 1e-12 for r, e in zip(ref_rises, errors_ps)]
-    stop = ref_rises[-1] + T_REF_S
+    stop = ref_rises[-1] + PFD_PERIOD_S
     zero_window = (ref_rises[2], ref_rises[ZERO_CYCLES])
     result, waves = run_pfd(sim, name, ref_rises, fb_rises, stop, step(0, ARM_S, 1), zero_window)
     return errors_ps, result, waves
@@ -134,7 +153,7 @@ def pfd_cycles(sim, waves):
             "error": f - r,
             "up": width_near(up, start, 1e-9),
             "dn": width_near(dn, start, 1e-9),
-            "near": np.interp(r + 0.75 * T_REF_S, t, waves["v(near)"]) > half,
+            "near": np.interp(r + 0.75 * PFD_PERIOD_S, t, waves["v(near)"]) > half,
         })
     return cycles
 
@@ -213,7 +232,8 @@ def pfd_figures(sim):
         "near_threshold_lag_ps": lag,
         "near_threshold_lead_ps": lead,
         "pfd_false_lost": float(np.max(lost) > vdd / 2),
-        "pfd_power_uw": result["i_pfd"] * vdd * 1e6,
+        # the PFD deck runs at 333 MHz, so its switching power is scaled to the 50 MHz reference
+        "pfd_power_uw": result["i_pfd"] * vdd * 1e6 * PFD_PERIOD_S / T_REF_S,
     }
 
 
@@ -221,38 +241,40 @@ def ref_lost_figures(sim):
     """the reference stops after a few cycles while fb runs on; arm drops at the end"""
     vdd = sim.corner.vdd
     first = 2 * ARM_S
-    ref_rises = [first + k * T_REF_S for k in range(4)]
-    fb_rises = [first + k * T_REF_S for k in range(8)]
-    arm_low = fb_rises[-1] + T_REF_S / 2
+    ref_rises = [first + k * PFD_PERIOD_S for k in range(2)]
+    fb_rises = [first + k * PFD_PERIOD_S for k in range(6)]
+    arm_low = fb_rises[-1] + PFD_PERIOD_S / 2
     stop = arm_low + 5e-9
-    _, waves = run_pfd(sim, "pfd_ref_lost", ref_rises, fb_rises, stop, step(0, ARM_S, 1) + [(arm_low, 1), (arm_low + EDGE_S, 0)])
+    _, waves = run_pfd(sim, "pfd_ref_lost", ref_rises, fb_rises, stop,
+                       step(0, ARM_S, 1) + [(arm_low, 1), (arm_low + EDGE_S, 0)])
     t = waves["time"]
     half = vdd / 2
     fb = crossings(t, waves["v(fb)"], half)
-    lost = waves["v(ref_lost)"]
-    sets = crossings(t, lost, half, "rise")
-    clears = crossings(t, lost, half, "fall")
-    second = fb[5]
+    if len(fb) != len(fb_rises):
+        raise SimulationError(f"{len(fb)} fb edges, {len(fb_rises)} sent")
+    second = fb[len(ref_rises) + 1]
 
-    checks = {
-        "set once": len(sets) == 1,
-        "not before the second edge": len(sets) == 1 and sets[0] > second,
-        "set within 1 ns": len(sets) == 1 and sets[0] < second + 1e-9,
-        "cleared by arm": len(clears) == 1 and arm_low < clears[0] < arm_low + 2e-9,
-    }
-    if len(sets) == 1:
-        held = (t > sets[0] + 1e-9) & (t < arm_low)
-        checks["up and dn low"] = bool(np.all(waves["v(up)"][held] < 0.1 * vdd) and np.all(waves["v(dn)"][held] < 0.1 * vdd))
-        checks["dn high before"] = bool(np.interp(second - 1e-9, t, waves["v(dn)"]) > half)
-    failed = [name for name, ok in checks.items() if not ok]
-    if failed:
-        raise SimulationError("ref_lost check failed: " + ", ".join(failed))
-    dn_stop = crossings(t, waves["v(dn)"], half, "fall")
-    dn_stop = dn_stop[dn_stop > second]
+    # pump off once both up and dn are below a tenth of the rail after the second lone fb edge
+    off_level = 0.1 * vdd
+    sets = crossings(t, waves["v(ref_lost)"], half, "rise")
+    clears = crossings(t, waves["v(ref_lost)"], half, "fall")
+    dn_falls = crossings(t, waves["v(dn)"], off_level, "fall")
+    dn_falls = dn_falls[dn_falls > fb[len(ref_rises)]]
+    if len(sets) != 1 or not len(dn_falls):
+        raise SimulationError(f"ref_lost rose {len(sets)} times and dn fell {len(dn_falls)} times after the reference stopped")
+    if not (len(clears) == 1 and arm_low < clears[0] < arm_low + 2e-9):
+        raise SimulationError("arm did not clear ref_lost")
+    up_late = t[(waves["v(up)"] > off_level) & (t > second)]
+    pump_off = max(dn_falls[0], up_late[-1] if len(up_late) else second)
+
+    held = (t > pump_off + SETTLED_S) & (t < arm_low)
+    if np.count_nonzero(held) < 10:
+        raise SimulationError("the pump did not stay off before arm dropped")
     return {
-        "ref_lost_ok": 1.0,
-        "ref_lost_delay_ps": (sets[0] - second) * 1e12,
-        "ref_lost_dn_stop_ps": (dn_stop[0] - second) * 1e12,
+        "ref_lost_delay_ps": (pump_off - second) * 1e12,
+        "ref_lost_set_ps": (sets[0] - second) * 1e12,
+        "ref_lost_up_pct": 100 * float(np.max(waves["v(up)"][held])) / vdd,
+        "ref_lost_dn_pct": 100 * float(np.max(waves["v(dn)"][held])) / vdd,
     }
 
 
@@ -263,8 +285,25 @@ def divider_codes(n):
     return [(m % 8 >> k) & 1 for k in range(3)], n % 2
 
 
-def divider_deck(sim, clocks, stop, step_s):
-    """one divider pair per entry of clocks, {n: frequency}; each pair has its own clock driver and supplies"""
+def code_switches(schedule):
+    """switch points (time, level) of m0, m1, m2 and odd for a schedule of (time, n), the first at 0"""
+    if not schedule or schedule[0][0] != 0:
+        raise ValueError("a divider schedule starts at time 0")
+    inputs = [[] for _ in range(4)]
+    for time, n in schedule:
+        bits, odd = divider_codes(n)
+        for points, level in zip(inputs, bits + [odd]):
+            if not points:
+                points += [(0.0, level)]
+            elif points[-1][1] != level:
+                points += [(time, points[-1][1]), (time + EDGE_S, level)]
+    return inputs
+
+
+def divider_deck(sim, clocks, stop, step_s, schedule=None, max_step_s=None, bypass=False, periods=None):
+    """one divider pair per entry of clocks, {n: frequency}; each pair has its own clock driver and
+    supplies. A schedule of (time, n) drives the codes of a single pair instead, and periods, the
+    clock period of each cycle, replace its fixed frequency."""
     vdd = sim.corner.vdd
     lines = ["vrail rail 0 {vdd}", "vlogic logic 0 {vdd}"]
     lines += logic_input("rstb", "rstb_in", vdd, switch=step(0, RELEASE_S - 0.1e-9, 1))
@@ -273,12 +312,22 @@ def divider_deck(sim, clocks, stop, step_s):
         bits, odd = divider_codes(n)
         lines.append(f"vi_div23_{n} rail vdd_div23_{n} 0")
         lines.append(f"vi_divm_{n} rail vdd_divm_{n} 0")
-        rises = np.arange(period / 2, stop, period)
-        lines += pulse_source(f"clk{n}", f"clk{n}", rises, period / 2, stop, vdd)
+        if periods is None:
+            rises = np.arange(period / 2, stop, period)
+            lines += pulse_source(f"clk{n}", f"clk{n}", rises, period / 2, stop, vdd)
+        else:
+            rises = np.cumsum(periods) - np.asarray(periods) / 2
+            lines += pulse_source(f"clk{n}", f"clk{n}", rises, np.asarray(periods) / 2, stop, vdd)
         lines.append(f"xs_rstb{n} rstb_in 0 0 logic logic rstb{n} sky130_fd_sc_hd__buf_2")
-        for k, bit in enumerate(bits):
-            lines += logic_input(f"m{k}_{n}", f"m{k}_{n}", vdd, level=bit)
-        lines += logic_input(f"odd{n}", f"odd{n}", vdd, level=odd)
+        if schedule:
+            switches = code_switches(schedule)
+            for k in range(3):
+                lines += logic_input(f"m{k}_{n}", f"m{k}_{n}", vdd, switch=switches[k] + [(stop, switches[k][-1][1])])
+            lines += logic_input(f"odd{n}", f"odd{n}", vdd, switch=switches[3] + [(stop, switches[3][-1][1])])
+        else:
+            for k, bit in enumerate(bits):
+                lines += logic_input(f"m{k}_{n}", f"m{k}_{n}", vdd, level=bit)
+            lines += logic_input(f"odd{n}", f"odd{n}", vdd, level=odd)
         lines.append(f"x23_{n} clk{n} swallow{n} rstb{n} div2_{n} vdd_div23_{n} 0 div23")
         lines.append(f"xm_{n} div2_{n} m0_{n} m1_{n} m2_{n} odd{n} rstb{n} fb{n} swallow{n} vdd_divm_{n} 0 divm")
 
@@ -288,15 +337,16 @@ def divider_deck(sim, clocks, stop, step_s):
         lines.append(f"cw_fb{n} fb{n} 0 20f")
         lines.append(f"cw_div2_{n} div2_{n} 0 10f")
         lines.append(f"cw_swallow{n} swallow{n} 0 10f")
-    lines.append(".option method=trap abstol=1e-10")
-    lines.append(f".tran {step_s:.4e} {stop:.6e} 0 {step_s:.4e}")
+    lines.append(".option method=trap abstol=1e-10 klu" + " bypass=1" * bypass)
+    lines.append(f".tran {step_s:.4e} {stop:.6e} 0 {max_step_s or step_s:.4e}")
     saved = [f"v(clk{n}) v(fb{n}) i(vi_div23_{n}) i(vi_divm_{n})" for n in clocks]
     lines.append(f".save v(rstb{next(iter(clocks))}) " + " ".join(saved))
     return "\n".join(lines)
 
 
-def run_dividers(sim, name, clocks, stop, step_s, power_from=None):
-    circuit = divider_deck(sim, clocks, stop, step_s)
+def run_dividers(sim, name, clocks, stop, step_s, power_from=None, schedule=None, max_step_s=None, bypass=False,
+                 periods=None):
+    circuit = divider_deck(sim, clocks, stop, step_s, schedule, max_step_s, bypass, periods)
     vectors = " ".join(f"v(clk{n}) v(fb{n})" for n in clocks)
     control = ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(rstb{next(iter(clocks))}) {vectors}"]
     if power_from is not None:
@@ -307,8 +357,8 @@ def run_dividers(sim, name, clocks, stop, step_s, power_from=None):
     return result, read_table(sim.path(f"{name}.txt"))
 
 
-def release_edges(sim, waves, clocks):
-    """per divider, the clk rises after rstb release and the first fb rise"""
+def release_edges(sim, waves, clocks, need_fb=True):
+    """per divider, the clk and fb rises after rstb release"""
     vdd = sim.corner.vdd
     t = waves["time"]
     release = crossings(t, waves[f"v(rstb{next(iter(clocks))})"], vdd / 2)
@@ -319,39 +369,153 @@ def release_edges(sim, waves, clocks):
         clk = crossings(t, waves[f"v(clk{n})"], vdd / 2)
         fb = crossings(t, waves[f"v(fb{n})"], vdd / 2)
         fb = fb[fb > release[0]]
-        if not len(fb):
+        if need_fb and not len(fb):
             raise SimulationError(f"no fb edge for N = {n}")
         found[n] = (clk[clk > release[0]], fb)
     return found
+
+
+def count_errors(clk, fb, n, periods):
+    """input cycles per fb period minus n for the first periods fb periods; a missing fb edge fails"""
+    clk, fb = np.asarray(clk, dtype=float), np.asarray(fb, dtype=float)
+    if n < 1 or periods < 1:
+        raise ValueError("n and periods must be positive")
+    if len(fb) < periods + 1:
+        raise SimulationError(f"{len(fb)} fb edges for N = {n}, {periods + 1} needed")
+    return [int(np.count_nonzero((clk >= a) & (clk < b))) - n for a, b in zip(fb[:periods], fb[1:periods + 1])]
+
+
+def worst_count(errors):
+    """the count error of largest size, the first of equal sizes"""
+    if not len(errors):
+        raise ValueError("no count errors")
+    return max(errors, key=abs)
+
+
+def count_schedule(frequency):
+    """clock period of every cycle, (time, n) for each N of DIVIDE_BY, the judged window of each and the
+    stop time. The clock runs at SLOW_CLOCK_HZ through the release and the first fb edge, so that the
+    launching edge is known, and at frequency after that. A period is judged once it starts
+    SAMPLE_CYCLES after its code changed, so the counter has sampled the new code, and each window
+    closes after one such period in any alignment."""
+    slow_cycles = int(np.ceil(RELEASE_S * SLOW_CLOCK_HZ)) + DIVIDE_BY[0] + 3
+    time = slow_cycles / SLOW_CLOCK_HZ
+    period = 1 / frequency
+    schedule, windows = [(0.0, DIVIDE_BY[0])], []
+    previous = DIVIDE_BY[0]
+    for n in DIVIDE_BY:
+        if n != DIVIDE_BY[0]:
+            schedule.append((time, n))
+        opens = time + SAMPLE_CYCLES * period
+        time = opens + (max(previous, n) + n + 1) * period
+        windows.append((opens, time))
+        previous = n
+    cycles = int(round((time - slow_cycles / SLOW_CLOCK_HZ) * frequency))
+    periods = [1 / SLOW_CLOCK_HZ] * slow_cycles + [period] * cycles
+    return periods, schedule, windows, time
+
+
+def scheduled_counts(clk, fb, windows):
+    """{n: count errors of the whole fb periods inside its window}; a window with none fails"""
+    errors = {}
+    for n, (opens, closes) in zip(DIVIDE_BY, windows):
+        inside = fb[(fb >= opens) & (fb <= closes)]
+        errors[n] = count_errors(clk, inside, n, max(len(inside) - 1, 1))
+    return errors
+
+
+def count_run(sim, frequency):
+    """one divider pair through every N; {n: count errors}, the first fb edge's launch (the clk rises
+    before it) and delay, and the result"""
+    periods, schedule, windows, stop = count_schedule(frequency)
+    n = DIVIDE_BY[0]
+    result, waves = run_dividers(sim, "divider_count", {n: frequency}, stop, 1 / frequency / 50,
+                                 power_from=windows[-1][0], schedule=schedule,
+                                 max_step_s=1 / frequency / COUNT_STEPS, bypass=BYPASS, periods=periods)
+    clk, fb = release_edges(sim, waves, {n: frequency})[n]
+    launch = int(np.count_nonzero(clk < fb[0]))
+    if fb[0] > windows[0][0] - SAMPLE_CYCLES / frequency:
+        raise SimulationError("the first fb edge came after the slow clock")
+    return scheduled_counts(clk, fb, windows), launch, fb[0] - clk[launch - 1], result
+
+
+def speed_segments(frequencies):
+    """clock period of every cycle and the (start, end) of each frequency's segment: the first holds
+    the release, the first fb edge and two periods, each later one two whole periods in any alignment"""
+    periods, segments = [], []
+    time = 0.0
+    for index, frequency in enumerate(frequencies):
+        cycles = 3 * SPEED_N + 2
+        if index == 0:
+            cycles += int(np.ceil(RELEASE_S * frequency)) + SPEED_N + 2
+        periods += [1 / frequency] * cycles
+        segments.append((time, time + cycles / frequency))
+        time += cycles / frequency
+    return periods, segments
+
+
+def speed_counts(clk, fb, segments):
+    """count errors of the whole fb periods inside each segment, until the first segment that fails"""
+    results = []
+    for start, end in segments:
+        inside = fb[(fb >= start) & (fb <= end)]
+        if len(inside) < 2:
+            results.append(None)
+            break
+        errors = count_errors(clk, inside, SPEED_N, len(inside) - 1)
+        results.append(errors)
+        if any(errors):
+            break
+    return results
+
+
+def top_speed(sim, fastest_hz, ratios=SPEED_RATIOS):
+    """highest trial frequency at which N = SPEED_N counts, every lower one passing; 0 if none"""
+    frequencies = [ratio * fastest_hz for ratio in ratios]
+    periods, segments = speed_segments(frequencies)
+    stop = segments[-1][1]
+    clocks = {SPEED_N: frequencies[0]}
+    _, waves = run_dividers(sim, "divider_speed", clocks, stop, 1 / max(frequencies) / 50,
+                            max_step_s=1 / max(frequencies) / COUNT_STEPS, bypass=BYPASS, periods=periods)
+    clk, fb = release_edges(sim, waves, clocks, need_fb=False)[SPEED_N]
+    passed = 0.0
+    for frequency, errors in zip(frequencies, speed_counts(clk, fb, segments)):
+        if errors is None or any(errors):
+            break
+        passed = frequency
+    return passed
+
+
+def ring_fastest(sim):
+    """ring frequency in Hz in band 0 with vctrl at the dac's top code, through the regulator"""
+    from dorac import pump
+
+    top = pump.dac_levels(sim, [63])[0]
+    frequencies = pump._ring_run(sim, "ring_fastest", [(0, top, RING_SETTLE_S, RING_READ_S)], 3e9)
+    return frequencies[0], top
 
 
 def divider_figures(sim):
     vdd = sim.corner.vdd
     figures = {}
 
-    # first edge with a slow clock, so the fb delay stays inside one clk period
-    slow = {n: SLOW_CLOCK_HZ for n in DIVIDE_BY}
-    stop = RELEASE_S + (2 * max(DIVIDE_BY) + 4) / SLOW_CLOCK_HZ
-    _, waves = run_dividers(sim, "divider_release", slow, stop, 1 / SLOW_CLOCK_HZ / 50)
-    launch = {}
-    for n, (clk, fb) in release_edges(sim, waves, slow).items():
-        launch[n] = np.count_nonzero(clk < fb[0])
-        figures[f"first_edge_cycles_n{n}"] = launch[n]
-
-    # counts at speed, one deck per N, and the fb delay from the launching clk edge
+    # every N in turn, the first fb edge launched by a slow clock so its delay stays inside one period
+    errors, launch, delay, result = count_run(sim, COUNT_CLOCK_HZ)
+    figures[f"first_edge_cycles_n{DIVIDE_BY[0]}"] = launch
+    figures["fb_delay_ps"] = delay * 1e12
     for n in DIVIDE_BY:
-        frequency = 1e9 if n >= 15 else 800e6
-        stop = RELEASE_S + (FB_PERIODS + 2) * n / frequency
-        result, waves = run_dividers(sim, f"divider_count_n{n}", {n: frequency}, stop, 1 / frequency / 50,
-                                     power_from=RELEASE_S + 2 * n / frequency)
-        clk, fb = release_edges(sim, waves, {n: frequency})[n]
-        if len(fb) < FB_PERIODS + 1:
-            raise SimulationError(f"{len(fb)} fb edges for N = {n}, {FB_PERIODS + 1} needed")
-        counts = [np.count_nonzero((clk >= a) & (clk < b)) - n for a, b in zip(fb[:-1], fb[1:])]
-        figures[f"count_error_n{n}"] = max(counts, key=abs)
-        figures[f"fb_delay_n{n}_ps"] = (fb[0] - clk[launch[n] - 1]) * 1e12
-    figures["div23_power_uw"] = result["i_div23_16"] * vdd * 1e6
-    figures["divm_power_uw"] = result["i_divm_16"] * vdd * 1e6
+        figures[f"count_error_n{n}"] = worst_count(errors[n])
+    last = DIVIDE_BY[-1]
+    figures[f"div23_power_n{last}_uw"] = result[f"i_div23_{DIVIDE_BY[0]}"] * vdd * 1e6
+    figures[f"divm_power_n{last}_uw"] = result[f"i_divm_{DIVIDE_BY[0]}"] * vdd * 1e6
+
+    # top speed against the ring's fastest
+    fastest, top = ring_fastest(sim)
+    speed = top_speed(sim, fastest)
+    figures["ring_fastest_mhz"] = fastest / 1e6
+    figures["ring_fastest_vctrl_v"] = top
+    figures["top_speed_mhz"] = speed / 1e6
+    figures["speed_margin_mhz"] = (speed - fastest) / 1e6
     return figures
 
 

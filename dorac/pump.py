@@ -44,7 +44,10 @@ VCTRL_RAMP_S = 1e-9
 SURVEY_FASTEST = 1.25
 
 WIRE_F = 20e-15
-TRAN_OPTIONS = ".option method=trap trtol=1"
+# rshunt gives the floating string of the disabled dac a DC path (1 pA at 1 V), without which the
+# operating point at ff fails and vctrl leaves its initial condition
+TRAN_OPTIONS = ".option method=trap trtol=1 rshunt=1e12"
+START_TOLERANCE_V = 0.02
 SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias")
 
 # kit model constants behind the filter values (res_high_po and cap_mim_m3_1)
@@ -314,6 +317,9 @@ def _run_locked(sim, vctrl, offset_s, name, filters):
                f"wrdata {name}.txt v(vctrl) v(xlpf.nc1) v(ref) v(fb) v(up) v(dn) i(vi_cp)"]
     sim.run(name, "\n".join(lines), "\n".join(control))
     waves = read_table(sim.path(f"{name}.txt"))
+    start = float(np.interp(FIRST_REF_S, waves["time"], waves["v(vctrl)"]))
+    if abs(start - vctrl) > START_TOLERANCE_V:
+        raise SimulationError(f"{name}: vctrl starts at {start:.3f} V, not at its initial {vctrl:.3f} V")
     return waves, _charge_drift(waves, filters, stop)
 
 
@@ -573,6 +579,8 @@ def leakage(sim, vctrl=CURRENT_VCTRL):
     lines.append(f"cwire_ring ring_out 0 {WIRE_F}")
     lines += [f"vm_{name} vctrl pin_{name} 0" for name in ("cp", "lpf", "reg")]
     lines.append(f"vforce vctrl 0 {vctrl}")
+
+    lines.append(".option rshunt=1e12")
 
     control = ["op"]
     for name in ("cp", "lpf", "reg"):
