@@ -455,7 +455,7 @@ def last_before(edges, times):
     return edges[index]
 
 
-def lead(sim, presets, initial):
+def lead(sim, presets, initial, fit):
     """the ring started from the 27 C solution and run into lock with the PFD held clear; its last point,
     the next fb edge after it, the grid frequency and the latency"""
     vdd = sim.corner.vdd
@@ -481,9 +481,19 @@ def lead(sim, presets, initial):
     if len(usable) == 0:
         raise SimulationError("no fb edge in the lead's saved window leaves room for the restart")
     values = read_raw_point(sim.path("lock_lead.raw"), usable[-1] - RESTART_S)
-    return snapshot(values), {
+    state = snapshot(values)
+
+    # The whole deck runs slightly off the ring chain's locking vctrl, and a frequency error would be
+    # corrected through the ripple window. vctrl, the C1 node and vreg are moved by the measured error
+    # over the fitted gain, and the regulator settles them before the reference arrives.
+    gain = float(np.polyval(np.polyder(np.polyfit(fit["vctrl"], fit["frequency"], 2)), state["vctrl"]))
+    correction = (N * F_REF_HZ - grid_hz) / gain
+    for node in ("vctrl", FILTER_NODE, "vreg"):
+        state[node] += correction
+    return state, {
         "next_fb_s": float(usable[-1] - values["time"] + N / grid_hz),
         "grid_hz": grid_hz,
+        "vctrl_correction_v": correction,
         "latency_s": float(fb[-1] - launch_ring),
         "tap_to_fb_s": float(fb[-1] - launch_tap),
         "ring_to_tap_s": float(launch_tap - launch_ring),
@@ -525,11 +535,11 @@ def stepped(sim, presets, p, state, locked):
     unpaired_fb = len(fb_edges) - len(ref_edges)
     count_error = max(grid_count_error(tap, paired_fb), unpaired_fb, key=abs)
 
-    # the model from the same state: locked at the grid frequency the transistors ran at, the same step
+    # the model from the same state, locked at N times the reference, with the same step
     step = -errors[0]
     sweep = np.linspace(p.tuning_vctrl_v[0], p.tuning_vctrl_v[-1], 20001)
     frequencies = model.ring_frequency(p, presets["band"], sweep)
-    vctrl_model = float(sweep[int(np.argmin(np.abs(frequencies - locked["grid_hz"])))])
+    vctrl_model = float(sweep[int(np.argmin(np.abs(frequencies - N * F_REF_HZ)))])
     ref_model, fb_model, _ = model.simulate(p, presets["band"], vctrl_model, presets["icp_a"], 0.0, STEP_CYCLES,
                                             ref_step_s=step, step_cycle=0)
     predicted = indexed_errors(ref_model, fb_model)
@@ -590,7 +600,7 @@ def measure(sim):
     fit_cpu = sim.cpu_seconds - blocks_cpu
 
     before = sim.cpu_seconds
-    state, locked = lead(sim, presets, locked_start(sim, presets, fit))
+    state, locked = lead(sim, presets, locked_start(sim, presets, fit), fit)
     lead_cpu = sim.cpu_seconds - before
 
     before = sim.cpu_seconds
@@ -617,6 +627,7 @@ def measure(sim):
         "ring_to_tap_ps": locked["ring_to_tap_s"] * 1e12,
         "tap_to_fb_ps": locked["tap_to_fb_s"] * 1e12,
         "start_frequency_error_ppm": (locked["grid_hz"] / (N * F_REF_HZ) - 1) * 1e6,
+        "vctrl_correction_mv": locked["vctrl_correction_v"] * 1e3,
         "preset_band": presets["band"],
         "preset_dac_code": presets["dac_code"],
         "preset_icp_code": presets["icp_code"],
