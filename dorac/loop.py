@@ -559,9 +559,7 @@ def stepped(sim, presets, p, state, locked):
 def rippled(sim, presets, state, locked):
     """grid time error under the rail ripple, and power over the reference cycle before it"""
     vdd = sim.corner.vdd
-
-    # the reference takes the first fb edge after the restart; the first ripple period covers the disturbance
-    first_ref = locked["next_fb_s"] - N / locked["grid_hz"]
+    first_ref = locked["next_fb_s"]
     power_from = first_ref + 1e-9
     ripple_at = power_from + T_REF_S + 1e-9
     judged = (ripple_at + RIPPLE_SKIPPED / RIPPLE_HZ, ripple_at + (RIPPLE_SKIPPED + RIPPLE_PERIODS) / RIPPLE_HZ)
