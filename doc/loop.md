@@ -26,7 +26,7 @@ No node runs at the grid frequency, so the largest time step is 500 ps. The filt
 
 ## Ten cycles from lock
 
-The whole transistor deck (`dorac`) is solved at 27 C with the corner's models and supply, the preset released and vctrl held at the locked level. A lead run starts from that solution with `uic` at the corner's temperature, starts the ring and releases the dividers with the PFD held clear, and runs 150 ns. The step run restarts from the lead's point 3 ns before an fb edge. The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles.
+The whole transistor deck (`dorac`) is solved at 27 C with the corner's models and supply, the preset released and vctrl held at the locked level. A lead run starts from that solution with `uic` at the corner's temperature, starts the ring and releases the dividers with the PFD held clear, and runs 150 ns with a largest step of 50 ps and `bypass` on. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl, the C1 node and vreg are first moved by the lead's frequency error over the fitted gain. The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
 
 Phase errors are paired by reference-edge index. A reference edge with no fb edge within half a reference period fails the run, so a slipped cycle cannot shift the sequence.
 
@@ -34,12 +34,12 @@ Phase errors are paired by reference-edge index. A reference edge with no fb edg
 |---|---|
 | `count_error` | grid edges between the first and last paired fb edges minus N for each fb period, or fb edges minus reference edges, whichever is larger in size |
 | `correction_sign` | 1 when the mean phase error of the last three cycles lies between the first error and zero |
-| `model_error_pct` | largest difference over the ten cycles between the model (`model.simulate` with the same step, started locked at the grid frequency that the transistors ran at) and the transistors, as a share of the step |
+| `model_error_pct` | largest difference over the ten cycles between the model (`model.simulate` with the same step, started locked at N times the reference) and the transistors, as a share of the step |
 | `step_ps` | the step as the PFD sees it, the negated first phase error |
 
 ## Ripple run
 
-The ripple run restarts from the same point with no step, and the reference rises on the fb edge. The 1.8 V rail is fed through 0.1 Ω. Power is read over the reference cycle that starts 1 ns after the first reference edge. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, starting 1 ns after the power window. The run uses 200 steps a grid cycle and lasts nine ripple periods, and the first period is skipped.
+The ripple run restarts from the same point with no step, and the reference rises on the fb edge one fb period after the restart. The 1.8 V rail is fed through 0.1 Ω, in the lead and both restarted runs. Power is read over the reference cycle that starts 1 ns after the first reference edge. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, starting 1 ns after the power window. The run uses 200 steps a grid cycle and lasts nine ripple periods, and the first period is skipped.
 
 | Figure | Meaning |
 |---|---|
