@@ -1,0 +1,23 @@
+# Loop bench: CPU over its budget
+
+## Seen
+
+The bench is allowed 22 CPU-minutes a corner. The runs before the sector changes of the merged main took 2191 s at tt and 1997 s at ss (`signoff sim signoff/dorac.toml loop --corner tt` and `--corner ss`).
+
+| Part | tt (s) | ss (s) |
+|---|---|---|
+| block measurements and calibration | 320 | 307 |
+| ring fit | 49 | 47 |
+| 27 C solution and lead | 235 | 167 |
+| step run | 426 | 367 |
+| ripple run | 749 | 711 |
+| settling run | 411 | 397 |
+| total | 2191 | 1997 |
+
+## Cause
+
+The two restarted transistor runs cost about 1.9 s (step, 50 steps a grid cycle) and 5 s (ripple, 200 steps a grid cycle) per simulated nanosecond, and the ripple run alone needs eight ripple periods after a skipped one. The settling run spends about 23 ms on each of some 16,000 time points, most of them around the reference and fb edges, in the 650 devices of the PFD, pump, DAC and logic buffers. The block measurements are those of the model bench and are needed for the calibration.
+
+## Fix
+
+The ring fit was cut from seven levels to five, the settling run's largest step raised from 100 ps to 500 ps (lock error 65.1 ps against 64.6 ps), and the lead shortened from 200 ns to 150 ns. `bypass` failed its comparison in the settling run and is used only in the lead. The bench still needs about 33 to 37 CPU-minutes a corner, so the budget stays pending.
