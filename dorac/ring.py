@@ -9,11 +9,11 @@ TARGET_HZ = 800e6
 EDGE_S = 50e-12
 START_S = 2e-9
 
-# staircase timing; vreg slews about 4 mV/ns on a rising step, so each level settles 28 ns
-SETTLE_S = 28e-9
+# staircase timing; vreg slews about 4 mV/ns on a rising step of 120 mV, so each level settles 34 ns
+SETTLE_S = 34e-9
 READ_S = 15e-9
 START_LEVEL_S = 40e-9
-FASTEST_HZ = 2.5e9
+FASTEST_HZ = 2.0e9
 STEPS_PER_PERIOD = 50
 
 # follower step and rail ripple; the pass device only sources, so vreg falls to its loaded
@@ -27,6 +27,9 @@ RIPPLE_V = 0.025
 RIPPLE_CYCLES = 12
 GAIN_DELTA = 0.025
 REGULATOR_BAND = 3
+
+# vreg over vctrl set by the regulator's feedback divider (one unit over five)
+DIVIDER_GAIN = 1.2
 
 WIRE_F = 20e-15
 LOAD_WIRE_F = 30e-15
@@ -292,15 +295,30 @@ wrdata {data} v(ring_out) v(vreg) v(vdd)
     return result
 
 
-def band_overlap(table):
-    """least overlap in % of each band with the next, as a share of the frequency where they meet"""
+def overlaps(table):
+    """overlap in % of each band with the next, as a share of the frequency where they meet"""
+    if len(table) < 2:
+        raise SimulationError("overlap needs at least two bands")
     shares = []
     for band in range(len(table) - 1):
         low_a, high_a = np.min(table[band]), np.max(table[band])
         low_b, high_b = np.min(table[band + 1]), np.max(table[band + 1])
         top, bottom = min(high_a, high_b), max(low_a, low_b)
         shares.append(100 * (top - bottom) / ((top + bottom) / 2))
-    return float(min(shares))
+    return shares
+
+
+def band_overlap(table):
+    return float(min(overlaps(table)))
+
+
+def band_overlap_max(table):
+    return float(max(overlaps(table)))
+
+
+def follower_offset(vreg, vctrl):
+    """vreg above the divider's share of vctrl, in V"""
+    return float(vreg - DIVIDER_GAIN * vctrl)
 
 
 def point_near(table, vctrls, target):
@@ -338,6 +356,8 @@ def measure(sim):
         "fmin_mhz": float(np.min(table[-1])) / 1e6,
         "fmax_mhz": float(np.max(table[0])) / 1e6,
         "band_overlap_pct": band_overlap(table),
+        "band_overlap_max_pct": band_overlap_max(table),
+        "follower_offset_mv": 1e3 * follower_offset(vregs[-1][0], VCTRLS[0]),
         "follower_gain": reg["follower_gain"],
         "bandwidth_mhz": reg["bandwidth_hz"] / 1e6,
         "tau_ns": reg["tau_s"] * 1e9,

@@ -37,3 +37,23 @@ def test_staircase_holds_each_level_for_its_window():
     assert times == sorted(times)
     for (begin, end), level in zip(ring.windows(len(levels), 20e-9), levels):
         assert np.interp((begin + end) / 2, times, volts) == pytest.approx(level)
+
+
+def test_band_overlap_max_takes_largest_pair_in_either_order():
+    wide = [500.0, 1000.0]
+    # bands 0 and 1 share 500..800 (46 %), bands 1 and 2 share 400..420 (4.9 %)
+    table = np.array([wide, [400.0, 800.0], [300.0, 420.0]])
+    assert ring.band_overlap_max(table) == pytest.approx(100 * 300 / 650)
+    flipped = np.array([[800.0, 1600.0], [700.0, 840.0], [420.0, 840.0]])
+    # bands 0 and 1 share 800..840 (4.9 %), bands 1 and 2 share 700..840 (18 %)
+    assert ring.band_overlap_max(flipped) == pytest.approx(100 * 140 / 770)
+
+
+def test_overlap_needs_two_bands():
+    with pytest.raises(SimulationError):
+        ring.band_overlap_max(np.array([[500.0, 1000.0]]))
+
+
+def test_follower_offset_against_divider_share():
+    assert ring.follower_offset(0.990, 0.80) == pytest.approx(0.030)
+    assert ring.follower_offset(0.930, 0.80) == pytest.approx(-0.030)
