@@ -413,14 +413,19 @@ def snapshot(values):
 
 
 def locked_start(sim, presets, fit):
-    """the 27 C solution with vctrl held at its locked level, the filter released and the ring stopped"""
+    """the 27 C solution with vctrl held at its locked level, the filter released and the ring stopped, and
+    vreg set to the ring fit's locked level"""
     circuit = lock_deck(sim, presets, "operating", initial={"vctrl": fit["vctrl_lock"]})
     control = "option temp=27\nop\nset filetype=ascii\nwrite lock_start.raw all"
     sim.run("lock_start", circuit, control, includes=INCLUDES)
     nodes = read_operating_point(sim.path("lock_start.raw"))
-    for node in ("vctrl", FILTER_NODE):
+    for node in ("vctrl", "vreg", FILTER_NODE):
         if node not in nodes:
             raise SimulationError(f"node {node} missing from the 27 C solution")
+
+    # with the ring stopped nothing pulls vreg down to its loaded level, and at ff the ring alone took
+    # longer than the lead to do it
+    nodes["vreg"] = fit["vreg_lock"]
     return nodes
 
 
