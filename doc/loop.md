@@ -50,6 +50,23 @@ The ripple run restarts from the same point with no step, and the reference rise
 
 ## Results
 
+The table gives the sign-off runs of the bench (`signoff sim signoff/dorac.toml loop --corner X`) on the tree before the sector and ring changes of the merged main, with the reference taken 3 ns after the restart in the ripple run. Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs.
+
+| Figure | tt | ss |
+|---|---|---|
+| preset band, DAC code, pump code | 3, 31, 2 | 0, 35, 3 |
+| `lock_error_ps` | 64.2 | 164.3 |
+| `model_error_pct` | 54.7 | 81.2 |
+| `step_ps` | 417.9 | 453.9 |
+| `count_error` | 0 | 0 |
+| `correction_sign` | 1 | 1 |
+| `dj_pp_ps` | 29.8 | 39.9 |
+| `power_mw` | 2.36 | 2.11 |
+| `power_with_sector_buffer_mw` | 23.36 | 21.94 |
+| `latency_ps` | 987 | 1408 |
+| `fit_residual_pct` | 0.039 | 0.017 |
+| `cpu_s` | 2191 | 1997 |
+
 ## Whole transistor loop
 
 `make loop-whole` sets `DORAC_LOOP_WHOLE`, and the bench then runs the whole transistor loop at tt from the presets with a 2 ns phase error for 100 reference cycles, every block as transistors. Its last recorded result is 68.4 ps (`lock_error_ps`, row `lock_typical`) for 3672 s of CPU.
