@@ -1,6 +1,6 @@
 # Clock sector
 
-The sector drives a 10 pF clock grid (kit MIM capacitors and four kit clkinv_4 local buffers, each with a 4 um by 4 um MIM load) from the sector buffer `sbuf`. Two 14.6 nH coils tie the grid to a 99 pF MIM midrail capacitor, each through its own `coilsw`. With the coils in, the calculated resonance is about 615 MHz (7.3 nH against the grid in series with the midrail capacitor), and the small stage of the buffer only has to supply the tank's loss. In bypass mode the coils are switched out and the strong leg drives the grid as a plain capacitor. A kit clkbuf_2 on its own supply takes the feedback clock from the grid. The netlist is in `spice/sector.spice`.
+The sector drives a 10 pF clock grid (kit MIM capacitors and four kit clkinv_4 local buffers, each with a 4 um by 4 um MIM load) from the sector buffer `sbuf`. Two 14.6 nH coils tie the grid to a 99 pF MIM midrail capacitor, each through its own `coilsw`. With the coils in, the calculated resonance is about 615 MHz (7.3 nH against the grid in series with the midrail capacitor), and the small stage of the buffer only has to supply the tank's loss. In bypass mode the coils are switched out and the strong leg drives the grid as a plain capacitor. A kit and2_2 on its own supply takes the feedback clock from the grid, gated by `en`. The netlist is in `spice/sector.spice`.
 
 ## Ports
 
@@ -8,27 +8,31 @@ The sector drives a 10 pF clock grid (kit MIM capacitors and four kit clkinv_4 l
 |---|---|---|
 | clk | in | clock from the level shifter, vclk swing |
 | strong | in | enables the strong leg (1.8 V logic) |
-| en | in | runs the buffer; low leaves the grid undriven |
+| en | in | runs the buffer and the fb tap; low stops both |
 | coil_on | in | closes both coil switches |
 | grid | out | clock grid |
-| fbtap | out | buffered grid for the divider |
-| vdd_sbuf | supply | final stages of the buffer |
+| fbtap | out | buffered grid for the divider, low while en is low |
+| vdd_sbuf | supply | final stages of the buffer and the grid hold |
 | vdd_vclkf | supply | pre-driver filter |
-| vdd_coilsw | supply | midrail keepers |
+| vdd_coilsw | supply | midrail keepers and the damping gates |
 | vdd_local | supply | local buffers |
-| vdd_tap | supply | fb tap buffer |
+| vdd_tap | supply | fb tap |
 | vss | ground | |
+
+## Modes
 
 | mode | coil_on | strong | range |
 |---|---|---|---|
 | resonant | high | low | 600 to 800 MHz (N 12 to 16) |
-| bypass | low | high | 400 to 600 MHz (N 8 to 11) |
+| bypass | low | high | 400 to 550 MHz (N 8 to 11) |
+| stopped | any | any | en low, grid undriven |
+| standby | low | any | en low, grid held at ground |
 
-The buffer must be stopped (en low) for at least 200 ns before coil_on changes.
+A mode change stops the buffer (en low) for at least 200 ns before coil_on moves, and during that stop the coils hold the grid at the midrail. The standby entry is en low, then coil_on low 200 ns later. The grid hold is enabled only while both en and coil_on are low, so the grid is never pulled away from the midrail while a coil connects it there.
 
 ## Sector buffer
 
-The pre-drivers run from vclk, which `vclkf` derives from the rail through 31 ohm of res_high_po and 1 nF of nfet gate capacitance (corner 5 MHz). Each leg has its own pfet and nfet gate chains, gated by a NAND and a NOR so that a disabled leg has both final devices off. The chains taper by 4 into the final devices.
+The pre-drivers run from vclk, which `vclkf` derives from the rail through 31 ohm of res_high_po and 3.5 nF of nfet gate capacitance (corner 1.5 MHz at tt). The capacitance, not the resistor, sets the corner because the strong leg's pre-drivers draw 3.6 to 4.1 mA, and the strong leg's pfet gate rises only to vclk. Each leg has its own pfet and nfet gate chains, gated by a NAND and a NOR so that a disabled leg has both final devices off. The chains taper by 4 into the final devices.
 
 | leg | nfet | pfet | series resistor | enabled by |
 |---|---|---|---|---|
@@ -37,30 +41,67 @@ The pre-drivers run from vclk, which `vclkf` derives from the rail through 31 oh
 
 The series resistor carries most of the small leg's output resistance, so the grid's mean level follows the rail and the grid phase depends less on it.
 
-## Coil switch
+## Coil switch and damping
 
-Each `coilsw` contains a 5000 um nfet_01v8_lvt between the coil end and the midrail, with its gate on `on` and its body on vss. Its source sits at half the rail, which is why the lvt device and its width are needed (0.7 ohm at tt, 1.4 ohm at ss). A 75 ohm kit resistor across the switch damps the open coil end in bypass mode. Two 200 kohm res_xhigh_po resistors hold the midrail at half the rail (4.5 uA per switch).
+Each `coilsw` contains a 5000 um nfet_01v8_lvt between the coil end and the midrail, with its gate on `on` and its body on vss. Its source sits at half the rail, which is why the lvt device and its width are needed (0.7 ohm at tt, 1.4 ohm at ss). Two 200 kohm res_xhigh_po resistors hold the midrail at half the rail (4.5 uA per switch).
+
+The open switch leaves 2.1 to 3.0 pF on the coil end, which with the coil forms a stub near 850 MHz. In bypass mode a 75 ohm res_high_po across each coil damps it. The resistor is in series with a pass gate (nfet 24 um, pfet 48 um) that conducts only while coil_on is low, so it carries no current in resonant mode. Across the coil the resistor sees only the stub's current, where a resistor from the coil end to the midrail would see the whole grid swing.
+
+## Grid hold and fb tap
+
+A kit or2_1 of en and coil_on enables a kit ebufn_8 whose input is tied low, so the grid is pulled to ground only with the buffer stopped and the switches open. The ebufn_8 is weak against the coils: if a switch still conducts while its gate falls, the coil carries no more than the hold current. The fb tap is a kit and2_2 of the grid and en, so it is held low whenever the buffer is stopped and draws no crossover current while the grid rests at the midrail.
 
 ## Coil model
 
-Each coil is a pi model of ideal elements: 14.6 nH in series with 4.9 ohm, and 60 fF in series with 100 ohm to vss at each end. Its Q is 11 at 600 MHz with the far end grounded.
+Each coil is a pi model of ideal elements: 14.6 nH in series with r, and 60 fF in series with 100 ohm to vss at each end. The default r of 4.93 ohm gives a Q of 11 at 600 MHz with the far end grounded. The sector subcircuit passes its parameter coil_r to both coils, and the testbench sets it to 5.42 ohm and 4.51 ohm for a Q of 10 and 12.
+
+## Testbench
+
+The `sector` testbench (`dorac/sector.py`) drives clk from the level shifter `ls`, whose input comes from a kit clkinv_1 on a 1.2 V vreg fed by a source with 50 ps edges, and which has its own vclkf instance. The logic inputs come through kit buf_2 cells. The filters and the midrail take about 100 ns to settle, far longer than a run, so every run starts with `.ic` on both vclk nodes at their loaded levels and on the midrail and the level shifter input at their running means. The loaded vclk is the rail less the filter resistance times the supply current, counting the charge the filter capacitor gives up during the window, with the capacitance and resistance taken from an ac run of vclkf at the same corner. A running point whose settled vclk lands more than 10 mV from its start is run again from the settled levels.
+
+Each running point measures the last six cycles after 20 ns. The swing is the smallest per-cycle peak-to-peak grid voltage as a share of the rail, and each swing row takes the worst over coil Q 10, 11 and 12. The buffer current is vdd_sbuf plus vdd_vclkf, and the current ratio is the largest over the three Q values. The coil power is the mean of the inductor current less the damping current, times the grid voltage less the midrail voltage, summed over both coils.
+
+The edge shift is the peak-to-peak movement of the grid's rising crossings of half the instantaneous rail, against the clock source, from 5 ns before to 6.25 ns after a 50 mV rail step at 800 MHz in resonant mode (Q 11). The step is applied 30 ns after the buffer starts. The pre-driver figure is the same measure at the small leg's final pfet gate crossing half of vclk, which holds the level shifter and all pre-drivers on vclk. No trend is removed, and the drift is the slope of the delays over the 5 ns before the step.
+
+The standby entry runs at 600 MHz in resonant mode, stops the buffer 10 ns after it starts, drives coil_on low 200 ns later and runs 80 ns more. The stopped currents are averaged over the 50 ns before coil_on falls and the held currents over the last 10 ns.
 
 ## Results
 
-The `sector` testbench (`dorac/sector.py`) drives clk from the level shifter `ls` (vreg at 1.2 V, its own vclkf instance) and measures after 30 ns of running. The swing is the smallest per-cycle peak-to-peak grid voltage over 10 ns, as a share of the rail. The buffer current is vdd_sbuf plus vdd_vclkf. The figures below are from `signoff sim signoff/dorac.toml sector --corner tt,ss,ff` on the schematic, run with the earlier grid of sixteen local buffers. The sign-off run with four local buffers and the larger trim capacitor gave 35.0, 36.9 and 36.0 % for the current ratio and 100.3, 91.0 and 106.8 % for the resonant swing at 800 MHz. The edge shift is the peak-to-peak movement of the grid's rising crossings of half the rail, from 5 ns before to 6.25 ns after a 50 mV rail step at 800 MHz, with the trend before the step removed. The driver part is the same figure taken at the small leg's pfet gate.
+The figures below are from `signoff sim signoff/dorac.toml sector --corner tt` (and `--corner ss`, `--corner ff`) on the schematic. Swings and the current ratio are the worst over coil Q 10, 11 and 12, and the other running figures are at Q 11.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| current ratio at 700 MHz (%) | 35.1 | 36.9 | 36.1 | 80 (stretch 50) |
-| swing, resonant, 700 MHz (%) | 107.9 | 100.3 | 113.2 | 90 |
-| swing, bypass, 700 MHz (%) | 96.1 | 91.1 | 99.6 | 90 |
-| swing, resonant, 600 MHz (%) | 115.2 | 109.3 | 119.3 | 90 |
-| swing, resonant, 800 MHz (%) | 100.2 | 91.0 | 106.7 | 90 |
-| buffer current, resonant (mA) | 8.4 | 8.8 | 9.0 | |
-| buffer current, bypass (mA) | 24.0 | 23.9 | 24.8 | |
-| edge shift (ps) | 6.0 | 7.6 | 4.3 | 5.5 |
-| edge shift at the pfet gate (ps) | 3.4 | 3.9 | 2.7 | 1.5 |
-| vclkf drop, bypass (mV) | 112 | 128 | 100 | |
-| vclkf corner (MHz) | 5.0 | 4.3 | 5.9 | |
+| current ratio at 700 MHz (%) | 29.9 | 30.5 | 33.0 | 80 (stretch 50) |
+| swing, resonant, 700 MHz (%) | 107.3 | 99.5 | 112.5 | 90 |
+| swing, bypass, 700 MHz (%) | 102.0 | 96.8 | 103.0 | 90 |
+| swing, resonant, 600 MHz (%) | 114.3 | 108.7 | 118.5 | 90 |
+| swing, resonant, 800 MHz (%) | 99.7 | 90.4 | 106.2 | 90 |
+| swing, resonant, 800 MHz, Q 10 / 11 / 12 (%) | 99.7 / 100.0 / 100.3 | 90.4 / 90.7 / 91.0 | 106.2 / 106.5 / 106.8 | 90 |
+| buffer current, resonant, 700 MHz (mA) | 8.46 | 8.92 | 9.00 | |
+| buffer current, bypass, 700 MHz (mA) | 28.7 | 29.4 | 27.6 | |
+| buffer current, bypass, 500 MHz (mA) | 18.2 | 19.6 | 17.8 | |
+| coil branches, resonant, 700 MHz (mW) | 1.66 | 1.45 | 1.84 | |
+| coil branches, bypass, 700 MHz (mW) | 10.4 | 10.1 | 9.9 | |
+| coil branches, bypass, 500 MHz (mW) | 4.4 | 4.1 | 4.7 | |
+| edge shift, level shifter to grid (ps) | 3.53 | 4.77 | 2.31 | 5.5 |
+| edge shift, level shifter and pre-drivers (ps) | 1.04 | 1.18 | 0.85 | 1.5 |
+| edge drift before the step (ps/ns) | 0.007 | 0.042 | 0.001 | 0.1 |
+| vclk drop, bypass, 700 MHz (mV) | 112 | 125 | 100 | 200 |
+| vclkf capacitance (nF) | 3.52 | 3.49 | 3.55 | |
+| vclkf corner (MHz) | 1.48 | 1.26 | 1.74 | |
+| grid while stopped (V) | 0.90 | 0.83 | 0.96 | |
+| local buffers, stopped / held (uA) | 87 / 0.0006 | 92 / 0.024 | 126 / 0.00003 | |
+| pre-drivers, stopped (uA) | 38 | 36 | 40 | |
+| buffer final stages, stopped / held (uA) | 0.0 / 0.09 | 0.74 / 2.3 | 0.0 / 0.01 | |
+| fb tap, stopped (uA) | 0.00001 | 0.00001 | 0.00002 | |
+| fb tap edges after the stop | 0 | 0 | 0 | 0 |
+| grid fall after coil_on (ns) | 11.4 | 19.2 | 7.1 | |
+| grid held, 70 to 80 ns after coil_on (V) | 0.0003 | 0.014 | 0.00001 | 0.1 |
+| largest coil current after the switches open (mA) | 0.23 | 0.13 | 0.37 | 1 |
+| bench CPU (s) | 200 | 184 | 233 | 300 |
 
-Note that near resonance the grid overshoots both rails (115 % of the rail at 600 MHz, tt), so the local buffers and the fb tap see up to about 0.15 V beyond each rail.
+The vclk drop limit keeps the strong leg's pfet off while its gate sits at vclk. In a DC sweep of the kit pfet_01v8 at that size (W 650 um, nf 130, source at the rail), 200 mV of gate-source voltage gives 21 uA at ss and 2 uA at tt, where the 550 mV that a 155 ohm filter resistor would leave at ss gives 1.3 mA.
+
+Note that near resonance the grid overshoots both rails (114 % of the rail at 600 MHz, tt), so the local buffers and the fb tap see up to about 0.13 V beyond each rail. While the buffer is stopped with the coils in, the local buffers sit at the midrail and draw their crossover current, which the 200 ns stop of a mode change bounds.
+
+The coil branches still take about 4 to 5 mW in bypass mode at 500 MHz and 10 mW at 700 MHz. That is the open switch's 2.1 to 3.0 pF on the coil end, which the damping cannot remove. Without coil branches the buffer draws 13.7 mA at 500 MHz and 17.5 mA at 700 MHz (tt, netlist copy without coils, switches and damping), so the current ratio without them would be 48 % at tt.
