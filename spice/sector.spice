@@ -19,8 +19,8 @@ xsbuf clk strong en grid vclk vdd_sbuf vss sbuf
 
 * grid hold
 * The hold is enabled only with the buffer stopped and the coil switches open, because the coils
-* are a DC path from the midrail. It is a weak cell, so a switch still conducting while the grid
-* falls carries no more than the hold current.
+* are a DC path from the midrail. A switch still conducting while its gate falls then carries no
+* more than the hold current, well under 1 mA.
 xhold_en en coil_on vss vss vdd_sbuf vdd_sbuf hold_b sky130_fd_sc_hd__or2_1
 xhold vss hold_b vss vss vdd_sbuf vdd_sbuf grid sky130_fd_sc_hd__ebufn_8
 

@@ -49,7 +49,7 @@ The open switch leaves 2.1 to 3.0 pF on the coil end, which with the coil forms 
 
 ## Grid hold and fb tap
 
-A kit or2_1 of en and coil_on enables a kit ebufn_8 whose input is tied low, so the grid is pulled to ground only with the buffer stopped and the switches open. The ebufn_8 is weak against the coils: if a switch still conducts while its gate falls, the coil carries no more than the hold current. The fb tap is a kit and2_2 of the grid and en, so it is held low whenever the buffer is stopped and draws no crossover current while the grid rests at the midrail.
+A kit or2_1 of en and coil_on enables a kit ebufn_8 whose input is tied low, so the grid is pulled to ground only with the buffer stopped and the switches open. If a switch still conducts while its gate falls, its coil carries no more than the hold current, which stays under 1 mA. The fb tap is a kit and2_2 of the grid and en, so it is held low whenever the buffer is stopped and draws no crossover current while the grid rests at the midrail.
 
 ## Coil model
 
@@ -98,7 +98,20 @@ The figures below are from `signoff sim signoff/dorac.toml sector --corner tt` (
 | grid fall after coil_on (ns) | 11.4 | 19.2 | 7.1 | |
 | grid held, 70 to 80 ns after coil_on (V) | 0.0003 | 0.014 | 0.00001 | 0.1 |
 | largest coil current after the switches open (mA) | 0.23 | 0.13 | 0.37 | 1 |
-| bench CPU (s) | 200 | 184 | 233 | 300 |
+| bench CPU (s) | 247 | 202 | 200 | 300 |
+
+The same bench was run once at two crossings, with `signoff sim signoff/dorac.toml sector --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71` (schematic). Every row holds at the fast, hot, low-supply crossing. At ss and -40 C the edge shift misses its limits, and the note on that crossing gives the cause.
+
+| figure | ss, -40 C | ff, 125 C, 1.71 V | limit |
+|---|---|---|---|
+| edge shift, level shifter to grid (ps) | 6.72 | 3.29 | 5.5 |
+| edge shift, level shifter and pre-drivers (ps) | 2.36 | 0.94 | 1.5 |
+| edge drift before the step (ps/ns) | 0.003 | 0.003 | 0.1 |
+| swing, resonant, 800 MHz (%) | 92.6 | 103.7 | 90 |
+| swing, bypass, 700 MHz (%) | 98.5 | 102.1 | 90 |
+| current ratio at 700 MHz (%) | 29.0 | 30.3 | 80 |
+| vclk drop, bypass, 700 MHz (mV) | 108 | 103 | 200 |
+| grid held, 70 to 80 ns after coil_on (V) | 0.0006 | 0.039 | 0.1 |
 
 The vclk drop limit keeps the strong leg's pfet off while its gate sits at vclk. In a DC sweep of the kit pfet_01v8 at that size (W 650 um, nf 130, source at the rail), 200 mV of gate-source voltage gives 21 uA at ss and 2 uA at tt, where the 550 mV that a 155 ohm filter resistor would leave at ss gives 1.3 mA.
 
