@@ -351,8 +351,6 @@ def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, a
         # vctrl is held at its locked level for the solution only; the transient starts with the filter floating
         lines.append(f"vhold vctrl 0 {initial['vctrl']:.6f}")
         return "\n".join(lines)
-    if stage == "lead":
-        lines.append(".option bypass=1")
     for node, volts in initial.items():
         if not node.startswith("i("):
             lines.append(f".ic v({node})={volts:.9g}")

@@ -26,7 +26,7 @@ No node runs at the grid frequency, so the largest time step is 500 ps. The filt
 
 ## Ten cycles from lock
 
-The whole transistor deck (`dorac`) is solved at 27 C with the corner's models and supply, the preset released and vctrl held at the locked level. A lead run starts from that solution with `uic` at the corner's temperature, starts the ring and releases the dividers with the PFD held clear, and runs 150 ns with a largest step of 50 ps and `bypass` on. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl, the C1 node and vreg are first moved by the lead's frequency error over the fitted gain. The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
+The whole transistor deck (`dorac`) is solved at 27 C with the corner's models and supply, the preset released and vctrl held at the locked level. A lead run starts from that solution with `uic` at the corner's temperature, starts the ring and releases the dividers with the PFD held clear, and runs 150 ns with a largest step of 50 ps. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl, the C1 node and vreg are first moved by the lead's frequency error over the fitted gain. The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
 
 Phase errors are paired by reference-edge index. A reference edge with no fb edge within half a reference period fails the run, so a slipped cycle cannot shift the sequence.
 
@@ -66,6 +66,10 @@ The table gives the sign-off runs of the bench (`signoff sim signoff/dorac.toml 
 | `latency_ps` | 987 | 1408 |
 | `fit_residual_pct` | 0.039 | 0.017 |
 | `cpu_s` | 2191 | 1997 |
+
+At ff the sign-off run on the merged sector (before the ring re-plan) started its lead from a vreg that the stopped ring had left high, and the lead ended at 939 MHz, so its step run did not start in lock and was stopped. The settling run alone, rerun on that run's ring fit and latency (802 ps) from band 7, DAC code 27 and pump code 2, gave `lock_error_ps` 29.1 ps for 418 s of CPU. The lead now starts vreg at the fitted locked level.
+
+After the ring and regulator re-plan of the merged main, the bench stops in its block measurements (regulator step) before any loop run.
 
 ## Whole transistor loop
 

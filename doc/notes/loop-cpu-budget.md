@@ -20,4 +20,4 @@ The two restarted transistor runs cost about 1.9 s (step, 50 steps a grid cycle)
 
 ## Fix
 
-The ring fit was cut from seven levels to five, the settling run's largest step raised from 100 ps to 500 ps (lock error 65.1 ps against 64.6 ps), and the lead shortened from 200 ns to 150 ns. `bypass` failed its comparison in the settling run and is used only in the lead. The bench still needs about 33 to 37 CPU-minutes a corner, so the budget stays pending.
+The ring fit was cut from seven levels to five, the settling run's largest step raised from 100 ps to 500 ps (lock error 65.1 ps against 64.6 ps), and the lead shortened from 200 ns to 150 ns. `bypass` failed its comparison in the settling run and in the lead (note on bypass), so no run uses it, which adds about 40 s to the lead at tt. The bench still needs about 33 to 37 CPU-minutes a corner, so the budget stays pending.

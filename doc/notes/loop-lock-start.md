@@ -14,4 +14,4 @@ Releasing the preset switches at t = 0 injects charge into the filter. The ring 
 
 ## Fix
 
-The 27 C solution is now found with the preset already released and vctrl held at the locked level by a source that exists only in that solution, and vreg is then set to the ring fit's locked level. A lead run (largest step 50 ps, `bypass` on, the PFD held clear) runs the ring for 150 ns and saves its last reference period. The step run and the ripple run both restart from its point 3 ns before an fb edge, with the coil currents set by `alter`. The PFD stays clear until the next fb edge, and the reference arrives one fb period later (about 23 ns into the run), after the restart disturbance has decayed. The lead still ended 794 ppm below 800 MHz at tt and 3455 ppm below at ss, so vctrl, the C1 node and vreg are moved by that error over the fitted gain before the restart. `bypass` in the lead changes only the path into lock, and no figure is read from it except the grid frequency and the latency.
+The 27 C solution is now found with the preset already released and vctrl held at the locked level by a source that exists only in that solution, and vreg is then set to the ring fit's locked level. A lead run (largest step 50 ps, the PFD held clear) runs the ring for 150 ns and saves its last reference period. The step run and the ripple run both restart from its point 3 ns before an fb edge, with the coil currents set by `alter`. The PFD stays clear until the next fb edge, and the reference arrives one fb period later (about 23 ns into the run), after the restart disturbance has decayed. The lead still ended 794 ppm below 800 MHz at tt and 3455 ppm below at ss, so vctrl, the C1 node and vreg are moved by that error over the fitted gain before the restart.
