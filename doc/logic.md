@@ -159,9 +159,9 @@ The relock time below includes the logic's own wake sequence. The plant starts t
 
 | figure | value |
 |---|---|
-| failed cases (37 run) | 0 |
+| failed cases (39 run) | 0 |
 | outputs unknown after reset | 0 |
 | frequency moved without the reference, 20 to 100 periods after the stop (N = 16, tt) | 1.19 % (limit 2 %) |
 | relock from the wake pulse to the last comparison over 100 ps (N = 16, tt / ss / ff) | 1.33 / 0.93 / 1.33 us |
-| bench CPU time | 118 s |
-| failed cases with the band-clamp fault | 11, among them N = 16 at ss and N = 8 at ff |
+| bench CPU time | 124 s |
+| failed cases with the band-clamp fault (scratch copy) | 12, among them N = 16 at ss and N = 8 at ff |
