@@ -5,16 +5,13 @@ from dataclasses import replace
 import numpy as np
 
 from dorac import model
-from dorac.measure import crossings, period
 from dorac.spice import SimulationError, print_figures, read_table
 
 F_REF_HZ = 50e6
 N_VALUES = range(8, 17)
 TUNING_VCTRLS = tuple(np.round(np.linspace(0.80, 1.30, 6), 3))
 
-# ring edge to fb edge at the PFD through the level shifter, sector buffer, grid, tap and dividers;
-# this is the loop model's own estimate and is not simulated here
-LATENCY_S = 1.5e-9
+WAKE_N = 16
 
 # CLOSE releases the dividers on a ref edge with the PFD held clear, and the first fb edge follows
 # 2M clk edges and the divider delay later, against the next ref edge; the delay spans the corners
@@ -28,18 +25,13 @@ RELOCK_CYCLES_LONG = 400
 TUNING_START_S = 15e-9
 TUNING_SETTLE_S = 20e-9
 TUNING_READ_S = 10e-9
-TUNING_STEP_S = 20e-12
+TUNING_STEP_S = 25e-12
 VREG_START_SHORTFALL_V = 0.02
 STOP_TAILS_S = (7.4e-12, 32.6e-12, 45.8e-12)
 
-REGULATOR_BAND = 3
-REGULATOR_VCTRL = 1.05
-REGULATOR_STEP_V = 0.01
-REGULATOR_STEPS_S = (30e-9, 70e-9)
-REGULATOR_STOP_S = 110e-9
-
-RESET_CYCLES = 5
+RESET_CYCLES = 4
 RESET_SKIPPED = 2
+RESET_ARM_S = 5e-9
 
 FILTER_BIAS_V = 1.05
 FILTER_BAND_HZ = (10e3, 200e6)
@@ -145,7 +137,7 @@ def _transient(sim, name, circuit, stop, saved):
     raise SimulationError(f"{name}: timestep too small at the stop time with every tail")
 
 
-def tuning(sim, bands=range(model.BANDS), vctrls=TUNING_VCTRLS):
+def tuning(sim, bands=range(model.BANDS), vctrls=TUNING_VCTRLS, prefix="model_tuning"):
     """grid frequency in Hz for every band and vctrl, read at the level shifter output"""
     from dorac import ring
 
@@ -155,54 +147,12 @@ def tuning(sim, bands=range(model.BANDS), vctrls=TUNING_VCTRLS):
               TUNING_START_S + (index + 1) * (TUNING_SETTLE_S + TUNING_READ_S)) for index in range(len(vctrls))]
     table = np.zeros((len(bands), len(vctrls)))
     for row, band in enumerate(bands):
-        name = f"model_tuning_band{band}"
+        name = f"{prefix}_band{band}"
         circuit = ring.chain(sim, band, f"vctrl vctrl 0 pwl({_staircase(vctrls)})") + "\n" + _vreg_start(vctrls[0])
         waves = _transient(sim, name, circuit, stop, "v(ls_out) v(vreg) v(vclk)")
         points = ring.read_points(waves, spans)
         table[row] = [point["frequency"] for point in points]
     return table
-
-
-def _ring_average(t, v, ring_period, begin, end):
-    grid = np.arange(begin, end, ring_period / 20)
-    smooth = np.convolve(np.interp(grid, t, v), np.ones(20) / 20, mode="valid")
-    return grid[19:] - ring_period / 2, smooth
-
-
-def regulator(sim):
-    """follower gain and the slower first-order time constant of 10 mV steps up and down"""
-    from dorac import ring
-
-    up_at, down_at = REGULATOR_STEPS_S
-    low, high = REGULATOR_VCTRL, REGULATOR_VCTRL + REGULATOR_STEP_V
-    vctrl = (f"vctrl vctrl 0 pwl(0 {low:.4f} {up_at:.4e} {low:.4f} {up_at + 50e-12:.4e} {high:.4f} "
-             f"{down_at:.4e} {high:.4f} {down_at + 50e-12:.4e} {low:.4f})")
-    circuit = ring.chain(sim, REGULATOR_BAND, vctrl) + "\n" + _vreg_start(low)
-    table = _transient(sim, "model_regulator", circuit, REGULATOR_STOP_S, "v(ring_out) v(vreg)")
-    t, vreg = table["time"], table["v(vreg)"]
-
-    quiet = (t > up_at - 15e-9) & (t < up_at)
-    ring_period = period(t[quiet], table["v(ring_out)"][quiet], float(np.mean(vreg[quiet])) / 2)
-    centre, smooth = _ring_average(t, vreg, ring_period, up_at - 15e-9, REGULATOR_STOP_S)
-
-    def level(end):
-        keep = (centre > end - 10e-9) & (centre < end)
-        return float(np.mean(smooth[keep]))
-
-    before, after, back = level(up_at), level(down_at), level(REGULATOR_STOP_S)
-    if abs(back - before) > 0.2 * abs(after - before):
-        raise SimulationError(f"vreg did not return after the step: {before:.4f} V, then {back:.4f} V")
-    taus = []
-    for start, end, first, last in ((up_at, down_at, before, after), (down_at, REGULATOR_STOP_S, after, back)):
-        keep = (centre > start) & (centre < end)
-        share = (smooth[keep] - first) / (last - first)
-        rise10 = crossings(centre[keep], share, 0.1)
-        rise90 = crossings(centre[keep], share, 0.9)
-        if len(rise10) == 0 or len(rise90) == 0:
-            raise SimulationError(f"vreg step at {start * 1e9:.0f} ns has no 10 % or 90 % crossing")
-        taus.append(float(rise90[0] - rise10[0]) / math.log(9))
-    return {"follower_gain": (after - before) / REGULATOR_STEP_V, "tau_s": max(taus),
-            "tau_up_s": taus[0], "tau_down_s": taus[1]}
 
 
 # PFD reset delay, on the divider bench's PFD deck
@@ -211,10 +161,10 @@ def pfd_reset_delay(sim):
     """overlap of the up and dn pulses with ref and fb in step, after the first cycles"""
     from dorac import dividers
 
-    first = 2 * dividers.ARM_S
+    first = 2 * RESET_ARM_S
     rises = [first + k * dividers.T_REF_S for k in range(RESET_CYCLES)]
     stop = rises[-1] + dividers.T_REF_S
-    _, waves = dividers.run_pfd(sim, "model_pfd", rises, rises, stop, dividers.step(0, dividers.ARM_S, 1))
+    _, waves = dividers.run_pfd(sim, "model_pfd", rises, rises, stop, dividers.step(0, RESET_ARM_S, 1))
     cycles = dividers.pfd_cycles(sim, waves)[RESET_SKIPPED:]
     if len(cycles) != RESET_CYCLES - RESET_SKIPPED:
         raise SimulationError(f"{len(cycles)} PFD cycles read, {RESET_CYCLES - RESET_SKIPPED} expected")
@@ -223,34 +173,79 @@ def pfd_reset_delay(sim):
 
 # loop parameters from the block benches
 
-def parameters(sim):
+_measured = {}
+
+
+def charge_characteristic(sim):
+    """the pump bench's net charge per reference cycle against phase offset, and the leakage on vctrl"""
     from dorac import pump
 
+    if not hasattr(pump, "charge_characteristic"):
+        return None
+    result = pump.charge_characteristic(sim)
+    offsets = np.asarray(result["offsets_s"], dtype=float)
+    charge = np.asarray(result["charge_c"], dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charge.shape or len(offsets) < 3 or np.any(np.diff(offsets) <= 0):
+        raise SimulationError("the pump's charge characteristic is not an increasing table of offsets")
+    if not np.all(np.isfinite(charge)) or not math.isfinite(result["leakage_a"]):
+        raise SimulationError("the pump's charge characteristic holds values that are not finite")
+    return tuple(map(float, offsets)), tuple(map(float, charge)), float(result["leakage_a"])
+
+
+def parameters(sim):
+    from dorac import noise, pump, wake
+
+    start = sim.cpu_seconds
     reset = pfd_reset_delay(sim)
     filters = filter_values(sim)
     currents = [pump.pump_current(sim, code) for code in range(model.PUMP_CODES)]
     levels = pump.dac_levels(sim, list(range(model.DAC_CODES)))
-    regulator_figures = regulator(sim)
+    blocks = sim.cpu_seconds
     table = tuning(sim)
+    tuned = sim.cpu_seconds
 
     up = float(np.mean([c[0] for c in currents]))
     down = float(np.mean([c[1] for c in currents]))
-    return model.LoopParameters(
+    p = model.LoopParameters(
         tuning_vctrl_v=np.array(TUNING_VCTRLS),
         tuning_hz=table,
         f_ref_hz=F_REF_HZ,
-        regulator_gain_v_per_v=regulator_figures["follower_gain"],
-        regulator_tau_s=regulator_figures["tau_s"],
         pump_up_a=up,
         pump_down_a=down,
         r_ohm=filters["r_ohm"],
         c1_f=filters["c1_f"],
         c2_f=filters["c2_f"],
         pfd_reset_s=reset,
-        latency_s=LATENCY_S,
         dac_levels_v=tuple(float(v) for v in levels),
         icp_per_code_a=tuple(float((c[0] + c[1]) / 2) for c in currents),
-    ), currents
+    )
+    characteristic = charge_characteristic(sim)
+    if characteristic:
+        offsets, charge, leakage = characteristic
+        p = replace(p, charge_offsets_s=offsets, charge_c=charge, pump_leakage_a=leakage)
+
+    # regulator loop gain and the wake, at the N = 16 codes
+    _, chosen = choose(p, WAKE_N, currents)
+    regulator_result = noise.regulator(sim, chosen["band"], chosen["vctrl_v"])
+    regulated = sim.cpu_seconds
+    woke = wake.measure(sim, chosen["band"], chosen["dac_code"])
+    p = replace(
+        p,
+        regulator_gain_v_per_v=regulator_result["follower_gain"],
+        regulator_tau_s=1 / (2 * math.pi * regulator_result["crossover_hz"]),
+        latency_s=woke["latency_s"],
+        wake_delay_s=woke["start_delay_s"],
+        wake_vreg_time_s=tuple(map(float, woke["vreg_time_s"])),
+        wake_vreg_excess_v=tuple(map(float, woke["vreg_excess_v"])),
+        close_shift_time_s=tuple(map(float, woke["shift_time_s"])),
+        close_shift_s=tuple(map(float, woke["shift_s"])),
+    )
+    _measured[str(sim.folder)] = {
+        "regulator": regulator_result, "wake": woke, "characteristic": characteristic is not None,
+        "cpu": {"blocks": blocks - start, "tuning": tuned - blocks, "regulator": regulated - tuned,
+                "wake": sim.cpu_seconds - regulated},
+    }
+    return p, currents
 
 
 # presets and figures for one N
@@ -291,6 +286,57 @@ def presets(source, n):
         return choose(source, n)[1]
     p, currents = parameters(source)
     return choose(p, n, currents)[1]
+
+
+# stale DAC code: calibrated at one end of the rail and temperature ranges, woken at the other
+
+STALE_PAIRS = ((1.71, 125.0), (1.89, -40.0))
+STALE_VCTRLS = (0.80, 0.967, 1.133, 1.30)
+
+
+class Crossing:
+    """the corner's process and passives at another rail and temperature"""
+
+    def __init__(self, sim, vdd, temp):
+        self.sim = sim
+        self.corner = replace(sim.corner, vdd=vdd, temp=temp)
+        self.folder, self.header, self.netlist = sim.folder, sim.header, sim.netlist
+
+    def run(self, name, circuit, control, **options):
+        return self.sim.run(name, circuit, f"option temp={self.corner.temp:g}\n" + control, **options)
+
+    def path(self, name):
+        return self.sim.path(name)
+
+
+def stale_tables(sim, band):
+    """the band's tuning at each end pair, every row of the table that band"""
+    tables = []
+    for index, (vdd, temp) in enumerate(STALE_PAIRS):
+        row = tuning(Crossing(sim, vdd, temp), bands=[band], vctrls=STALE_VCTRLS, prefix=f"model_stale{index}")
+        tables.append((vdd, np.repeat(row, model.BANDS, axis=0)))
+    return tables
+
+
+def stale_relock(p, chosen, tables, vdd):
+    """(worst relock in s or None, DAC code) woken at one pair with the code found at the other, both ways"""
+    band, n = chosen["band"], p.n
+    target = n * p.f_ref_hz
+    worst = None
+    for (vdd_cal, table_cal), (vdd_wake, table_wake) in ((tables[0], tables[1]), (tables[1], tables[0])):
+        # the DAC spans a share of the rail
+        levels = np.asarray(p.dac_levels_v)
+        calibrated = replace(p, tuning_vctrl_v=np.array(STALE_VCTRLS), tuning_hz=table_cal)
+        frequencies = model.ring_frequency(calibrated, band, levels * vdd_cal / vdd)
+        code = int(np.argmin(np.abs(frequencies - target)))
+        woken = replace(p, tuning_vctrl_v=np.array(STALE_VCTRLS), tuning_hz=table_wake,
+                        dac_levels_v=tuple(float(v) for v in levels * vdd_wake / vdd))
+        relocked, _ = relock(woken, dict(chosen, dac_code=code), n)
+        if relocked is None:
+            return None, code
+        if worst is None or relocked > worst[0]:
+            worst = (relocked, code)
+    return worst
 
 
 def wake_errors(n):
@@ -342,6 +388,8 @@ def loop_figures(p, n, currents):
         (f"bandwidth_n{n}_mhz", bandwidth / 1e6),
         (f"phase_margin_n{n}_deg", margin),
     ]
+    closed_hz, peaking = model.closed_loop_response(p, band, vctrl, chosen["icp_a"])
+    detail += [(f"closed_loop_bw_n{n}_mhz", closed_hz / 1e6), (f"peaking_n{n}_db", peaking)]
 
     relock_s, start_error = relock(p, chosen, n)
     if relock_s is None:
@@ -359,6 +407,7 @@ def block_figures(p, currents):
         ("tuning_fmax_mhz", float(np.max(table)) / 1e6),
         ("regulator_gain", p.regulator_gain_v_per_v),
         ("regulator_tau_ns", p.regulator_tau_s * 1e9),
+        ("regulator_crossover_mhz", 1e-6 / (2 * math.pi * p.regulator_tau_s)),
         ("icp_code0_ua", p.icp_per_code_a[0] * 1e6),
         ("icp_code15_ua", p.icp_per_code_a[-1] * 1e6),
         ("pump_up_down_pct", 100 * max(abs(u - d) / ((u + d) / 2) for u, d in currents)),
@@ -368,18 +417,65 @@ def block_figures(p, currents):
         ("c1_pf", p.c1_f * 1e12),
         ("c2_pf", p.c2_f * 1e12),
         ("pfd_reset_ps", p.pfd_reset_s * 1e12),
+        ("latency_ns", p.latency_s * 1e9),
+        ("wake_start_ns", p.wake_delay_s * 1e9),
+        ("wake_close_ns", model.wake_close_s(p) * 1e9),
+        ("pump_leakage_na", p.pump_leakage_a * 1e9),
+        ("pump_characteristic_points", len(p.charge_offsets_s)),
+    ]
+
+
+def wake_figures(measured):
+    woke, regulator_result = measured["wake"], measured["regulator"]
+    after = woke["vreg_time_s"] >= woke["start_delay_s"]
+    return [
+        ("regulator_margin_deg", regulator_result["margin_deg"]),
+        ("wake_vreg_v", woke["vreg_final_v"]),
+        ("wake_vreg_excess_at_start_mv", 1e3 * float(woke["vreg_excess_v"][after][0])),
+        ("wake_ring_mhz", woke["ring_hz"] / 1e6),
+        ("wake_chain_delay_ns", woke["chain_delay_s"] * 1e9),
+        ("wake_divider_delay_ns", woke["divider_delay_s"] * 1e9),
+        ("wake_vclk_step_mv", 1e3 * woke["vclk_step_v"]),
+        ("wake_edge_shift_ps", 1e12 * float(woke["shift_s"][np.argmax(np.abs(woke["shift_s"]))])),
     ]
 
 
 def measure(sim):
+    from dorac import noise
+
     p, currents = parameters(sim)
-    figures = block_figures(p, currents)
+    measured = _measured[str(sim.folder)]
+    figures = block_figures(p, currents) + wake_figures(measured)
     failed = []
     for n in N_VALUES:
         judged, detail, failure = loop_figures(p, n, currents)
         figures += judged + detail
         if failure:
             failed.append(failure)
+
+    # random jitter at 800 MHz, an estimate
+    before = sim.cpu_seconds
+    try:
+        p16, chosen = choose(p, WAKE_N, currents)
+        figures += noise.estimate(sim, p16, chosen, measured["wake"]["vreg_final_v"], measured["regulator"])
+    except (SimulationError, model.CalibrationError, ValueError) as error:
+        failed.append(f"noise estimate: {error}")
+    noise_cpu = sim.cpu_seconds - before
+
+    # relock with a DAC code left stale by the rail and temperature
+    before = sim.cpu_seconds
+    try:
+        p16, chosen = choose(p, WAKE_N, currents)
+        stale, code = stale_relock(p16, chosen, stale_tables(sim, chosen["band"]), sim.corner.vdd)
+        figures.append((f"stale_dac_code_n{WAKE_N}", code))
+        if stale is None:
+            failed.append(f"N={WAKE_N}: no relock with the stale DAC code {code}")
+        else:
+            figures.append(("relock_stale_us", stale * 1e6))
+    except (SimulationError, model.CalibrationError, ValueError) as error:
+        failed.append(f"stale DAC code: {error}")
+    cpu = dict(measured["cpu"], noise=noise_cpu, stale=sim.cpu_seconds - before)
+    figures += [(f"cpu_{stage}_s", value) for stage, value in cpu.items()]
     figures.append(("cpu_s", sim.cpu_seconds))
 
     # a missing figure would leave its row unjudged for that N, so the bench fails after printing the rest

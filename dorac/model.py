@@ -12,6 +12,11 @@ PUMP_CODES = 16
 BANDWIDTH_TARGET_HZ = 2.1e6
 RELOCK_ERROR_S = 100e-12
 SETTLED_CYCLES = 40
+RESONANT_MIN_N = 12
+
+# a wake waits two reference cycles in the synchroniser, and CLOSE holds the dividers for one more
+SYNC_CYCLES = 2
+HOLD_CYCLES = 1
 
 
 def _dac_levels(vdd_v=1.8):
@@ -43,6 +48,13 @@ class LoopParameters:
     dac_levels_v: tuple = field(default_factory=_dac_levels)
     icp_per_code_a: tuple = field(default_factory=_pump_codes)
     near_window_s: float = 150e-12
+    wake_delay_s: float = 0.3e-6
+    wake_vreg_time_s: tuple = ()
+    wake_vreg_excess_v: tuple = ()
+    close_shift_time_s: tuple = ()
+    close_shift_s: tuple = ()
+    charge_offsets_s: tuple = ()
+    charge_c: tuple = ()
 
     def __post_init__(self):
         self.tuning_vctrl_v = vctrl = np.asarray(self.tuning_vctrl_v, dtype=float)
@@ -53,6 +65,13 @@ class LoopParameters:
             raise ValueError(f"tuning_hz must be {BANDS} bands by {len(vctrl)} points, got {table.shape}")
         if len(self.dac_levels_v) != DAC_CODES or len(self.icp_per_code_a) != PUMP_CODES:
             raise ValueError(f"dac_levels_v needs {DAC_CODES} entries and icp_per_code_a {PUMP_CODES}")
+        for times, values in (("wake_vreg_time_s", "wake_vreg_excess_v"), ("close_shift_time_s", "close_shift_s"),
+                              ("charge_offsets_s", "charge_c")):
+            first, second = getattr(self, times), getattr(self, values)
+            if len(first) != len(second):
+                raise ValueError(f"{times} and {values} differ in length")
+            if len(first) == 1 or np.any(np.diff(np.asarray(first, dtype=float)) <= 0):
+                raise ValueError(f"{times} must be empty or at least two increasing values")
 
     @property
     def t_ref_s(self):
@@ -97,6 +116,36 @@ def _pump_currents(p, icp):
     """up and down currents at a mean of icp, keeping the measured up/down ratio"""
     mean = (p.pump_up_a + p.pump_down_a) / 2
     return icp * p.pump_up_a / mean, icp * p.pump_down_a / mean
+
+
+def _table(times, values):
+    """a fast interpolating function of a measured trajectory, zero when none was given"""
+    if not len(times):
+        return lambda t: 0.0
+    times = [float(t) for t in times]
+    values = [float(v) for v in values]
+
+    def value(t):
+        if t <= times[0]:
+            return values[0]
+        if t >= times[-1]:
+            return values[-1]
+        index = bisect.bisect_right(times, t) - 1
+        share = (t - times[index]) / (times[index + 1] - times[index])
+        return values[index] + share * (values[index + 1] - values[index])
+
+    return value
+
+
+def _charge_correction(p, up_a, down_a):
+    """charge to add at the end of each PFD cycle, against its phase offset (fb minus ref), so that the
+    cycle's net charge follows the pump bench's table; the leakage runs on as a current of its own"""
+    if not len(p.charge_offsets_s):
+        return None
+    offsets = np.asarray(p.charge_offsets_s, dtype=float)
+    pulses = up_a * (p.pfd_reset_s + np.maximum(offsets, 0)) - down_a * (p.pfd_reset_s + np.maximum(-offsets, 0))
+    correction = np.asarray(p.charge_c, dtype=float) - p.pump_leakage_a * p.t_ref_s - pulses
+    return _table(offsets, correction)
 
 
 # linear loop
@@ -146,6 +195,21 @@ def crossover(p, band, vctrl, icp, f_low_hz=1e3, f_high_hz=None, points=4000):
     sweep = np.append(f[: below[0]], bandwidth)
     phase = _unwrapped_phase(open_loop(p, band, vctrl, icp, sweep))[-1]
     return bandwidth, 180 + math.degrees(phase)
+
+
+def closed_loop_response(p, band, vctrl, icp, f_low_hz=1e4, f_high_hz=None, points=3000):
+    """(-3 dB frequency of G/(1+G) in Hz, its peaking in dB)"""
+    f_high_hz = f_high_hz or p.f_ref_hz
+    f = np.geomspace(f_low_hz, f_high_hz, points)
+    gain = open_loop(p, band, vctrl, icp, f)
+    magnitude = np.abs(gain / (1 + gain))
+    below = np.flatnonzero(magnitude < 1 / math.sqrt(2))
+    if len(below) == 0 or below[0] == 0:
+        raise ValueError("the closed loop has no -3 dB point inside the sweep")
+    k = below[0]
+    share = (magnitude[k - 1] - 1 / math.sqrt(2)) / (magnitude[k - 1] - magnitude[k])
+    corner = math.exp(math.log(f[k - 1]) + share * (math.log(f[k]) - math.log(f[k - 1])))
+    return corner, 20 * math.log10(max(float(np.max(magnitude)), 1.0))
 
 
 def step_response(p, band, vctrl, icp, times, step_s=None):
@@ -243,8 +307,14 @@ def _advance(transition, state, current):
     return [row[0] * state[0] + row[1] * state[1] + row[2] * state[2] + row[3] * current for row in transition]
 
 
-def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step_cycle=None, steps_per_cycle=200):
-    """ref edge times, fb edge times at the PFD and vctrl at each ref edge, both filter nodes preset to vctrl0"""
+def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step_cycle=None, steps_per_cycle=200,
+             wake_at_s=None):
+    """ref edge times, fb edge times at the PFD and vctrl at each ref edge, both filter nodes preset to vctrl0
+
+    With wake_at_s (the time from the wake to the dividers' release) vreg follows the wake bench's
+    trajectory on top of the regulator's own lag, and in resonant mode the fb edges carry the shift
+    that the strong leg's turn-off leaves.
+    """
     if (ref_step_s is None) != (step_cycle is None):
         raise ValueError("a reference step needs both ref_step_s and step_cycle")
     period = p.t_ref_s
@@ -253,6 +323,13 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
     gain = p.regulator_gain_v_per_v
     up_a, down_a = _pump_currents(p, icp)
     transitions = {}
+    correction = _charge_correction(p, up_a, down_a)
+    excess = shift = _table((), ())
+    if wake_at_s is not None:
+        vreg_excess = _table(p.wake_vreg_time_s, p.wake_vreg_excess_v)
+        excess = lambda t: vreg_excess(t + wake_at_s) if p.wake_vreg_time_s and t + wake_at_s <= p.wake_vreg_time_s[-1] else 0.0
+        if p.n >= RESONANT_MIN_N:
+            shift = _table(p.close_shift_time_s, p.close_shift_s)
 
     def transition(step):
         key = round(step / substep * 2**20)
@@ -276,6 +353,7 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
     time = 0.0
     up = down = False
     reset_at = None
+    up_from = down_from = None
     fb_arrivals = []
     next_ref = 0
     ref_edges, fb_edges, vctrl_at_ref = [], [], []
@@ -291,9 +369,9 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
         stop = min(events)
 
         current = up * up_a - down * down_a + p.pump_leakage_a
-        start_rate = frequency(state[2] / gain) / p.n
+        start_rate = frequency((state[2] + excess(time)) / gain) / p.n
         new_state = _advance(transition(stop - time), state, current)
-        end_rate = frequency(new_state[2] / gain) / p.n
+        end_rate = frequency((new_state[2] + excess(stop)) / gain) / p.n
         step = stop - time
         new_phase = phase + step * (start_rate + end_rate) / 2
 
@@ -305,14 +383,14 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
                 into = (-start_rate + math.sqrt(start_rate**2 + 2 * slope * need)) / slope
             else:
                 into = need / start_rate
-            arrival = time + into + p.latency_s
+            arrival = time + into + p.latency_s + shift(time + into)
             fb_arrivals.append(arrival)
             threshold += 1
             if arrival < stop:
                 stop = arrival
                 step = stop - time
                 new_state = _advance(transition(step), state, current)
-                end_rate = frequency(new_state[2] / gain) / p.n
+                end_rate = frequency((new_state[2] + excess(stop)) / gain) / p.n
                 new_phase = phase + step * (start_rate + end_rate) / 2
 
         time, state, phase = stop, new_state, new_phase
@@ -324,17 +402,28 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
             next_ref += 1
             if reset_at is None:
                 up = True
+                up_from = time if up_from is None else up_from
         if fb_arrivals and fb_arrivals[0] <= time:
             fb_edges.append(fb_arrivals.pop(0))
             if reset_at is None:
                 down = True
+                down_from = time if down_from is None else down_from
         if reset_at is not None and reset_at <= time:
+            if correction is not None:
+                offset = down_from - up_from
+                delivered = up_a * (time - up_from) - down_a * (time - down_from)
+                state[1] += (correction(offset) + _ideal(p, up_a, down_a, offset) - delivered) / p.c2_f
             up = down = False
             reset_at = None
+            up_from = down_from = None
         if up and down and reset_at is None:
             reset_at = time + p.pfd_reset_s
 
     return np.array(ref_edges), np.array(fb_edges), np.array(vctrl_at_ref)
+
+
+def _ideal(p, up_a, down_a, offset):
+    return up_a * (p.pfd_reset_s + max(offset, 0.0)) - down_a * (p.pfd_reset_s + max(-offset, 0.0))
 
 
 def near(p, ref_edges, fb_edges):
@@ -342,9 +431,18 @@ def near(p, ref_edges, fb_edges):
     return np.abs(phase_errors(ref_edges, fb_edges)) < p.near_window_s
 
 
-def relock_time(p, band, dac_code, icp, phase_error0_s, start_delay_s=0.3e-6, cycles=150):
-    """wake with stored codes: start delay, then time to the last ref edge with more than 100 ps of error"""
-    ref, fb, _ = simulate(p, band, p.dac_levels_v[dac_code], icp, phase_error0_s, cycles)
+def wake_close_s(p):
+    """time from the wake request to the dividers' release: the synchroniser, the wake bench's start
+    delay rounded up to a reference edge, and the one cycle that CLOSE holds the dividers"""
+    started = math.ceil(p.wake_delay_s / p.t_ref_s - 1e-9)
+    return (SYNC_CYCLES + started + HOLD_CYCLES) * p.t_ref_s
+
+
+def relock_time(p, band, dac_code, icp, phase_error0_s, start_delay_s=None, cycles=150):
+    """wake with stored codes: time from the wake to the last ref edge with more than 100 ps of error"""
+    if start_delay_s is None:
+        start_delay_s = wake_close_s(p)
+    ref, fb, _ = simulate(p, band, p.dac_levels_v[dac_code], icp, phase_error0_s, cycles, wake_at_s=start_delay_s)
     if settled_error(ref, fb, SETTLED_CYCLES) > RELOCK_ERROR_S:
         raise ValueError(f"not relocked within {cycles} reference cycles")
 

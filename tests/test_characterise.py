@@ -49,3 +49,65 @@ def test_calibration_failure_gives_no_judged_figure():
     assert judged == []
     assert failure.startswith("N=16")
     assert ("calibration_failed_n16", 1) in detail
+
+
+# pump characteristic and wake bench readings
+
+class FakePump:
+    def __init__(self, result):
+        self.result = result
+
+    def charge_characteristic(self, sim):
+        return self.result
+
+
+def test_charge_characteristic_is_read(monkeypatch):
+    import dorac
+
+    table = {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [-1e-15, 0.1e-15, 1.2e-15], "leakage_a": 2e-10}
+    monkeypatch.setattr(dorac, "pump", FakePump(table), raising=False)
+    offsets, charge, leakage = characterise.charge_characteristic(None)
+    assert offsets == (-2e-11, 0.0, 2e-11) and charge[2] == 1.2e-15 and leakage == 2e-10
+
+
+@pytest.mark.parametrize("table", [
+    {"offsets_s": [0.0, -2e-11, 2e-11], "charge_c": [0.0, 0.0, 0.0], "leakage_a": 0.0},
+    {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [0.0, 0.0], "leakage_a": 0.0},
+    {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [0.0, float("nan"), 0.0], "leakage_a": 0.0},
+])
+def test_garbled_charge_characteristic_fails(monkeypatch, table):
+    import dorac
+
+    monkeypatch.setattr(dorac, "pump", FakePump(table), raising=False)
+    with pytest.raises(characterise.SimulationError):
+        characterise.charge_characteristic(None)
+
+
+def test_start_delay_waits_for_the_last_slow_cycle():
+    from dorac import wake
+
+    slow = np.cumsum(np.full(10, 2e-9))
+    fast = slow[-1] + np.cumsum(np.full(40, 1.25e-9))
+    started = wake.start_delay(np.concatenate((slow, fast)), 800e6)
+    assert started == pytest.approx(slow[-1])
+
+    # a late wobble past the tolerance moves the start
+    edges = np.concatenate((slow, fast))
+    edges[30:] += 0.2e-9
+    assert wake.start_delay(edges, 800e6) == pytest.approx(edges[30])
+
+
+def test_start_delay_that_never_settles_fails():
+    from dorac import wake
+
+    with pytest.raises(characterise.SimulationError):
+        wake.start_delay(np.cumsum(np.full(20, 2e-9)), 800e6)
+
+
+def test_preceding_edge_of_each_stage():
+    from dorac import wake
+
+    earlier = np.array([1.0, 2.0, 3.0])
+    assert list(wake.preceding(earlier, np.array([1.4, 3.9]))) == pytest.approx([0.4, 0.9])
+    with pytest.raises(characterise.SimulationError):
+        wake.preceding(earlier, np.array([0.5]))

@@ -132,3 +132,75 @@ def test_calibrate_clamps_at_bottom(loop):
     with pytest.raises(model.CalibrationError) as failure:
         model.calibrate(p)
     assert (failure.value.band, failure.value.dac_code) == (0, 0)
+
+
+# measured pump characteristic and wake
+
+def ideal_table(p, extra_c=0.0, offsets=np.linspace(-50e-12, 50e-12, 11)):
+    up, down = p.pump_up_a, p.pump_down_a
+    charge = [up * (p.pfd_reset_s + max(e, 0)) - down * (p.pfd_reset_s + max(-e, 0)) + extra_c for e in offsets]
+    return tuple(offsets), tuple(charge)
+
+
+def test_charge_table_sets_the_static_offset(loop):
+    offsets, charge = ideal_table(loop, extra_c=2e-15)
+    p = replace(loop, charge_offsets_s=offsets, charge_c=charge)
+    ref, fb, _ = model.simulate(p, 0, 1.05, 45e-6, 0.0, 300)
+    assert np.mean(phase_errors(ref, fb)[-40:]) == pytest.approx(-2e-15 / 45e-6, abs=2e-12)
+
+
+def test_charge_table_counts_the_leakage_once(loop):
+    p = replace(loop, pump_leakage_a=100e-9)
+    offsets, charge = ideal_table(p, extra_c=p.pump_leakage_a * p.t_ref_s)
+    p = replace(p, charge_offsets_s=offsets, charge_c=charge)
+    ref, fb, _ = model.simulate(p, 0, 1.05, 45e-6, 0.0, 300)
+    expected = -p.pump_leakage_a * p.t_ref_s / 45e-6
+    assert np.mean(phase_errors(ref, fb)[-40:]) == pytest.approx(expected, abs=2e-12)
+
+
+def test_table_length_mismatch_fails():
+    with pytest.raises(ValueError):
+        model.LoopParameters(tuning_vctrl_v=VCTRL_POINTS, tuning_hz=linear_table(800e6, 0.0, 1.2e9),
+                             charge_offsets_s=(-1e-11, 0.0, 1e-11), charge_c=(0.0, 0.0))
+    with pytest.raises(ValueError):
+        model.LoopParameters(tuning_vctrl_v=VCTRL_POINTS, tuning_hz=linear_table(800e6, 0.0, 1.2e9),
+                             wake_vreg_time_s=(1e-9, 0.5e-9), wake_vreg_excess_v=(0.0, 0.0))
+
+
+def test_wake_close_rounds_up_to_a_reference_edge(loop):
+    p = replace(loop, wake_delay_s=158e-9)
+    assert model.wake_close_s(p) == pytest.approx((2 + 8 + 1) * 20e-9)
+    assert model.wake_close_s(replace(loop, wake_delay_s=160e-9)) == pytest.approx((2 + 8 + 1) * 20e-9)
+
+
+def test_vreg_excess_at_close_slows_the_relock(loop):
+    band, dac_code, icp_code = model.calibrate(loop)
+    icp = loop.icp_per_code_a[icp_code]
+    plain = replace(loop, wake_delay_s=100e-9)
+    times = tuple(np.arange(0.0, 400e-9, 2e-9))
+    excess = tuple(0.05 * math.exp(-t / 60e-9) for t in times)
+    high = replace(plain, wake_vreg_time_s=times, wake_vreg_excess_v=excess)
+    assert model.relock_time(high, band, dac_code, icp, 0.5e-9) > model.relock_time(plain, band, dac_code, icp, 0.5e-9)
+
+
+def test_edge_shift_after_close_applies_in_resonant_mode_only(loop):
+    shift = replace(loop, close_shift_time_s=(0.0, 1e-6), close_shift_s=(50e-12, 50e-12))
+    resonant = replace(shift, n=16)
+    bypass = replace(shift, n=8)
+    ref, fb, _ = model.simulate(resonant, 0, 1.05, 45e-6, 0.0, 3, wake_at_s=0.0)
+    ref_plain, fb_plain, _ = model.simulate(replace(loop, n=16), 0, 1.05, 45e-6, 0.0, 3, wake_at_s=0.0)
+    assert fb[0] - fb_plain[0] == pytest.approx(50e-12, abs=1e-13)
+    ref, fb, _ = model.simulate(bypass, 0, 1.05, 45e-6, 0.0, 3, wake_at_s=0.0)
+    ref_plain, fb_plain, _ = model.simulate(replace(loop, n=8), 0, 1.05, 45e-6, 0.0, 3, wake_at_s=0.0)
+    assert fb[0] == pytest.approx(fb_plain[0], abs=1e-15)
+
+
+def test_closed_loop_bandwidth_beyond_crossover_with_peaking(loop):
+    bandwidth, _ = model.crossover(loop, 0, 1.05, 45e-6)
+    closed, peaking = model.closed_loop_response(loop, 0, 1.05, 45e-6)
+    assert 1.1 * bandwidth < closed < 2.5 * bandwidth
+    assert 0.3 < peaking < 3
+
+    # less phase margin, more peaking
+    _, more = model.closed_loop_response(replace(loop, latency_s=20e-9), 0, 1.05, 45e-6)
+    assert more > peaking + 0.5
