@@ -189,7 +189,10 @@ def charge_characteristic(sim):
         raise SimulationError("the pump's charge characteristic is not an increasing table of offsets")
     if not np.all(np.isfinite(charge)) or not math.isfinite(result["leakage_a"]):
         raise SimulationError("the pump's charge characteristic holds values that are not finite")
-    return tuple(map(float, offsets)), tuple(map(float, charge)), float(result["leakage_a"])
+    code = result.get("icp_code")
+    if code is not None and code not in range(model.PUMP_CODES):
+        raise SimulationError(f"the pump's charge characteristic names pump code {code}")
+    return tuple(map(float, offsets)), tuple(map(float, charge)), float(result["leakage_a"]), code
 
 
 def parameters(sim):
@@ -221,8 +224,10 @@ def parameters(sim):
     )
     characteristic = charge_characteristic(sim)
     if characteristic:
-        offsets, charge, leakage = characteristic
+        offsets, charge, leakage, code = characteristic
         p = replace(p, charge_offsets_s=offsets, charge_c=charge, pump_leakage_a=leakage)
+        if code is not None:
+            p = replace(p, charge_up_a=float(currents[code][0]), charge_down_a=float(currents[code][1]))
 
     # regulator loop gain and the wake, at the N = 16 codes
     _, chosen = choose(p, WAKE_N, currents)

@@ -55,6 +55,8 @@ class LoopParameters:
     close_shift_s: tuple = ()
     charge_offsets_s: tuple = ()
     charge_c: tuple = ()
+    charge_up_a: float = 0.0
+    charge_down_a: float = 0.0
 
     def __post_init__(self):
         self.tuning_vctrl_v = vctrl = np.asarray(self.tuning_vctrl_v, dtype=float)
@@ -138,14 +140,16 @@ def _table(times, values):
 
 
 def _charge_correction(p, up_a, down_a):
-    """charge to add at the end of each PFD cycle, against its phase offset (fb minus ref), so that the
-    cycle's net charge follows the pump bench's table; the leakage runs on as a current of its own"""
+    """charge to add at the end of each PFD cycle against its phase offset (fb minus ref): what the pump
+    bench's pulses deliver beyond ideal pulses of its own currents (charge_up_a, charge_down_a).
+    charge_c holds the pulses alone, and the leakage runs on as a current of its own."""
     if not len(p.charge_offsets_s):
         return None
     offsets = np.asarray(p.charge_offsets_s, dtype=float)
-    pulses = up_a * (p.pfd_reset_s + np.maximum(offsets, 0)) - down_a * (p.pfd_reset_s + np.maximum(-offsets, 0))
-    correction = np.asarray(p.charge_c, dtype=float) - p.pump_leakage_a * p.t_ref_s - pulses
-    return _table(offsets, correction)
+    up = p.charge_up_a or up_a
+    down = p.charge_down_a or down_a
+    pulses = up * (p.pfd_reset_s + np.maximum(offsets, 0)) - down * (p.pfd_reset_s + np.maximum(-offsets, 0))
+    return _table(offsets, np.asarray(p.charge_c, dtype=float) - pulses)
 
 
 # linear loop

@@ -64,16 +64,18 @@ class FakePump:
 def test_charge_characteristic_is_read(monkeypatch):
     import dorac
 
-    table = {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [-1e-15, 0.1e-15, 1.2e-15], "leakage_a": 2e-10}
+    table = {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [-1e-15, 0.1e-15, 1.2e-15], "leakage_a": 2e-10,
+             "icp_code": 4}
     monkeypatch.setattr(dorac, "pump", FakePump(table), raising=False)
-    offsets, charge, leakage = characterise.charge_characteristic(None)
-    assert offsets == (-2e-11, 0.0, 2e-11) and charge[2] == 1.2e-15 and leakage == 2e-10
+    offsets, charge, leakage, code = characterise.charge_characteristic(None)
+    assert offsets == (-2e-11, 0.0, 2e-11) and charge[2] == 1.2e-15 and leakage == 2e-10 and code == 4
 
 
 @pytest.mark.parametrize("table", [
     {"offsets_s": [0.0, -2e-11, 2e-11], "charge_c": [0.0, 0.0, 0.0], "leakage_a": 0.0},
     {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [0.0, 0.0], "leakage_a": 0.0},
     {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [0.0, float("nan"), 0.0], "leakage_a": 0.0},
+    {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [0.0, 0.0, 0.0], "leakage_a": 0.0, "icp_code": 16},
 ])
 def test_garbled_charge_characteristic_fails(monkeypatch, table):
     import dorac

@@ -151,11 +151,20 @@ def test_charge_table_sets_the_static_offset(loop):
 
 def test_charge_table_counts_the_leakage_once(loop):
     p = replace(loop, pump_leakage_a=100e-9)
-    offsets, charge = ideal_table(p, extra_c=p.pump_leakage_a * p.t_ref_s)
+    offsets, charge = ideal_table(p)
     p = replace(p, charge_offsets_s=offsets, charge_c=charge)
     ref, fb, _ = model.simulate(p, 0, 1.05, 45e-6, 0.0, 300)
     expected = -p.pump_leakage_a * p.t_ref_s / 45e-6
     assert np.mean(phase_errors(ref, fb)[-40:]) == pytest.approx(expected, abs=2e-12)
+
+
+def test_charge_table_taken_at_another_pump_current(loop):
+    # the table's own pulses are ideal at 30 uA, so the loop at 45 uA locks without offset
+    table = replace(loop, pump_up_a=30e-6, pump_down_a=30e-6)
+    offsets, charge = ideal_table(table)
+    p = replace(loop, charge_offsets_s=offsets, charge_c=charge, charge_up_a=30e-6, charge_down_a=30e-6)
+    ref, fb, _ = model.simulate(p, 0, 1.05, 45e-6, 0.0, 300)
+    assert np.mean(phase_errors(ref, fb)[-40:]) == pytest.approx(0.0, abs=2e-12)
 
 
 def test_table_length_mismatch_fails():
