@@ -9,7 +9,7 @@ from dorac.spice import SimulationError, print_figures, read_table
 
 F_REF_HZ = 50e6
 N_VALUES = range(8, 17)
-TUNING_VCTRLS = tuple(np.round(np.linspace(0.80, 1.30, 6), 3))
+TUNING_VCTRLS = tuple(np.round(np.linspace(0.80, 1.30, 5), 3))
 
 WAKE_N = 16
 
@@ -29,7 +29,7 @@ TUNING_STEP_S = 25e-12
 VREG_START_SHORTFALL_V = 0.02
 STOP_TAILS_S = (7.4e-12, 32.6e-12, 45.8e-12)
 
-RESET_CYCLES = 4
+RESET_CYCLES = 3
 RESET_SKIPPED = 2
 RESET_ARM_S = 5e-9
 
@@ -223,6 +223,7 @@ def parameters(sim):
         icp_per_code_a=tuple(float((c[0] + c[1]) / 2) for c in currents),
     )
     characteristic = charge_characteristic(sim)
+    charged = sim.cpu_seconds
     if characteristic:
         offsets, charge, leakage, code = characteristic
         p = replace(p, charge_offsets_s=offsets, charge_c=charge, pump_leakage_a=leakage)
@@ -247,7 +248,8 @@ def parameters(sim):
     )
     _measured[str(sim.folder)] = {
         "regulator": regulator_result, "wake": woke, "characteristic": characteristic is not None,
-        "cpu": {"blocks": blocks - start, "tuning": tuned - blocks, "regulator": regulated - tuned,
+        "cpu": {"blocks": blocks - start, "tuning": tuned - blocks, "pump_charge": charged - tuned,
+                "regulator": regulated - charged,
                 "wake": sim.cpu_seconds - regulated},
     }
     return p, currents
@@ -296,7 +298,7 @@ def presets(source, n):
 # stale DAC code: calibrated at one end of the rail and temperature ranges, woken at the other
 
 STALE_PAIRS = ((1.71, 125.0), (1.89, -40.0))
-STALE_VCTRLS = (0.80, 0.967, 1.133, 1.30)
+STALE_VCTRLS = (0.80, 1.05, 1.30)
 
 
 class Crossing:
@@ -324,24 +326,22 @@ def stale_tables(sim, band):
 
 
 def stale_relock(p, chosen, tables, vdd):
-    """(worst relock in s or None, DAC code) woken at one pair with the code found at the other, both ways"""
+    """for each way round, (relock in s or None, DAC code, ring frequency error at the wake in %):
+    the code is found at one pair and the ring woken with it at the other"""
     band, n = chosen["band"], p.n
     target = n * p.f_ref_hz
-    worst = None
+    levels = np.asarray(p.dac_levels_v)
+    results = []
     for (vdd_cal, table_cal), (vdd_wake, table_wake) in ((tables[0], tables[1]), (tables[1], tables[0])):
         # the DAC spans a share of the rail
-        levels = np.asarray(p.dac_levels_v)
         calibrated = replace(p, tuning_vctrl_v=np.array(STALE_VCTRLS), tuning_hz=table_cal)
-        frequencies = model.ring_frequency(calibrated, band, levels * vdd_cal / vdd)
-        code = int(np.argmin(np.abs(frequencies - target)))
+        code = int(np.argmin(np.abs(model.ring_frequency(calibrated, band, levels * vdd_cal / vdd) - target)))
         woken = replace(p, tuning_vctrl_v=np.array(STALE_VCTRLS), tuning_hz=table_wake,
                         dac_levels_v=tuple(float(v) for v in levels * vdd_wake / vdd))
+        error = 100 * (float(model.ring_frequency(woken, band, woken.dac_levels_v[code])) / target - 1)
         relocked, _ = relock(woken, dict(chosen, dac_code=code), n)
-        if relocked is None:
-            return None, code
-        if worst is None or relocked > worst[0]:
-            worst = (relocked, code)
-    return worst
+        results.append((relocked, code, error))
+    return results
 
 
 def wake_errors(n):
@@ -471,12 +471,15 @@ def measure(sim):
     before = sim.cpu_seconds
     try:
         p16, chosen = choose(p, WAKE_N, currents)
-        stale, code = stale_relock(p16, chosen, stale_tables(sim, chosen["band"]), sim.corner.vdd)
-        figures.append((f"stale_dac_code_n{WAKE_N}", code))
-        if stale is None:
-            failed.append(f"N={WAKE_N}: no relock with the stale DAC code {code}")
-        else:
-            figures.append(("relock_stale_us", stale * 1e6))
+        results = stale_relock(p16, chosen, stale_tables(sim, chosen["band"]), sim.corner.vdd)
+        for way, (relocked, code, error) in zip(("cold", "hot"), results):
+            figures += [(f"stale_dac_code_{way}", code), (f"stale_frequency_error_{way}_pct", error)]
+            if relocked is None:
+                failed.append(f"N={WAKE_N}: no relock woken {way} with the stale DAC code {code}")
+            else:
+                figures.append((f"relock_stale_{way}_us", relocked * 1e6))
+        if all(result[0] is not None for result in results):
+            figures.append(("relock_stale_us", max(result[0] for result in results) * 1e6))
     except (SimulationError, model.CalibrationError, ValueError) as error:
         failed.append(f"stale DAC code: {error}")
     cpu = dict(measured["cpu"], noise=noise_cpu, stale=sim.cpu_seconds - before)

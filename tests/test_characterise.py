@@ -113,3 +113,18 @@ def test_preceding_edge_of_each_stage():
     assert list(wake.preceding(earlier, np.array([1.4, 3.9]))) == pytest.approx([0.4, 0.9])
     with pytest.raises(characterise.SimulationError):
         wake.preceding(earlier, np.array([0.5]))
+
+
+def test_stale_code_woken_where_the_ring_is_faster():
+    p, currents = loop()
+    p, chosen = characterise.choose(p, 16, currents)
+    vctrls = np.array(characterise.STALE_VCTRLS)
+    band = chosen["band"]
+    row = model.ring_frequency(p, band, vctrls)
+    slow = (1.71, np.tile(row, (8, 1)))
+    fast = (1.89, np.tile(row * 1.05, (8, 1)))
+    (cold, _, cold_error), (hot, _, hot_error) = characterise.stale_relock(p, chosen, [slow, fast], 1.8)
+
+    # woken on the fast side the ring runs 5 % fast and the DAC gives 5 % more, the other way both less
+    assert cold_error > 5 and hot_error < -5
+    assert cold is not None and hot is not None and cold > 0.2e-6

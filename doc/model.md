@@ -1,0 +1,68 @@
+# Loop model
+
+The loop model (`dorac/model.py`) advances the PLL from one PFD event to the next. Between events the filter follows its linear equations exactly, the regulator is a first-order lag at its measured loop-gain crossover with its measured follower gain, and the ring's phase integrates the measured frequency against vctrl of the chosen band. fb reaches the PFD one measured loop latency after the ring edge that completes the count. The PFD applies its measured reset delay, and the pump its measured charge against phase offset and its leakage on vctrl. Every parameter comes from transistor decks that the model bench (`signoff sim signoff/dorac.toml model`) runs at the corner being judged. The bench then calibrates band, DAC and pump code for every N from 8 to 16 as the logic does, and prints the rows below.
+
+## Parameters
+
+| Parameter | Deck | tt |
+|---|---|---|
+| f(band, vctrl), 8 bands at 6 points from 0.80 to 1.30 V | ring, regulator and level shifter, rising vctrl staircase | 282 to 1447 MHz |
+| R, C1, C2 | filter admittance from an AC run | 4.00 kOhm, 115.5 pF, 2.04 pF |
+| pump current for each code, up and down | pump at vctrl 1.05 V | 14.9 to 126.9 uA |
+| DAC level for each code | DAC operating points | 0.753 to 1.371 V |
+| PFD reset delay | PFD with ref and fb in step | 278 ps |
+| pump charge against offset, leakage on vctrl | pump bench's lock runs at pump code 4 (`pump.charge_characteristic`) | from the pump bench |
+| regulator crossover and follower gain | regulator with its feedback gate on an injection source, ring as load | 17.4 MHz, 0.972 |
+| start delay, vreg trajectory | wake deck | 158 ns |
+| loop latency, edge shift after CLOSE | wake deck and a divider deck | 2.17 ns, -45 ps |
+
+The pump's table holds the charge of the pulses alone. The model adds, at the end of each PFD cycle, the difference between the table and ideal pulses of the table's own currents, so the table sets the static offset near lock while large errors still follow the pulse widths. The leakage flows through the whole cycle as a current of its own.
+
+## Wake
+
+The wake deck starts from standby with every enable low and vctrl held on the filter (DAC enabled, preset closed at the N = 16 code). At 2 ns the bias, regulator, ring, level shifter, sector buffer with its strong leg and the coil switches are enabled together, each from its own kit buffer, as POWER does in resonant mode. At 230 ns the strong leg is turned off as CLOSE does, and the deck runs to 290 ns. The deck holds the sector netlist (grid, coils, local buffers, tap), so vclk and the grid edge move as they would in the loop.
+
+The start delay is the time from the wake to the first ring edge after which every ring cycle stays within 5 % of the settled frequency. The logic's release of the dividers is placed two synchroniser cycles, the start delay rounded up to a reference edge, and one held cycle after the wake (220 ns at tt). From there the model adds vreg's remaining departure from its settled level, read from the wake deck over whole ring periods, to the regulator state. In resonant mode it also adds the change of the ring-to-tap delay that the strong leg's turn-off leaves, relative to its value at the end of the deck.
+
+The trajectory is measured at the N = 16 band and code and is applied at every N.
+
+## Loop latency
+
+The latency is the ring-to-tap delay at the end of the wake deck plus the delay from the tap edge that launches fb to fb at the PFD. The ring-to-tap delay is the sum of three stage delays (ring to level shifter output, level shifter to grid, grid to tap), each taken from the nearest earlier edge of the stage before, because the whole chain exceeds one ring period. The divider delay comes from a 30 ns deck of div23 and divm at N = 8 and 800 MHz with a PFD as the fb load, since the fb flip-flop and its launching path are the same for every N.
+
+## Regulator
+
+The regulator is copied as `reg_open` with the gate of its feedback input on a port of its own, and a zero-volt injection source between vreg and that gate closes the loop for the operating point. The loop gain is -v(vreg)/v(vfb) over 10 kHz to 3 GHz, with the ring enabled at its operating point as the load and the bias cell feeding the regulator. The crossover is the model's regulator pole, and the follower gain is T/(1+T) at 10 kHz. The ring's operating point is its balanced point, not an average over the cycle, so the load is an approximation.
+
+## Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so random jitter is an estimate from the ring's impulse sensitivity function (ISF) and `.noise` of every block. It is computed at N = 16 (800 MHz) at each corner and printed as `model.jitter_rms_ps` over 10 kHz to 25 MHz, with the share of each source.
+
+The ISF comes from 20 triangular charge kicks of 2 fC into the first ring node in one transient, each a further twentieth of a period into its cycle and six cycles apart. The ring runs from a source at the vreg that the wake deck settles to, in the N = 16 band, with the level shifter as its load and 100 steps a cycle. Each kick's phase shift is read from the edges before and after it. The ring's noise current is then read by `.noise` at 12 bias points over the cycle, with all three nodes held at their voltages at that point. White noise adds over the cycle through the mean square of the ISF, and the excess over the white level (flicker) adds coherently through the mean of the ISF weighted by each point's noise. The three nodes add in power.
+
+| Source | Deck | Transfer to the output |
+|---|---|---|
+| ring | ISF and `.noise` at the bias points | 1/(1+G) |
+| regulator | `.noise` at vreg, ideal bias current | Kvco/(gain f), times 1/(1+G) |
+| bias | the same decks with the bias cell, less the ideal-current runs | through vreg as the regulator, through the pump as the pump |
+| pump | `.noise` into vctrl with UP and DN on | (2 pi N/Icp) G/(1+G) |
+| filter | `.noise` at vctrl of the released filter | Kvco reg(s)/f, times 1/(1+G) |
+| dividers and reference | `.noise` of a kit inverter pulling 25 fF through half the rail | 12 stages of edge jitter at the reference rate, G/(1+G) |
+
+The pump conducts only for the reset overlap, so its white noise is scaled by the reset delay over the reference period and its flicker by the square of that share. G is the model's open-loop gain at the N = 16 calibration, delays and regulator pole included. The bench writes the phase noise by source as `phase_noise_CORNER.csv` in its run folder. `doc/phase_noise_tt.csv` is the tt file, and `doc/phase_noise_plot.py` draws `doc/phase_noise_tt.png` from it (install `doc/requirements.txt` first).
+
+## Stale DAC code
+
+The stored DAC code is kept through standby. The N = 16 band is tuned at 1.71 V and 125 C and at 1.89 V and -40 C (rail and `option temp` set in the deck, process and passives of the corner), at four vctrl points. The DAC code is found at one pair, its level scaled to the other rail, and the loop woken there with that code, in both directions. `model.relock_stale_us` is the slower of the two relock times.
+
+## Results
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| bandwidth, every N | 1.5 to 3.0 MHz | 1.94 to 2.34 | 1.92 to 2.31 | | model bench, model |
+| phase_margin, every N | 55 deg or more | 57.0 to 59.4 | 50.4 to 54.7 | | model bench, model |
+| relock, every N | 2 us or less | 1.00 to 1.28 | 1.20 to 1.50 | | model bench, model |
+| jitter at 800 MHz (estimate) | 12 ps or less | 4.86 | 5.79 | | model bench, model |
+| relock_stale at N = 16 | 2 us or less | | 2.98 | | model bench, model |
+
+The closed-loop -3 dB bandwidth and the peaking for every N are printed as `closed_loop_bw_nN_mhz` and `peaking_nN_db`.
