@@ -163,7 +163,9 @@ def pfd_reset_delay(sim):
 
     first = 2 * RESET_ARM_S
     rises = [first + k * dividers.T_REF_S for k in range(RESET_CYCLES)]
-    stop = rises[-1] + dividers.T_REF_S
+
+    # a stop on a whole number of 20 ps steps ends in a timestep too small at ff
+    stop = rises[-1] + dividers.T_REF_S + STOP_TAILS_S[0]
     _, waves = dividers.run_pfd(sim, "model_pfd", rises, rises, stop, dividers.step(0, RESET_ARM_S, 1))
     cycles = dividers.pfd_cycles(sim, waves)[RESET_SKIPPED:]
     if len(cycles) != RESET_CYCLES - RESET_SKIPPED:
@@ -427,7 +429,21 @@ def block_figures(p, currents):
         ("wake_close_ns", model.wake_close_s(p) * 1e9),
         ("pump_leakage_na", p.pump_leakage_a * 1e9),
         ("pump_characteristic_points", len(p.charge_offsets_s)),
-    ]
+    ] + characteristic_figures(p)
+
+
+def characteristic_figures(p):
+    """the pump table's charge at zero offset and the static offset it gives with the leakage"""
+    if not len(p.charge_offsets_s):
+        return []
+    offsets = np.asarray(p.charge_offsets_s)
+    charges = np.asarray(p.charge_c) + p.pump_leakage_a * p.t_ref_s
+    slope = np.polyfit(offsets, charges, 1)[0]
+    at_zero = float(np.interp(0.0, offsets, charges))
+    figures = [("pump_charge_at_zero_fc", 1e15 * at_zero), ("pump_charge_slope_ua", 1e6 * slope)]
+    if slope > 0:
+        figures.append(("pump_static_offset_ps", -1e12 * at_zero / slope))
+    return figures
 
 
 def wake_figures(measured):

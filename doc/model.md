@@ -28,7 +28,7 @@ The trajectory is measured at the N = 16 band and code and is applied at every N
 
 ## Loop latency
 
-The latency is the ring-to-tap delay at the end of the wake deck plus the delay from the tap edge that launches fb to fb at the PFD. The ring-to-tap delay is the sum of three stage delays (ring to level shifter output, level shifter to grid, grid to tap), each taken from the nearest earlier edge of the stage before, because the whole chain exceeds one ring period. The divider delay comes from a 30 ns deck of div23 and divm at N = 8 and 800 MHz with a PFD as the fb load, since the fb flip-flop and its launching path are the same for every N.
+The latency is the ring-to-tap delay at the end of the wake deck plus the delay from the tap edge that launches fb to fb at the PFD. The ring-to-tap delay is the sum of three stage delays (ring to level shifter output, level shifter to grid, grid to tap), each taken from the nearest earlier edge of the stage before, because the whole chain exceeds one ring period. The divider delay comes from a 30 ns deck of div23 and divm at N = 8 and 800 MHz, with two kit flip-flops standing for the PFD inputs on fb, since the fb flip-flop and its launching path are the same for every N.
 
 ## Regulator
 

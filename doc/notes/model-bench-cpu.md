@@ -1,0 +1,13 @@
+# Model bench over 8 CPU-minutes at tt
+
+## Seen
+
+With the wake deck, the regulator's AC run, the noise decks, the stale-code tuning and the pump bench's charge characteristic added, the model bench used 515 s of ngspice CPU at tt (`signoff sim signoff/dorac.toml model --corner tt`, printed as `cpu_s`), against its 480 s. The stages printed as `cpu_*_s` were: tuning table 174 s, pump charge characteristic 124 s, wake and divider decks 105 s, block decks 58 s, stale-code tuning 29 s, noise decks 24 s and regulator 2 s.
+
+## Cause
+
+The tuning staircase ran 8 bands at 6 vctrl levels with a 20 ps largest step, the PFD deck waited 60 ns for its arm before 4 reference cycles, and the stale-code staircase had 4 levels. The pump's seven lock runs belong to the pump bench and are taken as they are.
+
+## Fix
+
+The tuning staircase reads 5 levels (0.80 to 1.30 V in 0.125 V steps) with a 25 ps largest step, which is 50 steps a cycle at 800 MHz. The PFD deck is armed at 5 ns and runs 3 reference cycles, reading the third, and its stop time is kept off the 20 ps step grid because a stop on it ended in a timestep too small at ff. The stale-code staircase reads 3 levels. The regulator's 10 mV step deck was already replaced by the AC run.
