@@ -3,7 +3,6 @@ import numpy as np
 from dorac.measure import crossings
 from dorac.spice import SimulationError, read_table
 
-N = 16
 EDGE_S = 50e-12
 WAKE_AT_S = 2e-9
 STRONG_OFF_S = 230e-9
@@ -17,11 +16,10 @@ SETTLED_S = 30e-9
 TRAJECTORY_STEP_S = 2e-9
 
 WIRE_LOADS = {
-    "vctrl": 40e-15, "dacout": 30e-15, "ring_out": 15e-15, "clk": 40e-15, "fbtap": 40e-15,
-    "div2": 10e-15, "swallow": 10e-15, "fb": 20e-15, "vreg": 20e-15,
+    "vctrl": 40e-15, "dacout": 30e-15, "ring_out": 15e-15, "clk": 40e-15, "fbtap": 40e-15, "vreg": 20e-15,
     "ibias_cp": 30e-15, "ibias_reg": 30e-15, "ibias_ls": 30e-15,
 }
-SUPPLIES = ("bias", "reg", "dac", "lpf", "vclkf", "sbuf", "svclkf", "coilsw", "local", "tap", "div23", "divm", "pfd")
+SUPPLIES = ("bias", "reg", "dac", "lpf", "vclkf", "sbuf", "svclkf", "coilsw", "local", "tap")
 
 
 def bits(value, width):
@@ -43,7 +41,7 @@ def falling(at, rise=WAKE_AT_S):
     return [(0.0, 0), (rise, 0), (rise + EDGE_S, 1), (at, 1), (at + EDGE_S, 0)]
 
 
-def wake_deck(sim, band, dac_code, n=N):
+def wake_deck(sim, band, dac_code):
     vdd = sim.corner.vdd
     lines = [f"vdd vdd 0 {vdd:.4f}"]
     lines += [f"vi_{name} vdd vdd_{name} 0" for name in SUPPLIES]
@@ -77,7 +75,7 @@ def wake_deck(sim, band, dac_code, n=N):
 
 
 def run(sim, band, dac_code, name="wake", stop=STOP_S):
-    saved = "v(en_bias) v(ibias_reg) v(strong) v(vreg) v(vctrl) v(ring_out) v(clk) v(grid) v(fbtap) v(xsector.xsbuf.strong_pg) v(xsector.vclk) v(vclk)"
+    saved = "v(vreg) v(vctrl) v(ring_out) v(clk) v(grid) v(fbtap) v(xsector.vclk) v(vclk)"
     control = [f"tran {STEP_S:.3e} {stop:.6e} 0 {STEP_S:.3e}", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}.txt {saved}"]
     sim.run(name, wake_deck(sim, band, dac_code), "\n".join(control), includes=("sector.spice",))
