@@ -27,9 +27,8 @@ POINTS_PER_DECADE = 10
 WHITE_HZ = 100e6
 JITTER_BAND_HZ = (10e3, 25e6)
 
-# Dividers and reference: every PFD comparison carries the edge noise of about this many logic stages
-# (reference buffer, PFD flip-flops, TSPC prescaler, divm flip-flop), each one estimated from a kit
-# inverter pulling its load through half the rail.
+# Each PFD comparison carries the edge noise of about 12 logic stages (reference buffer, PFD flip-flops,
+# prescaler and divm flip-flop), and each is estimated from a kit inverter pulling its load through half the rail.
 LOGIC_STAGES = 12
 LOGIC_LOAD_F = 25e-15
 

@@ -46,7 +46,7 @@ def wake_deck(sim, band, dac_code):
     lines = [f"vdd vdd 0 {vdd:.4f}"]
     lines += [f"vi_{name} vdd vdd_{name} 0" for name in SUPPLIES]
 
-    # standby until the wake, then POWER with the stored codes; CLOSE turns the strong leg off
+    # standby, then POWER and CLOSE
     for enable in ENABLES:
         lines += logic(enable, enable, vdd, rising(WAKE_AT_S))
     lines += logic("strong", "strong", vdd, falling(STRONG_OFF_S))
