@@ -465,6 +465,7 @@ def measure(sim):
     from dorac import noise
 
     p, currents = parameters(sim)
+    __import__("dorac.parameters_file").parameters_file.write(p, sim.path("loop_parameters.json"), corner=sim.corner.name)
     measured = _measured[str(sim.folder)]
     figures = block_figures(p, currents) + wake_figures(measured)
     failed = []
