@@ -195,25 +195,29 @@ def ring_noise(sim, band, vreg_v, bias_v):
 
 
 def open_regulator(netlist_text):
-    """the reg subcircuit as reg_open, its error amplifier's feedback gate on a port of its own (vfb)"""
+    """(the reg subcircuit as reg_open, the net its error amplifier feeds back from): the feedback
+    input's gate moves to a port of its own (vfb), and a feedback net inside the cell becomes a port too"""
     match = re.search(r"^\.subckt\s+reg\s.*?^\.ends", netlist_text, re.M | re.S | re.I)
     if not match:
         raise SimulationError("no reg subcircuit in the netlist")
     lines = match.group(0).replace("\n+", " ").splitlines()
-    found = 0
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) > 4 and words[0].upper().startswith("XM") and words[2] == "vreg" and words[3] == "tail":
-            words[2] = "vfb"
-            lines[index] = " ".join(words)
-            found += 1
-    if found != 1:
-        raise SimulationError(f"{found} error amplifier inputs take vreg, one expected")
     header = lines[0].split()
     if header[1:3] != ["reg", "vin"]:
         raise SimulationError("unexpected reg header: " + " ".join(header))
-    lines[0] = " ".join(header[:1] + ["reg_open"] + header[2:] + ["vfb"])
-    return "\n".join(lines)
+    inputs = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 4 and words[0].upper().startswith("XM") and words[3] == "tail" and words[2] != "vin":
+            inputs.append((index, words))
+    if len(inputs) != 1:
+        raise SimulationError(f"{len(inputs)} error amplifier inputs other than vin, one expected")
+    index, words = inputs[0]
+    feedback = words[2]
+    words[2] = "vfb"
+    lines[index] = " ".join(words)
+    ports = header[2:] + ["vfb"] + ([] if feedback in header else [feedback])
+    lines[0] = " ".join([header[0], "reg_open"] + ports)
+    return "\n".join(lines), feedback
 
 
 def bias_lines(output, current=None):
@@ -237,10 +241,13 @@ def bias_lines(output, current=None):
 
 def regulator_deck(sim, band, vctrl_v, current=None):
     vdd = sim.corner.vdd
-    return "\n".join([open_regulator(sim.netlist.read_text()), f"vdd vdd 0 {vdd:.4f}",
+    opened, feedback = open_regulator(sim.netlist.read_text())
+    extra = "" if feedback == "vreg" else " fbnet"
+    fed = "vreg" if feedback == "vreg" else "fbnet"
+    return "\n".join([opened, f"vdd vdd 0 {vdd:.4f}",
                       f"vctrl vctrl 0 {vctrl_v:.4f}"] + tie_lines(vdd) + bias_lines("ibias_reg", current) + [
-        "xreg vctrl vreg tie1 ibias_reg vdd 0 vfb reg_open",
-        "vinj vfb vreg dc 0 ac 1",
+        f"xreg vctrl vreg tie1 ibias_reg vdd 0 vfb{extra} reg_open",
+        f"vinj vfb {fed} dc 0 ac 1",
         f"xring vreg {band_nets(band)} tie1 ring_out 0 ring",
         "cw_vreg vreg 0 20f", "cw_ring ring_out 0 15f", "cw_bias ibias_reg 0 30f",
     ])
@@ -264,19 +271,26 @@ def loop_crossover(f, gain):
 def regulator(sim, band, vctrl_v):
     """loop-gain crossover of the regulator with the ring as its load, and vreg noise with the bias cell
     and with an ideal bias current"""
-    control = ["op", "let ibias_dc = i(vmeter)", "print ibias_dc", "ac dec 40 1e4 3e9",
-               "set wr_singlescale", "set wr_vecnames",
-               "wrdata noise_regulator_ac.txt real(v(vreg)) imag(v(vreg)) real(v(vfb)) imag(v(vfb))",
+    _, feedback = open_regulator(sim.netlist.read_text())
+    fed = "vreg" if feedback == "vreg" else "fbnet"
+    control = ["op", "let ibias_dc = i(vmeter)", "print ibias_dc", f"let feedback_share = v({fed}) / v(vreg)",
+               "print feedback_share", "ac dec 40 1e4 3e9", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata noise_regulator_ac.txt real(v({fed})) imag(v({fed})) real(v(vfb)) imag(v(vfb))",
                "destroy all"] + noise_command("vreg", "vinj", "noise_regulator")
     result = sim.run("noise_regulator", regulator_deck(sim, band, vctrl_v), "\n".join(control))
     table = read_table(sim.path("noise_regulator_ac.txt"))
     columns = list(table.values())
     f = columns[0]
-    vreg = columns[1] + 1j * columns[2]
+    returned = columns[1] + 1j * columns[2]
     vfb = columns[3] + 1j * columns[4]
-    loop_gain = -vreg / vfb
+    loop_gain = -returned / vfb
     crossover_hz, margin = loop_crossover(f, loop_gain)
-    follower = float(abs(loop_gain[0] / (1 + loop_gain[0])))
+
+    # vreg follows vctrl through the feedback divider, if the cell has one
+    share = result["feedback_share"]
+    if not 0.2 < share <= 1.0001:
+        raise SimulationError(f"the regulator feeds back {share:.3f} of vreg")
+    follower = float(abs(loop_gain[0] / (1 + loop_gain[0]))) / share
     f_noise, with_bias = read_spectrum(sim, "noise_regulator")
 
     current = abs(result["ibias_dc"])

@@ -86,10 +86,19 @@ XMCAP vss vreg vss vss sky130_fd_pr__nfet_01v8 L=4 W=10
 
 
 def test_open_regulator_breaks_only_the_feedback_gate():
-    opened = noise.open_regulator(REG)
+    opened, feedback = noise.open_regulator(REG)
+    assert feedback == "vreg"
     assert opened.splitlines()[0] == ".subckt reg_open vin vreg en ibias vdd vss vfb"
     assert "XM1 x1 vfb tail vss" in opened
     assert "XMCAP vss vreg vss vss" in opened
+
+
+def test_open_regulator_with_a_feedback_divider():
+    divided = REG.replace("XM1 x1 vreg tail", "XM1 x1 fb tail") + "XRF1 fb vreg vss res\n"
+    opened, feedback = noise.open_regulator(divided)
+    assert feedback == "fb"
+    assert opened.splitlines()[0] == ".subckt reg_open vin vreg en ibias vdd vss vfb fb"
+    assert "XM1 x1 vfb tail vss" in opened
 
 
 def test_open_regulator_without_its_input_fails():

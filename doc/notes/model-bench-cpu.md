@@ -11,3 +11,7 @@ The tuning staircase ran 8 bands at 6 vctrl levels with a 20 ps largest step, th
 ## Fix
 
 The tuning staircase reads 5 levels (0.80 to 1.30 V in 0.125 V steps) with a 25 ps largest step, which is 50 steps a cycle at 800 MHz. The PFD deck is armed at 5 ns and runs 3 reference cycles, reading the third, and its stop time is kept off the 20 ps step grid because a stop on it ended in a timestep too small at ff. The stale-code staircase reads 3 levels. The regulator's 10 mV step deck was already replaced by the AC run.
+
+## Still over
+
+After the trims the bench took 529 s and then 617 s of CPU at tt in two runs of the same stages, while other benches shared the 8 cores, so the stage figures moved by up to 80 % between runs (wake and divider decks 136 and 190 s, the pump's charge runs 134 and 151 s, tuning 159 and 165 s). The bench stays over its 480 s at tt and is listed as pending with its figures. The wake deck and the pump's lock runs are the two stages that a further cut would have to reach.
