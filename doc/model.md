@@ -6,15 +6,15 @@ The loop model (`dorac/model.py`) advances the PLL from one PFD event to the nex
 
 | Parameter | Deck | tt |
 |---|---|---|
-| f(band, vctrl), 8 bands at 5 points from 0.80 to 1.30 V | ring, regulator and level shifter, rising vctrl staircase | 282 to 1416 MHz |
+| f(band, vctrl), 8 bands at 5 points from 0.80 to 1.30 V | ring, regulator and level shifter, rising vctrl staircase | 207 to 1252 MHz |
 | R, C1, C2 | filter admittance from an AC run | 4.00 kOhm, 115.5 pF, 2.04 pF |
 | pump current for each code, up and down | pump at vctrl 1.05 V | 14.9 to 126.9 uA |
 | DAC level for each code | DAC operating points | 0.753 to 1.371 V |
 | PFD reset delay | PFD with ref and fb in step | 278 ps |
 | pump charge against offset, leakage on vctrl | pump bench's lock runs at pump code 4 (`pump.charge_characteristic`) | -0.53 fC at zero offset, 60 uA slope, -0.02 nA |
-| regulator crossover and follower gain | regulator with its feedback gate on an injection source, ring as load | 17.5 MHz, 0.972 |
-| start delay, vreg trajectory | wake deck | 160 ns |
-| loop latency, edge shift after CLOSE | wake deck and a divider deck | 2.21 ns, -67 ps |
+| regulator crossover and vreg over vctrl | regulator with its feedback gate on an injection source, ring as load | 21.0 MHz, 1.13 |
+| start delay, vreg trajectory | wake deck | 168 ns |
+| loop latency, edge shift after CLOSE | wake deck and a divider deck | 2.21 ns, -62 ps |
 
 The pump's table holds the charge of the pulses alone. The model adds, at the end of each PFD cycle, the difference between the table and ideal pulses of the table's own currents, so the table sets the static offset near lock while large errors still follow the pulse widths. The leakage flows through the whole cycle as a current of its own.
 
@@ -22,7 +22,7 @@ The pump's table holds the charge of the pulses alone. The model adds, at the en
 
 The wake deck starts from standby with every enable low and vctrl held on the filter (DAC enabled, preset closed at the N = 16 code). At 2 ns the bias, regulator, ring, level shifter, sector buffer with its strong leg and the coil switches are enabled together, each from its own kit buffer, as POWER does in resonant mode. At 230 ns the strong leg is turned off as CLOSE does, and the deck runs to 290 ns. The deck holds the sector netlist (grid, coils, local buffers, tap), so vclk and the grid edge move as they would in the loop.
 
-The start delay is the time from the wake to the first ring edge after which every ring cycle stays within 5 % of the settled frequency. The logic's release of the dividers is placed two synchroniser cycles, the start delay rounded up to a reference edge, and one held cycle after the wake (220 ns at tt). Relock is counted from the wake. From there the model adds vreg's remaining departure from its settled level, read from the wake deck over whole ring periods, to the regulator state. In resonant mode it also adds the change of the ring-to-tap delay that the strong leg's turn-off leaves, relative to its value at the end of the deck.
+The start delay is the time from the wake to the first ring edge after which every ring cycle stays within 5 % of the settled frequency. The logic's release of the dividers is placed two synchroniser cycles, the start delay rounded up to a reference edge, and one held cycle after the wake (240 ns at tt). Relock is counted from the wake. From there the model adds vreg's remaining departure from its settled level, read from the wake deck over whole ring periods, to the regulator state. In resonant mode it also adds the change of the ring-to-tap delay that the strong leg's turn-off leaves, relative to its value at the end of the deck.
 
 The trajectory is measured at the N = 16 band and code and is applied at every N.
 
@@ -32,7 +32,7 @@ The latency is the ring-to-tap delay at the end of the wake deck plus the delay 
 
 ## Regulator
 
-The regulator is copied as `reg_open` with the gate of its feedback input on a port of its own, and a zero-volt injection source between vreg and that gate closes the loop for the operating point. The loop gain is -v(vreg)/v(vfb) over 10 kHz to 3 GHz, with the ring enabled at its operating point as the load and the bias cell feeding the regulator. The crossover is the model's regulator pole, and the follower gain is T/(1+T) at 10 kHz. The ring's operating point is its balanced point, not an average over the cycle, so the load is an approximation.
+The regulator is copied as `reg_open` with the gate of its feedback input on a port of its own (vfb), and a zero-volt injection source between the feedback divider's tap and that gate closes the loop for the operating point. The loop gain is -v(tap)/v(vfb) over 10 kHz to 3 GHz, with the ring enabled at its operating point as the load and the bias cell feeding the regulator. The crossover is the model's regulator pole. The gain from vctrl to vreg is T/(1+T) at 10 kHz divided by the divider's share (5/6). The ring's operating point is its balanced point, not an average over the cycle, so the load is an approximation.
 
 ## Noise estimate
 
@@ -69,12 +69,12 @@ The closed-loop -3 dB bandwidth and the peaking for every N are printed as `clos
 
 | N | band | crossover (MHz) | margin (deg) | closed-loop -3 dB (MHz) | peaking (dB) | relock (us) |
 |---|---|---|---|---|---|---|
-| 8 | 7 | 2.11 | 58.5 | 3.96 | 1.23 | 1.16 |
-| 9 | 7 | 1.97 | 59.3 | 3.59 | 1.28 | 1.08 |
-| 10 | 7 | 2.34 | 57.0 | 4.58 | 1.17 | 0.92 |
-| 11 | 7 | 2.13 | 58.3 | 4.04 | 1.22 | 0.90 |
-| 12 | 7 | 1.89 | 59.8 | 3.40 | 1.31 | 0.98 |
-| 13 | 5 | 2.05 | 58.9 | 3.81 | 1.25 | 1.16 |
-| 14 | 4 | 2.02 | 59.0 | 3.73 | 1.26 | 1.06 |
-| 15 | 3 | 2.01 | 59.1 | 3.71 | 1.26 | 1.24 |
-| 16 | 3 | 2.22 | 57.8 | 4.27 | 1.19 | 1.00 |
+| 8 | 5 | 2.03 | 60.1 | 3.69 | 1.23 | 1.08 |
+| 9 | 4 | 2.05 | 60.0 | 3.72 | 1.22 | 1.10 |
+| 10 | 3 | 2.12 | 59.6 | 3.92 | 1.20 | 0.94 |
+| 11 | 3 | 2.24 | 58.8 | 4.25 | 1.16 | 0.86 |
+| 12 | 2 | 2.08 | 59.8 | 3.81 | 1.21 | 0.86 |
+| 13 | 2 | 2.23 | 58.9 | 4.21 | 1.16 | 0.98 |
+| 14 | 1 | 2.08 | 59.8 | 3.80 | 1.21 | 1.16 |
+| 15 | 1 | 2.25 | 58.8 | 4.27 | 1.16 | 1.08 |
+| 16 | 1 | 2.12 | 59.6 | 3.91 | 1.20 | 1.12 |
