@@ -2,7 +2,7 @@
 
 ## Seen
 
-The stored DAC code is kept through standby. With the N = 16 code found at 1.71 V and 125 C and the loop woken at 1.89 V and -40 C, the ring starts 13.4 % fast at tt and relocks in 2.02 us. The reverse starts 9.0 % slow and relocks in 1.84 us (`signoff sim signoff/dorac.toml model --corner tt`, model on the schematic tuning at the two pairs). At ss the slower way took 2.98 us in the first run of this check.
+The stored DAC code is kept through standby. With the N = 16 code found at 1.71 V and 125 C and the loop woken at 1.89 V and -40 C, the ring started 13.4 % fast at tt on the first band bank and relocked in 2.02 us, and the reverse started 9.0 % slow and relocked in 1.84 us (`signoff sim signoff/dorac.toml model --corner tt`, model on the schematic tuning at the two pairs). At ss the slower way took 2.98 us. On the re-planned band bank, with its lower gain, the errors at tt are 8.3 % and -5.7 % and the relock times 1.86 us and 1.72 us, so the row is met at tt. At ss the errors are 12.8 % and -11.7 % and the relock times 3.02 us and 2.62 us, so the row is missed there.
 
 ## Cause
 
