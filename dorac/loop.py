@@ -463,9 +463,16 @@ def lead(sim, presets, initial, fit):
     the next fb edge after it, the grid frequency and the latency"""
     vdd = sim.corner.vdd
     save_from = LEAD_S - T_REF_S - RESTART_S - 1e-9
-    waves = run_lock(sim, "lock_lead", presets, "lead", initial, LEAD_S, LEAD_STEPS, EDGE_NODES,
-                     save_from_s=save_from)
+    saved = EDGE_NODES + tuple(f"i(vi_{name})" for name in SUPPLIES)
+    waves = run_lock(sim, "lock_lead", presets, "lead", initial, LEAD_S, LEAD_STEPS, saved, save_from_s=save_from)
     t = waves["time"]
+
+    # power over the last reference cycle, in lock with the PFD held clear
+    keep = t >= LEAD_S - T_REF_S
+
+    def power(names):
+        return sum(mean_power(t[keep], waves[f"i(vi_{name})"][keep], waves["v(rail)"][keep]) for name in names)
+
     fb = crossings(t, waves["v(fb)"], vdd / 2)
     ring_edges = crossings(t, waves["v(xdut.xcore.ring_out)"], waves["v(vreg)"] / 2)
     tap = crossings(t, waves["v(xdut.fbtap)"], vdd / 2)
@@ -498,6 +505,8 @@ def lead(sim, presets, initial, fit):
         "grid_hz": grid_hz,
         "vctrl_correction_v": correction,
         "latency_s": float(fb[-1] - launch_ring),
+        "power_mw": power(PLL_SUPPLIES) * 1e3,
+        "power_with_sector_buffer_mw": power(PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES) * 1e3,
         "tap_to_fb_s": float(fb[-1] - launch_tap),
         "ring_to_tap_s": float(launch_tap - launch_ring),
     }
@@ -560,32 +569,28 @@ def stepped(sim, presets, p, state, locked):
 
 
 def rippled(sim, presets, state, locked):
-    """grid time error under the rail ripple, and power over the reference cycle before it"""
+    """grid time error under the rail ripple, after a ripple-free reference cycle that shows the restart settled"""
     vdd = sim.corner.vdd
     first_ref = locked["next_fb_s"]
-    power_from = first_ref + 1e-9
-    ripple_at = power_from + T_REF_S + 1e-9
+    quiet = (first_ref + 1e-9, first_ref + 1e-9 + T_REF_S)
+    ripple_at = quiet[1] + 1e-9
     judged = (ripple_at + RIPPLE_SKIPPED / RIPPLE_HZ, ripple_at + (RIPPLE_SKIPPED + RIPPLE_PERIODS) / RIPPLE_HZ)
     stop = judged[1] + 0.5e-9
-    saved = ("v(ref)", "v(fb)", "v(grid)", "v(rail)", "v(vreg)") + tuple(f"i(vi_{name})" for name in SUPPLIES)
+    saved = ("v(ref)", "v(fb)", "v(grid)", "v(rail)", "v(vreg)")
     waves = run_lock(sim, "lock_ripple", presets, "restart", state, stop, JITTER_STEPS, saved,
                      first_ref_s=first_ref, arm_at_s=first_ref - T_REF_S / 2, ripple_at_s=ripple_at)
     t = waves["time"]
-    keep = (t >= power_from) & (t <= power_from + T_REF_S)
-
-    def power(names):
-        return sum(mean_power(t[keep], waves[f"i(vi_{name})"][keep], waves["v(rail)"][keep]) for name in names)
-
     inside = (t >= judged[0]) & (t <= judged[1])
     ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
     fb_edges = crossings(t, waves["v(fb)"], vdd / 2)
     errors = indexed_errors(ref_edges, fb_edges[fb_edges > first_ref - T_REF_S / 2])
+    for k, error in enumerate(errors):
+        print(f"ripple run reference edge {k}: phase error {error * 1e12:8.1f} ps")
     return {
         "dj_pp_ps": ripple_jitter(t, waves["v(grid)"], waves["v(rail)"], *judged) * 1e12,
+        "ripple_free_drift_ps": ripple_jitter(t, waves["v(grid)"], waves["v(rail)"], *quiet) * 1e12,
         "rail_ripple_pp_mv": float(np.ptp(waves["v(rail)"][inside])) * 1e3,
         "ripple_run_error_ps": float(np.max(np.abs(errors))) * 1e12,
-        "power_mw": power(PLL_SUPPLIES) * 1e3,
-        "power_with_sector_buffer_mw": power(PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES) * 1e3,
     }
 
 
@@ -624,6 +629,8 @@ def measure(sim):
         "fit_vctrl_lock_v": fit["vctrl_lock"],
         "fit_vreg_lock_v": fit["vreg_lock"],
         "fit_ring_current_ma": fit["current_lock"] * 1e3,
+        "power_mw": locked["power_mw"],
+        "power_with_sector_buffer_mw": locked["power_with_sector_buffer_mw"],
         "latency_ps": locked["latency_s"] * 1e12,
         "ring_to_tap_ps": locked["ring_to_tap_s"] * 1e12,
         "tap_to_fb_ps": locked["tap_to_fb_s"] * 1e12,
