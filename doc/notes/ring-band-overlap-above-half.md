@@ -14,6 +14,8 @@ In attempt 1 the frequency still rises by about 2.9 per volt between 0.78 and 0.
 
 Attempt 2 was dropped. The reference pair sees 0.3 V or more between its gates over most of the window, so it is saturated and acts as a fixed current injected into the fold. The offset it gives is set by that current and the main pair's gm, not by a ratio, and the slope came out above one.
 
+In the final state (attempt 3 with a 320 uA regulator tail) the ring bench gives a normalised gain of 1.43, 1.21 and 1.48 per volt at tt, ss and ff, and an overlap of 40.3 to 65.5 % (tt), 38.9 to 64.4 % (ss) and 38.5 to 62.4 % (ff). At ff, 125 C and 1.71 V, where the regulator's gain is low, the overlap is 22.2 to 36.7 %.
+
 ## Cause
 
 With a binary bank of unit C the step between codes 6 and 7 is (1 + 7x) / (1 + 6x) for a bank unit x of the fixed load, so it can never exceed 7/6. The slow bands of this ring span about 2 to 1 over the vctrl window (their edges are slow, which adds supply sensitivity), so their overlap is at least 2 (2.0 - 1.1) / 3.1, near 58 %. Widening the bank unit mostly shrinks the overlap of the fast pairs, which is already the smaller one.
