@@ -50,20 +50,20 @@ The ring bench (dorac/ring.py) runs bias, regulator, ring, level shifter on its 
 
 | figure | tt | ss | ff | ff, 125 C, 1.71 V | fs | aim |
 |---|---|---|---|---|---|---|
-| slowest band at 0.80 V (MHz) | 206.7 | 165.8 | 276.6 | 322.6 | FS_FMIN | 360 or less at ff |
-| fastest band at 1.30 V (MHz) | 1325.8 | 1040.7 | 1678.8 | 1392.9 | FS_FMAX | 880 or more at ss |
-| least band overlap (%) | 40.3 | 38.9 | 38.5 | 22.2 | FS_OMIN | 10 or more |
-| largest band overlap (%) | 65.5 | 64.4 | 62.4 | 36.7 | FS_OMAX | 50 or less |
-| normalised gain at 800 MHz (1/V) | 1.43 | 1.21 | 1.48 | 0.93 | FS_KN | 1.5 or less |
-| band and vctrl of that point | 1, 1.022 V | 0, 0.990 V | 2, 0.999 V | 2, 1.024 V | FS_KB | |
-| follower gain near 1.05 V | 1.167 | 1.147 | 1.171 | 0.967 | FS_FG | 1.2 times 0.9 or more |
-| follower offset at 0.80 V, band 7 (mV) | 12.5 | 26.5 | 9.2 | 72.5 | FS_FO | |
-| regulator bandwidth (MHz) | 44.4 | 28.2 | 54.6 | 14.5 | FS_BW | 30 or more |
-| rail rejection at 80 MHz (dB) | -51.6 | -49.8 | -50.4 | -43.0 | FS_RJ | -40 or less |
-| ring and level shifter power (mW) | 0.58 | 0.53 | 0.64 | 0.92 | FS_PR | 2.3 at tt |
-| regulator power with drop (mW) | 1.14 | 1.07 | 1.27 | 1.47 | FS_PG | 1.3 at tt |
-| bias power (mW) | 0.094 | 0.094 | 0.100 | 0.133 | FS_PB | 0.15 at tt |
-| bench CPU (s) | 486 | 447 | 552 | 569 | FS_CPU | 240 |
+| slowest band at 0.80 V (MHz) | 206.7 | 165.8 | 276.6 | 322.6 | 201.7 | 360 or less at ff |
+| fastest band at 1.30 V (MHz) | 1325.8 | 1040.7 | 1678.8 | 1392.9 | 1249.8 | 880 or more at ss |
+| least band overlap (%) | 40.3 | 38.9 | 38.5 | 22.2 | 43.3 | 10 or more |
+| largest band overlap (%) | 65.5 | 64.4 | 62.4 | 36.7 | 67.9 | 50 or less |
+| normalised gain at 800 MHz (1/V) | 1.43 | 1.21 | 1.48 | 0.93 | 1.40 | 1.5 or less |
+| band and vctrl of that point | 1, 1.022 V | 0, 0.990 V | 2, 0.999 V | 2, 1.024 V | 1, 1.057 V | |
+| follower gain near 1.05 V | 1.167 | 1.147 | 1.171 | 0.967 | 1.141 | 1.08 or more (1.2 times 0.9) |
+| follower offset at 0.80 V, band 7 (mV) | 12.5 | 26.5 | 9.2 | 72.5 | 31.0 | |
+| regulator bandwidth (MHz) | 44.4 | 28.2 | 54.6 | 14.5 | 32.2 | 30 or more |
+| rail rejection at 80 MHz (dB) | -51.6 | -49.8 | -50.4 | -43.0 | -50.1 | -40 or less |
+| ring and level shifter power (mW) | 0.58 | 0.53 | 0.64 | 0.92 | 0.68 | 2.3 at tt |
+| regulator power with drop (mW) | 1.14 | 1.07 | 1.27 | 1.47 | 1.18 | 1.3 at tt |
+| bias power (mW) | 0.094 | 0.094 | 0.100 | 0.133 | 0.096 | 0.15 at tt |
+| bench CPU (s) | 486 | 447 | 552 | 569 | 453 | 240 |
 
 The normalised gain is (1/f) df/dvctrl, read 25 mV either side of the vctrl where the band that reaches 800 MHz with vctrl nearest the middle of the window gives 800 MHz. The follower offset is vreg minus 1.2 vctrl. The bandwidth is ln 9 / (2 pi t) for the 10 to 90 % rise time t of vreg after a 20 mV vctrl step at 1.05 V (band 3, ring running), and the time constant handed to the loop model is t / ln 9. Rejection is the 80 MHz component of vreg over that of a 25 mV sine on the rail, with the ring running. The powers are read at the 800 MHz point.
 
