@@ -59,14 +59,14 @@ The stored DAC code is kept through standby. The N = 16 band is tuned at 1.71 V 
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| bandwidth, every N | 1.5 to 3.0 MHz | 2.03 to 2.25 | 1.98 to 2.23 | 1.83 to 2.44 | model bench, model |
-| phase_margin, every N | 55 deg or more | 58.8 to 60.1 | 54.4 to 56.8 | 58.1 to 59.9 | model bench, model |
-| relock, every N | 2 us or less | 0.86 to 1.16 | 0.88 to 1.56 | none | model bench, model |
-| jitter at 800 MHz (estimate) | 12 ps or less | 3.96 | 4.91 | 3.92 | model bench, model |
-| relock_stale at N = 16 | 2 us or less | 1.86 | 3.02 | none | model bench, model |
-| CPU of the bench | 480 s | 509 | 483 | 864 | model bench |
+| bandwidth, every N | 1.5 to 3.0 MHz | 2.03 to 2.25 | 1.98 to 2.23 | 2.03 to 2.28 | model bench, model |
+| phase_margin, every N | 55 deg or more | 58.8 to 60.1 | 54.4 to 56.8 | 58.9 to 59.7 | model bench, model |
+| relock, every N | 2 us or less | 0.86 to 1.16 | 0.88 to 1.56 | 0.78 to 0.96 | model bench, model |
+| jitter at 800 MHz (estimate) | 12 ps or less | 3.96 | 4.91 | 3.25 | model bench, model |
+| relock_stale at N = 16 | 2 us or less | 1.86 | 3.02 | 1.82 | model bench, model |
+| CPU of the bench | 480 s | 509 | 483 | 739 | model bench |
 
-The ff column comes from the run on the first band bank, before the pump bench's fix for its ff operating point. That run found no relock at any N within 400 reference cycles, with a pump table that gave a static offset near -1.4 ns, so the bench exited and its figures were printed but not judged. The jitter shares at tt are ring 2.26 ps, regulator 2.62 ps, filter 1.65 ps, bias 0.79 ps, pump 0.66 ps and dividers 0.11 ps (rms, each alone).
+The jitter shares at tt are ring 2.26 ps, regulator 2.62 ps, filter 1.65 ps, bias 0.79 ps, pump 0.66 ps and dividers 0.11 ps (rms, each alone).
 
 The closed-loop -3 dB bandwidth and the peaking for every N are printed as `closed_loop_bw_nN_mhz` and `peaking_nN_db`. At tt they are as follows (model bench at tt, model).
 

@@ -10,4 +10,4 @@ The pump bench's charge table at ff (seven lock runs at pump code 4, vctrl 1.05 
 
 ## Fix
 
-The model takes the table as measured and prints its charge at zero offset, its slope and the static offset it gives (`pump_charge_at_zero_fc`, `pump_charge_slope_ua`, `pump_static_offset_ps`). The relock rows at ff stay pending until the pump bench's charge at ff is explained or mended, which its own static offset row judges.
+The model takes the table as measured and prints its charge at zero offset, its slope and the static offset it gives (`pump_charge_at_zero_fc`, `pump_charge_slope_ua`, `pump_static_offset_ps`). The pump bench then gave the disabled DAC string a DC path (`rshunt`), since its lock runs at ff had left their initial vctrl, and checks that vctrl starts where it was set. With that table (-2.3 fC at zero offset, 82 uA slope, a static offset of 28 ps) and the re-planned band bank, every N relocks at ff in 0.78 to 0.96 us.
