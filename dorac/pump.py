@@ -676,52 +676,57 @@ def measure(sim):
     (up, down), = code_currents(sim, [ICP_CODE])
 
     # the search starts at the middle of the window and carries its offset outwards
-    characteristic = charge_characteristic(sim)
-    balance = static_offset(characteristic["offsets_s"], characteristic["charge_c"], characteristic["leakage_a"])
-    currents = leakage(sim)
+    # A mismatch sample only serves the spur row, so it skips the charge characteristic and the
+    # leakage, which the static offset row judges on the nominal run.
+    nominal = not sim.corner.seed
+    figures = {}
+    offset = 0.0
+    if nominal:
+        characteristic = charge_characteristic(sim)
+        offset = static_offset(characteristic["offsets_s"], characteristic["charge_c"], characteristic["leakage_a"])
+        figures["static_offset_ps"] = offset * 1e12
+        figures["leakage_na"] = characteristic["leakage_a"] * 1e9
+        for point, charge in zip(characteristic["offsets_s"], characteristic["charge_c"]):
+            label = f"{'m' if point < 0 else ''}{abs(round(point * 1e12))}ps"
+            figures[f"charge_{label}_fc"] = charge * 1e15
+        for name, current in leakage(sim).items():
+            figures[f"leak_{name}_na"] = current * 1e9
 
     amplitudes = {}
     offsets = {}
     powers = {}
-    offset = balance
     for vctrl in sorted(RIPPLE_VCTRLS, key=lambda v: abs(v - CURRENT_VCTRL)):
         name = f"pump_lock_{vctrl:.2f}".replace(".", "p")
-        runs = _charge_runs(sim, vctrl, filters) if vctrl == CURRENT_VCTRL else ()
+        runs = _charge_runs(sim, vctrl, filters) if nominal and vctrl == CURRENT_VCTRL else ()
         t, v, offset, power = locked_ripple(sim, vctrl, filters, name, (up + down) / 2, offset, runs)
         offsets[vctrl] = offset
         powers[vctrl] = power
         amplitudes[vctrl] = ripple_amplitude(t, v)
 
-    figures = {}
     spurs = []
+    points = {}
     for n, band, vctrl, kvco in ring_points(sim):
         # the larger ripple of the two window points either side
         amplitude = max(a for v, a in amplitudes.items() if abs(v - vctrl) <= 0.25 + 1e-9)
         spur = 20 * math.log10(abs(kvco) * amplitude / (2 * F_REF_HZ))
         spurs.append(spur)
-        figures[f"spur_n{n}_dbc"] = spur
-        figures[f"band_n{n}"] = band
-        figures[f"kvco_n{n}_mhz_per_v"] = kvco / 1e6
-        figures[f"vctrl_n{n}_v"] = vctrl
-
-    for offset, charge in zip(characteristic["offsets_s"], characteristic["charge_c"]):
-        label = f"{'m' if offset < 0 else ''}{abs(round(offset * 1e12))}ps"
-        figures[f"charge_{label}_fc"] = charge * 1e15
-    for name, current in currents.items():
-        figures[f"leak_{name}_na"] = current * 1e9
+        points[f"spur_n{n}_dbc"] = spur
+        points[f"band_n{n}"] = band
+        points[f"kvco_n{n}_mhz_per_v"] = kvco / 1e6
+        points[f"vctrl_n{n}_v"] = vctrl
 
     middle = RIPPLE_VCTRLS[1]
     figures = {
-        "static_offset_ps": balance * 1e12,
-        "leakage_na": characteristic["leakage_a"] * 1e9,
+        **figures,
         "spur_dbc": max(spurs),
-        "droop_mv": 1e3 * droop(sim, middle, offsets[middle]),
-        "mismatch_pct": mismatch(sim),
         "icp_ua": 1e6 * (up + down) / 2,
         "cp_power_mw": 1e3 * powers[middle],
-        **figures,
+        **points,
         **{f"ripple_{v:.2f}_uv".replace(".", "p"): 1e6 * amplitudes[v] for v in RIPPLE_VCTRLS},
         **{f"offset_{v:.2f}_ps".replace(".", "p"): 1e12 * offsets[v] for v in RIPPLE_VCTRLS},
-        "cpu_s": sim.cpu_seconds,
     }
+    if nominal:
+        figures["droop_mv"] = 1e3 * droop(sim, middle, offsets[middle])
+        figures["mismatch_pct"] = mismatch(sim)
+    figures["cpu_s"] = sim.cpu_seconds
     return figures

@@ -31,12 +31,12 @@ C {lab_pin.sym} 780 0 0 0 {name=l8 lab=en}
 C {lab_pin.sym} 820 30 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l10 lab=vss}
 T {sets the 0.42 offset} 1240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R1 W=4 L=4.357 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R1 W=5.73 L=6.78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l11 lab=vtop}
 C {lab_pin.sym} 1200 30 0 1 {name=l12 lab=dacout}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=vss}
 T {sets the 0.34 span} 1640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R2 W=4 L=9.22 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R2 W=5.73 L=13.747 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -30 0 1 {name=l14 lab=dacout}
 C {lab_pin.sym} 1600 30 0 1 {name=l15 lab=vbot}
 C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=vss}
@@ -58,17 +58,17 @@ C {lab_pin.sym} 780 300 0 0 {name=l25 lab=g0}
 C {lab_pin.sym} 820 330 0 1 {name=l26 lab=vbot}
 C {lab_pin.sym} 820 300 0 1 {name=l27 lab=vss}
 T {2r less driver ron} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=R3 W=4 L=5.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 300 0 0 {name=R3 W=5.73 L=8.346 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 270 0 1 {name=l28 lab=d0}
 C {lab_pin.sym} 1200 330 0 1 {name=l29 lab=h0}
 C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=vss}
 T {2r, unit} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=R4 W=4 L=5.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=R4 W=5.73 L=8.79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 270 0 1 {name=l31 lab=h0}
 C {lab_pin.sym} 1600 330 0 1 {name=l32 lab=n0}
 C {lab_pin.sym} 1580 300 0 0 {name=l33 lab=vss}
 T {r, 560 ohm unit} 2040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=R5 W=4 L=5.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 300 0 0 {name=R5 W=5.73 L=8.79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 270 0 1 {name=l34 lab=n0}
 C {lab_pin.sym} 2000 330 0 1 {name=l35 lab=n1}
 C {lab_pin.sym} 1980 300 0 0 {name=l36 lab=vss}
@@ -90,17 +90,17 @@ C {lab_pin.sym} 780 600 0 0 {name=l45 lab=g1}
 C {lab_pin.sym} 820 630 0 1 {name=l46 lab=vbot}
 C {lab_pin.sym} 820 600 0 1 {name=l47 lab=vss}
 T {2r less driver ron} 1240 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R6 W=4 L=5.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=R6 W=5.73 L=8.346 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 570 0 1 {name=l48 lab=d1}
 C {lab_pin.sym} 1200 630 0 1 {name=l49 lab=h1}
 C {lab_pin.sym} 1180 600 0 0 {name=l50 lab=vss}
 T {2r, unit} 1640 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=R7 W=4 L=5.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=R7 W=5.73 L=8.79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 570 0 1 {name=l51 lab=h1}
 C {lab_pin.sym} 1600 630 0 1 {name=l52 lab=n1}
 C {lab_pin.sym} 1580 600 0 0 {name=l53 lab=vss}
 T {r, 560 ohm unit} 2040 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=R8 W=4 L=5.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 600 0 0 {name=R8 W=5.73 L=8.79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 570 0 1 {name=l54 lab=n1}
 C {lab_pin.sym} 2000 630 0 1 {name=l55 lab=n2}
 C {lab_pin.sym} 1980 600 0 0 {name=l56 lab=vss}
@@ -122,17 +122,17 @@ C {lab_pin.sym} 780 900 0 0 {name=l65 lab=g2}
 C {lab_pin.sym} 820 930 0 1 {name=l66 lab=vbot}
 C {lab_pin.sym} 820 900 0 1 {name=l67 lab=vss}
 T {2r less driver ron} 1240 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=R9 W=4 L=5.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 900 0 0 {name=R9 W=5.73 L=8.346 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 870 0 1 {name=l68 lab=d2}
 C {lab_pin.sym} 1200 930 0 1 {name=l69 lab=h2}
 C {lab_pin.sym} 1180 900 0 0 {name=l70 lab=vss}
 T {2r, unit} 1640 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=R10 W=4 L=5.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=R10 W=5.73 L=8.79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 870 0 1 {name=l71 lab=h2}
 C {lab_pin.sym} 1600 930 0 1 {name=l72 lab=n2}
 C {lab_pin.sym} 1580 900 0 0 {name=l73 lab=vss}
 T {r, 560 ohm unit} 2040 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=R11 W=4 L=5.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=R11 W=5.73 L=8.79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 870 0 1 {name=l74 lab=n2}
 C {lab_pin.sym} 2000 930 0 1 {name=l75 lab=n3}
 C {lab_pin.sym} 1980 900 0 0 {name=l76 lab=vss}
@@ -154,17 +154,17 @@ C {lab_pin.sym} 780 1200 0 0 {name=l85 lab=g3}
 C {lab_pin.sym} 820 1230 0 1 {name=l86 lab=vbot}
 C {lab_pin.sym} 820 1200 0 1 {name=l87 lab=vss}
 T {2r less driver ron} 1240 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=R12 W=4 L=5.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=R12 W=5.73 L=8.346 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1170 0 1 {name=l88 lab=d3}
 C {lab_pin.sym} 1200 1230 0 1 {name=l89 lab=h3}
 C {lab_pin.sym} 1180 1200 0 0 {name=l90 lab=vss}
 T {2r, unit} 1640 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=R13 W=4 L=5.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=R13 W=5.73 L=8.79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1170 0 1 {name=l91 lab=h3}
 C {lab_pin.sym} 1600 1230 0 1 {name=l92 lab=n3}
 C {lab_pin.sym} 1580 1200 0 0 {name=l93 lab=vss}
 T {r, 560 ohm unit} 2040 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=R14 W=4 L=5.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1200 0 0 {name=R14 W=5.73 L=8.79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1170 0 1 {name=l94 lab=n3}
 C {lab_pin.sym} 2000 1230 0 1 {name=l95 lab=n4}
 C {lab_pin.sym} 1980 1200 0 0 {name=l96 lab=vss}
@@ -186,17 +186,17 @@ C {lab_pin.sym} 780 1500 0 0 {name=l105 lab=g4}
 C {lab_pin.sym} 820 1530 0 1 {name=l106 lab=vbot}
 C {lab_pin.sym} 820 1500 0 1 {name=l107 lab=vss}
 T {2r less driver ron} 1240 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1500 0 0 {name=R15 W=4 L=5.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1500 0 0 {name=R15 W=5.73 L=8.346 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1470 0 1 {name=l108 lab=d4}
 C {lab_pin.sym} 1200 1530 0 1 {name=l109 lab=h4}
 C {lab_pin.sym} 1180 1500 0 0 {name=l110 lab=vss}
 T {2r, unit} 1640 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1500 0 0 {name=R16 W=4 L=5.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1500 0 0 {name=R16 W=5.73 L=8.79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1470 0 1 {name=l111 lab=h4}
 C {lab_pin.sym} 1600 1530 0 1 {name=l112 lab=n4}
 C {lab_pin.sym} 1580 1500 0 0 {name=l113 lab=vss}
 T {r, 560 ohm unit} 2040 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1500 0 0 {name=R17 W=4 L=5.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1500 0 0 {name=R17 W=5.73 L=8.79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 1470 0 1 {name=l114 lab=n4}
 C {lab_pin.sym} 2000 1530 0 1 {name=l115 lab=dacout}
 C {lab_pin.sym} 1980 1500 0 0 {name=l116 lab=vss}
@@ -218,12 +218,12 @@ C {lab_pin.sym} 780 1800 0 0 {name=l125 lab=g5}
 C {lab_pin.sym} 820 1830 0 1 {name=l126 lab=vbot}
 C {lab_pin.sym} 820 1800 0 1 {name=l127 lab=vss}
 T {2r less driver ron} 1240 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=R18 W=4 L=5.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=R18 W=5.73 L=8.346 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1770 0 1 {name=l128 lab=d5}
 C {lab_pin.sym} 1200 1830 0 1 {name=l129 lab=h5}
 C {lab_pin.sym} 1180 1800 0 0 {name=l130 lab=vss}
 T {2r, unit} 1640 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1800 0 0 {name=R19 W=4 L=5.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1800 0 0 {name=R19 W=5.73 L=8.79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1770 0 1 {name=l131 lab=h5}
 C {lab_pin.sym} 1600 1830 0 1 {name=l132 lab=dacout}
 C {lab_pin.sym} 1580 1800 0 0 {name=l133 lab=vss}
@@ -234,12 +234,12 @@ C {lab_pin.sym} 780 2100 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 820 2130 0 1 {name=l136 lab=vbot}
 C {lab_pin.sym} 820 2100 0 1 {name=l137 lab=vss}
 T {2r less driver ron} 1240 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2100 0 0 {name=R20 W=4 L=5.45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 2100 0 0 {name=R20 W=5.73 L=8.346 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 2070 0 1 {name=l138 lab=d6}
 C {lab_pin.sym} 1200 2130 0 1 {name=l139 lab=h6}
 C {lab_pin.sym} 1180 2100 0 0 {name=l140 lab=vss}
 T {2r, unit} 1640 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 2100 0 0 {name=R21 W=4 L=5.76 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 2100 0 0 {name=R21 W=5.73 L=8.79 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 2070 0 1 {name=l141 lab=h6}
 C {lab_pin.sym} 1600 2130 0 1 {name=l142 lab=n0}
 C {lab_pin.sym} 1580 2100 0 0 {name=l143 lab=vss}

@@ -10,7 +10,7 @@ C {iopin.sym} -400 -320 0 0 {name=p3 lab=dacout}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=vss}
 T {4k, zero at a sixth of crossover} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=1 L=11.13 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=1.41 L=16.14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=nc1}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
