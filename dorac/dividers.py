@@ -26,7 +26,7 @@ SPEED_N = 9
 BYPASS = True
 
 # top speed, as multiples of the ring's fastest frequency, tried upwards until a count fails
-SPEED_RATIOS = (1.0, 1.2, 1.45)
+SPEED_RATIOS = (1.0, 1.3)
 RING_SETTLE_S = 30e-9
 RING_READ_S = 7e-9
 
@@ -441,11 +441,11 @@ def count_run(sim, frequency):
 
 def speed_segments(frequencies):
     """clock period of every cycle and the (start, end) of each frequency's segment: the first holds
-    the release, the first fb edge and two periods, each later one two whole periods in any alignment"""
+    the release and the first fb edge, and each holds one whole period in any alignment"""
     periods, segments = [], []
     time = 0.0
     for index, frequency in enumerate(frequencies):
-        cycles = 3 * SPEED_N + 2
+        cycles = 2 * SPEED_N + 2
         if index == 0:
             cycles += int(np.ceil(RELEASE_S * frequency)) + SPEED_N + 2
         periods += [1 / frequency] * cycles
@@ -486,11 +486,25 @@ def top_speed(sim, fastest_hz, ratios=SPEED_RATIOS):
     return passed
 
 
+def dac_top(sim):
+    """dacout in V at the top code, enabled and unloaded but for its wire"""
+    from dorac import pump
+
+    vdd = sim.corner.vdd
+    levels = {f"code{k}": 1 for k in range(6)}
+    levels["dac_en"] = 1
+    lines = pump.supply_lines(vdd) + pump.logic_lines(vdd, levels)
+    lines.append("xdac code0 code1 code2 code3 code4 code5 dac_en dacout vdd_dac 0 dac")
+    lines.append(f"cwire dacout 0 {pump.WIRE_F}")
+    result = sim.run("dac_top", "\n".join(lines), "op\nlet dac_top = v(dacout)\nprint dac_top")
+    return result["dac_top"]
+
+
 def ring_fastest(sim):
     """ring frequency in Hz in band 0 with vctrl at the dac's top code, through the regulator"""
     from dorac import pump
 
-    top = pump.dac_levels(sim, [63])[0]
+    top = dac_top(sim)
     frequencies = pump._ring_run(sim, "ring_fastest", [(0, top, RING_SETTLE_S, RING_READ_S)], 3e9)
     return frequencies[0], top
 

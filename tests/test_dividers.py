@@ -122,4 +122,4 @@ def test_speed_counts_mark_a_segment_without_fb_edges():
 def test_speed_segments_give_every_cycle_a_period():
     periods, segments = dividers.speed_segments([1e9, 2e9])
     assert sum(periods) == pytest.approx(segments[-1][1], rel=1e-9)
-    assert segments[1][1] - segments[1][0] == pytest.approx((3 * dividers.SPEED_N + 2) / 2e9, rel=1e-9)
+    assert segments[1][1] - segments[1][0] == pytest.approx((2 * dividers.SPEED_N + 2) / 2e9, rel=1e-9)

@@ -77,3 +77,23 @@ def test_bracket_picks_the_runs_nearest_zero_in_both_orders():
 def test_bracket_with_one_side_only():
     low, high = pump._bracket([(0.0, -1e-15, None), (10e-12, -0.2e-15, None)])
     assert low[0] == 10e-12 and high is None
+
+
+# charge characteristic from the lock runs and the leakage deck
+
+def test_charge_characteristic_takes_the_idle_leakage_out_of_the_runs(monkeypatch):
+    currents = {"cp": -1e-9, "lpf": -3e-9, "dac": 0.5e-9, "reg": -0.2e-9}
+    runs = [(offset, 40e-6 * offset + 1e-15, None) for offset in OFFSETS_S]
+    monkeypatch.setattr(pump, "filter_values", lambda sim: {})
+    monkeypatch.setattr(pump, "leakage", lambda sim, vctrl: currents)
+    monkeypatch.setattr(pump, "_charge_runs", lambda sim, vctrl, filters: runs)
+    result = pump.charge_characteristic(None)
+
+    # the dac's current reaches vctrl through the filter, so it is counted once
+    assert result["leakage_a"] == pytest.approx(-4.2e-9)
+    assert np.allclose(result["charge_c"], 40e-6 * OFFSETS_S + 1e-15 + 4e-9 * pump.T_REF_S)
+    assert np.array_equal(result["offsets_s"], OFFSETS_S)
+
+    # the run that carried the leakage balances where the characteristic plus leakage balances
+    balance = pump.static_offset(result["offsets_s"], result["charge_c"], result["leakage_a"])
+    assert balance == pytest.approx(-1e-15 / 40e-6 + 0.2e-9 * pump.T_REF_S / 40e-6, rel=1e-6)

@@ -1,0 +1,13 @@
+# Filter resistor fault leaves the crossover inside its window
+
+## Seen
+
+The planted fault `tests/faults/filter_resistor.patch` exchanges the width and length of the filter resistor, so R1 becomes 16.14 µm wide and 1.41 µm long, about 55 Ω in place of 4.0 kΩ. On a patched copy, `signoff sim signoff/dorac.toml model --corner tt` chose pump code 15 (127 µA) for every N. The crossover stayed between 1.69 MHz (N = 16) and 2.03 MHz (N = 8), inside the 1.5 to 3 MHz window, while the phase margin fell to between −6.6° and −5.5°. The bench then stopped, because the relock simulation did not settle for any N.
+
+## Cause
+
+With 55 Ω the zero lies near 25 MHz, so below it the filter is the 117 pF of C1 and C2 alone. The crossover is then set by the capacitance, the pump current and the ring gain, and at the highest pump code it lands inside the window whatever the resistor. No width of a 4 kΩ res_high_po resistor is wider than it is long, so an exchange always lowers R, by a factor of 23 at 0.35 µm up to 121 at 5.73 µm.
+
+## Status
+
+The fault's entry names the row that the exchange moves, `phase_margin`. The model bench exits on the failed relock before any row is judged, which signoff does not count as a catch, so the fault stays pending until the model bench prints its rows for a loop that does not relock.
