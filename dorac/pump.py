@@ -400,6 +400,31 @@ def locked_ripple(sim, vctrl, filters, name, icp, offset=0.0, runs=()):
     return t, v, balanced, power
 
 
+def nearby_ripple(amplitudes, vctrl, reach=0.25):
+    """the larger f_ref ripple amplitude of the lock points within reach of vctrl, {vctrl: V}"""
+    near = [amplitude for level, amplitude in amplitudes.items() if abs(level - vctrl) <= reach + 1e-9]
+    if not near:
+        raise SimulationError(f"no lock point within {reach} V of {vctrl:.3f} V")
+    if not all(np.isfinite(a) and a >= 0 for a in near):
+        raise ValueError("ripple amplitudes must be finite and not negative")
+    return max(near)
+
+
+def spur_from_ripple(kvco_hz_per_v, amplitude_v, f_ref_hz=F_REF_HZ):
+    """reference spur in dBc of a sinusoidal vctrl ripple through the ring gain"""
+    if not (np.isfinite(kvco_hz_per_v) and kvco_hz_per_v != 0 and np.isfinite(amplitude_v) and amplitude_v > 0):
+        raise ValueError("the ring gain and the ripple must be finite and non-zero")
+    return 20 * math.log10(abs(kvco_hz_per_v) * amplitude_v / (2 * f_ref_hz))
+
+
+def worst_spur(spurs):
+    """the highest spur of {n: dBc} as (n, dBc), the first N of equal spurs"""
+    if not spurs:
+        raise ValueError("no spurs")
+    n = max(spurs, key=lambda key: spurs[key])
+    return n, spurs[n]
+
+
 def ripple_amplitude(t, v):
     """f_ref amplitude of a vctrl ripple in V, over its whole reference periods"""
     # spur_dbc with a ring gain of 2 f_ref Hz/V reads the amplitude itself in dB
@@ -703,13 +728,11 @@ def measure(sim):
         powers[vctrl] = power
         amplitudes[vctrl] = ripple_amplitude(t, v)
 
-    spurs = []
+    spurs = {}
     points = {}
     for n, band, vctrl, kvco in ring_points(sim):
-        # the larger ripple of the two window points either side
-        amplitude = max(a for v, a in amplitudes.items() if abs(v - vctrl) <= 0.25 + 1e-9)
-        spur = 20 * math.log10(abs(kvco) * amplitude / (2 * F_REF_HZ))
-        spurs.append(spur)
+        spur = spur_from_ripple(kvco, nearby_ripple(amplitudes, vctrl))
+        spurs[n] = spur
         points[f"spur_n{n}_dbc"] = spur
         points[f"band_n{n}"] = band
         points[f"kvco_n{n}_mhz_per_v"] = kvco / 1e6
@@ -718,7 +741,7 @@ def measure(sim):
     middle = RIPPLE_VCTRLS[1]
     figures = {
         **figures,
-        "spur_dbc": max(spurs),
+        "spur_dbc": worst_spur(spurs)[1],
         "icp_ua": 1e6 * (up + down) / 2,
         "cp_power_mw": 1e3 * powers[middle],
         **points,

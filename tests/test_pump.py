@@ -97,3 +97,44 @@ def test_charge_characteristic_takes_the_idle_leakage_out_of_the_runs(monkeypatc
     # the run that carried the leakage balances where the characteristic plus leakage balances
     balance = pump.static_offset(result["offsets_s"], result["charge_c"], result["leakage_a"])
     assert balance == pytest.approx(-1e-15 / 40e-6 + 0.2e-9 * pump.T_REF_S / 40e-6, rel=1e-6)
+
+
+# spur worst case
+
+def test_spur_from_ripple_known_answer():
+    # 100 uV at 1 GHz/V is a 100 kHz peak deviation, so each 50 MHz sideband is 1e-3 of the carrier
+    assert pump.spur_from_ripple(1e9, 100e-6) == pytest.approx(20 * np.log10(1e-3), abs=1e-9)
+    assert pump.spur_from_ripple(2e9, 100e-6) == pytest.approx(pump.spur_from_ripple(1e9, 100e-6) + 6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("kvco, amplitude", [(0.0, 1e-4), (1e9, 0.0), (float("nan"), 1e-4), (1e9, float("inf"))])
+def test_spur_from_ripple_garbled_input_fails(kvco, amplitude):
+    with pytest.raises(ValueError):
+        pump.spur_from_ripple(kvco, amplitude)
+
+
+def test_nearby_ripple_takes_the_larger_neighbour_in_both_orders():
+    forward = {0.80: 30e-6, 1.05: 60e-6, 1.30: 200e-6}
+    backward = dict(reversed(list(forward.items())))
+    for amplitudes in (forward, backward):
+        assert pump.nearby_ripple(amplitudes, 1.06) == 200e-6
+        assert pump.nearby_ripple(amplitudes, 0.90) == 60e-6
+        assert pump.nearby_ripple(amplitudes, 0.80) == 60e-6
+
+
+def test_nearby_ripple_without_a_point_in_reach_fails():
+    with pytest.raises(SimulationError):
+        pump.nearby_ripple({0.80: 30e-6}, 1.30)
+    with pytest.raises(ValueError):
+        pump.nearby_ripple({0.80: float("nan")}, 0.80)
+
+
+def test_worst_spur_in_both_orders():
+    assert pump.worst_spur({8: -62.0, 12: -51.7, 16: -49.6}) == (16, -49.6)
+    assert pump.worst_spur({16: -49.6, 12: -51.7, 8: -62.0}) == (16, -49.6)
+    assert pump.worst_spur({8: -40.0, 16: -49.6}) == (8, -40.0)
+
+
+def test_worst_spur_of_nothing_fails():
+    with pytest.raises(ValueError):
+        pump.worst_spur({})

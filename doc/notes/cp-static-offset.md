@@ -10,6 +10,8 @@ The pump bench now reads the net charge per reference cycle that the PFD and pum
 | ss | +0.60 | 0.045 | −3.5 | −12.2 |
 | ff | −2.32 | 0.088 | −0.02 | +25.6 |
 
+The balance also moves with vctrl. At tt the lock runs balance at +14.8 ps with vctrl at 0.80 V and at −19.3 ps at 1.30 V, against +7.8 ps at 1.05 V, because the up and down currents separate towards the ends of the window and the difference flows for the whole overlap.
+
 Leakage is not the cause. At ss 3.4 nA leaves vctrl through the junctions of the filter's preset switches, which moves the offset by 1.6 ps. The 0.2 µA that the first closed loop showed at ss does not appear on any device on vctrl held at 1.05 V. The PFD is not the cause either: its UP and DN widths at zero error differ by 0.26 ps at tt and 0.07 ps at ff.
 
 ## Cause
