@@ -12,11 +12,9 @@ ARM_S = 5e-9
 # period would only add time points.
 PFD_PERIOD_S = 3e-9
 PFD_STEP_S = 20e-12
-PFD_MAX_STEP_S = 20e-12
 SETTLED_S = 1e-9
 
 DIVIDE_BY = (8, 9, 12, 15, 16)
-COUNT_PERIODS = 1
 COUNT_STEPS = 10
 SAMPLE_CYCLES = 6
 RELEASE_S = 5.25e-9
@@ -103,7 +101,7 @@ def pfd_deck(sim, ref_rises, fb_rises, stop, arm_switch):
         lines.append(f"cw_{node} {node} 0 10f")
 
     lines.append(".option method=trap abstol=1e-10 klu")
-    lines.append(f".tran {PFD_STEP_S:.3e} {stop:.6e} 0 {PFD_MAX_STEP_S:.3e}")
+    lines.append(f".tran {PFD_STEP_S:.3e} {stop:.6e} 0 {PFD_STEP_S:.3e}")
     lines.append(".save v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(near) v(ref_lost) i(vi_pfd)")
     return "\n".join(lines)
 
