@@ -6,9 +6,9 @@ The pump bench now reads the net charge per reference cycle that the PFD and pum
 
 | corner | charge at 0 ps (fC) | slope near 0 (fC/ps) | leakage into vctrl (nA) | static offset (ps) |
 |---|---|---|---|---|
-| tt | −0.53 | 0.068 | −0.002 | +7.8 |
-| ss | +0.60 | 0.045 | −3.5 | −12.2 |
-| ff | −2.32 | 0.088 | −0.02 | +25.6 |
+| tt | −0.53 | 0.068 | −0.02 | +7.8 |
+| ss | +0.61 | 0.045 | −3.5 | −12.3 |
+| ff | −2.33 | 0.085 | −0.02 | +25.6 |
 
 The balance also moves with vctrl. At tt the lock runs balance at +14.8 ps with vctrl at 0.80 V and at −19.3 ps at 1.30 V, against +7.8 ps at 1.05 V, because the up and down currents separate towards the ends of the window and the difference flows for the whole overlap.
 
@@ -20,10 +20,12 @@ The charge at zero offset comes from the steering switches' transitions, which l
 
 ## Attempts
 
+Each attempt was judged on lock runs at −10, 0 and +10 ps alone.
+
 1. Regular-threshold PMOS switches 6/0.15 µm, the same gate area as the NMOS ones, in place of the low-threshold 12/0.35 µm: the charge at 0 ps went to −4.26 fC at ff (offset +40.8 ps). Reverted.
 2. 4 pF in place of 1 pF on `vrep`, so that the replica node moves less while the currents change over: −2.85 fC at ff (offset +31.6 ps). Reverted.
 3. The PFD's complement drivers resized (inv_2 and inv_6 in place of inv_1 and inv_4) so that the skew between `up` and `upb` at the end of the pulse went from −16.9 ps to +10.4 ps at ff: −1.83 fC at ff (offset +21.1 ps). The charge follows the skew by only 0.02 fC/ps, so the skew is a small part of it. Reverted.
 
 ## Status
 
-Open at ss (−12.2 ps) and ff (+25.6 ps), met at tt (+7.8 ps). The next step is to make the UP and DN switch nodes see the same transition: equal capacitance on `nup` and `ndn` (the 17 PMOS cascodes put several times the junction area of the NMOS ones on `nup`), and dummy switches driven in antiphase on each side.
+Open at ss (−12.3 ps) and ff (+25.6 ps), met at tt (+7.8 ps). The next step is to make the UP and DN switch nodes see the same transition: equal capacitance on `nup` and `ndn` (the 17 PMOS cascodes put several times the junction area of the NMOS ones on `nup`), and dummy switches driven in antiphase on each side.
