@@ -18,4 +18,12 @@ A divider pair with its input buffers and the PFD load holds about 340 transisto
 
 ## Result
 
-At tt the bench takes 165 s of CPU: 45 s for the PFD sweep, 17 s for `ref_lost`, and 103 s for the count deck, the dac level, the ring and the speed deck. Every count is exact, the reset delay is 277.5 ps and the near threshold 150 ps.
+Every count is exact and every row of the bench holds at the three corners (`signoff sim signoff/dorac.toml dividers --corner C --samples 0`, schematic, with the re-planned ring).
+
+| corner | CPU (s) | reset delay (ps) | near threshold (ps) | ref_lost delay (ps) | ring fastest (MHz) | top speed tried (MHz) | margin (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 138 | 277.5 | 150 | 640 | 1257 | 1634 | 377 |
+| ss | 128 | 377.7 | 210 | 866 | 970 | 1261 | 291 |
+| ff | 176 | 206.6 | 120 | 501 | 1636 | 2127 | 491 |
+
+The top speed is the highest point tried, 1.3 times the ring's fastest frequency, so the dividers' own limit lies above it. At ff the count deck alone takes nearly half of the CPU, because each time point needs more Newton iterations at −40 °C.
