@@ -400,6 +400,31 @@ def locked_ripple(sim, vctrl, filters, name, icp, offset=0.0, runs=()):
     return t, v, balanced, power
 
 
+def nearby_ripple(amplitudes, vctrl, reach=0.25):
+    """the larger f_ref ripple amplitude of the lock points within reach of vctrl, {vctrl: V}"""
+    near = [amplitude for level, amplitude in amplitudes.items() if abs(level - vctrl) <= reach + 1e-9]
+    if not near:
+        raise SimulationError(f"no lock point within {reach} V of {vctrl:.3f} V")
+    if not all(np.isfinite(a) and a >= 0 for a in near):
+        raise ValueError("ripple amplitudes must be finite and not negative")
+    return max(near)
+
+
+def spur_from_ripple(kvco_hz_per_v, amplitude_v, f_ref_hz=F_REF_HZ):
+    """reference spur in dBc of a sinusoidal vctrl ripple through the ring gain"""
+    if not (np.isfinite(kvco_hz_per_v) and kvco_hz_per_v != 0 and np.isfinite(amplitude_v) and amplitude_v > 0):
+        raise ValueError("the ring gain and the ripple must be finite and non-zero")
+    return 20 * math.log10(abs(kvco_hz_per_v) * amplitude_v / (2 * f_ref_hz))
+
+
+def worst_spur(spurs):
+    """the highest spur of {n: dBc} as (n, dBc), the first N of equal spurs"""
+    if not spurs:
+        raise ValueError("no spurs")
+    n = max(spurs, key=lambda key: spurs[key])
+    return n, spurs[n]
+
+
 def ripple_amplitude(t, v):
     """f_ref amplitude of a vctrl ripple in V, over its whole reference periods"""
     # spur_dbc with a ring gain of 2 f_ref Hz/V reads the amplitude itself in dB
@@ -676,52 +701,55 @@ def measure(sim):
     (up, down), = code_currents(sim, [ICP_CODE])
 
     # the search starts at the middle of the window and carries its offset outwards
-    characteristic = charge_characteristic(sim)
-    balance = static_offset(characteristic["offsets_s"], characteristic["charge_c"], characteristic["leakage_a"])
-    currents = leakage(sim)
+    # A mismatch sample only serves the spur row, so it skips the charge characteristic and the
+    # leakage, which the static offset row judges on the nominal run.
+    nominal = not sim.corner.seed
+    figures = {}
+    offset = 0.0
+    if nominal:
+        characteristic = charge_characteristic(sim)
+        offset = static_offset(characteristic["offsets_s"], characteristic["charge_c"], characteristic["leakage_a"])
+        figures["static_offset_ps"] = offset * 1e12
+        figures["leakage_na"] = characteristic["leakage_a"] * 1e9
+        for point, charge in zip(characteristic["offsets_s"], characteristic["charge_c"]):
+            label = f"{'m' if point < 0 else ''}{abs(round(point * 1e12))}ps"
+            figures[f"charge_{label}_fc"] = charge * 1e15
+        for name, current in leakage(sim).items():
+            figures[f"leak_{name}_na"] = current * 1e9
 
     amplitudes = {}
     offsets = {}
     powers = {}
-    offset = balance
     for vctrl in sorted(RIPPLE_VCTRLS, key=lambda v: abs(v - CURRENT_VCTRL)):
         name = f"pump_lock_{vctrl:.2f}".replace(".", "p")
-        runs = _charge_runs(sim, vctrl, filters) if vctrl == CURRENT_VCTRL else ()
+        runs = _charge_runs(sim, vctrl, filters) if nominal and vctrl == CURRENT_VCTRL else ()
         t, v, offset, power = locked_ripple(sim, vctrl, filters, name, (up + down) / 2, offset, runs)
         offsets[vctrl] = offset
         powers[vctrl] = power
         amplitudes[vctrl] = ripple_amplitude(t, v)
 
-    figures = {}
-    spurs = []
+    spurs = {}
+    points = {}
     for n, band, vctrl, kvco in ring_points(sim):
-        # the larger ripple of the two window points either side
-        amplitude = max(a for v, a in amplitudes.items() if abs(v - vctrl) <= 0.25 + 1e-9)
-        spur = 20 * math.log10(abs(kvco) * amplitude / (2 * F_REF_HZ))
-        spurs.append(spur)
-        figures[f"spur_n{n}_dbc"] = spur
-        figures[f"band_n{n}"] = band
-        figures[f"kvco_n{n}_mhz_per_v"] = kvco / 1e6
-        figures[f"vctrl_n{n}_v"] = vctrl
-
-    for offset, charge in zip(characteristic["offsets_s"], characteristic["charge_c"]):
-        label = f"{'m' if offset < 0 else ''}{abs(round(offset * 1e12))}ps"
-        figures[f"charge_{label}_fc"] = charge * 1e15
-    for name, current in currents.items():
-        figures[f"leak_{name}_na"] = current * 1e9
+        spur = spur_from_ripple(kvco, nearby_ripple(amplitudes, vctrl))
+        spurs[n] = spur
+        points[f"spur_n{n}_dbc"] = spur
+        points[f"band_n{n}"] = band
+        points[f"kvco_n{n}_mhz_per_v"] = kvco / 1e6
+        points[f"vctrl_n{n}_v"] = vctrl
 
     middle = RIPPLE_VCTRLS[1]
     figures = {
-        "static_offset_ps": balance * 1e12,
-        "leakage_na": characteristic["leakage_a"] * 1e9,
-        "spur_dbc": max(spurs),
-        "droop_mv": 1e3 * droop(sim, middle, offsets[middle]),
-        "mismatch_pct": mismatch(sim),
+        **figures,
+        "spur_dbc": worst_spur(spurs)[1],
         "icp_ua": 1e6 * (up + down) / 2,
         "cp_power_mw": 1e3 * powers[middle],
-        **figures,
+        **points,
         **{f"ripple_{v:.2f}_uv".replace(".", "p"): 1e6 * amplitudes[v] for v in RIPPLE_VCTRLS},
         **{f"offset_{v:.2f}_ps".replace(".", "p"): 1e12 * offsets[v] for v in RIPPLE_VCTRLS},
-        "cpu_s": sim.cpu_seconds,
     }
+    if nominal:
+        figures["droop_mv"] = 1e3 * droop(sim, middle, offsets[middle])
+        figures["mismatch_pct"] = mismatch(sim)
+    figures["cpu_s"] = sim.cpu_seconds
     return figures
