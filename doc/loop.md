@@ -37,39 +37,43 @@ Phase errors are paired by reference-edge index. A reference edge with no fb edg
 | `model_error_pct` | largest difference over the ten cycles between the model (`model.simulate` with the same step, started locked at N times the reference) and the transistors, as a share of the step |
 | `step_ps` | the step as the PFD sees it, the negated first phase error |
 
-## Ripple run
+## Power
 
-The ripple run restarts from the same point with no step, and the reference rises on the fb edge one fb period after the restart. The 1.8 V rail is fed through 0.1 Ω, in the lead and both restarted runs. Power is read over the reference cycle that starts 1 ns after the first reference edge. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, starting 1 ns after the power window. The run uses 200 steps a grid cycle and lasts nine ripple periods, and the first period is skipped.
+Power is read in the lead, over its last reference cycle. The loop is in lock there and the PFD is held clear, so the pump draws only its standing current, as it does in lock between small corrections. The lead runs at 25 steps a grid cycle, which is enough for a mean current. The 1.8 V rail is fed through 0.1 Ω in the lead and in both restarted runs.
 
 | Figure | Meaning |
 |---|---|
-| `dj_pp_ps` | peak-to-peak time error of the grid's rising crossings of half the instantaneous rail over eight ripple periods, mean period removed by least squares |
-| `power_mw` | every cell except the sector buffer, at the rail, before the ripple |
+| `power_mw` | every cell except the sector buffer, at the rail |
 | `power_with_sector_buffer_mw` | the same with `sbuf` and its `vclkf` |
+
+## Ripple run
+
+The ripple run restarts from the same point as the step run with no step, and the reference rises on the fb edge one fb period after the restart. The PFD therefore first compares edges some 20 ns after the restart, once the disturbance of the `uic` start has passed. One reference cycle, starting 1 ns after the first reference edge, is left without ripple. The grid edges of that cycle show whether the loop is still pulling in. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, 1 ns after that cycle. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
+
+| Figure | Meaning |
+|---|---|
+| `dj_pp_ps` | peak-to-peak time error of the grid's rising crossings of half the instantaneous rail over the eight judged ripple periods, with only the mean period removed (least-squares line) |
+| `ripple_free_drift_ps` | the same measure over the ripple-free reference cycle, which must be small against `dj_pp_ps` for the restart to count as settled |
+| `ripple_run_error_ps` | largest PFD phase error in the run, paired by reference-edge index |
 | `rail_ripple_pp_mv` | the ripple at the rail after the source resistance |
 
 ## Results
 
-The table gives the sign-off runs of the bench (`signoff sim signoff/dorac.toml loop --corner X`) on the tree before the sector and ring changes of the merged main, with the reference taken 3 ns after the restart in the ripple run. Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs.
+The table gives the sign-off runs of the bench (`signoff sim signoff/dorac.toml loop --corner X`) on the tree with the model bench's repaired measurements, before the pump, DAC, bias, filter and regulator schematic changes merged after it. Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs. CPU is the user time of the whole bench while the machine was loaded.
 
 | Figure | tt | ss |
 |---|---|---|
-| preset band, DAC code, pump code | 3, 31, 2 | 0, 35, 3 |
-| `lock_error_ps` | 64.2 | 164.3 |
-| `model_error_pct` | 54.7 | 81.2 |
-| `step_ps` | 417.9 | 453.9 |
+| `lock_error_ps` | 85.9 | 220.3 |
+| `model_error_pct` | 49.5 | 37.1 |
+| `step_ps` | 502.6 | 524.3 |
 | `count_error` | 0 | 0 |
 | `correction_sign` | 1 | 1 |
-| `dj_pp_ps` | 29.8 | 39.9 |
-| `power_mw` | 2.36 | 2.11 |
-| `power_with_sector_buffer_mw` | 23.36 | 21.94 |
-| `latency_ps` | 987 | 1408 |
-| `fit_residual_pct` | 0.039 | 0.017 |
-| `cpu_s` | 2191 | 1997 |
+| `dj_pp_ps` | 34.0 | 36.9 |
+| `ripple_free_drift_ps` | 11.7 | 10.6 |
+| `power_mw` | 2.33 | 2.15 |
+| CPU of the bench (s) | 2369 | 2174 |
 
-At ff the sign-off run on the merged sector (before the ring re-plan) started its lead from a vreg that the stopped ring had left high, and the lead ended at 939 MHz, so its step run did not start in lock and was stopped. The settling run alone, rerun on that run's ring fit and latency (802 ps) from band 7, DAC code 27 and pump code 2, gave `lock_error_ps` 29.1 ps for 418 s of CPU. The lead now starts vreg at the fitted locked level.
-
-After the ring and regulator re-plan of the merged main, the bench stops in its block measurements (regulator step) before any loop run.
+The ripple-free drift is a third of `dj_pp_ps`, so the ripple run still starts while the loop pulls in, and `dj_pp_ps` counts part of that correction. The ff corner has not been run on this tree.
 
 ## Whole transistor loop
 

@@ -2,7 +2,7 @@
 
 ## Seen
 
-The bench is allowed 22 CPU-minutes a corner. The runs before the sector changes of the merged main took 2191 s at tt and 1997 s at ss (`signoff sim signoff/dorac.toml loop --corner tt` and `--corner ss`).
+The bench is allowed 25 CPU-minutes a corner. The runs before the sector changes of the merged main took 2191 s at tt and 1997 s at ss (`signoff sim signoff/dorac.toml loop --corner tt` and `--corner ss`).
 
 | Part | tt (s) | ss (s) |
 |---|---|---|
@@ -21,3 +21,7 @@ The two restarted transistor runs cost about 1.9 s (step, 50 steps a grid cycle)
 ## Fix
 
 The ring fit was cut from seven levels to five, the settling run's largest step raised from 100 ps to 500 ps (lock error 65.1 ps against 64.6 ps), and the lead shortened from 200 ns to 150 ns. `bypass` failed its comparison in the settling run and in the lead (note on bypass), so no run uses it, which adds about 40 s to the lead at tt. The bench still needs about 33 to 37 CPU-minutes a corner, so the budget stays pending.
+
+On the tree with the model bench's repaired measurements the bench took 2369 s at tt and 2174 s at ss (user time of `signoff sim signoff/dorac.toml loop`, both corners at once on a loaded machine). At tt the lead took 262 s, the step run 442 s, the ripple run 759 s and the settling run 324 s, which leaves about 580 s for the block measurements and the ring fit. Power is now read in the lead, and the ripple run's first reference cycle is kept free of ripple as the settling check, so the ripple run is no shorter.
+
+The block measurements include the wake deck (about 140 s at tt in the model bench), whose figures the locked runs do not use except for the latency, and the lead measures the latency itself on transistors. Dropping the wake deck and the tuning of bands that the calibration cannot choose is the next cut, and the budget stays pending until it is run.

@@ -10,4 +10,4 @@ The block measurements are the model bench's own (`characterise.parameters`). It
 
 ## Fix
 
-None in the loop bench. The regulator measurement belongs to the model bench, and the loop bench reruns once the block measurements pass on the re-planned regulator.
+None in the loop bench. The model bench's repaired regulator measurement was merged, and the block measurements then passed at tt and ss (`signoff sim signoff/dorac.toml loop --corner tt` and `--corner ss`).

@@ -1,0 +1,25 @@
+# Ripple run judged while the loop pulls in
+
+## Seen
+
+On the tree with the model bench's repaired measurements, the ripple run left one reference cycle without ripple after the first reference edge and judged the eight ripple periods after it (`signoff sim signoff/dorac.toml loop --corner tt` and `--corner ss`, transistors).
+
+| Figure | tt | ss |
+|---|---|---|
+| `dj_pp_ps` (mean period removed) | 34.0 | 36.9 |
+| the same with a quadratic removed | 21.6 | 22.9 |
+| `ripple_free_drift_ps` | 11.7 | 10.6 |
+| mean grid period, ripple-free cycle (ps) | 1247.8 | 1246.9 |
+| mean grid period, judged window (ps) | 1249.7 | 1250.8 |
+| PFD phase error at the first reference edge (ps) | -244 | -269 |
+| PFD phase error, later edges (ps) | -291 to -362 | -251 to -372 |
+
+The ripple-free cycle alone shows 11 ps of time error, a third of the figure, and the mean period moves by 2 to 4 ps between that cycle and the judged window. The restart is therefore not settled when the ripple starts.
+
+## Cause
+
+The reference is placed on the fb edge predicted from the lead, but the PFD sees a phase error of some -250 ps at its first edge, and the loop pulls toward its own static offset of about -300 ps over the next three cycles. The ripple window starts during that correction.
+
+## Fix
+
+Not made yet. The ripple-free stretch must last until the phase error at the reference edges stops moving, at 200 steps a grid cycle, which costs about 5 s of CPU for every simulated nanosecond. The cheaper route is to place the first reference edge at the lead's measured static offset, so that the loop starts at its settled phase, and to keep one ripple-free cycle as the check. The row `deterministic_jitter` stays pending with 34.0 ps at tt.
