@@ -23,3 +23,5 @@ In the first trial at tt, the DN pulse of a 386 ps step moved 7 fC onto the filt
 ## Fix
 
 None in the bench. The pump's measured charge against phase offset and its response delay belong in the model, and the row `model_agreement` stays pending until the model carries them.
+
+With the model carrying the pump's measured charge against phase offset, its leakage, the measured latency and the regulator's crossover, the largest difference was 49.5 % of a 502.6 ps step at tt and 37.1 % of 524.3 ps at ss (`signoff sim signoff/dorac.toml loop --corner tt` and `--corner ss`). At tt the transistors ended the ten cycles at -178 ps and the model at 50 ps, so the model still corrects faster and overshoots. The row stays pending.

@@ -13,3 +13,5 @@ Not found yet. The loop model with the parameters measured on the same blocks at
 ## Fix
 
 None yet. The row `lock` stays on the pending list for ss with 158 ps.
+
+On the tree with the model bench's repaired measurements the settling run gave 220.3 ps at ss against 85.9 ps at tt (`signoff sim signoff/dorac.toml loop --corner ss`), so the slow tail at ss remains and the row `lock` stays missed at ss.
