@@ -136,3 +136,141 @@ Second review
      - major
      - The wake request sets an asynchronous flip-flop that is cleared once WAKE starts.
      - not yet covered (``signoff/pending`` row ``review_wake_pulse``)
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop was reviewed from its netlists, benches, model, tests and documents, with
+single benches run at single corners and the ring and sector benches run at crossings that CI does
+not run (ss at -40 C, ff at 125 C and 1.71 V, sf, fs). A further reading of the fixes corrected
+R11, R14 and R17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The loop locks with a standing phase offset, -59 to -71 ps at tt and near -110 ps at ss,
+       where about 0.2 uA flows into vctrl at 125 C. The PMOS steering switches carry 4.7 times
+       the NMOS gate area and switch in phase, UP and its complement are skewed by 13 ps at ss
+       and ff, and leakage on vctrl was never measured.
+     - critical
+     - The pump bench measures net charge per reference cycle against phase offset from -50 to
+       +50 ps and the leakage on vctrl at every corner. The switches and the current mismatch
+       are balanced for a static offset within 10 ps, and the measured characteristic goes into
+       the model.
+     - pump bench ``charge_m50ps_fc`` to ``charge_50ps_fc``, ``leakage_na`` and project row
+       ``static_offset`` at every corner (met at tt, pending at ss and ff); the charge table in
+       the model bench; rows ``lock`` and ``model_agreement``
+   * - R11
+     - The whole transistor loop took 3679 CPU-s at tt and 3111 at ss and never ran at ff, and
+       CI took 270 CPU-minutes, so a 2-core machine would pass CI's 120 minutes.
+     - critical
+     - Two runs take the place of the whole loop at every corner: a settling run with the
+       oscillator and dividers as one behavioural block fitted at that corner, and ten
+       reference cycles on transistors started in lock with a reference phase step. The ripple
+       is a third run from lock. The whole transistor run at tt is a make target. The dividers
+       bench is cut.
+     - loop bench settling run (row ``lock``), step run (rows ``model_agreement``,
+       ``loop_count`` and ``loop_correction``) and ripple run (row ``deterministic_jitter``) at
+       tt, ss and ff; ``make loop-whole`` for the whole transistor run at tt; dividers bench
+       ``cpu_s``; CI time in the README
+   * - R12
+     - The regulator's output only sources current. With the ring stopped vreg idles near 1.62 V
+       and falls 4 mV/ns after a start, so the ring bench fails at fs and at ff, 125 C, 1.71 V,
+       where vreg also settles 64 mV above vctrl. The model took a rise time, not the loop-gain
+       crossover, as the regulator's bandwidth.
+     - major
+     - A sinking path on vreg, and the regulator's AC loop-gain crossover in the model.
+     - ring bench at every corner and at the fs and ff 125 C 1.71 V crossings
+       (``follower_offset_mv``, ``follower_gain``, ``rejection_80mhz_db``); model bench
+       ``regulator_crossover_mhz``. The follower at ff 125 C 1.71 V is not yet covered
+       (``signoff/pending`` row ``reg_hot_low_supply``)
+   * - R13
+     - The model's relock starts after a fixed 0.3 us with vreg at its final value, no leakage
+       and 1.5 ns of assumed latency. The margin at ss is 0.34 us and the latency alone is worth
+       8 degrees of phase margin.
+     - major
+     - A wake bench on transistors gives the start delay and vreg's trajectory at each corner,
+       the latency comes from the ring and divider decks and the leakage from the pump bench.
+     - model bench wake deck (``wake_start_ns``, ``latency_ns``, ``pump_leakage_na``) feeding
+       rows ``relock`` and ``phase_margin``; project row ``relock_stale``
+   * - R14
+     - A 50 mV rail step moves the grid edge 6.0, 7.6 and 4.3 ps at tt, ss and ff, 3.4 to 3.9 ps
+       of it at the pre-drivers against 1.5 ps, and the edges still drift before the step at ss
+       and -40 C.
+     - major
+     - Fewer stages on vclk or more capacitance on ``vclkf`` with its resistor kept near
+       31 Ohm, the bench settled before its step, the bypass drop on vclk as a row, then the
+       ripple run on the loop.
+     - sector bench rows ``sector_edge_shift``, ``sector_edge_shift_drivers``,
+       ``sector_edge_drift`` and ``vclk_drop_bypass`` at every corner; model bench
+       ``wake_edge_shift_ps``; row ``deterministic_jitter``. The ss -40 C crossing misses
+       (``signoff/pending`` row ``sector_cold_edge_shift``)
+   * - R15
+     - The ring reaches 1920 MHz at ff in band 0, but the prescaler is checked only at 800 MHz
+       and 1 GHz, so a miscount during the search or a wake could drive the loop the wrong way.
+     - major
+     - The dividers bench measures the highest input frequency counted correctly at every
+       corner against the ring's fastest.
+     - dividers bench project row ``divider_speed_margin`` at every corner
+   * - R16
+     - With the buffer stopped the coils hold the grid at the midrail, where the local buffers
+       and the fb tap draw crossover current and the tap can chatter into div23.
+     - major
+     - The tap is gated while the buffer is stopped. The grid is held at ground only with the
+       buffer stopped and the coil switches open, because the coils are a DC path from the
+       midrail.
+     - sector bench rows ``tap_quiet_stopped``, ``grid_held_standby`` and
+       ``coil_current_open``; logic bench monitor of every mode change and standby entry
+   * - R17
+     - The ring's normalised gain at 800 MHz is 2.11 per volt at tt and successive bands overlap
+       by 81 to 97 %, so the bank is only a trim and a planted exchange of two weights cannot
+       fail the overlap row.
+     - major
+     - The bank is re-planned on the schematic for 10 to 50 % overlap and 1.5 per volt or less,
+       before the fits, the noise estimate and the logic bench's parameters are built on it.
+     - ring bench rows ``band_overlap``, ``band_overlap_max`` and ``kvco_norm`` and the range
+       rows at every corner and at the fs and ff 125 C 1.71 V crossings. The largest overlap
+       misses (``signoff/pending`` row ``band_overlap_max``), and the band-weight fault waits
+       for the drawn ring
+   * - R18
+     - The bandwidth rows bind the open-loop crossover (1.96 MHz at N = 16, tt), while the
+       closed-loop bandwidth is 2.6 to 3.6 MHz.
+     - minor
+     - The datasheet gives the crossover, the closed-loop bandwidth and the peaking for every N.
+     - model bench ``closed_loop_bw_nN_mhz`` and ``peaking_nN_db`` for every N. The datasheet
+       is not yet written
+   * - R19
+     - The filter and pump resistors are 1 um wide, outside the kit's characterised widths, the
+       bias start-up PMOS sits in a bin that BSIM4 rejects, and the coils were simulated at a Q
+       of 11 only.
+     - minor
+     - Characterised widths, a valid bin, and the sector bench at Q 10 and 12.
+     - resistors at 0.35 to 5.73 um in ``lpf``, ``cp``, ``dac`` and ``reg``; bias start-up in a
+       valid bin (``doc/notes/bias-startup-bin.md``); sector swing rows as the worst of Q 10,
+       11 and 12
+   * - R20
+     - The spur runs held a capacitor in place of the idle DAC, ``ref_lost`` was judged inside
+       the script, the model comparison paired edges by order, and several worst-case functions
+       had no tests.
+     - minor
+     - The real DAC in the spur runs, ``ref_lost`` delay and levels as printed figures with rows,
+       pairing by reference-edge index with an unpaired cycle failing, and the missing tests.
+     - pump bench with the disabled DAC on dacout; rows ``ref_lost_delay``,
+       ``ref_lost_up_level`` and ``ref_lost_dn_level``; loop bench pairing by reference-edge
+       index (``indexed_errors``); tests in ``tests/test_pump.py``, ``tests/test_dividers.py``,
+       ``tests/test_sector.py`` and ``tests/test_measure.py``
+   * - R21
+     - In bypass mode each coil stays on the grid through its 75 Ohm damping resistor, which
+       dissipates several milliwatts and flatters the resonant-to-bypass ratio.
+     - minor
+     - The coil branches' power is printed in both modes and the damping stops the ringing
+       without a standing loss in bypass.
+     - sector bench ``coil_power_resonant_mw`` and ``coil_power_bypass_mw``. The loss in bypass
+       is reduced, not removed (``signoff/pending`` row ``sector_bypass_coil_loss``)

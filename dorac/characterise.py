@@ -399,9 +399,13 @@ def loop_figures(p, n, currents):
     detail += [(f"closed_loop_bw_n{n}_mhz", closed_hz / 1e6), (f"peaking_n{n}_db", peaking)]
 
     relock_s, start_error = relock(p, chosen, n)
+    # a loop that never relocks prints the simulated span as a lower bound, so the row fails and the bench
+    # still judges the others
     if relock_s is None:
-        detail.append((f"relock_failed_n{n}", 1))
-        return judged, detail, f"N={n}: not relocked in {RELOCK_CYCLES_LONG} cycles from {start_error * 1e9:g} ns"
+        bound_us = RELOCK_CYCLES_LONG / p.f_ref_hz * 1e6
+        judged.append(("relock_us", bound_us))
+        detail += [(f"relock_failed_n{n}", 1), (f"relock_start_error_n{n}_ns", start_error * 1e9)]
+        return judged, detail, None
     judged.append(("relock_us", relock_s * 1e6))
     detail += [(f"relock_n{n}_us", relock_s * 1e6), (f"relock_start_error_n{n}_ns", start_error * 1e9)]
     return judged, detail, None

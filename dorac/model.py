@@ -9,7 +9,7 @@ from dorac.measure import phase_errors, settled_error
 BANDS = 8
 DAC_CODES = 64
 PUMP_CODES = 16
-BANDWIDTH_TARGET_HZ = 2.1e6
+BANDWIDTH_TARGET_HZ = 1.9e6
 RELOCK_ERROR_S = 100e-12
 SETTLED_CYCLES = 40
 RESONANT_MIN_N = 12

@@ -5,8 +5,8 @@ from dorac.spice import SimulationError, read_table
 
 EDGE_S = 50e-12
 WAKE_AT_S = 2e-9
-STRONG_OFF_S = 230e-9
-STOP_S = 290e-9
+STRONG_OFF_S = 330e-9
+STOP_S = 390e-9
 STEP_S = 40e-12
 ENABLES = ("en_bias", "en_reg", "en_ring", "en_ls", "en_sbuf", "coil_on")
 

@@ -64,8 +64,8 @@ module dorac_ctrl (
 
   // lowest gain (counts per 16 codes over 1024 cycles) for pump codes 0 to 14, code 0 in the low bits
   localparam logic [15*12-1:0] ICP_THRESHOLDS = {
-    12'd85, 12'd90, 12'd97, 12'd104, 12'd112, 12'd122, 12'd133, 12'd148,
-    12'd165, 12'd187, 12'd216, 12'd256, 12'd313, 12'd404, 12'd572
+    12'd77, 12'd82, 12'd87, 12'd94, 12'd101, 12'd110, 12'd121, 12'd134,
+    12'd149, 12'd169, 12'd195, 12'd231, 12'd283, 12'd366, 12'd517
   };
 
   // fb counter: toggle prescaler ahead of a gray counter

@@ -110,7 +110,7 @@ def test_calibrate_rising_bands(loop):
     assert model.ring_frequency(p, band, p.dac_levels_v[dac_code]) == pytest.approx(600e6, abs=step_hz / 2)
 
     bandwidths = [model.crossover(p, band, p.dac_levels_v[dac_code], icp)[0] for icp in p.icp_per_code_a]
-    assert icp_code == int(np.argmin(np.abs(np.array(bandwidths) - 2.1e6)))
+    assert icp_code == int(np.argmin(np.abs(np.array(bandwidths) - model.BANDWIDTH_TARGET_HZ)))
 
 
 def test_calibrate_falling_bands(loop):

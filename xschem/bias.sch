@@ -20,10 +20,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=MP4 L=2 W=4 nf=2 mult=1 ad="
 T {1:1 copy, 10 ua} 1790 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 0 0 0 {name=MP5 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {1:1 copy, 10 ua} 2050 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MPS1A L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {weak pull-up, two l 10 in series, valid bin} 230 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 200 0 0 {name=MPS1B L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {second half of the pull-up} 2310 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MPS1 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak pull-up near 1 ua, l 10 keeps a valid bin} 230 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=MNS2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {overpowers mps1 once running} 490 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MNS3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -69,7 +67,7 @@ C {lab_pin.sym} 2040 30 0 1 {name=l28 lab=ibias_ls}
 C {lab_pin.sym} 2000 0 0 0 {name=l29 lab=vp}
 C {lab_pin.sym} 2040 -30 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 2040 0 0 1 {name=l31 lab=vdd}
-C {lab_pin.sym} 220 230 0 1 {name=l32 lab=stk}
+C {lab_pin.sym} 220 230 0 1 {name=l32 lab=st}
 C {lab_pin.sym} 180 200 0 0 {name=l33 lab=enb}
 C {lab_pin.sym} 220 170 0 1 {name=l34 lab=vdd}
 C {lab_pin.sym} 220 200 0 1 {name=l35 lab=vdd}
@@ -101,10 +99,6 @@ C {lab_pin.sym} 2040 170 0 1 {name=l60 lab=enb}
 C {lab_pin.sym} 2000 200 0 0 {name=l61 lab=en}
 C {lab_pin.sym} 2040 230 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 2040 200 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 2300 170 0 1 {name=l64 lab=stk}
-C {lab_pin.sym} 2260 200 0 0 {name=l65 lab=enb}
-C {lab_pin.sym} 2300 230 0 1 {name=l66 lab=st}
-C {lab_pin.sym} 2300 200 0 1 {name=l67 lab=vdd}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=en}
 C {opin.sym} -100 40 0 0 {name=p2 lab=ibias_cp}
 C {opin.sym} -100 80 0 0 {name=p3 lab=ibias_reg}

@@ -65,13 +65,13 @@ The crossover is close to Icp R Kvco / (2 pi N). The gain count is G = 1024 x 16
 
 f_c = s G fref 63 / (2 pi x 16384 x 4 x 0.34)
 
-A crossover of 2.1 MHz needs s G = 93.3. The pump gives Icp = 15 uA + 7.5 uA per code with R = 4 kOhm. The logic takes the lowest code c whose threshold G >= 93.3 / sqrt(s(c) s(c+1)) holds, which is the code nearest the target on a log scale.
+A crossover of 1.9 MHz needs s G = 84.4. The pump gives Icp = 15 uA + 7.5 uA per code with R = 4 kOhm. The logic takes the lowest code c whose threshold G >= 84.4 / sqrt(s(c) s(c+1)) holds, which is the code nearest the target on a log scale.
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lowest G | 572 | 404 | 313 | 256 | 216 | 187 | 165 | 148 | 133 | 122 | 112 | 104 | 97 | 90 | 85 |
+| lowest G | 517 | 366 | 283 | 231 | 195 | 169 | 149 | 134 | 121 | 110 | 101 | 94 | 87 | 82 | 77 |
 
-Code 15 is taken below 85.
+Code 15 is taken below 77.
 
 ## Closing the loop and lock
 

@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model (`dorac/model.py`) advances the PLL from one PFD event to the next. Between events the filter follows its linear equations exactly, the regulator is a first-order lag at its measured loop-gain crossover with its measured follower gain, and the ring's phase integrates the measured frequency against vctrl of the chosen band. fb reaches the PFD one measured loop latency after the ring edge that completes the count. The PFD applies its measured reset delay, and the pump its measured charge against phase offset and its leakage on vctrl. Every parameter comes from transistor decks that the model bench (`signoff sim signoff/dorac.toml model`) runs at the corner being judged. The bench then calibrates band, DAC and pump code for every N from 8 to 16 as the logic does, and prints the rows below.
+The loop model (`dorac/model.py`) advances the PLL from one PFD event to the next. Between events the filter follows its linear equations exactly, the regulator is a first-order lag at its measured loop-gain crossover with its measured follower gain, and the ring's phase integrates the measured frequency against vctrl of the chosen band. fb reaches the PFD one measured loop latency after the ring edge that completes the count. The PFD applies its measured reset delay, and the pump its measured charge against phase offset and its leakage on vctrl. Every parameter comes from transistor decks that the model bench (`signoff sim signoff/dorac.toml model`) runs at the corner being judged. The bench then calibrates band, DAC and pump code for every N from 8 to 16 as the logic does, with the pump code whose crossover lies nearest 1.9 MHz, and prints the rows below.
 
 ## Parameters
 
@@ -20,7 +20,7 @@ The pump's table holds the charge of the pulses alone. The model adds, at the en
 
 ## Wake
 
-The wake deck starts from standby with every enable low and vctrl held on the filter (DAC enabled, preset closed at the N = 16 code). At 2 ns the bias, regulator, ring, level shifter, sector buffer with its strong leg and the coil switches are enabled together, each from its own kit buffer, as POWER does in resonant mode. At 230 ns the strong leg is turned off as CLOSE does, and the deck runs to 290 ns. The deck holds the sector netlist (grid, coils, local buffers, tap), so vclk and the grid edge move as they would in the loop.
+The wake deck starts from standby with every enable low and vctrl held on the filter (DAC enabled, preset closed at the N = 16 code). At 2 ns the bias, regulator, ring, level shifter, sector buffer with its strong leg and the coil switches are enabled together, each from its own kit buffer, as POWER does in resonant mode. At 330 ns the strong leg is turned off as CLOSE does, and the deck runs to 390 ns. The deck holds the sector netlist (grid, coils, local buffers, tap), so vclk and the grid edge move as they would in the loop.
 
 The start delay is the time from the wake to the first ring edge after which every ring cycle stays within 5 % of the settled frequency. The logic's release of the dividers is placed two synchroniser cycles, the start delay rounded up to a reference edge, and one held cycle after the wake (240 ns at tt). Relock is counted from the wake. From there the model adds vreg's remaining departure from its settled level, read from the wake deck over whole ring periods, to the regulator state. In resonant mode it also adds the change of the ring-to-tap delay that the strong leg's turn-off leaves, relative to its value at the end of the deck.
 

@@ -18,3 +18,7 @@ On the first bank at N = 16 and ss the crossover was 1.92 MHz. There the regulat
 ## Fix
 
 None in the model: the bench prints what the measured blocks give. The margin returns above 55 degrees at ss if the regulator's crossover there reaches about 20 MHz, or if the calibrated crossover is lowered towards 1.8 MHz, which the bandwidth rows allow (1.98 to 2.23 MHz at ss now). The row stays pending until the regulator or the crossover target changes.
+
+## Second attempt
+
+The calibrated crossover target is lowered from 2.1 to 1.9 MHz, in the model's calibration and in the logic's pump-code thresholds (s G = 84.4 in place of 93.3). At 1.9 MHz the regulator pole at 12.3 MHz and the delays cost about 2 degrees less at ss while the filter's zero loses about 1 degree, and the crossover stays inside 1.5 to 3 MHz over the pump code's steps. The result is the model bench's figure in the sign-off run named in the README.
