@@ -141,19 +141,19 @@ A case that fails and cannot be mended at once is listed with its reason in `tes
 
 ## Results
 
-The table gives the codes the logic chose in the cold starts and the crossover of the model's linear loop at those codes and the locked vctrl. It comes from `signoff sim signoff/dorac.toml logic --corner tt`, with the model parameters of each corner measured on the schematics by the model bench. The phase margin at these codes is 59.9 to 64.2 degrees. At ff every band is faster than the target at DAC code 32 for every N, so the search ends one past band 7 and is clamped there.
+The table gives the codes the logic chose in the cold starts and the crossover of the model's linear loop at those codes and the locked vctrl. It comes from `signoff sim signoff/dorac.toml logic --corner tt`, with the model parameters of each corner measured on the schematics by the model bench. The phase margin at these codes is 57.5 to 61.6 degrees.
 
 | N | tt band / code / icp | tt crossover (MHz) | ss band / code / icp | ss crossover (MHz) | ff band / code / icp | ff crossover (MHz) |
 |---|---|---|---|---|---|---|
-| 8 | 7 / 14 / 1 | 2.12 | 7 / 28 / 2 | 1.97 | 7 / 4 / 0 | 2.02 |
-| 9 | 7 / 18 / 1 | 1.98 | 6 / 30 / 2 | 1.95 | 7 / 7 / 0 | 1.81 |
-| 10 | 7 / 22 / 1 | 1.79 | 5 / 32 / 2 | 1.87 | 7 / 10 / 1 | 2.40 |
-| 11 | 7 / 26 / 2 | 2.22 | 4 / 33 / 3 | 2.23 | 7 / 13 / 1 | 2.33 |
-| 12 | 7 / 30 / 2 | 2.04 | 3 / 33 / 3 | 2.20 | 7 / 16 / 1 | 2.15 |
-| 13 | 6 / 31 / 2 | 1.99 | 2 / 33 / 3 | 2.14 | 7 / 18 / 1 | 1.99 |
-| 14 | 5 / 32 / 2 | 1.97 | 1 / 32 / 3 | 2.10 | 7 / 21 / 1 | 1.92 |
-| 15 | 4 / 32 / 2 | 1.95 | 0 / 31 / 3 | 2.05 | 7 / 24 / 2 | 2.36 |
-| 16 | 3 / 31 / 2 | 1.95 | 0 / 35 / 3 | 1.92 | 7 / 27 / 2 | 2.22 |
+| 8 | 6 / 35 / 4 | 1.76 | 3 / 27 / 3 | 1.88 | 7 / 18 / 3 | 2.06 |
+| 9 | 5 / 35 / 4 | 1.81 | 3 / 35 / 3 | 1.68 | 7 / 26 / 4 | 1.90 |
+| 10 | 4 / 33 / 4 | 1.82 | 2 / 29 / 3 | 1.76 | 7 / 34 / 5 | 1.99 |
+| 11 | 3 / 28 / 3 | 1.76 | 2 / 36 / 4 | 1.83 | 6 / 34 / 5 | 1.98 |
+| 12 | 3 / 35 / 4 | 1.77 | 1 / 26 / 3 | 1.70 | 5 / 32 / 5 | 2.00 |
+| 13 | 2 / 27 / 4 | 2.07 | 1 / 32 / 4 | 1.87 | 4 / 28 / 4 | 1.80 |
+| 14 | 2 / 33 / 4 | 1.77 | 1 / 38 / 5 | 1.82 | 4 / 34 / 5 | 1.94 |
+| 15 | 2 / 39 / 5 | 1.92 | 0 / 23 / 4 | 1.66 | 3 / 28 / 4 | 1.80 |
+| 16 | 1 / 27 / 4 | 1.98 | 0 / 29 / 5 | 1.81 | 3 / 33 / 5 | 1.96 |
 
 The relock time below includes the logic's own wake sequence. The plant starts the regulator from zero with its measured time constant, so a slower start from the wake bench would add to it only beyond the 0.6 us that WAKE waits before CLOSE in resonant mode.
 
@@ -161,7 +161,7 @@ The relock time below includes the logic's own wake sequence. The plant starts t
 |---|---|
 | failed cases (39 run) | 0 |
 | outputs unknown after reset | 0 |
-| frequency moved without the reference, 20 to 100 periods after the stop (N = 16, tt) | 1.19 % (limit 2 %) |
-| relock from the wake pulse to the last comparison over 100 ps (N = 16, tt / ss / ff) | 1.33 / 0.93 / 1.33 us |
-| bench CPU time | 124 s |
+| frequency moved without the reference, 20 to 100 periods after the stop (N = 16, tt) | 1.17 % (limit 2 %) |
+| relock from the wake pulse to the last comparison over 100 ps (N = 16, tt / ss / ff) | 0.89 / 0.95 / 0.97 us |
+| bench CPU time | 114 s |
 | failed cases with the band-clamp fault (scratch copy) | 12, among them N = 16 at ss and N = 8 at ff |
