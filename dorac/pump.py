@@ -42,6 +42,7 @@ BAND_SETTLE_S = 5e-9
 READ_S = 7e-9
 VCTRL_RAMP_S = 1e-9
 SURVEY_FASTEST = 1.25
+STAIRCASE_ROUNDS = 3
 
 WIRE_F = 20e-15
 # rshunt gives the floating string of the disabled dac a DC path (1 pA at 1 V), without which the
@@ -554,21 +555,28 @@ def ring_points(sim):
         choices[n] = best
 
     # a grid of levels GAIN_STEP_V apart through the survey levels, so that each point outside them
-    # lies between two simulated levels
+    # lies between two simulated levels; the first guess comes from the survey's straight line, so a
+    # point that the staircase shows to lie beyond it gets one more round of levels
     low, high = SURVEY_VCTRLS
-    wanted = {}
-    for band, vctrl in choices.values():
-        if not low <= vctrl <= high:
+    for _ in range(STAIRCASE_ROUNDS):
+        wanted = {}
+        for n in N_VALUES:
+            band = choices[n][0]
+            vctrl, _, inside = _operating_point(*_band_curve(table, band), n * F_REF_HZ)
+            if inside:
+                continue
             below = math.floor((vctrl - low) / GAIN_STEP_V + 1e-9)
             wanted.setdefault(band, set()).update({below, below + 1})
-    for band, steps in sorted(wanted.items()):
-        vctrls = [round(low + k * GAIN_STEP_V, 4) for k in range(min(steps), max(steps) + 1)]
-        while len(vctrls) > 1 and (band, vctrls[-1]) in table:
-            vctrls.pop()
-        while len(vctrls) > 1 and (band, vctrls[0]) in table:
-            vctrls.pop(0)
-        fastest = SURVEY_FASTEST * max(table[(band, round(high, 4))], max(N_VALUES) * F_REF_HZ)
-        table.update(band_staircase(sim, band, vctrls, fastest))
+        if not wanted:
+            break
+        for band, steps in sorted(wanted.items()):
+            vctrls = [round(low + k * GAIN_STEP_V, 4) for k in range(min(steps), max(steps) + 1)]
+            while len(vctrls) > 1 and (band, vctrls[-1]) in table:
+                vctrls.pop()
+            while len(vctrls) > 1 and (band, vctrls[0]) in table:
+                vctrls.pop(0)
+            fastest = SURVEY_FASTEST * max(table[(band, round(high, 4))], max(N_VALUES) * F_REF_HZ)
+            table.update(band_staircase(sim, band, vctrls, fastest))
 
     points = []
     for n in N_VALUES:

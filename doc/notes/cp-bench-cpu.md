@@ -15,3 +15,7 @@ A mismatch sample serves the spur row alone, so it skips the charge characterist
 ## Status
 
 Open. The next step is to read the ripple at the ends of the window from one lock run each, placed at the balance that the nominal characteristic predicts, and to read the ring gain from the survey alone.
+
+## Mismatch samples that stopped on the ring survey
+
+In the clean-clone CI run on the re-planned ring, mismatch samples 7 and 9 of the pump bench stopped with "n 12: band 3 was not simulated around 1.152 V". The survey reads every band at two levels and the staircase then adds levels around the straight-line guess of each operating point, but the re-planned ring's curve bends, so the point read from the staircase lay beyond its last level. The staircase now adds one more round of levels around each point still outside the simulated ones, up to three rounds, before the bench fails. Both samples then ran to the end with their own headers (seeds 7 and 9).
