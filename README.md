@@ -9,81 +9,129 @@ DORAC is a 400 to 800 MHz supply-regulated ring PLL on SKY130 that generates the
                |  ref_lost                                                 |
                +------ DIVM (/4..8) <- DIV23 (TSPC /2,/3) <- fb tap <------+
  BIAS (constant-gm) feeds CP and REG. VCLKF filters the rail for LS and the SBUF pre-drivers.
+ CTRL (rtl/dorac_ctrl.sv, clocked by ref) sets every code and reads near, ref_lost and the fb count.
 ```
 
-Leaf cells are xschem schematics in `xschem/`. The PLL core (`spice/pll_core.spice`), the sector (`spice/sector.spice`) and the top (`spice/dorac.spice`) are hand-written SPICE above them. The benches and the measurement code are in the Python package `dorac/`, and the loop model is `dorac/model.py`.
+Leaf cells are xschem schematics in `xschem/`. The PLL core (`spice/pll_core.spice`), the sector (`spice/sector.spice`) and the top (`spice/dorac.spice`) are hand-written SPICE above them. The control logic is `rtl/dorac_ctrl.sv`. The benches and the measurement code are in the Python package `dorac/`, and the loop model is `dorac/model.py`.
 
 ## Blocks
 
 | Cell | Function | Ports |
 |---|---|---|
-| `pfd` | tri-state PFD of kit flip-flops, 278 ps reset overlap at tt, `near` window about 157 ps, `ref_lost` stops the pump, `arm` low holds it clear | ref fb arm up upb dn dnb near ref_lost vdd vss |
+| `pfd` | tri-state PFD of kit flip-flops, 278 ps reset overlap at tt, `near` window 120 to 210 ps, `ref_lost` stops the pump, `arm` low holds it clear | ref fb arm up upb dn dnb near ref_lost vdd vss |
 | `cp` | current-steering pump with a unity-gain replica buffer, Icp = 7.5 uA x (2 + code) from VDD/4 across the filter's resistor type | up upb dn dnb icp0..icp3 en ibias vctrl vdd vss |
-| `lpf` | R 4.0 kOhm (res_high_po), C1 114.5 pF and C2 2.0 pF (MIM), preset switches with dummies | vctrl preset dacout vdd vss |
-| `dac` | 6-bit R-2R ladder of 560 Ohm units from 0.42 to 0.76 of the rail, on only while presetting, every node tied to `dacout` through resistors when off | code0..code5 en dacout vdd vss |
+| `lpf` | R 4.0 kOhm (res_high_po, W 1.41 um), C1 114.5 pF and C2 2.0 pF (MIM), preset switches with dummies | vctrl preset dacout vdd vss |
+| `dac` | 6-bit R-2R ladder from 0.42 to 0.76 of the rail, on only while presetting | code0..code5 en dacout vdd vss |
 | `bias` | constant-gm bias with start-up, 10 uA outputs | en ibias_cp ibias_reg ibias_ls vdd vss |
-| `reg` | folded-cascode error amplifier, PMOS pass device, 300 pF on vreg | vin vreg en ibias vdd vss |
-| `ring` | three-stage inverter ring on vreg with a 3-bit MIM band bank per stage (band 0 fastest) | vreg band0 band1 band2 en out vss |
+| `reg` | folded-cascode error amplifier, PMOS pass device, 300 pF on vreg, vreg = 1.2 vctrl through a feedback divider, pull-down path while the ring is stopped | vin vreg en ibias vdd vss |
+| `ring` | three-stage inverter ring on vreg, each stage through a 1.4 kOhm series resistor into a 3-bit binary MIM bank (band 0 fastest) | vreg band0 band1 band2 en out vss |
 | `ls` | AC-coupled level shifter from the vreg swing to vclk | in en out vreg vclk vss |
-| `vclkf` | the rail through 31 Ohm and 1 nF of MOS capacitance (corner 5 MHz) | vdd vclk vss |
-| `sbuf` | tapered pre-drivers on vclk, small stage behind 12.5 Ohm and tri-state strong leg on the rail | in strong en grid vclk vdd vss |
-| `coilsw` | 5000 um lvt NMOS switch at the coil's midrail end, damping resistor, midrail keeper | coil mid on vdd vss |
+| `vclkf` | the rail through 31 Ohm and 3.5 nF of MOS capacitance (corner 1.5 MHz) | vdd vclk vss |
+| `sbuf` | tapered pre-drivers on vclk, small stage and tri-state strong leg on the rail | in strong en grid vclk vdd vss |
+| `coilsw` | lvt NMOS switch at the coil's midrail end and a midrail keeper | coil mid on vdd vss |
 | `div23` | TSPC divide-by-2 that divides by 3 once on swallow | clk swallow rstb out vdd vss |
 | `divm` | down-counter with reload, M = 4 to 8, swallow request for odd N | clk m0 m1 m2 odd rstb fb swallow vdd vss |
 
-Every cell has its own supply pin. PLL power is the current that every cell but the sector buffer draws from the 1.8 V rail, including the regulator's drop. The sector buffer belongs to the clock sector, as in Uniform-phase uniform-amplitude resonant-load global clock distributions (IEEE Journal of Solid-State Circuits, 2005), Section II. Block details are in `doc/oscillator.md` and `doc/sector.md`, and each design failure met so far has a note with its cause and fix in `doc/notes/`.
+The sector netlist (`spice/sector.spice`) also holds the grid, the two coils as pi models, a damping resistor across each coil that a pass gate connects only while the coil switches are open, the fb tap (a kit and2 gated by `en`), and a kit tri-state buffer that holds the grid at ground only when the buffer is stopped and the coil switches are open. Every cell has its own supply pin. PLL power is the current that every cell but the sector buffer draws from the 1.8 V rail, including the regulator's drop. The sector buffer belongs to the clock sector, as in Uniform-phase uniform-amplitude resonant-load global clock distributions (IEEE Journal of Solid-State Circuits, 2005), Section II. Block details are in `doc/oscillator.md`, `doc/sector.md`, `doc/model.md`, `doc/loop.md` and `doc/logic.md`, and each design failure met so far has a note with its cause and fix in `doc/notes/`.
+
+## Control logic
+
+The logic runs on the reference. After reset and `enable` it powers the blocks (POWER), searches the band at DAC mid-code by counting fb against the reference over 256 cycles (BAND, with the end bands clamped), searches the DAC code (DAC), reads the gain over 16 codes and 1024 cycles (GAIN), chooses the pump code for a 1.9 MHz crossover (ICP), releases the dividers on a reference edge with `arm` low (CLOSE) and declares lock after 64 cycles of `near` and an exact count (LOCKED). Loss of lock and a returning reference relock from DAC. STANDBY stops the pump and the sector buffer, opens the coil switches 240 ns later and then turns the regulator and ring off with every code kept, and a wake goes through POWER with the stored codes straight to CLOSE. A mode change from N stops the buffer for 240 ns before any coil switch moves. The sequence, the pump-code table and the timing check are in `doc/logic.md`.
+
+The register port is 8 bits wide and synchronous to the reference (addr[3:0], wdata, we, rdata).
+
+| address | name | fields | reset | access |
+|---|---|---|---|---|
+| 0 | control | 0 enable, 1 standby request, 2 wake request, 3 retry, 4 code override, 5 mode override | 0x00 | read and write; bits 1 to 3 are requests that clear when taken |
+| 1 | N | 4:0 N | 16 | read and write; a value outside 8 to 16 is refused and sets the N error flag |
+| 2 | status | 3:0 state, 4 locked, 5 fail, 6 N error, 7 codes valid | 0x00 | read |
+| 3 | band | 2:0 band | 4 | read and write |
+| 4 | DAC code | 5:0 code | 32 | read and write |
+| 5 | pump code | 3:0 icp | 8 | read and write |
+| 6 | mode | 0 coil_on, 1 strong, 2 resonant when overridden, 3 mode override | 0x00 | read; bit 2 written |
+| 7 | count low | 7:0 of the last window count | 0x00 | read |
+| 8 | count high | 13:8 of the last window count | 0x00 | read |
+| 9 | gain low | 7:0 of the gain count | 0x00 | read |
+| 10 | gain high | 11:8 of the gain count | 0x00 | read |
 
 ## Results
 
-Every figure below comes from the schematics (every block as transistors, with junction areas and estimated wire loads) or from the loop model with parameters measured on those schematics at the same corner. Nothing is extracted from a layout yet. The figures are those of one `signoff run signoff/dorac.toml` at tt (1.80 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C).
+Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/dorac.toml`) on the schematics at tt (1.80 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C), except where a row says otherwise. Nothing is extracted from a layout yet. The source column says whether a figure comes from transistors (schematic, with junction areas and estimated wire loads), from the loop model with parameters measured on those schematics at the same corner, or from the RTL. Where a row is printed for every N, the worst value over N is given.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| range_low (slowest band at vctrl 0.80 V) | 400 MHz or less | 282 | 244 | 355 | ring bench, schematic |
-| range_high (fastest band at vctrl 1.30 V) | 800 MHz or more | 1482 | 1143 | 1920 | ring bench, schematic |
-| band_overlap | 10 % or more | 91.9 | 80.8 | 96.9 | ring bench, schematic |
-| spur, worst N and worst of 10 mismatch samples | -35 dBc or less | -47.9 | | | pump bench (`signoff sim signoff/dorac.toml pump --corner tt --samples 10`, after the fix in `doc/notes/pump-survey-vreg-start.md`), schematic |
-| buffer_current (resonant over bypass at 700 MHz) | 80 % or less | 35.0 | 36.9 | 36.0 | sector bench, schematic |
-| swing_resonant at 700 MHz | 90 % or more | 108.0 | 100.4 | 113.3 | sector bench, schematic |
-| swing_bypass at 700 MHz | 90 % or more | 96.2 | 91.1 | 99.6 | sector bench, schematic |
-| swing_resonant_600 (project row) | 90 % or more | 115.3 | 109.4 | 119.4 | sector bench, schematic |
-| swing_resonant_800 (project row) | 90 % or more | 100.3 | 91.0 | 106.8 | sector bench, schematic |
-| bandwidth, every N from 8 to 16 | 1.5 to 3.0 MHz | 1.95 to 2.36 | 1.88 to 2.28 | 1.81 to 2.40 | model bench, model |
-| phase_margin, every N | 55 deg or more | 62.0 | 59.5 | 61.6 | model bench, model |
-| relock, every N | 2.0 us or less | 1.36 | 1.66 | 1.16 | model bench, model |
-| jitter | 12 ps rms or less | not built | | | |
-| lock_typical (largest PFD error, last 40 reference cycles, tt only) | 100 ps or less | 68.4 | | | loop bench, schematic |
-| lock (every corner) | 100 ps or less | 68.4 | 158.0 | no run (the bench stops after its probe) | loop bench, schematic |
-| model_agreement (on the starting error, not yet a step on the locked loop) | 20 % or less | 23.4 | 9.7 | no run | loop bench, schematic and model |
-| power at 800 MHz, sector excluded | 14 mW or less | 2.42 (21.96 with the sector buffer) | | | loop bench, schematic |
-| deterministic_jitter | 10 ps or less | not built | | | |
+| range_low | 400 or less MHz | 206.7 | 165.8 | 276.6 | ring bench, schematic |
+| range_high | 800 or more MHz | 1326 | 1041 | 1679 | ring bench, schematic |
+| band_overlap | 10 or more % | 40.31 | 38.87 | 38.46 | ring bench, schematic |
+| spur | -35 or less dBc | -52.97 | -50.96 | -56.62 | pump bench, schematic, worst N (tt: worst of nominal and 10 mismatch samples) |
+| buffer_current | 80 or less % | 29.87 | 30.51 | 33.05 | sector bench, schematic, worst of coil Q 10, 11, 12 |
+| buffer_current_stretch (stretch) | 50 or less % | 29.87 | 30.51 | 33.05 | sector bench, schematic (stretch) |
+| swing_resonant | 90 or more % | 107.3 | 99.54 | 112.5 | sector bench, schematic, worst of coil Q 10 to 12 |
+| swing_bypass | 90 or more % | 102 | 96.78 | 103 | sector bench, schematic, worst of coil Q 10 to 12 |
+| bandwidth_low | 1.5 or more MHz | 1.743 | 1.763 | 1.801 | model bench, model, every N |
+| bandwidth_high | 3 or less MHz | 1.976 | 2.017 | 2.058 | model bench, model, every N |
+| phase_margin | 55 or more deg | 60.64 | 56.21 | 59.98 | model bench, model, every N |
+| relock | 2 or less us | 1.204 | 1.601 | 1.024 | model bench, model, every N |
+| relock_stretch (stretch) | 1 or less us | 1.204 | 1.601 | 1.024 | model bench, model (stretch) |
+| jitter | 12 or less ps | 4.158 | 5.466 | 3.58 | model bench, model, estimate |
+| lock_typical | 100 or less ps | 60.28 |  |  | loop bench settling run: oscillator and dividers behavioural, the rest schematic |
+| lock | 100 or less ps | 60.28 | 301.6 | 17.72 | loop bench settling run: oscillator and dividers behavioural, the rest schematic |
+| model_agreement | 20 or less % | 58.85 | 57.18 | 41.63 | loop bench step run, schematic against model |
+| deterministic_jitter | 10 or less ps | 38.06 | 21.97 | 27.41 | loop bench ripple run, schematic |
+| power | 14 or less mW | 2.456 |  |  | loop bench lead run, schematic |
+| logic_bench | 0 or less  | 0 |  |  | logic bench, RTL around the model |
+| logic_reset | 0 or less  | 0 |  |  | logic bench reset test, RTL |
+| setup_slow | 0 or more ns | not built | | | stock flow not run; `make logic-timing` (Yosys and OpenSTA without wires) in doc/logic.md |
+| hold_slow | 0 or more ns | not built | | | stock flow not run; `make logic-timing` (Yosys and OpenSTA without wires) in doc/logic.md |
+| setup_fast | 0 or more ns | not built | | | stock flow not run; `make logic-timing` (Yosys and OpenSTA without wires) in doc/logic.md |
+| hold_fast | 0 or more ns | not built | | | stock flow not run; `make logic-timing` (Yosys and OpenSTA without wires) in doc/logic.md |
+| routing | 0 or less  | not built | | | stock flow not run; `make logic-timing` (Yosys and OpenSTA without wires) in doc/logic.md |
+| loop_count | 0 to 0  | 0 | 0 | 0 | loop bench step run, schematic (project row) |
+| loop_correction | 1 or more  | 1 | 1 | 1 | loop bench step run, schematic (project row) |
+| swing_resonant_600 | 90 or more % | 114.3 | 108.7 | 118.5 | sector bench, schematic (project row) |
+| swing_resonant_800 | 90 or more % | 99.69 | 90.41 | 106.2 | sector bench, schematic (project row) |
+| static_offset | -10 to 10 ps | 7.796 | -12.34 | 25.59 | pump bench, schematic (project row) |
+| sector_edge_shift | 5.5 or less ps | 3.529 | 4.765 | 2.309 | sector bench, schematic (project row) |
+| sector_edge_shift_drivers | 1.5 or less ps | 1.038 | 1.179 | 0.8522 | sector bench, schematic (project row) |
+| sector_edge_drift | 0.1 or less ps/ns | 0.00685 | 0.04209 | 0.0008272 | sector bench, schematic (project row) |
+| vclk_drop_bypass | 200 or less mV | 112.1 | 125.2 | 99.97 | sector bench, schematic (project row) |
+| tap_quiet_stopped | 0 to 0  | 0 | 0 | 0 | sector bench, schematic (project row) |
+| grid_held_standby | 0.1 or less V | 0.0002733 | 0.01408 | 7.426e-06 | sector bench, schematic (project row) |
+| coil_current_open | 1 or less mA | 0.2314 | 0.1337 | 0.3697 | sector bench, schematic (project row) |
+| ref_lost_delay | 0 to 20000 ps | 640.4 | 865.6 | 500.7 | dividers bench, schematic (project row) |
+| ref_lost_up_level | -10 to 10 % | 3.224e-06 | 5.094e-06 | 3.772e-06 | dividers bench, schematic (project row) |
+| ref_lost_dn_level | -10 to 10 % | 5.293e-05 | 6.317e-05 | 5.474e-05 | dividers bench, schematic (project row) |
+| divider_count | 0 to 0  | 0 | 0 | 0 | dividers bench, schematic (project row) |
+| divider_speed_margin | 0 or more MHz | 386.7 | 297.6 | 503 | dividers bench, schematic (project row) |
+| band_overlap_max | 50 or less % | 65.5 | 64.42 | 62.36 | ring bench, schematic (project row) |
+| kvco_norm | 1.5 or less 1/V | 1.428 | 1.206 | 1.481 | ring bench, schematic (project row) |
+| relock_stale | 2 or less us | 1.94 | 3.102 | 1.884 | model bench, model (project row) |
 
-The stretch rows are printed and gate nothing: the resonant buffer current is 35.0 to 36.9 % of bypass (stretch 50 %, met), and the worst relock of each corner is 1.16 to 1.66 us (stretch 1 us, missed).
+In that run mismatch samples 7 and 9 of the pump bench stopped in the bench's ring survey ("band 3 was not simulated around 1.152 V"), so the spur at tt is the worst of the nominal run and the other eight samples. The survey was mended after the run (doc/notes/cp-bench-cpu.md), and samples 7 and 9 were then rerun outside sign-off with the run's own headers (seeds 7 and 9): their worst spur is -55.5 dBc and -56.6 dBc. The loop bench's settling run has a behavioural oscillator and dividers, so its figures (lock, lock_typical) are transistors only for the PFD, pump, filter, DAC, bias and regulator. The step and ripple runs and the power are whole transistor decks. PLL power at tt is 2.46 mW, and 21.0 mW with the sector buffer (`power_with_sector_buffer_mw`).
 
-Every signed bench simulates the transistor netlists that xschem writes from the schematics, through `$SIGNOFF_NETLIST`. No behavioural block stands in any signed bench. The only ideal element is the coil, a pi model of 14.6 nH with a Q of 11 at 600 MHz (`spice/sector.spice`), and the benches drive clocks and codes through kit cells.
+The whole transistor loop (every block as transistors, from preset codes with a 2 ns phase error, 100 reference cycles at N = 16) is kept as `make loop-whole`, which CI does not run. Its recorded result is from the design before this revision of the ring, regulator, pump and sector: 68.4 ps largest phase error over the last 40 cycles at tt, in 3672 CPU-seconds. It has not been rerun on the present design.
 
-| Cell | Benches that simulate its transistors |
-|---|---|
-| `pfd` | pump, dividers, model, loop |
-| `cp`, `lpf`, `dac` | pump, model, loop |
-| `bias`, `reg`, `ring` | ring, pump, model, loop |
-| `ls`, `vclkf` | ring, pump, sector, model, loop |
-| `sbuf`, `coilsw` | sector, loop |
-| `div23`, `divm` | dividers, loop |
+Rows that are not met stand in `signoff/pending` with their best figure, cause and the notes that record the attempts.
 
-The whole transistor loop runs at N = 16 in resonant mode from the codes that the loop model chooses on the measured blocks (band 3, DAC code 31, pump code 2 at tt; band 0, DAC code 35, pump code 3 at ss), with the reference placed 2 ns ahead of the first fb edge after the dividers are released, for 100 reference cycles. At tt the phase error fell from 1946 ps to below 100 ps in 18 reference cycles and held between -59 and -71 ps from cycle 40 to cycle 100, so the row `lock_typical` is met with 68.4 ps. At ss it fell through zero at cycle 10, undershot to -255 ps and crept back only to -110 ps by cycle 100 (158.0 ps over the last 40 cycles), so the row `lock` stands pending for ss (`doc/notes/loop-ss-slow-tail.md`). At ff the deck needs 34.6 Newton iterations for each time point where tt needs 4.6 (sign-off run, probe figure `probe_iterations_per_point`), which would put the run near 12 hours of CPU, so the bench stops after a 10 ns probe and `lock` stands pending for ff too (`doc/notes/loop-ff-operating-point.md`). The run at tt took 3672 s of CPU in all (block measurements, 27 C seed, probe, release run and the 2.1 us loop), and the one at ss 3108 s.
+## CI time
+
+The clean-clone run of `.ci/run` named above ran on an 8-core machine. Its benches took 258 CPU-minutes by their own `cpu_s` figures: loop 134 (2594, 2318 and 3137 s at tt, ss and ff), pump 53 (nominal corners and ten mismatch samples at tt), model 31, ring 21, sector 10, dividers 7 and logic 2. The benches were done 71 minutes after the run started, and the planted faults then rerun the model bench at three corners and the logic bench once, about 33 CPU-minutes more by the same figures. This is over the 30 CPU-minutes a bench may take at a corner (the loop bench) and over the 180 CPU-minutes that a 2-core machine can finish within CI's 120 minutes, which `signoff/pending` records as `ci_time`.
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this design flow, on the PATH, with ngspice 45, xschem and the sky130A PDK under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command of this design flow, on the PATH, with ngspice 45, xschem, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make loop` | sets up the Python environment, netlists the schematics and runs the whole transistor loop at tt (`signoff sim signoff/dorac.toml loop --corner tt`) |
-| `make test` | sets up the same, runs the pytest cases of the measurement code and the model, then `signoff run` on every configuration in `signoff/` |
+| `make test` | sets up the Python environment, netlists the schematics, runs the pytest cases of the measurement code, the model and the logic bench's plant, then `signoff run` on every configuration in `signoff/` (this is what CI runs) |
+| `make loop` | runs the loop bench at tt (`signoff sim signoff/dorac.toml loop --corner tt`) |
+| `make loop-whole` | runs the whole transistor loop at tt, about an hour of CPU |
+| `make logic` | runs the logic bench (cocotb and Icarus around the loop model) outside sign-off |
+| `make logic-params` | runs the model bench at tt, ss and ff and writes `tests/cases/loop_parameters_*.json`, the logic bench's model parameters |
+| `make logic-timing` | synthesises the logic with Yosys and times it in OpenSTA without wires, ahead of the stock flow |
 
-`signoff sim signoff/dorac.toml BENCH --corner CORNER` runs one bench at one corner. The benches are `ring`, `pump`, `sector`, `dividers`, `model` and `loop`. `dev/loop_dev.py` runs the whole loop outside sign-off with chosen blocks taken from the behavioural stand-ins in `dev/behavioural.spice`.
+`signoff sim signoff/dorac.toml BENCH --corner CORNER` runs one bench at one corner. The benches are `ring`, `pump`, `sector`, `dividers`, `model`, `loop` and `logic`. `dev/loop_dev.py` runs the whole loop outside sign-off with chosen blocks taken from the behavioural stand-ins in `dev/behavioural.spice`.
 
 ## Not yet built
 
-The control logic (`rtl/dorac_ctrl.sv`), its cocotb bench and its OpenROAD flow, the noise estimate, the drawn ring, the planted faults and the datasheet are not built yet. They stand in `signoff/pending` with every row that is not met.
+The logic's OpenROAD flow, the drawn ring and its configuration of kind analog, the band-weight and layout faults, the characterisation of both modes and the datasheet are not built yet. They stand in `signoff/pending` with every row that is not met.
