@@ -66,7 +66,7 @@ The stored DAC code is kept through standby. The N = 16 band is tuned at 1.71 V 
 | relock_stale at N = 16 | 2 us or less | 1.86 | 3.02 | 1.82 | model bench, model |
 | CPU of the bench | 480 s | 509 | 483 | 739 | model bench |
 
-The three runs were made on the re-planned band bank before the last change to `vclkf` and the sector netlist, which they do not include. The jitter shares at tt are ring 2.26 ps, regulator 2.62 ps, filter 1.65 ps, bias 0.79 ps, pump 0.66 ps and dividers 0.11 ps (rms, each alone).
+The three runs were made on the re-planned band bank before the last change to `vclkf` and the sector netlist, the single-device bias start-up, the longer wake deck and the 1.9 MHz crossover target, which they do not include. The README gives the rows from the later clean-clone sign-off run on the present design (phase margin 60.6, 56.2 and 60.0 degrees, relock_stale 1.94, 3.10 and 1.88 us at tt, ss and ff). The jitter shares at tt are ring 2.26 ps, regulator 2.62 ps, filter 1.65 ps, bias 0.79 ps, pump 0.66 ps and dividers 0.11 ps (rms, each alone).
 
 The closed-loop -3 dB bandwidth and the peaking for every N are printed as `closed_loop_bw_nN_mhz` and `peaking_nN_db`. At tt they are as follows (model bench at tt, model).
 
