@@ -11,3 +11,7 @@ With 55 Ω the zero lies near 25 MHz, so below it the filter is the 117 pF of C1
 ## Status
 
 The fault's entry names the row that the exchange moves, `phase_margin`. The model bench exits on the failed relock before any row is judged, which signoff does not count as a catch, so the fault stays pending until the model bench prints its rows for a loop that does not relock.
+
+## Model bench exit under the fault
+
+In the clean-clone CI run the fault's model bench printed phase margins of -6.9 to -8.4 degrees at tt and ss but then exited on the stale-code relock ("no relock woken cold with the stale DAC code 39"), so signoff counted a crash and no catch. A wake that never relocks now prints the simulated span of 400 reference cycles as a lower bound for `relock_stale_us`, as the relock row already did, and the bench exits normally. This was checked by the pytest cases only; the fault itself was not rerun after the change.
