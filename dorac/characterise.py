@@ -4,7 +4,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from dorac import model
+from dorac import model, parameters_file
 from dorac.spice import SimulationError, print_figures, read_table
 
 F_REF_HZ = 50e6
@@ -469,7 +469,7 @@ def measure(sim):
     from dorac import noise
 
     p, currents = parameters(sim)
-    __import__("dorac.parameters_file").parameters_file.write(p, sim.path("loop_parameters.json"), corner=sim.corner.name)
+    parameters_file.write(p, sim.path("loop_parameters.json"), corner=sim.corner.name)
     measured = _measured[str(sim.folder)]
     figures = block_figures(p, currents) + wake_figures(measured)
     failed = []
