@@ -197,7 +197,7 @@ def charge_characteristic(sim):
     return tuple(map(float, offsets)), tuple(map(float, charge)), float(result["leakage_a"]), code
 
 
-def parameters(sim):
+def parameters(sim, wake_deck=True):
     from dorac import noise, pump, wake
 
     start = sim.cpu_seconds
@@ -236,18 +236,17 @@ def parameters(sim):
     _, chosen = choose(p, WAKE_N, currents)
     regulator_result = noise.regulator(sim, chosen["band"], chosen["vctrl_v"])
     regulated = sim.cpu_seconds
-    woke = wake.measure(sim, chosen["band"], chosen["dac_code"])
     p = replace(
         p,
         regulator_gain_v_per_v=regulator_result["follower_gain"],
         regulator_tau_s=1 / (2 * math.pi * regulator_result["crossover_hz"]),
-        latency_s=woke["latency_s"],
-        wake_delay_s=woke["start_delay_s"],
-        wake_vreg_time_s=tuple(map(float, woke["vreg_time_s"])),
-        wake_vreg_excess_v=tuple(map(float, woke["vreg_excess_v"])),
-        close_shift_time_s=tuple(map(float, woke["shift_time_s"])),
-        close_shift_s=tuple(map(float, woke["shift_s"])),
     )
+
+    # the loop bench measures its own latency in lock and never wakes the loop
+    woke = None
+    if wake_deck:
+        woke = wake.measure(sim, chosen["band"], chosen["dac_code"])
+        p = _woken(p, woke)
     _measured[str(sim.folder)] = {
         "regulator": regulator_result, "wake": woke, "characteristic": characteristic is not None,
         "cpu": {"blocks": blocks - start, "tuning": tuned - blocks, "pump_charge": charged - tuned,
@@ -255,6 +254,18 @@ def parameters(sim):
                 "wake": sim.cpu_seconds - regulated},
     }
     return p, currents
+
+
+def _woken(p, woke):
+    return replace(
+        p,
+        latency_s=woke["latency_s"],
+        wake_delay_s=woke["start_delay_s"],
+        wake_vreg_time_s=tuple(map(float, woke["vreg_time_s"])),
+        wake_vreg_excess_v=tuple(map(float, woke["vreg_excess_v"])),
+        close_shift_time_s=tuple(map(float, woke["shift_time_s"])),
+        close_shift_s=tuple(map(float, woke["shift_s"])),
+    )
 
 
 # presets and figures for one N

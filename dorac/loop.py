@@ -1,6 +1,7 @@
 import math
 import os
 import re
+from dataclasses import replace
 
 import numpy as np
 
@@ -35,7 +36,7 @@ FIT_TABLE_POINTS = 13
 # lock start on transistors
 LOCK_RING_START_S = 0.5e-9
 LOCK_RELEASE_S = 10e-9
-LEAD_S = 150e-9
+LEAD_S = 60e-9
 LEAD_STEPS = 25
 RESTART_S = 3e-9
 STEP_S = 300e-12
@@ -59,6 +60,7 @@ ITERATIONS_PER_POINT = 15
 PLL_SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias", "reg", "vclkf", "div23", "divm", "tap")
 SECTOR_BUFFER_SUPPLIES = ("sbuf", "sbuf_vclkf")
 SECTOR_SUPPLIES = ("coilsw", "local")
+STRONG_DRIVEN = ("coil_on",)
 SUPPLIES = PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES + SECTOR_SUPPLIES
 SETTLING_SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias", "reg", "divm")
 
@@ -90,6 +92,11 @@ def logic_sources(vdd, levels, edges):
         lines.append(f"vs_tie{level} s_tie{level} 0 {level * vdd:.4f}")
         lines.append(f"xb_tie{level} s_tie{level} 0 0 logic logic tie{level} sky130_fd_sc_hd__buf_2")
     nodes = {name: f"tie{level}" for name, level in levels.items()}
+
+    # The grid kicks coil_on through the damping and coil switch gates. On the shared tie this lifted
+    # the band bits to about 1.95 V and drew the ring up 3 % over 150 ns, and a buf_2 of its own still
+    # let coil_on reach 2.3 V, so coil_on has an 8x buffer of its own.
+    edges = {**{name: (levels[name], None) for name in STRONG_DRIVEN if name in levels}, **edges}
     for name, (start, switch_time) in edges.items():
         end = 1 - start
         if switch_time is None:
@@ -97,7 +104,8 @@ def logic_sources(vdd, levels, edges):
         else:
             lines.append(f"vs_{name} s_{name} 0 pwl(0 {start * vdd:.4f} {switch_time:.4e} {start * vdd:.4f} "
                          f"{switch_time + EDGE_S:.4e} {end * vdd:.4f})")
-        lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} sky130_fd_sc_hd__buf_2")
+        cell = "sky130_fd_sc_hd__buf_8" if name in STRONG_DRIVEN else "sky130_fd_sc_hd__buf_2"
+        lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} {cell}")
         nodes[name] = name
     return "\n".join(lines), nodes
 
@@ -565,20 +573,24 @@ def stepped(sim, presets, p, state, locked):
         "step_final_error_ps": errors[-1] * 1e12,
         "model_final_error_ps": predicted[-1] * 1e12,
         "model_start_vctrl_v": vctrl_model,
-    }
+    }, {"first_fb_s": float(fb_edges[0]), "ref_delay_s": float(ref_edges[0] - first_ref)}
 
 
-def rippled(sim, presets, state, locked):
+def rippled(sim, presets, state, locked, restart):
     """grid time error under the rail ripple, after a ripple-free reference cycle that shows the restart settled"""
     vdd = sim.corner.vdd
-    first_ref = locked["next_fb_s"]
+
+    # Up to the first reference edge the restart is the step run's, so the reference is placed on the fb
+    # edge that the step run showed, less the reference inverter's delay. A reference placed on the lead's
+    # prediction met fb some 250 ps late, and the loop then pulled in through the ripple window.
+    first_ref = restart["first_fb_s"] - restart["ref_delay_s"]
     quiet = (first_ref + 1e-9, first_ref + 1e-9 + T_REF_S)
     ripple_at = quiet[1] + 1e-9
     judged = (ripple_at + RIPPLE_SKIPPED / RIPPLE_HZ, ripple_at + (RIPPLE_SKIPPED + RIPPLE_PERIODS) / RIPPLE_HZ)
     stop = judged[1] + 0.5e-9
     saved = ("v(ref)", "v(fb)", "v(grid)", "v(rail)", "v(vreg)")
     waves = run_lock(sim, "lock_ripple", presets, "restart", state, stop, JITTER_STEPS, saved,
-                     first_ref_s=first_ref, arm_at_s=first_ref - T_REF_S / 2, ripple_at_s=ripple_at)
+                     first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2, ripple_at_s=ripple_at)
     t = waves["time"]
     inside = (t >= judged[0]) & (t <= judged[1])
     ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
@@ -598,7 +610,7 @@ def measure(sim):
     if os.environ.get(WHOLE_RUN):
         return whole_loop(sim)
 
-    parameters, currents = characterise.parameters(sim)
+    parameters, currents = characterise.parameters(sim, wake_deck=False)
     p, presets = characterise.choose(parameters, N, currents)
     blocks_cpu = sim.cpu_seconds
 
@@ -609,12 +621,14 @@ def measure(sim):
     state, locked = lead(sim, presets, locked_start(sim, presets, fit), fit)
     lead_cpu = sim.cpu_seconds - before
 
+    # the model steps with the latency that the lead measured in lock
+    p = replace(p, latency_s=locked["latency_s"])
     before = sim.cpu_seconds
-    step_figures = stepped(sim, presets, p, state, locked)
+    step_figures, restart = stepped(sim, presets, p, state, locked)
     step_cpu = sim.cpu_seconds - before
 
     before = sim.cpu_seconds
-    ripple_figures = rippled(sim, presets, state, locked)
+    ripple_figures = rippled(sim, presets, state, locked, restart)
     ripple_cpu = sim.cpu_seconds - before
 
     before = sim.cpu_seconds

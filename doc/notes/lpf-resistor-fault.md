@@ -1,4 +1,4 @@
-# Filter resistor fault leaves the crossover inside its window
+# Filter resistor fault: which row catches it
 
 ## Seen
 
@@ -15,3 +15,7 @@ The fault's entry names the row that the exchange moves, `phase_margin`. The mod
 ## Model bench exit under the fault
 
 In the clean-clone CI run the fault's model bench printed phase margins of -6.9 to -8.4 degrees at tt and ss but then exited on the stale-code relock ("no relock woken cold with the stale DAC code 39"), so signoff counted a crash and no catch. A wake that never relocks now prints the simulated span of 400 reference cycles as a lower bound for `relock_stale_us`, as the relock row already did, and the bench exits normally. This was checked by the pytest cases only; the fault itself was not rerun after the change.
+
+## With the calibrated crossover at 1.9 MHz
+
+After the calibrated crossover target was lowered to 1.9 MHz and the stale-code wake stopped ending the bench, the patched copy ran the model bench to its end at tt (`signoff sim signoff/dorac.toml model --corner tt`, schematic). The highest pump code can no longer lift the crossover into the window, so the bandwidth row now moves: `bandwidth_low` read 1.385 MHz at N = 16 and at most 1.499 MHz at N = 8 against 1.5 MHz, while the phase margin fell to between -7.1 and -6.6 deg and the relock rows printed their 400-cycle lower bound of 8 us. The fault's entry now names `bandwidth_low`. The patched copy was run at tt only.
