@@ -18,12 +18,13 @@ EDGE_S = 50e-12
 # make loop-whole sets this to run the whole transistor loop from presets in place of the three runs
 WHOLE_RUN = "DORAC_LOOP_WHOLE"
 
-# settling run and the whole run: preset codes, 2 ns of phase error, 100 reference cycles
+# settling run and the whole run: preset codes, 2 ns of phase error
 PHASE_ERROR_S = 2e-9
 RELEASE_S = 60e-9
 RING_START_S = 5e-9
 DAC_OFF_DELAY_S = 20e-9
 CYCLES = 100
+SETTLING_CYCLES = 150
 LAST = 40
 SETTLING_STEP_S = 500e-12
 
@@ -37,7 +38,7 @@ FIT_TABLE_POINTS = 13
 LOCK_RING_START_S = 0.5e-9
 LOCK_RELEASE_S = 10e-9
 LEAD_S = 60e-9
-LEAD_STEPS = 25
+LEAD_STEPS = 50
 RESTART_S = 3e-9
 STEP_S = 300e-12
 STEP_CYCLES = 10
@@ -50,6 +51,8 @@ RIPPLE_SKIPPED = 1
 SOURCE_OHM = 0.1
 LOCK_STEPS = 50
 JITTER_STEPS = 200
+DISPERSION_PROBE_S = 18e-9
+DISPERSION_SETTLE_S = 3e-9
 
 # whole run: a transient stops after POINT_LIMIT times the time points its largest steps would take
 # (the runs that ended took 1.01 to 1.07 times), and after a PROBE_S probe above ITERATIONS_PER_POINT
@@ -282,7 +285,7 @@ def run_settling(sim, name, presets, fit, delay_s, stop_s, first_ref_s=None):
 
 
 def settling(sim, presets, fit, latency_s):
-    """largest PFD phase error over the last LAST of CYCLES reference cycles, from presets"""
+    """largest PFD phase error over the last LAST of SETTLING_CYCLES reference cycles, from presets"""
     vdd = sim.corner.vdd
     threshold = vdd / 2
 
@@ -304,16 +307,16 @@ def settling(sim, presets, fit, latency_s):
                               f"{buffer_delay * 1e12:.0f} ps")
     first_ref = fb[0] + (latency_s - delay - buffer_delay) - PHASE_ERROR_S
 
-    stop = first_ref + (CYCLES - 0.5) * T_REF_S
+    stop = first_ref + (SETTLING_CYCLES - 0.5) * T_REF_S
     waves = run_settling(sim, "settling", presets, fit, delay, stop, first_ref)
     t = waves["time"]
     ref_edges = crossings(t, waves["v(ref)"], threshold)
     fb_edges = crossings(t, waves["v(fb)"], threshold)
     fb_edges = fb_edges[fb_edges > RELEASE_S]
     errors = phase_errors(ref_edges, fb_edges)
-    if len(ref_edges) != CYCLES:
-        raise SimulationError(f"{len(ref_edges)} reference edges in the settling run, {CYCLES} expected")
-    window = t > ref_edges[CYCLES - LAST]
+    if len(ref_edges) != SETTLING_CYCLES:
+        raise SimulationError(f"{len(ref_edges)} reference edges in the settling run, {SETTLING_CYCLES} expected")
+    window = t > ref_edges[SETTLING_CYCLES - LAST]
     return {
         "lock_error_ps": settled_error(ref_edges, fb_edges, LAST) * 1e12,
         "settling_initial_error_ps": errors[0] * 1e12,
@@ -509,6 +512,7 @@ def lead(sim, presets, initial, fit):
     for node in ("vctrl", FILTER_NODE, "vreg"):
         state[node] += correction
     return state, {
+        "gain_hz_per_v": gain,
         "next_fb_s": float(usable[-1] - values["time"] + N / grid_hz),
         "grid_hz": grid_hz,
         "vctrl_correction_v": correction,
@@ -573,17 +577,31 @@ def stepped(sim, presets, p, state, locked):
         "step_final_error_ps": errors[-1] * 1e12,
         "model_final_error_ps": predicted[-1] * 1e12,
         "model_start_vctrl_v": vctrl_model,
-    }, {"first_fb_s": float(fb_edges[0]), "ref_delay_s": float(ref_edges[0] - first_ref)}
+    }, {"ref_delay_s": float(ref_edges[0] - first_ref)}
 
 
 def rippled(sim, presets, state, locked, restart):
     """grid time error under the rail ripple, after a ripple-free reference cycle that shows the restart settled"""
     vdd = sim.corner.vdd
 
-    # Up to the first reference edge the restart is the step run's, so the reference is placed on the fb
-    # edge that the step run showed, less the reference inverter's delay. A reference placed on the lead's
-    # prediction met fb some 250 ps late, and the loop then pulled in through the ripple window.
-    first_ref = restart["first_fb_s"] - restart["ref_delay_s"]
+    # At 200 steps a grid cycle the ring runs about 0.15 % faster than at the lead's 50 (trapezoidal
+    # dispersion), and the loop pulled that in through the ripple window. A probe at 200 steps with the
+    # PFD held clear measures it, and vctrl is moved by the error over the fitted gain. The reference is
+    # placed on the probe's first fb edge, less the reference inverter's delay from the step run.
+    probe = run_lock(sim, "lock_ripple_probe", presets, "restart", state, DISPERSION_PROBE_S, JITTER_STEPS,
+                     ("v(fb)", "v(vreg)", "v(xdut.xcore.ring_out)"))
+    t = probe["time"]
+    ring_edges = crossings(t, probe["v(xdut.xcore.ring_out)"], probe["v(vreg)"] / 2)
+    ring_edges = ring_edges[ring_edges > DISPERSION_SETTLE_S]
+    fb = crossings(t, probe["v(fb)"], vdd / 2)
+    if len(ring_edges) < 4 or len(fb) == 0:
+        raise SimulationError("too few ring edges or no fb edge in the ripple run's probe")
+    probe_hz = float((len(ring_edges) - 1) / (ring_edges[-1] - ring_edges[0]))
+    correction = (N * F_REF_HZ - probe_hz) / locked["gain_hz_per_v"]
+    state = dict(state)
+    for node in ("vctrl", FILTER_NODE, "vreg"):
+        state[node] += correction
+    first_ref = float(fb[0]) - restart["ref_delay_s"]
     quiet = (first_ref + 1e-9, first_ref + 1e-9 + T_REF_S)
     ripple_at = quiet[1] + 1e-9
     judged = (ripple_at + RIPPLE_SKIPPED / RIPPLE_HZ, ripple_at + (RIPPLE_SKIPPED + RIPPLE_PERIODS) / RIPPLE_HZ)
@@ -603,6 +621,7 @@ def rippled(sim, presets, state, locked, restart):
         "ripple_free_drift_ps": ripple_jitter(t, waves["v(grid)"], waves["v(rail)"], *quiet) * 1e12,
         "rail_ripple_pp_mv": float(np.ptp(waves["v(rail)"][inside])) * 1e3,
         "ripple_run_error_ps": float(np.max(np.abs(errors))) * 1e12,
+        "ripple_probe_error_ppm": (probe_hz / (N * F_REF_HZ) - 1) * 1e6,
     }
 
 
