@@ -6,7 +6,7 @@ The loop bench judges the closed loop at N = 16 in resonant mode (800 MHz) at ea
 
 ## Block fits
 
-The bench first measures the blocks as the model bench does (filter, pump currents, DAC levels, regulator, PFD reset and the tuning of every band) and lets the model choose the band, DAC code and pump code. A rising vctrl staircase of five levels, 60 mV apart around the model's locking vctrl, is then run on the ring bench's chain in the chosen band. It gives the grid frequency, vreg and the ring's mean current from vreg at each level. The frequency is fitted by a quadratic in vreg, and the bench fails when the fit departs from a measured point by more than 1 %. The locking vctrl and vreg come from the same staircase.
+The bench first measures the blocks as the model bench does (filter, pump currents, DAC levels, pump charge against phase offset, regulator, PFD reset and the tuning of every band) and lets the model choose the band, DAC code and pump code. The model bench's wake deck is left out, because the locked runs take their latency from the lead. A rising vctrl staircase of five levels, 60 mV apart around the model's locking vctrl, is then run on the ring bench's chain in the chosen band. It gives the grid frequency, vreg and the ring's mean current from vreg at each level. The frequency is fitted by a quadratic in vreg, and the bench fails when the fit departs from a measured point by more than 1 %. The locking vctrl and vreg come from the same staircase.
 
 The latency from a ring edge to fb is measured on transistors in the lead run of the locked start (below), as the ring-to-tap delay plus the tap-to-fb delay.
 
@@ -22,11 +22,11 @@ The PFD, pump, filter, DAC, bias and regulator are transistors (`spice/pll_settl
 | fb output | a bridge with 50 ps edges into a kit `buf_2` on the divider supply |
 | ring load | a current drawn from vreg, piecewise linear through the measured points |
 
-No node runs at the grid frequency, so the largest time step is 500 ps. The filter is preset until 60 ns and the DAC is switched off 20 ns later. A release run without a reference finds the first fb edge, and the reference then leads it by 2 ns. The run lasts 100 reference cycles, and `lock_error_ps` is the largest PFD phase error over the last 40. The run starts from its operating point at the corner, bounded at 1 us of pseudo-transient, and from the 27 C solution with `uic` where that fails.
+No node runs at the grid frequency, so the largest time step is 500 ps. The filter is preset until 60 ns and the DAC is switched off 20 ns later. A release run without a reference finds the first fb edge, and the reference then leads it by 2 ns. The run lasts 150 reference cycles, and `lock_error_ps` is the largest PFD phase error over the last 40. The longest tail comes from a preset that lies half a DAC step from the lock point, which decays with the filter zero's time constant of about 23 reference cycles. The run starts from its operating point at the corner, bounded at 1 us of pseudo-transient, and from the 27 C solution with `uic` where that fails.
 
 ## Ten cycles from lock
 
-The whole transistor deck (`dorac`) is solved at 27 C with the corner's models and supply, the preset released and vctrl held at the locked level, and vreg is then set to the fitted locked level. A lead run starts from that solution with `uic` at the corner's temperature, starts the ring and releases the dividers with the PFD held clear, and runs 150 ns with a largest step of 50 ps. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl, the C1 node and vreg are first moved by the lead's frequency error over the fitted gain. The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
+The whole transistor deck (`dorac`) is solved at 27 C with the corner's models and supply, the preset released and vctrl held at the locked level, and vreg is then set to the fitted locked level. A lead run starts from that solution with `uic` at the corner's temperature, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl, the C1 node and vreg are first moved by the lead's frequency error over the fitted gain. The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
 
 Phase errors are paired by reference-edge index. A reference edge with no fb edge within half a reference period fails the run, so a slipped cycle cannot shift the sequence.
 
@@ -39,7 +39,7 @@ Phase errors are paired by reference-edge index. A reference edge with no fb edg
 
 ## Power
 
-Power is read in the lead, over its last reference cycle. The loop is in lock there and the PFD is held clear, so the pump draws only its standing current, as it does in lock between small corrections. The lead runs at 25 steps a grid cycle, which is enough for a mean current. The 1.8 V rail is fed through 0.1 Ω in the lead and in both restarted runs.
+Power is read in the lead, over its last reference cycle. The loop is in lock there and the PFD is held clear, so the pump draws only its standing current, as it does in lock between small corrections. The lead runs at 50 steps a grid cycle, the step run's own step, because the trapezoidal integration slows the simulated ring by about 0.4 % at 25 steps and 0.15 % at 50 against 200. The 1.8 V rail is fed through 0.1 Ω in the lead and in both restarted runs.
 
 | Figure | Meaning |
 |---|---|
@@ -48,7 +48,7 @@ Power is read in the lead, over its last reference cycle. The loop is in lock th
 
 ## Ripple run
 
-The ripple run restarts from the same point as the step run with no step, and the reference rises on the fb edge one fb period after the restart. The PFD therefore first compares edges some 20 ns after the restart, once the disturbance of the `uic` start has passed. One reference cycle, starting 1 ns after the first reference edge, is left without ripple. The grid edges of that cycle show whether the loop is still pulling in. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, 1 ns after that cycle. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
+The ripple run restarts from the same point as the step run with no step. An 18 ns probe at 200 steps a grid cycle, restarted from that point with the PFD held clear, first measures the grid frequency at the ripple run's step, and vctrl, the C1 node and vreg are moved by its error over the fitted gain (`ripple_probe_error_ppm`). The reference then rises on the probe's first fb edge, less the reference inverter's delay measured in the step run, so that the PFD starts near its settled phase. One reference cycle, starting 1 ns after the first reference edge, is left without ripple. The grid edges of that cycle show whether the loop is still pulling in. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, 1 ns after that cycle. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
 
 | Figure | Meaning |
 |---|---|
@@ -59,21 +59,24 @@ The ripple run restarts from the same point as the step run with no step, and th
 
 ## Results
 
-The table gives the sign-off runs of the bench (`signoff sim signoff/dorac.toml loop --corner X`) on the tree with the model bench's repaired measurements, before the pump, DAC, bias, filter and regulator schematic changes merged after it. Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs. CPU is the user time of the whole bench while the machine was loaded.
+The table gives the bench's own runs (`signoff sim signoff/dorac.toml loop --corner X`, the three corners at once on a machine running four to six jobs). Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs. The README's table comes from the clean-clone sign-off run instead.
 
-| Figure | tt | ss |
-|---|---|---|
-| `lock_error_ps` | 85.9 | 220.3 |
-| `model_error_pct` | 49.5 | 37.1 |
-| `step_ps` | 502.6 | 524.3 |
-| `count_error` | 0 | 0 |
-| `correction_sign` | 1 | 1 |
-| `dj_pp_ps` | 34.0 | 36.9 |
-| `ripple_free_drift_ps` | 11.7 | 10.6 |
-| `power_mw` | 2.33 | 2.15 |
-| CPU of the bench (s) | 2369 | 2174 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `lock_error_ps` | 32.7 | 87.0 | 2.1 |
+| `model_error_pct` | 10.2 | 44.0 | 26.7 |
+| `step_ps` | 377.6 | 330.3 | 385.4 |
+| `step_final_error_ps` (model) | 3.3 (37.5) | 103.5 (3.0) | -1.9 (69.8) |
+| `count_error` | 0 | 0 | 0 |
+| `correction_sign` | 1 | 1 | 1 |
+| `dj_pp_ps` | 13.7 | 30.5 | 11.3 |
+| `ripple_free_drift_ps` | 0.05 | 2.35 | 0.59 |
+| `ripple_run_error_ps` | 45.9 | 68.2 | 26.0 |
+| `ripple_probe_error_ppm` | 1544 | 1306 | 1711 |
+| `power_mw` | 2.42 | 2.34 | 2.68 |
+| CPU of the bench (s) | 1677 | 1564 | 1875 |
 
-The ripple-free drift is a third of `dj_pp_ps`, so the ripple run still starts while the loop pulls in, and `dj_pp_ps` counts part of that correction. The ff corner has not been run on this tree.
+The ripple run now starts settled: the PFD saw 0.4 ps at tt and 0.1 ps at ss at the first reference edge and 2.3 ps and 2.0 ps one cycle later, before the ripple. `dj_pp_ps` is therefore the ripple's own effect, and it is still above 10 ps at every corner. At ss the transistors correct the step faster than the model and settle about 100 ps late, which the model does not predict.
 
 ## Whole transistor loop
 

@@ -25,3 +25,7 @@ The ring fit was cut from seven levels to five, the settling run's largest step 
 On the tree with the model bench's repaired measurements the bench took 2369 s at tt and 2174 s at ss (user time of `signoff sim signoff/dorac.toml loop`, both corners at once on a loaded machine). At tt the lead took 262 s, the step run 442 s, the ripple run 759 s and the settling run 324 s, which leaves about 580 s for the block measurements and the ring fit. Power is now read in the lead, and the ripple run's first reference cycle is kept free of ripple as the settling check, so the ripple run is no shorter.
 
 The block measurements include the wake deck (about 140 s at tt in the model bench), whose figures the locked runs do not use except for the latency, and the lead measures the latency itself on transistors. Dropping the wake deck and the tuning of bands that the calibration cannot choose is the next cut, and the budget stays pending until it is run.
+
+## Third round
+
+The loop bench no longer runs the model bench's wake deck (the lead measures the latency in lock), the pump's charge table has five offsets in place of seven, and the lead is 60 ns at 50 steps a cycle in place of 150 ns at 25, since the grid settles within 20 ns once coil_on has a driver of its own. The settling run grew from 100 to 150 reference cycles and the ripple run gained an 18 ns probe. With the three corners running at once on a machine with four to six jobs, the bench took 1677 s at tt, 1564 s at ss and 1875 s at ff (block measurements 222, 212 and 325 s, lead 117, 87 and 113 s, step run 309, 258 and 367 s, probe and ripple run 634, 608 and 664 s, settling run 355, 364 and 373 s). The same runs took 1.2 to 1.5 times longer in the clean-clone CI run, where eight benches share the machine. ff is still over 30 CPU-minutes, and the budget stays pending.

@@ -25,3 +25,15 @@ In the first trial at tt, the DN pulse of a 386 ps step moved 7 fC onto the filt
 None in the bench. The pump's measured charge against phase offset and its response delay belong in the model, and the row `model_agreement` stays pending until the model carries them.
 
 With the model carrying the pump's measured charge against phase offset, its leakage, the measured latency and the regulator's crossover, the largest difference was 49.5 % of a 502.6 ps step at tt and 37.1 % of 524.3 ps at ss (`signoff sim signoff/dorac.toml loop --corner tt` and `--corner ss`). At tt the transistors ended the ten cycles at -178 ps and the model at 50 ps, so the model still corrects faster and overshoots. The row stays pending.
+
+## After the restart was put on frequency
+
+Two faults of the step run were found and mended: the lead ran the ring 0.2 to 0.4 % slower than the step run because of its larger time step (`loop-step-dispersion.md`), and a shared tie moved the band bits (`loop-coil-on-kick.md`). Both made the transistor loop drift against its own correction. With both mended (`signoff sim signoff/dorac.toml loop --corner X`, schematic against model), the restart ran at 800.02 MHz at tt and 799.69 MHz at ss before the first reference edge.
+
+| Corner | step (ps) | transistors at cycle 9 (ps) | model at cycle 9 (ps) | `model_error_pct` |
+|---|---|---|---|---|
+| tt | 377.6 | 3.3 | 37.5 | 10.2 |
+| ss | 330.3 | 103.5 | 3.0 | 44.0 |
+| ff | 385.4 | -1.9 | 69.8 | 26.7 |
+
+The row is met at tt. At ss the transistors now correct faster than the model and settle some 100 ps late with the fb period back within 1 ps of 20 ns, so the transistor loop holds a standing phase offset there that the model, whose charge table comes from the pump bench's PFD at pump code 4, does not have. At ff the model overshoots while the transistors do not. Neither cause has been measured on its own, and the row stays pending for ss and ff.

@@ -23,3 +23,15 @@ The reference is placed on the fb edge predicted from the lead, but the PFD sees
 ## Fix
 
 Not made yet. The ripple-free stretch must last until the phase error at the reference edges stops moving, at 200 steps a grid cycle, which costs about 5 s of CPU for every simulated nanosecond. The cheaper route is to place the first reference edge at the lead's measured static offset, so that the loop starts at its settled phase, and to keep one ripple-free cycle as the check. The row `deterministic_jitter` stays pending with 34.0 ps at tt.
+
+## After the restart was put on frequency
+
+The pull-in came from two faults of the restart, the time-step dependence of the ring's frequency (`loop-step-dispersion.md`) and the shared tie under coil_on (`loop-coil-on-kick.md`). With both mended, a 200-step probe correcting vctrl before the ripple run, and the reference placed on the probe's first fb edge, the PFD saw 0.4 ps (tt), 0.1 ps (ss) at the first reference edge and 2.3 ps and 2.0 ps one cycle later (`signoff sim signoff/dorac.toml loop --corner X`, transistors).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `dj_pp_ps` | 13.7 | 30.5 | 11.3 |
+| `ripple_free_drift_ps` | 0.05 | 2.35 | 0.59 |
+| largest PFD phase error under the ripple (ps) | 45.9 | 68.2 | 26.0 |
+
+The ripple-free drift is now small against `dj_pp_ps`, so the figure is the ripple's own effect on the grid edges, and the row stays pending at every corner. The supply paths that carry the 80 MHz ripple into the ring and the sector buffer have not yet been separated.

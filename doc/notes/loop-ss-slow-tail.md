@@ -27,3 +27,7 @@ The phase error of the settling runs in the clean-clone CI run, every fifth refe
 | ff | 1947 | -690 | -201 | -24 | -14 | -7 | -3 |
 
 At ss the preset DAC code 30 put vctrl at 0.99425 V, while the ring fit locks at 0.98958 V, 4.7 mV away, which is nearly half of the 9.7 mV DAC step. That offset is worth about 0.7 % of grid frequency, and the phase it gathers before the integrator removes it is the undershoot of -1345 ps, which then decays with the filter zero's time constant (4 kohm and 115 pF, about 23 reference cycles). At tt the preset lay 0.35 mV from the lock point. The slow tail is therefore the settling from the largest preset error that a 6-bit DAC leaves, and 100 cycles are too few for it at ss. At the same rate the last 40 cycles would stay within 100 ps from about cycle 140 on, which costs about 160 s more of the settling run at ss. The row stays pending while the loop bench is over its CPU budget.
+
+## Fix
+
+The settling run now lasts 150 reference cycles. On the same presets `lock_error_ps` read 32.7 ps at tt, 87.0 ps at ss and 2.1 ps at ff (`signoff sim signoff/dorac.toml loop --corner X`, oscillator and dividers behavioural), so the row is met at every corner.
