@@ -56,14 +56,14 @@ The register port is 8 bits wide and synchronous to the reference (addr[3:0], wd
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/dorac.toml`) on the schematics at tt (1.80 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C), except where a row says otherwise. Nothing is extracted from a layout yet. The source column says whether a figure comes from transistors (schematic, with junction areas and estimated wire loads), from the loop model with parameters measured on those schematics at the same corner, or from the RTL. Where a row is printed for every N, the worst value over N is given.
+Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/dorac.toml`, commit 5144b01, SIGNOFF OPEN) on the schematics at tt (1.80 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C), except where a row says otherwise. Nothing is extracted from a layout yet. The source column says whether a figure comes from transistors (schematic, with junction areas and estimated wire loads), from the loop model with parameters measured on those schematics at the same corner, or from the RTL. Where a row is printed for every N, the worst value over N is given.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | range_low | 400 or less MHz | 206.7 | 165.8 | 276.6 | ring bench, schematic |
 | range_high | 800 or more MHz | 1326 | 1041 | 1679 | ring bench, schematic |
 | band_overlap | 10 or more % | 40.31 | 38.87 | 38.46 | ring bench, schematic |
-| spur | -35 or less dBc | -52.97 | -50.96 | -56.62 | pump bench, schematic, worst N (tt: worst of nominal and 10 mismatch samples) |
+| spur | -35 or less dBc | -52.95 | -50.96 | -56.64 | pump bench, schematic, worst N (tt: worst of nominal and 10 mismatch samples) |
 | buffer_current | 80 or less % | 29.87 | 30.51 | 33.05 | sector bench, schematic, worst of coil Q 10, 11, 12 |
 | buffer_current_stretch (stretch) | 50 or less % | 29.87 | 30.51 | 33.05 | sector bench, schematic (stretch) |
 | swing_resonant | 90 or more % | 107.3 | 99.54 | 112.5 | sector bench, schematic, worst of coil Q 10 to 12 |
@@ -74,11 +74,11 @@ Every figure below comes from one clean-clone run of `.ci/run` (`signoff run sig
 | relock | 2 or less us | 1.204 | 1.601 | 1.024 | model bench, model, every N |
 | relock_stretch (stretch) | 1 or less us | 1.204 | 1.601 | 1.024 | model bench, model (stretch) |
 | jitter | 12 or less ps | 4.158 | 5.466 | 3.58 | model bench, model, estimate |
-| lock_typical | 100 or less ps | 60.28 |  |  | loop bench settling run: oscillator and dividers behavioural, the rest schematic |
-| lock | 100 or less ps | 60.28 | 301.6 | 17.72 | loop bench settling run: oscillator and dividers behavioural, the rest schematic |
-| model_agreement | 20 or less % | 58.85 | 57.18 | 41.63 | loop bench step run, schematic against model |
-| deterministic_jitter | 10 or less ps | 38.06 | 21.97 | 27.41 | loop bench ripple run, schematic |
-| power | 14 or less mW | 2.456 |  |  | loop bench lead run, schematic |
+| lock_typical | 100 or less ps | 32.66 |  |  | loop bench settling run: oscillator and dividers behavioural, the rest schematic |
+| lock | 100 or less ps | 32.66 | 87.02 | 2.065 | loop bench settling run: oscillator and dividers behavioural, the rest schematic |
+| model_agreement | 20 or less % | 10.23 | 43.95 | 26.74 | loop bench step run, schematic against model |
+| deterministic_jitter | 10 or less ps | 13.7 | 30.49 | 11.33 | loop bench ripple run, schematic |
+| power | 14 or less mW | 2.42 |  |  | loop bench lead run, schematic |
 | logic_bench | 0 or less  | 0 |  |  | logic bench, RTL around the model |
 | logic_reset | 0 or less  | 0 |  |  | logic bench reset test, RTL |
 | setup_slow | 0 or more ns | not built | | | stock flow not run; `make logic-timing` (Yosys and OpenSTA without wires) in doc/logic.md |
@@ -90,7 +90,7 @@ Every figure below comes from one clean-clone run of `.ci/run` (`signoff run sig
 | loop_correction | 1 or more  | 1 | 1 | 1 | loop bench step run, schematic (project row) |
 | swing_resonant_600 | 90 or more % | 114.3 | 108.7 | 118.5 | sector bench, schematic (project row) |
 | swing_resonant_800 | 90 or more % | 99.69 | 90.41 | 106.2 | sector bench, schematic (project row) |
-| static_offset | -10 to 10 ps | 7.796 | -12.34 | 25.59 | pump bench, schematic (project row) |
+| static_offset | -10 to 10 ps | 7.796 | -13.02 | 25.6 | pump bench, schematic (project row) |
 | sector_edge_shift | 5.5 or less ps | 3.529 | 4.765 | 2.309 | sector bench, schematic (project row) |
 | sector_edge_shift_drivers | 1.5 or less ps | 1.038 | 1.179 | 0.8522 | sector bench, schematic (project row) |
 | sector_edge_drift | 0.1 or less ps/ns | 0.00685 | 0.04209 | 0.0008272 | sector bench, schematic (project row) |
@@ -107,7 +107,7 @@ Every figure below comes from one clean-clone run of `.ci/run` (`signoff run sig
 | kvco_norm | 1.5 or less 1/V | 1.428 | 1.206 | 1.481 | ring bench, schematic (project row) |
 | relock_stale | 2 or less us | 1.94 | 3.102 | 1.884 | model bench, model (project row) |
 
-In that run mismatch samples 7 and 9 of the pump bench stopped in the bench's ring survey ("band 3 was not simulated around 1.152 V"), so the spur at tt is the worst of the nominal run and the other eight samples. The survey was mended after the run (doc/notes/cp-bench-cpu.md), and samples 7 and 9 were then rerun outside sign-off with the run's own headers (seeds 7 and 9): their worst spur is -55.5 dBc and -56.6 dBc. The loop bench's settling run has a behavioural oscillator and dividers, so its figures (lock, lock_typical) are transistors only for the PFD, pump, filter, DAC, bias and regulator. The step and ripple runs and the power are whole transistor decks. PLL power at tt is 2.46 mW, and 21.0 mW with the sector buffer (`power_with_sector_buffer_mw`).
+The spur at tt is the worst of the nominal run and the ten mismatch samples (nominal -54.2 dBc, samples -56.6 to -52.9 dBc), and at ss and ff it is the nominal run's. The loop bench's settling run has a behavioural oscillator and dividers, so its figures (lock, lock_typical) are transistors only for the PFD, pump, filter, DAC, bias and regulator. The step and ripple runs and the power are whole transistor decks. PLL power at tt is 2.42 mW, and 19.8 mW with the sector buffer (`power_with_sector_buffer_mw`).
 
 The whole transistor loop (every block as transistors, from preset codes with a 2 ns phase error, 100 reference cycles at N = 16) is kept as `make loop-whole`, which CI does not run. Its recorded result is from the design before this revision of the ring, regulator, pump and sector: 68.4 ps largest phase error over the last 40 cycles at tt, in 3672 CPU-seconds. It has not been rerun on the present design.
 
@@ -115,7 +115,7 @@ Rows that are not met stand in `signoff/pending` with their best figure, cause a
 
 ## CI time
 
-The clean-clone run of `.ci/run` named above ran on an 8-core machine. Its benches took 258 CPU-minutes by their own `cpu_s` figures: loop 134 (2594, 2318 and 3137 s at tt, ss and ff), pump 53 (nominal corners and ten mismatch samples at tt), model 31, ring 21, sector 10, dividers 7 and logic 2. The benches were done 71 minutes after the run started, and the planted faults then rerun the model bench at three corners and the logic bench once, about 33 CPU-minutes more by the same figures. This is over the 30 CPU-minutes a bench may take at a corner (the loop bench) and over the 180 CPU-minutes that a 2-core machine can finish within CI's 120 minutes, which `signoff/pending` records as `ci_time`.
+The clean-clone run of `.ci/run` named above ran on commit 5144b01 on an 8-core machine with an empty HOME. It took 65 minutes of wall time and 274 CPU-minutes (the shell's `times`, children included), of which the benches took 238 CPU-minutes by their own `cpu_s` figures: loop 114 (2217, 2122 and 2496 s at tt, ss and ff), pump 54 (330, 311 and 465 s nominal and 179 to 275 s for each of the ten mismatch samples at tt), model 30 (559, 488 and 758 s), ring 21, sector 9, dividers 7 and logic 2. The two planted faults then took 13 minutes of wall time, rerunning the model bench at three corners and the logic bench once. The loop bench is still over the 30 CPU-minutes a bench may take at a corner, and the whole run is over the 180 CPU-minutes that a 2-core machine can finish within CI's 120 minutes, which `signoff/pending` records as `ci_time`. The same benches take 1.2 to 1.5 times less CPU when fewer of them share the machine (loop 1677, 1564 and 1875 s when three corners ran at once).
 
 ## Use
 
