@@ -581,13 +581,14 @@ def stepped(sim, presets, p, state, locked):
 
 
 def rippled(sim, presets, state, locked, restart):
-    """grid time error under the rail ripple, after a ripple-free reference cycle that shows the restart settled"""
+    """grid time error under the rail ripple, after a ripple-free reference period that shows the restart settled"""
     vdd = sim.corner.vdd
 
     # At 200 steps a grid cycle the ring runs about 0.15 % faster than at the lead's 50 (trapezoidal
     # dispersion), and the loop pulled that in through the ripple window. A probe at 200 steps with the
     # PFD held clear measures it, and vctrl is moved by the error over the fitted gain. The reference is
-    # placed on the probe's first fb edge, less the reference inverter's delay from the step run.
+    # placed on the probe's first fb edge, less the reference inverter's delay from the step run. That
+    # edge comes before arm, so the PFD first compares one reference period later, just before the ripple.
     probe = run_lock(sim, "lock_ripple_probe", presets, "restart", state, DISPERSION_PROBE_S, JITTER_STEPS,
                      ("v(fb)", "v(vreg)", "v(xdut.xcore.ring_out)"))
     t = probe["time"]

@@ -115,7 +115,7 @@ Rows that are not met stand in `signoff/pending` with their best figure, cause a
 
 ## CI time
 
-The clean-clone run of `.ci/run` named above ran on commit 5144b01 on an 8-core machine with an empty HOME. It took 65 minutes of wall time and 274 CPU-minutes (the shell's `times`, children included), of which the benches took 238 CPU-minutes by their own `cpu_s` figures: loop 114 (2217, 2122 and 2496 s at tt, ss and ff), pump 54 (330, 311 and 465 s nominal and 179 to 275 s for each of the ten mismatch samples at tt), model 30 (559, 488 and 758 s), ring 21, sector 9, dividers 7 and logic 2. The two planted faults then took 13 minutes of wall time, rerunning the model bench at three corners and the logic bench once. The loop bench is still over the 30 CPU-minutes a bench may take at a corner, and the whole run is over the 180 CPU-minutes that a 2-core machine can finish within CI's 120 minutes, which `signoff/pending` records as `ci_time`. The same benches take 1.2 to 1.5 times less CPU when fewer of them share the machine (loop 1677, 1564 and 1875 s when three corners ran at once).
+The clean-clone run of `.ci/run` named above ran on commit 5144b01 on an 8-core machine with an empty HOME. It took 65 minutes of wall time and 274 CPU-minutes (the shell's `times`, children included), of which the benches took 238 CPU-minutes by their own `cpu_s` figures: loop 114 (2217, 2122 and 2496 s at tt, ss and ff), pump 54 (330, 311 and 465 s nominal and 179 to 275 s for each of the ten mismatch samples at tt), model 30 (559, 488 and 758 s), ring 21, sector 9, dividers 7 and logic 2. The two planted faults then took 13 minutes of wall time, rerunning the model bench at three corners and the logic bench once. The loop bench is still over the 30 CPU-minutes a bench may take at a corner, and the whole run is over the 180 CPU-minutes that a 2-core machine can finish within CI's 120 minutes, which `signoff/pending` records as `ci_time`. The loop bench took 1.3 to 1.4 times less CPU when it ran alone at its three corners (1677, 1564 and 1875 s, doc/loop.md).
 
 ## Use
 

@@ -48,12 +48,12 @@ Power is read in the lead, over its last reference cycle. The loop is in lock th
 
 ## Ripple run
 
-The ripple run restarts from the same point as the step run with no step. An 18 ns probe at 200 steps a grid cycle, restarted from that point with the PFD held clear, first measures the grid frequency at the ripple run's step, and vctrl, the C1 node and vreg are moved by its error over the fitted gain (`ripple_probe_error_ppm`). The reference then rises on the probe's first fb edge, less the reference inverter's delay measured in the step run, so that the PFD starts near its settled phase. One reference cycle, starting 1 ns after the first reference edge, is left without ripple. The grid edges of that cycle show whether the loop is still pulling in. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, 1 ns after that cycle. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
+The ripple run restarts from the same point as the step run with no step. An 18 ns probe at 200 steps a grid cycle, restarted from that point with the PFD held clear, first measures the grid frequency at the ripple run's step, and vctrl, the C1 node and vreg are moved by its error over the fitted gain (`ripple_probe_error_ppm`). The reference's first edge is placed on the probe's first fb edge, about 3 ns after the restart, less the reference inverter's delay measured in the step run. The PFD is armed 10 ns later, as in the step run, so its first comparison is at the next edge, one reference period on, and the loop starts near its settled phase. The 20 ns from 1 ns after the first reference edge are left without ripple, and the grid edges there show whether the restarted ring still drifts. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, 1 ns after that window and about 2 ns after the PFD's first comparison. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
 
 | Figure | Meaning |
 |---|---|
 | `dj_pp_ps` | peak-to-peak time error of the grid's rising crossings of half the instantaneous rail over the eight judged ripple periods, with only the mean period removed (least-squares line) |
-| `ripple_free_drift_ps` | the same measure over the ripple-free reference cycle, which must be small against `dj_pp_ps` for the restart to count as settled |
+| `ripple_free_drift_ps` | the same measure over the ripple-free 20 ns, which must be small against `dj_pp_ps` for the restart to count as settled |
 | `ripple_run_error_ps` | largest PFD phase error in the run, paired by reference-edge index |
 | `rail_ripple_pp_mv` | the ripple at the rail after the source resistance |
 
@@ -76,7 +76,7 @@ The table gives the bench's own runs (`signoff sim signoff/dorac.toml loop --cor
 | `power_mw` | 2.42 | 2.34 | 2.68 |
 | CPU of the bench (s) | 1677 | 1564 | 1875 |
 
-The ripple run now starts settled: the PFD saw 0.4 ps at tt and 0.1 ps at ss at the first reference edge and 2.3 ps and 2.0 ps one cycle later, before the ripple. `dj_pp_ps` is therefore the ripple's own effect, and it is still above 10 ps at every corner. At ss the transistors correct the step faster than the model and settle about 100 ps late, which the model does not predict.
+The ripple run now starts settled: the phase error was 0.4 ps at tt and 0.1 ps at ss at the first reference edge, while the PFD was still held clear, and 2.3 ps and 2.0 ps at its first comparison one reference period later, just before the ripple. `dj_pp_ps` is therefore the ripple's own effect, and it is still above 10 ps at every corner. At ss the transistors correct the step faster than the model and settle about 100 ps late, which the model does not predict.
 
 ## Whole transistor loop
 

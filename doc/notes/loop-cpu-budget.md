@@ -28,4 +28,4 @@ The block measurements include the wake deck (about 140 s at tt in the model ben
 
 ## Third round
 
-The loop bench no longer runs the model bench's wake deck (the lead measures the latency in lock), the pump's charge table has five offsets in place of seven, and the lead is 60 ns at 50 steps a cycle in place of 150 ns at 25, since the grid settles within 20 ns once coil_on has a driver of its own. The settling run grew from 100 to 150 reference cycles and the ripple run gained an 18 ns probe. With the three corners running at once on a machine with four to six jobs, the bench took 1677 s at tt, 1564 s at ss and 1875 s at ff (block measurements 222, 212 and 325 s, lead 117, 87 and 113 s, step run 309, 258 and 367 s, probe and ripple run 634, 608 and 664 s, settling run 355, 364 and 373 s). The same runs took 1.2 to 1.5 times longer in the clean-clone CI run, where eight benches share the machine. ff is still over 30 CPU-minutes, and the budget stays pending.
+The loop bench no longer runs the model bench's wake deck (the lead measures the latency in lock), the pump's charge table has five offsets in place of seven, and the lead is 60 ns at 50 steps a cycle in place of 150 ns at 25, since the grid settles within 20 ns once coil_on has a driver of its own. The settling run grew from 100 to 150 reference cycles and the ripple run gained an 18 ns probe. With the three corners running at once on a machine with four to six jobs, the bench took 1677 s at tt, 1564 s at ss and 1875 s at ff (block measurements 222, 212 and 325 s, lead 117, 87 and 113 s, step run 309, 258 and 367 s, probe and ripple run 634, 608 and 664 s, settling run 355, 364 and 373 s). The same runs took 1.3 to 1.4 times longer in the clean-clone CI run on 5144b01 (2217, 2122 and 2496 s), where eight benches share the machine. Part of the ripple run's saving is its start 20 ns earlier (`loop-ripple-settled.md`). ff is still over 30 CPU-minutes, and the budget stays pending.

@@ -26,7 +26,7 @@ Not made yet. The ripple-free stretch must last until the phase error at the ref
 
 ## After the restart was put on frequency
 
-The pull-in came from two faults of the restart, the time-step dependence of the ring's frequency (`loop-step-dispersion.md`) and the shared tie under coil_on (`loop-coil-on-kick.md`). With both mended, a 200-step probe correcting vctrl before the ripple run, and the reference placed on the probe's first fb edge, the PFD saw 0.4 ps (tt), 0.1 ps (ss) at the first reference edge and 2.3 ps and 2.0 ps one cycle later (`signoff sim signoff/dorac.toml loop --corner X`, transistors).
+The pull-in came from two faults of the restart, the time-step dependence of the ring's frequency (`loop-step-dispersion.md`) and the shared tie under coil_on (`loop-coil-on-kick.md`). With both mended, a 200-step probe correcting vctrl before the ripple run, and the reference placed on the probe's first fb edge, the phase error was 0.4 ps (tt) and 0.1 ps (ss) at the first reference edge, while the PFD was still held clear, and 2.3 ps and 2.0 ps at the PFD's first comparison one reference period later, about 2 ns before the ripple started (`signoff sim signoff/dorac.toml loop --corner X`, transistors).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -35,3 +35,5 @@ The pull-in came from two faults of the restart, the time-step dependence of the
 | largest PFD phase error under the ripple (ps) | 45.9 | 68.2 | 26.0 |
 
 The ripple-free drift is now small against `dj_pp_ps`, so the figure is the ripple's own effect on the grid edges, and the row stays pending at every corner. The supply paths that carry the 80 MHz ripple into the ring and the sector buffer have not yet been separated.
+
+The reference now rises on the probe's first fb edge, about 3 ns after the restart, where it used to rise one fb period later, so the ripple-free 20 ns end at the PFD's first comparison and the run is some 20 ns shorter than before. That is where part of the ripple run's lower CPU comes from.

@@ -18,4 +18,4 @@ In the clean-clone CI run the fault's model bench printed phase margins of -6.9 
 
 ## With the calibrated crossover at 1.9 MHz
 
-After the calibrated crossover target was lowered to 1.9 MHz and the stale-code wake stopped ending the bench, the patched copy ran the model bench to its end at tt (`signoff sim signoff/dorac.toml model --corner tt`, schematic). The highest pump code can no longer lift the crossover into the window, so the bandwidth row now moves: `bandwidth_low` read 1.385 MHz at N = 16 and at most 1.499 MHz at N = 8 against 1.5 MHz, while the phase margin fell to between -7.1 and -6.6 deg and the relock rows printed their 400-cycle lower bound of 8 us. The fault's entry now names `bandwidth_low`. The patched copy was run at tt only.
+After the calibrated crossover target was lowered to 1.9 MHz and the stale-code wake stopped ending the bench, the patched copy ran the model bench to its end at tt (`signoff sim signoff/dorac.toml model --corner tt`, schematic). The highest pump code can no longer lift the crossover into the window, so the bandwidth row now moves: `bandwidth_low` read 1.385 MHz at N = 16 and at most 1.499 MHz at N = 8 against 1.5 MHz, while the phase margin fell to between -7.1 and -6.6 deg and the relock rows printed their 400-cycle lower bound of 8 us. The fault's entry now names `bandwidth_low`. The patched copy was run at tt only outside sign-off. In the clean-clone CI run on 5144b01 the fault was caught with `bandwidth_low` at 1.07 MHz at ss.
