@@ -56,14 +56,14 @@ The register port is 8 bits wide and synchronous to the reference (addr[3:0], wd
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/dorac.toml`, commit 5144b01, SIGNOFF OPEN) on the schematics at tt (1.80 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C), except where a row says otherwise. Nothing is extracted from a layout yet. The source column says whether a figure comes from transistors (schematic, with junction areas and estimated wire loads), from the loop model with parameters measured on those schematics at the same corner, or from the RTL. Where a row is printed for every N, the worst value over N is given.
+Every figure below comes from one clean-clone run of `.ci/run` (`signoff run signoff/dorac.toml`, commit dd5ac9a, SIGNOFF OPEN) on the schematics at tt (1.80 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C), except where a row says otherwise. Nothing is extracted from a layout yet. The source column says whether a figure comes from transistors (schematic, with junction areas and estimated wire loads), from the loop model with parameters measured on those schematics at the same corner, or from the RTL. Where a row is printed for every N, the worst value over N is given.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | range_low | 400 or less MHz | 206.7 | 165.8 | 276.6 | ring bench, schematic |
 | range_high | 800 or more MHz | 1326 | 1041 | 1679 | ring bench, schematic |
 | band_overlap | 10 or more % | 40.31 | 38.87 | 38.46 | ring bench, schematic |
-| spur | -35 or less dBc | -52.95 | -50.96 | -56.64 | pump bench, schematic, worst N (tt: worst of nominal and 10 mismatch samples) |
+| spur | -35 or less dBc | -52.97 | -50.96 | -56.62 | pump bench, schematic, worst N (tt: worst of nominal and 10 mismatch samples) |
 | buffer_current | 80 or less % | 29.87 | 30.51 | 33.05 | sector bench, schematic, worst of coil Q 10, 11, 12 |
 | buffer_current_stretch (stretch) | 50 or less % | 29.87 | 30.51 | 33.05 | sector bench, schematic (stretch) |
 | swing_resonant | 90 or more % | 107.3 | 99.54 | 112.5 | sector bench, schematic, worst of coil Q 10 to 12 |
@@ -107,7 +107,7 @@ Every figure below comes from one clean-clone run of `.ci/run` (`signoff run sig
 | kvco_norm | 1.5 or less 1/V | 1.428 | 1.206 | 1.481 | ring bench, schematic (project row) |
 | relock_stale | 2 or less us | 1.94 | 3.102 | 1.884 | model bench, model (project row) |
 
-The spur at tt is the worst of the nominal run and the ten mismatch samples (nominal -54.2 dBc, samples -56.6 to -52.9 dBc), and at ss and ff it is the nominal run's. The loop bench's settling run has a behavioural oscillator and dividers, so its figures (lock, lock_typical) are transistors only for the PFD, pump, filter, DAC, bias and regulator. The step and ripple runs and the power are whole transistor decks. PLL power at tt is 2.42 mW, and 19.8 mW with the sector buffer (`power_with_sector_buffer_mw`).
+The spur at tt is the worst of the nominal run and the ten mismatch samples (nominal -54.2 dBc, samples -56.6 to -53.0 dBc), and at ss and ff it is the nominal run's. The loop bench's settling run has a behavioural oscillator and dividers, so its figures (lock, lock_typical) are transistors only for the PFD, pump, filter, DAC, bias and regulator. The step and ripple runs and the power are whole transistor decks. PLL power at tt is 2.42 mW, and 19.8 mW with the sector buffer (`power_with_sector_buffer_mw`).
 
 The whole transistor loop (every block as transistors, from preset codes with a 2 ns phase error, 100 reference cycles at N = 16) is kept as `make loop-whole`, which CI does not run. Its recorded result is from the design before this revision of the ring, regulator, pump and sector: 68.4 ps largest phase error over the last 40 cycles at tt, in 3672 CPU-seconds. It has not been rerun on the present design.
 
@@ -115,7 +115,7 @@ Rows that are not met stand in `signoff/pending` with their best figure, cause a
 
 ## CI time
 
-The clean-clone run of `.ci/run` named above ran on commit 5144b01 on an 8-core machine with an empty HOME. It took 65 minutes of wall time and 274 CPU-minutes (the shell's `times`, children included), of which the benches took 238 CPU-minutes by their own `cpu_s` figures: loop 114 (2217, 2122 and 2496 s at tt, ss and ff), pump 54 (330, 311 and 465 s nominal and 179 to 275 s for each of the ten mismatch samples at tt), model 30 (559, 488 and 758 s), ring 21, sector 9, dividers 7 and logic 2. The two planted faults then took 13 minutes of wall time, rerunning the model bench at three corners and the logic bench once. The loop bench is still over the 30 CPU-minutes a bench may take at a corner, and the whole run is over the 180 CPU-minutes that a 2-core machine can finish within CI's 120 minutes, which `signoff/pending` records as `ci_time`. The loop bench took 1.3 to 1.4 times less CPU when it ran alone at its three corners (1677, 1564 and 1875 s, doc/loop.md).
+The clean-clone run of `.ci/run` named above ran on commit dd5ac9a on an 8-core machine with an empty HOME and ended SIGNOFF OPEN after 77 minutes of wall time and 321 CPU-minutes (the shell's `times`, children included). Its benches took 279 CPU-minutes by their own `cpu_s` figures: loop 130 (2507, 2406 and 2867 s at tt, ss and ff), pump 69 (364, 342 and 577 s nominal and 238 to 385 s for each of the ten mismatch samples at tt), model 33 (616, 544 and 835 s), ring 26, sector 11, dividers 9 and logic 2. The spec check took 61 minutes of wall time, and the two planted faults then took 16 minutes, rerunning the model bench at three corners and the logic bench once. The same decks took 12 to 15 % more CPU than in the run on 5144b01 the hour before (loop 2217, 2122 and 2496 s), so the machine's own speed moves these figures by that much. The loop bench is over the 30 CPU-minutes a bench may take at a corner, and the whole run is over the 180 CPU-minutes that a 2-core machine can finish within CI's 120 minutes, which `signoff/pending` records as `ci_time`. The loop bench took 1.3 to 1.4 times less CPU when it ran alone at its three corners (1677, 1564 and 1875 s, doc/loop.md).
 
 ## Use
 

@@ -55,3 +55,7 @@ At the other corners the same two ring runs serve all nine N values.
 | ff | -62.0 dBc | 16 (6, 1.039 V) | 156 s |
 
 At ff band 7 reaches N 8 to 15 and its staircase runs from 0.825 V. The survey step is set by 1.25 times the highest N frequency, so the fastest bands at ff (above 1.2 GHz) are read with fewer than 50 steps per period. They are only read to rule them out, and no N lands in them.
+
+## Wider interpolation bracket
+
+A 25 ps bracket for the balanced fb offset, in place of 5 ps, was tried with the charge table cut to five offsets. In the clean-clone CI run on 5144b01 the ten mismatch samples made 80 lock runs, against 88 with the 5 ps bracket in the run on dd5ac9a, about 2 CPU-minutes. The bracket was set back to 5 ps, because the ripple is interpolated between the bracketing runs and the saving is small against the bench's 54 to 69 CPU-minutes.
