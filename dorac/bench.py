@@ -5,6 +5,7 @@ from dorac.spice import Simulator, print_figures
 
 BENCHES = {
     "ring": "dorac.ring",
+    "ring_alone": "dorac.ring_alone",
     "pump": "dorac.pump",
     "sector": "dorac.sector",
     "dividers": "dorac.dividers",

@@ -87,7 +87,7 @@ def ring_lines(sim, band, vreg_v, enable_at=RING_START_S):
         "xvclkf vdd vclk 0 vclkf",
         "xls ring_out en ls_out vreg vclk 0 ls",
         "xload ls_out 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_4",
-        "cw_ring ring_out 0 15f", "cw_ls ls_out 0 30f",
+        "cw_ls ls_out 0 30f",
     ]
 
 
@@ -249,7 +249,7 @@ def regulator_deck(sim, band, vctrl_v, current=None):
         f"xreg vctrl vreg tie1 ibias_reg vdd 0 vfb{extra} reg_open",
         f"vinj vfb {fed} dc 0 ac 1",
         f"xring vreg {band_nets(band)} tie1 ring_out 0 ring",
-        "cw_vreg vreg 0 20f", "cw_ring ring_out 0 15f", "cw_bias ibias_reg 0 30f",
+        "cw_bias ibias_reg 0 30f",
     ])
 
 

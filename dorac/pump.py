@@ -609,7 +609,6 @@ def leakage(sim, vctrl=CURRENT_VCTRL):
     lines.append("vm_dac pin_dac dacout 0")
     lines.append("xreg pin_reg vreg high ibias_reg vdd_reg 0 reg")
     lines.append("xring vreg low low low high ring_out 0 ring")
-    lines.append(f"cwire_ring ring_out 0 {WIRE_F}")
     lines += [f"vm_{name} vctrl pin_{name} 0" for name in ("cp", "lpf", "reg")]
     lines.append(f"vforce vctrl 0 {vctrl}")
 

@@ -82,9 +82,7 @@ def chain(sim, band, vctrl_source, ripple=None):
         # pump and level shifter bias inputs, each a diode-connected kit nmos as in the consumer
         "xd_cp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
         "xd_ls ibias_ls ibias_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
-        f"cw_ring ring_out 0 {WIRE_F:.3e}",
         f"cw_ls ls_out 0 {LOAD_WIRE_F:.3e}",
-        f"cw_vreg vreg 0 {WIRE_F:.3e}",
         f"cw_bias ibias_reg 0 {WIRE_F:.3e}",
         f"cl_load load_out 0 {WIRE_F:.3e}",
         ".options method=trap",
@@ -355,6 +353,7 @@ def measure(sim):
     figures = {
         "fmin_mhz": float(np.min(table[-1])) / 1e6,
         "fmax_mhz": float(np.max(table[0])) / 1e6,
+        "vreg_top_v": float(vregs[0][-1]),
         "band_overlap_pct": band_overlap(table),
         "band_overlap_max_pct": band_overlap_max(table),
         "follower_offset_mv": 1e3 * follower_offset(vregs[-1][0], VCTRLS[0]),

@@ -16,7 +16,7 @@ SETTLED_S = 30e-9
 TRAJECTORY_STEP_S = 2e-9
 
 WIRE_LOADS = {
-    "vctrl": 40e-15, "dacout": 30e-15, "ring_out": 15e-15, "clk": 40e-15, "fbtap": 40e-15, "vreg": 20e-15,
+    "vctrl": 40e-15, "dacout": 30e-15, "clk": 40e-15, "fbtap": 40e-15,
     "ibias_cp": 30e-15, "ibias_reg": 30e-15, "ibias_ls": 30e-15,
 }
 SUPPLIES = ("bias", "reg", "dac", "lpf", "vclkf", "sbuf", "svclkf", "coilsw", "local", "tap")

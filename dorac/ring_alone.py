@@ -1,0 +1,68 @@
+import numpy as np
+
+from dorac.measure import frequency
+from dorac.ring import EDGE_S, logic_input
+from dorac.spice import ROOT, SimulationError, read_table
+
+# vreg at vctrl 1.30 V in band 0, the top of the regulator's output window, as the ring bench of
+# signoff/dorac.toml prints it (vreg_top_v) on the extracted ring at each corner
+VREG_TOP_V = {"tt": 1.557, "ss": 1.531, "ff": 1.567}
+
+START_S = 1e-9
+SETTLE_S = 12e-9
+READ_S = 12e-9
+STEPS_PER_PERIOD = 50
+FASTEST_HZ = 2.5e9
+LOAD_F = 30e-15
+
+
+def vreg_top(corner):
+    if corner not in VREG_TOP_V:
+        raise SimulationError(f"no vreg stated for corner {corner}")
+    return VREG_TOP_V[corner]
+
+
+def circuit(sim, vreg):
+    vdd = sim.corner.vdd
+    lines = [f"vdd vdd 0 {vdd:.4f}", f"vreg vreg 0 {vreg:.4f}"]
+    lines += logic_input("low", "logic_low", vdd, level=0)
+    lines += logic_input("start", "logic_start", vdd, switch_at=START_S)
+    lines += [
+        f".include {ROOT / 'build/xschem/ls.spice'}",
+        "xring vreg logic_low logic_low logic_low logic_start ring_out 0 ring",
+        "xls ring_out logic_start ls_out vreg vdd 0 ls",
+        "xload ls_out 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_4",
+        f"cl_load load_out 0 {LOAD_F:.3e}",
+        ".options method=trap",
+    ]
+    return "\n".join(lines)
+
+
+def fastest_band(sim):
+    """frequency in Hz of band 0 with vreg held at the top of its window"""
+    vreg = vreg_top(sim.corner.name)
+    stop = START_S + EDGE_S + SETTLE_S + READ_S
+    step = 1 / (STEPS_PER_PERIOD * FASTEST_HZ)
+    data = sim.path("fastest.txt")
+    control = f"""
+tran {step:.3e} {stop:.6e} 0 {step:.3e}
+set wr_singlescale
+set wr_vecnames
+wrdata {data} v(ring_out) v(ls_out)
+"""
+    sim.run("fastest", circuit(sim, vreg), control)
+    table = read_table(data)
+    t = table["time"]
+    keep = t >= stop - READ_S
+    if np.count_nonzero(keep) < 100:
+        raise SimulationError("read window holds too few samples")
+    ring_hz = frequency(t[keep], table["v(ring_out)"][keep], vreg / 2)
+    shifted_hz = frequency(t[keep], table["v(ls_out)"][keep], sim.corner.vdd / 2)
+    if abs(shifted_hz - ring_hz) > 1e-3 * ring_hz:
+        raise SimulationError(f"level shifter runs at {shifted_hz:.4e} Hz against the ring's {ring_hz:.4e} Hz")
+    return vreg, ring_hz
+
+
+def measure(sim):
+    vreg, ring_hz = fastest_band(sim)
+    return {"fmax_mhz": ring_hz / 1e6, "vreg_v": vreg, "cpu_seconds": sim.cpu_seconds}
