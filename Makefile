@@ -4,7 +4,7 @@ SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all netlist venv test signoff loop loop-whole logic-params logic logic-timing clean
+.PHONY: all netlist layout venv test signoff loop loop-whole logic-params logic logic-timing clean
 
 all: netlist
 
@@ -16,6 +16,13 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o build/xschem -N $*.spice $<
 	@test -s $@
+
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl > build/layout.log 2>&1 < /dev/null || (tail -n 20 build/layout.log; exit 1)
+	@test -s build/layout/ring.gds || (tail -n 20 build/layout.log; exit 1)
 
 venv: .venv/.done
 

@@ -1,0 +1,345 @@
+drc off
+load ring
+
+# band bank, bit 0 to bit 2
+set units {1 2 4}
+set switch_w {2 4 8}
+
+set stage_w 18.5
+set p_top 9.31
+set n_bot 11.31
+set n_top 20.57
+set cap_y 30.0
+set bottom_tracks {bandb0 -2.7 bandb1 -3.5 bandb2 -4.3 en_low -5.1}
+set top_tracks {band0 23.3 band1 24.1 band2 24.9 en 25.7 enb 26.5}
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc box_at {layer x y w h} {
+    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
+}
+
+# via with its metals; the lower metal and via1's upper metal overlap along dir only
+proc via {layer x y {dir y}} {
+    lassign [dict get {
+        via1 {0.26 metal1 0.03 metal2 0.03 1}
+        via2 {0.28 metal2 0.045 metal3 0.025 0}
+        via3 {0.32 metal3 0.03 metal4 0.005 0}
+    } $layer] size lower lower_grow upper upper_grow upper_along
+    set along [expr {$size + 2 * $lower_grow}]
+    if {$dir eq "x"} { box_at $lower $x $y $along $size } else { box_at $lower $x $y $size $along }
+    set along [expr {$size + 2 * $upper_grow}]
+    if {!$upper_along} {
+        box_at $upper $x $y $along $along
+    } elseif {$dir eq "x"} {
+        box_at $upper $x $y $along $size
+    } else {
+        box_at $upper $x $y $size $along
+    }
+    box_at $layer $x $y $size $size
+}
+
+# via1 on a gate contact, widened to meet the metal1 area rule
+proc gate_via {x y} {
+    box_at metal1 $x $y 0.4 0.26
+    via via1 $x $y x
+}
+
+proc track {name} {
+    foreach {key y} [concat $::bottom_tracks $::top_tracks] {
+        if {$key eq $name} { return $y }
+    }
+    error "no track $name"
+}
+
+# metal2 from a point up or down to a metal3 track
+proc to_track {name x y} {
+    set ty [track $name]
+    rect metal2 [expr {$x - 0.13}] [expr {min($y, $ty) - 0.13}] [expr {$x + 0.13}] [expr {max($y, $ty) + 0.13}]
+    via via2 $x $ty
+}
+
+# kit device with its lower left corner at x y
+proc device {type name x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::sky130_fd_pr__$type $name guard 1 {*}$args
+}
+
+# nmos in the upper row, bottom on n_bot, gate contact on top
+proc nmos_up {type name cx w l} {
+    device $type $name [expr {$cx - 0.79}] $::n_bot w $w l $l nf 1 topc 1 botc 0 viagt 100
+    set top [expr {$::n_bot + $w + 1.26}]
+    rect metal1 [expr {$cx - 0.79}] $top [expr {$cx + 0.79}] $::n_top
+    return [list [expr {$::n_bot + 0.475}] [expr {$::n_bot + 0.475 + $w}]]
+}
+
+# pmos in the lower row, top on p_top, gate contact below
+proc pmos_down {type name cx w l} {
+    set bottom [expr {$::p_top - $w - 1.31}]
+    device $type $name [expr {$cx - 0.89}] $bottom w $w l $l nf 1 topc 0 botc 1 viagb 100
+    rect metal1 [expr {$cx - 0.89}] 0 [expr {$cx + 0.89}] $bottom
+    return [list [expr {$::p_top - 0.475 - $w}] [expr {$::p_top - 0.475}]]
+}
+
+# source stripe to the tied guard ring, around the right side of the device
+proc source_to_ring {cx half offset y edge} {
+    set x [expr {$cx + $half - 0.14}]
+    rect metal1 [expr {$cx + $offset - 0.115}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    rect metal1 $x [expr {min($y, $edge)}] [expr {$x + 0.25}] [expr {max($y, $edge)}]
+}
+
+# inverter pair across the gap, gates joined in the gap
+proc inverter {name cx wp wn ln {nlvt 0}} {
+    set pbottom [expr {$::p_top - $wp - 1.31}]
+    device pfet_01v8_lvt p$name [expr {$cx - 0.89}] $pbottom w $wp l 0.35 nf 1 topc 1 botc 0 viagb 100
+    rect metal1 [expr {$cx - 0.89}] 0 [expr {$cx + 0.89}] $pbottom
+    set ntype [expr {$nlvt ? "nfet_01v8_lvt" : "nfet_01v8"}]
+    set nhalf [expr {$ln > 0.2 ? 0.865 : 0.79}]
+    set noffset [expr {$ln > 0.2 ? 0.295 : 0.22}]
+    set ntop [expr {$::n_bot + $wn + 1.26}]
+    device $ntype n$name [expr {$cx - $nhalf}] $::n_bot w $wn l $ln nf 1 topc 0 botc 1 viagt 100
+    rect metal1 [expr {$cx - $nhalf}] $ntop [expr {$cx + $nhalf}] $::n_top
+
+    set pstripe [list [expr {$::p_top - 0.835 - $wp}] [expr {$::p_top - 0.835}]]
+    set nstripe [list [expr {$::n_bot + 0.785}] [expr {$::n_bot + 0.785 + $wn}]]
+    source_to_ring $cx 0.89 0.32 [expr {[lindex $pstripe 0] + $wp / 2.0}] $pbottom
+    source_to_ring $cx $nhalf $noffset [expr {[lindex $nstripe 0] + $wn / 2.0}] $ntop
+
+    rect metal1 [expr {$cx - 0.155}] [expr {$::p_top - 0.63}] [expr {$cx + 0.155}] [expr {$::n_bot + 0.625}]
+    set pdrain [expr {[lindex $pstripe 1] - 0.2}]
+    set ndrain [expr {[lindex $nstripe 0] + 0.2}]
+    via via1 [expr {$cx - 0.32}] $pdrain
+    via via1 [expr {$cx - $noffset}] $ndrain
+    rect metal2 [expr {$cx - 0.45}] $pdrain [expr {$cx - 0.09}] $ndrain
+    return [list $pdrain $ndrain]
+}
+
+# gate input of an inverter, from the gap
+proc gate_in {cx y} {
+    rect metal1 [expr {$cx - 0.155}] [expr {$y - 0.2}] [expr {$cx + 0.65}] [expr {$y + 0.2}]
+    via via1 [expr {$cx + 0.48}] $y
+}
+
+set gap_trunk [expr {$p_top + 0.6}]
+set gap_return [expr {$p_top + 1.4}]
+
+for {set stage 0} {$stage < 3} {incr stage} {
+    set s [expr {$stage + 1}]
+    set x0 [expr {$stage * $stage_w}]
+
+    # inverter: tail, nmos and pmos
+    device nfet_01v8 ME$s $x0 [expr {$n_bot + 4.07}] w 2 l 0.15 nf 12 viagt 100
+    device nfet_01v8_lvt MN$s [expr {$x0 + 3.84}] $n_bot w 2 l 0.15 nf 4
+    device pfet_01v8_lvt MP$s [expr {$x0 + 0.64}] [expr {$p_top - 3.31}] w 2 l 0.35 nf 8 topc 1 botc 0 viagb 100
+    rect metal1 $x0 [expr {$n_bot + 7.64}] [expr {$x0 + 6.9}] $n_top
+    rect metal1 [expr {$x0 + 0.64}] 0 [expr {$x0 + 6.9}] [expr {$p_top - 3.31}]
+
+    set me_stripe [expr {$n_bot + 4.07 + 0.785}]
+    set mn_stripe [expr {$n_bot + 0.785}]
+    set mp_stripe [expr {$p_top - 2.835}]
+
+    # gate strips and their joins
+    rect metal1 [expr {$x0 + 0.1}] [expr {$me_stripe + 2.16}] [expr {$x0 + 6.235}] [expr {$me_stripe + 2.39}]
+    rect metal1 [expr {$x0 + 0.1}] [expr {$me_stripe - 0.39}] [expr {$x0 + 5.755}] [expr {$me_stripe - 0.16}]
+    rect metal1 [expr {$x0 + 0.1}] [expr {$me_stripe - 0.39}] [expr {$x0 + 0.27}] [expr {$me_stripe + 2.39}]
+    rect metal1 [expr {$x0 + 3.94}] [expr {$mn_stripe + 2.16}] [expr {$x0 + 6.235}] [expr {$mn_stripe + 2.39}]
+    rect metal1 [expr {$x0 + 3.94}] [expr {$mn_stripe - 0.39}] [expr {$x0 + 5.755}] [expr {$mn_stripe - 0.16}]
+    rect metal1 [expr {$x0 + 1.375}] [expr {$mp_stripe + 2.205}] [expr {$x0 + 6.165}] [expr {$mp_stripe + 2.435}]
+    rect metal1 [expr {$x0 + 3.94}] [expr {$mp_stripe + 2.205}] [expr {$x0 + 4.11}] [expr {$mn_stripe + 2.39}]
+    if {$stage > 0} { via via1 [expr {$x0 + 4.025}] $gap_trunk }
+
+    # tail: drains with the nmos sources, sources to vss
+    for {set k 0} {$k <= 12} {incr k} {
+        set x [expr {$x0 + 0.57 + 0.48 * $k}]
+        if {$k % 2 == 0} { via via1 $x [expr {$me_stripe + 0.45}] } else { via via1 $x [expr {$me_stripe + 1.55}] }
+    }
+    rect metal2 [expr {$x0 + 0.44}] [expr {$me_stripe + 0.32}] [expr {$x0 + 6.46}] [expr {$me_stripe + 0.58}]
+    rect metal2 [expr {$x0 + 0.92}] [expr {$me_stripe + 1.42}] [expr {$x0 + 5.98}] [expr {$n_top + 1.4}]
+    foreach x {1.2 2.4 3.6 4.8 5.8} { via via1 [expr {$x0 + $x}] [expr {$n_top + 1.0}] }
+    via via1 [expr {$x0 + 0.185}] [expr {$me_stripe + 1.2}]
+    to_track en [expr {$x0 + 0.185}] [expr {$me_stripe + 1.2}]
+
+    for {set k 0} {$k <= 4} {incr k} {
+        set x [expr {$x0 + 4.41 + 0.48 * $k}]
+        if {$k % 2 == 0} { via via1 $x [expr {$mn_stripe + 0.45}] } else { via via1 $x [expr {$mn_stripe + 1.55}] }
+    }
+    rect metal2 [expr {$x0 + 4.76}] [expr {$mn_stripe + 1.42}] [expr {$x0 + 5.98}] [expr {$me_stripe + 0.58}]
+
+    # pmos: drains with the nmos drains, sources to vreg
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [expr {$x0 + 1.21 + 0.64 * $k}]
+        if {$k % 2 == 0} { via via1 $x [expr {$mp_stripe + 1.55}] } else { via via1 $x [expr {$mp_stripe + 0.45}] }
+    }
+    rect metal2 [expr {$x0 + 1.08}] [expr {$mp_stripe + 1.42}] [expr {$x0 + 6.46}] [expr {$mp_stripe + 1.68}]
+    rect metal2 [expr {$x0 + 1.72}] -1.4 [expr {$x0 + 5.82}] [expr {$mp_stripe + 0.58}]
+    foreach x {2.0 3.0 4.0 5.0} { via via1 [expr {$x0 + $x}] -1.0 }
+
+    # d: pmos and nmos drains to the series resistor
+    rect metal2 [expr {$x0 + 4.7}] [expr {$mp_stripe + 1.42}] [expr {$x0 + 6.46}] [expr {$mn_stripe + 0.58}]
+    rect metal2 [expr {$x0 + 4.28}] [expr {$mn_stripe + 0.32}] [expr {$x0 + 8.295}] [expr {$mn_stripe + 0.58}]
+
+    device res_high_po_0p69 RS$s [expr {$x0 + 7.4}] $n_bot w 0.69 l 2 viagt 100
+    rect metal1 [expr {$x0 + 7.4}] [expr {$n_bot + 7.29}] [expr {$x0 + 9.22}] $n_top
+    via via1 [expr {$x0 + 8.165}] [expr {$mn_stripe + 0.45}]
+    via via1 [expr {$x0 + 8.455}] [expr {$n_bot + 5.6}]
+    rect metal2 [expr {$x0 + 8.325}] [expr {$n_bot + 5.47}] [expr {$x0 + 9.1}] [expr {$n_bot + 5.73}]
+    rect metal2 [expr {$x0 + 8.8}] [expr {$gap_trunk - 0.2}] [expr {$x0 + 9.1}] [expr {$n_bot + 5.73}]
+
+    # band switches, nmos above the gap and pmos below, drains on n
+    set trunk_end [expr {$stage < 2 ? ($stage_w + 4.19) : 17.2}]
+    rect metal2 [expr {$x0 + 8.8}] [expr {$gap_trunk - 0.2}] [expr {$x0 + $trunk_end}] [expr {$gap_trunk + 0.2}]
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set cx [expr {$x0 + 10.51 + 2.3 * $bit}]
+        set w [lindex $switch_w $bit]
+        lassign [nmos_up nfet_01v8 MS$s$bit $cx $w 0.15] nlow nhigh
+        lassign [pmos_down pfet_01v8_lvt MT$s$bit $cx $w 0.35] plow phigh
+        rect metal1 [expr {$cx - 0.435}] [expr {$phigh - 0.1}] [expr {$cx - 0.105}] [expr {$nlow + 0.1}]
+        rect metal1 [expr {$cx + 0.105}] [expr {$phigh - 0.1}] [expr {$cx + 0.435}] [expr {$nlow + 0.1}]
+        via via1 [expr {$cx - 0.27}] $gap_trunk
+
+        gate_via $cx [expr {$nhigh + 0.275}]
+        to_track band$bit $cx [expr {$nhigh + 0.275}]
+        gate_via $cx [expr {$plow - 0.275}]
+        to_track bandb$bit $cx [expr {$plow - 0.275}]
+
+        # switch node up to the bank on metal4
+        set ty [expr {$nlow + $w / 2.0}]
+        via via1 [expr {$cx + 0.22}] $ty
+        via via2 [expr {$cx + 0.22}] $ty
+        box_at metal3 [expr {$cx + 0.22}] $ty 0.5 0.6
+        via via3 [expr {$cx + 0.22}] $ty
+        set switch_x($bit) [expr {$cx + 0.22}]
+        set switch_y($bit) $ty
+    }
+
+    # bank: one array per bit, bit 2 straight above its switch
+    for {set bit 0} {$bit < 3} {incr bit} {
+        set ny [lindex $units $bit]
+        set c [expr {$x0 + 4.05 + 6.0 * $bit}]
+        set top [expr {$cap_y + ($ny - 1) * 4.6}]
+        box [um [expr {$c - 2.43}]] [um [expr {$top - 1.7}]] [um [expr {$c - 2.43}]] [um [expr {$top - 1.7}]]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C$s$bit w 3 l 3 nx 1 ny $ny tconnect 1 bconnect 1
+        rect metal4 [expr {$c - 0.99}] [expr {$cap_y - 2.3}] [expr {$c - 0.47}] [expr {$cap_y - 1.2}]
+        rect metal3 [expr {$c - 2.0}] [expr {$cap_y - 2.9}] [expr {$c - 1.6}] [expr {$cap_y - 1.6}]
+        via via2 [expr {$c - 1.8}] [expr {$cap_y - 2.7}]
+        rect metal2 [expr {$c - 1.95}] [expr {$n_top + 0.5}] [expr {$c - 1.65}] [expr {$cap_y - 2.5}]
+        via via1 [expr {$c - 1.8}] [expr {$n_top + 1.0}]
+
+        set x $switch_x($bit)
+        set jog [lindex {23.5 25.0 0} $bit]
+        if {$bit == 2} {
+            rect metal4 [expr {$x - 0.2}] $switch_y($bit) [expr {$x + 0.2}] [expr {$cap_y - 2.2}]
+        } else {
+            rect metal4 [expr {$x - 0.2}] $switch_y($bit) [expr {$x + 0.2}] [expr {$jog + 0.2}]
+            rect metal4 [expr {$c - 0.99}] [expr {$jog - 0.2}] [expr {$x + 0.2}] [expr {$jog + 0.2}]
+            rect metal4 [expr {$c - 0.99}] [expr {$jog - 0.2}] [expr {$c - 0.47}] [expr {$cap_y - 2.2}]
+        }
+    }
+}
+
+# n1 pull-up while stopped, between stages 1 and 2
+set cx [expr {$stage_w - 1.11}]
+lassign [pmos_down pfet_01v8_lvt MPE $cx 0.5 0.35] plow phigh
+rect metal1 [expr {$cx - 0.435}] [expr {$phigh - 0.1}] [expr {$cx - 0.205}] [expr {$gap_trunk + 0.13}]
+via via1 [expr {$cx - 0.32}] $gap_trunk
+source_to_ring $cx 0.89 0.32 [expr {$plow + 0.25}] [expr {$plow - 0.835}]
+gate_via $cx [expr {$plow - 0.275}]
+to_track en_low $cx [expr {$plow - 0.275}]
+
+# n2 pull-down while stopped, between stages 2 and 3
+set cx [expr {2 * $stage_w - 1.31}]
+lassign [nmos_up nfet_01v8 MND $cx 0.42 0.15] nlow nhigh
+rect metal1 [expr {$cx - 0.335}] [expr {$gap_trunk - 0.13}] [expr {$cx - 0.105}] [expr {$nlow + 0.1}]
+via via1 [expr {$cx - 0.22}] $gap_trunk
+source_to_ring $cx 0.79 0.22 [expr {$nlow + 0.21}] [expr {$nhigh + 0.785}]
+gate_via $cx [expr {$nhigh + 0.275}]
+to_track enb $cx [expr {$nhigh + 0.275}]
+
+# n3 back to stage 1 and on to the output buffer
+set xm [expr {3 * $stage_w}]
+set buffer1 [expr {$xm + 1.5}]
+rect metal3 [expr {4.025 - 0.2}] [expr {$gap_return - 0.2}] [expr {$buffer1 + 0.68}] [expr {$gap_return + 0.2}]
+via via1 4.025 $gap_return
+via via2 4.025 $gap_return
+rect metal2 [expr {2 * $stage_w + 16.6}] [expr {$gap_trunk - 0.2}] [expr {2 * $stage_w + 17.2}] [expr {$gap_return + 0.2}]
+via via2 [expr {2 * $stage_w + 16.9}] $gap_return
+
+# output buffer
+inverter B1 $buffer1 6 3 0.3 1
+gate_in $buffer1 $gap_return
+via via2 [expr {$buffer1 + 0.48}] $gap_return
+set buffer2 [expr {$buffer1 + 2.6}]
+inverter B2 $buffer2 8 4 0.15 1
+gate_in $buffer2 $gap_trunk
+via via2 [expr {$buffer1 - 0.27}] $gap_trunk
+via via2 [expr {$buffer2 + 0.48}] $gap_trunk
+rect metal3 [expr {$buffer1 - 0.47}] [expr {$gap_trunk - 0.2}] [expr {$buffer2 + 0.68}] [expr {$gap_trunk + 0.2}]
+
+# band inverters
+for {set bit 0} {$bit < 3} {incr bit} {
+    set cx [expr {$buffer2 + 2.6 * ($bit + 1)}]
+    lassign [inverter I$bit $cx 0.42 0.42 0.15] pdrain ndrain
+    gate_in $cx $gap_trunk
+    rect metal2 [expr {$cx + 0.35}] [expr {$gap_trunk - 0.13}] [expr {$cx + 1.3}] [expr {$gap_trunk + 0.13}]
+    to_track band$bit [expr {$cx + 1.17}] $gap_trunk
+    to_track bandb$bit [expr {$cx - 0.27}] $pdrain
+}
+
+# enable inverter and the vreg pull-down
+set cx [expr {$buffer2 + 2.6 * 4}]
+lassign [inverter I $cx 0.42 0.42 0.15] pdrain ndrain
+gate_in $cx $gap_trunk
+rect metal2 [expr {$cx + 0.35}] [expr {$gap_trunk - 0.13}] [expr {$cx + 1.3}] [expr {$gap_trunk + 0.13}]
+to_track en [expr {$cx + 1.17}] $gap_trunk
+to_track enb [expr {$cx - 0.27}] $ndrain
+
+set cx [expr {$cx + 2.6}]
+lassign [nmos_up nfet_01v8 MPD $cx 1 0.15] nlow nhigh
+rect metal1 [expr {$cx - 0.335}] [expr {$gap_trunk - 0.13}] [expr {$cx - 0.105}] [expr {$nlow + 0.1}]
+via via1 [expr {$cx - 0.22}] $gap_trunk
+rect metal2 [expr {$cx - 0.35}] -1.4 [expr {$cx - 0.09}] [expr {$gap_trunk + 0.13}]
+via via1 [expr {$cx - 0.22}] -1.0
+source_to_ring $cx 0.79 0.22 [expr {$nlow + 0.5}] [expr {$nhigh + 0.785}]
+gate_via $cx [expr {$nhigh + 0.275}]
+to_track enb $cx [expr {$nhigh + 0.275}]
+
+# en reaches the pull-up below the rows
+set xe [expr {$cx + 1.6}]
+rect metal2 [expr {$xe - 0.13}] [expr {[track en_low] - 0.13}] [expr {$xe + 0.13}] [expr {[track en] + 0.13}]
+via via2 $xe [track en_low]
+via via2 $xe [track en]
+
+# rails, tracks and wells
+set x_end [expr {$xe + 0.6}]
+rect metal1 -0.5 -2.0 $x_end 0
+rect metal1 -0.5 $n_top $x_end [expr {$n_top + 2.0}]
+rect nwell -0.5 -0.3 $x_end [expr {$p_top + 0.265}]
+foreach {name y} [concat $bottom_tracks $top_tracks] {
+    rect metal3 -0.5 [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]
+}
+
+# ports
+proc pin {name layer x y index} {
+    box [um $x] [um $y] [um [expr {$x + 0.3}]] [um [expr {$y + 0.3}]]
+    label $name c $layer
+    port make $index
+}
+pin vreg metal1 0 -1.2 1
+pin band0 metal3 0 [expr {[track band0] - 0.15}] 2
+pin band1 metal3 0 [expr {[track band1] - 0.15}] 3
+pin band2 metal3 0 [expr {[track band2] - 0.15}] 4
+pin en metal3 0 [expr {[track en] - 0.15}] 5
+pin out metal2 [expr {$buffer2 - 0.42}] [expr {$gap_trunk - 0.15}] 6
+pin vss metal1 0 [expr {$n_top + 0.8}] 7
+
+select top cell
+file mkdir build/layout
+cd build/layout
+writeall force
+gds write ring.gds
+quit -noprompt
