@@ -21,6 +21,7 @@ MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
 	@rm -rf build/layout
+	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl > build/layout.log 2>&1 < /dev/null || (tail -n 20 build/layout.log; exit 1)
 	@test -s build/layout/ring.gds || (tail -n 20 build/layout.log; exit 1)
 
@@ -31,24 +32,24 @@ venv: .venv/.done
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-test: venv netlist
+test: venv netlist layout
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; done
 
-signoff: venv netlist
+signoff: venv netlist layout
 	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; done
 
-loop: venv netlist
+loop: venv netlist layout
 	signoff sim signoff/dorac.toml loop --corner tt
 
 # the whole transistor loop from presets, about an hour of CPU; not run by CI
-loop-whole: venv netlist
+loop-whole: venv netlist layout
 	DORAC_LOOP_WHOLE=1 signoff sim signoff/dorac.toml loop --corner tt --out build/signoff/loop-whole
 
 # the model bench writes each corner's LoopParameters beside its figures
-logic-params: venv netlist
+logic-params: venv netlist layout
 	@for corner in tt ss ff; do \
 		rm -rf build/logic_params/$$corner; \
 		signoff sim signoff/dorac.toml model --corner $$corner --out build/logic_params/$$corner \

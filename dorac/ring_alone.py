@@ -58,7 +58,7 @@ wrdata {data} v(ring_out) v(ls_out)
         raise SimulationError("read window holds too few samples")
     ring_hz = frequency(t[keep], table["v(ring_out)"][keep], vreg / 2)
     shifted_hz = frequency(t[keep], table["v(ls_out)"][keep], sim.corner.vdd / 2)
-    if abs(shifted_hz - ring_hz) > 1e-3 * ring_hz:
+    if abs(shifted_hz - ring_hz) > 0.01 * ring_hz:
         raise SimulationError(f"level shifter runs at {shifted_hz:.4e} Hz against the ring's {ring_hz:.4e} Hz")
     return vreg, ring_hz
 

@@ -183,7 +183,7 @@ for {set stage 0} {$stage < 3} {incr stage} {
     rect metal2 [expr {$x0 + 4.7}] [expr {$mp_stripe + 1.42}] [expr {$x0 + 6.46}] [expr {$mn_stripe + 0.58}]
     rect metal2 [expr {$x0 + 4.28}] [expr {$mn_stripe + 0.32}] [expr {$x0 + 8.295}] [expr {$mn_stripe + 0.58}]
 
-    device res_high_po_0p69 RS$s [expr {$x0 + 7.4}] $n_bot w 0.69 l 2 viagt 100
+    device res_high_po_0p69 RS$s [expr {$x0 + 7.4}] $n_bot w 0.69 l 1.2 viagt 100
     rect metal1 [expr {$x0 + 7.4}] [expr {$n_bot + 7.29}] [expr {$x0 + 9.22}] $n_top
     via via1 [expr {$x0 + 8.165}] [expr {$mn_stripe + 0.45}]
     via via1 [expr {$x0 + 8.455}] [expr {$n_bot + 5.6}]

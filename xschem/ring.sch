@@ -10,8 +10,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 0 0 0 {name=MN1 L=0.15 W=8.0 nf=4 mult=1 
 T {lvt, balances mp} 490 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=ME1 L=0.15 W=24.0 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {1.8 v gate, small series drop} 750 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 980 0 0 0 {name=RS1 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
-T {about 1.4 kohm, flattens tuning} 1010 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 980 0 0 0 {name=RS1 W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
+T {about 1 kohm, flattens tuning} 1010 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=MS10 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {switch r well below cap} 1270 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MT10 L=0.35 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -36,8 +36,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 200 0 0 {name=MN2 L=0.15 W=8.0 nf=4 mult
 T {lvt, balances mp} 1790 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 200 0 0 {name=ME2 L=0.15 W=24.0 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {1.8 v gate, small series drop} 2050 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=RS2 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
-T {about 1.4 kohm, flattens tuning} 230 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=RS2 W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
+T {about 1 kohm, flattens tuning} 230 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 400 0 0 {name=MS20 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {switch r well below cap} 490 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 400 0 0 {name=MT20 L=0.35 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -62,8 +62,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 600 0 0 {name=MN3 L=0.15 W=8.0 nf=4 mult=
 T {lvt, balances mp} 1010 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 600 0 0 {name=ME3 L=0.15 W=24.0 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {1.8 v gate, small series drop} 1270 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 600 0 0 {name=RS3 W=0.69 L=2.0 model=res_high_po spiceprefix=X mult=1}
-T {about 1.4 kohm, flattens tuning} 1530 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 600 0 0 {name=RS3 W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
+T {about 1 kohm, flattens tuning} 1530 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 600 0 0 {name=MS30 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {switch r well below cap} 1790 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 600 0 0 {name=MT30 L=0.35 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
