@@ -6,7 +6,7 @@ from dorac.spice import ROOT, SimulationError, read_table
 
 # vreg at vctrl 1.30 V in band 0, the top of the regulator's output window, as the ring bench of
 # signoff/dorac.toml prints it (vreg_top_v) on the extracted ring at each corner
-VREG_TOP_V = {"tt": 1.557, "ss": 1.531, "ff": 1.567}
+VREG_TOP_V = {"tt": 1.542, "ss": 1.527, "ff": 1.545}
 
 START_S = 1e-9
 SETTLE_S = 12e-9

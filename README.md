@@ -24,7 +24,7 @@ Leaf cells are xschem schematics in `xschem/`. The PLL core (`spice/pll_core.spi
 | `dac` | 6-bit R-2R ladder from 0.42 to 0.76 of the rail, on only while presetting | code0..code5 en dacout vdd vss |
 | `bias` | constant-gm bias with start-up, 10 uA outputs | en ibias_cp ibias_reg ibias_ls vdd vss |
 | `reg` | folded-cascode error amplifier, PMOS pass device, 300 pF on vreg, vreg = 1.2 vctrl through a feedback divider, pull-down path while the ring is stopped | vin vreg en ibias vdd vss |
-| `ring` | three-stage inverter ring on vreg, each stage through a 1.4 kOhm series resistor into a 3-bit binary MIM bank (band 0 fastest) | vreg band0 band1 band2 en out vss |
+| `ring` | three-stage inverter ring on vreg, each stage through a 1 kOhm series resistor into a 3-bit binary MIM bank (band 0 fastest) | vreg band0 band1 band2 en out vss |
 | `ls` | AC-coupled level shifter from the vreg swing to vclk | in en out vreg vclk vss |
 | `vclkf` | the rail through 31 Ohm and 3.5 nF of MOS capacitance (corner 1.5 MHz) | vdd vclk vss |
 | `sbuf` | tapered pre-drivers on vclk, small stage and tri-state strong leg on the rail | in strong en grid vclk vdd vss |

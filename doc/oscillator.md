@@ -2,7 +2,7 @@
 
 ## Design
 
-The ring is three inverter stages on vreg. Every stage has an lvt PMOS (W 16 um, L 0.35 um), an lvt NMOS (W 8 um, L 0.15 um) and an NMOS in series with its source that is gated by en at 1.8 V. Each inverter drives its load node through a res_high_po (W 0.69 um, L 2 um, about 1.4 kOhm), which carries a large share of the stage delay that does not depend on vreg. The load node carries the next gate and a 3-bit binary bank of MIM capacitors (a 3 um square unit, weights 1, 2 and 4). Each bank capacitor has its lower plate on vss and is connected through a transmission gate, whose NMOS is driven by the band bit and whose PMOS is driven by the bit's complement made on vreg. Band 0 is the fastest and band 7 (all bits high) is the slowest. The ring output is buffered by two inverters on vreg.
+The ring is three inverter stages on vreg. Every stage has an lvt PMOS (W 16 um, L 0.35 um), an lvt NMOS (W 8 um, L 0.15 um) and an NMOS in series with its source that is gated by en at 1.8 V. Each inverter drives its load node through a res_high_po (W 0.69 um, L 1.2 um, about 1 kOhm), which carries a large share of the stage delay that does not depend on vreg. The load node carries the next gate and a 3-bit binary bank of MIM capacitors (a 3 um square unit, weights 1, 2 and 4). Each bank capacitor has its lower plate on vss and is connected through a transmission gate, whose NMOS is driven by the band bit and whose PMOS is driven by the bit's complement made on vreg. Band 0 is the fastest and band 7 (all bits high) is the slowest. The ring output is buffered by two inverters on vreg.
 
 With en low the first stage is held high and the second low, so the ring stops in the state (high, low, high) and always restarts on the same edge. A pull-down (nfet_01v8, W 1 um, L 0.15 um) on the complement of en sinks about 0.3 mA from vreg while the ring is stopped, so that vreg stays near its regulated level instead of drifting toward the rail.
 
@@ -26,7 +26,7 @@ The level shifter is described in the note on its AC-coupled input (doc/notes). 
 | MP1 to MP3 | pfet_01v8_lvt, W 16 um, L 0.35 um | strong beside the series resistor |
 | MN1 to MN3 | nfet_01v8_lvt, W 8 um, L 0.15 um | balances the PMOS |
 | ME1 to ME3 | nfet_01v8, W 24 um, L 0.15 um | en gate at 1.8 V, small series drop |
-| RS1 to RS3 | res_high_po, W 0.69 um, L 2 um | supply-independent share of the delay |
+| RS1 to RS3 | res_high_po, W 0.69 um, L 1.2 um | supply-independent share of the delay, short enough for 800 MHz at ss once drawn |
 | C10 to C32 | cap_mim_m3_1, 3 um by 3 um, MF 1, 2, 4 | binary band step |
 | MS, MT | nfet_01v8 W 2, 4, 8 um and pfet_01v8_lvt of the same W | switch resistance well below the capacitor's |
 | MPD | nfet_01v8, W 1 um, L 0.15 um | holds vreg down while the ring is stopped |
