@@ -24,3 +24,23 @@ def test_circuit_holds_fastest_band_and_stated_vreg():
     assert "vreg vreg 0 1.5000" in text
     assert "xring vreg logic_low logic_low logic_low logic_start ring_out 0 ring" in text
     assert "xls ring_out" in text
+
+
+def test_order_errors_counts_each_faster_code():
+    assert ring_alone.order_errors([900.0, 700.0, 600.0, 500.0]) == 0
+    assert ring_alone.order_errors([900.0, 600.0, 700.0, 500.0]) == 1
+    assert ring_alone.order_errors([500.0, 600.0, 700.0, 800.0]) == 3
+
+
+def test_order_errors_counts_equal_codes():
+    assert ring_alone.order_errors([900.0, 900.0]) == 1
+
+
+def test_order_errors_needs_two_bands():
+    with pytest.raises(SimulationError):
+        ring_alone.order_errors([900.0])
+
+
+def test_circuit_sets_band_bits_low_first():
+    text = ring_alone.circuit(Stub("tt", 1.8), 1.5, band=6)
+    assert "xring vreg logic_low logic_high logic_high logic_start ring_out 0 ring" in text
