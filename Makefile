@@ -20,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
-	@rm -rf build/layout
+	@rm -rf build/layout; mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring.tcl > build/layout.log 2>&1 < /dev/null || (tail -n 20 build/layout.log; exit 1)
 	@test -s build/layout/ring.gds || (tail -n 20 build/layout.log; exit 1)
 

@@ -3,11 +3,12 @@ load ring
 
 # band bank, bit 0 to bit 2
 set units {1 2 4}
-set switch_w {2 4 8}
+set switch_width {2 4 8}
 
+# rows and tracks
 set stage_w 18.5
 set p_top 9.31
-set n_bot 11.31
+set n_bottom 11.31
 set n_top 20.57
 set cap_y 30.0
 set bottom_tracks {bandb0 -2.7 bandb1 -3.5 bandb2 -4.3 en_low -5.1}
@@ -24,7 +25,7 @@ proc box_at {layer x y w h} {
     rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
 }
 
-# via with its metals; the lower metal and via1's upper metal overlap along dir only
+# via with its metals, the lower one (and via1's upper one) overhanging along dir only
 proc via {layer x y {dir y}} {
     lassign [dict get {
         via1 {0.26 metal1 0.03 metal2 0.03 1}
@@ -44,6 +45,14 @@ proc via {layer x y {dir y}} {
     box_at $layer $x $y $size $size
 }
 
+# vias from metal(first) up to metal(last + 1), with room on metal3 for its area rule
+proc stack {x y last {first 1}} {
+    for {set level $first} {$level <= $last} {incr level} {
+        via via$level $x $y
+    }
+    if {$first <= 2 && $last >= 3} { box_at metal3 $x $y 0.5 0.6 }
+}
+
 # via1 on a gate contact, widened to meet the metal1 area rule
 proc gate_via {x y} {
     box_at metal1 $x $y 0.4 0.26
@@ -59,9 +68,9 @@ proc track {name} {
 
 # metal2 from a point up or down to a metal3 track
 proc to_track {name x y} {
-    set ty [track $name]
-    rect metal2 [expr {$x - 0.13}] [expr {min($y, $ty) - 0.13}] [expr {$x + 0.13}] [expr {max($y, $ty) + 0.13}]
-    via via2 $x $ty
+    set track_y [track $name]
+    rect metal2 [expr {$x - 0.13}] [expr {min($y, $track_y) - 0.13}] [expr {$x + 0.13}] [expr {max($y, $track_y) + 0.13}]
+    via via2 $x $track_y
 }
 
 # kit device with its lower left corner at x y
@@ -70,12 +79,12 @@ proc device {type name x y args} {
     magic::gencell sky130::sky130_fd_pr__$type $name guard 1 {*}$args
 }
 
-# nmos in the upper row, bottom on n_bot, gate contact on top
+# nmos in the upper row, bottom on n_bottom, gate contact on top
 proc nmos_up {type name cx w l} {
-    device $type $name [expr {$cx - 0.79}] $::n_bot w $w l $l nf 1 topc 1 botc 0 viagt 100
-    set top [expr {$::n_bot + $w + 1.26}]
+    device $type $name [expr {$cx - 0.79}] $::n_bottom w $w l $l nf 1 topc 1 botc 0 viagt 100
+    set top [expr {$::n_bottom + $w + 1.26}]
     rect metal1 [expr {$cx - 0.79}] $top [expr {$cx + 0.79}] $::n_top
-    return [list [expr {$::n_bot + 0.475}] [expr {$::n_bot + 0.475 + $w}]]
+    return [list [expr {$::n_bottom + 0.475}] [expr {$::n_bottom + 0.475 + $w}]]
 }
 
 # pmos in the lower row, top on p_top, gate contact below
@@ -94,29 +103,29 @@ proc source_to_ring {cx half offset y edge} {
 }
 
 # inverter pair across the gap, gates joined in the gap
-proc inverter {name cx wp wn ln {nlvt 0}} {
-    set pbottom [expr {$::p_top - $wp - 1.31}]
-    device pfet_01v8_lvt p$name [expr {$cx - 0.89}] $pbottom w $wp l 0.35 nf 1 topc 1 botc 0 viagb 100
-    rect metal1 [expr {$cx - 0.89}] 0 [expr {$cx + 0.89}] $pbottom
-    set ntype [expr {$nlvt ? "nfet_01v8_lvt" : "nfet_01v8"}]
-    set nhalf [expr {$ln > 0.2 ? 0.865 : 0.79}]
-    set noffset [expr {$ln > 0.2 ? 0.295 : 0.22}]
-    set ntop [expr {$::n_bot + $wn + 1.26}]
-    device $ntype n$name [expr {$cx - $nhalf}] $::n_bot w $wn l $ln nf 1 topc 0 botc 1 viagt 100
-    rect metal1 [expr {$cx - $nhalf}] $ntop [expr {$cx + $nhalf}] $::n_top
+proc inverter {name cx p_width n_width n_length {n_lvt 0}} {
+    set p_bottom [expr {$::p_top - $p_width - 1.31}]
+    device pfet_01v8_lvt p$name [expr {$cx - 0.89}] $p_bottom w $p_width l 0.35 nf 1 topc 1 botc 0 viagb 100
+    rect metal1 [expr {$cx - 0.89}] 0 [expr {$cx + 0.89}] $p_bottom
+    set n_type [expr {$n_lvt ? "nfet_01v8_lvt" : "nfet_01v8"}]
+    set n_half [expr {$n_length > 0.2 ? 0.865 : 0.79}]
+    set n_offset [expr {$n_length > 0.2 ? 0.295 : 0.22}]
+    set n_top_edge [expr {$::n_bottom + $n_width + 1.26}]
+    device $n_type n$name [expr {$cx - $n_half}] $::n_bottom w $n_width l $n_length nf 1 topc 0 botc 1 viagt 100
+    rect metal1 [expr {$cx - $n_half}] $n_top_edge [expr {$cx + $n_half}] $::n_top
 
-    set pstripe [list [expr {$::p_top - 0.835 - $wp}] [expr {$::p_top - 0.835}]]
-    set nstripe [list [expr {$::n_bot + 0.785}] [expr {$::n_bot + 0.785 + $wn}]]
-    source_to_ring $cx 0.89 0.32 [expr {[lindex $pstripe 0] + $wp / 2.0}] $pbottom
-    source_to_ring $cx $nhalf $noffset [expr {[lindex $nstripe 0] + $wn / 2.0}] $ntop
+    set p_stripe [list [expr {$::p_top - 0.835 - $p_width}] [expr {$::p_top - 0.835}]]
+    set n_stripe [list [expr {$::n_bottom + 0.785}] [expr {$::n_bottom + 0.785 + $n_width}]]
+    source_to_ring $cx 0.89 0.32 [expr {[lindex $p_stripe 0] + $p_width / 2.0}] $p_bottom
+    source_to_ring $cx $n_half $n_offset [expr {[lindex $n_stripe 0] + $n_width / 2.0}] $n_top_edge
 
-    rect metal1 [expr {$cx - 0.155}] [expr {$::p_top - 0.63}] [expr {$cx + 0.155}] [expr {$::n_bot + 0.625}]
-    set pdrain [expr {[lindex $pstripe 1] - 0.2}]
-    set ndrain [expr {[lindex $nstripe 0] + 0.2}]
-    via via1 [expr {$cx - 0.32}] $pdrain
-    via via1 [expr {$cx - $noffset}] $ndrain
-    rect metal2 [expr {$cx - 0.45}] $pdrain [expr {$cx - 0.09}] $ndrain
-    return [list $pdrain $ndrain]
+    rect metal1 [expr {$cx - 0.155}] [expr {$::p_top - 0.63}] [expr {$cx + 0.155}] [expr {$::n_bottom + 0.625}]
+    set p_drain [expr {[lindex $p_stripe 1] - 0.2}]
+    set n_drain [expr {[lindex $n_stripe 0] + 0.2}]
+    via via1 [expr {$cx - 0.32}] $p_drain
+    via via1 [expr {$cx - $n_offset}] $n_drain
+    rect metal2 [expr {$cx - 0.45}] $p_drain [expr {$cx - 0.09}] $n_drain
+    return [list $p_drain $n_drain]
 }
 
 # gate input of an inverter, from the gap
@@ -129,18 +138,19 @@ set gap_trunk [expr {$p_top + 0.6}]
 set gap_return [expr {$p_top + 1.4}]
 
 for {set stage 0} {$stage < 3} {incr stage} {
-    set s [expr {$stage + 1}]
+    set number [expr {$stage + 1}]
     set x0 [expr {$stage * $stage_w}]
 
     # inverter: tail, nmos and pmos
-    device nfet_01v8 ME$s $x0 [expr {$n_bot + 4.07}] w 2 l 0.15 nf 12 viagt 100
-    device nfet_01v8_lvt MN$s [expr {$x0 + 3.84}] $n_bot w 2 l 0.15 nf 4
-    device pfet_01v8_lvt MP$s [expr {$x0 + 0.64}] [expr {$p_top - 3.31}] w 2 l 0.35 nf 8 topc 1 botc 0 viagb 100
-    rect metal1 $x0 [expr {$n_bot + 7.64}] [expr {$x0 + 6.9}] $n_top
+    # generated guard rings stay 0.5 um apart, because abutted rings overlap their contacts between subcells
+    device nfet_01v8 ME$number $x0 [expr {$n_bottom + 4.07}] w 2 l 0.15 nf 12 viagt 100
+    device nfet_01v8_lvt MN$number [expr {$x0 + 3.84}] $n_bottom w 2 l 0.15 nf 4
+    device pfet_01v8_lvt MP$number [expr {$x0 + 0.64}] [expr {$p_top - 3.31}] w 2 l 0.35 nf 8 topc 1 botc 0 viagb 100
+    rect metal1 $x0 [expr {$n_bottom + 7.64}] [expr {$x0 + 6.9}] $n_top
     rect metal1 [expr {$x0 + 0.64}] 0 [expr {$x0 + 6.9}] [expr {$p_top - 3.31}]
 
-    set me_stripe [expr {$n_bot + 4.07 + 0.785}]
-    set mn_stripe [expr {$n_bot + 0.785}]
+    set me_stripe [expr {$n_bottom + 4.07 + 0.785}]
+    set mn_stripe [expr {$n_bottom + 0.785}]
     set mp_stripe [expr {$p_top - 2.835}]
 
     # gate strips and their joins
@@ -179,56 +189,54 @@ for {set stage 0} {$stage < 3} {incr stage} {
     rect metal2 [expr {$x0 + 1.72}] -1.4 [expr {$x0 + 5.82}] [expr {$mp_stripe + 0.58}]
     foreach x {2.0 3.0 4.0 5.0} { via via1 [expr {$x0 + $x}] -1.0 }
 
-    # d: pmos and nmos drains to the series resistor
+    # d: pmos and nmos drains to the far end of the series resistor, which keeps n short
     rect metal2 [expr {$x0 + 4.7}] [expr {$mp_stripe + 1.42}] [expr {$x0 + 6.46}] [expr {$mn_stripe + 0.58}]
-    rect metal2 [expr {$x0 + 4.28}] [expr {$mn_stripe + 0.32}] [expr {$x0 + 8.295}] [expr {$mn_stripe + 0.58}]
+    rect metal2 [expr {$x0 + 4.28}] [expr {$mn_stripe + 0.32}] [expr {$x0 + 7.3}] [expr {$mn_stripe + 0.58}]
+    rect metal2 [expr {$x0 + 7.0}] [expr {$mn_stripe + 0.32}] [expr {$x0 + 7.3}] [expr {$n_bottom + 5.73}]
+    rect metal2 [expr {$x0 + 7.0}] [expr {$n_bottom + 5.47}] [expr {$x0 + 8.295}] [expr {$n_bottom + 5.73}]
 
-    device res_high_po_0p69 RS$s [expr {$x0 + 7.4}] $n_bot w 0.69 l 2 viagt 100
-    rect metal1 [expr {$x0 + 7.4}] [expr {$n_bot + 7.29}] [expr {$x0 + 9.22}] $n_top
-    via via1 [expr {$x0 + 8.165}] [expr {$mn_stripe + 0.45}]
-    via via1 [expr {$x0 + 8.455}] [expr {$n_bot + 5.6}]
-    rect metal2 [expr {$x0 + 8.325}] [expr {$n_bot + 5.47}] [expr {$x0 + 9.1}] [expr {$n_bot + 5.73}]
-    rect metal2 [expr {$x0 + 8.8}] [expr {$gap_trunk - 0.2}] [expr {$x0 + 9.1}] [expr {$n_bot + 5.73}]
+    device res_high_po_0p69 RS$number [expr {$x0 + 7.4}] $n_bottom w 0.69 l 2 viagt 100
+    rect metal1 [expr {$x0 + 7.4}] [expr {$n_bottom + 7.29}] [expr {$x0 + 9.22}] $n_top
+    via via1 [expr {$x0 + 8.165}] [expr {$n_bottom + 5.6}]
+    via via1 [expr {$x0 + 8.465}] [expr {$n_bottom + 0.8}]
 
     # band switches, nmos above the gap and pmos below, drains on n
     set trunk_end [expr {$stage < 2 ? ($stage_w + 4.19) : 17.2}]
-    rect metal2 [expr {$x0 + 8.8}] [expr {$gap_trunk - 0.2}] [expr {$x0 + $trunk_end}] [expr {$gap_trunk + 0.2}]
+    rect metal2 [expr {$x0 + 8.335}] [expr {$gap_trunk - 0.15}] [expr {$x0 + 8.595}] [expr {$n_bottom + 0.96}]
+    rect metal2 [expr {$x0 + 8.335}] [expr {$gap_trunk - 0.15}] [expr {$x0 + $trunk_end}] [expr {$gap_trunk + 0.15}]
     for {set bit 0} {$bit < 3} {incr bit} {
         set cx [expr {$x0 + 10.51 + 2.3 * $bit}]
-        set w [lindex $switch_w $bit]
-        lassign [nmos_up nfet_01v8 MS$s$bit $cx $w 0.15] nlow nhigh
-        lassign [pmos_down pfet_01v8_lvt MT$s$bit $cx $w 0.35] plow phigh
-        rect metal1 [expr {$cx - 0.435}] [expr {$phigh - 0.1}] [expr {$cx - 0.105}] [expr {$nlow + 0.1}]
-        rect metal1 [expr {$cx + 0.105}] [expr {$phigh - 0.1}] [expr {$cx + 0.435}] [expr {$nlow + 0.1}]
+        set w [lindex $switch_width $bit]
+        lassign [nmos_up nfet_01v8 MS$number$bit $cx $w 0.15] n_low n_high
+        lassign [pmos_down pfet_01v8_lvt MT$number$bit $cx $w 0.35] p_low p_high
+        rect metal1 [expr {$cx - 0.435}] [expr {$p_high - 0.1}] [expr {$cx - 0.105}] [expr {$n_low + 0.1}]
+        rect metal1 [expr {$cx + 0.105}] [expr {$p_high - 0.1}] [expr {$cx + 0.435}] [expr {$n_low + 0.1}]
         via via1 [expr {$cx - 0.27}] $gap_trunk
 
-        gate_via $cx [expr {$nhigh + 0.275}]
-        to_track band$bit $cx [expr {$nhigh + 0.275}]
-        gate_via $cx [expr {$plow - 0.275}]
-        to_track bandb$bit $cx [expr {$plow - 0.275}]
+        gate_via $cx [expr {$n_high + 0.275}]
+        to_track band$bit $cx [expr {$n_high + 0.275}]
+        gate_via $cx [expr {$p_low - 0.275}]
+        to_track bandb$bit $cx [expr {$p_low - 0.275}]
 
         # switch node up to the bank on metal4
-        set ty [expr {$nlow + $w / 2.0}]
-        via via1 [expr {$cx + 0.22}] $ty
-        via via2 [expr {$cx + 0.22}] $ty
-        box_at metal3 [expr {$cx + 0.22}] $ty 0.5 0.6
-        via via3 [expr {$cx + 0.22}] $ty
+        set node_y [expr {$n_low + $w / 2.0}]
+        stack [expr {$cx + 0.22}] $node_y 3
         set switch_x($bit) [expr {$cx + 0.22}]
-        set switch_y($bit) $ty
+        set switch_y($bit) $node_y
     }
 
     # bank: one array per bit, bit 2 straight above its switch
     for {set bit 0} {$bit < 3} {incr bit} {
-        set ny [lindex $units $bit]
-        set c [expr {$x0 + 4.05 + 6.0 * $bit}]
-        set top [expr {$cap_y + ($ny - 1) * 4.6}]
-        box [um [expr {$c - 2.43}]] [um [expr {$top - 1.7}]] [um [expr {$c - 2.43}]] [um [expr {$top - 1.7}]]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C$s$bit w 3 l 3 nx 1 ny $ny tconnect 1 bconnect 1
-        rect metal4 [expr {$c - 0.99}] [expr {$cap_y - 2.3}] [expr {$c - 0.47}] [expr {$cap_y - 1.2}]
-        rect metal3 [expr {$c - 2.0}] [expr {$cap_y - 2.9}] [expr {$c - 1.6}] [expr {$cap_y - 1.6}]
-        via via2 [expr {$c - 1.8}] [expr {$cap_y - 2.7}]
-        rect metal2 [expr {$c - 1.95}] [expr {$n_top + 0.5}] [expr {$c - 1.65}] [expr {$cap_y - 2.5}]
-        via via1 [expr {$c - 1.8}] [expr {$n_top + 1.0}]
+        set count [lindex $units $bit]
+        set cap_x [expr {$x0 + 4.05 + 6.0 * $bit}]
+        set top [expr {$cap_y + ($count - 1) * 4.6}]
+        box [um [expr {$cap_x - 2.43}]] [um [expr {$top - 1.7}]] [um [expr {$cap_x - 2.43}]] [um [expr {$top - 1.7}]]
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C$number$bit w 3 l 3 nx 1 ny $count tconnect 1 bconnect 1
+        rect metal4 [expr {$cap_x - 0.99}] [expr {$cap_y - 2.3}] [expr {$cap_x - 0.47}] [expr {$cap_y - 1.2}]
+        rect metal3 [expr {$cap_x - 2.0}] [expr {$cap_y - 2.9}] [expr {$cap_x - 1.6}] [expr {$cap_y - 1.6}]
+        via via2 [expr {$cap_x - 1.8}] [expr {$cap_y - 2.7}]
+        rect metal2 [expr {$cap_x - 1.95}] [expr {$n_top + 0.5}] [expr {$cap_x - 1.65}] [expr {$cap_y - 2.5}]
+        via via1 [expr {$cap_x - 1.8}] [expr {$n_top + 1.0}]
 
         set x $switch_x($bit)
         set jog [lindex {23.5 25.0 0} $bit]
@@ -236,43 +244,42 @@ for {set stage 0} {$stage < 3} {incr stage} {
             rect metal4 [expr {$x - 0.2}] $switch_y($bit) [expr {$x + 0.2}] [expr {$cap_y - 2.2}]
         } else {
             rect metal4 [expr {$x - 0.2}] $switch_y($bit) [expr {$x + 0.2}] [expr {$jog + 0.2}]
-            rect metal4 [expr {$c - 0.99}] [expr {$jog - 0.2}] [expr {$x + 0.2}] [expr {$jog + 0.2}]
-            rect metal4 [expr {$c - 0.99}] [expr {$jog - 0.2}] [expr {$c - 0.47}] [expr {$cap_y - 2.2}]
+            rect metal4 [expr {$cap_x - 0.99}] [expr {$jog - 0.2}] [expr {$x + 0.2}] [expr {$jog + 0.2}]
+            rect metal4 [expr {$cap_x - 0.99}] [expr {$jog - 0.2}] [expr {$cap_x - 0.47}] [expr {$cap_y - 2.2}]
         }
     }
 }
 
 # n1 pull-up while stopped, between stages 1 and 2
 set cx [expr {$stage_w - 1.11}]
-lassign [pmos_down pfet_01v8_lvt MPE $cx 0.5 0.35] plow phigh
-rect metal1 [expr {$cx - 0.435}] [expr {$phigh - 0.1}] [expr {$cx - 0.205}] [expr {$gap_trunk + 0.13}]
+lassign [pmos_down pfet_01v8_lvt MPE $cx 0.5 0.35] p_low p_high
+rect metal1 [expr {$cx - 0.435}] [expr {$p_high - 0.1}] [expr {$cx - 0.205}] [expr {$gap_trunk + 0.13}]
 via via1 [expr {$cx - 0.32}] $gap_trunk
-source_to_ring $cx 0.89 0.32 [expr {$plow + 0.25}] [expr {$plow - 0.835}]
-gate_via $cx [expr {$plow - 0.275}]
-to_track en_low $cx [expr {$plow - 0.275}]
+source_to_ring $cx 0.89 0.32 [expr {$p_low + 0.25}] [expr {$p_low - 0.835}]
+gate_via $cx [expr {$p_low - 0.275}]
+to_track en_low $cx [expr {$p_low - 0.275}]
 
 # n2 pull-down while stopped, between stages 2 and 3
 set cx [expr {2 * $stage_w - 1.31}]
-lassign [nmos_up nfet_01v8 MND $cx 0.42 0.15] nlow nhigh
-rect metal1 [expr {$cx - 0.335}] [expr {$gap_trunk - 0.13}] [expr {$cx - 0.105}] [expr {$nlow + 0.1}]
+lassign [nmos_up nfet_01v8 MND $cx 0.42 0.15] n_low n_high
+rect metal1 [expr {$cx - 0.335}] [expr {$gap_trunk - 0.13}] [expr {$cx - 0.105}] [expr {$n_low + 0.1}]
 via via1 [expr {$cx - 0.22}] $gap_trunk
-source_to_ring $cx 0.79 0.22 [expr {$nlow + 0.21}] [expr {$nhigh + 0.785}]
-gate_via $cx [expr {$nhigh + 0.275}]
-to_track enb $cx [expr {$nhigh + 0.275}]
+source_to_ring $cx 0.79 0.22 [expr {$n_low + 0.21}] [expr {$n_high + 0.785}]
+gate_via $cx [expr {$n_high + 0.275}]
+to_track enb $cx [expr {$n_high + 0.275}]
 
 # n3 back to stage 1 and on to the output buffer
-set xm [expr {3 * $stage_w}]
-set buffer1 [expr {$xm + 1.5}]
-rect metal3 [expr {4.025 - 0.2}] [expr {$gap_return - 0.2}] [expr {$buffer1 + 0.68}] [expr {$gap_return + 0.2}]
-via via1 4.025 $gap_return
-via via2 4.025 $gap_return
-rect metal2 [expr {2 * $stage_w + 16.6}] [expr {$gap_trunk - 0.2}] [expr {2 * $stage_w + 17.2}] [expr {$gap_return + 0.2}]
-via via2 [expr {2 * $stage_w + 16.9}] $gap_return
+set misc_x [expr {3 * $stage_w}]
+set buffer1 [expr {$misc_x + 1.5}]
+rect metal4 [expr {4.025 - 0.15}] [expr {$gap_return - 0.15}] [expr {$buffer1 + 0.63}] [expr {$gap_return + 0.15}]
+stack 4.025 $gap_return 3
+rect metal2 [expr {2 * $stage_w + 16.75}] [expr {$gap_trunk - 0.15}] [expr {2 * $stage_w + 17.05}] [expr {$gap_return + 0.15}]
+stack [expr {2 * $stage_w + 16.9}] $gap_return 3 2
 
 # output buffer
 inverter B1 $buffer1 6 3 0.3 1
 gate_in $buffer1 $gap_return
-via via2 [expr {$buffer1 + 0.48}] $gap_return
+stack [expr {$buffer1 + 0.48}] $gap_return 3 2
 set buffer2 [expr {$buffer1 + 2.6}]
 inverter B2 $buffer2 8 4 0.15 1
 gate_in $buffer2 $gap_trunk
@@ -283,44 +290,44 @@ rect metal3 [expr {$buffer1 - 0.47}] [expr {$gap_trunk - 0.2}] [expr {$buffer2 +
 # band inverters
 for {set bit 0} {$bit < 3} {incr bit} {
     set cx [expr {$buffer2 + 2.6 * ($bit + 1)}]
-    lassign [inverter I$bit $cx 0.42 0.42 0.15] pdrain ndrain
+    lassign [inverter I$bit $cx 0.42 0.42 0.15] p_drain n_drain
     gate_in $cx $gap_trunk
     rect metal2 [expr {$cx + 0.35}] [expr {$gap_trunk - 0.13}] [expr {$cx + 1.3}] [expr {$gap_trunk + 0.13}]
     to_track band$bit [expr {$cx + 1.17}] $gap_trunk
-    to_track bandb$bit [expr {$cx - 0.27}] $pdrain
+    to_track bandb$bit [expr {$cx - 0.27}] $p_drain
 }
 
 # enable inverter and the vreg pull-down
 set cx [expr {$buffer2 + 2.6 * 4}]
-lassign [inverter I $cx 0.42 0.42 0.15] pdrain ndrain
+lassign [inverter I $cx 0.42 0.42 0.15] p_drain n_drain
 gate_in $cx $gap_trunk
 rect metal2 [expr {$cx + 0.35}] [expr {$gap_trunk - 0.13}] [expr {$cx + 1.3}] [expr {$gap_trunk + 0.13}]
 to_track en [expr {$cx + 1.17}] $gap_trunk
-to_track enb [expr {$cx - 0.27}] $ndrain
+to_track enb [expr {$cx - 0.27}] $n_drain
 
 set cx [expr {$cx + 2.6}]
-lassign [nmos_up nfet_01v8 MPD $cx 1 0.15] nlow nhigh
-rect metal1 [expr {$cx - 0.335}] [expr {$gap_trunk - 0.13}] [expr {$cx - 0.105}] [expr {$nlow + 0.1}]
+lassign [nmos_up nfet_01v8 MPD $cx 1 0.15] n_low n_high
+rect metal1 [expr {$cx - 0.335}] [expr {$gap_trunk - 0.13}] [expr {$cx - 0.105}] [expr {$n_low + 0.1}]
 via via1 [expr {$cx - 0.22}] $gap_trunk
 rect metal2 [expr {$cx - 0.35}] -1.4 [expr {$cx - 0.09}] [expr {$gap_trunk + 0.13}]
 via via1 [expr {$cx - 0.22}] -1.0
-source_to_ring $cx 0.79 0.22 [expr {$nlow + 0.5}] [expr {$nhigh + 0.785}]
-gate_via $cx [expr {$nhigh + 0.275}]
-to_track enb $cx [expr {$nhigh + 0.275}]
+source_to_ring $cx 0.79 0.22 [expr {$n_low + 0.5}] [expr {$n_high + 0.785}]
+gate_via $cx [expr {$n_high + 0.275}]
+to_track enb $cx [expr {$n_high + 0.275}]
 
 # en reaches the pull-up below the rows
-set xe [expr {$cx + 1.6}]
-rect metal2 [expr {$xe - 0.13}] [expr {[track en_low] - 0.13}] [expr {$xe + 0.13}] [expr {[track en] + 0.13}]
-via via2 $xe [track en_low]
-via via2 $xe [track en]
+set en_x [expr {$cx + 1.6}]
+rect metal2 [expr {$en_x - 0.13}] [expr {[track en_low] - 0.13}] [expr {$en_x + 0.13}] [expr {[track en] + 0.13}]
+via via2 $en_x [track en_low]
+via via2 $en_x [track en]
 
 # rails, tracks and wells
-set x_end [expr {$xe + 0.6}]
-rect metal1 -0.5 -2.0 $x_end 0
-rect metal1 -0.5 $n_top $x_end [expr {$n_top + 2.0}]
-rect nwell -0.5 -0.3 $x_end [expr {$p_top + 0.265}]
+set right_edge [expr {$en_x + 0.6}]
+rect metal1 -0.5 -2.0 $right_edge 0
+rect metal1 -0.5 $n_top $right_edge [expr {$n_top + 2.0}]
+rect nwell -0.5 -0.3 $right_edge [expr {$p_top + 0.265}]
 foreach {name y} [concat $bottom_tracks $top_tracks] {
-    rect metal3 -0.5 [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]
+    rect metal3 -0.5 [expr {$y - 0.2}] $right_edge [expr {$y + 0.2}]
 }
 
 # ports
