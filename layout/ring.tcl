@@ -190,7 +190,7 @@ for {set stage 0} {$stage < 3} {incr stage} {
     foreach x {2.0 3.0 4.0 5.0} { via via1 [expr {$x0 + $x}] -1.0 }
 
     # d: pmos and nmos drains to the far end of the series resistor, which keeps n short
-    rect metal2 [expr {$x0 + 4.7}] [expr {$mp_stripe + 1.42}] [expr {$x0 + 6.46}] [expr {$mn_stripe + 0.58}]
+    rect metal2 [expr {$x0 + 6.2}] [expr {$mp_stripe + 1.42}] [expr {$x0 + 6.46}] [expr {$mn_stripe + 0.58}]
     rect metal2 [expr {$x0 + 4.28}] [expr {$mn_stripe + 0.32}] [expr {$x0 + 7.3}] [expr {$mn_stripe + 0.58}]
     rect metal2 [expr {$x0 + 7.0}] [expr {$mn_stripe + 0.32}] [expr {$x0 + 7.3}] [expr {$n_bottom + 5.73}]
     rect metal2 [expr {$x0 + 7.0}] [expr {$n_bottom + 5.47}] [expr {$x0 + 8.295}] [expr {$n_bottom + 5.73}]
@@ -210,7 +210,6 @@ for {set stage 0} {$stage < 3} {incr stage} {
         lassign [nmos_up nfet_01v8 MS$number$bit $cx $w 0.15] n_low n_high
         lassign [pmos_down pfet_01v8_lvt MT$number$bit $cx $w 0.35] p_low p_high
         rect metal1 [expr {$cx - 0.435}] [expr {$p_high - 0.1}] [expr {$cx - 0.105}] [expr {$n_low + 0.1}]
-        rect metal1 [expr {$cx + 0.105}] [expr {$p_high - 0.1}] [expr {$cx + 0.435}] [expr {$n_low + 0.1}]
         via via1 [expr {$cx - 0.27}] $gap_trunk
 
         gate_via $cx [expr {$n_high + 0.275}]
@@ -218,11 +217,13 @@ for {set stage 0} {$stage < 3} {incr stage} {
         gate_via $cx [expr {$p_low - 0.275}]
         to_track bandb$bit $cx [expr {$p_low - 0.275}]
 
-        # switch node up to the bank on metal4
-        set node_y [expr {$n_low + $w / 2.0}]
-        stack [expr {$cx + 0.22}] $node_y 3
-        set switch_x($bit) [expr {$cx + 0.22}]
-        set switch_y($bit) $node_y
+        # switch node across the gap on metal3, clear of n, then up to the bank on metal4
+        set x [expr {$cx + 0.27}]
+        stack $x [expr {$p_low + $w / 2.0}] 2
+        stack $x [expr {$n_low + $w / 2.0}] 3
+        rect metal3 [expr {$x - 0.2}] [expr {$p_low + $w / 2.0 - 0.2}] [expr {$x + 0.2}] [expr {$n_low + $w / 2.0 + 0.2}]
+        set switch_x($bit) $x
+        set switch_y($bit) [expr {$n_low + $w / 2.0}]
     }
 
     # bank: one array per bit, bit 2 straight above its switch
@@ -271,8 +272,10 @@ to_track enb $cx [expr {$n_high + 0.275}]
 # n3 back to stage 1 and on to the output buffer
 set misc_x [expr {3 * $stage_w}]
 set buffer1 [expr {$misc_x + 1.5}]
-rect metal4 [expr {4.025 - 0.15}] [expr {$gap_return - 0.15}] [expr {$buffer1 + 0.63}] [expr {$gap_return + 0.15}]
+rect metal4 [expr {4.025 - 0.15}] [expr {$gap_return - 0.15}] [expr {2 * $stage_w + 8.6}] [expr {$gap_return + 0.15}]
 stack 4.025 $gap_return 3
+stack [expr {2 * $stage_w + 8.465}] $gap_return 3 2
+rect metal4 [expr {2 * $stage_w + 16.75}] [expr {$gap_return - 0.15}] [expr {$buffer1 + 0.63}] [expr {$gap_return + 0.15}]
 rect metal2 [expr {2 * $stage_w + 16.75}] [expr {$gap_trunk - 0.15}] [expr {2 * $stage_w + 17.05}] [expr {$gap_return + 0.15}]
 stack [expr {2 * $stage_w + 16.9}] $gap_return 3 2
 
