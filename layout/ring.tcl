@@ -76,7 +76,7 @@ proc to_track {name x y} {
 # kit device with its lower left corner at x y
 proc device {type name x y args} {
     box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::sky130_fd_pr__$type $name guard 1 {*}$args
+    magic::gencell sky130::sky130_fd_pr__$type $name guard 1 full_metal 0 glc 0 grc 0 {*}$args
 }
 
 # nmos in the upper row, bottom on n_bottom, gate contact on top
@@ -157,11 +157,11 @@ for {set stage 0} {$stage < 3} {incr stage} {
     rect metal1 [expr {$x0 + 0.1}] [expr {$me_stripe + 2.16}] [expr {$x0 + 6.235}] [expr {$me_stripe + 2.39}]
     rect metal1 [expr {$x0 + 0.1}] [expr {$me_stripe - 0.39}] [expr {$x0 + 5.755}] [expr {$me_stripe - 0.16}]
     rect metal1 [expr {$x0 + 0.1}] [expr {$me_stripe - 0.39}] [expr {$x0 + 0.27}] [expr {$me_stripe + 2.39}]
-    rect metal1 [expr {$x0 + 3.94}] [expr {$mn_stripe + 2.16}] [expr {$x0 + 6.235}] [expr {$mn_stripe + 2.39}]
-    rect metal1 [expr {$x0 + 3.94}] [expr {$mn_stripe - 0.39}] [expr {$x0 + 5.755}] [expr {$mn_stripe - 0.16}]
+    rect metal1 [expr {$x0 + 3.6}] [expr {$mn_stripe + 2.16}] [expr {$x0 + 6.235}] [expr {$mn_stripe + 2.39}]
+    rect metal1 [expr {$x0 + 3.6}] [expr {$mn_stripe - 0.39}] [expr {$x0 + 5.755}] [expr {$mn_stripe - 0.16}]
     rect metal1 [expr {$x0 + 1.375}] [expr {$mp_stripe + 2.205}] [expr {$x0 + 6.165}] [expr {$mp_stripe + 2.435}]
-    rect metal1 [expr {$x0 + 3.94}] [expr {$mp_stripe + 2.205}] [expr {$x0 + 4.11}] [expr {$mn_stripe + 2.39}]
-    if {$stage > 0} { via via1 [expr {$x0 + 4.025}] $gap_trunk }
+    rect metal1 [expr {$x0 + 3.6}] [expr {$mp_stripe + 2.205}] [expr {$x0 + 3.77}] [expr {$mn_stripe + 2.39}]
+    if {$stage > 0} { via via1 [expr {$x0 + 3.685}] $gap_trunk }
 
     # tail: drains with the nmos sources, sources to vss
     for {set k 0} {$k <= 12} {incr k} {
@@ -201,7 +201,7 @@ for {set stage 0} {$stage < 3} {incr stage} {
     via via1 [expr {$x0 + 8.465}] [expr {$n_bottom + 0.8}]
 
     # band switches, nmos above the gap and pmos below, drains on n
-    set trunk_end [expr {$stage < 2 ? ($stage_w + 4.19) : 17.2}]
+    set trunk_end [expr {$stage < 2 ? ($stage_w + 3.815) : 17.2}]
     rect metal2 [expr {$x0 + 8.335}] [expr {$gap_trunk - 0.15}] [expr {$x0 + 8.595}] [expr {$n_bottom + 0.96}]
     rect metal2 [expr {$x0 + 8.335}] [expr {$gap_trunk - 0.15}] [expr {$x0 + $trunk_end}] [expr {$gap_trunk + 0.15}]
     for {set bit 0} {$bit < 3} {incr bit} {
@@ -272,8 +272,8 @@ to_track enb $cx [expr {$n_high + 0.275}]
 # n3 back to stage 1 and on to the output buffer
 set misc_x [expr {3 * $stage_w}]
 set buffer1 [expr {$misc_x + 1.5}]
-rect metal4 [expr {4.025 - 0.15}] [expr {$gap_return - 0.15}] [expr {2 * $stage_w + 8.6}] [expr {$gap_return + 0.15}]
-stack 4.025 $gap_return 3
+rect metal4 [expr {3.685 - 0.15}] [expr {$gap_return - 0.15}] [expr {2 * $stage_w + 8.6}] [expr {$gap_return + 0.15}]
+stack 3.685 $gap_return 3
 stack [expr {2 * $stage_w + 8.465}] $gap_return 3 2
 rect metal4 [expr {2 * $stage_w + 16.75}] [expr {$gap_return - 0.15}] [expr {$buffer1 + 0.63}] [expr {$gap_return + 0.15}]
 rect metal2 [expr {2 * $stage_w + 16.75}] [expr {$gap_trunk - 0.15}] [expr {2 * $stage_w + 17.05}] [expr {$gap_return + 0.15}]
