@@ -8,11 +8,11 @@ set switch_width {2 4 8}
 # rows and tracks
 set stage_w 18.5
 set p_top 9.31
-set n_bottom 11.31
-set n_top 20.57
-set cap_y 30.0
+set n_bottom 10.81
+set n_top 20.07
+set cap_y 29.5
 set bottom_tracks {bandb0 -2.7 bandb1 -3.5 bandb2 -4.3 en_low -5.1}
-set top_tracks {band0 23.3 band1 24.1 band2 24.9 en 25.7 enb 26.5}
+set top_tracks {band0 22.8 band1 23.6 band2 24.4 en 25.2 enb 26.0}
 
 proc um {value} { return [format %.3fum $value] }
 
@@ -50,7 +50,7 @@ proc stack {x y last {first 1}} {
     for {set level $first} {$level <= $last} {incr level} {
         via via$level $x $y
     }
-    if {$first <= 2 && $last >= 3} { box_at metal3 $x $y 0.5 0.6 }
+    if {$first <= 2 && $last >= 3} { box_at metal3 $x $y 0.8 0.33 }
 }
 
 # via1 on a gate contact, widened to meet the metal1 area rule
@@ -134,8 +134,8 @@ proc gate_in {cx y} {
     via via1 [expr {$cx + 0.48}] $y
 }
 
-set gap_trunk [expr {$p_top + 0.6}]
-set gap_return [expr {$p_top + 1.4}]
+set gap_trunk [expr {$p_top + 0.45}]
+set gap_return [expr {$p_top + 1.1}]
 
 for {set stage 0} {$stage < 3} {incr stage} {
     set number [expr {$stage + 1}]
@@ -240,7 +240,7 @@ for {set stage 0} {$stage < 3} {incr stage} {
         via via1 [expr {$cap_x - 1.8}] [expr {$n_top + 1.0}]
 
         set x $switch_x($bit)
-        set jog [lindex {23.5 25.0 0} $bit]
+        set jog [lindex {23.0 24.5 0} $bit]
         if {$bit == 2} {
             rect metal4 [expr {$x - 0.2}] $switch_y($bit) [expr {$x + 0.2}] [expr {$cap_y - 2.2}]
         } else {
@@ -288,7 +288,7 @@ inverter B2 $buffer2 8 4 0.15 1
 gate_in $buffer2 $gap_trunk
 via via2 [expr {$buffer1 - 0.27}] $gap_trunk
 via via2 [expr {$buffer2 + 0.48}] $gap_trunk
-rect metal3 [expr {$buffer1 - 0.47}] [expr {$gap_trunk - 0.2}] [expr {$buffer2 + 0.68}] [expr {$gap_trunk + 0.2}]
+rect metal3 [expr {$buffer1 - 0.47}] [expr {$gap_trunk - 0.15}] [expr {$buffer2 + 0.68}] [expr {$gap_trunk + 0.15}]
 
 # band inverters
 for {set bit 0} {$bit < 3} {incr bit} {
