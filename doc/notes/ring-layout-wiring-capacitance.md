@@ -9,7 +9,7 @@ The first DRC- and LVS-clean layout (701fa56) extracted 18.3, 18.4 and 25.4 fF o
 Stripping the wiring capacitors from the extracted netlist showed that the wiring on n alone cost about 20% of the frequency and the wiring on d and x about 12% (tt, vreg 1.4 V, a 10 fF load, run outside sign-off). Magic's sidewall model (value × length / (spacing + offset)) makes close parallel edges the largest terms:
 
 - the source and drain stripes of each nf = 1 band switch, 0.21 µm apart on the NMOS, so an off switch hangs its floating switch node on n (about 5 fF per node);
-- the local interconnect of each guard ring's side, 0.4 µm from the outer stripes (about 0.7 fF to vss and 0.7 fF to vreg per node);
+- the local interconnect of each guard ring's side, 0.4 µm from the outer stripes (about 0.8 fF per node, to vss and vreg);
 - the metal1 join of the two switch sources across the gap, beside the drain join;
 - the resistor's n end, brought down 7 µm from the far end of the resistor;
 - the n3 return, about 50 µm long on metal3.
