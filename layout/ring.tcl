@@ -4,6 +4,7 @@ load ring
 # band bank, bit 0 to bit 2
 set units {1 2 4}
 set switch_width {2 4 8}
+set resistor_length 1.2
 
 # rows and tracks
 set stage_w 18.5
@@ -192,12 +193,13 @@ for {set stage 0} {$stage < 3} {incr stage} {
     # d: pmos and nmos drains to the far end of the series resistor, which keeps n short
     rect metal2 [expr {$x0 + 6.2}] [expr {$mp_stripe + 1.42}] [expr {$x0 + 6.46}] [expr {$mn_stripe + 0.58}]
     rect metal2 [expr {$x0 + 4.28}] [expr {$mn_stripe + 0.32}] [expr {$x0 + 7.3}] [expr {$mn_stripe + 0.58}]
-    rect metal2 [expr {$x0 + 7.0}] [expr {$mn_stripe + 0.32}] [expr {$x0 + 7.3}] [expr {$n_bottom + 5.73}]
-    rect metal2 [expr {$x0 + 7.0}] [expr {$n_bottom + 5.47}] [expr {$x0 + 8.295}] [expr {$n_bottom + 5.73}]
+    rect metal2 [expr {$x0 + 7.0}] [expr {$mn_stripe + 0.32}] [expr {$x0 + 7.3}] [expr {$n_bottom + $resistor_length + 3.77}]
+    rect metal2 [expr {$x0 + 7.0}] [expr {$n_bottom + $resistor_length + 3.51}] [expr {$x0 + 8.295}] [expr {$n_bottom + $resistor_length + 3.77}]
 
-    device res_high_po_0p69 RS$number [expr {$x0 + 7.4}] $n_bottom w 0.69 l 2 viagt 100
-    rect metal1 [expr {$x0 + 7.4}] [expr {$n_bottom + 7.29}] [expr {$x0 + 9.22}] $n_top
-    via via1 [expr {$x0 + 8.165}] [expr {$n_bottom + 5.6}]
+    set resistor_top [expr {$n_bottom + $resistor_length + 5.29}]
+    device res_high_po_0p69 RS$number [expr {$x0 + 7.4}] $n_bottom w 0.69 l $resistor_length viagt 100
+    rect metal1 [expr {$x0 + 7.4}] $resistor_top [expr {$x0 + 9.22}] $n_top
+    via via1 [expr {$x0 + 8.165}] [expr {$resistor_top - 1.65}]
     via via1 [expr {$x0 + 8.465}] [expr {$n_bottom + 0.8}]
 
     # band switches, nmos above the gap and pmos below, drains on n
