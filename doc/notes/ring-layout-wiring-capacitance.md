@@ -26,6 +26,6 @@ Stripping the wiring capacitors from the extracted netlist showed that the wirin
 
 These figures are for the series resistor at L = 2 µm. With the last of these layouts the ring alone bench gave 1045.0 MHz at tt and 1332.4 MHz at ff, and at ss it again stopped on the level shifter check with the ring at 815.7 MHz (`signoff sim signoff/ring.toml ring --corner CORNER`, extracted). The check compares two frequencies read over the same 12 ns and belongs to the bench, so its row stays unmeasured at ss until the bench reads a longer window or relaxes that check.
 
-The series resistor was then shortened to L = 1.2 µm in the schematic and the layout. On that layout (n1 15.4, n3 20.9 and d1 7.7 fF of wiring) `signoff run signoff/ring.toml --only drc,lvs,pex,spec,faults,lock` gave `ring_range_high` 1214.7 MHz at tt, 944.6 MHz at ss and 1552.4 MHz at ff, each corner running to its end.
+The series resistor was then shortened to L = 1.2 µm in the schematic and the layout. On that layout (n1 15.4, n3 20.9 and d1 7.7 fF of wiring) `signoff sim signoff/ring.toml ring --corner CORNER` gave 1214.7 MHz at tt, 944.6 MHz at ss and 1552.4 MHz at ff, each corner running to its end, and `signoff run signoff/ring.toml --only drc,lvs,pex,spec,faults,lock` passed `ring_range_high` with 944.6 MHz at ss as its lowest value.
 
 The n3 return is set by the floorplan: three stages in a line need one wire across two of them. Covering only half of each switch stripe with metal1 would remove about 1 fF more from each node, but the uncovered half would then carry the switch current through local interconnect (about 50 Ω per side on the 8 µm switch), which the capacitance-only extraction would not show, so it was not done.
