@@ -24,7 +24,7 @@ Stripping the wiring capacitors from the extracted netlist showed that the wirin
 | guard rings with contacts and local interconnect on top and bottom only; stage gate join outside the NMOS ring | 15.5 | 21.1 |
 | gap between the rows from 2.0 to 1.5 µm | 15.3 | 20.8 |
 
-These figures are for the series resistor at L = 2 µm. With the last of these layouts the ring alone bench gave 1045.0 MHz at tt and 1332.4 MHz at ff, and at ss it again stopped on the level shifter check with the ring at 815.7 MHz (`signoff sim signoff/ring.toml ring --corner CORNER`, extracted). The check compares two frequencies read over the same 12 ns and belongs to the bench, so its row stays unmeasured at ss until the bench reads a longer window or relaxes that check.
+These figures are for the series resistor at L = 2 µm. With the last of these layouts the ring alone bench gave 1045.0 MHz at tt and 1332.4 MHz at ff, and at ss it again stopped on the level shifter check with the ring at 815.7 MHz (`signoff sim signoff/ring.toml ring --corner CORNER`, extracted). That check compares the two frequencies over the same 12 ns read window to 0.1 %, and they differed by 0.12 %.
 
 The series resistor was then shortened to L = 1.2 µm in the schematic and the layout. On that layout (n1 15.4, n3 20.9 and d1 7.7 fF of wiring) `signoff sim signoff/ring.toml ring --corner CORNER` gave 1214.7 MHz at tt, 944.6 MHz at ss and 1552.4 MHz at ff, each corner running to its end, and `signoff run signoff/ring.toml --only drc,lvs,pex,spec,faults,lock` passed `ring_range_high` with 944.6 MHz at ss as its lowest value.
 
