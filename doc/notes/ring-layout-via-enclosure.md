@@ -10,4 +10,4 @@ Magic's SKY130 technology draws a via as its cut plus a fixed border (0.26 µm f
 
 ## Fix
 
-`via` in `layout/ring.tcl` paints both metals with their overhang, along the axis that the wire runs (along the stripe for source and drain contacts, across it for gate contacts). Gate contacts get a 0.4 by 0.26 µm metal1 pad, and each switch-node stack a 0.5 by 0.6 µm metal3 pad. The tail's enable contact moved from the gate strip, where its pad came within 0.28 µm of the tied guard ring (met1.3b), to the gate's join line beside the first source stripe. Magic's full DRC then reported no error, and `signoff run signoff/ring.toml --only drc,lvs,pex` passed.
+`via` in `layout/ring.tcl` paints both metals with their overhang, along the axis that the wire runs (along the stripe for source and drain contacts, across it for gate contacts). Gate contacts get a 0.4 by 0.26 µm metal1 pad, and each via stack that passes through metal3 a metal3 pad of at least 0.24 µm² (now 0.8 by 0.33 µm, flat so that it fits the 1.5 µm gap between the rows). The tail's enable contact moved from the gate strip, where its pad came within 0.28 µm of the tied guard ring (met1.3b), to the gate's join line beside the first stripe. Magic's full DRC then reported no error, and `signoff run signoff/ring.toml --only drc,lvs,pex` passed.
