@@ -42,6 +42,16 @@ The level shifter is described in the note on its AC-coupled input (doc/notes). 
 | reg en low | pass device off, vreg discharged to 0 |
 | vreg | 1.2 vin, within the follower offset below |
 
+## Layout
+
+The ring is the one drawn block. `layout/ring.tcl` places its devices with Magic's own SKY130 generators and draws its wires, and `make layout` writes `build/layout/ring.gds`. The three stages stand in a row, each with its inverter, tail, series resistor and band switches in two device rows (PMOS below, NMOS above) and its seven MIM units above the NMOS row. The band bits and the enable run on metal3 tracks above the devices and the band complements below them, and the output buffer closes the row. Every device has its own guard ring (substrate taps on vss, well taps on vreg), and vss is the only ground. Every port is labelled on metal in the top cell.
+
+The layout measures 75.3 um by 50.9 um (3833 um2) and extracts 398 fF of wiring in all, with 15.3, 15.4 and 20.8 fF on the load nodes n1, n2 and n3 (`signoff run signoff/ring.toml --only drc,lvs,pex`). The third node is the longest because its return crosses two stages. Its configuration, `signoff/ring.toml`, holds the ring to zero errors in the kit's KLayout deck and Magic's full rules, to an LVS match with its schematic, and to `ring_range_high` on the extracted ring alone.
+
+![Ring layout](ring_layout.png)
+
+The picture is made by `klayout -b -r doc/layout_plot.py` from the layout that `make layout` writes.
+
 ## Results
 
 The figures below are from the ring bench on the schematic, run as `signoff sim signoff/dorac.toml ring --corner tt`, `--corner ss` and `--corner ff`. The crossings come from the same bench in a configuration that adds their corners (ss at -40 C and 1.71 V, ff at 125 C and 1.71 V, fs at 27 C and 1.80 V), run as `signoff sim CONFIG ring --corner NAME`.
