@@ -236,9 +236,11 @@ R11, R14 and R17.
      - The bank is re-planned on the schematic for 10 to 50 % overlap and 1.5 per volt or less,
        before the fits, the noise estimate and the logic bench's parameters are built on it.
      - ring bench rows ``band_overlap``, ``band_overlap_max`` and ``kvco_norm`` and the range
-       rows at every corner and at the fs and ff 125 C 1.71 V crossings. The largest overlap
-       misses (``signoff/pending`` row ``band_overlap_max``), and the band-weight fault waits
-       for the drawn ring
+       rows on the extracted ring at every corner and at the ss -40 C and ff 125 C 1.71 V
+       crossings. The largest overlap misses (``signoff/pending`` row ``band_overlap_max``), and
+       the gain misses at ss -40 C (1.57 per volt). The band-weight fault is caught by the
+       ``band_order`` row of ``signoff/ring.toml``, because bands that span 2 to 1 still overlap
+       by 47 % with two weights exchanged
    * - R18
      - The bandwidth rows bind the open-loop crossover (1.96 MHz at N = 16, tt), while the
        closed-loop bandwidth is 2.6 to 3.6 MHz.

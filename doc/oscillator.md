@@ -44,7 +44,7 @@ The level shifter is described in the note on its AC-coupled input (doc/notes). 
 
 ## Layout
 
-The ring is the one drawn block. `layout/ring.tcl` places its devices with Magic's own SKY130 generators and draws its wires, and `make layout` writes `build/layout/ring.gds`. The three stages stand in a row, each with its inverter, tail, series resistor and band switches in two device rows (PMOS below, NMOS above) and its seven MIM units above the NMOS row. The band bits and the enable run on metal3 tracks above the devices and the band complements below them, and the output buffer closes the row. Every device has its own guard ring (substrate taps on vss, well taps on vreg), and vss is the only ground. Every port is labelled on metal in the top cell.
+The ring is the one drawn block. `layout/ring.tcl` places its devices with Magic's own SKY130 generators and draws its wires, and `make layout` writes `build/layout/ring.gds`. The three stages stand in a row, each with its inverter, tail, series resistor and band switches in two device rows (PMOS below, NMOS above) and its seven MIM units above the NMOS row. The band bits and the enable run on metal3 tracks above the devices and the band complements below them, and the output buffer closes the row. Every device has its own guard ring (substrate taps on vss, well taps on vreg), and vss is the only ground. The rings of the tail, resistor and switches carry the vss metal, while the stage NMOS rings stand 0.5 um from the tail rings and reach vss through the substrate alone (see the note "Ring layout: abutted guard rings"). Every port is labelled on metal in the top cell.
 
 The layout measures 75.3 um by 50.9 um (3833 um2) and extracts 398 fF of wiring in all, with 15.3, 15.4 and 20.8 fF on the load nodes n1, n2 and n3 (`signoff run signoff/ring.toml --only drc,lvs,pex`). The third node is the longest because its return crosses two stages. Its configuration, `signoff/ring.toml`, holds the ring to zero errors in the kit's KLayout deck and Magic's full rules, to an LVS match with its schematic, and to `ring_range_high` on the extracted ring alone.
 
@@ -54,40 +54,58 @@ The picture is made by `klayout -b -r doc/layout_plot.py` from the layout that `
 
 ## Results
 
-The figures below are from the ring bench on the schematic, run as `signoff sim signoff/dorac.toml ring --corner tt`, `--corner ss` and `--corner ff`. The crossings come from the same bench in a configuration that adds their corners (ss at -40 C and 1.71 V, ff at 125 C and 1.71 V, fs at 27 C and 1.80 V), run as `signoff sim CONFIG ring --corner NAME`.
+The ring in every bench is the extracted layout (capacitance only, from `build/layout/ring.gds`); bias, regulator and level shifter are schematics. The figures below are from the ring bench, run as `signoff sim signoff/dorac.toml ring --corner CORNER`. The crossings come from the same bench in a scratch configuration that adds their corners (ss at -40 C and 1.71 V, ff at 125 C and 1.71 V), run as `signoff sim CONFIG ring --corner NAME`.
 
 The ring bench (dorac/ring.py) runs bias, regulator, ring, level shifter on its own vclkf, and an inv_4 input with 30 fF as load. Frequencies are read at the level shifter output after each vctrl level has settled for 34 ns.
 
-| figure | tt | ss | ff | ff, 125 C, 1.71 V | fs | aim |
+| figure | tt | ss | ff | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | aim |
 |---|---|---|---|---|---|---|
-| slowest band at 0.80 V (MHz) | 206.7 | 165.8 | 276.6 | 322.6 | 201.7 | 360 or less at ff |
-| fastest band at 1.30 V (MHz) | 1325.8 | 1040.7 | 1678.8 | 1392.9 | 1249.8 | 880 or more at ss |
-| least band overlap (%) | 40.3 | 38.9 | 38.5 | 22.2 | 43.3 | 10 or more |
-| largest band overlap (%) | 65.5 | 64.4 | 62.4 | 36.7 | 67.9 | 50 or less |
-| normalised gain at 800 MHz (1/V) | 1.43 | 1.21 | 1.48 | 0.93 | 1.40 | 1.5 or less |
-| band and vctrl of that point | 1, 1.022 V | 0, 0.990 V | 2, 0.999 V | 2, 1.024 V | 1, 1.057 V | |
-| follower gain near 1.05 V | 1.167 | 1.147 | 1.171 | 0.967 | 1.141 | 1.08 or more (1.2 times 0.9) |
-| follower offset at 0.80 V, band 7 (mV) | 12.5 | 26.5 | 9.2 | 72.5 | 31.0 | |
-| regulator bandwidth (MHz) | 44.4 | 28.2 | 54.6 | 14.5 | 32.2 | 30 or more |
-| rail rejection at 80 MHz (dB) | -51.6 | -49.8 | -50.4 | -43.0 | -50.1 | -40 or less |
-| ring and level shifter power (mW) | 0.58 | 0.53 | 0.64 | 0.92 | 0.68 | 2.3 at tt |
-| regulator power with drop (mW) | 1.14 | 1.07 | 1.27 | 1.47 | 1.18 | 1.3 at tt |
-| bias power (mW) | 0.094 | 0.094 | 0.100 | 0.133 | 0.096 | 0.15 at tt |
-| bench CPU (s) | 486 | 447 | 552 | 569 | 453 | 240 |
+| slowest band at 0.80 V (MHz) | 204.9 | 163.1 | 276.8 | 128.7 | 323.2 | 400 or less |
+| fastest band at 1.30 V (MHz) | 1202.4 | 942.1 | 1530.0 | 1036.4 | 1293.7 | 800 or more |
+| vreg at 1.30 V, band 0 (V) | 1.542 | 1.527 | 1.545 | 1.491 | 1.518 | |
+| least band overlap (%) | 47.7 | 45.1 | 46.2 | 64.8 | 27.6 | 10 or more |
+| largest band overlap (%) | 69.3 | 68.2 | 65.6 | 92.6 | 41.5 | 50 or less |
+| normalised gain at 800 MHz (1/V) | 1.34 | 1.07 | 1.43 | 1.57 | 0.98 | 1.5 or less |
+| band and vctrl of that point | 1, 1.089 V | 0, 1.096 V | 2, 1.036 V | 0, 1.043 V | 2, 1.064 V | |
+| follower gain near 1.05 V | 1.165 | 1.147 | 1.168 | 1.168 | 0.998 | 1.08 or more |
+| follower offset at 0.80 V, band 7 (mV) | 11.8 | 25.3 | 8.7 | 5.3 | 68.8 | |
+| regulator bandwidth (MHz) | 44.6 | 29.2 | 54.2 | 32.9 | 15.2 | 30 or more |
+| rail rejection at 80 MHz (dB) | -51.0 | -49.5 | -49.5 | -50.1 | -42.5 | -40 or less |
+| ring and level shifter power (mW) | 0.75 | 0.68 | 0.79 | 0.51 | 1.07 | 2.3 at tt |
+| regulator power with drop (mW) | 1.18 | 1.10 | 1.33 | 0.80 | 1.55 | 1.3 at tt |
+| bias power (mW) | 0.095 | 0.094 | 0.102 | 0.064 | 0.134 | 0.15 at tt |
+| bench CPU (s) | 806 | 634 | 966 | 658 | 867 | |
 
 The normalised gain is (1/f) df/dvctrl, read 25 mV either side of the vctrl where the band that reaches 800 MHz with vctrl nearest the middle of the window gives 800 MHz. The follower offset is vreg minus 1.2 vctrl. The bandwidth is ln 9 / (2 pi t) for the 10 to 90 % rise time t of vreg after a 20 mV vctrl step at 1.05 V (band 3, ring running), and the time constant handed to the loop model is t / ln 9. Rejection is the 80 MHz component of vreg over that of a 25 mV sine on the rail, with the ring running. The powers are read at the 800 MHz point.
 
-Every range row holds at every corner and crossing that was run, and so does the normalised gain. The largest overlap does not. The slow pairs of bands overlap by more than half because each slow band spans about 2 to 1 over the window while a binary bank's last step is at most 7/6 (see the note "Ring: band overlap above 50 % at the slow end of the bank"). At ff, 125 C and 1.71 V the regulator loses most of its gain (see the note "Regulator: low follower gain at ff, 125 C and 1.71 V"). The ss crossing at -40 C was not run.
+Every range row holds at every corner and crossing that was run. The normalised gain holds at the three corners and misses at ss and -40 C (1.57 per volt). The largest overlap misses everywhere but at ff, 125 C and 1.71 V. The slow pairs of bands overlap by more than half because each slow band spans about 2 to 1 over the window while a binary bank's last step is at most 7/6 (see the note "Ring: band overlap above 50 % at the slow end of the bank"). At ff, 125 C and 1.71 V the regulator loses most of its gain (see the note "Regulator: low follower gain at ff, 125 C and 1.71 V").
 
-Frequency in MHz at tt against vctrl:
+## Schematic against layout
+
+The drawn ring runs at about 0.79 of its schematic in its fastest band, because its load nodes carry 15 to 21 fF of wiring against about 55 fF of gate and junction load. Its first extraction ran at 0.75 with the 2 um series resistors, which left ss below 800 MHz, so the resistors were shortened to 1.2 um in both (see the note "Ring: the extracted ring a quarter slower than its schematic"). Both columns below hold the 1.2 um resistors; the schematic has no wiring of its own, and the level shifter, regulator and bias are schematics in both. The ring alone is the configuration `signoff/ring.toml`, whose bench holds vreg at the value in the third row of the table above and loads the ring with the level shifter.
+
+| figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|
+| ring alone, band 0 at the top of vreg (MHz) | 1529.9 | 1202.8 | 1199.1 | 942.1 | 1939.0 | 1530.7 |
+| fastest band at 1.30 V (MHz) | 1530.5 | 1202.4 | 1199.2 | 942.1 | 1940.2 | 1530.0 |
+| slowest band at 0.80 V (MHz) | 231.5 | 204.9 | 185.2 | 163.1 | 310.7 | 276.8 |
+| least band overlap (%) | 44.2 | 47.7 | 42.5 | 45.1 | 42.5 | 46.2 |
+| largest band overlap (%) | 69.8 | 69.3 | 69.1 | 68.2 | 66.2 | 65.6 |
+| normalised gain at 800 MHz (1/V) | 1.48 | 1.34 | 1.42 | 1.07 | 1.53 | 1.43 |
+| ring and level shifter power (mW) | 0.69 | 0.75 | 0.62 | 0.68 | 0.72 | 0.79 |
+| ring bench CPU (s) | 497 | 806 | 398 | 634 | 596 | 966 |
+
+The schematic columns come from `signoff sim signoff/dorac.toml ring --corner CORNER --schematic` and `signoff sim signoff/ring.toml ring --corner CORNER --schematic`, the extracted ones from the same commands without `--schematic`. The extracted netlist splits every multi-finger device into its fingers, which is where most of the extra CPU goes.
+
+Frequency in MHz at tt against vctrl, extracted ring:
 
 | band | 0.80 V | 0.90 V | 1.00 V | 1.10 V | 1.20 V | 1.30 V |
 |---|---|---|---|---|---|---|
-| 0 | 732 | 877 | 1008 | 1128 | 1237 | 1326 |
-| 1 | 537 | 658 | 775 | 889 | 1002 | 1102 |
-| 2 | 424 | 525 | 623 | 721 | 819 | 911 |
-| 3 | 350 | 435 | 520 | 604 | 689 | 770 |
-| 4 | 299 | 373 | 446 | 518 | 589 | 656 |
-| 5 | 260 | 325 | 389 | 453 | 515 | 573 |
-| 6 | 231 | 289 | 346 | 402 | 457 | 507 |
-| 7 | 207 | 259 | 311 | 361 | 410 | 455 |
+| 0 | 623 | 763 | 891 | 1008 | 1114 | 1202 |
+| 1 | 474 | 591 | 703 | 812 | 918 | 1014 |
+| 2 | 392 | 491 | 587 | 682 | 777 | 864 |
+| 3 | 329 | 415 | 499 | 582 | 667 | 746 |
+| 4 | 289 | 364 | 438 | 511 | 584 | 651 |
+| 5 | 252 | 319 | 384 | 449 | 514 | 575 |
+| 6 | 228 | 288 | 348 | 407 | 465 | 518 |
+| 7 | 205 | 260 | 314 | 367 | 420 | 469 |

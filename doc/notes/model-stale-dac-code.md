@@ -11,3 +11,16 @@ The DAC spans a share of the rail, so a 10 % rise of the rail raises the preset 
 ## Fix
 
 None in the model. The row `relock_stale` is printed at every corner and stays pending until the logic refreshes or corrects the code on a wake (for example a short DAC search after WAKE when the count is off by more than a few percent), which the logic owns.
+
+## With the drawn ring
+
+On the extracted ring, with its series resistors shortened to 1.2 um, the row is missed at every corner: 2.08 us at tt, 3.06 us at ss and 2.08 us at ff (`make logic-params`, model bench). The wake now starts 15.8 % fast at tt, 17.3 % at ss and 13.0 % at ff, because the shorter resistor leaves more of the stage delay to vreg. Three changes were tried on the model alone, with the same stale tables (a scratch script around `stale_relock` in dorac/characterise.py, not committed):
+
+| attempt | tt (us) | ss (us) | ff (us) |
+|---|---|---|---|
+| as built | 2.08 | 3.06 | 2.08 |
+| 1: pump current 1.5 times during the relock | 2.06 | 2.90 | 1.54 |
+| 2: pump current twice during the relock | 2.02 | 2.76 | 1.44 |
+| 3: DAC levels from a reference that does not follow the rail | 1.32 | 2.40 | 1.78 |
+
+Attempt 3 shows that the rail share of the DAC causes most of the error at tt (the wake error falls from 15.8 % to 1.5 %), but at ss the relock still takes 2.4 us from a 4.8 % error, and a rail-independent reference would give up the rail-ratio span that keeps the DAC's range at 1.71 V. A stronger pump does not shorten the tail, which is set by the filter zero. The row stays pending until the logic corrects the code on a wake.
