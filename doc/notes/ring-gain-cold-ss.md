@@ -10,4 +10,4 @@ Not measured. The cold ring is fast, so 800 MHz falls in band 0 low in the windo
 
 ## Fix
 
-None yet. The crossing is listed under `crossings` in `signoff/pending`. A band bank with larger steps at the fast end would move 800 MHz into band 1 at this crossing, nearer the middle of the window.
+None yet. The crossing is listed under `crossings` in `signoff/pending`. A band bank with larger steps at the fast end could move 800 MHz into band 1 at this crossing, nearer the middle of the window.
