@@ -32,8 +32,10 @@ def circuit(sim, vreg, band=0):
     lines += logic_input("start", "logic_start", vdd, switch_at=START_S)
     lines += [
         f".include {ROOT / 'build/xschem/ls.spice'}",
+        f".include {ROOT / 'build/xschem/vclkf.spice'}",
         f"xring vreg {band_nets} logic_start ring_out 0 ring",
-        "xls ring_out logic_start ls_out vreg vdd 0 ls",
+        "xvclkf vdd vclk 0 vclkf",
+        "xls ring_out logic_start ls_out vreg vclk 0 ls",
         "xload ls_out 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_4",
         f"cl_load load_out 0 {LOAD_F:.3e}",
         ".options method=trap",
