@@ -82,7 +82,7 @@ Every range row holds at every corner and crossing that was run. The normalised 
 
 ## Schematic against layout
 
-The drawn ring runs at about 0.79 of its schematic in its fastest band, because its load nodes carry 15 to 21 fF of wiring against about 55 fF of gate and junction load. Its first extraction ran at 0.75 with the 2 um series resistors, which left ss below 800 MHz, so the resistors were shortened to 1.2 um in both (see the note "Ring: the extracted ring a quarter slower than its schematic"). Both columns below hold the 1.2 um resistors; the schematic has no wiring of its own, and the level shifter, regulator and bias are schematics in both. The ring alone is the configuration `signoff/ring.toml`, whose bench holds vreg at the value in the third row of the table above and loads the ring with the level shifter.
+The drawn ring runs at about 0.79 of its schematic in its fastest band, because its load nodes carry 15 to 21 fF of wiring against an estimated 55 fF of gate and junction load. Its first extraction ran at 0.75 with the 2 um series resistors, which left ss below 800 MHz, so the resistors were shortened to 1.2 um in both (see the note "Ring: the extracted ring a quarter slower than its schematic"). Both columns below hold the 1.2 um resistors; the schematic has no wiring of its own, and the level shifter, regulator and bias are schematics in both. The ring alone is the configuration `signoff/ring.toml`, whose bench holds vreg at the value in the third row of the table above and loads the ring with the level shifter.
 
 | figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|

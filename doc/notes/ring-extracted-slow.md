@@ -6,7 +6,7 @@ The first extraction of the drawn ring (Magic, capacitance only, 408 fF of wirin
 
 ## Cause
 
-The same extracted netlist with its wiring capacitors removed ran at 1342 MHz at tt, so the devices agree with the schematic and the wiring alone costs the quarter. The load nodes n1 to n3 carry 18 to 25 fF of wiring (a third to the rails, the rest to the switch nodes and the next stage's output), against about 55 fF of gate and junction load in the schematic. Most of the stage delay is the series resistor charging that node, so the frequency falls almost in proportion.
+The same extracted netlist with its wiring capacitors removed ran at 1342 MHz at tt, so the devices agree with the schematic and the wiring alone costs the quarter. The load nodes n1 to n3 carry 18 to 25 fF of wiring (a third to the rails, the rest to the switch nodes and the next stage's output), against an estimated 55 fF of gate and junction load in the schematic (from the device sizes, not simulated). Most of the stage delay is the series resistor charging that node, so the frequency falls almost in proportion.
 
 ## Fix
 
