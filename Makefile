@@ -4,7 +4,7 @@ SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all netlist layout venv test signoff loop loop-whole logic-params logic logic-timing clean
+.PHONY: all netlist layout venv test signoff loop loop-whole logic-params logic logic-timing modes-sector clean
 
 all: netlist
 
@@ -71,6 +71,34 @@ logic-timing:
 		hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; splitnets -ports; \
 		write_verilog -noattr build/logic_timing/dorac_ctrl.v"
 	sta -no_splash -exit tests/logic/timing.tcl
+
+# the sector over N and corners for the datasheet; one folder a run, so that a failed run leaves the others' values
+MODES_CORNERS = tt ss ff
+MODES_N = 8 9 10 11 12 13 14 15 16
+MODES = signoff sim signoff/sweeps/modes.toml
+
+.venv/.doc: doc/requirements.txt .venv/.done
+	.venv/bin/pip install -q -r doc/requirements.txt
+	touch $@
+
+modes-sector: venv netlist .venv/.doc
+	@rm -rf build/modes
+	@mkdir -p build/modes
+	@failed=0; \
+	for corner in $(MODES_CORNERS); do \
+		for n in $(MODES_N); do \
+			$(MODES) sector_modes --corner $$corner --at n=$$n -j 1 --out build/modes/sector_modes/$$corner/n$$n \
+				>> build/modes/sector_modes.log 2>&1 || failed=1; \
+		done; \
+		$(MODES) sector_resonance --corner $$corner -j 1 --out build/modes/sector_resonance/$$corner \
+			>> build/modes/sector_resonance.log 2>&1 || failed=1; \
+	done; \
+	$(MODES) sector_mode_change --corner tt -j 1 --out build/modes/sector_mode_change/tt \
+		>> build/modes/sector_mode_change.log 2>&1 || failed=1; \
+	$(PYTHON) doc/modes_sector_table.py build/modes doc/modes_sector.md || failed=1; \
+	$(PYTHON) doc/mode_change_plot.py build/modes/sector_mode_change/tt doc/mode_change.png || failed=1; \
+	grep -h "exited with" build/modes/*.log; \
+	exit $$failed
 
 clean:
 	rm -rf build

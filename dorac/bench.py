@@ -11,6 +11,9 @@ BENCHES = {
     "dividers": "dorac.dividers",
     "model": "dorac.characterise",
     "loop": "dorac.loop",
+    "sector_modes": "dorac.sector_modes",
+    "sector_resonance": "dorac.sector_resonance",
+    "sector_mode_change": "dorac.mode_change",
 }
 
 
