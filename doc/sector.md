@@ -120,3 +120,19 @@ The vclk drop limit keeps the strong leg's pfet off while its gate sits at vclk.
 Note that near resonance the grid overshoots both rails (114 % of the rail at 600 MHz, tt), so the local buffers and the fb tap see up to about 0.13 V beyond each rail. While the buffer is stopped with the coils in, the local buffers sit at the midrail and draw their crossover current, which the 200 ns stop of a mode change bounds.
 
 The coil branches still take about 4 to 5 mW in bypass mode at 500 MHz and 10 mW at 700 MHz. That is the open switch's 2.1 to 3.0 pF on the coil end, which the damping cannot remove. Without coil branches the buffer draws 13.7 mA at 500 MHz and 17.5 mA at 700 MHz (tt, netlist copy without coils, switches and damping), so the current ratio without them would be 48 % at tt.
+
+## Characterisation
+
+The sector is characterised over N at tt, ss and ff by `make modes-sector`, which runs three benches of `signoff/sweeps/modes.toml` on the schematic and writes the recorded figures, failures included, to `doc/modes_sector.md`. None of these benches gates sign-off.
+
+The `sector_modes` bench takes N as a parameter (`--at n=N`) and runs the grid at N x 50 MHz, in resonant mode for N from 12 to 16 and in bypass mode for N from 8 to 11. Each run is one running point of the testbench above, with the same deck, start levels, 20 ns of settling and six-cycle window. The swing is the worst over coil Q 10, 11 and 12, and the other figures are taken at Q 11. The duty cycle is the grid's mean high time over its mean period, from its crossings of half the rail, and the coil current is the largest inductor current of either coil in the window.
+
+The `sector_resonance` bench stops the buffer and drives a 1 A ac current into the grid from 10 MHz to 3 GHz at 200 points a decade (Q 11). A peak of the grid impedance is counted as a parallel resonance and a dip as a series one, each with its Q taken as its frequency over the width between its half-power points. An extremum too shallow to reach them is not counted. With the coil switches closed the peak is the clock resonance and the dip is the decoupling resonance of the coils against the midrail capacitor. With the switches open and the buffer stopped the grid hold is on, as in standby, so the parallel resistance read at 400 and 550 MHz includes the hold.
+
+The `sector_mode_change` bench runs a change from resonant mode at N = 12 to bypass mode at N = 11 once at tt, with the edges that `rtl/dorac_ctrl.sv` makes in POWER. en falls and strong rises together, coil_on falls 12 reference cycles (240 ns) later, and en rises again 12 cycles after that. The clock source moves from 600 to 550 MHz while the buffer is stopped.
+
+The clock resonance lies at 597 MHz at tt, 566 MHz at ss and 632 MHz at ff, and the decoupling resonance at 181, 170 and 193 MHz. At ss the clock resonance is below the resonant range, and the resonant swing falls from 108.7 % of the rail at 600 MHz to 90.4 % at 800 MHz, the least of every point. With the switches open the grid presents 15.3 to 19.8 pF and no resonance. The grid duty cycle stays between 48.9 and 50.6 % at every point. In the mode change the largest coil current while the switches move is 0.23 mA, which is the grid hold's current, and 20 ns after the restart the grid swings 103.9 % of the rail.
+
+![Mode change at tt](mode_change.png)
+
+The figure shows the grid, the sum of both coil currents, en and coil_on in the mode change (`signoff sim signoff/sweeps/modes.toml sector_mode_change --corner tt`, schematic). The whole target took 358 CPU-seconds on one core, of which the benches' own `cpu_s` figures account for 325 s.
