@@ -34,14 +34,14 @@ OPEN = [
     ("open_resistance_550", "R at 550 MHz (Ohm)", "{:.0f}"),
 ]
 CHANGE = [
-    ("change_swing_before", "swing before the stop, resonant at N = 12 (%)", "{:.1f}"),
-    ("change_coil_current_stopped", "largest coil current while stopped, switches closed (mA)", "{:.1f}"),
-    ("change_coil_current_moving", "largest coil current while the switches move (mA)", "{:.2f}"),
-    ("change_grid_held", "grid before the restart (V)", "{:.2g}"),
-    ("change_coil_current_restarted", "largest coil current after the restart (mA)", "{:.1f}"),
-    ("change_swing_after", "swing after the restart, bypass at N = 11 (%)", "{:.1f}"),
-    ("change_cpu", "CPU (s)", "{:.1f}"),
+    ("swing_before", "swing before the stop (%)", "{:.1f}"),
+    ("coil_current_stopped", "largest coil current while stopped (mA)", "{:.2f}"),
+    ("coil_current_moving", "largest coil current while the switches move (mA)", "{:.2f}"),
+    ("grid_waiting", "mean grid level before the restart (V)", "{:.3f}"),
+    ("coil_current_restarted", "largest coil current after the restart (mA)", "{:.1f}"),
+    ("swing_after", "swing after the restart (%)", "{:.1f}"),
 ]
+DIRECTIONS = (("to_bypass", "resonant N = 12 to bypass N = 11"), ("to_resonant", "bypass N = 11 to resonant N = 12"))
 
 
 def failure(folder):
@@ -114,7 +114,10 @@ def build(root):
         opened.append([corner] + cells(values, reason, OPEN))
 
     values, reason = take(root / "sector_mode_change" / "tt", "sector_mode_change")
-    change = [[label, cell] for (_, label, _), cell in zip(CHANGE, cells(values, reason, CHANGE))]
+    columns = [[cells(values, reason, [(f"{key}_{name}", label, style) for name, label, style in CHANGE])]
+               for key, _ in DIRECTIONS]
+    change = [[label] + [column[0][k] for column in columns] for k, (_, label, _) in enumerate(CHANGE)]
+    change.append(["CPU of both (s)", cells(values, reason, [("change_cpu", "", "{:.1f}")])[0], ""])
 
     runs = len(running) + len(closed) + 1
     if netlists == {"schematic"}:
@@ -148,8 +151,9 @@ def build(root):
     lines += table(["corner"] + [label for _, label, _ in OPEN], opened)
     lines += ["", "## Mode change", "",
               f"The run is `{SIM} sector_mode_change --corner tt -j 1 --out {root}/sector_mode_change/tt`, "
-              "and its grid waveform is drawn in `doc/mode_change.png`.", ""]
-    lines += table(["figure", "tt"], change)
+              "and its grid waveforms are drawn in `doc/mode_change.png`. "
+              "In both runs strong stays high from the stop to the end, as in POWER.", ""]
+    lines += table(["figure"] + [label for _, label in DIRECTIONS], change)
     lines += ["", "## CPU", "", "The CPU is the sum of the benches' own `cpu_s` figures over the runs above.", ""]
     lines += table(["bench", "CPU (s)"], [[bench, f"{seconds:.0f}"] for bench, seconds in cpu.items()]
                    + [["all", f"{sum(cpu.values()):.0f}"]])

@@ -1,15 +1,11 @@
-import numpy as np
-
 from dorac import sector
 from dorac.sector_modes import REFERENCE_HZ, mode_of, peak_coil_current, start_levels
 from dorac.spice import SimulationError, read_table
 
 REFERENCE_PERIOD_S = 1 / REFERENCE_HZ
 STOP_CYCLES = 12
-FROM_N = 12
-TO_N = 11
+CHANGES = {"to_bypass": (12, 11), "to_resonant": (11, 12)}
 STEPS_PER_CYCLE = 20
-NAME = "mode_change"
 
 
 def clock_source(edges_hz, stop):
@@ -48,51 +44,52 @@ def replace_source(circuit, name, line):
     return "\n".join(lines)
 
 
-def mode_change_deck(sim, times, first_hz, second_hz, levels):
+def mode_change_deck(sim, times, from_n, to_n, levels):
     """the sector bench's deck in the first mode, with en, strong, coil_on and the clock switched on schedule"""
     vdd = sim.corner.vdd
-    first, second = mode_of(FROM_N), mode_of(TO_N)
-    strong_first, coil_first = sector.MODES[first]
-    strong_second, coil_second = sector.MODES[second]
+    first_hz, second_hz = from_n * REFERENCE_HZ, to_n * REFERENCE_HZ
+    strong_first, coil_first = sector.MODES[mode_of(from_n)]
+    coil_second = sector.MODES[mode_of(to_n)][1]
     en = [(0, 0)] + sector.switching(sector.ENABLE_S, 1) + sector.switching(times["stop"], 0)
     en += sector.switching(times["restart"], 1)
     coil_on = [(0, coil_first)] + sector.switching(times["move"], coil_second)
-    circuit = sector.sector_deck(sim, first_hz, first, times["end"], 1 / (STEPS_PER_CYCLE * first_hz),
+    circuit = sector.sector_deck(sim, first_hz, mode_of(from_n), times["end"], 1 / (STEPS_PER_CYCLE * first_hz),
                                  start=levels, en=en, coil_on=coil_on)
 
-    # strong follows POWER, which takes it high on the cycle that stops the buffer
-    strong = [(0, strong_first)] + sector.switching(times["stop"], strong_second)
+    # POWER holds strong high from the stop until CLOSE, in either mode
+    strong = [(0, strong_first)] + (sector.switching(times["stop"], 1) if not strong_first else [])
     circuit = replace_source(circuit, "vs_strong", sector.logic_input("strong", "strong", vdd, strong)[0])
     return replace_source(circuit, "vs_clock",
                           clock_source([(0, first_hz), (times["move"], second_hz)], times["end"]))
 
 
-def run(sim, times, first_hz, second_hz, levels):
-    circuit = mode_change_deck(sim, times, first_hz, second_hz, levels)
+def run(sim, name, times, from_n, to_n, levels):
+    circuit = mode_change_deck(sim, times, from_n, to_n, levels)
     control = ["save " + " ".join(sector.PROBES), "run", "set wr_singlescale", "set wr_vecnames",
-               f"wrdata {NAME}.txt " + " ".join(sector.PROBES)]
-    sim.run(NAME, circuit, "\n".join(control), includes=("sector.spice",))
-    waves = read_table(sim.path(f"{NAME}.txt"))
+               f"wrdata {name}.txt " + " ".join(sector.PROBES)]
+    sim.run(name, circuit, "\n".join(control), includes=("sector.spice",))
+    waves = read_table(sim.path(f"{name}.txt"))
     missing = [probe for probe in sector.PROBES if probe not in waves]
     if missing:
-        raise SimulationError(f"{NAME}: no column for " + ", ".join(missing))
+        raise SimulationError(f"{name}: no column for " + ", ".join(missing))
     return waves
 
 
-def measure(sim):
+def change(sim, name, filter_, from_n, to_n):
+    """one mode change from a settled running point at from_n: swings either side and coil currents throughout"""
     vdd = sim.corner.vdd
-    first_hz, second_hz = FROM_N * REFERENCE_HZ, TO_N * REFERENCE_HZ
-    filter_ = sector.filter_capacitance(sim)
-    running = sector.buffer_point(sim, first_hz, mode_of(FROM_N), filter_, start_levels(vdd, mode_of(FROM_N), first_hz))
+    first_hz, second_hz = from_n * REFERENCE_HZ, to_n * REFERENCE_HZ
+    mode = mode_of(from_n)
+    running = sector.buffer_point(sim, first_hz, mode, filter_, start_levels(vdd, mode, first_hz))
     times = schedule(first_hz, second_hz)
-    waves = run(sim, times, first_hz, second_hz, running["levels"])
+    waves = run(sim, name, times, from_n, to_n, running["levels"])
 
     before = sector.window(waves, times["stop"] - sector.WINDOW_CYCLES / first_hz, times["stop"])
     after = sector.window(waves, times["end"] - sector.WINDOW_CYCLES / second_hz, times["end"])
     stopped = sector.window(waves, times["stop"] + 1e-9, times["move"])
     moving = sector.window(waves, times["move"] - 1e-9, times["restart"])
     restarted = sector.window(waves, times["restart"], times["end"])
-    grid_after_move = sector.window(waves, times["restart"] - 10e-9, times["restart"])["v(grid)"]
+    waiting = sector.window(waves, times["restart"] - 10e-9, times["restart"])
 
     return {
         "swing_before_pct": 100 * sector.least_swing(before["time"], before["v(grid)"], 1 / first_hz) / vdd,
@@ -101,7 +98,16 @@ def measure(sim):
         "coil_current_stopped_ma": 1e3 * peak_coil_current(stopped),
         "coil_current_moving_ma": 1e3 * peak_coil_current(moving),
         "coil_current_restarted_ma": 1e3 * peak_coil_current(restarted),
-        "grid_before_restart_v": float(np.max(np.abs(grid_after_move))),
+        "grid_before_restart_v": sector.average(waiting["time"], waiting["v(grid)"]),
         "stop_ns": 1e9 * (times["move"] - times["stop"]),
-        "cpu_s": sim.cpu_seconds,
     }
+
+
+def measure(sim):
+    filter_ = sector.filter_capacitance(sim)
+    figures = {}
+    for name, (from_n, to_n) in CHANGES.items():
+        for key, value in change(sim, name, filter_, from_n, to_n).items():
+            figures[f"{name}_{key}"] = value
+    figures["cpu_s"] = sim.cpu_seconds
+    return figures

@@ -54,17 +54,17 @@ Each row is `signoff sim signoff/sweeps/modes.toml sector_resonance --corner COR
 
 ## Mode change
 
-The run is `signoff sim signoff/sweeps/modes.toml sector_mode_change --corner tt -j 1 --out build/modes/sector_mode_change/tt`, and its grid waveform is drawn in `doc/mode_change.png`.
+The run is `signoff sim signoff/sweeps/modes.toml sector_mode_change --corner tt -j 1 --out build/modes/sector_mode_change/tt`, and its grid waveforms are drawn in `doc/mode_change.png`. In both runs strong stays high from the stop to the end, as in POWER.
 
-| figure | tt |
-|---|---|
-| swing before the stop, resonant at N = 12 (%) | 115.2 |
-| largest coil current while stopped, switches closed (mA) | 17.7 |
-| largest coil current while the switches move (mA) | 0.23 |
-| grid before the restart (V) | 4.7e-05 |
-| largest coil current after the restart (mA) | 14.3 |
-| swing after the restart, bypass at N = 11 (%) | 103.9 |
-| CPU (s) | 30.4 |
+| figure | resonant N = 12 to bypass N = 11 | bypass N = 11 to resonant N = 12 |
+|---|---|---|
+| swing before the stop (%) | 115.2 | 104.4 |
+| largest coil current while stopped (mA) | 17.70 | 0.70 |
+| largest coil current while the switches move (mA) | 0.23 | 0.51 |
+| mean grid level before the restart (V) | 0.000 | 0.843 |
+| largest coil current after the restart (mA) | 14.3 | 32.3 |
+| swing after the restart (%) | 103.9 | 111.4 |
+| CPU of both (s) | 66.8 |  |
 
 ## CPU
 
@@ -74,5 +74,5 @@ The CPU is the sum of the benches' own `cpu_s` figures over the runs above.
 |---|---|
 | sector_modes | 291 |
 | sector_resonance | 4 |
-| sector_mode_change | 30 |
-| all | 325 |
+| sector_mode_change | 67 |
+| all | 362 |

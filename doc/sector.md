@@ -129,10 +129,12 @@ The `sector_modes` bench takes N as a parameter (`--at n=N`) and runs the grid a
 
 The `sector_resonance` bench stops the buffer and drives a 1 A ac current into the grid from 10 MHz to 3 GHz at 200 points a decade (Q 11). A peak of the grid impedance is counted as a parallel resonance and a dip as a series one, each with its Q taken as its frequency over the width between its half-power points. An extremum too shallow to reach them is not counted. With the coil switches closed the peak is the clock resonance and the dip is the decoupling resonance of the coils against the midrail capacitor. With the switches open and the buffer stopped the grid hold is on, as in standby, so the parallel resistance read at 400 and 550 MHz includes the hold.
 
-The `sector_mode_change` bench runs a change from resonant mode at N = 12 to bypass mode at N = 11 once at tt, with the edges that `rtl/dorac_ctrl.sv` makes in POWER. en falls and strong rises together, coil_on falls 12 reference cycles (240 ns) later, and en rises again 12 cycles after that. The clock source moves from 600 to 550 MHz while the buffer is stopped.
+The `sector_mode_change` bench runs two mode changes at tt with the edges that `rtl/dorac_ctrl.sv` makes in POWER, one from resonant mode at N = 12 to bypass mode at N = 11 and one in the reverse direction. Each starts from a settled running point. In each, en falls, coil_on moves 12 reference cycles (240 ns) later, and en rises again 12 cycles after that. In both runs strong is high from the stop onwards, because POWER holds it high until CLOSE. The clock source moves to the new frequency while the buffer is stopped.
 
-The clock resonance lies at 597 MHz at tt, 566 MHz at ss and 632 MHz at ff, and the decoupling resonance at 181, 170 and 193 MHz. At ss the clock resonance is below the resonant range, and the resonant swing falls from 108.7 % of the rail at 600 MHz to 90.4 % at 800 MHz, the least of every point. With the switches open the grid presents 15.3 to 19.8 pF and no resonance. The grid duty cycle stays between 48.9 and 50.6 % at every point. In the mode change the largest coil current while the switches move is 0.23 mA, which is the grid hold's current, and 20 ns after the restart the grid swings 103.9 % of the rail.
+The clock resonance lies at 597 MHz at tt, 566 MHz at ss and 632 MHz at ff, and the decoupling resonance at 181, 170 and 193 MHz. At ss the clock resonance is below the resonant range, and the resonant swing falls from 108.7 % of the rail at 600 MHz to 90.4 % at 800 MHz, the least of every point. With the switches open the grid presents 15.3 to 19.8 pF and no resonance. The grid duty cycle stays between 48.9 and 50.6 % at every point.
+
+While the coil switches move, the largest coil current is 0.23 mA toward bypass mode, which is the grid hold's current, and 0.51 mA toward resonant mode, where the switches charge the grid from ground to the midrail as they turn on. The restart into resonant mode with strong still high drives a coil to 32.3 mA, against 21.5 mA in steady resonant running at 600 MHz. Over the six cycles from 20 ns after the restart the grid swings 103.9 % of the rail in bypass mode and 111.4 % in resonant mode.
 
 ![Mode change at tt](mode_change.png)
 
-The figure shows the grid, the sum of both coil currents, en and coil_on in the mode change (`signoff sim signoff/sweeps/modes.toml sector_mode_change --corner tt`, schematic). The whole target took 358 CPU-seconds on one core, of which the benches' own `cpu_s` figures account for 325 s.
+The figure shows the grid, the sum of both coil currents, en and coil_on in both mode changes (`signoff sim signoff/sweeps/modes.toml sector_mode_change --corner tt`, schematic). The whole target took 358 CPU-seconds on one core, of which the benches' own `cpu_s` figures account for 325 s.
