@@ -72,7 +72,7 @@ logic-timing:
 		write_verilog -noattr build/logic_timing/dorac_ctrl.v"
 	sta -no_splash -exit tests/logic/timing.tcl
 
-# the sector over N and corners for the datasheet; one folder a run, so that a failed run leaves the others' values
+# the sector over N and corners for the datasheet, one folder a run so that a failed run leaves the others' values
 MODES_CORNERS = tt ss ff
 MODES_N = 8 9 10 11 12 13 14 15 16
 MODES = signoff sim signoff/sweeps/modes.toml

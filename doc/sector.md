@@ -137,4 +137,4 @@ While the coil switches move, the largest coil current is 0.23 mA toward bypass 
 
 ![Mode change at tt](mode_change.png)
 
-The figure shows the grid, the sum of both coil currents, en and coil_on in both mode changes (`signoff sim signoff/sweeps/modes.toml sector_mode_change --corner tt`, schematic). The whole target took 358 CPU-seconds on one core, of which the benches' own `cpu_s` figures account for 325 s.
+The figure shows the grid, the sum of both coil currents, en and coil_on in both mode changes (`signoff sim signoff/sweeps/modes.toml sector_mode_change --corner tt`, schematic). The whole target took 476 CPU-seconds on one core (the shell's `time`, with a load average near 9 on the 8-core machine), of which the benches' own `cpu_s` figures account for 438 s.
