@@ -4,7 +4,7 @@ SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all netlist layout venv test signoff loop loop-whole logic-params logic logic-timing clean
+.PHONY: all netlist layout venv test signoff loop loop-whole logic-params logic logic-timing flow clean
 
 all: netlist
 
@@ -71,6 +71,10 @@ logic-timing:
 		hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; splitnets -ports; \
 		write_verilog -noattr build/logic_timing/dorac_ctrl.v"
 	sta -no_splash -exit tests/logic/timing.tcl
+
+# the logic through the stock OpenROAD flow, as the flow bench runs it
+flow: venv netlist
+	$(PYTHON) -m dorac.flow
 
 clean:
 	rm -rf build

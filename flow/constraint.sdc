@@ -1,0 +1,44 @@
+set ref_period 20.0
+
+# the extracted ring's fastest band at ff reaches 1530.7 MHz, so fb runs at up to 191.3 MHz at N = 8
+set fb_period 5.2
+
+create_clock -name ref -period $ref_period [get_ports ref]
+create_clock -name fb -period $fb_period [get_ports fb]
+create_clock -name wake -period $ref_period [get_ports wake]
+
+# the gray counter runs on the falling edge of the toggle flip-flop
+set toggle [get_pins -of_objects [get_nets fb_toggle] -filter "direction == output"]
+create_generated_clock -name fb_half -source [get_ports fb] -divide_by 2 $toggle
+
+# the count reaches ref only through its gray code and two samples
+set_clock_groups -asynchronous -group {ref} -group {fb fb_half}
+
+# The wake pin clocks one flip-flop, whose output is synchronised on ref and which a ref register
+# clears. Both crossings are bounded to half a reference period instead of being cut.
+set_max_delay [expr {$ref_period / 2}] -ignore_clock_latency -from [get_clocks wake] -to [get_clocks ref]
+set_max_delay [expr {$ref_period / 2}] -ignore_clock_latency -from [get_clocks ref] -to [get_clocks wake]
+set_false_path -hold -from [get_clocks wake] -to [get_clocks ref]
+set_false_path -hold -from [get_clocks ref] -to [get_clocks wake]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ports
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
+set_load 0.02 [all_outputs]
+
+set register_inputs [get_ports {addr[*] wdata[*] we}]
+set_input_delay [expr {0.2 * $ref_period}] -clock ref $register_inputs
+set_output_delay [expr {0.2 * $ref_period}] -clock ref [get_ports {rdata[*]}]
+set_input_delay 0 -clock ref [get_ports {near ref_lost}]
+set_output_delay 0 -clock ref [get_ports {en_* preset dac_en code[*] icp[*] band[*] m[*] odd div_rstb arm strong coil_on}]
+
+# The reset is released on ref, which recovery and removal check at every ref register. The fb
+# registers leave reset while the ring is stopped, and timing the release against fb as well
+# bounds the reset tree there.
+set_input_delay [expr {0.2 * $ref_period}] -clock ref [get_ports rst_n]
+set_input_delay 0 -clock fb -add_delay [get_ports rst_n]
+
+# that fb-relative delay also reaches the wake flip-flop's clear, which the ref bound above covers
+set_false_path -from [get_clocks fb] -to [get_clocks wake]
