@@ -111,7 +111,38 @@ With `code override` set, POWER goes straight to CLOSE with the band, DAC and pu
 
 ## Timing
 
-The fb domain must count at the fastest fb the ring can produce at N = 8 (about 240 MHz with the ring at 1.9 GHz at ff). Only the toggle flip-flop runs at the fb rate, and the Gray counter runs at half of it. `make logic-timing` synthesises the logic with Yosys and times it in OpenSTA with ideal clocks, no wires and a 5 % derate, fb at 250 MHz and `ref` at 50 MHz. The count crosses between the two clock domains only through its Gray code, so the domains are asynchronous to each other. The stock flow has not been run on the logic yet.
+The logic is placed and routed by the kit's stock OpenROAD flow on sky130hd. `flow/run.sh` runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk` in a folder of its own (`build/flow` by default) with TMPDIR on a short path, because Yosys's abc can hang on a long one. Yosys reads the RTL through its built-in `read_slang`. The flow repairs and times the slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty corners of sky130_fd_sc_hd together, with setup and hold margins of 0.1 ns, and the constraints (`flow/constraint.sdc`) derate every delay by 5 % early and late at both corners. A step added to the final report (`flow/corner_report.tcl`) writes the worst path of each corner on the routed parasitics. The stock flow's `make lvs` fails as installed, so it is not run and the routed logic has no LVS of its own.
+
+| clock | source | period (ns) | clocks |
+|---|---|---|---|
+| ref | port `ref` | 20 | every register but the fb counter and the wake flip-flop |
+| fb | port `fb` | 5.2 | the toggle flip-flop |
+| fb_half | output of the toggle flip-flop | 10.4 | the Gray counter, on its falling edge |
+| wake | port `wake` | 20 | the wake flip-flop alone |
+
+The fb clock is the fastest fb that band 0 can give at N = 8. The fastest ring frequency in the project is 1530.7 MHz, from the extracted ring alone at ff with vreg at the top of the regulator's output window (`signoff sim signoff/ring.toml ring --corner ff`, in "Schematic against layout" of `doc/oscillator.md`). The dividers bench reads 1523.5 MHz at ff with band 0 at the DAC's top code through the regulator (`ring_fastest_mhz` of `signoff sim signoff/dorac.toml dividers --corner ff`, extracted ring). The higher figure over 8 is 191.3 MHz, and fb is constrained at 192.3 MHz.
+
+The count crosses from the fb domain to `ref` only through its Gray code and two samples, so fb and fb_half form an asynchronous clock group against `ref`. The wake flip-flop is clocked by `wake` and cleared through `wake_reset` from `rst_n` and a `ref` register. Both crossings between `wake` and `ref`, the first synchroniser stage and that clear, are held to half a reference period by `set_max_delay` with clock latency ignored, and their hold checks are cut. `rst_n` has an input delay of 4 ns against `ref`, so recovery and removal are checked at every `ref` register and, through the bound above, at the wake flip-flop. The fb registers leave reset while the ring is stopped, and a second input delay of 0 ns against fb checks recovery and removal there too. The register port (`addr`, `wdata`, `we` and `rdata`) has external delays of 4 ns against `ref`. `near`, `ref_lost` and the control outputs are timed against `ref` with no external delay. Every input is driven by a buf_2 and every output carries 20 fF.
+
+The flow bench (`dorac/flow.py`, also `make flow`) runs the script and reads the flow's own reports. A failed flow step, a missing report or a line that the parser does not recognise fails the bench, and the corner report's worst slacks must agree with the flow's finish metrics. The setup figures include recovery checks and the hold figures removal checks. The results below are from `signoff sim signoff/dorac.toml flow --corner tt` on commit b21f720.
+
+| figure | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|
+| worst setup slack (ns) | 0.853 | 3.805 |
+| worst hold slack (ns) | 0.525 | 0.093 |
+| worst setup path | recovery of fb_gray[11] from `rst_n` against fb_half | recovery of fb_gray[11] from `rst_n` against fb_half |
+| worst hold path | sample_second[0] on the falling edge of `ref` | removal of fb_gray[0] from `rst_n` |
+
+| figure | value |
+|---|---|
+| violations after detailed routing | 0 |
+| design area (`area_um2`, standard cells at 47 % utilization) | 18784 um2 |
+| power estimate (`power_estimate_mw`) | 2.47 mW |
+| flow CPU time (`cpu_s`) | 670 s |
+
+The power is an estimate from the flow's report at `ff_n40C_1v95`, with every clock running at its constrained frequency and OpenSTA's default activity on the other inputs (0.1 transitions a clock cycle, duty 0.5). The fb clock at 192.3 MHz and `wake` at 50 MHz overstate what the locked loop needs. The CPU time of the same flow ranged from 615 to 702 s over four runs on this machine, with other work beside it.
+
+`make logic-timing` is a quicker check ahead of the flow. It synthesises the logic with Yosys and times it in OpenSTA (`tests/logic/timing.tcl`) with ideal clocks, no wires, the same derate and fb at 250 MHz.
 
 | clock | setup slack at ss_100C_1v60 (ns) | hold slack at ss_100C_1v60 (ns) | setup slack at ff_n40C_1v95 (ns) | hold slack at ff_n40C_1v95 (ns) |
 |---|---|---|---|---|
