@@ -4,7 +4,7 @@ SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all netlist layout venv test signoff loop loop-whole logic-params logic logic-timing clean
+.PHONY: all setup netlist layout venv test signoff loop loop-whole logic-params logic logic-timing clean
 
 all: netlist
 
@@ -32,7 +32,22 @@ venv: .venv/.done
 	.venv/bin/pip install -q -r requirements.txt
 	touch $@
 
-test: venv netlist layout
+# make must be installed by hand on a bare machine before this target can run
+APT_PACKAGES = make python3-venv patch
+TOOLS = xschem magic ngspice iverilog vvp signoff
+
+setup:
+	@missing=$$(for package in $(APT_PACKAGES); do \
+		dpkg-query -W -f='$${Status}\n' $$package 2>/dev/null | grep -q 'install ok installed' || echo $$package; done); \
+	if [ -n "$$missing" ]; then \
+		echo "installing $$missing"; \
+		DEBIAN_FRONTEND=noninteractive apt-get update -qq && \
+		DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing >/dev/null || exit 1; \
+	fi
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	$(MAKE) venv netlist layout
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; done
@@ -41,7 +56,7 @@ signoff: venv netlist layout
 	@for config in $(CONFIGS); do case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; done
 
-loop: venv netlist layout
+loop: setup
 	signoff sim signoff/dorac.toml loop --corner tt
 
 # the whole transistor loop from presets, about an hour of CPU; not run by CI

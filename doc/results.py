@@ -1,0 +1,413 @@
+import argparse
+import csv
+import fnmatch
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss", "ff")
+COMMAND = ".venv/bin/python doc/results.py"
+
+CONFIGURATIONS = {
+    "dorac": {"limits": "signoff/dorac.limits.toml", "project": "signoff/dorac.toml"},
+    "ring": {"limits": "signoff/ring.limits.toml", "project": "signoff/ring.toml"},
+}
+
+SCHEMATIC_RING = "extracted ring, the other blocks schematic"
+
+SOURCES = {
+    "range_low": "ring bench, extracted ring with the schematic regulator and level shifter",
+    "range_high": "ring bench, extracted ring with the schematic regulator and level shifter",
+    "band_overlap": "ring bench, extracted ring with the schematic regulator and level shifter",
+    "band_overlap_max": "ring bench, extracted ring with the schematic regulator and level shifter",
+    "kvco_norm": "ring bench, extracted ring with the schematic regulator and level shifter",
+    "spur": f"pump bench, {SCHEMATIC_RING}, worst N (tt with 10 mismatch samples)",
+    "static_offset": f"pump bench, {SCHEMATIC_RING}",
+    "buffer_current": "sector bench, schematic, worst coil Q of 10 to 12",
+    "buffer_current_stretch": "sector bench, schematic, worst coil Q of 10 to 12",
+    "swing_resonant": "sector bench, schematic, worst coil Q of 10 to 12",
+    "swing_bypass": "sector bench, schematic, worst coil Q of 10 to 12",
+    "swing_resonant_600": "sector bench, schematic",
+    "swing_resonant_800": "sector bench, schematic",
+    "sector_edge_shift": "sector bench, schematic",
+    "sector_edge_shift_drivers": "sector bench, schematic",
+    "sector_edge_drift": "sector bench, schematic",
+    "vclk_drop_bypass": "sector bench, schematic",
+    "tap_quiet_stopped": "sector bench, schematic",
+    "grid_held_standby": "sector bench, schematic",
+    "coil_current_open": "sector bench, schematic",
+    "bandwidth_low": "model bench, model, worst N",
+    "bandwidth_high": "model bench, model, worst N",
+    "phase_margin": "model bench, model, worst N",
+    "relock": "model bench, model, worst N",
+    "relock_stretch": "model bench, model, worst N",
+    "jitter": "model bench, model estimate from .noise and the ring's impulse sensitivity",
+    "relock_stale": "model bench, model",
+    "lock_typical": "loop bench settling run, behavioural oscillator and dividers fitted to the extracted ring, "
+                    "the other blocks schematic",
+    "lock": "loop bench settling run, behavioural oscillator and dividers fitted to the extracted ring, "
+            "the other blocks schematic",
+    "model_agreement": f"loop bench step run, {SCHEMATIC_RING}, against the model",
+    "loop_count": f"loop bench step run, {SCHEMATIC_RING}",
+    "loop_correction": f"loop bench step run, {SCHEMATIC_RING}",
+    "deterministic_jitter": f"loop bench ripple run, {SCHEMATIC_RING}",
+    "power": f"loop bench lead run, {SCHEMATIC_RING}",
+    "ref_lost_delay": f"dividers bench, {SCHEMATIC_RING}",
+    "ref_lost_up_level": f"dividers bench, {SCHEMATIC_RING}",
+    "ref_lost_dn_level": f"dividers bench, {SCHEMATIC_RING}",
+    "divider_count": f"dividers bench, {SCHEMATIC_RING}",
+    "divider_speed_margin": f"dividers bench, {SCHEMATIC_RING}",
+    "logic_bench": "logic bench, RTL around the model",
+    "logic_reset": "logic bench reset test, RTL",
+    "setup_slow": "flow bench, routed logic",
+    "hold_slow": "flow bench, routed logic",
+    "setup_fast": "flow bench, routed logic",
+    "hold_fast": "flow bench, routed logic",
+    "routing": "flow bench, routed logic",
+    "ring_range_high": "ring alone bench, extracted ring",
+    "band_order": "ring alone bench, extracted ring",
+}
+
+N_VALUES = range(8, 17)
+LOOP_FIGURES = (
+    ("crossover (MHz)", "bandwidth_n{n}_mhz"),
+    ("closed-loop bandwidth (MHz)", "closed_loop_bw_n{n}_mhz"),
+    ("peaking (dB)", "peaking_n{n}_db"),
+    ("phase margin (deg)", "phase_margin_n{n}_deg"),
+)
+
+POWER_ROWS = (
+    ("PLL, every cell but the sector buffer", "resonant, 800 MHz", "loop", "power_mw", "mW", "loop bench lead run"),
+    ("PLL with the sector buffer", "resonant, 800 MHz", "loop", "power_with_sector_buffer_mw", "mW",
+     "loop bench lead run"),
+    ("ring and level shifter", "800 MHz", "ring", "ring_ls_power_mw", "mW", "ring bench"),
+    ("regulator with the ring's drop", "800 MHz", "ring", "reg_power_mw", "mW", "ring bench"),
+    ("bias", "800 MHz", "ring", "bias_power_mw", "mW", "ring bench"),
+    ("sector buffer supply current", "resonant, 700 MHz", "sector", "sbuf_current_resonant_ma", "mA",
+     "sector bench"),
+    ("sector buffer supply current", "bypass, 700 MHz", "sector", "sbuf_current_bypass_ma", "mA", "sector bench"),
+    ("sector buffer supply current", "bypass, 500 MHz", "sector", "sbuf_current_bypass_500_ma", "mA",
+     "sector bench"),
+    ("coil branches", "resonant, 700 MHz", "sector", "coil_power_resonant_mw", "mW", "sector bench"),
+    ("coil branches", "bypass, 700 MHz", "sector", "coil_power_bypass_mw", "mW", "sector bench"),
+    ("coil branches", "bypass, 500 MHz", "sector", "coil_power_bypass_500_mw", "mW", "sector bench"),
+)
+
+AREA_ROWS = (
+    ("ring with its band bank", "ring", "ring.area_um2", "drawn layout, ring configuration"),
+    ("control logic", "dorac", "flow.area_um2", "routed logic, flow bench"),
+)
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+class ResultsError(Exception):
+    pass
+
+
+def read_rows(path, origin):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise ResultsError(f"{path} not found") from None
+    rows = []
+    for spec in data.get("spec", []):
+        for key in ("name", "figure"):
+            if key not in spec:
+                raise ResultsError(f"{path}: a [[spec]] row has no {key}")
+        rows.append({**spec, "origin": origin})
+    return rows
+
+
+def configuration_rows(root, name):
+    paths = CONFIGURATIONS[name]
+    limits = read_rows(root / paths["limits"], "specification")
+    project = read_rows(root / paths["project"], "project")
+    if not limits:
+        raise ResultsError(f"{paths['limits']} holds no row")
+    return limits + project
+
+
+def read_pending(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise ResultsError(f"{path} not found") from None
+    return [line.split()[0] for line in lines if line.strip() and not line.startswith("#")]
+
+
+def is_pending(keys, configuration, row):
+    for key in keys:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec" and fnmatch.fnmatch(configuration, parts[0]) \
+                and fnmatch.fnmatch(row, parts[2]):
+            return True
+    return False
+
+
+def read_report(folder):
+    path = folder / "report.json"
+    try:
+        report = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise ResultsError(f"{path} not found") from None
+    except json.JSONDecodeError as error:
+        raise ResultsError(f"{path} is not JSON: {error}") from None
+    spec = report.get("checks", {}).get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise ResultsError(f"{path} has no spec check with items")
+    if "verdict" not in report:
+        raise ResultsError(f"{path} has no verdict")
+    statuses = {}
+    for item in spec["items"]:
+        if "name" not in item or "status" not in item:
+            raise ResultsError(f"{path}: a spec item has no name or status")
+        statuses[item["name"]] = item["status"]
+    return report["verdict"], statuses
+
+
+def read_values(folder):
+    path = folder / "spec" / "values.csv"
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ResultsError(f"{path} not found") from None
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise ResultsError(f"{path} has no row, where and value columns")
+    values = {}
+    for number, line in enumerate(reader, start=2):
+        corner = corner_of(line["where"])
+        if corner is None:
+            raise ResultsError(f"{path} line {number}: no corner in '{line['where']}'")
+        try:
+            value = float(line["value"])
+        except (TypeError, ValueError):
+            raise ResultsError(f"{path} line {number}: value '{line['value']}' is not a number") from None
+        values.setdefault((line["row"], corner), []).append(value)
+    return values
+
+
+def corner_of(where):
+    match = re.match(r"[A-Za-z0-9_]+", where or "")
+    return match.group(0) if match else None
+
+
+def read_figures(folder, bench, corner):
+    """figures that a command bench printed at one corner"""
+    path = folder / "spec" / bench / corner / "command.log"
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise ResultsError(f"{path} not found") from None
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ResultsError(f"{path}: '{line}' is not a number") from None
+    if not figures:
+        raise ResultsError(f"{path} holds no figure")
+    return figures
+
+
+def worst(values, row):
+    """the value furthest past, or nearest to, the row's bounds"""
+    low, high = row.get("min"), row.get("max")
+
+    def badness(value):
+        return max(value - high if high is not None else -float("inf"),
+                   low - value if low is not None else -float("inf"))
+    return max(values, key=badness)
+
+
+def number(value):
+    if value is None:
+        return "missing"
+    if value == 0:
+        return "0"
+    if abs(value) >= 1e4:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        if low == high:
+            return f"exactly {number(low)}{unit}"
+        return f"{number(low)} to {number(high)}{unit}"
+    if low is not None:
+        return f"at least {number(low)}{unit}"
+    if high is not None:
+        return f"at most {number(high)}{unit}"
+    raise ResultsError(f"row {row['name']} has neither min nor max")
+
+
+def status_text(row, status, pending):
+    if status is None:
+        raise ResultsError(f"the report holds no spec item for row {row['name']}")
+    if row.get("stretch"):
+        return "met (stretch)" if status == "pass" else "missed (stretch)"
+    if status == "pass":
+        return "met"
+    return "pending" if pending else "missed"
+
+
+def electrical_rows(folders, root, pending_keys):
+    lines = []
+    verdicts = {}
+    for name in CONFIGURATIONS:
+        folder = folders[name]
+        if not folder.is_dir():
+            raise ResultsError(f"{folder} is not a folder")
+        verdicts[name], statuses = read_report(folder)
+        values = read_values(folder)
+        for row in configuration_rows(root, name):
+            if row["name"] not in SOURCES:
+                raise ResultsError(f"row {row['name']} has no source in doc/results.py")
+            judged = row.get("corners", CORNERS)
+            cells = []
+            for corner in CORNERS:
+                if corner not in judged:
+                    cells.append("n/a")
+                    continue
+                found = values.get((row["name"], corner))
+                cells.append(number(worst(found, row)) if found else "missing")
+            status = status_text(row, statuses.get(row["name"]), is_pending(pending_keys, name, row["name"]))
+            lines.append([row["name"], row["origin"], limit_text(row), *cells, status, SOURCES[row["name"]]])
+    return lines, verdicts
+
+
+def table(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+    return "\n".join(out)
+
+
+def run_sentence(label, verdicts):
+    verdict = ", ".join(f"`signoff/{name}.toml` SIGNOFF {verdict}" for name, verdict in verdicts.items())
+    return f"{label} ({verdict})"
+
+
+def electrical_block(folders, root, pending_keys, label):
+    lines, verdicts = electrical_rows(folders, root, pending_keys)
+    text = (f"This table is generated by `{COMMAND}` from {run_sentence(label, verdicts)}. "
+            "Each corner gives the worst value of the row at that corner. A figure that the run did not produce "
+            "is shown as missing, and n/a marks a corner at which the row is not judged.")
+    header = ["Row", "Set by", "Limit", "tt", "ss", "ff", "Status", "Source"]
+    return text + "\n\n" + table(header, lines), verdicts
+
+
+def loop_block(folder, label):
+    parts = [f"These tables are generated by `{COMMAND}` from the model bench's figures in {label}. "
+             "The crossover is the open-loop unity-gain frequency and the closed-loop bandwidth is the -3 dB "
+             "frequency of the closed-loop response, both at the codes that calibration chose for that N."]
+    for corner in CORNERS:
+        figures = read_figures(folder, "model", corner)
+        lines = []
+        for n in N_VALUES:
+            mode = "resonant" if n >= 12 else "bypass"
+            lines.append([n, f"{n * 50}", mode] + [number(figures.get(key.format(n=n))) for _, key in LOOP_FIGURES])
+        header = ["N", "output (MHz)", "mode"] + [title for title, _ in LOOP_FIGURES]
+        parts.append(f"At {corner}:\n\n" + table(header, lines))
+    return "\n\n".join(parts)
+
+
+def power_block(folder, label):
+    figures = {(bench, corner): read_figures(folder, bench, corner)
+               for bench in ("loop", "ring", "sector") for corner in CORNERS}
+    lines = []
+    for block, mode, bench, key, unit, run in POWER_ROWS:
+        cells = [number(figures[(bench, corner)].get(key)) for corner in CORNERS]
+        lines.append([block, mode, f"`{bench}.{key}`", unit, *cells, run])
+    with_buffer = [figures[("loop", c)].get("power_with_sector_buffer_mw") for c in CORNERS]
+    without = [figures[("loop", c)].get("power_mw") for c in CORNERS]
+    share = [number(a - b) if a is not None and b is not None else "missing" for a, b in zip(with_buffer, without)]
+    lines.insert(2, ["sector buffer", "resonant, 800 MHz", "difference of the two rows above", "mW", *share,
+                     "loop bench lead run"])
+    text = (f"This table is generated by `{COMMAND}` from {label}. "
+            "The loop bench reads power over the last reference cycle of its lead run at N = 16, and the ring "
+            "bench at its 800 MHz point. The sector bench gives the sector buffer's current, pre-drivers included, "
+            "and the power that the coil branches take from the grid.")
+    header = ["Block", "Mode", "Figure", "Unit", "tt", "ss", "ff", "Run"]
+    return text + "\n\n" + table(header, lines)
+
+
+def area_figure(folder, figure):
+    """an area from report.json's figures, else from the bench's command log at tt"""
+    report = json.loads((folder / "report.json").read_text())
+    for key, value in report.get("figures", {}).items():
+        if key == figure or key.endswith("." + figure):
+            return float(value)
+    bench, name = figure.split(".", 1)
+    return read_figures(folder, bench, "tt").get(name)
+
+
+def area_block(folders, label):
+    lines = []
+    for block, configuration, figure, source in AREA_ROWS:
+        value = area_figure(folders[configuration], figure)
+        lines.append([block, f"`{figure}`", number(value), source])
+    text = f"This table is generated by `{COMMAND}` from {label}. Area is reported and is not a limit."
+    return text + "\n\n" + table(["Block", "Figure", "Area (um2)", "Source"], lines)
+
+
+def replace_block(text, name, block, path):
+    begin, end = f"<!-- generated {name} -->", f"<!-- end generated {name} -->"
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ResultsError(f"{path} must hold the markers '{begin}' and '{end}' once each, in that order")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return f"{head}{begin}\n{block}\n{end}{tail}"
+
+
+def write_documents(folder, root, label, pending_path, targets):
+    folders = {name: folder / name for name in CONFIGURATIONS}
+    for path in folders.values():
+        if not path.is_dir():
+            raise ResultsError(f"{path} is not a folder: run signoff first")
+    pending_keys = read_pending(pending_path)
+    electrical, _ = electrical_block(folders, root, pending_keys, label)
+    blocks = {
+        "electrical": electrical,
+        "loop": loop_block(folders["dorac"], label),
+        "power": power_block(folders["dorac"], label),
+        "area": area_block(folders, label),
+    }
+    written = {}
+    for path, names in targets.items():
+        text = path.read_text()
+        for name in names:
+            text = replace_block(text, name, blocks[name], path)
+        written[path] = text
+    for path, text in written.items():
+        path.write_text(text)
+    return blocks
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="writes the results tables of doc/datasheet.md and README.md")
+    parser.add_argument("folder", nargs="?", default="build/signoff",
+                        help="a signoff output folder holding dorac/ and ring/")
+    parser.add_argument("--run", default="the `signoff run` of signoff/dorac.toml and signoff/ring.toml",
+                        help="words that name the run, for the text above each table")
+    parser.add_argument("--pending", default=str(ROOT / "signoff/pending"))
+    arguments = parser.parse_args(argv)
+    targets = {ROOT / "doc/datasheet.md": ("electrical", "loop", "power", "area"), ROOT / "README.md": ("electrical",)}
+    try:
+        write_documents(Path(arguments.folder), ROOT, arguments.run, arguments.pending, targets)
+    except ResultsError as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

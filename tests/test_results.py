@@ -1,0 +1,233 @@
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("results", ROOT / "doc" / "results.py")
+results = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results)
+
+LIMITS = """
+kind = "models"
+[[spec]]
+name = "range_high"
+figure = "ring.fmax_mhz"
+min = 800
+unit = "MHz"
+[[spec]]
+name = "power"
+figure = "loop.power_mw"
+max = 14
+unit = "mW"
+corners = ["tt"]
+reason = "typical only"
+[[spec]]
+name = "static_offset"
+figure = "pump.static_offset_ps"
+min = -10
+max = 10
+unit = "ps"
+"""
+
+PROJECT = """
+include = ["signoff/dorac.limits.toml"]
+[[spec]]
+name = "divider_count"
+figure = "dividers.count_error"
+min = 0
+max = 0
+"""
+
+RING_LIMITS = """
+kind = "analog"
+[[spec]]
+name = "ring_range_high"
+figure = "ring.fmax_mhz"
+min = 800
+unit = "MHz"
+"""
+
+RING_PROJECT = """
+include = "signoff/ring.limits.toml"
+"""
+
+VALUES = """row,where,value,unit,netlist
+range_high,tt,1202.39,MHz,schematic
+range_high,ss,942.077,MHz,schematic
+power,tt,2.326,mW,schematic
+static_offset,tt,7.8,ps,schematic
+static_offset,ss,-13.02,ps,schematic
+static_offset,ff,25.6,ps,schematic
+divider_count,tt,0.0,,schematic
+divider_count,ss,0.0,,schematic
+divider_count,ff,0.0,,schematic
+"""
+
+
+def report(items, verdict="OPEN"):
+    return json.dumps({"verdict": verdict, "figures": {},
+                       "checks": {"spec": {"status": "fail", "items": [
+                           {"name": name, "status": status, "text": ""} for name, status in items]}}})
+
+
+def project(tmp_path):
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    (root / "signoff/dorac.limits.toml").write_text(LIMITS)
+    (root / "signoff/dorac.toml").write_text(PROJECT)
+    (root / "signoff/ring.limits.toml").write_text(RING_LIMITS)
+    (root / "signoff/ring.toml").write_text(RING_PROJECT)
+    (root / "signoff/pending").write_text("dorac:spec:static_offset   ss and ff over 10 ps\nflow   not built\n")
+    return root
+
+
+def run_folder(tmp_path):
+    folder = tmp_path / "signoff"
+    dorac = folder / "dorac"
+    (dorac / "spec").mkdir(parents=True)
+    (dorac / "report.json").write_text(report([("range_high", "pass"), ("power", "pass"),
+                                               ("static_offset", "fail"), ("divider_count", "fail")]))
+    (dorac / "spec/values.csv").write_text(VALUES)
+    ring = folder / "ring"
+    (ring / "spec").mkdir(parents=True)
+    (ring / "report.json").write_text(json.dumps({
+        "verdict": "PASS", "figures": {"ring.area_um2": 3833.4},
+        "checks": {"spec": {"items": [{"name": "ring_range_high", "status": "pass"}]}}}))
+    (ring / "spec/values.csv").write_text("row,where,value,unit,netlist\nring_range_high,tt,1203,MHz,layout\n"
+                                          "ring_range_high,ss,942.1,MHz,layout\nring_range_high,ff,1531,MHz,layout\n")
+    return folder
+
+
+def write_log(folder, bench, corner, lines):
+    path = folder / "spec" / bench / corner
+    path.mkdir(parents=True, exist_ok=True)
+    (path / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_electrical_table_from_known_values(tmp_path):
+    root = project(tmp_path)
+    folder = run_folder(tmp_path)
+    keys = results.read_pending(root / "signoff/pending")
+    lines, verdicts = results.electrical_rows({"dorac": folder / "dorac", "ring": folder / "ring"}, root, keys)
+    assert verdicts == {"dorac": "OPEN", "ring": "PASS"}
+    assert lines[0][:7] == ["range_high", "specification", "at least 800 MHz", "1202", "942.1", "missing", "met"]
+    assert lines[1][:7] == ["power", "specification", "at most 14 mW", "2.326", "n/a", "n/a", "met"]
+    assert lines[2][:7] == ["static_offset", "specification", "-10 to 10 ps", "7.8", "-13.02", "25.6", "pending"]
+    assert lines[3][:7] == ["divider_count", "project", "exactly 0", "0", "0", "0", "missed"]
+    assert lines[4][:7] == ["ring_range_high", "specification", "at least 800 MHz", "1203", "942.1", "1531", "met"]
+    assert len(lines) == 5
+
+
+def test_worst_follows_the_bound_in_either_order():
+    low = {"name": "a", "min": 800}
+    high = {"name": "b", "max": 14}
+    both = {"name": "c", "min": -10, "max": 10}
+    assert results.worst([900.0, 850.0], low) == 850.0
+    assert results.worst([850.0, 900.0], low) == 850.0
+    assert results.worst([2.0, 3.0], high) == 3.0
+    assert results.worst([3.0, 2.0], high) == 3.0
+    assert results.worst([-13.0, 7.0], both) == -13.0
+    assert results.worst([7.0, -13.0], both) == -13.0
+    assert results.worst([-13.0, 25.6], both) == 25.6
+
+
+def test_samples_at_a_corner_give_their_worst(tmp_path):
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec/values.csv").write_text("row,where,value,unit,netlist\nspur,tt,-53.5,dBc,schematic\n"
+                                            "spur,tt sample 3,-51.9,dBc,schematic\nspur,ss,-51.6,dBc,schematic\n")
+    values = results.read_values(folder)
+    assert values[("spur", "tt")] == [-53.5, -51.9]
+    assert results.worst(values[("spur", "tt")], {"name": "spur", "max": -35}) == -51.9
+
+
+def test_missing_values_file_fails(tmp_path):
+    root = project(tmp_path)
+    folder = run_folder(tmp_path)
+    (folder / "dorac/spec/values.csv").unlink()
+    with pytest.raises(results.ResultsError, match="values.csv not found"):
+        results.electrical_rows({"dorac": folder / "dorac", "ring": folder / "ring"}, root, [])
+
+
+def test_garbled_value_fails(tmp_path):
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec/values.csv").write_text("row,where,value,unit,netlist\nspur,tt,nine,dBc,schematic\n")
+    with pytest.raises(results.ResultsError, match="not a number"):
+        results.read_values(folder)
+
+
+def test_report_without_spec_check_fails(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "report.json").write_text(json.dumps({"verdict": "FAIL", "checks": {}}))
+    with pytest.raises(results.ResultsError, match="no spec check"):
+        results.read_report(folder)
+
+
+def test_row_absent_from_report_fails(tmp_path):
+    root = project(tmp_path)
+    folder = run_folder(tmp_path)
+    (folder / "dorac/report.json").write_text(report([("range_high", "pass"), ("power", "pass")]))
+    with pytest.raises(results.ResultsError, match="static_offset"):
+        results.electrical_rows({"dorac": folder / "dorac", "ring": folder / "ring"}, root, [])
+
+
+def test_missing_run_folder_fails(tmp_path):
+    root = project(tmp_path)
+    datasheet = tmp_path / "datasheet.md"
+    datasheet.write_text("<!-- generated electrical -->\n<!-- end generated electrical -->\n")
+    with pytest.raises(results.ResultsError, match="not a folder"):
+        results.write_documents(tmp_path / "absent", root, "a run", root / "signoff/pending",
+                                {datasheet: ("electrical",)})
+
+
+def test_loop_table_shows_a_missing_figure(tmp_path):
+    folder = tmp_path / "dorac"
+    for corner in results.CORNERS:
+        lines = []
+        for n in results.N_VALUES:
+            if corner == "ss" and n == 9:
+                continue
+            lines += [f"bandwidth_n{n}_mhz = {1.5 + n / 100}", f"closed_loop_bw_n{n}_mhz = 3.1",
+                      f"peaking_n{n}_db = 1.2", f"phase_margin_n{n}_deg = 58"]
+        write_log(folder, "model", corner, ["band 0 MHz 600.0"] + lines)
+    text = results.loop_block(folder, "a run")
+    assert "| 8 | 400 | bypass | 1.58 | 3.1 | 1.2 | 58 |" in text
+    assert "| 16 | 800 | resonant | 1.66 | 3.1 | 1.2 | 58 |" in text
+    at_ss = text.split("At ss:")[1].split("At ff:")[0]
+    assert "| 9 | 450 | bypass | missing | missing | missing | missing |" in at_ss
+
+
+def test_loop_table_fails_without_a_corner_log(tmp_path):
+    folder = tmp_path / "dorac"
+    write_log(folder, "model", "tt", ["bandwidth_n8_mhz = 1.8"])
+    with pytest.raises(results.ResultsError, match="command.log not found"):
+        results.loop_block(folder, "a run")
+
+
+def test_power_table_gives_the_sector_buffer_share(tmp_path):
+    folder = tmp_path / "dorac"
+    for corner in results.CORNERS:
+        write_log(folder, "loop", corner, ["power_mw = 2.5", "power_with_sector_buffer_mw = 19.5"])
+        write_log(folder, "ring", corner, ["ring_ls_power_mw = 0.75"])
+        write_log(folder, "sector", corner, ["sbuf_current_resonant_ma = 8.46"])
+    text = results.power_block(folder, "a run")
+    assert "| sector buffer | resonant, 800 MHz | difference of the two rows above | mW | 17 | 17 | 17 |" in text
+    assert "| `sector.sbuf_current_bypass_ma` | mA | missing | missing | missing |" in text
+
+
+def test_markers_replace_only_their_block(tmp_path):
+    text = "before\n<!-- generated area -->\nold\n<!-- end generated area -->\nafter\n"
+    new = results.replace_block(text, "area", "new table", "doc")
+    assert new == "before\n<!-- generated area -->\nnew table\n<!-- end generated area -->\nafter\n"
+    with pytest.raises(results.ResultsError, match="markers"):
+        results.replace_block("no markers here", "area", "new table", "doc")
+
+
+def test_every_configured_row_has_a_source():
+    for name in results.CONFIGURATIONS:
+        for row in results.configuration_rows(ROOT, name):
+            assert row["name"] in results.SOURCES, row["name"]

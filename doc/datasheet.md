@@ -1,0 +1,178 @@
+# DORAC clock generator datasheet
+
+## Design
+
+DORAC is an integer-N, supply-regulated ring PLL on SKY130. It generates N times a 50 MHz reference, for every integer N from 8 to 16 (400 to 800 MHz), and drives one resonant-load clock sector. The divider takes its input from the sector grid, so the loop regulates the clock that the flip-flops receive.
+
+```
+ ref 50 MHz -> PFD -> CP -> LPF --vctrl--> REG --vreg--> RING -> LS -> SBUF -> grid (10 pF)
+               ^  |    ^     ^                            ^                |   +- 2 coils - COILSW - 100 pF midrail
+               |  near icp   DAC preset                  band          strong  local buffers
+               |  ref_lost                                                 |
+               +------ DIVM (/4..8) <- DIV23 (TSPC /2,/3) <- fb tap <------+
+ BIAS (constant-gm) feeds CP and REG. VCLKF filters the rail for LS and the SBUF pre-drivers.
+ CTRL (rtl/dorac_ctrl.sv, clocked by ref) sets every code and reads near, ref_lost and the fb count.
+```
+
+A tri-state PFD with a reset overlap drives a current-steering charge pump with a unity-gain replica buffer. The pump current is 7.5 uA times (2 + code) for a 4-bit code, set from VDD/4 across a resistor of the filter's own type. The second-order passive filter (R 4.0 kOhm, C1 114.5 pF, C2 2.0 pF) can be preset by a 6-bit R-2R DAC that spans 0.42 to 0.76 of the rail. The regulator, a folded-cascode error amplifier with a PMOS pass device and about 300 pF on its output, holds vreg at 1.2 times vctrl. The ring is three inverter stages on vreg with a 3-bit binary MIM bank on every stage, band 0 being the fastest. An AC-coupled level shifter brings the ring's swing to vclk, the rail filtered by `vclkf`.
+
+The feedback divider is a TSPC divide-by-2 that divides by 3 once on a swallow request, followed by a down-counter that reloads M from 4 to 8. N is 2M plus the odd bit. The control logic calibrates band, DAC code and pump code at start-up and places the loop's crossover near 1.9 MHz at every N.
+
+The sector holds a 10 pF grid of kit MIM capacitors and local buffers. Two 14.6 nH coils tie the grid to a 99 pF midrail capacitor, each through its own NMOS switch. The coils are pi models of ideal elements and stay outside every drawn cell. The sector buffer belongs to the clock sector, as in Uniform-phase uniform-amplitude resonant-load global clock distributions (IEEE Journal of Solid-State Circuits, 2005), Section II, so PLL power excludes it.
+
+The ring is drawn in Magic (`layout/ring.tcl`) and its extraction (capacitance only) replaces its schematic in every bench. Every other block is an xschem schematic simulated with junction areas and estimated wire loads. The PLL core, the sector and the top are SPICE netlists above the leaf cells.
+
+## Modes
+
+The logic selects the sector's mode from N.
+
+| Mode | N | Output | coil_on | strong | Grid drive |
+|---|---|---|---|---|---|
+| resonant | 12 to 16 | 600 to 800 MHz | high | low | small stage, the coils resonate the grid |
+| bypass | 8 to 11 | 400 to 550 MHz | low | high | strong leg, the coils are switched out and damped |
+| standby | any | none | low | any | buffer stopped, grid held at ground, codes kept |
+
+In resonant mode the coils cancel the grid's reactance, so the small stage only supplies the tank's loss. In bypass mode a 75 Ohm resistor across each coil, connected through a pass gate while the switches are open, damps the stub that the open switch leaves. A mode change stops the sector buffer for 12 reference cycles (240 ns) before any coil switch moves, so no coil current is interrupted, and the buffer restarts 12 cycles after the switches have moved.
+
+## Operation
+
+After reset the logic waits for the enable bit of the control register. It then powers the bias, regulator, ring, level shifter and pump with the DAC presetting the filter at code 32, and sets the coils for the mode of N. Calibration searches the band at code 32 by counting fb over 256 reference cycles, searches the DAC code in that band, reads the ring's gain over 16 codes and 1024 cycles, and chooses the pump code from that gain. The dividers are then released on a reference edge with the PFD disarmed, and lock is declared after 64 cycles of `near` and a window count of exactly 256.
+
+A standby request stops the pump and the sector buffer, opens the coil switches 12 cycles later and then turns off the regulator, ring and level shifter with every code kept. A wake, from the `wake` pin or control bit 2, powers the blocks with the stored codes and goes straight to CLOSE, with no search. When the reference stops, the PFD turns the pump off by itself (`ref_lost`) so that vctrl holds the frequency, and the logic relocks from the DAC search when the reference returns. A loss of lock also relocks from the DAC search. The sequences and their timing are given in `doc/logic.md`.
+
+## Pins
+
+The analog top is the subcircuit `dorac` in `spice/dorac.spice`. Every control input is a 1.8 V logic level driven by the control logic.
+
+| Pin | Direction | Function |
+|---|---|---|
+| ref | in | 50 MHz reference |
+| arm | in | PFD arm, the PFD holds itself clear while it is low |
+| en_bias, en_reg, en_ring, en_ls, en_cp | in | bias, regulator, ring, level shifter and pump enables |
+| preset, dac_en | in | filter preset switches and DAC power |
+| code0 to code5 | in | DAC code |
+| icp0 to icp3 | in | pump current code |
+| band0 to band2 | in | ring band, band 0 the fastest |
+| m0 to m2, odd | in | divider setting, N = 2M + odd with M = 8 coded as 0 |
+| div_rstb | in | divider reset, active low |
+| strong | in | strong leg of the sector buffer |
+| en_sbuf | in | sector buffer run, low also gates the fb tap |
+| coil_on | in | coil switches closed, must have a driver of its own of at least buf_8 strength |
+| near | out | neither UP nor DN outlasts the reset overlap by the near window |
+| ref_lost | out | a second fb edge arrived with no reference edge between, the pump is off |
+| fb | out | divider output to the PFD and the logic's counter |
+| vctrl | analog | filter node, for observation only |
+| vreg | analog | regulated ring supply, for observation only |
+| grid | out | clock grid |
+| vdd_pfd, vdd_cp, vdd_lpf, vdd_dac, vdd_bias, vdd_reg, vdd_vclkf, vdd_div23, vdd_divm | supply | 1.8 V supplies of the PLL core's cells |
+| vdd_sbuf, vdd_sbuf_vclkf | supply | sector buffer and its pre-driver filter |
+| vdd_coilsw, vdd_local, vdd_tap | supply | coil switch keepers and damping gates, local buffers, fb tap |
+| vss | ground | common ground |
+
+Each cell has its own supply pin so that its current can be metered. In the product every supply pin is tied to the 1.8 V rail.
+
+The control logic (`rtl/dorac_ctrl.sv`) has the ports below in addition to the outputs that drive the `dorac` pins of the same names (its 6-bit `code`, 4-bit `icp`, 3-bit `band` and 3-bit `m` buses drive the numbered pins).
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref | in | 1 | 50 MHz reference, the logic's clock |
+| rst_n | in | 1 | asynchronous reset, active low |
+| fb, near, ref_lost | in | 1 each | from the `dorac` pins of the same names |
+| wake | in | 1 | asynchronous wake request |
+| addr, wdata, we | in | 4, 8, 1 | register write port, synchronous to ref |
+| rdata | out | 8 | register read data, combinational from addr |
+
+`ref` and `strong` are SystemVerilog keywords, so the RTL declares them as escaped identifiers. Their names in a netlist are unchanged.
+
+## Registers
+
+Every register is 8 bits wide on the port above.
+
+| Address | Name | Fields | Reset | Access |
+|---|---|---|---|---|
+| 0 | control | 0 enable, 1 standby request, 2 wake request, 3 retry, 4 code override, 5 mode override | 0x00 | read and write, bits 1 to 3 clear when taken |
+| 1 | N | 4:0 N | 16 | read and write, a value outside 8 to 16 is refused and sets the N error flag |
+| 2 | status | 3:0 state, 4 locked, 5 fail, 6 N error, 7 codes valid | 0x00 | read |
+| 3 | band | 2:0 band | 4 | read and write |
+| 4 | DAC code | 5:0 code | 32 | read and write |
+| 5 | pump code | 3:0 icp | 8 | read and write |
+| 6 | mode | 0 coil_on, 1 strong, 2 resonant when overridden, 3 mode override | 0x00 | read, bit 2 written |
+| 7 | count low | 7:0 of the last window count | 0x00 | read |
+| 8 | count high | 13:8 of the last window count | 0x00 | read |
+| 9 | gain low | 7:0 of the gain count | 0x00 | read |
+| 10 | gain high | 11:8 of the gain count | 0x00 | read |
+
+The state codes are listed in `doc/logic.md`. With code override set, POWER goes straight to CLOSE with the band, DAC and pump codes as written. With mode override set, mode bit 2 selects resonant mode in place of N. A valid write of N restarts the sequence from POWER and clears the codes-valid flag.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| supply, every vdd pin | 1.71 | 1.80 | 1.89 | V |
+| temperature | -40 | 27 | 125 | C |
+| reference frequency | | 50 | | MHz |
+| N | 8 | | 16 | |
+| output frequency | 400 | | 800 | MHz |
+
+The sign-off corners are tt (1.80 V, 27 C), ss (1.71 V, 125 C, high R and C) and ff (1.89 V, -40 C, low R and C). The benches feed the reference and every logic input through a kit buffer or inverter from a source with 50 ps edges.
+
+## Electrical characteristics
+
+The rows are the specification's limits and the project's own rows of `signoff/dorac.toml` and `signoff/ring.toml`. Where a row is printed for every N, or for every coil Q, the worst value is given. The loop bench's settling run has a behavioural oscillator and dividers, so the lock rows are transistors only for the PFD, pump, filter, DAC, bias and regulator. A row that is not met stands in `signoff/pending` with its best figure, its cause and the notes that record the attempts.
+
+<!-- generated electrical -->
+Not generated yet. After a sign-off run (`make test`), `.venv/bin/python doc/results.py build/signoff --run "WORDS THAT NAME THE RUN"` writes this table.
+<!-- end generated electrical -->
+
+## Loop dynamics
+
+The model bench calibrates every N from 8 to 16 as the logic does and then evaluates the loop model's linear response at the chosen codes and the locked vctrl. The figures come from the model, with its parameters measured on the extracted ring and the other blocks' schematics at the same corner. The specification holds the crossover to 1.5 to 3 MHz and the phase margin to 55 degrees or more.
+
+<!-- generated loop -->
+Not generated yet. After a sign-off run (`make test`), `.venv/bin/python doc/results.py build/signoff --run "WORDS THAT NAME THE RUN"` writes these tables.
+<!-- end generated loop -->
+
+## Power
+
+PLL power is the current that every cell but the sector buffer draws from the 1.8 V rail, times the rail, including the regulator's drop. The loop bench meters every cell's supply in its lead run (N = 16, resonant mode, 800 MHz) but prints only two sums, PLL power and PLL power with the sector buffer. The ring bench gives the ring with its level shifter, the regulator and the bias at its 800 MHz point. The sector bench gives the sector buffer's supply current in both modes at 700 MHz and in bypass mode at 500 MHz, and the power that the coil branches take from the grid. No sign-off bench gives PLL power in bypass mode or the pump's, PFD's, DAC's and dividers' own shares. The loop over N, bypass mode included, is characterised in `doc/modes_loop.md`.
+
+<!-- generated power -->
+Not generated yet. After a sign-off run (`make test`), `.venv/bin/python doc/results.py build/signoff --run "WORDS THAT NAME THE RUN"` writes this table.
+<!-- end generated power -->
+
+## Area
+
+<!-- generated area -->
+Not generated yet. After a sign-off run (`make test`), `.venv/bin/python doc/results.py build/signoff --run "WORDS THAT NAME THE RUN"` writes this table.
+<!-- end generated area -->
+
+## Characteristic curves
+
+The curves below come from single-corner runs at tt, and `doc/plots.py` draws the first two from their run folders:
+
+```
+signoff sim signoff/dorac.toml ring --corner tt --out build/runs/ring
+signoff sim signoff/dorac.toml loop --corner tt --out build/runs/loop
+.venv/bin/pip install -r doc/requirements.txt
+.venv/bin/python doc/plots.py --ring build/runs/ring --loop build/runs/loop
+```
+
+The tuning curves give the level shifter's output frequency against vctrl for every band, through the regulator, on the extracted ring with the schematic bias, regulator and level shifter (ring bench). The shaded band is the output range.
+
+![Tuning curves at tt](tuning_tt.png)
+
+The lock transient is the loop bench's settling run at N = 16 from preset codes with a 2 ns phase error. The oscillator and dividers are the behavioural block fitted to the extracted ring at tt, and the PFD, pump, filter, DAC, bias and regulator are schematics. The shaded cycles are the last 40, over which the lock rows are judged, and the dashed line is their 100 ps limit.
+
+![Lock transient at tt](lock_tt.png)
+
+The phase noise by source is an estimate from `.noise` of every block and the ring's impulse sensitivity function, closed loop at N = 16, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench writes the table at tt (`doc/phase_noise_tt.csv`), and `doc/plots.py` redraws the picture through `doc/phase_noise_plot.py`. The shaded band is the jitter row's integration band of 10 kHz to 25 MHz.
+
+![Phase noise at tt](phase_noise_tt.png)
+
+The ring layout is drawn by `klayout -b -r doc/layout_plot.py` from the layout that `make layout` writes.
+
+![Ring layout](ring_layout.png)
+
+## Characterisation and crossings
+
+Both modes are characterised over N outside sign-off. The sector in resonant and bypass mode, with the mode change, is in `doc/modes_sector.md` and `doc/mode_change.png`, and the loop over N in `doc/modes_loop.md`. The runs at the crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors) are in `doc/crossings.md`.
