@@ -194,7 +194,7 @@ def test_loop_table_shows_a_missing_figure(tmp_path):
             lines += [f"bandwidth_n{n}_mhz = {1.5 + n / 100}", f"closed_loop_bw_n{n}_mhz = 3.1",
                       f"peaking_n{n}_db = 1.2", f"phase_margin_n{n}_deg = 58"]
         write_log(folder, "model", corner, ["band 0 MHz 600.0"] + lines)
-    text = results.loop_block(folder, "a run")
+    text = results.loop_block(folder, "a run", "command")
     assert "| 8 | 400 | bypass | 1.58 | 3.1 | 1.2 | 58 |" in text
     assert "| 16 | 800 | resonant | 1.66 | 3.1 | 1.2 | 58 |" in text
     at_ss = text.split("At ss:")[1].split("At ff:")[0]
@@ -205,7 +205,7 @@ def test_loop_table_fails_without_a_corner_log(tmp_path):
     folder = tmp_path / "dorac"
     write_log(folder, "model", "tt", ["bandwidth_n8_mhz = 1.8"])
     with pytest.raises(results.ResultsError, match="command.log not found"):
-        results.loop_block(folder, "a run")
+        results.loop_block(folder, "a run", "command")
 
 
 def test_power_table_gives_the_sector_buffer_share(tmp_path):
@@ -214,7 +214,7 @@ def test_power_table_gives_the_sector_buffer_share(tmp_path):
         write_log(folder, "loop", corner, ["power_mw = 2.5", "power_with_sector_buffer_mw = 19.5"])
         write_log(folder, "ring", corner, ["ring_ls_power_mw = 0.75"])
         write_log(folder, "sector", corner, ["sbuf_current_resonant_ma = 8.46"])
-    text = results.power_block(folder, "a run")
+    text = results.power_block(folder, "a run", "command")
     assert "| sector buffer | resonant, 800 MHz | difference of the two rows above | mW | 17 | 17 | 17 |" in text
     assert "| `sector.sbuf_current_bypass_ma` | mA | missing | missing | missing |" in text
 
@@ -231,3 +231,48 @@ def test_every_configured_row_has_a_source():
     for name in results.CONFIGURATIONS:
         for row in results.configuration_rows(ROOT, name):
             assert row["name"] in results.SOURCES, row["name"]
+
+
+def complete_run(tmp_path):
+    folder = run_folder(tmp_path)
+    dorac = folder / "dorac"
+    for corner in results.CORNERS:
+        write_log(dorac, "model", corner, [f"bandwidth_n{n}_mhz = 1.9" for n in results.N_VALUES])
+        write_log(dorac, "loop", corner, ["power_mw = 2.3", "power_with_sector_buffer_mw = 19.6"])
+        write_log(dorac, "ring", corner, ["ring_ls_power_mw = 0.75"])
+        write_log(dorac, "sector", corner, ["sbuf_current_resonant_ma = 8.46"])
+    write_log(dorac, "flow", "tt", ["area_um2 = 12000"])
+    return folder
+
+
+def test_documents_get_every_block(tmp_path):
+    root = project(tmp_path)
+    folder = complete_run(tmp_path)
+    datasheet, readme = tmp_path / "datasheet.md", tmp_path / "README.md"
+    names = ("electrical", "loop", "power", "area")
+    datasheet.write_text("".join(f"## {name}\n<!-- generated {name} -->\nold\n<!-- end generated {name} -->\n"
+                                 for name in names))
+    readme.write_text("# top\n<!-- generated electrical -->\nold\n<!-- end generated electrical -->\nuse\n")
+    results.write_documents(folder, root, "the test run", root / "signoff/pending",
+                            {datasheet: names, readme: ("electrical",)})
+    text = readme.read_text()
+    assert "old" not in text and text.endswith("use\n")
+    assert f"`.venv/bin/python doc/results.py {folder}` from the test run" in text
+    assert "`signoff/dorac.toml` SIGNOFF OPEN, `signoff/ring.toml` SIGNOFF PASS" in text
+    assert "| range_high | specification | at least 800 MHz | 1202 | 942.1 | missing | met |" in text
+    sheet = datasheet.read_text()
+    assert "old" not in sheet
+    assert "| ring with its band bank | `ring.area_um2` | 3833 |" in sheet
+    assert "| control logic | `flow.area_um2` | 12000 |" in sheet
+
+
+def test_a_target_without_markers_leaves_every_file_alone(tmp_path):
+    root = project(tmp_path)
+    folder = complete_run(tmp_path)
+    datasheet, readme = tmp_path / "datasheet.md", tmp_path / "README.md"
+    datasheet.write_text("<!-- generated electrical -->\nold\n<!-- end generated electrical -->\n")
+    readme.write_text("no markers\n")
+    with pytest.raises(results.ResultsError, match="markers"):
+        results.write_documents(folder, root, "the test run", root / "signoff/pending",
+                                {datasheet: ("electrical",), readme: ("electrical",)})
+    assert "old" in datasheet.read_text()
