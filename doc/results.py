@@ -17,58 +17,42 @@ CONFIGURATIONS = {
 }
 
 SCHEMATIC_RING = "extracted ring, the other blocks schematic"
+RING_CHAIN = "extracted ring with the schematic regulator and level shifter"
+SETTLING = ("loop bench settling run, behavioural oscillator and dividers fitted to the extracted ring, "
+            "the other blocks schematic")
 
-SOURCES = {
-    "range_low": "ring bench, extracted ring with the schematic regulator and level shifter",
-    "range_high": "ring bench, extracted ring with the schematic regulator and level shifter",
-    "band_overlap": "ring bench, extracted ring with the schematic regulator and level shifter",
-    "band_overlap_max": "ring bench, extracted ring with the schematic regulator and level shifter",
-    "kvco_norm": "ring bench, extracted ring with the schematic regulator and level shifter",
+BENCH_SOURCES = {
+    ("dorac", "ring"): f"ring bench, {RING_CHAIN}",
+    ("dorac", "pump"): f"pump bench, {SCHEMATIC_RING}",
+    ("dorac", "sector"): "sector bench, schematic",
+    ("dorac", "dividers"): f"dividers bench, {SCHEMATIC_RING}",
+    ("dorac", "model"): "model bench, model",
+    ("dorac", "loop"): f"loop bench, {SCHEMATIC_RING}",
+    ("dorac", "logic"): "logic bench, RTL around the model",
+    ("dorac", "flow"): "flow bench, routed logic",
+    ("ring", "ring"): "ring alone bench, extracted ring",
+}
+
+ROW_SOURCES = {
     "spur": f"pump bench, {SCHEMATIC_RING}, worst N (tt with 10 mismatch samples)",
-    "static_offset": f"pump bench, {SCHEMATIC_RING}",
     "buffer_current": "sector bench, schematic, worst coil Q of 10 to 12",
     "buffer_current_stretch": "sector bench, schematic, worst coil Q of 10 to 12",
     "swing_resonant": "sector bench, schematic, worst coil Q of 10 to 12",
     "swing_bypass": "sector bench, schematic, worst coil Q of 10 to 12",
-    "swing_resonant_600": "sector bench, schematic",
-    "swing_resonant_800": "sector bench, schematic",
-    "sector_edge_shift": "sector bench, schematic",
-    "sector_edge_shift_drivers": "sector bench, schematic",
-    "sector_edge_drift": "sector bench, schematic",
-    "vclk_drop_bypass": "sector bench, schematic",
-    "tap_quiet_stopped": "sector bench, schematic",
-    "grid_held_standby": "sector bench, schematic",
-    "coil_current_open": "sector bench, schematic",
     "bandwidth_low": "model bench, model, worst N",
     "bandwidth_high": "model bench, model, worst N",
     "phase_margin": "model bench, model, worst N",
     "relock": "model bench, model, worst N",
     "relock_stretch": "model bench, model, worst N",
     "jitter": "model bench, model estimate from .noise and the ring's impulse sensitivity",
-    "relock_stale": "model bench, model",
-    "lock_typical": "loop bench settling run, behavioural oscillator and dividers fitted to the extracted ring, "
-                    "the other blocks schematic",
-    "lock": "loop bench settling run, behavioural oscillator and dividers fitted to the extracted ring, "
-            "the other blocks schematic",
+    "lock_typical": SETTLING,
+    "lock": SETTLING,
     "model_agreement": f"loop bench step run, {SCHEMATIC_RING}, against the model",
     "loop_count": f"loop bench step run, {SCHEMATIC_RING}",
     "loop_correction": f"loop bench step run, {SCHEMATIC_RING}",
     "deterministic_jitter": f"loop bench ripple run, {SCHEMATIC_RING}",
     "power": f"loop bench lead run, {SCHEMATIC_RING}",
-    "ref_lost_delay": f"dividers bench, {SCHEMATIC_RING}",
-    "ref_lost_up_level": f"dividers bench, {SCHEMATIC_RING}",
-    "ref_lost_dn_level": f"dividers bench, {SCHEMATIC_RING}",
-    "divider_count": f"dividers bench, {SCHEMATIC_RING}",
-    "divider_speed_margin": f"dividers bench, {SCHEMATIC_RING}",
-    "logic_bench": "logic bench, RTL around the model",
     "logic_reset": "logic bench reset test, RTL",
-    "setup_slow": "flow bench, routed logic",
-    "hold_slow": "flow bench, routed logic",
-    "setup_fast": "flow bench, routed logic",
-    "hold_fast": "flow bench, routed logic",
-    "routing": "flow bench, routed logic",
-    "ring_range_high": "ring alone bench, extracted ring",
-    "band_order": "ring alone bench, extracted ring",
 }
 
 N_VALUES = range(8, 17)
@@ -250,12 +234,26 @@ def limit_text(row):
     raise ResultsError(f"row {row['name']} has neither min nor max")
 
 
+def source(configuration, row):
+    if row["name"] in ROW_SOURCES:
+        return ROW_SOURCES[row["name"]]
+    bench = row["figure"].split(".")[0]
+    if (configuration, bench) not in BENCH_SOURCES:
+        raise ResultsError(f"row {row['name']} comes from the bench {bench}, which doc/results.py does not know")
+    return BENCH_SOURCES[(configuration, bench)]
+
+
 def status_text(row, status, pending):
     if status is None:
         raise ResultsError(f"the report holds no spec item for row {row['name']}")
+    if status not in ("pass", "fail", "error", "n/a"):
+        raise ResultsError(f"row {row['name']} has the status '{status}', which doc/results.py does not read")
+    if status == "n/a":
+        return "not judged"
+    met = status == "pass"
     if row.get("stretch"):
-        return "met (stretch)" if status == "pass" else "missed (stretch)"
-    if status == "pass":
+        return "met (stretch)" if met else "missed (stretch)"
+    if met:
         return "met"
     return "pending" if pending else "missed"
 
@@ -270,8 +268,6 @@ def electrical_rows(folders, root, pending_keys):
         verdicts[name], statuses = read_report(folder)
         values = read_values(folder)
         for row in configuration_rows(root, name):
-            if row["name"] not in SOURCES:
-                raise ResultsError(f"row {row['name']} has no source in doc/results.py")
             judged = row.get("corners", CORNERS)
             cells = []
             for corner in CORNERS:
@@ -281,7 +277,7 @@ def electrical_rows(folders, root, pending_keys):
                 found = values.get((row["name"], corner))
                 cells.append(number(worst(found, row)) if found else "missing")
             status = status_text(row, statuses.get(row["name"]), is_pending(pending_keys, name, row["name"]))
-            lines.append([row["name"], row["origin"], limit_text(row), *cells, status, SOURCES[row["name"]]])
+            lines.append([row["name"], row["origin"], limit_text(row), *cells, status, source(name, row)])
     return lines, verdicts
 
 

@@ -230,7 +230,13 @@ def test_markers_replace_only_their_block(tmp_path):
 def test_every_configured_row_has_a_source():
     for name in results.CONFIGURATIONS:
         for row in results.configuration_rows(ROOT, name):
-            assert row["name"] in results.SOURCES, row["name"]
+            assert results.source(name, row)
+
+
+def test_a_row_of_an_unknown_bench_fails():
+    with pytest.raises(results.ResultsError, match="does not know"):
+        results.source("dorac", {"name": "wake_time", "figure": "wake.start_ns"})
+    assert results.source("dorac", {"name": "setup_new", "figure": "flow.x"}) == "flow bench, routed logic"
 
 
 def complete_run(tmp_path):
@@ -276,3 +282,10 @@ def test_a_target_without_markers_leaves_every_file_alone(tmp_path):
         results.write_documents(folder, root, "the test run", root / "signoff/pending",
                                 {datasheet: ("electrical",), readme: ("electrical",)})
     assert "old" in datasheet.read_text()
+
+
+def test_an_unknown_item_status_fails():
+    with pytest.raises(results.ResultsError, match="does not read"):
+        results.status_text({"name": "spur"}, "maybe", False)
+    assert results.status_text({"name": "relock_stretch", "stretch": True}, "fail", False) == "missed (stretch)"
+    assert results.status_text({"name": "spur"}, "fail", True) == "pending"
