@@ -1,5 +1,6 @@
 import argparse
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -89,15 +90,23 @@ def lock_plot(run, corner, target):
     plt.close(figure)
 
 
+def phase_noise(run, corner):
+    folder = bench_folder(run, "model", corner)
+    table = HERE / f"phase_noise_{corner}.csv"
+    shutil.copyfile(folder / f"phase_noise_{corner}.csv", table)
+    phase_noise_plot.main(table, HERE / f"phase_noise_{corner}.png")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="draws the datasheet's plots from signoff sim runs")
     parser.add_argument("--ring", required=True, help="--out folder of signoff sim signoff/dorac.toml ring")
     parser.add_argument("--loop", required=True, help="--out folder of signoff sim signoff/dorac.toml loop")
+    parser.add_argument("--model", required=True, help="--out folder of signoff sim signoff/dorac.toml model")
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args(argv)
     tuning_plot(arguments.ring, arguments.corner, HERE / f"tuning_{arguments.corner}.png")
     lock_plot(arguments.loop, arguments.corner, HERE / f"lock_{arguments.corner}.png")
-    phase_noise_plot.main()
+    phase_noise(arguments.model, arguments.corner)
     return 0
 
 

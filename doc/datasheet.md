@@ -148,13 +148,14 @@ Not generated yet. After a sign-off run (`make test`), `.venv/bin/python doc/res
 
 ## Characteristic curves
 
-The curves below come from single-corner runs at tt, and `doc/plots.py` draws the first two from their run folders:
+The curves below come from single-corner runs at tt, and `doc/plots.py` draws the first three from their run folders:
 
 ```
 signoff sim signoff/dorac.toml ring --corner tt --out build/runs/ring
 signoff sim signoff/dorac.toml loop --corner tt --out build/runs/loop
+signoff sim signoff/dorac.toml model --corner tt --out build/runs/model
 .venv/bin/pip install -r doc/requirements.txt
-.venv/bin/python doc/plots.py --ring build/runs/ring --loop build/runs/loop
+.venv/bin/python doc/plots.py --ring build/runs/ring --loop build/runs/loop --model build/runs/model
 ```
 
 The tuning curves give the level shifter's output frequency against vctrl for every band, through the regulator, on the extracted ring with the schematic bias, regulator and level shifter (ring bench). The shaded band is the output range.
@@ -165,7 +166,7 @@ The lock transient is the loop bench's settling run at N = 16 from preset codes 
 
 ![Lock transient at tt](lock_tt.png)
 
-The phase noise by source is an estimate from `.noise` of every block and the ring's impulse sensitivity function, closed loop at N = 16, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench writes the table at tt (`doc/phase_noise_tt.csv`), and `doc/plots.py` redraws the picture through `doc/phase_noise_plot.py`. The shaded band is the jitter row's integration band of 10 kHz to 25 MHz.
+The phase noise by source is an estimate from `.noise` of every block and the ring's impulse sensitivity function, closed loop at N = 16, because ngspice has no periodic noise analysis and its devices are silent in transient. The model bench writes the table into its run folder, and `doc/plots.py` copies the tt table to `doc/phase_noise_tt.csv` and draws the picture through `doc/phase_noise_plot.py`. The shaded band is the jitter row's integration band of 10 kHz to 25 MHz.
 
 ![Phase noise at tt](phase_noise_tt.png)
 
