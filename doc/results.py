@@ -34,7 +34,7 @@ BENCH_SOURCES = {
 }
 
 ROW_SOURCES = {
-    "spur": f"pump bench, {SCHEMATIC_RING}, worst N (tt with 10 mismatch samples)",
+    "spur": f"pump bench, {SCHEMATIC_RING}, worst N, at tt the worst mismatch sample",
     "buffer_current": "sector bench, schematic, worst coil Q of 10 to 12",
     "buffer_current_stretch": "sector bench, schematic, worst coil Q of 10 to 12",
     "swing_resonant": "sector bench, schematic, worst coil Q of 10 to 12",
