@@ -213,10 +213,13 @@ def test_power_table_gives_the_sector_buffer_share(tmp_path):
     for corner in results.CORNERS:
         write_log(folder, "loop", corner, ["power_mw = 2.5", "power_with_sector_buffer_mw = 19.5"])
         write_log(folder, "ring", corner, ["ring_ls_power_mw = 0.75"])
+        write_log(folder, "pump", corner, ["cp_power_mw = 0.26"])
+        write_log(folder, "dividers", corner, ["pfd_power_uw = 55.4"])
         write_log(folder, "sector", corner, ["sbuf_current_resonant_ma = 8.46"])
     text = results.power_block(folder, "a run", "command")
     assert "| sector buffer | resonant, 800 MHz | difference of the two rows above | mW | 17 | 17 | 17 |" in text
     assert "| `sector.sbuf_current_bypass_ma` | mA | missing | missing | missing |" in text
+    assert "| PFD | 50 MHz reference | `dividers.pfd_power_uw` | uW | 55.4 | 55.4 | 55.4 |" in text
 
 
 def test_markers_replace_only_their_block(tmp_path):
@@ -246,6 +249,8 @@ def complete_run(tmp_path):
         write_log(dorac, "model", corner, [f"bandwidth_n{n}_mhz = 1.9" for n in results.N_VALUES])
         write_log(dorac, "loop", corner, ["power_mw = 2.3", "power_with_sector_buffer_mw = 19.6"])
         write_log(dorac, "ring", corner, ["ring_ls_power_mw = 0.75"])
+        write_log(dorac, "pump", corner, ["cp_power_mw = 0.26"])
+        write_log(dorac, "dividers", corner, ["pfd_power_uw = 55.4"])
         write_log(dorac, "sector", corner, ["sbuf_current_resonant_ma = 8.46"])
     write_log(dorac, "flow", "tt", ["area_um2 = 12000"])
     return folder
