@@ -33,7 +33,7 @@ make loop
 make test
 ```
 
-Both first run `make setup`, which installs the Debian packages that the project calls (make, python3-venv and patch) where they are missing, fails on a missing tool, creates the Python environment in `.venv`, netlists the schematics and draws the ring. On a bare machine `apt-get install make` must come first. `make loop` then runs the loop bench at tt (`signoff sim signoff/dorac.toml loop --corner tt`). `make test` runs the pytest cases and then `signoff run` on every configuration in `signoff/`, which is what CI runs. Only a run that ends in SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. After `make test`, `.venv/bin/python doc/results.py build/signoff --run "WORDS THAT NAME THE RUN"` writes the results tables of this file and of the datasheet from that run.
+Both first run `make setup`, which installs the Debian packages that the project calls (make, python3-venv and patch) where they are missing, fails on a missing tool, creates the Python environment in `.venv`, netlists the schematics and draws the ring. On a bare machine `apt-get install make` must come first. `make loop` then runs the loop bench at tt (`signoff sim signoff/dorac.toml loop --corner tt`). `signoff sim` exits with an error when a row that it prints is missed, so `make loop` ends in an error while `deterministic_jitter` stands in `signoff/pending`. `make test` runs the pytest cases and then `signoff run` on every configuration in `signoff/`, which is what CI runs. Only a run that ends in SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. After `make test`, `.venv/bin/python doc/results.py build/signoff --run "WORDS THAT NAME THE RUN"` writes the results tables of this file and of the datasheet from that run.
 
 | Command | What it does |
 |---|---|
