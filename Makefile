@@ -4,7 +4,7 @@ SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all netlist layout venv test signoff loop loop-whole logic-params logic logic-timing clean
+.PHONY: all netlist layout venv test signoff loop loop-whole logic-params logic logic-timing crossings crossing-runs clean
 
 all: netlist
 
@@ -71,6 +71,27 @@ logic-timing:
 		hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; splitnets -ports; \
 		write_verilog -noattr build/logic_timing/dorac_ctrl.v"
 	sta -no_splash -exit tests/logic/timing.tcl
+
+# shortest benches at the crossings, two at a time; a run that fails leaves its log for the table
+CROSSING_CORNERS = ss_cold ff_hot_low ss_low_rc ff_high_rc
+CROSSING_BENCHES = ring model pump sector dividers
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)_$(corner).log))
+
+crossings: venv netlist layout
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
+	$(MAKE) -j2 crossing-runs
+	$(PYTHON) -m dorac.crossings_table build/crossings doc/crossings.md
+
+crossing-runs: $(CROSSING_RUNS)
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	@run=$*; bench=$${run%%_*}; corner=$${run#*_}; \
+		signoff sim signoff/sweeps/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+			--out build/crossings/$$run > $@.partial 2>&1; \
+		echo "exit status $$?" >> $@.partial; mv $@.partial $@; tail -n 1 $@
 
 clean:
 	rm -rf build

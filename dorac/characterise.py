@@ -22,9 +22,11 @@ RELOCK_CYCLES = 150
 RELOCK_CYCLES_LONG = 400
 
 # tuning staircase, rising only because the regulator pulls vreg up fast but lets the ring discharge it
+# the read window holds two periods of band 7 down to 100 MHz (129 MHz at 0.80 V at ss and -40 C)
 TUNING_START_S = 15e-9
 TUNING_SETTLE_S = 20e-9
-TUNING_READ_S = 10e-9
+TUNING_READ_S = 20e-9
+TUNING_LEAST_PERIODS = 2
 TUNING_STEP_S = 25e-12
 VREG_START_SHORTFALL_V = 0.02
 STOP_TAILS_S = (7.4e-12, 32.6e-12, 45.8e-12)
@@ -152,6 +154,10 @@ def tuning(sim, bands=range(model.BANDS), vctrls=TUNING_VCTRLS, prefix="model_tu
         waves = _transient(sim, name, circuit, stop, "v(ls_out) v(vreg) v(vclk)")
         points = ring.read_points(waves, spans)
         table[row] = [point["frequency"] for point in points]
+        short = [v for v, f in zip(vctrls, table[row]) if f * TUNING_READ_S < TUNING_LEAST_PERIODS]
+        if short:
+            raise SimulationError(f"{name}: the {TUNING_READ_S * 1e9:.0f} ns read window holds fewer than "
+                                  f"{TUNING_LEAST_PERIODS} periods at vctrl {', '.join(f'{v:.2f}' for v in short)} V")
     return table
 
 
