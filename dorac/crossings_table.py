@@ -1,0 +1,238 @@
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from dorac.spice import FIGURE
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ("signoff/dorac.limits.toml", "signoff/dorac.toml")
+SWEEP = "signoff/sweeps/crossings.toml"
+BENCHES = ("ring", "sector", "dividers", "pump", "model")
+COMMAND = ".venv/bin/python -m dorac.crossings_table build/crossings doc/crossings.md"
+
+SOURCES = {
+    "ring": "ring bench, extracted ring",
+    "sector": "sector bench, schematic",
+    "dividers": "dividers bench, transistors with the extracted ring",
+    "pump": "pump bench, schematic pump with the extracted ring's gain",
+    "model": "model bench, model from block benches with the extracted ring",
+}
+
+EXIT = re.compile(r"^exit status (\d+)\s*$")
+ERROR = re.compile(r"^[\w.]*(?:error|exception)\s*:", re.IGNORECASE)
+
+
+class TableError(RuntimeError):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    bench: str
+    figure: str
+    minimum: float = None
+    maximum: float = None
+    unit: str = ""
+
+
+@dataclass
+class Run:
+    state: str
+    figures: dict = field(default_factory=dict)
+    error: str = ""
+
+
+def _load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} not found")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise TableError(f"{path}: {error}") from error
+
+
+def read_rows(paths):
+    """the judged rows of the crossing benches, in the order the files give them"""
+    rows = []
+    for path in paths:
+        for spec in _load(path).get("spec", []):
+            bench, _, figure = spec.get("figure", "").partition(".")
+            if bench not in BENCHES or spec.get("stretch") or "corners" in spec:
+                continue
+            if "min" not in spec and "max" not in spec:
+                raise TableError(f"{path}: row {spec.get('name')} has no limit")
+            rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"), spec.get("unit", "")))
+    if not rows:
+        raise TableError("no rows judge the crossing benches")
+    return rows
+
+
+def read_corners(path):
+    corners = _load(path).get("corner", [])
+    if not corners:
+        raise TableError(f"{path} holds no corners")
+    return corners
+
+
+def first_error(text):
+    """the first line that reads as an error, else the last line that is not blank"""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    for line in lines:
+        if ERROR.match(line):
+            return line
+    return lines[-1] if lines else "empty log"
+
+
+def read_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
+def read_run(folder, bench, corner):
+    """a run's state and figures from its make log and the bench's command log"""
+    folder = Path(folder)
+    run_log = folder.parent / f"{folder.name}.log"
+    command_log = folder / "spec" / bench / corner / "command.log"
+    if not run_log.is_file():
+        return Run("not run", error="no run log")
+    lines = run_log.read_text().splitlines()
+    status = EXIT.match(lines[-1]) if lines else None
+    if not status:
+        return Run("crashed", error="run log has no exit status")
+    command = command_log.read_text() if command_log.is_file() else ""
+    if status.group(1) != "0":
+        return Run("crashed", error=first_error(command or run_log.read_text()))
+    if not command:
+        return Run("crashed", error="no command log")
+    return Run("ran", read_figures(command))
+
+
+def worst(values, minimum=None, maximum=None):
+    """the value farthest outside the limits, or nearest to them when all are inside"""
+    if not values:
+        raise TableError("no values")
+    if minimum is None and maximum is None:
+        raise TableError("no limit")
+
+    def excess(value):
+        over = value - maximum if maximum is not None else float("-inf")
+        under = minimum - value if minimum is not None else float("-inf")
+        return max(over, under)
+
+    return max(values, key=excess)
+
+
+def met(value, minimum=None, maximum=None):
+    return (minimum is None or value >= minimum) and (maximum is None or value <= maximum)
+
+
+def limit_text(row):
+    unit = f" {row.unit}" if row.unit else ""
+    if row.minimum is not None and row.maximum is not None:
+        return f"{row.minimum:g} to {row.maximum:g}{unit}"
+    if row.minimum is not None:
+        return f"{row.minimum:g} or more{unit}"
+    return f"{row.maximum:g} or less{unit}"
+
+
+def cell(row, run, marks):
+    if run.state == "not run":
+        return "not run"
+    if run.state == "crashed":
+        return f"crashed ({marks[run.error]})"
+    values = run.figures.get(row.figure)
+    if not values:
+        return "missing"
+    value = worst(values, row.minimum, row.maximum)
+    verdict = "met" if met(value, row.minimum, row.maximum) else "missed"
+    return f"{value:.4g} {verdict}"
+
+
+def corner_text(corner):
+    rc = f", {corner['res']} R and C" if "res" in corner else ""
+    return f"{corner['name']} ({corner['process']}, {corner['vdd']:.2f} V, {corner['temp']:g} C{rc})"
+
+
+def render(rows, corners, runs, commit):
+    names = [corner["name"] for corner in corners]
+    errors = sorted({(bench, corner, run.error) for (bench, corner), run in runs.items() if run.state == "crashed"},
+                    key=lambda item: (BENCHES.index(item[0]), names.index(item[1])))
+    marks = {}
+    for bench, corner, error in errors:
+        marks.setdefault(error, chr(ord("a") + len(marks)))
+
+    listed = ", ".join(corner_text(corner) for corner in corners[:-1]) + " and " + corner_text(corners[-1])
+    lines = [
+        "# Crossings",
+        "",
+        f"Generated by `make crossings` (`{COMMAND}`) from the runs of commit {commit}. "
+        "Edit the generator, not this file.",
+        "",
+        "Each block's shortest bench is run once at every crossing that the specification's ranges allow, "
+        "with `signoff sim signoff/sweeps/crossings.toml BENCH --corner CORNER --samples 0`. "
+        f"The crossings are {listed}.",
+        "",
+        "The ring is drawn and extracted in every bench that holds it, and the other blocks are schematics. "
+        "The model bench's figures come from the loop model with parameters that it measures on those blocks at "
+        "the same crossing. Each figure is the worst value that the bench printed under the row's name, so the "
+        "model bench's rows hold the worst N from 8 to 16. The pump bench runs the nominal circuit alone, so the "
+        "spur is not held over mismatch samples here. Stretch rows and rows held at tt alone are left out. "
+        "The sweep's configuration holds no rows of its own, so the figures are read from each bench's command "
+        "log, where it prints every figure.",
+        "",
+        "| Row | Limit | " + " | ".join(names) + " | Source |",
+        "|---" * (len(names) + 3) + "|",
+    ]
+    for row in sorted(rows, key=lambda row: BENCHES.index(row.bench)):
+        cells = [cell(row, runs[(row.bench, name)], marks) for name in names]
+        lines.append(f"| {row.name} | {limit_text(row)} | " + " | ".join(cells) + f" | {SOURCES[row.bench]} |")
+    if errors:
+        lines += ["", "Runs that crashed, with the first line of the error:", ""]
+        for bench, corner, error in errors:
+            lines.append(f"- ({marks[error]}) {bench} at {corner}: `{error}`")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python -m dorac.crossings_table BUILD_FOLDER OUTPUT", file=sys.stderr)
+        return 2
+    build, output = Path(argv[1]), Path(argv[2])
+    try:
+        rows = read_rows([ROOT / path for path in LIMITS])
+        corners = read_corners(ROOT / SWEEP)
+        commit_file = build / "commit"
+        if not commit_file.is_file():
+            raise TableError(f"{commit_file} not found")
+        commit = commit_file.read_text().strip()
+    except TableError as error:
+        print(f"crossings table: {error}", file=sys.stderr)
+        return 1
+
+    runs = {}
+    for bench in BENCHES:
+        for corner in corners:
+            runs[(bench, corner["name"])] = read_run(build / f"{bench}_{corner['name']}", bench, corner["name"])
+    output.write_text(render(rows, corners, runs, commit))
+
+    # the table is written in full first, so a crash or a missing figure is on record before the exit
+    failed = [key for key, run in runs.items() if run.state != "ran"]
+    missing = [(row.name, name) for row in rows for name in (c["name"] for c in corners)
+               if runs[(row.bench, name)].state == "ran" and not runs[(row.bench, name)].figures.get(row.figure)]
+    for bench, corner in failed:
+        print(f"crossings table: {bench} at {corner} {runs[(bench, corner)].state}", file=sys.stderr)
+    for name, corner in missing:
+        print(f"crossings table: {name} has no figure at {corner}", file=sys.stderr)
+    return 1 if failed or missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,156 @@
+import pytest
+
+from dorac import crossings_table
+from dorac.crossings_table import Row, Run, TableError
+
+CORNERS = [
+    {"name": "ss_cold", "process": "ss", "vdd": 1.71, "temp": -40, "res": "high", "cap": "high"},
+    {"name": "ff_hot_low", "process": "ff", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
+]
+
+LIMITS = """
+[[spec]]
+name = "phase_margin"
+figure = "model.phase_margin_deg"
+min = 55
+unit = "deg"
+
+[[spec]]
+name = "relock_stretch"
+figure = "model.relock_us"
+max = 1.0
+stretch = true
+
+[[spec]]
+name = "power"
+figure = "loop.power_mw"
+max = 14
+
+[[spec]]
+name = "static_offset"
+figure = "pump.static_offset_ps"
+min = -10
+max = 10
+unit = "ps"
+
+[[spec]]
+name = "logic_bench"
+figure = "logic.failures"
+max = 0
+corners = ["tt"]
+"""
+
+
+def write_run(folder, bench, corner, command, status=0):
+    run = folder / f"{bench}_{corner}"
+    log = run / "spec" / bench / corner
+    log.mkdir(parents=True)
+    (log / "command.log").write_text(command)
+    (folder / f"{bench}_{corner}.log").write_text(f"{bench} {corner}: summary\nexit status {status}\n")
+    return run
+
+
+def test_rows_are_the_judged_rows_of_crossing_benches(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS)
+    rows = crossings_table.read_rows([path])
+    assert [row.name for row in rows] == ["phase_margin", "static_offset"]
+    assert (rows[1].bench, rows[1].figure, rows[1].minimum, rows[1].maximum) == ("pump", "static_offset_ps", -10, 10)
+
+
+def test_rows_refuse_missing_file_and_row_without_limit(tmp_path):
+    with pytest.raises(TableError):
+        crossings_table.read_rows([tmp_path / "absent.toml"])
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "fmax"\nfigure = "ring.fmax_mhz"\n')
+    with pytest.raises(TableError):
+        crossings_table.read_rows([path])
+
+
+def test_worst_of_a_lower_limit_is_the_least_in_either_order():
+    assert crossings_table.worst([60.1, 50.8, 58.9], minimum=55) == 50.8
+    assert crossings_table.worst([50.8, 60.1, 58.9], minimum=55) == 50.8
+
+
+def test_worst_of_an_upper_limit_is_the_greatest_in_either_order():
+    assert crossings_table.worst([1.12, 3.38], maximum=2) == 3.38
+    assert crossings_table.worst([3.38, 1.12], maximum=2) == 3.38
+
+
+def test_worst_of_a_band_is_the_farthest_out_on_either_side():
+    assert crossings_table.worst([-54.7, 29.8], minimum=-10, maximum=10) == -54.7
+    assert crossings_table.worst([29.8, -54.7], minimum=-10, maximum=10) == -54.7
+    assert crossings_table.worst([4.0, -8.0], minimum=-10, maximum=10) == -8.0
+
+
+def test_met_holds_each_side_of_the_limit():
+    assert crossings_table.met(55.0, minimum=55)
+    assert not crossings_table.met(54.9, minimum=55)
+    assert not crossings_table.met(-10.5, minimum=-10, maximum=10)
+    assert crossings_table.met(9.9, minimum=-10, maximum=10)
+
+
+def test_limit_text():
+    assert crossings_table.limit_text(Row("a", "ring", "f", minimum=800, unit="MHz")) == "800 or more MHz"
+    assert crossings_table.limit_text(Row("a", "pump", "o", minimum=-10, maximum=10, unit="ps")) == "-10 to 10 ps"
+
+
+def test_run_figures_are_every_printed_value(tmp_path):
+    text = "band 0 MHz 442.0 604.7\nphase_margin_deg = 60.05\nrelock_us = 1.46\nphase_margin_deg = 52.5\n"
+    run = crossings_table.read_run(write_run(tmp_path, "model", "ss_cold", text), "model", "ss_cold")
+    assert run.state == "ran"
+    assert run.figures == {"phase_margin_deg": [60.05, 52.5], "relock_us": [1.46]}
+
+
+def test_crashed_run_gives_its_first_error_line(tmp_path):
+    text = ("Traceback (most recent call last):\n  File \"x.py\"\n"
+            "dorac.spice.SimulationError: read window holds too few samples\nError: later\n")
+    run = crossings_table.read_run(write_run(tmp_path, "model", "ss_cold", text, status=1), "model", "ss_cold")
+    assert run.state == "crashed"
+    assert run.error == "dorac.spice.SimulationError: read window holds too few samples"
+
+
+def test_run_without_log_or_exit_status_is_not_a_pass(tmp_path):
+    assert crossings_table.read_run(tmp_path / "ring_ss_cold", "ring", "ss_cold").state == "not run"
+    (tmp_path / "ring_ss_cold.log").write_text("ring ss_cold: fmin_mhz=128.7\n")
+    assert crossings_table.read_run(tmp_path / "ring_ss_cold", "ring", "ss_cold").state == "crashed"
+
+
+def test_cells_show_verdict_missing_figure_and_crash():
+    row = Row("phase_margin", "model", "phase_margin_deg", minimum=55, unit="deg")
+    assert crossings_table.cell(row, Run("ran", {"phase_margin_deg": [60.05, 50.8]}), {}) == "50.8 missed"
+    assert crossings_table.cell(row, Run("ran", {"phase_margin_deg": [60.05]}), {}) == "60.05 met"
+    assert crossings_table.cell(row, Run("ran", {"relock_us": [1.2]}), {}) == "missing"
+    assert crossings_table.cell(row, Run("crashed", error="boom"), {"boom": "a"}) == "crashed (a)"
+
+
+def test_render_lists_crashes_under_the_table():
+    rows = [Row("phase_margin", "model", "phase_margin_deg", minimum=55, unit="deg")]
+    runs = {("model", "ss_cold"): Run("ran", {"phase_margin_deg": [61.3]}),
+            ("model", "ff_hot_low"): Run("crashed", error="Error: timestep too small")}
+    text = crossings_table.render(rows, CORNERS, runs, "abc1234")
+    assert "| phase_margin | 55 or more deg | 61.3 met | crashed (a) |" in text
+    assert "- (a) model at ff_hot_low: `Error: timestep too small`" in text
+    assert "commit abc1234" in text
+
+
+def test_main_writes_the_table_and_fails_on_a_missing_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings_table, "BENCHES", ("model",))
+    monkeypatch.setattr(crossings_table, "LIMITS", (str(tmp_path / "limits.toml"),))
+    monkeypatch.setattr(crossings_table, "SWEEP", str(tmp_path / "sweep.toml"))
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    sweep = "".join(f'[[corner]]\nname = "{c["name"]}"\nprocess = "{c["process"]}"\nvdd = {c["vdd"]}\n'
+                    f'temp = {c["temp"]}\n' for c in CORNERS)
+    (tmp_path / "sweep.toml").write_text(sweep)
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "commit").write_text("abc1234\n")
+    write_run(build, "model", "ss_cold", "phase_margin_deg = 50.8\n")
+    write_run(build, "model", "ff_hot_low", "relock_us = 1.2\n")
+    output = tmp_path / "crossings.md"
+    assert crossings_table.main(["crossings_table", str(build), str(output)]) == 1
+    text = output.read_text()
+    assert "| phase_margin | 55 or more deg | 50.8 missed | missing |" in text
+    command_log = build / "model_ff_hot_low" / "spec" / "model" / "ff_hot_low" / "command.log"
+    command_log.write_text("phase_margin_deg = 58.0\n")
+    assert crossings_table.main(["crossings_table", str(build), str(output)]) == 0
