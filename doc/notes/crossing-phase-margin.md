@@ -1,0 +1,22 @@
+# Phase margin under 55 degrees at ff hot low supply and at ss with low R and C
+
+## Seen
+
+The model bench at the crossings (`make crossings`, model with parameters from the block benches and the extracted ring) gives a phase margin under 55 degrees at two of the four crossings, at every N from 8 to 16. The margin follows the regulator's loop-gain crossover, which the bench measures with the ring at its N = 16 operating point.
+
+| Crossing | Regulator crossover (MHz) | Follower gain | Latency (ns) | Phase margin over N (deg) |
+|---|---|---|---|---|
+| ss_cold | 18.72 | 1.178 | 2.80 | 58.94 to 61.40 |
+| ff_hot_low | 8.12 | 1.033 | 2.08 | 50.71 to 52.10 |
+| ss_low_rc | 9.56 | 1.082 | 2.61 | 51.69 to 53.66 |
+| ff_high_rc | 21.87 | 1.140 | 1.92 | 60.91 to 62.72 |
+
+The bandwidth rows hold at every crossing (1.73 to 2.09 MHz).
+
+## Cause
+
+The regulator pole. Both failing crossings are hot with low R and C, and there the crossover falls to about half of its value at the signed corners, where the margin is 58.6 degrees or more. The ring bench at ff_hot_low reads a follower gain of 0.998 and a step bandwidth of 15.2 MHz, as in `reg-follower-hot-low-supply.md`. That note's likely cause, the fold sources and the output cascode pushed out of saturation when the bias current rises with low R, has not been measured at these crossings.
+
+## Fix
+
+Not mended yet. The regulator needs more fold headroom and a fold current that does not rise with low R. The crossing is listed as `crossing_phase_margin` in `signoff/pending`.
