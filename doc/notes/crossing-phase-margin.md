@@ -1,4 +1,4 @@
-# Phase margin under 55 degrees at ff hot low supply and at ss with low R and C
+# Phase margin under 55 degrees at the hot crossings with low R and C
 
 ## Seen
 
@@ -15,7 +15,7 @@ The bandwidth rows hold at every crossing (1.73 to 2.09 MHz).
 
 ## Cause
 
-The regulator pole. Both failing crossings are hot with low R and C, and there the crossover falls to about half of its value at the signed corners, where the margin is 58.6 degrees or more. The ring bench at ff_hot_low reads a follower gain of 0.998 and a step bandwidth of 15.2 MHz, as in `reg-follower-hot-low-supply.md`. That note's likely cause, the fold sources and the output cascode pushed out of saturation when the bias current rises with low R, has not been measured at these crossings.
+The cause is the regulator's pole. Both failing crossings are hot with low R and C, and there the crossover falls to 8.1 and 9.6 MHz, against 15.9 to 29.3 MHz at the signed corners (`signoff sim signoff/dorac.toml model`), where the margin is 58.4 degrees or more. The ring bench at ff_hot_low reads a follower gain of 0.998 and a step bandwidth of 15.2 MHz, as in `reg-follower-hot-low-supply.md`. That note's likely cause is the fold sources pushed toward triode. A constant-gm bias also gives more current with low R, which would push them further at both crossings. Neither has been measured at these crossings.
 
 ## Fix
 

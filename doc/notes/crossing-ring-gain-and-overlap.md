@@ -15,7 +15,7 @@ The limits are 1.5 per volt for the gain and 50 % for the largest overlap.
 
 ## Cause
 
-The gain at ss_cold is the case of `ring-gain-cold-ss.md`, now on the make target's run with the same figure. At the cold ss crossing 800 MHz falls in band 0 low in the vctrl window, and band 7 spans 128.7 to 392.1 MHz, about 3 to 1, so its overlap with band 6 reaches 92.6 %. The largest overlap misses at the signed corners too (65.6 to 69.3 %), for the reason given in `ring-band-overlap-above-half.md`, and the crossings only widen it at cold ss.
+The gain at ss_cold is the case of `ring-gain-cold-ss.md`, now on the make target's run with the same figure. At the cold ss crossing 800 MHz falls in band 0 low in the vctrl window, and band 7 spans 128.7 to 392.1 MHz, about 3 to 1, so its overlap with band 6 reaches 92.6 %. The largest overlap misses at the signed corners too (65.6 to 69.3 %), for the reason given in `ring-band-overlap-above-half.md`, and of the crossings only ss_cold widens it much.
 
 ## Fix
 

@@ -15,7 +15,7 @@ The limit is 10 ps either way. At the signed corners the offset is +7.8 ps (tt),
 
 ## Cause
 
-The steering switches' charge at zero offset, as in `cp-static-offset.md`. It follows temperature more than process, about -2 fC at -40 C and +0.5 to +2.2 fC at 125 C. The leakage at ff_hot_low carries 0.23 fC in a reference cycle, about a tenth of the switches' charge there.
+The steering switches' charge at zero offset, as in `cp-static-offset.md`. Its sign follows temperature. It is about -2 fC at -40 C at either process, and +0.5 fC (ss) to +2.2 fC (ff) at 125 C. The leakage at ff_hot_low carries 0.23 fC in a reference cycle, about a tenth of the switches' charge there.
 
 ## Fix
 
