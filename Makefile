@@ -4,7 +4,7 @@ SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all setup netlist layout venv test signoff loop loop-whole logic-params logic logic-timing flow modes-sector clean
+.PHONY: all setup netlist layout venv test signoff loop loop-whole logic-params logic logic-timing flow modes-sector crossings crossing-runs clean
 
 all: netlist
 
@@ -118,6 +118,27 @@ modes-sector: venv netlist .venv/.doc
 	$(PYTHON) doc/mode_change_plot.py build/modes/sector_mode_change/tt doc/mode_change.png || failed=1; \
 	grep -h "exited with" build/modes/*.log; \
 	exit $$failed
+
+# shortest benches at the crossings, two at a time; a run that fails leaves its log for the table
+CROSSING_CORNERS = ss_cold ff_hot_low ss_low_rc ff_high_rc
+CROSSING_BENCHES = ring model pump sector dividers
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)_$(corner).log))
+
+crossings: venv netlist layout
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
+	$(MAKE) -j2 crossing-runs
+	$(PYTHON) -m dorac.crossings_table build/crossings doc/crossings.md
+
+crossing-runs: $(CROSSING_RUNS)
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	@run=$*; bench=$${run%%_*}; corner=$${run#*_}; \
+		signoff sim signoff/sweeps/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+			--out build/crossings/$$run > $@.partial 2>&1; \
+		echo "exit status $$?" >> $@.partial; mv $@.partial $@; tail -n 1 $@
 
 clean:
 	rm -rf build
