@@ -4,7 +4,7 @@ SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all netlist layout venv test signoff loop loop-whole logic-params logic logic-timing clean
+.PHONY: all netlist layout venv test signoff loop loop-whole modes-loop logic-params logic logic-timing clean
 
 all: netlist
 
@@ -47,6 +47,29 @@ loop: venv netlist layout
 # the whole transistor loop from presets, about an hour of CPU; not run by CI
 loop-whole: venv netlist layout
 	DORAC_LOOP_WHOLE=1 signoff sim signoff/dorac.toml loop --corner tt --out build/signoff/loop-whole
+
+# the loop in lock in both modes over N at tt, ss and ff, in priority order for make -j 4;
+# N joined by + share one run's block measurements, and no run may pass 30 CPU-minutes
+MODES_LOOP_RUNS = tt_n8+9 tt_n10 tt_n11 tt_n12 tt_n13 tt_n14 tt_n15 tt_n16 \
+	ss_n8+9 ff_n8+9 ss_n11 ff_n11 ss_n12 ff_n12 ss_n16 ff_n16 \
+	ss_n10 ff_n10 ss_n13 ff_n13 ss_n14 ff_n14 ss_n15 ff_n15
+MODES_LOOP_OUTPUTS = $(foreach corner,tt ss ff,build/modes_loop/pump_$(corner)/spec/values.csv) \
+	$(patsubst %,build/modes_loop/loop_%/spec/values.csv,$(MODES_LOOP_RUNS))
+
+modes-loop: venv netlist layout
+	@status=0; $(MAKE) -k $(MODES_LOOP_OUTPUTS) || status=$$?; \
+	$(PYTHON) -m dorac.modes_report table build/modes_loop doc/modes_loop.md "make -j 4 modes-loop"; \
+	exit $$status
+
+build/modes_loop/pump_%/spec/values.csv:
+	@rm -rf build/modes_loop/pump_$*; mkdir -p build/modes_loop
+	signoff sim signoff/sweeps/modes.toml pump --corner $* --samples 0 -j 1 --out build/modes_loop/pump_$* \
+		> build/modes_loop/pump_$*.log 2>&1
+
+build/modes_loop/loop_%/spec/values.csv:
+	@rm -rf build/modes_loop/loop_$*; mkdir -p build/modes_loop
+	signoff sim signoff/sweeps/modes.toml modes_loop --corner $(firstword $(subst _n, ,$*)) \
+		--at n=$(lastword $(subst _n, ,$*)) -j 1 --out build/modes_loop/loop_$* > build/modes_loop/loop_$*.log 2>&1
 
 # the model bench writes each corner's LoopParameters beside its figures
 logic-params: venv netlist layout

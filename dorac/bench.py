@@ -11,6 +11,7 @@ BENCHES = {
     "dividers": "dorac.dividers",
     "model": "dorac.characterise",
     "loop": "dorac.loop",
+    "modes_loop": "dorac.modes_loop",
 }
 
 

@@ -144,7 +144,7 @@ def grid_step(n=N, steps=LOCK_STEPS):
 
 # settling run: oscillator and dividers behavioural, fitted at the corner
 
-def ring_fit(sim, band, centre_v):
+def ring_fit(sim, band, centre_v, n=N):
     """grid frequency and ring current against vreg on the ring bench's chain, in the chosen band"""
     vctrls = [round(float(v), 4) for v in centre_v + np.linspace(-FIT_SPAN_V, FIT_SPAN_V, FIT_LEVELS)]
     start = ring.START_LEVEL_S
@@ -153,7 +153,7 @@ def ring_fit(sim, band, centre_v):
     circuit = ring.chain(sim, band, vctrl).replace("xring vreg ", "vm_ring vreg vreg_ring 0\nxring vreg_ring ")
     if "vm_ring" not in circuit:
         raise SimulationError("ring supply meter not placed")
-    step = ring.max_step(1.3 * N * F_REF_HZ * (1 + 3 * FIT_SPAN_V))
+    step = ring.max_step(1.3 * n * F_REF_HZ * (1 + 3 * FIT_SPAN_V))
     control = [f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", "set wr_singlescale", "set wr_vecnames",
                "wrdata loop_fit.txt v(ls_out) v(vreg) v(vclk) i(vm_ring)"]
     sim.run("loop_fit", circuit, "\n".join(control))
@@ -172,7 +172,7 @@ def ring_fit(sim, band, centre_v):
     residual = float(np.max(np.abs(np.polyval(coefficients, vreg) / frequency - 1)))
     if residual > FIT_RESIDUAL:
         raise SimulationError(f"the quadratic fit of frequency against vreg departs {100 * residual:.2f} %")
-    target = N * F_REF_HZ
+    target = n * F_REF_HZ
     if not frequency[0] < target < frequency[-1]:
         raise SimulationError(f"the fit run spans {frequency[0] / 1e6:.1f} to {frequency[-1] / 1e6:.1f} MHz, "
                               f"not {target / 1e6:.0f} MHz")
@@ -329,11 +329,11 @@ def settling(sim, presets, fit, latency_s):
 # transistor runs started in lock
 
 def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, arm_at_s=None, ripple_at_s=None,
-              initial=None, save_from_s=0.0):
+              initial=None, save_from_s=0.0, n=N):
     """the whole deck in lock; stage is operating (the 27 C solution), lead (the ring's start from it) or
     restart (from the lead's last point)"""
     vdd = sim.corner.vdd
-    levels = code_levels(presets)
+    levels = code_levels(presets, n)
     levels.update(preset=0, dac_en=0)
     edges = {"en_ring": (1, None), "div_rstb": (1, None), "arm": (0, None)}
     if stage == "operating":
@@ -421,10 +421,10 @@ def snapshot(values):
     return state
 
 
-def locked_start(sim, presets, fit):
+def locked_start(sim, presets, fit, n=N):
     """the 27 C solution with vctrl held at its locked level, the filter released and the ring stopped, and
     vreg set to the ring fit's locked level"""
-    circuit = lock_deck(sim, presets, "operating", initial={"vctrl": fit["vctrl_lock"]})
+    circuit = lock_deck(sim, presets, "operating", initial={"vctrl": fit["vctrl_lock"]}, n=n)
     control = "option temp=27\nop\nset filetype=ascii\nwrite lock_start.raw all"
     sim.run("lock_start", circuit, control, includes=INCLUDES)
     nodes = read_operating_point(sim.path("lock_start.raw"))
@@ -439,10 +439,10 @@ def locked_start(sim, presets, fit):
 
 
 def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref_s=None, arm_at_s=None,
-             ripple_at_s=None, save_from_s=0.0):
-    step = grid_step(steps=steps)
+             ripple_at_s=None, save_from_s=0.0, n=N):
+    step = grid_step(n, steps)
     circuit = lock_deck(sim, presets, stage, stop_s, step, first_ref_s, arm_at_s, ripple_at_s, initial,
-                        save_from_s)
+                        save_from_s, n)
     points = math.ceil(POINT_LIMIT * stop_s / step)
     control = [f"stop after {points}"]
     control += [f"alter @{name[2:-1]}[ic]={value:.9g}" for name, value in initial.items() if name.startswith("i(l.")]
@@ -469,13 +469,14 @@ def last_before(edges, times):
     return edges[index]
 
 
-def lead(sim, presets, initial, fit):
+def lead(sim, presets, initial, fit, n=N):
     """the ring started from the 27 C solution and run into lock with the PFD held clear; its last point,
     the next fb edge after it, the grid frequency and the latency"""
     vdd = sim.corner.vdd
     save_from = LEAD_S - T_REF_S - RESTART_S - 1e-9
     saved = EDGE_NODES + tuple(f"i(vi_{name})" for name in SUPPLIES)
-    waves = run_lock(sim, "lock_lead", presets, "lead", initial, LEAD_S, LEAD_STEPS, saved, save_from_s=save_from)
+    waves = run_lock(sim, "lock_lead", presets, "lead", initial, LEAD_S, LEAD_STEPS, saved, save_from_s=save_from,
+                     n=n)
     t = waves["time"]
 
     # power over the last reference cycle, in lock with the PFD held clear
@@ -483,6 +484,9 @@ def lead(sim, presets, initial, fit):
 
     def power(names):
         return sum(mean_power(t[keep], waves[f"i(vi_{name})"][keep], waves["v(rail)"][keep]) for name in names)
+
+    def current(names):
+        return sum(mean_power(t[keep], waves[f"i(vi_{name})"][keep], 1.0) for name in names)
 
     fb = crossings(t, waves["v(fb)"], vdd / 2)
     ring_edges = crossings(t, waves["v(xdut.xcore.ring_out)"], waves["v(vreg)"] / 2)
@@ -508,17 +512,19 @@ def lead(sim, presets, initial, fit):
     # corrected through the ripple window. vctrl, the C1 node and vreg are moved by the measured error
     # over the fitted gain, and the regulator settles them before the reference arrives.
     gain = float(np.polyval(np.polyder(np.polyfit(fit["vctrl"], fit["frequency"], 2)), state["vctrl"]))
-    correction = (N * F_REF_HZ - grid_hz) / gain
+    correction = (n * F_REF_HZ - grid_hz) / gain
     for node in ("vctrl", FILTER_NODE, "vreg"):
         state[node] += correction
     return state, {
         "gain_hz_per_v": gain,
-        "next_fb_s": float(usable[-1] - values["time"] + N / grid_hz),
+        "next_fb_s": float(usable[-1] - values["time"] + n / grid_hz),
         "grid_hz": grid_hz,
         "vctrl_correction_v": correction,
         "latency_s": float(fb[-1] - launch_ring),
         "power_mw": power(PLL_SUPPLIES) * 1e3,
         "power_with_sector_buffer_mw": power(PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES) * 1e3,
+        "pll_current_ma": current(PLL_SUPPLIES) * 1e3,
+        "sector_buffer_current_ma": current(SECTOR_BUFFER_SUPPLIES) * 1e3,
         "tap_to_fb_s": float(fb[-1] - launch_tap),
         "ring_to_tap_s": float(launch_tap - launch_ring),
     }
@@ -580,7 +586,7 @@ def stepped(sim, presets, p, state, locked):
     }, {"ref_delay_s": float(ref_edges[0] - first_ref)}
 
 
-def rippled(sim, presets, state, locked, restart):
+def rippled(sim, presets, state, locked, ref_delay_s=None, n=N):
     """grid time error under the rail ripple, after a ripple-free reference period that shows the restart settled"""
     vdd = sim.corner.vdd
 
@@ -589,27 +595,39 @@ def rippled(sim, presets, state, locked, restart):
     # PFD held clear measures it, and vctrl is moved by the error over the fitted gain. The reference is
     # placed on the probe's first fb edge, less the reference inverter's delay from the step run. That
     # edge comes before arm, so the PFD first compares one reference period later, just before the ripple.
-    probe = run_lock(sim, "lock_ripple_probe", presets, "restart", state, DISPERSION_PROBE_S, JITTER_STEPS,
-                     ("v(fb)", "v(vreg)", "v(xdut.xcore.ring_out)"))
+    # Without a step run the probe carries one reference edge of its own, with the PFD still held clear,
+    # to give that delay.
+    saved = ("v(fb)", "v(vreg)", "v(xdut.xcore.ring_out)")
+    probe_ref = None
+    if ref_delay_s is None:
+        probe_ref = DISPERSION_SETTLE_S
+        saved += ("v(ref)",)
+    probe = run_lock(sim, "lock_ripple_probe", presets, "restart", state, DISPERSION_PROBE_S, JITTER_STEPS, saved,
+                     first_ref_s=probe_ref, n=n)
     t = probe["time"]
+    if ref_delay_s is None:
+        probe_refs = crossings(t, probe["v(ref)"], vdd / 2)
+        if len(probe_refs) != 1:
+            raise SimulationError(f"{len(probe_refs)} reference edges in the ripple run's probe, 1 expected")
+        ref_delay_s = float(probe_refs[0] - probe_ref)
     ring_edges = crossings(t, probe["v(xdut.xcore.ring_out)"], probe["v(vreg)"] / 2)
     ring_edges = ring_edges[ring_edges > DISPERSION_SETTLE_S]
     fb = crossings(t, probe["v(fb)"], vdd / 2)
     if len(ring_edges) < 4 or len(fb) == 0:
         raise SimulationError("too few ring edges or no fb edge in the ripple run's probe")
     probe_hz = float((len(ring_edges) - 1) / (ring_edges[-1] - ring_edges[0]))
-    correction = (N * F_REF_HZ - probe_hz) / locked["gain_hz_per_v"]
+    correction = (n * F_REF_HZ - probe_hz) / locked["gain_hz_per_v"]
     state = dict(state)
     for node in ("vctrl", FILTER_NODE, "vreg"):
         state[node] += correction
-    first_ref = float(fb[0]) - restart["ref_delay_s"]
+    first_ref = float(fb[0]) - ref_delay_s
     quiet = (first_ref + 1e-9, first_ref + 1e-9 + T_REF_S)
     ripple_at = quiet[1] + 1e-9
     judged = (ripple_at + RIPPLE_SKIPPED / RIPPLE_HZ, ripple_at + (RIPPLE_SKIPPED + RIPPLE_PERIODS) / RIPPLE_HZ)
     stop = judged[1] + 0.5e-9
     saved = ("v(ref)", "v(fb)", "v(grid)", "v(rail)", "v(vreg)")
     waves = run_lock(sim, "lock_ripple", presets, "restart", state, stop, JITTER_STEPS, saved,
-                     first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2, ripple_at_s=ripple_at)
+                     first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2, ripple_at_s=ripple_at, n=n)
     t = waves["time"]
     inside = (t >= judged[0]) & (t <= judged[1])
     ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
@@ -622,7 +640,7 @@ def rippled(sim, presets, state, locked, restart):
         "ripple_free_drift_ps": ripple_jitter(t, waves["v(grid)"], waves["v(rail)"], *quiet) * 1e12,
         "rail_ripple_pp_mv": float(np.ptp(waves["v(rail)"][inside])) * 1e3,
         "ripple_run_error_ps": float(np.max(np.abs(errors))) * 1e12,
-        "ripple_probe_error_ppm": (probe_hz / (N * F_REF_HZ) - 1) * 1e6,
+        "ripple_probe_error_ppm": (probe_hz / (n * F_REF_HZ) - 1) * 1e6,
     }
 
 
@@ -648,7 +666,7 @@ def measure(sim):
     step_cpu = sim.cpu_seconds - before
 
     before = sim.cpu_seconds
-    ripple_figures = rippled(sim, presets, state, locked, restart)
+    ripple_figures = rippled(sim, presets, state, locked, restart["ref_delay_s"])
     ripple_cpu = sim.cpu_seconds - before
 
     before = sim.cpu_seconds
