@@ -66,7 +66,7 @@ def failure_lines(folder):
     for log in sorted(folder.glob("spec/*/*/command.log")):
         text = log.read_text(errors="replace").splitlines()
         lines += [line.strip() for line in text if re.match(r"^N=\d+ failed:", line)]
-        errors = [line.strip() for line in text if re.match(r"^\w*(Error|Exception)\b", line)]
+        errors = [line.strip() for line in text if re.match(r"^[\w.]*(Error|Exception)\b", line)]
         if errors and not lines:
             lines.append(errors[-1])
     return lines

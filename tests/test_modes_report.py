@@ -47,3 +47,9 @@ def test_table_lists_figures_failures_and_runs_not_made(tmp_path):
     assert "N=9 failed: the transient stopped at its limit" in text
     assert "At ss, no run was started for N = 8, 9, 10, 11, 12, 13, 14, 15, 16" in text
     assert "At tt, the runs for N = 10 had not ended" in text
+
+
+def test_failure_lines_read_a_traceback(tmp_path):
+    log = "Traceback (most recent call last):\n  File \"x\", line 1\ndorac.spice.SimulationError: lock_lead stopped\n"
+    run_folder(tmp_path, "loop_ss_n12", [("modes_blocks_cpu", 160.0)], log=log)
+    assert modes_report.failure_lines(tmp_path / "loop_ss_n12") == ["dorac.spice.SimulationError: lock_lead stopped"]
