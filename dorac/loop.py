@@ -84,7 +84,7 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def logic_sources(vdd, levels, edges):
+def logic_sources(vdd, levels, edges, edge_s=EDGE_S):
     """codes and controls through kit buffers as the logic would drive them
 
     Constant bits share one buffer for each level, to keep the device count of the whole-loop deck down.
@@ -106,7 +106,7 @@ def logic_sources(vdd, levels, edges):
             lines.append(f"vs_{name} s_{name} 0 {start * vdd:.4f}")
         else:
             lines.append(f"vs_{name} s_{name} 0 pwl(0 {start * vdd:.4f} {switch_time:.4e} {start * vdd:.4f} "
-                         f"{switch_time + EDGE_S:.4e} {end * vdd:.4f})")
+                         f"{switch_time + edge_s:.4e} {end * vdd:.4f})")
         cell = "sky130_fd_sc_hd__buf_8" if name in STRONG_DRIVEN else "sky130_fd_sc_hd__buf_2"
         lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} {cell}")
         nodes[name] = name
@@ -129,12 +129,12 @@ def code_levels(presets, n=N):
     return levels
 
 
-def reference_source(vdd, first_ref_s):
+def reference_source(vdd, first_ref_s, edge_s=EDGE_S):
     """the source idles high so ref idles low; ref rises a kit inverter delay after first_ref_s"""
     if first_ref_s is None:
         return [f"vs_ref s_ref 0 {vdd}", "xb_ref s_ref 0 0 logic logic ref sky130_fd_sc_hd__inv_2"]
-    return [f"vs_ref s_ref 0 pulse({vdd} 0 {first_ref_s:.6e} {EDGE_S:.0e} {EDGE_S:.0e} "
-            f"{T_REF_S / 2 - EDGE_S:.4e} {T_REF_S:.4e})",
+    return [f"vs_ref s_ref 0 pulse({vdd} 0 {first_ref_s:.6e} {edge_s:.6g} {edge_s:.6g} "
+            f"{T_REF_S / 2 - edge_s:.4e} {T_REF_S:.4e})",
             "xb_ref s_ref 0 0 logic logic ref sky130_fd_sc_hd__inv_2"]
 
 
@@ -329,7 +329,7 @@ def settling(sim, presets, fit, latency_s):
 # transistor runs started in lock
 
 def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, arm_at_s=None, ripple_at_s=None,
-              initial=None, save_from_s=0.0, n=N):
+              initial=None, save_from_s=0.0, n=N, edge_s=EDGE_S):
     """the whole deck in lock; stage is operating (the 27 C solution), lead (the ring's start from it) or
     restart (from the lead's last point)"""
     vdd = sim.corner.vdd
@@ -347,12 +347,12 @@ def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, a
     if ripple_at_s is None:
         lines.append("vripple ripple supply 0")
     else:
-        lines.append(f"vripple ripple supply pwl({ripple_points(ripple_at_s, stop_s)})")
+        lines.append(f"vripple ripple supply pwl({ripple_points(ripple_at_s, stop_s, edge_s)})")
     lines.append(f"rsource ripple rail {SOURCE_OHM}")
     lines += [f"vi_{name} rail vdd_{name} 0" for name in SUPPLIES]
-    sources, nodes = logic_sources(vdd, levels, edges)
+    sources, nodes = logic_sources(vdd, levels, edges, edge_s)
     lines.append(sources)
-    lines += reference_source(vdd, first_ref_s)
+    lines += reference_source(vdd, first_ref_s, edge_s)
     lines.append("xdut " + " ".join(nodes.get(port, port) for port in DORAC_PORTS) + " dorac")
 
     # rshunt puts 1 Tohm from every node to ground (1 pA at 1 V), so that a node that a disabled block leaves
@@ -369,14 +369,14 @@ def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, a
     return "\n".join(lines)
 
 
-def ripple_points(start_s, stop_s):
-    """square ripple of RIPPLE_V peak to peak from start_s, with 50 ps edges"""
+def ripple_points(start_s, stop_s, edge_s=EDGE_S):
+    """square ripple of RIPPLE_V peak to peak from start_s, with 50 ps edges unless edge_s is given"""
     half = 1 / (2 * RIPPLE_HZ)
     points = [(0.0, 0.0), (start_s, 0.0)]
     level = RIPPLE_V / 2
     time = start_s
     while time < stop_s:
-        points.append((time + EDGE_S, level))
+        points.append((time + edge_s, level))
         points.append((time + half, level))
         level = -level
         time += half
@@ -449,7 +449,20 @@ def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref
     control += ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(saved)}", "rusage all"]
     if stage == "lead":
         control += ["set filetype=binary", f"write {name}.raw"]
-    result = sim.run(name, circuit, "\n".join(control), includes=INCLUDES)
+    try:
+        result = sim.run(name, circuit, "\n".join(control), includes=INCLUDES)
+    except SimulationError:
+        # Where a 50 ps source edge spans a fractional number of fixed steps (N = 11 and 13 at 200 steps a
+        # grid cycle), ngspice stopped at the edge's end with its time step too small. The run is repeated
+        # with every source edge stretched to the next whole number of steps.
+        edge = math.ceil(EDGE_S / step - 1e-6) * step
+        log = sim.path(f"{name}.log")
+        if abs(edge - EDGE_S) < 1e-15 or not log.exists() or "Timestep too small" not in log.read_text():
+            raise
+        print(f"{name}: time step too small; rerun with {edge * 1e12:.2f} ps source edges")
+        circuit = lock_deck(sim, presets, stage, stop_s, step, first_ref_s, arm_at_s, ripple_at_s, initial,
+                            save_from_s, n, edge)
+        result = sim.run(name, circuit, "\n".join(control), includes=INCLUDES)
     waves = read_table(sim.path(f"{name}.txt"))
     if waves["time"][-1] < stop_s * (1 - 1e-6):
         raise SimulationError(f"{name}: the transient stopped at its limit of {points} time points, "
