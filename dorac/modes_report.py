@@ -72,6 +72,15 @@ def failure_lines(folder):
     return lines
 
 
+def repeated_lines(folder):
+    """the runs that a time-step failure made the bench repeat with longer source edges"""
+    lines = []
+    for log in sorted(folder.glob("spec/*/*/command.log")):
+        lines += [line.strip() for line in log.read_text(errors="replace").splitlines()
+                  if "time step too small; rerun" in line]
+    return lines
+
+
 def collect(folder):
     """{(corner, n): result} of the loop runs and {corner: result} of the pump runs under folder"""
     loop_runs, pump_runs = {}, {}
@@ -82,10 +91,11 @@ def collect(folder):
         if not (loop_match or pump_match):
             continue
         values_path = run / "spec" / "values.csv"
-        result = {"run": run.name, "values": None, "failure": []}
+        result = {"run": run.name, "values": None, "failure": [], "repeated": []}
         if values_path.exists():
             result["values"] = read_values(values_path)
             result["failure"] = failure_lines(run)
+            result["repeated"] = repeated_lines(run)
         if pump_match:
             pump_runs[pump_match.group(1)] = result
             continue
@@ -136,13 +146,15 @@ def run_table(loop_runs, pump_runs):
     runs = {}
     for result in list(loop_runs.values()) + list(pump_runs.values()):
         runs[result["run"]] = result
-    lines = ["| Run | Blocks CPU (s) | Run CPU (s) | Printed on failure |", "|---|---|---|---|"]
+    lines = ["| Run | Blocks CPU (s) | Run CPU (s) | Repeated with longer edges | Printed on failure |",
+             "|---|---|---|---|---|"]
     for name, result in sorted(runs.items()):
         blocks_row, total_row = ("modes_blocks_cpu", "modes_run_cpu") if name.startswith("loop") else \
             (None, "modes_pump_cpu")
         blocks = status(result, blocks_row) if blocks_row else ""
-        failure = "; ".join(result["failure"]) if result["failure"] else ""
-        lines.append(f"| `{name}` | {blocks} | {status(result, total_row)} | {failure} |")
+        failure = "; ".join(result["failure"])
+        repeated = "; ".join(result["repeated"])
+        lines.append(f"| `{name}` | {blocks} | {status(result, total_row)} | {repeated} | {failure} |")
     return "\n".join(lines)
 
 

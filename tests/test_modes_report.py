@@ -53,3 +53,11 @@ def test_failure_lines_read_a_traceback(tmp_path):
     log = "Traceback (most recent call last):\n  File \"x\", line 1\ndorac.spice.SimulationError: lock_lead stopped\n"
     run_folder(tmp_path, "loop_ss_n12", [("modes_blocks_cpu", 160.0)], log=log)
     assert modes_report.failure_lines(tmp_path / "loop_ss_n12") == ["dorac.spice.SimulationError: lock_lead stopped"]
+
+
+def test_repeated_runs_are_listed(tmp_path):
+    log = "lock_ripple: time step too small; rerun with 53.85 ps source edges\nn13_dj_pp_ps = 12\n"
+    run_folder(tmp_path, "loop_tt_n13", [("modes_dj_n13", 12.0)], log=log)
+    text = modes_report.table_text(tmp_path, "make modes-loop")
+    assert "| `loop_tt_n13` | failed | failed | lock_ripple: time step too small; rerun with 53.85 ps source edges |" \
+        in text
