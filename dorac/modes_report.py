@@ -81,6 +81,16 @@ def repeated_lines(folder):
     return lines
 
 
+def run_result(run):
+    values_path = run / "spec" / "values.csv"
+    result = {"run": run.name, "values": None, "failure": [], "repeated": []}
+    if values_path.exists():
+        result["values"] = read_values(values_path)
+        result["failure"] = failure_lines(run)
+        result["repeated"] = repeated_lines(run)
+    return result
+
+
 def collect(folder):
     """{(corner, n): result} of the loop runs and {corner: result} of the pump runs under folder"""
     loop_runs, pump_runs = {}, {}
@@ -90,19 +100,20 @@ def collect(folder):
         loop_match, pump_match = RUN_FOLDER.match(run.name), PUMP_FOLDER.match(run.name)
         if not (loop_match or pump_match):
             continue
-        values_path = run / "spec" / "values.csv"
-        result = {"run": run.name, "values": None, "failure": [], "repeated": []}
-        if values_path.exists():
-            result["values"] = read_values(values_path)
-            result["failure"] = failure_lines(run)
-            result["repeated"] = repeated_lines(run)
+        result = run_result(run)
         if pump_match:
             pump_runs[pump_match.group(1)] = result
             continue
         corner = loop_match.group(1)
         for n in map(int, loop_match.group(2).split("+")):
-            loop_runs[(corner, n)] = result
+            # where two runs hold the same N, the one that printed its figures is kept
+            if not finished(loop_runs.get((corner, n)), n) or finished(result, n):
+                loop_runs[(corner, n)] = result
     return loop_runs, pump_runs
+
+
+def finished(result, n):
+    return bool(result and result["values"] and f"modes_cpu_n{n}" in result["values"])
 
 
 def number(value, digits=4):
@@ -142,10 +153,11 @@ def corner_table(corner, loop_runs, pump_runs):
     return "\n".join(lines)
 
 
-def run_table(loop_runs, pump_runs):
-    runs = {}
-    for result in list(loop_runs.values()) + list(pump_runs.values()):
-        runs[result["run"]] = result
+def run_table(folder, pump_runs):
+    runs = {result["run"]: result for result in pump_runs.values()}
+    for run in sorted(Path(folder).iterdir()):
+        if run.is_dir() and RUN_FOLDER.match(run.name):
+            runs[run.name] = run_result(run)
     lines = ["| Run | Blocks CPU (s) | Run CPU (s) | Repeated with longer edges | Printed on failure |",
              "|---|---|---|---|---|"]
     for name, result in sorted(runs.items()):
@@ -208,7 +220,7 @@ def table_text(folder, command):
     ]
     for corner in CORNERS:
         parts += [f"## {corner}", "", corner_table(corner, loop_runs, pump_runs), ""]
-    parts += ["## Runs", "", run_table(loop_runs, pump_runs), ""]
+    parts += ["## Runs", "", run_table(folder, pump_runs), ""]
     missing = not_run_lines(loop_runs, pump_runs)
     if missing:
         parts += ["## Not run", ""] + [line + "\n" for line in missing]

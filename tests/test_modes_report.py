@@ -61,3 +61,14 @@ def test_repeated_runs_are_listed(tmp_path):
     text = modes_report.table_text(tmp_path, "make modes-loop")
     assert "| `loop_tt_n13` | failed | failed | lock_ripple: time step too small; rerun with 53.85 ps source edges |" \
         in text
+
+
+def test_a_run_with_figures_is_kept_over_a_failed_one(tmp_path):
+    run_folder(tmp_path, "loop_ff_n8+9", [("modes_dj_n8", 11.3), ("modes_cpu_n8", 434.0)],
+               log="N=9 failed: ngspice exited 1\n")
+    run_folder(tmp_path, "loop_ff_n9", [("modes_dj_n9", 10.5), ("modes_cpu_n9", 420.0)])
+    text = modes_report.table_text(tmp_path, "make modes-loop")
+    ff = text.split("## ff")[1].split("## Runs")[0]
+    assert "| 9 | bypass | 10.5 (not met) |" in ff
+    assert "`loop_ff_n9` |" in ff
+    assert "N=9 failed: ngspice exited 1" in text.split("## Runs")[1]
