@@ -48,8 +48,8 @@ loop: venv netlist layout
 loop-whole: venv netlist layout
 	DORAC_LOOP_WHOLE=1 signoff sim signoff/dorac.toml loop --corner tt --out build/signoff/loop-whole
 
-# the loop in lock in both modes over N at tt, ss and ff, in priority order for make -j 4;
-# N joined by + share one run's block measurements, and no run may pass 30 CPU-minutes
+# the loop in lock in both modes over N, in priority order for make -j 4
+# N joined by + share one run's block measurements, and each run stays under 30 CPU-minutes
 MODES_LOOP_RUNS = tt_n8+9 tt_n10 tt_n11 tt_n12 tt_n13 tt_n14 tt_n15 tt_n16 \
 	ss_n8+9 ff_n8+9 ss_n11 ff_n11 ss_n12 ff_n12 ss_n16 ff_n16 \
 	ss_n10 ff_n10 ss_n13 ff_n13 ss_n14 ff_n14 ss_n15 ff_n15

@@ -452,9 +452,9 @@ def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref
     try:
         result = sim.run(name, circuit, "\n".join(control), includes=INCLUDES)
     except SimulationError:
-        # Where a 50 ps source edge spans a fractional number of fixed steps (N = 11 and 13 at 200 steps a
-        # grid cycle), ngspice stopped at the edge's end with its time step too small. The run is repeated
-        # with every source edge stretched to the next whole number of steps.
+        # Where a 50 ps source edge spans a fractional number of fixed steps (N = 9, 11 and 13 at 200 steps
+        # a grid cycle), ngspice can stop at the edge's end with its time step too small. The run is then
+        # repeated with every source edge stretched to the next whole number of steps.
         edge = math.ceil(EDGE_S / step - 1e-6) * step
         log = sim.path(f"{name}.log")
         if abs(edge - EDGE_S) < 1e-15 or not log.exists() or "Timestep too small" not in log.read_text():

@@ -66,7 +66,7 @@ def measure(sim):
     parameters, currents = characterise.parameters(sim, wake_deck=False)
     print_figures("modes_loop", {"blocks_cpu_s": sim.cpu_seconds})
 
-    # each N is printed as it ends, so a later failure keeps the rows before it
+    # each N is printed as it ends, so the command log keeps its figures when a later N fails
     failed = []
     for n in values:
         try:

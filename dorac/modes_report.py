@@ -8,7 +8,7 @@ RESONANT_FROM = 12
 CORNERS = ("tt", "ss", "ff")
 ROWS_COMMAND = "python -m dorac.modes_report rows signoff/sweeps/modes_loop_rows.toml"
 
-# (row prefix, figure, limit, unit, words) for each N; the limits are the specification's
+# row prefix, figure, limit, unit and words for each N, with the specification's limits
 PER_N = (
     ("modes_dj", "modes_loop.n{n}_dj_pp_ps", ("max", 10), "ps", "deterministic jitter under the 80 MHz ripple"),
     ("modes_drift", "modes_loop.n{n}_ripple_free_drift_ps", None, "ps", "the same measure without ripple"),
