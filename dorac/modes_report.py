@@ -153,6 +153,50 @@ def corner_table(corner, loop_runs, pump_runs):
     return "\n".join(lines)
 
 
+def value_of(result, row):
+    if result is None or result["values"] is None:
+        return None
+    return result["values"].get(row)
+
+
+def span(values):
+    if not values:
+        return "none"
+    low, high = min(values), max(values)
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
+def worst(values, limit):
+    if not values:
+        return "none"
+    return number(max(values)) + (" (not met)" if max(values) > limit else "")
+
+
+def summary_table(loop_runs, pump_runs):
+    header = ["Corner", "Mode", "N with figures", "Worst dj_pp_ps (ps)", "PLL power (mW)",
+              "Sector buffer current (mA)", "Worst spur (dBc)"]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for corner in CORNERS:
+        for name in ("bypass", "resonant"):
+            numbers = [n for n in N_RANGE if mode(n) == name]
+
+            def gather(prefix, runs=None):
+                found = []
+                for n in numbers:
+                    result = pump_runs.get(corner) if runs == "pump" else loop_runs.get((corner, n))
+                    value = value_of(result, f"{prefix}_n{n}")
+                    if value is not None:
+                        found.append(value)
+                return found
+
+            measured = [n for n in numbers if value_of(loop_runs.get((corner, n)), f"modes_dj_n{n}") is not None]
+            jitter, spurs = gather("modes_dj"), gather("modes_spur", "pump")
+            cells = [corner, name, f"{len(measured)} of {len(numbers)}", worst(jitter, 10),
+                     span(gather("modes_power")), span(gather("modes_buffer")), worst(spurs, -35)]
+            lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
 def run_table(folder, pump_runs):
     runs = {result["run"]: result for result in pump_runs.values()}
     for run in sorted(Path(folder).iterdir()):
@@ -218,6 +262,7 @@ def table_text(folder, command):
         "ended when the table was written, and failed that the run ended without that figure.",
         "",
     ]
+    parts += ["## Summary", "", summary_table(loop_runs, pump_runs), ""]
     for corner in CORNERS:
         parts += [f"## {corner}", "", corner_table(corner, loop_runs, pump_runs), ""]
     parts += ["## Runs", "", run_table(folder, pump_runs), ""]

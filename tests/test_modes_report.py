@@ -72,3 +72,13 @@ def test_a_run_with_figures_is_kept_over_a_failed_one(tmp_path):
     assert "| 9 | bypass | 10.5 (not met) |" in ff
     assert "`loop_ff_n9` |" in ff
     assert "N=9 failed: ngspice exited 1" in text.split("## Runs")[1]
+
+
+def test_summary_gives_the_worst_jitter_of_each_mode(tmp_path):
+    run_folder(tmp_path, "loop_tt_n8+9", [("modes_dj_n8", 15.0), ("modes_dj_n9", 14.0), ("modes_power_n8", 2.2),
+                                          ("modes_power_n9", 2.3)])
+    run_folder(tmp_path, "loop_tt_n16", [("modes_dj_n16", 13.9)])
+    summary = modes_report.table_text(tmp_path, "make modes-loop").split("## Summary")[1].split("## tt")[0]
+    assert "| tt | bypass | 2 of 4 | 15 (not met) | 2.2 to 2.3 | none | none |" in summary
+    assert "| tt | resonant | 1 of 5 | 13.9 (not met) | none | none | none |" in summary
+    assert "| ss | bypass | 0 of 4 | none |" in summary

@@ -8,6 +8,17 @@ Every loop figure comes from the whole transistor deck with the extracted ring a
 
 In the tables, not run means that no run was started for that N, unfinished that its run had not ended when the table was written, and failed that the run ended without that figure.
 
+## Summary
+
+| Corner | Mode | N with figures | Worst dj_pp_ps (ps) | PLL power (mW) | Sector buffer current (mA) | Worst spur (dBc) |
+|---|---|---|---|---|---|---|
+| tt | bypass | 4 of 4 | 15.8 (not met) | 2.22 to 2.389 | 12.87 to 18.96 | -55.67 |
+| tt | resonant | 5 of 5 | 13.9 (not met) | 2.282 to 2.528 | 6.227 to 9.642 | -53.48 |
+| ss | bypass | 4 of 4 | 69.97 (not met) | 1.979 to 2.083 | 13.51 to 20.24 | -52.47 |
+| ss | resonant | 5 of 5 | 74.73 (not met) | 2.022 to 2.74 | 5.915 to 10.36 | -51.58 |
+| ff | bypass | 4 of 4 | 13.45 (not met) | 2.43 to 2.71 | 12.95 to 18.42 | -58.48 |
+| ff | resonant | 5 of 5 | 11.77 (not met) | 2.737 to 3.025 | 7.451 to 9.627 | -56.57 |
+
 ## tt
 
 | N | Mode | dj_pp_ps (ps) | Ripple-free drift (ps) | PLL current (mA) | PLL power (mW) | Sector buffer current (mA) | Spur (dBc) | CPU of the N (s) | Run |
