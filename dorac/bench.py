@@ -14,6 +14,7 @@ BENCHES = {
     "sector_modes": "dorac.sector_modes",
     "sector_resonance": "dorac.sector_resonance",
     "sector_mode_change": "dorac.mode_change",
+    "modes_loop": "dorac.modes_loop",
 }
 
 

@@ -84,7 +84,7 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def logic_sources(vdd, levels, edges):
+def logic_sources(vdd, levels, edges, edge_s=EDGE_S):
     """codes and controls through kit buffers as the logic would drive them
 
     Constant bits share one buffer for each level, to keep the device count of the whole-loop deck down.
@@ -106,7 +106,7 @@ def logic_sources(vdd, levels, edges):
             lines.append(f"vs_{name} s_{name} 0 {start * vdd:.4f}")
         else:
             lines.append(f"vs_{name} s_{name} 0 pwl(0 {start * vdd:.4f} {switch_time:.4e} {start * vdd:.4f} "
-                         f"{switch_time + EDGE_S:.4e} {end * vdd:.4f})")
+                         f"{switch_time + edge_s:.4e} {end * vdd:.4f})")
         cell = "sky130_fd_sc_hd__buf_8" if name in STRONG_DRIVEN else "sky130_fd_sc_hd__buf_2"
         lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} {cell}")
         nodes[name] = name
@@ -129,12 +129,12 @@ def code_levels(presets, n=N):
     return levels
 
 
-def reference_source(vdd, first_ref_s):
+def reference_source(vdd, first_ref_s, edge_s=EDGE_S):
     """the source idles high so ref idles low; ref rises a kit inverter delay after first_ref_s"""
     if first_ref_s is None:
         return [f"vs_ref s_ref 0 {vdd}", "xb_ref s_ref 0 0 logic logic ref sky130_fd_sc_hd__inv_2"]
-    return [f"vs_ref s_ref 0 pulse({vdd} 0 {first_ref_s:.6e} {EDGE_S:.0e} {EDGE_S:.0e} "
-            f"{T_REF_S / 2 - EDGE_S:.4e} {T_REF_S:.4e})",
+    return [f"vs_ref s_ref 0 pulse({vdd} 0 {first_ref_s:.6e} {edge_s:.6g} {edge_s:.6g} "
+            f"{T_REF_S / 2 - edge_s:.4e} {T_REF_S:.4e})",
             "xb_ref s_ref 0 0 logic logic ref sky130_fd_sc_hd__inv_2"]
 
 
@@ -144,7 +144,7 @@ def grid_step(n=N, steps=LOCK_STEPS):
 
 # settling run: oscillator and dividers behavioural, fitted at the corner
 
-def ring_fit(sim, band, centre_v):
+def ring_fit(sim, band, centre_v, n=N):
     """grid frequency and ring current against vreg on the ring bench's chain, in the chosen band"""
     vctrls = [round(float(v), 4) for v in centre_v + np.linspace(-FIT_SPAN_V, FIT_SPAN_V, FIT_LEVELS)]
     start = ring.START_LEVEL_S
@@ -153,7 +153,7 @@ def ring_fit(sim, band, centre_v):
     circuit = ring.chain(sim, band, vctrl).replace("xring vreg ", "vm_ring vreg vreg_ring 0\nxring vreg_ring ")
     if "vm_ring" not in circuit:
         raise SimulationError("ring supply meter not placed")
-    step = ring.max_step(1.3 * N * F_REF_HZ * (1 + 3 * FIT_SPAN_V))
+    step = ring.max_step(1.3 * n * F_REF_HZ * (1 + 3 * FIT_SPAN_V))
     control = [f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", "set wr_singlescale", "set wr_vecnames",
                "wrdata loop_fit.txt v(ls_out) v(vreg) v(vclk) i(vm_ring)"]
     sim.run("loop_fit", circuit, "\n".join(control))
@@ -172,7 +172,7 @@ def ring_fit(sim, band, centre_v):
     residual = float(np.max(np.abs(np.polyval(coefficients, vreg) / frequency - 1)))
     if residual > FIT_RESIDUAL:
         raise SimulationError(f"the quadratic fit of frequency against vreg departs {100 * residual:.2f} %")
-    target = N * F_REF_HZ
+    target = n * F_REF_HZ
     if not frequency[0] < target < frequency[-1]:
         raise SimulationError(f"the fit run spans {frequency[0] / 1e6:.1f} to {frequency[-1] / 1e6:.1f} MHz, "
                               f"not {target / 1e6:.0f} MHz")
@@ -329,11 +329,11 @@ def settling(sim, presets, fit, latency_s):
 # transistor runs started in lock
 
 def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, arm_at_s=None, ripple_at_s=None,
-              initial=None, save_from_s=0.0):
+              initial=None, save_from_s=0.0, n=N, edge_s=EDGE_S):
     """the whole deck in lock; stage is operating (the 27 C solution), lead (the ring's start from it) or
     restart (from the lead's last point)"""
     vdd = sim.corner.vdd
-    levels = code_levels(presets)
+    levels = code_levels(presets, n)
     levels.update(preset=0, dac_en=0)
     edges = {"en_ring": (1, None), "div_rstb": (1, None), "arm": (0, None)}
     if stage == "operating":
@@ -347,12 +347,12 @@ def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, a
     if ripple_at_s is None:
         lines.append("vripple ripple supply 0")
     else:
-        lines.append(f"vripple ripple supply pwl({ripple_points(ripple_at_s, stop_s)})")
+        lines.append(f"vripple ripple supply pwl({ripple_points(ripple_at_s, stop_s, edge_s)})")
     lines.append(f"rsource ripple rail {SOURCE_OHM}")
     lines += [f"vi_{name} rail vdd_{name} 0" for name in SUPPLIES]
-    sources, nodes = logic_sources(vdd, levels, edges)
+    sources, nodes = logic_sources(vdd, levels, edges, edge_s)
     lines.append(sources)
-    lines += reference_source(vdd, first_ref_s)
+    lines += reference_source(vdd, first_ref_s, edge_s)
     lines.append("xdut " + " ".join(nodes.get(port, port) for port in DORAC_PORTS) + " dorac")
 
     # rshunt puts 1 Tohm from every node to ground (1 pA at 1 V), so that a node that a disabled block leaves
@@ -369,14 +369,14 @@ def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, a
     return "\n".join(lines)
 
 
-def ripple_points(start_s, stop_s):
-    """square ripple of RIPPLE_V peak to peak from start_s, with 50 ps edges"""
+def ripple_points(start_s, stop_s, edge_s=EDGE_S):
+    """square ripple of RIPPLE_V peak to peak from start_s, with 50 ps edges unless edge_s is given"""
     half = 1 / (2 * RIPPLE_HZ)
     points = [(0.0, 0.0), (start_s, 0.0)]
     level = RIPPLE_V / 2
     time = start_s
     while time < stop_s:
-        points.append((time + EDGE_S, level))
+        points.append((time + edge_s, level))
         points.append((time + half, level))
         level = -level
         time += half
@@ -421,10 +421,10 @@ def snapshot(values):
     return state
 
 
-def locked_start(sim, presets, fit):
+def locked_start(sim, presets, fit, n=N):
     """the 27 C solution with vctrl held at its locked level, the filter released and the ring stopped, and
     vreg set to the ring fit's locked level"""
-    circuit = lock_deck(sim, presets, "operating", initial={"vctrl": fit["vctrl_lock"]})
+    circuit = lock_deck(sim, presets, "operating", initial={"vctrl": fit["vctrl_lock"]}, n=n)
     control = "option temp=27\nop\nset filetype=ascii\nwrite lock_start.raw all"
     sim.run("lock_start", circuit, control, includes=INCLUDES)
     nodes = read_operating_point(sim.path("lock_start.raw"))
@@ -439,17 +439,30 @@ def locked_start(sim, presets, fit):
 
 
 def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref_s=None, arm_at_s=None,
-             ripple_at_s=None, save_from_s=0.0):
-    step = grid_step(steps=steps)
+             ripple_at_s=None, save_from_s=0.0, n=N):
+    step = grid_step(n, steps)
     circuit = lock_deck(sim, presets, stage, stop_s, step, first_ref_s, arm_at_s, ripple_at_s, initial,
-                        save_from_s)
+                        save_from_s, n)
     points = math.ceil(POINT_LIMIT * stop_s / step)
     control = [f"stop after {points}"]
     control += [f"alter @{name[2:-1]}[ic]={value:.9g}" for name, value in initial.items() if name.startswith("i(l.")]
     control += ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(saved)}", "rusage all"]
     if stage == "lead":
         control += ["set filetype=binary", f"write {name}.raw"]
-    result = sim.run(name, circuit, "\n".join(control), includes=INCLUDES)
+    try:
+        result = sim.run(name, circuit, "\n".join(control), includes=INCLUDES)
+    except SimulationError:
+        # Where a 50 ps source edge spans a fractional number of fixed steps (N = 9, 11 and 13 at 200 steps
+        # a grid cycle), ngspice can stop at the edge's end with its time step too small. The run is then
+        # repeated with every source edge stretched to the next whole number of steps.
+        edge = math.ceil(EDGE_S / step - 1e-6) * step
+        log = sim.path(f"{name}.log")
+        if abs(edge - EDGE_S) < 1e-15 or not log.exists() or "Timestep too small" not in log.read_text():
+            raise
+        print(f"{name}: time step too small; rerun with {edge * 1e12:.2f} ps source edges")
+        circuit = lock_deck(sim, presets, stage, stop_s, step, first_ref_s, arm_at_s, ripple_at_s, initial,
+                            save_from_s, n, edge)
+        result = sim.run(name, circuit, "\n".join(control), includes=INCLUDES)
     waves = read_table(sim.path(f"{name}.txt"))
     if waves["time"][-1] < stop_s * (1 - 1e-6):
         raise SimulationError(f"{name}: the transient stopped at its limit of {points} time points, "
@@ -469,13 +482,14 @@ def last_before(edges, times):
     return edges[index]
 
 
-def lead(sim, presets, initial, fit):
+def lead(sim, presets, initial, fit, n=N):
     """the ring started from the 27 C solution and run into lock with the PFD held clear; its last point,
     the next fb edge after it, the grid frequency and the latency"""
     vdd = sim.corner.vdd
     save_from = LEAD_S - T_REF_S - RESTART_S - 1e-9
     saved = EDGE_NODES + tuple(f"i(vi_{name})" for name in SUPPLIES)
-    waves = run_lock(sim, "lock_lead", presets, "lead", initial, LEAD_S, LEAD_STEPS, saved, save_from_s=save_from)
+    waves = run_lock(sim, "lock_lead", presets, "lead", initial, LEAD_S, LEAD_STEPS, saved, save_from_s=save_from,
+                     n=n)
     t = waves["time"]
 
     # power over the last reference cycle, in lock with the PFD held clear
@@ -483,6 +497,9 @@ def lead(sim, presets, initial, fit):
 
     def power(names):
         return sum(mean_power(t[keep], waves[f"i(vi_{name})"][keep], waves["v(rail)"][keep]) for name in names)
+
+    def current(names):
+        return sum(mean_power(t[keep], waves[f"i(vi_{name})"][keep], 1.0) for name in names)
 
     fb = crossings(t, waves["v(fb)"], vdd / 2)
     ring_edges = crossings(t, waves["v(xdut.xcore.ring_out)"], waves["v(vreg)"] / 2)
@@ -508,17 +525,19 @@ def lead(sim, presets, initial, fit):
     # corrected through the ripple window. vctrl, the C1 node and vreg are moved by the measured error
     # over the fitted gain, and the regulator settles them before the reference arrives.
     gain = float(np.polyval(np.polyder(np.polyfit(fit["vctrl"], fit["frequency"], 2)), state["vctrl"]))
-    correction = (N * F_REF_HZ - grid_hz) / gain
+    correction = (n * F_REF_HZ - grid_hz) / gain
     for node in ("vctrl", FILTER_NODE, "vreg"):
         state[node] += correction
     return state, {
         "gain_hz_per_v": gain,
-        "next_fb_s": float(usable[-1] - values["time"] + N / grid_hz),
+        "next_fb_s": float(usable[-1] - values["time"] + n / grid_hz),
         "grid_hz": grid_hz,
         "vctrl_correction_v": correction,
         "latency_s": float(fb[-1] - launch_ring),
         "power_mw": power(PLL_SUPPLIES) * 1e3,
         "power_with_sector_buffer_mw": power(PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES) * 1e3,
+        "pll_current_ma": current(PLL_SUPPLIES) * 1e3,
+        "sector_buffer_current_ma": current(SECTOR_BUFFER_SUPPLIES) * 1e3,
         "tap_to_fb_s": float(fb[-1] - launch_tap),
         "ring_to_tap_s": float(launch_tap - launch_ring),
     }
@@ -580,7 +599,7 @@ def stepped(sim, presets, p, state, locked):
     }, {"ref_delay_s": float(ref_edges[0] - first_ref)}
 
 
-def rippled(sim, presets, state, locked, restart):
+def rippled(sim, presets, state, locked, ref_delay_s=None, n=N):
     """grid time error under the rail ripple, after a ripple-free reference period that shows the restart settled"""
     vdd = sim.corner.vdd
 
@@ -589,27 +608,39 @@ def rippled(sim, presets, state, locked, restart):
     # PFD held clear measures it, and vctrl is moved by the error over the fitted gain. The reference is
     # placed on the probe's first fb edge, less the reference inverter's delay from the step run. That
     # edge comes before arm, so the PFD first compares one reference period later, just before the ripple.
-    probe = run_lock(sim, "lock_ripple_probe", presets, "restart", state, DISPERSION_PROBE_S, JITTER_STEPS,
-                     ("v(fb)", "v(vreg)", "v(xdut.xcore.ring_out)"))
+    # Without a step run the probe carries one reference edge of its own, with the PFD still held clear,
+    # to give that delay.
+    saved = ("v(fb)", "v(vreg)", "v(xdut.xcore.ring_out)")
+    probe_ref = None
+    if ref_delay_s is None:
+        probe_ref = DISPERSION_SETTLE_S
+        saved += ("v(ref)",)
+    probe = run_lock(sim, "lock_ripple_probe", presets, "restart", state, DISPERSION_PROBE_S, JITTER_STEPS, saved,
+                     first_ref_s=probe_ref, n=n)
     t = probe["time"]
+    if ref_delay_s is None:
+        probe_refs = crossings(t, probe["v(ref)"], vdd / 2)
+        if len(probe_refs) != 1:
+            raise SimulationError(f"{len(probe_refs)} reference edges in the ripple run's probe, 1 expected")
+        ref_delay_s = float(probe_refs[0] - probe_ref)
     ring_edges = crossings(t, probe["v(xdut.xcore.ring_out)"], probe["v(vreg)"] / 2)
     ring_edges = ring_edges[ring_edges > DISPERSION_SETTLE_S]
     fb = crossings(t, probe["v(fb)"], vdd / 2)
     if len(ring_edges) < 4 or len(fb) == 0:
         raise SimulationError("too few ring edges or no fb edge in the ripple run's probe")
     probe_hz = float((len(ring_edges) - 1) / (ring_edges[-1] - ring_edges[0]))
-    correction = (N * F_REF_HZ - probe_hz) / locked["gain_hz_per_v"]
+    correction = (n * F_REF_HZ - probe_hz) / locked["gain_hz_per_v"]
     state = dict(state)
     for node in ("vctrl", FILTER_NODE, "vreg"):
         state[node] += correction
-    first_ref = float(fb[0]) - restart["ref_delay_s"]
+    first_ref = float(fb[0]) - ref_delay_s
     quiet = (first_ref + 1e-9, first_ref + 1e-9 + T_REF_S)
     ripple_at = quiet[1] + 1e-9
     judged = (ripple_at + RIPPLE_SKIPPED / RIPPLE_HZ, ripple_at + (RIPPLE_SKIPPED + RIPPLE_PERIODS) / RIPPLE_HZ)
     stop = judged[1] + 0.5e-9
     saved = ("v(ref)", "v(fb)", "v(grid)", "v(rail)", "v(vreg)")
     waves = run_lock(sim, "lock_ripple", presets, "restart", state, stop, JITTER_STEPS, saved,
-                     first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2, ripple_at_s=ripple_at)
+                     first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2, ripple_at_s=ripple_at, n=n)
     t = waves["time"]
     inside = (t >= judged[0]) & (t <= judged[1])
     ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
@@ -622,7 +653,7 @@ def rippled(sim, presets, state, locked, restart):
         "ripple_free_drift_ps": ripple_jitter(t, waves["v(grid)"], waves["v(rail)"], *quiet) * 1e12,
         "rail_ripple_pp_mv": float(np.ptp(waves["v(rail)"][inside])) * 1e3,
         "ripple_run_error_ps": float(np.max(np.abs(errors))) * 1e12,
-        "ripple_probe_error_ppm": (probe_hz / (N * F_REF_HZ) - 1) * 1e6,
+        "ripple_probe_error_ppm": (probe_hz / (n * F_REF_HZ) - 1) * 1e6,
     }
 
 
@@ -648,7 +679,7 @@ def measure(sim):
     step_cpu = sim.cpu_seconds - before
 
     before = sim.cpu_seconds
-    ripple_figures = rippled(sim, presets, state, locked, restart)
+    ripple_figures = rippled(sim, presets, state, locked, restart["ref_delay_s"])
     ripple_cpu = sim.cpu_seconds - before
 
     before = sim.cpu_seconds
