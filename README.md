@@ -22,6 +22,8 @@ Three corners are signed off: tt (1.80 V, 27 C), ss (1.71 V, 125 C, high R and C
 Not generated yet. After a sign-off run (`make test`), `.venv/bin/python doc/results.py build/signoff --run "WORDS THAT NAME THE RUN"` writes this table.
 <!-- end generated electrical -->
 
+Both modes are characterised over N outside CI. The clock sector's runs are in `doc/modes_sector.md` and `doc/mode_change.png` (`make modes-sector`, schematic), and the loop's in `doc/modes_loop.md` (`make -j 4 modes-loop`, transistors with the extracted ring). The shortest benches were run once at the crossings that the specification's ranges allow (`make crossings`, `doc/crossings.md`). The misses in those tables stand in `signoff/pending`.
+
 The loop bench's settling run has a behavioural oscillator and dividers, so its rows (lock, lock_typical) are transistors only for the PFD, pump, filter, DAC, bias and regulator. The step and ripple runs and the power are whole transistor decks. The whole transistor loop from presets is kept as `make loop-whole`, which CI does not run, and its recorded result is in `doc/loop.md`.
 
 ## Use
@@ -47,6 +49,7 @@ Both first run `make setup`, which installs the Debian packages that the project
 | `make logic-timing` | synthesis in Yosys and timing in OpenSTA without wires, ahead of the stock flow |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`), printing the slack at both Liberty corners, the routing violations, the area and a power estimate, about 11 CPU-minutes |
 | `make modes-sector` | the clock sector in bypass mode (N = 8 to 11) and resonant mode (N = 12 to 16) at tt, ss and ff, its grid resonances and both mode changes at tt, on the schematic, writing `doc/modes_sector.md` and `doc/mode_change.png`, about 8 CPU-minutes |
+| `make -j 4 modes-loop` | the loop in lock at every N in resonant and bypass mode at tt, ss and ff (bench `modes_loop` of `signoff/sweeps/modes.toml`) with the pump bench's nominal spur for every N, writing `doc/modes_loop.md`, about 310 CPU-minutes |
 | `make crossings` | the ring, sector, dividers, pump (nominal) and model benches once at the four crossings of `signoff/sweeps/crossings.toml`, two at a time, writing `doc/crossings.md`, about 65 CPU-minutes |
 
 `signoff sim signoff/dorac.toml BENCH --corner CORNER` runs one bench at one corner. The benches are `ring`, `pump`, `sector`, `dividers`, `model`, `loop`, `logic` and `flow`. The sweeps outside sign-off run the same benches at other corners or over N through the configurations in `signoff/sweeps/`, which `make test` does not read. The stock flow's own `make lvs` fails as installed and is not used. `dev/loop_dev.py` runs the whole loop outside sign-off with chosen blocks taken from the behavioural stand-ins in `dev/behavioural.spice`. `doc/plots.py` draws the datasheet's curves from single-corner runs, as the datasheet describes.
