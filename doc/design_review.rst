@@ -246,8 +246,8 @@ R11, R14 and R17.
        closed-loop bandwidth is 2.6 to 3.6 MHz.
      - minor
      - The datasheet gives the crossover, the closed-loop bandwidth and the peaking for every N.
-     - model bench ``closed_loop_bw_nN_mhz`` and ``peaking_nN_db`` for every N. The datasheet
-       is not yet written
+     - model bench ``closed_loop_bw_nN_mhz`` and ``peaking_nN_db`` for every N, in the loop
+       dynamics table of the datasheet that ``doc/results.py`` generates from the sign-off run
    * - R19
      - The filter and pump resistors are 1 um wide, outside the kit's characterised widths, the
        bias start-up PMOS sits in a bin that BSIM4 rejects, and the coils were simulated at a Q

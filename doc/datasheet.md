@@ -134,7 +134,7 @@ Not generated yet. After a sign-off run (`make test`), `.venv/bin/python doc/res
 
 ## Power
 
-PLL power is the current that every cell but the sector buffer draws from the 1.8 V rail, times the rail, including the regulator's drop. The loop bench meters every cell's supply in its lead run (N = 16, resonant mode, 800 MHz) but prints only two sums, PLL power and PLL power with the sector buffer. The block benches give the shares of single cells, each at its own operating point: the ring bench gives the ring with its level shifter, the regulator and the bias at its 800 MHz point, the pump bench gives the pump in lock, and the dividers bench gives the PFD at the reference rate and the two dividers at a 1 GHz input. The sector bench gives the sector buffer's supply current in both modes at 700 MHz and in bypass mode at 500 MHz, and the power that the coil branches take from the grid. No sign-off bench gives PLL power in bypass mode, and the filter, DAC (off in lock), vclkf and fb tap have no figure of their own. The loop over N, bypass mode included, is characterised in `doc/modes_loop.md`.
+PLL power is the current that every cell but the sector buffer draws from the 1.8 V rail, times the rail, including the regulator's drop. The loop bench meters every cell's supply in its lead run (N = 16, resonant mode, 800 MHz) but prints only two sums, PLL power and PLL power with the sector buffer. The block benches give the shares of single cells, each at its own operating point: the ring bench gives the ring with its level shifter, the regulator and the bias at its 800 MHz point, the pump bench gives the pump in lock, and the dividers bench gives the PFD at the reference rate and the two dividers at a 1 GHz input. The sector bench gives the sector buffer's supply current in both modes at 700 MHz and in bypass mode at 500 MHz, and the power that the coil branches take from the grid. No sign-off bench gives PLL power in bypass mode, and the filter, DAC (off in lock), vclkf and fb tap have no figure of their own. The loop in lock over N gives both modes on transistors with the extracted ring (`make -j 4 modes-loop`, `doc/modes_loop.md`): PLL power is 2.22 to 2.39 mW in bypass mode and 2.28 to 2.53 mW in resonant mode at tt, and 1.98 to 3.03 mW over every N at ss and ff, while the sector buffer draws 12.9 to 19.0 mA in bypass mode and 6.2 to 9.6 mA in resonant mode at tt. The control logic is not in these figures. Its power is estimated by the flow bench from OpenROAD's power report of the routed logic (`flow.power_estimate_mw`, below).
 
 <!-- generated power -->
 Not generated yet. After a sign-off run (`make test`), `.venv/bin/python doc/results.py build/signoff --run "WORDS THAT NAME THE RUN"` writes this table.
