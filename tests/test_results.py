@@ -143,6 +143,15 @@ def test_samples_at_a_corner_give_their_worst(tmp_path):
     assert results.worst(values[("spur", "tt")], {"name": "spur", "max": -35}) == -51.9
 
 
+def test_sampled_row_shows_the_nominal_figure_elsewhere(tmp_path):
+    folder = tmp_path / "run"
+    write_log(folder, "pump", "ss", ["spur_dbc = -51.5751", "spur_n13_dbc = -51.5751"])
+    write_log(folder, "pump", "ff", ["static_offset_ps = 25.6"])
+    row = {"name": "spur", "figure": "pump.spur_dbc", "max": -35, "samples": 10}
+    assert results.nominal(folder, row, "ss") == "-51.58 (nominal)"
+    assert results.nominal(folder, row, "ff") == "missing"
+
+
 def test_missing_values_file_fails(tmp_path):
     root = project(tmp_path)
     folder = run_folder(tmp_path)
@@ -165,6 +174,18 @@ def test_report_without_spec_check_fails(tmp_path):
     (folder / "report.json").write_text(json.dumps({"verdict": "FAIL", "checks": {}}))
     with pytest.raises(results.ResultsError, match="no spec check"):
         results.read_report(folder)
+
+
+def test_stretch_rows_read_from_the_notes(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    notes = ["stretch row relock_stretch, missed on the schematic: 1.56 us (at most 1) at ss",
+             "stretch row buffer_current_stretch, met on the schematic: 33.0 % (at most 50) at ff",
+             "power: the specification sets PLL power at the typical corner"]
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "checks": {"spec": {
+        "items": [{"name": "relock", "status": "pass"}], "notes": notes}}}))
+    verdict, statuses = results.read_report(folder)
+    assert statuses == {"relock": "pass", "relock_stretch": "fail", "buffer_current_stretch": "pass"}
 
 
 def test_row_absent_from_report_fails(tmp_path):
