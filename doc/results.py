@@ -53,6 +53,7 @@ ROW_SOURCES = {
     "deterministic_jitter": f"loop bench ripple run, {SCHEMATIC_RING}",
     "power": f"loop bench lead run, {SCHEMATIC_RING}",
     "logic_reset": "logic bench reset test, RTL",
+    "static_offset": "pump bench charge runs, PFD, pump, filter and DAC schematics with no ring",
 }
 
 N_VALUES = range(8, 17)
