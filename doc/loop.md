@@ -84,4 +84,4 @@ The bench `modes_loop` of `signoff/sweeps/modes.toml` (`dorac/modes_loop.py`) ru
 
 ## Whole transistor loop
 
-`make loop-whole` sets `DORAC_LOOP_WHOLE`, and the bench then runs the whole transistor loop at tt from the presets with a 2 ns phase error for 100 reference cycles, every block as transistors. Its last recorded result is 68.4 ps (`lock_error_ps`, row `lock_typical`) for 3672 s of CPU.
+`make loop-whole` sets `DORAC_LOOP_WHOLE`, and the bench then runs the whole transistor loop at tt from the presets with a 2 ns phase error for 100 reference cycles, every block as transistors. Its last recorded result is 68.4 ps (`lock_error_ps`, row `lock_typical`) for 3672 s of CPU, from the schematic design before the ring, regulator, pump and sector were revised and the ring was drawn. It has not been rerun on the present design.
