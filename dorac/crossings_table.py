@@ -21,6 +21,8 @@ SOURCES = {
 }
 
 EXIT = re.compile(r"^exit status (\d+)\s*$")
+VERDICT = re.compile(r"^row (\w+), (met|missed) on the [^:]*: (\S+) ")
+UNMEASURED = re.compile(r"^row (\w+), not measured: (.*)$")
 ERROR = re.compile(r"^[\w.]*(?:error|exception)\s*:", re.IGNORECASE)
 
 
@@ -36,12 +38,14 @@ class Row:
     minimum: float = None
     maximum: float = None
     unit: str = ""
+    sampled: bool = False
 
 
 @dataclass
 class Run:
     state: str
     figures: dict = field(default_factory=dict)
+    verdicts: dict = field(default_factory=dict)
     error: str = ""
 
 
@@ -65,7 +69,8 @@ def read_rows(paths):
                 continue
             if "min" not in spec and "max" not in spec:
                 raise TableError(f"{path}: row {spec.get('name')} has no limit")
-            rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"), spec.get("unit", "")))
+            rows.append(Row(spec["name"], bench, figure, spec.get("min"), spec.get("max"), spec.get("unit", ""),
+                            "samples" in spec))
     if not rows:
         raise TableError("no rows judge the crossing benches")
     return rows
@@ -96,42 +101,42 @@ def read_figures(text):
     return figures
 
 
+def read_verdicts(text):
+    """signoff's verdict on each row it judged in a run, {row: (worst value, met or missed)}, and the rows it
+    could not measure, {row: reason}"""
+    verdicts, unmeasured = {}, {}
+    for line in text.splitlines():
+        judged = VERDICT.match(line.strip())
+        if judged:
+            verdicts[judged.group(1)] = (float(judged.group(3)), judged.group(2))
+            continue
+        failed = UNMEASURED.match(line.strip())
+        if failed:
+            unmeasured[failed.group(1)] = failed.group(2)
+    return verdicts, unmeasured
+
+
 def read_run(folder, bench, corner):
-    """a run's state and figures from its make log and the bench's command log"""
+    """a run's state, signoff's verdicts and the bench's figures, from its make log and command log"""
     folder = Path(folder)
     run_log = folder.parent / f"{folder.name}.log"
     command_log = folder / "spec" / bench / corner / "command.log"
     if not run_log.is_file():
         return Run("not run", error="no run log")
-    lines = run_log.read_text().splitlines()
+    text = run_log.read_text()
+    lines = text.splitlines()
     status = EXIT.match(lines[-1]) if lines else None
     if not status:
         return Run("crashed", error="run log has no exit status")
     command = command_log.read_text() if command_log.is_file() else ""
-    if status.group(1) != "0":
-        return Run("crashed", error=first_error(command or run_log.read_text()))
+    verdicts, unmeasured = read_verdicts(text)
+
+    # signoff sim exits non-zero on a missed row too, so only a run with nothing judged counts as crashed
+    if unmeasured or (status.group(1) != "0" and not verdicts):
+        return Run("crashed", error=first_error(command or text))
     if not command:
         return Run("crashed", error="no command log")
-    return Run("ran", read_figures(command))
-
-
-def worst(values, minimum=None, maximum=None):
-    """the value farthest outside the limits, or nearest to them when all are inside"""
-    if not values:
-        raise TableError("no values")
-    if minimum is None and maximum is None:
-        raise TableError("no limit")
-
-    def excess(value):
-        over = value - maximum if maximum is not None else float("-inf")
-        under = minimum - value if minimum is not None else float("-inf")
-        return max(over, under)
-
-    return max(values, key=excess)
-
-
-def met(value, minimum=None, maximum=None):
-    return (minimum is None or value >= minimum) and (maximum is None or value <= maximum)
+    return Run("ran", read_figures(command), verdicts)
 
 
 def limit_text(row):
@@ -148,12 +153,17 @@ def cell(row, run, marks):
         return "not run"
     if run.state == "crashed":
         return f"crashed ({marks[run.error]})"
-    values = run.figures.get(row.figure)
-    if not values:
+    if row.sampled:
+        values = run.figures.get(row.figure)
+        return f"{values[0]:.4g} nominal, not judged" if values else "missing"
+    if row.name not in run.verdicts:
         return "missing"
-    value = worst(values, row.minimum, row.maximum)
-    verdict = "met" if met(value, row.minimum, row.maximum) else "missed"
+    value, verdict = run.verdicts[row.name]
     return f"{value:.4g} {verdict}"
+
+
+def has_figure(row, run):
+    return bool(run.figures.get(row.figure)) if row.sampled else row.name in run.verdicts
 
 
 def corner_text(corner):
@@ -182,11 +192,11 @@ def render(rows, corners, runs, commit):
         "",
         "The ring is drawn and extracted in every bench that holds it, and the other blocks are schematics. "
         "The model bench's figures come from the loop model with parameters that it measures on those blocks at "
-        "the same crossing. Each figure is the worst value that the bench printed under the row's name, so the "
-        "model bench's rows hold the worst N from 8 to 16. The pump bench runs the nominal circuit alone, so the "
-        "spur is not held over mismatch samples here. Stretch rows and rows held at tt alone are left out. "
-        "The sweep's configuration holds no rows of its own, so the figures are read from each bench's command "
-        "log, where it prints every figure.",
+        "the same crossing. The sweep's configuration includes `signoff/dorac.toml`, so signoff judges every row "
+        "at each crossing, and each figure with its verdict is the worst value that signoff read from the run, so "
+        "the model bench's rows hold the worst N from 8 to 16. The pump bench runs the nominal circuit alone, so "
+        "the spur row, which signoff holds over mismatch samples, is not judged here and the bench's nominal "
+        "figure is shown. Stretch rows and rows held at tt alone are left out.",
         "",
         "| Row | Limit | " + " | ".join(names) + " | Source |",
         "|---" * (len(names) + 3) + "|",
@@ -226,7 +236,7 @@ def main(argv):
     # the table is written in full first, so a crash or a missing figure is on record before the exit
     failed = [key for key, run in runs.items() if run.state != "ran"]
     missing = [(row.name, name) for row in rows for name in (c["name"] for c in corners)
-               if runs[(row.bench, name)].state == "ran" and not runs[(row.bench, name)].figures.get(row.figure)]
+               if runs[(row.bench, name)].state == "ran" and not has_figure(row, runs[(row.bench, name)])]
     for bench, corner in failed:
         print(f"crossings table: {bench} at {corner} {runs[(bench, corner)].state}", file=sys.stderr)
     for name, corner in missing:

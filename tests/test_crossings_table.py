@@ -41,12 +41,12 @@ corners = ["tt"]
 """
 
 
-def write_run(folder, bench, corner, command, status=0):
+def write_run(folder, bench, corner, command, status=0, rows=""):
     run = folder / f"{bench}_{corner}"
     log = run / "spec" / bench / corner
     log.mkdir(parents=True)
     (log / "command.log").write_text(command)
-    (folder / f"{bench}_{corner}.log").write_text(f"{bench} {corner}: summary\nexit status {status}\n")
+    (folder / f"{bench}_{corner}.log").write_text(f"{bench} {corner}: summary\n{rows}exit status {status}\n")
     return run
 
 
@@ -67,47 +67,32 @@ def test_rows_refuse_missing_file_and_row_without_limit(tmp_path):
         crossings_table.read_rows([path])
 
 
-def test_worst_of_a_lower_limit_is_the_least_in_either_order():
-    assert crossings_table.worst([60.1, 50.8, 58.9], minimum=55) == 50.8
-    assert crossings_table.worst([50.8, 60.1, 58.9], minimum=55) == 50.8
-
-
-def test_worst_of_an_upper_limit_is_the_greatest_in_either_order():
-    assert crossings_table.worst([1.12, 3.38], maximum=2) == 3.38
-    assert crossings_table.worst([3.38, 1.12], maximum=2) == 3.38
-
-
-def test_worst_of_a_band_is_the_farthest_out_on_either_side():
-    assert crossings_table.worst([-54.7, 29.8], minimum=-10, maximum=10) == -54.7
-    assert crossings_table.worst([29.8, -54.7], minimum=-10, maximum=10) == -54.7
-    assert crossings_table.worst([4.0, -8.0], minimum=-10, maximum=10) == -8.0
-
-
-def test_met_holds_each_side_of_the_limit():
-    assert crossings_table.met(55.0, minimum=55)
-    assert not crossings_table.met(54.9, minimum=55)
-    assert not crossings_table.met(-10.5, minimum=-10, maximum=10)
-    assert crossings_table.met(9.9, minimum=-10, maximum=10)
-
-
 def test_limit_text():
     assert crossings_table.limit_text(Row("a", "ring", "f", minimum=800, unit="MHz")) == "800 or more MHz"
     assert crossings_table.limit_text(Row("a", "pump", "o", minimum=-10, maximum=10, unit="ps")) == "-10 to 10 ps"
 
 
-def test_run_figures_are_every_printed_value(tmp_path):
+def test_run_takes_signoffs_verdicts_and_every_printed_figure(tmp_path):
     text = "band 0 MHz 442.0 604.7\nphase_margin_deg = 60.05\nrelock_us = 1.46\nphase_margin_deg = 52.5\n"
-    run = crossings_table.read_run(write_run(tmp_path, "model", "ss_cold", text), "model", "ss_cold")
+    rows = ("row phase_margin, missed on the schematic: 52.5 deg (at least 55) at ss_cold; 2 values from 52.5 "
+            "to 60.05, 1 outside\nrow relock, met on the schematic: 1.46 us (at most 2) at ss_cold\n")
+    run = crossings_table.read_run(write_run(tmp_path, "model", "ss_cold", text, status=1, rows=rows),
+                                   "model", "ss_cold")
     assert run.state == "ran"
     assert run.figures == {"phase_margin_deg": [60.05, 52.5], "relock_us": [1.46]}
+    assert run.verdicts == {"phase_margin": (52.5, "missed"), "relock": (1.46, "met")}
 
 
 def test_crashed_run_gives_its_first_error_line(tmp_path):
     text = ("Traceback (most recent call last):\n  File \"x.py\"\n"
             "dorac.spice.SimulationError: read window holds too few samples\nError: later\n")
-    run = crossings_table.read_run(write_run(tmp_path, "model", "ss_cold", text, status=1), "model", "ss_cold")
-    assert run.state == "crashed"
-    assert run.error == "dorac.spice.SimulationError: read window holds too few samples"
+    rows = "row phase_margin, not measured: 1 of 1 runs gave no value\n"
+    for status, lines in ((1, ""), (1, rows), (0, rows)):
+        folder = tmp_path / str(len(lines) + status)
+        folder.mkdir()
+        run = crossings_table.read_run(write_run(folder, "model", "ss_cold", text, status, lines), "model", "ss_cold")
+        assert run.state == "crashed"
+        assert run.error == "dorac.spice.SimulationError: read window holds too few samples"
 
 
 def test_run_without_log_or_exit_status_is_not_a_pass(tmp_path):
@@ -116,17 +101,23 @@ def test_run_without_log_or_exit_status_is_not_a_pass(tmp_path):
     assert crossings_table.read_run(tmp_path / "ring_ss_cold", "ring", "ss_cold").state == "crashed"
 
 
-def test_cells_show_verdict_missing_figure_and_crash():
+def test_cells_show_signoffs_verdict_missing_figure_and_crash():
     row = Row("phase_margin", "model", "phase_margin_deg", minimum=55, unit="deg")
-    assert crossings_table.cell(row, Run("ran", {"phase_margin_deg": [60.05, 50.8]}), {}) == "50.8 missed"
-    assert crossings_table.cell(row, Run("ran", {"phase_margin_deg": [60.05]}), {}) == "60.05 met"
-    assert crossings_table.cell(row, Run("ran", {"relock_us": [1.2]}), {}) == "missing"
+    assert crossings_table.cell(row, Run("ran", {}, {"phase_margin": (50.8, "missed")}), {}) == "50.8 missed"
+    assert crossings_table.cell(row, Run("ran", {}, {"phase_margin": (60.05, "met")}), {}) == "60.05 met"
+    assert crossings_table.cell(row, Run("ran", {"phase_margin_deg": [50.8]}, {}), {}) == "missing"
     assert crossings_table.cell(row, Run("crashed", error="boom"), {"boom": "a"}) == "crashed (a)"
+
+
+def test_sampled_row_shows_the_nominal_figure_unjudged():
+    row = Row("spur", "pump", "spur_dbc", maximum=-35, unit="dBc", sampled=True)
+    assert crossings_table.cell(row, Run("ran", {"spur_dbc": [-51.6, -58.9]}), {}) == "-51.6 nominal, not judged"
+    assert crossings_table.cell(row, Run("ran", {}), {}) == "missing"
 
 
 def test_render_lists_crashes_under_the_table():
     rows = [Row("phase_margin", "model", "phase_margin_deg", minimum=55, unit="deg")]
-    runs = {("model", "ss_cold"): Run("ran", {"phase_margin_deg": [61.3]}),
+    runs = {("model", "ss_cold"): Run("ran", {}, {"phase_margin": (61.3, "met")}),
             ("model", "ff_hot_low"): Run("crashed", error="Error: timestep too small")}
     text = crossings_table.render(rows, CORNERS, runs, "abc1234")
     assert "| phase_margin | 55 or more deg | 61.3 met | crashed (a) |" in text
@@ -145,12 +136,13 @@ def test_main_writes_the_table_and_fails_on_a_missing_figure(tmp_path, monkeypat
     build = tmp_path / "build"
     build.mkdir()
     (build / "commit").write_text("abc1234\n")
-    write_run(build, "model", "ss_cold", "phase_margin_deg = 50.8\n")
+    missed = "row phase_margin, missed on the schematic: 50.8 deg (at least 55) at ss_cold\n"
+    write_run(build, "model", "ss_cold", "phase_margin_deg = 50.8\n", status=1, rows=missed)
     write_run(build, "model", "ff_hot_low", "relock_us = 1.2\n")
     output = tmp_path / "crossings.md"
     assert crossings_table.main(["crossings_table", str(build), str(output)]) == 1
     text = output.read_text()
     assert "| phase_margin | 55 or more deg | 50.8 missed | missing |" in text
-    command_log = build / "model_ff_hot_low" / "spec" / "model" / "ff_hot_low" / "command.log"
-    command_log.write_text("phase_margin_deg = 58.0\n")
+    run_log = build / "model_ff_hot_low.log"
+    run_log.write_text("row phase_margin, met on the schematic: 58 deg (at least 55) at ff_hot_low\nexit status 0\n")
     assert crossings_table.main(["crossings_table", str(build), str(output)]) == 0
