@@ -26,6 +26,7 @@ PER_RUN = (
 
 RUN_FOLDER = re.compile(r"^loop_(tt|ss|ff)_n(\d+(?:\+\d+)*)$")
 PUMP_FOLDER = re.compile(r"^pump_(tt|ss|ff)$")
+MISSED = re.compile(r"^row (\w+), missed on ")
 
 
 def mode(n):
@@ -81,11 +82,20 @@ def repeated_lines(folder):
     return lines
 
 
+def missed_rows(run):
+    """rows that signoff judged missed in a run, from the log that make keeps beside its folder"""
+    log = run.parent / f"{run.name}.log"
+    if not log.is_file():
+        return set()
+    return {match.group(1) for match in map(MISSED.match, log.read_text(errors="replace").splitlines()) if match}
+
+
 def run_result(run):
     values_path = run / "spec" / "values.csv"
-    result = {"run": run.name, "values": None, "failure": [], "repeated": []}
+    result = {"run": run.name, "values": None, "failure": [], "repeated": [], "missed": set()}
     if values_path.exists():
         result["values"] = read_values(values_path)
+        result["missed"] = missed_rows(run)
         result["failure"] = failure_lines(run)
         result["repeated"] = repeated_lines(run)
     return result
@@ -122,7 +132,7 @@ def number(value, digits=4):
     return f"{value:.{digits}g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
-def status(result, row, limit=None):
+def status(result, row):
     if result is None:
         return "not run"
     if result["values"] is None:
@@ -130,7 +140,7 @@ def status(result, row, limit=None):
     value = result["values"].get(row)
     if value is None:
         return "failed"
-    if limit and limit[0] == "max" and value > limit[1]:
+    if row in result["missed"]:
         return f"{number(value)} (not met)"
     return number(value)
 
@@ -139,14 +149,13 @@ def corner_table(corner, loop_runs, pump_runs):
     header = ["N", "Mode", "dj_pp_ps (ps)", "Ripple-free drift (ps)", "PLL current (mA)", "PLL power (mW)",
               "Sector buffer current (mA)", "Spur (dBc)", "CPU of the N (s)", "Run"]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    limits = {prefix: limit for prefix, _, limit, _, _ in PER_N}
     pump = pump_runs.get(corner)
     for n in N_RANGE:
         result = loop_runs.get((corner, n))
         cells = [str(n), mode(n)]
-        cells += [status(result, f"{prefix}_n{n}", limits[prefix]) for prefix in
+        cells += [status(result, f"{prefix}_n{n}") for prefix in
                   ("modes_dj", "modes_drift", "modes_current", "modes_power", "modes_buffer")]
-        cells.append(status(pump, f"modes_spur_n{n}", limits["modes_spur"]))
+        cells.append(status(pump, f"modes_spur_n{n}"))
         cells.append(status(result, f"modes_cpu_n{n}"))
         cells.append(f"`{result['run']}`" if result else "none")
         lines.append("| " + " | ".join(cells) + " |")
@@ -166,10 +175,11 @@ def span(values):
     return number(low) if low == high else f"{number(low)} to {number(high)}"
 
 
-def worst(values, limit):
-    if not values:
+def worst(found):
+    """the largest of (value, missed) pairs, marked where signoff judged any of them missed"""
+    if not found:
         return "none"
-    return number(max(values)) + (" (not met)" if max(values) > limit else "")
+    return number(max(value for value, _ in found)) + (" (not met)" if any(missed for _, missed in found) else "")
 
 
 def summary_table(loop_runs, pump_runs):
@@ -186,13 +196,14 @@ def summary_table(loop_runs, pump_runs):
                     result = pump_runs.get(corner) if runs == "pump" else loop_runs.get((corner, n))
                     value = value_of(result, f"{prefix}_n{n}")
                     if value is not None:
-                        found.append(value)
+                        found.append((value, f"{prefix}_n{n}" in result["missed"]))
                 return found
 
             measured = [n for n in numbers if value_of(loop_runs.get((corner, n)), f"modes_dj_n{n}") is not None]
             jitter, spurs = gather("modes_dj"), gather("modes_spur", "pump")
-            cells = [corner, name, f"{len(measured)} of {len(numbers)}", worst(jitter, 10),
-                     span(gather("modes_power")), span(gather("modes_buffer")), worst(spurs, -35)]
+            cells = [corner, name, f"{len(measured)} of {len(numbers)}", worst(jitter),
+                     span([value for value, _ in gather("modes_power")]),
+                     span([value for value, _ in gather("modes_buffer")]), worst(spurs)]
             lines.append("| " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
@@ -253,8 +264,9 @@ def table_text(folder, command):
         "and the ripple-free drift is the same measure over the reference period just before the ripple starts. "
         "PLL current and power cover every cell but the sector buffer, and the sector buffer current is that "
         "of `sbuf` and its `vclkf`, all read in the lead over its last reference cycle. "
-        "A figure over the specification's limit (10 ps for `dj_pp_ps`, 14 mW for power, -35 dBc for the "
-        "spur) is marked not met. "
+        "A figure that signoff judged over the specification's limit in its row of "
+        "`signoff/sweeps/modes_loop_rows.toml` (10 ps for `dj_pp_ps`, 14 mW for power, -35 dBc for the spur) "
+        "is marked not met. "
         "At N = 16 the loop bench places the ripple run's reference with the inverter delay from its step run "
         "and this bench with the delay from its probe, so the two benches' `dj_pp_ps` can differ slightly.",
         "",

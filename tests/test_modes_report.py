@@ -5,11 +5,14 @@ from dorac import modes_report
 HEADER = "row,where,value,unit,netlist\n"
 
 
-def run_folder(root, name, rows, log=""):
+def run_folder(root, name, rows, log="", missed=()):
     spec = root / name / "spec"
     (spec / "modes_loop" / "tt_n_8").mkdir(parents=True)
     (spec / "values.csv").write_text(HEADER + "".join(f"{row},tt,{value},ps,extracted\n" for row, value in rows))
     (spec / "modes_loop" / "tt_n_8" / "command.log").write_text(log)
+    verdicts = [f"row {row}, {'missed' if row in missed else 'met'} on the layout: {value} ps (at most 10) at tt"
+                for row, value in rows]
+    (root / f"{name}.log").write_text("\n".join(verdicts) + "\n")
 
 
 def test_read_values_keeps_numbers(tmp_path):
@@ -35,7 +38,7 @@ def test_rows_cover_every_n_with_the_limits():
 
 def test_table_lists_figures_failures_and_runs_not_made(tmp_path):
     run_folder(tmp_path, "loop_tt_n8+9", [("modes_dj_n8", 12.25), ("modes_power_n8", 2.1)],
-               log="N=9 failed: the transient stopped at its limit\n")
+               log="N=9 failed: the transient stopped at its limit\n", missed=("modes_dj_n8",))
     (tmp_path / "loop_tt_n10").mkdir()
     text = modes_report.table_text(tmp_path, "make modes-loop")
     tt = text.split("## tt")[1].split("## ss")[0]
@@ -66,7 +69,7 @@ def test_repeated_runs_are_listed(tmp_path):
 def test_a_run_with_figures_is_kept_over_a_failed_one(tmp_path):
     run_folder(tmp_path, "loop_ff_n8+9", [("modes_dj_n8", 11.3), ("modes_cpu_n8", 434.0)],
                log="N=9 failed: ngspice exited 1\n")
-    run_folder(tmp_path, "loop_ff_n9", [("modes_dj_n9", 10.5), ("modes_cpu_n9", 420.0)])
+    run_folder(tmp_path, "loop_ff_n9", [("modes_dj_n9", 10.5), ("modes_cpu_n9", 420.0)], missed=("modes_dj_n9",))
     text = modes_report.table_text(tmp_path, "make modes-loop")
     ff = text.split("## ff")[1].split("## Runs")[0]
     assert "| 9 | bypass | 10.5 (not met) |" in ff
@@ -76,9 +79,11 @@ def test_a_run_with_figures_is_kept_over_a_failed_one(tmp_path):
 
 def test_summary_gives_the_worst_jitter_of_each_mode(tmp_path):
     run_folder(tmp_path, "loop_tt_n8+9", [("modes_dj_n8", 15.0), ("modes_dj_n9", 14.0), ("modes_power_n8", 2.2),
-                                          ("modes_power_n9", 2.3)])
-    run_folder(tmp_path, "loop_tt_n16", [("modes_dj_n16", 13.9)])
+                                          ("modes_power_n9", 2.3)], missed=("modes_dj_n8", "modes_dj_n9"))
+    run_folder(tmp_path, "loop_tt_n16", [("modes_dj_n16", 13.9)], missed=("modes_dj_n16",))
+    run_folder(tmp_path, "loop_ff_n12", [("modes_dj_n12", 9.5)])
     summary = modes_report.table_text(tmp_path, "make modes-loop").split("## Summary")[1].split("## tt")[0]
     assert "| tt | bypass | 2 of 4 | 15 (not met) | 2.2 to 2.3 | none | none |" in summary
     assert "| tt | resonant | 1 of 5 | 13.9 (not met) | none | none | none |" in summary
     assert "| ss | bypass | 0 of 4 | none |" in summary
+    assert "| ff | resonant | 1 of 5 | 9.5 | none | none | none |" in summary
