@@ -16,7 +16,7 @@ SOURCES = {
     "ring": "ring bench, extracted ring",
     "sector": "sector bench, schematic",
     "dividers": "dividers bench, transistors with the extracted ring",
-    "pump": "pump bench, schematic pump with the extracted ring's gain",
+    "pump": "pump bench, schematic PFD, pump and filter, the spur with the extracted ring's gain",
     "model": "model bench, model from block benches with the extracted ring",
 }
 
