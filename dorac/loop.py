@@ -67,6 +67,16 @@ STRONG_DRIVEN = ("coil_on",)
 SUPPLIES = PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES + SECTOR_SUPPLIES
 SETTLING_SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias", "reg", "divm")
 
+# supply groups of the ripple split; logic stands for the code and enable buffers
+SUPPLY_GROUPS = {
+    "regulator_bias": ("reg", "bias"),
+    "pump": ("cp",),
+    "pfd_dividers_tap": ("pfd", "div23", "divm", "tap"),
+    "sector": ("sbuf", "sbuf_vclkf", "coilsw", "local"),
+    "rest": ("lpf", "dac", "vclkf", "logic"),
+}
+RIPPLED = SUPPLIES + ("logic",)
+
 DORAC_PORTS = ("ref arm en_bias en_reg en_ring en_ls en_cp preset dac_en "
                "code0 code1 code2 code3 code4 code5 icp0 icp1 icp2 icp3 band0 band1 band2 "
                "m0 m1 m2 odd div_rstb strong en_sbuf coil_on near ref_lost vctrl vreg fb grid "
@@ -329,9 +339,9 @@ def settling(sim, presets, fit, latency_s):
 # transistor runs started in lock
 
 def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, arm_at_s=None, ripple_at_s=None,
-              initial=None, save_from_s=0.0, n=N, edge_s=EDGE_S):
+              initial=None, save_from_s=0.0, n=N, edge_s=EDGE_S, rippled_supplies=RIPPLED):
     """the whole deck in lock; stage is operating (the 27 C solution), lead (the ring's start from it) or
-    restart (from the lead's last point)"""
+    restart (from the lead's last point); the supplies not in rippled_supplies stay on a clean rail"""
     vdd = sim.corner.vdd
     levels = code_levels(presets, n)
     levels.update(preset=0, dac_en=0)
@@ -349,8 +359,18 @@ def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, a
     else:
         lines.append(f"vripple ripple supply pwl({ripple_points(ripple_at_s, stop_s, edge_s)})")
     lines.append(f"rsource ripple rail {SOURCE_OHM}")
-    lines += [f"vi_{name} rail vdd_{name} 0" for name in SUPPLIES]
+    lines.append(f"rquiet supply quiet {SOURCE_OHM}")
+    unknown = set(rippled_supplies) - set(RIPPLED)
+    if unknown:
+        raise SimulationError(f"no supply named {', '.join(sorted(unknown))}")
+    rails = {name: "rail" if name in rippled_supplies else "quiet" for name in RIPPLED}
+    lines += [f"vi_{name} {rails[name]} vdd_{name} 0" for name in SUPPLIES]
+
+    # the code and enable buffers sit on the rail, as the logic's outputs would
     sources, nodes = logic_sources(vdd, levels, edges, edge_s)
+    sources = sources.replace(f"vlogic logic 0 {vdd}", f"vi_logic {rails['logic']} logic 0", 1)
+    if "vi_logic" not in sources:
+        raise SimulationError("the logic supply line was not found")
     lines.append(sources)
     lines += reference_source(vdd, first_ref_s, edge_s)
     lines.append("xdut " + " ".join(nodes.get(port, port) for port in DORAC_PORTS) + " dorac")
@@ -439,10 +459,10 @@ def locked_start(sim, presets, fit, n=N):
 
 
 def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref_s=None, arm_at_s=None,
-             ripple_at_s=None, save_from_s=0.0, n=N):
+             ripple_at_s=None, save_from_s=0.0, n=N, rippled_supplies=RIPPLED):
     step = grid_step(n, steps)
     circuit = lock_deck(sim, presets, stage, stop_s, step, first_ref_s, arm_at_s, ripple_at_s, initial,
-                        save_from_s, n)
+                        save_from_s, n, rippled_supplies=rippled_supplies)
     points = math.ceil(POINT_LIMIT * stop_s / step)
     control = [f"stop after {points}"]
     control += [f"alter @{name[2:-1]}[ic]={value:.9g}" for name, value in initial.items() if name.startswith("i(l.")]
@@ -461,7 +481,7 @@ def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref
             raise
         print(f"{name}: time step too small; rerun with {edge * 1e12:.2f} ps source edges")
         circuit = lock_deck(sim, presets, stage, stop_s, step, first_ref_s, arm_at_s, ripple_at_s, initial,
-                            save_from_s, n, edge)
+                            save_from_s, n, edge, rippled_supplies)
         result = sim.run(name, circuit, "\n".join(control), includes=INCLUDES)
     waves = read_table(sim.path(f"{name}.txt"))
     if waves["time"][-1] < stop_s * (1 - 1e-6):
@@ -599,7 +619,7 @@ def stepped(sim, presets, p, state, locked):
     }, {"ref_delay_s": float(ref_edges[0] - first_ref)}
 
 
-def rippled(sim, presets, state, locked, ref_delay_s=None, n=N):
+def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies=RIPPLED):
     """grid time error under the rail ripple, after a ripple-free reference period that shows the restart settled"""
     vdd = sim.corner.vdd
 
@@ -640,7 +660,8 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N):
     stop = judged[1] + 0.5e-9
     saved = ("v(ref)", "v(fb)", "v(grid)", "v(rail)", "v(vreg)")
     waves = run_lock(sim, "lock_ripple", presets, "restart", state, stop, JITTER_STEPS, saved,
-                     first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2, ripple_at_s=ripple_at, n=n)
+                     first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2, ripple_at_s=ripple_at, n=n,
+                     rippled_supplies=rippled_supplies)
     t = waves["time"]
     inside = (t >= judged[0]) & (t <= judged[1])
     ref_edges = crossings(t, waves["v(ref)"], vdd / 2)

@@ -103,3 +103,8 @@ def test_snapshot_refuses(tmp_path):
     write_raw(tmp_path / "coil.raw", ["time", "v(a)"], [[0, 1.0]])
     with pytest.raises(SimulationError):
         loop.snapshot(loop.read_raw_point(tmp_path / "coil.raw", 0))
+
+
+def test_supply_groups_cover_every_supply_once():
+    grouped = [name for names in loop.SUPPLY_GROUPS.values() for name in names]
+    assert sorted(grouped) == sorted(loop.RIPPLED)
