@@ -12,8 +12,9 @@ set p_top 9.31
 set n_bottom 10.81
 set n_top 20.07
 set cap_y 29.5
-set bottom_tracks {bandb0 -2.7 bandb1 -3.5 bandb2 -4.3 en_low -5.1}
-set top_tracks {band0 22.8 band1 23.6 band2 24.4 en 25.2 enb 26.0}
+set bottom_tracks {bandb0 -2.7 bandb1 -3.5 bandb2 -4.3 en_vreg_below -5.1}
+set top_tracks {band0_vreg 22.8 band1_vreg 23.6 band2_vreg 24.4 en_vreg 25.2 enb 26.0}
+set input_top 27.2
 
 proc um {value} { return [format %.3fum $value] }
 
@@ -58,6 +59,12 @@ proc stack {x y last {first 1}} {
 proc gate_via {x y} {
     box_at metal1 $x $y 0.4 0.26
     via via1 $x $y x
+}
+
+proc pin {name layer x y index} {
+    box [um $x] [um $y] [um [expr {$x + 0.3}]] [um [expr {$y + 0.3}]]
+    label $name c $layer
+    port make $index
 }
 
 proc track {name} {
@@ -173,7 +180,7 @@ for {set stage 0} {$stage < 3} {incr stage} {
     rect metal2 [expr {$x0 + 0.92}] [expr {$me_stripe + 1.42}] [expr {$x0 + 5.98}] [expr {$n_top + 1.4}]
     foreach x {1.2 2.4 3.6 4.8 5.8} { via via1 [expr {$x0 + $x}] [expr {$n_top + 1.0}] }
     via via1 [expr {$x0 + 0.185}] [expr {$me_stripe + 1.2}]
-    to_track en [expr {$x0 + 0.185}] [expr {$me_stripe + 1.2}]
+    to_track en_vreg [expr {$x0 + 0.185}] [expr {$me_stripe + 1.2}]
 
     for {set k 0} {$k <= 4} {incr k} {
         set x [expr {$x0 + 4.41 + 0.48 * $k}]
@@ -215,7 +222,7 @@ for {set stage 0} {$stage < 3} {incr stage} {
         via via1 [expr {$cx - 0.27}] $gap_trunk
 
         gate_via $cx [expr {$n_high + 0.275}]
-        to_track band$bit $cx [expr {$n_high + 0.275}]
+        to_track band${bit}_vreg $cx [expr {$n_high + 0.275}]
         gate_via $cx [expr {$p_low - 0.275}]
         to_track bandb$bit $cx [expr {$p_low - 0.275}]
 
@@ -260,7 +267,7 @@ rect metal1 [expr {$cx - 0.435}] [expr {$p_high - 0.1}] [expr {$cx - 0.205}] [ex
 via via1 [expr {$cx - 0.32}] $gap_trunk
 source_to_ring $cx 0.89 0.32 [expr {$p_low + 0.25}] [expr {$p_low - 0.835}]
 gate_via $cx [expr {$p_low - 0.275}]
-to_track en_low $cx [expr {$p_low - 0.275}]
+to_track en_vreg_below $cx [expr {$p_low - 0.275}]
 
 # n2 pull-down while stopped, between stages 2 and 3
 set cx [expr {2 * $stage_w - 1.31}]
@@ -292,23 +299,38 @@ via via2 [expr {$buffer1 - 0.27}] $gap_trunk
 via via2 [expr {$buffer2 + 0.48}] $gap_trunk
 rect metal3 [expr {$buffer1 - 0.47}] [expr {$gap_trunk - 0.15}] [expr {$buffer2 + 0.68}] [expr {$gap_trunk + 0.15}]
 
-# band inverters
-for {set bit 0} {$bit < 3} {incr bit} {
-    set cx [expr {$buffer2 + 2.6 * ($bit + 1)}]
-    lassign [inverter I$bit $cx 0.42 0.42 0.15] p_drain n_drain
-    gate_in $cx $gap_trunk
-    rect metal2 [expr {$cx + 0.35}] [expr {$gap_trunk - 0.13}] [expr {$cx + 1.3}] [expr {$gap_trunk + 0.13}]
-    to_track band$bit [expr {$cx + 1.17}] $gap_trunk
-    to_track bandb$bit [expr {$cx - 0.27}] $p_drain
+# logic inputs, each inverted on vreg and inverted again for the nmos gates
+proc logic_inverter {name cx input} {
+    lassign [inverter $name $cx 0.42 0.42 0.15] p_drain n_drain
+    gate_in $cx $::gap_trunk
+    rect metal2 [expr {$cx + 0.35}] [expr {$::gap_trunk - 0.13}] [expr {$cx + 1.3}] [expr {$::gap_trunk + 0.13}]
+    rect metal2 [expr {$cx + 1.04}] [expr {$::gap_trunk - 0.13}] [expr {$cx + 1.3}] $::input_top
+    rect metal2 [expr {$cx + 1.02}] [expr {$::input_top - 0.4}] [expr {$cx + 1.32}] $::input_top
+    pin $input metal2 [expr {$cx + 1.02}] [expr {$::input_top - 0.35}] [dict get {band0 2 band1 3 band2 4 en 5} $input]
+    return [list $p_drain $n_drain]
 }
 
-# enable inverter and the vreg pull-down
-set cx [expr {$buffer2 + 2.6 * 4}]
-lassign [inverter I $cx 0.42 0.42 0.15] p_drain n_drain
-gate_in $cx $gap_trunk
-rect metal2 [expr {$cx + 0.35}] [expr {$gap_trunk - 0.13}] [expr {$cx + 1.3}] [expr {$gap_trunk + 0.13}]
-to_track en [expr {$cx + 1.17}] $gap_trunk
+proc vreg_inverter {name cx input output p_width n_width} {
+    lassign [inverter $name $cx $p_width $n_width 0.15] p_drain n_drain
+    gate_in $cx $::gap_trunk
+    rect metal2 [expr {$cx + 0.35}] [expr {$::gap_trunk - 0.13}] [expr {$cx + 1.3}] [expr {$::gap_trunk + 0.13}]
+    to_track $input [expr {$cx + 1.17}] $::gap_trunk
+    to_track $output [expr {$cx - 0.27}] $n_drain
+}
+
+for {set bit 0} {$bit < 3} {incr bit} {
+    set cx [expr {$buffer2 + 5.2 * $bit + 2.6}]
+    lassign [logic_inverter I$bit $cx band$bit] p_drain n_drain
+    to_track bandb$bit [expr {$cx - 0.27}] $p_drain
+    vreg_inverter V$bit [expr {$cx + 2.6}] bandb$bit band${bit}_vreg 0.42 0.42
+}
+
+# enable inverters, the second one sized for the tail gates
+set cx [expr {$buffer2 + 5.2 * 3 + 2.6}]
+lassign [logic_inverter I $cx en] p_drain n_drain
 to_track enb [expr {$cx - 0.27}] $n_drain
+set cx [expr {$cx + 2.6}]
+vreg_inverter VE $cx enb en_vreg 2 1
 
 set cx [expr {$cx + 2.6}]
 lassign [nmos_up nfet_01v8 MPD $cx 1 0.15] n_low n_high
@@ -320,11 +342,11 @@ source_to_ring $cx 0.79 0.22 [expr {$n_low + 0.5}] [expr {$n_high + 0.785}]
 gate_via $cx [expr {$n_high + 0.275}]
 to_track enb $cx [expr {$n_high + 0.275}]
 
-# en reaches the pull-up below the rows
+# en_vreg reaches the pull-up below the rows
 set en_x [expr {$cx + 1.6}]
-rect metal2 [expr {$en_x - 0.13}] [expr {[track en_low] - 0.13}] [expr {$en_x + 0.13}] [expr {[track en] + 0.13}]
-via via2 $en_x [track en_low]
-via via2 $en_x [track en]
+rect metal2 [expr {$en_x - 0.13}] [expr {[track en_vreg_below] - 0.13}] [expr {$en_x + 0.13}] [expr {[track en_vreg] + 0.13}]
+via via2 $en_x [track en_vreg_below]
+via via2 $en_x [track en_vreg]
 
 # rails, tracks and wells
 set right_edge [expr {$en_x + 0.6}]
@@ -336,16 +358,7 @@ foreach {name y} [concat $bottom_tracks $top_tracks] {
 }
 
 # ports
-proc pin {name layer x y index} {
-    box [um $x] [um $y] [um [expr {$x + 0.3}]] [um [expr {$y + 0.3}]]
-    label $name c $layer
-    port make $index
-}
 pin vreg metal1 0 -1.2 1
-pin band0 metal3 0 [expr {[track band0] - 0.15}] 2
-pin band1 metal3 0 [expr {[track band1] - 0.15}] 3
-pin band2 metal3 0 [expr {[track band2] - 0.15}] 4
-pin en metal3 0 [expr {[track en] - 0.15}] 5
 pin out metal2 [expr {$buffer2 - 0.42}] [expr {$gap_trunk - 0.15}] 6
 pin vss metal1 0 [expr {$n_top + 0.8}] 7
 

@@ -112,6 +112,22 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 1200 0 0 {name=MPB2 L=0.35 W=8.0 nf=1 mu
 T {drives ls coupling cap} 1270 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1200 0 0 {name=MNB2 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {drives ls coupling cap} 1530 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1400 0 0 {name=MPV0 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {min size, static} 230 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 1400 0 0 {name=MNV0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {min size, static} 490 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1400 0 0 {name=MPV1 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {min size, static} 750 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1400 0 0 {name=MNV1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {min size, static} 1010 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 1400 0 0 {name=MPV2 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {min size, static} 1270 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1400 0 0 {name=MNV2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {min size, static} 1530 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 1400 0 0 {name=MPVE L=0.35 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lifts the tail gates at start} 1790 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 1400 0 0 {name=MNVE L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail gates down on stop} 2050 1440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=vreg}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=n3}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=d1}
@@ -121,14 +137,14 @@ C {lab_pin.sym} 440 0 0 0 {name=l6 lab=n3}
 C {lab_pin.sym} 480 30 0 1 {name=l7 lab=x1}
 C {lab_pin.sym} 480 0 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=x1}
-C {lab_pin.sym} 700 0 0 0 {name=l10 lab=en}
+C {lab_pin.sym} 700 0 0 0 {name=l10 lab=en_vreg}
 C {lab_pin.sym} 740 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=d1}
 C {lab_pin.sym} 980 30 0 1 {name=l14 lab=n1}
 C {lab_pin.sym} 960 0 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1260 -30 0 1 {name=l16 lab=n1}
-C {lab_pin.sym} 1220 0 0 0 {name=l17 lab=band0}
+C {lab_pin.sym} 1220 0 0 0 {name=l17 lab=band0_vreg}
 C {lab_pin.sym} 1260 30 0 1 {name=l18 lab=t10}
 C {lab_pin.sym} 1260 0 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1520 -30 0 1 {name=l20 lab=t10}
@@ -138,7 +154,7 @@ C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vreg}
 C {lab_pin.sym} 1760 -30 0 1 {name=l24 lab=t10}
 C {lab_pin.sym} 1760 30 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 2040 -30 0 1 {name=l26 lab=n1}
-C {lab_pin.sym} 2000 0 0 0 {name=l27 lab=band1}
+C {lab_pin.sym} 2000 0 0 0 {name=l27 lab=band1_vreg}
 C {lab_pin.sym} 2040 30 0 1 {name=l28 lab=t11}
 C {lab_pin.sym} 2040 0 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 220 170 0 1 {name=l30 lab=t11}
@@ -148,7 +164,7 @@ C {lab_pin.sym} 220 200 0 1 {name=l33 lab=vreg}
 C {lab_pin.sym} 460 170 0 1 {name=l34 lab=t11}
 C {lab_pin.sym} 460 230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 740 170 0 1 {name=l36 lab=n1}
-C {lab_pin.sym} 700 200 0 0 {name=l37 lab=band2}
+C {lab_pin.sym} 700 200 0 0 {name=l37 lab=band2_vreg}
 C {lab_pin.sym} 740 230 0 1 {name=l38 lab=t12}
 C {lab_pin.sym} 740 200 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1000 170 0 1 {name=l40 lab=t12}
@@ -166,14 +182,14 @@ C {lab_pin.sym} 1740 200 0 0 {name=l51 lab=n1}
 C {lab_pin.sym} 1780 230 0 1 {name=l52 lab=x2}
 C {lab_pin.sym} 1780 200 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 2040 170 0 1 {name=l54 lab=x2}
-C {lab_pin.sym} 2000 200 0 0 {name=l55 lab=en}
+C {lab_pin.sym} 2000 200 0 0 {name=l55 lab=en_vreg}
 C {lab_pin.sym} 2040 230 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 2040 200 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 200 370 0 1 {name=l58 lab=d2}
 C {lab_pin.sym} 200 430 0 1 {name=l59 lab=n2}
 C {lab_pin.sym} 180 400 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 480 370 0 1 {name=l61 lab=n2}
-C {lab_pin.sym} 440 400 0 0 {name=l62 lab=band0}
+C {lab_pin.sym} 440 400 0 0 {name=l62 lab=band0_vreg}
 C {lab_pin.sym} 480 430 0 1 {name=l63 lab=t20}
 C {lab_pin.sym} 480 400 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 740 370 0 1 {name=l65 lab=t20}
@@ -183,7 +199,7 @@ C {lab_pin.sym} 740 400 0 1 {name=l68 lab=vreg}
 C {lab_pin.sym} 980 370 0 1 {name=l69 lab=t20}
 C {lab_pin.sym} 980 430 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 1260 370 0 1 {name=l71 lab=n2}
-C {lab_pin.sym} 1220 400 0 0 {name=l72 lab=band1}
+C {lab_pin.sym} 1220 400 0 0 {name=l72 lab=band1_vreg}
 C {lab_pin.sym} 1260 430 0 1 {name=l73 lab=t21}
 C {lab_pin.sym} 1260 400 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 1520 370 0 1 {name=l75 lab=t21}
@@ -193,7 +209,7 @@ C {lab_pin.sym} 1520 400 0 1 {name=l78 lab=vreg}
 C {lab_pin.sym} 1760 370 0 1 {name=l79 lab=t21}
 C {lab_pin.sym} 1760 430 0 1 {name=l80 lab=vss}
 C {lab_pin.sym} 2040 370 0 1 {name=l81 lab=n2}
-C {lab_pin.sym} 2000 400 0 0 {name=l82 lab=band2}
+C {lab_pin.sym} 2000 400 0 0 {name=l82 lab=band2_vreg}
 C {lab_pin.sym} 2040 430 0 1 {name=l83 lab=t22}
 C {lab_pin.sym} 2040 400 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 220 570 0 1 {name=l85 lab=t22}
@@ -211,14 +227,14 @@ C {lab_pin.sym} 960 600 0 0 {name=l96 lab=n2}
 C {lab_pin.sym} 1000 630 0 1 {name=l97 lab=x3}
 C {lab_pin.sym} 1000 600 0 1 {name=l98 lab=vss}
 C {lab_pin.sym} 1260 570 0 1 {name=l99 lab=x3}
-C {lab_pin.sym} 1220 600 0 0 {name=l100 lab=en}
+C {lab_pin.sym} 1220 600 0 0 {name=l100 lab=en_vreg}
 C {lab_pin.sym} 1260 630 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 1260 600 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 1500 570 0 1 {name=l103 lab=d3}
 C {lab_pin.sym} 1500 630 0 1 {name=l104 lab=n3}
 C {lab_pin.sym} 1480 600 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 1780 570 0 1 {name=l106 lab=n3}
-C {lab_pin.sym} 1740 600 0 0 {name=l107 lab=band0}
+C {lab_pin.sym} 1740 600 0 0 {name=l107 lab=band0_vreg}
 C {lab_pin.sym} 1780 630 0 1 {name=l108 lab=t30}
 C {lab_pin.sym} 1780 600 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 2040 570 0 1 {name=l110 lab=t30}
@@ -228,7 +244,7 @@ C {lab_pin.sym} 2040 600 0 1 {name=l113 lab=vreg}
 C {lab_pin.sym} 200 770 0 1 {name=l114 lab=t30}
 C {lab_pin.sym} 200 830 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 480 770 0 1 {name=l116 lab=n3}
-C {lab_pin.sym} 440 800 0 0 {name=l117 lab=band1}
+C {lab_pin.sym} 440 800 0 0 {name=l117 lab=band1_vreg}
 C {lab_pin.sym} 480 830 0 1 {name=l118 lab=t31}
 C {lab_pin.sym} 480 800 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 740 770 0 1 {name=l120 lab=t31}
@@ -238,7 +254,7 @@ C {lab_pin.sym} 740 800 0 1 {name=l123 lab=vreg}
 C {lab_pin.sym} 980 770 0 1 {name=l124 lab=t31}
 C {lab_pin.sym} 980 830 0 1 {name=l125 lab=vss}
 C {lab_pin.sym} 1260 770 0 1 {name=l126 lab=n3}
-C {lab_pin.sym} 1220 800 0 0 {name=l127 lab=band2}
+C {lab_pin.sym} 1220 800 0 0 {name=l127 lab=band2_vreg}
 C {lab_pin.sym} 1260 830 0 1 {name=l128 lab=t32}
 C {lab_pin.sym} 1260 800 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} 1520 770 0 1 {name=l130 lab=t32}
@@ -272,7 +288,7 @@ C {lab_pin.sym} 1220 1000 0 0 {name=l157 lab=band2}
 C {lab_pin.sym} 1260 1030 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 1260 1000 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1520 970 0 1 {name=l160 lab=vreg}
-C {lab_pin.sym} 1480 1000 0 0 {name=l161 lab=en}
+C {lab_pin.sym} 1480 1000 0 0 {name=l161 lab=en_vreg}
 C {lab_pin.sym} 1520 1030 0 1 {name=l162 lab=n1}
 C {lab_pin.sym} 1520 1000 0 1 {name=l163 lab=vreg}
 C {lab_pin.sym} 1780 970 0 1 {name=l164 lab=n2}
@@ -307,6 +323,38 @@ C {lab_pin.sym} 1520 1170 0 1 {name=l192 lab=out}
 C {lab_pin.sym} 1480 1200 0 0 {name=l193 lab=b1}
 C {lab_pin.sym} 1520 1230 0 1 {name=l194 lab=vss}
 C {lab_pin.sym} 1520 1200 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 220 1370 0 1 {name=l196 lab=vreg}
+C {lab_pin.sym} 180 1400 0 0 {name=l197 lab=bandb0}
+C {lab_pin.sym} 220 1430 0 1 {name=l198 lab=band0_vreg}
+C {lab_pin.sym} 220 1400 0 1 {name=l199 lab=vreg}
+C {lab_pin.sym} 480 1370 0 1 {name=l200 lab=band0_vreg}
+C {lab_pin.sym} 440 1400 0 0 {name=l201 lab=bandb0}
+C {lab_pin.sym} 480 1430 0 1 {name=l202 lab=vss}
+C {lab_pin.sym} 480 1400 0 1 {name=l203 lab=vss}
+C {lab_pin.sym} 740 1370 0 1 {name=l204 lab=vreg}
+C {lab_pin.sym} 700 1400 0 0 {name=l205 lab=bandb1}
+C {lab_pin.sym} 740 1430 0 1 {name=l206 lab=band1_vreg}
+C {lab_pin.sym} 740 1400 0 1 {name=l207 lab=vreg}
+C {lab_pin.sym} 1000 1370 0 1 {name=l208 lab=band1_vreg}
+C {lab_pin.sym} 960 1400 0 0 {name=l209 lab=bandb1}
+C {lab_pin.sym} 1000 1430 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 1000 1400 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 1260 1370 0 1 {name=l212 lab=vreg}
+C {lab_pin.sym} 1220 1400 0 0 {name=l213 lab=bandb2}
+C {lab_pin.sym} 1260 1430 0 1 {name=l214 lab=band2_vreg}
+C {lab_pin.sym} 1260 1400 0 1 {name=l215 lab=vreg}
+C {lab_pin.sym} 1520 1370 0 1 {name=l216 lab=band2_vreg}
+C {lab_pin.sym} 1480 1400 0 0 {name=l217 lab=bandb2}
+C {lab_pin.sym} 1520 1430 0 1 {name=l218 lab=vss}
+C {lab_pin.sym} 1520 1400 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 1780 1370 0 1 {name=l220 lab=vreg}
+C {lab_pin.sym} 1740 1400 0 0 {name=l221 lab=enb}
+C {lab_pin.sym} 1780 1430 0 1 {name=l222 lab=en_vreg}
+C {lab_pin.sym} 1780 1400 0 1 {name=l223 lab=vreg}
+C {lab_pin.sym} 2040 1370 0 1 {name=l224 lab=en_vreg}
+C {lab_pin.sym} 2000 1400 0 0 {name=l225 lab=enb}
+C {lab_pin.sym} 2040 1430 0 1 {name=l226 lab=vss}
+C {lab_pin.sym} 2040 1400 0 1 {name=l227 lab=vss}
 C {iopin.sym} -200 0 0 1 {name=p1 lab=vreg}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=band0}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=band1}
