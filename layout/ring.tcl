@@ -4,6 +4,8 @@ load ring
 # band bank, bit 0 to bit 2
 set units {1 2 4}
 set switch_width {2 4 8}
+set unit_length 4.32
+set unit_pitch [expr {$unit_length + 1.6}]
 set resistor_length 1.2
 
 # rows and tracks
@@ -12,7 +14,7 @@ set p_top 9.31
 set n_bottom 10.81
 set n_top 20.07
 set cap_y 29.5
-set bottom_tracks {bandb0 -2.7 bandb1 -3.5 bandb2 -4.3 en_vreg_below -5.1}
+set bottom_tracks {band0_vreg_below -2.7 band1_vreg_below -3.5 band2_vreg_below -4.3 en_vreg_below -5.1}
 set top_tracks {band0_vreg 22.8 band1_vreg 23.6 band2_vreg 24.4 en_vreg 25.2 enb 26.0}
 set input_top 27.2
 
@@ -209,7 +211,7 @@ for {set stage 0} {$stage < 3} {incr stage} {
     via via1 [expr {$x0 + 8.165}] [expr {$resistor_top - 1.65}]
     via via1 [expr {$x0 + 8.465}] [expr {$n_bottom + 0.8}]
 
-    # band switches, nmos above the gap and pmos below, drains on n
+    # band switches to vss above the gap, keepers to n below it
     set trunk_end [expr {$stage < 2 ? ($stage_w + 3.815) : 17.2}]
     rect metal2 [expr {$x0 + 8.335}] [expr {$gap_trunk - 0.15}] [expr {$x0 + 8.595}] [expr {$n_bottom + 0.96}]
     rect metal2 [expr {$x0 + 8.335}] [expr {$gap_trunk - 0.15}] [expr {$x0 + $trunk_end}] [expr {$gap_trunk + 0.15}]
@@ -217,36 +219,40 @@ for {set stage 0} {$stage < 3} {incr stage} {
         set cx [expr {$x0 + 10.51 + 2.3 * $bit}]
         set w [lindex $switch_width $bit]
         lassign [nmos_up nfet_01v8 MS$number$bit $cx $w 0.15] n_low n_high
-        lassign [pmos_down pfet_01v8_lvt MT$number$bit $cx $w 0.35] p_low p_high
-        rect metal1 [expr {$cx - 0.435}] [expr {$p_high - 0.1}] [expr {$cx - 0.105}] [expr {$n_low + 0.1}]
-        via via1 [expr {$cx - 0.27}] $gap_trunk
+        lassign [pmos_down pfet_01v8_lvt MT$number$bit $cx 0.42 0.35] p_low p_high
+        rect metal1 [expr {$cx - 0.435}] [expr {$p_high - 0.1}] [expr {$cx - 0.205}] [expr {$gap_trunk + 0.13}]
+        via via1 [expr {$cx - 0.32}] $gap_trunk
+        set y [expr {$n_low + $w / 2.0}]
+        rect metal1 [expr {$cx - 0.9}] [expr {$y - 0.15}] [expr {$cx - 0.3}] [expr {$y + 0.15}]
+        rect metal1 [expr {$cx - 0.9}] [expr {$y - 0.15}] [expr {$cx - 0.65}] [expr {$n_high + 0.785}]
 
         gate_via $cx [expr {$n_high + 0.275}]
         to_track band${bit}_vreg $cx [expr {$n_high + 0.275}]
         gate_via $cx [expr {$p_low - 0.275}]
-        to_track bandb$bit $cx [expr {$p_low - 0.275}]
+        to_track band${bit}_vreg_below $cx [expr {$p_low - 0.275}]
 
-        # switch node across the gap on metal3, clear of n, then up to the bank on metal4
+        # plate node across the gap on metal3, clear of n, then up to the bank on metal4
         set x [expr {$cx + 0.27}]
-        stack $x [expr {$p_low + $w / 2.0}] 2
+        stack $x [expr {$p_low + 0.21}] 2
         stack $x [expr {$n_low + $w / 2.0}] 3
-        rect metal3 [expr {$x - 0.2}] [expr {$p_low + $w / 2.0 - 0.2}] [expr {$x + 0.2}] [expr {$n_low + $w / 2.0 + 0.2}]
+        rect metal3 [expr {$x - 0.2}] [expr {$p_low + 0.01}] [expr {$x + 0.2}] [expr {$n_low + $w / 2.0 + 0.2}]
         set switch_x($bit) $x
         set switch_y($bit) [expr {$n_low + $w / 2.0}]
     }
 
-    # bank: one array per bit, bit 2 straight above its switch
+    # bank: one array per bit, bit 2 straight above its switch, lower plates on n
+    set riser_x [expr {$x0 + 11.66}]
+    rect metal2 [expr {$x0 + 2.0}] [expr {$cap_y - 2.85}] [expr {$x0 + 14.5}] [expr {$cap_y - 2.55}]
+    rect metal2 [expr {$riser_x - 0.13}] [expr {$gap_trunk - 0.15}] [expr {$riser_x + 0.13}] [expr {$cap_y - 2.55}]
     for {set bit 0} {$bit < 3} {incr bit} {
         set count [lindex $units $bit]
         set cap_x [expr {$x0 + 4.05 + 6.0 * $bit}]
-        set top [expr {$cap_y + ($count - 1) * 4.6}]
+        set top [expr {$cap_y + ($count - 1) * $unit_pitch}]
         box [um [expr {$cap_x - 2.43}]] [um [expr {$top - 1.7}]] [um [expr {$cap_x - 2.43}]] [um [expr {$top - 1.7}]]
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C$number$bit w 3 l 3 nx 1 ny $count tconnect 1 bconnect 1
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C$number$bit w 3 l $unit_length nx 1 ny $count tconnect 1 bconnect 1
         rect metal4 [expr {$cap_x - 0.99}] [expr {$cap_y - 2.3}] [expr {$cap_x - 0.47}] [expr {$cap_y - 1.2}]
         rect metal3 [expr {$cap_x - 2.0}] [expr {$cap_y - 2.9}] [expr {$cap_x - 1.6}] [expr {$cap_y - 1.6}]
         via via2 [expr {$cap_x - 1.8}] [expr {$cap_y - 2.7}]
-        rect metal2 [expr {$cap_x - 1.95}] [expr {$n_top + 0.5}] [expr {$cap_x - 1.65}] [expr {$cap_y - 2.5}]
-        via via1 [expr {$cap_x - 1.8}] [expr {$n_top + 1.0}]
 
         set x $switch_x($bit)
         set jog [lindex {23.0 24.5 0} $bit]
@@ -310,19 +316,24 @@ proc logic_inverter {name cx input} {
     return [list $p_drain $n_drain]
 }
 
-proc vreg_inverter {name cx input output p_width n_width} {
+proc vreg_inverter {name cx p_width n_width} {
     lassign [inverter $name $cx $p_width $n_width 0.15] p_drain n_drain
     gate_in $cx $::gap_trunk
     rect metal2 [expr {$cx + 0.35}] [expr {$::gap_trunk - 0.13}] [expr {$cx + 1.3}] [expr {$::gap_trunk + 0.13}]
-    to_track $input [expr {$cx + 1.17}] $::gap_trunk
-    to_track $output [expr {$cx - 0.27}] $n_drain
+    return [list $p_drain $n_drain]
 }
 
+# band bits: the complement reaches the second inverter on metal3, whose output feeds both band tracks
 for {set bit 0} {$bit < 3} {incr bit} {
     set cx [expr {$buffer2 + 5.2 * $bit + 2.6}]
-    lassign [logic_inverter I$bit $cx band$bit] p_drain n_drain
-    to_track bandb$bit [expr {$cx - 0.27}] $p_drain
-    vreg_inverter V$bit [expr {$cx + 2.6}] bandb$bit band${bit}_vreg 0.42 0.42
+    logic_inverter I$bit $cx band$bit
+    set second [expr {$cx + 2.6}]
+    lassign [vreg_inverter V$bit $second 0.42 0.42] p_drain n_drain
+    via via2 [expr {$cx - 0.27}] $gap_trunk
+    via via2 [expr {$second + 1.1}] $gap_trunk
+    rect metal3 [expr {$cx - 0.47}] [expr {$gap_trunk - 0.2}] [expr {$second + 1.3}] [expr {$gap_trunk + 0.2}]
+    to_track band${bit}_vreg [expr {$second - 0.27}] $n_drain
+    to_track band${bit}_vreg_below [expr {$second - 0.27}] $p_drain
 }
 
 # enable inverters, the second one sized for the tail gates
@@ -330,7 +341,9 @@ set cx [expr {$buffer2 + 5.2 * 3 + 2.6}]
 lassign [logic_inverter I $cx en] p_drain n_drain
 to_track enb [expr {$cx - 0.27}] $n_drain
 set cx [expr {$cx + 2.6}]
-vreg_inverter VE $cx enb en_vreg 2 1
+lassign [vreg_inverter VE $cx 2 1] p_drain n_drain
+to_track enb [expr {$cx + 1.17}] $gap_trunk
+to_track en_vreg [expr {$cx - 0.27}] $n_drain
 
 set cx [expr {$cx + 2.6}]
 lassign [nmos_up nfet_01v8 MPD $cx 1 0.15] n_low n_high

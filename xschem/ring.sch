@@ -13,22 +13,22 @@ T {1.8 v gate, small series drop} 750 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 980 0 0 0 {name=RS1 W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
 T {about 1 kohm, flattens tuning} 1010 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 0 0 0 {name=MS10 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch r well below cap} 1270 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MT10 L=0.35 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {passes the top of the swing} 1530 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 0 0 0 {name=C10 model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
+T {plate to vss, gate on vreg} 1270 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=MT10 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {keeps the plate off ground, min size} 1530 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 0 0 0 {name=C10 model=cap_mim_m3_1 W=3.0 L=4.32 MF=1 spiceprefix=X}
 T {binary band step} 1790 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 0 0 0 {name=MS11 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch r well below cap} 2050 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MT11 L=0.35 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {passes the top of the swing} 230 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 200 0 0 {name=C11 model=cap_mim_m3_1 W=3.0 L=3.0 MF=2 spiceprefix=X}
+T {plate to vss, gate on vreg} 2050 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 200 0 0 {name=MT11 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {keeps the plate off ground, min size} 230 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 200 0 0 {name=C11 model=cap_mim_m3_1 W=3.0 L=4.32 MF=2 spiceprefix=X}
 T {binary band step} 490 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MS12 L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch r well below cap} 750 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 200 0 0 {name=MT12 L=0.35 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {passes the top of the swing} 1010 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C12 model=cap_mim_m3_1 W=3.0 L=3.0 MF=4 spiceprefix=X}
+T {plate to vss, gate on vreg} 750 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 200 0 0 {name=MT12 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {keeps the plate off ground, min size} 1010 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 200 0 0 {name=C12 model=cap_mim_m3_1 W=3.0 L=4.32 MF=4 spiceprefix=X}
 T {binary band step} 1270 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 200 0 0 {name=MP2 L=0.35 W=16.0 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt, strong beside rs} 1530 240 0 0 0.2 0.2 {}
@@ -39,22 +39,22 @@ T {1.8 v gate, small series drop} 2050 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 400 0 0 {name=RS2 W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
 T {about 1 kohm, flattens tuning} 230 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 400 0 0 {name=MS20 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch r well below cap} 490 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 400 0 0 {name=MT20 L=0.35 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {passes the top of the swing} 750 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 400 0 0 {name=C20 model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
+T {plate to vss, gate on vreg} 490 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 400 0 0 {name=MT20 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {keeps the plate off ground, min size} 750 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 400 0 0 {name=C20 model=cap_mim_m3_1 W=3.0 L=4.32 MF=1 spiceprefix=X}
 T {binary band step} 1010 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 400 0 0 {name=MS21 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch r well below cap} 1270 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 400 0 0 {name=MT21 L=0.35 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {passes the top of the swing} 1530 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 400 0 0 {name=C21 model=cap_mim_m3_1 W=3.0 L=3.0 MF=2 spiceprefix=X}
+T {plate to vss, gate on vreg} 1270 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 400 0 0 {name=MT21 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {keeps the plate off ground, min size} 1530 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 400 0 0 {name=C21 model=cap_mim_m3_1 W=3.0 L=4.32 MF=2 spiceprefix=X}
 T {binary band step} 1790 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 400 0 0 {name=MS22 L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch r well below cap} 2050 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 600 0 0 {name=MT22 L=0.35 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {passes the top of the swing} 230 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 600 0 0 {name=C22 model=cap_mim_m3_1 W=3.0 L=3.0 MF=4 spiceprefix=X}
+T {plate to vss, gate on vreg} 2050 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 600 0 0 {name=MT22 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {keeps the plate off ground, min size} 230 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 600 0 0 {name=C22 model=cap_mim_m3_1 W=3.0 L=4.32 MF=4 spiceprefix=X}
 T {binary band step} 490 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 600 0 0 {name=MP3 L=0.35 W=16.0 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt, strong beside rs} 750 640 0 0 0.2 0.2 {}
@@ -65,22 +65,22 @@ T {1.8 v gate, small series drop} 1270 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 600 0 0 {name=RS3 W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
 T {about 1 kohm, flattens tuning} 1530 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1760 600 0 0 {name=MS30 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch r well below cap} 1790 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 600 0 0 {name=MT30 L=0.35 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {passes the top of the swing} 2050 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=C30 model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
+T {plate to vss, gate on vreg} 1790 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 600 0 0 {name=MT30 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {keeps the plate off ground, min size} 2050 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 800 0 0 {name=C30 model=cap_mim_m3_1 W=3.0 L=4.32 MF=1 spiceprefix=X}
 T {binary band step} 230 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 800 0 0 {name=MS31 L=0.15 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch r well below cap} 490 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 800 0 0 {name=MT31 L=0.35 W=4.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {passes the top of the swing} 750 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 980 800 0 0 {name=C31 model=cap_mim_m3_1 W=3.0 L=3.0 MF=2 spiceprefix=X}
+T {plate to vss, gate on vreg} 490 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 800 0 0 {name=MT31 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {keeps the plate off ground, min size} 750 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 800 0 0 {name=C31 model=cap_mim_m3_1 W=3.0 L=4.32 MF=2 spiceprefix=X}
 T {binary band step} 1010 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 800 0 0 {name=MS32 L=0.15 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch r well below cap} 1270 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 800 0 0 {name=MT32 L=0.35 W=8.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {passes the top of the swing} 1530 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 800 0 0 {name=C32 model=cap_mim_m3_1 W=3.0 L=3.0 MF=4 spiceprefix=X}
+T {plate to vss, gate on vreg} 1270 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 800 0 0 {name=MT32 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {keeps the plate off ground, min size} 1530 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 800 0 0 {name=C32 model=cap_mim_m3_1 W=3.0 L=4.32 MF=4 spiceprefix=X}
 T {binary band step} 1790 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2020 800 0 0 {name=MPI0 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {min size, static} 2050 840 0 0 0.2 0.2 {}
@@ -143,36 +143,36 @@ C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=d1}
 C {lab_pin.sym} 980 30 0 1 {name=l14 lab=n1}
 C {lab_pin.sym} 960 0 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 1260 -30 0 1 {name=l16 lab=n1}
+C {lab_pin.sym} 1260 -30 0 1 {name=l16 lab=t10}
 C {lab_pin.sym} 1220 0 0 0 {name=l17 lab=band0_vreg}
-C {lab_pin.sym} 1260 30 0 1 {name=l18 lab=t10}
+C {lab_pin.sym} 1260 30 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1260 0 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1520 -30 0 1 {name=l20 lab=t10}
-C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=bandb0}
+C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=band0_vreg}
 C {lab_pin.sym} 1520 30 0 1 {name=l22 lab=n1}
 C {lab_pin.sym} 1520 0 0 1 {name=l23 lab=vreg}
 C {lab_pin.sym} 1760 -30 0 1 {name=l24 lab=t10}
-C {lab_pin.sym} 1760 30 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 2040 -30 0 1 {name=l26 lab=n1}
+C {lab_pin.sym} 1760 30 0 1 {name=l25 lab=n1}
+C {lab_pin.sym} 2040 -30 0 1 {name=l26 lab=t11}
 C {lab_pin.sym} 2000 0 0 0 {name=l27 lab=band1_vreg}
-C {lab_pin.sym} 2040 30 0 1 {name=l28 lab=t11}
+C {lab_pin.sym} 2040 30 0 1 {name=l28 lab=vss}
 C {lab_pin.sym} 2040 0 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 220 170 0 1 {name=l30 lab=t11}
-C {lab_pin.sym} 180 200 0 0 {name=l31 lab=bandb1}
+C {lab_pin.sym} 180 200 0 0 {name=l31 lab=band1_vreg}
 C {lab_pin.sym} 220 230 0 1 {name=l32 lab=n1}
 C {lab_pin.sym} 220 200 0 1 {name=l33 lab=vreg}
 C {lab_pin.sym} 460 170 0 1 {name=l34 lab=t11}
-C {lab_pin.sym} 460 230 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 740 170 0 1 {name=l36 lab=n1}
+C {lab_pin.sym} 460 230 0 1 {name=l35 lab=n1}
+C {lab_pin.sym} 740 170 0 1 {name=l36 lab=t12}
 C {lab_pin.sym} 700 200 0 0 {name=l37 lab=band2_vreg}
-C {lab_pin.sym} 740 230 0 1 {name=l38 lab=t12}
+C {lab_pin.sym} 740 230 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 740 200 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1000 170 0 1 {name=l40 lab=t12}
-C {lab_pin.sym} 960 200 0 0 {name=l41 lab=bandb2}
+C {lab_pin.sym} 960 200 0 0 {name=l41 lab=band2_vreg}
 C {lab_pin.sym} 1000 230 0 1 {name=l42 lab=n1}
 C {lab_pin.sym} 1000 200 0 1 {name=l43 lab=vreg}
 C {lab_pin.sym} 1240 170 0 1 {name=l44 lab=t12}
-C {lab_pin.sym} 1240 230 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1240 230 0 1 {name=l45 lab=n1}
 C {lab_pin.sym} 1520 170 0 1 {name=l46 lab=vreg}
 C {lab_pin.sym} 1480 200 0 0 {name=l47 lab=n1}
 C {lab_pin.sym} 1520 230 0 1 {name=l48 lab=d2}
@@ -188,36 +188,36 @@ C {lab_pin.sym} 2040 200 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 200 370 0 1 {name=l58 lab=d2}
 C {lab_pin.sym} 200 430 0 1 {name=l59 lab=n2}
 C {lab_pin.sym} 180 400 0 0 {name=l60 lab=vss}
-C {lab_pin.sym} 480 370 0 1 {name=l61 lab=n2}
+C {lab_pin.sym} 480 370 0 1 {name=l61 lab=t20}
 C {lab_pin.sym} 440 400 0 0 {name=l62 lab=band0_vreg}
-C {lab_pin.sym} 480 430 0 1 {name=l63 lab=t20}
+C {lab_pin.sym} 480 430 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 480 400 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 740 370 0 1 {name=l65 lab=t20}
-C {lab_pin.sym} 700 400 0 0 {name=l66 lab=bandb0}
+C {lab_pin.sym} 700 400 0 0 {name=l66 lab=band0_vreg}
 C {lab_pin.sym} 740 430 0 1 {name=l67 lab=n2}
 C {lab_pin.sym} 740 400 0 1 {name=l68 lab=vreg}
 C {lab_pin.sym} 980 370 0 1 {name=l69 lab=t20}
-C {lab_pin.sym} 980 430 0 1 {name=l70 lab=vss}
-C {lab_pin.sym} 1260 370 0 1 {name=l71 lab=n2}
+C {lab_pin.sym} 980 430 0 1 {name=l70 lab=n2}
+C {lab_pin.sym} 1260 370 0 1 {name=l71 lab=t21}
 C {lab_pin.sym} 1220 400 0 0 {name=l72 lab=band1_vreg}
-C {lab_pin.sym} 1260 430 0 1 {name=l73 lab=t21}
+C {lab_pin.sym} 1260 430 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1260 400 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 1520 370 0 1 {name=l75 lab=t21}
-C {lab_pin.sym} 1480 400 0 0 {name=l76 lab=bandb1}
+C {lab_pin.sym} 1480 400 0 0 {name=l76 lab=band1_vreg}
 C {lab_pin.sym} 1520 430 0 1 {name=l77 lab=n2}
 C {lab_pin.sym} 1520 400 0 1 {name=l78 lab=vreg}
 C {lab_pin.sym} 1760 370 0 1 {name=l79 lab=t21}
-C {lab_pin.sym} 1760 430 0 1 {name=l80 lab=vss}
-C {lab_pin.sym} 2040 370 0 1 {name=l81 lab=n2}
+C {lab_pin.sym} 1760 430 0 1 {name=l80 lab=n2}
+C {lab_pin.sym} 2040 370 0 1 {name=l81 lab=t22}
 C {lab_pin.sym} 2000 400 0 0 {name=l82 lab=band2_vreg}
-C {lab_pin.sym} 2040 430 0 1 {name=l83 lab=t22}
+C {lab_pin.sym} 2040 430 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 2040 400 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 220 570 0 1 {name=l85 lab=t22}
-C {lab_pin.sym} 180 600 0 0 {name=l86 lab=bandb2}
+C {lab_pin.sym} 180 600 0 0 {name=l86 lab=band2_vreg}
 C {lab_pin.sym} 220 630 0 1 {name=l87 lab=n2}
 C {lab_pin.sym} 220 600 0 1 {name=l88 lab=vreg}
 C {lab_pin.sym} 460 570 0 1 {name=l89 lab=t22}
-C {lab_pin.sym} 460 630 0 1 {name=l90 lab=vss}
+C {lab_pin.sym} 460 630 0 1 {name=l90 lab=n2}
 C {lab_pin.sym} 740 570 0 1 {name=l91 lab=vreg}
 C {lab_pin.sym} 700 600 0 0 {name=l92 lab=n2}
 C {lab_pin.sym} 740 630 0 1 {name=l93 lab=d3}
@@ -233,36 +233,36 @@ C {lab_pin.sym} 1260 600 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 1500 570 0 1 {name=l103 lab=d3}
 C {lab_pin.sym} 1500 630 0 1 {name=l104 lab=n3}
 C {lab_pin.sym} 1480 600 0 0 {name=l105 lab=vss}
-C {lab_pin.sym} 1780 570 0 1 {name=l106 lab=n3}
+C {lab_pin.sym} 1780 570 0 1 {name=l106 lab=t30}
 C {lab_pin.sym} 1740 600 0 0 {name=l107 lab=band0_vreg}
-C {lab_pin.sym} 1780 630 0 1 {name=l108 lab=t30}
+C {lab_pin.sym} 1780 630 0 1 {name=l108 lab=vss}
 C {lab_pin.sym} 1780 600 0 1 {name=l109 lab=vss}
 C {lab_pin.sym} 2040 570 0 1 {name=l110 lab=t30}
-C {lab_pin.sym} 2000 600 0 0 {name=l111 lab=bandb0}
+C {lab_pin.sym} 2000 600 0 0 {name=l111 lab=band0_vreg}
 C {lab_pin.sym} 2040 630 0 1 {name=l112 lab=n3}
 C {lab_pin.sym} 2040 600 0 1 {name=l113 lab=vreg}
 C {lab_pin.sym} 200 770 0 1 {name=l114 lab=t30}
-C {lab_pin.sym} 200 830 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 480 770 0 1 {name=l116 lab=n3}
+C {lab_pin.sym} 200 830 0 1 {name=l115 lab=n3}
+C {lab_pin.sym} 480 770 0 1 {name=l116 lab=t31}
 C {lab_pin.sym} 440 800 0 0 {name=l117 lab=band1_vreg}
-C {lab_pin.sym} 480 830 0 1 {name=l118 lab=t31}
+C {lab_pin.sym} 480 830 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 480 800 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 740 770 0 1 {name=l120 lab=t31}
-C {lab_pin.sym} 700 800 0 0 {name=l121 lab=bandb1}
+C {lab_pin.sym} 700 800 0 0 {name=l121 lab=band1_vreg}
 C {lab_pin.sym} 740 830 0 1 {name=l122 lab=n3}
 C {lab_pin.sym} 740 800 0 1 {name=l123 lab=vreg}
 C {lab_pin.sym} 980 770 0 1 {name=l124 lab=t31}
-C {lab_pin.sym} 980 830 0 1 {name=l125 lab=vss}
-C {lab_pin.sym} 1260 770 0 1 {name=l126 lab=n3}
+C {lab_pin.sym} 980 830 0 1 {name=l125 lab=n3}
+C {lab_pin.sym} 1260 770 0 1 {name=l126 lab=t32}
 C {lab_pin.sym} 1220 800 0 0 {name=l127 lab=band2_vreg}
-C {lab_pin.sym} 1260 830 0 1 {name=l128 lab=t32}
+C {lab_pin.sym} 1260 830 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} 1260 800 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} 1520 770 0 1 {name=l130 lab=t32}
-C {lab_pin.sym} 1480 800 0 0 {name=l131 lab=bandb2}
+C {lab_pin.sym} 1480 800 0 0 {name=l131 lab=band2_vreg}
 C {lab_pin.sym} 1520 830 0 1 {name=l132 lab=n3}
 C {lab_pin.sym} 1520 800 0 1 {name=l133 lab=vreg}
 C {lab_pin.sym} 1760 770 0 1 {name=l134 lab=t32}
-C {lab_pin.sym} 1760 830 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 1760 830 0 1 {name=l135 lab=n3}
 C {lab_pin.sym} 2040 770 0 1 {name=l136 lab=vreg}
 C {lab_pin.sym} 2000 800 0 0 {name=l137 lab=band0}
 C {lab_pin.sym} 2040 830 0 1 {name=l138 lab=bandb0}
