@@ -341,7 +341,7 @@ set cx [expr {$buffer2 + 5.2 * 3 + 2.6}]
 lassign [logic_inverter I $cx en] p_drain n_drain
 to_track enb [expr {$cx - 0.27}] $n_drain
 set cx [expr {$cx + 2.6}]
-lassign [vreg_inverter VE $cx 2 1] p_drain n_drain
+lassign [vreg_inverter VE $cx 4 1] p_drain n_drain
 to_track enb [expr {$cx + 1.17}] $gap_trunk
 to_track en_vreg [expr {$cx - 0.27}] $n_drain
 

@@ -2,9 +2,20 @@
 
 ## Design
 
-The ring is three inverter stages on vreg. Every stage has an lvt PMOS (W 16 um, L 0.35 um), an lvt NMOS (W 8 um, L 0.15 um) and an NMOS in series with its source that is gated by en at 1.8 V. Each inverter drives its load node through a res_high_po (W 0.69 um, L 1.2 um, about 1 kOhm), which carries a large share of the stage delay that does not depend on vreg. The load node carries the next gate and a 3-bit binary bank of MIM capacitors (a 3 um square unit, weights 1, 2 and 4). Each bank capacitor has its lower plate on vss and is connected through a transmission gate, whose NMOS is driven by the band bit and whose PMOS is driven by the bit's complement made on vreg. Band 0 is the fastest and band 7 (all bits high) is the slowest. The ring output is buffered by two inverters on vreg.
+The ring is three inverter stages on vreg. Every stage has an lvt PMOS (W 16 um, L 0.35 um), an lvt NMOS (W 8 um, L 0.15 um) and an NMOS tail in series with its source. Each inverter drives its load node through a res_high_po (W 0.69 um, L 1.2 um, about 1 kOhm), which carries a large share of the stage delay that does not depend on vreg. The load node carries the next gate and a 3-bit binary bank of MIM capacitors (a 3 um by 4.32 um unit, weights 1, 2 and 4). Each bank capacitor has its lower plate on the load node and its upper plate on a plate node, which an NMOS switch ties to vss while the band bit is high. While the bit is low the switch is off and a minimum-size lvt PMOS keeper between the load node and the plate node holds the plate at the node's DC level, so the plate follows the node between 0 and vreg and the capacitor carries almost no charge. Band 0 is the fastest and band 7 (all bits high) is the slowest. The ring output is buffered by two inverters on vreg.
 
-With en low the first stage is held high and the second low, so the ring stops in the state (high, low, high) and always restarts on the same edge. A pull-down (nfet_01v8, W 1 um, L 0.15 um) on the complement of en sinks about 0.3 mA from vreg while the ring is stopped, so that vreg stays near its regulated level instead of drifting toward the rail.
+No gate in the ring is driven from the logic's rail. Each of band0 to band2 and en enters one minimum-size inverter on vreg, whose output (bandb0 to bandb2, enb) drives a second inverter on vreg. The second inverters' outputs (band0_vreg to band2_vreg, en_vreg) drive the band switches with their keepers, the stage tails and the n1 pull-up, and enb drives the n2 pull-down and the vreg pull-down. A 1.8 V logic high holds the first inverter's PMOS off with its gate above vreg, so the logic's high level reaches no gate of the oscillator itself. The switches sit on the plate's vss side because their gates now reach only vreg. A transmission gate on the load node, with its NMOS gated at vreg, conducted poorly near mid-rail at the bottom of the vreg window and stopped the slow bands (see the note "Ring: band transmission gates stalled with their NMOS gates on vreg").
+
+The table shows the effect on the extracted ring alone, with vreg held by an ideal source and the band bits driven by a kit buffer on a rail of their own, first at the logic supply and then 50 mV above it. The former design is commit 78f7743, whose NMOS band switches took their gates from the bits. Each row is `.venv/bin/python dev/band_level.py FOLDER CORNER BAND VREG`, where FOLDER holds the output of `signoff sim signoff/ring.toml ring --corner CORNER --out FOLDER` on that commit and on this one.
+
+| corner, band, vreg | former (MHz) | former, bits 50 mV up (MHz) | change (%) | present (MHz) | present, bits 50 mV up (MHz) | change (%) |
+|---|---|---|---|---|---|---|
+| tt, band 1, 1.32 V | 810.74 | 804.73 | -0.741 | 762.35 | 762.35 | 0.000 |
+| ff, band 2, 1.25 V | 806.29 | 803.33 | -0.368 | 774.68 | 774.68 | 0.000 |
+
+The present ring reads the same to the printed 1 kHz, because the bits now reach only the gates of the first inverters, whose outputs rest at vreg or vss.
+
+With en low the first stage is held high and the second low, so the ring stops in the state (high, low, high) and always restarts on the same edge. A pull-down (nfet_01v8, W 1 um, L 0.15 um) on enb sinks about 0.3 mA from vreg while the ring is stopped, so that vreg stays near its regulated level instead of drifting toward the rail.
 
 The regulator is a folded-cascode amplifier with an lvt NMOS input pair (320 uA tail) and lvt PMOS fold sources of 190 uA each. The pair compares vin with five sixths of vreg, taken from a divider of six equal res_high_po units (W 0.35 um, L 3.5 um, about 25 kOhm in all), so vreg is 1.2 times vin. This runs the ring between about 0.97 and 1.55 V, where its frequency is less sensitive to the supply than between 0.8 and 1.3 V. The amplifier's output current flows into a diode-connected lvt PMOS (W 2.33 um) that holds the pass device gate (pgate) one source-gate voltage below the rail. The pass device (W 140 um, L 0.35 um) mirrors that diode 60 times, so pgate follows rail ripple and the pass device sees little of it. About 300 pF of NMOS gate capacitance (L 4 um, for low series resistance) on vreg sets the dominant pole. A 100 uA bleed and the divider's 40 to 60 uA load vreg at all times. All bias currents are copies of the 10 uA at ibias. The input draws no DC current.
 
@@ -25,16 +36,24 @@ The level shifter is described in the note on its AC-coupled input (doc/notes). 
 |---|---|---|
 | MP1 to MP3 | pfet_01v8_lvt, W 16 um, L 0.35 um | strong beside the series resistor |
 | MN1 to MN3 | nfet_01v8_lvt, W 8 um, L 0.15 um | balances the PMOS |
-| ME1 to ME3 | nfet_01v8, W 24 um, L 0.15 um | en gate at 1.8 V, small series drop |
+| ME1 to ME3 | nfet_01v8, W 24 um, L 0.15 um | small series drop with the gate on vreg |
 | RS1 to RS3 | res_high_po, W 0.69 um, L 1.2 um | supply-independent share of the delay, short enough for 800 MHz at ss once drawn |
-| C10 to C32 | cap_mim_m3_1, 3 um by 3 um, MF 1, 2, 4 | binary band step |
-| MS, MT | nfet_01v8 W 2, 4, 8 um and pfet_01v8_lvt of the same W | switch resistance well below the capacitor's |
+| C10 to C32 | cap_mim_m3_1, 3 um by 4.32 um, MF 1, 2, 4 | binary band step |
+| MS10 to MS32 | nfet_01v8, W 2, 4, 8 um, L 0.15 um | plate to vss, switch resistance well below the capacitor's |
+| MT10 to MT32 | pfet_01v8_lvt, W 0.42 um, L 0.35 um | keeper, sets only the DC level of an idle plate |
+| MPI0 to MPI2, MPI | pfet_01v8_lvt, W 0.42 um, L 0.35 um | first inverter on vreg, static |
+| MNI0 to MNI2, MNI | nfet_01v8, W 0.42 um, L 0.15 um | first inverter on vreg, static |
+| MPV0 to MPV2, MNV0 to MNV2 | as MPI and MNI | band gate drivers, switch only on a band change |
+| MPVE | pfet_01v8_lvt, W 4 um, L 0.35 um | raises en_vreg across 72 um of tail gate to 90 % within 2.2 ns at ss and 0.97 V |
+| MNVE | nfet_01v8, W 1 um, L 0.15 um | pulls en_vreg down to stop the ring |
+| MPE, MND | pfet_01v8_lvt W 0.5 um, nfet_01v8 W 0.42 um | hold n1 high and n2 low while stopped |
 | MPD | nfet_01v8, W 1 um, L 0.15 um | holds vreg down while the ring is stopped |
 
 ## Interface
 
 | signal | level or load |
 |---|---|
+| ring band0 to band2, en | 1.8 V logic, each loaded by one minimum-size inverter on vreg |
 | ring out | 0 to vreg, drives the level shifter coupling capacitor (about 45 fF) |
 | ls out | 0 to vclk |
 | ibias_* | 10.4 uA at tt (13.4 uA ss, 8.2 uA ff) into a diode-connected NMOS |
@@ -44,9 +63,9 @@ The level shifter is described in the note on its AC-coupled input (doc/notes). 
 
 ## Layout
 
-The ring is the one drawn block. `layout/ring.tcl` places its devices with Magic's own SKY130 generators and draws its wires, and `make layout` writes `build/layout/ring.gds`. The three stages stand in a row, each with its inverter, tail, series resistor and band switches in two device rows (PMOS below, NMOS above) and its seven MIM units above the NMOS row. The band bits and the enable run on metal3 tracks above the devices and the band complements below them, and the output buffer closes the row. Every device has its own guard ring (substrate taps on vss, well taps on vreg), and vss is the only ground. The rings of the tail, resistor and switches carry the vss metal, while the stage NMOS rings stand 0.5 um from the tail rings and reach vss through the substrate alone (see the note "Ring layout: abutted guard rings"). Every port is labelled on metal in the top cell.
+The ring is the one drawn block. `layout/ring.tcl` places its devices with Magic's own SKY130 generators and draws its wires, and `make layout` writes `build/layout/ring.gds`. The three stages stand in a row, each in two device rows (PMOS below, NMOS above) with its inverter, tail and series resistor, its band switches in the NMOS row and their keepers below them in the PMOS row, and its seven MIM units above the NMOS row. The lower plates of a stage are joined on metal2 under its arrays and reach the stage's load node through one metal2 riser between the bit 0 and bit 1 switches. The vreg copies of the band bits and of en run on metal3 tracks above the devices (to the switches and the tails) and again below them (to the keepers and the n1 pull-up), with enb above. The output buffer follows the third stage, and the eight gate inverters and the vreg pull-down close the row. The logic inputs band0 to band2 and en are metal2 pins on the top edge, each over its first inverter, so they reach no other gate. Every device has its own guard ring (substrate taps on vss, well taps on vreg), and vss is the only ground. The rings of the tail, resistor and switches carry the vss metal, while the stage NMOS rings stand 0.5 um from the tail rings and reach vss through the substrate alone (see the note "Ring layout: abutted guard rings"). Every port is labelled on metal in the top cell.
 
-The layout measures 75.3 um by 50.9 um (3833 um2) and extracts 398 fF of wiring in all, with 15.3, 15.4 and 20.8 fF on the load nodes n1, n2 and n3 (`signoff run signoff/ring.toml --only drc,lvs,pex`). The third node is the longest because its return crosses two stages. Its configuration, `signoff/ring.toml`, holds the ring to zero errors in the kit's KLayout deck and Magic's full rules, to an LVS match with its schematic, and to `ring_range_high` on the extracted ring alone.
+The layout measures 85.7 um by 56.2 um (4815 um2) and extracts 466 fF of wiring in all, with 31.5, 31.5 and 37.0 fF on the load nodes n1, n2 and n3 (`signoff run signoff/ring.toml --only drc,lvs,pex`). About 14 fF of each comes from the plate nodes, which follow the load node while their bit is low, and about 10 fF goes to vss, most of it from the lower plates. The third node is the longest because its return crosses two stages. Its configuration, `signoff/ring.toml`, holds the ring to zero errors in the kit's KLayout deck and Magic's full rules, to an LVS match with its schematic, and to `ring_range_high` on the extracted ring alone.
 
 ![Ring layout](ring_layout.png)
 
