@@ -13,7 +13,7 @@ The table shows the effect on the extracted ring alone, with vreg held by an ide
 | tt, band 1, 1.32 V | 810.74 | 804.73 | -0.741 | 762.35 | 762.35 | 0.000 |
 | ff, band 2, 1.25 V | 806.29 | 803.33 | -0.368 | 774.68 | 774.68 | 0.000 |
 
-The present ring reads the same to the printed 1 kHz, because the bits now reach only the gates of the first inverters, whose outputs rest at vreg or vss.
+The present ring reads the same to the 1 kHz that the script prints, because the bits now reach only the gates of the first inverters, whose outputs rest at vreg or vss.
 
 With en low the first stage is held high and the second low, so the ring stops in the state (high, low, high) and always restarts on the same edge. A pull-down (nfet_01v8, W 1 um, L 0.15 um) on enb sinks about 0.3 mA from vreg while the ring is stopped, so that vreg stays near its regulated level instead of drifting toward the rail.
 
@@ -65,7 +65,7 @@ The level shifter is described in the note on its AC-coupled input (doc/notes). 
 
 The ring is the one drawn block. `layout/ring.tcl` places its devices with Magic's own SKY130 generators and draws its wires, and `make layout` writes `build/layout/ring.gds`. The three stages stand in a row, each in two device rows (PMOS below, NMOS above) with its inverter, tail and series resistor, its band switches in the NMOS row and their keepers below them in the PMOS row, and its seven MIM units above the NMOS row. The lower plates of a stage are joined on metal2 under its arrays and reach the stage's load node through one metal2 riser between the bit 0 and bit 1 switches. The vreg copies of the band bits and of en run on metal3 tracks above the devices (to the switches and the tails) and again below them (to the keepers and the n1 pull-up), with enb above. The output buffer follows the third stage, and the eight gate inverters and the vreg pull-down close the row. The logic inputs band0 to band2 and en are metal2 pins on the top edge, each over its first inverter, so they reach no other gate. Every device has its own guard ring (substrate taps on vss, well taps on vreg), and vss is the only ground. The rings of the tail, resistor and switches carry the vss metal, while the stage NMOS rings stand 0.5 um from the tail rings and reach vss through the substrate alone (see the note "Ring layout: abutted guard rings"). Every port is labelled on metal in the top cell.
 
-The layout measures 85.7 um by 56.2 um (4815 um2) and extracts 466 fF of wiring in all, with 31.5, 31.5 and 37.0 fF on the load nodes n1, n2 and n3 (`signoff run signoff/ring.toml --only drc,lvs,pex`). About 14 fF of each comes from the plate nodes, which follow the load node while their bit is low, and about 10 fF goes to vss, most of it from the lower plates. The third node is the longest because its return crosses two stages. Its configuration, `signoff/ring.toml`, holds the ring to zero errors in the kit's KLayout deck and Magic's full rules, to an LVS match with its schematic, and to `ring_range_high` on the extracted ring alone.
+The layout measures 85.7 um by 56.2 um (4815 um2) and extracts 466 fF of wiring in all, with 31.5, 31.5 and 37.0 fF on the load nodes n1, n2 and n3 (`signoff run signoff/ring.toml --only drc,lvs,pex`). About 14 fF of each comes from the plate nodes, which follow the load node while their bit is low, and about 10 fF goes to vss, 7 fF more than with the lower plates on vss. The third node is the longest because its return crosses two stages. Its configuration, `signoff/ring.toml`, holds the ring to zero errors in the kit's KLayout deck and Magic's full rules, to an LVS match with its schematic, and to `ring_range_high` on the extracted ring alone.
 
 ![Ring layout](ring_layout.png)
 
@@ -73,46 +73,46 @@ The picture is made by `klayout -b -r doc/layout_plot.py` from the layout that `
 
 ## Results
 
-The ring in every bench is the extracted layout (capacitance only, from `build/layout/ring.gds`); bias, regulator and level shifter are schematics. The figures below are from the ring bench, run as `signoff sim signoff/dorac.toml ring --corner CORNER`. The crossings come from the same bench in a scratch configuration that adds their corners (ss at -40 C and 1.71 V, ff at 125 C and 1.71 V), run as `signoff sim CONFIG ring --corner NAME`.
+The ring in every bench is the extracted layout (capacitance only, from `build/layout/ring.gds`); bias, regulator and level shifter are schematics. The figures below are from the ring bench, run as `signoff sim signoff/dorac.toml ring --corner CORNER`. The crossings (ss at -40 C and 1.71 V, ff at 125 C and 1.71 V) come from the same bench, run as `signoff sim signoff/sweeps/crossings.toml ring --corner ss_cold --samples 0 -j 1` and the same with `--corner ff_hot_low`.
 
 The ring bench (dorac/ring.py) runs bias, regulator, ring, level shifter on its own vclkf, and an inv_4 input with 30 fF as load. Frequencies are read at the level shifter output after each vctrl level has settled for 34 ns.
 
 | figure | tt | ss | ff | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | aim |
 |---|---|---|---|---|---|---|
-| slowest band at 0.80 V (MHz) | 204.9 | 163.1 | 276.8 | 128.7 | 323.2 | 400 or less |
-| fastest band at 1.30 V (MHz) | 1202.4 | 942.1 | 1530.0 | 1036.4 | 1293.7 | 800 or more |
-| vreg at 1.30 V, band 0 (V) | 1.542 | 1.527 | 1.545 | 1.491 | 1.518 | |
-| least band overlap (%) | 47.7 | 45.1 | 46.2 | 64.8 | 27.6 | 10 or more |
-| largest band overlap (%) | 69.3 | 68.2 | 65.6 | 92.6 | 41.5 | 50 or less |
-| normalised gain at 800 MHz (1/V) | 1.34 | 1.07 | 1.43 | 1.57 | 0.98 | 1.5 or less |
-| band and vctrl of that point | 1, 1.089 V | 0, 1.096 V | 2, 1.036 V | 0, 1.043 V | 2, 1.064 V | |
-| follower gain near 1.05 V | 1.165 | 1.147 | 1.168 | 1.168 | 0.998 | 1.08 or more |
-| follower offset at 0.80 V, band 7 (mV) | 11.8 | 25.3 | 8.7 | 5.3 | 68.8 | |
-| regulator bandwidth (MHz) | 44.6 | 29.2 | 54.2 | 32.9 | 15.2 | 30 or more |
-| rail rejection at 80 MHz (dB) | -51.0 | -49.5 | -49.5 | -50.1 | -42.5 | -40 or less |
-| ring and level shifter power (mW) | 0.75 | 0.68 | 0.79 | 0.51 | 1.07 | 2.3 at tt |
-| regulator power with drop (mW) | 1.18 | 1.10 | 1.33 | 0.80 | 1.55 | 1.3 at tt |
+| slowest band at 0.80 V (MHz) | 202.7 | 160.5 | 278.8 | 115.7 | 347.0 | 400 or less |
+| fastest band at 1.30 V (MHz) | 1097.3 | 863.8 | 1389.9 | 947.9 | 1179.0 | 800 or more |
+| vreg at 1.30 V, band 0 (V) | 1.542 | 1.528 | 1.546 | 1.492 | 1.519 |  |
+| least band overlap (%) | 51.7 | 44.5 | 53.6 | 66.4 | 30.6 | 10 or more |
+| largest band overlap (%) | 68.9 | 61.2 | 69.3 | 88.6 | 39.0 | 50 or less |
+| normalised gain at 800 MHz (1/V) | 1.45 | 0.90 | 1.34 | 1.38 | 0.77 | 1.5 or less |
+| band and vctrl of that point | 0, 0.997 V | 0, 1.189 V | 2, 1.065 V | 0, 1.110 V | 2, 1.117 V | |
+| follower gain near 1.05 V | 1.165 | 1.148 | 1.168 | 1.168 | 0.998 | 1.08 or more |
+| follower offset at 0.80 V, band 7 (mV) | 12.0 | 25.7 | 8.8 | 5.5 | 69.6 |  |
+| regulator bandwidth (MHz) | 44.5 | 28.8 | 54.2 | 32.8 | 15.0 | 30 or more |
+| rail rejection at 80 MHz (dB) | -51.3 | -50.2 | -49.5 | -50.7 | -43.1 | -40 or less |
+| ring and level shifter power (mW) | 0.59 | 0.84 | 0.84 | 0.60 | 1.19 | 2.3 at tt |
+| regulator power with drop (mW) | 1.16 | 1.10 | 1.33 | 0.80 | 1.56 | 1.3 at tt |
 | bias power (mW) | 0.095 | 0.094 | 0.102 | 0.064 | 0.134 | 0.15 at tt |
-| bench CPU (s) | 806 | 634 | 966 | 658 | 867 | |
+| bench CPU (s) | 369 | 295 | 451 | 296 | 394 |  |
 
 The normalised gain is (1/f) df/dvctrl, read 25 mV either side of the vctrl where the band that reaches 800 MHz with vctrl nearest the middle of the window gives 800 MHz. The follower offset is vreg minus 1.2 vctrl. The bandwidth is ln 9 / (2 pi t) for the 10 to 90 % rise time t of vreg after a 20 mV vctrl step at 1.05 V (band 3, ring running), and the time constant handed to the loop model is t / ln 9. Rejection is the 80 MHz component of vreg over that of a 25 mV sine on the rail, with the ring running. The powers are read at the 800 MHz point.
 
-Every range row holds at every corner and crossing that was run. The normalised gain holds at the three corners and misses at ss and -40 C (1.57 per volt). The largest overlap misses everywhere but at ff, 125 C and 1.71 V. The slow pairs of bands overlap by more than half because each slow band spans about 2 to 1 over the window while a binary bank's last step is at most 7/6 (see the note "Ring: band overlap above 50 % at the slow end of the bank"). At ff, 125 C and 1.71 V the regulator loses most of its gain (see the note "Regulator: low follower gain at ff, 125 C and 1.71 V").
+Every range row and the normalised gain hold at every corner and crossing that was run. The largest overlap misses everywhere but at ff, 125 C and 1.71 V, and the regulator bandwidth misses its aim at ss (28.8 MHz, 29.2 MHz with the former bank). Band 0 runs about 9 % slower than with the former bank (1202.4, 942.1 and 1530.0 MHz at 1.30 V at tt, ss and ff), because the lower plates add about 7 fF to vss on every load node, so at ss only band 0 reaches 800 MHz. The slow pairs of bands overlap by more than half because each slow band spans about 2 to 1 over the window while a binary bank's last step is at most 7/6 (see the note "Ring: band overlap above 50 % at the slow end of the bank"). At ff, 125 C and 1.71 V the regulator loses most of its gain (see the note "Regulator: low follower gain at ff, 125 C and 1.71 V").
 
 ## Schematic against layout
 
-The drawn ring runs at about 0.79 of its schematic in its fastest band, because its load nodes carry 15 to 21 fF of wiring against an estimated 55 fF of gate and junction load. Its first extraction ran at 0.75 with the 2 um series resistors, which left ss below 800 MHz, so the resistors were shortened to 1.2 um in both (see the note "Ring: the extracted ring a quarter slower than its schematic"). Both columns below hold the 1.2 um resistors; the schematic has no wiring of its own, and the level shifter, regulator and bias are schematics in both. The ring alone is the configuration `signoff/ring.toml`, whose bench holds vreg at the value in the third row of the table above and loads the ring with the level shifter.
+The drawn ring runs at about 0.70 of its schematic in its fastest band (0.79 with the former bank), because its load nodes carry 32 to 37 fF of wiring (15 to 21 fF with the former bank), most of the increase from the lower plates and their joins. Its first extraction ran at 0.75 with the 2 um series resistors, which left ss below 800 MHz, so the resistors were shortened to 1.2 um in both (see the note "Ring: the extracted ring a quarter slower than its schematic"). Both columns below hold the 1.2 um resistors; the schematic has no wiring of its own, and the level shifter, regulator and bias are schematics in both. The ring alone is the configuration `signoff/ring.toml`, whose bench holds vreg at the value in the third row of the table above and loads the ring with the level shifter.
 
 | figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|
-| ring alone, band 0 at the top of vreg (MHz) | 1529.9 | 1202.8 | 1199.1 | 942.1 | 1939.0 | 1530.7 |
-| fastest band at 1.30 V (MHz) | 1530.5 | 1202.4 | 1199.2 | 942.1 | 1940.2 | 1530.0 |
-| slowest band at 0.80 V (MHz) | 231.5 | 204.9 | 185.2 | 163.1 | 310.7 | 276.8 |
-| least band overlap (%) | 44.2 | 47.7 | 42.5 | 45.1 | 42.5 | 46.2 |
-| largest band overlap (%) | 69.8 | 69.3 | 69.1 | 68.2 | 66.2 | 65.6 |
-| normalised gain at 800 MHz (1/V) | 1.48 | 1.34 | 1.42 | 1.07 | 1.53 | 1.43 |
-| ring and level shifter power (mW) | 0.69 | 0.75 | 0.62 | 0.68 | 0.72 | 0.79 |
-| ring bench CPU (s) | 497 | 806 | 398 | 634 | 596 | 966 |
+| ring alone, band 0 at the top of vreg (MHz) | 1572.8 | 1097.4 | 1236.2 | 863.6 | 1981.9 | 1389.7 |
+| fastest band at 1.30 V (MHz) | 1573.4 | 1097.3 | 1236.6 | 863.8 | 1983.0 | 1389.9 |
+| slowest band at 0.80 V (MHz) | 232.6 | 202.7 | 184.5 | 160.5 | 319.0 | 278.8 |
+| least band overlap (%) | 40.3 | 51.7 | 33.9 | 44.5 | 42.9 | 53.6 |
+| largest band overlap (%) | 66.8 | 68.9 | 58.7 | 61.2 | 68.0 | 69.3 |
+| normalised gain at 800 MHz (1/V) | 1.30 | 1.45 | 1.15 | 0.90 | 1.29 | 1.34 |
+| ring and level shifter power (mW) | 0.69 | 0.59 | 0.64 | 0.84 | 0.88 | 0.84 |
+| ring bench CPU (s) | 264 | 369 | 190 | 295 | 302 | 451 |
 
 The schematic columns come from `signoff sim signoff/dorac.toml ring --corner CORNER --schematic` and `signoff sim signoff/ring.toml ring --corner CORNER --schematic`, the extracted ones from the same commands without `--schematic`. The extracted netlist splits every multi-finger device into its fingers, which is where most of the extra CPU goes.
 
@@ -120,11 +120,11 @@ Frequency in MHz at tt against vctrl, extracted ring:
 
 | band | 0.80 V | 0.90 V | 1.00 V | 1.10 V | 1.20 V | 1.30 V |
 |---|---|---|---|---|---|---|
-| 0 | 623 | 763 | 891 | 1008 | 1114 | 1202 |
-| 1 | 474 | 591 | 703 | 812 | 918 | 1014 |
-| 2 | 392 | 491 | 587 | 682 | 777 | 864 |
-| 3 | 329 | 415 | 499 | 582 | 667 | 746 |
-| 4 | 289 | 364 | 438 | 511 | 584 | 651 |
-| 5 | 252 | 319 | 384 | 449 | 514 | 575 |
-| 6 | 228 | 288 | 348 | 407 | 465 | 518 |
-| 7 | 205 | 260 | 314 | 367 | 420 | 469 |
+| 0 | 545 | 681 | 803 | 914 | 1015 | 1097 |
+| 1 | 445 | 561 | 666 | 763 | 851 | 924 |
+| 2 | 366 | 464 | 554 | 638 | 714 | 778 |
+| 3 | 319 | 406 | 487 | 562 | 632 | 689 |
+| 4 | 274 | 350 | 421 | 487 | 548 | 598 |
+| 5 | 246 | 315 | 379 | 440 | 496 | 542 |
+| 6 | 221 | 283 | 341 | 396 | 447 | 489 |
+| 7 | 203 | 260 | 314 | 365 | 412 | 452 |

@@ -2,7 +2,7 @@
 
 ## Seen
 
-The band switches were first kept as transmission gates between the load node and the capacitor's upper plate, with the NMOS gate moved from the band bit at 1.8 V to a second inverter on vreg. On the schematic ring alone at tt, band 7 with vreg held at 0.97 V stopped after two cycles and every node settled at 0.595 V. On the extracted ring at tt, band 7 at 1.30 V ran at 1062 MHz instead of 358 MHz with n1 swinging only between 0.42 and 0.88 V, which is a third-harmonic mode, and band 1 at 1.32 V ran at 929 MHz instead of 811 MHz. With the switch NMOS made lvt, band 7 at 0.97 V still stopped.
+The band switches were first kept as transmission gates between the load node and the capacitor's upper plate, with the NMOS gate moved from the band bit at 1.8 V to a second inverter on vreg. On the schematic ring alone at tt, band 7 with vreg held at 0.97 V stopped after two cycles and every node settled at 0.595 V. On the extracted ring at tt, band 7 at 1.30 V ran at 1062 MHz instead of 357.5 MHz with n1 swinging only between 0.42 and 0.88 V, which is a third-harmonic mode, and band 1 at 1.32 V ran at 929 MHz instead of 811 MHz. With the switch NMOS made lvt, band 7 at 0.97 V still stopped.
 
 ## Cause
 
