@@ -97,7 +97,7 @@ The ring bench (dorac/ring.py) runs bias, regulator, ring, level shifter on its 
 
 The normalised gain is (1/f) df/dvctrl, read 25 mV either side of the vctrl where the band that reaches 800 MHz with vctrl nearest the middle of the window gives 800 MHz. The follower offset is vreg minus 1.2 vctrl. The bandwidth is ln 9 / (2 pi t) for the 10 to 90 % rise time t of vreg after a 20 mV vctrl step at 1.05 V (band 3, ring running), and the time constant handed to the loop model is t / ln 9. Rejection is the 80 MHz component of vreg over that of a 25 mV sine on the rail, with the ring running. The powers are read at the 800 MHz point.
 
-Every range row and the normalised gain hold at every corner and crossing that was run. The largest overlap misses everywhere but at ff, 125 C and 1.71 V, and the regulator bandwidth misses its aim at ss (28.8 MHz, 29.2 MHz with the former bank). Band 0 runs about 9 % slower than with the former bank (1202.4, 942.1 and 1530.0 MHz at 1.30 V at tt, ss and ff), because the lower plates add about 7 fF to vss on every load node, so at ss only band 0 reaches 800 MHz. The slow pairs of bands overlap by more than half because each slow band spans about 2 to 1 over the window while a binary bank's last step is at most 7/6 (see the note "Ring: band overlap above 50 % at the slow end of the bank"). At ff, 125 C and 1.71 V the regulator loses most of its gain (see the note "Regulator: low follower gain at ff, 125 C and 1.71 V").
+Every range row and the normalised gain hold at every corner and crossing that was run. At the other two crossings of `signoff/sweeps/crossings.toml` (ss_low_rc and ff_high_rc, same command) the normalised gain is 1.19 per volt at both and the largest overlap 65.1 and 62.7 %. The largest overlap misses everywhere but at ff, 125 C and 1.71 V, and the regulator bandwidth misses its aim at ss (28.8 MHz, 29.2 MHz with the former bank). Band 0 runs about 9 % slower than with the former bank (1202.4, 942.1 and 1530.0 MHz at 1.30 V at tt, ss and ff), because the lower plates add about 7 fF to vss on every load node, so at ss only band 0 reaches 800 MHz. The slow pairs of bands overlap by more than half because each slow band spans about 2 to 1 over the window while a binary bank's last step is at most 7/6 (see the note "Ring: band overlap above 50 % at the slow end of the bank"). At ff, 125 C and 1.71 V the regulator loses most of its gain (see the note "Regulator: low follower gain at ff, 125 C and 1.71 V").
 
 ## Schematic against layout
 

@@ -10,8 +10,10 @@ With its gate at vreg the NMOS half conducts only while the node is below vreg m
 
 ## Fix
 
-Each capacitor now sits between the load node (lower plate) and a plate node (upper plate), and an NMOS from the plate node to vss is the switch. Its source is on vss, so with its gate at vreg it is fully on over the whole swing. With the bit low a minimum-size pfet_01v8_lvt keeper from the load node to the plate node holds the plate at the node's DC level, so the plate follows the node inside 0 to vreg and the switch drain never goes below ground (the failure recorded in "Ring: band capacitors loaded the ring with their switches off"). Keeper and switch share the gate line.
+Each capacitor now sits between the load node (lower plate) and a plate node (upper plate), and an NMOS from the plate node to vss is the switch. Its source is on vss, so with its gate at vreg it is fully on over the whole swing. With the bit low a minimum-size pfet_01v8_lvt keeper from the load node to the plate node holds the plate at the node's DC level, so the plate follows the node inside 0 to vreg and the switch drain never goes below ground (the failure recorded in "Ring: band capacitors loaded the ring with their switches off"). Keeper and switch share the gate line. In band 0 at the top of vreg (1.542 V, tt, extracted ring alone, the band 0 deck of `signoff sim signoff/ring.toml ring --corner tt` probed at the plates) n1 swings from 0.10 to 1.49 V and its three plates stay between 0.20 and 1.47 V.
 
 With the old 3 um square units the bands came out compressed, because the old switches' own channel capacitance had added to every unit. On the schematic at tt band 7 ran at 298.7 MHz at 0.97 V against 230.4 MHz before. Units of 3 by 4.32 um (MF 1, 2 and 4 as before) gave 231.4 MHz, and every band at 0.97 and 1.30 V came within 3 % of the old schematic.
 
 The extracted ring is slower in band 0 than before (1097 against 1203 MHz alone at the top of vreg at tt, 864 against 942 MHz at ss) because the lower plates, now on the load node, add about 7 fF of metal3 to each node.
+
+The ring bench at ss_cold (`signoff sim signoff/sweeps/crossings.toml ring --corner ss_cold`) now reads a normalised gain of 1.38 per volt (band 0 at vctrl 1.110 V) where the former bank read 1.575, so that crossing no longer misses the 1.5 per volt row.
