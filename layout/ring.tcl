@@ -220,6 +220,8 @@ for {set stage 0} {$stage < 3} {incr stage} {
         set w [lindex $switch_width $bit]
         lassign [nmos_up nfet_01v8 MS$number$bit $cx $w 0.15] n_low n_high
         lassign [pmos_down pfet_01v8_lvt MT$number$bit $cx 0.42 0.35] p_low p_high
+
+        # keeper to the trunk, switch source out to the left side of its ring
         rect metal1 [expr {$cx - 0.435}] [expr {$p_high - 0.1}] [expr {$cx - 0.205}] [expr {$gap_trunk + 0.13}]
         via via1 [expr {$cx - 0.32}] $gap_trunk
         set y [expr {$n_low + $w / 2.0}]
@@ -370,7 +372,7 @@ foreach {name y} [concat $bottom_tracks $top_tracks] {
     rect metal3 -0.5 [expr {$y - 0.2}] $right_edge [expr {$y + 0.2}]
 }
 
-# ports
+# remaining ports, the logic inputs being pinned over their first inverters
 pin vreg metal1 0 -1.2 1
 pin out metal2 [expr {$buffer2 - 0.42}] [expr {$gap_trunk - 0.15}] 6
 pin vss metal1 0 [expr {$n_top + 0.8}] 7
