@@ -44,7 +44,7 @@ The level shifter is described in the note on its AC-coupled input (doc/notes). 
 | MPI0 to MPI2, MPI | pfet_01v8_lvt, W 0.42 um, L 0.35 um | first inverter on vreg, static |
 | MNI0 to MNI2, MNI | nfet_01v8, W 0.42 um, L 0.15 um | first inverter on vreg, static |
 | MPV0 to MPV2, MNV0 to MNV2 | as MPI and MNI | band gate drivers, switch only on a band change |
-| MPVE | pfet_01v8_lvt, W 4 um, L 0.35 um | raises en_vreg across 72 um of tail gate to 90 % within 2.2 ns at ss and 0.97 V |
+| MPVE | pfet_01v8_lvt, W 4 um, L 0.35 um | raises en_vreg across 72 um of tail gate at start |
 | MNVE | nfet_01v8, W 1 um, L 0.15 um | pulls en_vreg down to stop the ring |
 | MPE, MND | pfet_01v8_lvt W 0.5 um, nfet_01v8 W 0.42 um | hold n1 high and n2 low while stopped |
 | MPD | nfet_01v8, W 1 um, L 0.15 um | holds vreg down while the ring is stopped |
@@ -63,9 +63,9 @@ The level shifter is described in the note on its AC-coupled input (doc/notes). 
 
 ## Layout
 
-The ring is the one drawn block. `layout/ring.tcl` places its devices with Magic's own SKY130 generators and draws its wires, and `make layout` writes `build/layout/ring.gds`. The three stages stand in a row, each in two device rows (PMOS below, NMOS above) with its inverter, tail and series resistor, its band switches in the NMOS row and their keepers below them in the PMOS row, and its seven MIM units above the NMOS row. The lower plates of a stage are joined on metal2 under its arrays and reach the stage's load node through one metal2 riser between the bit 0 and bit 1 switches. The vreg copies of the band bits and of en run on metal3 tracks above the devices (to the switches and the tails) and again below them (to the keepers and the n1 pull-up), with enb above. The output buffer follows the third stage, and the eight gate inverters and the vreg pull-down close the row. The logic inputs band0 to band2 and en are metal2 pins on the top edge, each over its first inverter, so they reach no other gate. Every device has its own guard ring (substrate taps on vss, well taps on vreg), and vss is the only ground. The rings of the tail, resistor and switches carry the vss metal, while the stage NMOS rings stand 0.5 um from the tail rings and reach vss through the substrate alone (see the note "Ring layout: abutted guard rings"). Every port is labelled on metal in the top cell.
+The ring is the one drawn block. `layout/ring.tcl` places its devices with Magic's own SKY130 generators and draws its wires, and `make layout` writes `build/layout/ring.gds`. The three stages stand in a row, each in two device rows (PMOS below, NMOS above) with its inverter, tail and series resistor, its band switches in the NMOS row and their keepers below them in the PMOS row, and its seven MIM units above the NMOS row. The lower plates of a stage are joined on metal2 just below its arrays and reach the stage's load node through one metal2 riser between the bit 0 and bit 1 switches. The vreg copies of the band bits and of en run on metal3 tracks above the devices (to the switches and the tails) and again below them (to the keepers and the n1 pull-up), with enb above. The output buffer follows the third stage, and the eight gate inverters and the vreg pull-down close the row. The logic inputs band0 to band2 and en are metal2 pins on the top edge, each over its first inverter, so they reach no other gate. Every device has its own guard ring (substrate taps on vss, well taps on vreg), and vss is the only ground. The rings of the tail, resistor and switches carry the vss metal, while the stage NMOS rings stand 0.5 um from the tail rings and reach vss through the substrate alone (see the note "Ring layout: abutted guard rings"). Every port is labelled on metal in the top cell.
 
-The layout measures 85.7 um by 56.2 um (4815 um2) and extracts 466 fF of wiring in all, with 31.5, 31.5 and 37.0 fF on the load nodes n1, n2 and n3 (`signoff run signoff/ring.toml --only drc,lvs,pex`). About 14 fF of each comes from the plate nodes, which follow the load node while their bit is low, and about 10 fF goes to vss, 7 fF more than with the lower plates on vss. The third node is the longest because its return crosses two stages. Its configuration, `signoff/ring.toml`, holds the ring to zero errors in the kit's KLayout deck and Magic's full rules, to an LVS match with its schematic, and to `ring_range_high` on the extracted ring alone.
+The layout measures 85.7 um by 56.2 um (4815 um2) and extracts 466 fF of wiring in all, with 31.5, 31.5 and 37.0 fF on the load nodes n1, n2 and n3 (`signoff run signoff/ring.toml --only drc,lvs,pex`). About 14 fF of each is coupling to the plate nodes, which follow the load node while their bit is low, and about 10 fF goes to vss, 7 fF more than with the lower plates on vss. The third node is the longest because its return crosses two stages. Its configuration, `signoff/ring.toml`, holds the ring to zero errors in the kit's KLayout deck and Magic's full rules, to an LVS match with its schematic, and to `ring_range_high` and `band_order` on the extracted ring alone. Its two planted faults, a band switch gate left open in the drawing (`tests/faults/layout_gate.patch`) and two bank weights exchanged (`tests/faults/band_weights.patch`), must be caught by LVS and by `band_order`.
 
 ![Ring layout](ring_layout.png)
 
