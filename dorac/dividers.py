@@ -21,7 +21,8 @@ RELEASE_S = 5.25e-9
 SLOW_CLOCK_HZ = 500e6
 COUNT_CLOCK_HZ = 1e9
 SPEED_N = 9
-BYPASS = True
+# bypass left the divider rail filter's MOS capacitor 56 mV above the supply at ss, so it stays off
+BYPASS = False
 
 # top speed, as multiples of the ring's fastest frequency, tried upwards until a count fails
 SPEED_RATIOS = (1.0, 1.3)
@@ -85,7 +86,7 @@ def width_near(pairs, time, window):
 
 def pfd_deck(sim, ref_rises, fb_rises, stop, arm_switch):
     vdd = sim.corner.vdd
-    lines = ["vrail rail 0 {vdd}", "vi_pfd rail vdd_pfd 0", "vlogic logic 0 {vdd}"]
+    lines = ["vrail rail 0 {vdd}", "vi_pfd rail raw_pfd 0", "xvdivf raw_pfd vdd_pfd 0 vdivf", "vlogic logic 0 {vdd}"]
     lines += pulse_source("ref", "ref", ref_rises, PFD_PERIOD_S / 2, stop, vdd)
     lines += pulse_source("fb", "fb", fb_rises, PFD_PERIOD_S / 2, stop, vdd)
     lines += logic_input("arm", "arm", vdd, switch=arm_switch)
@@ -308,14 +309,17 @@ def divider_deck(sim, clocks, stop, step_s, schedule=None, max_step_s=None, bypa
     for n, frequency in clocks.items():
         period = 1 / frequency
         bits, odd = divider_codes(n)
-        lines.append(f"vi_div23_{n} rail vdd_div23_{n} 0")
-        lines.append(f"vi_divm_{n} rail vdd_divm_{n} 0")
+        # each pair has its own divider rail filter, with the clock driver on it as the fb tap is placed
+        lines.append(f"xvdivf_{n} rail vdiv{n} 0 vdivf")
+        lines.append(f"vi_div23_{n} vdiv{n} vdd_div23_{n} 0")
+        lines.append(f"vi_divm_{n} vdiv{n} vdd_divm_{n} 0")
         if periods is None:
             rises = np.arange(period / 2, stop, period)
-            lines += pulse_source(f"clk{n}", f"clk{n}", rises, period / 2, stop, vdd)
+            clock = pulse_source(f"clk{n}", f"clk{n}", rises, period / 2, stop, vdd)
         else:
             rises = np.cumsum(periods) - np.asarray(periods) / 2
-            lines += pulse_source(f"clk{n}", f"clk{n}", rises, np.asarray(periods) / 2, stop, vdd)
+            clock = pulse_source(f"clk{n}", f"clk{n}", rises, np.asarray(periods) / 2, stop, vdd)
+        lines += [line.replace(" logic logic ", f" vdiv{n} vdiv{n} ") for line in clock]
         lines.append(f"xs_rstb{n} rstb_in 0 0 logic logic rstb{n} sky130_fd_sc_hd__buf_2")
         if schedule:
             switches = code_switches(schedule)
@@ -337,7 +341,8 @@ def divider_deck(sim, clocks, stop, step_s, schedule=None, max_step_s=None, bypa
         lines.append(f"cw_swallow{n} swallow{n} 0 10f")
     lines.append(".option method=trap abstol=1e-10 klu" + " bypass=1" * bypass)
     lines.append(f".tran {step_s:.4e} {stop:.6e} 0 {max_step_s or step_s:.4e}")
-    saved = [f"v(clk{n}) v(fb{n}) i(vi_div23_{n}) i(vi_divm_{n})" for n in clocks]
+    saved = [f"v(clk{n}) v(fb{n}) v(vdiv{n}) i(vi_div23_{n}) i(vi_divm_{n})" for n in clocks]
+    saved.append("v(rail)")
     lines.append(f".save v(rstb{next(iter(clocks))}) " + " ".join(saved))
     return "\n".join(lines)
 
@@ -351,6 +356,8 @@ def run_dividers(sim, name, clocks, stop, step_s, power_from=None, schedule=None
         for n in clocks:
             for cell in ("div23", "divm"):
                 control.append(f"meas tran i_{cell}_{n} avg i(vi_{cell}_{n}) from={power_from:.6e} to={stop:.6e}")
+            control.append(f"meas tran vdiv_{n} avg v(vdiv{n}) from={power_from:.6e} to={stop:.6e}")
+        control.append(f"meas tran rail_level avg v(rail) from={power_from:.6e} to={stop:.6e}")
     result = sim.run(name, circuit, "\n".join(control))
     return result, read_table(sim.path(f"{name}.txt"))
 
@@ -520,6 +527,7 @@ def divider_figures(sim):
     last = DIVIDE_BY[-1]
     figures[f"div23_power_n{last}_uw"] = result[f"i_div23_{DIVIDE_BY[0]}"] * vdd * 1e6
     figures[f"divm_power_n{last}_uw"] = result[f"i_divm_{DIVIDE_BY[0]}"] * vdd * 1e6
+    figures[f"vdiv_drop_n{last}_mv"] = (result["rail_level"] - result[f"vdiv_{DIVIDE_BY[0]}"]) * 1e3
 
     # top speed against the ring's fastest
     fastest, top = ring_fastest(sim)

@@ -60,7 +60,7 @@ POINT_LIMIT = 2.5
 PROBE_S = 10e-9
 ITERATIONS_PER_POINT = 15
 
-PLL_SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias", "reg", "vclkf", "div23", "divm", "tap")
+PLL_SUPPLIES = ("cp", "lpf", "dac", "bias", "reg", "vclkf", "div")
 SECTOR_BUFFER_SUPPLIES = ("sbuf", "sbuf_vclkf")
 SECTOR_SUPPLIES = ("coilsw", "local")
 STRONG_DRIVEN = ("coil_on",)
@@ -71,7 +71,7 @@ SETTLING_SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias", "reg", "divm")
 SUPPLY_GROUPS = {
     "regulator_bias": ("reg", "bias"),
     "pump": ("cp",),
-    "pfd_dividers_tap": ("pfd", "div23", "divm", "tap"),
+    "pfd_dividers_tap": ("div",),
     "sector": ("sbuf", "sbuf_vclkf", "coilsw", "local"),
     "rest": ("lpf", "dac", "vclkf", "logic"),
 }
@@ -80,8 +80,8 @@ RIPPLED = SUPPLIES + ("logic",)
 DORAC_PORTS = ("ref arm en_bias en_reg en_ring en_ls en_cp preset dac_en "
                "code0 code1 code2 code3 code4 code5 icp0 icp1 icp2 icp3 band0 band1 band2 "
                "m0 m1 m2 odd div_rstb strong en_sbuf coil_on near ref_lost vctrl vreg fb grid "
-               "vdd_pfd vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_vclkf vdd_div23 vdd_divm "
-               "vdd_sbuf vdd_sbuf_vclkf vdd_coilsw vdd_local vdd_tap 0").split()
+               "vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_vclkf vdd_div "
+               "vdd_sbuf vdd_sbuf_vclkf vdd_coilsw vdd_local 0").split()
 SETTLING_PORTS = ("ref arm en_bias en_reg en_cp preset dac_en code0 code1 code2 code3 code4 code5 "
                   "icp0 icp1 icp2 icp3 div_rstb near ref_lost vctrl vreg fb "
                   "vdd_pfd vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_divm 0").split()

@@ -50,6 +50,7 @@ WIRE_F = 20e-15
 TRAN_OPTIONS = ".option method=trap trtol=1 rshunt=1e12"
 START_TOLERANCE_V = 0.02
 SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias")
+FILTERED = {"cp": "raw_cp", "pfd": "raw_pfd"}
 
 # kit model constants behind the filter values (res_high_po and cap_mim_m3_1)
 HEAD_OHM_SQ = 345.8312
@@ -95,8 +96,19 @@ def clock_lines(name, rises, stop, vdd):
 
 def supply_lines(vdd):
     lines = [f"vrail rail 0 {vdd}"]
-    lines += [f"vi_{name} rail vdd_{name} 0" for name in SUPPLIES]
+    lines += [f"vi_{name} rail {FILTERED.get(name, 'vdd_' + name)} 0" for name in SUPPLIES]
+
+    # the pump and the PFD sit behind their rail filters, as in the core
+    lines += ["xvcpf raw_cp vdd_cp 0 vcpf", "xvdivf raw_pfd vdd_pfd 0 vdivf"]
     return lines
+
+
+def rail_drop(sim):
+    """DC drop in V across the pump's rail filter, pump steered up at vctrl 1.05 V"""
+    vdd = sim.corner.vdd
+    control = _steer("up", vdd) + ["op", "let vcp_drop = v(rail) - v(vdd_cp)", "print vcp_drop"]
+    result = sim.run("pump_rail_drop", "\n".join(_static_pump(vdd, ICP_CODE, CURRENT_VCTRL)), "\n".join(control))
+    return result["vcp_drop"]
 
 
 def bias_lines(enable="en_bias"):
@@ -758,5 +770,6 @@ def measure(sim):
     if nominal:
         figures["droop_mv"] = 1e3 * droop(sim, middle, offsets[middle])
         figures["mismatch_pct"] = mismatch(sim)
+    figures["vcp_drop_mv"] = 1e3 * rail_drop(sim)
     figures["cpu_s"] = sim.cpu_seconds
     return figures

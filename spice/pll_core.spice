@@ -2,15 +2,21 @@
 
 .subckt pll_core ref fbtap clk arm en_bias en_reg en_ring en_ls en_cp preset dac_en
 + code0 code1 code2 code3 code4 code5 icp0 icp1 icp2 icp3 band0 band1 band2
-+ m0 m1 m2 odd div_rstb near ref_lost vctrl vreg fb
-+ vdd_pfd vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_vclkf vdd_div23 vdd_divm vss
++ m0 m1 m2 odd div_rstb near ref_lost vctrl vreg fb vdiv
++ vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_vclkf vdd_div vss
 
 * bias
 xbias en_bias ibias_cp ibias_reg ibias_ls vdd_bias vss bias
 
+* filtered rails
+* The pump's V/R reference divides its own rail, so the pump current follows vcp and not the raw
+* supply. vdiv also feeds the fb tap in the sector.
+xvcpf vdd_cp vcp vss vcpf
+xvdivf vdd_div vdiv vss vdivf
+
 * phase detector and pump
-xpfd ref fb arm up upb dn dnb near ref_lost vdd_pfd vss pfd
-xcp up upb dn dnb icp0 icp1 icp2 icp3 en_cp ibias_cp vctrl vdd_cp vss cp
+xpfd ref fb arm up upb dn dnb near ref_lost vdiv vss pfd
+xcp up upb dn dnb icp0 icp1 icp2 icp3 en_cp ibias_cp vctrl vcp vss cp
 
 * filter and its preset
 xlpf vctrl preset dacout vdd_lpf vss lpf
@@ -25,8 +31,8 @@ xvclkf vdd_vclkf vclk vss vclkf
 xls ring_out en_ls clk vreg vclk vss ls
 
 * feedback dividers
-xdiv23 fbtap swallow div_rstb div2 vdd_div23 vss div23
-xdivm div2 m0 m1 m2 odd div_rstb fb swallow vdd_divm vss divm
+xdiv23 fbtap swallow div_rstb div2 vdiv vss div23
+xdivm div2 m0 m1 m2 odd div_rstb fb swallow vdiv vss divm
 
 * estimated wire loads
 cw_up up vss 15f
