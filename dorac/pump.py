@@ -51,6 +51,8 @@ TRAN_OPTIONS = ".option method=trap trtol=1 rshunt=1e12"
 START_TOLERANCE_V = 0.02
 SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias")
 FILTERED = {"cp": "raw_cp", "pfd": "raw_pfd"}
+DAC_LADDER = (("xdac.vtop", "xdac.vbot", "dacout") + tuple(f"xdac.{name}{k}" for name in "dh" for k in range(7))
+              + tuple(f"xdac.n{k}" for k in range(5)))
 
 # kit model constants behind the filter values (res_high_po and cap_mim_m3_1)
 HEAD_OHM_SQ = 345.8312
@@ -100,6 +102,11 @@ def supply_lines(vdd):
 
     # the pump and the PFD sit behind their rail filters, as in the core
     lines += ["xvcpf raw_cp vdd_cp 0 vcpf", "xvdivf raw_pfd vdd_pfd 0 vdivf"]
+
+    # The disabled dac leaves its ladder floating, and at ff the operating point was found only by
+    # source stepping, which failed with the filters in place and left vctrl off its initial condition.
+    # Starting the ladder at 0 V lets gmin stepping converge. A deck without the dac ignores the nodeset.
+    lines.append(".nodeset " + " ".join(f"v({node})=0" for node in DAC_LADDER))
     return lines
 
 

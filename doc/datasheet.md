@@ -64,12 +64,14 @@ The analog top is the subcircuit `dorac` in `spice/dorac.spice`. Every control i
 | vctrl | analog | filter node, for observation only |
 | vreg | analog | regulated ring supply, for observation only |
 | grid | out | clock grid |
-| vdd_pfd, vdd_cp, vdd_lpf, vdd_dac, vdd_bias, vdd_reg, vdd_vclkf, vdd_div23, vdd_divm | supply | 1.8 V supplies of the PLL core's cells |
+| vdd_cp | supply | pump, through its rail filter `vcpf` |
+| vdd_div | supply | PFD, dividers and fb tap, through their rail filter `vdivf` |
+| vdd_lpf, vdd_dac, vdd_bias, vdd_reg, vdd_vclkf | supply | 1.8 V supplies of the other PLL core cells |
 | vdd_sbuf, vdd_sbuf_vclkf | supply | sector buffer and its pre-driver filter |
-| vdd_coilsw, vdd_local, vdd_tap | supply | coil switch keepers and damping gates, local buffers, fb tap |
+| vdd_coilsw, vdd_local | supply | coil switch keepers and damping gates, local buffers |
 | vss | ground | common ground |
 
-Each cell has its own supply pin so that its current can be metered. In the product every supply pin is tied to the 1.8 V rail.
+Each cell, or each filtered rail, has its own supply pin so that its current can be metered. In the product every supply pin is tied to the 1.8 V rail.
 
 The control logic (`rtl/dorac_ctrl.sv`) has the ports below in addition to the outputs that drive the `dorac` pins of the same names (its 6-bit `code`, 4-bit `icp`, 3-bit `band` and 3-bit `m` buses drive the numbered pins).
 

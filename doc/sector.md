@@ -16,7 +16,7 @@ The sector drives a 10 pF clock grid (kit MIM capacitors and four kit clkinv_4 l
 | vdd_vclkf | supply | pre-driver filter |
 | vdd_coilsw | supply | midrail keepers and the damping gates |
 | vdd_local | supply | local buffers |
-| vdd_tap | supply | fb tap |
+| vdd_tap | supply | fb tap, tied to the core's filtered divider rail `vdiv` in `dorac` |
 | vss | ground | |
 
 ## Modes
