@@ -4,7 +4,7 @@ SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all setup netlist layout venv test signoff loop loop-whole logic-params logic logic-timing flow modes-sector modes-loop crossings crossing-runs clean
+.PHONY: all setup netlist layout venv test signoff loop loop-whole logic-params logic logic-timing flow modes-sector modes-loop crossings crossing-runs ripple-split clean
 
 all: netlist
 
@@ -162,6 +162,15 @@ build/crossings/%.log:
 		signoff sim signoff/sweeps/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
 			--out build/crossings/$$run > $@.partial 2>&1; \
 		echo "exit status $$?" >> $@.partial; mv $@.partial $@; tail -n 1 $@
+
+# the loop's ripple run at ss with each supply group rippled alone, two ngspice runs at a time
+ripple-split: venv netlist layout
+	@rm -rf build/split
+	@status=0; signoff sim signoff/sweeps/split.toml ripple_split --corner ss -j 1 --out build/split \
+		> build/split.log 2>&1 || status=$$?; \
+	tail -n 20 build/split.log; \
+	$(PYTHON) -m dorac.ripple_split build/split/spec/ripple_split/ss/command.log ss doc/ripple_split.md; \
+	exit $$status
 
 clean:
 	rm -rf build

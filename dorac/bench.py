@@ -15,6 +15,7 @@ BENCHES = {
     "sector_resonance": "dorac.sector_resonance",
     "sector_mode_change": "dorac.mode_change",
     "modes_loop": "dorac.modes_loop",
+    "ripple_split": "dorac.ripple_split",
 }
 
 

@@ -252,3 +252,28 @@ def ripple_jitter(t, v, rail, start, stop):
     slope = np.sum(cycle * elapsed) / np.sum(cycle**2)
     residual = elapsed - np.mean(elapsed) - slope * cycle
     return float(np.ptp(residual))
+
+
+def time_error_difference(edges, control_edges):
+    """peak-to-peak in s of edges minus control_edges, edge by edge, least-squares line removed; every
+    control edge is paired with the nearest of edges, which must lie within a quarter of the control's
+    mean period"""
+    control = _edges("control_edges", control_edges, 3)
+    edges = _edges("edges", edges, 1)
+    period = (control[-1] - control[0]) / (len(control) - 1)
+
+    after = np.searchsorted(edges, control)
+    later = edges[np.minimum(after, len(edges) - 1)]
+    earlier = edges[np.maximum(after - 1, 0)]
+    paired = np.where(np.abs(later - control) <= np.abs(earlier - control), later, earlier)
+    difference = paired - control
+    far = np.flatnonzero(np.abs(difference) > period / 4)
+    if len(far):
+        raise ValueError(f"control edges {far.tolist()} have no edge within a quarter period")
+    if len(np.unique(paired)) != len(paired):
+        raise ValueError("two control edges are paired with the same edge")
+
+    cycle = np.arange(len(control)) - (len(control) - 1) / 2
+    slope = np.sum(cycle * difference) / np.sum(cycle**2)
+    residual = difference - np.mean(difference) - slope * cycle
+    return float(np.ptp(residual))

@@ -14,6 +14,7 @@ from dorac.measure import (
     ripple_jitter,
     settled_error,
     spur_dbc,
+    time_error_difference,
 )
 
 F_CLOCK = 587e6
@@ -511,3 +512,46 @@ def test_garbled_edges_raise():
             phase_errors(bad_ref, bad_fb)
         with pytest.raises(ValueError):
             settled_error(bad_ref, bad_fb, 3)
+
+
+def split_edges(count=80, f_grid=800e6, drift=0.0):
+    index = np.arange(count)
+    return 2e-9 + index / f_grid + drift * index
+
+
+@pytest.mark.parametrize("amplitude", [1e-12, 3e-12])
+def test_time_error_difference_known(amplitude):
+    control = split_edges(drift=0.4e-12)
+    square = np.sign(np.cos(2 * np.pi * 80e6 / 800e6 * (np.arange(80) - 39.5)))
+    edges = control + 7e-12 + amplitude * square
+    assert time_error_difference(edges, control) == pytest.approx(2 * amplitude, abs=0.05e-12)
+
+
+def test_time_error_difference_is_the_run_minus_the_control():
+    control = split_edges() + 4e-12 * np.sign(np.sin(np.arange(80)))
+    assert time_error_difference(control, control) == pytest.approx(0.0, abs=1e-18)
+    edges = split_edges(drift=0.2e-12)
+    edges[40] += 5e-12
+    assert time_error_difference(edges, split_edges()) == pytest.approx(5e-12, abs=0.2e-12)
+
+
+def test_time_error_difference_pairs_the_nearest_edges():
+    control = split_edges()
+    edges = np.concatenate((control[:1] - 1 / 800e6, control + 2e-12 * (np.arange(80) == 10)))
+    assert time_error_difference(edges, control) == pytest.approx(2e-12, abs=0.1e-12)
+
+
+def test_time_error_difference_refuses():
+    control = split_edges()
+    for edges, reference in [
+        (np.delete(control, 20), control),
+        (control + 0.4e-9, control),
+        (control[::-1], control),
+        (control, control[:2]),
+        (None, control),
+        (control, []),
+        (control[:1], control),
+        (np.append(control[:-1], np.nan), control),
+    ]:
+        with pytest.raises(ValueError):
+            time_error_difference(edges, reference)
