@@ -78,6 +78,46 @@ The table gives the bench's own runs (`signoff sim signoff/dorac.toml loop --cor
 
 The ripple run now starts settled: the phase error was 0.4 ps at tt and 0.1 ps at ss at the first reference edge, while the PFD was still held clear, and 2.3 ps and 2.0 ps at its first comparison one reference period later, just before the ripple. `dj_pp_ps` is therefore the ripple's own effect, and it is still above 10 ps at every corner. At ss the transistors correct the step faster than the model and settle about 100 ps late, which the model does not predict.
 
+## Filtered pump and divider rails
+
+The pump and the feedback path each run from an RC-filtered rail of their own. Both filters are leaf cells built like `vclkf`, a res_high_po resistor at the characterised width of 5.73 µm into nfet_01v8 gate capacitance (W=10, L=2), and both sit in `pll_core`. `vcpf` feeds the pump alone, so the pump's V/R reference, which divides the pump's own rail, and its current sources follow `vcp` and not the raw supply. `vdivf` feeds the PFD, div23 and divm, and its output `vdiv` is routed to the sector's fb tap in `dorac`. The raw pins are `vdd_cp` and `vdd_div`, which replace `vdd_pfd`, `vdd_div23`, `vdd_divm` and `vdd_tap`.
+
+| Cell | Supply pin | Rail | R | C | Time constant at tt | Drop in the lead at ss |
+|---|---|---|---|---|---|---|
+| `vcpf` | `vdd_cp` | `vcp` | 67 Ω (3 units, L=2.25 µm) | 1.5 nF (9400 units) | 100 ns | 18.9 mV |
+| `vdivf` | `vdd_div` | `vdiv` | 120 Ω (3 units, L=5.07 µm) | 0.4 nF (2500 units) | 48 ns | 13.5 mV |
+
+The drops are the means over the lead's last reference period in the split run below (`make ripple-split`, extracted ring, the other blocks schematic). The filters are needed because the 80 MHz ripple repeats every five reference cycles, so each PFD comparison samples the pump and the dividers at another ripple phase. A pump current that follows its rail, or a divider delay that follows its rail, then turns the ripple into a false phase error at every comparison, and the vctrl step that follows moves vreg and the ring for a whole reference period. At 80 MHz the two filters attenuate the ripple about 50 and 24 times at tt. The bias cell stays on `vdd_bias`. Its `ibias_cp` only biases the pump's amplifier and cascodes and sets no part of the pump current.
+
+The resistors are sized on the loads' headroom. At 100 Ω the pump's up current at vctrl 1.30 V fell by 1.2 % at ss, so the pump filter has 67 Ω and more capacitance (`rail-filter-pump-headroom.md`). The pump and dividers benches place the same filters in front of the cells they drive, with each divider pair and its clock driver on a filter of its own, as the fb tap is placed.
+
+| Bench at ss (schematic) | Figure | Before the filters | With the filters |
+|---|---|---|---|
+| pump | `spur_dbc` (dBc) | -51.58 | -51.54 |
+| pump | `static_offset_ps` | -13.0 | -11.9 |
+| pump | `mismatch_pct` over 0.80 to 1.30 V | 0.76 | 1.16 |
+| pump | `vcp_drop_mv`, pump steered up at vctrl 1.05 V | none | 12.3 |
+| dividers | `divider_speed_margin` (MHz) | 267.4 | 267.4 |
+| dividers | `vdiv_drop_n16_mv`, one pair at 1 GHz | none | 19.7 |
+
+The pump figures come from `signoff sim signoff/dorac.toml pump --corner ss --samples 0` and the dividers' from `signoff sim signoff/dorac.toml dividers --corner ss --samples 0`. Every divider count stays exact. The settling run's deck (`spice/pll_settling.spice`) still feeds the PFD and pump from their pins directly, which leaves its pump current about 1 % higher than in the core.
+
+With the filters in place the loop bench at ss (`signoff sim signoff/dorac.toml loop --corner ss`, 1425 s of CPU) reads `dj_pp_ps` 20.44 ps, against 35.65 ps in the clean-clone run on eed4fbc, and the largest PFD phase error under the ripple fell from 68.2 ps to 9.5 ps. `ripple_free_drift_ps` is 1.07 ps, `power_mw` 2.392 mW and `lock_error_ps` 80.29 ps. The row `deterministic_jitter` is therefore still missed at ss.
+
+## Ripple split by supply group
+
+`make ripple-split` runs the bench `ripple_split` of `signoff/sweeps/split.toml` (`dorac/ripple_split.py`) at ss and writes `doc/ripple_split.md`. It measures the blocks, chooses the presets, fits the ring and runs the lead once, with the loop bench's own functions, and then makes seven ripple runs from that restart, two at a time: one for each supply group of `SUPPLY_GROUPS` rippled alone, one with every supply rippled and a control with none. A group's share is its grid time error minus the control's, edge by edge over the judged window, with the least-squares mean period removed. The grid is read at half of the sector buffer's own supply in each run.
+
+| Group | Share at ss (ps) | Budget (ps) |
+|---|---|---|
+| regulator and bias | 1.04 | 1.5 |
+| pump | 0.33 | 1 |
+| PFD, dividers and tap | 0.67 | 1 |
+| sector buffer, coil switches and local buffers | 7.03 | 5.5 |
+| filter, DAC, level shifter rail and logic | 2.96 | 1 (held in hand) |
+
+The figures come from `DORAC_SPLIT_WORKERS=1 signoff sim signoff/sweeps/split.toml ripple_split --corner ss -j 1 --out build/split` (extracted ring, the other blocks schematic, 3822 s of CPU), the same bench as `make ripple-split` run one ripple run at a time. The pump and the feedback path are now within their budgets. Every supply rippled gives 9.78 ps against the control, while the control alone reads `dj_pp_ps` 22.48 ps and the run with every supply rippled 20.84 ps. Most of the loop bench's figure at ss is therefore the loop's own motion through the window and the half-rail threshold, not the ripple (`ripple-split-control.md`). The sector's share and that of the last group, which holds the code and enable buffers on the rippled rail, are over their budgets.
+
 ## Both modes over N
 
 The bench `modes_loop` of `signoff/sweeps/modes.toml` (`dorac/modes_loop.py`) runs the lock start, the lead and the ripple run above at any N from 8 to 16. Below N = 12 the coil switches are open and the strong leg is on, as the logic sets them in lock. N is given as `--at n=12`, and several N joined by a plus sign (`--at n=8+9`) share the run's block measurements. Each N gets its own calibrated codes, ring fit, 27 C solution, lead and ripple run, and the step and settling runs are left out. With no step run to give the reference inverter's delay, the probe before the ripple run carries one reference edge of its own, with the PFD still held clear, and the delay is read there. Where a 50 ps source edge spans a fractional number of time steps, a run that stops with its time step too small is repeated with edges of whole steps (`loop-modes-edge-time-step.md`). The lead also gives the PLL current (`pll_current_ma`, the same cells as `power_mw`) and the sector buffer's current (`sector_buffer_current_ma`, `sbuf` and its `vclkf`). `make -j 4 modes-loop` makes every run with the pump bench's nominal runs and writes `doc/modes_loop.md`. With the functions taking N, the loop bench at tt still reads the sign-off run's figures (`lock_error_ps` 29.59 ps, `model_error_pct` 10.30 %, `dj_pp_ps` 13.74 ps and `power_mw` 2.326 mW, `signoff sim signoff/dorac.toml loop --corner tt`, 1274 s of CPU). The sweep's rows are generated into `signoff/sweeps/modes_loop_rows.toml` by `python -m dorac.modes_report rows signoff/sweeps/modes_loop_rows.toml`.
