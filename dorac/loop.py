@@ -5,10 +5,10 @@ from dataclasses import replace
 
 import numpy as np
 
-from dorac import characterise, model, ring
-from dorac.measure import (crossings, indexed_errors, largest_difference, mean_power, phase_errors,
-                           ripple_jitter, settled_error)
-from dorac.spice import SimulationError, read_operating_point, read_table
+from dorac import characterise, dividers, model, pump, ring
+from dorac.measure import (crossings, filtered_rail, indexed_errors, largest_difference, launch_delays, level_drift,
+                           mean_power, period_means, phase_errors, ripple_jitter, settled_error)
+from dorac.spice import KIT_CELL, SPICE_DIR, SimulationError, read_operating_point, read_table
 
 N = 16
 F_REF_HZ = 50e6
@@ -88,6 +88,9 @@ SETTLING_PORTS = ("ref arm en_bias en_reg en_cp preset dac_en code0 code1 code2 
 INCLUDES = ("pll_core.spice", "sector.spice", "dorac.spice")
 SETTLING_INCLUDES = ("pll_settling.spice",)
 FILTER_NODE = "xdut.xcore.xlpf.nc1"
+DIVIDER_PATHS = {"div23": "xdut.xcore.xdiv23", "divm": "xdut.xcore.xdivm"}
+DIVIDER_LOAD_PERIODS = 2
+DEVICE_PREFIX = "sky130_fd_pr__"
 
 
 def bits(value, width):
@@ -339,8 +342,8 @@ def settling(sim, presets, fit, latency_s):
 # transistor runs started in lock
 
 def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, arm_at_s=None, ripple_at_s=None,
-              initial=None, save_from_s=0.0, n=N, edge_s=EDGE_S, rippled_supplies=RIPPLED):
-    """the whole deck in lock; stage is operating (the 27 C solution), lead (the ring's start from it) or
+              initial=None, save_from_s=0.0, n=N, edge_s=EDGE_S, rippled_supplies=RIPPLED, loads=None):
+    """the whole deck in lock; stage is operating (the start's solution), lead (the ring's start from it) or
     restart (from the lead's last point); the supplies not in rippled_supplies stay on a clean rail"""
     vdd = sim.corner.vdd
     levels = code_levels(presets, n)
@@ -381,6 +384,10 @@ def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, a
     if stage == "operating":
         # vctrl is held at its locked level for the solution only; the transient starts with the filter floating
         lines.append(f"vhold vctrl 0 {initial['vctrl']:.6f}")
+
+        # the held dividers draw their running mean current, so that a filtered rail starts at its level
+        for node, current in (loads or {}).items():
+            lines.append(f"iload_{node.replace('.', '_')} {node} 0 {current:.6e}")
         return "\n".join(lines)
     for node, volts in initial.items():
         if not node.startswith("i("):
@@ -441,16 +448,152 @@ def snapshot(values):
     return state
 
 
+def subcircuits(texts):
+    """{name: (ports, [(instance, nodes, cell)])} of every .subckt in texts, continuation lines joined"""
+    cells = {}
+    stack = []
+    for text in texts:
+        for line in re.sub(r"\n\+", " ", text).splitlines():
+            words = line.split()
+            if not words:
+                continue
+            head = words[0].lower()
+            if head == ".subckt":
+                ports = [w.lower() for w in words[2:] if "=" not in w and w.lower() != "params:"]
+                stack.append(words[1].lower())
+                cells.setdefault(stack[-1], (ports, []))
+            elif head == ".ends":
+                if stack:
+                    stack.pop()
+            elif head.startswith("x") and stack:
+                cells[stack[-1]][1].append(instance_nodes(words))
+    return cells
+
+
+def instance_nodes(words):
+    """(instance, nodes, cell) of a subcircuit call; the parameters from the first one with = are dropped"""
+    names = []
+    for word in words[1:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        names.append(word.lower())
+    if not names:
+        raise SimulationError(f"instance {words[0]} names no cell")
+    return words[0].lower(), names[:-1], names[-1]
+
+
+def placed(circuit, texts):
+    """(path, nodes, cell, pins) of every subcircuit instance in the deck, nodes by hierarchical name"""
+    cells = subcircuits(texts)
+    top = [instance_nodes(line.split()) for line in circuit.splitlines() if line[:1].lower() == "x"]
+    found = []
+
+    def walk(instances, prefix, mapping):
+        for name, nodes, cell in instances:
+            mapped = [mapping.get(node, node if node == "0" else prefix + node) for node in nodes]
+            if cell.startswith(DEVICE_PREFIX):
+                continue
+            if cell not in cells:
+                raise SimulationError(f"no subcircuit {cell} for instance {prefix}{name}")
+            pins, inside = cells[cell]
+            if len(pins) != len(mapped):
+                raise SimulationError(f"{prefix}{name}: {len(mapped)} nodes for the {len(pins)} pins of {cell}")
+            found.append((prefix + name, mapped, cell, pins))
+            if not KIT_CELL.fullmatch(cell):
+                walk(inside, f"{prefix}{name}.", dict(zip(pins, mapped)))
+
+    walk(top, "", {})
+    return found
+
+
+def kit_outputs(circuit, texts):
+    """{output node: supply node} of every kit cell in the deck; the kit puts the outputs after VPWR"""
+    found = {}
+    for _, nodes, cell, pins in placed(circuit, texts):
+        if KIT_CELL.fullmatch(cell):
+            power = pins.index("vpwr")
+            for output in nodes[power + 1:]:
+                found[output] = nodes[power]
+    return found
+
+
+def supply_pins(circuit, texts, paths):
+    """{instance path: the node on its vdd pin}"""
+    found = {path: nodes[pins.index("vdd")] for path, nodes, _, pins in placed(circuit, texts)
+             if path in paths and "vdd" in pins}
+    missing = set(paths) - set(found)
+    if missing:
+        raise SimulationError(f"no vdd pin found on {', '.join(sorted(missing))}")
+    return found
+
+
+def logic_seeds(circuit, texts, solution):
+    """every kit cell output at its logic level, the level read from the 27 C solution"""
+    seeds = {}
+    for output, supply in kit_outputs(circuit, texts).items():
+        if output not in solution or supply not in solution:
+            raise SimulationError(f"kit output {output} or its supply {supply} is missing from the 27 C solution")
+        high = solution[supply]
+        level = solution[output] / high if high > 0 else -1
+        if not (level < 0.1 or level > 0.9):
+            raise SimulationError(f"kit output {output} sits at {solution[output]:.3f} V in the 27 C solution, "
+                                  "not at a logic level")
+        seeds[output] = high if level > 0.5 else 0.0
+    return seeds
+
+
+def divider_load(sim, n=N):
+    """mean currents of div23 and divm from their supplies, clocked at n times the reference"""
+    clock_hz = n * F_REF_HZ
+    stop = dividers.RELEASE_S + DIVIDER_LOAD_PERIODS * n / clock_hz
+    start = stop - n / clock_hz
+    result, _ = dividers.run_dividers(sim, "loop_divider_load", {n: clock_hz}, stop, grid_step(n), power_from=start)
+    currents = {"div23": result[f"i_div23_{n}"], "divm": result[f"i_divm_{n}"]}
+    for name, current in currents.items():
+        if not 0 < current < 1e-2:
+            raise SimulationError(f"the {name} supply draws {current:.3e} A at {clock_hz / 1e6:.0f} MHz")
+    return currents
+
+
 def locked_start(sim, presets, fit, n=N):
-    """the 27 C solution with vctrl held at its locked level, the filter released and the ring stopped, and
-    vreg set to the ring fit's locked level"""
-    circuit = lock_deck(sim, presets, "operating", initial={"vctrl": fit["vctrl_lock"]}, n=n)
-    control = "option temp=27\nop\nset filetype=ascii\nwrite lock_start.raw all"
-    sim.run("lock_start", circuit, control, includes=INCLUDES)
-    nodes = read_operating_point(sim.path("lock_start.raw"))
+    """the deck solved at the corner with vctrl held at its locked level, the filter released, the ring stopped
+    and the dividers held, then vreg set to the ring fit's locked level
+
+    The 27 C solution seeds the corner's own through .nodeset, and every kit cell output is seeded at its
+    logic level. At ff and -40 C the corner's operating point fails Newton iteration, gmin and source stepping
+    from the 27 C seed alone. A start left at 27 C holds the pump's bias loop at its 27 C levels well past
+    the lead, so no fall-back is taken: a corner without a solution fails the run.
+    """
+    held = {"vctrl": fit["vctrl_lock"]}
+    plain = lock_deck(sim, presets, "operating", initial=held, n=n)
+    texts = [sim.netlist.read_text()] + [(SPICE_DIR / name).read_text() for name in INCLUDES]
+    kit = sim.kit_cells("lock_start", [plain] + texts)
+    texts += [kit.read_text()] if kit else []
+    currents = divider_load(sim, n)
+    pins = supply_pins(plain, texts, [DIVIDER_PATHS[name] for name in currents])
+    loads = {pins[DIVIDER_PATHS[name]]: current for name, current in currents.items()}
+
+    circuit = lock_deck(sim, presets, "operating", initial=held, n=n, loads=loads)
+    control = "option temp=27\nop\nset filetype=ascii\nwrite lock_guess.raw all"
+    sim.run("lock_guess", circuit, control, includes=INCLUDES)
+    guess = read_operating_point(sim.path("lock_guess.raw"))
+
+    seeds = {**guess, **logic_seeds(circuit, texts, guess)}
+    seeded = circuit + "\n" + "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in seeds.items())
+    path = sim.path("lock_start.raw")
+    if path.exists():
+        path.unlink()
+    result = sim.run("lock_start", seeded, "op\nset filetype=ascii\nwrite lock_start.raw all", includes=INCLUDES)
+    if not path.exists():
+        raise SimulationError(f"no operating point of the lock deck at {sim.corner.name}")
+    print(f"lock_start_cpu_s = {result.cpu_seconds:.1f}")
+    nodes = read_operating_point(path)
     for node in ("vctrl", "vreg", FILTER_NODE):
         if node not in nodes:
-            raise SimulationError(f"node {node} missing from the 27 C solution")
+            raise SimulationError(f"node {node} missing from the corner's solution")
+    print(f"lock_start_vreg_idle_v = {nodes['vreg']:.6g}")
+    for name, current in currents.items():
+        print(f"lock_start_{name}_load_ua = {current * 1e6:.4g}")
 
     # with the ring stopped nothing pulls vreg down to its loaded level, and at ff the ring alone took
     # longer than the lead to do it
@@ -494,6 +637,25 @@ def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref
 
 EDGE_NODES = ("v(ref)", "v(fb)", "v(vreg)", "v(vctrl)", "v(rail)", "v(xdut.xcore.ring_out)", "v(xdut.fbtap)")
 
+# filtered rails and the supplies that feed them; each is set to its settled level for the restarts, and its
+# drift before a step or a ripple is printed
+FILTERED_RAILS = {"xdut.xcore.vclk": "vclkf", "xdut.xsector.vclk": "sbuf_vclkf"}
+SETTLED_NODES = tuple(f"v({node})" for node in FILTERED_RAILS) + ("i(vi_cp)",)
+RAIL_SETTLED_MV = 0.01
+
+# ring to fb, stage by stage: the node, the edge that travels on and the node whose half sets the threshold;
+# the sector buffer inverts, so a rising fb edge starts from a falling ring edge
+LATENCY_STAGES = (
+    ("ring", "xdut.xcore.ring_out", "fall", "vreg"),
+    ("level_shifter", "xdut.clk", "fall", "xdut.xcore.vclk"),
+    ("grid", "grid", "rise", "rail"),
+    ("tap", "xdut.fbtap", "rise", None),
+    ("fb", "fb", "rise", None),
+)
+LATENCY_NODES = tuple(dict.fromkeys(f"v({node})" for stage in LATENCY_STAGES for node in (stage[1], stage[3]) if node))
+SETTLED_WINDOW_S = 8e-9
+SETTLED_MARGIN_S = 0.2e-9
+
 
 def last_before(edges, times):
     index = np.searchsorted(edges, times) - 1
@@ -502,15 +664,68 @@ def last_before(edges, times):
     return edges[index]
 
 
+def stage_edges(sim, waves):
+    """the edges of every latency stage, each at half its own supply"""
+    edges = []
+    for _, node, edge, supply in LATENCY_STAGES:
+        threshold = waves[f"v({supply})"] / 2 if supply else sim.corner.vdd / 2
+        edges.append(crossings(waves["time"], waves[f"v({node})"], threshold, edge))
+    return edges
+
+
+def pump_supply_current(sim, code, vctrl):
+    """the pump's own supply current at a code and a forced vctrl, idle with up and dn low, from the pump
+    bench's cells and supplies"""
+    vdd = sim.corner.vdd
+    levels = {"en_bias": 1, "en_cp": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    levels.update({f"icp{k}": bit for k, bit in enumerate(pump.bits(code, 4))})
+    lines = pump.supply_lines(vdd) + pump.logic_lines(vdd, levels) + pump.bias_lines()
+    lines += [pump.pump_line(), f"vforce vctrl 0 {vctrl:.6f}"]
+    result = sim.run("loop_pump_supply", "\n".join(lines), "op\nlet i_cp = i(vi_cp)\nprint i_cp")
+    current = result["i_cp"]
+    if not 0 < current < 1e-2:
+        raise SimulationError(f"the pump draws {current:.3e} A from its supply at code {code}")
+    return current
+
+
+def settled_figures(sim, presets, waves, start, stop, name):
+    """the pump's supply current against its own at the same code and vctrl, and the drift of vreg and of
+    every filtered rail a reference cycle, over the whole grid periods between start and stop"""
+    t = waves["time"]
+    ring_edges = crossings(t, waves["v(xdut.xcore.ring_out)"], waves["v(vreg)"] / 2)
+    ring_edges = ring_edges[(ring_edges >= start) & (ring_edges <= stop)]
+    if len(ring_edges) < 4:
+        raise SimulationError(f"{name}: {len(ring_edges)} ring edges in the settling window")
+    vctrl = float(np.mean(period_means(t, waves["v(vctrl)"], ring_edges[[0, -1]])))
+    drawn = float(period_means(t, waves["i(vi_cp)"], ring_edges[[0, -1]])[0])
+    own = pump_supply_current(sim, presets["icp_code"], vctrl)
+    figures = {
+        f"{name}_pump_supply_ua": drawn * 1e6,
+        f"{name}_pump_bench_supply_ua": own * 1e6,
+        f"{name}_pump_supply_error_pct": 100 * (drawn / own - 1),
+        f"{name}_vreg_drift_mv": level_drift(t, waves["v(vreg)"], ring_edges, T_REF_S) * 1e3,
+    }
+    for node in FILTERED_RAILS:
+        label = node.replace("xdut.", "").replace(".", "_")
+        figures[f"{name}_{label}_drift_mv"] = level_drift(t, waves[f"v({node})"], ring_edges, T_REF_S) * 1e3
+    drifts = ", ".join(f"{key[len(name) + 1:-9]} {value:.4f} mV" for key, value in figures.items()
+                       if key.endswith("_drift_mv"))
+    print(f"{name} settling, {start * 1e9:.1f} to {stop * 1e9:.1f} ns: pump supply {drawn * 1e6:.2f} uA against "
+          f"{own * 1e6:.2f} uA on the pump bench at vctrl {vctrl:.4f} V; drift a reference cycle {drifts}")
+    return figures
+
+
 def lead(sim, presets, initial, fit, n=N):
-    """the ring started from the 27 C solution and run into lock with the PFD held clear; its last point,
-    the next fb edge after it, the grid frequency and the latency"""
+    """the ring started from the lock start and run into lock with the PFD held clear; its last point, the
+    next fb edge after it, the grid frequency and the latency"""
     vdd = sim.corner.vdd
     save_from = LEAD_S - T_REF_S - RESTART_S - 1e-9
-    saved = EDGE_NODES + tuple(f"i(vi_{name})" for name in SUPPLIES)
+    saved = tuple(dict.fromkeys(EDGE_NODES + LATENCY_NODES + SETTLED_NODES
+                                + tuple(f"i(vi_{name})" for name in SUPPLIES + tuple(FILTERED_RAILS.values()))))
     waves = run_lock(sim, "lock_lead", presets, "lead", initial, LEAD_S, LEAD_STEPS, saved, save_from_s=save_from,
                      n=n)
     t = waves["time"]
+    settled = settled_figures(sim, presets, waves, LEAD_S - T_REF_S, LEAD_S, "lead")
 
     # power over the last reference cycle, in lock with the PFD held clear
     keep = t >= LEAD_S - T_REF_S
@@ -523,14 +738,12 @@ def lead(sim, presets, initial, fit, n=N):
 
     fb = crossings(t, waves["v(fb)"], vdd / 2)
     ring_edges = crossings(t, waves["v(xdut.xcore.ring_out)"], waves["v(vreg)"] / 2)
-    tap = crossings(t, waves["v(xdut.fbtap)"], vdd / 2)
     if len(fb) == 0 or len(ring_edges) < 4:
         raise SimulationError("no fb edge or too few ring edges in the lead's last reference period")
     grid_hz = float((len(ring_edges) - 1) / (ring_edges[-1] - ring_edges[0]))
 
-    # the divider and the tap each launch their edge within one grid period of the edge before
-    launch_tap = last_before(tap, fb[-1:])[0]
-    launch_ring = last_before(ring_edges, np.array([launch_tap]))[0]
+    # the ring-to-tap chain is longer than a grid period, so each stage is launched by the one before
+    delays = dict(zip((stage[0] for stage in LATENCY_STAGES[1:]), launch_delays(stage_edges(sim, waves))))
 
     # The restart begins RESTART_S before the last fb edge that leaves room for it, and the reference comes
     # one fb period later. The uic start leaves the device body nodes at 0 V, which disturbs vreg for
@@ -548,18 +761,38 @@ def lead(sim, presets, initial, fit, n=N):
     correction = (n * F_REF_HZ - grid_hz) / gain
     for node in ("vctrl", FILTER_NODE, "vreg"):
         state[node] += correction
+
+    # A filtered rail settles with a time constant of about 100 ns, well past the lead, and the sector
+    # buffer's vclk still lay some 35 mV above its level at the lead's end. Each rail is set to the level
+    # where its resistor carries the load's mean current.
+    saved_edges = ring_edges[ring_edges > t[0] + 1e-9]
+    for node, supply in FILTERED_RAILS.items():
+        label = node.replace("xdut.", "").replace(".", "_")
+        if abs(settled[f"lead_{label}_drift_mv"]) < RAIL_SETTLED_MV:
+            continue
+        try:
+            level, load, capacitance, resistance = filtered_rail(t, waves[f"v({node})"], waves[f"i(vi_{supply})"],
+                                                                 waves["v(rail)"], saved_edges)
+        except ValueError as error:
+            raise SimulationError(f"{node}: {error}") from None
+        print(f"{node}: load {load * 1e3:.4f} mA, {capacitance * 1e9:.3f} nF, {resistance:.2f} ohm, "
+              f"set from {state[node]:.5f} V to {level:.5f} V")
+        settled[f"lead_{label}_correction_mv"] = (level - state[node]) * 1e3
+        state[node] = level
     return state, {
         "gain_hz_per_v": gain,
         "next_fb_s": float(usable[-1] - values["time"] + n / grid_hz),
         "grid_hz": grid_hz,
         "vctrl_correction_v": correction,
-        "latency_s": float(fb[-1] - launch_ring),
+        "latency_s": float(sum(delays.values())),
+        "stage_delays_s": delays,
+        "settled": settled,
         "power_mw": power(PLL_SUPPLIES) * 1e3,
         "power_with_sector_buffer_mw": power(PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES) * 1e3,
         "pll_current_ma": current(PLL_SUPPLIES) * 1e3,
         "sector_buffer_current_ma": current(SECTOR_BUFFER_SUPPLIES) * 1e3,
-        "tap_to_fb_s": float(fb[-1] - launch_tap),
-        "ring_to_tap_s": float(launch_tap - launch_ring),
+        "tap_to_fb_s": delays["fb"],
+        "ring_to_tap_s": float(sum(delays.values()) - delays["fb"]),
     }
 
 
@@ -584,10 +817,14 @@ def stepped(sim, presets, p, state, locked):
     vdd = sim.corner.vdd
     first_ref = locked["next_fb_s"] + STEP_S
     stop = first_ref + (STEP_CYCLES - 0.5) * T_REF_S
-    waves = run_lock(sim, "lock_step", presets, "restart", state, stop, LOCK_STEPS, EDGE_NODES,
+    waves = run_lock(sim, "lock_step", presets, "restart", state, stop, LOCK_STEPS, EDGE_NODES + SETTLED_NODES,
                      first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2)
     t = waves["time"]
     ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
+    if len(ref_edges) == 0:
+        raise SimulationError("no reference edge in the step run")
+    settled = settled_figures(sim, presets, waves, ref_edges[0] - SETTLED_WINDOW_S, ref_edges[0] - SETTLED_MARGIN_S,
+                              "step")
     fb_edges = crossings(t, waves["v(fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > locked["next_fb_s"] - T_REF_S / 2]
     if len(ref_edges) != STEP_CYCLES:
@@ -616,6 +853,7 @@ def stepped(sim, presets, p, state, locked):
         "step_final_error_ps": errors[-1] * 1e12,
         "model_final_error_ps": predicted[-1] * 1e12,
         "model_start_vctrl_v": vctrl_model,
+        **settled,
     }, {"ref_delay_s": float(ref_edges[0] - first_ref)}
 
 
@@ -658,31 +896,136 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
     ripple_at = quiet[1] + 1e-9
     judged = (ripple_at + RIPPLE_SKIPPED / RIPPLE_HZ, ripple_at + (RIPPLE_SKIPPED + RIPPLE_PERIODS) / RIPPLE_HZ)
     stop = judged[1] + 0.5e-9
-    saved = ("v(ref)", "v(fb)", "v(grid)", "v(rail)", "v(vreg)")
-    waves = run_lock(sim, "lock_ripple", presets, "restart", state, stop, JITTER_STEPS, saved,
-                     first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2, ripple_at_s=ripple_at, n=n,
-                     rippled_supplies=rippled_supplies)
+
+    # The control is the same run with no ripple. Its time error over the judged window is the loop's own
+    # motion, which the ripple run's figure holds as well.
+    saved = tuple(dict.fromkeys(("v(ref)", "v(fb)", "v(grid)", "v(rail)", "v(vreg)", "v(vctrl)",
+                                 "v(xdut.xcore.ring_out)") + SETTLED_NODES
+                                + tuple(f"i(vi_{name})" for name in SUPPLIES)))
+    runs = {}
+    for name, ripple in (("ripple", ripple_at), ("control", None)):
+        runs[name] = run_lock(sim, f"lock_{name}", presets, "restart", state, stop, JITTER_STEPS, saved,
+                              first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2, ripple_at_s=ripple,
+                              n=n, rippled_supplies=rippled_supplies)
+
+    errors = {}
+    for name, waves in runs.items():
+        t = waves["time"]
+        ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
+        fb_edges = crossings(t, waves["v(fb)"], vdd / 2)
+        errors[name] = indexed_errors(ref_edges, fb_edges[fb_edges > first_ref - T_REF_S / 2])
+    for k, (rippled_error, control_error) in enumerate(zip(errors["ripple"], errors["control"])):
+        print(f"ripple run reference edge {k}: phase error {rippled_error * 1e12:8.1f} ps, "
+              f"control {control_error * 1e12:8.1f} ps")
+
+    # the PFD's first comparison is the second reference edge, after arm
+    waves = runs["ripple"]
     t = waves["time"]
+    compared = crossings(t, waves["v(ref)"], vdd / 2)
+    if len(compared) < 2:
+        raise SimulationError("the ripple run holds no reference edge after arm")
+    before = min(float(compared[1]), ripple_at)
+    settled = settled_figures(sim, presets, waves, before - SETTLED_WINDOW_S, before - SETTLED_MARGIN_S, "ripple")
     inside = (t >= judged[0]) & (t <= judged[1])
-    ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
-    fb_edges = crossings(t, waves["v(fb)"], vdd / 2)
-    errors = indexed_errors(ref_edges, fb_edges[fb_edges > first_ref - T_REF_S / 2])
-    for k, error in enumerate(errors):
-        print(f"ripple run reference edge {k}: phase error {error * 1e12:8.1f} ps")
+
+    # power over the control's judged window, whole reference periods in lock with the PFD and pump running
+    control = runs["control"]
+    keep = (control["time"] >= judged[0]) & (control["time"] <= judged[1])
+
+    def power(names):
+        return sum(mean_power(control["time"][keep], control[f"i(vi_{name})"][keep], control["v(rail)"][keep])
+                   for name in names)
+
+    def current(names):
+        return sum(mean_power(control["time"][keep], control[f"i(vi_{name})"][keep], 1.0) for name in names)
+
     return {
         "dj_pp_ps": ripple_jitter(t, waves["v(grid)"], waves["v(rail)"], *judged) * 1e12,
+        "ripple_free_dj_ps": ripple_jitter(control["time"], control["v(grid)"], control["v(rail)"], *judged) * 1e12,
         "ripple_free_drift_ps": ripple_jitter(t, waves["v(grid)"], waves["v(rail)"], *quiet) * 1e12,
         "rail_ripple_pp_mv": float(np.ptp(waves["v(rail)"][inside])) * 1e3,
-        "ripple_run_error_ps": float(np.max(np.abs(errors))) * 1e12,
+        "ripple_run_error_ps": float(np.max(np.abs(errors["ripple"]))) * 1e12,
+        "control_run_error_ps": float(np.max(np.abs(errors["control"]))) * 1e12,
         "ripple_probe_error_ppm": (probe_hz / (n * F_REF_HZ) - 1) * 1e6,
+        "power_mw": power(PLL_SUPPLIES) * 1e3,
+        "power_with_sector_buffer_mw": power(PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES) * 1e3,
+        "pll_current_ma": current(PLL_SUPPLIES) * 1e3,
+        "sector_buffer_current_ma": current(SECTOR_BUFFER_SUPPLIES) * 1e3,
+        **settled,
     }
+
+
+def band_path(frequency_of, target_hz):
+    """the bands that the model's band search reads, in order, and the band it ends on; frequency_of(band)
+    gives a band's frequency at the middle DAC level"""
+    read = [0, model.BANDS - 1]
+    rising = frequency_of(model.BANDS - 1) > frequency_of(0)
+    band = 0
+    for bit in (4, 2, 1):
+        trial = band | bit
+        read.append(trial)
+        if (frequency_of(trial) <= target_hz) == rising:
+            band = trial
+    return list(dict.fromkeys(read)), band
+
+
+def block_parameters(sim, n=N):
+    """the model's parameters from the blocks, with the tuning of the bands that the band search reads only
+
+    Everything else is measured as characterise.parameters measures it. The bands left out stay NaN, and
+    the chosen band must be one of those measured.
+    """
+    from dorac import noise
+
+    reset = characterise.pfd_reset_delay(sim)
+    filters = characterise.filter_values(sim)
+    currents = [pump.pump_current(sim, code) for code in range(model.PUMP_CODES)]
+    levels = pump.dac_levels(sim, list(range(model.DAC_CODES)))
+    middle = levels[model.DAC_CODES // 2]
+    vctrls = np.array(characterise.TUNING_VCTRLS)
+    table = np.full((model.BANDS, len(vctrls)), np.nan)
+
+    def frequency_of(band):
+        if np.isnan(table[band, 0]):
+            table[band] = characterise.tuning(sim, bands=[band])[0]
+        return float(np.interp(middle, vctrls, table[band]))
+
+    read, band = band_path(frequency_of, n * F_REF_HZ)
+    print(f"tuning measured in bands {', '.join(map(str, read))}")
+
+    p = model.LoopParameters(
+        tuning_vctrl_v=vctrls,
+        tuning_hz=table,
+        f_ref_hz=F_REF_HZ,
+        pump_up_a=float(np.mean([c[0] for c in currents])),
+        pump_down_a=float(np.mean([c[1] for c in currents])),
+        r_ohm=filters["r_ohm"],
+        c1_f=filters["c1_f"],
+        c2_f=filters["c2_f"],
+        pfd_reset_s=reset,
+        dac_levels_v=tuple(float(v) for v in levels),
+        icp_per_code_a=tuple(float((c[0] + c[1]) / 2) for c in currents),
+    )
+    characteristic = characterise.charge_characteristic(sim)
+    if characteristic:
+        offsets, charge, leakage, code = characteristic
+        p = replace(p, charge_offsets_s=offsets, charge_c=charge, pump_leakage_a=leakage)
+        if code is not None:
+            p = replace(p, charge_up_a=float(currents[code][0]), charge_down_a=float(currents[code][1]))
+    _, chosen = characterise.choose(p, n, currents)
+    if chosen["band"] != band or np.isnan(table[band]).any():
+        raise SimulationError(f"the band search chose band {chosen['band']}, not the measured band {band}")
+    regulator_result = noise.regulator(sim, chosen["band"], chosen["vctrl_v"])
+    p = replace(p, regulator_gain_v_per_v=regulator_result["follower_gain"],
+                regulator_tau_s=1 / (2 * math.pi * regulator_result["crossover_hz"]))
+    return p, currents
 
 
 def measure(sim):
     if os.environ.get(WHOLE_RUN):
         return whole_loop(sim)
 
-    parameters, currents = characterise.parameters(sim, wake_deck=False)
+    parameters, currents = block_parameters(sim)
     p, presets = characterise.choose(parameters, N, currents)
     blocks_cpu = sim.cpu_seconds
 
@@ -715,11 +1058,11 @@ def measure(sim):
         "fit_vctrl_lock_v": fit["vctrl_lock"],
         "fit_vreg_lock_v": fit["vreg_lock"],
         "fit_ring_current_ma": fit["current_lock"] * 1e3,
-        "power_mw": locked["power_mw"],
-        "power_with_sector_buffer_mw": locked["power_with_sector_buffer_mw"],
         "latency_ps": locked["latency_s"] * 1e12,
         "ring_to_tap_ps": locked["ring_to_tap_s"] * 1e12,
         "tap_to_fb_ps": locked["tap_to_fb_s"] * 1e12,
+        **{f"{stage}_delay_ps": delay * 1e12 for stage, delay in locked["stage_delays_s"].items()},
+        **locked["settled"],
         "start_frequency_error_ppm": (locked["grid_hz"] / (N * F_REF_HZ) - 1) * 1e6,
         "vctrl_correction_mv": locked["vctrl_correction_v"] * 1e3,
         "preset_band": presets["band"],

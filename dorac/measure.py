@@ -252,3 +252,71 @@ def ripple_jitter(t, v, rail, start, stop):
     slope = np.sum(cycle * elapsed) / np.sum(cycle**2)
     residual = elapsed - np.mean(elapsed) - slope * cycle
     return float(np.ptp(residual))
+
+
+def period_means(t, v, edges):
+    """mean of v over each interval between consecutive edges, linear between samples"""
+    t, v = _waveform(t, v)
+    edges = _edges("edges", edges, 2)
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise ValueError("the edges reach outside the waveform")
+    time = np.union1d(t[(t > edges[0]) & (t < edges[-1])], edges)
+    value = np.interp(time, t, v)
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    at = np.searchsorted(time, edges)
+    return np.diff(area[at]) / np.diff(edges)
+
+
+def level_drift(t, v, edges, interval):
+    """change of v over interval, from a line through its means over the periods between edges (three or more)"""
+    means = period_means(t, v, edges)
+    if len(means) < 3:
+        raise ValueError(f"{len(means)} whole periods given, at least 3 needed")
+    interval = _scalar("interval", interval)
+    middles = (edges[1:] + edges[:-1]) / 2
+    return float(np.polyfit(middles, means, 1)[0] * interval)
+
+
+def launch_delays(stages):
+    """delay of each stage of a chain at its last output edge, every edge launched by the latest edge of
+    the stage before it; stages are edge arrays in chain order, and each stage must be shorter than the
+    spacing of its input edges"""
+    if len(stages) < 2:
+        raise ValueError("a chain needs at least two stages")
+    stages = [_edges(f"stage {k} edges", edges, 1) for k, edges in enumerate(stages)]
+    edge = stages[-1][-1]
+    delays = []
+    for k in range(len(stages) - 1, 0, -1):
+        earlier = stages[k - 1][stages[k - 1] < edge]
+        if len(earlier) == 0:
+            raise ValueError(f"stage {k} edge at {edge:.4e} s has no earlier edge in stage {k - 1}")
+        delays.append(float(edge - earlier[-1]))
+        edge = earlier[-1]
+    return delays[::-1]
+
+
+def filtered_rail(t, v, drawn_current, supply, edges):
+    """settled level of an RC-filtered rail still on its way, from its level v, the current drawn through
+    its resistor and the supply before it, taken as means over the periods between edges
+
+    The load's mean current and the capacitance come from a line through the resistor current against
+    dv/dt (the load is taken as steady), and the resistance from the drop over the resistor current.
+    Returns (settled level, load current, capacitance, resistance).
+    """
+    level = period_means(t, v, edges)
+    if len(level) < 6:
+        raise ValueError(f"{len(level)} whole periods given, at least 6 needed")
+    current = period_means(t, drawn_current, edges)
+    source = period_means(t, supply, edges)
+    if np.any(current <= 0):
+        raise ValueError("the filter's resistor carries no current")
+    middles = (edges[1:] + edges[:-1]) / 2
+    slope = np.gradient(level, middles)[1:-1]
+    if np.ptp(slope) < 0.05 * np.max(np.abs(slope)):
+        raise ValueError("dv/dt changes too little over the periods to part the load from the capacitance")
+    columns = np.vstack([np.ones_like(slope), slope]).T
+    (load, capacitance), *_ = np.linalg.lstsq(columns, current[1:-1], rcond=None)
+    if capacitance <= 0 or load <= 0:
+        raise ValueError(f"no RC settling found: load {load:.3e} A, capacitance {capacitance:.3e} F")
+    resistance = float(np.mean((source - level) / current))
+    return float(np.mean(source) - resistance * load), float(load), float(capacitance), resistance

@@ -3,6 +3,7 @@ import pytest
 
 from dorac import loop
 from dorac.loop import iterations_per_point
+from dorac.measure import filtered_rail, launch_delays, level_drift, period_means
 from dorac.spice import SimulationError
 
 USAGE = """Total iterations = 2961
@@ -108,3 +109,122 @@ def test_snapshot_refuses(tmp_path):
 def test_supply_groups_cover_every_supply_once():
     grouped = [name for names in loop.SUPPLY_GROUPS.values() for name in names]
     assert sorted(grouped) == sorted(loop.RIPPLED)
+
+
+# settled start and latency
+
+def test_launch_delays_follow_a_chain_longer_than_a_grid_period():
+    period = 1.25e-9
+    ring = 1e-9 + np.arange(40) * period
+    shifted = ring + 0.3e-9
+    grid = shifted + 0.9e-9
+    tap = grid + 0.25e-9
+    fb = tap[::16] + 0.7e-9
+    delays = launch_delays([ring, shifted, grid, tap, fb])
+    assert delays == pytest.approx([0.3e-9, 0.9e-9, 0.25e-9, 0.7e-9])
+    assert sum(delays) == pytest.approx(2.15e-9)
+
+    # the ring edge just before the tap edge would make it one grid period short
+    tap_edge = tap[tap < fb[-1]][-1]
+    short = fb[-1] - ring[ring < tap_edge][-1]
+    assert sum(delays) - short == pytest.approx(period)
+
+
+def test_launch_delays_refuse():
+    with pytest.raises(ValueError):
+        launch_delays([np.array([2e-9]), np.array([1e-9])])
+    with pytest.raises(ValueError):
+        launch_delays([np.array([1e-9])])
+    with pytest.raises(ValueError):
+        launch_delays([np.array([1e-9]), np.array([])])
+
+
+def test_level_drift_reads_a_slope_through_the_ripple():
+    period = 1.25e-9
+    t = np.linspace(0, 12e-9, 12001)
+    edges = np.arange(0.1e-9, 11.9e-9, period)
+    rising = 1.2 + 1e-3 * t / 20e-9 + 0.01 * np.sin(2 * np.pi * t / period)
+    assert level_drift(t, rising, edges, 20e-9) == pytest.approx(1e-3, rel=0.02)
+    falling = 1.2 - 0.5e-3 * t / 20e-9 + 0.01 * np.sin(2 * np.pi * t / period)
+    assert level_drift(t, falling, edges, 20e-9) == pytest.approx(-0.5e-3, rel=0.02)
+
+
+def test_period_means_and_drift_refuse():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        period_means(t, np.ones(11), [0.5e-9, 2e-9])
+    with pytest.raises(ValueError):
+        level_drift(t, np.ones(11), [0.1e-9, 0.4e-9, 0.7e-9], 20e-9)
+    with pytest.raises(ValueError):
+        period_means(t, np.ones(10), [0.1e-9, 0.4e-9])
+    assert period_means(t, 2 * np.ones(11), [0.1e-9, 0.4e-9, 0.7e-9]) == pytest.approx([2, 2])
+
+
+CELLS = """.subckt inner a y vdd vss
+x1 a vss vss vdd vdd mid sky130_fd_sc_hd__inv_1
+x2 mid vss vss vdd vdd y sky130_fd_sc_hd__buf_2
+.ends
+.subckt outer in out vdd vss params: r=1
+xi in out vdd vss inner
+.ends
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+.ends
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+.ends
+"""
+
+
+def test_kit_outputs_by_hierarchical_name():
+    found = loop.kit_outputs("xdut in out rail 0 outer r=2", [CELLS])
+    assert found == {"xdut.xi.mid": "rail", "out": "rail"}
+
+
+def test_logic_seeds_take_the_supply_level():
+    solution = {"xdut.xi.mid": 1.79, "out": 0.002, "rail": 1.8}
+    seeds = loop.logic_seeds("xdut in out rail 0 outer", [CELLS], solution)
+    assert seeds == {"xdut.xi.mid": 1.8, "out": 0.0}
+    with pytest.raises(SimulationError):
+        loop.logic_seeds("xdut in out rail 0 outer", [CELLS], {**solution, "out": 0.9})
+    with pytest.raises(SimulationError):
+        loop.logic_seeds("xdut in out rail 0 outer", [CELLS], {"out": 0.0, "rail": 1.8})
+    with pytest.raises(SimulationError):
+        loop.kit_outputs("xdut in out rail outer", [CELLS])
+
+
+def test_supply_pins_follow_the_ports():
+    pins = loop.supply_pins("xdut in out rail 0 outer", [CELLS], ["xdut.xi"])
+    assert pins == {"xdut.xi": "rail"}
+    with pytest.raises(SimulationError):
+        loop.supply_pins("xdut in out rail 0 outer", [CELLS], ["xdut.xj"])
+
+
+def test_placed_skips_devices_and_their_parameters():
+    cells = CELLS + """.subckt leaf a vdd vss
+xm1 a a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad='int((nf+1)/2) * W/nf * 0.29' m=1
+.ends
+"""
+    found = loop.placed("xdut a rail 0 leaf", [cells])
+    assert [(path, nodes, cell) for path, nodes, cell, _ in found] == [("xdut", ["a", "rail", "0"], "leaf")]
+
+
+def test_filtered_rail_finds_the_settled_level():
+    r, c, load, supply = 30.0, 3.4e-9, 1.9e-3, 1.8
+    settled = supply - r * load
+    t = np.linspace(36e-9, 60e-9, 24001)
+    v = settled + 0.04 * np.exp(-t / (r * c)) + 0.002 * np.sin(2 * np.pi * 800e6 * t)
+    drawn = (supply - v) / r
+    edges = np.arange(38e-9, 59.9e-9, 1.25e-9)
+    level, found_load, found_c, found_r = filtered_rail(t, v, drawn, supply * np.ones_like(t), edges)
+    assert level == pytest.approx(settled, abs=0.5e-3)
+    assert found_load == pytest.approx(load, rel=0.05)
+    assert found_c == pytest.approx(c, rel=0.05)
+    assert found_r == pytest.approx(r, rel=0.01)
+
+
+def test_filtered_rail_refuses_a_rail_that_rises_with_no_load():
+    t = np.linspace(0, 20e-9, 2001)
+    edges = np.arange(0.5e-9, 19.9e-9, 1.25e-9)
+    with pytest.raises(ValueError):
+        filtered_rail(t, np.ones_like(t), -np.ones_like(t) * 1e-3, 1.8 * np.ones_like(t), edges)
+    with pytest.raises(ValueError):
+        filtered_rail(t, 1.75 + 0.01 * t / 20e-9, 1e-3 * (1 + 0.01 * np.sin(t * 1e9)), 1.8 * np.ones_like(t), edges)
