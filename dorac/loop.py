@@ -1,3 +1,4 @@
+import bisect
 import math
 import os
 import re
@@ -91,6 +92,7 @@ FILTER_NODE = "xdut.xcore.xlpf.nc1"
 DIVIDER_PATHS = {"div23": "xdut.xcore.xdiv23", "divm": "xdut.xcore.xdivm"}
 DIVIDER_LOAD_PERIODS = 2
 DEVICE_PREFIX = "sky130_fd_pr__"
+PUMP_BIAS_NODES = ("xdut.xcore.xcp.pbias", "xdut.xcore.xcp.vbn", "xdut.xcore.xcp.ncas")
 
 
 def bits(value, width):
@@ -594,6 +596,8 @@ def locked_start(sim, presets, fit, n=N):
     print(f"lock_start_vreg_idle_v = {nodes['vreg']:.6g}")
     for name, current in currents.items():
         print(f"lock_start_{name}_load_ua = {current * 1e6:.4g}")
+    for node in PUMP_BIAS_NODES:
+        print(f"{node}: {guess[node]:.4f} V at 27 C, {nodes[node]:.4f} V at {sim.corner.name}")
 
     # with the ring stopped nothing pulls vreg down to its loaded level, and at ff the ring alone took
     # longer than the lead to do it
@@ -604,8 +608,11 @@ def locked_start(sim, presets, fit, n=N):
 def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref_s=None, arm_at_s=None,
              ripple_at_s=None, save_from_s=0.0, n=N, rippled_supplies=RIPPLED):
     step = grid_step(n, steps)
+
+    # a restart keeps only the vectors it reads; the lead keeps every node for the snapshot
+    kept = "" if stage == "lead" else "\n.save " + " ".join(saved)
     circuit = lock_deck(sim, presets, stage, stop_s, step, first_ref_s, arm_at_s, ripple_at_s, initial,
-                        save_from_s, n, rippled_supplies=rippled_supplies)
+                        save_from_s, n, rippled_supplies=rippled_supplies) + kept
     points = math.ceil(POINT_LIMIT * stop_s / step)
     control = [f"stop after {points}"]
     control += [f"alter @{name[2:-1]}[ic]={value:.9g}" for name, value in initial.items() if name.startswith("i(l.")]
@@ -624,7 +631,7 @@ def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref
             raise
         print(f"{name}: time step too small; rerun with {edge * 1e12:.2f} ps source edges")
         circuit = lock_deck(sim, presets, stage, stop_s, step, first_ref_s, arm_at_s, ripple_at_s, initial,
-                            save_from_s, n, edge, rippled_supplies)
+                            save_from_s, n, edge, rippled_supplies) + kept
         result = sim.run(name, circuit, "\n".join(control), includes=INCLUDES)
     waves = read_table(sim.path(f"{name}.txt"))
     if waves["time"][-1] < stop_s * (1 - 1e-6):
@@ -857,40 +864,56 @@ def stepped(sim, presets, p, state, locked):
     }, {"ref_delay_s": float(ref_edges[0] - first_ref)}
 
 
-def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies=RIPPLED):
-    """grid time error under the rail ripple, after a ripple-free reference period that shows the restart settled"""
+def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies=RIPPLED, control=True):
+    """grid time error under the rail ripple, and the same over the same window in a control run with no ripple;
+    a caller that splits the ripple by supply can leave out the control, which no supply changes"""
     vdd = sim.corner.vdd
 
     # At 200 steps a grid cycle the ring runs about 0.15 % faster than at the lead's 50 (trapezoidal
     # dispersion), and the loop pulled that in through the ripple window. A probe at 200 steps with the
-    # PFD held clear measures it, and vctrl is moved by the error over the fitted gain. The reference is
-    # placed on the probe's first fb edge, less the reference inverter's delay from the step run. That
-    # edge comes before arm, so the PFD first compares one reference period later, just before the ripple.
-    # Without a step run the probe carries one reference edge of its own, with the PFD still held clear,
-    # to give that delay.
-    saved = ("v(fb)", "v(vreg)", "v(xdut.xcore.ring_out)")
-    probe_ref = None
-    if ref_delay_s is None:
-        probe_ref = DISPERSION_SETTLE_S
-        saved += ("v(ref)",)
-    probe = run_lock(sim, "lock_ripple_probe", presets, "restart", state, DISPERSION_PROBE_S, JITTER_STEPS, saved,
-                     first_ref_s=probe_ref, n=n)
-    t = probe["time"]
-    if ref_delay_s is None:
-        probe_refs = crossings(t, probe["v(ref)"], vdd / 2)
-        if len(probe_refs) != 1:
-            raise SimulationError(f"{len(probe_refs)} reference edges in the ripple run's probe, 1 expected")
-        ref_delay_s = float(probe_refs[0] - probe_ref)
-    ring_edges = crossings(t, probe["v(xdut.xcore.ring_out)"], probe["v(vreg)"] / 2)
-    ring_edges = ring_edges[ring_edges > DISPERSION_SETTLE_S]
-    fb = crossings(t, probe["v(fb)"], vdd / 2)
-    if len(ring_edges) < 4 or len(fb) == 0:
-        raise SimulationError("too few ring edges or no fb edge in the ripple run's probe")
-    probe_hz = float((len(ring_edges) - 1) / (ring_edges[-1] - ring_edges[0]))
-    correction = (n * F_REF_HZ - probe_hz) / locked["gain_hz_per_v"]
+    # PFD held clear measures it, and vctrl is moved by the error over the fitted gain. The whole deck's
+    # gain differs from the ring chain's by some 10 %, which left 160 ppm at ss, so a second probe measures
+    # the deck's own gain and vctrl is moved again. The reference is placed on the second probe's first fb
+    # edge, less the reference inverter's delay from the step run. That edge comes before arm, so the PFD
+    # first compares one reference period later, just before the ripple. Without a step run the first
+    # probe carries one reference edge of its own, with the PFD still held clear, to give that delay.
+    target = n * F_REF_HZ
     state = dict(state)
-    for node in ("vctrl", FILTER_NODE, "vreg"):
-        state[node] += correction
+    probes = []
+    for k in range(2):
+        saved = ("v(fb)", "v(vreg)", "v(xdut.xcore.ring_out)")
+        probe_ref = None
+        if ref_delay_s is None:
+            probe_ref = DISPERSION_SETTLE_S
+            saved += ("v(ref)",)
+        name = "lock_ripple_probe" if k == 0 else "lock_ripple_probe_again"
+        probe = run_lock(sim, name, presets, "restart", state, DISPERSION_PROBE_S, JITTER_STEPS, saved,
+                         first_ref_s=probe_ref, n=n)
+        t = probe["time"]
+        if ref_delay_s is None:
+            probe_refs = crossings(t, probe["v(ref)"], vdd / 2)
+            if len(probe_refs) != 1:
+                raise SimulationError(f"{len(probe_refs)} reference edges in the ripple run's probe, 1 expected")
+            ref_delay_s = float(probe_refs[0] - probe_ref)
+        ring_edges = crossings(t, probe["v(xdut.xcore.ring_out)"], probe["v(vreg)"] / 2)
+        ring_edges = ring_edges[ring_edges > DISPERSION_SETTLE_S]
+        fb = crossings(t, probe["v(fb)"], vdd / 2)
+        if len(ring_edges) < 4 or len(fb) == 0:
+            raise SimulationError("too few ring edges or no fb edge in the ripple run's probe")
+        probes.append(float((len(ring_edges) - 1) / (ring_edges[-1] - ring_edges[0])))
+
+        if k == 0:
+            gain = locked["gain_hz_per_v"]
+            correction = (target - probes[0]) / gain
+        else:
+            gain = (probes[1] - probes[0]) / correction
+            if not 0.5 < gain / locked["gain_hz_per_v"] < 2:
+                raise SimulationError(f"the probes give a gain of {gain / 1e6:.1f} MHz/V against the fit's "
+                                      f"{locked['gain_hz_per_v'] / 1e6:.1f} MHz/V")
+            correction = (target - probes[1]) / gain
+        for node in ("vctrl", FILTER_NODE, "vreg"):
+            state[node] += correction
+    probe_hz = probes[0]
     first_ref = float(fb[0]) - ref_delay_s
     quiet = (first_ref + 1e-9, first_ref + 1e-9 + T_REF_S)
     ripple_at = quiet[1] + 1e-9
@@ -903,7 +926,7 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
                                  "v(xdut.xcore.ring_out)") + SETTLED_NODES
                                 + tuple(f"i(vi_{name})" for name in SUPPLIES)))
     runs = {}
-    for name, ripple in (("ripple", ripple_at), ("control", None)):
+    for name, ripple in (("ripple", ripple_at), ("control", None))[:2 if control else 1]:
         runs[name] = run_lock(sim, f"lock_{name}", presets, "restart", state, stop, JITTER_STEPS, saved,
                               first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2, ripple_at_s=ripple,
                               n=n, rippled_supplies=rippled_supplies)
@@ -914,9 +937,11 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
         ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
         fb_edges = crossings(t, waves["v(fb)"], vdd / 2)
         errors[name] = indexed_errors(ref_edges, fb_edges[fb_edges > first_ref - T_REF_S / 2])
-    for k, (rippled_error, control_error) in enumerate(zip(errors["ripple"], errors["control"])):
-        print(f"ripple run reference edge {k}: phase error {rippled_error * 1e12:8.1f} ps, "
-              f"control {control_error * 1e12:8.1f} ps")
+    for k, rippled_error in enumerate(errors["ripple"]):
+        line = f"ripple run reference edge {k}: phase error {rippled_error * 1e12:8.1f} ps"
+        if control:
+            line += f", control {errors['control'][k] * 1e12:8.1f} ps"
+        print(line)
 
     # the PFD's first comparison is the second reference edge, after arm
     waves = runs["ripple"]
@@ -928,30 +953,39 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
     settled = settled_figures(sim, presets, waves, before - SETTLED_WINDOW_S, before - SETTLED_MARGIN_S, "ripple")
     inside = (t >= judged[0]) & (t <= judged[1])
 
-    # power over the control's judged window, whole reference periods in lock with the PFD and pump running
-    control = runs["control"]
-    keep = (control["time"] >= judged[0]) & (control["time"] <= judged[1])
-
-    def power(names):
-        return sum(mean_power(control["time"][keep], control[f"i(vi_{name})"][keep], control["v(rail)"][keep])
-                   for name in names)
-
-    def current(names):
-        return sum(mean_power(control["time"][keep], control[f"i(vi_{name})"][keep], 1.0) for name in names)
-
-    return {
+    figures = {
         "dj_pp_ps": ripple_jitter(t, waves["v(grid)"], waves["v(rail)"], *judged) * 1e12,
-        "ripple_free_dj_ps": ripple_jitter(control["time"], control["v(grid)"], control["v(rail)"], *judged) * 1e12,
         "ripple_free_drift_ps": ripple_jitter(t, waves["v(grid)"], waves["v(rail)"], *quiet) * 1e12,
         "rail_ripple_pp_mv": float(np.ptp(waves["v(rail)"][inside])) * 1e3,
         "ripple_run_error_ps": float(np.max(np.abs(errors["ripple"]))) * 1e12,
+        "ripple_probe_error_ppm": (probe_hz / target - 1) * 1e6,
+        "ripple_probe_residual_ppm": (probes[1] / target - 1) * 1e6,
+        "ripple_probe_gain_ratio": gain / locked["gain_hz_per_v"],
+        **settled,
+    }
+    if not control:
+        return figures
+
+    # power over the control's judged window, whole reference periods in lock with the PFD and pump running
+    quiet_run = runs["control"]
+    keep = (quiet_run["time"] >= judged[0]) & (quiet_run["time"] <= judged[1])
+
+    def power(names):
+        return sum(mean_power(quiet_run["time"][keep], quiet_run[f"i(vi_{name})"][keep], quiet_run["v(rail)"][keep])
+                   for name in names)
+
+    def current(names):
+        return sum(mean_power(quiet_run["time"][keep], quiet_run[f"i(vi_{name})"][keep], 1.0) for name in names)
+
+    return {
+        **figures,
+        "ripple_free_dj_ps": ripple_jitter(quiet_run["time"], quiet_run["v(grid)"], quiet_run["v(rail)"],
+                                           *judged) * 1e12,
         "control_run_error_ps": float(np.max(np.abs(errors["control"]))) * 1e12,
-        "ripple_probe_error_ppm": (probe_hz / (n * F_REF_HZ) - 1) * 1e6,
         "power_mw": power(PLL_SUPPLIES) * 1e3,
         "power_with_sector_buffer_mw": power(PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES) * 1e3,
         "pll_current_ma": current(PLL_SUPPLIES) * 1e3,
         "sector_buffer_current_ma": current(SECTOR_BUFFER_SUPPLIES) * 1e3,
-        **settled,
     }
 
 
@@ -973,7 +1007,7 @@ def block_parameters(sim, n=N):
     """the model's parameters from the blocks, with the tuning of the bands that the band search reads only
 
     Everything else is measured as characterise.parameters measures it. The bands left out stay NaN, and
-    the chosen band must be one of those measured.
+    the chosen band must be the one measured in full.
     """
     from dorac import noise
 
@@ -985,13 +1019,19 @@ def block_parameters(sim, n=N):
     vctrls = np.array(characterise.TUNING_VCTRLS)
     table = np.full((model.BANDS, len(vctrls)), np.nan)
 
+    # the search reads each band on the one segment of its table that holds the middle DAC level
+    segment = min(max(bisect.bisect_right(list(vctrls), middle) - 1, 0), len(vctrls) - 2)
+    pair = vctrls[segment:segment + 2]
+
     def frequency_of(band):
-        if np.isnan(table[band, 0]):
-            table[band] = characterise.tuning(sim, bands=[band])[0]
-        return float(np.interp(middle, vctrls, table[band]))
+        if np.isnan(table[band, segment]):
+            table[band, segment:segment + 2] = characterise.tuning(sim, bands=[band], vctrls=pair)[0]
+        return float(np.interp(middle, pair, table[band, segment:segment + 2]))
 
     read, band = band_path(frequency_of, n * F_REF_HZ)
-    print(f"tuning measured in bands {', '.join(map(str, read))}")
+    table[band] = characterise.tuning(sim, bands=[band])[0]
+    print(f"tuning measured at {pair[0]:.3f} and {pair[1]:.3f} V in bands {', '.join(map(str, read))}, "
+          f"and at every level in band {band}")
 
     p = model.LoopParameters(
         tuning_vctrl_v=vctrls,

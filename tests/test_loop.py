@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dorac import loop
+from dorac import loop, model
 from dorac.loop import iterations_per_point
 from dorac.measure import filtered_rail, launch_delays, level_drift, period_means
 from dorac.spice import SimulationError
@@ -228,3 +228,15 @@ def test_filtered_rail_refuses_a_rail_that_rises_with_no_load():
         filtered_rail(t, np.ones_like(t), -np.ones_like(t) * 1e-3, 1.8 * np.ones_like(t), edges)
     with pytest.raises(ValueError):
         filtered_rail(t, 1.75 + 0.01 * t / 20e-9, 1e-3 * (1 + 0.01 * np.sin(t * 1e9)), 1.8 * np.ones_like(t), edges)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("target", [640e6, 800e6, 1010e6])
+def test_band_path_ends_where_the_model_search_ends(sign, target):
+    vctrls = np.array([0.8, 0.925, 1.05, 1.175, 1.3])
+    bands = np.arange(model.BANDS)[:, None] if sign > 0 else (model.BANDS - 1 - np.arange(model.BANDS))[:, None]
+    p = model.LoopParameters(tuning_vctrl_v=vctrls, tuning_hz=500e6 + 70e6 * bands + 400e6 * (vctrls - 0.8))
+    middle = p.dac_levels_v[model.DAC_CODES // 2]
+    read, band = loop.band_path(lambda b: float(model.ring_frequency(p, b, middle)), target)
+    assert band == model._band_search(p, target, middle)
+    assert read[:2] == [0, model.BANDS - 1] and band in read and len(read) <= 5

@@ -6,9 +6,17 @@ The loop bench judges the closed loop at N = 16 in resonant mode (800 MHz) at ea
 
 ## Block fits
 
-The bench first measures the blocks as the model bench does (filter, pump currents, DAC levels, pump charge against phase offset, regulator, PFD reset and the tuning of every band) and lets the model choose the band, DAC code and pump code. The model bench's wake deck is left out, because the locked runs take their latency from the lead. A rising vctrl staircase of five levels, 60 mV apart around the model's locking vctrl, is then run on the ring bench's chain in the chosen band. It gives the grid frequency, vreg and the ring's mean current from vreg at each level. The frequency is fitted by a quadratic in vreg, and the bench fails when the fit departs from a measured point by more than 1 %. The locking vctrl and vreg come from the same staircase.
+The bench first measures the blocks as the model bench does (filter, pump currents, DAC levels, pump charge against phase offset, regulator and PFD reset) and lets the model choose the band, DAC code and pump code. Only the bands that the model's band search reads are tuned. Each is measured at the two tuning levels around the middle DAC level, which is all the search reads, and the band it ends on is then measured at all five levels. The bench fails if the model's own calibration then chooses another band. The model bench's wake deck is left out, because the locked runs take their latency from the lead. A rising vctrl staircase of five levels, 60 mV apart around the model's locking vctrl, is then run on the ring bench's chain in the chosen band. It gives the grid frequency, vreg and the ring's mean current from vreg at each level. The frequency is fitted by a quadratic in vreg, and the bench fails when the fit departs from a measured point by more than 1 %. The locking vctrl and vreg come from the same staircase.
 
-The latency from a ring edge to fb is measured on transistors in the lead run of the locked start (below), as the ring-to-tap delay plus the tap-to-fb delay.
+The latency from a ring edge to fb is measured on transistors in the lead run of the locked start (below), stage by stage. The last fb edge of the lead is traced back through the tap, the grid and the level shifter's output to the ring, each edge taken as launched by the latest edge of the stage before it. The chain from the ring to the tap is longer than one grid period, so a single step from the tap edge back to the ring would miss a whole period. The sector buffer inverts, so a rising fb edge starts from a falling ring edge.
+
+| Stage | Edge | Threshold |
+|---|---|---|
+| ring (`xcore.ring_out`) | falling | half of vreg |
+| level shifter (`clk`) | falling | half of the core's vclk |
+| grid | rising | half of the rail |
+| tap (`fbtap`) | rising | half of the supply |
+| fb | rising | half of the supply |
 
 ## Settling run
 
@@ -26,7 +34,9 @@ No node runs at the grid frequency, so the largest time step is 500 ps. The filt
 
 ## Ten cycles from lock
 
-The whole transistor deck (`dorac`) is solved at 27 C with the corner's models and supply, the preset released and vctrl held at the locked level, and vreg is then set to the fitted locked level. A lead run starts from that solution with `uic` at the corner's temperature, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl, the C1 node and vreg are first moved by the lead's frequency error over the fitted gain. The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
+The whole transistor deck (`dorac`) is solved at the corner's own temperature, with the corner's models and supply, the preset released, vctrl held at the locked level, the ring stopped and the dividers held. The solution at 27 C seeds it through `.nodeset`, and every kit cell output is seeded at its logic level (the supply of its own cell or 0 V, as the 27 C solution has it). At ff and -40 C neither seed alone gets Newton iteration through, and with both the solution is found by source stepping. The bench has no fall-back: a corner whose solution is not found fails the run, because a start left at 27 C holds the pump's bias loop at its 27 C levels past the step (`loop-corner-start.md`). The held dividers draw no current, so the solution draws their mean running current from their own supply pins through DC sources. That current comes from a short run of div23 and divm alone, clocked at N times the reference for two fb periods, and is read over the last one. vreg is then set to the fitted locked level.
+
+A lead run starts from that solution with `uic`, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl, the C1 node and vreg are first moved by the lead's frequency error over the fitted gain. Each filtered rail (the level shifter's vclk in the core and the sector buffer's vclk) is set to its settled level, which the lead gives from the current through the filter's resistor against the rail's slope (`loop-filtered-rail-start.md`). The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
 
 Phase errors are paired by reference-edge index. A reference edge with no fb edge within half a reference period fails the run, so a slipped cycle cannot shift the sequence.
 
@@ -37,25 +47,44 @@ Phase errors are paired by reference-edge index. A reference edge with no fb edg
 | `model_error_pct` | largest difference over the ten cycles between the model (`model.simulate` with the same step, started locked at N times the reference) and the transistors, as a share of the step |
 | `step_ps` | the step as the PFD sees it, the negated first phase error |
 
+## Settled start
+
+Before the step and before the ripple, the bench prints how well the restart has settled, over the whole grid periods of the 8 ns before the first reference edge (step run) or before the PFD's first comparison (ripple run), and over the lead's last reference period. These figures are printed at every corner and judged by no row.
+
+| Figure | Meaning |
+|---|---|
+| `X_pump_supply_ua` | the pump's mean supply current (`vdd_cp`) in that window |
+| `X_pump_bench_supply_ua` | the pump's own supply current at the same pump code and the window's mean vctrl, idle, from an operating point at the corner on the pump bench's cells and supplies |
+| `X_pump_supply_error_pct` | the first over the second, less one, which should lie within 2 % |
+| `X_vreg_drift_mv` | the change of vreg over one reference period, from a line through its means over the grid periods, which should stay under 0.1 mV |
+| `X_xcore_vclk_drift_mv`, `X_xsector_vclk_drift_mv` | the same for each filtered rail |
+| `lead_X_correction_mv` | the step from the lead's last level of a filtered rail to its settled level, taken by the restarts |
+
+X is `lead`, `step` or `ripple`.
+
+## Ripple run
+
+The ripple run restarts from the same point as the step run with no step. An 18 ns probe at 200 steps a grid cycle, restarted from that point with the PFD held clear, first measures the grid frequency at the ripple run's step, and vctrl, the C1 node and vreg are moved by its error over the fitted gain (`ripple_probe_error_ppm`). The reference's first edge is placed on the probe's first fb edge, about 3 ns after the restart, less the reference inverter's delay measured in the step run. The PFD is armed 10 ns later, as in the step run, so its first comparison is at the next edge, one reference period on. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, about 2 ns after the PFD's first comparison. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
+
+A control run repeats the ripple run from the same restart, with the same reference and arm, and with no ripple. The grid's time error in the control over the same eight judged periods is the loop's own motion, which `dj_pp_ps` holds as well, so `ripple_free_dj_ps` shows how much of `dj_pp_ps` is the ripple's own effect. The phase error at every reference edge of both runs is printed.
+
+| Figure | Meaning |
+|---|---|
+| `dj_pp_ps` | peak-to-peak time error of the grid's rising crossings of half the instantaneous rail over the eight judged ripple periods, with only the mean period removed (least-squares line) |
+| `ripple_free_dj_ps` | the same measure in the control run over the same window, held to 1 ps or less (row `ripple_free_jitter`) |
+| `ripple_free_drift_ps` | the same measure in the ripple run over the 20 ns from 1 ns after the first reference edge, before the ripple |
+| `ripple_run_error_ps`, `control_run_error_ps` | largest PFD phase error in each run, paired by reference-edge index |
+| `rail_ripple_pp_mv` | the ripple at the rail after the source resistance |
+
 ## Power
 
-Power is read in the lead, over its last reference cycle. The loop is in lock there and the PFD is held clear, so the pump draws only its standing current, as it does in lock between small corrections. The lead runs at 50 steps a grid cycle, the step run's own step, because the trapezoidal integration slows the simulated ring by about 0.4 % at 25 steps and 0.15 % at 50 against 200. The 1.8 V rail is fed through 0.1 Ω in the lead and in both restarted runs.
+Power is read in the control run over its eight judged ripple periods, five whole reference periods in lock with the PFD comparing and the pump running, at 200 steps a grid cycle. The 1.8 V rail is fed through 0.1 Ω in the lead and in every restarted run. The lead runs at 50 steps a grid cycle, the step run's own step, because the trapezoidal integration slows the simulated ring by about 0.4 % at 25 steps and 0.15 % at 50 against 200.
 
 | Figure | Meaning |
 |---|---|
 | `power_mw` | every cell except the sector buffer, at the rail |
 | `power_with_sector_buffer_mw` | the same with `sbuf` and its `vclkf` |
-
-## Ripple run
-
-The ripple run restarts from the same point as the step run with no step. An 18 ns probe at 200 steps a grid cycle, restarted from that point with the PFD held clear, first measures the grid frequency at the ripple run's step, and vctrl, the C1 node and vreg are moved by its error over the fitted gain (`ripple_probe_error_ppm`). The reference's first edge is placed on the probe's first fb edge, about 3 ns after the restart, less the reference inverter's delay measured in the step run. The PFD is armed 10 ns later, as in the step run, so its first comparison is at the next edge, one reference period on, and the loop starts near its settled phase. The 20 ns from 1 ns after the first reference edge are left without ripple, and the grid edges there show whether the restarted ring still drifts. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, 1 ns after that window and about 2 ns after the PFD's first comparison. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
-
-| Figure | Meaning |
-|---|---|
-| `dj_pp_ps` | peak-to-peak time error of the grid's rising crossings of half the instantaneous rail over the eight judged ripple periods, with only the mean period removed (least-squares line) |
-| `ripple_free_drift_ps` | the same measure over the ripple-free 20 ns, which must be small against `dj_pp_ps` for the restart to count as settled |
-| `ripple_run_error_ps` | largest PFD phase error in the run, paired by reference-edge index |
-| `rail_ripple_pp_mv` | the ripple at the rail after the source resistance |
+| `pll_current_ma`, `sector_buffer_current_ma` | the currents of the same cells |
 
 ## Results
 

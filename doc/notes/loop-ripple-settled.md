@@ -37,3 +37,16 @@ The pull-in came from two faults of the restart, the time-step dependence of the
 The ripple-free drift is now small against `dj_pp_ps`, so the figure is the ripple's own effect on the grid edges, and the row stays pending at every corner. The supply paths that carry the 80 MHz ripple into the ring and the sector buffer have not yet been separated.
 
 The reference now rises on the probe's first fb edge, about 3 ns after the restart, where it used to rise one fb period later, so the ripple-free 20 ns end at the PFD's first comparison and the run is some 20 ns shorter than before. That is where part of the ripple run's lower CPU comes from.
+
+## The loop's own motion in the figure
+
+The ripple-free drift covered the 20 ns before the PFD's first comparison and could not see what followed it. The same ripple run with `RIPPLE_V` set to zero read 16.8 ps at ss and 2.8 ps at tt in place of `dj_pp_ps` (`signoff sim signoff/dorac.toml loop --corner X`, the former 27 C start), with the phase error walking 3.4, -1.7, -11.7, -13.1 and -8.5 ps over the PFD's first comparisons at ss. A large part of the 30.5 ps above was therefore the loop's own motion after the unsettled start (`loop-corner-start.md`), not the ripple's effect, and the conclusion above that the figure was the ripple's own did not hold.
+
+The ripple run now has a control run from the same restart, with the same reference and arm and no ripple, and `ripple_free_dj_ps` is the same measure over the same judged window in the control (row `ripple_free_jitter`, 1 ps or less). With the start settled at the corner (`signoff sim signoff/dorac.toml loop --corner X`, transistors with the extracted ring):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `dj_pp_ps` | | | |
+| `ripple_free_dj_ps` | | | |
+| largest PFD phase error, ripple run (ps) | | | |
+| largest PFD phase error, control (ps) | | | |
