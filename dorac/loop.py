@@ -872,8 +872,8 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
     # At 200 steps a grid cycle the ring runs about 0.15 % faster than at the lead's 50 (trapezoidal
     # dispersion), and the loop pulled that in through the ripple window. A probe at 200 steps with the
     # PFD held clear measures it, and vctrl is moved by the error over the fitted gain. The whole deck's
-    # gain differs from the ring chain's by some 10 %, which left 160 ppm at ss, so a second probe measures
-    # the deck's own gain and vctrl is moved again. The reference is placed on the second probe's first fb
+    # gain differs from the ring chain's by a few per cent, so a second probe measures the deck's own gain
+    # and vctrl is moved again. The reference is placed on the second probe's first fb
     # edge, less the reference inverter's delay from the step run. That edge comes before arm, so the PFD
     # first compares one reference period later, just before the ripple. Without a step run the first
     # probe carries one reference edge of its own, with the PFD still held clear, to give that delay.

@@ -8,7 +8,7 @@ The loop bench judges the closed loop at N = 16 in resonant mode (800 MHz) at ea
 
 The bench first measures the blocks as the model bench does (filter, pump currents, DAC levels, pump charge against phase offset, regulator and PFD reset) and lets the model choose the band, DAC code and pump code. Only the bands that the model's band search reads are tuned. Each is measured at the two tuning levels around the middle DAC level, which is all the search reads, and the band it ends on is then measured at all five levels. The bench fails if the model's own calibration then chooses another band. The model bench's wake deck is left out, because the locked runs take their latency from the lead. A rising vctrl staircase of five levels, 60 mV apart around the model's locking vctrl, is then run on the ring bench's chain in the chosen band. It gives the grid frequency, vreg and the ring's mean current from vreg at each level. The frequency is fitted by a quadratic in vreg, and the bench fails when the fit departs from a measured point by more than 1 %. The locking vctrl and vreg come from the same staircase.
 
-The latency from a ring edge to fb is measured on transistors in the lead run of the locked start (below), stage by stage. The last fb edge of the lead is traced back through the tap, the grid and the level shifter's output to the ring, each edge taken as launched by the latest edge of the stage before it. The chain from the ring to the tap is longer than one grid period, so a single step from the tap edge back to the ring would miss a whole period. The sector buffer inverts, so a rising fb edge starts from a falling ring edge.
+The latency from a ring edge to fb is measured on transistors in the lead run of the locked start (below), stage by stage. The last fb edge of the lead is traced back through the tap, the grid and the level shifter's output to the ring, each edge taken as launched by the latest edge of the stage before it. At ss the chain from the ring to the tap is longer than one grid period, so a single step from the tap edge back to the ring would miss a whole period there. The sector buffer inverts, so a rising fb edge starts from a falling ring edge.
 
 | Stage | Edge | Threshold |
 |---|---|---|
@@ -34,7 +34,7 @@ No node runs at the grid frequency, so the largest time step is 500 ps. The filt
 
 ## Ten cycles from lock
 
-The whole transistor deck (`dorac`) is solved at the corner's own temperature, with the corner's models and supply, the preset released, vctrl held at the locked level, the ring stopped and the dividers held. The solution at 27 C seeds it through `.nodeset`, and every kit cell output is seeded at its logic level (the supply of its own cell or 0 V, as the 27 C solution has it). At ff and -40 C neither seed alone gets Newton iteration through, and with both the solution is found by source stepping. The bench has no fall-back: a corner whose solution is not found fails the run, because a start left at 27 C holds the pump's bias loop at its 27 C levels past the step (`loop-corner-start.md`). The held dividers draw no current, so the solution draws their mean running current from their own supply pins through DC sources. That current comes from a short run of div23 and divm alone, clocked at N times the reference for two fb periods, and is read over the last one. vreg is then set to the fitted locked level.
+The whole transistor deck (`dorac`) is solved at the corner's own temperature, with the corner's models and supply, the preset released, vctrl held at the locked level, the ring stopped and the dividers held. The solution at 27 C seeds it through `.nodeset`, and every kit cell output is seeded at its logic level (the supply of its own cell or 0 V, as the 27 C solution has it). At ff and -40 C Newton iteration and gmin stepping still fail with these seeds, and source stepping then finds the solution. The bench has no fall-back: a corner whose solution is not found fails the run, because a start left at 27 C holds the pump's bias loop at its 27 C levels past the step (`loop-corner-start.md`). The held dividers draw no current, so the solution draws their mean running current from their own supply pins through DC sources. That current comes from a short run of div23 and divm alone, clocked at N times the reference for two fb periods, and is read over the last one. vreg is then set to the fitted locked level.
 
 A lead run starts from that solution with `uic`, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl, the C1 node and vreg are first moved by the lead's frequency error over the fitted gain. Each filtered rail (the level shifter's vclk in the core and the sector buffer's vclk) is set to its settled level, which the lead gives from the current through the filter's resistor against the rail's slope (`loop-filtered-rail-start.md`). The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
 
@@ -64,7 +64,7 @@ X is `lead`, `step` or `ripple`.
 
 ## Ripple run
 
-The ripple run restarts from the same point as the step run with no step. An 18 ns probe at 200 steps a grid cycle, restarted from that point with the PFD held clear, first measures the grid frequency at the ripple run's step, and vctrl, the C1 node and vreg are moved by its error over the fitted gain (`ripple_probe_error_ppm`). The reference's first edge is placed on the probe's first fb edge, about 3 ns after the restart, less the reference inverter's delay measured in the step run. The PFD is armed 10 ns later, as in the step run, so its first comparison is at the next edge, one reference period on. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, about 2 ns after the PFD's first comparison. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
+The ripple run restarts from the same point as the step run with no step. An 18 ns probe at 200 steps a grid cycle, restarted from that point with the PFD held clear, first measures the grid frequency at the ripple run's step, and vctrl, the C1 node and vreg are moved by its error over the fitted gain (`ripple_probe_error_ppm`). A second probe from the moved point gives the whole deck's own gain (`ripple_probe_gain_ratio`, against the ring chain's) and the remaining error (`ripple_probe_residual_ppm`), and the three nodes are moved once more. The reference's first edge is placed on the second probe's first fb edge, about 3 ns after the restart, less the reference inverter's delay measured in the step run. The PFD is armed 10 ns later, as in the step run, so its first comparison is at the next edge, one reference period on. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, about 2 ns after the PFD's first comparison. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
 
 A control run repeats the ripple run from the same restart, with the same reference and arm, and with no ripple. The grid's time error in the control over the same eight judged periods is the loop's own motion, which `dj_pp_ps` holds as well, so `ripple_free_dj_ps` shows how much of `dj_pp_ps` is the ripple's own effect. The phase error at every reference edge of both runs is printed.
 
@@ -88,24 +88,34 @@ Power is read in the control run over its eight judged ripple periods, five whol
 
 ## Results
 
-The table gives the bench's own runs (`signoff sim signoff/dorac.toml loop --corner X`, the three corners at once on a machine running four to six jobs). Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs. The README's table comes from the clean-clone sign-off run instead.
+The table gives the bench's own runs (`signoff sim signoff/dorac.toml loop --corner X --out build/settled/X`, the three corners at once on a machine running six to eight jobs). Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs with the extracted ring. The README's table comes from the clean-clone sign-off run instead.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `lock_error_ps` | 32.7 | 87.0 | 2.1 |
-| `model_error_pct` | 10.2 | 44.0 | 26.7 |
-| `step_ps` | 377.6 | 330.3 | 385.4 |
-| `step_final_error_ps` (model) | 3.3 (37.5) | 103.5 (3.0) | -1.9 (69.8) |
+| `lock_error_ps` | 29.2 | 80.3 | 2.9 |
+| `model_error_pct` | 8.1 | 8.0 | 18.2 |
+| `step_ps` | 358.5 | 369.9 | 371.0 |
+| `step_final_error_ps` (model) | 6.4 (35.2) | -20.3 (9.3) | 27.5 (68.5) |
 | `count_error` | 0 | 0 | 0 |
 | `correction_sign` | 1 | 1 | 1 |
-| `dj_pp_ps` | 13.7 | 30.5 | 11.3 |
-| `ripple_free_drift_ps` | 0.05 | 2.35 | 0.59 |
-| `ripple_run_error_ps` | 45.9 | 68.2 | 26.0 |
-| `ripple_probe_error_ppm` | 1544 | 1306 | 1711 |
-| `power_mw` | 2.42 | 2.34 | 2.68 |
-| CPU of the bench (s) | 1677 | 1564 | 1875 |
+| `dj_pp_ps` | 15.1 | 36.3 | 15.8 |
+| `ripple_free_dj_ps` | 2.9 | 7.0 | 1.9 |
+| `ripple_free_drift_ps` | 0.2 | 0.1 | 0.3 |
+| `ripple_run_error_ps` | 43.4 | 40.9 | 27.4 |
+| `control_run_error_ps` | 13.6 | 39.7 | 10.9 |
+| `ripple_probe_error_ppm` | 1371 | 1670 | 1583 |
+| `ripple_probe_residual_ppm` | 27 | 58 | -8 |
+| `latency_ps` | 1666.2 | 2128.9 | 1319.6 |
+| `step_pump_supply_error_pct` | 0.002 | 0.044 | -0.018 |
+| `step_vreg_drift_mv` | -0.080 | 0.009 | -0.140 |
+| `ripple_vreg_drift_mv` | -0.047 | -0.049 | -0.047 |
+| `power_mw` | 2.45 | 2.57 | 3.03 |
+| `power_with_sector_buffer_mw` | 22.02 | 22.37 | 23.46 |
+| CPU of the bench (s) | 1762 | 1686 | 1957 |
 
-The ripple run now starts settled: the phase error was 0.4 ps at tt and 0.1 ps at ss at the first reference edge, while the PFD was still held clear, and 2.3 ps and 2.0 ps at its first comparison one reference period later, just before the ripple. `dj_pp_ps` is therefore the ripple's own effect, and it is still above 10 ps at every corner. At ss the transistors correct the step faster than the model and settle about 100 ps late, which the model does not predict.
+With the start solved at the corner the model agrees with the transistors at every corner. The pump's supply current before the step and before the ripple lies within 0.06 % of the pump bench's, and every filtered rail drifts by less than 0.07 mV a reference period. vreg drifts by 0.14 mV a reference period before the step at ff, still settling from the restart.
+
+The control shows that the loop still moves in the judged window with no ripple. At tt and ff the phase error at the PFD's comparisons walks from zero towards a standing offset of about -15 ps and +13 ps, the static phase offset of the PFD and pump at the loop's code and vctrl, because the reference is placed for zero phase error. At ss the ring also runs about 100 ppm fast over the first reference period after the probes, and the phase error walks to -40 ps over the run. `ripple_free_dj_ps` therefore misses its 1 ps at every corner, and part of every `dj_pp_ps` is the loop's own motion. Placing the reference at the loop's static offset, measured at the chosen pump code and the locked vctrl, is the next step.
 
 ## Both modes over N
 

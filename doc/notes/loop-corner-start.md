@@ -14,10 +14,10 @@ The lock start solved the whole deck with `option temp=27` at every corner and t
 | `xcp.vbn` | 0.7332 | 0.6888 | 0.7315 | 0.7606 |
 | `xcp.ncas` | 0.9315 | 0.9072 | 0.9431 | 0.9436 |
 
-With its bias still on the way, the pump delivered more charge than its steady charge at ss and less at ff in the step's first cycles. The model, whose pump is the pump bench's settled one, therefore corrected more slowly than the transistors at ss and faster at ff. The late settling at ss was the overshoot of that stronger first correction.
+With its bias still on the way at the step, the pump's current in the step's first cycles was not the settled current that the pump bench measures and the model uses. At ss the transistors corrected faster than the model and overshot, which was the late settling, and at ff they corrected more slowly.
 
 ## Fix
 
-The lock start is now solved at the corner's own temperature. The 27 C solution seeds it through `.nodeset`, and every kit cell output is seeded at its logic level. At ff and -40 C Newton iteration and both gmin methods still fail with those seeds, and source stepping then completes (33 s of CPU), where from the 27 C seed alone it had failed too (`loop-ff-operating-point.md`). A corner without a solution fails the run, with no fall-back to 27 C.
+The lock start is now solved at the corner's own temperature. The 27 C solution seeds it through `.nodeset`, and every kit cell output is seeded at its logic level. At ff and -40 C Newton iteration and both gmin methods still fail with those seeds, and source stepping then completes (35 s of CPU). The whole loop's release deck had failed there even with the 27 C seed (`loop-ff-operating-point.md`). A corner without a solution fails the run, with no fall-back to 27 C.
 
 Before the step the pump's supply current now lies within 0.05 % of the pump bench's at the same code and vctrl at every corner, and `model_error_pct` reads 8.0 % at tt, 8.0 % at ss and 18.2 % at ff (`signoff sim signoff/dorac.toml loop --corner X`, transistors with the extracted ring against the model).

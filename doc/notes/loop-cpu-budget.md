@@ -29,3 +29,19 @@ The block measurements include the wake deck (about 140 s at tt in the model ben
 ## Third round
 
 The loop bench no longer runs the model bench's wake deck (the lead measures the latency in lock), the pump's charge table has five offsets in place of seven, and the lead is 60 ns at 50 steps a cycle in place of 150 ns at 25, since the grid settles within 20 ns once coil_on has a driver of its own. The settling run grew from 100 to 150 reference cycles and the ripple run gained an 18 ns probe. With the three corners running at once on a machine with four to six jobs, the bench took 1677 s at tt, 1564 s at ss and 1875 s at ff (block measurements 222, 212 and 325 s, lead 117, 87 and 113 s, step run 309, 258 and 367 s, probe and ripple run 634, 608 and 664 s, settling run 355, 364 and 373 s). The same runs took 1.3 to 1.4 times longer in the clean-clone CI run on 5144b01 (2217, 2122 and 2496 s), where eight benches share the machine. Part of the ripple run's saving is its start 20 ns earlier (`loop-ripple-settled.md`). ff is still over 30 CPU-minutes, and the budget stays pending.
+
+## Control run and settled start
+
+The ripple run gained a control run of the same length with no ripple, and a second probe. The bench took these CPU times (`signoff sim signoff/dorac.toml loop --corner X --out build/settled/X`, the three corners at once on a machine running six to eight jobs), against 1361, 1311 and 1482 s in the clean-clone run on eed4fbc.
+
+| Part (s) | tt | ss | ff |
+|---|---|---|---|
+| block measurements and calibration | 139 | 120 | 179 |
+| ring fit | 38 | 39 | 44 |
+| divider load, start at the corner and lead | 74 | 87 | 142 |
+| step run | 249 | 213 | 319 |
+| two probes, ripple run and control | 1037 | 964 | 1001 |
+| settling run | 225 | 263 | 272 |
+| total | 1762 | 1686 | 1957 |
+
+Two cuts were made. The block measurements tune only the bands that the model's band search reads, each at the two levels around the middle DAC level, and the chosen band at all five, so five short runs of two levels and one of five replace eight runs of five levels. The restarted runs keep only the vectors they read (`.save`), where every node had been kept. The start at the corner costs 3 to 4 s at tt and ss and 35 s at ff, where its solution needs source stepping. The control itself costs as much as the ripple run, about 430 s a corner, so the bench is now over its 1800 s at tt and ff on this machine. The probe cannot be dropped, because the ring still runs 1400 to 1700 ppm faster at 200 steps a cycle than in the lead.

@@ -6,7 +6,7 @@ With the lock start solved at the corner, the lead's last reference period showe
 
 ## Cause
 
-Both vclk nodes sit behind a `vclkf` cell, a resistor of 26 to 36 ohm with about 3.4 nF behind it, so each rail settles with a time constant of 90 to 125 ns. In the start's solution the ring is stopped and neither the level shifter nor the sector buffer draws current, so both rails start at the supply. The sector buffer's pre-drivers draw about 1.9 mA in lock, so its vclk must fall some 35 to 45 mV, and the 60 ns lead covers about half of that.
+Both vclk nodes sit behind a `vclkf` cell, a resistor of 26 to 36 ohm with about 3.4 nF behind it, so each rail settles with a time constant of 90 to 125 ns. In the start's solution the ring is stopped and neither the level shifter nor the sector buffer draws current, so both rails start at the supply. The sector buffer's pre-drivers draw about 1.9 mA in lock, so its vclk must fall by 51 to 66 mV, and the 60 ns lead covers only about a third of that.
 
 ## Fix
 

@@ -2,7 +2,7 @@
 
 ## Seen
 
-The lead took the latency as the last fb edge less the ring's rising edge just before the tap edge that launched it. That gave a latency half a grid period (about 0.62 ns) shorter than the chain's own at every corner, and the model stepped with it.
+The lead took the latency as the last fb edge less the ring's rising edge just before the tap edge that launched it. That gave a latency about 0.65 ns shorter than the chain's own at every corner, half a grid period and a little more, and the model stepped with it.
 
 ## Cause
 
@@ -14,10 +14,11 @@ The latency is now traced stage by stage, from fb back through the tap, the grid
 
 | Stage (ps) | tt | ss | ff |
 |---|---|---|---|
-| ring to level shifter | | | |
-| level shifter to grid | | | |
-| grid to tap | | | |
-| tap to fb | | | |
-| latency | | | |
+| ring to level shifter | 219.6 | 266.3 | 175.7 |
+| level shifter to grid | 418.7 | 528.2 | 322.0 |
+| grid to tap | 413.3 | 495.8 | 350.6 |
+| tap to fb | 614.7 | 838.6 | 471.3 |
+| latency | 1666.2 | 2128.9 | 1319.6 |
+| latency by the former single step | 1013.4 | 1478.6 | 655.1 |
 
 A pytest case runs a chain whose ring-to-tap delay is longer than a grid period.
