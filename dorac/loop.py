@@ -530,16 +530,17 @@ def supply_pins(circuit, texts, paths):
 
 
 def logic_seeds(circuit, texts, solution):
-    """every kit cell output at its logic level, the level read from the 27 C solution"""
+    """every kit cell output at its logic level, the level read from the 27 C solution; an output between
+    the levels is left out"""
     seeds = {}
     for output, supply in kit_outputs(circuit, texts).items():
         if output not in solution or supply not in solution:
             raise SimulationError(f"kit output {output} or its supply {supply} is missing from the 27 C solution")
         high = solution[supply]
-        level = solution[output] / high if high > 0 else -1
-        if not (level < 0.1 or level > 0.9):
-            raise SimulationError(f"kit output {output} sits at {solution[output]:.3f} V in the 27 C solution, "
-                                  "not at a logic level")
+        level = solution[output] / high if high > 0 else 0.5
+        if 0.1 <= level <= 0.9:
+            print(f"kit output {output} sits at {solution[output]:.3f} V in the 27 C solution and keeps that seed")
+            continue
         seeds[output] = high if level > 0.5 else 0.0
     return seeds
 
@@ -562,9 +563,8 @@ def locked_start(sim, presets, fit, n=N):
     and the dividers held, then vreg set to the ring fit's locked level
 
     The 27 C solution seeds the corner's own through .nodeset, and every kit cell output is seeded at its
-    logic level. At ff and -40 C the corner's operating point fails Newton iteration, gmin and source stepping
-    from the 27 C seed alone. A start left at 27 C holds the pump's bias loop at its 27 C levels well past
-    the lead, so no fall-back is taken: a corner without a solution fails the run.
+    logic level; at ff and -40 C source stepping then finds it. A start left at 27 C holds the pump's bias
+    loop at its 27 C levels well past the lead, so no fall-back is taken: a corner without a solution fails.
     """
     held = {"vctrl": fit["vctrl_lock"]}
     plain = lock_deck(sim, presets, "operating", initial=held, n=n)
@@ -749,7 +749,7 @@ def lead(sim, presets, initial, fit, n=N):
         raise SimulationError("no fb edge or too few ring edges in the lead's last reference period")
     grid_hz = float((len(ring_edges) - 1) / (ring_edges[-1] - ring_edges[0]))
 
-    # the ring-to-tap chain is longer than a grid period, so each stage is launched by the one before
+    # at ss the ring-to-tap chain is longer than a grid period, so each stage is traced to the one before
     delays = dict(zip((stage[0] for stage in LATENCY_STAGES[1:]), launch_delays(stage_edges(sim, waves))))
 
     # The restart begins RESTART_S before the last fb edge that leaves room for it, and the reference comes
@@ -770,7 +770,7 @@ def lead(sim, presets, initial, fit, n=N):
         state[node] += correction
 
     # A filtered rail settles with a time constant of about 100 ns, well past the lead, and the sector
-    # buffer's vclk still lay some 35 mV above its level at the lead's end. Each rail is set to the level
+    # buffer's vclk still lay 32 to 46 mV above its level at the lead's end. Each rail is set to the level
     # where its resistor carries the load's mean current.
     saved_edges = ring_edges[ring_edges > t[0] + 1e-9]
     for node, supply in FILTERED_RAILS.items():

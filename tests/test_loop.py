@@ -183,8 +183,7 @@ def test_logic_seeds_take_the_supply_level():
     solution = {"xdut.xi.mid": 1.79, "out": 0.002, "rail": 1.8}
     seeds = loop.logic_seeds("xdut in out rail 0 outer", [CELLS], solution)
     assert seeds == {"xdut.xi.mid": 1.8, "out": 0.0}
-    with pytest.raises(SimulationError):
-        loop.logic_seeds("xdut in out rail 0 outer", [CELLS], {**solution, "out": 0.9})
+    assert loop.logic_seeds("xdut in out rail 0 outer", [CELLS], {**solution, "out": 0.9}) == {"xdut.xi.mid": 1.8}
     with pytest.raises(SimulationError):
         loop.logic_seeds("xdut in out rail 0 outer", [CELLS], {"out": 0.0, "rail": 1.8})
     with pytest.raises(SimulationError):
