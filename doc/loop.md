@@ -115,7 +115,7 @@ The table gives the bench's own runs (`signoff sim signoff/dorac.toml loop --cor
 
 With the start solved at the corner the model agrees with the transistors at every corner. The pump's supply current before the step and before the ripple lies within 0.06 % of the pump bench's, and every filtered rail drifts by less than 0.07 mV a reference period. vreg drifts by 0.14 mV a reference period before the step at ff, still settling from the restart.
 
-The control shows that the loop still moves in the judged window with no ripple. At tt and ff the phase error at the PFD's comparisons walks from zero towards a standing offset of about -15 ps and +13 ps, the static phase offset of the PFD and pump at the loop's code and vctrl, because the reference is placed for zero phase error. At ss the ring also runs about 100 ppm fast over the first reference period after the probes, and the phase error walks to -40 ps over the run. `ripple_free_dj_ps` therefore misses its 1 ps at every corner, and part of every `dj_pp_ps` is the loop's own motion. Placing the reference at the loop's static offset, measured at the chosen pump code and the locked vctrl, is the next step.
+The control shows that the loop still moves in the judged window with no ripple. The reference is placed for zero phase error, and once the PFD compares, the phase error walks towards a standing offset of about -15 ps at tt and +13 ps at ff. At ss the ring also runs about 100 ppm fast over the first reference period after the probes, and the phase error walks to -40 ps over the run. `ripple_free_dj_ps` therefore misses its 1 ps at every corner, and part of every `dj_pp_ps` is the loop's own motion. The cause of the standing offset is not found yet, and the restart can start at the loop's own lock phase only once that offset is known.
 
 ## Both modes over N
 
