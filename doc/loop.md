@@ -6,9 +6,17 @@ The loop bench judges the closed loop at N = 16 in resonant mode (800 MHz) at ea
 
 ## Block fits
 
-The bench first measures the blocks as the model bench does (filter, pump currents, DAC levels, pump charge against phase offset, regulator, PFD reset and the tuning of every band) and lets the model choose the band, DAC code and pump code. The model bench's wake deck is left out, because the locked runs take their latency from the lead. A rising vctrl staircase of five levels, 60 mV apart around the model's locking vctrl, is then run on the ring bench's chain in the chosen band. It gives the grid frequency, vreg and the ring's mean current from vreg at each level. The frequency is fitted by a quadratic in vreg, and the bench fails when the fit departs from a measured point by more than 1 %. The locking vctrl and vreg come from the same staircase.
+The bench first measures the blocks as the model bench does (filter, pump currents, DAC levels, pump charge against phase offset, regulator and PFD reset) and lets the model choose the band, DAC code and pump code. Only the bands that the model's band search reads are tuned. Each is measured at the two tuning levels around the middle DAC level, which is all the search reads, and the band it ends on is then measured at all five levels. The bench fails if the model's own calibration then chooses another band. The model bench's wake deck is left out, because the locked runs take their latency from the lead. A rising vctrl staircase of five levels, 60 mV apart around the model's locking vctrl, is then run on the ring bench's chain in the chosen band. It gives the grid frequency, vreg and the ring's mean current from vreg at each level. The frequency is fitted by a quadratic in vreg, and the bench fails when the fit departs from a measured point by more than 1 %. The locking vctrl and vreg come from the same staircase.
 
-The latency from a ring edge to fb is measured on transistors in the lead run of the locked start (below), as the ring-to-tap delay plus the tap-to-fb delay.
+The latency from a ring edge to fb is measured on transistors in the lead run of the locked start (below), stage by stage. The last fb edge of the lead is traced back through the tap, the grid and the level shifter's output to the ring, each edge taken as launched by the latest edge of the stage before it. At ss the chain from the ring to the tap is longer than one grid period, so a single step from the tap edge back to the ring would miss a whole period there. The sector buffer inverts, so a rising fb edge starts from a falling ring edge.
+
+| Stage | Edge | Threshold |
+|---|---|---|
+| ring (`xcore.ring_out`) | falling | half of vreg |
+| level shifter (`clk`) | falling | half of the core's vclk |
+| grid | rising | half of the rail |
+| tap (`fbtap`) | rising | half of the supply |
+| fb | rising | half of the supply |
 
 ## Settling run
 
@@ -26,7 +34,9 @@ No node runs at the grid frequency, so the largest time step is 500 ps. The filt
 
 ## Ten cycles from lock
 
-The whole transistor deck (`dorac`) is solved at 27 C with the corner's models and supply, the preset released and vctrl held at the locked level, and vreg is then set to the fitted locked level. A lead run starts from that solution with `uic` at the corner's temperature, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl, the C1 node and vreg are first moved by the lead's frequency error over the fitted gain. The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
+The whole transistor deck (`dorac`) is solved at the corner's own temperature, with the corner's models and supply, the preset released, vctrl held at the locked level, the ring stopped and the dividers held. The solution at 27 C seeds it through `.nodeset`, and every kit cell output is seeded at its logic level (the supply of its own cell or 0 V, as the 27 C solution has it). At ff and -40 C Newton iteration and gmin stepping still fail with these seeds, and source stepping then finds the solution. The bench has no fall-back: a corner whose solution is not found fails the run, because a start left at 27 C holds the pump's bias loop at its 27 C levels past the step (`loop-corner-start.md`). The held dividers draw no current, so the solution draws their mean running current from their own supply pins through DC sources. That current comes from a short run of div23 and divm alone, clocked at N times the reference for two fb periods, and is read over the last one. vreg is then set to the fitted locked level.
+
+A lead run starts from that solution with `uic`, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl, the C1 node and vreg are first moved by the lead's frequency error over the fitted gain. Each filtered rail (the level shifter's vclk in the core and the sector buffer's vclk) is set to its settled level, which the lead gives from the current through the filter's resistor against the rail's slope (`loop-filtered-rail-start.md`). The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
 
 Phase errors are paired by reference-edge index. A reference edge with no fb edge within half a reference period fails the run, so a slipped cycle cannot shift the sequence.
 
@@ -37,46 +47,75 @@ Phase errors are paired by reference-edge index. A reference edge with no fb edg
 | `model_error_pct` | largest difference over the ten cycles between the model (`model.simulate` with the same step, started locked at N times the reference) and the transistors, as a share of the step |
 | `step_ps` | the step as the PFD sees it, the negated first phase error |
 
+## Settled start
+
+Before the step and before the ripple, the bench prints how well the restart has settled, over the whole grid periods of the 8 ns before the first reference edge (step run) or before the PFD's first comparison (ripple run), and over the lead's last reference period. These figures are printed at every corner and judged by no row.
+
+| Figure | Meaning |
+|---|---|
+| `X_pump_supply_ua` | the pump's mean supply current (`vdd_cp`) in that window |
+| `X_pump_bench_supply_ua` | the pump's own supply current at the same pump code and the window's mean vctrl, idle, from an operating point at the corner on the pump bench's cells and supplies |
+| `X_pump_supply_error_pct` | the first over the second, less one, which should lie within 2 % |
+| `X_vreg_drift_mv` | the change of vreg over one reference period, from a line through its means over the grid periods, which should stay under 0.1 mV |
+| `X_xcore_vclk_drift_mv`, `X_xsector_vclk_drift_mv` | the same for each filtered rail |
+| `lead_X_correction_mv` | the step from the lead's last level of a filtered rail to its settled level, taken by the restarts |
+
+X is `lead`, `step` or `ripple`.
+
+## Ripple run
+
+The ripple run restarts from the same point as the step run with no step. An 18 ns probe at 200 steps a grid cycle, restarted from that point with the PFD held clear, first measures the grid frequency at the ripple run's step, and vctrl, the C1 node and vreg are moved by its error over the fitted gain (`ripple_probe_error_ppm`). A second probe from the moved point gives the whole deck's own gain (`ripple_probe_gain_ratio`, against the ring chain's) and the remaining error (`ripple_probe_residual_ppm`), and the three nodes are moved once more. The reference's first edge is placed on the second probe's first fb edge, about 3 ns after the restart, less the reference inverter's delay measured in the step run. The PFD is armed 10 ns later, as in the step run, so its first comparison is at the next edge, one reference period on. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, about 2 ns after the PFD's first comparison. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
+
+A control run repeats the ripple run from the same restart, with the same reference and arm, and with no ripple. The grid's time error in the control over the same eight judged periods is the loop's own motion, which `dj_pp_ps` holds as well, so `ripple_free_dj_ps` shows how much of `dj_pp_ps` is the ripple's own effect. The phase error at every reference edge of both runs is printed.
+
+| Figure | Meaning |
+|---|---|
+| `dj_pp_ps` | peak-to-peak time error of the grid's rising crossings of half the instantaneous rail over the eight judged ripple periods, with only the mean period removed (least-squares line) |
+| `ripple_free_dj_ps` | the same measure in the control run over the same window, held to 1 ps or less (row `ripple_free_jitter`) |
+| `ripple_free_drift_ps` | the same measure in the ripple run over the 20 ns from 1 ns after the first reference edge, before the ripple |
+| `ripple_run_error_ps`, `control_run_error_ps` | largest PFD phase error in each run, paired by reference-edge index |
+| `rail_ripple_pp_mv` | the ripple at the rail after the source resistance |
+
 ## Power
 
-Power is read in the lead, over its last reference cycle. The loop is in lock there and the PFD is held clear, so the pump draws only its standing current, as it does in lock between small corrections. The lead runs at 50 steps a grid cycle, the step run's own step, because the trapezoidal integration slows the simulated ring by about 0.4 % at 25 steps and 0.15 % at 50 against 200. The 1.8 V rail is fed through 0.1 Ω in the lead and in both restarted runs.
+Power is read in the control run over its eight judged ripple periods, five whole reference periods in lock with the PFD comparing and the pump running, at 200 steps a grid cycle. The 1.8 V rail is fed through 0.1 Ω in the lead and in every restarted run. The lead runs at 50 steps a grid cycle, the step run's own step, because the trapezoidal integration slows the simulated ring by about 0.4 % at 25 steps and 0.15 % at 50 against 200.
 
 | Figure | Meaning |
 |---|---|
 | `power_mw` | every cell except the sector buffer, at the rail |
 | `power_with_sector_buffer_mw` | the same with `sbuf` and its `vclkf` |
-
-## Ripple run
-
-The ripple run restarts from the same point as the step run with no step. An 18 ns probe at 200 steps a grid cycle, restarted from that point with the PFD held clear, first measures the grid frequency at the ripple run's step, and vctrl, the C1 node and vreg are moved by its error over the fitted gain (`ripple_probe_error_ppm`). The reference's first edge is placed on the probe's first fb edge, about 3 ns after the restart, less the reference inverter's delay measured in the step run. The PFD is armed 10 ns later, as in the step run, so its first comparison is at the next edge, one reference period on, and the loop starts near its settled phase. The 20 ns from 1 ns after the first reference edge are left without ripple, and the grid edges there show whether the restarted ring still drifts. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, 1 ns after that window and about 2 ns after the PFD's first comparison. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
-
-| Figure | Meaning |
-|---|---|
-| `dj_pp_ps` | peak-to-peak time error of the grid's rising crossings of half the instantaneous rail over the eight judged ripple periods, with only the mean period removed (least-squares line) |
-| `ripple_free_drift_ps` | the same measure over the ripple-free 20 ns, which must be small against `dj_pp_ps` for the restart to count as settled |
-| `ripple_run_error_ps` | largest PFD phase error in the run, paired by reference-edge index |
-| `rail_ripple_pp_mv` | the ripple at the rail after the source resistance |
+| `pll_current_ma`, `sector_buffer_current_ma` | the currents of the same cells |
 
 ## Results
 
-The table gives the bench's own runs (`signoff sim signoff/dorac.toml loop --corner X`, the three corners at once on a machine running four to six jobs). Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs. The README's table comes from the clean-clone sign-off run instead.
+The table gives the bench's own runs (`signoff sim signoff/dorac.toml loop --corner X --out build/settled/X`, the three corners at once on a machine running six to eight jobs). Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs with the extracted ring. The README's table comes from the clean-clone sign-off run instead.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `lock_error_ps` | 32.7 | 87.0 | 2.1 |
-| `model_error_pct` | 10.2 | 44.0 | 26.7 |
-| `step_ps` | 377.6 | 330.3 | 385.4 |
-| `step_final_error_ps` (model) | 3.3 (37.5) | 103.5 (3.0) | -1.9 (69.8) |
+| `lock_error_ps` | 29.2 | 80.3 | 2.9 |
+| `model_error_pct` | 8.1 | 8.0 | 18.2 |
+| `step_ps` | 358.5 | 369.9 | 371.0 |
+| `step_final_error_ps` (model) | 6.4 (35.2) | -20.3 (9.3) | 27.5 (68.5) |
 | `count_error` | 0 | 0 | 0 |
 | `correction_sign` | 1 | 1 | 1 |
-| `dj_pp_ps` | 13.7 | 30.5 | 11.3 |
-| `ripple_free_drift_ps` | 0.05 | 2.35 | 0.59 |
-| `ripple_run_error_ps` | 45.9 | 68.2 | 26.0 |
-| `ripple_probe_error_ppm` | 1544 | 1306 | 1711 |
-| `power_mw` | 2.42 | 2.34 | 2.68 |
-| CPU of the bench (s) | 1677 | 1564 | 1875 |
+| `dj_pp_ps` | 15.1 | 36.3 | 15.8 |
+| `ripple_free_dj_ps` | 2.9 | 7.0 | 1.9 |
+| `ripple_free_drift_ps` | 0.2 | 0.1 | 0.3 |
+| `ripple_run_error_ps` | 43.4 | 40.9 | 27.4 |
+| `control_run_error_ps` | 13.6 | 39.7 | 10.9 |
+| `ripple_probe_error_ppm` | 1371 | 1670 | 1583 |
+| `ripple_probe_residual_ppm` | 27 | 58 | -8 |
+| `latency_ps` | 1666.2 | 2128.9 | 1319.6 |
+| `step_pump_supply_error_pct` | 0.002 | 0.044 | -0.018 |
+| `step_vreg_drift_mv` | -0.080 | 0.009 | -0.140 |
+| `ripple_vreg_drift_mv` | -0.047 | -0.049 | -0.047 |
+| `power_mw` | 2.45 | 2.57 | 3.03 |
+| `power_with_sector_buffer_mw` | 22.02 | 22.37 | 23.46 |
+| CPU of the bench (s) | 1762 | 1686 | 1957 |
 
-The ripple run now starts settled: the phase error was 0.4 ps at tt and 0.1 ps at ss at the first reference edge, while the PFD was still held clear, and 2.3 ps and 2.0 ps at its first comparison one reference period later, just before the ripple. `dj_pp_ps` is therefore the ripple's own effect, and it is still above 10 ps at every corner. At ss the transistors correct the step faster than the model and settle about 100 ps late, which the model does not predict.
+With the start solved at the corner the model agrees with the transistors at every corner. The pump's supply current before the step and before the ripple lies within 0.06 % of the pump bench's, and every filtered rail drifts by less than 0.07 mV a reference period. vreg drifts by 0.14 mV a reference period before the step at ff, still settling from the restart.
+
+The control shows that the loop still moves in the judged window with no ripple. The reference is placed for zero phase error, and once the PFD compares, the phase error walks towards a standing offset of about -15 ps at tt and +13 ps at ff. At ss the ring also runs about 100 ppm fast over the first reference period after the probes, and the phase error walks to -40 ps over the run. `ripple_free_dj_ps` therefore misses its 1 ps at every corner, and part of every `dj_pp_ps` is the loop's own motion. The cause of the standing offset is not found yet, and the restart can start at the loop's own lock phase only once that offset is known.
 
 ## Filtered pump and divider rails
 
@@ -120,7 +159,7 @@ The figures come from `DORAC_SPLIT_WORKERS=1 signoff sim signoff/sweeps/split.to
 
 ## Both modes over N
 
-The bench `modes_loop` of `signoff/sweeps/modes.toml` (`dorac/modes_loop.py`) runs the lock start, the lead and the ripple run above at any N from 8 to 16. Below N = 12 the coil switches are open and the strong leg is on, as the logic sets them in lock. N is given as `--at n=12`, and several N joined by a plus sign (`--at n=8+9`) share the run's block measurements. Each N gets its own calibrated codes, ring fit, 27 C solution, lead and ripple run, and the step and settling runs are left out. With no step run to give the reference inverter's delay, the probe before the ripple run carries one reference edge of its own, with the PFD still held clear, and the delay is read there. Where a 50 ps source edge spans a fractional number of time steps, a run that stops with its time step too small is repeated with edges of whole steps (`loop-modes-edge-time-step.md`). The lead also gives the PLL current (`pll_current_ma`, the same cells as `power_mw`) and the sector buffer's current (`sector_buffer_current_ma`, `sbuf` and its `vclkf`). `make -j 4 modes-loop` makes every run with the pump bench's nominal runs and writes `doc/modes_loop.md`. With the functions taking N, the loop bench at tt still reads the sign-off run's figures (`lock_error_ps` 29.59 ps, `model_error_pct` 10.30 %, `dj_pp_ps` 13.74 ps and `power_mw` 2.326 mW, `signoff sim signoff/dorac.toml loop --corner tt`, 1274 s of CPU). The sweep's rows are generated into `signoff/sweeps/modes_loop_rows.toml` by `python -m dorac.modes_report rows signoff/sweeps/modes_loop_rows.toml`.
+The bench `modes_loop` of `signoff/sweeps/modes.toml` (`dorac/modes_loop.py`) runs the lock start, the lead and the ripple run above at any N from 8 to 16. Below N = 12 the coil switches are open and the strong leg is on, as the logic sets them in lock. N is given as `--at n=12`, and several N joined by a plus sign (`--at n=8+9`) share the run's block measurements. Each N gets its own calibrated codes, ring fit, 27 C solution, lead and ripple run, and the step and settling runs are left out. With no step run to give the reference inverter's delay, the probe before the ripple run carries one reference edge of its own, with the PFD still held clear, and the delay is read there. Where a 50 ps source edge spans a fractional number of time steps, a run that stops with its time step too small is repeated with edges of whole steps (`loop-modes-edge-time-step.md`). The lead also gives the PLL current (`pll_current_ma`, the same cells as `power_mw`) and the sector buffer's current (`sector_buffer_current_ma`, `sbuf` and its `vclkf`). `make -j 4 modes-loop` makes every run with the pump bench's nominal runs and writes `doc/modes_loop.md`. With the functions taking N, the loop bench at tt still reads the sign-off run's figures (`lock_error_ps` 29.59 ps, `model_error_pct` 10.30 %, `dj_pp_ps` 13.74 ps and `power_mw` 2.326 mW, `signoff sim signoff/dorac.toml loop --corner tt`, 1274 s of CPU). The modes bench calls the same lock start and ripple run, so it now runs the start at the corner, the second probe and the control as well, while its power figures still come from the lead. The sweep's rows are generated into `signoff/sweeps/modes_loop_rows.toml` by `python -m dorac.modes_report rows signoff/sweeps/modes_loop_rows.toml`.
 
 ## Whole transistor loop
 
