@@ -646,7 +646,8 @@ EDGE_NODES = ("v(ref)", "v(fb)", "v(vreg)", "v(vctrl)", "v(rail)", "v(xdut.xcore
 
 # filtered rails and the supplies that feed them; each is set to its settled level for the restarts, and its
 # drift before a step or a ripple is printed
-FILTERED_RAILS = {"xdut.xcore.vclk": "vclkf", "xdut.xsector.vclk": "sbuf_vclkf"}
+FILTERED_RAILS = {"xdut.xcore.vclk": "vclkf", "xdut.xsector.vclk": "sbuf_vclkf", "xdut.xcore.vcp": "cp",
+                  "xdut.vdiv": "div"}
 SETTLED_NODES = tuple(f"v({node})" for node in FILTERED_RAILS) + ("i(vi_cp)",)
 RAIL_SETTLED_MV = 0.01
 

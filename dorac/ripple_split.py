@@ -46,7 +46,7 @@ def rippled_supplies(run):
 
 def locked_restart(sim):
     """block measurements, presets, ring fit and the lead into lock, as the loop bench makes them"""
-    parameters, currents = characterise.parameters(sim, wake_deck=False)
+    parameters, currents = loop.block_parameters(sim)
     _, presets = characterise.choose(parameters, loop.N, currents)
     fit = loop.ring_fit(sim, presets["band"], presets["vctrl_v"])
     state, locked = loop.lead(sim, presets, loop.locked_start(sim, presets, fit), fit)
@@ -103,7 +103,7 @@ def grid_edges(waves, run, vdd):
 
 
 def ripple_run(sim, presets, state, locked, run):
-    figures = loop.rippled(sim, presets, state, locked, rippled_supplies=rippled_supplies(run))
+    figures = loop.rippled(sim, presets, state, locked, rippled_supplies=rippled_supplies(run), control=False)
     waves = read_table(sim.path("lock_ripple.txt"))
     return figures, waves, sim.cpu_seconds
 
