@@ -75,8 +75,11 @@ C {sky130_stdcells/dfrtp_2.sym} 0 600 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPW
 C {lab_pin.sym} -90 580 0 0 {name=l44 lab=clk}
 C {lab_pin.sym} -90 600 0 0 {name=l45 lab=at_two}
 C {lab_pin.sym} -90 620 0 0 {name=l46 lab=rstb}
-C {lab_pin.sym} 90 580 0 1 {name=l47 lab=fb}
-T {drives pfd and wire} -60 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} 90 580 0 1 {name=l47 lab=fb_q}
+C {sky130_stdcells/clkbuf_4.sym} 200 700 0 0 {name=x16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 160 700 0 0 {name=l55 lab=fb_q}
+C {lab_pin.sym} 240 700 0 1 {name=l56 lab=fb}
+T {fast fb edge, so the pfd's fb flop switches as late after its input as the ref flop} -60 740 0 0 0.2 0.2 {}
 C {sky130_stdcells/and2_1.sym} 400 600 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 340 580 0 0 {name=l48 lab=at_two}
 C {lab_pin.sym} 340 620 0 0 {name=l49 lab=odd}
