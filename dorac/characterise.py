@@ -184,23 +184,31 @@ def pfd_reset_delay(sim):
 _measured = {}
 
 
-def charge_characteristic(sim):
-    """the pump bench's net charge per reference cycle against phase offset, and the leakage on vctrl"""
+def charge_characteristic(sim, icp_code, vctrl):
+    """the pump's net charge per reference cycle against phase offset at icp_code with vctrl held at
+    vctrl, and the leakage on vctrl"""
     from dorac import pump
 
-    if not hasattr(pump, "charge_characteristic"):
-        return None
-    result = pump.charge_characteristic(sim)
+    result = pump.charge_characteristic(sim, vctrl, icp_code)
     offsets = np.asarray(result["offsets_s"], dtype=float)
     charge = np.asarray(result["charge_c"], dtype=float)
     if offsets.ndim != 1 or offsets.shape != charge.shape or len(offsets) < 3 or np.any(np.diff(offsets) <= 0):
         raise SimulationError("the pump's charge characteristic is not an increasing table of offsets")
     if not np.all(np.isfinite(charge)) or not math.isfinite(result["leakage_a"]):
         raise SimulationError("the pump's charge characteristic holds values that are not finite")
-    code = result.get("icp_code")
-    if code is not None and code not in range(model.PUMP_CODES):
-        raise SimulationError(f"the pump's charge characteristic names pump code {code}")
-    return tuple(map(float, offsets)), tuple(map(float, charge)), float(result["leakage_a"]), code
+    if result.get("icp_code") != icp_code:
+        raise SimulationError(f"the pump's charge characteristic names pump code {result.get('icp_code')}, "
+                              f"not {icp_code}")
+    return tuple(map(float, offsets)), tuple(map(float, charge)), float(result["leakage_a"])
+
+
+def charge_table(sim, p, icp_code, vctrl, currents):
+    """p with the pump's charge table measured at icp_code and vctrl, and that code's currents as the
+    table's own pulse currents"""
+    offsets, charge, leakage = charge_characteristic(sim, icp_code, vctrl)
+    up, down = currents[icp_code]
+    return replace(p, charge_offsets_s=offsets, charge_c=charge, pump_leakage_a=leakage,
+                   charge_up_a=float(up), charge_down_a=float(down))
 
 
 def parameters(sim, wake_deck=True):
@@ -230,16 +238,11 @@ def parameters(sim, wake_deck=True):
         dac_levels_v=tuple(float(v) for v in levels),
         icp_per_code_a=tuple(float((c[0] + c[1]) / 2) for c in currents),
     )
-    characteristic = charge_characteristic(sim)
-    charged = sim.cpu_seconds
-    if characteristic:
-        offsets, charge, leakage, code = characteristic
-        p = replace(p, charge_offsets_s=offsets, charge_c=charge, pump_leakage_a=leakage)
-        if code is not None:
-            p = replace(p, charge_up_a=float(currents[code][0]), charge_down_a=float(currents[code][1]))
 
-    # regulator loop gain and the wake, at the N = 16 codes
+    # pump charge table, regulator loop gain and the wake, at the N = 16 codes and locking vctrl
     _, chosen = choose(p, WAKE_N, currents)
+    p = charge_table(sim, p, chosen["icp_code"], chosen["vctrl_v"], currents)
+    charged = sim.cpu_seconds
     regulator_result = noise.regulator(sim, chosen["band"], chosen["vctrl_v"])
     regulated = sim.cpu_seconds
     p = replace(
@@ -254,7 +257,7 @@ def parameters(sim, wake_deck=True):
         woke = wake.measure(sim, chosen["band"], chosen["dac_code"])
         p = _woken(p, woke)
     _measured[str(sim.folder)] = {
-        "regulator": regulator_result, "wake": woke, "characteristic": characteristic is not None,
+        "regulator": regulator_result, "wake": woke, "charge_table": (chosen["icp_code"], chosen["vctrl_v"]),
         "cpu": {"blocks": blocks - start, "tuning": tuned - blocks, "pump_charge": charged - tuned,
                 "regulator": regulated - charged,
                 "wake": sim.cpu_seconds - regulated},
@@ -489,6 +492,8 @@ def measure(sim):
     parameters_file.write(p, sim.path("loop_parameters.json"), corner=sim.corner.name)
     measured = _measured[str(sim.folder)]
     figures = block_figures(p, currents) + wake_figures(measured)
+    code, vctrl = measured["charge_table"]
+    figures += [("pump_charge_icp_code", code), ("pump_charge_vctrl_v", vctrl)]
     failed = []
     for n in N_VALUES:
         judged, detail, failure = loop_figures(p, n, currents)

@@ -684,6 +684,7 @@ def measure(sim):
 
     parameters, currents = characterise.parameters(sim, wake_deck=False)
     p, presets = characterise.choose(parameters, N, currents)
+    p = characterise.charge_table(sim, p, presets["icp_code"], presets["vctrl_v"], currents)
     blocks_cpu = sim.cpu_seconds
 
     fit = ring_fit(sim, presets["band"], presets["vctrl_v"])

@@ -268,7 +268,7 @@ def filter_values(sim=None):
 
 # locked pump ripple
 
-def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None):
+def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None, icp_code=ICP_CODE):
     vdd = sim.corner.vdd
     # constant inputs share one buffer for each level, which keeps the lock runs short
     lines = supply_lines(vdd) + logic_lines(vdd, {"high": 1, "low": 0}, {"arm": (0, ARM_S)})
@@ -283,7 +283,7 @@ def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None):
 
     lines.append("xpfd ref fb arm up upb dn dnb near ref_lost vdd_pfd 0 pfd")
     levels = {0: "low", 1: "high"}
-    lines.append(pump_line([levels[bit] for bit in bits(ICP_CODE, 4)], "high"))
+    lines.append(pump_line([levels[bit] for bit in bits(icp_code, 4)], "high"))
     lines.append("xlpf vctrl low dacout vdd_lpf 0 lpf")
 
     lines.append("xdac low low low low low low low dacout vdd_dac 0 dac")
@@ -310,9 +310,9 @@ def _charge_drift(waves, filters, stop_s):
     return float(np.polyfit(np.arange(len(samples)), samples, 1)[0])
 
 
-def _run_locked(sim, vctrl, offset_s, name, filters):
+def _run_locked(sim, vctrl, offset_s, name, filters, icp_code=ICP_CODE):
     stop = FIRST_REF_S + LOCK_CYCLES * T_REF_S
-    lines = _loop_lines(sim, vctrl, offset_s, stop)
+    lines = _loop_lines(sim, vctrl, offset_s, stop, icp_code=icp_code)
     lines.append(f".tran {LOCK_STEP_S:.3e} {stop:.6e} 0 {LOCK_STEP_S:.3e}")
     control = ["run", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}.txt v(vctrl) v(xlpf.nc1) v(ref) v(fb) v(up) v(dn) i(vi_cp)"]
@@ -590,11 +590,11 @@ def ring_points(sim):
 
 # charge against phase offset and leakage on vctrl
 
-def leakage(sim, vctrl=CURRENT_VCTRL):
+def leakage(sim, vctrl=CURRENT_VCTRL, icp_code=ICP_CODE):
     """steady current in A into vctrl from each device on it, with the pump enabled and idle, the
     preset open and the dac off: keys cp, lpf (its preset switches, carrying what the dac pushes into
     dacout), dac (into dacout) and reg (the regulator input)"""
-    key = ("leakage", str(sim.folder), round(vctrl, 4))
+    key = ("leakage", str(sim.folder), round(vctrl, 4), icp_code)
     if key in _cache:
         return _cache[key]
     vdd = sim.corner.vdd
@@ -602,7 +602,7 @@ def leakage(sim, vctrl=CURRENT_VCTRL):
     lines = supply_lines(vdd) + ["vi_reg rail vdd_reg 0"] + logic_lines(vdd, {"high": 1, "low": 0})
     lines += ["xbias high ibias_cp ibias_reg ibias_ls vdd_bias 0 bias",
               "xload_ls ibias_ls ibias_ls 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1"]
-    lines.append(f"xcp low high low high {' '.join(levels[bit] for bit in bits(ICP_CODE, 4))} high ibias_cp "
+    lines.append(f"xcp low high low high {' '.join(levels[bit] for bit in bits(icp_code, 4))} high ibias_cp "
                  "pin_cp vdd_cp 0 cp")
     lines.append("xlpf pin_lpf low dacout vdd_lpf 0 lpf")
     lines.append("xdac low low low low low low low pin_dac vdd_dac 0 dac")
@@ -618,7 +618,7 @@ def leakage(sim, vctrl=CURRENT_VCTRL):
     for name in ("cp", "lpf", "reg"):
         control += [f"let leak_{name} = -i(vm_{name})", f"print leak_{name}"]
     control += ["let leak_dac = i(vm_dac)", "print leak_dac"]
-    result = sim.run("pump_leakage", "\n".join(lines), "\n".join(control))
+    result = sim.run("pump_leakage" + _code_suffix(icp_code), "\n".join(lines), "\n".join(control))
     currents = {name: result[f"leak_{name}"] for name in ("cp", "lpf", "dac", "reg")}
     for name, current in currents.items():
         if not abs(current) < 1e-5:
@@ -627,30 +627,38 @@ def leakage(sim, vctrl=CURRENT_VCTRL):
     return currents
 
 
-def _charge_runs(sim, vctrl, filters):
+def _code_suffix(icp_code):
+    return "" if icp_code == ICP_CODE else f"_code{icp_code}"
+
+
+def _charge_runs(sim, vctrl, filters, icp_code=ICP_CODE):
     """(offset, charge per cycle, waves) of the lock runs at CHARGE_OFFSETS_PS, kept for the ripple"""
-    key = ("charge", str(sim.folder), round(vctrl, 4))
+    key = ("charge", str(sim.folder), round(vctrl, 4), icp_code)
     if key not in _cache:
         runs = []
         for offset_ps in CHARGE_OFFSETS_PS:
             sign = "m" if offset_ps < 0 else ""
-            name = f"pump_charge_{vctrl:.2f}_{sign}{abs(offset_ps)}ps".replace(".", "p")
-            waves, charge = _run_locked(sim, vctrl, offset_ps * 1e-12, name, filters)
+            level = f"{vctrl:.2f}" if icp_code == ICP_CODE else f"{vctrl:.4f}"
+            name = f"pump_charge_{level}_{sign}{abs(offset_ps)}ps".replace(".", "p") + _code_suffix(icp_code)
+            waves, charge = _run_locked(sim, vctrl, offset_ps * 1e-12, name, filters, icp_code)
             runs.append((offset_ps * 1e-12, charge, waves))
         _cache[key] = runs
     return _cache[key]
 
 
-def charge_characteristic(sim, vctrl=CURRENT_VCTRL):
+def charge_characteristic(sim, vctrl=CURRENT_VCTRL, icp_code=ICP_CODE):
     """net charge per reference cycle that the PFD and pump put into vctrl against the fb offset
-    (fb edge minus ref edge, positive when fb is late), with vctrl held near a level on the filter.
+    (fb edge minus ref edge, positive when fb is late), with vctrl held near a level on the filter and
+    the pump at icp_code.
 
     offsets_s and charge_c are arrays of the same length. charge_c holds the pulses' charge alone:
     the idle leakage of every device on vctrl is leakage_a, a steady current that flows through the
     whole cycle, so a cycle puts charge_c + leakage_a / f_ref into vctrl."""
+    if icp_code not in range(16):
+        raise ValueError(f"pump code {icp_code} is outside 0..15")
     filters = filter_values(sim)
-    currents = leakage(sim, vctrl)
-    runs = _charge_runs(sim, vctrl, filters)
+    currents = leakage(sim, vctrl, icp_code)
+    runs = _charge_runs(sim, vctrl, filters, icp_code)
 
     # the lock runs carry the pump, filter and dac, so their idle share is taken out
     in_runs = currents["cp"] + currents["lpf"]
@@ -659,7 +667,7 @@ def charge_characteristic(sim, vctrl=CURRENT_VCTRL):
         "charge_c": np.array([run[1] - in_runs * T_REF_S for run in runs]),
         "leakage_a": float(sum(currents.values()) - currents["dac"]),
         "vctrl_v": vctrl,
-        "icp_code": ICP_CODE,
+        "icp_code": icp_code,
     }
 
 

@@ -56,8 +56,10 @@ def test_calibration_failure_gives_no_judged_figure():
 class FakePump:
     def __init__(self, result):
         self.result = result
+        self.asked = []
 
-    def charge_characteristic(self, sim):
+    def charge_characteristic(self, sim, vctrl, icp_code):
+        self.asked.append((vctrl, icp_code))
         return self.result
 
 
@@ -65,24 +67,39 @@ def test_charge_characteristic_is_read(monkeypatch):
     import dorac
 
     table = {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [-1e-15, 0.1e-15, 1.2e-15], "leakage_a": 2e-10,
-             "icp_code": 4}
+             "icp_code": 7}
+    fake = FakePump(table)
+    monkeypatch.setattr(dorac, "pump", fake, raising=False)
+    offsets, charge, leakage = characterise.charge_characteristic(None, 7, 1.096)
+    assert offsets == (-2e-11, 0.0, 2e-11) and charge[2] == 1.2e-15 and leakage == 2e-10
+    assert fake.asked == [(1.096, 7)]
+
+
+def test_charge_table_takes_the_code_currents(monkeypatch):
+    import dorac
+
+    table = {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [-1e-15, 0.1e-15, 1.2e-15], "leakage_a": 2e-10,
+             "icp_code": 3}
     monkeypatch.setattr(dorac, "pump", FakePump(table), raising=False)
-    offsets, charge, leakage, code = characterise.charge_characteristic(None)
-    assert offsets == (-2e-11, 0.0, 2e-11) and charge[2] == 1.2e-15 and leakage == 2e-10 and code == 4
+    p, currents = loop()
+    p = characterise.charge_table(None, p, 3, 1.035, currents)
+    assert p.charge_up_a == currents[3][0] and p.charge_down_a == currents[3][1]
+    assert p.charge_c[0] == -1e-15 and p.pump_leakage_a == 2e-10
 
 
 @pytest.mark.parametrize("table", [
-    {"offsets_s": [0.0, -2e-11, 2e-11], "charge_c": [0.0, 0.0, 0.0], "leakage_a": 0.0},
-    {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [0.0, 0.0], "leakage_a": 0.0},
-    {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [0.0, float("nan"), 0.0], "leakage_a": 0.0},
-    {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [0.0, 0.0, 0.0], "leakage_a": 0.0, "icp_code": 16},
+    {"offsets_s": [0.0, -2e-11, 2e-11], "charge_c": [0.0, 0.0, 0.0], "leakage_a": 0.0, "icp_code": 4},
+    {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [0.0, 0.0], "leakage_a": 0.0, "icp_code": 4},
+    {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [0.0, float("nan"), 0.0], "leakage_a": 0.0, "icp_code": 4},
+    {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [0.0, 0.0, 0.0], "leakage_a": 0.0, "icp_code": 5},
+    {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [0.0, 0.0, 0.0], "leakage_a": 0.0},
 ])
 def test_garbled_charge_characteristic_fails(monkeypatch, table):
     import dorac
 
     monkeypatch.setattr(dorac, "pump", FakePump(table), raising=False)
     with pytest.raises(characterise.SimulationError):
-        characterise.charge_characteristic(None)
+        characterise.charge_characteristic(None, 4, 1.05)
 
 
 def test_start_delay_waits_for_the_last_slow_cycle():

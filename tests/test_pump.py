@@ -85,8 +85,8 @@ def test_charge_characteristic_takes_the_idle_leakage_out_of_the_runs(monkeypatc
     currents = {"cp": -1e-9, "lpf": -3e-9, "dac": 0.5e-9, "reg": -0.2e-9}
     runs = [(offset, 40e-6 * offset + 1e-15, None) for offset in OFFSETS_S]
     monkeypatch.setattr(pump, "filter_values", lambda sim: {})
-    monkeypatch.setattr(pump, "leakage", lambda sim, vctrl: currents)
-    monkeypatch.setattr(pump, "_charge_runs", lambda sim, vctrl, filters: runs)
+    monkeypatch.setattr(pump, "leakage", lambda sim, vctrl, icp_code: currents)
+    monkeypatch.setattr(pump, "_charge_runs", lambda sim, vctrl, filters, icp_code: runs)
     result = pump.charge_characteristic(None)
 
     # the dac's current reaches vctrl through the filter, so it is counted once
@@ -97,6 +97,20 @@ def test_charge_characteristic_takes_the_idle_leakage_out_of_the_runs(monkeypatc
     # the run that carried the leakage balances where the characteristic plus leakage balances
     balance = pump.static_offset(result["offsets_s"], result["charge_c"], result["leakage_a"])
     assert balance == pytest.approx(-1e-15 / 40e-6 + 0.2e-9 * pump.T_REF_S / 40e-6, rel=1e-6)
+
+
+def test_charge_characteristic_runs_at_the_code_and_vctrl_asked(monkeypatch):
+    asked = []
+    monkeypatch.setattr(pump, "filter_values", lambda sim: {})
+    monkeypatch.setattr(pump, "leakage", lambda sim, vctrl, icp_code: asked.append(("leakage", vctrl, icp_code))
+                        or {"cp": 0.0, "lpf": 0.0, "dac": 0.0, "reg": 0.0})
+    monkeypatch.setattr(pump, "_charge_runs", lambda sim, vctrl, filters, icp_code: asked.append(
+        ("runs", vctrl, icp_code)) or [(offset, 40e-6 * offset, None) for offset in OFFSETS_S])
+    result = pump.charge_characteristic(None, 1.096, 7)
+    assert asked == [("leakage", 1.096, 7), ("runs", 1.096, 7)]
+    assert result["icp_code"] == 7 and result["vctrl_v"] == 1.096
+    with pytest.raises(ValueError):
+        pump.charge_characteristic(None, 1.05, 16)
 
 
 # spur worst case
