@@ -5,11 +5,14 @@ from dataclasses import replace
 import numpy as np
 
 from dorac import model, parameters_file
+from dorac.measure import crossings
 from dorac.spice import SimulationError, print_figures, read_table
 
 F_REF_HZ = 50e6
 N_VALUES = range(8, 17)
-TUNING_VCTRLS = tuple(np.round(np.linspace(0.80, 1.30, 5), 3))
+# the pairs carry the gain at every lock (0.88 to 1.10 V so far), so three levels serve the band and DAC
+# searches, and the table stops short of 1.30 V, where vreg settles slowest
+TUNING_VCTRLS = (0.85, 1.025, 1.20)
 
 WAKE_N = 16
 
@@ -21,14 +24,30 @@ PRESET_ERRORS_S = (-2e-9, 2e-9)
 RELOCK_CYCLES = 150
 RELOCK_CYCLES_LONG = 400
 
-# tuning staircase, rising only because the regulator pulls vreg up fast but lets the ring discharge it
-# the read window holds two periods of band 7 down to 100 MHz (129 MHz at 0.80 V at ss and -40 C)
-TUNING_START_S = 15e-9
-TUNING_SETTLE_S = 20e-9
+# tuning staircase, rising only because the regulator pulls vreg up fast but lets the ring discharge it.
+# Every band is read at one vctrl level before vctrl steps, so vreg slews across the window once; a band
+# switch moves vreg by about a millivolt. The long window holds two periods down to 100 MHz (band 7 ran at
+# 129 MHz at 0.80 V at ss and -40 C), and serves bands 3 to 7 at the lowest level alone.
+# Waits scale with the time constant of the regulator's loop-gain crossover, measured at the same rail and
+# temperature before the run. At 1.71 V and 125 C vreg creeps up for some 100 ns after the ring starts, so
+# the stale-code tables wait twice as long at their first level.
+START_TAUS = 6
+STALE_START_TAUS = 12
+BAND_TAUS = 2
+STEP_TAUS = 5
+SLEW_S_PER_V = 300e-9
 TUNING_READ_S = 20e-9
+TUNING_FAST_READ_S = 10e-9
+TUNING_FAST_BANDS = range(3)
 TUNING_LEAST_PERIODS = 2
 TUNING_STEP_S = 25e-12
-VREG_START_SHORTFALL_V = 0.02
+VREG_SETTLED_V = 1e-4
+VREG_START_SHORTFALL_V = 0.05
+
+# gain at lock from two points either side, in a run of their own; pairs are centred on a 5 mV grid so that
+# nearby locks in different bands share a vctrl level
+PAIR_GRID_V = 0.005
+PAIR_READ_S = 6e-9
 STOP_TAILS_S = (7.4e-12, 32.6e-12, 45.8e-12)
 
 RESET_CYCLES = 3
@@ -108,16 +127,116 @@ def filter_values(sim):
 
 # ring tuning and regulator, on the ring bench's chain
 
-def _staircase(levels):
-    points = [(0.0, levels[0])]
-    for index, level in enumerate(levels[1:], start=1):
-        begin = TUNING_START_S + index * (TUNING_SETTLE_S + TUNING_READ_S)
-        points += [(begin, levels[index - 1]), (begin + 1e-9, level)]
-    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+def settle_time(step_v, tau_s):
+    """wait before a read: a band switch alone, or a rising vctrl step slewed and then settled"""
+    if step_v < 0:
+        raise ValueError("the tuning staircase only rises")
+    if step_v == 0:
+        return BAND_TAUS * tau_s
+    return STEP_TAUS * tau_s + SLEW_S_PER_V * step_v
 
 
-def _vreg_start(vctrl):
-    return f".ic v(vreg)={vctrl - VREG_START_SHORTFALL_V:.4f}"
+def schedule(points, reads, tau_s, start_taus=START_TAUS):
+    """vctrl and band corners and the read span of each (vctrl, band) point, taken in the order given
+    and read for the time in reads at the same index"""
+    vctrl_corners = [(0.0, points[0][0])]
+    band_corners = [(0.0, points[0][1])]
+    spans = []
+    time = start_taus * tau_s
+    for index, ((vctrl, band), read_s) in enumerate(zip(points, reads)):
+        if index:
+            last_vctrl, last_band = points[index - 1]
+            if vctrl != last_vctrl:
+                vctrl_corners += [(time, last_vctrl), (time + 1e-9, vctrl)]
+            if band != last_band:
+                band_corners.append((time, band))
+            time += settle_time(vctrl - last_vctrl, tau_s)
+        spans.append((time, time + read_s))
+        time += read_s
+    return vctrl_corners, band_corners, spans, time
+
+
+def _pwl(corners):
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in corners)
+
+
+def _band_sources(band_corners, vdd):
+    """the three band bits, each from a pwl source with 50 ps edges through a kit buffer"""
+    from dorac import ring
+
+    lines = []
+    for bit in range(3):
+        corners = [(0.0, ring.bits(band_corners[0][1], 3)[bit] * vdd)]
+        for (time, band), (_, last) in zip(band_corners[1:], band_corners):
+            old, new = ring.bits(last, 3)[bit] * vdd, ring.bits(band, 3)[bit] * vdd
+            corners += [(time, old), (time + ring.EDGE_S, new)]
+        lines += [f"vs_tune_band{bit} s_tune_band{bit} 0 pwl({_pwl(corners)})",
+                  f"xs_tune_band{bit} s_tune_band{bit} 0 0 vdd vdd tune_band{bit} sky130_fd_sc_hd__buf_2"]
+    return lines
+
+
+def _period_mean(t, v, begin, end):
+    grid = np.linspace(begin, end, 101)
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (end - begin))
+
+
+def read_span(t, out, vclk, vreg, begin, end):
+    """(frequency in Hz, vreg movement in V) over a read span: whole periods of out between its first
+    and last rising edges, and the mean of vreg over the span's last period less that over its first"""
+    keep = (t >= begin) & (t <= end)
+    threshold = float(np.mean(vclk[keep])) / 2
+    edges = crossings(t[keep], out[keep], threshold)
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) > 1 else 0.0
+    if frequency * (end - begin) < TUNING_LEAST_PERIODS:
+        raise SimulationError(f"the {1e9 * (end - begin):.0f} ns read window from {1e9 * begin:.1f} ns holds "
+                              f"fewer than {TUNING_LEAST_PERIODS} periods")
+    period = 1 / frequency
+    movement = _period_mean(t, vreg, end - period, end) - _period_mean(t, vreg, begin, begin + period)
+    return frequency, movement
+
+
+def read_times(points):
+    lowest = min(vctrl for vctrl, _ in points)
+    return [TUNING_READ_S if vctrl == lowest and band not in TUNING_FAST_BANDS else TUNING_FAST_READ_S
+            for vctrl, band in points]
+
+
+def settling_tau(sim, band, vctrl):
+    """time constant in s of the regulator's loop-gain crossover with the ring in band as its load"""
+    from dorac import noise
+
+    return 1 / (2 * math.pi * noise.regulator(sim, band, vctrl)["crossover_hz"])
+
+
+def staircase(sim, name, points, reads, tau_s, start_taus=START_TAUS):
+    """frequency in Hz and vreg movement in V at each (vctrl, band) point of one rising run, each read
+    for the time in reads at the same index, with waits for a regulator time constant tau_s"""
+    from dorac import ring
+
+    vctrl_corners, band_corners, spans, stop = schedule(points, reads, tau_s, start_taus)
+    circuit = ring.chain(sim, 0, f"vctrl vctrl 0 pwl({_pwl(vctrl_corners)})")
+    fixed = "xring vreg logic_low logic_low logic_low logic_start"
+    if fixed not in circuit:
+        raise SimulationError("the ring's band inputs were not found in the chain")
+    circuit = circuit.replace(fixed, "xring vreg tune_band0 tune_band1 tune_band2 logic_start")
+    lines = [circuit] + _band_sources(band_corners, sim.corner.vdd)
+    lines.append(f".ic v(vreg)={ring.DIVIDER_GAIN * points[0][0] - VREG_START_SHORTFALL_V:.4f}")
+    waves = _transient(sim, name, "\n".join(lines), stop, "v(ls_out) v(vreg) v(vclk)")
+
+    readings = []
+    for (vctrl, band), (begin, end) in zip(points, spans):
+        try:
+            readings.append(read_span(waves["time"], waves["v(ls_out)"], waves["v(vclk)"], waves["v(vreg)"],
+                                      begin, end))
+        except SimulationError as error:
+            raise SimulationError(f"{name}, band {band} at vctrl {vctrl:.3f} V: {error}") from None
+    unsettled = [(vctrl, band, movement) for (vctrl, band), (_, movement) in zip(points, readings)
+                 if not abs(movement) < VREG_SETTLED_V]
+    if unsettled:
+        listed = ", ".join(f"band {band} at {vctrl:.3f} V {1e3 * movement:+.3f} mV" for vctrl, band, movement in unsettled)
+        raise SimulationError(f"{name}: vreg moves {VREG_SETTLED_V * 1e3:.1f} mV or more across the read window "
+                              f"({listed})")
+    return readings
 
 
 def _transient(sim, name, circuit, stop, saved):
@@ -139,26 +258,21 @@ def _transient(sim, name, circuit, stop, saved):
     raise SimulationError(f"{name}: timestep too small at the stop time with every tail")
 
 
-def tuning(sim, bands=range(model.BANDS), vctrls=TUNING_VCTRLS, prefix="model_tuning"):
-    """grid frequency in Hz for every band and vctrl, read at the level shifter output"""
-    from dorac import ring
-
+def tuning(sim, tau_s, bands=range(model.BANDS), vctrls=TUNING_VCTRLS, prefix="model_tuning",
+           start_taus=START_TAUS):
+    """grid frequency in Hz for every band and vctrl, read at the level shifter output, and the largest
+    vreg movement in V across any read window"""
+    bands = list(bands)
     vctrls = [float(v) for v in vctrls]
-    stop = TUNING_START_S + len(vctrls) * (TUNING_SETTLE_S + TUNING_READ_S)
-    spans = [(TUNING_START_S + index * (TUNING_SETTLE_S + TUNING_READ_S) + TUNING_SETTLE_S,
-              TUNING_START_S + (index + 1) * (TUNING_SETTLE_S + TUNING_READ_S)) for index in range(len(vctrls))]
-    table = np.zeros((len(bands), len(vctrls)))
-    for row, band in enumerate(bands):
-        name = f"{prefix}_band{band}"
-        circuit = ring.chain(sim, band, f"vctrl vctrl 0 pwl({_staircase(vctrls)})") + "\n" + _vreg_start(vctrls[0])
-        waves = _transient(sim, name, circuit, stop, "v(ls_out) v(vreg) v(vclk)")
-        points = ring.read_points(waves, spans)
-        table[row] = [point["frequency"] for point in points]
-        short = [v for v, f in zip(vctrls, table[row]) if f * TUNING_READ_S < TUNING_LEAST_PERIODS]
-        if short:
-            raise SimulationError(f"{name}: the {TUNING_READ_S * 1e9:.0f} ns read window holds fewer than "
-                                  f"{TUNING_LEAST_PERIODS} periods at vctrl {', '.join(f'{v:.2f}' for v in short)} V")
-    return table
+
+    # bands in alternate order at each level, so a vctrl step never changes the band
+    points = []
+    for index, vctrl in enumerate(vctrls):
+        points += [(vctrl, band) for band in (bands if index % 2 == 0 else bands[::-1])]
+    readings = dict(zip(points, staircase(sim, prefix, points, read_times(points), tau_s, start_taus)))
+    table = np.array([[readings[(vctrl, band)][0] for vctrl in vctrls] for band in bands])
+    movement = max(abs(reading[1]) for reading in readings.values())
+    return table, movement
 
 
 # PFD reset delay, on the divider bench's PFD deck
@@ -211,6 +325,31 @@ def charge_table(sim, p, icp_code, vctrl, currents):
                    charge_up_a=float(up), charge_down_a=float(down))
 
 
+def lock_pairs(sim, p, currents, tau_s, n_values=N_VALUES):
+    """p with the grid frequency measured 25 mV either side of every N's locking vctrl on the table,
+    rounded to the pair grid, in one rising run, and the largest vreg movement in V across any read
+    window"""
+    centres = {}
+    for n in n_values:
+        try:
+            _, chosen = choose(p, n, currents)
+        except model.CalibrationError:
+            continue
+        centres[n] = (chosen["band"], round(round(chosen["vctrl_v"] / PAIR_GRID_V) * PAIR_GRID_V, 4))
+    points = sorted({(round(vctrl + side * model.PAIR_SPAN_V, 4), band)
+                     for band, vctrl in centres.values() for side in (-1, 1)})
+    readings = dict(zip(points, staircase(sim, "model_pairs", points, [PAIR_READ_S] * len(points), tau_s)))
+    ordered = sorted(centres)
+    low = [readings[(round(centres[n][1] - model.PAIR_SPAN_V, 4), centres[n][0])][0] for n in ordered]
+    high = [readings[(round(centres[n][1] + model.PAIR_SPAN_V, 4), centres[n][0])][0] for n in ordered]
+    falling = [n for n, f_low, f_high in zip(ordered, low, high) if not f_high > f_low]
+    if falling:
+        raise SimulationError(f"the pair's frequency does not rise with vctrl at N = {falling}")
+    p = replace(p, pair_n=tuple(ordered), pair_band=tuple(centres[n][0] for n in ordered),
+                pair_vctrl_v=tuple(centres[n][1] for n in ordered), pair_low_hz=tuple(low), pair_high_hz=tuple(high))
+    return p, max(abs(reading[1]) for reading in readings.values())
+
+
 def parameters(sim, wake_deck=True):
     from dorac import noise, pump, wake
 
@@ -220,8 +359,8 @@ def parameters(sim, wake_deck=True):
     currents = [pump.pump_current(sim, code) for code in range(model.PUMP_CODES)]
     levels = pump.dac_levels(sim, list(range(model.DAC_CODES)))
     blocks = sim.cpu_seconds
-    table = tuning(sim)
-    tuned = sim.cpu_seconds
+    tau = settling_tau(sim, 0, TUNING_VCTRLS[1])
+    table, table_movement = tuning(sim, tau)
 
     up = float(np.mean([c[0] for c in currents]))
     down = float(np.mean([c[1] for c in currents]))
@@ -238,6 +377,9 @@ def parameters(sim, wake_deck=True):
         dac_levels_v=tuple(float(v) for v in levels),
         icp_per_code_a=tuple(float((c[0] + c[1]) / 2) for c in currents),
     )
+    tuned = sim.cpu_seconds
+    p, pair_movement = lock_pairs(sim, p, currents, tau)
+    paired = sim.cpu_seconds
 
     # pump charge table, regulator loop gain and the wake, at the N = 16 codes and locking vctrl
     _, chosen = choose(p, WAKE_N, currents)
@@ -257,9 +399,11 @@ def parameters(sim, wake_deck=True):
         woke = wake.measure(sim, chosen["band"], chosen["dac_code"])
         p = _woken(p, woke)
     _measured[str(sim.folder)] = {
-        "regulator": regulator_result, "wake": woke, "charge_table": (chosen["icp_code"], chosen["vctrl_v"]),
-        "cpu": {"blocks": blocks - start, "tuning": tuned - blocks, "pump_charge": charged - tuned,
-                "regulator": regulated - charged,
+        "regulator": regulator_result, "wake": woke,
+        "charge_table": (chosen["icp_code"], chosen["vctrl_v"]),
+        "vreg_movement": {"tuning": table_movement, "pairs": pair_movement}, "settling_tau": tau,
+        "cpu": {"blocks": blocks - start, "tuning": tuned - blocks, "pairs": paired - tuned,
+                "pump_charge": charged - paired, "regulator": regulated - charged,
                 "wake": sim.cpu_seconds - regulated},
     }
     return p, currents
@@ -284,18 +428,12 @@ def _at_code(p, currents, icp_code):
     return replace(p, pump_up_a=float(up), pump_down_a=float(down))
 
 
-def _locking_vctrl(p, band, target_hz):
-    sweep = np.linspace(p.tuning_vctrl_v[0], p.tuning_vctrl_v[-1], 2001)
-    frequencies = model.ring_frequency(p, band, sweep)
-    return float(sweep[int(np.argmin(np.abs(frequencies - target_hz)))])
-
-
 def choose(p, n, currents=None):
     p = replace(p, n=n)
     band, dac_code, icp_code = model.calibrate(p)
     if currents is not None:
         p = _at_code(p, currents, icp_code)
-    vctrl = _locking_vctrl(p, band, n * p.f_ref_hz)
+    vctrl = model.locking_vctrl(p, band, n * p.f_ref_hz)
     return p, {
         "n": n,
         "band": band,
@@ -320,7 +458,7 @@ def presets(source, n):
 # stale DAC code: calibrated at one end of the rail and temperature ranges, woken at the other
 
 STALE_PAIRS = ((1.71, 125.0), (1.89, -40.0))
-STALE_VCTRLS = (0.80, 1.05, 1.30)
+STALE_VCTRLS = (0.80, 1.025, 1.25)
 
 
 class Crossing:
@@ -339,18 +477,25 @@ class Crossing:
 
 
 def stale_tables(sim, band):
-    """the band's tuning at each end pair, every row of the table that band"""
+    """the band's tuning at each end pair, every row of the table that band, and the largest vreg
+    movement in V across any read window"""
     tables = []
+    movement = 0.0
     for index, (vdd, temp) in enumerate(STALE_PAIRS):
-        row = tuning(Crossing(sim, vdd, temp), bands=[band], vctrls=STALE_VCTRLS, prefix=f"model_stale{index}")
+        crossing = Crossing(sim, vdd, temp)
+        tau = settling_tau(crossing, band, STALE_VCTRLS[1])
+        row, moved = tuning(crossing, tau, bands=[band], vctrls=STALE_VCTRLS, prefix=f"model_stale{index}",
+                            start_taus=STALE_START_TAUS)
         tables.append((vdd, np.repeat(row, model.BANDS, axis=0)))
-    return tables
+        movement = max(movement, moved)
+    return tables, movement
 
 
 def stale_relock(p, chosen, tables, vdd):
     """for each way round, (relock in s or None, DAC code, ring frequency error at the wake in %):
     the code is found at one pair and the ring woken with it at the other"""
     band, n = chosen["band"], p.n
+    p = _table_only(p)
     target = n * p.f_ref_hz
     levels = np.asarray(p.dac_levels_v)
     results = []
@@ -412,6 +557,7 @@ def loop_figures(p, n, currents):
         (f"dac_n{n}_v", chosen["dac_v"]),
         (f"vctrl_n{n}_v", vctrl),
         (f"kvco_n{n}_mhz_per_v", model.kvco(p, band, vctrl) / 1e6),
+        (f"kvco_table_n{n}_mhz_per_v", model.kvco(_table_only(p), band, vctrl) / 1e6),
         (f"bandwidth_n{n}_mhz", bandwidth / 1e6),
         (f"phase_margin_n{n}_deg", margin),
     ]
@@ -429,6 +575,10 @@ def loop_figures(p, n, currents):
     judged.append(("relock_us", relock_s * 1e6))
     detail += [(f"relock_n{n}_us", relock_s * 1e6), (f"relock_start_error_n{n}_ns", start_error * 1e9)]
     return judged, detail, None
+
+
+def _table_only(p):
+    return replace(p, pair_n=(), pair_band=(), pair_vctrl_v=(), pair_low_hz=(), pair_high_hz=())
 
 
 def block_figures(p, currents):
@@ -489,11 +639,14 @@ def measure(sim):
     from dorac import noise
 
     p, currents = parameters(sim)
-    parameters_file.write(p, sim.path("loop_parameters.json"), corner=sim.corner.name)
+    # the logic bench's plant measures its own gain and scales the table, so it takes the table alone
+    parameters_file.write(_table_only(p), sim.path("loop_parameters.json"), corner=sim.corner.name)
     measured = _measured[str(sim.folder)]
     figures = block_figures(p, currents) + wake_figures(measured)
     code, vctrl = measured["charge_table"]
     figures += [("pump_charge_icp_code", code), ("pump_charge_vctrl_v", vctrl)]
+    figures += [(f"{stage}_vreg_movement_mv", 1e3 * moved) for stage, moved in measured["vreg_movement"].items()]
+    figures.append(("tuning_settling_tau_ns", 1e9 * measured["settling_tau"]))
     failed = []
     for n in N_VALUES:
         judged, detail, failure = loop_figures(p, n, currents)
@@ -514,7 +667,9 @@ def measure(sim):
     before = sim.cpu_seconds
     try:
         p16, chosen = choose(p, WAKE_N, currents)
-        results = stale_relock(p16, chosen, stale_tables(sim, chosen["band"]), sim.corner.vdd)
+        tables, stale_movement = stale_tables(sim, chosen["band"])
+        figures.append(("stale_vreg_movement_mv", 1e3 * stale_movement))
+        results = stale_relock(p16, chosen, tables, sim.corner.vdd)
         # a wake that never relocks prints the simulated span as a lower bound, as the relock row does
         bound_s = RELOCK_CYCLES_LONG / p.f_ref_hz
         times = []

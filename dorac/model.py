@@ -13,6 +13,7 @@ BANDWIDTH_TARGET_HZ = 1.9e6
 RELOCK_ERROR_S = 100e-12
 SETTLED_CYCLES = 40
 RESONANT_MIN_N = 12
+PAIR_SPAN_V = 0.025
 
 # a wake waits two reference cycles in the synchroniser, and CLOSE holds the dividers for one more
 SYNC_CYCLES = 2
@@ -57,6 +58,11 @@ class LoopParameters:
     charge_c: tuple = ()
     charge_up_a: float = 0.0
     charge_down_a: float = 0.0
+    pair_n: tuple = ()
+    pair_band: tuple = ()
+    pair_vctrl_v: tuple = ()
+    pair_low_hz: tuple = ()
+    pair_high_hz: tuple = ()
 
     def __post_init__(self):
         self.tuning_vctrl_v = vctrl = np.asarray(self.tuning_vctrl_v, dtype=float)
@@ -74,6 +80,11 @@ class LoopParameters:
                 raise ValueError(f"{times} and {values} differ in length")
             if len(first) == 1 or np.any(np.diff(np.asarray(first, dtype=float)) <= 0):
                 raise ValueError(f"{times} must be empty or at least two increasing values")
+        pairs = [self.pair_n, self.pair_band, self.pair_vctrl_v, self.pair_low_hz, self.pair_high_hz]
+        if len({len(values) for values in pairs}) != 1:
+            raise ValueError("pair_n, pair_band, pair_vctrl_v, pair_low_hz and pair_high_hz differ in length")
+        if any(high <= low for low, high in zip(self.pair_low_hz, self.pair_high_hz)):
+            raise ValueError("a pair's frequency does not rise with vctrl")
 
     @property
     def t_ref_s(self):
@@ -89,10 +100,25 @@ class CalibrationError(ValueError):
 
 # tuning table
 
+def _own_pair(p, band):
+    for n, pair_band, centre, low, high in zip(p.pair_n, p.pair_band, p.pair_vctrl_v, p.pair_low_hz,
+                                               p.pair_high_hz):
+        if n == p.n and pair_band == band:
+            return (centre - PAIR_SPAN_V, low), (centre + PAIR_SPAN_V, high)
+    return None
+
+
 def _curve(p, band):
-    """f(vctrl) of one band as a fast scalar function, linear beyond the table ends"""
+    """f(vctrl) of one band as a fast scalar function, linear beyond the table ends; the band that p.n
+    locks in takes its pair in place of any table point between them"""
     points = [float(v) for v in p.tuning_vctrl_v]
     values = [float(f) for f in p.tuning_hz[band]]
+    pair = _own_pair(p, band)
+    if pair:
+        (v_low, f_low), (v_high, f_high) = pair
+        outside = [(v, f) for v, f in zip(points, values) if not v_low - 1e-6 <= v <= v_high + 1e-6]
+        merged = sorted(outside + [(float(v_low), float(f_low)), (float(v_high), float(f_high))])
+        points, values = [v for v, _ in merged], [f for _, f in merged]
     last = len(points) - 2
 
     def frequency(vctrl):
@@ -113,10 +139,38 @@ def ring_frequency(p, band, vctrl):
     return np.vectorize(curve, otypes=[float])(vctrl)
 
 
+def lock_pair(p, band, vctrl):
+    """(vctrl, f) of the two points measured either side of the locking vctrl of p.n, or None when
+    none was measured for p.n in band or vctrl lies outside them"""
+    pair = _own_pair(p, band)
+    if pair and pair[0][0] - 1e-9 <= vctrl <= pair[1][0] + 1e-9:
+        return pair
+    return None
+
+
 def kvco(p, band, vctrl, step_v=1e-3):
-    """Hz/V seen from vctrl, regulator gain included; a breakpoint gives the mean of its two segments"""
+    """Hz/V seen from vctrl, regulator gain included: the slope of the measured pair near lock, and
+    elsewhere the table's, where a breakpoint gives the mean of its two segments"""
+    pair = lock_pair(p, band, vctrl)
+    if pair:
+        (v_low, f_low), (v_high, f_high) = pair
+        return (f_high - f_low) / (v_high - v_low)
     curve = _curve(p, band)
     return (curve(vctrl + step_v) - curve(vctrl - step_v)) / (2 * step_v)
+
+
+def locking_vctrl(p, band, target_hz):
+    """vctrl at which the band runs at target_hz: on the pair's chord where one was measured, else
+    the table's nearest point on a 0.25 mV grid"""
+    sweep = np.linspace(p.tuning_vctrl_v[0], p.tuning_vctrl_v[-1], 2001)
+    vctrl = float(sweep[int(np.argmin(np.abs(ring_frequency(p, band, sweep) - target_hz)))])
+    pair = lock_pair(p, band, vctrl)
+    if pair:
+        (v_low, f_low), (v_high, f_high) = pair
+        chord = v_low + (target_hz - f_low) * (v_high - v_low) / (f_high - f_low)
+        if v_low <= chord <= v_high:
+            return float(chord)
+    return vctrl
 
 
 def _pump_currents(p, icp):

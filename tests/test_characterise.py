@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -145,3 +146,78 @@ def test_stale_code_woken_where_the_ring_is_faster():
     # woken on the fast side the ring runs 5 % fast and the DAC gives 5 % more, the other way both less
     assert cold_error > 5 and hot_error < -5
     assert cold is not None and hot is not None and cold > 0.2e-6
+
+
+# settled tuning staircase
+
+def square(t, frequency_hz, high=1.2):
+    return np.where((t * frequency_hz) % 1.0 < 0.5, high, 0.0)
+
+
+def test_schedule_waits_for_band_switches_and_steps():
+    points = [(0.80, 0), (0.80, 1), (0.925, 1), (0.925, 0)]
+    read, tau = characterise.TUNING_READ_S, 10e-9
+    vctrl_corners, band_corners, spans, stop = characterise.schedule(points, [read] * 4, tau)
+    assert spans[0] == pytest.approx((characterise.START_TAUS * tau, characterise.START_TAUS * tau + read))
+    assert spans[1][0] - spans[0][1] == pytest.approx(characterise.BAND_TAUS * tau)
+    assert spans[2][0] - spans[1][1] == pytest.approx(characterise.settle_time(0.125, tau))
+    assert characterise.settle_time(0.125, tau) > characterise.settle_time(0.025, tau) > 3 * tau
+    assert characterise.settle_time(0.025, 2 * tau) > characterise.settle_time(0.025, tau)
+    assert [band for _, band in band_corners] == [0, 1, 0]
+    assert vctrl_corners[-1][1] == 0.925 and stop == pytest.approx(spans[-1][1])
+    with pytest.raises(ValueError):
+        characterise.schedule([(0.925, 0), (0.80, 0)], [read] * 2, tau)
+
+
+def test_read_span_gives_frequency_and_vreg_movement():
+    t = np.arange(0, 60e-9, 2e-12)
+    out = square(t, 500e6)
+    vclk = np.full_like(t, 1.8)
+    vreg = 1.2 + 1e-3 * (t - 20e-9) / 20e-9
+    frequency, movement = characterise.read_span(t, out, vclk, vreg, 20e-9, 40e-9)
+    assert frequency == pytest.approx(500e6, rel=1e-3)
+
+    # a period mean at each end of the window, so a 1 mV ramp reads a little under 1 mV, rising
+    assert 0.7e-3 < movement < 1e-3
+    assert characterise.read_span(t, out, vclk, -vreg, 20e-9, 40e-9)[1] == pytest.approx(-movement)
+
+
+def test_read_span_with_less_than_two_periods_fails():
+    t = np.arange(0, 60e-9, 2e-12)
+    with pytest.raises(characterise.SimulationError):
+        characterise.read_span(t, square(t, 80e6), np.full_like(t, 1.8), np.full_like(t, 1.2), 20e-9, 40e-9)
+
+
+TAU_S = 8e-9
+
+
+def staircase_waves(points, drifting):
+    """a ring at 400 MHz plus 50 MHz a band, vreg still at every read but the drifting point's"""
+    _, _, spans, stop = characterise.schedule(points, characterise.read_times(points), TAU_S)
+    t = np.arange(0, stop + 1e-9, 5e-12)
+    out = np.zeros_like(t)
+    vreg = np.full_like(t, 1.2)
+    for (vctrl, band), (begin, end) in zip(points, spans):
+        inside = (t >= begin - 5e-9) & (t <= end)
+        out[inside] = square(t[inside], 400e6 + 50e6 * band + 1e9 * (vctrl - 0.8))
+        if (vctrl, band) == drifting:
+            vreg[inside] += 0.3e-3 * (t[inside] - begin) / (end - begin)
+    return {"time": t, "v(ls_out)": out, "v(vclk)": np.full_like(t, 1.8), "v(vreg)": vreg}
+
+
+@pytest.mark.parametrize("drifting", [None, (0.925, 1)])
+def test_staircase_fails_on_a_level_that_has_not_settled(monkeypatch, drifting):
+    from dorac import ring
+
+    points = [(0.80, 0), (0.80, 1), (0.925, 1), (0.925, 0)]
+    monkeypatch.setattr(ring, "chain", lambda sim, band, source: "xring vreg logic_low logic_low logic_low logic_start")
+    monkeypatch.setattr(characterise, "_transient", lambda sim, name, circuit, stop, saved:
+                        staircase_waves(points, drifting))
+    sim = SimpleNamespace(corner=SimpleNamespace(vdd=1.8))
+    if drifting:
+        with pytest.raises(characterise.SimulationError, match="band 1 at 0.925"):
+            characterise.staircase(sim, "table", points, characterise.read_times(points), TAU_S)
+        return
+    readings = characterise.staircase(sim, "table", points, characterise.read_times(points), TAU_S)
+    assert [f for f, _ in readings] == pytest.approx([400e6, 450e6, 575e6, 525e6], rel=1e-3)
+    assert max(abs(moved) for _, moved in readings) < 1e-9

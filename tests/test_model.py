@@ -43,6 +43,43 @@ def test_kvco_from_table(loop):
     assert model.ring_frequency(loop, 3, 1.30) == pytest.approx(1.1e9)
 
 
+def paired(loop, n=16, band=3, centre=1.0, low_hz=770e6, high_hz=830e6):
+    return replace(loop, n=n, pair_n=(n,), pair_band=(band,), pair_vctrl_v=(centre,), pair_low_hz=(low_hz,),
+                   pair_high_hz=(high_hz,))
+
+
+def test_kvco_near_lock_is_the_pair_slope(loop):
+    # another band, another N or a vctrl outside the pair keeps the table's slope
+    wide = paired(loop, low_hz=700e6, high_hz=800e6)
+    assert model.kvco(wide, 3, 1.0) == pytest.approx(2e9)
+    assert model.kvco(wide, 2, 1.0) == pytest.approx(1.2e9)
+    assert model.kvco(wide, 3, 1.2) == pytest.approx(1.2e9)
+    assert model.kvco(replace(wide, n=15), 3, 1.0) == pytest.approx(1.2e9)
+
+
+def test_locking_vctrl_on_the_pair_chord(loop):
+    # the table puts 800 MHz at 1.05 V; the pair, 25 mV either side of 1.04 V, at 1.03 V
+    p = paired(loop, centre=1.04, low_hz=790e6, high_hz=815e6)
+    assert model.locking_vctrl(p, 3, 800e6) == pytest.approx(1.015 + 0.05 * 10 / 25)
+    assert model.locking_vctrl(replace(p, n=12), 3, 800e6) == pytest.approx(1.05, abs=1e-3)
+
+
+def test_pair_takes_the_place_of_table_points_in_its_band(loop):
+    # a table point at 1.05 V lies between the pair's points, so the band follows the pair there
+    p = paired(loop, centre=1.04, low_hz=790e6, high_hz=815e6)
+    assert model.ring_frequency(p, 3, [1.015, 1.05, 1.065]) == pytest.approx([790e6, 807.5e6, 815e6])
+    assert model.ring_frequency(p, 3, 1.30) == pytest.approx(1.1e9)
+    assert model.ring_frequency(p, 2, 1.05) == pytest.approx(800e6)
+    assert model.ring_frequency(replace(p, n=12), 3, 1.05) == pytest.approx(800e6)
+
+
+def test_pair_that_falls_is_refused(loop):
+    with pytest.raises(ValueError):
+        paired(loop, low_hz=830e6, high_hz=770e6)
+    with pytest.raises(ValueError):
+        replace(loop, pair_n=(16,), pair_band=(3,), pair_vctrl_v=(1.0,), pair_low_hz=(1e8,), pair_high_hz=())
+
+
 # linear loop
 
 def test_crossover_matches_closed_form_far_from_zero_and_pole(loop):
