@@ -28,14 +28,14 @@ RELOCK_CYCLES_LONG = 400
 # Every band is read at one vctrl level before vctrl steps, so vreg slews across the window once; a band
 # switch moves vreg by about a millivolt. The long window holds two periods down to 100 MHz (band 7 ran at
 # 129 MHz at 0.80 V at ss and -40 C), and serves bands 3 to 7 at the lowest level alone.
-# Waits scale with the time constant of the regulator's loop-gain crossover, measured at the same rail and
-# temperature before the run. At 1.71 V and 125 C vreg creeps up for some 100 ns after the ring starts, so
-# the stale-code tables wait twice as long at their first level.
-START_TAUS = 6
-STALE_START_TAUS = 12
-BAND_TAUS = 2
-STEP_TAUS = 5
-SLEW_S_PER_V = 300e-9
+# Each wait is a fixed part plus a number of time constants of the regulator's loop-gain crossover, measured
+# at the same rail and temperature before the run. At 1.71 V and 125 C vreg creeps up for some 100 ns after
+# the ring starts, so the stale-code tables wait longer at their first level.
+START_WAIT = (20e-9, 4)
+STALE_START_WAIT = (40e-9, 6)
+BAND_WAIT = (8e-9, 1)
+STEP_WAIT = (25e-9, 2)
+SLEW_S_PER_V = 250e-9
 TUNING_READ_S = 20e-9
 TUNING_FAST_READ_S = 10e-9
 TUNING_FAST_BANDS = range(3)
@@ -132,17 +132,22 @@ def settle_time(step_v, tau_s):
     if step_v < 0:
         raise ValueError("the tuning staircase only rises")
     if step_v == 0:
-        return BAND_TAUS * tau_s
-    return STEP_TAUS * tau_s + SLEW_S_PER_V * step_v
+        return _wait(BAND_WAIT, tau_s)
+    return _wait(STEP_WAIT, tau_s) + SLEW_S_PER_V * step_v
 
 
-def schedule(points, reads, tau_s, start_taus=START_TAUS):
+def _wait(wait, tau_s):
+    fixed, taus = wait
+    return fixed + taus * tau_s
+
+
+def schedule(points, reads, tau_s, start=START_WAIT):
     """vctrl and band corners and the read span of each (vctrl, band) point, taken in the order given
     and read for the time in reads at the same index"""
     vctrl_corners = [(0.0, points[0][0])]
     band_corners = [(0.0, points[0][1])]
     spans = []
-    time = start_taus * tau_s
+    time = _wait(start, tau_s)
     for index, ((vctrl, band), read_s) in enumerate(zip(points, reads)):
         if index:
             last_vctrl, last_band = points[index - 1]
@@ -208,12 +213,12 @@ def settling_tau(sim, band, vctrl):
     return 1 / (2 * math.pi * noise.regulator(sim, band, vctrl)["crossover_hz"])
 
 
-def staircase(sim, name, points, reads, tau_s, start_taus=START_TAUS):
+def staircase(sim, name, points, reads, tau_s, start=START_WAIT):
     """frequency in Hz and vreg movement in V at each (vctrl, band) point of one rising run, each read
     for the time in reads at the same index, with waits for a regulator time constant tau_s"""
     from dorac import ring
 
-    vctrl_corners, band_corners, spans, stop = schedule(points, reads, tau_s, start_taus)
+    vctrl_corners, band_corners, spans, stop = schedule(points, reads, tau_s, start)
     circuit = ring.chain(sim, 0, f"vctrl vctrl 0 pwl({_pwl(vctrl_corners)})")
     fixed = "xring vreg logic_low logic_low logic_low logic_start"
     if fixed not in circuit:
@@ -259,7 +264,7 @@ def _transient(sim, name, circuit, stop, saved):
 
 
 def tuning(sim, tau_s, bands=range(model.BANDS), vctrls=TUNING_VCTRLS, prefix="model_tuning",
-           start_taus=START_TAUS):
+           start=START_WAIT):
     """grid frequency in Hz for every band and vctrl, read at the level shifter output, and the largest
     vreg movement in V across any read window"""
     bands = list(bands)
@@ -269,7 +274,7 @@ def tuning(sim, tau_s, bands=range(model.BANDS), vctrls=TUNING_VCTRLS, prefix="m
     points = []
     for index, vctrl in enumerate(vctrls):
         points += [(vctrl, band) for band in (bands if index % 2 == 0 else bands[::-1])]
-    readings = dict(zip(points, staircase(sim, prefix, points, read_times(points), tau_s, start_taus)))
+    readings = dict(zip(points, staircase(sim, prefix, points, read_times(points), tau_s, start)))
     table = np.array([[readings[(vctrl, band)][0] for vctrl in vctrls] for band in bands])
     movement = max(abs(reading[1]) for reading in readings.values())
     return table, movement
@@ -485,7 +490,7 @@ def stale_tables(sim, band):
         crossing = Crossing(sim, vdd, temp)
         tau = settling_tau(crossing, band, STALE_VCTRLS[1])
         row, moved = tuning(crossing, tau, bands=[band], vctrls=STALE_VCTRLS, prefix=f"model_stale{index}",
-                            start_taus=STALE_START_TAUS)
+                            start=STALE_START_WAIT)
         tables.append((vdd, np.repeat(row, model.BANDS, axis=0)))
         movement = max(movement, moved)
     return tables, movement

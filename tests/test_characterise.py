@@ -158,8 +158,9 @@ def test_schedule_waits_for_band_switches_and_steps():
     points = [(0.80, 0), (0.80, 1), (0.925, 1), (0.925, 0)]
     read, tau = characterise.TUNING_READ_S, 10e-9
     vctrl_corners, band_corners, spans, stop = characterise.schedule(points, [read] * 4, tau)
-    assert spans[0] == pytest.approx((characterise.START_TAUS * tau, characterise.START_TAUS * tau + read))
-    assert spans[1][0] - spans[0][1] == pytest.approx(characterise.BAND_TAUS * tau)
+    start = characterise.START_WAIT[0] + characterise.START_WAIT[1] * tau
+    assert spans[0] == pytest.approx((start, start + read))
+    assert spans[1][0] - spans[0][1] == pytest.approx(characterise.BAND_WAIT[0] + characterise.BAND_WAIT[1] * tau)
     assert spans[2][0] - spans[1][1] == pytest.approx(characterise.settle_time(0.125, tau))
     assert characterise.settle_time(0.125, tau) > characterise.settle_time(0.025, tau) > 3 * tau
     assert characterise.settle_time(0.025, 2 * tau) > characterise.settle_time(0.025, tau)
