@@ -10,9 +10,10 @@ from dorac.spice import SimulationError, print_figures, read_table
 
 F_REF_HZ = 50e6
 N_VALUES = range(8, 17)
-# the pairs carry the gain at every lock (0.88 to 1.10 V so far), so three levels serve the band and DAC
-# searches, and the table stops short of 1.30 V, where vreg settles slowest
-TUNING_VCTRLS = (0.85, 1.025, 1.20)
+# The pairs carry the gain at every lock (0.88 to 1.10 V so far), so three levels serve the band and DAC
+# searches. The top level lies just above the DAC's mid-code level at ff (1.12 V), because nearer the rail
+# vreg settles slowly (2 mV still to go 90 ns after the step to 1.20 V at ss and -40 C).
+TUNING_VCTRLS = (0.85, 0.9875, 1.125)
 
 WAKE_N = 16
 
