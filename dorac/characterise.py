@@ -10,9 +10,8 @@ from dorac.spice import SimulationError, print_figures, read_table
 
 F_REF_HZ = 50e6
 N_VALUES = range(8, 17)
-# The pairs carry the gain at every lock (0.88 to 1.10 V so far), so three levels serve the band and DAC
-# searches. The top level lies just above the DAC's mid-code level at ff (1.12 V), because nearer the rail
-# vreg settles slowly (2 mV still to go 90 ns after the step to 1.20 V at ss and -40 C).
+# The pairs carry the gain at lock, so three levels serve the band and DAC searches. The top level stays just
+# above the mid-code level at ff (1.12 V), because nearer the rail vreg takes over 150 ns to settle.
 TUNING_VCTRLS = (0.85, 0.9875, 1.125)
 
 WAKE_N = 16
@@ -25,18 +24,15 @@ PRESET_ERRORS_S = (-2e-9, 2e-9)
 RELOCK_CYCLES = 150
 RELOCK_CYCLES_LONG = 400
 
-# tuning staircase, rising only because the regulator pulls vreg up fast but lets the ring discharge it.
-# Every band is read at one vctrl level before vctrl steps, so vreg slews across the window once; a band
-# switch moves vreg by about a millivolt. The long window holds two periods down to 100 MHz (band 7 ran at
-# 129 MHz at 0.80 V at ss and -40 C), and serves bands 3 to 7 at the lowest level alone.
-# Each wait is a fixed part plus a number of time constants of the regulator's loop-gain crossover, measured
-# at the same rail and temperature before the run. At 1.71 V and 125 C vreg creeps up for some 100 ns after
-# the ring starts, so the stale-code tables wait longer at their first level.
+# tuning staircase waits, fixed part and regulator time constants
+# vreg creeps for about 100 ns after the ring starts at 1.71 V and 125 C, so the stale-code tables wait longer.
 START_WAIT = (20e-9, 4)
 STALE_START_WAIT = (40e-9, 6)
 BAND_WAIT = (8e-9, 1)
 STEP_WAIT = (25e-9, 2)
 SLEW_S_PER_V = 250e-9
+
+# the long window holds two periods down to 100 MHz (band 7 ran at 129 MHz at 0.80 V at ss and -40 C)
 TUNING_READ_S = 20e-9
 TUNING_FAST_READ_S = 10e-9
 TUNING_FAST_BANDS = range(3)
@@ -45,8 +41,8 @@ TUNING_STEP_S = 25e-12
 VREG_SETTLED_V = 1e-4
 VREG_START_SHORTFALL_V = 0.05
 
-# gain at lock from two points either side, in a run of their own; pairs are centred on a 5 mV grid so that
-# nearby locks in different bands share a vctrl level
+# gain at lock
+# pairs sit on a 5 mV grid, so nearby locks in different bands share a vctrl level
 PAIR_GRID_V = 0.005
 PAIR_READ_S = 6e-9
 STOP_TAILS_S = (7.4e-12, 32.6e-12, 45.8e-12)
@@ -239,7 +235,8 @@ def staircase(sim, name, points, reads, tau_s, start=START_WAIT):
     unsettled = [(vctrl, band, movement) for (vctrl, band), (_, movement) in zip(points, readings)
                  if not abs(movement) < VREG_SETTLED_V]
     if unsettled:
-        listed = ", ".join(f"band {band} at {vctrl:.3f} V {1e3 * movement:+.3f} mV" for vctrl, band, movement in unsettled)
+        listed = ", ".join(f"band {band} at {vctrl:.3f} V {1e3 * movement:+.3f} mV"
+                           for vctrl, band, movement in unsettled)
         raise SimulationError(f"{name}: vreg moves {VREG_SETTLED_V * 1e3:.1f} mV or more across the read window "
                               f"({listed})")
     return readings
@@ -271,7 +268,8 @@ def tuning(sim, tau_s, bands=range(model.BANDS), vctrls=TUNING_VCTRLS, prefix="m
     bands = list(bands)
     vctrls = [float(v) for v in vctrls]
 
-    # bands in alternate order at each level, so a vctrl step never changes the band
+    # Every band is read at each level, so vreg slews across the range once. vctrl only rises, because the
+    # regulator pulls vreg up fast and only the ring pulls it down.
     points = []
     for index, vctrl in enumerate(vctrls):
         points += [(vctrl, band) for band in (bands if index % 2 == 0 else bands[::-1])]
@@ -387,7 +385,7 @@ def parameters(sim, wake_deck=True):
     p, pair_movement = lock_pairs(sim, p, currents, tau)
     paired = sim.cpu_seconds
 
-    # pump charge table, regulator loop gain and the wake, at the N = 16 codes and locking vctrl
+    # pump charge table, regulator and wake at N = 16
     _, chosen = choose(p, WAKE_N, currents)
     p = charge_table(sim, p, chosen["icp_code"], chosen["vctrl_v"], currents)
     charged = sim.cpu_seconds
@@ -645,7 +643,7 @@ def measure(sim):
     from dorac import noise
 
     p, currents = parameters(sim)
-    # the logic bench's plant measures its own gain and scales the table, so it takes the table alone
+    # The logic bench's plant scales the table to test an unreachable target, which a pair would spoil.
     parameters_file.write(_table_only(p), sim.path("loop_parameters.json"), corner=sim.corner.name)
     measured = _measured[str(sim.folder)]
     figures = block_figures(p, currents) + wake_figures(measured)

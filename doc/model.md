@@ -6,17 +6,48 @@ The loop model (`dorac/model.py`) advances the PLL from one PFD event to the nex
 
 | Parameter | Deck | tt |
 |---|---|---|
-| f(band, vctrl), 8 bands at 5 points from 0.80 to 1.30 V | ring, regulator and level shifter, rising vctrl staircase | 207 to 1252 MHz |
+| f(band, vctrl), 8 bands at 0.85, 0.9875 and 1.125 V | ring, regulator and level shifter, one rising vctrl staircase that reads every band at each level | 232 to 1032 MHz |
+| f either side of each N's locking vctrl | the same chain, one rising run of pairs 50 mV apart | 651 to 1288 MHz/V at lock over N |
 | R, C1, C2 | filter admittance from an AC run | 4.00 kOhm, 115.5 pF, 2.04 pF |
 | pump current for each code, up and down | pump at vctrl 1.05 V | 14.9 to 126.9 uA |
 | DAC level for each code | DAC operating points | 0.753 to 1.371 V |
 | PFD reset delay | PFD with ref and fb in step | 278 ps |
-| pump charge against offset, leakage on vctrl | pump bench's lock runs at pump code 4 (`pump.charge_characteristic`) | -0.53 fC at zero offset, 60 uA slope, -0.02 nA |
-| regulator crossover and vreg over vctrl | regulator with its feedback gate on an injection source, ring as load | 21.0 MHz, 1.13 |
-| start delay, vreg trajectory | wake deck | 168 ns |
-| loop latency, edge shift after CLOSE | wake deck and a divider deck | 2.21 ns, -62 ps |
+| pump charge against offset, leakage on vctrl | pump bench's lock runs at the N = 16 pump code and locking vctrl (`pump.charge_characteristic`) | code 3 at 0.929 V, -1.40 fC at zero offset, 58.6 uA slope, -0.02 nA |
+| regulator crossover and vreg over vctrl | regulator with its feedback gate on an injection source, ring as load | 18.4 MHz, 1.16 |
+| start delay, vreg trajectory | wake deck | 131 ns |
+| loop latency, edge shift after CLOSE | wake deck and a divider deck | 2.22 ns, -63 ps |
 
 The pump's table holds the charge of the pulses alone. The model adds, at the end of each PFD cycle, the difference between the table and ideal pulses of the table's own currents, so the table sets the static offset near lock while large errors still follow the pulse widths. The leakage flows through the whole cycle as a current of its own.
+
+Each measurement is taken at one operating point, listed below. The relock of every N uses the pump table of the N = 16 calibration.
+
+| Measurement | Operating point |
+|---|---|
+| tuning table | every band at each level |
+| pair | the band that calibration chooses for that N, 25 mV either side of its locking vctrl rounded to 5 mV |
+| pump charge table | pump code and locking vctrl of the N = 16 calibration |
+| regulator crossover and noise | band and locking vctrl of the N = 16 calibration |
+| wake trajectory and latency | band and DAC code of the N = 16 calibration |
+| stale-code tables | band of the N = 16 calibration at 0.80, 1.025 and 1.25 V, at 1.71 V and 125 C and at 1.89 V and -40 C |
+
+## Tuning table
+
+The table comes from one transient on the ring bench's chain with the band bits driven from the deck. vctrl rises from 0.85 to 1.125 V in two steps, and at each level every band is read in turn, in alternate order, so a vctrl step never coincides with a band switch. vreg then slews across the range once, and a band switch moves it by less than a millivolt. The regulator pulls vreg up quickly but only the ring discharges it, so vctrl only rises. vreg starts from an `.ic` 50 mV below 1.2 times the first level. The top level lies just above the DAC's mid-code level at ff (1.12 V), because nearer the rail vreg settles slowly, and beyond its end levels the table extends linearly.
+
+Every wait is a fixed time plus a number of time constants of the regulator's loop-gain crossover, which is measured just before the run with the ring in band 0 at 0.9875 V (7.6 ns at tt).
+
+| Wait | Fixed | Time constants |
+|---|---|---|
+| before the first read | 20 ns | 4 |
+| after a band switch | 8 ns | 1 |
+| after a vctrl step | 25 ns plus 250 ns per volt of step | 2 |
+| before the first read of a stale-code table | 40 ns | 6 |
+
+Each read window holds at least two periods of its band. Bands 3 to 7 are read over 20 ns at the lowest level and every other point over 10 ns. The movement of vreg across a window is its mean over the window's last period less its mean over the first, and the run fails when any window moves 0.1 mV or more. The bench prints the largest movement as `tuning_vreg_movement_mv` and the time constant as `tuning_settling_tau_ns`.
+
+The gain at lock comes from a pair of points 25 mV either side of each N's locking vctrl, with the pair centred on a 5 mV grid so that locks close together in different bands share a level. All pairs are read in one rising run with the same waits and the same check over 6 ns windows (`pairs_vreg_movement_mv`). In the band that calibration chooses for an N, the pair replaces any table point between its two points, so the DAC search, the locking vctrl, the gain and the relock all follow the pair there. The gain at lock is the slope between the two points, and `kvco_nN_mhz_per_v` prints it beside the table's own slope at the same vctrl (`kvco_table_nN_mhz_per_v`). The stale-code tables use the same staircase at their own rail and temperature, with the regulator's time constant measured there (`stale_vreg_movement_mv`).
+
+The bench writes its parameters without the pairs as `loop_parameters.json`, which `make logic-params` copies for the logic bench, because the logic measures its own gain on the plant's table.
 
 ## Wake
 
@@ -53,31 +84,39 @@ The pump conducts only for the reset overlap, so its white noise is scaled by th
 
 ## Stale DAC code
 
-The stored DAC code is kept through standby. The N = 16 band is tuned at 1.71 V and 125 C and at 1.89 V and -40 C (rail and `option temp` set in the deck, process and passives of the corner), at four vctrl points. The DAC code is found at one pair, its level scaled to the other rail, and the loop woken there with that code, in both directions. `model.relock_stale_us` is the slower of the two relock times.
+The stored DAC code is kept through standby. The N = 16 band is tuned at 1.71 V and 125 C and at 1.89 V and -40 C (rail and `option temp` set in the deck, process and passives of the corner), at 0.80, 1.025 and 1.25 V on the staircase described above. The DAC code is found at one pair, its level scaled to the other rail, and the loop woken there with that code, in both directions. `model.relock_stale_us` is the slower of the two relock times.
 
 ## Results
 
-| Row | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| bandwidth, every N | 1.5 to 3.0 MHz | 2.03 to 2.25 | 1.98 to 2.23 | 2.03 to 2.28 | model bench, model |
-| phase_margin, every N | 55 deg or more | 58.8 to 60.1 | 54.4 to 56.8 | 58.9 to 59.7 | model bench, model |
-| relock, every N | 2 us or less | 0.86 to 1.16 | 0.88 to 1.56 | 0.78 to 0.96 | model bench, model |
-| jitter at 800 MHz (estimate) | 12 ps or less | 3.96 | 4.91 | 3.25 | model bench, model |
-| relock_stale at N = 16 | 2 us or less | 1.86 | 3.02 | 1.82 | model bench, model |
-| CPU of the bench | 480 s | 509 | 483 | 739 | model bench |
+The runs are `make logic-params`, which runs `signoff sim signoff/dorac.toml model --corner X` at tt, ss and ff (model with parameters from the block decks and the extracted ring).
 
-The three runs were made on the re-planned band bank before the last change to `vclkf` and the sector netlist, the single-device bias start-up, the longer wake deck and the 1.9 MHz crossover target, which they do not include. The README gives the rows from the later clean-clone sign-off run on the present design (phase margin 60.6, 56.2 and 60.0 degrees, relock_stale 1.94, 3.10 and 1.88 us at tt, ss and ff). The jitter shares at tt are ring 2.26 ps, regulator 2.62 ps, filter 1.65 ps, bias 0.79 ps, pump 0.66 ps and dividers 0.11 ps (rms, each alone).
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth, every N | 1.5 to 3.0 MHz | 1.78 to 2.03 | 1.76 to 1.97 | 1.76 to 2.03 |
+| phase_margin, every N | 55 deg or more | 59.3 to 60.5 | 58.9 to 60.5 | 60.1 to 60.5 |
+| relock, every N | 2 us or less | 0.84 to 1.22 | 1.08 to 1.64 | 0.82 to 1.00 |
+| jitter at 800 MHz (estimate) | 12 ps or less | 4.82 | 4.39 | 3.39 |
+| relock_stale at N = 16 | 2 us or less | 2.12 (not met) | 3.18 (not met) | 1.60 |
+| gain at lock at N = 16 (MHz/V) | | 1288 | 842 | 1159 |
+| largest vreg movement, table and pairs (mV) | under 0.1 | 0.032, 0.018 | 0.056, 0.016 | 0.042, 0.030 |
+| CPU of the bench (s) | | 313 | 344 | 435 |
 
-The closed-loop -3 dB bandwidth and the peaking for every N are printed as `closed_loop_bw_nN_mhz` and `peaking_nN_db`. At tt they are as follows (model bench at tt, model).
+At ss and ff the gain at lock at N = 16 can be set beside the ring bench's own gain from 25 mV either side of its 800 MHz point (`signoff sim signoff/dorac.toml ring --corner X`), which lies in the same band within 2 mV. The ring bench gives 854 MHz/V at ss (band 0, 1.096 V) and 1149 MHz/V at ff (band 2, 1.035 V), so the model reads 1.4 % lower at ss and 0.9 % higher at ff. At tt the ring bench's point is in band 1, where the model has no pair at the same vctrl.
 
-| N | band | crossover (MHz) | margin (deg) | closed-loop -3 dB (MHz) | peaking (dB) | relock (us) |
-|---|---|---|---|---|---|---|
-| 8 | 5 | 2.03 | 60.1 | 3.69 | 1.23 | 1.08 |
-| 9 | 4 | 2.05 | 60.0 | 3.72 | 1.22 | 1.10 |
-| 10 | 3 | 2.12 | 59.6 | 3.92 | 1.20 | 0.94 |
-| 11 | 3 | 2.24 | 58.8 | 4.25 | 1.16 | 0.86 |
-| 12 | 2 | 2.08 | 59.8 | 3.81 | 1.21 | 0.86 |
-| 13 | 2 | 2.23 | 58.9 | 4.21 | 1.16 | 0.98 |
-| 14 | 1 | 2.08 | 59.8 | 3.80 | 1.21 | 1.16 |
-| 15 | 1 | 2.25 | 58.8 | 4.27 | 1.16 | 1.08 |
-| 16 | 1 | 2.12 | 59.6 | 3.91 | 1.20 | 1.12 |
+At the crossing ss_cold (`signoff sim signoff/sweeps/crossings.toml model --corner ss_cold`) the bench runs to its end. Its gain at lock at N = 16 is 1260 MHz/V in band 0 at 1.042 V, where the ring bench at that crossing gives 1262 MHz/V at 1.043 V. Bandwidth is 1.67 to 2.08 MHz and phase margin 59.1 to 61.8 degrees. Relock is 1.12 to 2.13 us and misses 2 us at N = 10 alone, and relock_stale is 2.90 us. The bench took 297 s of CPU there.
+
+The jitter shares at tt are ring 2.09 ps, regulator 3.52 ps, filter 2.15 ps, bias 1.12 ps, pump 0.74 ps and dividers 0.10 ps (rms, each alone).
+
+The closed-loop -3 dB bandwidth and the peaking for every N are printed as `closed_loop_bw_nN_mhz` and `peaking_nN_db`. At tt they are as follows (the same run), with the gain at lock from the pair beside the table's slope at the same vctrl.
+
+| N | band | pump code | vctrl (V) | gain at lock (MHz/V) | table slope (MHz/V) | crossover (MHz) | margin (deg) | closed-loop -3 dB (MHz) | peaking (dB) | relock (us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 8 | 5 | 3 | 1.024 | 651 | 650 | 1.91 | 59.9 | 3.43 | 1.29 | 1.04 |
+| 9 | 4 | 3 | 1.016 | 731 | 728 | 1.91 | 60.0 | 3.42 | 1.29 | 1.00 |
+| 10 | 3 | 3 | 1.002 | 833 | 834 | 1.95 | 59.7 | 3.54 | 1.27 | 1.08 |
+| 11 | 3 | 3 | 1.062 | 832 | 834 | 1.78 | 60.5 | 3.11 | 1.35 | 1.22 |
+| 12 | 2 | 3 | 1.014 | 948 | 945 | 1.86 | 60.2 | 3.30 | 1.31 | 1.22 |
+| 13 | 2 | 4 | 1.066 | 942 | 945 | 2.03 | 59.3 | 3.75 | 1.24 | 0.84 |
+| 14 | 1 | 3 | 0.998 | 1095 | 1079 | 1.84 | 60.3 | 3.25 | 1.32 | 0.92 |
+| 15 | 1 | 4 | 1.044 | 1082 | 1079 | 2.02 | 59.3 | 3.72 | 1.25 | 1.00 |
+| 16 | 0 | 3 | 0.929 | 1288 | 1304 | 1.89 | 60.0 | 3.38 | 1.30 | 0.92 |

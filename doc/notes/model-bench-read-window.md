@@ -25,3 +25,5 @@ The read window is 20 ns, which holds two periods down to 100 MHz, and the bench
 | cpu_s | 335.8 | 363.4 |
 
 The signed-off rows at tt stay met, and `relock_stale` stays missed. At ss and ff (`signoff sim signoff/dorac.toml model --corner ss`, and `ff`) every row keeps its verdict with the 20 ns window: phase margin 58.38 and 59.73 deg, relock 1.561 and 1.024 us, jitter 4.10 and 3.40 ps, and `relock_stale` 3.10 and 2.04 us. The tuning runs cost 1.16 times their former CPU and the whole bench 1.08 times, both runs on the same machine. With the fix the bench runs at all four crossings (`make crossings`).
+
+The staircase was later rebuilt so that every level settles before it is read, and the window check stayed (`model-tuning-settled-reads.md`).
