@@ -222,3 +222,34 @@ def test_staircase_fails_on_a_level_that_has_not_settled(monkeypatch, drifting):
     readings = characterise.staircase(sim, "table", points, characterise.read_times(points), TAU_S)
     assert [f for f, _ in readings] == pytest.approx([400e6, 450e6, 575e6, 525e6], rel=1e-3)
     assert max(abs(moved) for _, moved in readings) < 1e-9
+
+
+def test_pairs_sit_either_side_of_each_lock(monkeypatch):
+    p, currents = loop()
+    asked = []
+
+    def staircase(sim, name, points, reads, tau_s):
+        asked.extend(points)
+        return [(model.ring_frequency(p, band, vctrl) * 1.01, 0.0) for vctrl, band in points]
+
+    monkeypatch.setattr(characterise, "staircase", staircase)
+    paired, movement = characterise.lock_pairs(None, p, currents, 8e-9, n_values=[12, 16])
+    assert movement == 0.0 and paired.pair_n == (12, 16)
+    assert [vctrl for vctrl, _ in asked] == sorted(vctrl for vctrl, _ in asked)
+    for n, band, centre in zip(paired.pair_n, paired.pair_band, paired.pair_vctrl_v):
+        lock = characterise.choose(p, n, currents)[1]["vctrl_v"]
+        assert abs(centre - lock) <= characterise.PAIR_GRID_V / 2 + 1e-9
+        assert (round(centre - 0.025, 4), band) in asked and (round(centre + 0.025, 4), band) in asked
+
+    # the pair, 1 % above the table, now sets the gain and moves the lock lower
+    chosen = characterise.choose(paired, 16, currents)[1]
+    assert chosen["kvco_hz_per_v"] == pytest.approx(1.01 * 700e6, rel=1e-6)
+    assert chosen["vctrl_v"] < characterise.choose(p, 16, currents)[1]["vctrl_v"]
+
+
+def test_pair_that_does_not_rise_fails(monkeypatch):
+    p, currents = loop()
+    monkeypatch.setattr(characterise, "staircase", lambda sim, name, points, reads, tau_s:
+                        [(800e6 - 1e6 * index, 0.0) for index in range(len(points))])
+    with pytest.raises(characterise.SimulationError):
+        characterise.lock_pairs(None, p, currents, 8e-9, n_values=[16])
