@@ -103,7 +103,7 @@ The runs are `make logic-params`, which runs `signoff sim signoff/dorac.toml mod
 
 At ss and ff the gain at lock at N = 16 can be set beside the ring bench's own gain from 25 mV either side of its 800 MHz point (`signoff sim signoff/dorac.toml ring --corner X`), which lies in the same band within 2 mV. The ring bench gives 854 MHz/V at ss (band 0, 1.096 V) and 1149 MHz/V at ff (band 2, 1.035 V), so the model reads 1.4 % lower at ss and 0.9 % higher at ff. At tt the ring bench's point is in band 1, where the model has no pair at the same vctrl.
 
-At the crossing ss_cold (`signoff sim signoff/sweeps/crossings.toml model --corner ss_cold`) the bench runs to its end. Its gain at lock at N = 16 is 1260 MHz/V in band 0 at 1.042 V, where the ring bench at that crossing gives 1262 MHz/V at 1.043 V. Bandwidth is 1.67 to 2.08 MHz and phase margin 59.1 to 61.8 degrees. Relock is 1.12 to 2.13 us and misses 2 us at N = 10 alone, and relock_stale is 2.90 us. The bench took 297 s of CPU there.
+At the crossing ss_cold (`signoff sim signoff/sweeps/crossings.toml model --corner ss_cold`) the bench runs to its end. Its gain at lock at N = 16 is 1260 MHz/V in band 0 at 1.042 V, where the ring bench at that crossing gives 1262 MHz/V at 1.043 V. Bandwidth is 1.67 to 2.08 MHz and phase margin 59.1 to 61.8 degrees. Relock is 1.12 to 2.13 us and misses 2 us at N = 10 alone, which runs at pump code 2 on the pump table taken at the N = 16 code 3 (-1.76 fC at zero offset, 31 uA slope), and relock_stale is 2.90 us. The bench took 297 s of CPU there.
 
 The jitter shares at tt are ring 2.09 ps, regulator 3.52 ps, filter 2.15 ps, bias 1.12 ps, pump 0.74 ps and dividers 0.10 ps (rms, each alone).
 
