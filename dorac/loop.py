@@ -1110,6 +1110,7 @@ def measure(sim):
 
     parameters, currents = block_parameters(sim)
     p, presets = characterise.choose(parameters, N, currents)
+    p = characterise.charge_table(sim, p, presets["icp_code"], presets["vctrl_v"], currents)
     blocks_cpu = sim.cpu_seconds
 
     fit = ring_fit(sim, presets["band"], presets["vctrl_v"])
