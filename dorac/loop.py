@@ -1058,6 +1058,7 @@ def block_parameters(sim, n=N):
     filters = characterise.filter_values(sim)
     currents = [pump.pump_current(sim, code) for code in range(model.PUMP_CODES)]
     levels = pump.dac_levels(sim, list(range(model.DAC_CODES)))
+    tau = characterise.settling_tau(sim, 0, characterise.TUNING_VCTRLS[1])
     middle = levels[model.DAC_CODES // 2]
     vctrls = np.array(characterise.TUNING_VCTRLS)
     table = np.full((model.BANDS, len(vctrls)), np.nan)
@@ -1068,11 +1069,11 @@ def block_parameters(sim, n=N):
 
     def frequency_of(band):
         if np.isnan(table[band, segment]):
-            table[band, segment:segment + 2] = characterise.tuning(sim, bands=[band], vctrls=pair)[0]
+            table[band, segment:segment + 2] = characterise.tuning(sim, tau, bands=[band], vctrls=pair)[0]
         return float(np.interp(middle, pair, table[band, segment:segment + 2]))
 
     read, band = band_path(frequency_of, n * F_REF_HZ)
-    table[band] = characterise.tuning(sim, bands=[band])[0]
+    table[band] = characterise.tuning(sim, tau, bands=[band])[0]
     print(f"tuning measured at {pair[0]:.3f} and {pair[1]:.3f} V in bands {', '.join(map(str, read))}, "
           f"and at every level in band {band}")
 
@@ -1089,12 +1090,7 @@ def block_parameters(sim, n=N):
         dac_levels_v=tuple(float(v) for v in levels),
         icp_per_code_a=tuple(float((c[0] + c[1]) / 2) for c in currents),
     )
-    characteristic = characterise.charge_characteristic(sim)
-    if characteristic:
-        offsets, charge, leakage, code = characteristic
-        p = replace(p, charge_offsets_s=offsets, charge_c=charge, pump_leakage_a=leakage)
-        if code is not None:
-            p = replace(p, charge_up_a=float(currents[code][0]), charge_down_a=float(currents[code][1]))
+    p, _ = characterise.lock_pairs(sim, p, currents, tau, n_values=[n])
     _, chosen = characterise.choose(p, n, currents)
     if chosen["band"] != band or np.isnan(table[band]).any():
         raise SimulationError(f"the band search chose band {chosen['band']}, not the measured band {band}")
