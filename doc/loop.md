@@ -102,7 +102,20 @@ The resistors are sized on the loads' headroom. At 100 Ω the pump's up current 
 
 The pump figures come from `signoff sim signoff/dorac.toml pump --corner ss --samples 0` and the dividers' from `signoff sim signoff/dorac.toml dividers --corner ss --samples 0`. Every divider count stays exact. The settling run's deck (`spice/pll_settling.spice`) still feeds the PFD and pump from their pins directly, which leaves its pump current about 1 % higher than in the core.
 
-With the filters in place the loop bench at ss (`signoff sim signoff/dorac.toml loop --corner ss`, 1425 s of CPU) reads `dj_pp_ps` 20.44 ps, against 35.65 ps in the clean-clone run on eed4fbc, and the largest PFD phase error under the ripple fell from 68.2 ps to 9.5 ps. `ripple_free_drift_ps` is 1.07 ps, `power_mw` 2.392 mW and `lock_error_ps` 80.29 ps. The row `deterministic_jitter` is therefore still missed at ss.
+With the filters in place the loop bench reads the following (`signoff sim signoff/dorac.toml loop --corner X`, extracted ring, the other blocks schematic). The figures before the filters come from the clean-clone run on eed4fbc.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `dj_pp_ps` before the filters | 13.74 | 35.65 | 11.29 |
+| `dj_pp_ps` | 6.16 | 20.44 | not measured |
+| `ripple_run_error_ps` | 7.8 | 9.5 | not measured |
+| `ripple_free_drift_ps` | 0.20 | 1.07 | not measured |
+| `lock_error_ps` | 29.20 | 80.29 | not measured |
+| `model_error_pct` | 7.58 | 36.68 | not measured |
+| `power_mw` | 2.149 | 2.392 | not measured |
+| CPU of the bench (s) | 1135 | 1425 | stopped in the lead |
+
+The row `deterministic_jitter` is met at tt and still missed at ss, where the largest PFD phase error under the ripple fell from 68.2 ps to 9.5 ps. At ff the bench stopped 0.16 ns into its lead with its time step too small, with the PFD and dividers on the same filtered rail (`rail-filter-loop-ff-start.md`), so its rows are not measured there.
 
 ## Ripple split by supply group
 

@@ -1,0 +1,25 @@
+# Loop bench at ff stops at the start of its lead
+
+## Seen
+
+With both rail filters in the core, the loop bench at ff stopped in its lead run 0.16 ns after the `uic` start with `Timestep too small ... trouble with node "ref"` (`signoff sim signoff/dorac.toml loop --corner ff`, extracted ring, the other blocks schematic). The block measurements and the 27 C solution before it completed, and the model bench at ff passed every row it passed before (`signoff sim signoff/dorac.toml model --corner ff`). The same bench passed at tt and ss.
+
+The first nanosecond of the lead was rerun by hand from the bench's own deck with one change each:
+
+| Change | First nanosecond |
+|---|---|
+| none | stops at 0.166 ns |
+| `vdivf` and `vcpf` capacitors as ideal capacitors | stops at 0.163 ns |
+| no `.ic` on the filter capacitors | stops at 0.166 ns |
+| `reltol=1e-3` | stops at 0.166 ns |
+| PFD on the raw `vdd_div`, dividers and tap still on `vdiv` | completes |
+| `vdivf` replaced by a short | completes |
+| PFD on `vcp` | completes |
+
+## Cause
+
+Not found. The stop needs the PFD and the dividers on the same filtered rail, and does not depend on the capacitor's model, so it is taken to be the time-step control meeting the start from the 27 C solution, whose device body nodes begin at 0 V, at the PFD's reference input.
+
+## Fix
+
+Not made. The design keeps the PFD on `vdiv`, and the loop bench's rows at ff are not measured on this design until the lead's start is made robust.
