@@ -141,20 +141,24 @@ The resistors are sized on the loads' headroom. At 100 Ω the pump's up current 
 
 The pump figures come from `signoff sim signoff/dorac.toml pump --corner ss --samples 0` and the dividers' from `signoff sim signoff/dorac.toml dividers --corner ss --samples 0`. Every divider count stays exact. The settling run's deck (`spice/pll_settling.spice`) still feeds the PFD and pump from their pins directly, which leaves its pump current about 1 % higher than in the core.
 
-With the filters in place the loop bench reads the following (`signoff sim signoff/dorac.toml loop --corner X`, extracted ring, the other blocks schematic). The figures before the filters come from the clean-clone run on eed4fbc.
+With the filters in place and the start solved at the corner, the loop bench reads the following at ss and ff (`signoff sim signoff/dorac.toml loop --corner X`, extracted ring, the other blocks schematic).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| `dj_pp_ps` before the filters | 13.74 | 35.65 | 11.29 |
-| `dj_pp_ps` | 6.16 | 20.44 | not measured |
-| `ripple_run_error_ps` | 7.8 | 9.5 | not measured |
-| `ripple_free_drift_ps` | 0.20 | 1.07 | not measured |
-| `lock_error_ps` | 29.20 | 80.29 | not measured |
-| `model_error_pct` | 7.58 | 36.68 | not measured |
-| `power_mw` | 2.149 | 2.392 | not measured |
-| CPU of the bench (s) | 1135 | 1425 | stopped in the lead |
+| Figure | ss | ff |
+|---|---|---|
+| `dj_pp_ps` without the filters (Results above) | 36.3 | 15.8 |
+| `dj_pp_ps` | 7.97 | 4.80 |
+| `ripple_free_dj_ps` | 6.00 | 0.80 |
+| `ripple_run_error_ps` | 28.5 | 7.8 |
+| `control_run_error_ps` | 30.8 | 3.3 |
+| `lock_error_ps` | 79.1 | 7.9 |
+| `model_error_pct` | 8.9 | 11.4 |
+| `step_pump_supply_error_pct` | -0.784 | -1.804 |
+| `power_mw` | 2.793 | 3.093 |
+| CPU of the bench (s) | 1360 | 1604 |
 
-The row `deterministic_jitter` is met at tt and still missed at ss, where the largest PFD phase error under the ripple fell from 68.2 ps to 9.5 ps. At ff the bench stopped 0.16 ns into its lead with its time step too small, with the PFD and dividers on the same filtered rail (`rail-filter-loop-ff-start.md`), so its rows are not measured there.
+The row `deterministic_jitter` is met at ss and ff with the filters. At ss `ripple_free_dj_ps` is still 6.00 ps against its 1 ps, so part of the 7.97 ps is the loop's own motion. Before the step the pump's supply current lies 0.8 % (ss) and 1.8 % (ff) below the pump bench's at the same code and vctrl, against 0.06 % without the filters. That difference has not been examined yet. tt was not rerun with the start solved at the corner.
+
+Before the start was solved at the corner, the same filters took `dj_pp_ps` at tt from 13.74 ps to 6.16 ps and at ss from 35.65 ps to 20.44 ps, against the clean-clone run on eed4fbc, and the largest PFD phase error under the ripple at ss fell from 68.2 ps to 9.5 ps. With that start the loop bench at ff stopped at the start of its lead (`rail-filter-loop-ff-start.md`).
 
 ## Ripple split by supply group
 
