@@ -26,9 +26,12 @@ RELOCK_CYCLES_LONG = 400
 
 # tuning staircase waits, fixed part and regulator time constants
 # vreg creeps for about 100 ns after the ring starts at 1.71 V and 125 C, so the stale-code tables wait longer.
+# A band change moves the ring's load on vreg while the released bank plates recharge through their keepers,
+# which conduct weakly once a plate nears the node's mean level. vreg still moved 0.108 mV (tt) and 0.181 mV
+# (ss) across the read window of band 4 at 0.85 V after 8 and 14 ns.
 START_WAIT = (20e-9, 4)
 STALE_START_WAIT = (40e-9, 6)
-BAND_WAIT = (8e-9, 1)
+BAND_WAIT = (40e-9, 1)
 STEP_WAIT = (25e-9, 2)
 SLEW_S_PER_V = 250e-9
 

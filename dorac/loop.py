@@ -2,6 +2,7 @@ import bisect
 import math
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 import numpy as np
@@ -662,11 +663,6 @@ LATENCY_STAGES = (
 )
 LATENCY_NODES = tuple(dict.fromkeys(f"v({node})" for stage in LATENCY_STAGES for node in (stage[1], stage[3]) if node))
 SETTLED_WINDOW_S = 8e-9
-
-# balance run: one comparison, its charge read before the pulse and after it, well before the next
-BALANCE_AFTER_S = 4e-9
-BALANCE_MARGIN_S = 1e-9
-BALANCE_LIMIT_S = 300e-12
 SETTLED_MARGIN_S = 0.2e-9
 
 
@@ -850,9 +846,7 @@ def stepped(sim, presets, p, state, locked):
 
     # the model from the same state, locked at N times the reference, with the same step
     step = -errors[0]
-    sweep = np.linspace(p.tuning_vctrl_v[0], p.tuning_vctrl_v[-1], 20001)
-    frequencies = model.ring_frequency(p, presets["band"], sweep)
-    vctrl_model = float(sweep[int(np.argmin(np.abs(frequencies - N * F_REF_HZ)))])
+    vctrl_model = model.locking_vctrl(p, presets["band"], N * F_REF_HZ)
     ref_model, fb_model, _ = model.simulate(p, presets["band"], vctrl_model, presets["icp_a"], 0.0, STEP_CYCLES,
                                             ref_step_s=step, step_cycle=0)
     predicted = indexed_errors(ref_model, fb_model)
@@ -868,38 +862,6 @@ def stepped(sim, presets, p, state, locked):
         "model_start_vctrl_v": vctrl_model,
         **settled,
     }, {"ref_delay_s": float(ref_edges[0] - first_ref)}
-
-
-def balanced_reference(sim, presets, state, locked, first_ref_s, n=N):
-    """shift of the reference that puts the first comparison where the PFD and pump deliver no net charge
-
-    The probes run with the PFD held clear, so they cannot see the charge that the PFD and pump deliver at
-    zero phase error in this deck. One comparison at 50 steps a cycle measures it, and the shift is that
-    charge over the pump's current at its code.
-    """
-    vdd = sim.corner.vdd
-    compared = first_ref_s + T_REF_S
-    stop = compared + BALANCE_AFTER_S
-    saved = ("v(ref)", "v(fb)", "v(vctrl)", f"v({FILTER_NODE})")
-    waves = run_lock(sim, "lock_balance", presets, "restart", state, stop, LOCK_STEPS, saved,
-                     first_ref_s=first_ref_s, arm_at_s=locked["next_fb_s"] - T_REF_S / 2, n=n)
-    t = waves["time"]
-    ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
-    fb_edges = crossings(t, waves["v(fb)"], vdd / 2)
-    if len(ref_edges) != 2:
-        raise SimulationError(f"{len(ref_edges)} reference edges in the balance run, 2 expected")
-    error = float(indexed_errors(ref_edges, fb_edges[fb_edges > first_ref_s - T_REF_S / 2])[1])
-
-    filters = characterise.filter_values(sim)
-    stored = filters["c1_f"] * waves[f"v({FILTER_NODE})"] + filters["c2_f"] * waves["v(vctrl)"]
-    charge = float(np.interp(stop - BALANCE_MARGIN_S, t, stored) - np.interp(compared - BALANCE_MARGIN_S, t, stored))
-    up, down = pump.pump_current(sim, presets["icp_code"])
-    shift = charge / ((up + down) / 2)
-    print(f"balance run: phase error {error * 1e12:.2f} ps, net charge {charge * 1e15:.3f} fC, "
-          f"reference moved {shift * 1e12:+.2f} ps")
-    if abs(shift) > BALANCE_LIMIT_S:
-        raise SimulationError(f"the balance run asks for a reference shift of {shift * 1e12:.0f} ps")
-    return {"error_s": error, "charge_c": charge, "shift_s": shift}
 
 
 def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies=RIPPLED, control=True):
@@ -953,8 +915,6 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
             state[node] += correction
     probe_hz = probes[0]
     first_ref = float(fb[0]) - ref_delay_s
-    balance = balanced_reference(sim, presets, state, locked, first_ref, n)
-    first_ref += balance["shift_s"]
     quiet = (first_ref + 1e-9, first_ref + 1e-9 + T_REF_S)
     ripple_at = quiet[1] + 1e-9
     judged = (ripple_at + RIPPLE_SKIPPED / RIPPLE_HZ, ripple_at + (RIPPLE_SKIPPED + RIPPLE_PERIODS) / RIPPLE_HZ)
@@ -965,11 +925,14 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
     saved = tuple(dict.fromkeys(("v(ref)", "v(fb)", "v(grid)", "v(rail)", "v(vreg)", "v(vctrl)",
                                  "v(xdut.xcore.ring_out)") + SETTLED_NODES
                                 + tuple(f"i(vi_{name})" for name in SUPPLIES)))
-    runs = {}
-    for name, ripple in (("ripple", ripple_at), ("control", None))[:2 if control else 1]:
-        runs[name] = run_lock(sim, f"lock_{name}", presets, "restart", state, stop, JITTER_STEPS, saved,
-                              first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2, ripple_at_s=ripple,
-                              n=n, rippled_supplies=rippled_supplies)
+    # the two runs share nothing but the restart, so they run side by side
+    jobs = (("ripple", ripple_at), ("control", None))[:2 if control else 1]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {name: pool.submit(run_lock, sim, f"lock_{name}", presets, "restart", state, stop, JITTER_STEPS,
+                                     saved, first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2,
+                                     ripple_at_s=ripple, n=n, rippled_supplies=rippled_supplies)
+                   for name, ripple in jobs}
+        runs = {name: future.result() for name, future in futures.items()}
 
     errors = {}
     for name, waves in runs.items():
@@ -1001,9 +964,6 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
         "ripple_probe_error_ppm": (probe_hz / target - 1) * 1e6,
         "ripple_probe_residual_ppm": (probes[1] / target - 1) * 1e6,
         "ripple_probe_gain_ratio": gain / locked["gain_hz_per_v"],
-        "balance_error_ps": balance["error_s"] * 1e12,
-        "balance_charge_fc": balance["charge_c"] * 1e15,
-        "balance_shift_ps": balance["shift_s"] * 1e12,
         **settled,
     }
     if not control:

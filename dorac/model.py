@@ -100,6 +100,10 @@ class CalibrationError(ValueError):
 
 # tuning table
 
+# The table's top level lies below the top of the vctrl window, and a lock above it (band 0 at ss) is found
+# on the table's linear extension and then read on its own pair.
+VCTRL_WINDOW_V = (0.80, 1.30)
+
 def _own_pair(p, band):
     for n, pair_band, centre, low, high in zip(p.pair_n, p.pair_band, p.pair_vctrl_v, p.pair_low_hz,
                                                p.pair_high_hz):
@@ -161,8 +165,10 @@ def kvco(p, band, vctrl, step_v=1e-3):
 
 def locking_vctrl(p, band, target_hz):
     """vctrl at which the band runs at target_hz: on the pair's chord where one was measured, else
-    the table's nearest point on a 0.25 mV grid"""
-    sweep = np.linspace(p.tuning_vctrl_v[0], p.tuning_vctrl_v[-1], 2001)
+    the table's nearest point on a 0.1 mV grid across the vctrl window"""
+    low = min(float(p.tuning_vctrl_v[0]), VCTRL_WINDOW_V[0])
+    high = max(float(p.tuning_vctrl_v[-1]), VCTRL_WINDOW_V[1])
+    sweep = np.linspace(low, high, int(round((high - low) / 0.1e-3)) + 1)
     vctrl = float(sweep[int(np.argmin(np.abs(ring_frequency(p, band, sweep) - target_hz)))])
     pair = lock_pair(p, band, vctrl)
     if pair:

@@ -480,7 +480,7 @@ def _ring_run(sim, name, levels, fastest_hz):
     # vreg starts just below its first level, as in the model bench's tuning runs: with the ring still
     # disabled at the operating point, nothing loads the regulator, and under mismatch the operating point
     # put vreg at 1.62 V, which the ring then took 200 ns to discharge
-    lines = [circuit, f".ic v(vreg)={levels[0][1] - VREG_START_SHORTFALL_V:.4f}"]
+    lines = [circuit, f".ic v(vreg)={ring.DIVIDER_GAIN * levels[0][1] - VREG_START_SHORTFALL_V:.4f}"]
     for k in range(3):
         points = " ".join(f"{t:.6e} {bit * vdd:.4f}" for t, bit in band_points[k])
         lines.append(f"vs_band{k} s_band{k} 0 pwl({points})")

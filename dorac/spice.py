@@ -1,10 +1,13 @@
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+_COUNTING = threading.Lock()
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE_DIR = ROOT / "spice"
@@ -117,13 +120,17 @@ class Simulator:
         """run one deck; every 'name = value' line it prints is returned"""
         path = self.folder / f"{name}.cir"
         path.write_text(self.deck(name, circuit, control, includes))
-        before = os.times()
-        proc = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        after = os.times()
-        cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
-        self.cpu_seconds += cpu
-        log = proc.stdout + proc.stderr
-        (self.folder / f"{name}.log").write_text(log)
+        # the run's own rusage, so that runs made side by side are not counted twice
+        log_path = self.folder / f"{name}.log"
+        with open(log_path, "w") as out:
+            proc = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.folder, stdout=out,
+                                    stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        with _COUNTING:
+            self.cpu_seconds += cpu
+        log = log_path.read_text()
         if proc.returncode != 0:
             raise SimulationError(f"ngspice exited {proc.returncode} on {path}")
         for line in log.splitlines():

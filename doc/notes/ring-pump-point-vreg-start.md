@@ -10,4 +10,6 @@ The added run starts vreg at 1.105 V, 20 mV below vctrl, while the regulator hol
 
 ## Fix
 
-Not mended in the ring. The initial vreg of the pump bench's ring runs (and of the model bench's tuning runs, which share `VREG_START_SHORTFALL_V`) dates from a regulator of unity gain and should follow the regulator's 1.2 ratio.
+The initial vreg of the pump bench's ring runs dated from a regulator of unity gain.
+
+The pump bench's ring runs now start vreg at the regulator's ratio times the first vctrl level, less the same shortfall, as the model bench's tuning runs do.
