@@ -276,3 +276,58 @@ R11, R14 and R17.
        without a standing loss in bypass.
      - sector bench ``coil_power_resonant_mw`` and ``coil_power_bypass_mw``. The loss in bypass
        is reduced, not removed (``signoff/pending`` row ``sector_bypass_coil_loss``)
+
+Review of the logic, the corners and the drawn ring
+---------------------------------------------------
+
+The figures below are from ``signoff sim signoff/dorac.toml loop --corner X`` (transistors with the
+extracted ring) at tt, ss and ff on the tree that adds the rail filters, the ring's gate drivers
+and the settled start. They are not from a clean-clone sign-off run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The step and ripple runs started from a 27 C solution with the pump's bias unsettled, so
+       the pump delivered 1.5 to 1.9 times its steady charge at ss.
+     - critical
+     - The lock start is solved at the corner's temperature with the 27 C solution and every kit
+       cell output as nodesets, and the dividers' mean current drawn from their rail; no fall-back.
+       The pump's supply current and the drift of vreg and each filtered rail are printed. The
+       model's pump table is taken at the chosen code and locking vctrl.
+     - ``model_agreement`` 12.0, 12.2 and 11.9 % (met); printed settling figures
+   * - R23
+     - The ripple run counted the loop's own pull-in as deterministic jitter.
+     - critical
+     - A ripple-free control from the same restart over the same window, printed as
+       ``ripple_free_dj_ps`` and held by the project row ``ripple_free_jitter``.
+     - ``ripple_free_jitter`` 0.88 ps at tt (met), 1.69 and 2.44 ps at ss and ff (pending,
+       ``doc/notes/loop-ripple-free-walk.md``)
+   * - R24
+     - The ripple reached the grid mainly through the pump's and the dividers' supplies.
+     - critical
+     - ``vcpf`` (67 Ohm, 1.5 nF) feeds the pump and its V/R reference, ``vdivf`` (120 Ohm,
+       0.4 nF) the PFD, dividers and fb tap. ``make ripple-split`` splits the ripple by group.
+     - ``deterministic_jitter`` 5.1, 6.2 and 6.0 ps (met); ``doc/ripple_split.md``, recorded on
+       the former start and still to be rerun
+   * - R25
+     - The ring's NMOS band switches and enables took their gates from the logic's rail.
+     - major
+     - Every band and enable gate is driven from inverters on vreg, with the bank switched at its
+       upper plate, in the schematic and ``layout/ring.tcl``.
+     - ``signoff run signoff/ring.toml`` SIGNOFF PASS with both faults caught; 0.000 % change for
+       a 50 mV rise of the band bits (``doc/oscillator.md``)
+   * - R26
+     - The model's tuning table was read before vreg settled, its window missed slow bands, and
+       the loop latency was short by the ring-to-tap chain.
+     - major
+     - Each level waits until vreg moves under 0.1 mV or the run fails, the window holds two
+       periods, the gain at lock comes from points 25 mV either side, the latency is taken stage
+       by stage.
+     - model bench at tt, ss, ff and ss_cold; ``tests/test_loop.py`` latency case
