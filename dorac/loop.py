@@ -413,8 +413,8 @@ def ripple_points(start_s, stop_s, edge_s=EDGE_S):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def read_raw_point(path, time_s):
-    """every vector of an ngspice binary raw file at its last time point not after time_s"""
+def read_raw(path):
+    """(names, points) of an ngspice binary raw file: the vector names and one row a time point"""
     data = path.read_bytes() if path.exists() else b""
     marker = data.find(b"Binary:\n")
     if marker < 0:
@@ -425,7 +425,12 @@ def read_raw_point(path, time_s):
     if len(names) != count or names[0] != "time":
         raise SimulationError(f"{path}: {len(names)} names for {count} variables")
     values = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype=np.float64)
-    points = values[:len(values) // count * count].reshape(-1, count)
+    return names, values[:len(values) // count * count].reshape(-1, count)
+
+
+def read_raw_point(path, time_s):
+    """every vector of an ngspice binary raw file at its last time point not after time_s"""
+    names, points = read_raw(path)
     earlier = np.flatnonzero(points[:, 0] <= time_s)
     if len(earlier) == 0:
         raise SimulationError(f"{path} holds no time point before {time_s:.4e} s")

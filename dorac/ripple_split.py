@@ -55,18 +55,10 @@ def locked_restart(sim):
 
 def raw_columns(path, names):
     """the named vectors of an ngspice binary raw file, with time"""
-    data = path.read_bytes() if path.exists() else b""
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise SimulationError(f"{path} is not a binary raw file")
-    header = data[:marker].decode()
-    count = int(re.search(r"^No\. Variables:\s*(\d+)", header, re.M).group(1))
-    listed = re.findall(r"^\t\d+\t(\S+)\t", header.split("Variables:\n", 2)[-1], re.M)
-    missing = [name for name in ("time",) + tuple(names) if name not in listed]
-    if len(listed) != count or missing:
-        raise SimulationError(f"{path}: {', '.join(missing) or 'a garbled header'} missing")
-    values = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype=np.float64)
-    points = values[:len(values) // count * count].reshape(-1, count)
+    listed, points = loop.read_raw(path)
+    missing = [name for name in names if name not in listed]
+    if missing:
+        raise SimulationError(f"{path}: {', '.join(missing)} missing")
     return {name: points[:, listed.index(name)] for name in ("time",) + tuple(names)}
 
 
