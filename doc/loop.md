@@ -6,7 +6,7 @@ The loop bench judges the closed loop at N = 16 in resonant mode (800 MHz) at ea
 
 ## Block fits
 
-The bench first measures the blocks as the model bench does (filter, pump currents, DAC levels, pump charge against phase offset, regulator and PFD reset) and lets the model choose the band, DAC code and pump code. Only the bands that the model's band search reads are tuned. Each is measured at the two tuning levels around the middle DAC level, which is all the search reads, and the band it ends on is then measured at all five levels. The bench fails if the model's own calibration then chooses another band. The model bench's wake deck is left out, because the locked runs take their latency from the lead. A rising vctrl staircase of five levels, 60 mV apart around the model's locking vctrl, is then run on the ring bench's chain in the chosen band. It gives the grid frequency, vreg and the ring's mean current from vreg at each level. The frequency is fitted by a quadratic in vreg, and the bench fails when the fit departs from a measured point by more than 1 %. The locking vctrl and vreg come from the same staircase.
+The bench first measures the blocks as the model bench does (filter, pump currents, DAC levels, regulator and PFD reset) and lets the model choose the band, DAC code and pump code. Only the bands that the model's band search reads are tuned. Each is read at the two tuning levels around the middle DAC level, which is all the search reads, and the band it ends on is then read at every level, with the waits and the 0.1 mV settling check of the model bench (`doc/model.md`). The gain at lock comes from a pair of points 25 mV either side of the locking vctrl at N = 16, and the pump's charge against phase offset is measured at the pump code that calibration chose and at the locking vctrl. The bench fails if the model's own calibration then chooses another band. The model bench's wake deck is left out, because the locked runs take their latency from the lead. A rising vctrl staircase of five levels, 60 mV apart around the model's locking vctrl, is then run on the ring bench's chain in the chosen band. It gives the grid frequency, vreg and the ring's mean current from vreg at each level. The frequency is fitted by a quadratic in vreg, and the bench fails when the fit departs from a measured point by more than 1 %. The locking vctrl and vreg come from the same staircase.
 
 The latency from a ring edge to fb is measured on transistors in the lead run of the locked start (below), stage by stage. The last fb edge of the lead is traced back through the tap, the grid and the level shifter's output to the ring, each edge taken as launched by the latest edge of the stage before it. At ss the chain from the ring to the tap is longer than one grid period, so a single step from the tap edge back to the ring would miss a whole period there. The sector buffer inverts, so a rising fb edge starts from a falling ring edge.
 
@@ -139,26 +139,7 @@ The resistors are sized on the loads' headroom. At 100 Ω the pump's up current 
 | dividers | `divider_speed_margin` (MHz) | 267.4 | 267.4 |
 | dividers | `vdiv_drop_n16_mv`, one pair at 1 GHz | none | 19.7 |
 
-The pump figures come from `signoff sim signoff/dorac.toml pump --corner ss --samples 0` and the dividers' from `signoff sim signoff/dorac.toml dividers --corner ss --samples 0`. Every divider count stays exact. The settling run's deck (`spice/pll_settling.spice`) still feeds the PFD and pump from their pins directly, which leaves its pump current about 1 % higher than in the core.
-
-With the filters in place and the start solved at the corner, the loop bench reads the following at ss and ff (`signoff sim signoff/dorac.toml loop --corner X`, extracted ring, the other blocks schematic).
-
-| Figure | ss | ff |
-|---|---|---|
-| `dj_pp_ps` without the filters (Results above) | 36.3 | 15.8 |
-| `dj_pp_ps` | 7.97 | 4.80 |
-| `ripple_free_dj_ps` | 6.00 | 0.80 |
-| `ripple_run_error_ps` | 28.5 | 7.8 |
-| `control_run_error_ps` | 30.8 | 3.3 |
-| `lock_error_ps` | 79.1 | 7.9 |
-| `model_error_pct` | 8.9 | 11.4 |
-| `step_pump_supply_error_pct` | -0.784 | -1.804 |
-| `power_mw` | 2.793 | 3.093 |
-| CPU of the bench (s) | 1360 | 1604 |
-
-The row `deterministic_jitter` is met at ss and ff with the filters. At ss `ripple_free_dj_ps` is still 6.00 ps against its 1 ps, so part of the 7.97 ps is the loop's own motion. Before the step the pump's supply current lies 0.8 % (ss) and 1.8 % (ff) below the pump bench's at the same code and vctrl, against 0.06 % without the filters. That difference has not been examined yet. tt was not rerun with the start solved at the corner.
-
-Before the start was solved at the corner, the same filters took `dj_pp_ps` at tt from 13.74 ps to 6.16 ps and at ss from 35.65 ps to 20.44 ps, against the clean-clone run on eed4fbc, and the largest PFD phase error under the ripple at ss fell from 68.2 ps to 9.5 ps. With that start the loop bench at ff stopped at the start of its lead (`rail-filter-loop-ff-start.md`).
+The pump figures come from `signoff sim signoff/dorac.toml pump --corner ss --samples 0` and the dividers' from `signoff sim signoff/dorac.toml dividers --corner ss --samples 0`. Every divider count stays exact. The settling run's deck (`spice/pll_settling.spice`) still feeds the PFD and pump from their pins directly, which leaves its pump current about 1 % higher than in the core. The loop bench's figures with the filters in place are those of Results above, and `doc/notes/rail-filter-*.md` records how the filters were sized and started.
 
 ## Ripple split by supply group
 
@@ -176,7 +157,7 @@ The figures come from `DORAC_SPLIT_WORKERS=1 signoff sim signoff/sweeps/split.to
 
 ## Both modes over N
 
-The bench `modes_loop` of `signoff/sweeps/modes.toml` (`dorac/modes_loop.py`) runs the lock start, the lead and the ripple run above at any N from 8 to 16. Below N = 12 the coil switches are open and the strong leg is on, as the logic sets them in lock. N is given as `--at n=12`, and several N joined by a plus sign (`--at n=8+9`) share the run's block measurements. Each N gets its own calibrated codes, ring fit, 27 C solution, lead and ripple run, and the step and settling runs are left out. With no step run to give the reference inverter's delay, the probe before the ripple run carries one reference edge of its own, with the PFD still held clear, and the delay is read there. Where a 50 ps source edge spans a fractional number of time steps, a run that stops with its time step too small is repeated with edges of whole steps (`loop-modes-edge-time-step.md`). The lead also gives the PLL current (`pll_current_ma`, the same cells as `power_mw`) and the sector buffer's current (`sector_buffer_current_ma`, `sbuf` and its `vclkf`). `make -j 4 modes-loop` makes every run with the pump bench's nominal runs and writes `doc/modes_loop.md`. With the functions taking N, the loop bench at tt still reads the sign-off run's figures (`lock_error_ps` 29.59 ps, `model_error_pct` 10.30 %, `dj_pp_ps` 13.74 ps and `power_mw` 2.326 mW, `signoff sim signoff/dorac.toml loop --corner tt`, 1274 s of CPU). The modes bench calls the same lock start and ripple run, so it now runs the start at the corner, the second probe and the control as well, while its power figures still come from the lead. The sweep's rows are generated into `signoff/sweeps/modes_loop_rows.toml` by `python -m dorac.modes_report rows signoff/sweeps/modes_loop_rows.toml`.
+The bench `modes_loop` of `signoff/sweeps/modes.toml` (`dorac/modes_loop.py`) runs the lock start, the lead and the ripple run above at any N from 8 to 16. Below N = 12 the coil switches are open and the strong leg is on, as the logic sets them in lock. N is given as `--at n=12`, and several N joined by a plus sign (`--at n=8+9`) share the run's block measurements. Each N gets its own calibrated codes, ring fit, 27 C solution, lead and ripple run, and the step and settling runs are left out. With no step run to give the reference inverter's delay, the probe before the ripple run carries one reference edge of its own, with the PFD still held clear, and the delay is read there. Where a 50 ps source edge spans a fractional number of time steps, a run that stops with its time step too small is repeated with edges of whole steps (`loop-modes-edge-time-step.md`). The lead also gives the PLL current (`pll_current_ma`, the same cells as `power_mw`) and the sector buffer's current (`sector_buffer_current_ma`, `sbuf` and its `vclkf`). `make -j 4 modes-loop` makes every run with the pump bench's nominal runs and writes `doc/modes_loop.md`. The modes bench calls the same lock start and ripple run, so it now runs the start at the corner, the second probe and the control as well, while its power figures still come from the lead. The sweep's rows are generated into `signoff/sweeps/modes_loop_rows.toml` by `python -m dorac.modes_report rows signoff/sweeps/modes_loop_rows.toml`.
 
 ## Whole transistor loop
 

@@ -11,3 +11,7 @@ Calibration picks pump code 1 (19.3 uA) at N = 12, because 600 MHz falls in band
 ## Fix
 
 Not mended yet. A floor on the pump code, or a charge table measured at the chosen code, and steering switches balanced cold, are the remedies. The crossing is listed as `crossing_relock` in `signoff/pending`.
+
+## After the model's tables were settled
+
+With every tuning level settled and the gain at lock read from a pair 25 mV either side of each N's lock, the model bench at ss_cold (`signoff sim signoff/sweeps/crossings.toml model --corner ss_cold`, model with parameters from the extracted ring and the schematics) picks other codes. Relock is 1.12 to 2.13 us and misses 2 us at N = 10 alone, which runs at pump code 2 on the pump table taken at the N = 16 code 3 (-1.76 fC at zero offset, 31 uA slope). The row `crossing_relock` stays listed with that figure.

@@ -20,3 +20,7 @@ The gain at ss_cold is the case of `ring-gain-cold-ss.md`, now on the make targe
 ## Fix
 
 Not mended yet. The gain at ss_cold is listed as `crossing_kvco_norm` in `signoff/pending`, and the overlap stays under its own row there. The remedies in view are those of the two notes named above.
+
+## After the band gates moved onto vreg
+
+With the bank switched at its upper plate and every band gate driven from vreg, the ring bench at ss_cold reads a normalised gain of 1.38 per volt in band 0 at vctrl 1.110 V (`signoff sim signoff/sweeps/crossings.toml ring --corner ss_cold`, extracted ring), so the gain row is met there and `crossing_kvco_norm` is no longer listed (`ring-band-gates-on-vreg.md`). The overlap still misses at that crossing (88.6 %) and stays under `crossing_band_overlap_max`. `doc/crossings.md` keeps the former bank's figures until `make crossings` runs again.
