@@ -5,6 +5,7 @@ from dataclasses import replace
 import numpy as np
 
 from dorac import model, parameters_file
+from dorac.decks import VREG_START_SHORTFALL_V
 from dorac.measure import crossings
 from dorac.spice import SimulationError, print_figures, read_table
 
@@ -42,7 +43,6 @@ TUNING_FAST_BANDS = range(3)
 TUNING_LEAST_PERIODS = 2
 TUNING_STEP_S = 25e-12
 VREG_SETTLED_V = 1e-4
-VREG_START_SHORTFALL_V = 0.05
 
 # gain at lock
 # pairs sit on a 5 mV grid, so nearby locks in different bands share a vctrl level

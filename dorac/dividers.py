@@ -1,5 +1,6 @@
 import numpy as np
 
+from dorac import decks
 from dorac.measure import crossings
 from dorac.spice import SimulationError, read_table
 
@@ -493,24 +494,20 @@ def top_speed(sim, fastest_hz, ratios=SPEED_RATIOS):
 
 def dac_top(sim):
     """dacout in V at the top code, enabled and unloaded but for its wire"""
-    from dorac import pump
-
     vdd = sim.corner.vdd
     levels = {f"code{k}": 1 for k in range(6)}
     levels["dac_en"] = 1
-    lines = pump.supply_lines(vdd) + pump.logic_lines(vdd, levels)
+    lines = decks.supply_lines(vdd) + decks.logic_lines(vdd, levels)
     lines.append("xdac code0 code1 code2 code3 code4 code5 dac_en dacout vdd_dac 0 dac")
-    lines.append(f"cwire dacout 0 {pump.WIRE_F}")
+    lines.append(f"cwire dacout 0 {decks.WIRE_F}")
     result = sim.run("dac_top", "\n".join(lines), "op\nlet dac_top = v(dacout)\nprint dac_top")
     return result["dac_top"]
 
 
 def ring_fastest(sim):
     """ring frequency in Hz in band 0 with vctrl at the dac's top code, through the regulator"""
-    from dorac import pump
-
     top = dac_top(sim)
-    frequencies = pump._ring_run(sim, "ring_fastest", [(0, top, RING_SETTLE_S, RING_READ_S)], 3e9)
+    frequencies = decks.ring_run(sim, "ring_fastest", [(0, top, RING_SETTLE_S, RING_READ_S)], 3e9)
     return frequencies[0], top
 
 

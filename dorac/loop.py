@@ -7,7 +7,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from dorac import characterise, dividers, model, pump, ring
+from dorac import characterise, decks, dividers, model, pump, ring
 from dorac.measure import (crossings, filtered_rail, indexed_errors, largest_difference, launch_delays, level_drift,
                            mean_power, period_means, phase_errors, ripple_jitter, settled_error)
 from dorac.spice import KIT_CELL, SPICE_DIR, SimulationError, read_operating_point, read_table
@@ -39,8 +39,8 @@ FIT_TABLE_POINTS = 13
 # lock start on transistors
 LOCK_RING_START_S = 0.5e-9
 LOCK_RELEASE_S = 10e-9
-LEAD_S = 60e-9
-LEAD_STEPS = 50
+LEAD_IN_S = 60e-9
+LEAD_IN_STEPS = 50
 RESTART_S = 3e-9
 STEP_S = 300e-12
 STEP_CYCLES = 10
@@ -346,15 +346,15 @@ def settling(sim, presets, fit, latency_s):
 
 def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, arm_at_s=None, ripple_at_s=None,
               initial=None, save_from_s=0.0, n=N, edge_s=EDGE_S, rippled_supplies=RIPPLED, loads=None):
-    """the whole deck in lock; stage is operating (the start's solution), lead (the ring's start from it) or
-    restart (from the lead's last point); the supplies not in rippled_supplies stay on a clean rail"""
+    """the whole deck in lock; stage is operating (the start's solution), lead_in (the ring's start from it) or
+    restart (from the lead-in run's last point); the supplies not in rippled_supplies stay on a clean rail"""
     vdd = sim.corner.vdd
     levels = code_levels(presets, n)
     levels.update(preset=0, dac_en=0)
     edges = {"en_ring": (1, None), "div_rstb": (1, None), "arm": (0, None)}
     if stage == "operating":
         edges.update(en_ring=(0, None), div_rstb=(0, None))
-    elif stage == "lead":
+    elif stage == "lead_in":
         edges.update(en_ring=(0, LOCK_RING_START_S), div_rstb=(0, LOCK_RELEASE_S))
     elif arm_at_s is not None:
         edges["arm"] = (0, arm_at_s)
@@ -452,7 +452,7 @@ def snapshot(values):
             continue
         state[name] = float(value)
     if not any(name.startswith("i(l.") for name in state):
-        raise SimulationError("no coil current in the lead's last point")
+        raise SimulationError("no coil current in the lead-in run's last point")
     return state
 
 
@@ -570,7 +570,8 @@ def locked_start(sim, presets, fit, n=N):
 
     The 27 C solution seeds the corner's own through .nodeset, and every kit cell output is seeded at its
     logic level; at ff and -40 C source stepping then finds it. A start left at 27 C holds the pump's bias
-    loop at its 27 C levels well past the lead, so no fall-back is taken: a corner without a solution fails.
+    loop at its 27 C levels well past the lead-in run, so no fall-back is taken: a corner without a solution
+    fails.
     """
     held = {"vctrl": fit["vctrl_lock"]}
     plain = lock_deck(sim, presets, "operating", initial=held, n=n)
@@ -606,7 +607,7 @@ def locked_start(sim, presets, fit, n=N):
         print(f"{node}: {guess[node]:.4f} V at 27 C, {nodes[node]:.4f} V at {sim.corner.name}")
 
     # with the ring stopped nothing pulls vreg down to its loaded level, and at ff the ring alone took
-    # longer than the lead to do it
+    # longer than the lead-in run to do it
     nodes["vreg"] = fit["vreg_lock"]
     return nodes
 
@@ -615,15 +616,15 @@ def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref
              ripple_at_s=None, save_from_s=0.0, n=N, rippled_supplies=RIPPLED):
     step = grid_step(n, steps)
 
-    # a restart keeps only the vectors it reads; the lead keeps every node for the snapshot
-    kept = "" if stage == "lead" else "\n.save " + " ".join(saved)
+    # a restart keeps only the vectors it reads; the lead-in run keeps every node for the snapshot
+    kept = "" if stage == "lead_in" else "\n.save " + " ".join(saved)
     circuit = lock_deck(sim, presets, stage, stop_s, step, first_ref_s, arm_at_s, ripple_at_s, initial,
                         save_from_s, n, rippled_supplies=rippled_supplies) + kept
     points = math.ceil(POINT_LIMIT * stop_s / step)
     control = [f"stop after {points}"]
     control += [f"alter @{name[2:-1]}[ic]={value:.9g}" for name, value in initial.items() if name.startswith("i(l.")]
     control += ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt {' '.join(saved)}", "rusage all"]
-    if stage == "lead":
+    if stage == "lead_in":
         control += ["set filetype=binary", f"write {name}.raw"]
     try:
         result = sim.run(name, circuit, "\n".join(control), includes=INCLUDES)
@@ -692,9 +693,9 @@ def pump_supply_current(sim, code, vctrl):
     bench's cells and supplies"""
     vdd = sim.corner.vdd
     levels = {"en_bias": 1, "en_cp": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
-    levels.update({f"icp{k}": bit for k, bit in enumerate(pump.bits(code, 4))})
-    lines = pump.supply_lines(vdd) + pump.logic_lines(vdd, levels) + pump.bias_lines()
-    lines += [pump.pump_line(), f"vforce vctrl 0 {vctrl:.6f}"]
+    levels.update({f"icp{k}": bit for k, bit in enumerate(decks.bits(code, 4))})
+    lines = decks.supply_lines(vdd) + decks.logic_lines(vdd, levels) + decks.bias_lines()
+    lines += [decks.pump_line(), f"vforce vctrl 0 {vctrl:.6f}"]
     result = sim.run("loop_pump_supply", "\n".join(lines), "op\nlet i_cp = i(vi_cp)\nprint i_cp")
     current = result["i_cp"]
     if not 0 < current < 1e-2:
@@ -729,20 +730,20 @@ def settled_figures(sim, presets, waves, start, stop, name):
     return figures
 
 
-def lead(sim, presets, initial, fit, n=N):
+def lead_in(sim, presets, initial, fit, n=N):
     """the ring started from the lock start and run into lock with the PFD held clear; its last point, the
     next fb edge after it, the grid frequency and the latency"""
     vdd = sim.corner.vdd
-    save_from = LEAD_S - T_REF_S - RESTART_S - 1e-9
+    save_from = LEAD_IN_S - T_REF_S - RESTART_S - 1e-9
     saved = tuple(dict.fromkeys(EDGE_NODES + LATENCY_NODES + SETTLED_NODES
                                 + tuple(f"i(vi_{name})" for name in SUPPLIES + tuple(FILTERED_RAILS.values()))))
-    waves = run_lock(sim, "lock_lead", presets, "lead", initial, LEAD_S, LEAD_STEPS, saved, save_from_s=save_from,
-                     n=n)
+    waves = run_lock(sim, "lock_lead_in", presets, "lead_in", initial, LEAD_IN_S, LEAD_IN_STEPS, saved,
+                     save_from_s=save_from, n=n)
     t = waves["time"]
-    settled = settled_figures(sim, presets, waves, LEAD_S - T_REF_S, LEAD_S, "lead")
+    settled = settled_figures(sim, presets, waves, LEAD_IN_S - T_REF_S, LEAD_IN_S, "lead_in")
 
     # power over the last reference cycle, in lock with the PFD held clear
-    keep = t >= LEAD_S - T_REF_S
+    keep = t >= LEAD_IN_S - T_REF_S
 
     def power(names):
         return sum(mean_power(t[keep], waves[f"i(vi_{name})"][keep], waves["v(rail)"][keep]) for name in names)
@@ -753,7 +754,7 @@ def lead(sim, presets, initial, fit, n=N):
     fb = crossings(t, waves["v(fb)"], vdd / 2)
     ring_edges = crossings(t, waves["v(xdut.xcore.ring_out)"], waves["v(vreg)"] / 2)
     if len(fb) == 0 or len(ring_edges) < 4:
-        raise SimulationError("no fb edge or too few ring edges in the lead's last reference period")
+        raise SimulationError("no fb edge or too few ring edges in the lead-in run's last reference period")
     grid_hz = float((len(ring_edges) - 1) / (ring_edges[-1] - ring_edges[0]))
 
     # at ss the ring-to-tap chain is longer than a grid period, so each stage is traced to the one before
@@ -764,8 +765,8 @@ def lead(sim, presets, initial, fit, n=N):
     # some 20 ns, and the PFD is held clear through it.
     usable = fb[fb - RESTART_S >= t[0]]
     if len(usable) == 0:
-        raise SimulationError("no fb edge in the lead's saved window leaves room for the restart")
-    values = read_raw_point(sim.path("lock_lead.raw"), usable[-1] - RESTART_S)
+        raise SimulationError("no fb edge in the lead-in run's saved window leaves room for the restart")
+    values = read_raw_point(sim.path("lock_lead_in.raw"), usable[-1] - RESTART_S)
     state = snapshot(values)
 
     # The whole deck runs slightly off the ring chain's locking vctrl, and a frequency error would be
@@ -776,13 +777,13 @@ def lead(sim, presets, initial, fit, n=N):
     for node in ("vctrl", FILTER_NODE, "vreg"):
         state[node] += correction
 
-    # A filtered rail settles with a time constant of about 100 ns, well past the lead, and the sector
-    # buffer's vclk still lay 32 to 46 mV above its level at the lead's end. Each rail is set to the level
-    # where its resistor carries the load's mean current.
+    # A filtered rail settles with a time constant of about 100 ns, well past the lead-in run, and the
+    # sector buffer's vclk still lay 32 to 46 mV above its level at the lead-in run's end. Each rail is set
+    # to the level where its resistor carries the load's mean current.
     saved_edges = ring_edges[ring_edges > t[0] + 1e-9]
     for node, supply in FILTERED_RAILS.items():
         label = node.replace("xdut.", "").replace(".", "_")
-        if abs(settled[f"lead_{label}_drift_mv"]) < RAIL_SETTLED_MV:
+        if abs(settled[f"lead_in_{label}_drift_mv"]) < RAIL_SETTLED_MV:
             continue
         try:
             level, load, capacitance, resistance = filtered_rail(t, waves[f"v({node})"], waves[f"i(vi_{supply})"],
@@ -791,7 +792,7 @@ def lead(sim, presets, initial, fit, n=N):
             raise SimulationError(f"{node}: {error}") from None
         print(f"{node}: load {load * 1e3:.4f} mA, {capacitance * 1e9:.3f} nF, {resistance:.2f} ohm, "
               f"set from {state[node]:.5f} V to {level:.5f} V")
-        settled[f"lead_{label}_correction_mv"] = (level - state[node]) * 1e3
+        settled[f"lead_in_{label}_correction_mv"] = (level - state[node]) * 1e3
         state[node] = level
     return state, {
         "gain_hz_per_v": gain,
@@ -874,7 +875,7 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
     a caller that splits the ripple by supply can leave out the control, which no supply changes"""
     vdd = sim.corner.vdd
 
-    # At 200 steps a grid cycle the ring runs about 0.15 % faster than at the lead's 50 (trapezoidal
+    # At 200 steps a grid cycle the ring runs about 0.15 % faster than at the lead-in run's 50 (trapezoidal
     # dispersion), and the loop pulled that in through the ripple window. A probe at 200 steps with the
     # PFD held clear measures it, and vctrl is moved by the error over the fitted gain. The whole deck's
     # gain differs from the ring chain's by a few per cent, so a second probe measures the deck's own gain
@@ -1078,10 +1079,10 @@ def measure(sim):
     fit_cpu = sim.cpu_seconds - blocks_cpu
 
     before = sim.cpu_seconds
-    state, locked = lead(sim, presets, locked_start(sim, presets, fit), fit)
-    lead_cpu = sim.cpu_seconds - before
+    state, locked = lead_in(sim, presets, locked_start(sim, presets, fit), fit)
+    lead_in_cpu = sim.cpu_seconds - before
 
-    # the model steps with the latency that the lead measured in lock
+    # the model steps with the latency that the lead-in run measured in lock
     p = replace(p, latency_s=locked["latency_s"])
     before = sim.cpu_seconds
     step_figures, restart = stepped(sim, presets, p, state, locked)
@@ -1116,7 +1117,7 @@ def measure(sim):
         "preset_vctrl_v": presets["vctrl_v"],
         "blocks_cpu_s": blocks_cpu,
         "fit_cpu_s": fit_cpu,
-        "lead_cpu_s": lead_cpu,
+        "lead_in_cpu_s": lead_in_cpu,
         "settling_cpu_s": settling_cpu,
         "step_cpu_s": step_cpu,
         "ripple_cpu_s": ripple_cpu,

@@ -34,8 +34,8 @@ def at_n(sim, parameters, currents, n):
     fit = loop.ring_fit(sim, presets["band"], presets["vctrl_v"], n)
     fitted = sim.cpu_seconds
 
-    state, locked = loop.lead(sim, presets, loop.locked_start(sim, presets, fit, n), fit, n)
-    led = sim.cpu_seconds
+    state, locked = loop.lead_in(sim, presets, loop.locked_start(sim, presets, fit, n), fit, n)
+    locked_at = sim.cpu_seconds
 
     ripple = loop.rippled(sim, presets, state, locked, n=n)
     end = sim.cpu_seconds
@@ -55,8 +55,8 @@ def at_n(sim, parameters, currents, n):
         "sector_buffer_current_ma": locked["sector_buffer_current_ma"],
         "power_with_sector_buffer_mw": locked["power_with_sector_buffer_mw"],
         "fit_cpu_s": fitted - start,
-        "lead_cpu_s": led - fitted,
-        "ripple_cpu_s": end - led,
+        "lead_in_cpu_s": locked_at - fitted,
+        "ripple_cpu_s": end - locked_at,
         "cpu_s": end - start,
     }
 

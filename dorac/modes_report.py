@@ -15,7 +15,7 @@ PER_N = (
     ("modes_current", "modes_loop.n{n}_pll_current_ma", None, "mA", "every cell but the sector buffer"),
     ("modes_power", "modes_loop.n{n}_power_mw", ("max", 14), "mW", "every cell but the sector buffer"),
     ("modes_buffer", "modes_loop.n{n}_sector_buffer_current_ma", None, "mA", "sector buffer and its vclkf"),
-    ("modes_cpu", "modes_loop.n{n}_cpu_s", None, "s", "CPU of the ring fit, lead and ripple run"),
+    ("modes_cpu", "modes_loop.n{n}_cpu_s", None, "s", "CPU of the ring fit, lead-in run and ripple run"),
     ("modes_spur", "pump.spur_n{n}_dbc", ("max", -35), "dBc", "reference spur from the pump bench"),
 )
 PER_RUN = (
@@ -263,7 +263,7 @@ def table_text(folder, command):
         "`dj_pp_ps` is the peak-to-peak time error of the grid edges under the 50 mV, 80 MHz square ripple, "
         "and the ripple-free drift is the same measure over the reference period just before the ripple starts. "
         "PLL current and power cover every cell but the sector buffer, and the sector buffer current is that "
-        "of `sbuf` and its `vclkf`, all read in the lead over its last reference cycle. "
+        "of `sbuf` and its `vclkf`, all read in the lead-in run over its last reference cycle. "
         "A figure that signoff judged over the specification's limit in its row of "
         "`signoff/sweeps/modes_loop_rows.toml` (10 ps for `dj_pp_ps`, 14 mW for power, -35 dBc for the spur) "
         "is marked not met. "

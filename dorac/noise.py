@@ -87,7 +87,7 @@ def ring_lines(sim, band, vreg_v, enable_at=RING_START_S):
         "xvclkf vdd vclk 0 vclkf",
         "xls ring_out en ls_out vreg vclk 0 ls",
         "xload ls_out 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_4",
-        "cw_ls ls_out 0 30f",
+        "cw_ring ring_out 0 15f", "cw_ls ls_out 0 30f",
     ]
 
 
@@ -135,15 +135,15 @@ def isf(sim, band, vreg_v, frequency_hz):
     t = waves["time"]
     edges = crossings(t, waves[f"v({RING_NODES[0]})"], vreg_v / 2)
 
-    lead = edges[(edges > RING_START_S + LEAD_CYCLES / 2 * period_guess) & (edges < kicks[0] - KICK_WIDTH_S)]
-    if len(lead) < 4:
-        raise SimulationError(f"{len(lead)} ring edges before the first kick")
-    period = float((lead[-1] - lead[0]) / (len(lead) - 1))
+    undisturbed = edges[(edges > RING_START_S + LEAD_CYCLES / 2 * period_guess) & (edges < kicks[0] - KICK_WIDTH_S)]
+    if len(undisturbed) < 4:
+        raise SimulationError(f"{len(undisturbed)} ring edges before the first kick")
+    period = float((undisturbed[-1] - undisturbed[0]) / (len(undisturbed) - 1))
     phases, shifts = kick_shifts(edges, kicks, period)
     phase, h = sensitivity(phases, shifts, period, KICK_CHARGE_C)
 
     # node voltages over one undisturbed cycle are the bias points
-    points = lead[-2] + period * np.arange(PHASES) / PHASES
+    points = undisturbed[-2] + period * np.arange(PHASES) / PHASES
     voltages = np.array([np.interp(points, t, waves[f"v({name})"]) for name in RING_NODES])
     return {"phase": phase, "h_rad_per_c": h, "period_s": period, "bias_v": voltages}
 

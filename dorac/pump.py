@@ -3,12 +3,12 @@ import re
 
 import numpy as np
 
+from dorac.decks import WIRE_F, bias_lines, bits, clock_lines, logic_lines, pump_line, ring_run, supply_lines
 from dorac.measure import mean_power, spur_dbc
 from dorac.spice import SimulationError, read_table
 
 F_REF_HZ = 50e6
 T_REF_S = 1 / F_REF_HZ
-EDGE_S = 50e-12
 ARM_S = 1e-9
 FIRST_REF_S = 5e-9
 
@@ -40,19 +40,13 @@ START_SETTLE_S = 40e-9
 VCTRL_SETTLE_S = 30e-9
 BAND_SETTLE_S = 5e-9
 READ_S = 7e-9
-VCTRL_RAMP_S = 1e-9
 SURVEY_FASTEST = 1.25
 STAIRCASE_ROUNDS = 3
 
-WIRE_F = 20e-15
 # rshunt gives the floating string of the disabled dac a DC path (1 pA at 1 V), without which the
 # operating point at ff fails and vctrl leaves its initial condition
 TRAN_OPTIONS = ".option method=trap trtol=1 rshunt=1e12"
 START_TOLERANCE_V = 0.02
-SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias")
-FILTERED = {"cp": "raw_cp", "pfd": "raw_pfd"}
-DAC_LADDER = (("xdac.vtop", "xdac.vbot", "dacout") + tuple(f"xdac.{name}{k}" for name in "dh" for k in range(7))
-              + tuple(f"xdac.n{k}" for k in range(5)))
 
 # kit model constants behind the filter values (res_high_po and cap_mim_m3_1)
 HEAD_OHM_SQ = 345.8312
@@ -66,69 +60,12 @@ MIM_DW_UM = {"typ": 0.15, "high": 0.245, "low": 0.055}
 _cache = {}
 
 
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
-
-
-def logic_lines(vdd, levels, edges=None):
-    """codes and controls, each through a kit buffer from a source with 50 ps edges"""
-    lines = [f"vlogic logic 0 {vdd}"]
-    for name, level in levels.items():
-        lines.append(f"vs_{name} s_{name} 0 {level * vdd:.4f}")
-        lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} sky130_fd_sc_hd__buf_2")
-    for name, (start, time) in (edges or {}).items():
-        end = 1 - start
-        lines.append(f"vs_{name} s_{name} 0 pwl(0 {start * vdd:.4f} {time:.4e} {start * vdd:.4f} "
-                     f"{time + EDGE_S:.4e} {end * vdd:.4f})")
-        lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} sky130_fd_sc_hd__buf_2")
-    return lines
-
-
-def clock_lines(name, rises, stop, vdd):
-    """kit inverter fed by a pwl source, so the clock rises at each of rises plus the inverter delay"""
-    points = [(0.0, vdd)]
-    for rise in rises:
-        points += [(rise, vdd), (rise + EDGE_S, 0.0), (rise + T_REF_S / 2, 0.0),
-                   (rise + T_REF_S / 2 + EDGE_S, vdd)]
-    points.append((max(stop, points[-1][0] + EDGE_S), vdd))
-    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-    return [f"vs_{name} s_{name} 0 pwl({text})",
-            f"xs_{name} s_{name} 0 0 logic logic {name} sky130_fd_sc_hd__inv_2"]
-
-
-def supply_lines(vdd):
-    lines = [f"vrail rail 0 {vdd}"]
-    lines += [f"vi_{name} rail {FILTERED.get(name, 'vdd_' + name)} 0" for name in SUPPLIES]
-
-    # the pump and the PFD sit behind their rail filters, as in the core
-    lines += ["xvcpf raw_cp vdd_cp 0 vcpf", "xvdivf raw_pfd vdd_pfd 0 vdivf"]
-
-    # The disabled dac leaves its ladder floating, and at ff the operating point was found only by
-    # source stepping, which failed with the filters in place and left vctrl off its initial condition.
-    # Starting the ladder at 0 V lets gmin stepping converge. A deck without the dac ignores the nodeset.
-    lines.append(".nodeset " + " ".join(f"v({node})=0" for node in DAC_LADDER))
-    return lines
-
-
 def rail_drop(sim):
     """DC drop in V across the pump's rail filter, pump steered up at vctrl 1.05 V"""
     vdd = sim.corner.vdd
     control = _steer("up", vdd) + ["op", "let vcp_drop = v(rail) - v(vdd_cp)", "print vcp_drop"]
     result = sim.run("pump_rail_drop", "\n".join(_static_pump(vdd, ICP_CODE, CURRENT_VCTRL)), "\n".join(control))
     return result["vcp_drop"]
-
-
-def bias_lines(enable="en_bias"):
-    """bias cell with its other two outputs sunk by the diodes their consumers hold"""
-    return [
-        f"xbias {enable} ibias_cp ibias_reg ibias_ls vdd_bias 0 bias",
-        "xload_reg ibias_reg ibias_reg 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1",
-        "xload_ls ibias_ls ibias_ls 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1",
-    ]
-
-
-def pump_line(codes=("icp0", "icp1", "icp2", "icp3"), enable="en_cp"):
-    return f"xcp up upb dn dnb {' '.join(codes)} {enable} ibias_cp vctrl vdd_cp 0 cp"
 
 
 # pump currents at a forced vctrl
@@ -451,49 +388,6 @@ def ripple_amplitude(t, v):
     return 10 ** (spur_dbc(t, v, F_REF_HZ, 2 * F_REF_HZ) / 20)
 
 
-def _ring_run(sim, name, levels, fastest_hz):
-    """one ring transient through a list of (band, vctrl, settle, read) levels, the band inputs
-    switched through kit buffers; returns the frequency in Hz read at each level"""
-    from dorac import ring
-    from dorac.characterise import VREG_START_SHORTFALL_V
-
-    vdd = sim.corner.vdd
-    circuit = ring.chain(sim, 0, "vctrl vctrl 0 pwl(VCTRL)")
-    static = "xring vreg logic_low logic_low logic_low "
-    if circuit.count(static) != 1:
-        raise SimulationError("ring chain has no static band inputs to replace")
-    circuit = circuit.replace(static, "xring vreg band0 band1 band2 ")
-
-    vctrl_points = [(0.0, levels[0][1])]
-    band_points = {k: [(0.0, bits(levels[0][0], 3)[k])] for k in range(3)}
-    spans = []
-    time = 0.0
-    for index, (band, vctrl, settle, read) in enumerate(levels):
-        if index:
-            vctrl_points += [(time, vctrl_points[-1][1]), (time + VCTRL_RAMP_S, vctrl)]
-            for k, bit in enumerate(bits(band, 3)):
-                band_points[k] += [(time, band_points[k][-1][1]), (time + EDGE_S, bit)]
-        spans.append((time + settle, time + settle + read))
-        time += settle + read
-
-    circuit = circuit.replace("VCTRL", " ".join(f"{t:.6e} {v:.4f}" for t, v in vctrl_points))
-    # vreg starts just below its first level, as in the model bench's tuning runs: with the ring still
-    # disabled at the operating point, nothing loads the regulator, and under mismatch the operating point
-    # put vreg at 1.62 V, which the ring then took 200 ns to discharge
-    lines = [circuit, f".ic v(vreg)={ring.DIVIDER_GAIN * levels[0][1] - VREG_START_SHORTFALL_V:.4f}"]
-    for k in range(3):
-        points = " ".join(f"{t:.6e} {bit * vdd:.4f}" for t, bit in band_points[k])
-        lines.append(f"vs_band{k} s_band{k} 0 pwl({points})")
-        lines.append(f"xs_band{k} s_band{k} 0 0 vdd vdd band{k} sky130_fd_sc_hd__buf_2")
-
-    step = ring.max_step(fastest_hz)
-    data = sim.path(f"{name}.txt")
-    control = "\n".join([f"tran {step:.3e} {time:.6e} 0 {step:.3e}", "set wr_singlescale", "set wr_vecnames",
-                         f"wrdata {data} v(ls_out) v(vclk) v(vreg) v(vctrl)"])
-    sim.run(name, "\n".join(lines), control)
-    return [p["frequency"] for p in ring.read_points(read_table(data), spans)]
-
-
 def _ring_table(sim):
     return _cache.setdefault(("ring", str(sim.folder)), {})
 
@@ -507,7 +401,7 @@ def band_survey(sim):
     levels += [(band, low, BAND_SETTLE_S, READ_S) for band in order[1:]]
     levels += [(order[-1], high, VCTRL_SETTLE_S, READ_S)]
     levels += [(band, high, BAND_SETTLE_S, READ_S) for band in reversed(order[:-1])]
-    frequencies = _ring_run(sim, "ring_survey", levels, SURVEY_FASTEST * max(N_VALUES) * F_REF_HZ)
+    frequencies = ring_run(sim, "ring_survey", levels, SURVEY_FASTEST * max(N_VALUES) * F_REF_HZ)
     table = _ring_table(sim)
     for (band, vctrl, _, _), frequency in zip(levels, frequencies):
         table[(band, round(vctrl, 4))] = frequency
@@ -520,7 +414,7 @@ def band_staircase(sim, band, vctrls, fastest_hz):
     vctrls = sorted(vctrls)
     levels = [(band, vctrls[0], START_SETTLE_S, READ_S)]
     levels += [(band, v, VCTRL_SETTLE_S, READ_S) for v in vctrls[1:]]
-    frequencies = _ring_run(sim, f"ring_band{band}", levels, fastest_hz)
+    frequencies = ring_run(sim, f"ring_band{band}", levels, fastest_hz)
     table = _ring_table(sim)
     for vctrl, frequency in zip(vctrls, frequencies):
         table[(band, round(vctrl, 4))] = frequency

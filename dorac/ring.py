@@ -32,6 +32,7 @@ REGULATOR_BAND = 3
 DIVIDER_GAIN = 1.2
 
 WIRE_F = 20e-15
+RING_OUT_WIRE_F = 15e-15
 LOAD_WIRE_F = 30e-15
 
 _cache = {}
@@ -79,9 +80,10 @@ def chain(sim, band, vctrl_source, ripple=None):
         "xvclkf vdd_vclkf vclk 0 vclkf",
         "xls ring_out logic_start ls_out vreg vclk 0 ls",
         "xload ls_out 0 0 vdd_load vdd_load load_out sky130_fd_sc_hd__inv_4",
-        # pump and level shifter bias inputs, each a diode-connected kit nmos as in the consumer
+        # diode sinks on the pump's bias and the spare level-shifter copy
         "xd_cp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
         "xd_ls ibias_ls ibias_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
+        f"cw_ring ring_out 0 {RING_OUT_WIRE_F:.3e}",
         f"cw_ls ls_out 0 {LOAD_WIRE_F:.3e}",
         f"cw_bias ibias_reg 0 {WIRE_F:.3e}",
         f"cl_load load_out 0 {WIRE_F:.3e}",

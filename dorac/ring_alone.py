@@ -1,7 +1,7 @@
 import numpy as np
 
 from dorac.measure import frequency
-from dorac.ring import BANDS, EDGE_S, bits, logic_input
+from dorac.ring import BANDS, EDGE_S, RING_OUT_WIRE_F, bits, logic_input
 from dorac.spice import ROOT, SimulationError, read_table
 
 # vreg at vctrl 1.30 V in band 0, the top of the regulator's output window, as the ring bench of
@@ -37,6 +37,7 @@ def circuit(sim, vreg, band=0):
         "xvclkf vdd vclk 0 vclkf",
         "xls ring_out logic_start ls_out vreg vclk 0 ls",
         "xload ls_out 0 0 vdd vdd load_out sky130_fd_sc_hd__inv_4",
+        f"cw_ring ring_out 0 {RING_OUT_WIRE_F:.3e}",
         f"cl_load load_out 0 {LOAD_F:.3e}",
         ".options method=trap",
     ]

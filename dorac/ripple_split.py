@@ -45,11 +45,11 @@ def rippled_supplies(run):
 
 
 def locked_restart(sim):
-    """block measurements, presets, ring fit and the lead into lock, as the loop bench makes them"""
+    """block measurements, presets, ring fit and the lead-in run, as the loop bench makes them"""
     parameters, currents = loop.block_parameters(sim)
     _, presets = characterise.choose(parameters, loop.N, currents)
     fit = loop.ring_fit(sim, presets["band"], presets["vctrl_v"])
-    state, locked = loop.lead(sim, presets, loop.locked_start(sim, presets, fit), fit)
+    state, locked = loop.lead_in(sim, presets, loop.locked_start(sim, presets, fit), fit)
     return presets, state, locked
 
 
@@ -63,7 +63,7 @@ def raw_columns(path, names):
 
 
 def rail_drops(path):
-    """mean drop in V across each rail filter over the lead's last reference period"""
+    """mean drop in V across each rail filter over the lead-in run's last reference period"""
     names = [node for pair in RAILS.values() for node in pair]
     columns = raw_columns(path, names)
     t = columns["time"]
@@ -102,7 +102,7 @@ def ripple_run(sim, presets, state, locked, run):
 
 def split(sim, workers=WORKERS):
     presets, state, locked = locked_restart(sim)
-    drops = rail_drops(sim.path("lock_lead.raw"))
+    drops = rail_drops(sim.path("lock_lead_in.raw"))
     restart_cpu = sim.cpu_seconds
     print_figures("ripple_split", {"restart_cpu_s": restart_cpu, "vcp_drop_mv": drops["vcp"] * 1e3,
                                    "vdiv_drop_mv": drops["vdiv"] * 1e3})
@@ -182,8 +182,8 @@ def table(figures, corner, command=COMMAND):
         f"| every supply rippled, minus the control | {value('all_share_ps')} |",
         f"| every supply rippled, `dj_pp_ps` as the loop bench reads it | {value('all_dj_pp_ps')} |",
         f"| control, `dj_pp_ps` with no supply rippled | {value('control_dj_pp_ps')} |",
-        f"| pump rail filter drop (`vcp`) in the lead | {value('vcp_drop_mv', 'mV')} |",
-        f"| divider rail filter drop (`vdiv`) in the lead | {value('vdiv_drop_mv', 'mV')} |",
+        f"| pump rail filter drop (`vcp`) in the lead-in run | {value('vcp_drop_mv', 'mV')} |",
+        f"| divider rail filter drop (`vdiv`) in the lead-in run | {value('vdiv_drop_mv', 'mV')} |",
         f"| ngspice CPU of the restart and the seven runs | {value('cpu_s', 's')} |",
         "",
         "The last group draws on the 1 ps held in hand. The control's own figure is the loop's motion through "

@@ -1,5 +1,6 @@
 import numpy as np
 
+from dorac import dividers
 from dorac.measure import crossings
 from dorac.spice import SimulationError, read_table
 
@@ -16,7 +17,7 @@ SETTLED_S = 30e-9
 TRAJECTORY_STEP_S = 2e-9
 
 WIRE_LOADS = {
-    "vctrl": 40e-15, "dacout": 30e-15, "clk": 40e-15, "fbtap": 40e-15,
+    "vctrl": 40e-15, "dacout": 30e-15, "ring_out": 15e-15, "clk": 40e-15, "fbtap": 40e-15,
     "ibias_cp": 30e-15, "ibias_reg": 30e-15, "ibias_ls": 30e-15,
 }
 SUPPLIES = ("bias", "reg", "dac", "lpf", "vclkf", "sbuf", "svclkf", "coilsw", "local", "tap")
@@ -130,8 +131,6 @@ def chain_delays(t, waves, threshold):
 def divider_delay(sim, n=8, frequency_hz=800e6, periods=2):
     """fb edge after the clk edge that launched it, from a short divider deck at speed; the fb
     flip-flop and its launching path are the same for every N, so the shortest count is run"""
-    from dorac import dividers
-
     stop = dividers.RELEASE_S + (periods + 0.5) * n / frequency_hz
     _, waves = dividers.run_dividers(sim, "wake_dividers", {n: frequency_hz}, stop, 1 / (50 * frequency_hz))
     clk, fb = dividers.release_edges(sim, waves, {n: frequency_hz})[n]

@@ -41,6 +41,7 @@ cw_dn dn vss 15f
 cw_dnb dnb vss 15f
 cw_vctrl vctrl vss 40f
 cw_dacout dacout vss 30f
+cw_ring_out ring_out vss 15f
 cw_div2 div2 vss 10f
 cw_swallow swallow vss 10f
 cw_fb fb vss 20f

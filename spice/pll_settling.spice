@@ -23,8 +23,11 @@ xreg vctrl vreg en_reg ibias_reg vdd_reg vss reg
 * oscillator and dividers
 xosc vreg div_rstb fb vdd_divm vss osc_divider
 
-* level shifter bias input, a diode-connected nmos as in the level shifter
-xd_ls ibias_ls ibias_ls vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1
+* spare bias output
+* The level shifter is AC-coupled and takes no bias, so the core leaves ibias_ls on its wire alone.
+* Here a diode-connected nmos sinks it, as in the ring bench.
+xd_ls ibias_ls ibias_ls vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 
 * estimated wire loads
 cw_up up vss 15f

@@ -83,9 +83,9 @@ def write_raw(path, names, rows):
 def test_snapshot_of_the_last_point(tmp_path):
     names = ["time", "v(vctrl)", "v(xdut.xcore.x1.a_27_47#)", "v(m.xdut.xm1.msky130_fd_pr__nfet_01v8#body)",
              "i(vi_pfd)", "i(l.xdut.xsector.xcoil1.l1)"]
-    write_raw(tmp_path / "lead.raw", names, [[0, 1.0, 1.7, 0.1, 1e-3, 0.0], [1e-9, 1.05, 0.2, 0.3, 2e-3, 0.012],
+    write_raw(tmp_path / "lead_in.raw", names, [[0, 1.0, 1.7, 0.1, 1e-3, 0.0], [1e-9, 1.05, 0.2, 0.3, 2e-3, 0.012],
                                              [2e-9, 1.06, 0.4, 0.3, 2e-3, 0.011]])
-    state = loop.snapshot(loop.read_raw_point(tmp_path / "lead.raw", 1e-9))
+    state = loop.snapshot(loop.read_raw_point(tmp_path / "lead_in.raw", 1e-9))
     assert state == {"vctrl": 1.05, "xdut.xcore.x1.a_27_47#": 0.2, "i(l.xdut.xsector.xcoil1.l1)": 0.012}
 
 

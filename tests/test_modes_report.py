@@ -53,9 +53,10 @@ def test_table_lists_figures_failures_and_runs_not_made(tmp_path):
 
 
 def test_failure_lines_read_a_traceback(tmp_path):
-    log = "Traceback (most recent call last):\n  File \"x\", line 1\ndorac.spice.SimulationError: lock_lead stopped\n"
+    log = ("Traceback (most recent call last):\n  File \"x\", line 1\n"
+           "dorac.spice.SimulationError: lock_lead_in stopped\n")
     run_folder(tmp_path, "loop_ss_n12", [("modes_blocks_cpu", 160.0)], log=log)
-    assert modes_report.failure_lines(tmp_path / "loop_ss_n12") == ["dorac.spice.SimulationError: lock_lead stopped"]
+    assert modes_report.failure_lines(tmp_path / "loop_ss_n12") == ["dorac.spice.SimulationError: lock_lead_in stopped"]
 
 
 def test_repeated_runs_are_listed(tmp_path):

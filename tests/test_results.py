@@ -90,6 +90,7 @@ def run_folder(tmp_path):
     (dorac / "report.json").write_text(report([("range_high", "pass"), ("power", "pass"),
                                                ("static_offset", "fail"), ("divider_count", "fail")]))
     (dorac / "spec/values.csv").write_text(VALUES)
+    write_log(dorac, "flow", "tt", ["area_um2 = 18784", "power_estimate_mw = 2.468"])
     ring = folder / "ring"
     (ring / "spec").mkdir(parents=True)
     (ring / "report.json").write_text(json.dumps({
@@ -114,6 +115,8 @@ def test_electrical_table_from_known_values(tmp_path):
     assert verdicts == {"dorac": "OPEN", "ring": "PASS"}
     assert lines[0][:7] == ["range_high", "specification", "at least 800 MHz", "1202", "942.1", "missing", "met"]
     assert lines[1][:7] == ["power", "specification", "at most 14 mW", "2.326", "n/a", "n/a", "met"]
+    assert lines[1][7].endswith(", 4.794 mW at tt with the control logic's estimated 2.468 mW")
+    assert lines[3][7] == "dividers bench, schematic with no ring"
     assert lines[2][:7] == ["static_offset", "specification", "-10 to 10 ps", "7.8", "-13.02", "25.6", "pending"]
     assert lines[3][:7] == ["divider_count", "project", "exactly 0", "0", "0", "0", "missed"]
     assert lines[4][:7] == ["ring_range_high", "specification", "at least 800 MHz", "1203", "942.1", "1531", "met"]
@@ -237,7 +240,15 @@ def test_power_table_gives_the_sector_buffer_share(tmp_path):
         write_log(folder, "pump", corner, ["cp_power_mw = 0.26"])
         write_log(folder, "dividers", corner, ["pfd_power_uw = 55.4"])
         write_log(folder, "sector", corner, ["sbuf_current_resonant_ma = 8.46"])
+    write_log(folder, "flow", "tt", ["power_estimate_mw = 2.468"])
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {}}))
     text = results.power_block(folder, "a run", "command")
+    rows = [line for line in text.splitlines() if line.startswith("| ")]
+    assert rows[3].startswith("| sector buffer | resonant, 800 MHz | difference of the two rows above |")
+    assert "| control logic, estimate | every clock at its constrained frequency | `flow.power_estimate_mw` | mW | " \
+           "2.468 | 2.468 | 2.468 |" in rows[4]
+    assert "| PLL with the control logic, estimate | resonant, 800 MHz | `loop.power_mw` plus " \
+           "`flow.power_estimate_mw` | mW | 4.968 | 4.968 | 4.968 |" in rows[5]
     assert "| sector buffer | resonant, 800 MHz | difference of the two rows above | mW | 17 | 17 | 17 |" in text
     assert "| `sector.sbuf_current_bypass_ma` | mA | missing | missing | missing |" in text
     assert "| PFD | 50 MHz reference | `dividers.pfd_power_uw` | uW | 55.4 | 55.4 | 55.4 |" in text

@@ -12,7 +12,7 @@ def write_raw(path, names, rows):
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, dtype=np.float64).tobytes())
 
 
-def lead_rows(count=200, stop=60e-9):
+def lead_in_rows(count=200, stop=60e-9):
     t = np.linspace(0, stop, count)
     raw = np.full(count, 1.71)
     vcp = 1.71 - 0.035 + 0.002 * np.sin(2 * np.pi * 50e6 * t)
@@ -24,8 +24,8 @@ RAIL_NAMES = ["time", "v(vdd_cp)", "v(xdut.xcore.vcp)", "v(vdd_div)", "v(xdut.vd
 
 
 def test_rail_drops_over_the_last_reference_period(tmp_path):
-    write_raw(tmp_path / "lead.raw", RAIL_NAMES, lead_rows())
-    drops = ripple_split.rail_drops(tmp_path / "lead.raw")
+    write_raw(tmp_path / "lead_in.raw", RAIL_NAMES, lead_in_rows())
+    drops = ripple_split.rail_drops(tmp_path / "lead_in.raw")
     assert drops["vcp"] == pytest.approx(0.035, abs=0.3e-3)
     assert drops["vdiv"] == pytest.approx(0.025, abs=1e-6)
 
@@ -33,10 +33,10 @@ def test_rail_drops_over_the_last_reference_period(tmp_path):
 def test_rail_drops_refuse(tmp_path):
     with pytest.raises(SimulationError):
         ripple_split.rail_drops(tmp_path / "missing.raw")
-    write_raw(tmp_path / "short.raw", RAIL_NAMES[:-1], lead_rows()[:, :-1])
+    write_raw(tmp_path / "short.raw", RAIL_NAMES[:-1], lead_in_rows()[:, :-1])
     with pytest.raises(SimulationError):
         ripple_split.rail_drops(tmp_path / "short.raw")
-    write_raw(tmp_path / "few.raw", RAIL_NAMES, lead_rows(count=5))
+    write_raw(tmp_path / "few.raw", RAIL_NAMES, lead_in_rows(count=5))
     with pytest.raises(SimulationError):
         ripple_split.rail_drops(tmp_path / "few.raw")
 
@@ -99,7 +99,7 @@ def test_table_marks_budgets_and_missing_figures():
     assert "| regulator and bias | `reg`, `bias` | missing | 1.5 | missing |" in text
     assert "| every supply rippled, minus the control | 7.90 ps |" in text
     assert "| control, `dj_pp_ps` with no supply rippled | 1.30 ps |" in text
-    assert "(`vdiv`) in the lead | missing |" in text
+    assert "(`vdiv`) in the lead-in run | missing |" in text
 
 
 def test_main_reads_the_command_log(tmp_path):

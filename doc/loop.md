@@ -6,9 +6,9 @@ The loop bench judges the closed loop at N = 16 in resonant mode (800 MHz) at ea
 
 ## Block fits
 
-The bench first measures the blocks as the model bench does (filter, pump currents, DAC levels, regulator and PFD reset) and lets the model choose the band, DAC code and pump code. Only the bands that the model's band search reads are tuned. Each is read at the two tuning levels around the middle DAC level, which is all the search reads, and the band it ends on is then read at every level, with the waits and the 0.1 mV settling check of the model bench (`doc/model.md`). The gain at lock comes from a pair of points 25 mV either side of the locking vctrl at N = 16, and the pump's charge against phase offset is measured at the pump code that calibration chose and at the locking vctrl. The bench fails if the model's own calibration then chooses another band. The model bench's wake deck is left out, because the locked runs take their latency from the lead. A rising vctrl staircase of five levels, 60 mV apart around the model's locking vctrl, is then run on the ring bench's chain in the chosen band. It gives the grid frequency, vreg and the ring's mean current from vreg at each level. The frequency is fitted by a quadratic in vreg, and the bench fails when the fit departs from a measured point by more than 1 %. The locking vctrl and vreg come from the same staircase.
+The bench first measures the blocks as the model bench does (filter, pump currents, DAC levels, regulator and PFD reset) and lets the model choose the band, DAC code and pump code. Only the bands that the model's band search reads are tuned. Each is read at the two tuning levels around the middle DAC level, which is all the search reads, and the band it ends on is then read at every level, with the waits and the 0.1 mV settling check of the model bench (`doc/model.md`). The gain at lock comes from a pair of points 25 mV either side of the locking vctrl at N = 16, and the pump's charge against phase offset is measured at the pump code that calibration chose and at the locking vctrl. The bench fails if the model's own calibration then chooses another band. The model bench's wake deck is left out, because the locked runs take their latency from the lead-in run. A rising vctrl staircase of five levels, 60 mV apart around the model's locking vctrl, is then run on the ring bench's chain in the chosen band. It gives the grid frequency, vreg and the ring's mean current from vreg at each level. The frequency is fitted by a quadratic in vreg, and the bench fails when the fit departs from a measured point by more than 1 %. The locking vctrl and vreg come from the same staircase.
 
-The latency from a ring edge to fb is measured on transistors in the lead run of the locked start (below), stage by stage. The last fb edge of the lead is traced back through the tap, the grid and the level shifter's output to the ring, each edge taken as launched by the latest edge of the stage before it. At ss the chain from the ring to the tap is longer than one grid period, so a single step from the tap edge back to the ring would miss a whole period there. The sector buffer inverts, so a rising fb edge starts from a falling ring edge.
+The latency from a ring edge to fb is measured on transistors in the lead-in run of the locked start (below), stage by stage. The last fb edge of the lead-in run is traced back through the tap, the grid and the level shifter's output to the ring, each edge taken as launched by the latest edge of the stage before it. At ss the chain from the ring to the tap is longer than one grid period, so a single step from the tap edge back to the ring would miss a whole period there. The sector buffer inverts, so a rising fb edge starts from a falling ring edge.
 
 | Stage | Edge | Threshold |
 |---|---|---|
@@ -36,7 +36,7 @@ No node runs at the grid frequency, so the largest time step is 500 ps. The filt
 
 The whole transistor deck (`dorac`) is solved at the corner's own temperature, with the corner's models and supply, the preset released, vctrl held at the locked level, the ring stopped and the dividers held. The solution at 27 C seeds it through `.nodeset`, and every kit cell output is seeded at its logic level (the supply of its own cell or 0 V, as the 27 C solution has it). At ff and -40 C Newton iteration and gmin stepping still fail with these seeds, and source stepping then finds the solution. The bench has no fall-back: a corner whose solution is not found fails the run, because a start left at 27 C holds the pump's bias loop at its 27 C levels past the step (`loop-corner-start.md`). The held dividers draw no current, so the solution draws their mean running current from their own supply pins through DC sources. That current comes from a short run of div23 and divm alone, clocked at N times the reference for two fb periods, and is read over the last one. vreg is then set to the fitted locked level.
 
-A lead run starts from that solution with `uic`, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl, the C1 node and vreg are first moved by the lead's frequency error over the fitted gain. Each filtered rail (the level shifter's vclk in the core and the sector buffer's vclk) is set to its settled level, which the lead gives from the current through the filter's resistor against the rail's slope (`loop-filtered-rail-start.md`). The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
+A lead-in run starts from that solution with `uic`, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead-in run's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl, the C1 node and vreg are first moved by the lead-in run's frequency error over the fitted gain. Each filtered rail (the level shifter's vclk in the core and the sector buffer's vclk) is set to its settled level, which the lead-in run gives from the current through the filter's resistor against the rail's slope (`loop-filtered-rail-start.md`). The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
 
 Phase errors are paired by reference-edge index. A reference edge with no fb edge within half a reference period fails the run, so a slipped cycle cannot shift the sequence.
 
@@ -49,7 +49,7 @@ Phase errors are paired by reference-edge index. A reference edge with no fb edg
 
 ## Settled start
 
-Before the step and before the ripple, the bench prints how well the restart has settled, over the whole grid periods of the 8 ns before the first reference edge (step run) or before the PFD's first comparison (ripple run), and over the lead's last reference period. These figures are printed at every corner and judged by no row.
+Before the step and before the ripple, the bench prints how well the restart has settled, over the whole grid periods of the 8 ns before the first reference edge (step run) or before the PFD's first comparison (ripple run), and over the lead-in run's last reference period. These figures are printed at every corner and judged by no row.
 
 | Figure | Meaning |
 |---|---|
@@ -58,9 +58,9 @@ Before the step and before the ripple, the bench prints how well the restart has
 | `X_pump_supply_error_pct` | the first over the second, less one, which should lie within 2 % |
 | `X_vreg_drift_mv` | the change of vreg over one reference period, from a line through its means over the grid periods, which should stay under 0.1 mV |
 | `X_xcore_vclk_drift_mv`, `X_xsector_vclk_drift_mv` | the same for each filtered rail |
-| `lead_X_correction_mv` | the step from the lead's last level of a filtered rail to its settled level, taken by the restarts |
+| `lead_in_X_correction_mv` | the step from the lead-in run's last level of a filtered rail to its settled level, taken by the restarts |
 
-X is `lead`, `step` or `ripple`.
+X is `lead_in`, `step` or `ripple`.
 
 ## Ripple run
 
@@ -78,7 +78,7 @@ A control run repeats the ripple run from the same restart, with the same refere
 
 ## Power
 
-Power is read in the control run over its eight judged ripple periods, five whole reference periods in lock with the PFD comparing and the pump running, at 200 steps a grid cycle. The 1.8 V rail is fed through 0.1 Ω in the lead and in every restarted run. The lead runs at 50 steps a grid cycle, the step run's own step, because the trapezoidal integration slows the simulated ring by about 0.4 % at 25 steps and 0.15 % at 50 against 200.
+Power is read in the control run over its eight judged ripple periods, five whole reference periods in lock with the PFD comparing and the pump running, at 200 steps a grid cycle. The 1.8 V rail is fed through 0.1 Ω in the lead-in run and in every restarted run. The lead-in run uses 50 steps a grid cycle, the step run's own step, because the trapezoidal integration slows the simulated ring by about 0.4 % at 25 steps and 0.15 % at 50 against 200.
 
 | Figure | Meaning |
 |---|---|
@@ -121,12 +121,12 @@ The control shows that the loop still moves in the judged window with no ripple.
 
 The pump and the feedback path each run from an RC-filtered rail of their own. Both filters are leaf cells built like `vclkf`, a res_high_po resistor at the characterised width of 5.73 µm into nfet_01v8 gate capacitance (W=10, L=2), and both sit in `pll_core`. `vcpf` feeds the pump alone, so the pump's V/R reference, which divides the pump's own rail, and its current sources follow `vcp` and not the raw supply. `vdivf` feeds the PFD, div23 and divm, and its output `vdiv` is routed to the sector's fb tap in `dorac`. The raw pins are `vdd_cp` and `vdd_div`, which replace `vdd_pfd`, `vdd_div23`, `vdd_divm` and `vdd_tap`.
 
-| Cell | Supply pin | Rail | R | C | Time constant at tt | Drop in the lead at ss |
+| Cell | Supply pin | Rail | R | C | Time constant at tt | Drop in the lead-in run at ss |
 |---|---|---|---|---|---|---|
 | `vcpf` | `vdd_cp` | `vcp` | 67 Ω (3 units, L=2.25 µm) | 1.5 nF (9400 units) | 100 ns | 18.9 mV |
 | `vdivf` | `vdd_div` | `vdiv` | 120 Ω (3 units, L=5.07 µm) | 0.4 nF (2500 units) | 48 ns | 13.5 mV |
 
-The drops are the means over the lead's last reference period in the split run below (`make ripple-split`, extracted ring, the other blocks schematic). The filters are needed because the 80 MHz ripple repeats every five reference cycles, so each PFD comparison samples the pump and the dividers at another ripple phase. A pump current that follows its rail, or a divider delay that follows its rail, then turns the ripple into a false phase error at every comparison, and the vctrl step that follows moves vreg and the ring for a whole reference period. At 80 MHz the two filters attenuate the ripple about 50 and 24 times at tt. The bias cell stays on `vdd_bias`. Its `ibias_cp` only biases the pump's amplifier and cascodes and sets no part of the pump current.
+The drops are the means over the lead-in run's last reference period in the split run below (`make ripple-split`, extracted ring, the other blocks schematic). The filters are needed because the 80 MHz ripple repeats every five reference cycles, so each PFD comparison samples the pump and the dividers at another ripple phase. A pump current that follows its rail, or a divider delay that follows its rail, then turns the ripple into a false phase error at every comparison, and the vctrl step that follows moves vreg and the ring for a whole reference period. At 80 MHz the two filters attenuate the ripple about 50 and 24 times at tt. The bias cell stays on `vdd_bias`. Its `ibias_cp` only biases the pump's amplifier and cascodes and sets no part of the pump current.
 
 The resistors are sized on the loads' headroom. At 100 Ω the pump's up current at vctrl 1.30 V fell by 1.2 % at ss, so the pump filter has 67 Ω and more capacitance (`rail-filter-pump-headroom.md`). The pump and dividers benches place the same filters in front of the cells they drive, with each divider pair and its clock driver on a filter of its own, as the fb tap is placed.
 
@@ -143,7 +143,7 @@ The pump figures come from `signoff sim signoff/dorac.toml pump --corner ss --sa
 
 ## Ripple split by supply group
 
-`make ripple-split` runs the bench `ripple_split` of `signoff/sweeps/split.toml` (`dorac/ripple_split.py`) at ss and writes `doc/ripple_split.md`. It measures the blocks, chooses the presets, fits the ring and runs the lead once, with the loop bench's own functions, and then makes seven ripple runs from that restart, two at a time: one for each supply group of `SUPPLY_GROUPS` rippled alone, one with every supply rippled and a control with none. A group's share is its grid time error minus the control's, edge by edge over the judged window, with the least-squares mean period removed. The grid is read at half of the sector buffer's own supply in each run.
+`make ripple-split` runs the bench `ripple_split` of `signoff/sweeps/split.toml` (`dorac/ripple_split.py`) at ss and writes `doc/ripple_split.md`. It measures the blocks, chooses the presets, fits the ring and makes the lead-in run once, with the loop bench's own functions, and then makes seven ripple runs from that restart, two at a time: one for each supply group of `SUPPLY_GROUPS` rippled alone, one with every supply rippled and a control with none. A group's share is its grid time error minus the control's, edge by edge over the judged window, with the least-squares mean period removed. The grid is read at half of the sector buffer's own supply in each run.
 
 | Group | Share at ss (ps) | Budget (ps) |
 |---|---|---|
@@ -157,7 +157,7 @@ The figures come from `DORAC_SPLIT_WORKERS=1 signoff sim signoff/sweeps/split.to
 
 ## Both modes over N
 
-The bench `modes_loop` of `signoff/sweeps/modes.toml` (`dorac/modes_loop.py`) runs the lock start, the lead and the ripple run above at any N from 8 to 16. Below N = 12 the coil switches are open and the strong leg is on, as the logic sets them in lock. N is given as `--at n=12`, and several N joined by a plus sign (`--at n=8+9`) share the run's block measurements. Each N gets its own calibrated codes, ring fit, 27 C solution, lead and ripple run, and the step and settling runs are left out. With no step run to give the reference inverter's delay, the probe before the ripple run carries one reference edge of its own, with the PFD still held clear, and the delay is read there. Where a 50 ps source edge spans a fractional number of time steps, a run that stops with its time step too small is repeated with edges of whole steps (`loop-modes-edge-time-step.md`). The lead also gives the PLL current (`pll_current_ma`, the same cells as `power_mw`) and the sector buffer's current (`sector_buffer_current_ma`, `sbuf` and its `vclkf`). `make -j 4 modes-loop` makes every run with the pump bench's nominal runs and writes `doc/modes_loop.md`. The modes bench calls the same lock start and ripple run, so it now runs the start at the corner, the second probe and the control as well, while its power figures still come from the lead. The sweep's rows are generated into `signoff/sweeps/modes_loop_rows.toml` by `python -m dorac.modes_report rows signoff/sweeps/modes_loop_rows.toml`.
+The bench `modes_loop` of `signoff/sweeps/modes.toml` (`dorac/modes_loop.py`) runs the lock start, the lead-in run and the ripple run above at any N from 8 to 16. Below N = 12 the coil switches are open and the strong leg is on, as the logic sets them in lock. N is given as `--at n=12`, and several N joined by a plus sign (`--at n=8+9`) share the run's block measurements. Each N gets its own calibrated codes, ring fit, 27 C solution, lead and ripple run, and the step and settling runs are left out. With no step run to give the reference inverter's delay, the probe before the ripple run carries one reference edge of its own, with the PFD still held clear, and the delay is read there. Where a 50 ps source edge spans a fractional number of time steps, a run that stops with its time step too small is repeated with edges of whole steps (`loop-modes-edge-time-step.md`). The lead also gives the PLL current (`pll_current_ma`, the same cells as `power_mw`) and the sector buffer's current (`sector_buffer_current_ma`, `sbuf` and its `vclkf`). `make -j 4 modes-loop` makes every run with the pump bench's nominal runs and writes `doc/modes_loop.md`. The modes bench calls the same lock start and ripple run, so it now runs the start at the corner, the second probe and the control as well, while its power figures still come from the lead. The sweep's rows are generated into `signoff/sweeps/modes_loop_rows.toml` by `python -m dorac.modes_report rows signoff/sweeps/modes_loop_rows.toml`.
 
 ## Whole transistor loop
 

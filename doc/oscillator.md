@@ -99,6 +99,8 @@ The normalised gain is (1/f) df/dvctrl, read 25 mV either side of the vctrl wher
 
 Every range row and the normalised gain hold at every corner and crossing that was run. At the other two crossings of `signoff/sweeps/crossings.toml` (ss_low_rc and ff_high_rc, same command) the normalised gain is 1.19 per volt at both and the largest overlap 65.1 and 62.7 %. The largest overlap misses everywhere but at ff, 125 C and 1.71 V, and the regulator bandwidth misses its aim at ss (28.8 MHz, 29.2 MHz with the former bank). Band 0 runs about 9 % slower than with the former bank (1202.4, 942.1 and 1530.0 MHz at 1.30 V at tt, ss and ff), because the lower plates add about 7 fF to vss on every load node, so at ss only band 0 reaches 800 MHz. The slow pairs of bands overlap by more than half because each slow band spans about 2 to 1 over the window while a binary bank's last step is at most 7/6 (see the note "Ring: band overlap above 50 % at the slow end of the bank"). At ff, 125 C and 1.71 V the regulator loses most of its gain (see the note "Regulator: low follower gain at ff, 125 C and 1.71 V").
 
+The ring's output net runs outside the drawn cell to the level shifter, so `ring_out` carries an estimated 15 fF of wire in every deck that holds both. The table above was run before that estimate was added. With it, the ring bench at tt read 202.7 MHz in the slowest band, 1096.2 MHz in the fastest, a largest overlap of 68.9 %, a normalised gain of 1.45 per volt and 0.61 mW for the ring and level shifter, against 0.59 mW without it (`signoff sim signoff/dorac.toml ring --corner tt -j 1`, extracted ring). ss and ff have not been run again.
+
 ## Schematic against layout
 
 The drawn ring runs at about 0.70 of its schematic in its fastest band (0.79 with the former bank), because its load nodes carry 32 to 37 fF of wiring (15 to 21 fF with the former bank), most of the increase from the lower plates and their joins. Its first extraction ran at 0.75 with the 2 um series resistors, which left ss below 800 MHz, so the resistors were shortened to 1.2 um in both (see the note "Ring: the extracted ring a quarter slower than its schematic"). Both columns below hold the 1.2 um resistors; the schematic has no wiring of its own, and the level shifter, regulator and bias are schematics in both. The ring alone is the configuration `signoff/ring.toml`, whose bench holds vreg at the value in the third row of the table above and loads the ring with the level shifter.

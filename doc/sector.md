@@ -47,7 +47,7 @@ Each `coilsw` contains a 5000 um nfet_01v8_lvt between the coil end and the midr
 
 The open switch leaves 2.1 to 3.0 pF on the coil end, which with the coil forms a stub near 850 MHz. In bypass mode a 75 ohm res_high_po across each coil damps it. The resistor is in series with a pass gate (nfet 24 um, pfet 48 um) that conducts only while coil_on is low, so it carries no current in resonant mode. Across the coil the resistor sees only the stub's current, where a resistor from the coil end to the midrail would see the whole grid swing.
 
-The grid couples into coil_on through the gates of the 5000 um switches and the damping pass gates. In resonant mode a kit buf_2 driving coil_on let it rise to 2.33 V in the first 20 ns of the loop bench's lead (tt, schematic, run outside sign-off) and decay only slowly (1.83 V after 100 ns), while a buf_8 held it within 0.15 V of the rail after 20 ns. coil_on must therefore be driven by a buf_8 or stronger, and must not share a driver with any other control.
+The grid couples into coil_on through the gates of the 5000 um switches and the damping pass gates. In resonant mode a kit buf_2 driving coil_on let it rise to 2.33 V in the first 20 ns of the loop bench's lead-in run (tt, schematic, run outside sign-off) and decay only slowly (1.83 V after 100 ns), while a buf_8 held it within 0.15 V of the rail after 20 ns. coil_on must therefore be driven by a buf_8 or stronger, and must not share a driver with any other control.
 
 ## Grid hold and fb tap
 

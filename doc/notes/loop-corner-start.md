@@ -6,7 +6,7 @@ The step run's comparison with the model missed its 20 % at the hot and cold cor
 
 ## Cause
 
-The lock start solved the whole deck with `option temp=27` at every corner and the lead then ran it at the corner's temperature for 60 ns. That does not settle the pump's bias loop. The bias nodes of the two solutions at ss and ff are these (`signoff sim signoff/dorac.toml loop --corner X`, the lines printed by the lock start):
+The lock start solved the whole deck with `option temp=27` at every corner and the lead-in run then ran it at the corner's temperature for 60 ns. That does not settle the pump's bias loop. The bias nodes of the two solutions at ss and ff are these (`signoff sim signoff/dorac.toml loop --corner X`, the lines printed by the lock start):
 
 | Node | ss at 27 C (V) | ss at 125 C (V) | ff at 27 C (V) | ff at -40 C (V) |
 |---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 ## Seen
 
-The lead took the latency as the last fb edge less the ring's rising edge just before the tap edge that launched it. That gave a latency about 0.65 ns shorter than the chain's own at every corner, half a grid period and a little more, and the model stepped with it.
+The lead-in run took the latency as the last fb edge less the ring's rising edge just before the tap edge that launched it. That gave a latency about 0.65 ns shorter than the chain's own at every corner, half a grid period and a little more, and the model stepped with it.
 
 ## Cause
 
@@ -10,7 +10,7 @@ The sector buffer inverts, so a rising grid edge comes from a falling edge of th
 
 ## Fix
 
-The latency is now traced stage by stage, from fb back through the tap, the grid and the level shifter to the ring, each edge launched by the latest edge of the stage before it, with the inversion in the sector buffer. Each stage is shorter than a grid period. The stages at each corner are these (`signoff sim signoff/dorac.toml loop --corner X`, the lead's last fb edge, transistors with the extracted ring):
+The latency is now traced stage by stage, from fb back through the tap, the grid and the level shifter to the ring, each edge launched by the latest edge of the stage before it, with the inversion in the sector buffer. Each stage is shorter than a grid period. The stages at each corner are these (`signoff sim signoff/dorac.toml loop --corner X`, the lead-in run's last fb edge, transistors with the extracted ring):
 
 | Stage (ps) | tt | ss | ff |
 |---|---|---|---|

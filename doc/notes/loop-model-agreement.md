@@ -18,7 +18,7 @@ The transistors correct the step about three times more slowly than the model, a
 
 ## Cause
 
-In the first trial at tt, the DN pulse of a 386 ps step moved 7 fC onto the filter where Icp times the error gives 11.6 fC, and the pump's output responded some 0.45 ns after fb. The model applies the ideal Icp times the error at once. At ss the lead run ended 0.35 % below 800 MHz, and the model, started at that frequency, drifts late while the transistors do not, which points to a difference in the frequency after the restart as well.
+In the first trial at tt, the DN pulse of a 386 ps step moved 7 fC onto the filter where Icp times the error gives 11.6 fC, and the pump's output responded some 0.45 ns after fb. The model applies the ideal Icp times the error at once. At ss the lead-in run ended 0.35 % below 800 MHz, and the model, started at that frequency, drifts late while the transistors do not, which points to a difference in the frequency after the restart as well.
 
 ## Fix
 
@@ -28,7 +28,7 @@ With the model carrying the pump's measured charge against phase offset, its lea
 
 ## After the restart was put on frequency
 
-Two faults of the step run were found and mended: the lead ran the ring 0.2 to 0.4 % slower than the step run because of its larger time step (`loop-step-dispersion.md`), and a shared tie moved the band bits (`loop-coil-on-kick.md`). Both made the transistor loop drift against its own correction. With both mended (`signoff sim signoff/dorac.toml loop --corner X`, schematic against model), the restart ran at 800.02 MHz at tt and 799.69 MHz at ss before the first reference edge.
+Two faults of the step run were found and mended: the lead-in run ran the ring 0.2 to 0.4 % slower than the step run because of its larger time step (`loop-step-dispersion.md`), and a shared tie moved the band bits (`loop-coil-on-kick.md`). Both made the transistor loop drift against its own correction. With both mended (`signoff sim signoff/dorac.toml loop --corner X`, schematic against model), the restart ran at 800.02 MHz at tt and 799.69 MHz at ss before the first reference edge.
 
 | Corner | step (ps) | transistors at cycle 9 (ps) | model at cycle 9 (ps) | `model_error_pct` |
 |---|---|---|---|---|

@@ -8,8 +8,8 @@ The ripple run was then shortened by taking the reference on the first fb edge a
 
 ## Cause
 
-At 200 steps a grid cycle the step is held at 6.25 ps everywhere, and every point evaluates the whole deck. The early reference met the restart disturbance, which lifted the grid frequency by about 0.2 % for some 20 ns. The lead had also ended 794 ppm (tt) and 3455 ppm (ss) below 800 MHz. The loop was therefore still pulling in through the ripple window, and that correction was counted as jitter.
+At 200 steps a grid cycle the step is held at 6.25 ps everywhere, and every point evaluates the whole deck. The early reference met the restart disturbance, which lifted the grid frequency by about 0.2 % for some 20 ns. The lead-in run had also ended 794 ppm (tt) and 3455 ppm (ss) below 800 MHz. The loop was therefore still pulling in through the ripple window, and that correction was counted as jitter.
 
 ## Fix
 
-The reference again rises one fb period after the restart, as in the step run, and vctrl, the C1 node and vreg are moved by the lead's measured frequency error over the fitted gain before the restart. The run is about 158 ns long. `bypass` was not tried here, because it moved the settling run's lock error from 64.6 ps to 259.1 ps.
+The reference again rises one fb period after the restart, as in the step run, and vctrl, the C1 node and vreg are moved by the lead-in run's measured frequency error over the fitted gain before the restart. The run is about 158 ns long. `bypass` was not tried here, because it moved the settling run's lock error from 64.6 ps to 259.1 ps.

@@ -18,11 +18,11 @@ The ripple-free cycle alone shows 11 ps of time error, a third of the figure, an
 
 ## Cause
 
-The reference is placed on the fb edge predicted from the lead, but the PFD sees a phase error of some -250 ps at its first edge, and the loop pulls toward its own static offset of about -300 ps over the next three cycles. The ripple window starts during that correction.
+The reference is placed on the fb edge predicted from the lead-in run, but the PFD sees a phase error of some -250 ps at its first edge, and the loop pulls toward its own static offset of about -300 ps over the next three cycles. The ripple window starts during that correction.
 
 ## Fix
 
-Not made yet. The ripple-free stretch must last until the phase error at the reference edges stops moving, at 200 steps a grid cycle, which costs about 5 s of CPU for every simulated nanosecond. The cheaper route is to place the first reference edge at the lead's measured static offset, so that the loop starts at its settled phase, and to keep one ripple-free cycle as the check. The row `deterministic_jitter` stays pending with 34.0 ps at tt.
+Not made yet. The ripple-free stretch must last until the phase error at the reference edges stops moving, at 200 steps a grid cycle, which costs about 5 s of CPU for every simulated nanosecond. The cheaper route is to place the first reference edge at the lead-in run's measured static offset, so that the loop starts at its settled phase, and to keep one ripple-free cycle as the check. The row `deterministic_jitter` stays pending with 34.0 ps at tt.
 
 ## After the restart was put on frequency
 

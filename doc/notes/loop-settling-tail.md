@@ -2,7 +2,7 @@
 
 ## Seen
 
-The first transistor loop that locked (band 3, DAC code 32, pump code 2, from a 2 ns phase error; `dev/loop_dev.py /tmp/integ3 3 32 2`, schematic) settled at 799.03 MHz with vctrl at 1.0635 V. The phase error fell from 1944 ps to 32 ps in four reference cycles, swung to -1259 ps at cycle 14 and then decayed by about 5.5 % a cycle, to -116 ps at cycle 60. The largest error over the last 40 of 60 cycles was 1062 ps.
+The first transistor loop that locked (band 3, DAC code 32, pump code 2, from a 2 ns phase error; `.venv/bin/python dev/loop_dev.py FOLDER 3 32 2`, schematic) settled at 799.03 MHz with vctrl at 1.0635 V. The phase error fell from 1944 ps to 32 ps in four reference cycles, swung to -1259 ps at cycle 14 and then decayed by about 5.5 % a cycle, to -116 ps at cycle 60. The largest error over the last 40 of 60 cycles was 1062 ps.
 
 ## Cause
 

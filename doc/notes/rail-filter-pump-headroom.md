@@ -6,7 +6,7 @@ The first pump rail filter was 100 Ω (two res_high_po of W=5.73, L=2.25) with 1
 
 ## Cause
 
-The up sources are low-threshold units under a cascode with about 0.25 V across the source (`cp-source-headroom.md`), so at vctrl 1.30 V and a 1.71 V supply they sit close to the edge of saturation. Every millivolt taken from the pump's rail comes out of that headroom. The lead of the loop bench draws 0.35 mA from the pump's supply at ss, about twice the static deck's current, so the drop in the loop is about twice as large.
+The up sources are low-threshold units under a cascode with about 0.25 V across the source (`cp-source-headroom.md`), so at vctrl 1.30 V and a 1.71 V supply they sit close to the edge of saturation. Every millivolt taken from the pump's rail comes out of that headroom. The lead-in run of the loop bench draws 0.35 mA from the pump's supply at ss, about twice the static deck's current, so the drop in the loop is about twice as large.
 
 ## Fix
 
