@@ -280,9 +280,9 @@ R11, R14 and R17.
 Review of the logic, the corners and the drawn ring
 ---------------------------------------------------
 
-The figures below are from ``signoff sim signoff/dorac.toml loop --corner X`` (transistors with the
-extracted ring) at tt, ss and ff on the tree that adds the rail filters, the ring's gate drivers
-and the settled start. They are not from a clean-clone sign-off run.
+The figures below are from the loop bench (``signoff sim signoff/dorac.toml loop --corner X``,
+transistors with the extracted ring) at tt, ss and ff in the clean-clone run of ``.ci/run`` on
+commit bdd54d5, which adds the rail filters, the ring's gate drivers and the settled start.
 
 .. list-table::
    :header-rows: 1

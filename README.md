@@ -140,4 +140,4 @@ The register port is 8 bits wide and synchronous to the reference (addr[3:0], wd
 
 ## CI time
 
-The last timed clean-clone run of `.ci/run` was made on commit eed4fbc, on an 8-core machine with an empty HOME and a copy of the locked limits beside the clone. It took 44 minutes of wall time and 200 CPU-minutes (the shell's `times`, children included), of which the benches took 172 by their own `cpu_s` figures: loop 69, pump 38 with its ten mismatch samples, model 23, ring 19, flow 12, sector 5, dividers 4 and logic 1. The spec check of `signoff/dorac.toml` took 33 minutes of wall time and its two planted faults 9 minutes. The loop bench took 1361, 1311 and 1482 s at tt, ss and ff, where the run on commit 10411a1 took 2319, 2179 and 2523 s on another machine, so CPU figures differ by about 1.7 times between the two. On the slower machine the loop bench would pass the 30 CPU-minutes that a bench may take at a corner, and on this one the whole run is already over the 180 CPU-minutes that a 2-core machine can finish within CI's 120 minutes. `signoff/pending` records this as `ci_time`.
+The last timed clean-clone runs of `.ci/run` were made on commits 54f2e0f and bdd54d5 at once, on one 8-core machine with each run pinned to four cores, an empty HOME and a copy of the locked limits beside each clone. The run on bdd54d5 took 49.2 minutes of wall time and 144.0 CPU-minutes (the shell's `times`, children included), of which the benches took 121.3 by their own `cpu_s` figures: loop 54.0, pump 23.6 with its ten mismatch samples, model 17.2, ring 12.2, flow 7.7, sector 3.1, dividers 2.8 and logic 0.7. The spec check of `signoff/dorac.toml` took 35 minutes of wall time and its two planted faults 12.5 minutes. The loop bench took 1012, 1053 and 1177 s at tt, ss and ff, within the 30 CPU-minutes that a bench may take at a corner, and the whole run is within the 180 CPU-minutes that a 2-core machine can finish in CI's 120 minutes. The run on 54f2e0f, before the settled start and the ripple-free control, took 41.1 minutes and 116.8 CPU-minutes, so the present run takes 20 % more wall time. `signoff/pending` records this as `ci_time` (`doc/notes/ci-time-ripple-control.md`).

@@ -88,34 +88,33 @@ Power is read in the control run over its eight judged ripple periods, five whol
 
 ## Results
 
-The table gives the bench's own runs (`signoff sim signoff/dorac.toml loop --corner X --out build/settled/X`, the three corners at once on a machine running six to eight jobs). Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs with the extracted ring. The README's table comes from the clean-clone sign-off run instead.
+The table gives the loop bench in the clean-clone run of `.ci/run` on commit bdd54d5 (`signoff sim signoff/dorac.toml loop --corner X` under `signoff run`). Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs with the extracted ring and the other blocks' schematics.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `lock_error_ps` | 29.2 | 80.3 | 2.9 |
-| `model_error_pct` | 8.1 | 8.0 | 18.2 |
-| `step_ps` | 358.5 | 369.9 | 371.0 |
-| `step_final_error_ps` (model) | 6.4 (35.2) | -20.3 (9.3) | 27.5 (68.5) |
+| `lock_error_ps` | 30.6 | 79.0 | 7.6 |
+| `model_error_pct` | 12.0 | 12.2 | 11.9 |
+| `step_ps` | 356.0 | 373.3 | 371.2 |
+| `step_final_error_ps` (model) | 23.7 (49.9) | -16.3 (22.8) | 34.9 (64.3) |
 | `count_error` | 0 | 0 | 0 |
 | `correction_sign` | 1 | 1 | 1 |
-| `dj_pp_ps` | 15.1 | 36.3 | 15.8 |
-| `ripple_free_dj_ps` | 2.9 | 7.0 | 1.9 |
-| `ripple_free_drift_ps` | 0.2 | 0.1 | 0.3 |
-| `ripple_run_error_ps` | 43.4 | 40.9 | 27.4 |
-| `control_run_error_ps` | 13.6 | 39.7 | 10.9 |
-| `ripple_probe_error_ppm` | 1371 | 1670 | 1583 |
-| `ripple_probe_residual_ppm` | 27 | 58 | -8 |
-| `latency_ps` | 1666.2 | 2128.9 | 1319.6 |
-| `step_pump_supply_error_pct` | 0.002 | 0.044 | -0.018 |
-| `step_vreg_drift_mv` | -0.080 | 0.009 | -0.140 |
-| `ripple_vreg_drift_mv` | -0.047 | -0.049 | -0.047 |
-| `power_mw` | 2.45 | 2.57 | 3.03 |
-| `power_with_sector_buffer_mw` | 22.02 | 22.37 | 23.46 |
-| CPU of the bench (s) | 1762 | 1686 | 1957 |
+| `dj_pp_ps` | 5.14 | 6.25 | 6.03 |
+| `ripple_free_dj_ps` | 0.88 | 1.69 | 2.44 |
+| `ripple_free_drift_ps` | 0.17 | 0.06 | 0.22 |
+| `ripple_run_error_ps` | 10.1 | 10.1 | 14.3 |
+| `control_run_error_ps` | 4.1 | 12.5 | 12.0 |
+| `ripple_probe_error_ppm` | 1470 | 1801 | 1727 |
+| `ripple_probe_residual_ppm` | 28 | 11 | -17 |
+| `ripple_probe_gain_ratio` | 0.981 | 0.994 | 1.010 |
+| `latency_ps` | 1712.1 | 2202.8 | 1349.2 |
+| `step_pump_supply_error_pct` | -1.25 | -0.98 | -2.98 |
+| `step_vreg_drift_mv` | -0.087 | 0.044 | -0.152 |
+| `ripple_vreg_drift_mv` | -0.041 | -0.033 | -0.048 |
+| `power_mw` | 2.55 | 2.70 | 3.09 |
+| `power_with_sector_buffer_mw` | 22.12 | 22.50 | 23.53 |
+| CPU of the bench (s) | 1012 | 1053 | 1177 |
 
-With the start solved at the corner the model agrees with the transistors at every corner. The pump's supply current before the step and before the ripple lies within 0.06 % of the pump bench's, and every filtered rail drifts by less than 0.07 mV a reference period. vreg drifts by 0.14 mV a reference period before the step at ff, still settling from the restart.
-
-The control shows that the loop still moves in the judged window with no ripple. The reference is placed for zero phase error, and once the PFD compares, the phase error walks towards a standing offset of about -15 ps at tt and +13 ps at ff. At ss the ring also runs about 100 ppm fast over the first reference period after the probes, and the phase error walks to -40 ps over the run. `ripple_free_dj_ps` therefore misses its 1 ps at every corner, and part of every `dj_pp_ps` is the loop's own motion. The cause of the standing offset is not found yet, and the restart can start at the loop's own lock phase only once that offset is known.
+`deterministic_jitter` and `model_agreement` are met at every corner. The control still moves in the judged window with no ripple, by 0.88 ps at tt and by 1.69 and 2.44 ps at ss and ff, against the 1 ps of `ripple_free_jitter`. Its phase error walks from the restart towards the loop's own lock phase, which the pump's charge at zero offset and a skew between the UP and DN pulses set (`loop-ripple-free-walk.md`). The settled-start figures miss their criteria in two places. The pump's supply current lies 1.0 to 3.0 % below the pump bench's own at the same code and vctrl, where it lay within 0.06 % before the pump's rail filter, and vreg drifts 0.15 mV a reference period before the step at ff. The divider rail's printed drift (1.7 mV at tt) comes from a load that repeats every fb period, read over 8 ns, and is not a drift.
 
 ## Filtered pump and divider rails
 
