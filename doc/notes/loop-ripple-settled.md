@@ -52,3 +52,7 @@ The ripple run now has a control run from the same restart, with the same refere
 | largest PFD phase error, control (ps) | 13.6 | 39.7 | 10.9 |
 
 In the control the phase error at the PFD's comparisons walks from zero towards about -15 ps at tt and +13 ps at ff, by a smaller step each reference period. At ss the ring also runs about 100 ppm fast over the first reference period after the two probes, and the error walks to -40 ps. The reference is placed for zero phase error, so the loop is not yet at its own lock phase when the ripple starts. The cause of that standing offset is not found yet. At tt the UP pulse is wider than DN there while fb reaches its node before ref, which points at the pump's balance at the chosen code and vctrl together with a skew between the ref and fb edges as the PFD's flip-flops see them, and neither has been measured on its own. The row `ripple_free_jitter` stays pending at every corner, and `dj_pp_ps` stays above 10 ps.
+
+## With the rail filters and the gate drivers
+
+With the pump and the feedback path on filtered rails (`rail-filter-*.md`) and the ring's band gates on vreg, the clean-clone run on bdd54d5 reads `dj_pp_ps` 5.14, 6.25 and 6.03 ps and `ripple_free_dj_ps` 0.88, 1.69 and 2.44 ps at tt, ss and ff (loop bench, extracted ring). `deterministic_jitter` is met at every corner. The control's remaining walk at ss and ff is the loop's approach to its own lock phase, recorded in `loop-ripple-free-walk.md`, and `ripple_free_jitter` stays pending there.
