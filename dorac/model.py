@@ -15,9 +15,12 @@ SETTLED_CYCLES = 40
 RESONANT_MIN_N = 12
 PAIR_SPAN_V = 0.025
 
-# a wake waits two reference cycles in the synchroniser, and CLOSE holds the dividers for one more
-SYNC_CYCLES = 2
-HOLD_CYCLES = 1
+# The logic's wake in reference cycles. A pin edge just after a ref edge is sampled on the next one and
+# taken by the state machine two edges later, which enables the blocks. The ring's start count follows,
+# and in resonant mode the sector buffer runs for one cycle before the dividers are released.
+WAKE_TAKEN_CYCLES = 3
+START_CYCLES = 9
+BUFFER_LEAD_CYCLES = 1
 
 
 def _dac_levels(vdd_v=1.8):
@@ -385,7 +388,7 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
              wake_at_s=None):
     """ref edge times, fb edge times at the PFD and vctrl at each ref edge, both filter nodes preset to vctrl0
 
-    With wake_at_s (the time from the wake to the dividers' release) vreg follows the wake bench's
+    With wake_at_s (the time from the blocks' enable to the dividers' release) vreg follows the wake bench's
     trajectory on top of the regulator's own lag, and in resonant mode the fb edges carry the shift
     that the strong leg's turn-off leaves.
     """
@@ -505,18 +508,28 @@ def near(p, ref_edges, fb_edges):
     return np.abs(phase_errors(ref_edges, fb_edges)) < p.near_window_s
 
 
+def wake_enable_s(p):
+    """longest time from the wake pin to the blocks' enable"""
+    return WAKE_TAKEN_CYCLES * p.t_ref_s
+
+
 def wake_close_s(p):
-    """time from the wake request to the dividers' release: the synchroniser, the wake bench's start
-    delay rounded up to a reference edge, and the one cycle that CLOSE holds the dividers"""
-    started = math.ceil(p.wake_delay_s / p.t_ref_s - 1e-9)
-    return (SYNC_CYCLES + started + HOLD_CYCLES) * p.t_ref_s
+    """longest time from the wake pin to the dividers' release in the mode that p.n selects"""
+    cycles = WAKE_TAKEN_CYCLES + START_CYCLES
+    if p.n >= RESONANT_MIN_N:
+        cycles += BUFFER_LEAD_CYCLES
+    return cycles * p.t_ref_s
 
 
 def relock_time(p, band, dac_code, icp, phase_error0_s, start_delay_s=None, cycles=150):
-    """wake with stored codes: time from the wake to the last ref edge with more than 100 ps of error"""
+    """wake with stored codes: time from the wake pin to the last ref edge with more than 100 ps of
+    error; start_delay_s is the pin to the release, and the wake bench's vreg runs from the enable"""
     if start_delay_s is None:
         start_delay_s = wake_close_s(p)
-    ref, fb, _ = simulate(p, band, p.dac_levels_v[dac_code], icp, phase_error0_s, cycles, wake_at_s=start_delay_s)
+    enabled_for_s = start_delay_s - wake_enable_s(p)
+    if enabled_for_s < 0:
+        raise ValueError("the dividers are released before the blocks are enabled")
+    ref, fb, _ = simulate(p, band, p.dac_levels_v[dac_code], icp, phase_error0_s, cycles, wake_at_s=enabled_for_s)
     if settled_error(ref, fb, SETTLED_CYCLES) > RELOCK_ERROR_S:
         raise ValueError(f"not relocked within {cycles} reference cycles")
 

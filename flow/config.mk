@@ -13,6 +13,10 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION = 40
+
+# The last met4 stripe can land on the core's right edge, where its via stacks crowd met3 pins
+# beyond the router's repair, while the first stripe sits 14 um in from the left.
+export PLACE_PINS_ARGS = -exclude right:*
 export PLACE_DENSITY = 0.60
 export SETUP_SLACK_MARGIN = 0.1
 export HOLD_SLACK_MARGIN = 0.1

@@ -14,8 +14,10 @@ create_generated_clock -name fb_half -source [get_ports fb] -divide_by 2 $toggle
 # the count reaches ref only through its gray code and two samples
 set_clock_groups -asynchronous -group {ref} -group {fb fb_half}
 
-# The wake pin clocks one flip-flop, whose output is synchronised on ref and which a ref register
-# clears. Both crossings are bounded to half a reference period instead of being cut.
+# The wake pin is asynchronous to ref and clocks one flip-flop, which two ref flip-flops synchronise
+# and a ref register clears. Both crossings are bounded to half a reference period rather than cut, so
+# the first stage keeps the other half to resolve and the clear lands before that stage samples again.
+# Hold has no meaning across them.
 set_max_delay [expr {$ref_period / 2}] -ignore_clock_latency -from [get_clocks wake] -to [get_clocks ref]
 set_max_delay [expr {$ref_period / 2}] -ignore_clock_latency -from [get_clocks ref] -to [get_clocks wake]
 set_false_path -hold -from [get_clocks wake] -to [get_clocks ref]
@@ -31,14 +33,13 @@ set_load 0.02 [all_outputs]
 set register_inputs [get_ports {addr[*] wdata[*] we}]
 set_input_delay [expr {0.2 * $ref_period}] -clock ref $register_inputs
 set_output_delay [expr {0.2 * $ref_period}] -clock ref [get_ports {rdata[*]}]
-set_input_delay 0 -clock ref [get_ports {near ref_lost}]
 set_output_delay 0 -clock ref [get_ports {en_* preset dac_en code[*] icp[*] band[*] m[*] odd div_rstb arm strong coil_on}]
 
-# The reset is released on ref, which recovery and removal check at every ref register. The fb
-# registers leave reset while the ring is stopped, and timing the release against fb as well
-# bounds the reset tree there.
-set_input_delay [expr {0.2 * $ref_period}] -clock ref [get_ports rst_n]
-set_input_delay 0 -clock fb -add_delay [get_ports rst_n]
+# near and ref_lost move with fb and enter through two-flop synchronisers
+set_false_path -from [get_ports {near ref_lost}]
 
-# that fb-relative delay also reaches the wake flip-flop's clear, which the ref bound above covers
-set_false_path -from [get_clocks fb] -to [get_clocks wake]
+# rst_n is asynchronous and no path from it is timed. It clears the reset synchroniser at once, whose
+# second flip-flop resolves the release for the ref registers, and the fb registers leave reset only
+# while fb is stopped, so a removal check against fb would only make the hold repair add delay cells.
+# The synchronised reset is timed like data, as recovery and removal at every ref register.
+set_false_path -from [get_ports rst_n]

@@ -56,6 +56,11 @@ module dorac_ctrl (
   localparam logic [6:0] NEAR_CYCLES = 7'd64;
   localparam logic [2:0] UNLOCK_CYCLES = 3'd4;
   localparam logic [11:0] CLOSE_TIMEOUT = 12'd2047;
+  localparam logic [1:0] CLOSE_ATTEMPTS = 2'd3;
+
+  // The ring starts 168 ns after its enable at ss, so the resonant sector buffer waits 180 ns and the
+  // grid is never driven through the 186 MHz decoupling resonance.
+  localparam logic [3:0] START_CYCLES = 4'd9;
 
   localparam logic [5:0] DAC_MID = 6'd32;
   localparam logic [2:0] BAND_RESET = 3'd4;
@@ -67,6 +72,26 @@ module dorac_ctrl (
     12'd77, 12'd82, 12'd87, 12'd94, 12'd101, 12'd110, 12'd121, 12'd134,
     12'd149, 12'd169, 12'd195, 12'd231, 12'd283, 12'd366, 12'd517
   };
+
+  // reset synchroniser
+
+  // The fb registers keep the raw reset, since rst_n is released only with the sector stopped and fb
+  // still. The falling-edge registers have a second stage of their own, so every register has a whole
+  // period to leave reset.
+  logic reset_meta, reset_n, reset_fall_n;
+
+  always_ff @(posedge \ref  or negedge rst_n)
+    if (!rst_n) begin
+      reset_meta <= 1'b0;
+      reset_n <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n <= reset_meta;
+    end
+
+  always_ff @(negedge \ref  or negedge rst_n)
+    if (!rst_n) reset_fall_n <= 1'b0;
+    else reset_fall_n <= reset_meta;
 
   // fb counter: toggle prescaler ahead of a gray counter
 
@@ -86,22 +111,33 @@ module dorac_ctrl (
       fb_gray <= (fb_binary + 1'b1) ^ ((fb_binary + 1'b1) >> 1);
     end
 
-  // The count, near and ref_lost are sampled on the falling edge of ref. In lock every fb edge sits
-  // near a rising edge, so the samples are half a period away from it and the count is exact.
+  // The count is sampled on the falling edge of ref. In lock every fb edge sits near a rising edge,
+  // so the samples are half a period away from it and the count is exact.
   logic [COUNT_BITS-1:0] sample_first, sample_second;
-  logic near_sample, lost_sample;
 
-  always_ff @(negedge \ref  or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(negedge \ref  or negedge reset_fall_n)
+    if (!reset_fall_n) begin
       sample_first <= '0;
       sample_second <= '0;
-      near_sample <= 1'b0;
-      lost_sample <= 1'b0;
     end else begin
       sample_first <= {fb_gray, fb_toggle};
       sample_second <= sample_first;
-      near_sample <= near;
-      lost_sample <= ref_lost;
+    end
+
+  // near and ref_lost move with fb, so each passes two flip-flops
+  logic near_meta, near_sample, lost_meta, lost_sample;
+
+  always_ff @(posedge \ref  or negedge reset_n)
+    if (!reset_n) begin
+      near_meta <= 1'b0;
+      near_sample <= 1'b0;
+      lost_meta <= 1'b0;
+      lost_sample <= 1'b0;
+    end else begin
+      near_meta <= near;
+      near_sample <= near_meta;
+      lost_meta <= ref_lost;
+      lost_sample <= lost_meta;
     end
 
   logic [COUNT_BITS-1:0] fb_count_now, fb_count_next;
@@ -114,32 +150,31 @@ module dorac_ctrl (
     fb_count_next = {upper, sample_second[0]};
   end
 
-  always_ff @(posedge \ref  or negedge rst_n)
-    if (!rst_n) fb_count_now <= '0;
+  always_ff @(posedge \ref  or negedge reset_n)
+    if (!reset_n) fb_count_now <= '0;
     else fb_count_now <= fb_count_next;
 
   // wake request, held while ref is stopped
 
   state_t state;
   logic [2:0] phase;
-  logic wake_held, wake_meta, wake_sync, wake_ack, wake_reset;
+  logic wake_held, wake_meta, wake_sync, wake_taken, wake_clear;
 
-  // the wake pin clocks its own flip-flop, which only a cycle of ref outside standby clears
-  assign wake_reset = !rst_n || wake_ack;
-
-  always_ff @(posedge wake or posedge wake_reset)
-    if (wake_reset) wake_held <= 1'b0;
+  // The wake pin clocks its own flip-flop, so a wake needs no reference. Only reset and the cycle after
+  // STANDBY takes the wake clear it, so a wake during the standby entry is kept.
+  always_ff @(posedge wake or posedge wake_clear)
+    if (wake_clear) wake_held <= 1'b0;
     else wake_held <= 1'b1;
 
-  always_ff @(posedge \ref  or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge \ref  or negedge reset_n)
+    if (!reset_n) begin
       wake_meta <= 1'b0;
       wake_sync <= 1'b0;
-      wake_ack <= 1'b0;
+      wake_clear <= 1'b1;
     end else begin
       wake_meta <= wake_held;
       wake_sync <= wake_meta;
-      wake_ack <= state != S_STANDBY;
+      wake_clear <= wake_taken;
     end
 
   // registers
@@ -182,8 +217,8 @@ module dorac_ctrl (
   logic [4:0] settle_left;
   logic window_busy, window_done;
 
-  always_ff @(posedge \ref  or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge \ref  or negedge reset_n)
+    if (!reset_n) begin
       window_base <= '0;
       window_left <= '0;
       window_count <= '0;
@@ -259,7 +294,10 @@ module dorac_ctrl (
   assign code_kept = dac_slow ? code : code & ~dac_bit;
   assign far_next = near_sample ? 3'd0 : far_run + 1'b1;
 
-  logic closing, lock_now, unlock, to_dac, timeout;
+  logic closing, lock_now, unlock, to_dac, timeout, give_up;
+  logic disable_write, wake_done, release_now;
+  logic [3:0] ring_age;
+  logic [1:0] close_failures;
 
   assign closing = state == S_CLOSE && phase == 3'd2;
   assign lock_now = closing && window_done && near_run == NEAR_CYCLES && window_count == SHORT_WINDOW;
@@ -267,9 +305,18 @@ module dorac_ctrl (
                   || window_done && distance(window_count, SHORT_WINDOW) > 1);
   assign to_dac = (closing || state == S_LOCKED) && (lost_sample || unlock);
   assign timeout = closing && close_cycles == CLOSE_TIMEOUT && !to_dac && !lock_now;
+  assign give_up = timeout && close_failures == CLOSE_ATTEMPTS - 1'b1;
 
-  always_ff @(posedge \ref  or negedge rst_n)
-    if (!rst_n) begin
+  assign disable_write = we && addr == 4'd0 && !wdata[0];
+  assign wake_taken = state == S_STANDBY && phase >= 3'd2 && enable && !disable_write
+                      && (wake_sync || wake_request);
+
+  // CLOSE entry from WAKE, a cycle after the buffer's start in resonant mode
+  assign wake_done = state == S_WAKE && ring_age == START_CYCLES - 1'b1 && (!resonant || en_sbuf);
+  assign release_now = state == S_CLOSE && phase == 3'd1 || wake_done;
+
+  always_ff @(posedge \ref  or negedge reset_n)
+    if (!reset_n) begin
       state <= S_RESET;
       phase <= '0;
       enable <= 1'b0;
@@ -290,9 +337,11 @@ module dorac_ctrl (
       window_settle <= 1'b0;
       stop_cycles <= '0;
       wait_cycles <= '0;
+      ring_age <= '0;
       near_run <= '0;
       far_run <= '0;
       close_cycles <= '0;
+      close_failures <= '0;
       trial_bit <= '0;
       dac_bit <= '0;
       searched_code <= DAC_MID;
@@ -324,14 +373,19 @@ module dorac_ctrl (
       if (en_sbuf) stop_cycles <= '0;
       else if (stop_cycles != 4'hf) stop_cycles <= stop_cycles + 1'b1;
 
+      if (!en_ring) ring_age <= '0;
+      else if (ring_age != START_CYCLES - 1'b1) ring_age <= ring_age + 1'b1;
+
+      // requests that the present state cannot take
+      if (state != S_LOCKED && state != S_FAIL) standby_request <= 1'b0;
+      if (state != S_STANDBY) wake_request <= 1'b0;
+      if (state != S_FAIL) retry_request <= 1'b0;
+
       // register writes
       if (we) begin
         case (addr)
           4'd0: begin
             enable <= wdata[0];
-            if (wdata[1]) standby_request <= 1'b1;
-            if (wdata[2]) wake_request <= 1'b1;
-            if (wdata[3]) retry_request <= 1'b1;
             code_override <= wdata[4];
             mode_override <= wdata[5];
           end
@@ -359,7 +413,7 @@ module dorac_ctrl (
         end
 
         // blocks on with the DAC presetting the filter, coils set with the buffer stopped
-        S_POWER, S_WAKE: begin
+        S_POWER: begin
           en_bias <= 1'b1;
           en_reg <= 1'b1;
           en_ring <= 1'b1;
@@ -368,16 +422,18 @@ module dorac_ctrl (
           dac_en <= 1'b1;
           preset <= 1'b1;
           div_rstb <= 1'b1;
-          \strong  <= 1'b1;
+          \strong  <= !resonant;
           arm_request <= 1'b0;
           locked_flag <= 1'b0;
+          fail_flag <= 1'b0;
+          close_failures <= '0;
           wait_cycles <= wait_cycles + 1'b1;
           case (phase)
             3'd0: begin
-              if (state == S_POWER && !code_override) code <= DAC_MID;
+              if (!code_override) code <= DAC_MID;
               wait_cycles <= '0;
               if (coil_on == resonant) begin
-                en_sbuf <= 1'b1;
+                if (!resonant) en_sbuf <= 1'b1;
                 phase <= 3'd2;
               end else begin
                 en_sbuf <= 1'b0;
@@ -389,18 +445,24 @@ module dorac_ctrl (
                 coil_on <= resonant;
                 wait_cycles <= '0;
               end else if (coil_on == resonant && wait_cycles == STOP_CYCLES) begin
-                en_sbuf <= 1'b1;
+                if (!resonant) en_sbuf <= 1'b1;
                 wait_cycles <= '0;
                 phase <= 3'd2;
               end
             end
+
+            // the preset settles from the buffer's start, which waits for the ring in resonant mode
             default: begin
-              if (wait_cycles == SETTLE_CYCLES[3:0] - 1'b1) begin
+              if (!resonant || ring_age == START_CYCLES - 1'b1) en_sbuf <= 1'b1;
+              if (!en_sbuf) begin
+                wait_cycles <= '0;
+              end else if (wait_cycles == SETTLE_CYCLES[3:0] - 1'b1) begin
                 phase <= '0;
-                if (state == S_WAKE || code_override) begin
+                if (code_override) begin
                   state <= S_CLOSE;
                 end else begin
                   state <= S_BAND;
+                  \strong  <= 1'b1;
                   band <= 3'd4;
                   code <= DAC_MID;
                   trial_bit <= 3'd4;
@@ -414,6 +476,11 @@ module dorac_ctrl (
               end
             end
           endcase
+        end
+
+        // blocks and coils on since the wake was taken, dividers held until CLOSE
+        S_WAKE: begin
+          if (resonant && ring_age == START_CYCLES - 1'b1) en_sbuf <= 1'b1;
         end
 
         // band by successive approximation at mid-code, band 0 the fastest
@@ -508,6 +575,7 @@ module dorac_ctrl (
             // saturated: one band step toward the target, and FAIL in an end band
             if (band_stepped || (phase == 3'd2 ? band == 3'd0 : band == 3'd7)) begin
               fail_flag <= 1'b1;
+              codes_valid <= 1'b0;
               state <= S_FAIL;
             end else begin
               band <= phase == 3'd2 ? band - 1'b1 : band + 1'b1;
@@ -536,6 +604,7 @@ module dorac_ctrl (
                 state <= S_ICP;
               end else begin
                 fail_flag <= 1'b1;
+                codes_valid <= 1'b0;
                 state <= S_FAIL;
               end
             end
@@ -552,7 +621,7 @@ module dorac_ctrl (
           end
         end
 
-        // dividers held for one cycle, then released with arm low; arm follows half a cycle later
+        // dividers held for one cycle, released below with arm low; arm follows half a cycle later
         S_CLOSE: begin
           case (phase)
             3'd0: begin
@@ -560,20 +629,7 @@ module dorac_ctrl (
               arm_request <= 1'b0;
               phase <= 3'd1;
             end
-            3'd1: begin
-              div_rstb <= 1'b1;
-              preset <= 1'b0;
-              dac_en <= 1'b0;
-              en_cp <= 1'b1;
-              arm_request <= 1'b1;
-              if (resonant) \strong  <= 1'b0;
-              close_cycles <= '0;
-              near_run <= '0;
-              phase <= 3'd2;
-              window_request <= 1'b1;
-              window_long <= 1'b0;
-              window_settle <= 1'b0;
-            end
+            3'd1: ;
             default: begin
               close_cycles <= close_cycles + 1'b1;
               if (!near_sample) near_run <= '0;
@@ -584,6 +640,7 @@ module dorac_ctrl (
                 state <= S_LOCKED;
                 locked_flag <= 1'b1;
                 far_run <= '0;
+                close_failures <= '0;
               end
             end
           endcase
@@ -624,20 +681,38 @@ module dorac_ctrl (
               if (!enable) begin
                 state <= S_RESET;
                 phase <= '0;
-              end else if (wake_sync || wake_request) begin
+              end else if (wake_taken) begin
+                // blocks on at once, and the coils set for the mode when the codes are kept
                 wake_request <= 1'b0;
-                if (codes_valid) state <= S_WAKE;
-                else state <= S_POWER;
                 phase <= '0;
+                en_bias <= 1'b1;
+                en_reg <= 1'b1;
+                en_ring <= 1'b1;
+                en_ls <= 1'b1;
+                en_cp <= 1'b1;
+                dac_en <= 1'b1;
+                preset <= 1'b1;
+                if (codes_valid) begin
+                  state <= S_WAKE;
+                  coil_on <= resonant;
+                  en_sbuf <= !resonant;
+                  \strong  <= !resonant;
+                end else begin
+                  state <= S_POWER;
+                end
               end
             end
           endcase
         end
 
+        // the stop sequence runs on a standby request, as from LOCKED
         S_FAIL: begin
-          if (retry_request) begin
+          if (standby_request) begin
+            standby_request <= 1'b0;
+            state <= S_STANDBY;
+            phase <= '0;
+          end else if (retry_request) begin
             retry_request <= 1'b0;
-            fail_flag <= 1'b0;
             state <= S_POWER;
             phase <= '0;
           end
@@ -646,10 +721,36 @@ module dorac_ctrl (
         default: state <= S_RESET;
       endcase
 
-      // back to the DAC search, or to the band search when CLOSE times out
-      if (to_dac || timeout) begin
+      // divider release on a rising edge with arm low, from CLOSE's held cycle or straight from WAKE
+      if (release_now) begin
+        state <= S_CLOSE;
+        div_rstb <= 1'b1;
+        preset <= 1'b0;
+        dac_en <= 1'b0;
+        en_cp <= 1'b1;
+        arm_request <= 1'b1;
+        if (resonant) \strong  <= 1'b0;
+        close_cycles <= '0;
+        near_run <= '0;
+        phase <= 3'd2;
+        window_request <= 1'b1;
+        window_long <= 1'b0;
+        window_settle <= 1'b0;
+      end
+
+      // back to the DAC search, to the band search when CLOSE times out, or FAIL after the last attempt
+      if (give_up) begin
+        state <= S_FAIL;
+        phase <= '0;
+        fail_flag <= 1'b1;
+        codes_valid <= 1'b0;
+        arm_request <= 1'b0;
+        preset <= 1'b1;
+        dac_en <= 1'b1;
+      end else if (to_dac || timeout) begin
         if (to_dac) state <= S_DAC;
         else state <= S_BAND;
+        if (timeout) close_failures <= close_failures + 1'b1;
         phase <= '0;
         locked_flag <= 1'b0;
         preset <= 1'b1;
@@ -672,22 +773,28 @@ module dorac_ctrl (
       if (write_n && n_valid && state != S_RESET && state != S_STANDBY) begin
         state <= S_POWER;
         phase <= '0;
-        fail_flag <= 1'b0;
         locked_flag <= 1'b0;
         arm_request <= 1'b0;
       end
 
       // disabling stops the buffer through the standby sequence first
-      if (we && addr == 4'd0 && !wdata[0] && state != S_RESET && state != S_STANDBY) begin
+      if (disable_write && state != S_RESET && state != S_STANDBY) begin
         state <= S_STANDBY;
         phase <= '0;
         locked_flag <= 1'b0;
         codes_valid <= 1'b0;
       end
+
+      // requests written now, kept for the next cycle
+      if (we && addr == 4'd0) begin
+        if (wdata[1]) standby_request <= 1'b1;
+        if (wdata[2]) wake_request <= 1'b1;
+        if (wdata[3]) retry_request <= 1'b1;
+      end
     end
 
-  always_ff @(negedge \ref  or negedge rst_n)
-    if (!rst_n) arm <= 1'b0;
+  always_ff @(negedge \ref  or negedge reset_fall_n)
+    if (!reset_fall_n) arm <= 1'b0;
     else arm <= arm_request;
 
 endmodule

@@ -213,10 +213,18 @@ def test_table_length_mismatch_fails():
                              wake_vreg_time_s=(1e-9, 0.5e-9), wake_vreg_excess_v=(0.0, 0.0))
 
 
-def test_wake_close_rounds_up_to_a_reference_edge(loop):
-    p = replace(loop, wake_delay_s=158e-9)
-    assert model.wake_close_s(p) == pytest.approx((2 + 8 + 1) * 20e-9)
-    assert model.wake_close_s(replace(loop, wake_delay_s=160e-9)) == pytest.approx((2 + 8 + 1) * 20e-9)
+def test_wake_release_follows_the_mode(loop):
+    bypass, resonant = replace(loop, n=10), replace(loop, n=16)
+    assert model.wake_close_s(bypass) == pytest.approx((3 + 9) * 20e-9)
+    assert model.wake_close_s(resonant) == pytest.approx((3 + 9 + 1) * 20e-9)
+    assert model.wake_close_s(replace(resonant, wake_delay_s=60e-9)) == model.wake_close_s(resonant)
+    assert max(model.wake_close_s(bypass), model.wake_close_s(resonant)) <= 300e-9
+
+
+def test_release_before_the_enable_is_refused(loop):
+    band, dac_code, icp_code = model.calibrate(loop)
+    with pytest.raises(ValueError):
+        model.relock_time(loop, band, dac_code, loop.icp_per_code_a[icp_code], 0.5e-9, start_delay_s=40e-9)
 
 
 def test_vreg_excess_at_close_slows_the_relock(loop):

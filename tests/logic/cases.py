@@ -3,11 +3,14 @@ from dataclasses import replace
 import cocotb
 
 from harness import (BAND, CODE_OVERRIDE, CONTROL, COUNT_HIGH, COUNT_LOW, DAC_CODE, ENABLE, F_REF_HZ, MODE,
-                     MODE_OVERRIDE, N_REGISTER, PUMP_CODE, RETRY, STANDBY, STATUS, Harness, parameters, unreachable)
+                     MODE_OVERRIDE, N_REGISTER, PUMP_CODE, RETRY, STANDBY, START_PS, STATUS, STOP_PS, WAKE, Harness,
+                     leaping, parameters, too_fast, unreachable)
 from dorac import model
 
 SEARCH_CYCLES = 9000
 LOCK_CYCLES = 3000
+CLOSE_ATTEMPTS = 3
+FAIL_CYCLES = CLOSE_ATTEMPTS * SEARCH_CYCLES
 HELD_CYCLES = 300
 BANDWIDTH_HZ = (1.5e6, 3.0e6)
 VCTRL_WINDOW_V = (0.80, 1.30)
@@ -257,6 +260,15 @@ async def close_times_out(dut):
     if closed is not None:
         after = h.visited(closed)
         h.check(after[:2] == ["CLOSE", "BAND"], f"after CLOSE: {after[:4]}")
+
+    # near never high: FAIL after the last attempt
+    failed = await h.wait_state("FAIL", FAIL_CYCLES)
+    attempts = [name for _, name in h.states].count("CLOSE")
+    h.check(failed and h.outputs["fail"], f"no FAIL with near never high, state {h.outputs['state']}")
+    h.check(attempts == CLOSE_ATTEMPTS, f"FAIL after {attempts} attempts in CLOSE")
+    h.check(not h.outputs["arm"] and h.outputs["preset"], "loop left closed in FAIL")
+    status = await h.read(STATUS)
+    h.check(status & 0x20 and not status & 0x80, f"status {status:#04x} in FAIL")
     finish(h)
 
 
@@ -301,4 +313,234 @@ async def register_access(dut):
     h.check(stopped and "STANDBY" in h.visited(started), "disable did not pass through standby to RESET")
     h.check(not any(o[key] for key in ("en_bias", "en_reg", "en_ring", "en_cp", "en_sbuf", "coil_on", "arm")),
             "blocks left on after disable")
+    finish(h)
+
+
+async def lock_and_standby(dut, p, n):
+    h, locked = await cold_start(dut, p, n)
+    expect_lock(h, n, locked)
+    await h.write(CONTROL, ENABLE | STANDBY)
+    entered = await h.wait_state("STANDBY", 10)
+    h.check(entered, "standby not entered")
+    await h.cycles(40)
+    return h
+
+
+def expect_standby(h, since):
+    o = h.outputs
+    h.check(o["state"] == "STANDBY", f"state {o['state']} in place of STANDBY")
+    h.check(not any(o[key] for key in ("en_cp", "en_sbuf", "coil_on", "en_reg", "en_ring", "arm", "div_rstb")),
+            f"standby outputs {o}")
+    h.check(h.plant.frequency_hz == 0, "ring still running in standby")
+    opened = [stopped for time, on, stopped in h.coil_changes if time >= since and not on]
+    h.check(all(stopped >= STOP_PS for stopped in opened), f"coils opened {opened} ps after the buffer stopped")
+
+
+@cocotb.test()
+@cocotb.parametrize(delay=[0, 1, 2, 3])
+async def wake_after_the_standby_write(dut, delay):
+    """the wake pin rises delay cycles after the standby write, while STANDBY is entered"""
+    h, locked = await cold_start(dut, parameters("tt"), 16)
+    expect_lock(h, 16, locked)
+    written = h.now_ps
+    moves = h.coil_moves
+
+    def write():
+        h.dut.addr.value = CONTROL
+        h.dut.wdata.value = ENABLE | STANDBY
+        h.dut.we.value = 1
+        h.clear_we = True
+        if delay == 0:
+            h.dut.wake.value = 1
+            h.clear_wake = True
+
+    h.pending = write
+    await h.cycles(1)
+    if delay:
+        await h.cycles(delay - 1)
+        await h.pulse_wake()
+    await h.wait_state("STANDBY", 10)
+    locked = await h.wait_state("LOCKED", LOCK_CYCLES)
+    visited = h.visited(written)
+    h.check(locked and visited == ["STANDBY", "WAKE", "CLOSE", "LOCKED"], f"after the standby write: {visited}")
+    h.check(h.coil_moves == moves + 2, f"coil switches moved {h.coil_moves - moves} times, not twice")
+    h.check(any(time > written for time in h.rises["en_ring"]), "the ring was never stopped")
+    expect_lock(h, 16, locked)
+    finish(h)
+
+
+@cocotb.test()
+async def wake_written_while_locked(dut):
+    h, locked = await cold_start(dut, parameters("tt"), 16)
+    expect_lock(h, 16, locked)
+    await h.write(CONTROL, ENABLE | WAKE)
+    await h.cycles(20)
+    control = await h.read(CONTROL)
+    h.check(not control & WAKE, f"control {control:#04x} keeps a wake request while locked")
+
+    written = h.now_ps
+    await h.write(CONTROL, ENABLE | STANDBY)
+    await h.cycles(200)
+    h.check(h.visited(written) == ["STANDBY"], f"after the standby write: {h.visited(written)}")
+    expect_standby(h, written)
+
+    woke = h.now_ps
+    await h.pulse_wake()
+    locked = await h.wait_state("LOCKED", LOCK_CYCLES)
+    h.check(locked and h.visited(woke) == ["WAKE", "CLOSE", "LOCKED"], f"after the wake: {h.visited(woke)}")
+    finish(h)
+
+
+@cocotb.test()
+async def standby_in_fail(dut):
+    h, locked = await cold_start(dut, unreachable(parameters("tt")), 16)
+    h.check(not locked and h.outputs["state"] == "FAIL", f"state {h.outputs['state']} in place of FAIL")
+    h.check(h.outputs["coil_on"] and h.outputs["en_sbuf"], "FAIL reached with the sector stopped")
+    moves = h.coil_moves
+    written = h.now_ps
+    await h.write(CONTROL, ENABLE | STANDBY)
+    await h.cycles(40)
+    h.check(h.visited(written) == ["STANDBY"], f"after the standby write: {h.visited(written)}")
+    expect_standby(h, written)
+    h.check(h.coil_moves == moves + 1, "coil switches did not open once")
+
+    # FAIL leaves no valid codes, so the wake searches again
+    woke = h.now_ps
+    await h.pulse_wake()
+    failed = await h.wait_state("FAIL", SEARCH_CYCLES)
+    visited = h.visited(woke)
+    h.check(failed and visited[:2] == ["POWER", "BAND"], f"after the wake: {visited}")
+    finish(h)
+
+
+@cocotb.test()
+async def retry_written_early(dut):
+    h = Harness(dut, unreachable(parameters("tt")))
+    await h.start()
+    await h.write(N_REGISTER, 16)
+    await h.write(CONTROL, ENABLE)
+    await h.cycles(600)
+    h.check(h.outputs["state"] in SEARCH_STATES, f"state {h.outputs['state']} when the retry is written")
+    await h.write(CONTROL, ENABLE | RETRY)
+    failed = await h.wait_state("FAIL", SEARCH_CYCLES)
+    h.check(failed, f"state {h.outputs['state']} in place of FAIL")
+    entered = h.now_ps
+    await h.cycles(300)
+    h.check(h.outputs["state"] == "FAIL" and not h.visited(entered), f"after FAIL: {h.visited(entered)}")
+    control = await h.read(CONTROL)
+    h.check(not control & RETRY, f"control {control:#04x} keeps the early retry")
+    finish(h)
+
+
+@cocotb.test()
+async def search_with_every_band_too_fast(dut):
+    h, locked = await cold_start(dut, too_fast(parameters("tt")), 16)
+    o = h.outputs
+    h.check(not locked, "locked on a ring that cannot run as slow as 800 MHz")
+    h.check(o["state"] == "FAIL" and o["fail"], f"state {o['state']}, FAIL not raised")
+    h.check((o["band"], o["code"]) == (7, 0), f"FAIL in band {o['band']} at code {o['code']}, not band 7 at code 0")
+    finish(h)
+
+
+@cocotb.test()
+async def gain_read_that_fails(dut):
+    h, locked = await cold_start(dut, leaping(parameters("tt")), 16)
+    o = h.outputs
+    visited = [name for _, name in h.states]
+    h.check(not locked and o["state"] == "FAIL" and o["fail"], f"state {o['state']} in place of FAIL")
+    h.check("GAIN" in visited and "ICP" not in visited, f"states {visited}")
+    h.check(o["code"] == 40, f"DAC code {o['code']} in FAIL, not the searched 40")
+    finish(h)
+
+
+@cocotb.test()
+async def reset_after_disable(dut):
+    """a running sector is stopped by the disable before rst_n is applied"""
+    h, locked = await cold_start(dut, parameters("tt"), 16)
+    expect_lock(h, 16, locked)
+    disabled = h.now_ps
+    await h.write(CONTROL, 0)
+    stopped = await h.wait_state("RESET", 40)
+    h.check(stopped, f"state {h.outputs['state']} after the disable")
+    changes = [(on, stopped) for time, on, stopped in h.coil_changes if time >= disabled]
+    h.check(len(changes) == 1 and not changes[0][0] and changes[0][1] >= STOP_PS,
+            f"coil switch changes after the disable (level, ps after the buffer stopped): {changes}")
+    await h.cycles(10)
+    h.check(not h.outputs["en_sbuf"] and not h.outputs["coil_on"], "sector still running before the reset")
+
+    # asserted with the reference stopped, so it must act without a clock
+    h.reference_on = False
+    await h.cycles(2)
+    h.set_reset(0)
+    await h.cycles(2)
+    o = h.outputs
+    h.check((o["band"], o["code"], o["icp"], o["state"]) == (4, 32, 8, "RESET"),
+            f"reset without the reference left band {o['band']} code {o['code']} icp {o['icp']} state {o['state']}")
+    h.reference_on = True
+    await h.cycles(4)
+    h.set_reset(1)
+    await h.cycles(4)
+
+    await h.write(CONTROL, ENABLE)
+    locked = await h.wait_state("LOCKED", SEARCH_CYCLES)
+    expect_lock(h, 16, locked)
+    finish(h)
+
+
+def same_edge(times, since):
+    """first rise of each output after since"""
+    return {name: next((time for time in rises if time >= since), None) for name, rises in times.items()}
+
+
+@cocotb.test()
+@cocotb.parametrize(n=[10, 16])
+async def ring_start_order(dut, n):
+    """en_ring, en_sbuf and strong at the cold start and at the wake"""
+    resonant = n >= model.RESONANT_MIN_N
+    for corner in ("tt", "ss", "ff"):
+        delay = parameters(corner).wake_delay_s
+        dut._log.info(f"{corner}: wake bench start delay {delay * 1e9:.1f} ns against {START_PS / 1e3:.0f} ns")
+        assert delay * 1e12 <= START_PS, f"the ring starts {delay * 1e9:.1f} ns after its enable at {corner}"
+
+    h, locked = await cold_start(dut, parameters("tt"), n)
+    expect_lock(h, n, locked)
+    first = same_edge(h.rises, 0)
+    if resonant:
+        h.check(first["en_sbuf"] - first["en_ring"] >= START_PS and first["strong"] > first["en_sbuf"],
+                f"cold start rises {first}")
+    else:
+        h.check(first["en_ring"] == first["en_sbuf"] == first["strong"], f"cold start rises {first}")
+
+    await h.write(CONTROL, ENABLE | STANDBY)
+    await h.wait_state("STANDBY", 10)
+    await h.cycles(40)
+    woke = h.now_ps
+    await h.pulse_wake()
+    locked = await h.wait_state("LOCKED", LOCK_CYCLES)
+    rises = same_edge(h.rises, woke)
+    if resonant:
+        h.check(rises["en_sbuf"] - rises["en_ring"] == START_PS and rises["strong"] is None,
+                f"wake rises {rises}")
+    else:
+        h.check(rises["en_ring"] == rises["en_sbuf"] and h.outputs["strong"], f"wake rises {rises}")
+    expect_lock(h, n, locked)
+    finish(h)
+
+
+@cocotb.test()
+@cocotb.parametrize(n=[10, 16])
+async def wake_release_matches_the_model(dut, n):
+    p = parameters("tt")
+    h = await lock_and_standby(dut, p, n)
+    pin = h.wake_after_edge(1)
+    locked = await h.wait_state("LOCKED", LOCK_CYCLES)
+    release = next((time for time in h.releases if time > pin), None)
+    expected = round(model.wake_close_s(replace(p, n=n)) * 1e12)
+    h.check(release is not None, "no divider release after the wake")
+    if release is not None:
+        h.dut._log.info(f"N={n}: release {(release - pin) / 1e3:.3f} ns after the wake pin, "
+                        f"model {expected / 1e3:.3f} ns for a pin just after a reference edge")
+        h.check(release - pin + 1 == expected, f"release {release - pin} ps after the pin, model {expected} ps")
+        h.check(release - pin <= 300_000, f"release {(release - pin) / 1e3:.0f} ns after the wake pin")
+    expect_lock(h, n, locked)
     finish(h)

@@ -12,6 +12,7 @@ CASES = Path(__file__).resolve().parent.parent / "cases"
 HALF_PS = 10_000
 F_REF_HZ = 50e6
 STOP_PS = 200_000
+START_PS = model.START_CYCLES * 2 * HALF_PS
 
 FIELDS = (("en_bias", 1), ("en_reg", 1), ("en_ring", 1), ("en_ls", 1), ("en_cp", 1), ("preset", 1),
           ("dac_en", 1), ("code", 6), ("icp", 4), ("band", 3), ("m", 3), ("odd", 1), ("div_rstb", 1),
@@ -57,8 +58,13 @@ class Harness:
         self.read_value = None
         self.sbuf_low_since = 0
         self.coil_moves = 0
+        self.coil_changes = []
         self.release_ps = None
         self.arm_after_release_ps = None
+        self.releases = []
+        self.rises = {name: [] for name in ("en_ring", "en_sbuf", "strong")}
+        self.ring_on_ps = None
+        self.actions = []
 
     def check(self, condition, message):
         if not condition:
@@ -91,14 +97,23 @@ class Harness:
         length_ps = HALF_PS + self.shift_ps
         self.shift_ps = 0
         start_ps = self.now_ps
+        end = start_ps + length_ps
         events = self.plant.step(outputs, length_ps * 1e-12, edge)
-        for time_s, name, value in events:
-            at_ps = max(round(time_s * 1e12), self.now_ps + 1)
-            if at_ps >= start_ps + length_ps:
-                at_ps = start_ps + length_ps - 1
+
+        # plant events and the bench's own timed actions, in time order
+        timed = [(round(time_s * 1e12), 1, name, value) for time_s, name, value in events]
+        timed += [(at_ps, 0, action, None) for at_ps, action in self.actions if at_ps < end]
+        self.actions = [(at_ps, action) for at_ps, action in self.actions if at_ps >= end]
+        timed.sort(key=lambda item: item[:2])
+        for at_ps, plant_event, name, value in timed:
+            if plant_event:
+                at_ps = min(max(at_ps, self.now_ps + 1), end - 1)
             if at_ps > self.now_ps:
                 await Timer(at_ps - self.now_ps, "ps")
                 self.now_ps = at_ps
+            if not plant_event:
+                name()
+                continue
             getattr(dut, name).value = int(value)
             if name == "fb" and value and self.release_ps is not None and self.arm_after_release_ps is None:
                 self.check(False, "first fb edge after the divider release came before arm")
@@ -118,7 +133,6 @@ class Harness:
             if self.pending:
                 self.pending()
                 self.pending = None
-        end = start_ps + length_ps
         if end > self.now_ps:
             await Timer(end - self.now_ps, "ps")
             self.now_ps = end
@@ -132,8 +146,24 @@ class Harness:
             return
         if before["en_sbuf"] and not outputs["en_sbuf"]:
             self.sbuf_low_since = self.now_ps
+        for name, times in self.rises.items():
+            if not before[name] and outputs[name]:
+                times.append(self.now_ps)
+        if not before["en_ring"] and outputs["en_ring"]:
+            self.ring_on_ps = self.now_ps
+        if not outputs["en_ring"]:
+            self.ring_on_ps = None
+
+        # with the coils closed the buffer must not drive the grid while the ring starts
+        if outputs["coil_on"] and (outputs["en_sbuf"] or outputs["strong"]):
+            ring_on = None if self.ring_on_ps is None else (self.now_ps - self.ring_on_ps) / 1e3
+            self.check(ring_on is not None and ring_on * 1e3 >= START_PS,
+                       f"sector buffer or strong leg on with the coils closed, ring on for {ring_on} ns")
+        if not before["en_sbuf"] and outputs["en_sbuf"] and outputs["coil_on"]:
+            self.check(not outputs["strong"], "sector buffer started in resonant mode with the strong leg on")
         if before["coil_on"] != outputs["coil_on"]:
             self.coil_moves += 1
+            self.coil_changes.append((self.now_ps, outputs["coil_on"], self.now_ps - self.sbuf_low_since))
             stopped = self.now_ps - self.sbuf_low_since
             self.check(not outputs["en_sbuf"] and not before["en_sbuf"] and stopped >= STOP_PS,
                        f"coil switch moved {stopped / 1e3:.0f} ns after the sector buffer stopped")
@@ -145,6 +175,7 @@ class Harness:
             self.check(not outputs["arm"], "dividers released with arm high")
             self.release_ps = self.now_ps
             self.arm_after_release_ps = None
+            self.releases.append(self.now_ps)
         if self.release_ps is not None and not before["arm"] and outputs["arm"]:
             self.arm_after_release_ps = self.now_ps
             self.release_ps = None
@@ -198,6 +229,29 @@ class Harness:
         self.pending = action
         await self.cycles(2)
 
+    def wake_after_edge(self, delay_ps=1):
+        """a wake pulse of one reference period starting delay_ps after the next rising edge; returns its time"""
+        dut = self.dut
+        at_ps = self.now_ps + delay_ps
+
+        def rise():
+            dut.wake.value = 1
+
+        def fall():
+            dut.wake.value = 0
+
+        self.actions += [(at_ps, rise), (at_ps + 2 * HALF_PS, fall)]
+        return at_ps
+
+    def set_reset(self, level, delay_ps=HALF_PS // 2):
+        """rst_n to level delay_ps into the next reference period, away from either edge"""
+        dut = self.dut
+
+        def action():
+            dut.rst_n.value = level
+
+        self.actions.append((self.now_ps + delay_ps, action))
+
     def visited(self, since_ps):
         return [name for time, name in self.states if time >= since_ps]
 
@@ -213,3 +267,19 @@ def unreachable(p, share=0.6):
     """the same corner with every band too slow for 800 MHz at any DAC code"""
     top = max(float(np.max(p.tuning_hz)), float(model.ring_frequency(p, 0, max(p.dac_levels_v))))
     return replace(p, tuning_hz=p.tuning_hz * share * 800e6 / top)
+
+
+def too_fast(p, share=1.25):
+    """the same corner with every band too fast for 800 MHz at any DAC code"""
+    slowest = min(float(np.min(p.tuning_hz)),
+                  float(model.ring_frequency(p, model.BANDS - 1, min(p.dac_levels_v))))
+    return replace(p, tuning_hz=p.tuning_hz * share * 800e6 / slowest)
+
+
+def leaping(p, code=40, target_hz=800e6):
+    """every band just under the target up to a DAC code and six times it from the next code on, so the
+    DAC search ends at that code and the gain count leaves its range"""
+    levels = p.dac_levels_v
+    vctrl = (levels[0] - 0.05, levels[code], (levels[code] + levels[code + 1]) / 2, levels[-1] + 0.05)
+    table = np.tile(np.array([0.80, 0.98, 6.0, 6.2]) * target_hz, (model.BANDS, 1))
+    return replace(p, tuning_vctrl_v=np.array(vctrl), tuning_hz=table)

@@ -1,0 +1,13 @@
+# Sector buffer driven through the ring's start, and a late divider release
+
+## Seen
+
+With a check added to every logic case that the buffer and the strong leg stay off while the closed coils meet a ring that has run for less than its start delay, the previous logic failed at every resonant start. At the cold start of N = 16 (tt parameters) `en_sbuf` rose 80 ns after `en_ring` with `strong` high. At a wake the release of the dividers came 440 ns after a wake pin at N = 10 (the model assumed 200 ns at tt), and the design review counted 685 ns at N = 16.
+
+## Cause
+
+POWER and WAKE shared one sequence that started the buffer with the strong leg on as soon as the coils were in place, while vreg and the ring still climbed from zero. WAKE also waited 12 cycles to restart the buffer after the coils closed and 16 more to settle before CLOSE, and CLOSE held the dividers for another cycle, although they had been held since STANDBY.
+
+## Fix
+
+WAKE enables every block and sets the coils on the edge that takes the wake, and releases the dividers on CLOSE entry. In resonant mode the strong leg stays off and the buffer starts 9 cycles (180 ns) after the ring is enabled, above the wake deck's start delay at every corner (167.5 ns at ss). The release then comes at most 240 ns after the wake pin in bypass mode and 260 ns in resonant mode, and the model takes the same counts.
