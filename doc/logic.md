@@ -122,7 +122,7 @@ The control register's standby, wake and retry bits are requests. Each is kept o
 | wake | STANDBY | as the wake pin |
 | retry | FAIL | POWER and a new search |
 
-A wake written outside STANDBY is therefore lost, including one written just before a standby request, while a wake written in the same cycle as the standby entry or later is kept. A retry written during a search does not retry the FAIL that the search may end in.
+A wake written outside STANDBY is therefore lost, including one written with the standby request or before it, while a wake written on the edge that enters STANDBY or later is kept. A retry written during a search does not retry the FAIL that the search may end in.
 
 ## Reset
 
@@ -165,23 +165,25 @@ The count crosses from the fb domain to `ref` only through its Gray code and two
 
 `rst_n` is an asynchronous input and every path from it is cut. It clears the reset synchroniser's flip-flops directly, the synchroniser resolves its release, and the fb registers leave reset only while fb is stopped. The synchronised reset is timed like data, as recovery and removal checks at every `ref` register, against the rising edge for the rising-edge registers and against the falling edge for the falling-edge stage's registers. `near` and `ref_lost` enter through their own synchronisers, so their input paths are cut too. The register port (`addr`, `wdata`, `we` and `rdata`) has external delays of 4 ns against `ref`, and the control outputs are timed against `ref` with no external delay. Every input is driven by a buf_2 and every output carries 20 fF.
 
-The flow bench (`dorac/flow.py`, also `make flow`) runs the script and reads the flow's own reports. A failed flow step, a missing report or a line that the parser does not recognise fails the bench, and the corner report's worst slacks must agree with the flow's finish metrics. The setup figures include recovery checks and the hold figures removal checks. The results below are from `signoff sim signoff/dorac.toml flow --corner tt` on commit b21f720.
+The flow bench (`dorac/flow.py`, also `make flow`) runs the script and reads the flow's own reports. A failed flow step, a missing report or a line that the parser does not recognise fails the bench, and the corner report's worst slacks must agree with the flow's finish metrics. The setup figures include recovery checks and the hold figures removal checks. Pins are kept off the die's right edge (`PLACE_PINS_ARGS` in `flow/config.mk`), because the last met4 power stripe can land on the core's right edge, where its via stacks leave met3 pins in spacing violations that the router cannot repair. The results below are from `signoff sim signoff/dorac.toml flow --corner tt` on commit 5534fac.
 
 | figure | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|
-| worst setup slack (ns) | 0.853 | 3.805 |
-| worst hold slack (ns) | 0.525 | 0.093 |
-| worst setup path | recovery of fb_gray[11] from `rst_n` against fb_half | recovery of fb_gray[11] from `rst_n` against fb_half |
-| worst hold path | sample_second[0] on the falling edge of `ref` | removal of fb_gray[0] from `rst_n` |
+| worst setup slack (ns) | 3.025 | 3.758 |
+| worst hold slack (ns) | 0.282 | 0.138 |
+| worst setup path | fb_toggle against fb | fb_toggle against fb |
+| worst hold path | removal of sample_first[11] on the falling edge of `ref` | removal of phase[1] on the rising edge of `ref` |
+| worst recovery slack of the synchronised reset (ns) | 16.681 | 18.808 |
+| worst slack of the wake crossings, bounded to 10 ns (ns) | 8.952 | 9.697 |
 
 | figure | value |
 |---|---|
 | violations after detailed routing | 0 |
-| design area (`area_um2`, standard cells at 47 % utilization) | 18784 um2 |
-| power estimate (`power_estimate_mw`) | 2.47 mW |
-| flow CPU time (`cpu_s`) | 670 s |
+| design area (`area_um2`, standard cells at 47 % utilization) | 19281 um2 |
+| power estimate (`power_estimate_mw`) | 2.66 mW |
+| flow CPU time (`cpu_s`) | 482 s |
 
-The power is an estimate from the flow's report at `ff_n40C_1v95`, with every clock running at its constrained frequency and OpenSTA's default activity on the other inputs (0.1 transitions a clock cycle, duty 0.5). The fb clock at 192.3 MHz and `wake` at 50 MHz overstate what the locked loop needs. The CPU time of the same flow ranged from 615 to 702 s over four runs on this machine, with other work beside it.
+The power is an estimate from the flow's report at `ff_n40C_1v95`, with every clock running at its constrained frequency and OpenSTA's default activity on the other inputs (0.1 transitions a clock cycle, duty 0.5). The fb clock at 192.3 MHz and `wake` at 50 MHz overstate what the locked loop needs. The CPU time of earlier versions of the same flow ranged from 615 to 702 s over four runs on this machine, with other work beside it.
 
 `make logic-timing` is a quicker check ahead of the flow. It synthesises the logic with Yosys and times it in OpenSTA (`tests/logic/timing.tcl`) with ideal clocks, no wires, the same derate, the same exceptions and fb at 250 MHz. The synchronised reset drives its loads with no buffer there, so its recovery figure is pessimistic. The figures below are from `make logic-timing`, and with `LOGIC_CORNER=ff_n40C_1v95` for the fast corner.
 
