@@ -50,20 +50,22 @@ First review
      - The search clamps to the end bands and FAIL is raised only when the DAC search saturates
        in an end band. The DAC spans 0.42 to 0.76 of the rail.
      - model ``calibrate`` with clamp tests (``tests/test_model.py``) and the model bench's
-       calibration at every N and corner; logic bench cold starts (pending)
+       calibration at every N and corner; logic bench cases "cold start, N = 8 to 16" at tt, ss
+       and ff, and "search with every band too fast"
    * - R5
      - Dividers held in reset while BAND and DAC count fb give zero counts and every cold start
        fails.
      - critical
      - The dividers run from POWER, and CLOSE holds them for one reference cycle.
-     - logic bench (pending)
+     - logic bench cases "cold start, N = 8 to 16" (the band and DAC searches count fb from POWER)
    * - R6
      - A lead/lag flip-flop behind unmatched kit inverters has 20 to 100 ps of offset against a
        locked error of about 5 ps, so LOCKED never rises or chatters.
      - major
      - The PFD's ``near`` output (neither UP nor DN outlasts the reset delay by 150 ps) and 64
        consecutive cycles with an exact count.
-     - dividers bench ``near_threshold_ps``; logic bench (pending)
+     - dividers bench ``near_threshold_ps``; logic bench cases "cold start, N = 8 to 16" (lock
+       after 64 cycles of ``near``) and "CLOSE timeout"
    * - R7
      - A plain divide-by-2 prescaler gives only even N, so 450, 550, 650 and 750 MHz are refused.
      - major
@@ -105,7 +107,7 @@ Second review
      - critical
      - Any write of N clears the stored codes, so the next wake runs the full search. CLOSE has
        a timeout that returns to BAND.
-     - not yet covered (logic not built; ``signoff/pending`` row ``review_new_n_in_standby``)
+     - logic bench cases "new N in standby" and "CLOSE timeout"
    * - S2
      - The dividers are held for one reference cycle, so a reference edge sets UP with no fb
        edge to clear it. At release the pump runs with UP high until the first fb edge, and the
@@ -115,7 +117,8 @@ Second review
        reference edge with ``arm`` low and raises ``arm`` before the first fb edge. The pump is
        enabled from POWER, because its replica buffer needs time to settle.
      - PFD part: dividers bench (``arm`` clears the PFD) and the loop bench's release sequence.
-       CLOSE itself: not yet covered (``signoff/pending`` row ``review_pfd_release``)
+       CLOSE itself: logic bench cases "cold start, N = 8 to 16" and "wake release against the
+       model, N = 10 and 16"
    * - S3
      - Calibrated at 1.71 V, then the rail rises to 1.89 V while locked. After standby the stored
        DAC code presets 1.33 V, about 19 % fast, and relock takes about 2.3 us.
@@ -135,7 +138,7 @@ Second review
        synchroniser, so the PLL stays in standby when the reference returns.
      - major
      - The wake request sets an asynchronous flip-flop that is cleared once WAKE starts.
-     - not yet covered (``signoff/pending`` row ``review_wake_pulse``)
+     - logic bench case "reference lost in standby, with a wake pulse"
 
 Review of the first closed loop
 -------------------------------
