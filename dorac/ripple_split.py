@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from dorac import characterise, loop
-from dorac.measure import crossings, time_error_difference
+from dorac.measure import crossings, ripple_jitter, time_error_difference
 from dorac.spice import SimulationError, Simulator, print_figures, read_table
 
 # each group's share of the deterministic jitter row in ps; the rest draws on the 1 ps held in hand
@@ -94,6 +94,12 @@ def grid_edges(waves, run, vdd):
     return crossings(t, waves["v(grid)"], vdd / 2)
 
 
+def grid_jitter(waves, run, vdd, start, stop):
+    """the run's dj_pp_ps over start to stop, read at the same threshold as grid_edges"""
+    rail = waves["v(rail)"] if "sbuf" in rippled_supplies(run) else np.full(len(waves["time"]), vdd)
+    return ripple_jitter(waves["time"], waves["v(grid)"], rail, start, stop)
+
+
 def ripple_run(sim, presets, state, locked, run):
     figures = loop.rippled(sim, presets, state, locked, rippled_supplies=rippled_supplies(run), control=False)
     waves = read_table(sim.path("lock_ripple.txt"))
@@ -135,7 +141,8 @@ def split(sim, workers=WORKERS):
             raise SimulationError(f"the ripple of run {run} does not start with the control's")
         if run != "control":
             figures[f"{run}_share_ps"] = time_error_difference(grid_edges(waves, run, vdd), reference) * 1e12
-        figures[f"{run}_dj_pp_ps"] = ripple_figures["dj_pp_ps"]
+        # the loop bench reads the grid at half the rippled source, which a clean sector never sees
+        figures[f"{run}_dj_pp_ps"] = grid_jitter(waves, run, vdd, *judged) * 1e12
         figures[f"{run}_ripple_error_ps"] = ripple_figures["ripple_run_error_ps"]
         figures[f"{run}_cpu_s"] = cpu
     figures["cpu_s"] = restart_cpu + sum(cpu for _, _, cpu in results.values())
@@ -181,7 +188,7 @@ def table(figures, corner, command=COMMAND):
         "|---|---|",
         f"| every supply rippled, minus the control | {value('all_share_ps')} |",
         f"| every supply rippled, `dj_pp_ps` as the loop bench reads it | {value('all_dj_pp_ps')} |",
-        f"| control, `dj_pp_ps` with no supply rippled | {value('control_dj_pp_ps')} |",
+        f"| control, `ripple_free_dj_ps` as the loop bench reads it, no supply rippled | {value('control_dj_pp_ps')} |",
         f"| pump rail filter drop (`vcp`) in the lead-in run | {value('vcp_drop_mv', 'mV')} |",
         f"| divider rail filter drop (`vdiv`) in the lead-in run | {value('vdiv_drop_mv', 'mV')} |",
         f"| ngspice CPU of the restart and the seven runs | {value('cpu_s', 's')} |",

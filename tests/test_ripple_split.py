@@ -98,7 +98,7 @@ def test_table_marks_budgets_and_missing_figures():
     assert "| sector buffer, coil switches and local buffers | `sbuf`, `sbuf_vclkf`, `coilsw`, `local` | 6.10 | 5.5 | no |" in text
     assert "| regulator and bias | `reg`, `bias` | missing | 1.5 | missing |" in text
     assert "| every supply rippled, minus the control | 7.90 ps |" in text
-    assert "| control, `dj_pp_ps` with no supply rippled | 1.30 ps |" in text
+    assert "| control, `ripple_free_dj_ps` as the loop bench reads it, no supply rippled | 1.30 ps |" in text
     assert "(`vdiv`) in the lead-in run | missing |" in text
 
 

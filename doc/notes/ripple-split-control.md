@@ -11,3 +11,7 @@ The loop still moves through the judged window after the restart, and a curved p
 ## Fix
 
 The split reads every run against the control edge by edge, with the grid read at half of its own supply, so the loop's motion and the threshold cancel and each group's share is the ripple's own effect. The loop bench's `dj_pp_ps` is not changed here. It still counts the loop's motion, so the row `deterministic_jitter` reads high at ss until the restart settles before the window and the figure is read against a ripple-free control.
+
+## The control read at the rippled source
+
+The split's control run read 6.60 ps at ss while the loop bench's control read 1.69 ps (`make ripple-split` against the clean-clone run on bdd54d5). The split's runs keep the rippled source in the deck and connect only the chosen group's supplies to it, so in the control nothing ripples but the source node `rail`. Each run's `dj_pp_ps` was the loop bench's measure, which reads the grid at half of `rail`, so a clean grid was read against a rippling threshold. The shares were not affected, because they already read a clean sector at half the supply. Each run's own figure is now read at the same threshold as its shares, and the control's figure from the saved waves of that run is 1.72 ps.
