@@ -146,13 +146,13 @@ The pump figures come from `signoff sim signoff/dorac.toml pump --corner ss --sa
 
 | Group | Share at ss (ps) | Budget (ps) |
 |---|---|---|
-| regulator and bias | 1.04 | 1.5 |
-| pump | 0.33 | 1 |
-| PFD, dividers and tap | 0.67 | 1 |
-| sector buffer, coil switches and local buffers | 7.03 | 5.5 |
-| filter, DAC, level shifter rail and logic | 2.96 | 1 (held in hand) |
+| regulator and bias | 1.65 | 1.5 |
+| pump | 0.21 | 1 |
+| PFD, dividers and tap | 0.24 | 1 |
+| sector buffer, coil switches and local buffers | 5.86 | 5.5 |
+| filter, DAC, level shifter rail and logic | 1.51 | 1 (held in hand) |
 
-The figures come from `DORAC_SPLIT_WORKERS=1 signoff sim signoff/sweeps/split.toml ripple_split --corner ss -j 1 --out build/split` (extracted ring, the other blocks schematic, 3822 s of CPU), the same bench as `make ripple-split` run one ripple run at a time. The pump and the feedback path are now within their budgets. Every supply rippled gives 9.78 ps against the control, while the control alone reads `dj_pp_ps` 22.48 ps and the run with every supply rippled 20.84 ps. Most of the loop bench's figure at ss is therefore the loop's own motion through the window and the half-rail threshold, not the ripple (`ripple-split-control.md`). The sector's share and that of the last group, which holds the code and enable buffers on the rippled rail, are over their budgets.
+The figures come from `make ripple-split` on commit da98dca (extracted ring, the other blocks schematic, 2198 s of CPU). The pump and the feedback path are well within their budgets. Every supply rippled gives 6.20 ps against the control, and `dj_pp_ps` with every supply rippled is 6.31 ps, while the control reads 1.71 ps, as the loop bench's control does at ss. The regulator and bias, the sector and the last group, which holds the code and enable buffers on the rippled rail, are over their shares by 0.15, 0.36 and 0.51 ps, and the row `deterministic_jitter` is met because the shares do not add peak to peak.
 
 ## Both modes over N
 
