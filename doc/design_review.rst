@@ -317,8 +317,8 @@ commit bdd54d5, which adds the rail filters, the ring's gate drivers and the set
      - critical
      - ``vcpf`` (67 Ohm, 1.5 nF) feeds the pump and its V/R reference, ``vdivf`` (120 Ohm,
        0.4 nF) the PFD, dividers and fb tap. ``make ripple-split`` splits the ripple by group.
-     - ``deterministic_jitter`` 5.1, 6.2 and 6.0 ps (met); ``doc/ripple_split.md``, recorded on
-       the former start and still to be rerun
+     - ``deterministic_jitter`` 5.1, 6.2 and 6.0 ps (met); ``make ripple-split`` at ss
+       (``doc/ripple_split.md``): pump 0.21 ps and PFD, dividers and tap 0.24 ps against 1 ps
    * - R25
      - The ring's NMOS band switches and enables took their gates from the logic's rail.
      - major
