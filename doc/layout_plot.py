@@ -6,7 +6,7 @@ import pya
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 gds = os.path.join(root, "build/layout/ring.gds")
 png = os.path.join(root, "doc/ring_layout.png")
-layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 if not os.path.exists(gds):
     raise SystemExit(f"{gds} not found: run make layout first")

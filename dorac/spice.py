@@ -12,7 +12,7 @@ _COUNTING = threading.Lock()
 ROOT = Path(__file__).resolve().parent.parent
 SPICE_DIR = ROOT / "spice"
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_CELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.IGNORECASE)
 
 SPICEINIT = """set num_threads=1
