@@ -639,7 +639,19 @@ def wake_figures(measured):
         ("wake_divider_delay_ns", woke["divider_delay_s"] * 1e9),
         ("wake_vclk_step_mv", 1e3 * woke["vclk_step_v"]),
         ("wake_edge_shift_ps", 1e12 * float(woke["shift_s"][np.argmax(np.abs(woke["shift_s"]))])),
-    ]
+    ] + grid_figures(woke)
+
+
+def grid_figures(woke):
+    """the grid at a resonant-mode ring start, with the sector buffer after the start delay and strong low,
+    before that buffer starts, and with the buffer and strong leg at once"""
+    delayed = woke["grid_delayed"]
+    figures = [("wake_sbuf_start_ns", 1e9 * delayed["sbuf_start_s"])]
+    for prefix, excursion in (("wake", delayed), ("wake_coils_only", delayed["before_sbuf"]),
+                              ("wake_at_once", woke["grid_at_once"])):
+        figures += [(f"{prefix}_coil{coil}_peak_ma", 1e3 * peak) for coil, peak in excursion["coil_peak_a"].items()]
+        figures += [(f"{prefix}_mid_min_v", excursion["mid_min_v"]), (f"{prefix}_mid_max_v", excursion["mid_max_v"])]
+    return figures
 
 
 def measure(sim):

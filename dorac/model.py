@@ -390,7 +390,7 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
 
     With wake_at_s (the time from the blocks' enable to the dividers' release) vreg follows the wake bench's
     trajectory on top of the regulator's own lag, and in resonant mode the fb edges carry the shift
-    that the strong leg's turn-off leaves.
+    that the sector buffer's start leaves.
     """
     if (ref_step_s is None) != (step_cycle is None):
         raise ValueError("a reference step needs both ref_step_s and step_cycle")

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from dorac import dividers
@@ -15,6 +17,12 @@ ENABLES = ("en_bias", "en_reg", "en_ring", "en_ls", "en_sbuf", "coil_on")
 START_TOLERANCE = 0.05
 SETTLED_S = 30e-9
 TRAJECTORY_STEP_S = 2e-9
+
+# grid at a ring start in resonant mode
+# coil current across the coil model's series resistor, at the sector netlist's default coil_r
+COIL_R_OHM = 4.93
+COILS = (1, 2)
+GRID_RUN_S = 60e-9
 
 WIRE_LOADS = {
     "vctrl": 40e-15, "dacout": 30e-15, "ring_out": 15e-15, "clk": 40e-15, "fbtap": 40e-15,
@@ -42,15 +50,17 @@ def falling(at, rise=WAKE_AT_S):
     return [(0.0, 0), (rise, 0), (rise + EDGE_S, 1), (at, 1), (at + EDGE_S, 0)]
 
 
-def wake_deck(sim, band, dac_code):
+def wake_deck(sim, band, dac_code, sbuf_at=WAKE_AT_S, strong=None):
+    """standby, then every block enabled at the wake, the sector buffer at sbuf_at, and the strong leg
+    from the wake until CLOSE turns it off, or held at the level given in strong"""
     vdd = sim.corner.vdd
     lines = [f"vdd vdd 0 {vdd:.4f}"]
     lines += [f"vi_{name} vdd vdd_{name} 0" for name in SUPPLIES]
 
     # standby, then POWER and CLOSE
     for enable in ENABLES:
-        lines += logic(enable, enable, vdd, rising(WAKE_AT_S))
-    lines += logic("strong", "strong", vdd, falling(STRONG_OFF_S))
+        lines += logic(enable, enable, vdd, rising(sbuf_at if enable == "en_sbuf" else WAKE_AT_S))
+    lines += logic("strong", "strong", vdd, falling(STRONG_OFF_S) if strong is None else [(0.0, strong)])
     lines += logic("high", "high", vdd, [(0.0, 1)])
     lines += logic("low", "low", vdd, [(0.0, 0)])
     level = {0: "low", 1: "high"}
@@ -75,12 +85,58 @@ def wake_deck(sim, band, dac_code):
     return "\n".join(lines)
 
 
-def run(sim, band, dac_code, name="wake", stop=STOP_S):
-    saved = "v(vreg) v(vctrl) v(ring_out) v(clk) v(grid) v(fbtap) v(xsector.vclk) v(vclk)"
+def coil_nodes(coil):
+    return f"v(xsector.xcoil{coil}.x)", f"v(xsector.coil{coil})"
+
+
+def run(sim, band, dac_code, name="wake", stop=STOP_S, **options):
+    saved = ["v(vreg)", "v(vctrl)", "v(ring_out)", "v(clk)", "v(grid)", "v(fbtap)", "v(xsector.vclk)", "v(vclk)",
+             "v(xsector.mid)"]
+    saved += [node for coil in COILS for node in coil_nodes(coil)]
     control = [f"tran {STEP_S:.3e} {stop:.6e} 0 {STEP_S:.3e}", "set wr_singlescale", "set wr_vecnames",
-               f"wrdata {name}.txt {saved}"]
-    sim.run(name, wake_deck(sim, band, dac_code), "\n".join(control), includes=("sector.spice",))
+               f"wrdata {name}.txt {' '.join(saved)}"]
+    sim.run(name, wake_deck(sim, band, dac_code, **options), "\n".join(control), includes=("sector.spice",))
     return read_table(sim.path(f"{name}.txt"))
+
+
+def grid_excursion(waves, begin, end):
+    """peak current of each coil in A and the midrail's lowest and highest level in V between begin and end"""
+    t = waves["time"]
+    keep = (t >= begin) & (t <= end)
+    if np.count_nonzero(keep) < 2:
+        raise SimulationError(f"no time points between {begin * 1e9:.1f} and {end * 1e9:.1f} ns")
+    peaks = {}
+    for coil in COILS:
+        inner, outer = coil_nodes(coil)
+        current = (waves[inner][keep] - waves[outer][keep]) / COIL_R_OHM
+        peaks[coil] = float(np.max(np.abs(current)))
+    mid = waves["v(xsector.mid)"][keep]
+    return {"coil_peak_a": peaks, "mid_min_v": float(np.min(mid)), "mid_max_v": float(np.max(mid))}
+
+
+def sbuf_start(start_delay_s, period=dividers.T_REF_S):
+    """the sector buffer's enable after a ring start in resonant mode: the start delay in whole reference cycles"""
+    return WAKE_AT_S + period * math.ceil(start_delay_s / period - 1e-9)
+
+
+def delayed_start(sim, band, dac_code, start_delay_s, threshold):
+    """the resonant-mode ring start: coils closed at the wake, strong leg low, and the sector buffer
+    enabled after the start delay; the grid's excursion from the wake, and the ring-to-tap delay from
+    the buffer's start less its value at the end"""
+    enabled = sbuf_start(start_delay_s)
+    stop = enabled + GRID_RUN_S
+    waves = run(sim, band, dac_code, name="wake_grid", stop=stop, sbuf_at=enabled, strong=0)
+    result = grid_excursion(waves, WAKE_AT_S, stop)
+    result["sbuf_start_s"] = enabled - WAKE_AT_S
+    result["before_sbuf"] = grid_excursion(waves, WAKE_AT_S, enabled)
+
+    # the first grid edge can come from the enable itself rather than from a clk edge, so its tap edge is left out
+    tap, delays, _ = chain_delays(waves["time"], waves, threshold)
+    tap, delays = tap[1:], delays[1:]
+    final = float(np.mean(delays[tap > stop - SETTLED_S / 3]))
+    result["shift_time_s"] = np.arange(0.0, GRID_RUN_S, TRAJECTORY_STEP_S)
+    result["shift_s"] = np.interp(result["shift_time_s"] + enabled, tap, delays) - final
+    return result
 
 
 def preceding(edges, later):
@@ -167,13 +223,13 @@ def measure(sim, band, dac_code):
     times = np.arange(0.0, STRONG_OFF_S - WAKE_AT_S, TRAJECTORY_STEP_S)
     excess = np.interp(times + WAKE_AT_S, centre, smooth) - final_vreg
 
-    # ring to tap delay from the strong leg's turn-off on, less its value at the end
+    # ring to tap delay at the end, with the strong leg off
     tap, delays, _ = chain_delays(t, waves, threshold)
-    keep = tap > STRONG_OFF_S - SETTLED_S
     final_delay = float(np.mean(delays[tap > STOP_S - SETTLED_S / 3]))
-    shift_times = np.arange(0.0, STOP_S - STRONG_OFF_S, TRAJECTORY_STEP_S)
-    shift = np.interp(shift_times + STRONG_OFF_S, tap[keep], delays[keep]) - final_delay
     divider = divider_delay(sim)
+
+    at_once = grid_excursion(waves, WAKE_AT_S, STRONG_OFF_S)
+    delayed = delayed_start(sim, band, dac_code, started - WAKE_AT_S, threshold)
 
     vclk = waves["v(xsector.vclk)"]
     vclk_on = float(np.mean(vclk[(t > STRONG_OFF_S - 10e-9) & (t < STRONG_OFF_S)]))
@@ -186,9 +242,11 @@ def measure(sim, band, dac_code):
         "latency_s": final_delay + divider,
         "divider_delay_s": divider,
         "chain_delay_s": final_delay,
-        "shift_time_s": shift_times,
-        "shift_s": shift,
+        "shift_time_s": delayed["shift_time_s"],
+        "shift_s": delayed["shift_s"],
         "vclk_step_v": vclk_off - vclk_on,
         "ring_hz": settled_hz,
         "vctrl_v": float(np.mean(waves["v(vctrl)"][t > STRONG_OFF_S - SETTLED_S])),
+        "grid_delayed": delayed,
+        "grid_at_once": at_once,
     }

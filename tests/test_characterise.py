@@ -133,6 +133,36 @@ def test_preceding_edge_of_each_stage():
         wake.preceding(earlier, np.array([0.5]))
 
 
+def test_sector_buffer_starts_on_a_reference_edge_after_the_start_delay():
+    from dorac import wake
+
+    assert wake.sbuf_start(137.8e-9) - wake.WAKE_AT_S == pytest.approx(140e-9)
+    assert wake.sbuf_start(200e-9) - wake.WAKE_AT_S == pytest.approx(200e-9)
+
+
+def test_grid_excursion_reads_each_coil_and_the_midrail():
+    from dorac import wake
+
+    t = np.linspace(0.0, 100e-9, 1001)
+    current = 0.05 * np.sin(2 * np.pi * 186e6 * t) * (t > 50e-9)
+    waves = {"time": t, "v(xsector.mid)": 0.9 + 10 * current}
+    for coil, scale in zip(wake.COILS, (1.0, 0.5)):
+        outer = np.full_like(t, 0.9)
+        waves[f"v(xsector.xcoil{coil}.x)"] = outer + scale * current * wake.COIL_R_OHM
+        waves[f"v(xsector.coil{coil})"] = outer
+    excursion = wake.grid_excursion(waves, 0.0, 100e-9)
+    assert excursion["coil_peak_a"][1] == pytest.approx(0.05, rel=1e-2)
+    assert excursion["coil_peak_a"][2] == pytest.approx(0.025, rel=1e-2)
+    assert excursion["mid_min_v"] == pytest.approx(0.4, abs=5e-3)
+    assert excursion["mid_max_v"] == pytest.approx(1.4, abs=5e-3)
+
+    # before the drive starts nothing moves
+    quiet = wake.grid_excursion(waves, 0.0, 49e-9)
+    assert quiet["coil_peak_a"][1] == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(characterise.SimulationError):
+        wake.grid_excursion(waves, 200e-9, 300e-9)
+
+
 def test_stale_code_woken_where_the_ring_is_faster():
     p, currents = loop()
     p, chosen = characterise.choose(p, 16, currents)

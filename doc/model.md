@@ -14,8 +14,8 @@ The loop model (`dorac/model.py`) advances the PLL from one PFD event to the nex
 | PFD reset delay | PFD with ref and fb in step | 278 ps |
 | pump charge against offset, leakage on vctrl | pump bench's lock runs at the N = 16 pump code and locking vctrl (`pump.charge_characteristic`) | code 3 at 0.929 V, -1.40 fC at zero offset, 58.6 uA slope, -0.02 nA |
 | regulator crossover and vreg over vctrl | regulator with its feedback gate on an injection source, ring as load | 18.4 MHz, 1.16 |
-| start delay, vreg trajectory | wake deck | 131 ns |
-| loop latency, edge shift after CLOSE | wake deck and a divider deck | 2.22 ns, -63 ps |
+| start delay, vreg trajectory | wake deck | 137.8 ns |
+| loop latency, edge shift after the sector buffer starts | wake deck, grid deck and a divider deck | 2.25 ns, -7.2 ps |
 
 The pump's table holds the charge of the pulses alone. The model adds, at the end of each PFD cycle, the difference between the table and ideal pulses of the table's own currents, so the table sets the static offset near lock while large errors still follow the pulse widths. The leakage flows through the whole cycle as a current of its own.
 
@@ -51,9 +51,17 @@ The bench writes its parameters without the pairs as `loop_parameters.json`, whi
 
 ## Wake
 
-The wake deck starts from standby with every enable low and vctrl held on the filter (DAC enabled, preset closed at the N = 16 code). At 2 ns the bias, regulator, ring, level shifter, sector buffer with its strong leg and the coil switches are enabled together, each from its own kit buffer, as POWER does in resonant mode. At 330 ns the strong leg is turned off as CLOSE does, and the deck runs to 390 ns. The deck holds the sector netlist (grid, coils, local buffers, tap), so vclk and the grid edge move as they would in the loop.
+The wake deck starts from standby with every enable low and vctrl held on the filter (DAC enabled, preset closed at the N = 16 code). At 2 ns the bias, regulator, ring, level shifter, sector buffer with its strong leg and the coil switches are enabled together, each from its own kit buffer. At 330 ns the strong leg is turned off, and the deck runs to 390 ns. The deck holds the sector netlist (buffer, grid, coils and switches, local buffers, tap), so vclk and the grid edge move as they would in the loop. It gives the start delay, the vreg trajectory and the latency, and in resonant mode it is the control that shows a ring start with the buffer and its strong leg driving the grid from the wake.
 
-The start delay is the time from the wake to the first ring edge after which every ring cycle stays within 5 % of the settled frequency. The logic's release of the dividers is placed two synchroniser cycles, the start delay rounded up to a reference edge, and one held cycle after the wake (240 ns at tt). Relock is counted from the wake. From there the model adds vreg's remaining departure from its settled level, read from the wake deck over whole ring periods, to the regulator state. In resonant mode it also adds the change of the ring-to-tap delay that the strong leg's turn-off leaves, relative to its value at the end of the deck.
+The grid deck repeats the start as the logic runs it in resonant mode. The coil switches close at the wake with the grid hold released, `strong` stays low, and the sector buffer is enabled after the start delay rounded up to a reference edge. The deck runs 60 ns past the buffer's start with the same 40 ps largest step. Each coil's current is read across the series resistor of its model, and the midrail at `mid`. The bench prints the peak current of each coil and the midrail's lowest and highest level over three spans.
+
+| Prefix | Deck | Span |
+|---|---|---|
+| `wake_` | grid deck | from the wake to the end |
+| `wake_coils_only_` | grid deck | from the wake to the buffer's start |
+| `wake_at_once_` | wake deck | from the wake to the strong leg's turn-off |
+
+The start delay is the time from the wake to the first ring edge after which every ring cycle stays within 5 % of the settled frequency. The release of the dividers comes from the logic's wake sequence (`wake_close_ns`), and relock is counted from the wake. From the release the model adds vreg's remaining departure from its settled level, read from the wake deck over whole ring periods, to the regulator state. In resonant mode it also adds the change of the ring-to-tap delay after the sector buffer starts, read from the grid deck relative to its value at the end of that deck. The first tap edge after the enable is left out, because the buffer can make it from the enable rather than from a clk edge. The change is applied from the release, which comes no earlier than the buffer's start.
 
 The trajectory is measured at the N = 16 band and code and is applied at every N.
 
@@ -84,7 +92,7 @@ The pump conducts only for the reset overlap, so its white noise is scaled by th
 
 ## Stale DAC code
 
-The stored DAC code is kept through standby. The N = 16 band is tuned at 1.71 V and 125 C and at 1.89 V and -40 C (rail and `option temp` set in the deck, process and passives of the corner), at 0.80, 1.025 and 1.25 V on the staircase described above. The DAC code is found at one pair, its level scaled to the other rail, and the loop woken there with that code, in both directions. `model.relock_stale_us` is the slower of the two relock times.
+The stored DAC code is kept through standby. The N = 16 band is tuned at 1.71 V and 125 C and at 1.89 V and -40 C (rail and `option temp` set in the deck, process and passives of the corner), at 0.80, 1.025 and 1.25 V on the staircase described above. The DAC code is found at one pair, its level scaled to the other rail, and the loop woken there with that code, in both directions. `model.relock_stale_us` is the slower of the two relock times. A correction of the code on a wake, from an open-loop count before the release and the gain that calibration stores, has been measured on the model alone (the note "Relock over 2 us with a stale DAC code").
 
 ## Results
 
@@ -100,6 +108,24 @@ The runs are `make logic-params`, which runs `signoff sim signoff/dorac.toml mod
 | gain at lock at N = 16 (MHz/V) | | 1288 | 842 | 1159 |
 | largest vreg movement, table and pairs (mV) | under 0.1 | 0.032, 0.018 | 0.056, 0.016 | 0.042, 0.030 |
 | CPU of the bench (s) | | 313 | 344 | 435 |
+
+The relock budget allows the release of the dividers up to 300 ns after the wake pin. With the model's release held there (`wake_close_ns` of 300), the model bench gives the following at each corner (`signoff sim signoff/dorac.toml model --corner X`, model with parameters from the block decks and the extracted ring, grid deck on the schematic sector).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| start delay (ns) | 137.8 | 182.4 | 128.7 |
+| sector buffer enabled after the wake (ns) | 140 | 200 | 140 |
+| settling after the release, worst N (us) | 0.90 | 1.38 | 0.72 |
+| relock, worst N (us) | 1.20 (N = 8) | 1.68 (N = 8) | 1.02 (N = 9) |
+| relock_stale (us) | 2.30 (not met) | 3.20 (not met) | 1.84 |
+| peak current of each coil, grid deck (mA) | 16.4 | 14.3 | 21.2 |
+| midrail, grid deck (V) | 0.79 to 0.99 | 0.70 to 0.93 | 0.73 to 1.05 |
+| peak current of each coil, buffer and strong leg at the wake (mA) | 56.3 | 55.2 | 66.1 |
+| midrail, buffer and strong leg at the wake (V) | -0.01 to 1.21 | 0.00 to 1.20 | -0.01 to 2.29 |
+| edge shift after the buffer starts (ps) | -7.2 | 26.2 | 11.8 |
+| CPU of the bench (s) | 368 | 390 | 413 |
+
+The relock is the release plus each corner's settling, which does not depend on the release once the ring has started. The 1.6 us that the budget holds at ss therefore needs a release within 220 ns, and the stretch row cannot be met at ss with any release (the note "Relock stretch out of reach at ss"). The grid deck and the control are compared in the note "Ring start drives the grid through the decoupling resonance".
 
 At ss and ff the gain at lock at N = 16 can be set beside the ring bench's own gain from 25 mV either side of its 800 MHz point (`signoff sim signoff/dorac.toml ring --corner X`), which lies in the same band within 2 mV. The ring bench gives 854 MHz/V at ss (band 0, 1.096 V) and 1149 MHz/V at ff (band 2, 1.035 V), so the model reads 1.4 % lower at ss and 0.9 % higher at ff. At tt the ring bench's point is in band 1, where the model has no pair at the same vctrl.
 
