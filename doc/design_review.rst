@@ -334,3 +334,51 @@ commit bdd54d5, which adds the rail filters, the ring's gate drivers and the set
        periods, the gain at lock comes from points 25 mV either side, the latency is taken stage
        by stage.
      - model bench at tt, ss, ff and ss_cold; ``tests/test_loop.py`` latency case
+   * - R27
+     - The relock model released the dividers 200 to 240 ns after a wake, while the logic's WAKE
+       released them 425 to 685 ns after it, which left the 2 us relock row 1 % of margin at ss.
+     - major
+     - WAKE enables the blocks and sets the coils on the edge that takes the synchronised wake;
+       the dividers stay held from STANDBY and are released on CLOSE entry, 260 ns (bypass) or
+       280 ns (resonant) after the pin at most. ``model.wake_close_s`` takes the logic's counts.
+     - logic case "wake release against the model, N = 10 and 16"; ``relock`` 1.18, 1.64 and
+       0.98 us at tt, ss and ff on commit 9d5487a (met; the 1.6 us budget missed at ss,
+       ``relock_release_budget``);
+       ``relock_stretch`` out of reach at ss (``doc/notes/relock-stretch-ss.md``)
+   * - R28
+     - A wake within a cycle of the standby write was lost, requests stayed set until a later
+       state took them, a standby in FAIL was never taken, and CLOSE could loop forever.
+     - major
+     - ``wake_held`` is cleared only when STANDBY takes the wake, requests the state cannot take
+       are cleared, standby in FAIL runs the stop sequence, and the third CLOSE time-out raises
+       FAIL.
+     - logic cases "wake 0, 1, 2 and 3 cycles after the standby write", "wake written while
+       locked", "standby in FAIL", "retry written early", "CLOSE timeout", "search with every
+       band too fast" and "gain read that fails"
+   * - R29
+     - Reset cleared ``coil_on`` and ``en_sbuf`` together with no synchroniser, and ``near`` and
+       ``ref_lost`` entered through one falling-edge flip-flop.
+     - major
+     - Reset asserts asynchronously and releases through a two-flop synchroniser on ``ref``;
+       ``rst_n`` is for power-up and a stopped sector, and a running sector is stopped with the
+       control register's disable first. ``near`` and ``ref_lost`` pass two flip-flops each. The
+       flow and the timing script time reset recovery and removal.
+     - logic case "reset after disable, N = 16"; project row ``logic_reset_values``; flow bench
+       timing rows
+   * - R31
+     - Documents, labels and small bench gaps.
+     - minor
+     - The deck helpers are in ``dorac/decks.py``, the loop's first run is the lead-in run, the
+       settling deck's level-shifter load has junction areas, ``ring_out`` carries a 15 fF wire
+       estimate, the labels of the results tables say what each deck holds, PLL power is given
+       with the logic's estimate, and S1, S2, S5 and R4 to R6 name their logic cases.
+     - reading of this table, the README and ``doc/logic.md``
+   * - R32
+     - A ring start in resonant mode drove the grid through the decoupling resonance near
+       186 MHz with the strong leg on.
+     - major
+     - In resonant mode a ring start keeps ``strong`` low and starts ``en_sbuf`` 10 reference
+       cycles (200 ns) after ``en_ring``, above the wake deck's start delay at every corner.
+     - wake grid deck at ss: 14.3 mA peak a coil and a midrail of 0.70 to 0.93 V, against
+       55.2 mA and 0.00 to 1.20 V with the buffer and strong leg at once; logic case "ring start
+       order, N = 10 and 16"
