@@ -1,8 +1,6 @@
-import math
-
 import numpy as np
 
-from dorac import dividers
+from dorac import dividers, model
 from dorac.measure import crossings
 from dorac.spice import SimulationError, read_table
 
@@ -115,8 +113,11 @@ def grid_excursion(waves, begin, end):
 
 
 def sbuf_start(start_delay_s, period=dividers.T_REF_S):
-    """the sector buffer's enable after a ring start in resonant mode: the start delay in whole reference cycles"""
-    return WAKE_AT_S + period * math.ceil(start_delay_s / period - 1e-9)
+    """the sector buffer's enable after a ring start in resonant mode, the logic's start count after the wake"""
+    if start_delay_s > model.START_CYCLES * period:
+        raise SimulationError(f"the ring starts {start_delay_s * 1e9:.1f} ns after its enable, after the logic's "
+                              f"{model.START_CYCLES} cycles")
+    return WAKE_AT_S + model.START_CYCLES * period
 
 
 def delayed_start(sim, band, dac_code, start_delay_s, threshold):

@@ -53,7 +53,7 @@ The bench writes its parameters without the pairs as `loop_parameters.json`, whi
 
 The wake deck starts from standby with every enable low and vctrl held on the filter (DAC enabled, preset closed at the N = 16 code). At 2 ns the bias, regulator, ring, level shifter, sector buffer with its strong leg and the coil switches are enabled together, each from its own kit buffer. At 330 ns the strong leg is turned off, and the deck runs to 390 ns. The deck holds the sector netlist (buffer, grid, coils and switches, local buffers, tap), so vclk and the grid edge move as they would in the loop. It gives the start delay, the vreg trajectory and the latency, and in resonant mode it is the control that shows a ring start with the buffer and its strong leg driving the grid from the wake.
 
-The grid deck repeats the start as the logic runs it in resonant mode. The coil switches close at the wake with the grid hold released, `strong` stays low, and the sector buffer is enabled after the start delay rounded up to a reference edge. The deck runs 60 ns past the buffer's start with the same 40 ps largest step. Each coil's current is read across the series resistor of its model, and the midrail at `mid`. The bench prints the peak current of each coil and the midrail's lowest and highest level over three spans.
+The grid deck repeats the start as the logic runs it in resonant mode. The coil switches close at the wake with the grid hold released, `strong` stays low, and the sector buffer is enabled after the logic's start count of 10 reference cycles, which the deck refuses when the start delay is longer. The deck runs 60 ns past the buffer's start with the same 40 ps largest step. Each coil's current is read across the series resistor of its model, and the midrail at `mid`. The bench prints the peak current of each coil and the midrail's lowest and highest level over three spans.
 
 | Prefix | Deck | Span |
 |---|---|---|
@@ -125,7 +125,7 @@ The relock budget allows the release of the dividers up to 300 ns after the wake
 | edge shift after the buffer starts (ps) | -7.2 | 26.2 | 11.8 |
 | CPU of the bench (s) | 368 | 390 | 413 |
 
-The relock is the release plus each corner's settling, which does not depend on the release once the ring has started. The 1.6 us that the budget holds at ss therefore needs a release within 220 ns, and the stretch row cannot be met at ss with any release (the note "Relock stretch out of reach at ss"). The grid deck and the control are compared in the note "Ring start drives the grid through the decoupling resonance".
+With the logic's own release, 260 ns after the wake pin in bypass mode and 280 ns in resonant mode, the model bench on commit 9d5487a gives a worst relock of 1.18, 1.64 and 0.98 us and `relock_stale` of 2.28, 3.18 and 1.82 us at tt, ss and ff, with the sector buffer still enabled at the rounded start delay in the grid deck. The relock is the release plus each corner's settling, which does not depend on the release once the ring has started. The 1.6 us that the budget holds at ss therefore needs a release within 220 ns, and the stretch row cannot be met at ss with any release (the note "Relock stretch out of reach at ss"). The grid deck and the control are compared in the note "Ring start drives the grid through the decoupling resonance".
 
 At ss and ff the gain at lock at N = 16 can be set beside the ring bench's own gain from 25 mV either side of its 800 MHz point (`signoff sim signoff/dorac.toml ring --corner X`), which lies in the same band within 2 mV. The ring bench gives 854 MHz/V at ss (band 0, 1.096 V) and 1149 MHz/V at ff (band 2, 1.035 V), so the model reads 1.4 % lower at ss and 0.9 % higher at ff. At tt the ring bench's point is in band 1, where the model has no pair at the same vctrl.
 
