@@ -301,7 +301,9 @@ and the settled start. They are not from a clean-clone sign-off run.
        cell output as nodesets, and the dividers' mean current drawn from their rail; no fall-back.
        The pump's supply current and the drift of vreg and each filtered rail are printed. The
        model's pump table is taken at the chosen code and locking vctrl.
-     - ``model_agreement`` 12.0, 12.2 and 11.9 % (met); printed settling figures
+     - ``model_agreement`` 12.0, 12.2 and 11.9 % (met); printed settling figures, the pump's own
+       current within 0.4 % and vreg and every filtered rail under 0.1 mV a reference period before
+       the step and the ripple at every corner (loop document, "Settled start")
    * - R23
      - The ripple run counted the loop's own pull-in as deterministic jitter.
      - critical

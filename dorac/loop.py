@@ -9,7 +9,8 @@ import numpy as np
 
 from dorac import characterise, decks, dividers, model, pump, ring
 from dorac.measure import (crossings, filtered_rail, indexed_errors, largest_difference, launch_delays, level_drift,
-                           mean_power, period_means, phase_errors, ripple_jitter, settled_error)
+                           mean_power, period_means, phase_drift, phase_errors, rail_settling, ripple_jitter,
+                           settled_error)
 from dorac.spice import KIT_CELL, SPICE_DIR, SimulationError, read_operating_point, read_table
 
 N = 16
@@ -651,12 +652,22 @@ def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref
 
 EDGE_NODES = ("v(ref)", "v(fb)", "v(vreg)", "v(vctrl)", "v(rail)", "v(xdut.xcore.ring_out)", "v(xdut.fbtap)")
 
-# filtered rails and the supplies that feed them; each is set to its settled level for the restarts, and its
-# drift before a step or a ripple is printed
-FILTERED_RAILS = {"xdut.xcore.vclk": "vclkf", "xdut.xsector.vclk": "sbuf_vclkf", "xdut.xcore.vcp": "cp",
-                  "xdut.vdiv": "div"}
+# filtered rails, the supplies that feed them, their filter cells and how each finds its settled level for the
+# restarts: the start solution's drop (the pump idles there as in lock), the change between equal phases one
+# fb period apart with the cell's own time constant (the dividers' load repeats every fb period), or a line
+# through the resistor's current against the rail's slope (the vclk loads are absent from the start solution)
+FILTERED_RAILS = {
+    "xdut.xcore.vclk": ("vclkf", "vclkf", "slope"),
+    "xdut.xsector.vclk": ("sbuf_vclkf", "vclkf", "slope"),
+    "xdut.xcore.vcp": ("cp", "vcpf", "solution"),
+    "xdut.vdiv": ("div", "vdivf", "phase"),
+}
 SETTLED_NODES = tuple(f"v({node})" for node in FILTERED_RAILS) + ("i(vi_cp)",)
-RAIL_SETTLED_MV = 0.01
+RAIL_SPAN_S = 6e-9
+FILTER_PROBE_HZ = 2e6
+
+# the regulator's feedback divider, from vreg down; a restart that moves vreg scales these with it
+REGULATOR_DIVIDER = tuple(f"xdut.xcore.xreg.{node}" for node in ("fb", "f1", "f2", "f3", "f4"))
 
 # ring to fb, stage by stage: the node, the edge that travels on and the node whose half sets the threshold;
 # the sector buffer inverts, so a rising fb edge starts from a falling ring edge
@@ -670,6 +681,15 @@ LATENCY_STAGES = (
 LATENCY_NODES = tuple(dict.fromkeys(f"v({node})" for stage in LATENCY_STAGES for node in (stage[1], stage[3]) if node))
 SETTLED_WINDOW_S = 8e-9
 SETTLED_MARGIN_S = 0.2e-9
+
+# the uic restart leaves the device body nodes at 0 V, and a rail's equal-phase window starts this long after it
+RESTART_KICK_S = 0.5e-9
+
+# analog nodes that the body nodes kick at a restart, and the probe that reads each kick and the rail
+KICKED = ("xdut.xcore.xreg.", "xdut.xcore.xbias.", "xdut.xcore.ibias_")
+KICK_PROBE_S = 20e-12
+KICK_LIMIT_V = 0.01
+RAIL_PROBE_S = 3e-9
 
 
 def last_before(edges, times):
@@ -688,10 +708,9 @@ def stage_edges(sim, waves):
     return edges
 
 
-def pump_supply_current(sim, code, vctrl):
-    """the pump's own supply current at a code and a forced vctrl, idle with up and dn low, from the pump
-    bench's cells and supplies"""
-    vdd = sim.corner.vdd
+def pump_supply_current(sim, code, vctrl, vdd):
+    """the pump's own supply current at a code, a forced vctrl and a supply, idle with up and dn low, from the
+    pump bench's cells and supplies"""
     levels = {"en_bias": 1, "en_cp": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1}
     levels.update({f"icp{k}": bit for k, bit in enumerate(decks.bits(code, 4))})
     lines = decks.supply_lines(vdd) + decks.logic_lines(vdd, levels) + decks.bias_lines()
@@ -703,48 +722,149 @@ def pump_supply_current(sim, code, vctrl):
     return current
 
 
-def settled_figures(sim, presets, waves, start, stop, name):
-    """the pump's supply current against its own at the same code and vctrl, and the drift of vreg and of
-    every filtered rail a reference cycle, over the whole grid periods between start and stop"""
+def rail_label(node):
+    return node.replace("xdut.", "").replace(".", "_")
+
+
+def settled_figures(sim, presets, waves, start, stop, name, pump_filter_f, n=N):
+    """the pump's own supply current against the pump bench's at the same code, vctrl and supply, the drift
+    of vreg a reference cycle from a line through its grid-period means, and the drift of every filtered
+    rail between equal phases one fb period apart, over the whole grid periods between start and stop
+
+    The pump's own current is the current through its filter's resistor less that into the filter's
+    capacitance (pump_filter_f), which a rail 0.05 mV a reference period off its level makes 2 % of it.
+
+    The divider rail's load repeats every fb period, so a line through its grid-period means reads that
+    pattern as a drift. The rails are read over the part of the window that lies a whole fb period and the
+    restart's kick after the waveform's start.
+    """
     t = waves["time"]
     ring_edges = crossings(t, waves["v(xdut.xcore.ring_out)"], waves["v(vreg)"] / 2)
     ring_edges = ring_edges[(ring_edges >= start) & (ring_edges <= stop)]
     if len(ring_edges) < 4:
         raise SimulationError(f"{name}: {len(ring_edges)} ring edges in the settling window")
-    vctrl = float(np.mean(period_means(t, waves["v(vctrl)"], ring_edges[[0, -1]])))
-    drawn = float(period_means(t, waves["i(vi_cp)"], ring_edges[[0, -1]])[0])
-    own = pump_supply_current(sim, presets["icp_code"], vctrl)
+    whole = ring_edges[[0, -1]]
+    vctrl = float(np.mean(period_means(t, waves["v(vctrl)"], whole)))
+    rail = float(period_means(t, waves["v(rail)"], whole)[0])
+    charging = pump_filter_f * level_drift(t, waves["v(xdut.xcore.vcp)"], ring_edges, 1.0)
+    drawn = float(period_means(t, waves["i(vi_cp)"], whole)[0]) - charging
+    own = pump_supply_current(sim, presets["icp_code"], vctrl, rail)
     figures = {
         f"{name}_pump_supply_ua": drawn * 1e6,
+        f"{name}_pump_filter_ua": charging * 1e6,
         f"{name}_pump_bench_supply_ua": own * 1e6,
         f"{name}_pump_supply_error_pct": 100 * (drawn / own - 1),
         f"{name}_vreg_drift_mv": level_drift(t, waves["v(vreg)"], ring_edges, T_REF_S) * 1e3,
     }
+
+    fb_period = n * (ring_edges[-1] - ring_edges[0]) / (len(ring_edges) - 1)
+    phased = ring_edges[ring_edges >= t[0] + fb_period + RESTART_KICK_S]
+    if len(phased) < 2:
+        raise SimulationError(f"{name}: no whole grid period lies an fb period after the waveform's start")
     for node in FILTERED_RAILS:
-        label = node.replace("xdut.", "").replace(".", "_")
-        figures[f"{name}_{label}_drift_mv"] = level_drift(t, waves[f"v({node})"], ring_edges, T_REF_S) * 1e3
+        drift = phase_drift(t, waves[f"v({node})"], fb_period, phased[0], phased[-1])
+        figures[f"{name}_{rail_label(node)}_drift_mv"] = drift * T_REF_S / fb_period * 1e3
     drifts = ", ".join(f"{key[len(name) + 1:-9]} {value:.4f} mV" for key, value in figures.items()
                        if key.endswith("_drift_mv"))
-    print(f"{name} settling, {start * 1e9:.1f} to {stop * 1e9:.1f} ns: pump supply {drawn * 1e6:.2f} uA against "
-          f"{own * 1e6:.2f} uA on the pump bench at vctrl {vctrl:.4f} V; drift a reference cycle {drifts}")
+    print(f"{name} settling, {start * 1e9:.1f} to {stop * 1e9:.1f} ns (rails from {phased[0] * 1e9:.1f} ns): pump "
+          f"supply {drawn * 1e6:.2f} uA against {own * 1e6:.2f} uA on the pump bench at vctrl {vctrl:.4f} V and "
+          f"{rail:.4f} V; drift a reference cycle {drifts}")
     return figures
+
+
+def rail_filter(sim, cell, supply_v, load_a):
+    """(time constant, resistance) of a rail filter cell at the corner, carrying its load's mean current, from
+    its drop and its transfer at FILTER_PROBE_HZ"""
+    lines = [f"vsource in 0 dc {supply_v:.6f} ac 1", f"xfilter in out 0 {cell}", f"iload out 0 {load_a:.6e}"]
+    control = ["op", "let drop = v(in) - v(out)", "print drop",
+               f"ac lin 1 {FILTER_PROBE_HZ:.4e} {FILTER_PROBE_HZ:.4e}", "let inverse = 1 / v(out)",
+               "let transfer_re = real(inverse)", "let transfer_im = imag(inverse)", "print transfer_re",
+               "print transfer_im"]
+    result = sim.run(f"loop_filter_{cell}", "\n".join(lines), "\n".join(control))
+    for key in ("drop", "transfer_re", "transfer_im"):
+        if key not in result.values:
+            raise SimulationError(f"the {cell} filter run printed no {key}")
+    tau = result["transfer_im"] / (2 * math.pi * FILTER_PROBE_HZ)
+    resistance = result["drop"] / load_a
+    if not 1e-9 < tau < 1e-6 or abs(result["transfer_re"] - 1) > 0.05 or not 1 < resistance < 1e4:
+        raise SimulationError(f"the {cell} cell reads a drop of {result['drop'] * 1e3:.3f} mV and 1/H = "
+                              f"{result['transfer_re']:.4f} + {result['transfer_im']:.4f} j at "
+                              f"{FILTER_PROBE_HZ / 1e6:.0f} MHz")
+    return tau, resistance
+
+
+def regulator_gain(fit):
+    """the regulator's dvreg/dvctrl on the ring fit's staircase"""
+    gain = float(np.polyfit(fit["vctrl"], fit["vreg"], 1)[0])
+    if not 0.5 < gain < 2:
+        raise SimulationError(f"the ring fit gives a regulator gain of {gain:.3f}")
+    return gain
+
+
+def move_lock(state, correction, gain):
+    """vctrl and the C1 node moved by correction, vreg by the regulator's gain times it, and the regulator's
+    feedback divider with vreg"""
+    state["vctrl"] += correction
+    state[FILTER_NODE] += correction
+    ratio = (state["vreg"] + gain * correction) / state["vreg"]
+    for node in ("vreg",) + REGULATOR_DIVIDER:
+        if node not in state:
+            raise SimulationError(f"node {node} missing from the restart's state")
+        state[node] *= ratio
+
+
+def restart_probe(sim, presets, state, n=N):
+    """the step that a uic restart gives each bias and regulator node and vctrl in its first KICK_PROBE_S,
+    and the rail's mean over a whole grid period of the restart
+
+    A restart cannot set the device body nodes, which start at 0 V. As they charge, the pfets' junction
+    charge pulls the high-impedance gates of the bias cell and the regulator down by up to 2 mV (ff), and
+    vreg then rose by 0.13 mV and drifted back through the step run's window. The kick is done within
+    20 ps, long before those nodes move by themselves.
+    """
+    nodes = [node for node in state if (node.startswith(KICKED) or node == "vctrl") and "#" not in node]
+    saved = [f"v({node})" for node in nodes] + ["v(rail)", "v(vreg)", "v(xdut.xcore.ring_out)"]
+    circuit = lock_deck(sim, presets, "restart", RAIL_PROBE_S, grid_step(n), initial=state, n=n)
+    control = [f"alter @{name[2:-1]}[ic]={value:.9g}" for name, value in state.items() if name.startswith("i(l.")]
+    control += ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata lock_kick.txt {' '.join(saved)}"]
+    sim.run("lock_kick", circuit + "\n.save " + " ".join(saved), "\n".join(control), includes=INCLUDES)
+    waves = read_table(sim.path("lock_kick.txt"))
+    t = waves["time"]
+    if t[-1] < RAIL_PROBE_S * (1 - 1e-6) or t[1] > KICK_PROBE_S / 2:
+        raise SimulationError(f"the restart probe ran to {t[-1] * 1e9:.2f} ns with its first step at "
+                              f"{t[1] * 1e12:.1f} ps")
+    kicks = {node: float(np.interp(KICK_PROBE_S, t, waves[f"v({node})"]) - state[node]) for node in nodes}
+    ring_edges = crossings(t, waves["v(xdut.xcore.ring_out)"], waves["v(vreg)"] / 2)
+    ring_edges = ring_edges[ring_edges > RESTART_KICK_S]
+    if len(ring_edges) < 2:
+        raise SimulationError("no whole grid period in the restart probe")
+    rail = float(period_means(t, waves["v(rail)"], ring_edges[[0, -1]])[0])
+
+    # a node that moves further is switching, not kicked, and the restart leaves it alone
+    switching = [node for node, kick in kicks.items() if abs(kick) > KICK_LIMIT_V]
+    if switching:
+        print(f"restart: {', '.join(switching)} moved over {KICK_LIMIT_V * 1e3:.0f} mV in the kick probe")
+    return {node: kick for node, kick in kicks.items() if node not in switching}, rail
 
 
 def lead_in(sim, presets, initial, fit, n=N):
     """the ring started from the lock start and run into lock with the PFD held clear; its last point, the
     next fb edge after it, the grid frequency and the latency"""
     vdd = sim.corner.vdd
-    save_from = LEAD_IN_S - T_REF_S - RESTART_S - 1e-9
+    save_from = LEAD_IN_S - T_REF_S - RESTART_S - 4e-9
+    feeds = tuple(supply for supply, _, _ in FILTERED_RAILS.values())
     saved = tuple(dict.fromkeys(EDGE_NODES + LATENCY_NODES + SETTLED_NODES
-                                + tuple(f"i(vi_{name})" for name in SUPPLIES + tuple(FILTERED_RAILS.values()))))
+                                + tuple(f"i(vi_{name})" for name in SUPPLIES + feeds)))
     waves = run_lock(sim, "lock_lead_in", presets, "lead_in", initial, LEAD_IN_S, LEAD_IN_STEPS, saved,
                      save_from_s=save_from, n=n)
     t = waves["time"]
-    settled = settled_figures(sim, presets, waves, LEAD_IN_S - T_REF_S, LEAD_IN_S, "lead_in")
+    keep = t >= LEAD_IN_S - T_REF_S
+    rail = mean_power(t[keep], waves["v(rail)"][keep], 1.0)
+    tau, resistance = rail_filter(sim, "vcpf", rail, mean_power(t[keep], waves["i(vi_cp)"][keep], 1.0))
+    pump_filter_f = tau / resistance
+    settled = settled_figures(sim, presets, waves, LEAD_IN_S - T_REF_S, LEAD_IN_S, "lead_in", pump_filter_f, n)
 
     # power over the last reference cycle, in lock with the PFD held clear
-    keep = t >= LEAD_IN_S - T_REF_S
-
     def power(names):
         return sum(mean_power(t[keep], waves[f"i(vi_{name})"][keep], waves["v(rail)"][keep]) for name in names)
 
@@ -761,8 +881,7 @@ def lead_in(sim, presets, initial, fit, n=N):
     delays = dict(zip((stage[0] for stage in LATENCY_STAGES[1:]), launch_delays(stage_edges(sim, waves))))
 
     # The restart begins RESTART_S before the last fb edge that leaves room for it, and the reference comes
-    # one fb period later. The uic start leaves the device body nodes at 0 V, which disturbs vreg for
-    # some 20 ns, and the PFD is held clear through it.
+    # one fb period later. The PFD is held clear through the first fb period.
     usable = fb[fb - RESTART_S >= t[0]]
     if len(usable) == 0:
         raise SimulationError("no fb edge in the lead-in run's saved window leaves room for the restart")
@@ -770,32 +889,60 @@ def lead_in(sim, presets, initial, fit, n=N):
     state = snapshot(values)
 
     # The whole deck runs slightly off the ring chain's locking vctrl, and a frequency error would be
-    # corrected through the ripple window. vctrl, the C1 node and vreg are moved by the measured error
-    # over the fitted gain, and the regulator settles them before the reference arrives.
+    # corrected through the ripple window. vctrl and the C1 node are moved by the measured error over the
+    # fitted gain, and vreg and its divider by the regulator's gain times that. Moving vreg by the vctrl step
+    # alone left it 0.2 of the step low, which the regulator then pulled up through the step run's window.
     gain = float(np.polyval(np.polyder(np.polyfit(fit["vctrl"], fit["frequency"], 2)), state["vctrl"]))
     correction = (n * F_REF_HZ - grid_hz) / gain
-    for node in ("vctrl", FILTER_NODE, "vreg"):
-        state[node] += correction
+    follower = regulator_gain(fit)
+    move_lock(state, correction, follower)
 
-    # A filtered rail settles with a time constant of about 100 ns, well past the lead-in run, and the
-    # sector buffer's vclk still lay 32 to 46 mV above its level at the lead-in run's end. Each rail is set
-    # to the level where its resistor carries the load's mean current.
+    # A filtered rail settles with a time constant of 40 to 125 ns, well past the lead-in run, and the
+    # sector buffer's vclk still lay 32 to 46 mV above its level at the lead-in run's end. Each rail is set to
+    # its settled level for the restarts. The pump rail takes the start solution's drop below the rail,
+    # because a line fitted over 20 ns of its 85 ns settling left it 0.3 to 0.5 mV high. The divider rail is
+    # moved by the part still to settle, so that its load pattern, which repeats every fb period, stays.
+    fb_period = n / grid_hz
     saved_edges = ring_edges[ring_edges > t[0] + 1e-9]
-    for node, supply in FILTERED_RAILS.items():
-        label = node.replace("xdut.", "").replace(".", "_")
-        if abs(settled[f"lead_in_{label}_drift_mv"]) < RAIL_SETTLED_MV:
-            continue
+    for node, (supply, cell, method) in FILTERED_RAILS.items():
         try:
-            level, load, capacitance, resistance = filtered_rail(t, waves[f"v({node})"], waves[f"i(vi_{supply})"],
-                                                                 waves["v(rail)"], saved_edges)
+            if method == "solution":
+                moved = rail - (initial["rail"] - initial[node])
+                detail = f"{(initial['rail'] - initial[node]) * 1e3:.3f} mV below the rail as in the start solution"
+            elif method == "phase":
+                load = mean_power(t[keep], waves[f"i(vi_{supply})"][keep], 1.0)
+                tau, _ = rail_filter(sim, cell, rail, load)
+                level, remaining = rail_settling(t, waves[f"v({node})"], fb_period, tau, t[-1], RAIL_SPAN_S)
+                moved = state[node] - remaining * math.exp((t[-1] - values["time"]) / tau)
+                detail = f"{tau * 1e9:.2f} ns, settled mean {level:.5f} V"
+                settled[f"{rail_label(node)}_filter_tau_ns"] = tau * 1e9
+            else:
+                moved, load, capacitance, resistance = filtered_rail(t, waves[f"v({node})"], waves[f"i(vi_{supply})"],
+                                                                     waves["v(rail)"], saved_edges)
+                detail = f"load {load * 1e3:.4f} mA, {capacitance * 1e9:.3f} nF, {resistance:.2f} ohm"
         except ValueError as error:
             raise SimulationError(f"{node}: {error}") from None
-        print(f"{node}: load {load * 1e3:.4f} mA, {capacitance * 1e9:.3f} nF, {resistance:.2f} ohm, "
-              f"set from {state[node]:.5f} V to {level:.5f} V")
-        settled[f"lead_in_{label}_correction_mv"] = (level - state[node]) * 1e3
-        state[node] = level
+        print(f"{node}: {detail}, set from {state[node]:.5f} V to {moved:.5f} V")
+        settled[f"lead_in_{rail_label(node)}_correction_mv"] = (moved - state[node]) * 1e3
+        state[node] = moved
+
+    # Every restart starts the kicked nodes that much lower, so that they sit at their lead-in levels once
+    # the body nodes have charged. The restarts' rail also lies off the lead-in run's (0.14 mV lower at
+    # ff), and every filtered rail follows it.
+    kicks, restart_rail = restart_probe(sim, presets, state, n)
+    for node, kick in kicks.items():
+        state[node] -= kick
+    for node in FILTERED_RAILS:
+        state[node] += restart_rail - rail
+    largest = max(kicks, key=lambda node: abs(kicks[node]))
+    print(f"restart kicks on {len(kicks)} nodes, largest {kicks[largest] * 1e3:.3f} mV on {largest}; the rail "
+          f"moves from {rail:.5f} V to {restart_rail:.5f} V")
+    settled["restart_largest_kick_mv"] = abs(kicks[largest]) * 1e3
+    settled["restart_rail_step_mv"] = (restart_rail - rail) * 1e3
     return state, {
         "gain_hz_per_v": gain,
+        "regulator_gain": follower,
+        "pump_filter_f": pump_filter_f,
         "next_fb_s": float(usable[-1] - values["time"] + n / grid_hz),
         "grid_hz": grid_hz,
         "vctrl_correction_v": correction,
@@ -838,10 +985,13 @@ def stepped(sim, presets, p, state, locked):
     ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
     if len(ref_edges) == 0:
         raise SimulationError("no reference edge in the step run")
-    settled = settled_figures(sim, presets, waves, ref_edges[0] - SETTLED_WINDOW_S, ref_edges[0] - SETTLED_MARGIN_S,
-                              "step")
     fb_edges = crossings(t, waves["v(fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > locked["next_fb_s"] - T_REF_S / 2]
+
+    # the window ends before the first edge after arm, whichever input it is, so that neither switch is on
+    compared = min(ref_edges[0], fb_edges[0]) if len(fb_edges) else ref_edges[0]
+    settled = settled_figures(sim, presets, waves, compared - SETTLED_WINDOW_S, compared - SETTLED_MARGIN_S, "step",
+                              locked["pump_filter_f"])
     if len(ref_edges) != STEP_CYCLES:
         raise SimulationError(f"{len(ref_edges)} reference edges in the step run, {STEP_CYCLES} expected")
     errors = indexed_errors(ref_edges, fb_edges)
@@ -917,8 +1067,7 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
                 raise SimulationError(f"the probes give a gain of {gain / 1e6:.1f} MHz/V against the fit's "
                                       f"{locked['gain_hz_per_v'] / 1e6:.1f} MHz/V")
             correction = (target - probes[1]) / gain
-        for node in ("vctrl", FILTER_NODE, "vreg"):
-            state[node] += correction
+        move_lock(state, correction, locked["regulator_gain"])
     probe_hz = probes[0]
     first_ref = float(fb[0]) - ref_delay_s
     quiet = (first_ref + 1e-9, first_ref + 1e-9 + T_REF_S)
@@ -952,14 +1101,17 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
             line += f", control {errors['control'][k] * 1e12:8.1f} ps"
         print(line)
 
-    # the PFD's first comparison is the second reference edge, after arm
+    # the PFD's first comparison is at the second reference edge or the first fb edge after arm
     waves = runs["ripple"]
     t = waves["time"]
     compared = crossings(t, waves["v(ref)"], vdd / 2)
     if len(compared) < 2:
         raise SimulationError("the ripple run holds no reference edge after arm")
-    before = min(float(compared[1]), ripple_at)
-    settled = settled_figures(sim, presets, waves, before - SETTLED_WINDOW_S, before - SETTLED_MARGIN_S, "ripple")
+    armed_fb = crossings(t, waves["v(fb)"], vdd / 2)
+    armed_fb = armed_fb[armed_fb > locked["next_fb_s"] - T_REF_S / 2]
+    before = min([float(compared[1]), ripple_at] + [float(edge) for edge in armed_fb[:1]])
+    settled = settled_figures(sim, presets, waves, before - SETTLED_WINDOW_S, before - SETTLED_MARGIN_S, "ripple",
+                              locked["pump_filter_f"], n)
     inside = (t >= judged[0]) & (t <= judged[1])
 
     figures = {
@@ -985,6 +1137,18 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
 
     def current(names):
         return sum(mean_power(quiet_run["time"][keep], quiet_run[f"i(vi_{name})"][keep], 1.0) for name in names)
+
+    # each rail's drift over the control's whole reference periods from the first comparison on, where any
+    # load that repeats every fb period drops out of the means
+    periods = crossings(quiet_run["time"], quiet_run["v(ref)"], vdd / 2)[1:]
+    if len(periods) < 4:
+        raise SimulationError(f"{len(periods) - 1} whole reference periods after arm in the control run")
+    for node in FILTERED_RAILS:
+        drift = level_drift(quiet_run["time"], quiet_run[f"v({node})"], periods, T_REF_S)
+        figures[f"control_{rail_label(node)}_drift_mv"] = drift * 1e3
+    print(f"control run, rails over reference periods from {periods[0] * 1e9:.1f} to {periods[-1] * 1e9:.1f} ns: "
+          + ", ".join(f"{rail_label(node)} {figures[f'control_{rail_label(node)}_drift_mv']:.4f} mV"
+                      for node in FILTERED_RAILS))
 
     return {
         **figures,

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 EDGES = ("rise", "fall", "both")
@@ -300,6 +302,38 @@ def level_drift(t, v, edges, interval):
     interval = _scalar("interval", interval)
     middles = (edges[1:] + edges[:-1]) / 2
     return float(np.polyfit(middles, means, 1)[0] * interval)
+
+
+def phase_drift(t, v, period, start, stop):
+    """change of v over one period, between equal phases: the mean of v from start to stop less its mean one
+    period earlier; a load that repeats every period drops out"""
+    t, v = _waveform(t, v)
+    period = _scalar("period", period)
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if not (t[0] <= start - period and start < stop <= t[-1]):
+        raise ValueError(f"window {start:.4e} to {stop:.4e} s less one period lies outside the waveform")
+    later = period_means(t, v, [start, stop])[0]
+    earlier = period_means(t, v, [start - period, stop - period])[0]
+    return float(later - earlier)
+
+
+def rail_settling(t, v, period, tau, end, span):
+    """(settled level, part still to settle at end) of a first-order RC rail whose load repeats every period
+
+    The mean over the period before end (m) and its slope, from the change between equal phases over the
+    span before end, give the level as m + tau dm/dt. The part still to settle at end is that of the
+    exponential itself, which the period's mean holds scaled by (tau / period)(exp(period / tau) - 1).
+    """
+    tau = _scalar("tau", tau)
+    span = _scalar("span", span)
+    if tau <= 0 or span <= 0:
+        raise ValueError("the time constant and the span must be positive")
+    mean = period_means(t, v, [end - period, end])[0]
+    slope = phase_drift(t, v, period, end - span, end) / period
+    slope /= tau / span * math.expm1(span / tau)
+    remaining = -tau * slope / (tau / period * math.expm1(period / tau))
+    return float(mean + tau * slope), float(remaining)
 
 
 def launch_delays(stages):

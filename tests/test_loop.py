@@ -3,7 +3,7 @@ import pytest
 
 from dorac import loop, model
 from dorac.loop import iterations_per_point
-from dorac.measure import filtered_rail, launch_delays, level_drift, period_means
+from dorac.measure import filtered_rail, launch_delays, level_drift, period_means, phase_drift, rail_settling
 from dorac.spice import SimulationError
 
 USAGE = """Total iterations = 2961
@@ -158,6 +158,60 @@ def test_period_means_and_drift_refuse():
     with pytest.raises(ValueError):
         period_means(t, np.ones(10), [0.1e-9, 0.4e-9])
     assert period_means(t, 2 * np.ones(11), [0.1e-9, 0.4e-9, 0.7e-9]) == pytest.approx([2, 2])
+
+
+def divider_rail(t, level, step, tau, period):
+    """an RC rail settling to level, with a load pattern that repeats every period and a grid ripple"""
+    pattern = 0.003 * np.sin(2 * np.pi * t / period) + 0.001 * np.sign(np.sin(6 * np.pi * t / period))
+    return level + step * np.exp(-(t - t[0]) / tau) + pattern + 0.0005 * np.sin(32 * np.pi * t / period)
+
+
+def test_phase_drift_drops_a_load_that_repeats_every_period():
+    t = np.linspace(30e-9, 60e-9, 30001)
+    period = 20.03e-9
+    flat = divider_rail(t, 1.86, 0.0, 40e-9, period)
+    assert phase_drift(t, flat, period, 54e-9, 60e-9) == pytest.approx(0, abs=2e-6)
+    assert level_drift(t, flat, np.arange(52.5e-9, 60e-9, 1.25e-9), 20e-9) != pytest.approx(0, abs=1e-4)
+    settling = divider_rail(t, 1.86, 0.012, 40e-9, period)
+    expected = 0.012 * np.exp(-27e-9 / 40e-9) * (1 - np.exp(period / 40e-9))
+    assert phase_drift(t, settling, period, 54e-9, 60e-9) == pytest.approx(expected, rel=0.01)
+
+
+def test_phase_drift_needs_a_period_before_the_window():
+    t = np.linspace(30e-9, 60e-9, 3001)
+    with pytest.raises(ValueError):
+        phase_drift(t, np.ones_like(t), 20e-9, 45e-9, 60e-9)
+    with pytest.raises(ValueError):
+        phase_drift(t, np.ones_like(t), 20e-9, 55e-9, 61e-9)
+    with pytest.raises(ValueError):
+        phase_drift(t, np.ones_like(t), 20e-9, 58e-9, 55e-9)
+
+
+@pytest.mark.parametrize("step", [0.012, -0.004])
+def test_rail_settling_finds_the_level_and_the_part_left(step):
+    t = np.linspace(30e-9, 60e-9, 30001)
+    period, tau = 20.03e-9, 40e-9
+    level, remaining = rail_settling(t, divider_rail(t, 1.8636, step, tau, period), period, tau, 60e-9, 6e-9)
+    assert level == pytest.approx(1.8636, abs=1e-5)
+    assert remaining == pytest.approx(step * np.exp(-30e-9 / tau), abs=1e-5)
+
+
+def test_rail_settling_refuses():
+    t = np.linspace(30e-9, 60e-9, 3001)
+    with pytest.raises(ValueError):
+        rail_settling(t, np.ones_like(t), 20e-9, 0.0, 60e-9, 6e-9)
+    with pytest.raises(ValueError):
+        rail_settling(t, np.ones_like(t), 20e-9, 40e-9, 60e-9, 12e-9)
+
+
+def test_move_lock_keeps_the_regulator_divider_in_ratio():
+    state = {"vctrl": 1.0, loop.FILTER_NODE: 1.0, "vreg": 1.2, **{node: 1.0 for node in loop.REGULATOR_DIVIDER}}
+    loop.move_lock(state, 0.001, 1.2)
+    assert state["vctrl"] == pytest.approx(1.001)
+    assert state["vreg"] == pytest.approx(1.2012)
+    assert state[loop.REGULATOR_DIVIDER[0]] == pytest.approx(1.001)
+    with pytest.raises(SimulationError):
+        loop.move_lock({"vctrl": 1.0, loop.FILTER_NODE: 1.0, "vreg": 1.2}, 0.001, 1.2)
 
 
 CELLS = """.subckt inner a y vdd vss

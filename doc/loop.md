@@ -36,7 +36,7 @@ No node runs at the grid frequency, so the largest time step is 500 ps. The filt
 
 The whole transistor deck (`dorac`) is solved at the corner's own temperature, with the corner's models and supply, the preset released, vctrl held at the locked level, the ring stopped and the dividers held. The solution at 27 C seeds it through `.nodeset`, and every kit cell output is seeded at its logic level (the supply of its own cell or 0 V, as the 27 C solution has it). At ff and -40 C Newton iteration and gmin stepping still fail with these seeds, and source stepping then finds the solution. The bench has no fall-back: a corner whose solution is not found fails the run, because a start left at 27 C holds the pump's bias loop at its 27 C levels past the step (`loop-corner-start.md`). The held dividers draw no current, so the solution draws their mean running current from their own supply pins through DC sources. That current comes from a short run of div23 and divm alone, clocked at N times the reference for two fb periods, and is read over the last one. vreg is then set to the fitted locked level.
 
-A lead-in run starts from that solution with `uic`, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead-in run's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl, the C1 node and vreg are first moved by the lead-in run's frequency error over the fitted gain. Each filtered rail (the level shifter's vclk in the core and the sector buffer's vclk) is set to its settled level, which the lead-in run gives from the current through the filter's resistor against the rail's slope (`loop-filtered-rail-start.md`). The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
+A lead-in run starts from that solution with `uic`, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead-in run's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl and the C1 node are first moved by the lead-in run's frequency error over the fitted gain, and vreg and the regulator's feedback divider by the regulator's gain (dvreg/dvctrl of the ring fit, about 1.2) times that. Each filtered rail is then set to its settled level (below), and the restart is corrected for the device body nodes, which a `uic` start cannot set (below). The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
 
 Phase errors are paired by reference-edge index. A reference edge with no fb edge within half a reference period fails the run, so a slipped cycle cannot shift the sequence.
 
@@ -49,18 +49,60 @@ Phase errors are paired by reference-edge index. A reference edge with no fb edg
 
 ## Settled start
 
-Before the step and before the ripple, the bench prints how well the restart has settled, over the whole grid periods of the 8 ns before the first reference edge (step run) or before the PFD's first comparison (ripple run), and over the lead-in run's last reference period. These figures are printed at every corner and judged by no row.
+The restarts must begin with the pump, bias, regulator and filtered rails at their settled levels. Four filtered rails feed the loop's cells, each through an RC filter whose time constant (40 to 125 ns) is longer than the lead-in run:
+
+| Rail | Filter | Load | Level at the restart |
+|---|---|---|---|
+| `xcore.vcp` | `vcpf` | pump, idle | the start solution's drop below the rail |
+| `vdiv` | `vdivf` | PFD, dividers and fb tap, a pattern that repeats every fb period | the part still to settle, from the filter's time constant and the change between equal phases one fb period apart |
+| `xcore.vclk` | `vclkf` | level shifter | a line through the resistor's current against the rail's slope (`loop-filtered-rail-start.md`) |
+| `xsector.vclk` | `vclkf` | sector buffer's pre-drivers | the same |
+
+The pump idles in the start solution at the chosen code with vctrl held at its locked level, as it does in the lead-in run, so that solution holds the pump rail's settled drop. The divider rail's level is that of a first-order filter, the mean over the last fb period plus the time constant times its slope. The time constant comes from the filter cell alone at the corner, carrying its load's mean current, from its transfer at 2 MHz (40.5 ns for `vdivf` at ff, where the control run's means settled with 40.0 ns). A short probe then restarts from the corrected point. Its first 20 ps give the step that the body nodes, which start at 0 V, put on each node of the regulator and the bias cell as the pfets' junctions charge (up to 2 mV at ff), and every restart starts those nodes that much lower. The probe's first whole grid period gives the rail's level in the restarts, and every filtered rail moves with it (0.14 mV lower than in the lead-in run at ff). Notes `loop-pump-supply-settled.md`, `loop-divider-rail-drift.md` and `loop-restart-vreg.md` record how these were found.
+
+The bench prints how well the restart has settled before the step and before the ripple, over the whole grid periods of the 8 ns that end 0.2 ns before the PFD's first comparison (the first reference or fb edge after arm), and over the lead-in run's last reference period. These figures are judged by no row.
 
 | Figure | Meaning |
 |---|---|
-| `X_pump_supply_ua` | the pump's mean supply current (`vdd_cp`) in that window |
-| `X_pump_bench_supply_ua` | the pump's own supply current at the same pump code and the window's mean vctrl, idle, from an operating point at the corner on the pump bench's cells and supplies |
-| `X_pump_supply_error_pct` | the first over the second, less one, which should lie within 2 % |
-| `X_vreg_drift_mv` | the change of vreg over one reference period, from a line through its means over the grid periods, which should stay under 0.1 mV |
-| `X_xcore_vclk_drift_mv`, `X_xsector_vclk_drift_mv` | the same for each filtered rail |
-| `lead_in_X_correction_mv` | the step from the lead-in run's last level of a filtered rail to its settled level, taken by the restarts |
+| `X_pump_supply_ua` | the pump's own mean supply current in that window, the current through `vcpf`'s resistor (`vdd_cp`) less that into its capacitance |
+| `X_pump_filter_ua` | the current into `vcpf`'s capacitance, its capacitance at the corner times vcp's slope |
+| `X_pump_bench_supply_ua` | the pump's supply current at the same pump code, the window's mean vctrl and the window's mean rail, idle, from an operating point at the corner on the pump bench's cells and supplies |
+| `X_pump_supply_error_pct` | the first over the third, less one, which must lie within 2 % |
+| `X_vreg_drift_mv` | the change of vreg over one reference period, from a line through its means over the grid periods, which must stay under 0.1 mV |
+| `X_xcore_vclk_drift_mv`, `X_xsector_vclk_drift_mv`, `X_xcore_vcp_drift_mv`, `X_vdiv_drift_mv` | the change of each filtered rail over one fb period, between equal phases, from the window's whole grid periods that lie an fb period and 0.5 ns after the restart (the last 1.3 to 2.1 ns of the window), which must stay under 0.1 mV |
+| `control_X_drift_mv` | the change of each filtered rail X over one reference period, from a line through its means over the control run's five whole reference periods from the PFD's first comparison |
+| `lead_in_X_correction_mv` | the step from the lead-in run's level of a filtered rail to its settled level, taken by the restarts |
+| `restart_largest_kick_mv`, `restart_rail_step_mv` | the largest body-node kick that the restarts take off, and the rail's step from the lead-in run to the restarts |
 
-X is `lead_in`, `step` or `ripple`.
+X is `lead_in`, `step` or `ripple` unless given. A line through grid-period means, as used for vreg, reads the divider rail's load pattern as a drift (-1.7 mV a reference period at tt), so the rails are read between equal phases.
+
+The bench's own runs (`signoff sim signoff/dorac.toml loop --corner X --out build/settled_X -j 2`, transistors with the extracted ring) read these figures:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `step_pump_supply_error_pct` | -0.35 | -0.25 | -0.06 |
+| `ripple_pump_supply_error_pct` | -0.35 | -0.27 | -0.37 |
+| `lead_in_pump_supply_error_pct` | 0.05 | 0.08 | -0.04 |
+| `step_pump_filter_ua` | 0.27 | 0.53 | 0.46 |
+| `step_vreg_drift_mv` | 0.011 | 0.085 | -0.028 |
+| `ripple_vreg_drift_mv` | 0.023 | 0.006 | 0.018 |
+| `step_xcore_vcp_drift_mv` | 0.002 | 0.004 | 0.010 |
+| `step_vdiv_drift_mv` | 0.013 | 0.046 | -0.018 |
+| `ripple_vdiv_drift_mv` | -0.041 | -0.003 | -0.059 |
+| `step_xsector_vclk_drift_mv` | 0.022 | -0.026 | 0.008 |
+| `ripple_xsector_vclk_drift_mv` | 0.052 | -0.011 | 0.030 |
+| `control_vdiv_drift_mv` | -0.42 | -0.49 | -0.36 |
+| `lead_in_vdiv_correction_mv` | -8.62 | -10.81 | -6.64 |
+| `vdiv_filter_tau_ns` | 48.0 | 56.7 | 40.5 |
+| `restart_largest_kick_mv` | 2.07 | 2.64 | 2.04 |
+| `restart_rail_step_mv` | -0.11 | -0.14 | -0.14 |
+
+The core's vclk drifts by less than 0.014 mV a reference period before the step and the ripple at every corner, and every other control figure lies under 0.03 mV. Before the step and the ripple, the pump's own current lies within 0.4 % of the pump bench's, vreg drifts by at most 0.085 mV a reference period, and every filtered rail by at most 0.059 mV.
+
+At ss the ring fit's slope of vreg against vctrl is 1.065, where the regulator's divider holds vreg at 1.2 times its feedback node. The restart's 2.0 mV correction therefore starts vreg 0.27 mV low, and vreg rises through the step run's window, which `step_vreg_drift_mv` shows (0.085 mV). At tt and ff the slope is 1.167.
+
+The divider rail carries about 25 uA more once the reference runs and the PFD compares than in the lead-in run, where the reference is held (ff, from the control run's means over whole reference periods). The restart sets the rail for the held reference, which the step run keeps until its step. In the ripple and control runs the reference starts 3 ns after the restart, so the rail then settles about 2.5 mV lower with its own time constant through the judged window, which `control_vdiv_drift_mv` shows.
+
 
 ## Ripple run
 
@@ -88,34 +130,31 @@ Power is read in the control run over its eight judged ripple periods, five whol
 
 ## Results
 
-The table gives the bench's own runs (`signoff sim signoff/dorac.toml loop --corner X --out build/settled/X`, the three corners at once on a machine running six to eight jobs). Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs with the extracted ring. The README's table comes from the clean-clone sign-off run instead.
+The table gives the bench's own runs (`signoff sim signoff/dorac.toml loop --corner X --out build/settled_X -j 2`, one or two corners at a time on a machine shared with other runs). Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs with the extracted ring. The settled-start figures of the same runs are in "Settled start" above. The README's table comes from the clean-clone sign-off run instead.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `lock_error_ps` | 29.2 | 80.3 | 2.9 |
-| `model_error_pct` | 8.1 | 8.0 | 18.2 |
-| `step_ps` | 358.5 | 369.9 | 371.0 |
-| `step_final_error_ps` (model) | 6.4 (35.2) | -20.3 (9.3) | 27.5 (68.5) |
+| `lock_error_ps` | 30.3 | 79.2 | 7.2 |
+| `model_error_pct` | 12.2 | 10.5 | 10.9 |
+| `step_ps` | 351.2 | 367.9 | 366.8 |
+| `step_final_error_ps` (model) | 21.8 (49.3) | -12.8 (22.3) | 36.1 (63.2) |
 | `count_error` | 0 | 0 | 0 |
 | `correction_sign` | 1 | 1 | 1 |
-| `dj_pp_ps` | 15.1 | 36.3 | 15.8 |
-| `ripple_free_dj_ps` | 2.9 | 7.0 | 1.9 |
-| `ripple_free_drift_ps` | 0.2 | 0.1 | 0.3 |
-| `ripple_run_error_ps` | 43.4 | 40.9 | 27.4 |
-| `control_run_error_ps` | 13.6 | 39.7 | 10.9 |
-| `ripple_probe_error_ppm` | 1371 | 1670 | 1583 |
-| `ripple_probe_residual_ppm` | 27 | 58 | -8 |
-| `latency_ps` | 1666.2 | 2128.9 | 1319.6 |
-| `step_pump_supply_error_pct` | 0.002 | 0.044 | -0.018 |
-| `step_vreg_drift_mv` | -0.080 | 0.009 | -0.140 |
-| `ripple_vreg_drift_mv` | -0.047 | -0.049 | -0.047 |
-| `power_mw` | 2.45 | 2.57 | 3.03 |
-| `power_with_sector_buffer_mw` | 22.02 | 22.37 | 23.46 |
-| CPU of the bench (s) | 1762 | 1686 | 1957 |
+| `dj_pp_ps` | 4.76 | 5.90 | 5.70 |
+| `ripple_free_dj_ps` | 1.00 | 2.11 | 1.54 |
+| `ripple_free_drift_ps` | 0.12 | 0.03 | 0.05 |
+| `ripple_run_error_ps` | 8.4 | 17.0 | 10.0 |
+| `control_run_error_ps` | 4.6 | 19.0 | 7.4 |
+| `ripple_probe_error_ppm` | 1427 | 1677 | 1627 |
+| `ripple_probe_residual_ppm` | 7 | -11 | -10 |
+| `latency_ps` | 1718.1 | 2205.2 | 1351.4 |
+| `power_mw` | 2.60 | 2.76 | 3.14 |
+| `power_with_sector_buffer_mw` | 22.18 | 22.56 | 23.58 |
+| CPU of the bench (s) | 964 | 993 | 1127 |
 
-With the start solved at the corner the model agrees with the transistors at every corner. The pump's supply current before the step and before the ripple lies within 0.06 % of the pump bench's, and every filtered rail drifts by less than 0.07 mV a reference period. vreg drifts by 0.14 mV a reference period before the step at ff, still settling from the restart.
+With the start solved at the corner the model agrees with the transistors at every corner. The CPU is that of a machine shared with other runs, where the same run's ngspice decks took up to 12 % more or less from one run to the next with the same iterations per time point. The settled start added a 3 ns probe restart and two runs of a single filter cell, about 6 s of CPU a corner.
 
-The control shows that the loop still moves in the judged window with no ripple. The reference is placed for zero phase error, and once the PFD compares, the phase error walks towards a standing offset of about -15 ps at tt and +13 ps at ff. At ss the ring also runs about 100 ppm fast over the first reference period after the probes, and the phase error walks to -40 ps over the run. `ripple_free_dj_ps` therefore misses its 1 ps at every corner, and part of every `dj_pp_ps` is the loop's own motion. The cause of the standing offset is not found yet, and the restart can start at the loop's own lock phase only once that offset is known.
+The control shows that the loop still moves in the judged window with no ripple. The reference is placed for zero phase error, and once the PFD compares, the phase error walks to -4.6 ps at tt, -19.0 ps at ss and +7.4 ps at ff over the run. `ripple_free_dj_ps` therefore misses its 1 ps at ss and ff and only just meets it at tt, and part of every `dj_pp_ps` is the loop's own motion. The cause of the walk is not found yet. The divider rail settling through the judged window (Settled start) moves the dividers' delay with it and is one candidate.
 
 ## Filtered pump and divider rails
 
