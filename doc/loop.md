@@ -99,7 +99,7 @@ The bench's own runs (`signoff sim signoff/dorac.toml loop --corner X --out buil
 
 The core's vclk drifts by less than 0.014 mV a reference period before the step and the ripple at every corner, and every other control figure lies under 0.03 mV. Before the step and the ripple, the pump's own current lies within 0.4 % of the pump bench's, vreg drifts by at most 0.085 mV a reference period, and every filtered rail by at most 0.059 mV.
 
-At ss the ring fit's slope of vreg against vctrl is 1.065, where the regulator's divider holds vreg at 1.2 times its feedback node. The restart's 2.0 mV correction therefore starts vreg 0.27 mV low, and vreg rises through the step run's window, which `step_vreg_drift_mv` shows (0.085 mV). At tt and ff the slope is 1.167.
+At ss the ring fit's slope of vreg against vctrl is 1.065, where the regulator's divider holds vreg at 1.2 times its feedback node. The restart's 2.0 mV correction therefore starts vreg about 0.1 mV below the level it settles at, and vreg rises through the step run's window, which `step_vreg_drift_mv` shows (0.085 mV). At tt and ff the slope is 1.167. With the divider's ratio in place of the fit's slope, the first 24 ns of the ss step deck read -0.010 mV (`loop-restart-vreg.md`).
 
 The divider rail carries about 25 uA more once the reference runs and the PFD compares than in the lead-in run, where the reference is held (ff, from the control run's means over whole reference periods). The restart sets the rail for the held reference, which the step run keeps until its step. In the ripple and control runs the reference starts 3 ns after the restart, so the rail then settles about 2.5 mV lower with its own time constant through the judged window, which `control_vdiv_drift_mv` shows.
 
@@ -154,7 +154,7 @@ The table gives the bench's own runs (`signoff sim signoff/dorac.toml loop --cor
 
 With the start solved at the corner the model agrees with the transistors at every corner. The CPU is that of a machine shared with other runs, where the same run's ngspice decks took up to 12 % more or less from one run to the next with the same iterations per time point. The settled start added a 3 ns probe restart and two runs of a single filter cell, about 6 s of CPU a corner.
 
-The control shows that the loop still moves in the judged window with no ripple. The reference is placed for zero phase error, and once the PFD compares, the phase error walks to -4.6 ps at tt, -19.0 ps at ss and +7.4 ps at ff over the run. `ripple_free_dj_ps` therefore misses its 1 ps at ss and ff and only just meets it at tt, and part of every `dj_pp_ps` is the loop's own motion. The cause of the walk is not found yet. The divider rail settling through the judged window (Settled start) moves the dividers' delay with it and is one candidate.
+The control shows that the loop still moves in the judged window with no ripple. The reference is placed for zero phase error, and once the PFD compares, the phase error walks to -4.6 ps at tt, -19.0 ps at ss and +7.4 ps at ff over the run. `ripple_free_dj_ps` therefore misses its 1 ps at ss and ff and only just meets it at tt, and part of every `dj_pp_ps` is the loop's own motion. Before the settled start the same bench read 1.68 ps at ss and 2.53 ps at ff on the same machine, with `dj_pp_ps` 6.35 and 6.13 ps. The cause of the walk is not found yet. The divider rail settling through the judged window (Settled start) moves the dividers' delay with it and is one candidate.
 
 ## Filtered pump and divider rails
 

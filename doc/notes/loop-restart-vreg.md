@@ -26,4 +26,4 @@ The `uic` restart also leaves every device body node at 0 V, because `.ic` canno
 
 The restart point, the reference and the arm are where they were, so the step that the model comparison uses is unchanged. After the fix the bench reads `step_vreg_drift_mv` 0.011, 0.085 and -0.028 mV and `ripple_vreg_drift_mv` 0.023, 0.006 and 0.018 mV at tt, ss and ff, and `model_error_pct` 12.2, 10.5 and 10.9 % (`signoff sim signoff/dorac.toml loop --corner X`, extracted ring).
 
-The regulator's gain is the ring fit's slope of vreg against vctrl, 1.167 at tt and ff but 1.065 at ss, where the divider holds vreg at 1.2 times its feedback node. At ss the 2.0 mV correction therefore starts vreg 0.27 mV low, and vreg rises through the step run's window (0.085 mV a reference period). Taking the gain from the divider's own ratio in the lead-in run's state is the next step.
+The regulator's gain is the ring fit's slope of vreg against vctrl, 1.167 at tt and ff but 1.065 at ss, where the divider holds vreg at 1.2 times its feedback node. At ss the 2.0 mV correction therefore starts vreg about 0.1 mV below the level it settles at, and vreg rises through the step run's window (0.085 mV a reference period). Rerunning the first 24 ns of that ss step deck with vreg and its divider moved by the divider's ratio of 1.2 instead, vreg settled within 5 ns from 0.16 mV above its level and read -0.010 mV a reference period in the window. Taking the gain from the divider's own ratio in the lead-in run's state is the next step, with the bench rerun at every corner.
