@@ -367,6 +367,14 @@ commit bdd54d5, which adds the rail filters, the ring's gate drivers and the set
        flow and the timing script time reset recovery and removal.
      - logic case "reset after disable, N = 16"; project row ``logic_reset_values``; flow bench
        timing rows
+   * - R30
+     - At the crossings the phase margin fell to 50.7 and 51.7 deg, relock at ss and -40 C took
+       3.38 us, and the static offset reached 50.7 ps.
+     - major
+     - Not closed. A regular-threshold pass device met the margin at both crossings but lost
+       the loop's lock start at ff; the steering switches are not rebalanced.
+     - ``signoff/pending`` rows ``crossing_phase_margin``, ``crossing_relock`` and
+       ``crossing_static_offset``; ``doc/notes/reg-regular-threshold-pass-ff-start.md``
    * - R31
      - Documents, labels and small bench gaps.
      - minor
