@@ -240,16 +240,16 @@ The table gives the codes the logic chose in the cold starts and the crossover o
 | 15 | 1 / 29 / 3 | 1.70 | 0 / 34 / 5 | 1.81 | 3 / 30 / 4 | 2.01 |
 | 16 | 1 / 34 / 4 | 1.90 | 0 / 41 / 6 | 1.93 | 3 / 35 / 4 | 1.89 |
 
-The relock time below includes the logic's own wake sequence. The plant starts the regulator from zero at the enable with its small-signal time constant (5 to 10 ns), faster than the wake deck's start, so the relock that the specification judges is the model bench's, which follows the wake deck's vreg from the enable.
+The figures below come from the logic bench in the clean-clone run of `.ci/run` on commit 355f4ba, with the parameter files of `make logic-params` on that tree. The relock time below includes the logic's own wake sequence. The plant starts the regulator from zero at the enable with its small-signal time constant (5 to 10 ns), faster than the wake deck's start, so the relock that the specification judges is the model bench's, which follows the wake deck's vreg from the enable.
 
 | figure | value |
 |---|---|
 | failed cases (53 run) | 0 |
 | outputs unknown after reset | 0 |
 | outputs away from their reset values (`reset_value_errors`) | 0 |
-| frequency moved without the reference, 20 to 100 periods after the stop (N = 16, tt) | 1.11 % (limit 2 %) |
-| relock from the wake pulse to the last comparison over 100 ps (N = 16, tt / ss / ff) | 0.47 / 1.35 / 0.77 us |
-| wake pin to divider release, pin 1 ps after a reference edge (N = 10 / 16) | 239.999 / 259.999 ns |
-| bench CPU time (`cpu_s`) | 62.4 s |
+| frequency moved without the reference, 20 to 100 periods after the stop (N = 16, tt) | 1.15 % (limit 2 %) |
+| relock from the wake pulse to the last comparison over 100 ps (N = 16, tt / ss / ff) | 0.49 / 1.29 / 0.55 us |
+| wake pin to divider release, pin 1 ps after a reference edge (N = 10 / 16) | 259.999 / 279.999 ns |
+| bench CPU time (`cpu_s`) | 72.8 s |
 
-The same figures were printed with `--corner ss` (60.5 s) and `--corner ff` (61.5 s), since no corner bears on the bench. With `tests/faults/band_clamp.patch` applied to a scratch copy, `tests/logic/run.py` reports 6 failed cases: the cold starts at N = 15 and 16 with ss parameters and at N = 8 and 9 with ff parameters, standby and wake with ss parameters, and the search with every band too fast, which then fails in band 1 in place of band 7.
+The bench also passed every case with `--corner ss` (66.3 s) and `--corner ff` (66.7 s) on the same tree, since no corner bears on it. With `tests/faults/band_clamp.patch` applied to a scratch copy, `tests/logic/run.py` reports 6 failed cases: the cold starts at N = 15 and 16 with ss parameters and at N = 8 and 9 with ff parameters, standby and wake with ss parameters, and the search with every band too fast, which then fails in band 1 in place of band 7.
