@@ -96,18 +96,18 @@ The stored DAC code is kept through standby. The N = 16 band is tuned at 1.71 V 
 
 ## Results
 
-The runs are `make logic-params`, which runs `signoff sim signoff/dorac.toml model --corner X` at tt, ss and ff (model with parameters from the block decks and the extracted ring).
+The figures come from the model bench in the clean-clone run of `.ci/run` on commit 355f4ba, the same runs that `make logic-params` makes (`signoff sim signoff/dorac.toml model --corner X` at tt, ss and ff, model with parameters from the block decks and the extracted ring).
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth, every N | 1.5 to 3.0 MHz | 1.78 to 2.03 | 1.76 to 1.97 | 1.76 to 2.03 |
-| phase_margin, every N | 55 deg or more | 59.3 to 60.5 | 58.9 to 60.5 | 60.1 to 60.5 |
-| relock, every N | 2 us or less | 0.84 to 1.22 | 1.08 to 1.64 | 0.82 to 1.00 |
-| jitter at 800 MHz (estimate) | 12 ps or less | 4.82 | 4.39 | 3.39 |
-| relock_stale at N = 16 | 2 us or less | 2.12 (not met) | 3.18 (not met) | 1.60 |
-| gain at lock at N = 16 (MHz/V) | | 1288 | 842 | 1159 |
-| largest vreg movement, table and pairs (mV) | under 0.1 | 0.032, 0.018 | 0.056, 0.016 | 0.042, 0.030 |
-| CPU of the bench (s) | | 313 | 344 | 435 |
+| bandwidth, every N | 1.5 to 3.0 MHz | 1.79 to 2.06 | 1.78 to 2.03 | 1.78 to 2.04 |
+| phase_margin, every N | 55 deg or more | 59.95 to 61.22 | 58.06 to 60.10 | 60.08 to 60.46 |
+| relock, every N | 2 us or less | 0.92 to 1.18 | 1.26 to 1.64 | 0.90 to 0.98 |
+| jitter at 800 MHz (estimate) | 12 ps or less | 4.12 | 3.84 | 3.13 |
+| relock_stale at N = 16 | 2 us or less | 2.28 (not met) | 3.18 (not met) | 1.82 |
+| gain at lock at N = 16 (MHz/V) | | 1153 | 723 | 1096 |
+| largest vreg movement, table and pairs (mV) | under 0.1 | 0.011, 0.016 | 0.025, 0.012 | 0.036, 0.025 |
+| CPU of the bench (s) | | 442 | 448 | 508 |
 
 The relock budget allows the release of the dividers up to 300 ns after the wake pin. With the model's release held there (`wake_close_ns` of 300), the model bench gives the following at each corner (`signoff sim signoff/dorac.toml model --corner X`, model with parameters from the block decks and the extracted ring, grid deck on the schematic sector).
 
@@ -127,7 +127,7 @@ The relock budget allows the release of the dividers up to 300 ns after the wake
 
 With the logic's own release, 260 ns after the wake pin in bypass mode and 280 ns in resonant mode, the model bench on commit 9d5487a gives a worst relock of 1.18, 1.64 and 0.98 us and `relock_stale` of 2.28, 3.18 and 1.82 us at tt, ss and ff, with the sector buffer still enabled at the rounded start delay in the grid deck. The relock is the release plus each corner's settling, which does not depend on the release once the ring has started. The 1.6 us that the budget holds at ss therefore needs a release within 220 ns, and the stretch row cannot be met at ss with any release (the note "Relock stretch out of reach at ss"). The grid deck and the control are compared in the note "Ring start drives the grid through the decoupling resonance".
 
-At ss and ff the gain at lock at N = 16 can be set beside the ring bench's own gain from 25 mV either side of its 800 MHz point (`signoff sim signoff/dorac.toml ring --corner X`), which lies in the same band within 2 mV. The ring bench gives 854 MHz/V at ss (band 0, 1.096 V) and 1149 MHz/V at ff (band 2, 1.035 V), so the model reads 1.4 % lower at ss and 0.9 % higher at ff. At tt the ring bench's point is in band 1, where the model has no pair at the same vctrl.
+In the earlier `make logic-params` run, before the grid deck and the shortened wake, the gain at lock at N = 16 was 1288, 842 and 1159 MHz/V at tt, ss and ff. At ss and ff that gain can be set beside the ring bench's own gain from 25 mV either side of its 800 MHz point (`signoff sim signoff/dorac.toml ring --corner X`), which lies in the same band within 2 mV. The ring bench gives 854 MHz/V at ss (band 0, 1.096 V) and 1149 MHz/V at ff (band 2, 1.035 V), so the model reads 1.4 % lower at ss and 0.9 % higher at ff. At tt the ring bench's point is in band 1, where the model has no pair at the same vctrl.
 
 At the crossing ss_cold (`signoff sim signoff/sweeps/crossings.toml model --corner ss_cold`) the bench runs to its end. Its gain at lock at N = 16 is 1260 MHz/V in band 0 at 1.042 V, where the ring bench at that crossing gives 1262 MHz/V at 1.043 V. Bandwidth is 1.67 to 2.08 MHz and phase margin 59.1 to 61.8 degrees. Relock is 1.12 to 2.13 us and misses 2 us at N = 10 alone, which runs at pump code 2 on the pump table taken at the N = 16 code 3 (-1.76 fC at zero offset, 31 uA slope), and relock_stale is 2.90 us. The bench took 297 s of CPU there.
 
