@@ -545,13 +545,33 @@ def relock(p, chosen, n):
     return worst
 
 
-def loop_figures(p, n, currents):
-    """(judged rows, per-N detail, failure or None) for one N"""
+def code_tables(sim, p, currents, n_values=N_VALUES):
+    """{pump code: p with that code's charge table} for every code that calibration picks over N, each
+    measured at the mean locking vctrl of the N that pick it; p's own table stands for its own code"""
+    own_code = _measured.get(str(sim.folder), {}).get("charge_table", (None, None))[0]
+    levels = {}
+    for n in n_values:
+        try:
+            _, chosen = choose(p, n, currents)
+        except model.CalibrationError:
+            continue
+        levels.setdefault(chosen["icp_code"], []).append(chosen["vctrl_v"])
+    tables = {}
+    for code, vctrls in sorted(levels.items()):
+        tables[code] = p if code == own_code else charge_table(sim, p, code, float(np.mean(vctrls)), currents)
+    return tables
+
+
+def loop_figures(p, n, currents, tables=None):
+    """(judged rows, per-N detail, failure or None) for one N, on the charge table of its own pump code
+    where tables holds one"""
     try:
         p, chosen = choose(p, n, currents)
     except model.CalibrationError as error:
         detail = [(f"band_n{n}", error.band), (f"dac_code_n{n}", error.dac_code), (f"calibration_failed_n{n}", 1)]
         return [], detail, f"N={n}: {error}"
+    if tables and chosen["icp_code"] in tables:
+        p = replace(tables[chosen["icp_code"]], n=n, pump_up_a=p.pump_up_a, pump_down_a=p.pump_down_a)
 
     band, vctrl = chosen["band"], chosen["vctrl_v"]
     bandwidth, margin = model.crossover(p, band, vctrl, chosen["icp_a"])
@@ -666,9 +686,16 @@ def measure(sim):
     figures += [("pump_charge_icp_code", code), ("pump_charge_vctrl_v", vctrl)]
     figures += [(f"{stage}_vreg_movement_mv", 1e3 * moved) for stage, moved in measured["vreg_movement"].items()]
     figures.append(("tuning_settling_tau_ns", 1e9 * measured["settling_tau"]))
+    # a small code's standing charge is a larger share of its pulses, so each N relocks on its own code's table
+    before = sim.cpu_seconds
+    tables = code_tables(sim, p, currents)
+    for code, table in tables.items():
+        figures += [(f"pump_code{code}_{name[5:]}", value) for name, value in characteristic_figures(table)]
+    code_cpu = sim.cpu_seconds - before
+
     failed = []
     for n in N_VALUES:
-        judged, detail, failure = loop_figures(p, n, currents)
+        judged, detail, failure = loop_figures(p, n, currents, tables)
         figures += judged + detail
         if failure:
             failed.append(failure)
@@ -702,7 +729,7 @@ def measure(sim):
         figures.append(("relock_stale_us", max(times) * 1e6))
     except (SimulationError, model.CalibrationError, ValueError) as error:
         failed.append(f"stale DAC code: {error}")
-    cpu = dict(measured["cpu"], noise=noise_cpu, stale=sim.cpu_seconds - before)
+    cpu = dict(measured["cpu"], code_tables=code_cpu, noise=noise_cpu, stale=sim.cpu_seconds - before)
     figures += [(f"cpu_{stage}_s", value) for stage, value in cpu.items()]
     figures.append(("cpu_s", sim.cpu_seconds))
 
