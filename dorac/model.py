@@ -19,7 +19,7 @@ PAIR_SPAN_V = 0.025
 # taken by the state machine two edges later, which enables the blocks. The ring's start count follows,
 # and in resonant mode the sector buffer runs for one cycle before the dividers are released.
 WAKE_TAKEN_CYCLES = 3
-START_CYCLES = 10
+START_CYCLES = 11
 BUFFER_LEAD_CYCLES = 1
 
 

@@ -137,9 +137,9 @@ def test_sector_buffer_starts_on_a_reference_edge_after_the_start_delay():
     from dorac import wake
 
     assert wake.sbuf_start(137.8e-9) - wake.WAKE_AT_S == pytest.approx(model.START_CYCLES * 20e-9)
-    assert wake.sbuf_start(200e-9) - wake.WAKE_AT_S == pytest.approx(200e-9)
+    assert wake.sbuf_start(220e-9) - wake.WAKE_AT_S == pytest.approx(220e-9)
     with pytest.raises(characterise.SimulationError):
-        wake.sbuf_start(201e-9)
+        wake.sbuf_start(221e-9)
 
 
 def test_grid_excursion_reads_each_coil_and_the_midrail():

@@ -215,8 +215,8 @@ def test_table_length_mismatch_fails():
 
 def test_wake_release_follows_the_mode(loop):
     bypass, resonant = replace(loop, n=10), replace(loop, n=16)
-    assert model.wake_close_s(bypass) == pytest.approx((3 + 10) * 20e-9)
-    assert model.wake_close_s(resonant) == pytest.approx((3 + 10 + 1) * 20e-9)
+    assert model.wake_close_s(bypass) == pytest.approx((3 + 11) * 20e-9)
+    assert model.wake_close_s(resonant) == pytest.approx((3 + 11 + 1) * 20e-9)
     assert model.wake_close_s(replace(resonant, wake_delay_s=60e-9)) == model.wake_close_s(resonant)
     assert max(model.wake_close_s(bypass), model.wake_close_s(resonant)) <= 300e-9
 

@@ -135,7 +135,7 @@ The sector netlist (`spice/sector.spice`) also holds the grid, the two coils as 
 
 ## Control logic
 
-The logic runs on the reference. After reset and `enable` it powers the blocks (POWER), searches the band at DAC mid-code by counting fb against the reference over 256 cycles (BAND, with the end bands clamped), searches the DAC code (DAC), reads the gain over 16 codes and 1024 cycles (GAIN), chooses the pump code for a 1.9 MHz crossover (ICP), releases the dividers on a reference edge with `arm` low (CLOSE) and declares lock after 64 cycles of `near` and an exact count (LOCKED). Loss of lock and a returning reference relock from DAC. STANDBY stops the pump and the sector buffer, opens the coil switches 240 ns later and then turns the regulator and ring off with every code kept. A wake turns the blocks on and sets the coils with the stored codes on one edge and goes to CLOSE, releasing the dividers within 280 ns of the wake pin. In resonant mode the sector buffer starts 200 ns after the ring with the strong leg off. A mode change from N stops the buffer for 240 ns before any coil switch moves. The sequence, the pump-code table and the timing check are in `doc/logic.md`.
+The logic runs on the reference. After reset and `enable` it powers the blocks (POWER), searches the band at DAC mid-code by counting fb against the reference over 256 cycles (BAND, with the end bands clamped), searches the DAC code (DAC), reads the gain over 16 codes and 1024 cycles (GAIN), chooses the pump code for a 1.9 MHz crossover (ICP), releases the dividers on a reference edge with `arm` low (CLOSE) and declares lock after 64 cycles of `near` and an exact count (LOCKED). Loss of lock and a returning reference relock from DAC. STANDBY stops the pump and the sector buffer, opens the coil switches 240 ns later and then turns the regulator and ring off with every code kept. A wake turns the blocks on and sets the coils with the stored codes on one edge and goes to CLOSE, releasing the dividers within 300 ns of the wake pin. In resonant mode the sector buffer starts 220 ns after the ring with the strong leg off. A mode change from N stops the buffer for 240 ns before any coil switch moves. The sequence, the pump-code table and the timing check are in `doc/logic.md`.
 
 The register port is 8 bits wide and synchronous to the reference (addr[3:0], wdata, we, rdata). The pins, the logic's ports and the registers are listed in `doc/datasheet.md`.
 

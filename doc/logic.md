@@ -36,7 +36,7 @@
 | code | state | outputs and action | leaves for |
 |---|---|---|---|
 | 0 | RESET | every block off, codes at their reset values | POWER when `enable` is set |
-| 1 | POWER | bias, regulator, ring, level shifter and pump on; DAC presets code 32; dividers running; coils set for the mode of N with the buffer stopped; in bypass mode the buffer and strong leg start with the ring, in resonant mode the buffer starts 9 cycles after the ring with the strong leg off | BAND, or CLOSE with `code_override` |
+| 1 | POWER | bias, regulator, ring, level shifter and pump on; DAC presets code 32; dividers running; coils set for the mode of N with the buffer stopped; in bypass mode the buffer and strong leg start with the ring, in resonant mode the buffer starts 11 cycles after the ring with the strong leg off | BAND, or CLOSE with `code_override` |
 | 2 | BAND | band search at code 32, strong leg on | DAC |
 | 3 | DAC | DAC search in the chosen band | GAIN, or FAIL |
 | 4 | GAIN | counts 16 codes apart over 1024 cycles | ICP, or FAIL |
@@ -44,16 +44,16 @@
 | 6 | CLOSE | entered from POWER or ICP, dividers held for one cycle; then released with `arm` low; `arm` follows half a cycle later; preset released; strong leg off in resonant mode | LOCKED, DAC on `ref_lost`, BAND after 2047 cycles, FAIL at the third such time-out |
 | 7 | LOCKED | loop closed, lock watched | DAC on loss of lock or `ref_lost`, STANDBY on request, POWER on a new N |
 | 8 | STANDBY | pump and buffer off; coils open 12 cycles later; then bias, regulator, ring and level shifter off and dividers held; codes kept | WAKE, or POWER when the codes are not valid, or RESET when `enable` is cleared |
-| 9 | WAKE | entered with every block on and the coils set for the mode; dividers held; in resonant mode the buffer starts after 10 cycles | CLOSE, releasing the dividers on entry |
+| 9 | WAKE | entered with every block on and the coils set for the mode; dividers held; in resonant mode the buffer starts after 11 cycles | CLOSE, releasing the dividers on entry |
 | 10 | FAIL | flag raised, codes kept, preset on and `arm` low | POWER on `retry`, STANDBY on a standby request |
 
 A write of a valid N restarts the sequence from POWER in every state except RESET and STANDBY. In STANDBY it only clears the stored codes, so the next wake goes through POWER and searches again. Clearing `enable` outside RESET and STANDBY takes the logic through the standby sequence, and STANDBY then returns to RESET.
 
 ## Start-up and calibration
 
-POWER turns on the analog blocks with the DAC presetting both filter nodes and the dividers running. If the coils must move for the mode of N, the buffer is stopped first, and `coil_on` changes only after `en_sbuf` has been low for 12 reference cycles (240 ns). In bypass mode the buffer starts with the strong leg on, together with the ring or 12 cycles after the coil switches move. In resonant mode the strong leg is off, and the buffer starts only when the ring has been enabled for 10 cycles (200 ns), and no earlier than 12 cycles after the coil switches close. The logic then waits 16 cycles from the buffer's start for the preset to settle, and the strong leg is turned on for the search.
+POWER turns on the analog blocks with the DAC presetting both filter nodes and the dividers running. If the coils must move for the mode of N, the buffer is stopped first, and `coil_on` changes only after `en_sbuf` has been low for 12 reference cycles (240 ns). In bypass mode the buffer starts with the strong leg on, together with the ring or 12 cycles after the coil switches move. In resonant mode the strong leg is off, and the buffer starts only when the ring has been enabled for 11 cycles (220 ns), and no earlier than 12 cycles after the coil switches close. The logic then waits 16 cycles from the buffer's start for the preset to settle, and the strong leg is turned on for the search.
 
-The delay in resonant mode keeps the grid away from the decoupling resonance near 186 MHz, where the coils, their switches and the two buffer stages form a network of a few ohms. A ring that starts from zero sweeps through that frequency, and a buffer driving the closed coils then would put several times the normal coil current into the network. The count (`START_CYCLES`, 10 cycles) covers the start delay of the model bench's wake deck at each corner, which is the time from the enable to the first ring edge after which every ring cycle stays within 5 % of its settled frequency. The logic bench's parameter files (`make logic-params`) give 137.8 ns at tt, 182.4 ns at ss and 128.7 ns at ff, and the logic bench fails if any of them exceeds 200 ns.
+The delay in resonant mode keeps the grid away from the decoupling resonance near 186 MHz, where the coils, their switches and the two buffer stages form a network of a few ohms. A ring that starts from zero sweeps through that frequency, and a buffer driving the closed coils then would put several times the normal coil current into the network. The count (`START_CYCLES`, 11 cycles) covers the start delay of the model bench's wake deck at each corner and at the crossing of ss and -40 C, which is the time from the enable to the first ring edge after which every ring cycle stays within 5 % of its settled frequency. The logic bench's parameter files (`make logic-params`) give 137.8 ns at tt, 182.4 ns at ss and 128.7 ns at ff, the model bench at ss and -40 C gives 205.6 ns (`signoff sim signoff/sweeps/crossings.toml model --corner ss_cold`), and the logic bench fails if any of the parameter files exceeds 220 ns.
 
 Each search step counts fb over a window of 256 reference cycles, after 16 cycles for the ring to settle on the new band or code. In lock the window holds exactly 256 fb edges.
 
@@ -99,16 +99,16 @@ A standby request (control bit 1) is taken in LOCKED and in FAIL. STANDBY lowers
 
 A rising edge on `wake` sets a flip-flop clocked by `wake` itself, so a wake needs no reference. Its output reaches the state machine through two flip-flops on `ref`. The flip-flop is cleared by reset and in the cycle after STANDBY takes the wake, and by nothing else. A wake that arrives during the standby entry, or while the reference is stopped, is therefore kept until STANDBY has run its stop sequence. A wake edge that arrives outside STANDBY is kept as well, so the next standby ends as soon as its stop sequence has run. Writing control bit 2 in STANDBY has the same effect as the pin.
 
-The wake is taken on a rising edge of `ref` once the stop sequence is done. On that edge bias, regulator, ring, level shifter, pump and DAC are enabled and the DAC presets the filter at the stored code. With valid codes the logic enters WAKE and sets `coil_on` for the mode on the same edge. The buffer has been stopped since the standby entry, so the coils close at once, which also releases the grid hold. The grid then rings up from ground to the midrail and settles in about 30 ns. The dividers stay held from STANDBY. In bypass mode the buffer and the strong leg start on the same edge as the ring, and CLOSE is entered 10 cycles later. In resonant mode the strong leg stays off, the buffer starts 10 cycles after the ring, and CLOSE is entered one cycle after the buffer so that the fb tap sees a grid at full swing. CLOSE entry releases the dividers as described above. Without valid codes the wake enters POWER and searches.
+The wake is taken on a rising edge of `ref` once the stop sequence is done. On that edge bias, regulator, ring, level shifter, pump and DAC are enabled and the DAC presets the filter at the stored code. With valid codes the logic enters WAKE and sets `coil_on` for the mode on the same edge. The buffer has been stopped since the standby entry, so the coils close at once, which also releases the grid hold. The grid then rings up from ground to the midrail and settles in about 30 ns. The dividers stay held from STANDBY. In bypass mode the buffer and the strong leg start on the same edge as the ring, and CLOSE is entered 11 cycles later. In resonant mode the strong leg stays off, the buffer starts 11 cycles after the ring, and CLOSE is entered one cycle after the buffer so that the fb tap sees a grid at full swing. CLOSE entry releases the dividers as described above. Without valid codes the wake enters POWER and searches.
 
 | step | bypass mode | resonant mode |
 |---|---|---|
 | wake pin to the first synchroniser edge | at most 1 cycle | at most 1 cycle |
 | synchroniser and the edge that takes the wake | 2 cycles | 2 cycles |
 | blocks enabled and coils set | that edge | that edge |
-| sector buffer start | that edge | 10 cycles later |
-| divider release on CLOSE entry | 10 cycles after the enable | 11 cycles after the enable |
-| wake pin to release, at most | 13 cycles (260 ns) | 14 cycles (280 ns) |
+| sector buffer start | that edge | 11 cycles later |
+| divider release on CLOSE entry | 11 cycles after the enable | 12 cycles after the enable |
+| wake pin to release, at most | 14 cycles (280 ns) | 15 cycles (300 ns) |
 
 The loop model (`dorac/model.py`, `wake_close_s`) takes the same cycle counts for the mode of N, with the pin just after a reference edge, and starts the wake deck's vreg trajectory at the enable edge. The logic bench asserts that the RTL's release comes exactly that long after such a pin at N = 10 and N = 16.
 
@@ -197,7 +197,7 @@ The power is an estimate from the flow's report at `ff_n40C_1v95`, with every cl
 
 ## Verification
 
-The cocotb bench (`tests/logic/cases.py`, run by `tests/logic/run.py` as the `logic` bench) closes the logic around `dorac/plant.py`. The plant uses the loop model's parameters of one corner, generated by the model bench into `tests/cases/loop_parameters_{tt,ss,ff}.json` (`make logic-params`). While the DAC presets the filter the ring runs at the frequency of the DAC level. After CLOSE the filter, regulator, ring phase, dividers and PFD follow the model edge by edge. Every case checks on every half cycle that the coil switches move only after the buffer has been stopped for 200 ns, that the regulator turns off only after the coils have opened, that CLOSE releases the dividers on a rising edge with `arm` low and raises `arm` before the first fb edge, and that neither the buffer nor the strong leg is on with the coils closed before the ring has been enabled for 9 cycles.
+The cocotb bench (`tests/logic/cases.py`, run by `tests/logic/run.py` as the `logic` bench) closes the logic around `dorac/plant.py`. The plant uses the loop model's parameters of one corner, generated by the model bench into `tests/cases/loop_parameters_{tt,ss,ff}.json` (`make logic-params`). While the DAC presets the filter the ring runs at the frequency of the DAC level. After CLOSE the filter, regulator, ring phase, dividers and PFD follow the model edge by edge. Every case checks on every half cycle that the coil switches move only after the buffer has been stopped for 200 ns, that the regulator turns off only after the coils have opened, that CLOSE releases the dividers on a rising edge with `arm` low and raises `arm` before the first fb edge, and that neither the buffer nor the strong leg is on with the coils closed before the ring has been enabled for 11 cycles.
 
 | case | checks |
 |---|---|
@@ -218,7 +218,7 @@ The cocotb bench (`tests/logic/cases.py`, run by `tests/logic/run.py` as the `lo
 | new N in standby | codes cleared, the wake searches again and locks at N = 15 |
 | CLOSE timeout | with `near` never high CLOSE returns to BAND, and the third time-out raises FAIL with `arm` low |
 | reset after disable, N = 16 | disable while locked runs the stop sequence to RESET with `coil_on` falling 240 ns after `en_sbuf`; `rst_n` applied with the reference stopped returns the codes at once; the logic then locks again |
-| ring start order, N = 10 and 16 | bypass: `en_ring`, `en_sbuf` and `strong` rise on one edge at the cold start and the wake; resonant: `en_sbuf` rises 10 cycles after `en_ring` with `strong` low, `strong` rises only for the search and stays low through the wake; the wake deck's start delay at tt, ss and ff within 9 cycles |
+| ring start order, N = 10 and 16 | bypass: `en_ring`, `en_sbuf` and `strong` rise on one edge at the cold start and the wake; resonant: `en_sbuf` rises 11 cycles after `en_ring` with `strong` low, `strong` rises only for the search and stays low through the wake; the wake deck's start delay at tt, ss and ff within 11 cycles |
 | wake release against the model, N = 10 and 16 | a wake pin 1 ps after a reference edge releases the dividers exactly `wake_close_s` after it, less that 1 ps, and within 300 ns |
 | register access | reset values, write and read back, override start straight to CLOSE with bypass mode forced at N = 14, count of 256 in lock, disable through STANDBY to RESET |
 

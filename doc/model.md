@@ -19,13 +19,13 @@ The loop model (`dorac/model.py`) advances the PLL from one PFD event to the nex
 
 The pump's table holds the charge of the pulses alone. The model adds, at the end of each PFD cycle, the difference between the table and ideal pulses of the table's own currents, so the table sets the static offset near lock while large errors still follow the pulse widths. The leakage flows through the whole cycle as a current of its own.
 
-Each measurement is taken at one operating point, listed below. The relock of every N uses the pump table of the N = 16 calibration.
+Each measurement is taken at one operating point, listed below. Each N relocks on the pump table of its own pump code.
 
 | Measurement | Operating point |
 |---|---|
 | tuning table | every band at each level |
 | pair | the band that calibration chooses for that N, 25 mV either side of its locking vctrl rounded to 5 mV |
-| pump charge table | pump code and locking vctrl of the N = 16 calibration |
+| pump charge table | pump code and locking vctrl of the N = 16 calibration; for the relock, each other code that calibration picks at the mean locking vctrl of the N that pick it |
 | regulator crossover and noise | band and locking vctrl of the N = 16 calibration |
 | wake trajectory and latency | band and DAC code of the N = 16 calibration |
 | stale-code tables | band of the N = 16 calibration at 0.80, 1.025 and 1.25 V, at 1.71 V and 125 C and at 1.89 V and -40 C |

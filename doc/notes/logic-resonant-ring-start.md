@@ -13,3 +13,5 @@ POWER and WAKE shared one sequence that started the buffer with the strong leg o
 WAKE enables every block and sets the coils on the edge that takes the wake, and releases the dividers on CLOSE entry. In resonant mode the strong leg stays off and the buffer starts 9 cycles (180 ns) after the ring is enabled, above the wake deck's start delay at every corner (167.5 ns at ss). The release then comes at most 240 ns after the wake pin in bypass mode and 260 ns in resonant mode, and the model takes the same counts.
 
 The wake deck with the sector in its grid deck and the ring's output wire later read a start delay of 182.4 ns at ss (`signoff sim signoff/dorac.toml model --corner ss`), above the 180 ns of 9 cycles, so the count is 10 cycles (200 ns). The release then comes at most 260 ns after the wake pin in bypass mode and 280 ns in resonant mode.
+
+At the crossing of ss and -40 C the model bench stopped on the wake deck's start delay of 205.6 ns, above the 200 ns of 10 cycles (`signoff sim signoff/sweeps/crossings.toml model --corner ss_cold`, extracted ring with the schematic regulator). The count is 11 cycles (220 ns), 7 % above that delay, and the release then comes at most 280 ns after the wake pin in bypass mode and 300 ns in resonant mode. With that count the same bench at ss_cold runs to its end.
