@@ -43,6 +43,7 @@ TUNING_FAST_BANDS = range(3)
 TUNING_LEAST_PERIODS = 2
 TUNING_STEP_S = 25e-12
 VREG_SETTLED_V = 1e-4
+WAIT_STRETCHES = (1, 2, 4)
 
 # gain at lock
 # pairs sit on a 5 mV grid, so nearby locks in different bands share a vctrl level
@@ -141,13 +142,13 @@ def _wait(wait, tau_s):
     return fixed + taus * tau_s
 
 
-def schedule(points, reads, tau_s, start=START_WAIT):
+def schedule(points, reads, tau_s, start=START_WAIT, stretch=1):
     """vctrl and band corners and the read span of each (vctrl, band) point, taken in the order given
-    and read for the time in reads at the same index"""
+    and read for the time in reads at the same index, with every wait stretch times as long"""
     vctrl_corners = [(0.0, points[0][0])]
     band_corners = [(0.0, points[0][1])]
     spans = []
-    time = _wait(start, tau_s)
+    time = stretch * _wait(start, tau_s)
     for index, ((vctrl, band), read_s) in enumerate(zip(points, reads)):
         if index:
             last_vctrl, last_band = points[index - 1]
@@ -155,7 +156,7 @@ def schedule(points, reads, tau_s, start=START_WAIT):
                 vctrl_corners += [(time, last_vctrl), (time + 1e-9, vctrl)]
             if band != last_band:
                 band_corners.append((time, band))
-            time += settle_time(vctrl - last_vctrl, tau_s)
+            time += stretch * settle_time(vctrl - last_vctrl, tau_s)
         spans.append((time, time + read_s))
         time += read_s
     return vctrl_corners, band_corners, spans, time
@@ -215,10 +216,26 @@ def settling_tau(sim, band, vctrl):
 
 def staircase(sim, name, points, reads, tau_s, start=START_WAIT):
     """frequency in Hz and vreg movement in V at each (vctrl, band) point of one rising run, each read
-    for the time in reads at the same index, with waits for a regulator time constant tau_s"""
+    for the time in reads at the same index, with waits for a regulator time constant tau_s
+
+    A run with a level still moving is repeated with every wait stretched, up to the last of
+    WAIT_STRETCHES, and fails after that."""
+    for stretch in WAIT_STRETCHES:
+        readings, unsettled = _staircase_run(sim, name, points, reads, tau_s, start, stretch)
+        if not unsettled:
+            if stretch > 1:
+                print(f"{name}: settled with every wait {stretch} times as long")
+            return readings
+    listed = ", ".join(f"band {band} at {vctrl:.3f} V {1e3 * movement:+.3f} mV" for vctrl, band, movement in unsettled)
+    raise SimulationError(f"{name}: vreg moves {VREG_SETTLED_V * 1e3:.1f} mV or more across the read window "
+                          f"with every wait {WAIT_STRETCHES[-1]} times as long ({listed})")
+
+
+def _staircase_run(sim, name, points, reads, tau_s, start, stretch):
+    """(readings, unsettled points with their vreg movement) of one staircase run"""
     from dorac import ring
 
-    vctrl_corners, band_corners, spans, stop = schedule(points, reads, tau_s, start)
+    vctrl_corners, band_corners, spans, stop = schedule(points, reads, tau_s, start, stretch)
     circuit = ring.chain(sim, 0, f"vctrl vctrl 0 pwl({_pwl(vctrl_corners)})")
     fixed = "xring vreg logic_low logic_low logic_low logic_start"
     if fixed not in circuit:
@@ -237,12 +254,7 @@ def staircase(sim, name, points, reads, tau_s, start=START_WAIT):
             raise SimulationError(f"{name}, band {band} at vctrl {vctrl:.3f} V: {error}") from None
     unsettled = [(vctrl, band, movement) for (vctrl, band), (_, movement) in zip(points, readings)
                  if not abs(movement) < VREG_SETTLED_V]
-    if unsettled:
-        listed = ", ".join(f"band {band} at {vctrl:.3f} V {1e3 * movement:+.3f} mV"
-                           for vctrl, band, movement in unsettled)
-        raise SimulationError(f"{name}: vreg moves {VREG_SETTLED_V * 1e3:.1f} mV or more across the read window "
-                              f"({listed})")
-    return readings
+    return readings, unsettled
 
 
 def _transient(sim, name, circuit, stop, saved):

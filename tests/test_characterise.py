@@ -224,9 +224,9 @@ def test_read_span_with_less_than_two_periods_fails():
 TAU_S = 8e-9
 
 
-def staircase_waves(points, drifting):
+def staircase_waves(points, drifting, stretch=1):
     """a ring at 400 MHz plus 50 MHz a band, vreg still at every read but the drifting point's"""
-    _, _, spans, stop = characterise.schedule(points, characterise.read_times(points), TAU_S)
+    _, _, spans, stop = characterise.schedule(points, characterise.read_times(points), TAU_S, stretch=stretch)
     t = np.arange(0, stop + 1e-9, 5e-12)
     out = np.zeros_like(t)
     vreg = np.full_like(t, 1.2)
@@ -244,16 +244,43 @@ def test_staircase_fails_on_a_level_that_has_not_settled(monkeypatch, drifting):
 
     points = [(0.80, 0), (0.80, 1), (0.925, 1), (0.925, 0)]
     monkeypatch.setattr(ring, "chain", lambda sim, band, source: "xring vreg logic_low logic_low logic_low logic_start")
-    monkeypatch.setattr(characterise, "_transient", lambda sim, name, circuit, stop, saved:
-                        staircase_waves(points, drifting))
+    stops = []
+
+    def transient(sim, name, circuit, stop, saved):
+        stops.append(stop)
+        return staircase_waves(points, drifting, characterise.WAIT_STRETCHES[len(stops) - 1])
+
+    monkeypatch.setattr(characterise, "_transient", transient)
     sim = SimpleNamespace(corner=SimpleNamespace(vdd=1.8))
     if drifting:
         with pytest.raises(characterise.SimulationError, match="band 1 at 0.925"):
             characterise.staircase(sim, "table", points, characterise.read_times(points), TAU_S)
+        assert len(stops) == len(characterise.WAIT_STRETCHES) and stops == sorted(stops)
         return
     readings = characterise.staircase(sim, "table", points, characterise.read_times(points), TAU_S)
     assert [f for f, _ in readings] == pytest.approx([400e6, 450e6, 575e6, 525e6], rel=1e-3)
     assert max(abs(moved) for _, moved in readings) < 1e-9
+    assert len(stops) == 1
+
+
+def test_staircase_repeats_with_longer_waits_until_settled(monkeypatch):
+    from dorac import ring
+
+    points = [(0.80, 0), (0.80, 1), (0.925, 1), (0.925, 0)]
+    monkeypatch.setattr(ring, "chain", lambda sim, band, source: "xring vreg logic_low logic_low logic_low logic_start")
+    stops = []
+
+    def transient(sim, name, circuit, stop, saved):
+        stops.append(stop)
+        # settled from the second run on
+        drifting = (0.925, 1) if len(stops) == 1 else None
+        return staircase_waves(points, drifting, characterise.WAIT_STRETCHES[len(stops) - 1])
+
+    monkeypatch.setattr(characterise, "_transient", transient)
+    readings = characterise.staircase(SimpleNamespace(corner=SimpleNamespace(vdd=1.8)), "table", points,
+                                      characterise.read_times(points), TAU_S)
+    assert len(stops) == 2 and stops[1] > stops[0]
+    assert [f for f, _ in readings] == pytest.approx([400e6, 450e6, 575e6, 525e6], rel=1e-3)
 
 
 def test_pairs_sit_either_side_of_each_lock(monkeypatch):
