@@ -26,12 +26,13 @@ RELOCK_CYCLES = 150
 RELOCK_CYCLES_LONG = 400
 
 # tuning staircase waits, fixed part and regulator time constants
-# vreg creeps for about 100 ns after the ring starts at 1.71 V and 125 C, so the stale-code tables wait longer.
+# vreg creeps for about 100 ns after the ring starts at 1.71 V and 125 C, while the ring's current still falls by
+# about 2 % (band 0 at ss with low R and C). There the first read after 20 ns and four time constants moved
+# 0.15 mV, so every staircase starts with the longer wait that the stale-code tables had.
 # A band change moves the ring's load on vreg while the released bank plates recharge through their keepers,
 # which conduct weakly once a plate nears the node's mean level. vreg still moved 0.108 mV (tt) and 0.181 mV
 # (ss) across the read window of band 4 at 0.85 V after 8 and 14 ns.
-START_WAIT = (20e-9, 4)
-STALE_START_WAIT = (40e-9, 6)
+START_WAIT = (40e-9, 6)
 BAND_WAIT = (40e-9, 1)
 STEP_WAIT = (25e-9, 2)
 SLEW_S_PER_V = 250e-9
@@ -503,8 +504,7 @@ def stale_tables(sim, band):
     for index, (vdd, temp) in enumerate(STALE_PAIRS):
         crossing = Crossing(sim, vdd, temp)
         tau = settling_tau(crossing, band, STALE_VCTRLS[1])
-        row, moved = tuning(crossing, tau, bands=[band], vctrls=STALE_VCTRLS, prefix=f"model_stale{index}",
-                            start=STALE_START_WAIT)
+        row, moved = tuning(crossing, tau, bands=[band], vctrls=STALE_VCTRLS, prefix=f"model_stale{index}")
         tables.append((vdd, np.repeat(row, model.BANDS, axis=0)))
         movement = max(movement, moved)
     return tables, movement

@@ -46,6 +46,9 @@ RESTART_S = 3e-9
 STEP_S = 300e-12
 STEP_CYCLES = 10
 
+# the lock start walks from 27 C to the corner's temperature in steps of at most this many degrees
+START_STEP_C = 25.0
+
 # ripple run; the rail is fed through SOURCE_OHM
 RIPPLE_HZ = 80e6
 RIPPLE_V = 0.05
@@ -565,14 +568,22 @@ def divider_load(sim, n=N):
     return currents
 
 
+def start_temperatures(corner_c, start_c=27.0):
+    """equal steps from start_c to corner_c, none longer than START_STEP_C; the last is corner_c itself"""
+    count = max(1, math.ceil(abs(corner_c - start_c) / START_STEP_C - 1e-9))
+    return [start_c + (corner_c - start_c) * (k + 1) / count for k in range(count)]
+
+
 def locked_start(sim, presets, fit, n=N):
     """the deck solved at the corner with vctrl held at its locked level, the filter released, the ring stopped
     and the dividers held, then vreg set to the ring fit's locked level
 
-    The 27 C solution seeds the corner's own through .nodeset, and every kit cell output is seeded at its
-    logic level; at ff and -40 C source stepping then finds it. A start left at 27 C holds the pump's bias
-    loop at its 27 C levels well past the lead-in run, so no fall-back is taken: a corner without a solution
-    fails.
+    The 27 C solution is carried to the corner's temperature in steps of at most START_STEP_C, each step
+    seeded through .nodeset by the one before and every kit cell output at its logic level. Seeded straight
+    from 27 C, the -40 C solution at ff fell through Newton iteration and both stepping methods to a
+    pseudo-transient that did not end with the regular-threshold pass device, because the pump's bias nodes
+    sit too far from their 27 C levels. A start left at 27 C holds the pump's bias loop at its 27 C levels
+    well past the lead-in run, so no fall-back is taken: a corner without a solution fails.
     """
     held = {"vctrl": fit["vctrl_lock"]}
     plain = lock_deck(sim, presets, "operating", initial=held, n=n)
@@ -588,16 +599,27 @@ def locked_start(sim, presets, fit, n=N):
     sim.run("lock_guess", circuit, control, includes=INCLUDES)
     guess = read_operating_point(sim.path("lock_guess.raw"))
 
-    seeds = {**guess, **logic_seeds(circuit, texts, guess)}
-    seeded = circuit + "\n" + "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in seeds.items())
-    path = sim.path("lock_start.raw")
-    if path.exists():
-        path.unlink()
-    result = sim.run("lock_start", seeded, "op\nset filetype=ascii\nwrite lock_start.raw all", includes=INCLUDES)
-    if not path.exists():
-        raise SimulationError(f"no operating point of the lock deck at {sim.corner.name}")
-    print(f"lock_start_cpu_s = {result.cpu_seconds:.1f}")
-    nodes = read_operating_point(path)
+    logic = logic_seeds(circuit, texts, guess)
+    temperatures = start_temperatures(sim.corner.temp)
+    nodes, cpu = guess, 0.0
+    for index, temperature in enumerate(temperatures):
+        last = index == len(temperatures) - 1
+        name = "lock_start" if last else f"lock_start_step{index}"
+        seeds = {**nodes, **logic}
+        seeded = circuit + "\n" + "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in seeds.items())
+        path = sim.path(f"{name}.raw")
+        if path.exists():
+            path.unlink()
+        control = "" if last else f"option temp={temperature:.4g}\n"
+        control += f"op\nset filetype=ascii\nwrite {name}.raw all"
+        result = sim.run(name, seeded, control, includes=INCLUDES)
+        if not path.exists():
+            raise SimulationError(f"no operating point of the lock deck at {temperature:.4g} C on the way to "
+                                  f"{sim.corner.name}")
+        cpu += result.cpu_seconds
+        nodes = read_operating_point(path)
+    print(f"lock_start_cpu_s = {cpu:.1f}")
+    print(f"lock_start_steps = {len(temperatures)}")
     for node in ("vctrl", "vreg", FILTER_NODE):
         if node not in nodes:
             raise SimulationError(f"node {node} missing from the corner's solution")

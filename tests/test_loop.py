@@ -244,6 +244,16 @@ def test_logic_seeds_take_the_supply_level():
         loop.kit_outputs("xdut in out rail outer", [CELLS])
 
 
+def test_start_temperatures_step_to_the_corner():
+    assert loop.start_temperatures(27) == [27]
+    assert loop.start_temperatures(-40) == pytest.approx([27 - 67 / 3, 27 - 134 / 3, -40])
+    assert loop.start_temperatures(125) == pytest.approx([51.5, 76, 100.5, 125])
+    assert loop.start_temperatures(52) == pytest.approx([52])
+    for corner in (-40, 0, 85, 125):
+        steps = np.diff([27] + loop.start_temperatures(corner))
+        assert np.all(np.abs(steps) <= loop.START_STEP_C + 1e-9)
+
+
 def test_supply_pins_follow_the_ports():
     pins = loop.supply_pins("xdut in out rail 0 outer", [CELLS], ["xdut.xi"])
     assert pins == {"xdut.xi": "rail"}

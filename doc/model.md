@@ -34,14 +34,13 @@ Each measurement is taken at one operating point, listed below. Each N relocks o
 
 The table comes from one transient on the ring bench's chain with the band bits driven from the deck. vctrl rises from 0.85 to 1.125 V in two steps, and at each level every band is read in turn, in alternate order, so a vctrl step never coincides with a band switch. vreg then slews across the range once, and a band switch moves it by less than a millivolt. The regulator pulls vreg up quickly but only the ring discharges it, so vctrl only rises. vreg starts from an `.ic` 50 mV below 1.2 times the first level. The top level lies just above the DAC's mid-code level at ff (1.12 V), because nearer the rail vreg settles slowly, and beyond its end levels the table extends linearly.
 
-Every wait is a fixed time plus a number of time constants of the regulator's loop-gain crossover, which is measured just before the run with the ring in band 0 at 0.9875 V (7.6 ns at tt).
+Every wait is a fixed time plus a number of time constants of the regulator's loop-gain crossover, which is measured just before the run with the ring in band 0 at 0.9875 V (6.8 ns at tt). The first read waits longest, because after the ring starts at 1.71 V and 125 C its current keeps falling for about 100 ns and vreg creeps with it.
 
 | Wait | Fixed | Time constants |
 |---|---|---|
-| before the first read | 20 ns | 4 |
+| before the first read, also of a stale-code table | 40 ns | 6 |
 | after a band switch | 8 ns | 1 |
 | after a vctrl step | 25 ns plus 250 ns per volt of step | 2 |
-| before the first read of a stale-code table | 40 ns | 6 |
 
 Each read window holds at least two periods of its band. Bands 3 to 7 are read over 20 ns at the lowest level and every other point over 10 ns. The movement of vreg across a window is its mean over the window's last period less its mean over the first, and the run fails when any window moves 0.1 mV or more. The bench prints the largest movement as `tuning_vreg_movement_mv` and the time constant as `tuning_settling_tau_ns`.
 

@@ -17,7 +17,7 @@ The present ring reads the same to the 1 kHz that the script prints, because the
 
 With en low the first stage is held high and the second low, so the ring stops in the state (high, low, high) and always restarts on the same edge. A pull-down (nfet_01v8, W 1 um, L 0.15 um) on enb sinks about 0.3 mA from vreg while the ring is stopped, so that vreg stays near its regulated level instead of drifting toward the rail.
 
-The regulator is a folded-cascode amplifier with an lvt NMOS input pair (320 uA tail) and lvt PMOS fold sources of 190 uA each. The pair compares vin with five sixths of vreg, taken from a divider of six equal res_high_po units (W 0.35 um, L 3.5 um, about 25 kOhm in all), so vreg is 1.2 times vin. This runs the ring between about 0.97 and 1.55 V, where its frequency is less sensitive to the supply than between 0.8 and 1.3 V. The amplifier's output current flows into a diode-connected lvt PMOS (W 2.33 um) that holds the pass device gate (pgate) one source-gate voltage below the rail. The pass device (W 140 um, L 0.35 um) mirrors that diode 60 times, so pgate follows rail ripple and the pass device sees little of it. About 300 pF of NMOS gate capacitance (L 4 um, for low series resistance) on vreg sets the dominant pole. A 100 uA bleed and the divider's 40 to 60 uA load vreg at all times. All bias currents are copies of the 10 uA at ibias. The input draws no DC current.
+The regulator is a folded-cascode amplifier with an lvt NMOS input pair (320 uA tail) and lvt PMOS fold sources of 190 uA each. The pair compares vin with five sixths of vreg, taken from a divider of six equal res_high_po units (W 0.35 um, L 3.5 um, about 25 kOhm in all), so vreg is 1.2 times vin. This runs the ring between about 0.97 and 1.55 V, where its frequency is less sensitive to the supply than between 0.8 and 1.3 V. The amplifier's output current flows into a diode-connected regular-threshold PMOS (W 1.93 um, L 0.25 um, 20 uA standing current) that holds the pass device gate (pgate) one source-gate voltage below the rail. The pass device (pfet_01v8, W 116 um in 29 fingers, L 0.25 um) mirrors that diode 60 times, so pgate follows rail ripple and the pass device sees little of it. The regular threshold keeps pgate far enough below the rail for the fold sources and the output cascode to stay in saturation at 1.71 V and 125 C. With lvt devices pgate sat only 0.40 V below the rail there and the cascode was in triode (note "Phase margin under 55 degrees at the hot crossings with low R and C"). About 300 pF of NMOS gate capacitance (L 4 um, for low series resistance) on vreg sets the dominant pole. A 100 uA bleed and the divider's 40 to 60 uA load vreg at all times. All bias currents are copies of the 10 uA at ibias. The input draws no DC current.
 
 The level shifter is described in the note on its AC-coupled input (doc/notes). The bias cell is a constant-gm (beta multiplier) core with a 4:1 NMOS ratio and a res_high_po of about 9 kOhm, a start-up kick that releases once the core conducts, and three 1:1 lvt PMOS copies of 10 uA. The start-up pull-up is one pfet_01v8 of W 0.42 um and L 10 um, inside a model bin that BSIM4's parameter check accepts.
 

@@ -19,4 +19,6 @@ The cause is the regulator's pole. Both failing crossings are hot with low R and
 
 ## Fix
 
-Not mended yet. The regulator needs more fold headroom and a fold current that does not rise with low R. The crossing is listed as `crossing_phase_margin` in `signoff/pending`.
+The pass device and its diode are now regular-threshold PMOS at L 0.25 um (pass W 116 um in 29 fingers, diode W 1.93 um) with a 20 uA standing current in the diode. pgate then sits about 0.95 V below the rail at ff_hot_low, and the output cascode has 0.47 V across it. The regulator's crossover rises to 25.5 MHz at ff_hot_low and 24.7 MHz at ss_low_rc, and the phase margin over N reads 59.99 to 60.65 degrees and 59.23 to 60.03 degrees (`signoff sim signoff/sweeps/crossings.toml model --corner X -j 1`, model with parameters from the schematics and the extracted ring). The constant-gm bias still raises the fold current with low R, which the margin no longer depends on.
+
+Two bench changes came with it. The loop bench's lock start walks from 27 C to the corner in steps of at most 25 C, because with this regulator the start at ff fell to a pseudo-transient that did not end. The model bench's tuning staircase waits 40 ns and six regulator time constants before its first read, because vreg still crept across the first read window at the hot crossings with either regulator. The figures at the signed corners and the costs are in the note "Regular-threshold pass device with a stepped lock start".

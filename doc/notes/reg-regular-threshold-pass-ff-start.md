@@ -25,3 +25,5 @@ At ff the loop bench's lock start did not converge. Newton iteration, gmin stepp
 ## Next
 
 The lock start at ff needs a seed for the new regulator's internal nodes (pgate, the fold and cascode nodes) at its own threshold, for example from the regulator deck's operating point at the corner, before the regular-threshold device can be used.
+
+The seed that the start needed turned out to be the pump's rather than the regulator's, and the design was kept with a lock start stepped in temperature (note "Regular-threshold pass device with a stepped lock start").
