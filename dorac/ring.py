@@ -12,6 +12,7 @@ START_S = 2e-9
 # staircase timing; vreg slews about 4 mV/ns on a rising step of 120 mV, so each level settles 34 ns
 SETTLE_S = 34e-9
 READ_S = 15e-9
+READ_STRETCHES = (1, 2, 4)
 START_LEVEL_S = 40e-9
 FASTEST_HZ = 2.0e9
 STEPS_PER_PERIOD = 50
@@ -92,19 +93,19 @@ def chain(sim, band, vctrl_source, ripple=None):
     return "\n".join(lines)
 
 
-def staircase(levels, start):
+def staircase(levels, start, read_s=READ_S):
     points = [(0.0, levels[0])]
     for index, level in enumerate(levels):
-        begin = start + index * (SETTLE_S + READ_S)
+        begin = start + index * (SETTLE_S + read_s)
         if index:
             points.append((begin, levels[index - 1]))
             points.append((begin + 1e-9, level))
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def windows(count, start):
+def windows(count, start, read_s=READ_S):
     """(from, to) of the read window at every staircase level"""
-    return [(start + index * (SETTLE_S + READ_S) + SETTLE_S, start + (index + 1) * (SETTLE_S + READ_S))
+    return [(start + index * (SETTLE_S + read_s) + SETTLE_S, start + (index + 1) * (SETTLE_S + read_s))
             for index in range(count)]
 
 
@@ -112,11 +113,11 @@ def max_step(fastest_hz):
     return 1 / (STEPS_PER_PERIOD * fastest_hz)
 
 
-def run_staircase(sim, name, band, levels, start, fastest_hz=FASTEST_HZ):
+def run_staircase(sim, name, band, levels, start, fastest_hz=FASTEST_HZ, read_s=READ_S):
     """one transient per band, a vctrl staircase; returns the table and read windows"""
     step = max_step(fastest_hz)
-    vctrl = f"vctrl vctrl 0 pwl({staircase(levels, start)})"
-    stop = start + len(levels) * (SETTLE_S + READ_S)
+    vctrl = f"vctrl vctrl 0 pwl({staircase(levels, start, read_s)})"
+    stop = start + len(levels) * (SETTLE_S + read_s)
     data = sim.path(f"{name}.txt")
     control = f"""
 tran {step:.3e} {stop:.6e} 0 {step:.3e}
@@ -125,7 +126,23 @@ set wr_vecnames
 wrdata {data} v(ls_out) v(ring_out) v(vreg) v(vclk) v(vctrl) i(vi_bias) i(vi_reg) i(vi_vclkf) i(vdd)
 """
     sim.run(name, chain(sim, band, vctrl), control)
-    return read_table(data), windows(len(levels), start)
+    return read_table(data), windows(len(levels), start, read_s)
+
+
+def read_staircase(sim, name, band, levels, start, fastest_hz=FASTEST_HZ):
+    """read_points of a band's staircase, run again with every read window two and then four times as
+    long while a window holds fewer than two periods"""
+    for stretch in READ_STRETCHES:
+        data, spans = run_staircase(sim, name, band, levels, start, fastest_hz, stretch * READ_S)
+        try:
+            points = read_points(data, spans)
+        except ValueError as error:
+            short = error
+            continue
+        if stretch > 1:
+            print(f"{name}: read windows {stretch} times as long")
+        return points
+    raise SimulationError(f"{name}: {short} with read windows {READ_STRETCHES[-1]} times as long")
 
 
 def read_points(table, spans):
@@ -158,8 +175,7 @@ def tuning(sim, bands, vctrls):
     vregs = np.zeros_like(table)
     fastest = FASTEST_HZ
     for row, band in sorted(enumerate(bands), key=lambda item: item[1]):
-        data, spans = run_staircase(sim, f"tuning_band{band}", band, vctrls, START_LEVEL_S, fastest)
-        points = read_points(data, spans)
+        points = read_staircase(sim, f"tuning_band{band}", band, vctrls, START_LEVEL_S, fastest)
         table[row] = [p["frequency"] for p in points]
         vregs[row] = [p["vreg"] for p in points]
         fastest = 1.2 * max(table[row])
@@ -174,8 +190,7 @@ def gain(sim, band, vctrl, fastest_hz=FASTEST_HZ):
     if key in _cache:
         return _cache[key]
     levels = [vctrl - GAIN_DELTA, vctrl + GAIN_DELTA]
-    data, spans = run_staircase(sim, f"gain_band{band}", band, levels, START_LEVEL_S, fastest_hz)
-    points = read_points(data, spans)
+    points = read_staircase(sim, f"gain_band{band}", band, levels, START_LEVEL_S, fastest_hz)
     low, high = points[0]["frequency"], points[1]["frequency"]
     result = ((low + high) / 2, (high - low) / (2 * GAIN_DELTA))
     _cache[key] = result

@@ -57,3 +57,34 @@ def test_overlap_needs_two_bands():
 def test_follower_offset_against_divider_share():
     assert ring.follower_offset(0.990, 0.80) == pytest.approx(0.030)
     assert ring.follower_offset(0.930, 0.80) == pytest.approx(-0.030)
+
+
+def slow_band_table(spans, hz, stop):
+    t = np.arange(0.0, stop, 20e-12)
+    out = 0.9 * (1 + np.sign(np.sin(2 * np.pi * hz * t)))
+    return {"time": t, "v(ls_out)": out, "v(vclk)": np.full_like(t, 1.8), "v(vreg)": np.full_like(t, 1.2)}
+
+
+@pytest.mark.parametrize("hz, runs", [(400e6, 1), (110e6, 2)])
+def test_short_read_window_is_stretched(monkeypatch, hz, runs):
+    asked = []
+
+    def run_staircase(sim, name, band, levels, start, fastest_hz, read_s):
+        asked.append(read_s)
+        spans = ring.windows(len(levels), start, read_s)
+        return slow_band_table(spans, hz, spans[-1][1] + 1e-9), spans
+
+    monkeypatch.setattr(ring, "run_staircase", run_staircase)
+    points = ring.read_staircase(None, "tuning_band7", 7, [0.8, 0.9], 40e-9)
+    assert asked == [ring.READ_S * stretch for stretch in ring.READ_STRETCHES[:runs]]
+    assert [p["frequency"] for p in points] == pytest.approx([hz, hz], rel=2e-3)
+
+
+def test_read_window_still_short_fails(monkeypatch):
+    def run_staircase(sim, name, band, levels, start, fastest_hz, read_s):
+        spans = ring.windows(len(levels), start, read_s)
+        return slow_band_table(spans, 5e6, spans[-1][1] + 1e-9), spans
+
+    monkeypatch.setattr(ring, "run_staircase", run_staircase)
+    with pytest.raises(SimulationError, match="times as long"):
+        ring.read_staircase(None, "tuning_band7", 7, [0.8, 0.9], 40e-9)

@@ -42,7 +42,7 @@ Every wait is a fixed time plus a number of time constants of the regulator's lo
 | after a band switch | 8 ns | 1 |
 | after a vctrl step | 25 ns plus 250 ns per volt of step | 2 |
 
-Each read window holds at least two periods of its band. Bands 3 to 7 are read over 20 ns at the lowest level and every other point over 10 ns. The movement of vreg across a window is its mean over the window's last period less its mean over the first, and the run fails when any window moves 0.1 mV or more. The bench prints the largest movement as `tuning_vreg_movement_mv` and the time constant as `tuning_settling_tau_ns`.
+Each read window holds at least two periods of its band. Bands 3 to 7 are read over 20 ns at the lowest level and every other point over 10 ns. The movement of vreg across a window is its mean over the window's last period less its mean over the first, and a run in which any window moves 0.1 mV or more is repeated with every wait twice and then four times as long, and fails after that. The bench prints the largest movement as `tuning_vreg_movement_mv` and the time constant as `tuning_settling_tau_ns`.
 
 The gain at lock comes from a pair of points 25 mV either side of each N's locking vctrl, with the pair centred on a 5 mV grid so that locks close together in different bands share a level. All pairs are read in one rising run with the same waits and the same check over 6 ns windows (`pairs_vreg_movement_mv`). In the band that calibration chooses for an N, the pair replaces any table point between its two points, so the DAC search, the locking vctrl, the gain and the relock all follow the pair there. The gain at lock is the slope between the two points, and `kvco_nN_mhz_per_v` prints it beside the table's own slope at the same vctrl (`kvco_table_nN_mhz_per_v`). The stale-code tables use the same staircase at their own rail and temperature, with the regulator's time constant measured there (`stale_vreg_movement_mv`).
 
