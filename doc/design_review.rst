@@ -341,11 +341,12 @@ commit bdd54d5, which adds the rail filters, the ring's gate drivers and the set
        released them 425 to 685 ns after it, which left the 2 us relock row 1 % of margin at ss.
      - major
      - WAKE enables the blocks and sets the coils on the edge that takes the synchronised wake;
-       the dividers stay held from STANDBY and are released on CLOSE entry, 260 ns (bypass) or
-       280 ns (resonant) after the pin at most. ``model.wake_close_s`` takes the logic's counts.
-     - logic case "wake release against the model, N = 10 and 16"; ``relock`` 1.18, 1.64 and
-       0.98 us at tt, ss and ff on commit 9d5487a (met; the 1.6 us budget missed at ss,
-       ``relock_release_budget``);
+       the dividers stay held from STANDBY and are released on CLOSE entry, 280 ns (bypass) or
+       300 ns (resonant) after the pin at most. ``model.wake_close_s`` takes the logic's counts,
+       and each N relocks on the pump table of its own code.
+     - logic case "wake release against the model, N = 10 and 16"; ``relock`` 1.28, 1.56 and
+       1.16 us at tt, ss and ff on commit d813fb1, within the 1.6 us budget
+       (``doc/notes/model-relock-code-tables.md``);
        ``relock_stretch`` out of reach at ss (``doc/notes/relock-stretch-ss.md``)
    * - R28
      - A wake within a cycle of the standby write was lost, requests stayed set until a later
@@ -387,8 +388,9 @@ commit bdd54d5, which adds the rail filters, the ring's gate drivers and the set
      - A ring start in resonant mode drove the grid through the decoupling resonance near
        186 MHz with the strong leg on.
      - major
-     - In resonant mode a ring start keeps ``strong`` low and starts ``en_sbuf`` 10 reference
-       cycles (200 ns) after ``en_ring``, above the wake deck's start delay at every corner.
+     - In resonant mode a ring start keeps ``strong`` low and starts ``en_sbuf`` 11 reference
+       cycles (220 ns) after ``en_ring``, above the wake deck's start delay at every corner and
+       at ss and -40 C (205.6 ns).
      - wake grid deck at ss: 14.3 mA peak a coil and a midrail of 0.70 to 0.93 V, against
        55.2 mA and 0.00 to 1.20 V with the buffer and strong leg at once; logic case "ring start
        order, N = 10 and 16"

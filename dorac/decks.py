@@ -72,7 +72,24 @@ def pump_line(codes=("icp0", "icp1", "icp2", "icp3"), enable="en_cp"):
 
 def ring_run(sim, name, levels, fastest_hz):
     """one ring transient through a list of (band, vctrl, settle, read) levels, the band inputs
-    switched through kit buffers; returns the frequency in Hz read at each level"""
+    switched through kit buffers; returns the frequency in Hz read at each level
+
+    A run whose read window holds fewer than two periods is repeated with every read two and then
+    four times as long, and fails after that."""
+    for stretch in ring.READ_STRETCHES:
+        try:
+            frequencies = _ring_run(sim, name, [(band, vctrl, settle, stretch * read)
+                                                for band, vctrl, settle, read in levels], fastest_hz)
+        except ValueError as error:
+            short = error
+            continue
+        if stretch > 1:
+            print(f"{name}: read windows {stretch} times as long")
+        return frequencies
+    raise SimulationError(f"{name}: {short} with read windows {ring.READ_STRETCHES[-1]} times as long")
+
+
+def _ring_run(sim, name, levels, fastest_hz):
     vdd = sim.corner.vdd
     circuit = ring.chain(sim, 0, "vctrl vctrl 0 pwl(VCTRL)")
     static = "xring vreg logic_low logic_low logic_low "

@@ -88,3 +88,24 @@ def test_read_window_still_short_fails(monkeypatch):
     monkeypatch.setattr(ring, "run_staircase", run_staircase)
     with pytest.raises(SimulationError, match="times as long"):
         ring.read_staircase(None, "tuning_band7", 7, [0.8, 0.9], 40e-9)
+
+
+def test_ring_run_stretches_every_read_until_two_periods_fit(monkeypatch):
+    from dorac import decks
+
+    asked = []
+
+    def run(sim, name, levels, fastest_hz):
+        asked.append([read for _, _, _, read in levels])
+        if len(asked) < 3:
+            raise ValueError("1 rising crossings found, at least 2 needed")
+        return [130e6] * len(levels)
+
+    monkeypatch.setattr(decks, "_ring_run", run)
+    levels = [(7, 1.025, 40e-9, 7e-9), (6, 1.025, 5e-9, 7e-9)]
+    assert decks.ring_run(None, "ring_survey", levels, 1e9) == [130e6, 130e6]
+    assert asked == [[7e-9 * stretch] * 2 for stretch in ring.READ_STRETCHES]
+    asked.clear()
+    monkeypatch.setattr(decks, "_ring_run", lambda *args: (_ for _ in ()).throw(ValueError("short")))
+    with pytest.raises(SimulationError, match="times as long"):
+        decks.ring_run(None, "ring_survey", levels, 1e9)

@@ -6,16 +6,16 @@ The loop model (`dorac/model.py`) advances the PLL from one PFD event to the nex
 
 | Parameter | Deck | tt |
 |---|---|---|
-| f(band, vctrl), 8 bands at 0.85, 0.9875 and 1.125 V | ring, regulator and level shifter, one rising vctrl staircase that reads every band at each level | 232 to 1032 MHz |
-| f either side of each N's locking vctrl | the same chain, one rising run of pairs 50 mV apart | 651 to 1288 MHz/V at lock over N |
+| f(band, vctrl), 8 bands at 0.85, 0.9875 and 1.125 V | ring, regulator and level shifter, one rising vctrl staircase that reads every band at each level | 233 to 942 MHz |
+| f either side of each N's locking vctrl | the same chain, one rising run of pairs 50 mV apart | 615 to 1211 MHz/V at lock over N |
 | R, C1, C2 | filter admittance from an AC run | 4.00 kOhm, 115.5 pF, 2.04 pF |
-| pump current for each code, up and down | pump at vctrl 1.05 V | 14.9 to 126.9 uA |
+| pump current for each code, up and down | pump at vctrl 1.05 V | 14.9 to 125.4 uA |
 | DAC level for each code | DAC operating points | 0.753 to 1.371 V |
-| PFD reset delay | PFD with ref and fb in step | 278 ps |
-| pump charge against offset, leakage on vctrl | pump bench's lock runs at the N = 16 pump code and locking vctrl (`pump.charge_characteristic`) | code 3 at 0.929 V, -1.40 fC at zero offset, 58.6 uA slope, -0.02 nA |
-| regulator crossover and vreg over vctrl | regulator with its feedback gate on an injection source, ring as load | 18.4 MHz, 1.16 |
-| start delay, vreg trajectory | wake deck | 137.8 ns |
-| loop latency, edge shift after the sector buffer starts | wake deck, grid deck and a divider deck | 2.25 ns, -7.2 ps |
+| PFD reset delay | PFD with ref and fb in step | 279 ps |
+| pump charge against offset, leakage on vctrl | pump bench's lock runs at the N = 16 pump code and locking vctrl (`pump.charge_characteristic`) | code 4 at 0.995 V, -1.31 fC at zero offset, 66.0 uA slope, -0.02 nA |
+| regulator crossover and vreg over vctrl | regulator with its feedback gate on an injection source, ring as load | 23.6 MHz, 1.16 |
+| start delay, vreg trajectory | wake deck | 146.1 ns |
+| loop latency, edge shift after the sector buffer starts | wake deck, grid deck and a divider deck | 2.25 ns, -6.5 ps |
 
 The pump's table holds the charge of the pulses alone. The model adds, at the end of each PFD cycle, the difference between the table and ideal pulses of the table's own currents, so the table sets the static offset near lock while large errors still follow the pulse widths. The leakage flows through the whole cycle as a current of its own.
 
@@ -95,53 +95,50 @@ The stored DAC code is kept through standby. The N = 16 band is tuned at 1.71 V 
 
 ## Results
 
-The figures come from the model bench in the clean-clone run of `.ci/run` on commit 355f4ba, the same runs that `make logic-params` makes (`signoff sim signoff/dorac.toml model --corner X` at tt, ss and ff, model with parameters from the block decks and the extracted ring).
+The figures come from the model bench on commit d813fb1 in the runs that `make logic-params` makes (`signoff sim signoff/dorac.toml model --corner X` at tt, ss and ff, model with parameters from the block decks and the extracted ring, grid deck on the schematic sector). The release of the dividers is the logic's own, 280 ns after the wake pin in bypass mode and 300 ns in resonant mode.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth, every N | 1.5 to 3.0 MHz | 1.79 to 2.06 | 1.78 to 2.03 | 1.78 to 2.04 |
-| phase_margin, every N | 55 deg or more | 59.95 to 61.22 | 58.06 to 60.10 | 60.08 to 60.46 |
-| relock, every N | 2 us or less | 0.92 to 1.18 | 1.26 to 1.64 | 0.90 to 0.98 |
-| jitter at 800 MHz (estimate) | 12 ps or less | 4.12 | 3.84 | 3.13 |
-| relock_stale at N = 16 | 2 us or less | 2.28 (not met) | 3.18 (not met) | 1.82 |
-| gain at lock at N = 16 (MHz/V) | | 1153 | 723 | 1096 |
-| largest vreg movement, table and pairs (mV) | under 0.1 | 0.011, 0.016 | 0.025, 0.012 | 0.036, 0.025 |
-| CPU of the bench (s) | | 442 | 448 | 508 |
-
-The relock budget allows the release of the dividers up to 300 ns after the wake pin. With the model's release held there (`wake_close_ns` of 300), the model bench gives the following at each corner (`signoff sim signoff/dorac.toml model --corner X`, model with parameters from the block decks and the extracted ring, grid deck on the schematic sector).
+| bandwidth, every N | 1.5 to 3.0 MHz | 1.74 to 2.03 | 1.74 to 2.06 | 1.77 to 2.02 |
+| phase_margin, every N | 55 deg or more | 60.62 to 61.87 | 59.66 to 61.93 | 59.87 to 60.23 |
+| relock, every N | 2 us or less | 1.12 to 1.28 | 1.16 to 1.56 | 0.90 to 1.16 |
+| jitter at 800 MHz (estimate) | 12 ps or less | 4.22 | 4.04 | 3.29 |
+| relock_stale at N = 16 | 2 us or less | 2.32 (not met) | 3.24 (not met) | 1.60 |
+| gain at lock at N = 16 (MHz/V) | | 1164 | 754 | 1064 |
+| largest vreg movement, table and pairs (mV) | under 0.1 | 0.0005, 0.0016 | 0.0014, 0.0043 | 0.0002, 0.0006 |
+| CPU of the bench (s) | | 472 | 531 | 567 |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| start delay (ns) | 137.8 | 182.4 | 128.7 |
-| sector buffer enabled after the wake (ns) | 140 | 200 | 140 |
-| settling after the release, worst N (us) | 0.90 | 1.38 | 0.72 |
-| relock, worst N (us) | 1.20 (N = 8) | 1.68 (N = 8) | 1.02 (N = 9) |
-| relock_stale (us) | 2.30 (not met) | 3.20 (not met) | 1.84 |
-| peak current of each coil, grid deck (mA) | 16.4 | 14.3 | 21.2 |
-| midrail, grid deck (V) | 0.79 to 0.99 | 0.70 to 0.93 | 0.73 to 1.05 |
-| peak current of each coil, buffer and strong leg at the wake (mA) | 56.3 | 55.2 | 66.1 |
-| midrail, buffer and strong leg at the wake (V) | -0.01 to 1.21 | 0.00 to 1.20 | -0.01 to 2.29 |
-| edge shift after the buffer starts (ps) | -7.2 | 26.2 | 11.8 |
-| CPU of the bench (s) | 368 | 390 | 413 |
+| start delay (ns) | 146.1 | 185.2 | 137.0 |
+| sector buffer enabled after the wake (ns) | 220 | 220 | 220 |
+| relock, worst N (us) | 1.28 (N = 10) | 1.56 (N = 12) | 1.16 (N = 8) |
+| stale wake's frequency error, cold and hot (%) | +24.5, -17.8 | +26.8, -18.1 | +23.1, -16.3 |
+| peak current of each coil, grid deck (mA) | 17.3 | 16.2 | 19.7 |
+| midrail, grid deck (V) | 0.78 to 0.99 | 0.70 to 0.93 | 0.81 to 1.05 |
+| peak current of each coil, buffer and strong leg at the wake (mA) | 58.5 | 55.2 | 65.5 |
+| midrail, buffer and strong leg at the wake (V) | -0.01 to 1.21 | 0.00 to 1.29 | -0.01 to 2.29 |
+| edge shift after the buffer starts (ps) | -6.5 | 13.1 | 4.5 |
+| CPU of the pump tables of the other codes (s) | 27 | 108 | 69 |
 
-With the logic's own release, 260 ns after the wake pin in bypass mode and 280 ns in resonant mode, the model bench on commit 9d5487a gives a worst relock of 1.18, 1.64 and 0.98 us and `relock_stale` of 2.28, 3.18 and 1.82 us at tt, ss and ff, with the sector buffer still enabled at the rounded start delay in the grid deck. The relock is the release plus each corner's settling, which does not depend on the release once the ring has started. The 1.6 us that the budget holds at ss therefore needs a release within 220 ns, and the stretch row cannot be met at ss with any release (the note "Relock stretch out of reach at ss"). The grid deck and the control are compared in the note "Ring start drives the grid through the decoupling resonance".
+The relock is the release plus each corner's settling, which does not depend on the release once the ring has started, and the worst relock keeps the 1.6 us that the relock budget holds at every corner. Each N relocks on the pump table of its own code (the note "Relock on the N = 16 pump table"). The stretch row cannot be met at ss with any release (the note "Relock stretch out of reach at ss"). The grid deck and the control are compared in the note "Ring start drives the grid through the decoupling resonance".
 
 In the earlier `make logic-params` run, before the grid deck and the shortened wake, the gain at lock at N = 16 was 1288, 842 and 1159 MHz/V at tt, ss and ff. At ss and ff that gain can be set beside the ring bench's own gain from 25 mV either side of its 800 MHz point (`signoff sim signoff/dorac.toml ring --corner X`), which lies in the same band within 2 mV. The ring bench gives 854 MHz/V at ss (band 0, 1.096 V) and 1149 MHz/V at ff (band 2, 1.035 V), so the model reads 1.4 % lower at ss and 0.9 % higher at ff. At tt the ring bench's point is in band 1, where the model has no pair at the same vctrl.
 
 At the crossing ss_cold (`signoff sim signoff/sweeps/crossings.toml model --corner ss_cold`) the bench runs to its end. Its gain at lock at N = 16 is 1260 MHz/V in band 0 at 1.042 V, where the ring bench at that crossing gives 1262 MHz/V at 1.043 V. Bandwidth is 1.67 to 2.08 MHz and phase margin 59.1 to 61.8 degrees. Relock is 1.12 to 2.13 us and misses 2 us at N = 10 alone, which runs at pump code 2 on the pump table taken at the N = 16 code 3 (-1.76 fC at zero offset, 31 uA slope), and relock_stale is 2.90 us. The bench took 297 s of CPU there.
 
-The jitter shares at tt are ring 2.09 ps, regulator 3.52 ps, filter 2.15 ps, bias 1.12 ps, pump 0.74 ps and dividers 0.10 ps (rms, each alone).
+The jitter shares at tt are ring 1.83 ps, regulator 3.08 ps, filter 1.87 ps, bias 0.97 ps, pump 0.70 ps and dividers 0.10 ps (rms, each alone).
 
 The closed-loop -3 dB bandwidth and the peaking for every N are printed as `closed_loop_bw_nN_mhz` and `peaking_nN_db`. At tt they are as follows (the same run), with the gain at lock from the pair beside the table's slope at the same vctrl.
 
 | N | band | pump code | vctrl (V) | gain at lock (MHz/V) | table slope (MHz/V) | crossover (MHz) | margin (deg) | closed-loop -3 dB (MHz) | peaking (dB) | relock (us) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 8 | 5 | 3 | 1.024 | 651 | 650 | 1.91 | 59.9 | 3.43 | 1.29 | 1.04 |
-| 9 | 4 | 3 | 1.016 | 731 | 728 | 1.91 | 60.0 | 3.42 | 1.29 | 1.00 |
-| 10 | 3 | 3 | 1.002 | 833 | 834 | 1.95 | 59.7 | 3.54 | 1.27 | 1.08 |
-| 11 | 3 | 3 | 1.062 | 832 | 834 | 1.78 | 60.5 | 3.11 | 1.35 | 1.22 |
-| 12 | 2 | 3 | 1.014 | 948 | 945 | 1.86 | 60.2 | 3.30 | 1.31 | 1.22 |
-| 13 | 2 | 4 | 1.066 | 942 | 945 | 2.03 | 59.3 | 3.75 | 1.24 | 0.84 |
-| 14 | 1 | 3 | 0.998 | 1095 | 1079 | 1.84 | 60.3 | 3.25 | 1.32 | 0.92 |
-| 15 | 1 | 4 | 1.044 | 1082 | 1079 | 2.02 | 59.3 | 3.72 | 1.25 | 1.00 |
-| 16 | 0 | 3 | 0.929 | 1288 | 1304 | 1.89 | 60.0 | 3.38 | 1.30 | 0.92 |
+| 8 | 5 | 3 | 1.030 | 615 | 603 | 1.80 | 61.7 | 3.09 | 1.31 | 1.16 |
+| 9 | 4 | 3 | 1.040 | 668 | 659 | 1.74 | 61.9 | 2.95 | 1.34 | 1.12 |
+| 10 | 3 | 3 | 1.013 | 774 | 749 | 1.82 | 61.6 | 3.11 | 1.30 | 1.28 |
+| 11 | 2 | 3 | 0.992 | 878 | 832 | 1.87 | 61.4 | 3.24 | 1.28 | 1.24 |
+| 12 | 2 | 4 | 1.050 | 836 | 832 | 1.95 | 61.0 | 3.44 | 1.24 | 1.20 |
+| 13 | 1 | 3 | 0.981 | 1029 | 1092 | 1.85 | 61.5 | 3.20 | 1.28 | 1.12 |
+| 14 | 1 | 4 | 1.031 | 980 | 961 | 1.96 | 61.0 | 3.46 | 1.24 | 1.22 |
+| 15 | 0 | 3 | 0.953 | 1211 | 1265 | 1.89 | 61.3 | 3.29 | 1.27 | 1.22 |
+| 16 | 0 | 4 | 0.995 | 1164 | 1095 | 2.03 | 60.6 | 3.65 | 1.21 | 1.14 |

@@ -15,3 +15,7 @@ Not mended yet. A floor on the pump code, or a charge table measured at the chos
 ## After the model's tables were settled
 
 With every tuning level settled and the gain at lock read from a pair 25 mV either side of each N's lock, the model bench at ss_cold (`signoff sim signoff/sweeps/crossings.toml model --corner ss_cold`, model with parameters from the extracted ring and the schematics) picks other codes. Relock is 1.12 to 2.13 us and misses 2 us at N = 10 alone, which runs at pump code 2 on the pump table taken at the N = 16 code 3 (-1.76 fC at zero offset, 31 uA slope). The row `crossing_relock` stays listed with that figure.
+
+## With a table for each pump code
+
+With a charge table for every pump code that calibration picks (note "Relock on the N = 16 pump table"), the regular-threshold regulator and the 11-cycle ring start, relock at ss_cold is 1.18 to 1.69 us over N, the worst at N = 10 at pump code 2, whose own table gives a static offset of 36.4 ps (`make crossings` on d813fb1, model with parameters from the extracted ring and the schematics). The row is met at every crossing, and `crossing_relock` is no longer listed.
