@@ -67,4 +67,12 @@ loop_count and loop_correction stay 0 and 1 at every corner. relock stays within
 
 ## Cost
 
-The Newton iterations and accepted time points of every transient in the loop bench differ by at most about 2 % between the two designs at each corner, so the loop bench's CPU moves only with the start. Run side by side on the same machine, the loop bench at ss took 1211 s before and 1244 s after (+2.7 %), with `lock_start_cpu_s` 3.7 and 28.2 s. The model bench took 384, 380 and 440 s at tt, ss and ff before and 378, 363 and 442 s after, and the ring bench 241, 192 and 308 s before and 248, 199 and 301 s after, run at different times on the same machine.
+The Newton iterations and accepted time points of every transient in the loop bench differ by at most about 2 % between the two designs at each corner, so the loop bench's work changes only in its start. The loop bench was run before and after side by side on the same machine at each corner.
+
+| Corner | cpu_s before (s) | cpu_s after (s) | Change | lock_start_cpu_s before and after (s) |
+|---|---|---|---|---|
+| tt | 1205 | 1219 | +1.2 % | 6.6, 6.6 |
+| ss | 1211 | 1244 | +2.7 % | 3.7, 28.2 |
+| ff | 1284 | 1251 | -2.6 % | 43.8, 12.6 |
+
+The model bench took 384, 380 and 440 s at tt, ss and ff before and 378, 363 and 442 s after, and the ring bench 241, 192 and 308 s before and 248, 199 and 301 s after, run at different times on the same machine.

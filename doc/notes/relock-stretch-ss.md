@@ -23,3 +23,5 @@ The same model runs were repeated from the bench's own parameters with one chang
 Attempt 4 with four codes more puts the crossover at N = 8 at 3.15 MHz, above the 3 MHz bandwidth row, and still leaves 1.0 us of settling. Even attempt 3 settles in 1.28 us after the release. The settling alone exceeds 1 us at ss at every release, so the stretch row cannot be met there with a loop that holds the bandwidth rows. At ff the row is met with a release at 260 ns or earlier (0.72 us of settling). At tt it would need a release within 100 ns of the wake, shorter than the ring's own start delay of 138 ns.
 
 The relock budget is release plus each corner's settling. With the release at 300 ns it gives 1.20, 1.68 and 1.02 us, so the 1.6 us held at ss needs the release within 220 ns of the wake pin, which the start delay at ss does not allow. The 2 us row keeps 16 % margin at ss.
+
+With the regular-threshold regulator, the per-code pump tables and the 11-cycle ring start, the worst relock is 1.28 us at tt, 1.56 us at ss and 1.16 us at ff (`signoff sim signoff/dorac.toml model --corner X` on d813fb1). The regulator's start after a wake is slower (137.0 against 128.7 ns at ff), so the stretch row is now missed at ff as well.
