@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 from types import SimpleNamespace
 
 import numpy as np
@@ -42,6 +43,35 @@ def test_figures_for_one_n():
     assert [name for name, _ in judged] == ["bandwidth_mhz", "phase_margin_deg", "relock_us"]
     assert all("n16" in name for name, _ in detail)
     assert 1.5 < dict(judged)["bandwidth_mhz"] < 3.0
+
+
+def test_each_code_gets_its_own_table_at_its_mean_lock(monkeypatch):
+    p, currents = loop()
+    picked = {n: characterise.choose(p, n, currents)[1] for n in characterise.N_VALUES}
+    own = picked[16]["icp_code"]
+    measured = []
+
+    def charge_table(sim, table_p, code, vctrl, table_currents):
+        measured.append((code, vctrl))
+        return replace(table_p, charge_offsets_s=(-1e-11, 0.0, 1e-11), charge_c=(-1e-15 * code, 0.0, 1e-15))
+
+    monkeypatch.setattr(characterise, "charge_table", charge_table)
+    monkeypatch.setitem(characterise._measured, "folder", {"charge_table": (own, picked[16]["vctrl_v"])})
+    tables = characterise.code_tables(SimpleNamespace(folder="folder"), p, currents)
+    codes = {chosen["icp_code"] for chosen in picked.values()}
+    assert set(tables) == codes and tables[own] is p
+    for code, vctrl in measured:
+        assert code != own
+        assert vctrl == pytest.approx(np.mean([c["vctrl_v"] for c in picked.values() if c["icp_code"] == code]))
+    assert sorted(code for code, _ in measured) == sorted(codes - {own})
+
+    # each N relocks on its own code's table
+    relocked = []
+    monkeypatch.setattr(characterise, "relock", lambda table_p, chosen, n: relocked.append(table_p) or (1e-6, 0.0))
+    n = next(n for n, chosen in picked.items() if chosen["icp_code"] != own)
+    characterise.loop_figures(p, n, currents, tables)
+    code = picked[n]["icp_code"]
+    assert relocked[0].charge_c == (-1e-15 * code, 0.0, 1e-15) and relocked[0].n == n
 
 
 def test_calibration_failure_gives_no_judged_figure():
