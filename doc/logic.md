@@ -226,30 +226,30 @@ A case that fails and cannot be mended at once is listed with its reason in `tes
 
 ## Results
 
-The table gives the codes the logic chose in the cold starts and the crossover of the model's linear loop at those codes and the locked vctrl. It comes from `signoff sim signoff/dorac.toml logic --corner tt`, with the model parameters of each corner that `make logic-params` wrote into `tests/cases` on 089fa21 (model bench, extracted ring). The phase margin at these codes is 59.2 to 60.9 degrees.
+The table gives the codes the logic chose in the cold starts and the crossover of the model's linear loop at those codes and the locked vctrl. It comes from `signoff sim signoff/dorac.toml logic --corner tt`, with the model parameters of each corner that `make logic-params` wrote into `tests/cases` on d813fb1 (model bench, extracted ring), run as `make logic` on commit 176037d. The phase margin at these codes is 59.9 to 62.0 degrees.
 
 | N | tt band / code / icp | tt crossover (MHz) | ss band / code / icp | ss crossover (MHz) | ff band / code / icp | ff crossover (MHz) |
 |---|---|---|---|---|---|---|
-| 8 | 6 / 34 / 3 | 1.73 | 3 / 30 / 3 | 1.93 | 7 / 18 / 2 | 1.79 |
-| 9 | 5 / 35 / 3 | 1.70 | 2 / 27 / 3 | 1.86 | 7 / 25 / 3 | 1.87 |
-| 10 | 4 / 33 / 3 | 1.72 | 2 / 34 / 3 | 1.73 | 7 / 32 / 4 | 2.01 |
-| 11 | 3 / 31 / 3 | 1.79 | 1 / 28 / 3 | 1.78 | 6 / 32 / 4 | 2.00 |
-| 12 | 3 / 37 / 4 | 1.96 | 1 / 34 / 4 | 1.93 | 5 / 32 / 4 | 2.00 |
-| 13 | 2 / 32 / 3 | 1.71 | 1 / 40 / 4 | 1.79 | 4 / 28 / 3 | 1.73 |
-| 14 | 2 / 37 / 4 | 1.90 | 0 / 28 / 4 | 1.86 | 4 / 34 / 4 | 1.91 |
-| 15 | 1 / 29 / 3 | 1.70 | 0 / 34 / 5 | 1.81 | 3 / 30 / 4 | 2.01 |
-| 16 | 1 / 34 / 4 | 1.90 | 0 / 41 / 6 | 1.93 | 3 / 35 / 4 | 1.89 |
+| 8 | 5 / 28 / 3 | 1.77 | 3 / 34 / 4 | 1.82 | 7 / 16 / 2 | 1.90 |
+| 9 | 4 / 29 / 3 | 1.72 | 2 / 32 / 4 | 1.82 | 7 / 23 / 3 | 1.93 |
+| 10 | 4 / 37 / 4 | 1.85 | 1 / 26 / 3 | 1.83 | 7 / 30 / 3 | 1.75 |
+| 11 | 3 / 33 / 4 | 1.91 | 1 / 32 / 4 | 1.76 | 6 / 31 / 4 | 2.02 |
+| 12 | 2 / 30 / 4 | 1.94 | 1 / 40 / 5 | 1.88 | 5 / 31 / 4 | 2.02 |
+| 13 | 2 / 36 / 4 | 1.80 | 0 / 30 / 4 | 1.73 | 4 / 30 / 4 | 2.01 |
+| 14 | 1 / 28 / 4 | 1.93 | 0 / 36 / 5 | 1.87 | 4 / 35 / 4 | 1.88 |
+| 15 | 1 / 33 / 4 | 1.80 | 0 / 42 / 5 | 1.75 | 3 / 30 / 4 | 1.96 |
+| 16 | 1 / 38 / 5 | 1.96 | 0 / 49 / 6 | 1.87 | 3 / 35 / 4 | 1.85 |
 
-The figures below come from the logic bench in the clean-clone run of `.ci/run` on commit 355f4ba, with the parameter files of `make logic-params` on that tree. The relock time below includes the logic's own wake sequence. The plant starts the regulator from zero at the enable with its small-signal time constant (5 to 10 ns), faster than the wake deck's start, so the relock that the specification judges is the model bench's, which follows the wake deck's vreg from the enable.
+The figures below come from the same `make logic` run on commit 176037d. The relock time below includes the logic's own wake sequence. The plant starts the regulator from zero at the enable with its small-signal time constant (5 to 10 ns), faster than the wake deck's start, so the relock that the specification judges is the model bench's, which follows the wake deck's vreg from the enable.
 
 | figure | value |
 |---|---|
 | failed cases (53 run) | 0 |
 | outputs unknown after reset | 0 |
 | outputs away from their reset values (`reset_value_errors`) | 0 |
-| frequency moved without the reference, 20 to 100 periods after the stop (N = 16, tt) | 1.15 % (limit 2 %) |
-| relock from the wake pulse to the last comparison over 100 ps (N = 16, tt / ss / ff) | 0.49 / 1.29 / 0.55 us |
-| wake pin to divider release, pin 1 ps after a reference edge (N = 10 / 16) | 259.999 / 279.999 ns |
-| bench CPU time (`cpu_s`) | 72.8 s |
+| frequency moved without the reference, 20 to 100 periods after the stop (N = 16, tt) | 1.16 % (limit 2 %) |
+| relock from the wake pulse to the last comparison over 100 ps (N = 16, tt / ss / ff) | 1.01 / 1.11 / 0.51 us |
+| wake pin to divider release, pin 1 ps after a reference edge (N = 10 / 16) | 279.999 / 299.999 ns |
+| bench CPU time (`cpu_s`) | 68.6 s |
 
-The bench also passed every case with `--corner ss` (66.3 s) and `--corner ff` (66.7 s) on the same tree, since no corner bears on it. With `tests/faults/band_clamp.patch` applied to a scratch copy, `tests/logic/run.py` reports 6 failed cases: the cold starts at N = 15 and 16 with ss parameters and at N = 8 and 9 with ff parameters, standby and wake with ss parameters, and the search with every band too fast, which then fails in band 1 in place of band 7.
+On commit 355f4ba the bench also passed every case with `--corner ss` (66.3 s) and `--corner ff` (66.7 s), since no corner bears on it, and with `tests/faults/band_clamp.patch` applied to a scratch copy `tests/logic/run.py` reported 6 failed cases: the cold starts at N = 15 and 16 with ss parameters and at N = 8 and 9 with ff parameters, standby and wake with ss parameters, and the search with every band too fast, which then fails in band 1 in place of band 7.
