@@ -192,8 +192,8 @@ R11, R14 and R17.
      - A sinking path on vreg, and the regulator's AC loop-gain crossover in the model.
      - ring bench at every corner and at the fs and ff 125 C 1.71 V crossings
        (``follower_offset_mv``, ``follower_gain``, ``rejection_80mhz_db``); model bench
-       ``regulator_crossover_mhz``. The follower at ff 125 C 1.71 V is not yet covered
-       (``signoff/pending`` row ``reg_hot_low_supply``)
+       ``regulator_crossover_mhz``. The follower at ff 125 C 1.71 V reads a gain of 1.16 and
+       40.5 MHz with the regular-threshold pass device (``make crossings``, ``doc/crossings.md``)
    * - R13
      - The model's relock starts after a fixed 0.3 us with vreg at its final value, no leakage
        and 1.5 ns of assumed latency. The margin at ss is 0.34 us and the latency alone is worth
@@ -372,10 +372,14 @@ commit bdd54d5, which adds the rail filters, the ring's gate drivers and the set
      - At the crossings the phase margin fell to 50.7 and 51.7 deg, relock at ss and -40 C took
        3.38 us, and the static offset reached 50.7 ps.
      - major
-     - Not closed. A regular-threshold pass device met the margin at both crossings but lost
-       the loop's lock start at ff; the steering switches are not rebalanced.
-     - ``signoff/pending`` rows ``crossing_phase_margin``, ``crossing_relock`` and
-       ``crossing_static_offset``; ``doc/notes/reg-regular-threshold-pass-ff-start.md``
+     - The pass device and its diode are regular-threshold, so the fold and output cascode keep
+       their headroom hot at 1.71 V, and the loop bench's lock start walks to the corner in 25 C
+       steps. Each N relocks on the pump table of its own code. The steering switches are not
+       rebalanced: eleven changes were tried and none holds both temperatures.
+     - ``make crossings`` on 1221922 (``doc/crossings.md``): phase margin 57.7 deg and more and
+       relock 1.69 us at most at every crossing, every bench run with no crash;
+       ``crossing_static_offset`` (+51.7, -54.5 and +30.2 ps) stays in ``signoff/pending``
+       (``doc/notes/crossing-static-offset.md``)
    * - R31
      - Documents, labels and small bench gaps.
      - minor

@@ -52,7 +52,7 @@ The bench writes its parameters without the pairs as `loop_parameters.json`, whi
 
 The wake deck starts from standby with every enable low and vctrl held on the filter (DAC enabled, preset closed at the N = 16 code). At 2 ns the bias, regulator, ring, level shifter, sector buffer with its strong leg and the coil switches are enabled together, each from its own kit buffer. At 330 ns the strong leg is turned off, and the deck runs to 390 ns. The deck holds the sector netlist (buffer, grid, coils and switches, local buffers, tap), so vclk and the grid edge move as they would in the loop. It gives the start delay, the vreg trajectory and the latency, and in resonant mode it is the control that shows a ring start with the buffer and its strong leg driving the grid from the wake.
 
-The grid deck repeats the start as the logic runs it in resonant mode. The coil switches close at the wake with the grid hold released, `strong` stays low, and the sector buffer is enabled after the logic's start count of 10 reference cycles, which the deck refuses when the start delay is longer. The deck runs 60 ns past the buffer's start with the same 40 ps largest step. Each coil's current is read across the series resistor of its model, and the midrail at `mid`. The bench prints the peak current of each coil and the midrail's lowest and highest level over three spans.
+The grid deck repeats the start as the logic runs it in resonant mode. The coil switches close at the wake with the grid hold released, `strong` stays low, and the sector buffer is enabled after the logic's start count of 11 reference cycles, which the deck refuses when the start delay is longer. The deck runs 60 ns past the buffer's start with the same 40 ps largest step. Each coil's current is read across the series resistor of its model, and the midrail at `mid`. The bench prints the peak current of each coil and the midrail's lowest and highest level over three spans.
 
 | Prefix | Deck | Span |
 |---|---|---|

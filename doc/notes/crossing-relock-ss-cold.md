@@ -18,4 +18,4 @@ With every tuning level settled and the gain at lock read from a pair 25 mV eith
 
 ## With a table for each pump code
 
-With a charge table for every pump code that calibration picks (note "Relock on the N = 16 pump table"), the regular-threshold regulator and the 11-cycle ring start, relock at ss_cold is 1.18 to 1.69 us over N, the worst at N = 10 at pump code 2, whose own table gives a static offset of 36.4 ps (`make crossings` on d813fb1, model with parameters from the extracted ring and the schematics). The row is met at every crossing, and `crossing_relock` is no longer listed.
+With a charge table for every pump code that calibration picks (note "Relock on the N = 16 pump table"), the regular-threshold regulator and the 11-cycle ring start, relock at ss_cold is 1.18 to 1.69 us over N, the worst at N = 10 at pump code 2, whose own table gives a static offset of 36.4 ps (`make crossings` on 1221922, model with parameters from the extracted ring and the schematics). The row is met at every crossing, and `crossing_relock` is no longer listed.

@@ -21,4 +21,4 @@ Not mended yet. The logic must correct the code on a wake. The crossings are lis
 
 ## With the regular-threshold regulator
 
-`make crossings` on d813fb1 (model with parameters from the extracted ring and the schematics) gives 3.19 us at ss_cold, 2.04 us at ss_low_rc, 1.98 us at ff_hot_low and, at ff_high_rc, the figure in the crossings table. The cause is unchanged, and the correction measured in the note "Relock over 2 us with a stale DAC code" is not built, because its count would take the ordinary relock at ss past the 1.6 us budget.
+`make crossings` on 1221922 (model with parameters from the extracted ring and the schematics) gives 3.19 us at ss_cold, 2.04 us at ss_low_rc, 2.84 us at ff_high_rc and 1.98 us at ff_hot_low. The cause is unchanged, and the correction measured in the note "Relock over 2 us with a stale DAC code" is not built, because its count would take the ordinary relock at ss past the 1.6 us budget.

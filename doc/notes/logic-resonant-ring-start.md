@@ -16,4 +16,4 @@ The wake deck with the sector in its grid deck and the ring's output wire later 
 
 At the crossing of ss and -40 C the model bench stopped on the wake deck's start delay of 205.6 ns, above the 200 ns of 10 cycles (`signoff sim signoff/sweeps/crossings.toml model --corner ss_cold`, extracted ring with the schematic regulator). The count is 11 cycles (220 ns), 7 % above that delay, and the release then comes at most 280 ns after the wake pin in bypass mode and 300 ns in resonant mode. With that count the same bench at ss_cold runs to its end.
 
-With the regular-threshold regulator the same deck at ss and -40 C reads 218.5 ns (`make crossings` on d813fb1, model bench), 1.5 ns inside the 220 ns of 11 cycles. A twelfth cycle would take the release in resonant mode to 320 ns after the wake pin, past the 300 ns that the relock budget allows, so the margin has to come from a shorter dead start of vreg after its enable. This stays listed as `crossing_ring_start` in `signoff/pending`.
+With the regular-threshold regulator the same deck at ss and -40 C reads 218.5 ns (`make crossings` on 1221922, model bench), 1.5 ns inside the 220 ns of 11 cycles. A twelfth cycle would take the release in resonant mode to 320 ns after the wake pin, past the 300 ns that the relock budget allows, so the margin has to come from a shorter dead start of vreg after its enable. This stays listed as `crossing_ring_start` in `signoff/pending`.
