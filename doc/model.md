@@ -125,7 +125,7 @@ The relock is the release plus each corner's settling, which does not depend on 
 
 In the earlier `make logic-params` run, before the grid deck and the shortened wake, the gain at lock at N = 16 was 1288, 842 and 1159 MHz/V at tt, ss and ff. At ss and ff that gain can be set beside the ring bench's own gain from 25 mV either side of its 800 MHz point (`signoff sim signoff/dorac.toml ring --corner X`), which lies in the same band within 2 mV. The ring bench gives 854 MHz/V at ss (band 0, 1.096 V) and 1149 MHz/V at ff (band 2, 1.035 V), so the model reads 1.4 % lower at ss and 0.9 % higher at ff. At tt the ring bench's point is in band 1, where the model has no pair at the same vctrl.
 
-At the crossing ss_cold (`signoff sim signoff/sweeps/crossings.toml model --corner ss_cold`) the bench runs to its end. Its gain at lock at N = 16 is 1260 MHz/V in band 0 at 1.042 V, where the ring bench at that crossing gives 1262 MHz/V at 1.043 V. Bandwidth is 1.67 to 2.08 MHz and phase margin 59.1 to 61.8 degrees. Relock is 1.12 to 2.13 us and misses 2 us at N = 10 alone, which runs at pump code 2 on the pump table taken at the N = 16 code 3 (-1.76 fC at zero offset, 31 uA slope), and relock_stale is 2.90 us. The bench took 297 s of CPU there.
+At the crossing ss_cold (`make crossings` on 1221922, `doc/crossings.md`) the bench runs to its end. Bandwidth is 1.72 to 2.16 MHz and phase margin 57.7 to 60.9 degrees. Relock is 1.18 to 1.69 us, the worst at N = 10, which runs at pump code 2 on that code's own table (a static offset of 36.4 ps), and relock_stale is 3.19 us. The ring starts 218.5 ns after its enable there, 1.5 ns inside the logic's start count (`crossing_ring_start` in `signoff/pending`). The bench took 498 s of CPU there.
 
 The jitter shares at tt are ring 1.83 ps, regulator 3.08 ps, filter 1.87 ps, bias 0.97 ps, pump 0.70 ps and dividers 0.10 ps (rms, each alone).
 
