@@ -349,13 +349,8 @@ def lock_pairs(sim, p, currents, tau_s, n_values=N_VALUES):
     """p with the grid frequency measured 25 mV either side of every N's locking vctrl on the table,
     rounded to the pair grid, in one rising run, and the largest vreg movement in V across any read
     window"""
-    centres = {}
-    for n in n_values:
-        try:
-            _, chosen = choose(p, n, currents)
-        except model.CalibrationError:
-            continue
-        centres[n] = (chosen["band"], round(round(chosen["vctrl_v"] / PAIR_GRID_V) * PAIR_GRID_V, 4))
+    centres = {n: (chosen["band"], round(round(chosen["vctrl_v"] / PAIR_GRID_V) * PAIR_GRID_V, 4))
+               for n, chosen in calibrated(p, currents, n_values)}
     points = sorted({(round(vctrl + side * model.PAIR_SPAN_V, 4), band)
                      for band, vctrl in centres.values() for side in (-1, 1)})
     readings = dict(zip(points, staircase(sim, "model_pairs", points, [PAIR_READ_S] * len(points), tau_s)))
@@ -467,6 +462,15 @@ def choose(p, n, currents=None):
     }
 
 
+def calibrated(p, currents, n_values=N_VALUES):
+    """(n, chosen) for every n that calibrates"""
+    for n in n_values:
+        try:
+            yield n, choose(p, n, currents)[1]
+        except model.CalibrationError:
+            continue
+
+
 def presets(source, n):
     """band, DAC and pump codes for n times the reference, from a Simulator or from LoopParameters"""
     if isinstance(source, model.LoopParameters):
@@ -562,11 +566,7 @@ def code_tables(sim, p, currents, n_values=N_VALUES):
     measured at the mean locking vctrl of the N that pick it; p's own table stands for its own code"""
     own_code = _measured.get(str(sim.folder), {}).get("charge_table", (None, None))[0]
     levels = {}
-    for n in n_values:
-        try:
-            _, chosen = choose(p, n, currents)
-        except model.CalibrationError:
-            continue
+    for _, chosen in calibrated(p, currents, n_values):
         levels.setdefault(chosen["icp_code"], []).append(chosen["vctrl_v"])
     tables = {}
     for code, vctrls in sorted(levels.items()):
