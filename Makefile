@@ -142,16 +142,21 @@ modes-sector: venv netlist .venv/.doc
 	grep -h "exited with" build/modes/*.log; \
 	exit $$failed
 
-# shortest benches at the crossings, CROSSING_JOBS at a time; a run that fails leaves its log for the table
+# shortest benches at the crossings and the pump bench at the skewed corners, CROSSING_JOBS at a time;
+# a run that fails leaves its log for the table
 CROSSING_JOBS ?= 2
 CROSSING_CORNERS = ss_cold ff_hot_low ss_low_rc ff_high_rc
 CROSSING_BENCHES = ring model pump sector dividers
-CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)_$(corner).log))
+SKEWED_CORNERS = sf_hot fs_hot sf_cold fs_cold
+SKEWED_BENCHES = pump
+CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)_$(corner).log)) \
+	$(foreach bench,$(SKEWED_BENCHES),$(foreach corner,$(SKEWED_CORNERS),build/crossings/$(bench)_$(corner).log))
 
 crossings: venv netlist layout
 	rm -rf build/crossings
 	@mkdir -p build/crossings
 	git describe --always --dirty > build/crossings/commit
+	@echo $(patsubst build/crossings/%.log,%,$(CROSSING_RUNS)) > build/crossings/planned
 	$(MAKE) -j$(CROSSING_JOBS) crossing-runs
 	$(PYTHON) -m dorac.crossings_table build/crossings doc/crossings.md
 

@@ -148,7 +148,25 @@ def limit_text(row):
     return f"{row.maximum:g} or less{unit}"
 
 
+def read_planned(path):
+    """the runs that make crossings started, as {(bench, corner)}"""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} not found")
+    planned = set()
+    for name in path.read_text().split():
+        bench, _, corner = name.partition("_")
+        if bench not in BENCHES or not corner:
+            raise TableError(f"{path}: {name} is not a bench and a corner")
+        planned.add((bench, corner))
+    if not planned:
+        raise TableError(f"{path} lists no runs")
+    return planned
+
+
 def cell(row, run, marks):
+    if run.state == "not planned":
+        return "not run at this corner"
     if run.state == "not run":
         return "not run"
     if run.state == "crashed":
@@ -179,7 +197,21 @@ def render(rows, corners, runs, commit):
     for bench, corner, error in errors:
         marks.setdefault(error, chr(ord("a") + len(marks)))
 
-    listed = ", ".join(corner_text(corner) for corner in corners[:-1]) + " and " + corner_text(corners[-1])
+    def listed(group):
+        texts = [corner_text(corner) for corner in group]
+        return texts[0] if len(texts) == 1 else ", ".join(texts[:-1]) + " and " + texts[-1]
+
+    def planned_benches(corner):
+        return [bench for (bench, name), run in runs.items() if name == corner["name"] and run.state != "not planned"]
+
+    every = [corner for corner in corners if not any(name == corner["name"] and run.state == "not planned"
+                                                     for (_, name), run in runs.items())]
+    partial = [corner for corner in corners if corner not in every]
+    scope = f"The crossings are {listed(every)}." if every else ""
+    if partial:
+        benches = sorted({bench for corner in partial for bench in planned_benches(corner)}, key=BENCHES.index)
+        scope += (f" The {' and '.join(benches)} bench{'es' if len(benches) > 1 else ''} also "
+                  f"run{'' if len(benches) > 1 else 's'} at {listed(partial)}, where the other benches are not run.")
     lines = [
         "# Crossings",
         "",
@@ -187,8 +219,7 @@ def render(rows, corners, runs, commit):
         "Edit the generator, not this file.",
         "",
         "Each block's shortest bench is run once at every crossing that the specification's ranges allow, "
-        "with `signoff sim signoff/sweeps/crossings.toml BENCH --corner CORNER --samples 0`. "
-        f"The crossings are {listed}.",
+        "with `signoff sim signoff/sweeps/crossings.toml BENCH --corner CORNER --samples 0`. " + scope.strip(),
         "",
         "The ring is drawn and extracted in every bench that holds it, and the other blocks are schematics. "
         "The model bench's figures come from the loop model with parameters that it measures on those blocks at "
@@ -223,6 +254,7 @@ def main(argv):
         if not commit_file.is_file():
             raise TableError(f"{commit_file} not found")
         commit = commit_file.read_text().strip()
+        planned = read_planned(build / "planned")
     except TableError as error:
         print(f"crossings table: {error}", file=sys.stderr)
         return 1
@@ -230,11 +262,14 @@ def main(argv):
     runs = {}
     for bench in BENCHES:
         for corner in corners:
-            runs[(bench, corner["name"])] = read_run(build / f"{bench}_{corner['name']}", bench, corner["name"])
+            if (bench, corner["name"]) in planned:
+                runs[(bench, corner["name"])] = read_run(build / f"{bench}_{corner['name']}", bench, corner["name"])
+            else:
+                runs[(bench, corner["name"])] = Run("not planned")
     output.write_text(render(rows, corners, runs, commit))
 
     # the table is written in full first, so a crash or a missing figure is on record before the exit
-    failed = [key for key, run in runs.items() if run.state != "ran"]
+    failed = [key for key, run in runs.items() if run.state not in ("ran", "not planned")]
     missing = [(row.name, name) for row in rows for name in (c["name"] for c in corners)
                if runs[(row.bench, name)].state == "ran" and not has_figure(row, runs[(row.bench, name)])]
     for bench, corner in failed:

@@ -136,6 +136,7 @@ def test_main_writes_the_table_and_fails_on_a_missing_figure(tmp_path, monkeypat
     build = tmp_path / "build"
     build.mkdir()
     (build / "commit").write_text("abc1234\n")
+    (build / "planned").write_text("model_ss_cold model_ff_hot_low\n")
     missed = "row phase_margin, missed on the schematic: 50.8 deg (at least 55) at ss_cold\n"
     write_run(build, "model", "ss_cold", "phase_margin_deg = 50.8\n", status=1, rows=missed)
     write_run(build, "model", "ff_hot_low", "relock_us = 1.2\n")
@@ -146,3 +147,49 @@ def test_main_writes_the_table_and_fails_on_a_missing_figure(tmp_path, monkeypat
     run_log = build / "model_ff_hot_low.log"
     run_log.write_text("row phase_margin, met on the schematic: 58 deg (at least 55) at ff_hot_low\nexit status 0\n")
     assert crossings_table.main(["crossings_table", str(build), str(output)]) == 0
+
+
+def test_planned_runs_are_read_and_refuse_other_names(tmp_path):
+    path = tmp_path / "planned"
+    path.write_text("pump_sf_hot ring_ss_cold\n")
+    assert crossings_table.read_planned(path) == {("pump", "sf_hot"), ("ring", "ss_cold")}
+    path.write_text("lab_ss_cold\n")
+    with pytest.raises(TableError):
+        crossings_table.read_planned(path)
+    with pytest.raises(TableError):
+        crossings_table.read_planned(tmp_path / "absent")
+
+
+def test_a_corner_with_some_benches_is_named_apart_and_its_other_cells_say_so():
+    corners = CORNERS + [{"name": "fs_hot", "process": "fs", "vdd": 1.71, "temp": 125, "res": "high", "cap": "high"}]
+    rows = [Row("phase_margin", "model", "phase_margin_deg", minimum=55, unit="deg"),
+            Row("static_offset", "pump", "static_offset_ps", minimum=-10, maximum=10, unit="ps")]
+    met = {"phase_margin": (60.0, "met"), "static_offset": (1.0, "met")}
+    runs = {(bench, corner["name"]): Run("ran", {}, met) for bench in ("model", "pump") for corner in corners}
+    runs[("model", "fs_hot")] = Run("not planned")
+    text = crossings_table.render(rows, corners, runs, "abc1234")
+    assert "The crossings are ss_cold" in text
+    assert "The pump bench also runs at fs_hot (fs, 1.71 V, 125 C, high R and C)" in text
+    assert "| phase_margin | 55 or more deg | 60 met | 60 met | not run at this corner |" in text
+    assert "| static_offset | -10 to 10 ps | 1 met | 1 met | 1 met |" in text
+
+
+def test_main_does_not_fail_on_a_run_that_was_not_planned(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings_table, "BENCHES", ("model",))
+    monkeypatch.setattr(crossings_table, "LIMITS", (str(tmp_path / "limits.toml"),))
+    monkeypatch.setattr(crossings_table, "SWEEP", str(tmp_path / "sweep.toml"))
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    sweep = "".join(f'[[corner]]\nname = "{c["name"]}"\nprocess = "{c["process"]}"\nvdd = {c["vdd"]}\n'
+                    f'temp = {c["temp"]}\n' for c in CORNERS)
+    (tmp_path / "sweep.toml").write_text(sweep)
+    build = tmp_path / "build"
+    build.mkdir()
+    (build / "commit").write_text("abc1234\n")
+    (build / "planned").write_text("model_ss_cold\n")
+    met = "row phase_margin, met on the schematic: 58 deg (at least 55) at ss_cold\n"
+    write_run(build, "model", "ss_cold", "phase_margin_deg = 58\n", rows=met)
+    output = tmp_path / "crossings.md"
+    assert crossings_table.main(["crossings_table", str(build), str(output)]) == 0
+    assert "not run at this corner" in output.read_text()
+    (build / "planned").write_text("model_ss_cold model_ff_hot_low\n")
+    assert crossings_table.main(["crossings_table", str(build), str(output)]) == 1

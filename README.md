@@ -104,7 +104,7 @@ Both first run `make setup`, which installs the Debian packages that the project
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`), printing the slack at both Liberty corners, the routing violations, the area and a power estimate, about 11 CPU-minutes |
 | `make modes-sector` | the clock sector in bypass mode (N = 8 to 11) and resonant mode (N = 12 to 16) at tt, ss and ff, its grid resonances and both mode changes at tt, on the schematic, writing `doc/modes_sector.md` and `doc/mode_change.png`, about 8 CPU-minutes |
 | `make -j 4 modes-loop` | the loop in lock at every N in resonant and bypass mode at tt, ss and ff (bench `modes_loop` of `signoff/sweeps/modes.toml`) with the pump bench's nominal spur for every N, writing `doc/modes_loop.md`, about 310 CPU-minutes |
-| `make crossings` | the ring, sector, dividers, pump (nominal) and model benches once at the four crossings of `signoff/sweeps/crossings.toml`, two at a time (`CROSSING_JOBS=N` for more), writing `doc/crossings.md`, about 65 CPU-minutes |
+| `make crossings` | the ring, sector, dividers, pump (nominal) and model benches once at the four crossings of `signoff/sweeps/crossings.toml`, and the pump bench at its four skewed corners (sf and fs at 1.71 V and 125 C and at 1.89 V and -40 C), two at a time (`CROSSING_JOBS=N` for more), writing `doc/crossings.md`, about 90 CPU-minutes |
 | `make ripple-split` | the loop's ripple run at ss with each supply group rippled alone, against a ripple-free control from the same restart, writing `doc/ripple_split.md`, about 65 CPU-minutes |
 
 `signoff sim signoff/dorac.toml BENCH --corner CORNER` runs one bench at one corner. The benches are `ring`, `pump`, `sector`, `dividers`, `model`, `loop`, `logic` and `flow`. The sweeps outside sign-off run the same benches at other corners or over N through the configurations in `signoff/sweeps/`, which `make test` does not read. The stock flow's own `make lvs` fails as installed and is not used. `dev/loop_dev.py` runs the whole loop outside sign-off with chosen blocks taken from the behavioural stand-ins in `dev/behavioural.spice`. `doc/plots.py` draws the datasheet's curves from single-corner runs, as the datasheet describes. `dev/band_level.py` runs the ring against the high level of its band bits, from a ring bench's run folder.
