@@ -4,7 +4,7 @@ SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all setup netlist layout venv test signoff loop loop-whole logic-params logic logic-timing flow modes-sector modes-loop crossings crossing-runs ripple-split clean
+.PHONY: all setup netlist layout venv test signoff loop loop-whole loop-long logic-params logic logic-timing flow modes-sector modes-loop crossings crossing-runs ripple-split clean
 
 all: netlist
 
@@ -62,6 +62,16 @@ loop: setup
 # the whole transistor loop from presets, about an hour of CPU; not run by CI
 loop-whole: venv netlist layout
 	DORAC_LOOP_WHOLE=1 signoff sim signoff/dorac.toml loop --corner tt --out build/signoff/loop-whole
+
+# the ripple-free control for 50 reference cycles from the restart offset at tt, ss and ff side by side,
+# about 40 CPU-minutes a corner; not run by CI
+loop-long: venv netlist layout
+	@rm -rf build/loop_long
+	@status=0; signoff sim signoff/sweeps/long.toml loop_long --corner tt,ss,ff -j 3 --out build/loop_long \
+		> build/loop_long.log 2>&1 || status=$$?; \
+	tail -n 20 build/loop_long.log; \
+	$(PYTHON) -m dorac.loop_long build/loop_long doc/loop_long.md "make loop-long" || status=1; \
+	exit $$status
 
 # the loop in lock in both modes over N, in priority order for make -j 4
 # N joined by + share one run's block measurements, and each run stays under 30 CPU-minutes

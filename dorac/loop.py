@@ -9,8 +9,8 @@ import numpy as np
 
 from dorac import characterise, decks, dividers, model, pump, ring
 from dorac.measure import (crossings, filtered_rail, indexed_errors, largest_difference, launch_delays, level_drift,
-                           mean_power, period_means, phase_drift, phase_errors, rail_settling, ripple_jitter,
-                           settled_error)
+                           mean_period, mean_power, period_means, phase_drift, phase_errors, rail_settling,
+                           ripple_jitter, settled_error, window_mean)
 from dorac.spice import KIT_CELL, SPICE_DIR, SimulationError, read_operating_point, read_table
 
 N = 16
@@ -59,6 +59,11 @@ LOCK_STEPS = 50
 JITTER_STEPS = 200
 DISPERSION_PROBE_S = 18e-9
 DISPERSION_SETTLE_S = 3e-9
+
+# long control run outside CI: reference cycles from the restart, and the last of them that are averaged
+LONG_CYCLES = 50
+LONG_SETTLED = 20
+QUIET_BEFORE_S = 1e-9
 
 # whole run: a transient stops after POINT_LIMIT times the time points its largest steps would take
 # (the runs that ended took 1.01 to 1.07 times), and after a PROBE_S probe above ITERATIONS_PER_POINT
@@ -996,10 +1001,30 @@ def correction_sign(errors):
     return 1 if np.sign(first - last) == np.sign(first) and abs(last) < abs(first) else -1
 
 
-def stepped(sim, presets, p, state, locked):
-    """ten reference cycles from lock with a reference step at the first, against the model"""
+def restart_offset(p):
+    """fb offset at which the charge table, leakage included, puts no net charge into vctrl: the loop's own
+    lock phase at the table's pump code and vctrl"""
+    if not len(p.charge_offsets_s):
+        raise SimulationError("no charge table to place the restart on")
+    return pump.static_offset(p.charge_offsets_s, p.charge_c, p.pump_leakage_a, p.t_ref_s)
+
+
+def judged_figures(name, t, grid, rail, start, stop, n=N):
+    """the judged window's least-squares mean period against n times the reference, in ppm and as the time
+    that it gathers over the window's grid periods"""
+    period, periods = mean_period(t, grid, rail, start, stop)
+    target = 1 / (n * F_REF_HZ)
+    return {
+        f"{name}_judged_period_error_ppm": (period / target - 1) * 1e6,
+        f"{name}_judged_walk_ps": (period - target) * periods * 1e12,
+    }
+
+
+def stepped(sim, presets, p, state, locked, offset_s=0.0):
+    """ten reference cycles from the lock phase offset_s with a reference step at the first, against the model
+    started at the same phase"""
     vdd = sim.corner.vdd
-    first_ref = locked["next_fb_s"] + STEP_S
+    first_ref = locked["next_fb_s"] - offset_s + STEP_S
     stop = first_ref + (STEP_CYCLES - 0.5) * T_REF_S
     waves = run_lock(sim, "lock_step", presets, "restart", state, stop, LOCK_STEPS, EDGE_NODES + SETTLED_NODES,
                      first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2)
@@ -1022,17 +1047,17 @@ def stepped(sim, presets, p, state, locked):
     unpaired_fb = len(fb_edges) - len(ref_edges)
     count_error = max(grid_count_error(tap, paired_fb), unpaired_fb, key=abs)
 
-    # the model from the same state, locked at N times the reference, with the same step
-    step = -errors[0]
+    # the model from the same phase, locked at N times the reference, with the same step
+    step = offset_s - errors[0]
     vctrl_model = model.locking_vctrl(p, presets["band"], N * F_REF_HZ)
-    ref_model, fb_model, _ = model.simulate(p, presets["band"], vctrl_model, presets["icp_a"], 0.0, STEP_CYCLES,
+    ref_model, fb_model, _ = model.simulate(p, presets["band"], vctrl_model, presets["icp_a"], offset_s, STEP_CYCLES,
                                             ref_step_s=step, step_cycle=0)
     predicted = indexed_errors(ref_model, fb_model)
     for k, (measured, modelled) in enumerate(zip(errors, predicted)):
         print(f"step cycle {k}: transistors {measured * 1e12:8.1f} ps, model {modelled * 1e12:8.1f} ps")
     return {
         "count_error": count_error,
-        "correction_sign": correction_sign(errors),
+        "correction_sign": correction_sign(errors - offset_s),
         "model_error_pct": 100 * largest_difference(predicted, errors, step),
         "step_ps": step * 1e12,
         "step_final_error_ps": errors[-1] * 1e12,
@@ -1042,30 +1067,30 @@ def stepped(sim, presets, p, state, locked):
     }, {"ref_delay_s": float(ref_edges[0] - first_ref)}
 
 
-def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies=RIPPLED, control=True):
-    """grid time error under the rail ripple, and the same over the same window in a control run with no ripple;
-    a caller that splits the ripple by supply can leave out the control, which no supply changes"""
+def placed_restart(sim, presets, state, locked, ref_delay_s=None, n=N, steps=JITTER_STEPS):
+    """the restart with vctrl moved to N times the reference at steps a grid cycle, its first fb edge, the
+    reference inverter's delay and the two probes' grid frequencies"""
     vdd = sim.corner.vdd
 
     # At 200 steps a grid cycle the ring runs about 0.15 % faster than at the lead-in run's 50 (trapezoidal
-    # dispersion), and the loop pulled that in through the ripple window. A probe at 200 steps with the
-    # PFD held clear measures it, and vctrl is moved by the error over the fitted gain. The whole deck's
+    # dispersion), and the loop pulled that in through the ripple window. A probe at the run's own steps with
+    # the PFD held clear measures it, and vctrl is moved by the error over the fitted gain. The whole deck's
     # gain differs from the ring chain's by a few per cent, so a second probe measures the deck's own gain
-    # and vctrl is moved again. The reference is placed on the second probe's first fb
-    # edge, less the reference inverter's delay from the step run. That edge comes before arm, so the PFD
-    # first compares one reference period later, just before the ripple. Without a step run the first
-    # probe carries one reference edge of its own, with the PFD still held clear, to give that delay.
+    # and vctrl is moved again. The restart's first fb edge comes before arm, so a reference placed on it
+    # is first compared one reference period later. Without a step run the first probe carries one reference
+    # edge of its own, with the PFD still held clear, to give the reference inverter's delay.
     target = n * F_REF_HZ
     state = dict(state)
     probes = []
+    suffix = "" if steps == JITTER_STEPS else f"_{steps}"
     for k in range(2):
         saved = ("v(fb)", "v(vreg)", "v(xdut.xcore.ring_out)")
         probe_ref = None
         if ref_delay_s is None:
             probe_ref = DISPERSION_SETTLE_S
             saved += ("v(ref)",)
-        name = "lock_ripple_probe" if k == 0 else "lock_ripple_probe_again"
-        probe = run_lock(sim, name, presets, "restart", state, DISPERSION_PROBE_S, JITTER_STEPS, saved,
+        name = ("lock_ripple_probe" if k == 0 else "lock_ripple_probe_again") + suffix
+        probe = run_lock(sim, name, presets, "restart", state, DISPERSION_PROBE_S, steps, saved,
                          first_ref_s=probe_ref, n=n)
         t = probe["time"]
         if ref_delay_s is None:
@@ -1090,8 +1115,20 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
                                       f"{locked['gain_hz_per_v'] / 1e6:.1f} MHz/V")
             correction = (target - probes[1]) / gain
         move_lock(state, correction, locked["regulator_gain"])
+    return state, {"first_fb_s": float(fb[0]), "ref_delay_s": ref_delay_s, "probes_hz": probes, "gain": gain}
+
+
+def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies=RIPPLED, control=True,
+            offset_s=0.0):
+    """grid time error under the rail ripple, and the same over the same window in a control run with no ripple,
+    both from the lock phase offset_s; a caller that splits the ripple by supply can leave out the control,
+    which no supply changes"""
+    vdd = sim.corner.vdd
+    target = n * F_REF_HZ
+    state, placed = placed_restart(sim, presets, state, locked, ref_delay_s, n)
+    probes, gain = placed["probes_hz"], placed["gain"]
     probe_hz = probes[0]
-    first_ref = float(fb[0]) - ref_delay_s
+    first_ref = placed["first_fb_s"] - placed["ref_delay_s"] - offset_s
     quiet = (first_ref + 1e-9, first_ref + 1e-9 + T_REF_S)
     ripple_at = quiet[1] + 1e-9
     judged = (ripple_at + RIPPLE_SKIPPED / RIPPLE_HZ, ripple_at + (RIPPLE_SKIPPED + RIPPLE_PERIODS) / RIPPLE_HZ)
@@ -1111,12 +1148,12 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
                    for name, ripple in jobs}
         runs = {name: future.result() for name, future in futures.items()}
 
-    errors = {}
+    errors, references = {}, {}
     for name, waves in runs.items():
         t = waves["time"]
-        ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
+        references[name] = crossings(t, waves["v(ref)"], vdd / 2)
         fb_edges = crossings(t, waves["v(fb)"], vdd / 2)
-        errors[name] = indexed_errors(ref_edges, fb_edges[fb_edges > first_ref - T_REF_S / 2])
+        errors[name] = indexed_errors(references[name], fb_edges[fb_edges > first_ref - T_REF_S / 2])
     for k, rippled_error in enumerate(errors["ripple"]):
         line = f"ripple run reference edge {k}: phase error {rippled_error * 1e12:8.1f} ps"
         if control:
@@ -1144,6 +1181,8 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
         "ripple_probe_error_ppm": (probe_hz / target - 1) * 1e6,
         "ripple_probe_residual_ppm": (probes[1] / target - 1) * 1e6,
         "ripple_probe_gain_ratio": gain / locked["gain_hz_per_v"],
+        "ripple_judged_phase_error_ps": window_mean(references["ripple"], errors["ripple"], *judged) * 1e12,
+        **judged_figures("ripple", t, waves["v(grid)"], waves["v(rail)"], *judged, n=n),
         **settled,
     }
     if not control:
@@ -1172,15 +1211,67 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
           + ", ".join(f"{rail_label(node)} {figures[f'control_{rail_label(node)}_drift_mv']:.4f} mV"
                       for node in FILTERED_RAILS))
 
+    judged_error = window_mean(references["control"], errors["control"], *judged)
     return {
         **figures,
         "ripple_free_dj_ps": ripple_jitter(quiet_run["time"], quiet_run["v(grid)"], quiet_run["v(rail)"],
                                            *judged) * 1e12,
+        **judged_figures("control", quiet_run["time"], quiet_run["v(grid)"], quiet_run["v(rail)"], *judged, n=n),
+        "control_judged_phase_error_ps": judged_error * 1e12,
+        "control_judged_from_restart_ps": (judged_error - offset_s) * 1e12,
         "control_run_error_ps": float(np.max(np.abs(errors["control"]))) * 1e12,
         "power_mw": power(PLL_SUPPLIES) * 1e3,
         "power_with_sector_buffer_mw": power(PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES) * 1e3,
         "pll_current_ma": current(PLL_SUPPLIES) * 1e3,
         "sector_buffer_current_ma": current(SECTOR_BUFFER_SUPPLIES) * 1e3,
+    }
+
+
+def settled_phase(errors, last):
+    """(mean, peak to peak, change over the span from a line) in s of the last `last` phase errors"""
+    errors = np.asarray(errors, dtype=float)
+    if isinstance(last, (bool, np.bool_)) or not isinstance(last, (int, np.integer)) or not 2 <= last <= len(errors):
+        raise ValueError(f"{len(errors)} phase errors given, the last {last!r} asked for")
+    tail = errors[-last:]
+    slope = np.polyfit(np.arange(last), tail, 1)[0]
+    return float(np.mean(tail)), float(np.ptp(tail)), float(slope * (last - 1))
+
+
+def long_control(sim, presets, state, locked, offset_s, cycles=LONG_CYCLES, last=LONG_SETTLED, steps=LOCK_STEPS):
+    """the ripple-free control from the restart offset for `cycles` reference cycles at `steps` a grid cycle,
+    and its settled mean phase error over the last `last`"""
+    vdd = sim.corner.vdd
+    state, placed = placed_restart(sim, presets, state, locked, None, N, steps)
+    first_ref = placed["first_fb_s"] - placed["ref_delay_s"] - offset_s
+    stop = first_ref + (cycles - 0.5) * T_REF_S
+    before = sim.cpu_seconds
+    waves = run_lock(sim, "lock_long", presets, "restart", state, stop, steps, ("v(ref)", "v(fb)", "v(vctrl)"),
+                     first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2)
+    t = waves["time"]
+    ref_edges = crossings(t, waves["v(ref)"], vdd / 2)
+    fb_edges = crossings(t, waves["v(fb)"], vdd / 2)
+    if len(ref_edges) != cycles:
+        raise SimulationError(f"{len(ref_edges)} reference edges in the long control run, {cycles} expected")
+    errors = indexed_errors(ref_edges, fb_edges[fb_edges > first_ref - T_REF_S / 2])
+    for k, error in enumerate(errors):
+        print(f"long control reference edge {k}: phase error {error * 1e12:8.2f} ps")
+    mean, spread, change = settled_phase(errors, last)
+
+    # the first reference edge comes before arm, so the PFD first compares at the second
+    return {
+        "restart_offset_ps": offset_s * 1e12,
+        "first_error_ps": errors[1] * 1e12,
+        "settled_error_ps": mean * 1e12,
+        "settled_difference_ps": (mean - offset_s) * 1e12,
+        "settled_spread_ps": spread * 1e12,
+        "settled_change_ps": change * 1e12,
+        "vctrl_change_mv": float(np.interp(ref_edges[-1] - QUIET_BEFORE_S, t, waves["v(vctrl)"])
+                                 - np.interp(ref_edges[1] - QUIET_BEFORE_S, t, waves["v(vctrl)"])) * 1e3,
+        "reference_delay_ps": placed["ref_delay_s"] * 1e12,
+        "steps_per_grid_cycle": steps,
+        "cycles": cycles,
+        "settled_cycles": last,
+        "long_run_cpu_s": sim.cpu_seconds - before,
     }
 
 
@@ -1259,6 +1350,9 @@ def measure(sim):
     parameters, currents = block_parameters(sim)
     p, presets = characterise.choose(parameters, N, currents)
     p = characterise.charge_table(sim, p, presets["icp_code"], presets["vctrl_v"], currents)
+    offset = restart_offset(p)
+    print(f"restart offset {offset * 1e12:.2f} ps from the charge table at pump code {presets['icp_code']} and "
+          f"vctrl {presets['vctrl_v']:.4f} V")
     blocks_cpu = sim.cpu_seconds
 
     fit = ring_fit(sim, presets["band"], presets["vctrl_v"])
@@ -1271,11 +1365,11 @@ def measure(sim):
     # the model steps with the latency that the lead-in run measured in lock
     p = replace(p, latency_s=locked["latency_s"])
     before = sim.cpu_seconds
-    step_figures, restart = stepped(sim, presets, p, state, locked)
+    step_figures, restart = stepped(sim, presets, p, state, locked, offset)
     step_cpu = sim.cpu_seconds - before
 
     before = sim.cpu_seconds
-    ripple_figures = rippled(sim, presets, state, locked, restart["ref_delay_s"])
+    ripple_figures = rippled(sim, presets, state, locked, restart["ref_delay_s"], offset_s=offset)
     ripple_cpu = sim.cpu_seconds - before
 
     before = sim.cpu_seconds
@@ -1286,6 +1380,7 @@ def measure(sim):
         **settling_figures,
         **step_figures,
         **ripple_figures,
+        "restart_offset_ps": offset * 1e12,
         "fit_residual_pct": 100 * fit["residual"],
         "fit_vctrl_lock_v": fit["vctrl_lock"],
         "fit_vreg_lock_v": fit["vreg_lock"],

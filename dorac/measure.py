@@ -236,9 +236,8 @@ def mean_power(t, drawn_current, voltage):
     return float(np.trapezoid(drawn_current * voltage, t) / (t[-1] - t[0]))
 
 
-def ripple_jitter(t, v, rail, start, stop):
-    """peak-to-peak time error in s of the rising crossings of half the instantaneous rail between start
-    and stop, least-squares mean period removed"""
+def _window_rises(t, v, rail, start, stop):
+    """rising crossings of half the instantaneous rail between start and stop, and the least-squares period"""
     t, v = _waveform(t, v)
     rail = _level("rail", rail, v)
     start = _scalar("start", start)
@@ -252,8 +251,34 @@ def ripple_jitter(t, v, rail, start, stop):
     cycle = np.arange(len(rises)) - (len(rises) - 1) / 2
     elapsed = rises - rises[0]
     slope = np.sum(cycle * elapsed) / np.sum(cycle**2)
+    return rises, cycle, elapsed, float(slope)
+
+
+def ripple_jitter(t, v, rail, start, stop):
+    """peak-to-peak time error in s of the rising crossings of half the instantaneous rail between start
+    and stop, least-squares mean period removed"""
+    _, cycle, elapsed, slope = _window_rises(t, v, rail, start, stop)
     residual = elapsed - np.mean(elapsed) - slope * cycle
     return float(np.ptp(residual))
+
+
+def mean_period(t, v, rail, start, stop):
+    """(least-squares mean period in s, number of whole periods) of the rising crossings of half the
+    instantaneous rail between start and stop, the period that ripple_jitter removes"""
+    rises, _, _, slope = _window_rises(t, v, rail, start, stop)
+    return slope, len(rises) - 1
+
+
+def window_mean(times, values, start, stop):
+    """mean of the values whose times lie from start to stop"""
+    times = _samples("times", times)
+    values = _samples("values", values)
+    if len(times) != len(values):
+        raise ValueError(f"{len(times)} times and {len(values)} values")
+    inside = (times >= _scalar("start", start)) & (times <= _scalar("stop", stop))
+    if not np.any(inside):
+        raise ValueError(f"no value lies from {start:.4e} to {stop:.4e} s")
+    return float(np.mean(values[inside]))
 
 
 def time_error_difference(edges, control_edges):
