@@ -76,7 +76,7 @@ SECTOR_BUFFER_SUPPLIES = ("sbuf", "sbuf_vclkf")
 SECTOR_SUPPLIES = ("coilsw", "local")
 STRONG_DRIVEN = ("coil_on",)
 SUPPLIES = PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES + SECTOR_SUPPLIES
-SETTLING_SUPPLIES = ("pfd", "cp", "lpf", "dac", "bias", "reg", "divm")
+SETTLING_SUPPLIES = ("cp", "lpf", "dac", "bias", "reg", "div")
 
 # supply groups of the ripple split; logic stands for the code and enable buffers
 SUPPLY_GROUPS = {
@@ -94,8 +94,8 @@ DORAC_PORTS = ("ref arm en_bias en_reg en_ring en_ls en_cp preset dac_en "
                "vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_vclkf vdd_div "
                "vdd_sbuf vdd_sbuf_vclkf vdd_coilsw vdd_local 0").split()
 SETTLING_PORTS = ("ref arm en_bias en_reg en_cp preset dac_en code0 code1 code2 code3 code4 code5 "
-                  "icp0 icp1 icp2 icp3 div_rstb near ref_lost vctrl vreg fb "
-                  "vdd_pfd vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_divm 0").split()
+                  "icp0 icp1 icp2 icp3 div_rstb near ref_lost vctrl vreg fb vdiv "
+                  "vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_div 0").split()
 INCLUDES = ("pll_core.spice", "sector.spice", "dorac.spice")
 SETTLING_INCLUDES = ("pll_settling.spice",)
 FILTER_NODE = "xdut.xcore.xlpf.nc1"
@@ -244,13 +244,13 @@ def osc_divider(vdd, fit, delay_s, n=N):
         "aand [dosc dopen] dfb osc_and",
         "aout [dfb] [fbraw] osc_out",
         f"bring vreg vss i = pwl(v(vreg), {current})",
-        "xbuf fbraw vss vss vdd vdd fb sky130_fd_sc_hd__buf_2",
+        "xbuf fbraw vss vss vdd vdd fb sky130_fd_sc_hd__clkbuf_4",
         "cw_fbraw fbraw vss 5f",
         ".ends osc_divider",
     ])
 
 
-def settling_deck(sim, presets, fit, delay_s, stop_s=None, first_ref_s=None, initial=None):
+def settling_deck(sim, presets, fit, delay_s, rail_load_a, stop_s=None, first_ref_s=None, initial=None):
     vdd = sim.corner.vdd
     levels = code_levels(presets)
     edges = {
@@ -265,6 +265,9 @@ def settling_deck(sim, presets, fit, delay_s, stop_s=None, first_ref_s=None, ini
     lines.append(sources)
     lines += reference_source(vdd, first_ref_s)
     lines.append("xdut " + " ".join(nodes.get(port, port) for port in SETTLING_PORTS) + " pll_settling")
+
+    # the behavioural dividers and the fb tap draw nothing, so their mean load is drawn from the divider rail
+    lines.append(f"iload_vdiv vdiv 0 {rail_load_a:.6e}")
     lines.append(osc_divider(vdd, fit, delay_s))
     lines.append(".option method=trap klu rshunt=1e12")
     if stop_s is None:
@@ -276,30 +279,30 @@ def settling_deck(sim, presets, fit, delay_s, stop_s=None, first_ref_s=None, ini
     return "\n".join(lines)
 
 
-def settling_start(sim, presets, fit, delay_s):
+def settling_start(sim, presets, fit, delay_s, rail_load_a):
     """the settling deck's 27 C solution, for a corner where its own operating point fails"""
-    circuit = settling_deck(sim, presets, fit, delay_s)
+    circuit = settling_deck(sim, presets, fit, delay_s, rail_load_a)
     control = "option temp=27\nop\nset filetype=ascii\nwrite settling_start.raw all"
     sim.run("settling_start", circuit, control, includes=SETTLING_INCLUDES)
     return read_operating_point(sim.path("settling_start.raw"))
 
 
-def run_settling(sim, name, presets, fit, delay_s, stop_s, first_ref_s=None):
+def run_settling(sim, name, presets, fit, delay_s, rail_load_a, stop_s, first_ref_s=None):
     """the settling deck from its operating point at the corner, or from the 27 C solution with uic where
     that fails (the kit cells at -40 C)"""
     # the pseudo-transient operating point is bounded at 1 us, in place of ngspice's default 10 us
     control = ["optran 0 1 1 100n 1u 0", "run", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}.txt v(ref) v(fb) v(vctrl) v(vreg) v(xdut.xosc.fbraw)", "rusage all"]
     try:
-        result = sim.run(name, settling_deck(sim, presets, fit, delay_s, stop_s, first_ref_s), "\n".join(control),
-                         includes=SETTLING_INCLUDES)
+        result = sim.run(name, settling_deck(sim, presets, fit, delay_s, rail_load_a, stop_s, first_ref_s),
+                         "\n".join(control), includes=SETTLING_INCLUDES)
     except SimulationError as error:
         log = sim.path(f"{name}.log").read_text() if sim.path(f"{name}.log").exists() else ""
         if "operating point" not in log.lower() and "gmin" not in log.lower():
             raise
         print(f"{name}: no operating point at {sim.corner.name} ({error}); started from the 27 C solution")
-        initial = settling_start(sim, presets, fit, delay_s)
-        result = sim.run(name, settling_deck(sim, presets, fit, delay_s, stop_s, first_ref_s, initial),
+        initial = settling_start(sim, presets, fit, delay_s, rail_load_a)
+        result = sim.run(name, settling_deck(sim, presets, fit, delay_s, rail_load_a, stop_s, first_ref_s, initial),
                          "\n".join(control), includes=SETTLING_INCLUDES)
     print(f"{name}_cpu_s = {result.cpu_seconds:.1f}")
     print(f"{name}_iterations_per_point = {iterations_per_point(result.log):.2f}")
@@ -309,13 +312,14 @@ def run_settling(sim, name, presets, fit, delay_s, stop_s, first_ref_s=None):
     return waves
 
 
-def settling(sim, presets, fit, latency_s):
-    """largest PFD phase error over the last LAST of SETTLING_CYCLES reference cycles, from presets"""
+def settling(sim, presets, fit, latency_s, rail_load_a):
+    """largest PFD phase error over the last LAST of SETTLING_CYCLES reference cycles, from presets; rail_load_a is
+    the mean load of the dividers and the fb tap on the divider rail"""
     vdd = sim.corner.vdd
     threshold = vdd / 2
 
     # release run without a reference: first fb edge, and the fb buffer's delay taken off the latency
-    waves = run_settling(sim, "settling_release", presets, fit, latency_s, RELEASE_S + 2 * T_REF_S)
+    waves = run_settling(sim, "settling_release", presets, fit, latency_s, rail_load_a, RELEASE_S + 2 * T_REF_S)
     t = waves["time"]
     fb = crossings(t, waves["v(fb)"], threshold)
     raw = crossings(t, waves["v(xdut.xosc.fbraw)"], threshold)
@@ -333,7 +337,7 @@ def settling(sim, presets, fit, latency_s):
     first_ref = fb[0] + (latency_s - delay - buffer_delay) - PHASE_ERROR_S
 
     stop = first_ref + (SETTLING_CYCLES - 0.5) * T_REF_S
-    waves = run_settling(sim, "settling", presets, fit, delay, stop, first_ref)
+    waves = run_settling(sim, "settling", presets, fit, delay, rail_load_a, stop, first_ref)
     t = waves["time"]
     ref_edges = crossings(t, waves["v(ref)"], threshold)
     fb_edges = crossings(t, waves["v(fb)"], threshold)
@@ -931,6 +935,7 @@ def lead_in(sim, presets, initial, fit, n=N):
     # moved by the part still to settle, so that its load pattern, which repeats every fb period, stays.
     fb_period = n / grid_hz
     saved_edges = ring_edges[ring_edges > t[0] + 1e-9]
+    rail_loads = {}
     for node, (supply, cell, method) in FILTERED_RAILS.items():
         try:
             if method == "solution":
@@ -938,8 +943,9 @@ def lead_in(sim, presets, initial, fit, n=N):
                 detail = f"{(initial['rail'] - initial[node]) * 1e3:.3f} mV below the rail as in the start solution"
             elif method == "phase":
                 load = mean_power(t[keep], waves[f"i(vi_{supply})"][keep], 1.0)
-                tau, _ = rail_filter(sim, cell, rail, load)
+                tau, resistance = rail_filter(sim, cell, rail, load)
                 level, remaining = rail_settling(t, waves[f"v({node})"], fb_period, tau, t[-1], RAIL_SPAN_S)
+                rail_loads[node] = (rail - level) / resistance
                 moved = state[node] - remaining * math.exp((t[-1] - values["time"]) / tau)
                 detail = f"{tau * 1e9:.2f} ns, settled mean {level:.5f} V"
                 settled[f"{rail_label(node)}_filter_tau_ns"] = tau * 1e9
@@ -980,6 +986,7 @@ def lead_in(sim, presets, initial, fit, n=N):
         "power_with_sector_buffer_mw": power(PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES) * 1e3,
         "pll_current_ma": current(PLL_SUPPLIES) * 1e3,
         "sector_buffer_current_ma": current(SECTOR_BUFFER_SUPPLIES) * 1e3,
+        "divider_rail_load_a": rail_loads["xdut.vdiv"],
         "tap_to_fb_s": delays["fb"],
         "ring_to_tap_s": float(sum(delays.values()) - delays["fb"]),
     }
@@ -1373,7 +1380,8 @@ def measure(sim):
     ripple_cpu = sim.cpu_seconds - before
 
     before = sim.cpu_seconds
-    settling_figures = settling(sim, presets, fit, locked["latency_s"])
+    settling_figures = settling(sim, presets, fit, locked["latency_s"], locked["divider_rail_load_a"])
+    settling_figures["settling_divider_load_ua"] = locked["divider_rail_load_a"] * 1e6
     settling_cpu = sim.cpu_seconds - before
 
     return {

@@ -3,15 +3,19 @@
 
 .subckt pll_settling ref arm en_bias en_reg en_cp preset dac_en
 + code0 code1 code2 code3 code4 code5 icp0 icp1 icp2 icp3 div_rstb
-+ near ref_lost vctrl vreg fb
-+ vdd_pfd vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_divm vss
++ near ref_lost vctrl vreg fb vdiv
++ vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_div vss
 
 * bias
 xbias en_bias ibias_cp ibias_reg ibias_ls vdd_bias vss bias
 
+* filtered rails, as in the core
+xvcpf vdd_cp vcp vss vcpf
+xvdivf vdd_div vdiv vss vdivf
+
 * phase detector and pump
-xpfd ref fb arm up upb dn dnb near ref_lost vdd_pfd vss pfd
-xcp up upb dn dnb icp0 icp1 icp2 icp3 en_cp ibias_cp vctrl vdd_cp vss cp
+xpfd ref fb arm up upb dn dnb near ref_lost vdiv vss pfd
+xcp up upb dn dnb icp0 icp1 icp2 icp3 en_cp ibias_cp vctrl vcp vss cp
 
 * filter and its preset
 xlpf vctrl preset dacout vdd_lpf vss lpf
@@ -20,8 +24,8 @@ xdac code0 code1 code2 code3 code4 code5 dac_en dacout vdd_dac vss dac
 * regulator
 xreg vctrl vreg en_reg ibias_reg vdd_reg vss reg
 
-* oscillator and dividers
-xosc vreg div_rstb fb vdd_divm vss osc_divider
+* oscillator and dividers, fb driven on the divider rail as divm drives it
+xosc vreg div_rstb fb vdiv vss osc_divider
 
 * spare bias output
 * The level shifter is AC-coupled and takes no bias, so the core leaves ibias_ls on its wire alone.

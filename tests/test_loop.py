@@ -303,3 +303,53 @@ def test_band_path_ends_where_the_model_search_ends(sign, target):
     read, band = loop.band_path(lambda b: float(model.ring_frequency(p, b, middle)), target)
     assert band == model._band_search(p, target, middle)
     assert read[:2] == [0, model.BANDS - 1] and band in read and len(read) <= 5
+
+
+# restart at the lock phase and the long control run
+
+def table_parameters(**charge):
+    vctrls = np.linspace(0.8, 1.3, 6)
+    tuning = 500e6 + 70e6 * np.arange(model.BANDS)[:, None] + 400e6 * (vctrls - 0.8)
+    return model.LoopParameters(tuning_vctrl_v=vctrls, tuning_hz=tuning, **charge)
+
+
+def test_restart_offset_is_the_zero_of_the_charge_table():
+    table = dict(charge_offsets_s=(-50e-12, -10e-12, 0.0, 10e-12, 50e-12),
+                 charge_c=(-2.4e-15, -0.8e-15, -0.4e-15, 0.0, 1.6e-15))
+    assert loop.restart_offset(table_parameters(**table, pump_leakage_a=0.0)) == pytest.approx(10e-12)
+    leaky = table_parameters(**table, pump_leakage_a=0.4e-15 * loop.F_REF_HZ)
+    assert loop.restart_offset(leaky) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_restart_offset_needs_a_table():
+    with pytest.raises(SimulationError):
+        loop.restart_offset(table_parameters())
+
+
+def test_settled_phase_of_the_last_cycles():
+    errors = np.concatenate([np.linspace(-0.5, -20, 30), np.full(20, -25.0)]) * 1e-12
+    mean, spread, change = loop.settled_phase(errors, 20)
+    assert mean == pytest.approx(-25e-12)
+    assert spread == pytest.approx(0.0, abs=1e-18)
+    assert change == pytest.approx(0.0, abs=1e-18)
+    walking = np.arange(50) * 0.25e-12
+    mean, spread, change = loop.settled_phase(walking, 20)
+    assert mean == pytest.approx(np.mean(walking[-20:]))
+    assert spread == pytest.approx(19 * 0.25e-12)
+    assert change == pytest.approx(19 * 0.25e-12)
+
+
+def test_settled_phase_refuses():
+    for last in (1, 51, 2.0, True):
+        with pytest.raises(ValueError):
+            loop.settled_phase(np.zeros(50), last)
+
+
+def test_judged_figures_against_n_times_the_reference():
+    target = 1 / (loop.N * loop.F_REF_HZ)
+    period = target * (1 + 20e-6)
+    t = np.linspace(0, 82 * period, 82 * 400 + 1)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * t / period)
+    figures = loop.judged_figures("control", t, v, 1.8, 0.5 * period, 80.5 * period)
+    assert figures["control_judged_period_error_ppm"] == pytest.approx(20, abs=0.5)
+    assert figures["control_judged_walk_ps"] == pytest.approx(20e-6 * target * 79 * 1e12, rel=0.05)

@@ -11,10 +11,12 @@ from dorac.measure import (
     period,
     phase_errors,
     pp_time_error,
+    mean_period,
     ripple_jitter,
     settled_error,
     spur_dbc,
     time_error_difference,
+    window_mean,
 )
 
 F_CLOCK = 587e6
@@ -555,3 +557,37 @@ def test_time_error_difference_refuses():
     ]:
         with pytest.raises(ValueError):
             time_error_difference(edges, reference)
+
+
+def test_mean_period_reads_the_period_that_the_jitter_removes():
+    t, v, rail, edges = rippled_grid(3e-12, f_grid=805e6)
+    period, periods = mean_period(t, v, rail, edges[0] - 0.2e-9, edges[-1] + 0.2e-9)
+    assert period == pytest.approx(1 / 805e6, rel=1e-6)
+    assert periods == len(edges) - 1
+
+
+def test_mean_period_uses_the_window_only():
+    t, v, rail, edges = rippled_grid(0.0, count=100)
+    period, periods = mean_period(t, v, rail, edges[10] - 0.2e-9, edges[49] + 0.2e-9)
+    assert period == pytest.approx(1 / 800e6, rel=1e-6)
+    assert periods == 39
+
+
+def test_mean_period_refuses_a_window_outside_the_waveform():
+    t, v, rail, edges = rippled_grid(3e-12)
+    with pytest.raises(ValueError):
+        mean_period(t, v, rail, edges[0] - 0.2e-9, t[-1] + 1e-9)
+
+
+def test_window_mean_takes_the_values_inside():
+    times = np.arange(10) * T_REF
+    values = np.arange(10) * 1e-12
+    assert window_mean(times, values, 2 * T_REF, 4 * T_REF) == pytest.approx(3e-12)
+
+
+def test_window_mean_refuses():
+    times = np.arange(10) * T_REF
+    with pytest.raises(ValueError):
+        window_mean(times, np.zeros(9), 0, T_REF)
+    with pytest.raises(ValueError):
+        window_mean(times, np.zeros(10), 20 * T_REF, 30 * T_REF)
