@@ -1074,9 +1074,10 @@ def stepped(sim, presets, p, state, locked, offset_s=0.0):
     }, {"ref_delay_s": float(ref_edges[0] - first_ref)}
 
 
-def placed_restart(sim, presets, state, locked, ref_delay_s=None, n=N, steps=JITTER_STEPS):
+def placed_restart(sim, presets, state, locked, ref_delay_s=None, n=N, steps=JITTER_STEPS, gain_probe=True):
     """the restart with vctrl moved to N times the reference at steps a grid cycle, its first fb edge, the
-    reference inverter's delay and the two probes' grid frequencies"""
+    reference inverter's delay and the probes' grid frequencies; without gain_probe the second probe is left
+    out and the fitted gain stands"""
     vdd = sim.corner.vdd
 
     # At 200 steps a grid cycle the ring runs about 0.15 % faster than at the lead-in run's 50 (trapezoidal
@@ -1090,7 +1091,7 @@ def placed_restart(sim, presets, state, locked, ref_delay_s=None, n=N, steps=JIT
     state = dict(state)
     probes = []
     suffix = "" if steps == JITTER_STEPS else f"_{steps}"
-    for k in range(2):
+    for k in range(2 if gain_probe else 1):
         saved = ("v(fb)", "v(vreg)", "v(xdut.xcore.ring_out)")
         probe_ref = None
         if ref_delay_s is None:
@@ -1248,7 +1249,9 @@ def long_control(sim, presets, state, locked, offset_s, cycles=LONG_CYCLES, last
     """the ripple-free control from the restart offset for `cycles` reference cycles at `steps` a grid cycle,
     and its settled mean phase error over the last `last`"""
     vdd = sim.corner.vdd
-    state, placed = placed_restart(sim, presets, state, locked, None, N, steps)
+    # At the lead-in run's own step count the probe finds the frequency within a few ppm, a move too small
+    # for a second probe to read the deck's gain from, so the fitted gain stands.
+    state, placed = placed_restart(sim, presets, state, locked, None, N, steps, gain_probe=steps != LOCK_STEPS)
     first_ref = placed["first_fb_s"] - placed["ref_delay_s"] - offset_s
     stop = first_ref + (cycles - 0.5) * T_REF_S
     before = sim.cpu_seconds
@@ -1275,6 +1278,7 @@ def long_control(sim, presets, state, locked, offset_s, cycles=LONG_CYCLES, last
         "vctrl_change_mv": float(np.interp(ref_edges[-1] - QUIET_BEFORE_S, t, waves["v(vctrl)"])
                                  - np.interp(ref_edges[1] - QUIET_BEFORE_S, t, waves["v(vctrl)"])) * 1e3,
         "reference_delay_ps": placed["ref_delay_s"] * 1e12,
+        "probe_error_ppm": (placed["probes_hz"][0] / (N * F_REF_HZ) - 1) * 1e6,
         "steps_per_grid_cycle": steps,
         "cycles": cycles,
         "settled_cycles": last,

@@ -30,8 +30,12 @@ def read_figures(path):
     figures = {}
     for line in Path(path).read_text().splitlines():
         match = re.match(r"^([a-z_]\w*) = (\S+)$", line.strip())
-        if match:
+        if not match:
+            continue
+        try:
             figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
     return figures
 
 

@@ -20,15 +20,18 @@ The latency from a ring edge to fb is measured on transistors in the lead-in run
 
 ## Settling run
 
-The PFD, pump, filter, DAC, bias and regulator are transistors (`spice/pll_settling.spice`). The ring, level shifter, sector and dividers are replaced by one behavioural block, `osc_divider`, that the bench writes at each corner:
+The PFD, pump, filter, DAC, bias and regulator are transistors (`spice/pll_settling.spice`). The pump runs from `vcp` behind `vcpf` and the PFD from `vdiv` behind `vdivf`, as in the core, so that the PFD and pump meet the same offset as in the transistor loop. The ring, level shifter, sector and dividers are replaced by one behavioural block, `osc_divider`, that the bench writes at each corner:
 
 | Part | Content |
 |---|---|
 | oscillator | XSPICE `d_osc` driven by vreg, the fitted grid frequency divided by N in 13 points over the measured vreg span |
 | latency | the oscillator's output delay, the measured latency less the fb buffer's delay |
 | start | a gate opened by the first oscillator fall after `div_rstb` rises, so that the first fb edge follows a whole cycle |
-| fb output | a bridge with 50 ps edges into a kit `buf_2` on the divider supply |
+| fb output | a bridge with 50 ps edges into a kit `clkbuf_4` on `vdiv`, divm's output buffer, with fb's 20 fF wire |
 | ring load | a current drawn from vreg, piecewise linear through the measured points |
+| divider rail load | a DC current drawn from `vdiv`, the settled load of the dividers and the fb tap in the lead-in run (`settling_divider_load_ua`) |
+
+The reference reaches the PFD through the same kit inverter as in the transistor runs. The divider rail's load is the drop from the rail to the settled level of `vdiv` (Settled start) over `vdivf`'s resistance at the corner.
 
 No node runs at the grid frequency, so the largest time step is 500 ps. The filter is preset until 60 ns and the DAC is switched off 20 ns later. A release run without a reference finds the first fb edge, and the reference then leads it by 2 ns. The run lasts 150 reference cycles, and `lock_error_ps` is the largest PFD phase error over the last 40. The longest tail comes from a preset that lies half a DAC step from the lock point, which decays with the filter zero's time constant of about 23 reference cycles. The run starts from its operating point at the corner, bounded at 1 us of pseudo-transient, and from the 27 C solution with `uic` where that fails.
 
@@ -36,16 +39,16 @@ No node runs at the grid frequency, so the largest time step is 500 ps. The filt
 
 The whole transistor deck (`dorac`) is solved at the corner's own temperature, with the corner's models and supply, the preset released, vctrl held at the locked level, the ring stopped and the dividers held. The solution at 27 C is carried to the corner's temperature in equal steps of at most 25 C (three at ff, four at ss), each seeded through `.nodeset` by the one before, and every kit cell output is seeded at its logic level (the supply of its own cell or 0 V, as the 27 C solution has it). Seeded straight from 27 C, the -40 C solution at ff failed Newton iteration and both stepping methods, and the pseudo-transient that followed took 35 s with the lvt pass device and did not end with the regular-threshold one. The pump's bias nodes are the ones whose 27 C seeds are too far off. With the steps every solution converges by Newton iteration or gmin stepping (`lock_start_cpu_s` 6.4, 29.8 and 10.9 s at tt, ss and ff). The bench has no fall-back: a corner whose solution is not found fails the run, because a start left at 27 C holds the pump's bias loop at its 27 C levels past the step (`loop-corner-start.md`). The held dividers draw no current, so the solution draws their mean running current from their own supply pins through DC sources. That current comes from a short run of div23 and divm alone, clocked at N times the reference for two fb periods, and is read over the last one. vreg is then set to the fitted locked level.
 
-A lead-in run starts from that solution with `uic`, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead-in run's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl and the C1 node are first moved by the lead-in run's frequency error over the fitted gain, and vreg and the regulator's feedback divider by the regulator's gain (dvreg/dvctrl of the ring fit, about 1.2) times that. Each filtered rail is then set to its settled level (below), and the restart is corrected for the device body nodes, which a `uic` start cannot set (below). The PFD is armed between fb edges, and the reference rises one fb period after the restart, delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
+A lead-in run starts from that solution with `uic`, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead-in run's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl and the C1 node are first moved by the lead-in run's frequency error over the fitted gain, and vreg and the regulator's feedback divider by the regulator's gain (dvreg/dvctrl of the ring fit, about 1.2) times that. Each filtered rail is then set to its settled level (below), and the restart is corrected for the device body nodes, which a `uic` start cannot set (below). The PFD is armed between fb edges, and the reference rises one fb period after the restart less the restart offset (Restart phase), delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
 
 Phase errors are paired by reference-edge index. A reference edge with no fb edge within half a reference period fails the run, so a slipped cycle cannot shift the sequence.
 
 | Figure | Meaning |
 |---|---|
 | `count_error` | grid edges between the first and last paired fb edges minus N for each fb period, or fb edges minus reference edges, whichever is larger in size |
-| `correction_sign` | 1 when the mean phase error of the last three cycles lies between the first error and zero |
-| `model_error_pct` | largest difference over the ten cycles between the model (`model.simulate` with the same step, started locked at N times the reference) and the transistors, as a share of the step |
-| `step_ps` | the step as the PFD sees it, the negated first phase error |
+| `correction_sign` | 1 when the mean phase error of the last three cycles, taken from the restart offset, lies between the first error and zero |
+| `model_error_pct` | largest difference over the ten cycles between the model (`model.simulate` with the same step, started locked at N times the reference and at the restart offset) and the transistors, as a share of the step |
+| `step_ps` | the step as the PFD sees it, the restart offset less the first phase error |
 
 ## Settled start
 
@@ -105,7 +108,7 @@ The divider rail carries about 25 uA more once the reference runs and the PFD co
 
 ## Ripple run
 
-The ripple run restarts from the same point as the step run with no step. An 18 ns probe at 200 steps a grid cycle, restarted from that point with the PFD held clear, first measures the grid frequency at the ripple run's step, and vctrl and the C1 node are moved by its error over the fitted gain, with vreg and its divider as in the step run (`ripple_probe_error_ppm`). A second probe from the moved point gives the whole deck's own gain (`ripple_probe_gain_ratio`, against the ring chain's) and the remaining error (`ripple_probe_residual_ppm`), and the three nodes are moved once more. The reference's first edge is placed on the second probe's first fb edge, about 3 ns after the restart, less the reference inverter's delay measured in the step run. The PFD is armed 10 ns later, as in the step run, so its first comparison is at the next edge, one reference period on. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, about 2 ns after the PFD's first comparison. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
+The ripple run restarts from the same point as the step run with no step. An 18 ns probe at 200 steps a grid cycle, restarted from that point with the PFD held clear, first measures the grid frequency at the ripple run's step, and vctrl and the C1 node are moved by its error over the fitted gain, with vreg and its divider as in the step run (`ripple_probe_error_ppm`). A second probe from the moved point gives the whole deck's own gain (`ripple_probe_gain_ratio`, against the ring chain's) and the remaining error (`ripple_probe_residual_ppm`), and the three nodes are moved once more. The reference's first edge is placed on the second probe's first fb edge, about 3 ns after the restart, less the reference inverter's delay measured in the step run and less the restart offset, so that the PFD first compares at the loop's lock phase. The PFD is armed 10 ns later, as in the step run, so its first comparison is at the next edge, one reference period on. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, about 2 ns after the PFD's first comparison. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
 
 A control run repeats the ripple run from the same restart, with the same reference and arm, and with no ripple. The grid's time error in the control over the same eight judged periods is the loop's own motion, which `dj_pp_ps` holds as well, so `ripple_free_dj_ps` shows how much of `dj_pp_ps` is the ripple's own effect. The phase error at every reference edge of both runs is printed.
 
@@ -114,8 +117,29 @@ A control run repeats the ripple run from the same restart, with the same refere
 | `dj_pp_ps` | peak-to-peak time error of the grid's rising crossings of half the instantaneous rail over the eight judged ripple periods, with only the mean period removed (least-squares line) |
 | `ripple_free_dj_ps` | the same measure in the control run over the same window, held to 1 ps or less (row `ripple_free_jitter`) |
 | `ripple_free_drift_ps` | the same measure in the ripple run over the 20 ns from 1 ns after the first reference edge, before the ripple |
+| `ripple_judged_period_error_ppm`, `control_judged_period_error_ppm` | the least-squares mean grid period over the judged window, which `dj_pp_ps` and `ripple_free_dj_ps` remove, against 1/(N f_ref) |
+| `ripple_judged_walk_ps`, `control_judged_walk_ps` | that departure times the window's grid periods, the time error that a loop walking through the window hides in the removed period |
+| `control_judged_phase_error_ps` | mean PFD phase error at the reference edges inside the judged window of the control |
+| `control_judged_from_restart_ps` | the same less the restart offset |
 | `ripple_run_error_ps`, `control_run_error_ps` | largest PFD phase error in each run, paired by reference-edge index |
 | `rail_ripple_pp_mv` | the ripple at the rail after the source resistance |
+
+## Restart phase
+
+A loop in lock sits at the fb offset at which the PFD and pump put no net charge into vctrl, not at zero phase error. The bench takes that offset from the pump's charge table, which it measures at the pump code that calibration chose and at the locking vctrl (Block fits), with the leakage on vctrl included, as the pump bench's `static_offset` row reads it (`restart_offset_ps`). The step, ripple and control runs place the reference so that the PFD's first comparison sees that offset, and no run walks from zero phase error towards its lock phase through the judged window. The offset costs no simulation, since the table is already measured for the model. The offset is only as good as the table: where the pump bench drives the PFD from other cells than the core does, the loop settles elsewhere, and the long control run below shows by how much.
+
+## Long control run
+
+`make loop-long` runs the bench `loop_long` of `signoff/sweeps/long.toml` (`dorac/loop_long.py`) at tt, ss and ff side by side, one ngspice run each, and writes `doc/loop_long.md`. Each corner measures the blocks, chooses the presets, fits the ring and makes the lead-in run with the loop bench's own functions, then restarts the ripple-free control at the restart offset and runs it for 50 reference cycles (about 1 us). The two probes that move vctrl to N times the reference run at the long run's own step count. The run uses the lock step count of 50 a grid cycle, because its figure is a mean phase, and at that count 1 us costs about a quarter of the CPU that 200 steps would. The settled mean phase error over the last 20 cycles, less the restart offset, must lie within 5 ps (row `long_restart_at_lock`). The target is not part of CI.
+
+| Figure | Meaning |
+|---|---|
+| `restart_offset_ps` | the charge table's zero-charge offset, where the run restarts |
+| `first_error_ps` | the phase error at the PFD's first comparison |
+| `settled_error_ps` | mean phase error over the last 20 reference cycles |
+| `settled_difference_ps` | the settled error less the restart offset |
+| `settled_spread_ps`, `settled_change_ps` | peak to peak over the same cycles, and the change across them from a line, which shows whether the loop still walks |
+| `vctrl_change_mv` | vctrl 1 ns before the last reference edge less that before the first comparison |
 
 ## Power
 
@@ -177,7 +201,7 @@ The resistors are sized on the loads' headroom. At 100 Ω the pump's up current 
 | dividers | `divider_speed_margin` (MHz) | 267.4 | 267.4 |
 | dividers | `vdiv_drop_n16_mv`, one pair at 1 GHz | none | 19.7 |
 
-The pump figures come from `signoff sim signoff/dorac.toml pump --corner ss --samples 0` and the dividers' from `signoff sim signoff/dorac.toml dividers --corner ss --samples 0`. Every divider count stays exact. The settling run's deck (`spice/pll_settling.spice`) still feeds the PFD and pump from their pins directly, which leaves its pump current about 1 % higher than in the core. The loop bench's figures with the filters in place are those of Results above, and `doc/notes/rail-filter-*.md` records how the filters were sized and started.
+The pump figures come from `signoff sim signoff/dorac.toml pump --corner ss --samples 0` and the dividers' from `signoff sim signoff/dorac.toml dividers --corner ss --samples 0`. Every divider count stays exact. The settling run's deck (`spice/pll_settling.spice`) places the same two filters in front of the PFD and pump. The loop bench's figures with the filters in place are those of Results above, and `doc/notes/rail-filter-*.md` records how the filters were sized and started.
 
 ## Ripple split by supply group
 
