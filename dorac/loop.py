@@ -269,7 +269,10 @@ def settling_deck(sim, presets, fit, delay_s, rail_load_a, stop_s=None, first_re
     # the behavioural dividers and the fb tap draw nothing, so their mean load is drawn from the divider rail
     lines.append(f"iload_vdiv vdiv 0 {rail_load_a:.6e}")
     lines.append(osc_divider(vdd, fit, delay_s))
-    lines.append(".option method=trap klu rshunt=1e12")
+
+    # KLU took 19 Newton iterations a time point at ss with the clock buffer on the filtered divider rail,
+    # where the default sparse solver takes 3.5 and gives the same fb edges within 1 ps
+    lines.append(".option method=trap rshunt=1e12")
     if stop_s is None:
         return "\n".join(lines)
     for node, volts in (initial or {}).items():
