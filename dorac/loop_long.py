@@ -52,7 +52,7 @@ def corner_figures(folder):
     return found
 
 
-def table(figures, command=COMMAND):
+def table(figures, command=COMMAND, commit=None):
     def value(corner, name, digits=2):
         number = figures.get(corner, {}).get(name)
         return "missing" if number is None else f"{number:.{digits}f}"
@@ -81,7 +81,8 @@ def table(figures, command=COMMAND):
         "makes the lead-in run as the loop bench does, takes the restart offset from the pump's charge table "
         "at the chosen pump code and locking vctrl, and restarts the ripple-free control there for "
         f"{loop.LONG_CYCLES} reference cycles (about 1 us) at {loop.LOCK_STEPS} steps a grid cycle, the lock "
-        "runs' step count, since the figure is a mean phase. Transistors with the extracted ring.",
+        "runs' step count, since the figure is a mean phase. Transistors with the extracted ring"
+        + (f", on {commit}." if commit else "."),
         "",
         "| Figure | " + " | ".join(CORNERS) + " |",
         "|---|" + "---|" * len(CORNERS),
@@ -102,7 +103,8 @@ def main(argv):
         print("usage: python -m dorac.loop_long FOLDER TABLE [COMMAND]", file=sys.stderr)
         return 2
     figures = corner_figures(argv[1])
-    Path(argv[2]).write_text(table(figures, *argv[3:]))
+    commit = Path(argv[1]) / "commit"
+    Path(argv[2]).write_text(table(figures, *argv[3:], commit=commit.read_text().strip() if commit.exists() else None))
     return 0 if len(figures) == len(CORNERS) else 1
 
 

@@ -353,3 +353,20 @@ def test_judged_figures_against_n_times_the_reference():
     figures = loop.judged_figures("control", t, v, 1.8, 0.5 * period, 80.5 * period)
     assert figures["control_judged_period_error_ppm"] == pytest.approx(20, abs=0.5)
     assert figures["control_judged_walk_ps"] == pytest.approx(20e-6 * target * 79 * 1e12, rel=0.05)
+
+
+def test_long_table_reads_each_corner_and_judges_the_difference(tmp_path):
+    from dorac import loop_long
+
+    for corner, difference in (("tt", -2.5), ("ff", 7.0)):
+        folder = tmp_path / "spec" / "loop_long" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"restart_offset_ps = 10\nsettled_difference_ps = {difference}\n"
+                                            "    figures = module.measure(sim)\n")
+    figures = loop_long.corner_figures(tmp_path)
+    assert set(figures) == {"tt", "ff"}
+    assert figures["tt"] == {"restart_offset_ps": 10.0, "settled_difference_ps": -2.5}
+    text = loop_long.table(figures, "make loop-long", "abc1234")
+    assert "on abc1234." in text
+    assert "| settled minus restart offset (ps) | -2.50 | missing | 7.00 |" in text
+    assert "| within 5 ps | yes | missing | no |" in text

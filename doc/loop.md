@@ -153,31 +153,41 @@ Power is read in the control run over its eight judged ripple periods, five whol
 
 ## Results
 
-The table gives the bench's own runs (`signoff sim signoff/dorac.toml loop --corner X --out build/settled_X -j 2`, one or two corners at a time on a machine shared with other runs). Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs with the extracted ring. The settled-start figures of the same runs are in "Settled start" above. The README's table comes from the clean-clone sign-off run instead.
+The table gives the bench's own runs on 16729d1 (`signoff sim signoff/dorac.toml loop --corner X --out build/runs/loop2_X -j 1`, the three corners at once on a machine shared with other runs). Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs with the extracted ring. The settled-start figures above come from earlier runs of the same restart. The README's table comes from the clean-clone sign-off run instead.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `lock_error_ps` | 30.3 | 79.2 | 7.2 |
-| `model_error_pct` | 12.2 | 10.5 | 10.9 |
-| `step_ps` | 351.2 | 367.9 | 366.8 |
-| `step_final_error_ps` (model) | 21.8 (49.3) | -12.8 (22.3) | 36.1 (63.2) |
+| `restart_offset_ps` | 17.59 | -0.57 | 24.54 |
+| `lock_error_ps` | 19.7 | 69.8 | 5.1 |
+| `settling_divider_load_ua` | 206.3 | 186.0 | 220.7 |
+| `model_error_pct` | 11.1 | 10.9 | 11.1 |
+| `step_ps` | 358.2 | 363.1 | 368.9 |
+| `step_final_error_ps` (model) | 21.5 (48.7) | -26.6 (7.4) | 35.1 (62.2) |
 | `count_error` | 0 | 0 | 0 |
 | `correction_sign` | 1 | 1 | 1 |
-| `dj_pp_ps` | 4.76 | 5.90 | 5.70 |
-| `ripple_free_dj_ps` | 1.00 | 2.11 | 1.54 |
-| `ripple_free_drift_ps` | 0.12 | 0.03 | 0.05 |
-| `ripple_run_error_ps` | 8.4 | 17.0 | 10.0 |
-| `control_run_error_ps` | 4.6 | 19.0 | 7.4 |
-| `ripple_probe_error_ppm` | 1427 | 1677 | 1627 |
-| `ripple_probe_residual_ppm` | 7 | -11 | -10 |
-| `latency_ps` | 1718.1 | 2205.2 | 1351.4 |
-| `power_mw` | 2.60 | 2.76 | 3.14 |
-| `power_with_sector_buffer_mw` | 22.18 | 22.56 | 23.58 |
-| CPU of the bench (s) | 964 | 993 | 1127 |
+| `dj_pp_ps` | 7.06 | 5.73 | 6.51 |
+| `ripple_free_dj_ps` | 4.32 | 2.94 | 3.34 |
+| `ripple_free_drift_ps` | 0.03 | 0.03 | 0.07 |
+| `ripple_judged_period_error_ppm` | -196.9 | -242.5 | -138.0 |
+| `control_judged_period_error_ppm` | -201.6 | -243.9 | -151.6 |
+| `control_judged_walk_ps` | -19.9 | -24.1 | -15.0 |
+| `control_judged_phase_error_ps` | 2.92 | -14.72 | 12.43 |
+| `control_judged_from_restart_ps` | -14.67 | -14.15 | -12.10 |
+| `ripple_run_error_ps` | 16.9 | 21.5 | 24.5 |
+| `control_run_error_ps` | 16.9 | 23.4 | 24.5 |
+| `ripple_probe_error_ppm` | 1440 | 1701 | 1642 |
+| `ripple_probe_residual_ppm` | 1 | -30 | -14 |
+| `latency_ps` | 1719.4 | 2205.2 | 1351.4 |
+| `power_mw` | 2.61 | 2.74 | 3.16 |
+| `power_with_sector_buffer_mw` | 22.19 | 22.54 | 23.59 |
+| CPU of the settling run (s) | 290 | 266 | 267 |
+| CPU of the bench (s) | 1506 | 1475 | 1709 |
 
-With the start solved at the corner the model agrees with the transistors at every corner. The CPU is that of a machine shared with other runs, where the same run's ngspice decks took up to 12 % more or less from one run to the next with the same iterations per time point. The settled start added a 3 ns probe restart and two runs of a single filter cell, about 6 s of CPU a corner.
+The model agrees with the transistors at every corner. The CPU is that of a loaded machine: the ripple and control runs, whose decks did not change, took 840 to 968 s here against 607 to 654 s in a run of the same decks on aa9cdab half an hour earlier (1172, 1472 and 1267 s for the bench).
 
-The control shows that the loop still moves in the judged window with no ripple. The reference is placed for zero phase error, and once the PFD compares, the phase error walks to -4.6 ps at tt, -19.0 ps at ss and +7.4 ps at ff over the run. `ripple_free_dj_ps` therefore misses its 1 ps at ss and ff and only just meets it at tt, and part of every `dj_pp_ps` is the loop's own motion. Before the settled start the same bench read 1.68 ps at ss and 2.53 ps at ff on the same machine, with `dj_pp_ps` 6.35 and 6.13 ps. The cause of the walk is not found yet. The divider rail settling through the judged window (Settled start) moves the dividers' delay with it and is one candidate.
+The restart offset from the present charge table lies 18 to 30 ps from the loop's own lock phase (`doc/loop_long.md`), so the control still walks through the judged window, now from the offset towards the lock phase. The grid runs 150 to 240 ppm fast there, 15 to 24 ps over the window's 80 grid periods, which the least-squares period removes from `ripple_free_dj_ps`. With the restart at zero phase error the clean-clone run on 1221922 read 0.62, 2.98 and 1.74 ps, so the offset makes the figure worse at tt and ff, where the loop's lock phase lies nearer zero than the table's offset does. The cause is the pump bench's PFD drive, which is not the core's (`loop-restart-offset.md`), and the figure is read again once the table is taken with the core's input cells.
+
+The settling run's deck now has the core's filtered rails and fb driver, and its loop settles over its last ten cycles at -12.5 ps at tt, -46.6 ps at ss (still on its tail) and +4.7 ps at ff, against -5.0, -30.1 and +6.5 ps in the long transistor run. The lock error it gives fell from 30.3, 79.2 and 7.2 ps to 19.7, 69.8 and 5.1 ps.
 
 ## Filtered pump and divider rails
 

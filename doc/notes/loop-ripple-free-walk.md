@@ -9,6 +9,7 @@ The ripple run's control (the same restart, reference and arm with no ripple) mu
 | 1. start solved at the corner, rails not filtered | 2.9 | 7.0 | 1.9 |
 | 2. with the pump and divider rail filters and the ring's gates on vreg | not run | 6.0 | 0.80 |
 | 3. as 2, with divm's clock buffer and the reference placed by a balance run | 16.7 | 4.0 | 2.85 |
+| 4. reference placed at the charge table's zero-charge offset (`loop-restart-offset.md`, aa9cdab) | 4.32 | 2.94 | 3.34 |
 
 With divm's clock buffer and the reference again placed for zero phase error, the same bench read 0.88, 1.69 and 2.44 ps (met at tt only), with `dj_pp_ps` at 5.1, 6.2 and 6.0 ps and `model_error_pct` at 12.0, 12.2 and 11.9 %.
 
