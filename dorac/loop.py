@@ -1252,8 +1252,9 @@ def long_control(sim, presets, state, locked, offset_s, cycles=LONG_CYCLES, last
     """the ripple-free control from the restart offset for `cycles` reference cycles at `steps` a grid cycle,
     and its settled mean phase error over the last `last`"""
     vdd = sim.corner.vdd
-    # At the lead-in run's own step count the probe finds the frequency within a few ppm, a move too small
-    # for a second probe to read the deck's gain from, so the fitted gain stands.
+
+    # At the lead-in run's own step count the probe finds the frequency within a few tens of ppm, a move too
+    # small for a second probe to read the deck's gain from, so the fitted gain stands.
     state, placed = placed_restart(sim, presets, state, locked, None, N, steps, gain_probe=steps != LOCK_STEPS)
     first_ref = placed["first_fb_s"] - placed["ref_delay_s"] - offset_s
     stop = first_ref + (cycles - 0.5) * T_REF_S

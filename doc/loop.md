@@ -130,7 +130,7 @@ A loop in lock sits at the fb offset at which the PFD and pump put no net charge
 
 ## Long control run
 
-`make loop-long` runs the bench `loop_long` of `signoff/sweeps/long.toml` (`dorac/loop_long.py`) at tt, ss and ff side by side, one ngspice run each, and writes `doc/loop_long.md`. Each corner measures the blocks, chooses the presets, fits the ring and makes the lead-in run with the loop bench's own functions, then restarts the ripple-free control at the restart offset and runs it for 50 reference cycles (about 1 us). The two probes that move vctrl to N times the reference run at the long run's own step count. The run uses the lock step count of 50 a grid cycle, because its figure is a mean phase. At that count the 1 us run took 681 to 968 s of CPU, about half of what 200 steps take, and the whole corner 944 to 1255 s. At the lead-in run's own step count the probe finds the frequency within a few tens of ppm, too small a move for a second probe to read the deck's gain from, so the long run makes one probe and keeps the fitted gain. The settled mean phase error over the last 20 cycles, less the restart offset, must lie within 5 ps (row `long_restart_at_lock`). The target is not part of CI.
+`make loop-long` runs the bench `loop_long` of `signoff/sweeps/long.toml` (`dorac/loop_long.py`) at tt, ss and ff side by side, one ngspice run each, and writes `doc/loop_long.md`. Each corner measures the blocks, chooses the presets, fits the ring and makes the lead-in run with the loop bench's own functions, then restarts the ripple-free control at the restart offset and runs it for 50 reference cycles (about 1 us). The run uses the lock step count of 50 a grid cycle, because its figure is a mean phase, and the probe that moves vctrl to N times the reference runs at the same count. At that count the 1 us run took 681 to 968 s of CPU, about half of what 200 steps take, and the whole corner 944 to 1255 s. At the lead-in run's own step count that probe finds the frequency within a few tens of ppm, too small a move for a second probe to read the deck's gain from, so the long run keeps the fitted gain. The settled mean phase error over the last 20 cycles, less the restart offset, must lie within 5 ps (row `long_restart_at_lock`). The target is not part of CI.
 
 | Figure | Meaning |
 |---|---|
