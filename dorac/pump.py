@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from dorac.decks import WIRE_F, bias_lines, bits, clock_lines, logic_lines, pump_line, ring_run, supply_lines
+from dorac.decks import EDGE_S, WIRE_F, bias_lines, bits, clock_lines, logic_lines, pump_line, ring_run, supply_lines
 from dorac.measure import mean_power, spur_dbc
 from dorac.spice import SimulationError, read_table
 
@@ -21,6 +21,16 @@ MISMATCH_VDD = 1.71
 CURRENT_VCTRL = 1.05
 
 CHARGE_OFFSETS_PS = (-50, -10, 0, 10, 50)
+
+# the PFD's inputs as the core drives them: fb from divm's flip-flop and clkbuf_4 on the divider rail,
+# loaded by the dividers and the fb tap at N = 16, and the core's estimated wire loads
+DIVIDER_N = 16
+DIVIDER_PERIODS = 2
+DIVIDER_STEPS = 50
+FB_HIGH_S = 2 / (DIVIDER_N * F_REF_HZ)
+CORE_WIRES_F = {"fb": 20e-15, "up": 15e-15, "upb": 15e-15, "dn": 15e-15, "dnb": 15e-15, "vctrl": 40e-15}
+SKEW_STEP_S = 5e-12
+SKEW_TOLERANCE_S = 1e-12
 
 LOCK_CYCLES = 4
 RIPPLE_CYCLES = 2
@@ -224,18 +234,60 @@ def filter_values(sim=None):
 
 # locked pump ripple
 
+def divider_rail_load(sim):
+    """mean current in A that the dividers and the fb tap's clock driver draw from the divider rail at
+    N = DIVIDER_N, the last fb period of the dividers bench's deck"""
+    from dorac import dividers
+
+    key = ("divider_load", str(sim.folder))
+    if key not in _cache:
+        clock_hz = DIVIDER_N * F_REF_HZ
+        stop = dividers.RELEASE_S + DIVIDER_PERIODS * DIVIDER_N / clock_hz
+        start = stop - DIVIDER_N / clock_hz
+        circuit = dividers.divider_deck(sim, {DIVIDER_N: clock_hz}, stop, 1 / clock_hz / DIVIDER_STEPS)
+        circuit += "\n.save i(vrail)"
+        control = f"run\nmeas tran i_rail avg i(vrail) from={start:.6e} to={stop:.6e}"
+        current = -sim.run("pump_divider_load", circuit, control)["i_rail"]
+        if not 0 < current < 1e-2:
+            raise SimulationError(f"the divider rail draws {current:.3e} A at {clock_hz / 1e6:.0f} MHz")
+        _cache[key] = current
+    return _cache[key]
+
+
+def fb_lines(rises, stop, vdd):
+    """divm's fb stage on the PFD's rail: a dfrtp_2 clocked through a kit inverter, which fb follows
+    through clkbuf_4, high for two divider clock periods from each of rises plus the stage's delay"""
+    clock = [(0.0, vdd)]
+    data = [(0.0, 0.0)]
+    for rise in rises:
+        for edge in (rise, rise + FB_HIGH_S):
+            clock += [(edge, vdd), (edge + EDGE_S, 0.0), (edge + FB_HIGH_S / 2, 0.0),
+                      (edge + FB_HIGH_S / 2 + EDGE_S, vdd)]
+        data += [(rise - FB_HIGH_S / 2, 0.0), (rise - FB_HIGH_S / 2 + EDGE_S, vdd),
+                 (rise + FB_HIGH_S / 2, vdd), (rise + FB_HIGH_S / 2 + EDGE_S, 0.0)]
+    clock.append((max(stop, clock[-1][0] + EDGE_S), vdd))
+    data.append((max(stop, data[-1][0] + EDGE_S), 0.0))
+    return [f"vs_fbclk s_fbclk 0 pwl({' '.join(f'{t:.6e} {v:.4f}' for t, v in clock)})",
+            f"vs_fbd fb_d 0 pwl({' '.join(f'{t:.6e} {v:.4f}' for t, v in data)})",
+            "xs_fbclk s_fbclk 0 0 vdd_pfd vdd_pfd fb_clk sky130_fd_sc_hd__inv_2",
+            "xs_fbq fb_clk fb_d vdd_pfd 0 0 vdd_pfd vdd_pfd fb_q sky130_fd_sc_hd__dfrtp_2",
+            "xs_fb fb_q 0 0 vdd_pfd vdd_pfd fb sky130_fd_sc_hd__clkbuf_4"]
+
+
 def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None, icp_code=ICP_CODE):
+    """the PFD, pump and filter in lock, fb offset_s after ref at their half-rail crossings"""
     vdd = sim.corner.vdd
     # constant inputs share one buffer for each level, which keeps the lock runs short
     lines = supply_lines(vdd) + logic_lines(vdd, {"high": 1, "low": 0}, {"arm": (0, ARM_S)})
     lines += bias_lines("high")
+    lines.append(f"iload_div vdd_pfd 0 {divider_rail_load(sim):.6e}")
 
     ref_stop = ref_stop_s if ref_stop_s is not None else stop_s
     ref_rises = np.arange(FIRST_REF_S, ref_stop - T_REF_S / 2, T_REF_S)
     fb_stop = fb_stop_s if fb_stop_s is not None else stop_s
-    fb_rises = np.arange(FIRST_REF_S, fb_stop - T_REF_S / 2, T_REF_S) + offset_s
+    fb_rises = np.arange(FIRST_REF_S, fb_stop - T_REF_S / 2, T_REF_S) + offset_s - input_skew(sim)
     lines += clock_lines("ref", ref_rises, stop_s, vdd)
-    lines += clock_lines("fb", fb_rises, stop_s, vdd)
+    lines += fb_lines(fb_rises, stop_s, vdd)
 
     lines.append("xpfd ref fb arm up upb dn dnb near ref_lost vdd_pfd 0 pfd")
     levels = {0: "low", 1: "high"}
@@ -244,14 +296,53 @@ def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None, i
 
     lines.append("xdac low low low low low low low dacout vdd_dac 0 dac")
 
-    # wire loads, and the regulator input with its wire on vctrl
-    for node in ("up", "upb", "dn", "dnb", "dacout"):
-        lines.append(f"cwire_{node} {node} 0 {WIRE_F}")
-    lines.append(f"cwire_vctrl vctrl 0 {WIRE_F}")
+    # wire loads, the regulator input's wire on vctrl among them
+    for node, farad in CORE_WIRES_F.items():
+        lines.append(f"cwire_{node} {node} 0 {farad:.3e}")
+    lines.append(f"cwire_dacout dacout 0 {WIRE_F}")
 
     lines.append(f".ic v(vctrl)={vctrl:.4f} v(xlpf.nc1)={vctrl:.4f}")
     lines.append(TRAN_OPTIONS)
     return lines
+
+
+def input_offsets(t, ref, fb, threshold):
+    """fb minus ref at their rising crossings of threshold, pairing each ref edge with the nearest fb edge"""
+    from dorac.measure import crossings
+
+    ref_edges = crossings(t, ref, threshold)
+    fb_edges = crossings(t, fb, threshold)
+    if not len(ref_edges) or not len(fb_edges):
+        raise SimulationError("no ref or fb edge to compare")
+    nearest = fb_edges[np.abs(fb_edges[None, :] - ref_edges[:, None]).argmin(axis=1)]
+    return nearest - ref_edges
+
+
+def input_skew(sim):
+    """delay in s from the fb source to fb, less that from the ref source to ref, at half the supply,
+    over the reference cycles that the lock runs read"""
+    key = ("skew", str(sim.folder))
+    if key not in _cache:
+        vdd = sim.corner.vdd
+        stop = FIRST_REF_S + LOCK_CYCLES * T_REF_S
+        rises = np.arange(FIRST_REF_S, stop - T_REF_S / 2, T_REF_S)
+
+        # the PFD and its loads alone, because the pump and filter do not reach its inputs
+        lines = supply_lines(vdd) + logic_lines(vdd, {}, {"arm": (0, ARM_S)})
+        lines.append(f"iload_div vdd_pfd 0 {divider_rail_load(sim):.6e}")
+        lines += clock_lines("ref", rises, stop, vdd) + fb_lines(rises, stop, vdd)
+        lines.append("xpfd ref fb arm up upb dn dnb near ref_lost vdd_pfd 0 pfd")
+        lines += [f"cwire_{node} {node} 0 {farad:.3e}" for node, farad in CORE_WIRES_F.items() if node != "vctrl"]
+        lines.append(f".tran {SKEW_STEP_S:.3e} {stop:.6e} 0 {SKEW_STEP_S:.3e}")
+        control = ["run", "set wr_singlescale", "set wr_vecnames", "wrdata pump_skew.txt v(ref) v(fb)"]
+        sim.run("pump_skew", "\n".join(lines), "\n".join(control))
+        waves = read_table(sim.path("pump_skew.txt"))
+        skews = input_offsets(waves["time"], waves["v(ref)"], waves["v(fb)"], vdd / 2)[1:]
+        if len(skews) != LOCK_CYCLES - 1 or np.ptp(skews) > SKEW_TOLERANCE_S:
+            raise SimulationError(f"the fb and ref drivers' skew is not steady: {np.round(skews * 1e12, 2)} ps")
+        print(f"pump_input_skew_ps = {np.mean(skews) * 1e12:.3f}")
+        _cache[key] = float(np.mean(skews))
+    return _cache[key]
 
 
 def _charge_drift(waves, filters, stop_s):
