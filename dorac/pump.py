@@ -255,8 +255,8 @@ def divider_rail_load(sim):
 
 
 def fb_lines(rises, stop, vdd):
-    """divm's fb stage on the PFD's rail: a dfrtp_2 clocked through a kit inverter, which fb follows
-    through clkbuf_4, high for two divider clock periods from each of rises plus the stage's delay"""
+    """divm's fb stage on the PFD's rail: a dfrtp_2 clocked through a kit inverter, followed by
+    clkbuf_4, so fb rises at each of rises plus the stage's delay and falls one divm clock period later"""
     clock = [(0.0, vdd)]
     data = [(0.0, 0.0)]
     for rise in rises:
@@ -340,7 +340,6 @@ def input_skew(sim):
         skews = input_offsets(waves["time"], waves["v(ref)"], waves["v(fb)"], vdd / 2)[1:]
         if len(skews) != LOCK_CYCLES - 1 or np.ptp(skews) > SKEW_TOLERANCE_S:
             raise SimulationError(f"the fb and ref drivers' skew is not steady: {np.round(skews * 1e12, 2)} ps")
-        print(f"pump_input_skew_ps = {np.mean(skews) * 1e12:.3f}")
         _cache[key] = float(np.mean(skews))
     return _cache[key]
 
@@ -771,5 +770,7 @@ def measure(sim):
         figures["droop_mv"] = 1e3 * droop(sim, middle, offsets[middle])
         figures["mismatch_pct"] = mismatch(sim)
     figures["vcp_drop_mv"] = 1e3 * rail_drop(sim)
+    figures["input_skew_ps"] = 1e12 * input_skew(sim)
+    figures["divider_load_ua"] = 1e6 * divider_rail_load(sim)
     figures["cpu_s"] = sim.cpu_seconds
     return figures

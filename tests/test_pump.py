@@ -113,6 +113,47 @@ def test_charge_characteristic_runs_at_the_code_and_vctrl_asked(monkeypatch):
         pump.charge_characteristic(None, 1.05, 16)
 
 
+# PFD inputs as the core drives them
+
+def test_input_offsets_pair_each_ref_edge_with_the_nearest_fb_edge():
+    t = np.arange(0, 100e-9, 1e-12)
+    ref = np.zeros_like(t)
+    fb = np.zeros_like(t)
+    for start in (10e-9, 30e-9, 50e-9):
+        ref[(t >= start) & (t < start + 5e-9)] = 1.0
+    # fb's first pulse comes early, the others late, and one fb pulse has no ref edge near it
+    for start in (9.98e-9, 30.015e-9, 50.015e-9, 80e-9):
+        fb[(t >= start) & (t < start + 2.5e-9)] = 1.0
+    offsets = pump.input_offsets(t, ref, fb, 0.5)
+    assert offsets == pytest.approx([-20e-12, 15e-12, 15e-12], abs=1.5e-12)
+
+
+def test_input_offsets_without_an_edge_fail():
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(SimulationError):
+        pump.input_offsets(t, np.zeros_like(t), np.zeros_like(t), 0.5)
+
+
+def test_fb_lines_clock_divm_at_each_rise_and_one_divm_period_later():
+    rises = [5e-9, 25e-9]
+    lines = pump.fb_lines(rises, 45e-9, 1.8)
+    sources = {line.split()[0]: line for line in lines if line.startswith("vs_")}
+    clock = np.array(sources["vs_fbclk"].split("pwl(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
+    data = np.array(sources["vs_fbd"].split("pwl(")[1].rstrip(")").split(), dtype=float).reshape(-1, 2)
+
+    # the inverted clock falls at each rise and one divm period after it, so the flip-flop samples there
+    falls = clock[1:][(np.diff(clock[:, 1]) < 0)][:, 0] - pump.EDGE_S
+    expected = sorted(rise + k * pump.FB_HIGH_S for rise in rises for k in (0, 1))
+    assert falls == pytest.approx(expected, abs=1e-15)
+
+    # the data is high at each rise and low one divm period later
+    level = lambda time: np.interp(time, data[:, 0], data[:, 1])
+    for rise in rises:
+        assert level(rise) == pytest.approx(1.8) and level(rise + pump.FB_HIGH_S) == pytest.approx(0.0)
+    assert np.all(np.diff(clock[:, 0]) >= 0) and np.all(np.diff(data[:, 0]) >= 0)
+    assert any("clkbuf_4" in line and line.split()[-2] == "fb" for line in lines)
+
+
 # spur worst case
 
 def test_spur_from_ripple_known_answer():
