@@ -166,7 +166,7 @@ The pump and the feedback path each run from an RC-filtered rail of their own. B
 
 The drops are the means over the lead-in run's last reference period in the split run below (`make ripple-split`, extracted ring, the other blocks schematic). The filters are needed because the 80 MHz ripple repeats every five reference cycles, so each PFD comparison samples the pump and the dividers at another ripple phase. A pump current that follows its rail, or a divider delay that follows its rail, then turns the ripple into a false phase error at every comparison, and the vctrl step that follows moves vreg and the ring for a whole reference period. At 80 MHz the two filters attenuate the ripple about 50 and 24 times at tt. The bias cell stays on `vdd_bias`. Its `ibias_cp` only biases the pump's amplifier and cascodes and sets no part of the pump current.
 
-The resistors are sized on the loads' headroom. At 100 Ω the pump's up current at vctrl 1.30 V fell by 1.2 % at ss, so the pump filter has 67 Ω and more capacitance (`rail-filter-pump-headroom.md`). The pump and dividers benches place the same filters in front of the cells they drive, with each divider pair and its clock driver on a filter of its own, as the fb tap is placed.
+The resistors are sized on the loads' headroom. At 100 Ω the pump's up current at vctrl 1.30 V fell by 1.2 % at ss, so the pump filter has 67 Ω and more capacitance (`rail-filter-pump-headroom.md`). The pump and dividers benches place the same filters in front of the cells they drive, with each divider pair and its clock driver on a filter of its own, as the fb tap is placed. The pump bench also drives the PFD as the core does. fb comes from divm's output stage (a `dfrtp_2` and a `clkbuf_4` on the PFD's rail, with the 20 fF of `cw_fb`), the PFD's rail carries the mean current of the dividers and the fb tap at N = 16 from the dividers bench's deck, and the fb offset is read at the PFD's inputs at half the supply, as the loop reads its phase error. With the former inverter-driven fb the bench placed the zero-charge offset 23 ps later at tt and 40 ps later at ss, at the loop's own codes and vctrl. At ss the corrected bench reads -36.0 ps there, where the long control run settled near -25 ps (`pump-bench-core-drivers.md`).
 
 | Bench at ss (schematic) | Figure | Before the filters | With the filters |
 |---|---|---|---|
