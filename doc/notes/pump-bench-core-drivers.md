@@ -6,7 +6,7 @@ The transistor loop settles with fb about 25 to 30 ps early at ss (pump code 8, 
 
 ## Cause
 
-The lock runs of the pump bench were repeated at the loop's own code and vctrl with the fb driver and the rail load changed one at a time. Each row is `.venv/bin/python dev/pump_offset.py FOLDER CORNER CODE VCTRL [logic-fb] [bare-rail]` on b503623, schematic PFD, pump and filter.
+The lock runs of the pump bench (b503623, schematic PFD, pump and filter) were repeated at the loop's own code and vctrl with the fb driver and the rail load changed one at a time, as `.venv/bin/python dev/pump_offset.py FOLDER CORNER CODE VCTRL [logic-fb] [bare-rail]` changes them. The first three rows keep the former bench's 20 fF on UP, DN, their complements and vctrl, and the last has the core's wire loads.
 
 | fb driver | PFD rail | tt, code 4, 0.995 V (fC at 0 ps, offset) | ss, code 8, 1.19 V (fC at 0 ps, offset) |
 |---|---|---|---|
