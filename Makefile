@@ -144,7 +144,7 @@ modes-sector: venv netlist .venv/.doc
 
 # shortest benches at the crossings, CROSSING_JOBS at a time; a run that fails leaves its log for the table
 CROSSING_JOBS ?= 2
-CROSSING_CORNERS = ss_cold ff_hot_low ss_low_rc ff_high_rc
+CROSSING_CORNERS = ss_cold ff_hot_low ss_low_rc ff_high_rc sf_hot fs_hot sf_cold fs_cold
 CROSSING_BENCHES = ring model pump sector dividers
 CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)_$(corner).log))
 
