@@ -256,7 +256,10 @@ def divider_rail_load(sim):
 
 def fb_lines(rises, stop, vdd):
     """divm's fb stage on the PFD's rail: a dfrtp_2 clocked through a kit inverter, followed by
-    clkbuf_4, so fb rises at each of rises plus the stage's delay and falls one divm clock period later"""
+    clkbuf_4, so fb rises at each of rises plus the stage's delay and falls one divm clock period later
+
+    The flip-flop is held clear until arm rises, as divm is until its reset is released. Left to the
+    operating point, it started set at fs and -40 C, which dropped the first fb edge."""
     clock = [(0.0, vdd)]
     data = [(0.0, 0.0)]
     for rise in rises:
@@ -270,7 +273,7 @@ def fb_lines(rises, stop, vdd):
     return [f"vs_fbclk s_fbclk 0 pwl({' '.join(f'{t:.6e} {v:.4f}' for t, v in clock)})",
             f"vs_fbd fb_d 0 pwl({' '.join(f'{t:.6e} {v:.4f}' for t, v in data)})",
             "xs_fbclk s_fbclk 0 0 vdd_pfd vdd_pfd fb_clk sky130_fd_sc_hd__inv_2",
-            "xs_fbq fb_clk fb_d vdd_pfd 0 0 vdd_pfd vdd_pfd fb_q sky130_fd_sc_hd__dfrtp_2",
+            "xs_fbq fb_clk fb_d arm 0 0 vdd_pfd vdd_pfd fb_q sky130_fd_sc_hd__dfrtp_2",
             "xs_fb fb_q 0 0 vdd_pfd vdd_pfd fb sky130_fd_sc_hd__clkbuf_4"]
 
 
@@ -367,6 +370,9 @@ def _run_locked(sim, vctrl, offset_s, name, filters, icp_code=ICP_CODE):
     start = float(np.interp(FIRST_REF_S, waves["time"], waves["v(vctrl)"]))
     if abs(start - vctrl) > START_TOLERANCE_V:
         raise SimulationError(f"{name}: vctrl starts at {start:.3f} V, not at its initial {vctrl:.3f} V")
+    offsets = input_offsets(waves["time"], waves["v(ref)"], waves["v(fb)"], sim.corner.vdd / 2)
+    if len(offsets) != LOCK_CYCLES or np.max(np.abs(offsets - offset_s)) > T_REF_S / 4:
+        raise SimulationError(f"{name}: fb does not follow each ref edge (offsets {np.round(offsets * 1e12, 1)} ps)")
     return waves, _charge_drift(waves, filters, stop)
 
 
