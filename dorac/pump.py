@@ -86,6 +86,11 @@ def _static_pump(vdd, code, vctrl):
     lines = supply_lines(vdd) + logic_lines(vdd, levels) + bias_lines()
     lines.append(pump_line())
     lines.append(f"vforce vctrl 0 {vctrl}")
+
+    # Each operating point here needs gmin stepping, and at ff one of its trial solutions overflowed the
+    # kit resistor model in the pump's reference divider (1.71 V, pump steered to vrep, replica of 2 um
+    # length). The same shunt as the lock runs' keeps the stepping in range and moves no current by 1 pA.
+    lines.append(".option rshunt=1e12")
     return lines
 
 
