@@ -21,7 +21,9 @@ The PFD's flip-flops time their clock from the edge they are given. At tt `ref` 
 
 ## Fix
 
-The bench now builds fb as the core does (`pump.fb_lines`: a `dfrtp_2` clocked through a kit inverter and a `clkbuf_4`, all on the PFD's rail, 20 fF on fb), sinks the dividers' and the fb tap's mean current from the PFD's rail (`pump.divider_rail_load`, the dividers bench's deck at N = 16), and takes the core's wire loads on UP, DN and vctrl. The fb offset is read at the PFD's inputs at half the supply, as the loop reads its phase error, so a short deck of the PFD and its drivers (`pump.input_skew`) first measures the drivers' skew and the lock runs place fb by it. The two extra decks cost about 40 s of CPU at tt. The model's charge table comes from the same lock runs.
+The bench now builds fb as the core does (`pump.fb_lines`: a `dfrtp_2` clocked through a kit inverter and a `clkbuf_4`, all on the PFD's rail, 20 fF on fb), sinks the dividers' and the fb tap's mean current from the PFD's rail (`pump.divider_rail_load`, the dividers bench's deck at N = 16), and takes the core's wire loads on UP, DN and vctrl. The fb offset is read at the PFD's inputs at half the supply, as the loop reads its phase error. The lock runs' own output points are too sparse on the edges to read a crossing to better than a few picoseconds, so a short deck of the PFD and its drivers at a 5 ps step (`pump.input_skew`) first measures the drivers' skew, and the lock runs place fb by it. divm's flip-flop is held clear until `arm` rises, because left to the operating point it started set at fs and -40 °C and dropped the first fb edge, and every lock run now fails when an fb edge does not follow each ref edge. The model's charge table comes from the same lock runs.
+
+The extra decks and the larger lock decks raised the bench's CPU at fs_hot from 215 s (57c3ae5) to 349 s (ae673f6) on one machine, with other jobs running beside both.
 
 ## Tried
 
