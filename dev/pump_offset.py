@@ -2,8 +2,8 @@
 
 usage: .venv/bin/python dev/pump_offset.py FOLDER CORNER [CODE [VCTRL]] [logic-fb] [bare-rail]
 
-CORNER is one of signoff/dorac.toml or signoff/sweeps/crossings.toml. The cells are taken from
-build/xschem. By default fb is driven and the PFD's rail loaded as in the core (pump.fb_lines,
+CORNER is one of signoff/dorac.toml or signoff/sweeps/crossings.toml. The cells, the ring's
+schematic among them, are taken from build/xschem. By default fb is driven and the PFD's rail loaded as in the core (pump.fb_lines,
 pump.divider_rail_load); logic-fb drives fb from the same kit inverter as ref, and bare-rail leaves
 the dividers' current off the PFD's rail. Prints the charge at -10, 0 and +10 ps and the offset.
 """
@@ -18,7 +18,7 @@ from dorac import pump  # noqa: E402
 from dorac.decks import clock_lines  # noqa: E402
 from dorac.spice import Corner, Simulator  # noqa: E402
 
-CELLS = ("pfd", "cp", "lpf", "dac", "bias", "vcpf", "vdivf", "div23", "divm")
+CELLS = ("pfd", "cp", "lpf", "dac", "bias", "reg", "ring", "vcpf", "vdivf", "div23", "divm")
 KIT = "/opt/pdk/sky130A/libs.tech/combined"
 OFFSETS_PS = (-10, 0, 10)
 
