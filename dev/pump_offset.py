@@ -3,9 +3,10 @@
 usage: .venv/bin/python dev/pump_offset.py FOLDER CORNER [CODE [VCTRL]] [logic-fb] [bare-rail]
 
 CORNER is one of signoff/dorac.toml or signoff/sweeps/crossings.toml. The cells, the ring's
-schematic among them, are taken from build/xschem. By default fb is driven and the PFD's rail loaded as in the core (pump.fb_lines,
-pump.divider_rail_load); logic-fb drives fb from the same kit inverter as ref, and bare-rail leaves
-the dividers' current off the PFD's rail. Prints the charge at -10, 0 and +10 ps and the offset.
+schematic among them, are taken from build/xschem. By default fb is driven and the PFD's rail
+loaded as in the core (pump.fb_lines, pump.divider_rail_load); logic-fb drives fb from the same kit
+inverter as ref, and bare-rail leaves the dividers' current off the PFD's rail. Prints the charge at
+-10, 0 and +10 ps and the offset.
 """
 import sys
 import tomllib
