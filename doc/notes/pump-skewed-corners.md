@@ -27,14 +27,13 @@ At fs_hot the PFD is not at fault. UP and DN stay within a few millivolts of eac
 
 What remains is the switches' own charge. The NMOS and PMOS halves of each transmission gate inject charge of opposite sign, and the share of each moves with the process skew. It is +2.7 fC at fs_hot and -5.6 fC at sf_cold with an ideal replica.
 
-## Changes taken
+## Change taken
 
-- A disabled unit now turns its cascode off as well (gate to the rail through `m83` and the like, to `pcas` through a 10/0.35 µm pass device) and its source node is pulled to ground (`m84` and the like), so its leakage no longer reaches `nup`. With a 1 µm pass device the cascode gates floated during the pulse and the charge at ff_hot_low went flat (4.96, 4.94 and 4.99 fC at -10, 0 and +10 ps), so the pass devices are 10 µm wide.
-- The replica buffer's pair is 32/2 µm and its mirror 16/2 µm (from 16/0.5 and 16/1 µm). With both changes, `vrep` sits -4.1 to +1.6 mV from vctrl with the currents idle at tt, ss, ff, ss_cold, ff_hot_low, fs_hot and sf_cold, where it sat -4.7 to +16.0 mV before.
+A disabled unit now turns its cascode off as well (gate to the rail through `m83` and the like, to `pcas` through a 10/0.35 µm pass device) and its source node is pulled to ground (`m84` and the like), so its leakage no longer reaches `nup`. At fs_hot UP and DN are then 26.99 and 27.16 µA, and `vrep` sits 5.9 mV above vctrl. With a 1 µm pass device the cascode gates floated during the pulse and the charge at ff_hot_low went flat (4.96, 4.94 and 4.99 fC at -10, 0 and +10 ps), so the pass devices are 10 µm wide.
 
 ## Attempts not taken
 
-Each line gives the charge at zero offset and the static offset from the lock runs at -10, 0 and +10 ps (code 4, 1.05 V), run on a copy of the netlisted cells with the change, as `dev/pump_offset.py` runs them. The first four used the former bench's inverter-driven fb and an ideal replica, to find the switches' own share.
+Each line gives the charge at zero offset and the static offset from the lock runs at -10, 0 and +10 ps (code 4, 1.05 V), run on a copy of the netlisted cells with the change, as `dev/pump_offset.py` runs them. The first three used the former bench's inverter-driven fb and an ideal replica, to find the switches' own share, and the fourth and the last are from operating points alone.
 
 | Change | Result |
 |---|---|
@@ -43,11 +42,16 @@ Each line gives the charge at zero offset and the static offset from the lock ru
 | 300 fF on `ndn` | tt +2.14 (-30.6), ff +1.42 (-15.6), sf_cold -0.41 (+3.8), fs_hot +4.50 (-124.7) |
 | regular-threshold PMOS for the current units and their references | leakage gone (UP 18.31, DN 18.43 µA at fs_hot), but the pump current at fs_hot fell from 27.2 to 18.4 µA |
 | PMOS halves alone, real replica, core drivers | tt +2.30 (-52.4), ss +2.95 (-89.9), ff +2.19 (-33.4), sf_cold +0.55 (-9.3), fs_hot +9.59 (-236.6) |
-| as above with the leakage mended | fs_hot +5.89 (-166.3), other corners within 0.03 fC |
+| as above with the leakage mended (1 µm pass devices) | fs_hot +5.89 (-166.3), ff_hot_low +4.22, other corners within 0.04 fC (fs_cold not read, its fb flip-flop started set) |
 | as above with PMOS cascodes of 16 µm in place of 32 µm | tt +2.44 (-55.9), ss +2.88 (-89.4), ff +2.33 (-38.1), fs_hot +5.10 (-147.8) |
+| replica buffer's pair 32/2 µm and mirror 16/2 µm (from 16/0.5 and 16/1 µm), with the leakage mended | `vrep` within -4.1 to +1.6 mV of vctrl where it was -4.7 to +5.9 mV; pump bench below |
 
 The PMOS halves alone hold the cold corners but put about +2 fC into vctrl at every corner once the core's fb driver is in place, so the transmission gates are kept.
 
+The longer replica buffer was taken through the pump bench (`signoff sim signoff/dorac.toml pump --corner X --samples 0 -j 1`, and `signoff/sweeps/crossings.toml` for the crossings, on ae673f6 to d59691b; the later commits of that range change no figure of these runs). It gave a static offset of -4.6 ps at tt, -30.9 at ss, +18.9 at ff, +0.1 at ss_cold, -25.9 at ff_hot_low, -29.7 at ss_low_rc, +25.7 at ff_high_rc, +19.8 at sf_hot, -124.0 at fs_hot, +56.0 at sf_cold and -18.1 at fs_cold. Its mismatch run at tt (`signoff sim signoff/dorac.toml pump --corner tt -j 1`) lost the spur row, because sample 3 found no balanced offset at 1.30 V in seven runs. There the charge rose from 2.14 to 2.36 fC as fb moved 100 ps early, where the same sample with the former buffer fell from 2.26 to -1.81 fC, so the longer buffer no longer holds `vrep` through the pulses at the top of the window. It was taken out.
+
 ## Status
 
-With the two changes the lock runs give tt +0.24 fC (-4.6 ps), ss +1.32 (-37.2), ff -1.60 (+17.2), ss_cold +0.01 (-0.2), ff_hot_low +1.00 (-25.7), ss_low_rc +1.66 (-31.9), ff_high_rc -1.64 (+22.9), sf_hot -0.72 (+19.8), fs_hot +3.38 (-97.5), sf_cold -3.88 (+38.0) and fs_cold +1.26 (-18.2). The pump bench's own figures are in `signoff/pending`. The limit is met at tt and ss_cold alone. The remainder follows the process skew through the transmission gates' injected charge, about +1.3 fC at ss and +3.4 fC at fs_hot against -3.9 fC at sf_cold, and the core's fb edge adds about +1 fC at every corner. The next step is a pump whose switch nodes do not move between vrep and vctrl, for example switches at the sources of the cascodes, or the fb and ref edges matched at the PFD through a stronger divm output buffer (0.0 ps at tt, -28.5 ps at ss and +22.6 ps at ff with `clkbuf_16`, note "Pump bench drives the PFD as the core does").
+With the leakage mended, the lock runs give tt +0.87 fC (-16.9 ps), ss +2.00 (-57.2), ff -0.78 (+8.4), ss_cold -0.14 (+6.1), ff_hot_low +2.33 (-53.1), ss_low_rc +2.38 (-47.0), ff_high_rc -0.85 (+11.8), sf_hot -0.22 (+7.7), fs_hot +5.08 (-142.7), sf_cold -3.75 (+37.9) and fs_cold +2.16 (-31.6). Those at ff_hot_low and fs_cold are with the 10 µm pass devices, the others with 1 µm ones, which moved no other corner by more than 0.1 fC. The limit is met at ff, ss_cold and sf_hot, and missed by 1.8 ps at ff_high_rc. These are the lock runs at -10, 0 and +10 ps alone, and the pump bench adds runs at -50 and +50 ps, so its figure differs where the charge bends (on the longer-buffer design, ss read -37.2 ps from the lock runs and -30.9 ps from the bench). At fs_hot both sides conduct (+4.70 and +5.35 fC at -10 and +10 ps), so the one-sided dead zone is gone, and the pump bench's spur there is -49.1 dBc.
+
+The remainder has two parts. The core's fb edge adds about +1 fC at every corner (note "Pump bench drives the PFD as the core does"). The transmission gates' injected charge and the replica buffer's offset follow the process skew, from about -4 fC at sf_cold to +3 fC at fs_hot. The next steps are a replica buffer with more gain that still holds `vrep` through the pulses at 1.30 V, a pump whose switch nodes do not move between `vrep` and vctrl (for example switches at the sources of the cascodes), and fb and ref edges matched at the PFD, for example with a stronger divm output buffer (0.0 ps at tt, -28.5 ps at ss and +22.6 ps at ff with `clkbuf_16`).
