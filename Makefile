@@ -157,7 +157,7 @@ modes-sector: venv netlist .venv/.doc
 # shortest benches at the crossings and the pump bench at the skewed corners, CROSSING_JOBS at a time;
 # a run that fails leaves its log for the table
 CROSSING_JOBS ?= 2
-CROSSING_CORNERS = ss_cold ff_hot_low ss_low_rc ff_high_rc sf_hot fs_hot sf_cold fs_cold
+CROSSING_CORNERS = ss_cold ff_hot_low ss_low_rc ff_high_rc
 CROSSING_BENCHES = ring model pump sector dividers
 SKEWED_CORNERS = sf_hot fs_hot sf_cold fs_cold
 SKEWED_BENCHES = pump
