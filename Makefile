@@ -59,9 +59,21 @@ signoff: venv netlist layout
 loop: setup
 	signoff sim signoff/dorac.toml loop --corner tt
 
-# the whole transistor loop from presets, about an hour of CPU; not run by CI
+# the whole transistor loop from presets at tt, ss and ff side by side, about an hour of CPU each; not run by CI
+LOOP_WHOLE_CORNERS = tt ss ff
+
 loop-whole: venv netlist layout
-	DORAC_LOOP_WHOLE=1 signoff sim signoff/dorac.toml loop --corner tt --out build/signoff/loop-whole
+	rm -rf build/loop_whole
+	@mkdir -p build/loop_whole
+	git describe --always --dirty > build/loop_whole/commit
+	@status=0; $(MAKE) -j3 -k $(patsubst %,build/loop_whole/%.log,$(LOOP_WHOLE_CORNERS)) || status=$$?; \
+	$(PYTHON) -m dorac.loop_whole table build/loop_whole doc/loop_whole.md "make loop-whole" || status=1; \
+	exit $$status
+
+build/loop_whole/%.log:
+	@mkdir -p build/loop_whole
+	@signoff sim signoff/sweeps/loop_whole.toml loop_whole --corner $* -j 1 --out build/loop_whole/$* \
+		> $@.partial 2>&1; status=$$?; mv $@.partial $@; tail -n 3 $@; exit $$status
 
 # the loop in lock in both modes over N, in priority order for make -j 4
 # N joined by + share one run's block measurements, and each run stays under 30 CPU-minutes

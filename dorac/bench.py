@@ -11,6 +11,7 @@ BENCHES = {
     "dividers": "dorac.dividers",
     "model": "dorac.characterise",
     "loop": "dorac.loop",
+    "loop_whole": "dorac.loop_whole",
     "sector_modes": "dorac.sector_modes",
     "sector_resonance": "dorac.sector_resonance",
     "sector_mode_change": "dorac.mode_change",

@@ -1,13 +1,12 @@
 import bisect
 import math
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 import numpy as np
 
-from dorac import characterise, decks, dividers, model, pump, ring
+from dorac import characterise, decks, dividers, model, parameters_file, pump, ring
 from dorac.measure import (crossings, filtered_rail, indexed_errors, largest_difference, launch_delays, level_drift,
                            mean_power, period_means, phase_drift, phase_errors, rail_settling, ripple_jitter,
                            settled_error)
@@ -18,16 +17,15 @@ F_REF_HZ = 50e6
 T_REF_S = 1 / F_REF_HZ
 EDGE_S = 50e-12
 
-# make loop-whole sets this to run the whole transistor loop from presets in place of the three runs
-WHOLE_RUN = "DORAC_LOOP_WHOLE"
-
 # settling run and the whole run: preset codes, 2 ns of phase error
 PHASE_ERROR_S = 2e-9
 RELEASE_S = 60e-9
 RING_START_S = 5e-9
 DAC_OFF_DELAY_S = 20e-9
-CYCLES = 100
+CYCLES = 150
+WHOLE_RECORD = "whole_loop.json"
 SETTLING_CYCLES = 150
+WHOLE_RECORD = "whole_loop.json"
 LAST = 40
 SETTLING_STEP_S = 500e-12
 
@@ -1253,9 +1251,6 @@ def block_parameters(sim, n=N):
 
 
 def measure(sim):
-    if os.environ.get(WHOLE_RUN):
-        return whole_loop(sim)
-
     parameters, currents = block_parameters(sim)
     p, presets = characterise.choose(parameters, N, currents)
     p = characterise.charge_table(sim, p, presets["icp_code"], presets["vctrl_v"], currents)
@@ -1313,6 +1308,10 @@ def measure(sim):
 
 # the whole transistor loop from presets, kept for make loop-whole
 
+# pump outputs and the filter's C1 node, from which the charge of each PFD cycle is read
+WHOLE_PROBES = ("v(xdut.xcore.up)", "v(xdut.xcore.dn)", f"v({FILTER_NODE})")
+WHOLE_WRITTEN = ("v(ref)", "v(fb)", "v(vctrl)", "v(vreg)") + WHOLE_PROBES
+
 def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None):
     vdd = sim.corner.vdd
     levels = code_levels(presets, n)
@@ -1339,7 +1338,7 @@ def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None):
     step = grid_step(n)
     lines.append(f".tran {step:.4e} {stop_s:.6e} 0 {step:.4e}")
     saved = " ".join(f"i(vi_{name})" for name in SUPPLIES)
-    lines.append(f".save v(ref) v(fb) v(vctrl) v(vreg) v(grid) v(near) {saved}")
+    lines.append(f".save v(ref) v(fb) v(vctrl) v(vreg) v(grid) v(near) {' '.join(WHOLE_PROBES)} {saved}")
     return "\n".join(lines)
 
 
@@ -1382,13 +1381,13 @@ def probe(sim, presets, nodesets, includes=INCLUDES):
 
 
 def run_loop(sim, presets, stop_s, first_ref_s=None, name="loop", window=None, includes=INCLUDES, nodesets=None,
-             usage=False):
+             usage=False, written=("v(ref)", "v(fb)", "v(vctrl)")):
     circuit = loop_deck(sim, presets, stop_s, first_ref_s, nodesets=nodesets)
     points = math.ceil(POINT_LIMIT * stop_s / grid_step())
     # the operating point falls back on 1 us of pseudo-transient where Newton iteration, gmin stepping and
     # source stepping fail, in place of ngspice's default 10 us
     control = ["optran 0 1 1 100n 1u 0", f"stop after {points}", "run", "set wr_singlescale", "set wr_vecnames",
-               f"wrdata {name}.txt v(ref) v(fb) v(vctrl)"]
+               f"wrdata {name}.txt {' '.join(written)}"]
     if usage:
         control.append("rusage all")
     if window:
@@ -1437,7 +1436,7 @@ def whole_loop(sim, presets=None, includes=INCLUDES):
     stop = first_ref + (CYCLES + 0.5) * T_REF_S
     window = (first_ref + (CYCLES - LAST) * T_REF_S, first_ref + CYCLES * T_REF_S)
     result, waves = run_loop(sim, presets, stop, first_ref_s=first_ref, window=window, includes=includes,
-                             nodesets=nodesets)
+                             nodesets=nodesets, written=WHOLE_WRITTEN)
     t = waves["time"]
     ref_edges = crossings(t, waves["v(ref)"], threshold)
     fb_edges = crossings(t, waves["v(fb)"], threshold)
@@ -1454,6 +1453,10 @@ def whole_loop(sim, presets=None, includes=INCLUDES):
     if parameters is not None:
         comparison = {"whole_model_error_pct": 100 * whole_model_error(parameters, presets, vctrl_start,
                                                                        errors[:CYCLES])}
+        parameters_file.write(parameters, sim.path(WHOLE_RECORD), corner=sim.corner.name, presets=presets,
+                              vctrl_start_v=vctrl_start, first_ref_s=float(first_ref),
+                              ref_edges_s=[float(e) for e in ref_edges], fb_edges_s=[float(e) for e in fb_edges],
+                              waves="loop.txt")
 
     last_fb = fb_edges[fb_edges > window[0]]
     f_grid = N * (len(last_fb) - 1) / (last_fb[-1] - last_fb[0])
