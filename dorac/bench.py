@@ -12,6 +12,7 @@ BENCHES = {
     "model": "dorac.characterise",
     "loop": "dorac.loop",
     "loop_whole": "dorac.loop_whole",
+    "acquisition": "dorac.acquisition",
     "sector_modes": "dorac.sector_modes",
     "sector_resonance": "dorac.sector_resonance",
     "sector_mode_change": "dorac.mode_change",
