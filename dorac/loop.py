@@ -24,8 +24,10 @@ RING_START_S = 5e-9
 DAC_OFF_DELAY_S = 20e-9
 CYCLES = 150
 WHOLE_RECORD = "whole_loop.json"
+WHOLE_RETRY_STEPS = 60
 SETTLING_CYCLES = 150
 WHOLE_RECORD = "whole_loop.json"
+WHOLE_RETRY_STEPS = 60
 LAST = 40
 SETTLING_STEP_S = 500e-12
 
@@ -1312,7 +1314,7 @@ def measure(sim):
 WHOLE_PROBES = ("v(xdut.xcore.up)", "v(xdut.xcore.dn)", f"v({FILTER_NODE})")
 WHOLE_WRITTEN = ("v(ref)", "v(fb)", "v(vctrl)", "v(vreg)") + WHOLE_PROBES
 
-def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None):
+def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None, steps=LOCK_STEPS):
     vdd = sim.corner.vdd
     levels = code_levels(presets, n)
 
@@ -1324,18 +1326,19 @@ def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None):
         "div_rstb": (0, RELEASE_S),
         "arm": (0, RELEASE_S),
     }
+    step = grid_step(n, steps)
+    edge = math.ceil(EDGE_S / step - 1e-6) * step
     lines = [f"vrail rail 0 {vdd}"]
     lines += [f"vi_{name} rail vdd_{name} 0" for name in SUPPLIES]
-    sources, nodes = logic_sources(vdd, levels, edges)
+    sources, nodes = logic_sources(vdd, levels, edges, edge)
     lines.append(sources)
-    lines += reference_source(vdd, first_ref_s)
+    lines += reference_source(vdd, first_ref_s, edge)
     lines.append("xdut " + " ".join(nodes.get(port, port) for port in DORAC_PORTS) + " dorac")
     lines.append(".option method=trap klu rshunt=1e12")
     for node, volts in (nodesets or {}).items():
         lines.append(f".nodeset v({node})={volts:.6g}")
     if stop_s is None:
         return "\n".join(lines)
-    step = grid_step(n)
     lines.append(f".tran {step:.4e} {stop_s:.6e} 0 {step:.4e}")
     saved = " ".join(f"i(vi_{name})" for name in SUPPLIES)
     lines.append(f".save v(ref) v(fb) v(vctrl) v(vreg) v(grid) v(near) {' '.join(WHOLE_PROBES)} {saved}")
@@ -1381,9 +1384,9 @@ def probe(sim, presets, nodesets, includes=INCLUDES):
 
 
 def run_loop(sim, presets, stop_s, first_ref_s=None, name="loop", window=None, includes=INCLUDES, nodesets=None,
-             usage=False, written=("v(ref)", "v(fb)", "v(vctrl)")):
-    circuit = loop_deck(sim, presets, stop_s, first_ref_s, nodesets=nodesets)
-    points = math.ceil(POINT_LIMIT * stop_s / grid_step())
+             usage=False, written=("v(ref)", "v(fb)", "v(vctrl)"), steps=LOCK_STEPS):
+    circuit = loop_deck(sim, presets, stop_s, first_ref_s, nodesets=nodesets, steps=steps)
+    points = math.ceil(POINT_LIMIT * stop_s / grid_step(steps=steps))
     # the operating point falls back on 1 us of pseudo-transient where Newton iteration, gmin stepping and
     # source stepping fail, in place of ngspice's default 10 us
     control = ["optran 0 1 1 100n 1u 0", f"stop after {points}", "run", "set wr_singlescale", "set wr_vecnames",
@@ -1435,8 +1438,18 @@ def whole_loop(sim, presets=None, includes=INCLUDES):
     # the whole loop from presets, ref leading fb by the phase error
     stop = first_ref + (CYCLES + 0.5) * T_REF_S
     window = (first_ref + (CYCLES - LAST) * T_REF_S, first_ref + CYCLES * T_REF_S)
-    result, waves = run_loop(sim, presets, stop, first_ref_s=first_ref, window=window, includes=includes,
-                             nodesets=nodesets, written=WHOLE_WRITTEN)
+    try:
+        result, waves = run_loop(sim, presets, stop, first_ref_s=first_ref, window=window, includes=includes,
+                                 nodesets=nodesets, written=WHOLE_WRITTEN)
+    except SimulationError:
+        # at ss the run once stopped at 1.15 us with its time step too small on a quiet logic node; it is
+        # repeated once at a finer step, with source edges of whole steps
+        log = sim.path("loop.log")
+        if not log.exists() or "Timestep too small" not in log.read_text():
+            raise
+        print(f"loop: time step too small; rerun at {WHOLE_RETRY_STEPS} steps a grid cycle")
+        result, waves = run_loop(sim, presets, stop, first_ref_s=first_ref, window=window, includes=includes,
+                                 nodesets=nodesets, written=WHOLE_WRITTEN, steps=WHOLE_RETRY_STEPS)
     t = waves["time"]
     ref_edges = crossings(t, waves["v(ref)"], threshold)
     fb_edges = crossings(t, waves["v(fb)"], threshold)

@@ -41,6 +41,8 @@ class LoopParameters:
     n: int = 16
     regulator_gain_v_per_v: float = 0.95
     regulator_tau_s: float = 1 / (2 * math.pi * 30e6)
+    regulator_slew_up_v_per_s: float = 0.0
+    regulator_slew_down_v_per_s: float = 0.0
     pump_up_a: float = 45e-6
     pump_down_a: float = 45e-6
     pump_leakage_a: float = 0.0
@@ -384,6 +386,16 @@ def _advance(transition, state, current):
     return [row[0] * state[0] + row[1] * state[1] + row[2] * state[2] + row[3] * current for row in transition]
 
 
+def slewed(change_v, step_s, slew_up_v_per_s, slew_down_v_per_s):
+    """vreg's change over a step, the linear lag's change_v compressed towards the regulator's slew rate
+    in its direction; a rate of zero leaves the lag linear"""
+    slew = slew_up_v_per_s if change_v > 0 else slew_down_v_per_s
+    if slew <= 0:
+        return change_v
+    reach = slew * step_s
+    return reach * math.tanh(change_v / reach)
+
+
 def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step_cycle=None, steps_per_cycle=200,
              wake_at_s=None):
     """ref edge times, fb edge times at the PFD and vctrl at each ref edge, both filter nodes preset to vctrl0
@@ -413,6 +425,13 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
         if key not in transitions:
             transitions[key] = _propagator(p, step)
         return transitions[key]
+
+    def advance(step, state, current):
+        moved = _advance(transition(step), state, current)
+        if step > 0:
+            moved[2] = state[2] + slewed(moved[2] - state[2], step, p.regulator_slew_up_v_per_s,
+                                         p.regulator_slew_down_v_per_s)
+        return moved
 
     # first ref edge on the sub-step grid, late enough for a leading fb edge
     first_ref = substep * math.ceil((max(p.latency_s - phase_error0_s, 0.0) + substep) / substep)
@@ -447,7 +466,7 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
 
         current = up * up_a - down * down_a + p.pump_leakage_a
         start_rate = frequency((state[2] + excess(time)) / gain) / p.n
-        new_state = _advance(transition(stop - time), state, current)
+        new_state = advance(stop - time, state, current)
         end_rate = frequency((new_state[2] + excess(stop)) / gain) / p.n
         step = stop - time
         new_phase = phase + step * (start_rate + end_rate) / 2
@@ -466,7 +485,7 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
             if arrival < stop:
                 stop = arrival
                 step = stop - time
-                new_state = _advance(transition(step), state, current)
+                new_state = advance(step, state, current)
                 end_rate = frequency((new_state[2] + excess(stop)) / gain) / p.n
                 new_phase = phase + step * (start_rate + end_rate) / 2
 
