@@ -313,9 +313,119 @@ def pfd_reset_delay(sim):
     return float(np.mean([(cycle["up"] + cycle["dn"]) / 2 for cycle in cycles]))
 
 
+# dacout bleeds into C1 after the dac is switched off
+
+RELEASE_S = 60e-9
+DAC_OFF_DELAY_S = 20e-9
+BLEED_SPAN_S = 3e-6
+BLEED_STEP_S = 1e-9
+BLEED_EDGES_S = (0.0, 2e-9, 5e-9, 10e-9, 20e-9, 40e-9, 80e-9, 160e-9, 320e-9, 640e-9, 1280e-9, 2560e-9, 2980e-9)
+
+
+def release_run(sim, dac_code, name):
+    """filter and dac alone, preset released at RELEASE_S and the dac switched off DAC_OFF_DELAY_S later,
+    as the loop bench's decks switch them"""
+    from dorac import pump
+
+    vdd = sim.corner.vdd
+    levels = {f"code{k}": bit for k, bit in enumerate(pump.bits(dac_code, 6))}
+    edges = {"preset": (1, RELEASE_S), "dac_en": (1, RELEASE_S + DAC_OFF_DELAY_S)}
+    lines = pump.supply_lines(vdd) + pump.logic_lines(vdd, levels, edges)
+    lines += ["xlpf vctrl preset dacout vdd_lpf 0 lpf",
+              "xdac code0 code1 code2 code3 code4 code5 dac_en dacout vdd_dac 0 dac",
+              f"cw_vctrl vctrl 0 {VCTRL_WIRE_F}", f"cw_dacout dacout 0 {DACOUT_WIRE_F}"]
+    stop = RELEASE_S + DAC_OFF_DELAY_S + BLEED_SPAN_S
+    control = [f"tran {BLEED_STEP_S:.3e} {stop:.6e} 0 {BLEED_STEP_S:.3e}", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {name}.txt v(vctrl) v(xlpf.nc1) v(dacout)"]
+    sim.run(name, "\n".join(lines), "\n".join(control))
+    return read_table(sim.path(f"{name}.txt"))
+
+
+def bleed_table(t, charge, off_s, edges_s=BLEED_EDGES_S):
+    """(times after the switch-off, mean current over each span between edges_s, placed at the span's
+    geometric middle)"""
+    edges = np.asarray(edges_s, dtype=float)
+    if t[-1] < off_s + edges[-1]:
+        raise SimulationError("the release run ends before the last bleed span")
+    at = np.interp(off_s + edges, t, charge)
+    currents = np.diff(at) / np.diff(edges)
+    middles = np.sqrt(np.maximum(edges[:-1], edges[1] / 2) * edges[1:])
+    return tuple(map(float, middles)), tuple(map(float, currents))
+
+
+def bleed(sim, dac_code, filters):
+    """current into the filter against time after the dac is switched off, from the filter's charge"""
+    waves = release_run(sim, dac_code, "model_release")
+    charge = filters["c1_f"] * waves["v(xlpf.nc1)"] + filters["c2_f"] * waves["v(vctrl)"]
+    times, currents = bleed_table(waves["time"], charge, RELEASE_S + DAC_OFF_DELAY_S)
+    return times, currents, float(np.max(waves["v(dacout)"]))
+
+
 # loop parameters from the block benches
 
 _measured = {}
+
+
+# long pulses: an acquisition starts with pulses of 1 to 2 ns, where the pump delivers about a tenth less
+# than its static current, so the charge table reaches out to LONG_OFFSETS_S
+LONG_OFFSETS_S = (-2e-9, 2e-9)
+LONG_CYCLES = 4
+NEAR_OFFSET_S = 100e-12
+
+
+def offset_run(sim, vctrl, offsets, icp_code, name):
+    """the pump bench's lock deck with the fb edge of each reference cycle at its own offset"""
+    from dorac import pump
+    from dorac.decks import clock_lines
+
+    stop = pump.FIRST_REF_S + (len(offsets) + 0.5) * pump.T_REF_S
+    lines = pump._loop_lines(sim, vctrl, 0.0, stop, fb_stop_s=pump.FIRST_REF_S, icp_code=icp_code)
+    clock = [line for line in lines if line.startswith(("vs_fb ", "xs_fb "))]
+    if len(clock) != 2:
+        raise SimulationError("the lock deck's fb clock was not found")
+    rises = pump.FIRST_REF_S + pump.T_REF_S * np.arange(len(offsets)) + np.asarray(offsets, dtype=float)
+    lines = [line for line in lines if line not in clock] + clock_lines("fb", rises, stop, sim.corner.vdd)
+    lines.append(f".tran {pump.LOCK_STEP_S:.3e} {stop:.6e} 0 {pump.LOCK_STEP_S:.3e}")
+    control = ["run", "set wr_singlescale", "set wr_vecnames",
+               f"wrdata {name}.txt v(vctrl) v(xlpf.nc1) v(ref) v(fb) v(up) v(dn)"]
+    sim.run(name, "\n".join(lines), "\n".join(control))
+    return read_table(sim.path(f"{name}.txt"))
+
+
+def cycle_charges(t, charge, ref_edges, period):
+    """(ref edges, net charge of each PFD cycle): the filter's charge half a period after each ref edge less
+    that half a period before, for the ref edges whose cycle the run holds whole"""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    ref_edges = ref_edges[(ref_edges - period / 2 >= t[0]) & (ref_edges + period / 2 <= t[-1])]
+    return ref_edges, np.interp(ref_edges + period / 2, t, charge) - np.interp(ref_edges - period / 2, t, charge)
+
+
+def long_pulse_charge(sim, vctrl, offset_s, icp_code, filters):
+    """mean net charge of the cycles after the first with fb at offset_s in every cycle, idle share included"""
+    from dorac import pump
+
+    sign = "m" if offset_s < 0 else ""
+    name = f"pump_long_{sign}{abs(offset_s) * 1e12:.0f}ps_code{icp_code}"
+    waves = offset_run(sim, vctrl, [offset_s] * LONG_CYCLES, icp_code, name)
+    t = waves["time"]
+    charge = filters["c1_f"] * waves["v(xlpf.nc1)"] + filters["c2_f"] * waves["v(vctrl)"]
+    _, charges = cycle_charges(t, charge, crossings(t, waves["v(ref)"], sim.corner.vdd / 2), pump.T_REF_S)
+    if len(charges) < 2:
+        raise SimulationError(f"{name}: {len(charges)} whole cycles")
+    return float(np.mean(charges[1:]))
+
+
+def with_long_pulses(sim, icp_code, vctrl, offsets, charge):
+    """the pump bench's table near lock with the charge at LONG_OFFSETS_S added"""
+    from dorac import pump
+
+    # the lock runs near lock read the charge with the idle pump and filter, which the table has taken out
+    filters = pump.filter_values(sim)
+    near = [run[1] for run in pump._charge_runs(sim, vctrl, filters, icp_code)]
+    idle = float(np.mean(near) - np.mean(charge))
+    long = {offset: long_pulse_charge(sim, vctrl, offset, icp_code, filters) - idle for offset in LONG_OFFSETS_S}
+    merged = sorted(list(zip(offsets, charge)) + list(long.items()))
+    return tuple(float(o) for o, _ in merged), tuple(float(c) for _, c in merged)
 
 
 def charge_characteristic(sim, icp_code, vctrl):
@@ -340,6 +450,7 @@ def charge_table(sim, p, icp_code, vctrl, currents):
     """p with the pump's charge table measured at icp_code and vctrl, and that code's currents as the
     table's own pulse currents"""
     offsets, charge, leakage = charge_characteristic(sim, icp_code, vctrl)
+    offsets, charge = with_long_pulses(sim, icp_code, vctrl, offsets, charge)
     up, down = currents[icp_code]
     return replace(p, charge_offsets_s=offsets, charge_c=charge, pump_leakage_a=leakage,
                    charge_up_a=float(up), charge_down_a=float(down))
@@ -396,9 +507,11 @@ def parameters(sim, wake_deck=True):
     p, pair_movement = lock_pairs(sim, p, currents, tau)
     paired = sim.cpu_seconds
 
-    # pump charge table, regulator and wake at N = 16
+    # pump charge table, dac bleed, regulator and wake at N = 16
     _, chosen = choose(p, WAKE_N, currents)
     p = charge_table(sim, p, chosen["icp_code"], chosen["vctrl_v"], currents)
+    bleed_times, bleed_currents, dacout_peak = bleed(sim, chosen["dac_code"], filters)
+    p = replace(p, bleed_time_s=bleed_times, bleed_a=bleed_currents)
     charged = sim.cpu_seconds
     regulator_result = noise.regulator(sim, chosen["band"], chosen["vctrl_v"])
     regulated = sim.cpu_seconds
@@ -415,7 +528,7 @@ def parameters(sim, wake_deck=True):
         p = _woken(p, woke)
     _measured[str(sim.folder)] = {
         "regulator": regulator_result, "wake": woke,
-        "charge_table": (chosen["icp_code"], chosen["vctrl_v"]),
+        "charge_table": (chosen["icp_code"], chosen["vctrl_v"]), "dacout_peak_v": dacout_peak,
         "vreg_movement": {"tuning": table_movement, "pairs": pair_movement}, "settling_tau": tau,
         "cpu": {"blocks": blocks - start, "tuning": tuned - blocks, "pairs": paired - tuned,
                 "pump_charge": charged - paired, "regulator": regulated - charged,
@@ -651,12 +764,32 @@ def characteristic_figures(p):
         return []
     offsets = np.asarray(p.charge_offsets_s)
     charges = np.asarray(p.charge_c) + p.pump_leakage_a * p.t_ref_s
-    slope = np.polyfit(offsets, charges, 1)[0]
+    near = np.abs(offsets) <= NEAR_OFFSET_S
+    slope = np.polyfit(offsets[near], charges[near], 1)[0]
     at_zero = float(np.interp(0.0, offsets, charges))
     figures = [("pump_charge_at_zero_fc", 1e15 * at_zero), ("pump_charge_slope_ua", 1e6 * slope)]
     if slope > 0:
         figures.append(("pump_static_offset_ps", -1e12 * at_zero / slope))
+
+    # long pulses against ideal pulses of the static currents
+    for offset, charge in zip(offsets, p.charge_c):
+        if abs(offset) > NEAR_OFFSET_S:
+            ideal = model._ideal(p, p.charge_up_a, p.charge_down_a, offset)
+            side = "up" if offset > 0 else "dn"
+            figures.append((f"pump_long_{side}_{abs(offset) * 1e9:.0f}ns_ratio", charge / ideal))
     return figures
+
+
+def bleed_figures(p, measured):
+    """the dac's switch-off as the filter sees it"""
+    if not len(p.bleed_time_s):
+        return []
+    times, currents = np.asarray(p.bleed_time_s), np.asarray(p.bleed_a)
+    spans = np.diff(np.asarray(BLEED_EDGES_S))
+    return [("dacout_peak_v", measured["dacout_peak_v"]),
+            ("bleed_100ns_na", 1e9 * float(np.interp(100e-9, times, currents))),
+            ("bleed_1us_na", 1e9 * float(np.interp(1e-6, times, currents))),
+            ("bleed_charge_fc", 1e15 * float(np.sum(currents * spans)))]
 
 
 def wake_figures(measured):
@@ -693,7 +826,7 @@ def measure(sim):
     # The logic bench's plant scales the table to test an unreachable target, which a pair would spoil.
     parameters_file.write(_table_only(p), sim.path("loop_parameters.json"), corner=sim.corner.name)
     measured = _measured[str(sim.folder)]
-    figures = block_figures(p, currents) + wake_figures(measured)
+    figures = block_figures(p, currents) + wake_figures(measured) + bleed_figures(p, measured)
     code, vctrl = measured["charge_table"]
     figures += [("pump_charge_icp_code", code), ("pump_charge_vctrl_v", vctrl)]
     figures += [(f"{stage}_vreg_movement_mv", 1e3 * moved) for stage, moved in measured["vreg_movement"].items()]

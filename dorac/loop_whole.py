@@ -60,9 +60,11 @@ def agreement_pct(model_cycle, transistor_cycle):
 
 # the model from the same start
 
-def model_errors(p, presets, vctrl_start, first_error, cycles):
+def model_errors(p, presets, vctrl_start, first_error, cycles, dac_off_s=None):
+    """the model's errors from the same start; dac_off_s is the dac's switch-off against the first ref edge"""
+    dac_off_at = None if dac_off_s is None else model.first_reference_s(p, first_error) + dac_off_s
     ref_edges, fb_edges, _ = model.simulate(p, presets["band"], vctrl_start, presets["icp_a"], first_error,
-                                            cycles + 2)
+                                            cycles + 2, dac_off_at_s=dac_off_at)
     errors = phase_errors(ref_edges, fb_edges)[:cycles]
     if len(errors) < cycles:
         raise ValueError("the model lost lock")
@@ -84,7 +86,8 @@ def transistor_errors(record, cycles=loop.CYCLES):
 
 def compare(p, record, cycles=loop.CYCLES):
     measured = transistor_errors(record, cycles)
-    predicted = model_errors(p, record["presets"], record["vctrl_start_v"], measured[0], cycles)
+    dac_off = loop.RELEASE_S + loop.DAC_OFF_DELAY_S - record["first_ref_s"]
+    predicted = model_errors(p, record["presets"], record["vctrl_start_v"], measured[0], cycles, dac_off)
     transistors, modelled = acquisition(measured), acquisition(predicted)
     return {
         "first_error_ps": float(measured[0]) * 1e12,

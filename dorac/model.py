@@ -63,6 +63,8 @@ class LoopParameters:
     charge_c: tuple = ()
     charge_up_a: float = 0.0
     charge_down_a: float = 0.0
+    bleed_time_s: tuple = ()
+    bleed_a: tuple = ()
     pair_n: tuple = ()
     pair_band: tuple = ()
     pair_vctrl_v: tuple = ()
@@ -79,7 +81,7 @@ class LoopParameters:
         if len(self.dac_levels_v) != DAC_CODES or len(self.icp_per_code_a) != PUMP_CODES:
             raise ValueError(f"dac_levels_v needs {DAC_CODES} entries and icp_per_code_a {PUMP_CODES}")
         for times, values in (("wake_vreg_time_s", "wake_vreg_excess_v"), ("close_shift_time_s", "close_shift_s"),
-                              ("charge_offsets_s", "charge_c")):
+                              ("charge_offsets_s", "charge_c"), ("bleed_time_s", "bleed_a")):
             first, second = getattr(self, times), getattr(self, values)
             if len(first) != len(second):
                 raise ValueError(f"{times} and {values} differ in length")
@@ -396,13 +398,20 @@ def slewed(change_v, step_s, slew_up_v_per_s, slew_down_v_per_s):
     return reach * math.tanh(change_v / reach)
 
 
+def first_reference_s(p, phase_error0_s, steps_per_cycle=200):
+    """time of simulate's first ref edge, on its sub-step grid, late enough for a leading fb edge"""
+    substep = p.t_ref_s / steps_per_cycle
+    return substep * math.ceil((max(p.latency_s - phase_error0_s, 0.0) + substep) / substep)
+
+
 def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step_cycle=None, steps_per_cycle=200,
-             wake_at_s=None):
+             wake_at_s=None, dac_off_at_s=None):
     """ref edge times, fb edge times at the PFD and vctrl at each ref edge, both filter nodes preset to vctrl0
 
     With wake_at_s (the time from the blocks' enable to the dividers' release) vreg follows the wake bench's
     trajectory on top of the regulator's own lag, and in resonant mode the fb edges carry the shift
-    that the sector buffer's start leaves.
+    that the sector buffer's start leaves. From dac_off_at_s, the time at which the dac is switched off,
+    the measured bleed from dacout flows into C1.
     """
     if (ref_step_s is None) != (step_cycle is None):
         raise ValueError("a reference step needs both ref_step_s and step_cycle")
@@ -414,6 +423,11 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
     transitions = {}
     correction = _charge_correction(p, up_a, down_a)
     excess = shift = _table((), ())
+    bleed = _table((), ())
+    if dac_off_at_s is not None and len(p.bleed_time_s):
+        bled = _table(p.bleed_time_s, p.bleed_a)
+        last = float(p.bleed_time_s[-1])
+        bleed = lambda t: bled(t - dac_off_at_s) if 0.0 <= t - dac_off_at_s <= last else 0.0
     if wake_at_s is not None:
         vreg_excess = _table(p.wake_vreg_time_s, p.wake_vreg_excess_v)
         excess = lambda t: vreg_excess(t + wake_at_s) if p.wake_vreg_time_s and t + wake_at_s <= p.wake_vreg_time_s[-1] else 0.0
@@ -426,15 +440,17 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
             transitions[key] = _propagator(p, step)
         return transitions[key]
 
-    def advance(step, state, current):
+    def advance(step, state, current, time):
         moved = _advance(transition(step), state, current)
         if step > 0:
             moved[2] = state[2] + slewed(moved[2] - state[2], step, p.regulator_slew_up_v_per_s,
                                          p.regulator_slew_down_v_per_s)
+
+            # the bleed enters C1 directly, a few nA to a few uA, so a step of it is small beside C1's charge
+            moved[0] += (bleed(time) + bleed(time + step)) / 2 * step / p.c1_f
         return moved
 
-    # first ref edge on the sub-step grid, late enough for a leading fb edge
-    first_ref = substep * math.ceil((max(p.latency_s - phase_error0_s, 0.0) + substep) / substep)
+    first_ref = first_reference_s(p, phase_error0_s, steps_per_cycle)
     ref_times = first_ref + period * np.arange(cycles)
     if ref_step_s is not None:
         ref_times[step_cycle:] += ref_step_s
@@ -466,7 +482,7 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
 
         current = up * up_a - down * down_a + p.pump_leakage_a
         start_rate = frequency((state[2] + excess(time)) / gain) / p.n
-        new_state = advance(stop - time, state, current)
+        new_state = advance(stop - time, state, current, time)
         end_rate = frequency((new_state[2] + excess(stop)) / gain) / p.n
         step = stop - time
         new_phase = phase + step * (start_rate + end_rate) / 2
@@ -485,7 +501,7 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
             if arrival < stop:
                 stop = arrival
                 step = stop - time
-                new_state = advance(step, state, current)
+                new_state = advance(step, state, current, time)
                 end_rate = frequency((new_state[2] + excess(stop)) / gain) / p.n
                 new_phase = phase + step * (start_rate + end_rate) / 2
 
@@ -548,7 +564,9 @@ def relock_time(p, band, dac_code, icp, phase_error0_s, start_delay_s=None, cycl
     enabled_for_s = start_delay_s - wake_enable_s(p)
     if enabled_for_s < 0:
         raise ValueError("the dividers are released before the blocks are enabled")
-    ref, fb, _ = simulate(p, band, p.dac_levels_v[dac_code], icp, phase_error0_s, cycles, wake_at_s=enabled_for_s)
+    # the logic switches the dac off as it releases the preset and the dividers
+    ref, fb, _ = simulate(p, band, p.dac_levels_v[dac_code], icp, phase_error0_s, cycles, wake_at_s=enabled_for_s,
+                          dac_off_at_s=0.0)
     if settled_error(ref, fb, SETTLED_CYCLES) > RELOCK_ERROR_S:
         raise ValueError(f"not relocked within {cycles} reference cycles")
 

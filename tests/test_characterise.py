@@ -112,6 +112,7 @@ def test_charge_table_takes_the_code_currents(monkeypatch):
     table = {"offsets_s": [-2e-11, 0.0, 2e-11], "charge_c": [-1e-15, 0.1e-15, 1.2e-15], "leakage_a": 2e-10,
              "icp_code": 3}
     monkeypatch.setattr(dorac, "pump", FakePump(table), raising=False)
+    monkeypatch.setattr(characterise, "with_long_pulses", lambda sim, code, vctrl, offsets, charge: (offsets, charge))
     p, currents = loop()
     p = characterise.charge_table(None, p, 3, 1.035, currents)
     assert p.charge_up_a == currents[3][0] and p.charge_down_a == currents[3][1]
