@@ -41,8 +41,6 @@ class LoopParameters:
     n: int = 16
     regulator_gain_v_per_v: float = 0.95
     regulator_tau_s: float = 1 / (2 * math.pi * 30e6)
-    regulator_slew_up_v_per_s: float = 0.0
-    regulator_slew_down_v_per_s: float = 0.0
     pump_up_a: float = 45e-6
     pump_down_a: float = 45e-6
     pump_leakage_a: float = 0.0
@@ -388,16 +386,6 @@ def _advance(transition, state, current):
     return [row[0] * state[0] + row[1] * state[1] + row[2] * state[2] + row[3] * current for row in transition]
 
 
-def slewed(change_v, step_s, slew_up_v_per_s, slew_down_v_per_s):
-    """vreg's change over a step, the linear lag's change_v compressed towards the regulator's slew rate
-    in its direction; a rate of zero leaves the lag linear"""
-    slew = slew_up_v_per_s if change_v > 0 else slew_down_v_per_s
-    if slew <= 0:
-        return change_v
-    reach = slew * step_s
-    return reach * math.tanh(change_v / reach)
-
-
 def first_reference_s(p, phase_error0_s, steps_per_cycle=200):
     """time of simulate's first ref edge, on its sub-step grid, late enough for a leading fb edge"""
     substep = p.t_ref_s / steps_per_cycle
@@ -442,12 +430,9 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
 
     def advance(step, state, current, time):
         moved = _advance(transition(step), state, current)
-        if step > 0:
-            moved[2] = state[2] + slewed(moved[2] - state[2], step, p.regulator_slew_up_v_per_s,
-                                         p.regulator_slew_down_v_per_s)
 
-            # the bleed enters C1 directly, a few nA to a few uA, so a step of it is small beside C1's charge
-            moved[0] += (bleed(time) + bleed(time + step)) / 2 * step / p.c1_f
+        # the bleed enters C1 directly, a few nA to a few uA, so a step of it is small beside C1's charge
+        moved[0] += (bleed(time) + bleed(time + step)) / 2 * step / p.c1_f
         return moved
 
     first_ref = first_reference_s(p, phase_error0_s, steps_per_cycle)

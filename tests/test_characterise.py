@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from dorac import characterise, model
+from dorac.spice import SimulationError
 
 VCTRLS = np.array(characterise.TUNING_VCTRLS)
 
@@ -343,3 +344,27 @@ def test_pair_that_does_not_rise_fails(monkeypatch):
                         [(800e6 - 1e6 * index, 0.0) for index in range(len(points))])
     with pytest.raises(characterise.SimulationError):
         characterise.lock_pairs(None, p, currents, 8e-9, n_values=[16])
+
+
+def test_cycle_charges_keep_whole_cycles():
+    t = np.linspace(0, 100e-9, 10001)
+    charge = np.floor((t - 5e-9) / 20e-9 + 1).clip(0) * 3e-15
+    edges, charges = characterise.cycle_charges(t, charge, [5.001e-9, 25.001e-9, 45.001e-9, 95.001e-9], 20e-9)
+    assert list(edges) == [25.001e-9, 45.001e-9]
+    assert charges == pytest.approx([3e-15, 3e-15])
+
+
+def test_bleed_table_from_the_filter_charge():
+    t = np.linspace(0, 4e-6, 40001)
+    off = 80e-9
+    charge = np.where(t > off, 1e-6 * 100e-9 * np.log1p((t - off) / 100e-9), 0.0)
+    times, currents = characterise.bleed_table(t, charge, off)
+    assert len(times) == len(characterise.BLEED_EDGES_S) - 1
+    assert currents[0] == pytest.approx(1e-6, rel=0.05)
+    assert all(later < earlier for earlier, later in zip(currents, currents[1:]))
+
+
+def test_bleed_table_needs_the_whole_span():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(SimulationError):
+        characterise.bleed_table(t, np.zeros_like(t), 80e-9)

@@ -258,3 +258,45 @@ def test_closed_loop_bandwidth_beyond_crossover_with_peaking(loop):
     # less phase margin, more peaking
     _, more = model.closed_loop_response(replace(loop, latency_s=20e-9), 0, 1.05, 45e-6)
     assert more > peaking + 0.5
+
+
+# acquisition: long pulses and the dac's bleed
+
+def test_first_reference_is_where_simulate_puts_it(loop):
+    ref, _, _ = model.simulate(loop, 0, 1.05, 45e-6, 1e-9, 3)
+    assert ref[0] == pytest.approx(model.first_reference_s(loop, 1e-9))
+
+
+def test_weak_long_pulses_slow_the_acquisition(loop):
+    up, down = model._pump_currents(loop, 45e-6)
+    offsets = (-2e-9, -5e-11, 0.0, 5e-11, 2e-9)
+    full = [model._ideal(loop, up, down, offset) for offset in offsets]
+    weak = [charge * (0.9 if abs(offset) > 1e-10 else 1.0) for offset, charge in zip(offsets, full)]
+    errors = []
+    for charge in (full, weak):
+        p = replace(loop, charge_offsets_s=offsets, charge_c=tuple(charge), charge_up_a=up, charge_down_a=down)
+        ref, fb, _ = model.simulate(p, 0, 1.05, 45e-6, 1.9e-9, 4)
+        errors.append(phase_errors(ref, fb))
+    assert errors[0][2] < errors[1][2]
+
+
+def test_bleed_raises_c1_from_the_switch_off(loop):
+    p = replace(loop, bleed_time_s=(1e-9, 1e-6), bleed_a=(1e-6, 1e-6))
+    # a pump of 1 pA leaves the loop open
+    ref, _, quiet = model.simulate(p, 0, 1.05, 1e-12, 0.0, 3)
+    _, _, bled = model.simulate(p, 0, 1.05, 1e-12, 0.0, 3, dac_off_at_s=0.0)
+
+    # vctrl follows C1 through R, about R C2 behind
+    assert bled[2] - quiet[2] == pytest.approx(1e-6 * (ref[2] - p.r_ohm * p.c2_f) / (p.c1_f + p.c2_f), rel=0.02)
+
+
+def test_bleed_needs_its_switch_off_time(loop):
+    p = replace(loop, bleed_time_s=(1e-9, 1e-6), bleed_a=(1e-6, 1e-6))
+    _, _, quiet = model.simulate(replace(p, bleed_time_s=(), bleed_a=()), 0, 1.05, 45e-6, 0.0, 3)
+    _, _, unused = model.simulate(p, 0, 1.05, 45e-6, 0.0, 3)
+    assert np.allclose(quiet, unused)
+
+
+def test_bleed_table_length_mismatch_fails(loop):
+    with pytest.raises(ValueError):
+        replace(loop, bleed_time_s=(1e-9, 1e-6), bleed_a=(1e-6,))
