@@ -90,7 +90,8 @@ def large_offsets(sim, p, presets, filters, idle):
         charge -= idle
         sign = "m" if offset < 0 else ""
         waves = read_table(sim.path(f"pump_long_{sign}{abs(offset) * 1e12:.0f}ps_code{presets['icp_code']}.txt"))
-        up, down = pulse_widths(waves, sim.corner.vdd, waves["time"][-1] - pump.T_REF_S)
+        last_ref = crossings(waves["time"], waves["v(ref)"], sim.corner.vdd / 2)[-1]
+        up, down = pulse_widths(waves, sim.corner.vdd, last_ref - abs(offset) - 0.5e-9)
         figures[f"charge_{label}_fc"] = charge * 1e15
         figures[f"model_{label}_fc"] = model_charge(p, presets["icp_a"], offset) * 1e15
         figures[f"static_ratio_{label}"] = charge / static_charge(p, presets["icp_a"], offset)
