@@ -135,10 +135,10 @@ def table(records, command, commit, supplied_from=None):
             cells.append(form.format(figures[measured]))
             cells.append(form.format(figures[modelled]) if modelled else "")
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
-    cells = [f"{records[c]['acquisition_agreement_pct']:.1f}" for c in corners]
-    lines.append("| agreement on the settled cycle (%) | " + " | ".join(f"{cell} | " for cell in cells)[:-3] + " |")
-    cells = [f"{records[c]['cpu_min']:.1f}" for c in corners]
-    lines.append("| CPU of the run (min) | " + " | ".join(f"{cell} | " for cell in cells)[:-3] + " |")
+    for label, name in (("agreement on the settled cycle (%)", "acquisition_agreement_pct"),
+                        ("CPU of the run (min)", "cpu_min")):
+        cells = [cell for c in corners for cell in (f"{records[c][name]:.1f}", "")]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -2,7 +2,7 @@
 
 The loop bench judges the closed loop at N = 16 in resonant mode (800 MHz) at each corner. The whole transistor loop takes about an hour of CPU a corner, so the bench splits it into three runs, as the specification allows where the whole loop takes over 30 minutes. Every run uses the presets that the loop model's calibration chooses on the blocks measured at that corner, and every block fit is measured again at that corner. Nothing is shared between corners or benches.
 
-`signoff sim signoff/dorac.toml loop --corner tt` runs the bench at one corner. `make loop-whole` runs the whole transistor loop at tt instead. That run is not part of CI.
+`signoff sim signoff/dorac.toml loop --corner tt` runs the bench at one corner. `make loop-whole` runs the whole transistor loop from presets at tt, ss and ff instead, outside CI.
 
 ## Block fits
 
@@ -199,4 +199,4 @@ The bench `modes_loop` of `signoff/sweeps/modes.toml` (`dorac/modes_loop.py`) ru
 
 ## Whole transistor loop
 
-`make loop-whole` sets `DORAC_LOOP_WHOLE`, and the bench then runs the whole transistor loop at tt from the presets with a 2 ns phase error for 100 reference cycles, every block as transistors. Its last recorded result is 68.4 ps (`lock_error_ps`, row `lock_typical`) for 3672 s of CPU, from the schematic design before the ring, regulator, pump and sector were revised and the ring was drawn. It has not been rerun on the present design.
+`make loop-whole` runs the whole transistor loop from the presets at tt, ss and ff side by side for 150 reference cycles, every block as transistors, on its own configuration (`signoff/sweeps/loop_whole.toml`, bench `loop_whole`), and writes the comparison with the model into the document "Whole transistor loop from presets". The run and its figures are described there. The run is outside CI and costs 45 to 60 CPU-minutes a corner.

@@ -13,11 +13,13 @@ The loop model (`dorac/model.py`) advances the PLL from one PFD event to the nex
 | DAC level for each code | DAC operating points | 0.753 to 1.371 V |
 | PFD reset delay | PFD with ref and fb in step | 279 ps |
 | pump charge against offset, leakage on vctrl | pump bench's lock runs at the N = 16 pump code and locking vctrl (`pump.charge_characteristic`) | code 4 at 0.995 V, -1.31 fC at zero offset, 66.0 uA slope, -0.02 nA |
+| pump charge for pulses of 2 ns | the same lock deck with fb 2 ns late and 2 ns early in every cycle (`characterise.with_long_pulses`) | 0.843 (UP) and 0.861 (DN) of ideal pulses of the static currents |
+| dac bleed into C1 | filter and dac alone, preset released and the dac switched off 20 ns later, current from the filter's charge over 3 us (`characterise.bleed`) | 476 nA at 100 ns, 54 nA at 1 us, 259 fC in all |
 | regulator crossover and vreg over vctrl | regulator with its feedback gate on an injection source, ring as load | 23.6 MHz, 1.16 |
 | start delay, vreg trajectory | wake deck | 146.1 ns |
 | loop latency, edge shift after the sector buffer starts | wake deck, grid deck and a divider deck | 2.25 ns, -6.5 ps |
 
-The pump's table holds the charge of the pulses alone. The model adds, at the end of each PFD cycle, the difference between the table and ideal pulses of the table's own currents, so the table sets the static offset near lock while large errors still follow the pulse widths. The leakage flows through the whole cycle as a current of its own.
+The pump's table holds the charge of the pulses alone. The model adds, at the end of each PFD cycle, the difference between the table and ideal pulses of the table's own currents, so the table sets the static offset near lock while large errors follow the long-pulse points, between which the difference is interpolated. The leakage flows through the whole cycle as a current of its own. The dac's bleed flows into C1 from the dac's switch-off, which the logic makes on the edge that releases the preset and the dividers.
 
 Each measurement is taken at one operating point, listed below. Each N relocks on the pump table of its own pump code.
 
@@ -26,6 +28,7 @@ Each measurement is taken at one operating point, listed below. Each N relocks o
 | tuning table | every band at each level |
 | pair | the band that calibration chooses for that N, 25 mV either side of its locking vctrl rounded to 5 mV |
 | pump charge table | pump code and locking vctrl of the N = 16 calibration; for the relock, each other code that calibration picks at the mean locking vctrl of the N that pick it |
+| dac bleed | DAC code of the N = 16 calibration |
 | regulator crossover and noise | band and locking vctrl of the N = 16 calibration |
 | wake trajectory and latency | band and DAC code of the N = 16 calibration |
 | stale-code tables | band of the N = 16 calibration at 0.80, 1.025 and 1.25 V, at 1.71 V and 125 C and at 1.89 V and -40 C |
@@ -92,6 +95,31 @@ The pump conducts only for the reset overlap, so its white noise is scaled by th
 ## Stale DAC code
 
 The stored DAC code is kept through standby. The N = 16 band is tuned at 1.71 V and 125 C and at 1.89 V and -40 C (rail and `option temp` set in the deck, process and passives of the corner), at 0.80, 1.025 and 1.25 V on the staircase described above. The DAC code is found at one pair, its level scaled to the other rail, and the loop woken there with that code, in both directions. `model.relock_stale_us` is the slower of the two relock times. A correction of the code on a wake, from an open-loop count before the release and the gain that calibration stores, has been measured on the model alone (the note "Relock over 2 us with a stale DAC code").
+
+## Acquisition
+
+The whole transistor loop from presets at N = 16 (`make loop-whole`, document "Whole transistor loop from presets") is the model's check on a large error. The model is started from the run's own codes, vctrl and first error, and judged on the reference cycle from which the error stays within 100 ps, to 20 % of the transistors' cycle.
+
+| Corner | transistors | model | model before the two additions below |
+|---|---|---|---|
+| tt | 57 | 53 (7.0 %) | 44 (22.8 %) |
+| ss | 85 | 77 (9.4 %) | 57 (32.9 %) |
+| ff | 40 | 37 (7.5 %) | 30 (25.0 %) |
+
+Two mechanisms that only a large error shows were missing. The pump delivers 13 to 21 % less than its static currents in pulses of 2 ns, which the lock runs within 50 ps of lock cannot see, so the charge table holds a lock run at each of -2 and +2 ns (note "Pump charge for long pulses"). The dac's switch-off lifts `dacout` above the rail, and the wide low-threshold preset switches leak it into C1 for microseconds, from 1.4 uA just after the switch-off to 19 nA after 2.8 us at tt, which holds the frequency up once the error has crossed zero (note "Acquisition slowed by the dac's switch-off"). The regulator passes the first pulses within 2 % of its first-order lag and the latency does not move at large errors (notes "Regulator and ring after the first pump pulses" and "Loop latency at large phase errors"), so both stay as they were.
+
+The remaining difference is mostly the settled offset, 18 to 29 ps more negative in the transistor loop than in the model at every corner, which leaves the transistors' error longer beyond -100 ps on its way back. The pump bench drives the PFD from other cells than the core does, and its zero-charge offset is not the loop's.
+
+The two additions move the relock, which starts with the same release. The model bench with them (`signoff sim signoff/dorac.toml model --corner X` on f04ebb1 at tt, e7d72f0 at ss and ff) gives:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| relock, every N (us) | 2 or less | 1.04 to 1.34 | 1.14 to 1.90 | 0.96 to 1.06 |
+| relock_stale at N = 16 (us) | 2 or less | 2.36 (not met) | 3.34 (not met) | 1.82 |
+| phase_margin, every N (deg) | 55 or more | 60.62 to 61.87 | 59.66 to 61.93 | 59.87 to 60.23 |
+| CPU of the bench (s) | | 427 | 544 | 553 |
+
+The worst relock at ss, 1.90 us at N = 11, still meets the row but no longer the 1.6 us that the relock budget holds at ss. The phase margin does not change, because the additions act only at large errors and after a release.
 
 ## Results
 

@@ -28,5 +28,11 @@ In the model: the bleed is measured at the N = 16 dac code on the model bench at
 | Corner | dacout peak (V) | bleed at 100 ns (nA) | at 1 us (nA) | charge in 3 us (fC) |
 |---|---|---|---|---|
 | tt | 1.874 | 476 | 54 | 259 |
+| ss | 1.754 | 813 | 70 | 424 |
+| ff | 2.023 | 443 | 41 | 242 |
+
+The figures come from `signoff sim signoff/dorac.toml model --corner X` on f04ebb1 (tt) and e7d72f0 (ss, ff).
 
 The circuit itself is not changed here. Holding `dacout` at the filter's level while the dac is off, or ending the string's switch-off below the rail, would remove the bleed and with it a frequency drift of about 2.5 MHz over the first 3 us at tt.
+
+With both corrections the model stays within 100 ps from cycle 53, 77 and 37 at tt, ss and ff, against the transistors' 57, 85 and 40 (document "Whole transistor loop from presets").

@@ -28,3 +28,7 @@ The two runs add to every charge table that the model bench measures (the N = 16
 | Corner | UP ratio at 2 ns | DN ratio at 2 ns |
 |---|---|---|
 | tt | 0.843 | 0.861 |
+| ss | 0.794 | 0.820 |
+| ff | 0.833 | 0.874 |
+
+The ratios come from `signoff sim signoff/dorac.toml model --corner X` on f04ebb1 (tt) and e7d72f0 (ss, ff). The two runs cost about 6 s of CPU each at ss, so the model bench grows by about 1 CPU-minute at ss (five tables) and less at tt and ff, and the loop bench by about 12 s a corner: some 3 CPU-minutes of CI in all.
