@@ -26,8 +26,6 @@ CYCLES = 150
 WHOLE_RECORD = "whole_loop.json"
 WHOLE_RETRY_STEPS = 60
 SETTLING_CYCLES = 150
-WHOLE_RECORD = "whole_loop.json"
-WHOLE_RETRY_STEPS = 60
 LAST = 40
 SETTLING_STEP_S = 500e-12
 
@@ -1314,6 +1312,7 @@ def measure(sim):
 WHOLE_PROBES = ("v(xdut.xcore.up)", "v(xdut.xcore.dn)", f"v({FILTER_NODE})")
 WHOLE_WRITTEN = ("v(ref)", "v(fb)", "v(vctrl)", "v(vreg)") + WHOLE_PROBES
 
+
 def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None, steps=LOCK_STEPS):
     vdd = sim.corner.vdd
     levels = code_levels(presets, n)
@@ -1406,10 +1405,12 @@ def run_loop(sim, presets, stop_s, first_ref_s=None, name="loop", window=None, i
     return result, waves
 
 
-def whole_model_error(parameters, presets, vctrl0, errors):
-    """largest model-minus-transistor difference in PFD phase error, as a share of the first error"""
+def whole_model_error(parameters, presets, vctrl0, errors, dac_off_s=None):
+    """largest model-minus-transistor difference in PFD phase error, as a share of the first error; dac_off_s
+    is the dac's switch-off against the first ref edge"""
+    dac_off_at = None if dac_off_s is None else model.first_reference_s(parameters, errors[0]) + dac_off_s
     ref_edges, fb_edges, _ = model.simulate(parameters, presets["band"], vctrl0, presets["icp_a"], errors[0],
-                                            len(errors) + 2)
+                                            len(errors) + 2, dac_off_at_s=dac_off_at)
     predicted = phase_errors(ref_edges, fb_edges)[:len(errors)]
     if len(predicted) < len(errors):
         raise SimulationError("the model lost lock where the transistors did not")
@@ -1464,8 +1465,9 @@ def whole_loop(sim, presets=None, includes=INCLUDES):
     vctrl_start = float(np.interp(first_ref - 1e-9, t, waves["v(vctrl)"]))
     comparison = {}
     if parameters is not None:
+        dac_off = RELEASE_S + DAC_OFF_DELAY_S - first_ref
         comparison = {"whole_model_error_pct": 100 * whole_model_error(parameters, presets, vctrl_start,
-                                                                       errors[:CYCLES])}
+                                                                       errors[:CYCLES], dac_off)}
         parameters_file.write(parameters, sim.path(WHOLE_RECORD), corner=sim.corner.name, presets=presets,
                               vctrl_start_v=vctrl_start, first_ref_s=float(first_ref),
                               ref_edges_s=[float(e) for e in ref_edges], fb_edges_s=[float(e) for e in fb_edges],
