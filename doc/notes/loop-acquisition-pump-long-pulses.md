@@ -17,11 +17,11 @@ The pump bench's lock deck (PFD, pump and filter, pump code 4 at vctrl 0.995 V) 
 | 1 | 37.9 | 0.856 | 1269 | 248 |
 | 2 | 74.8 | 0.843 | 2269 | 249 |
 
-The pump delivers 14 to 16 % less than its static current in pulses of 1 to 2 ns, and the shortfall grows with the width. The PFD is not the cause: the long pulse is the offset plus 269 ps and the short one stays at 245 to 249 ps at every offset, so the reset does not change with the error.
+The pump delivers 14 to 16 % less than its static current in pulses of 1 to 2 ns, and the shortfall grows with the width. At ss (pump code 7, vctrl 1.182 V, same bench) the ratio is 0.866, 0.816 and 0.794 for UP pulses of 0.5, 1 and 2 ns and 0.813, 0.807 and 0.820 for DN, with the short pulse at 306 to 316 ps. The PFD is not the cause: the long pulse is the offset plus 269 ps and the short one stays at 245 to 249 ps at every offset, so the reset does not change with the error.
 
 ## Fix
 
-The model's charge table now holds lock runs at -2 and +2 ns as well (`characterise.with_long_pulses`), and the model interpolates the difference between the table and ideal pulses of the static currents between 50 ps and 2 ns. Through an acquisition's own sequence of offsets, from 1.61 ns down through zero to -310 ps, the deck and the model then agree to within 1.6 fC in every cycle (same run, `sequence_K_charge_fc` against `sequence_K_model_fc`); at 0.5 and 1 ns, which the table does not hold, the model is within 1.3 and 0.4 fC.
+The model's charge table now holds lock runs at -2 and +2 ns as well (`characterise.with_long_pulses`), and the model interpolates the difference between the table and ideal pulses of the static currents between 50 ps and 2 ns. Through an acquisition's own sequence of offsets, from 1.61 ns down through zero to -310 ps, the deck and the model then agree to within 1.6 fC in every cycle (same run, `sequence_K_charge_fc` against `sequence_K_model_fc`); at 0.5 and 1 ns, which the table does not hold, the model is within 1.3 and 0.4 fC at tt and 1.3 and 0.8 fC at ss, and through the sequence at ss within 1.7 fC.
 
 The two runs add to every charge table that the model bench measures (the N = 16 code and each code that a relock uses), and to the loop bench's table. The model bench prints the ratios as `pump_long_up_2ns_ratio` and `pump_long_dn_2ns_ratio`.
 

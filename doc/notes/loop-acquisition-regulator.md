@@ -18,6 +18,16 @@ A deck of the ring bench's chain (bias, regulator, ring and level shifter) with 
 | DN, 1.25 ns | 25.7 | 16.2 | 13.1 | 0.946 | -335 | -356 |
 | DN, 2.25 ns | 43.3 | 24.9 | 23.3 | 0.851 | -537 | -634 |
 
+At ss (same bench, pump code 7, 53 uA) the regulator is a little weaker on the longest pulses.
+
+| Pulse at ss | vreg peak (mV) | model vreg peak (mV) | area ratio | ring shift (ps) | model shift (ps) |
+|---|---|---|---|---|---|
+| UP, 0.8 ns | 11.9 | 9.9 | 1.008 | 210 | 216 |
+| UP, 1.3 ns | 18.0 | 15.5 | 0.992 | 324 | 338 |
+| UP, 2.3 ns | 28.9 | 26.6 | 0.954 | 534 | 583 |
+| DN, 1.3 ns | 19.7 | 15.6 | 0.998 | -333 | -341 |
+| DN, 2.3 ns | 30.3 | 26.8 | 0.915 | -525 | -585 |
+
 ## Conclusion
 
-vreg follows faster than the lag at its crossover (higher peaks) and passes the UP pulses within 2 % of the model. Only the regulator pulls vreg up, and the ring alone pulls it down, so a DN pulse of 2 ns reaches the ring 15 % short. In an acquisition from +1.94 ns the DN pulses stay under 1 ns at tt, where the shortfall is 6 %, so the regulator is not the cause of the slow acquisition and the model keeps its linear lag.
+vreg follows faster than the lag at its crossover (higher peaks) and passes the UP pulses within 2 % of the model. Only the regulator pulls vreg up, and the ring alone pulls it down, so a DN pulse of 2 ns reaches the ring 15 % short. In an acquisition from +1.94 ns the DN pulses stay under 1 ns at tt, where the shortfall is 6 %, so the regulator is not the cause of the slow acquisition and the model keeps its linear lag. At ss the first UP pulse of 2.2 ns reaches the ring about 8 % short, which is part of what remains between the model (cycle 77) and the transistors (cycle 85) there.
