@@ -51,3 +51,7 @@ The standing offset at ss was not the loop's own. The lock start had been solved
 The row is met at every corner. At ff the model still corrects faster than the transistors, with its charge table taken at pump code 4 while the loop runs at code 3.
 
 With the charge table taken at the pump code that calibration chose and at the locking vctrl, and the rail filters in place, the clean-clone run on bdd54d5 reads `model_error_pct` 12.0, 12.2 and 11.9 % at tt, ss and ff, for steps of 356, 373 and 371 ps (loop bench, extracted ring, against the model). The model now ends the ten cycles further from zero than the transistors at every corner (49.9 against 23.7 ps at tt, 22.8 against -16.3 ps at ss and 64.3 against 34.9 ps at ff), so it corrects a little more slowly.
+
+## With the long pulses in the charge table
+
+With the pump's charge at -2 and +2 ns added to the table, the loop bench at tt reads `model_error_pct` 7.31 % for a step of 358 ps (`signoff sim signoff/dorac.toml loop --corner tt` on e7d72f0, 1411 s of CPU), where the table within 50 ps of lock gave about 12 %. A step of 358 ps lies between the table's 50 ps and 2 ns points, where the pump already delivers less than its static current.
