@@ -8,7 +8,7 @@ An UP pulse of 2 ns at tt lifts vctrl by about 43 mV for some 8 ns, and a regula
 
 In the whole transistor loop at tt (`make loop-whole` on 162856d) the mean of vreg over each reference cycle lies within 0.1 mV of the model's lag applied to the run's own vctrl in every one of the first 25 cycles, and vreg over vctrl holds 1.2075 from cycle 3 to cycle 51 at ss.
 
-A deck of the ring bench's chain (bias, regulator, ring and level shifter) with vctrl on an ideal filter of the measured R, C1 and C2 was kicked with an ideal current pulse of the pump's size and compared with a control run with no kick (`signoff sim signoff/sweeps/loop_whole.toml acquisition --corner tt` on e7d72f0). Area is vreg's excess over the control until the last ring edge, against the model's lag.
+A deck of the ring bench's chain (bias, regulator, ring and level shifter) with vctrl on an ideal filter of the measured R, C1 and C2 was kicked with an ideal current pulse of the pump's size and compared with a control run with no kick (`signoff sim signoff/sweeps/loop_whole.toml acquisition --corner tt` on e7d72f0, and at ss on acf5a21). Area is vreg's excess over the control until the last ring edge, against the model's lag.
 
 | Pulse | vctrl peak (mV) | vreg peak (mV) | model vreg peak (mV) | area ratio | ring shift (ps) | model shift (ps) |
 |---|---|---|---|---|---|---|
@@ -28,6 +28,8 @@ At ss (same bench, pump code 7, 53 uA) the regulator is a little weaker on the l
 | DN, 1.3 ns | 19.7 | 15.6 | 0.998 | -333 | -341 |
 | DN, 2.3 ns | 30.3 | 26.8 | 0.915 | -525 | -585 |
 
+At ff (pump code 4, vctrl 1.064 V) the ring's shift against the model's is +1 %, -1 % and -7 % for UP pulses of 0.7, 1.2 and 2.2 ns and -11 % and -22 % for DN pulses of 1.2 and 2.2 ns (`signoff sim signoff/sweeps/loop_whole.toml acquisition --corner ff` on fce2ffe).
+
 ## Conclusion
 
-vreg follows faster than the lag at its crossover (higher peaks) and passes the UP pulses within 2 % of the model. Only the regulator pulls vreg up, and the ring alone pulls it down, so a DN pulse of 2 ns reaches the ring 15 % short. In an acquisition from +1.94 ns the DN pulses stay under 1 ns at tt, where the shortfall is 6 %, so the regulator is not the cause of the slow acquisition and the model keeps its linear lag. At ss the first UP pulse of 2.2 ns reaches the ring about 8 % short, which is part of what remains between the model (cycle 77) and the transistors (cycle 85) there.
+vreg follows faster than the lag at its crossover (higher peaks) and passes the UP pulses within 2 % of the model. Only the regulator pulls vreg up, and the ring alone pulls it down, so a DN pulse of 2 ns reaches the ring 15 % short. In an acquisition from +1.94 ns the DN pulses stay under 1 ns at tt, where the shortfall is 6 %, so the regulator is not the cause of the slow acquisition and the model keeps its linear lag. At ss the first UP pulse of 2.2 ns reaches the ring about 8 % short and at ff 7 %, which is part of what remains between the model and the transistors there (cycles 77 against 85 at ss, 37 against 40 at ff). A regulator whose sinking matched its sourcing would remove the DN shortfall, which at ff reaches 11 % on a pulse of 1.2 ns.
