@@ -17,7 +17,7 @@ The pump bench's lock deck (PFD, pump and filter, pump code 4 at vctrl 0.995 V) 
 | 1 | 37.9 | 0.856 | 1269 | 248 |
 | 2 | 74.8 | 0.843 | 2269 | 249 |
 
-The pump delivers 14 to 16 % less than its static current in pulses of 1 to 2 ns, and the shortfall grows with the width. At ss (pump code 7, vctrl 1.182 V, same bench) the ratio is 0.866, 0.816 and 0.794 for UP pulses of 0.5, 1 and 2 ns and 0.813, 0.807 and 0.820 for DN, with the short pulse at 306 to 316 ps (on acf5a21). At ff (on fce2ffe) the ratios are 0.848, 0.825 and 0.833 for UP and 0.923, 0.874 and 0.874 for DN, with the short pulse at 163 to 173 ps. The PFD is not the cause: the long pulse is the offset plus 269 ps and the short one stays at 245 to 249 ps at every offset, so the reset does not change with the error.
+The pump delivers 14 to 16 % less than its static current in pulses of 1 to 2 ns, and the shortfall grows with the width. At ss (pump code 7, vctrl 1.182 V, same bench) the ratio is 0.866, 0.816 and 0.794 for UP pulses of 0.5, 1 and 2 ns and 0.813, 0.807 and 0.820 for DN, with the short pulse at 306 to 316 ps (on acf5a21). At ff (on 59f4a53) the ratios are 0.848, 0.825 and 0.833 for UP and 0.923, 0.874 and 0.874 for DN, with the short pulse at 163 to 173 ps. The PFD is not the cause: the long pulse is the offset plus 269 ps and the short one stays at 245 to 249 ps at every offset, so the reset does not change with the error.
 
 ## Fix
 

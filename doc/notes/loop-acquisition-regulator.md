@@ -28,7 +28,7 @@ At ss (same bench, pump code 7, 53 uA) the regulator is a little weaker on the l
 | DN, 1.3 ns | 19.7 | 15.6 | 0.998 | -333 | -341 |
 | DN, 2.3 ns | 30.3 | 26.8 | 0.915 | -525 | -585 |
 
-At ff (pump code 4, vctrl 1.064 V) the ring's shift against the model's is +1 %, -1 % and -7 % for UP pulses of 0.7, 1.2 and 2.2 ns and -11 % and -22 % for DN pulses of 1.2 and 2.2 ns (`signoff sim signoff/sweeps/loop_whole.toml acquisition --corner ff` on fce2ffe).
+At ff (pump code 4, vctrl 1.064 V) the ring's shift against the model's is +1 %, -1 % and -7 % for UP pulses of 0.7, 1.2 and 2.2 ns and -11 % and -22 % for DN pulses of 1.2 and 2.2 ns (`signoff sim signoff/sweeps/loop_whole.toml acquisition --corner ff` on 59f4a53).
 
 ## Conclusion
 
