@@ -121,7 +121,7 @@ The two additions move the relock, which starts with the same release. The model
 
 The worst relock at ss, 1.90 us at N = 11, still meets the row but no longer the 1.6 us that the relock budget holds at ss. The phase margin does not change, because the additions act only at large errors and after a release.
 
-The loop bench's step comparison uses the same charge table, and `model_agreement` reads 7.31 % at tt with it (`signoff sim signoff/dorac.toml loop --corner tt` on e7d72f0), against about 12 % before. The two lock runs add about 6 s of CPU each at ss to every charge table, about 1 CPU-minute to the model bench at ss and less at tt and ff, and 12 s a corner to the loop bench, about 2 to 3 CPU-minutes of CI in all.
+The loop bench's step comparison uses the same charge table, and `model_agreement` reads 7.31 % at tt with it (`signoff sim signoff/dorac.toml loop --corner tt` on cd34c74), against about 12 % before. The two lock runs add about 6 s of CPU each at ss to every charge table, about 1 CPU-minute to the model bench at ss and less at tt and ff, and 12 s a corner to the loop bench, about 2 to 3 CPU-minutes of CI in all.
 
 ## Results
 

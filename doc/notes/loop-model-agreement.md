@@ -54,4 +54,4 @@ With the charge table taken at the pump code that calibration chose and at the l
 
 ## With the long pulses in the charge table
 
-With the pump's charge at -2 and +2 ns added to the table, the loop bench at tt reads `model_error_pct` 7.31 % for a step of 358 ps (`signoff sim signoff/dorac.toml loop --corner tt` on e7d72f0, 1411 s of CPU), where the table within 50 ps of lock gave about 12 %. A step of 358 ps lies between the table's 50 ps and 2 ns points, where the pump already delivers less than its static current.
+With the pump's charge at -2 and +2 ns added to the table, the loop bench at tt reads `model_error_pct` 7.31 % for a step of 358 ps (`signoff sim signoff/dorac.toml loop --corner tt` on cd34c74, 1411 s of CPU), where the table within 50 ps of lock gave about 12 %. A step of 358 ps lies between the table's 50 ps and 2 ns points, where the pump already delivers less than its static current.
