@@ -361,12 +361,7 @@ def bleed(sim, dac_code, filters):
     return times, currents, float(np.max(waves["v(dacout)"]))
 
 
-# loop parameters from the block benches
-
-_measured = {}
-
-
-# long pulses: an acquisition starts with pulses of 1 to 2 ns, where the pump delivers about a tenth less
+# long pulses: an acquisition starts with pulses of 1 to 2 ns, where the pump delivers 13 to 21 % less
 # than its static current, so the charge table reaches out to LONG_OFFSETS_S
 LONG_OFFSETS_S = (-2e-9, 2e-9)
 LONG_CYCLES = 4
@@ -426,6 +421,11 @@ def with_long_pulses(sim, icp_code, vctrl, offsets, charge):
     long = {offset: long_pulse_charge(sim, vctrl, offset, icp_code, filters) - idle for offset in LONG_OFFSETS_S}
     merged = sorted(list(zip(offsets, charge)) + list(long.items()))
     return tuple(float(o) for o, _ in merged), tuple(float(c) for _, c in merged)
+
+
+# loop parameters from the block benches
+
+_measured = {}
 
 
 def charge_characteristic(sim, icp_code, vctrl):
