@@ -1,13 +1,12 @@
 import bisect
 import math
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 import numpy as np
 
-from dorac import characterise, decks, dividers, model, pump, ring
+from dorac import characterise, decks, dividers, model, parameters_file, pump, ring
 from dorac.measure import (crossings, filtered_rail, indexed_errors, largest_difference, launch_delays, level_drift,
                            mean_period, mean_power, period_means, phase_drift, phase_errors, rail_settling,
                            ripple_jitter, settled_error, window_mean)
@@ -18,15 +17,14 @@ F_REF_HZ = 50e6
 T_REF_S = 1 / F_REF_HZ
 EDGE_S = 50e-12
 
-# make loop-whole sets this to run the whole transistor loop from presets in place of the three runs
-WHOLE_RUN = "DORAC_LOOP_WHOLE"
-
 # settling run and the whole run: preset codes, 2 ns of phase error
 PHASE_ERROR_S = 2e-9
 RELEASE_S = 60e-9
 RING_START_S = 5e-9
 DAC_OFF_DELAY_S = 20e-9
-CYCLES = 100
+CYCLES = 150
+WHOLE_RECORD = "whole_loop.json"
+WHOLE_RETRY_STEPS = 60
 SETTLING_CYCLES = 150
 LAST = 40
 SETTLING_STEP_S = 500e-12
@@ -1359,9 +1357,6 @@ def block_parameters(sim, n=N):
 
 
 def measure(sim):
-    if os.environ.get(WHOLE_RUN):
-        return whole_loop(sim)
-
     parameters, currents = block_parameters(sim)
     p, presets = characterise.choose(parameters, N, currents)
     p = characterise.charge_table(sim, p, presets["icp_code"], presets["vctrl_v"], currents)
@@ -1424,7 +1419,12 @@ def measure(sim):
 
 # the whole transistor loop from presets, kept for make loop-whole
 
-def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None):
+# pump outputs and the filter's C1 node, from which the charge of each PFD cycle is read
+WHOLE_PROBES = ("v(xdut.xcore.up)", "v(xdut.xcore.dn)", f"v({FILTER_NODE})")
+WHOLE_WRITTEN = ("v(ref)", "v(fb)", "v(vctrl)", "v(vreg)") + WHOLE_PROBES
+
+
+def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None, steps=LOCK_STEPS):
     vdd = sim.corner.vdd
     levels = code_levels(presets, n)
 
@@ -1436,21 +1436,22 @@ def loop_deck(sim, presets, stop_s, first_ref_s=None, n=N, nodesets=None):
         "div_rstb": (0, RELEASE_S),
         "arm": (0, RELEASE_S),
     }
+    step = grid_step(n, steps)
+    edge = math.ceil(EDGE_S / step - 1e-6) * step
     lines = [f"vrail rail 0 {vdd}"]
     lines += [f"vi_{name} rail vdd_{name} 0" for name in SUPPLIES]
-    sources, nodes = logic_sources(vdd, levels, edges)
+    sources, nodes = logic_sources(vdd, levels, edges, edge)
     lines.append(sources)
-    lines += reference_source(vdd, first_ref_s)
+    lines += reference_source(vdd, first_ref_s, edge)
     lines.append("xdut " + " ".join(nodes.get(port, port) for port in DORAC_PORTS) + " dorac")
     lines.append(".option method=trap klu rshunt=1e12")
     for node, volts in (nodesets or {}).items():
         lines.append(f".nodeset v({node})={volts:.6g}")
     if stop_s is None:
         return "\n".join(lines)
-    step = grid_step(n)
     lines.append(f".tran {step:.4e} {stop_s:.6e} 0 {step:.4e}")
     saved = " ".join(f"i(vi_{name})" for name in SUPPLIES)
-    lines.append(f".save v(ref) v(fb) v(vctrl) v(vreg) v(grid) v(near) {saved}")
+    lines.append(f".save v(ref) v(fb) v(vctrl) v(vreg) v(grid) v(near) {' '.join(WHOLE_PROBES)} {saved}")
     return "\n".join(lines)
 
 
@@ -1493,13 +1494,13 @@ def probe(sim, presets, nodesets, includes=INCLUDES):
 
 
 def run_loop(sim, presets, stop_s, first_ref_s=None, name="loop", window=None, includes=INCLUDES, nodesets=None,
-             usage=False):
-    circuit = loop_deck(sim, presets, stop_s, first_ref_s, nodesets=nodesets)
-    points = math.ceil(POINT_LIMIT * stop_s / grid_step())
+             usage=False, written=("v(ref)", "v(fb)", "v(vctrl)"), steps=LOCK_STEPS):
+    circuit = loop_deck(sim, presets, stop_s, first_ref_s, nodesets=nodesets, steps=steps)
+    points = math.ceil(POINT_LIMIT * stop_s / grid_step(steps=steps))
     # the operating point falls back on 1 us of pseudo-transient where Newton iteration, gmin stepping and
     # source stepping fail, in place of ngspice's default 10 us
     control = ["optran 0 1 1 100n 1u 0", f"stop after {points}", "run", "set wr_singlescale", "set wr_vecnames",
-               f"wrdata {name}.txt v(ref) v(fb) v(vctrl)"]
+               f"wrdata {name}.txt {' '.join(written)}"]
     if usage:
         control.append("rusage all")
     if window:
@@ -1515,10 +1516,12 @@ def run_loop(sim, presets, stop_s, first_ref_s=None, name="loop", window=None, i
     return result, waves
 
 
-def whole_model_error(parameters, presets, vctrl0, errors):
-    """largest model-minus-transistor difference in PFD phase error, as a share of the first error"""
+def whole_model_error(parameters, presets, vctrl0, errors, dac_off_s=None):
+    """largest model-minus-transistor difference in PFD phase error, as a share of the first error; dac_off_s
+    is the dac's switch-off against the first ref edge"""
+    dac_off_at = None if dac_off_s is None else model.first_reference_s(parameters, errors[0]) + dac_off_s
     ref_edges, fb_edges, _ = model.simulate(parameters, presets["band"], vctrl0, presets["icp_a"], errors[0],
-                                            len(errors) + 2)
+                                            len(errors) + 2, dac_off_at_s=dac_off_at)
     predicted = phase_errors(ref_edges, fb_edges)[:len(errors)]
     if len(predicted) < len(errors):
         raise SimulationError("the model lost lock where the transistors did not")
@@ -1547,8 +1550,18 @@ def whole_loop(sim, presets=None, includes=INCLUDES):
     # the whole loop from presets, ref leading fb by the phase error
     stop = first_ref + (CYCLES + 0.5) * T_REF_S
     window = (first_ref + (CYCLES - LAST) * T_REF_S, first_ref + CYCLES * T_REF_S)
-    result, waves = run_loop(sim, presets, stop, first_ref_s=first_ref, window=window, includes=includes,
-                             nodesets=nodesets)
+    try:
+        result, waves = run_loop(sim, presets, stop, first_ref_s=first_ref, window=window, includes=includes,
+                                 nodesets=nodesets, written=WHOLE_WRITTEN)
+    except SimulationError:
+        # at ss the run once stopped at 1.15 us with its time step too small on a quiet logic node; it is
+        # repeated once at a finer step, with source edges of whole steps
+        log = sim.path("loop.log")
+        if not log.exists() or "Timestep too small" not in log.read_text():
+            raise
+        print(f"loop: time step too small; rerun at {WHOLE_RETRY_STEPS} steps a grid cycle")
+        result, waves = run_loop(sim, presets, stop, first_ref_s=first_ref, window=window, includes=includes,
+                                 nodesets=nodesets, written=WHOLE_WRITTEN, steps=WHOLE_RETRY_STEPS)
     t = waves["time"]
     ref_edges = crossings(t, waves["v(ref)"], threshold)
     fb_edges = crossings(t, waves["v(fb)"], threshold)
@@ -1563,8 +1576,13 @@ def whole_loop(sim, presets=None, includes=INCLUDES):
     vctrl_start = float(np.interp(first_ref - 1e-9, t, waves["v(vctrl)"]))
     comparison = {}
     if parameters is not None:
+        dac_off = RELEASE_S + DAC_OFF_DELAY_S - first_ref
         comparison = {"whole_model_error_pct": 100 * whole_model_error(parameters, presets, vctrl_start,
-                                                                       errors[:CYCLES])}
+                                                                       errors[:CYCLES], dac_off)}
+        parameters_file.write(parameters, sim.path(WHOLE_RECORD), corner=sim.corner.name, presets=presets,
+                              vctrl_start_v=vctrl_start, first_ref_s=float(first_ref),
+                              ref_edges_s=[float(e) for e in ref_edges], fb_edges_s=[float(e) for e in fb_edges],
+                              waves="loop.txt")
 
     last_fb = fb_edges[fb_edges > window[0]]
     f_grid = N * (len(last_fb) - 1) / (last_fb[-1] - last_fb[0])

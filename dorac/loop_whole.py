@@ -1,0 +1,211 @@
+import json
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from dorac import characterise, loop, model, parameters_file
+from dorac.measure import phase_errors
+
+SETTLED_S = 100e-12
+LAST = 40
+MEAN_LAST = 10
+CORNERS = ("tt", "ss", "ff")
+RECORD_KEYS = ("generated_by", "corner", "presets", "vctrl_start_v", "first_ref_s", "ref_edges_s", "fb_edges_s",
+               "waves", "cpu_s")
+
+
+# acquisition figures of one error sequence, cycle 0 being the first comparison
+
+def settled_cycle(errors, limit=SETTLED_S):
+    """first cycle from which every |error| stays within limit"""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) == 0:
+        raise ValueError("no phase errors")
+    late = np.flatnonzero(np.abs(errors) > limit)
+    if len(late) and late[-1] == len(errors) - 1:
+        raise ValueError(f"the error is still beyond {limit * 1e12:.0f} ps at the last cycle")
+    return int(late[-1] + 1) if len(late) else 0
+
+
+def undershoot(errors):
+    """the error furthest past zero, on the side opposite to the first error, after the first crossing"""
+    errors = np.asarray(errors, dtype=float)
+    sign = np.sign(errors[0])
+    if sign == 0:
+        raise ValueError("the first error is zero")
+    crossed = np.flatnonzero(sign * errors <= 0)
+    if len(crossed) == 0:
+        return 0.0
+    return float(errors[crossed[0]:][np.argmin(sign * errors[crossed[0]:])])
+
+
+def acquisition(errors, last=LAST, mean_last=MEAN_LAST):
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < last:
+        raise ValueError(f"{len(errors)} cycles given, {last} asked for")
+    return {
+        "settled_cycle": settled_cycle(errors),
+        "undershoot_ps": undershoot(errors) * 1e12,
+        "last_largest_ps": float(np.max(np.abs(errors[-last:]))) * 1e12,
+        "settled_mean_ps": float(np.mean(errors[-mean_last:])) * 1e12,
+    }
+
+
+def agreement_pct(model_cycle, transistor_cycle):
+    if transistor_cycle <= 0:
+        raise ValueError("the transistors were settled from the first cycle")
+    return 100 * abs(model_cycle - transistor_cycle) / transistor_cycle
+
+
+# the model from the same start
+
+def model_errors(p, presets, vctrl_start, first_error, cycles, dac_off_s=None):
+    """the model's errors from the same start; dac_off_s is the dac's switch-off against the first ref edge"""
+    dac_off_at = None if dac_off_s is None else model.first_reference_s(p, first_error) + dac_off_s
+    ref_edges, fb_edges, _ = model.simulate(p, presets["band"], vctrl_start, presets["icp_a"], first_error,
+                                            cycles + 2, dac_off_at_s=dac_off_at)
+    errors = phase_errors(ref_edges, fb_edges)[:cycles]
+    if len(errors) < cycles:
+        raise ValueError("the model lost lock")
+    return errors
+
+
+def read_record(path):
+    data = json.loads(Path(path).read_text())
+    p = parameters_file.from_dict({k: v for k, v in data.items() if k not in RECORD_KEYS})
+    return p, data
+
+
+def transistor_errors(record, cycles=loop.CYCLES):
+    errors = phase_errors(np.array(record["ref_edges_s"]), np.array(record["fb_edges_s"]))[:cycles]
+    if len(errors) < cycles:
+        raise ValueError(f"{len(errors)} paired cycles in the record, {cycles} expected")
+    return errors
+
+
+def compare(p, record, cycles=loop.CYCLES):
+    measured = transistor_errors(record, cycles)
+    dac_off = loop.RELEASE_S + loop.DAC_OFF_DELAY_S - record["first_ref_s"]
+    predicted = model_errors(p, record["presets"], record["vctrl_start_v"], measured[0], cycles, dac_off)
+    transistors, modelled = acquisition(measured), acquisition(predicted)
+    return {
+        "first_error_ps": float(measured[0]) * 1e12,
+        **transistors,
+        **{f"model_{name}": value for name, value in modelled.items()},
+        "acquisition_agreement_pct": agreement_pct(modelled["settled_cycle"], transistors["settled_cycle"]),
+    }
+
+
+def measure(sim):
+    figures = loop.whole_loop(sim)
+    path = sim.path(loop.WHOLE_RECORD)
+    p, record = read_record(path)
+    record["cpu_s"] = sim.cpu_seconds
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return {**figures, **compare(p, record)}
+
+
+# committed table
+
+ROWS = (
+    ("first error (ps)", "first_error_ps", None, "{:.0f}"),
+    ("within 100 ps from cycle", "settled_cycle", "model_settled_cycle", "{:d}"),
+    ("undershoot (ps)", "undershoot_ps", "model_undershoot_ps", "{:.0f}"),
+    ("largest error, last 40 cycles (ps)", "last_largest_ps", "model_last_largest_ps", "{:.1f}"),
+    ("mean error, last 10 cycles (ps)", "settled_mean_ps", "model_settled_mean_ps", "{:.1f}"),
+)
+
+
+def table(records, command, commit, supplied_from=None):
+    corners = [corner for corner in CORNERS if corner in records]
+    source = "start and parameters"
+    if supplied_from:
+        source = (f"start and parameters, with the pump's long pulses and the dac's bleed from the model bench at "
+                  f"each corner on {supplied_from}")
+    lines = [f"Generated by `{command}` on {commit}; transistors from the whole loop, model from the same "
+             f"{source}.", ""]
+    lines.append("| Figure | " + " | ".join(f"{c} transistors | {c} model" for c in corners) + " |")
+    lines.append("|---" * (1 + 2 * len(corners)) + "|")
+    for label, measured, modelled, form in ROWS:
+        cells = []
+        for corner in corners:
+            figures = records[corner]
+            cells.append(form.format(figures[measured]))
+            cells.append(form.format(figures[modelled]) if modelled else "")
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    for label, name in (("agreement on the settled cycle (%)", "acquisition_agreement_pct"),
+                        ("CPU of the run (min)", "cpu_min")):
+        cells = [cell for c in corners for cell in (f"{records[c][name]:.1f}", "")]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+# the fields that a record made before the model carried the long pulses and the bleed takes from a model
+# bench run at the same corner
+SUPPLIED = ("charge_offsets_s", "charge_c", "pump_leakage_a", "charge_up_a", "charge_down_a", "bleed_time_s",
+            "bleed_a")
+
+
+def supplied(p, record, folder, corner):
+    """p with SUPPLIED taken from the one loop_parameters.json of a model bench run under folder/corner,
+    which must have chosen the same pump code and dac code at N = 16"""
+    found = sorted((Path(folder) / corner).rglob("loop_parameters.json"))
+    if len(found) != 1:
+        raise SystemExit(f"{len(found)} model parameter files at {corner} under {folder}, expected one")
+    other = parameters_file.read(found[0])
+    presets = record["presets"]
+    _, chosen = characterise.choose(replace(other, pair_n=p.pair_n, pair_band=p.pair_band,
+                                            pair_vctrl_v=p.pair_vctrl_v, pair_low_hz=p.pair_low_hz,
+                                            pair_high_hz=p.pair_high_hz), loop.N)
+    if (chosen["icp_code"], chosen["dac_code"]) != (presets["icp_code"], presets["dac_code"]):
+        raise SystemExit(f"the model bench at {corner} chose pump code {chosen['icp_code']} and dac code "
+                         f"{chosen['dac_code']}, the whole loop {presets['icp_code']} and {presets['dac_code']}")
+    return replace(p, **{name: getattr(other, name) for name in SUPPLIED})
+
+
+def main(argv):
+    if len(argv) not in (5, 6) or argv[1] != "table":
+        raise SystemExit("usage: python -m dorac.loop_whole table RUNS_FOLDER OUTPUT COMMAND [MODEL_RUNS_FOLDER]")
+    folder, output, command = Path(argv[2]), Path(argv[3]), argv[4]
+    model_runs = argv[5] if len(argv) == 6 else None
+    commit_file = folder / "commit"
+    commit = commit_file.read_text().strip() if commit_file.exists() else "an uncommitted tree"
+    records = {}
+    for corner in CORNERS:
+        found = sorted((folder / corner).rglob(loop.WHOLE_RECORD))
+        if len(found) != 1:
+            raise SystemExit(f"{len(found)} records of the whole loop at {corner} under {folder}, expected one")
+        p, record = read_record(found[0])
+        if not len(p.bleed_time_s):
+            if model_runs is None:
+                raise SystemExit(f"the record at {corner} holds no bleed: name a folder of model bench runs")
+            p = supplied(p, record, model_runs, corner)
+        records[corner] = {**compare(p, record), "cpu_min": record["cpu_s"] / 60}
+    text = Path(output).read_text() if Path(output).exists() else ""
+    supplied_from = None
+    if model_runs is not None:
+        commit_file = Path(model_runs) / "commit"
+        supplied_from = commit_file.read_text().strip() if commit_file.exists() else "an uncommitted tree"
+    Path(output).write_text(replace_table(text, table(records, command, commit, supplied_from)))
+    return 0
+
+
+def replace_table(text, generated):
+    """the document with its generated part (the line naming the command and the table after it) replaced,
+    or with the part appended where it has none"""
+    lines = text.splitlines()
+    start = next((i for i, line in enumerate(lines) if line.startswith("Generated by `")), None)
+    if start is None:
+        return (text.rstrip() + "\n\n" if text.strip() else "") + generated
+    end = start + 1
+    while end < len(lines) and not lines[end].startswith("|"):
+        end += 1
+    while end < len(lines) and lines[end].startswith("|"):
+        end += 1
+    return "\n".join(lines[:start] + generated.rstrip("\n").splitlines() + lines[end:]) + "\n"
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
