@@ -78,9 +78,9 @@ build/loop_whole/%.log:
 # the ripple-free control for 50 reference cycles from the restart offset at tt, ss and ff side by side,
 # about 40 CPU-minutes a corner; not run by CI
 loop-long: venv netlist layout
-	@rm -rf build/loop_long
-	@mkdir -p build/loop_long
-	git describe --always --dirty > build/loop_long/commit
+	@rm -rf build/loop_long build/loop_long.commit
+	@mkdir -p build
+	git describe --always --dirty > build/loop_long.commit
 	@status=0; signoff sim signoff/sweeps/long.toml loop_long --corner tt,ss,ff -j 3 --out build/loop_long \
 		> build/loop_long.log 2>&1 || status=$$?; \
 	tail -n 20 build/loop_long.log; \

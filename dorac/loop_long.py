@@ -102,9 +102,13 @@ def main(argv):
     if len(argv) not in (3, 4):
         print("usage: python -m dorac.loop_long FOLDER TABLE [COMMAND]", file=sys.stderr)
         return 2
+    # signoff refuses an output folder holding files of others, so the commit sits beside the folder
+    commit = Path(f"{argv[1]}.commit")
+    if not commit.is_file():
+        print(f"loop_long: {commit} not found", file=sys.stderr)
+        return 1
     figures = corner_figures(argv[1])
-    commit = Path(argv[1]) / "commit"
-    Path(argv[2]).write_text(table(figures, *argv[3:], commit=commit.read_text().strip() if commit.exists() else None))
+    Path(argv[2]).write_text(table(figures, *argv[3:], commit=commit.read_text().strip()))
     return 0 if len(figures) == len(CORNERS) else 1
 
 

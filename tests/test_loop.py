@@ -447,3 +447,17 @@ def test_supplied_fields_come_from_the_model_bench_of_the_same_codes(tmp_path):
     record = {"presets": {**chosen, "dac_code": chosen["dac_code"] + 1}}
     with pytest.raises(SystemExit):
         loop_whole.supplied(p, record, tmp_path, "tt")
+
+
+def test_long_table_needs_the_commit_beside_the_runs(tmp_path):
+    from dorac import loop_long
+
+    runs = tmp_path / "loop_long"
+    (runs / "spec" / "loop_long" / "tt").mkdir(parents=True)
+    (runs / "spec" / "loop_long" / "tt" / "command.log").write_text("settled_difference_ps = 1.5\n")
+    output = tmp_path / "table.md"
+    assert loop_long.main(["loop_long", str(runs), str(output)]) == 1
+    assert not output.exists()
+    (tmp_path / "loop_long.commit").write_text("abc1234\n")
+    assert loop_long.main(["loop_long", str(runs), str(output)]) == 1
+    assert "on abc1234." in output.read_text()
