@@ -371,15 +371,9 @@ NEAR_OFFSET_S = 100e-12
 def offset_run(sim, vctrl, offsets, icp_code, name):
     """the pump bench's lock deck with the fb edge of each reference cycle at its own offset"""
     from dorac import pump
-    from dorac.decks import clock_lines
 
     stop = pump.FIRST_REF_S + (len(offsets) + 0.5) * pump.T_REF_S
-    lines = pump._loop_lines(sim, vctrl, 0.0, stop, fb_stop_s=pump.FIRST_REF_S, icp_code=icp_code)
-    clock = [line for line in lines if line.startswith(("vs_fb ", "xs_fb "))]
-    if len(clock) != 2:
-        raise SimulationError("the lock deck's fb clock was not found")
-    rises = pump.FIRST_REF_S + pump.T_REF_S * np.arange(len(offsets)) + np.asarray(offsets, dtype=float)
-    lines = [line for line in lines if line not in clock] + clock_lines("fb", rises, stop, sim.corner.vdd)
+    lines = pump._loop_lines(sim, vctrl, 0.0, stop, icp_code=icp_code, fb_offsets_s=offsets)
     lines.append(f".tran {pump.LOCK_STEP_S:.3e} {stop:.6e} 0 {pump.LOCK_STEP_S:.3e}")
     control = ["run", "set wr_singlescale", "set wr_vecnames",
                f"wrdata {name}.txt v(vctrl) v(xlpf.nc1) v(ref) v(fb) v(up) v(dn)"]

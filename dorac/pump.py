@@ -282,8 +282,9 @@ def fb_lines(rises, stop, vdd):
             "xs_fb fb_q 0 0 vdd_pfd vdd_pfd fb sky130_fd_sc_hd__clkbuf_4"]
 
 
-def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None, icp_code=ICP_CODE):
-    """the PFD, pump and filter in lock, fb offset_s after ref at their half-rail crossings"""
+def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None, icp_code=ICP_CODE, fb_offsets_s=None):
+    """the PFD, pump and filter in lock, fb offset_s after ref at their half-rail crossings, or in each
+    reference cycle by its own offset of fb_offsets_s"""
     vdd = sim.corner.vdd
     # constant inputs share one buffer for each level, which keeps the lock runs short
     lines = supply_lines(vdd) + logic_lines(vdd, {"high": 1, "low": 0}, {"arm": (0, ARM_S)})
@@ -293,7 +294,11 @@ def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None, i
     ref_stop = ref_stop_s if ref_stop_s is not None else stop_s
     ref_rises = np.arange(FIRST_REF_S, ref_stop - T_REF_S / 2, T_REF_S)
     fb_stop = fb_stop_s if fb_stop_s is not None else stop_s
-    fb_rises = np.arange(FIRST_REF_S, fb_stop - T_REF_S / 2, T_REF_S) + offset_s - input_skew(sim)
+    if fb_offsets_s is None:
+        fb_rises = np.arange(FIRST_REF_S, fb_stop - T_REF_S / 2, T_REF_S) + offset_s
+    else:
+        fb_rises = FIRST_REF_S + T_REF_S * np.arange(len(fb_offsets_s)) + np.asarray(fb_offsets_s, dtype=float)
+    fb_rises = fb_rises - input_skew(sim)
     lines += clock_lines("ref", ref_rises, stop_s, vdd)
     lines += fb_lines(fb_rises, stop_s, vdd)
 
