@@ -398,3 +398,63 @@ commit bdd54d5, which adds the rail filters, the ring's gate drivers and the set
      - wake grid deck at ss: 14.3 mA peak a coil and a midrail of 0.70 to 0.93 V, against
        55.2 mA and 0.00 to 1.20 V with the buffer and strong leg at once; logic case "ring start
        order, N = 10 and 16"
+
+Review of the settled loop, the flow and the operating range
+------------------------------------------------------------
+
+This review ran the benches away from the signed-off corners (the crossings and the skewed
+processes sf and fs), the whole transistor loop from its presets, and the ripple-free control
+run extended to 1 us. Its first three findings concern where the transistor loop locks and how
+fast it gets there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - The ripple-free control run at ss, extended to 1 us, settled near -25 ps where the pump
+       bench put the zero-charge offset at -11.9 ps, and the step, ripple and control runs
+       restarted at zero phase error, so the judged window was taken while the loop walked
+       0.23 ps a cycle. The pump bench drove fb from a kit inverter on an ideal rail.
+     - critical
+     - The pump bench builds fb as divm does (a ``dfrtp_2`` and a ``clkbuf_4`` on the PFD's
+       filtered rail, 20 fF of wire), draws the dividers' and fb tap's current from that rail,
+       takes the core's wire loads and reads the offset at the PFD's inputs. The fb edge
+       (110 ps) is slower than the reference's (31 ps), which explains the shift (-36.0 ps at
+       ss, code 8). The step, ripple and control runs restart at the zero-charge offset of the
+       bench's own charge table, the loop bench prints the judged window's mean period against
+       N times the reference, and the settling deck has the filtered rails and the core's fb
+       stage.
+     - ``make loop-long`` (``doc/loop_long.md``); rows ``static_offset`` and
+       ``ripple_free_jitter`` (``signoff/pending``); notes "Pump bench drives the PFD as the
+       core does" and "Restart at the charge table's zero-charge offset"
+   * - R34
+     - At fs, 1.71 V and 125 C the pump put +8.04 fC into vctrl at zero offset, a static
+       offset of -301.5 ps with the charge nearly flat against offset.
+     - critical
+     - The disabled current units leaked 0.27 uA each into ``nup`` through their cascodes at
+       fs and 125 C, which made UP 10 % stronger than DN and lifted the replica 16 mV above
+       vctrl. A disabled unit now turns its cascode off and grounds its source node. The
+       longer reset overlap and pfet-only switches were tried and did not balance the pump.
+       What remains follows the process skew through the transmission gates' injected charge
+       and the core's slower fb edge.
+     - pump bench in ``doc/crossings.md`` at the four crossings and the four skewed corners,
+       with the charge at -10 and +10 ps; rows ``static_offset`` and ``crossing_static_offset``
+       (``signoff/pending``); note "Pump balance at the skewed corners"
+   * - R35
+     - From its presets at N = 16 the whole transistor loop stayed within 100 ps from cycle 50
+       at tt and 82 at ss, where the model fed the same start said 34 and 57.
+     - major
+     - Two causes were found and put into the model with figures measured at each corner. The
+       dac's switch-off lifts ``dacout`` above the rail and the low-threshold preset switches
+       leak it into C1 for microseconds (259 fC in 3 us at tt), and pulses of 1 to 2 ns
+       deliver 0.79 to 0.87 of the pump's static current. The PFD's reset and the latency do
+       not change at large errors. The dac itself is not changed yet.
+     - ``make loop-whole`` (``doc/loop_whole.md``): the model within 20 % of the transistors on
+       the cycle from which the error stays within 100 ps at tt, ss and ff; rows
+       ``relock_budget_ss`` and ``dac_bleed`` (``signoff/pending``)

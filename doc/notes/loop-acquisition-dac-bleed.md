@@ -36,3 +36,8 @@ The figures come from `signoff sim signoff/dorac.toml model --corner X` on f04eb
 The circuit itself is not changed here. Holding `dacout` at the filter's level while the dac is off, or ending the string's switch-off below the rail, would remove the bleed and with it a frequency drift of about 2.5 MHz over the first 3 us at tt.
 
 With both corrections the model stays within 100 ps from cycle 53, 77 and 37 at tt, ss and ff, against the transistors' 57, 85 and 40 (document "Whole transistor loop from presets").
+
+## Tried
+
+The code switches were driven by inverters in place of the nand gates with `dac_en`, so that switching the dac off would leave the string's nodes where they were, on a copy of the netlisted cells in the release deck at tt (code 25). The string then rose to the rail (1.800 V), because the code switches' pfets tie their nodes to the supply itself and only the string's top and bottom are switched, and the current into the filter grew to 158 nA at 1 us and stayed there (458 fC in 3 us against 253 fC). A dac that holds its output when it is switched off needs the code switches' pfets on the switched top of the string as well.
+
