@@ -56,7 +56,8 @@ ROW_SOURCES = {
     "power": f"loop bench ripple-free control run, {SCHEMATIC_RING}",
     "logic_reset": "logic bench reset test, RTL",
     "logic_reset_values": "logic bench reset test, RTL",
-    "static_offset": "pump bench charge runs, PFD, pump, filter and DAC schematics with no ring",
+    "static_offset": ("pump bench charge runs, PFD, pump, filter and DAC schematics with divm's fb stage and the "
+                      "dividers' load on the PFD's rail, no ring"),
     "divider_speed_margin": f"dividers bench, divider schematics against the fastest frequency of the {RING_CHAIN}",
 }
 
