@@ -439,13 +439,15 @@ fast it gets there.
      - critical
      - The disabled current units leaked 0.27 uA each into ``nup`` through their cascodes at
        fs and 125 C, which made UP 10 % stronger than DN and lifted the replica 16 mV above
-       vctrl. A disabled unit now turns its cascode off and grounds its source node. The
-       longer reset overlap and pfet-only switches were tried and did not balance the pump.
-       What remains follows the process skew through the transmission gates' injected charge
-       and the core's slower fb edge.
-     - pump bench in ``doc/crossings.md`` at the four crossings and the four skewed corners,
-       with the charge at -10 and +10 ps; rows ``static_offset`` and ``crossing_static_offset``
-       (``signoff/pending``); note "Pump balance at the skewed corners"
+       vctrl. Turning a disabled unit's cascode off took fs_hot from -217.2 to -142.7 ps with
+       both sides conducting, but stopped the whole deck's lead-in run at ss and ff, so it is not
+       in the pump yet. A longer reset overlap and pfet-only switches did not balance the pump.
+       The rest follows the process skew through the transmission gates' injected charge and
+       the core's slower fb edge.
+     - pump bench lock runs at the four crossings and the four skewed corners, with the charge
+       at -10 and +10 ps (note "Pump balance at the skewed corners"); rows ``static_offset`` and
+       ``crossing_static_offset`` (``signoff/pending``); ``make crossings`` has the skewed
+       corners but was not run on this pump bench
    * - R35
      - From its presets at N = 16 the whole transistor loop stayed within 100 ps from cycle 50
        at tt and 82 at ss, where the model fed the same start said 34 and 57.

@@ -55,3 +55,8 @@ The longer replica buffer was taken through the pump bench (`signoff sim signoff
 The pump bench at tt gives -16.7 ps (+0.35, +0.87 and +1.66 fC at -10, 0 and +10 ps), with the spur met on all ten mismatch samples (-55.0 to -53.9 dBc) and the pump at 44.5 µA (`signoff sim signoff/dorac.toml pump --corner tt -j 2` on 90dfe51, 222 s of CPU for the nominal run). With the leakage mended, the lock runs give tt +0.87 fC (-16.9 ps), ss +2.00 (-57.2), ff -0.78 (+8.4), ss_cold -0.14 (+6.1), ff_hot_low +2.33 (-53.1), ss_low_rc +2.38 (-47.0), ff_high_rc -0.85 (+11.8), sf_hot -0.22 (+7.7), fs_hot +5.08 (-142.7), sf_cold -3.75 (+37.9) and fs_cold +2.16 (-31.6). Those at ff_hot_low and fs_cold are with the 10 µm pass devices, the others with 1 µm ones, which at those corners agree within 0.1 fC with the former cascodes tied to `pcas`. The limit is met at ff, ss_cold and sf_hot, and missed by 1.8 ps at ff_high_rc. These are the lock runs at -10, 0 and +10 ps alone, and the pump bench adds runs at -50 and +50 ps, so its figure differs where the charge bends (on the longer-buffer design, ss read -37.2 ps from the lock runs and -30.9 ps from the bench). At fs_hot both sides conduct (+4.70 and +5.35 fC at -10 and +10 ps), so the one-sided dead zone is gone. The pump bench on the longer-buffer design read a spur of -49.1 dBc there.
 
 The remainder has two parts. The core's fb edge adds about +1 fC at every corner (note "Pump bench drives the PFD as the core does"). The transmission gates' injected charge and the replica buffer's offset follow the process skew, from about -4 fC at sf_cold to +3 fC at fs_hot. The next steps are a replica buffer with more gain that still holds `vrep` through the pulses at 1.30 V, a pump whose switch nodes do not move between `vrep` and vctrl (for example switches at the sources of the cascodes), and fb and ref edges matched at the PFD, for example with a stronger divm output buffer (0.0 ps at tt, -28.5 ps at ss and +22.6 ps at ff with `clkbuf_16`).
+
+## Taken out
+
+The cascode switch-off of the disabled units was taken out of the pump again. With it the loop bench's lead-in run, the whole deck started with `uic` from the lock start's solution, stopped with its time step too small 0.34 ns after its start at ss and 0.02 ns at ff (clean-clone run of `.ci/run` on f8382b1), and the same deck with the former pump subcircuit ran through. The pump is therefore as before this change, and the static offset figures of the "Seen" table above (b503623) stand. The leakage into `nup` at fs and 125 C stays the first thing to mend, with a start that holds the new nodes.
+
