@@ -125,7 +125,8 @@ def test_render_lists_crashes_under_the_table():
     assert "commit abc1234" in text
 
 
-def test_main_writes_the_table_and_fails_on_a_missing_figure(tmp_path, monkeypatch):
+def model_build(tmp_path, monkeypatch):
+    """a sweep of CORNERS and the LIMITS rows for the model bench alone, and an empty build folder"""
     monkeypatch.setattr(crossings_table, "BENCHES", ("model",))
     monkeypatch.setattr(crossings_table, "LIMITS", (str(tmp_path / "limits.toml"),))
     monkeypatch.setattr(crossings_table, "SWEEP", str(tmp_path / "sweep.toml"))
@@ -136,6 +137,11 @@ def test_main_writes_the_table_and_fails_on_a_missing_figure(tmp_path, monkeypat
     build = tmp_path / "build"
     build.mkdir()
     (build / "commit").write_text("abc1234\n")
+    return build
+
+
+def test_main_writes_the_table_and_fails_on_a_missing_figure(tmp_path, monkeypatch):
+    build = model_build(tmp_path, monkeypatch)
     (build / "planned").write_text("model_ss_cold model_ff_hot_low\n")
     missed = "row phase_margin, missed on the schematic: 50.8 deg (at least 55) at ss_cold\n"
     write_run(build, "model", "ss_cold", "phase_margin_deg = 50.8\n", status=1, rows=missed)
@@ -175,16 +181,7 @@ def test_a_corner_with_some_benches_is_named_apart_and_its_other_cells_say_so():
 
 
 def test_main_does_not_fail_on_a_run_that_was_not_planned(tmp_path, monkeypatch):
-    monkeypatch.setattr(crossings_table, "BENCHES", ("model",))
-    monkeypatch.setattr(crossings_table, "LIMITS", (str(tmp_path / "limits.toml"),))
-    monkeypatch.setattr(crossings_table, "SWEEP", str(tmp_path / "sweep.toml"))
-    (tmp_path / "limits.toml").write_text(LIMITS)
-    sweep = "".join(f'[[corner]]\nname = "{c["name"]}"\nprocess = "{c["process"]}"\nvdd = {c["vdd"]}\n'
-                    f'temp = {c["temp"]}\n' for c in CORNERS)
-    (tmp_path / "sweep.toml").write_text(sweep)
-    build = tmp_path / "build"
-    build.mkdir()
-    (build / "commit").write_text("abc1234\n")
+    build = model_build(tmp_path, monkeypatch)
     (build / "planned").write_text("model_ss_cold\n")
     met = "row phase_margin, met on the schematic: 58 deg (at least 55) at ss_cold\n"
     write_run(build, "model", "ss_cold", "phase_margin_deg = 58\n", rows=met)
