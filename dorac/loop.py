@@ -54,7 +54,6 @@ RIPPLE_PERIODS = 8
 RIPPLE_SKIPPED = 1
 SOURCE_OHM = 0.1
 LOCK_STEPS = 50
-RETRY_STEPS = 10
 JITTER_STEPS = 200
 DISPERSION_PROBE_S = 18e-9
 DISPERSION_SETTLE_S = 3e-9
@@ -666,19 +665,11 @@ def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref
         # Where a 50 ps source edge spans a fractional number of fixed steps (N = 9, 11 and 13 at 200 steps
         # a grid cycle), ngspice can stop at the edge's end with its time step too small. The run is then
         # repeated with every source edge stretched to the next whole number of steps.
-        # Where the edges already span whole steps, the run is repeated once at RETRY_STEPS a grid cycle.
         edge = math.ceil(EDGE_S / step - 1e-6) * step
         log = sim.path(f"{name}.log")
-        if not log.exists() or "Timestep too small" not in log.read_text():
+        if abs(edge - EDGE_S) < 1e-15 or not log.exists() or "Timestep too small" not in log.read_text():
             raise
-        if abs(edge - EDGE_S) < 1e-15:
-            step = grid_step(n, steps + RETRY_STEPS)
-            edge = math.ceil(EDGE_S / step - 1e-6) * step
-            points = math.ceil(POINT_LIMIT * stop_s / step)
-            control[0] = f"stop after {points}"
-            print(f"{name}: time step too small; rerun at {steps + RETRY_STEPS} steps a grid cycle")
-        else:
-            print(f"{name}: time step too small; rerun with {edge * 1e12:.2f} ps source edges")
+        print(f"{name}: time step too small; rerun with {edge * 1e12:.2f} ps source edges")
         circuit = lock_deck(sim, presets, stage, stop_s, step, first_ref_s, arm_at_s, ripple_at_s, initial,
                             save_from_s, n, edge, rippled_supplies) + kept
         result = sim.run(name, circuit, "\n".join(control), includes=INCLUDES)
