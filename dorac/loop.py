@@ -43,6 +43,7 @@ LEAD_IN_STEPS = 50
 RESTART_S = 3e-9
 STEP_S = 300e-12
 STEP_CYCLES = 10
+STOP_CLEARANCE_S = 250e-12
 
 # the lock start walks from 27 C to the corner's temperature in steps of at most this many degrees
 START_STEP_C = 25.0
@@ -1033,7 +1034,9 @@ def stepped(sim, presets, p, state, locked, offset_s=0.0):
     started at the same phase"""
     vdd = sim.corner.vdd
     first_ref = locked["next_fb_s"] - offset_s + STEP_S
-    stop = first_ref + (STEP_CYCLES - 0.5) * T_REF_S
+    # the stop falls clear of the reference's falling edge, on which the run at tt ended with its time step
+    # too small
+    stop = first_ref + (STEP_CYCLES - 0.5) * T_REF_S + STOP_CLEARANCE_S
     waves = run_lock(sim, "lock_step", presets, "restart", state, stop, LOCK_STEPS, EDGE_NODES + SETTLED_NODES,
                      first_ref_s=first_ref, arm_at_s=locked["next_fb_s"] - T_REF_S / 2)
     t = waves["time"]
