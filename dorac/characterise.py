@@ -376,9 +376,11 @@ def offset_run(sim, vctrl, offsets, icp_code, name):
     lines = pump._loop_lines(sim, vctrl, 0.0, stop, icp_code=icp_code, fb_offsets_s=offsets)
     lines.append(f".tran {pump.LOCK_STEP_S:.3e} {stop:.6e} 0 {pump.LOCK_STEP_S:.3e}")
     control = ["run", "set wr_singlescale", "set wr_vecnames",
-               f"wrdata {name}.txt v(vctrl) v(xlpf.nc1) v(ref) v(fb) v(up) v(dn)"]
+               f"wrdata {name}.txt v(vctrl) v(xlpf.nc1) v(ref) v(fb) v(up) v(dn) v(vdd_cp)"]
     sim.run(name, "\n".join(lines), "\n".join(control))
-    return read_table(sim.path(f"{name}.txt"))
+    waves = read_table(sim.path(f"{name}.txt"))
+    pump.check_rail(name, waves, sim.corner.vdd)
+    return waves
 
 
 def cycle_charges(t, charge, ref_edges, period):

@@ -3,9 +3,9 @@ import re
 
 import numpy as np
 
-from dorac.decks import EDGE_S, WIRE_F, bias_lines, bits, clock_lines, logic_lines, pump_line, ring_run, supply_lines
+from dorac.decks import DAC_LADDER, EDGE_S, WIRE_F, bias_lines, bits, clock_lines, logic_lines, pump_line, ring_run, supply_lines
 from dorac.measure import mean_power, spur_dbc
-from dorac.spice import SimulationError, read_table
+from dorac.spice import SimulationError, read_operating_point, read_table
 
 F_REF_HZ = 50e6
 T_REF_S = 1 / F_REF_HZ
@@ -57,6 +57,10 @@ STAIRCASE_ROUNDS = 3
 # operating point at ff fails and vctrl leaves its initial condition
 TRAN_OPTIONS = ".option method=trap trtol=1 rshunt=1e12"
 START_TOLERANCE_V = 0.02
+# a node of an operating point further than this outside the rails marks a false solution
+SEED_MARGIN_V = 0.2
+# the pump's rail filter is passive: its output this far above the rail marks a false solution
+RAIL_OVERSHOOT_V = 0.05
 
 # kit model constants behind the filter values (res_high_po and cap_mim_m3_1)
 HEAD_OHM_SQ = 345.8312
@@ -282,9 +286,11 @@ def fb_lines(rises, stop, vdd):
             "xs_fb fb_q 0 0 vdd_pfd vdd_pfd fb sky130_fd_sc_hd__clkbuf_4"]
 
 
-def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None, icp_code=ICP_CODE, fb_offsets_s=None):
+def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None, icp_code=ICP_CODE, fb_offsets_s=None,
+                seeded=True):
     """the PFD, pump and filter in lock, fb offset_s after ref at their half-rail crossings, or in each
-    reference cycle by its own offset of fb_offsets_s"""
+    reference cycle by its own offset of fb_offsets_s; seeded, every other node's first Newton guess is
+    the deck's own operating point"""
     vdd = sim.corner.vdd
     # constant inputs share one buffer for each level, which keeps the lock runs short
     lines = supply_lines(vdd) + logic_lines(vdd, {"high": 1, "low": 0}, {"arm": (0, ARM_S)})
@@ -314,9 +320,40 @@ def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None, i
         lines.append(f"cwire_{node} {node} 0 {farad:.3e}")
     lines.append(f"cwire_dacout dacout 0 {WIRE_F}")
 
+    if seeded:
+        seeds = _operating_seeds(sim, icp_code)
+        lines += [f".nodeset v({node})={volts:.6g}" for node, volts in seeds.items()]
     lines.append(f".ic v(vctrl)={vctrl:.4f} v(xlpf.nc1)={vctrl:.4f}")
     lines.append(TRAN_OPTIONS)
     return lines
+
+
+def _operating_seeds(sim, icp_code):
+    """{node: V} of the lock deck's operating point with vctrl free, at the corner's temperature, for every
+    node but the filter's and the dac ladder's, which hold their own initial values
+
+    Solved straight from the initial conditions, the lock run's first point fell on a false solution in
+    four of ten mismatch samples at tt: the pump's bias ladder of res_xhigh_po at +-1.2e9 V and vdd_cp at
+    1.91 V, above its rail, for the whole run. Newton iteration started from this solution finds the
+    physical one."""
+    key = ("seeds", str(sim.folder), icp_code)
+    if key not in _cache:
+        name = f"pump_seeds_{icp_code}"
+        stop = FIRST_REF_S + LOCK_CYCLES * T_REF_S
+        lines = [line for line in _loop_lines(sim, 1.0, 0.0, stop, icp_code=icp_code, seeded=False)
+                 if not line.startswith(".ic ")]
+        path = sim.path(f"{name}.raw")
+        if path.exists():
+            path.unlink()
+        sim.run(name, "\n".join(lines), f"op\nset filetype=ascii\nwrite {name}.raw all")
+        nodes = read_operating_point(path)
+        vdd = sim.corner.vdd
+        outside = {node: volts for node, volts in nodes.items() if not -SEED_MARGIN_V <= volts <= vdd + SEED_MARGIN_V}
+        if outside:
+            raise SimulationError(f"{name}: nodes outside the rails: {dict(list(outside.items())[:5])}")
+        held = {"vctrl", "xlpf.nc1", *DAC_LADDER}
+        _cache[key] = {node: volts for node, volts in nodes.items() if node not in held}
+    return _cache[key]
 
 
 def input_offsets(t, ref, fb, threshold):
@@ -357,6 +394,12 @@ def input_skew(sim):
     return _cache[key]
 
 
+def check_rail(name, waves, vdd):
+    """a lock run's vdd_cp above the rail, through a passive filter, marks a false solution"""
+    if np.max(waves["v(vdd_cp)"]) > vdd + RAIL_OVERSHOOT_V:
+        raise SimulationError(f"{name}: vdd_cp rises to {np.max(waves['v(vdd_cp)']):.3f} V, above its rail")
+
+
 def _charge_drift(waves, filters, stop_s):
     """net pump charge per reference cycle in C, from the filter charge between quiet instants"""
     t = waves["time"]
@@ -374,9 +417,10 @@ def _run_locked(sim, vctrl, offset_s, name, filters, icp_code=ICP_CODE):
     lines = _loop_lines(sim, vctrl, offset_s, stop, icp_code=icp_code)
     lines.append(f".tran {LOCK_STEP_S:.3e} {stop:.6e} 0 {LOCK_STEP_S:.3e}")
     control = ["run", "set wr_singlescale", "set wr_vecnames",
-               f"wrdata {name}.txt v(vctrl) v(xlpf.nc1) v(ref) v(fb) v(up) v(dn) i(vi_cp)"]
+               f"wrdata {name}.txt v(vctrl) v(xlpf.nc1) v(ref) v(fb) v(up) v(dn) i(vi_cp) v(vdd_cp)"]
     sim.run(name, "\n".join(lines), "\n".join(control))
     waves = read_table(sim.path(f"{name}.txt"))
+    check_rail(name, waves, sim.corner.vdd)
     start = float(np.interp(FIRST_REF_S, waves["time"], waves["v(vctrl)"]))
     if abs(start - vctrl) > START_TOLERANCE_V:
         raise SimulationError(f"{name}: vctrl starts at {start:.3f} V, not at its initial {vctrl:.3f} V")

@@ -193,3 +193,15 @@ def test_worst_spur_in_both_orders():
 def test_worst_spur_of_nothing_fails():
     with pytest.raises(ValueError):
         pump.worst_spur({})
+
+
+def test_check_rail_passes_a_filtered_rail_below_its_supply():
+    waves = {"v(vdd_cp)": np.array([1.79, 1.788, 1.792])}
+    pump.check_rail("run", waves, 1.8)
+
+
+def test_check_rail_refuses_a_filtered_rail_above_its_supply():
+    # the false solution met in mismatch samples held vdd_cp at 1.914 V on a 1.8 V rail
+    waves = {"v(vdd_cp)": np.array([1.914, 1.914])}
+    with pytest.raises(SimulationError, match="above its rail"):
+        pump.check_rail("run", waves, 1.8)
