@@ -38,3 +38,9 @@ The mechanism stands, and the offset it takes is only as good as the charge tabl
 ## Settling deck on the divider rail
 
 With divm's clkbuf_4 driving fb from the filtered divider rail, the settling run at ss took 14.6 Newton iterations a time point where tt and ff took 5, and 471 s of CPU against 147 s. Short release runs at ss (100 ns, from the bench's own deck) split the cause: the clock buffer on the unfiltered rail, the buffer at 1.683 V straight from a source, the filter held at 1.710 V, and a buf_2 in place of the clock buffer each converged in 3.5 iterations, and only the clock buffer on the filtered rail at its own level stalled. With the default sparse solver in place of KLU the same deck took 3.5 iterations and 2.0 s against 10.8 s, with the fb edge within 0.9 ps, and at tt and ff the sparse solver gave the same edges within 0.1 ps for 1.1 to 1.5 times KLU's time. The settling deck now uses the sparse solver. In the bench on 16729d1 the settling run took 290, 266 and 267 s at tt, ss and ff, on a machine that ran the unchanged ripple and control decks 1.3 to 1.5 times slower than half an hour earlier, and gave `lock_error_ps` of 19.7, 69.8 and 5.1 ps against 18.8, 69.6 and 5.7 ps with KLU.
+
+## With the core's input cells in the pump bench
+
+With the pump bench driving the PFD through the core's fb stage and rails, `make loop-long` on 082e3f2 (doc/loop_long.md, transistors with the extracted ring) settled 2.46 ps after the table's offset at tt and 0.79 ps before it at ff, within the 5 ps asked, and 6.42 ps after it at ss (restart -34.80 ps, settled -28.38 ps, 0.24 ps change over the last 20 cycles), where it misses.
+
+At ss the zero-charge point lies between the table's points at -50 and -10 ps, so the linear interpolation was tested first. The bench's lock deck at code 7 and 1.1818 V, run again with fb moved to -34.8, -28.4 and -20.0 ps (plain ngspice on the loop-long run's own deck), gave +0.02, +0.245 and +0.68 fC a cycle against -0.78 fC at -50 ps and +1.27 fC at -10 ps: the characteristic is straight to within 0.05 fC, so the table's zero is the bench's own and interpolation is not the cause. The loop's vctrl in the long run (0.9946, 1.1814 and 1.0632 V) matches the table's vctrl (0.995, 1.1818 and 1.0635 V). The loop therefore meets about 0.25 fC a cycle more UP charge at ss than the bench at the same offset; what the bench still lacks there (the dividers' switching current on the divider rail, which the bench gives as its mean, or the ring's coupling into vctrl through the regulator's input) is not yet split. The row stays pending at ss (`long_restart_at_lock`).

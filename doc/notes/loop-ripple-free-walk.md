@@ -10,6 +10,7 @@ The ripple run's control (the same restart, reference and arm with no ripple) mu
 | 2. with the pump and divider rail filters and the ring's gates on vreg | not run | 6.0 | 0.80 |
 | 3. as 2, with divm's clock buffer and the reference placed by a balance run | 16.7 | 4.0 | 2.85 |
 | 4. reference placed at the charge table's zero-charge offset (`loop-restart-offset.md`, aa9cdab) | 4.32 | 2.94 | 3.34 |
+| 5. as 4, with the table taken on the PFD driven through the core's fb stage and rails (082e3f2 with the pump's operating-point seeds) | 1.18 | 1.70 | 0.41 |
 
 With divm's clock buffer and the reference again placed for zero phase error, the same bench read 0.88, 1.69 and 2.44 ps (met at tt only), with `dj_pp_ps` at 5.1, 6.2 and 6.0 ps and `model_error_pct` at 12.0, 12.2 and 11.9 %.
 
@@ -29,6 +30,10 @@ The rest of the standing phase follows the pump's own charge at zero offset, whi
 ## Fix tried
 
 Attempt 3 placed the reference where one comparison, run at 50 steps a grid cycle, delivered no net charge, with the charge over the pump's current as the shift. It moved the reference by +90, +54 and +2 ps at tt, ss and ff. It failed because the 50-step run's ring dispersion put its compared edge 45 ps away from where the 200-step ripple run puts it, and the charge against phase error is not the pump's current at the offsets involved, so at tt the control started 90 ps from lock. It was taken out.
+
+## Attempt 5
+
+With the charge table taken on the PFD driven as in the core, the restart lands at the loop's lock phase at tt and ff (`signoff sim signoff/dorac.toml loop --corner X --out build/runs/loop_X -j 1`, the three corners at once, transistors with the extracted ring): the judged window's mean period departs from N times the reference by 0.73, 29.2 and -21.1 ppm at tt, ss and ff, a walk of 0.07, 2.88 and -2.09 ps over the window (against -19.9, -24.1 and -15.0 ps in attempt 4). At ss the restart lies 6.4 ps from the loop's own lock phase (`loop-restart-offset.md`), which is the walk left. At tt the control does not walk and still reads 1.18 ps: that is the loop's own pattern in lock, the vctrl ripple of each comparison moving the ring's period within the reference cycle (the reference spur, -54.6 dBc on the pump bench at tt, stands for a phase modulation of about 1.5 ps peak to peak at 800 MHz if it were sinusoidal). Meeting 1 ps there needs less ripple at lock, which a pump balanced at zero offset (`static_offset`) gives with shorter, equal UP and DN pulses.
 
 ## Standing
 
