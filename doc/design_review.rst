@@ -430,9 +430,10 @@ fast it gets there.
        bench's own charge table, the loop bench prints the judged window's mean period against
        N times the reference, and the settling deck has the filtered rails and the core's fb
        stage.
-     - ``make loop-long`` (``doc/loop_long.md``); rows ``static_offset`` and
-       ``ripple_free_jitter`` (``signoff/pending``); notes "Pump bench drives the PFD as the
-       core does" and "Restart at the charge table's zero-charge offset"
+     - ``make loop-long`` (``doc/loop_long.md``): within 5 ps at tt and ff, 6.4 ps at ss (row
+       ``long_restart_at_lock``); rows ``static_offset`` and ``ripple_free_jitter``
+       (``signoff/pending``); notes "Pump bench drives the PFD as the core does" and "Restart
+       at the charge table's zero-charge offset"
    * - R34
      - At fs, 1.71 V and 125 C the pump put +8.04 fC into vctrl at zero offset, a static
        offset of -301.5 ps with the charge nearly flat against offset.
@@ -444,10 +445,10 @@ fast it gets there.
        in the pump yet. A longer reset overlap and pfet-only switches did not balance the pump.
        The rest follows the process skew through the transmission gates' injected charge and
        the core's slower fb edge.
-     - pump bench lock runs at the four crossings and the four skewed corners, with the charge
-       at -10 and +10 ps (note "Pump balance at the skewed corners"); rows ``static_offset`` and
-       ``crossing_static_offset`` (``signoff/pending``); ``make crossings`` has the skewed
-       corners but was not run on this pump bench
+     - ``make crossings`` (``doc/crossings.md``): the pump bench's lock runs at the four
+       crossings and the four skewed corners, with the charge at -10 and +10 ps, no crash (note
+       "Pump balance at the skewed corners"); rows ``static_offset`` and
+       ``crossing_static_offset`` (``signoff/pending``), unmet
    * - R35
      - From its presets at N = 16 the whole transistor loop stayed within 100 ps from cycle 50
        at tt and 82 at ss, where the model fed the same start said 34 and 57.
@@ -458,5 +459,15 @@ fast it gets there.
        deliver 0.79 to 0.87 of the pump's static current. The PFD's reset and the latency do
        not change at large errors. The dac itself is not changed yet.
      - ``make loop-whole`` (``doc/loop_whole.md``): the model within 20 % of the transistors on
-       the cycle from which the error stays within 100 ps at tt, ss and ff; rows
+       the cycle from which the error stays within 100 ps at tt, ss and ff (7.0, 5.9 and 0.0 %
+       on 082e3f2); rows
        ``relock_budget_ss`` and ``dac_bleed`` (``signoff/pending``)
+   * - R39
+     - A wake on the pin while the PLL was locked stayed held, because only STANDBY cleared it,
+       and turned the next standby into STANDBY, WAKE, CLOSE.
+     - major
+     - Every state but STANDBY clears a held wake once it has passed the synchroniser. LOCKED
+       and FAIL take a standby request a cycle after its write, before a wake that rises with the
+       write is synchronised, so a wake from the standby write on is still kept.
+     - logic bench cases "wake pin pulsed while locked" (fails on the former logic) and "wake 0,
+       1, 2 and 3 cycles after the standby write"

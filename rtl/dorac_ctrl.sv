@@ -160,8 +160,11 @@ module dorac_ctrl (
   logic [2:0] phase;
   logic wake_held, wake_meta, wake_sync, wake_taken, wake_clear;
 
-  // The wake pin clocks its own flip-flop, so a wake needs no reference. Only reset and the cycle after
-  // STANDBY takes the wake clear it, so a wake during the standby entry is kept.
+  // The wake pin clocks its own flip-flop, so a wake needs no reference. Reset and the cycle after STANDBY
+  // takes the wake clear it, and so does any other state once the wake has passed the synchroniser: a wake
+  // on the pin means nothing outside standby, and held it would turn the next standby into a wake. LOCKED
+  // and FAIL take a standby request a cycle after its write, before a wake that rises with the write is
+  // synchronised, and STANDBY's stop sequence keeps it, so a wake during the standby entry is kept.
   always_ff @(posedge wake or posedge wake_clear)
     if (wake_clear) wake_held <= 1'b0;
     else wake_held <= 1'b1;
@@ -174,7 +177,7 @@ module dorac_ctrl (
     end else begin
       wake_meta <= wake_held;
       wake_sync <= wake_meta;
-      wake_clear <= wake_taken;
+      wake_clear <= wake_taken || (state != S_STANDBY && wake_sync);
     end
 
   // registers

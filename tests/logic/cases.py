@@ -392,6 +392,27 @@ async def wake_written_while_locked(dut):
 
 
 @cocotb.test()
+async def wake_pin_pulsed_while_locked(dut):
+    """a wake on the pin while locked is not kept for a standby written 20 cycles later"""
+    h, locked = await cold_start(dut, parameters("tt"), 16)
+    expect_lock(h, 16, locked)
+    await h.pulse_wake()
+    await h.cycles(20)
+
+    written = h.now_ps
+    await h.write(CONTROL, ENABLE | STANDBY)
+    await h.cycles(200)
+    h.check(h.visited(written) == ["STANDBY"], f"after the standby write: {h.visited(written)}")
+    expect_standby(h, written)
+
+    woke = h.now_ps
+    await h.pulse_wake()
+    locked = await h.wait_state("LOCKED", LOCK_CYCLES)
+    h.check(locked and h.visited(woke) == ["WAKE", "CLOSE", "LOCKED"], f"after the wake: {h.visited(woke)}")
+    finish(h)
+
+
+@cocotb.test()
 async def standby_in_fail(dut):
     h, locked = await cold_start(dut, unreachable(parameters("tt")), 16)
     h.check(not locked and h.outputs["state"] == "FAIL", f"state {h.outputs['state']} in place of FAIL")

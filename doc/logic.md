@@ -124,6 +124,8 @@ The control register's standby, wake and retry bits are requests. Each is kept o
 
 A wake written outside STANDBY is therefore lost, including one written with the standby request or before it, while a wake written on the edge that enters STANDBY or later is kept. A retry written during a search does not retry the FAIL that the search may end in.
 
+The wake pin sets a flip-flop of its own, so a wake needs no reference, and STANDBY clears it a cycle after taking the wake. Every other state clears it once the wake has passed the two-flop synchroniser, since a wake on the pin means nothing outside standby and, held, it would turn the next standby into a wake. LOCKED and FAIL take a standby request one cycle after its write, before a pin wake that rises with the write has passed the synchroniser, and STANDBY's stop sequence keeps it, so a wake on the pin from the standby write on is kept and one that came earlier is not.
+
 ## Reset
 
 `rst_n` clears every register asynchronously, `coil_on` among them, so the reset acts without a reference. Its release passes through two flip-flops on the rising edge of `ref`, and the registers on the falling edge take their release from a second stage of their own, so every register leaves reset a whole period after its release edge. The fb counter takes `rst_n` itself, since fb is stopped whenever `rst_n` is released.
@@ -205,6 +207,7 @@ The cocotb bench (`tests/logic/cases.py`, run by `tests/logic/run.py` as the `lo
 | standby and wake, N = 16 at tt, ss and ff | standby outputs, one coil move, ring stopped, codes kept; wake relocks through WAKE and CLOSE with no search, to within 100 ps at the PFD in 2 us or less from the wake pulse |
 | wake 0, 1, 2 and 3 cycles after the standby write, N = 16 | full stop sequence with the ring stopped, then WAKE, CLOSE and lock, with the coils opened and closed once |
 | wake written while locked | request cleared in LOCKED, the following standby stays in STANDBY, a wake pulse then relocks |
+| wake pin pulsed while locked | a pin wake while locked, then a standby written 20 cycles later: STANDBY is kept for 200 cycles with the standby outputs, and a later pin wake relocks through WAKE and CLOSE |
 | standby in FAIL | every band too slow: stop sequence with one coil move and every block off; the wake then searches again from POWER |
 | retry written early | a retry written during the search is cleared, FAIL is kept for 300 cycles |
 | search that cannot succeed | every band too slow for 800 MHz: FAIL raised, codes kept, retry searches and fails again |

@@ -102,13 +102,15 @@ The whole transistor loop from presets at N = 16 (`make loop-whole`, document "W
 
 | Corner | transistors | model | model before the two additions below |
 |---|---|---|---|
-| tt | 57 | 53 (7.0 %) | 44 (22.8 %) |
-| ss | 85 | 77 (9.4 %) | 57 (32.9 %) |
-| ff | 40 | 37 (7.5 %) | 30 (25.0 %) |
+| tt | 57 | 61 (7.0 %) | 44 (22.8 %) |
+| ss | 85 | 90 (5.9 %) | 57 (32.9 %) |
+| ff | 40 | 40 (0.0 %) | 30 (25.0 %) |
+
+The transistors' and the model's figures come from `make loop-whole` on 082e3f2; the column before the additions is the model on the parameters of the earlier runs, whose transistor figures were the same (57, 85 and 40).
 
 Two mechanisms that only a large error shows were missing. The pump delivers 13 to 21 % less than its static currents in pulses of 2 ns, which the lock runs within 50 ps of lock cannot see, so the charge table holds a lock run at each of -2 and +2 ns (note "Pump charge for long pulses"). The dac's switch-off lifts `dacout` above the rail, and the wide low-threshold preset switches leak it into C1 for microseconds, from 1.4 uA just after the switch-off to 19 nA after 2.8 us at tt, which holds the frequency up once the error has crossed zero (note "Acquisition slowed by the dac's switch-off"). The regulator passes the first pulses within 2 % of its first-order lag and the latency does not move at large errors (notes "Regulator and ring after the first pump pulses" and "Loop latency at large phase errors"), so both stay as they were.
 
-The remaining difference is mostly the settled offset, 18 to 29 ps more negative in the transistor loop than in the model at every corner, which leaves the transistors' error longer beyond -100 ps on its way back. The pump bench of those runs drove the PFD's fb input from a kit inverter on an ideal rail, where the core has divm's slower output stage, so the charge table's zero-charge offset was not the loop's. The bench now builds fb as divm does (note "Pump bench drives the PFD as the core does").
+The settled offset, 18 to 29 ps more negative in the transistor loop than in the model on the former pump bench, which drove the PFD's fb input from a kit inverter on an ideal rail, is now within 0.9 to 3.2 ps of the model's at every corner, since the bench builds fb as divm does (note "Pump bench drives the PFD as the core does"), and the model now settles a few cycles later than the transistors where it settled earlier.
 
 The two additions move the relock, which starts with the same release. The model bench with them (`signoff sim signoff/dorac.toml model --corner X` on f04ebb1 at tt, e7d72f0 at ss and ff) gives:
 

@@ -60,3 +60,7 @@ The remainder has two parts. The core's fb edge adds about +1 fC at every corner
 
 The cascode switch-off of the disabled units was taken out of the pump again. With it the loop bench's lead-in run, the whole deck started with `uic` from the lock start's solution, stopped with its time step too small 0.34 ns after its start at ss and 0.02 ns at ff (clean-clone run of `.ci/run` on f8382b1), and the same deck with the former pump subcircuit ran through. The pump is therefore as before this change, and the static offset figures of the "Seen" table above (b503623) stand. The leakage into `nup` at fs and 125 C stays the first thing to mend, with a start that holds the new nodes.
 
+
+## Crossings run on the present pump
+
+`make crossings` on 082e3f2 (doc/crossings.md, pump bench with the core's fb stage and rails, lock decks seeded from their own operating point, nominal circuit, schematic) ran every crossing and skewed corner through and gave ss_cold +6.2, ff_hot_low -69.7, ss_low_rc -42.1, ff_high_rc +12.1, sf_hot +9.1, fs_hot -299.2, sf_cold +55.8 and fs_cold -31.7 ps. At fs_hot and sf_cold the zero-charge offset lies outside the bench's runs at -50 to +50 ps, so the figure extends the end segment: fs_hot's charge at 0 ps is +8.85 fC, as on b503623 (+8.86 fC), and the segment from -50 to -10 ps (+7.23 to +8.43 fC) gives -299.2 ps where the lock runs at -10 to +10 ps gave -217.2 ps. The misses stay in `crossing_static_offset`.
