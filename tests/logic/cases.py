@@ -369,15 +369,8 @@ async def wake_after_the_standby_write(dut, delay):
     finish(h)
 
 
-@cocotb.test()
-async def wake_written_while_locked(dut):
-    h, locked = await cold_start(dut, parameters("tt"), 16)
-    expect_lock(h, 16, locked)
-    await h.write(CONTROL, ENABLE | WAKE)
-    await h.cycles(20)
-    control = await h.read(CONTROL)
-    h.check(not control & WAKE, f"control {control:#04x} keeps a wake request while locked")
-
+async def standby_kept_then_wake(h):
+    """a standby written now stays in STANDBY for 200 cycles, and a wake pulse then relocks with the codes kept"""
     written = h.now_ps
     await h.write(CONTROL, ENABLE | STANDBY)
     await h.cycles(200)
@@ -389,6 +382,18 @@ async def wake_written_while_locked(dut):
     locked = await h.wait_state("LOCKED", LOCK_CYCLES)
     h.check(locked and h.visited(woke) == ["WAKE", "CLOSE", "LOCKED"], f"after the wake: {h.visited(woke)}")
     finish(h)
+
+
+@cocotb.test()
+async def wake_written_while_locked(dut):
+    h, locked = await cold_start(dut, parameters("tt"), 16)
+    expect_lock(h, 16, locked)
+    await h.write(CONTROL, ENABLE | WAKE)
+    await h.cycles(20)
+    control = await h.read(CONTROL)
+    h.check(not control & WAKE, f"control {control:#04x} keeps a wake request while locked")
+
+    await standby_kept_then_wake(h)
 
 
 @cocotb.test()
@@ -399,17 +404,7 @@ async def wake_pin_pulsed_while_locked(dut):
     await h.pulse_wake()
     await h.cycles(20)
 
-    written = h.now_ps
-    await h.write(CONTROL, ENABLE | STANDBY)
-    await h.cycles(200)
-    h.check(h.visited(written) == ["STANDBY"], f"after the standby write: {h.visited(written)}")
-    expect_standby(h, written)
-
-    woke = h.now_ps
-    await h.pulse_wake()
-    locked = await h.wait_state("LOCKED", LOCK_CYCLES)
-    h.check(locked and h.visited(woke) == ["WAKE", "CLOSE", "LOCKED"], f"after the wake: {h.visited(woke)}")
-    finish(h)
+    await standby_kept_then_wake(h)
 
 
 @cocotb.test()
