@@ -110,7 +110,7 @@ The transistors' and the model's figures come from `make loop-whole` on 082e3f2;
 
 Two mechanisms that only a large error shows were missing. The pump delivers 13 to 21 % less than its static currents in pulses of 2 ns, which the lock runs within 50 ps of lock cannot see, so the charge table holds a lock run at each of -2 and +2 ns (note "Pump charge for long pulses"). The dac's switch-off lifts `dacout` above the rail, and the wide low-threshold preset switches leak it into C1 for microseconds, from 1.4 uA just after the switch-off to 19 nA after 2.8 us at tt, which holds the frequency up once the error has crossed zero (note "Acquisition slowed by the dac's switch-off"). The regulator passes the first pulses within 2 % of its first-order lag and the latency does not move at large errors (notes "Regulator and ring after the first pump pulses" and "Loop latency at large phase errors"), so both stay as they were.
 
-The settled offset, 18 to 29 ps more negative in the transistor loop than in the model on the former pump bench, which drove the PFD's fb input from a kit inverter on an ideal rail, is now within 0.9 to 3.2 ps of the model's at every corner, since the bench builds fb as divm does (note "Pump bench drives the PFD as the core does"), and the model now settles a few cycles later than the transistors where it settled earlier.
+The settled offset, 18 to 29 ps more negative in the transistor loop than in the model on the former pump bench, which drove the PFD's fb input from a kit inverter on an ideal rail, is now within 0.9 to 3.2 ps of the model's at every corner, since the bench builds fb as divm does (note "Pump bench drives the PFD as the core does"), and the model now settles 4 and 5 cycles later than the transistors at tt and ss, and on the same cycle at ff, where it settled earlier.
 
 The two additions move the relock, which starts with the same release. The model bench with them (`signoff sim signoff/dorac.toml model --corner X` on f04ebb1 at tt, e7d72f0 at ss and ff) gives:
 
@@ -121,7 +121,7 @@ The two additions move the relock, which starts with the same release. The model
 | phase_margin, every N (deg) | 55 or more | 60.62 to 61.87 | 59.66 to 61.93 | 59.87 to 60.23 |
 | CPU of the bench (s) | | 427 | 544 | 553 |
 
-The worst relock at ss, 1.90 us at N = 11, still meets the row but no longer the 1.6 us that the relock budget holds at ss. The phase margin does not change, because the additions act only at large errors and after a release.
+The worst relock at ss, 1.90 us at N = 11, still meets the row but no longer the 1.6 us that the relock budget holds at ss. Since then the pump's lock decks start from their own operating point (note "Pump lock runs started on a false operating point"), and the clean-clone run of `.ci/run` on 1899bb2 reads relock 1.50 to 2.34 us at ss, over the 2 us row at N = 10, 11, 13, 15 and 16 (note "Relock at ss on the corrected charge tables"), with tt 1.06 to 1.50 us and ff 1.02 to 1.12 us. The phase margin does not change, because the additions act only at large errors and after a release.
 
 The loop bench's step comparison uses the same charge table, and `model_agreement` reads 7.31 % at tt with it (`signoff sim signoff/dorac.toml loop --corner tt` on cd34c74), against about 12 % before. The two lock runs add about 6 s of CPU each at ss to every charge table, about 1 CPU-minute to the model bench at ss and less at tt and ff, and 12 s a corner to the loop bench, about 2 to 3 CPU-minutes of CI in all.
 
