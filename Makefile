@@ -166,15 +166,14 @@ modes-sector: venv netlist .venv/.doc
 	grep -h "exited with" build/modes/*.log; \
 	exit $$failed
 
-# shortest benches at the crossings and the pump bench at the skewed corners, CROSSING_JOBS at a time;
+# every block bench at the crossings and skewed corners and the loop bench at two of them, CROSSING_JOBS at a time;
 # a run that fails leaves its log for the table
 CROSSING_JOBS ?= 2
-CROSSING_CORNERS = ss_cold ff_hot_low ss_low_rc ff_high_rc
+CROSSING_CORNERS = ss_cold ff_hot_low ss_low_rc ff_high_rc sf_hot fs_hot sf_cold fs_cold
 CROSSING_BENCHES = ring model pump sector dividers
-SKEWED_CORNERS = sf_hot fs_hot sf_cold fs_cold
-SKEWED_BENCHES = pump
-CROSSING_RUNS = $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)_$(corner).log)) \
-	$(foreach bench,$(SKEWED_BENCHES),$(foreach corner,$(SKEWED_CORNERS),build/crossings/$(bench)_$(corner).log))
+LOOP_CROSSING_CORNERS = ss_cold fs_hot
+CROSSING_RUNS = $(foreach corner,$(LOOP_CROSSING_CORNERS),build/crossings/loop_$(corner).log) \
+	$(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)_$(corner).log))
 
 crossings: venv netlist layout
 	rm -rf build/crossings

@@ -54,8 +54,8 @@ def test_rows_are_the_judged_rows_of_crossing_benches(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text(LIMITS)
     rows = crossings_table.read_rows([path])
-    assert [row.name for row in rows] == ["phase_margin", "static_offset"]
-    assert (rows[1].bench, rows[1].figure, rows[1].minimum, rows[1].maximum) == ("pump", "static_offset_ps", -10, 10)
+    assert [row.name for row in rows] == ["phase_margin", "power", "static_offset"]
+    assert (rows[2].bench, rows[2].figure, rows[2].minimum, rows[2].maximum) == ("pump", "static_offset_ps", -10, 10)
 
 
 def test_rows_refuse_missing_file_and_row_without_limit(tmp_path):
@@ -166,7 +166,7 @@ def test_planned_runs_are_read_and_refuse_other_names(tmp_path):
         crossings_table.read_planned(tmp_path / "absent")
 
 
-def test_a_corner_with_some_benches_is_named_apart_and_its_other_cells_say_so():
+def test_each_bench_names_its_corners_and_its_other_cells_say_so():
     corners = CORNERS + [{"name": "fs_hot", "process": "fs", "vdd": 1.71, "temp": 125, "res": "high", "cap": "high"}]
     rows = [Row("phase_margin", "model", "phase_margin_deg", minimum=55, unit="deg"),
             Row("static_offset", "pump", "static_offset_ps", minimum=-10, maximum=10, unit="ps")]
@@ -174,8 +174,9 @@ def test_a_corner_with_some_benches_is_named_apart_and_its_other_cells_say_so():
     runs = {(bench, corner["name"]): Run("ran", {}, met) for bench in ("model", "pump") for corner in corners}
     runs[("model", "fs_hot")] = Run("not planned")
     text = crossings_table.render(rows, corners, runs, "abc1234")
-    assert "The crossings are ss_cold" in text
-    assert "The pump bench also runs at fs_hot (fs, 1.71 V, 125 C, high R and C)" in text
+    assert ("The pump bench runs at ss_cold (ss, 1.71 V, -40 C, high R and C), ff_hot_low (ff, 1.71 V, 125 C, "
+            "low R and C) and fs_hot (fs, 1.71 V, 125 C, high R and C).") in text
+    assert "The model bench runs at ss_cold (ss, 1.71 V, -40 C, high R and C) and ff_hot_low" in text
     assert "| phase_margin | 55 or more deg | 60 met | 60 met | not run at this corner |" in text
     assert "| static_offset | -10 to 10 ps | 1 met | 1 met | 1 met |" in text
 
