@@ -73,7 +73,6 @@ ITERATIONS_PER_POINT = 15
 PLL_SUPPLIES = ("cp", "lpf", "dac", "bias", "reg", "vclkf", "div")
 SECTOR_BUFFER_SUPPLIES = ("sbuf", "sbuf_vclkf")
 SECTOR_SUPPLIES = ("coilsw", "local")
-STRONG_DRIVEN = ("coil_on",)
 SUPPLIES = PLL_SUPPLIES + SECTOR_BUFFER_SUPPLIES + SECTOR_SUPPLIES
 SETTLING_SUPPLIES = ("cp", "lpf", "dac", "bias", "reg", "div")
 
@@ -120,10 +119,6 @@ def logic_sources(vdd, levels, edges, edge_s=EDGE_S):
         lines.append(f"xb_tie{level} s_tie{level} 0 0 logic logic tie{level} sky130_fd_sc_hd__buf_2")
     nodes = {name: f"tie{level}" for name, level in levels.items()}
 
-    # The grid kicks coil_on through the damping and coil switch gates. On the shared tie this lifted
-    # the band bits to about 1.95 V and drew the ring up 3 % over 150 ns, and a buf_2 of its own still
-    # let coil_on reach 2.3 V, so coil_on has an 8x buffer of its own.
-    edges = {**{name: (levels[name], None) for name in STRONG_DRIVEN if name in levels}, **edges}
     for name, (start, switch_time) in edges.items():
         end = 1 - start
         if switch_time is None:
@@ -131,8 +126,7 @@ def logic_sources(vdd, levels, edges, edge_s=EDGE_S):
         else:
             lines.append(f"vs_{name} s_{name} 0 pwl(0 {start * vdd:.4f} {switch_time:.4e} {start * vdd:.4f} "
                          f"{switch_time + edge_s:.4e} {end * vdd:.4f})")
-        cell = "sky130_fd_sc_hd__buf_8" if name in STRONG_DRIVEN else "sky130_fd_sc_hd__buf_2"
-        lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} {cell}")
+        lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} sky130_fd_sc_hd__buf_2")
         nodes[name] = name
     return "\n".join(lines), nodes
 

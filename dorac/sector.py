@@ -115,12 +115,14 @@ def sector_deck(sim, frequency, mode, stop, max_step, rail_step_at=None, start=N
     return "\n".join(lines)
 
 
+SWITCH_CURRENT = "@m.xsector.xcoilsw{}.xmsw.msky130_fd_pr__nfet_01v8_lvt[id]"
 PROBES = (["v(grid)", "v(rail)", "v(s_clock)", "v(ring_out)", "v(en)", "v(coil_on)", "v(fbtap)", "v(xsector.vclk)",
-           "v(xsector.xsbuf.small_pg)", "v(xsector.mid)", "v(vclk_ls)"]
+           "v(xsector.xsbuf.small_pg)", "v(xsector.mid)", "v(vclk_ls)", "v(xsector.coil_gate)", "v(xsector.damp_on)"]
           + [f"i(vi_{pin})" for pin in SUPPLIES]
           + [f"v(xsector.coil{k})" for k in COILS]
           + [f"l.xsector.xcoil{k}.l1#branch" for k in COILS]
-          + [f"@r.xsector.xrdamp{k}.rbody[i]" for k in COILS])
+          + [f"@r.xsector.xrdamp{k}.rbody[i]" for k in COILS]
+          + [SWITCH_CURRENT.format(k) for k in COILS])
 
 
 def run_sector(sim, name, frequency, mode, stop, max_step, **options):
@@ -172,6 +174,17 @@ def coil_power(waves):
         current = waves[f"l.xsector.xcoil{k}.l1#branch"] - waves[f"@r.xsector.xrdamp{k}.rbody[i]"]
         total += average(t, current * across)
     return total
+
+
+def gate_levels(waves):
+    """lowest and highest level of the driven switch gates and the damping nfet gates, the lowest coil end, and
+    the largest current through either switch"""
+    return {"gate_min": float(np.min(waves["v(xsector.coil_gate)"])),
+            "gate_max": float(np.max(waves["v(xsector.coil_gate)"])),
+            "damp_min": float(np.min(waves["v(xsector.damp_on)"])),
+            "damp_max": float(np.max(waves["v(xsector.damp_on)"])),
+            "coil_end_min": float(min(np.min(waves[f"v(xsector.coil{k})"]) for k in COILS)),
+            "switch_peak": float(max(np.max(np.abs(waves[SWITCH_CURRENT.format(k)])) for k in COILS))}
 
 
 def filter_capacitance(sim):
@@ -230,7 +243,7 @@ def buffer_point(sim, frequency, mode, filter_, start, q=NOMINAL_Q):
     t = tail["time"]
     return {"swing": least_swing(t, tail["v(grid)"], period) / vdd,
             "current": average(t, tail["i(vi_sbuf)"]) + predriver_current,
-            "coil_power": coil_power(tail), "drop": vdd - vclk, "levels": settled}
+            "coil_power": coil_power(tail), "drop": vdd - vclk, "levels": settled, **gate_levels(tail)}
 
 
 def wrapped_delays(edges, reference, period):
@@ -382,6 +395,17 @@ def measure(sim):
     }
     for q in COIL_Q:
         figures[f"swing_resonant_800_q{q}_pct"] = 100 * points["resonant", 800e6, q]["swing"]
+
+    # driven gate levels over every running point of each mode
+    running = {mode: [point for key, point in points.items() if key[0] == mode] for mode in MODES}
+    running["bypass"].append(low_bypass)
+    for mode, chosen in running.items():
+        figures[f"coil_gate_{mode}_min_v"] = worst(chosen, "gate_min", min)
+        figures[f"coil_gate_{mode}_max_v"] = worst(chosen, "gate_max", max)
+        figures[f"damp_gate_{mode}_min_v"] = worst(chosen, "damp_min", min)
+        figures[f"damp_gate_{mode}_max_v"] = worst(chosen, "damp_max", max)
+    figures["coil_end_bypass_min_v"] = worst(running["bypass"], "coil_end_min", min)
+    figures["switch_current_bypass_ma"] = 1e3 * worst(running["bypass"], "switch_peak", max)
     figures.update(standby)
     figures["cpu_s"] = sim.cpu_seconds
     return figures

@@ -30,6 +30,9 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
+# coil_on drives only the input of the sector's coil switch gate driver, 6.3 fF at its switching point
+set_load 0.0063 [get_ports coil_on]
+
 set register_inputs [get_ports {addr[*] wdata[*] we}]
 set_input_delay [expr {0.2 * $ref_period}] -clock ref $register_inputs
 set_output_delay [expr {0.2 * $ref_period}] -clock ref [get_ports {rdata[*]}]
