@@ -39,7 +39,7 @@ In resonant mode the coils cancel the grid's reactance, so the small stage only 
 
 After reset the logic waits for the enable bit of the control register. It then powers the bias, regulator, ring, level shifter and pump with the DAC presetting the filter at code 32, and sets the coils for the mode of N. Calibration searches the band at code 32 by counting fb over 256 reference cycles, searches the DAC code in that band, reads the ring's gain over 16 codes and 1024 cycles, and chooses the pump code from that gain. The dividers are then released on a reference edge with the PFD disarmed, and lock is declared after 64 cycles of `near` and a window count of exactly 256.
 
-A standby request stops the pump and the sector buffer, opens the coil switches 12 cycles later and then turns off the regulator, ring and level shifter with every code kept. A wake, from the `wake` pin or control bit 2, powers the blocks and sets the coils with the stored codes on one reference edge and releases the dividers at most 280 ns (bypass mode) or 300 ns (resonant mode) after the pin, with no search. In resonant mode the sector buffer starts 220 ns after the ring with the strong leg off, at every start. A running sector is stopped with the control register's enable bit before `rst_n` is applied, and `coil_on` needs a driver at least as strong as the kit's buf_8 of its own. When the reference stops, the PFD turns the pump off by itself (`ref_lost`) so that vctrl holds the frequency, and the logic relocks from the DAC search when the reference returns. A loss of lock also relocks from the DAC search. The sequences and their timing are given in `doc/logic.md`.
+A standby request stops the pump and the sector buffer, opens the coil switches 12 cycles later and then turns off the regulator, ring and level shifter with every code kept. A wake, from the `wake` pin or control bit 2, powers the blocks and sets the coils with the stored codes on one reference edge and releases the dividers at most 280 ns (bypass mode) or 300 ns (resonant mode) after the pin, with no search. In resonant mode the sector buffer starts 220 ns after the ring with the strong leg off, at every start. A running sector is stopped with the control register's enable bit before `rst_n` is applied. `coil_on` drives only the sector's own coil switch gate driver, an input of about 6 fF, so any logic output can drive it. When the reference stops, the PFD turns the pump off by itself (`ref_lost`) so that vctrl holds the frequency, and the logic relocks from the DAC search when the reference returns. A loss of lock also relocks from the DAC search. The sequences and their timing are given in `doc/logic.md`.
 
 ## Pins
 
@@ -58,7 +58,7 @@ The analog top is the subcircuit `dorac` in `spice/dorac.spice`. Every control i
 | div_rstb | in | divider reset, active low |
 | strong | in | strong leg of the sector buffer |
 | en_sbuf | in | sector buffer run, low also gates the fb tap |
-| coil_on | in | coil switches closed, must have a driver of its own of at least buf_8 strength |
+| coil_on | in | coil switches closed, through the sector's gate driver (about 6 fF) |
 | near | out | neither UP nor DN outlasts the reset overlap by the near window |
 | ref_lost | out | a second fb edge arrived with no reference edge between, the pump is off |
 | fb | out | divider output to the PFD and the logic's counter |

@@ -29,7 +29,7 @@
 
 `ref` and `strong` are SystemVerilog keywords, so the RTL declares them as escaped identifiers (`\ref`, `\strong`). Their names in a netlist are unchanged.
 
-`coil_on` must reach the sector through a driver at least as strong as the kit's buf_8 that drives nothing else. The grid couples into `coil_on` through the gates of the coil switches and the damping pass gates, and a weaker or shared driver lets the line rise well above the rail (2.33 V with a buf_2 of its own in the loop bench). When `coil_on` shared a logic-high tie with the band bits, the kick moved the band switches and the grid drifted by 3 %. The loop bench therefore gives `coil_on` a buf_8 of its own, and the SoC's driver must do the same.
+`coil_on` drives only the input of the sector's coil switch gate driver (2.9 to 6.3 fF), which holds the switch gates against the grid's coupling on its own rail, so the flow loads the port with 6.3 fF and no buffer of its own is needed.
 
 ## States
 

@@ -39,7 +39,7 @@ No node runs at the grid frequency, so the largest time step is 500 ps. The filt
 
 The whole transistor deck (`dorac`) is solved at the corner's own temperature, with the corner's models and supply, the preset released, vctrl held at the locked level, the ring stopped and the dividers held. The solution at 27 C is carried to the corner's temperature in equal steps of at most 25 C (three at ff, four at ss), each seeded through `.nodeset` by the one before, and every kit cell output is seeded at its logic level (the supply of its own cell or 0 V, as the 27 C solution has it). Seeded straight from 27 C, the -40 C solution at ff failed Newton iteration and both stepping methods, and the pseudo-transient that followed took 35 s with the lvt pass device and did not end with the regular-threshold one. The pump's bias nodes are the ones whose 27 C seeds are too far off. With the steps every solution converges by Newton iteration or gmin stepping (`lock_start_cpu_s` 6.4, 29.8 and 10.9 s at tt, ss and ff). The bench has no fall-back: a corner whose solution is not found fails the run, because a start left at 27 C holds the pump's bias loop at its 27 C levels past the step (`loop-corner-start.md`). The held dividers draw no current, so the solution draws their mean running current from their own supply pins through DC sources. That current comes from a short run of div23 and divm alone, clocked at N times the reference for two fb periods, and is read over the last one. vreg is then set to the fitted locked level.
 
-A lead-in run starts from that solution with `uic`, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead-in run's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl and the C1 node are first moved by the lead-in run's frequency error over the fitted gain, and vreg and the regulator's feedback divider by the regulator's gain (dvreg/dvctrl of the ring fit, about 1.2) times that. Each filtered rail is then set to its settled level (below), and the restart is corrected for the device body nodes, which a `uic` start cannot set (below). The PFD is armed between fb edges, and the reference rises one fb period after the restart less the restart offset (Restart phase), delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
+A lead-in run starts from that solution with `uic`, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on shares the logic-high tie with the other constant bits, since the sector's gate driver keeps the grid's kick off the pin. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead-in run's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl and the C1 node are first moved by the lead-in run's frequency error over the fitted gain, and vreg and the regulator's feedback divider by the regulator's gain (dvreg/dvctrl of the ring fit, about 1.2) times that. Each filtered rail is then set to its settled level (below), and the restart is corrected for the device body nodes, which a `uic` start cannot set (below). The PFD is armed between fb edges, and the reference rises one fb period after the restart less the restart offset (Restart phase), delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
 
 Phase errors are paired by reference-edge index. A reference edge with no fb edge within half a reference period fails the run, so a slipped cycle cannot shift the sequence.
 

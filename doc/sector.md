@@ -9,12 +9,12 @@ The sector drives a 10 pF clock grid (kit MIM capacitors and four kit clkinv_4 l
 | clk | in | clock from the level shifter, vclk swing |
 | strong | in | enables the strong leg (1.8 V logic) |
 | en | in | runs the buffer and the fb tap; low stops both |
-| coil_on | in | closes both coil switches |
+| coil_on | in | closes both coil switches through the gate driver (one input of 2.9 to 6.3 fF) |
 | grid | out | clock grid |
 | fbtap | out | buffered grid for the divider, low while en is low |
 | vdd_sbuf | supply | final stages of the buffer and the grid hold |
 | vdd_vclkf | supply | pre-driver filter |
-| vdd_coilsw | supply | midrail keepers and the damping gates |
+| vdd_coilsw | supply | coil switch gate driver and midrail keepers |
 | vdd_local | supply | local buffers |
 | vdd_tap | supply | fb tap, tied to the core's filtered divider rail `vdiv` in `dorac` |
 | vss | ground | |
@@ -47,11 +47,27 @@ Each `coilsw` contains a 5000 um nfet_01v8_lvt between the coil end and the midr
 
 The open switch leaves 2.1 to 3.0 pF on the coil end, which with the coil forms a stub near 850 MHz. In bypass mode a 75 ohm res_high_po across each coil damps it. The resistor is in series with a pass gate (nfet 24 um, pfet 48 um) that conducts only while coil_on is low, so it carries no current in resonant mode. Across the coil the resistor sees only the stub's current, where a resistor from the coil end to the midrail would see the whole grid swing.
 
-The grid couples into coil_on through the gates of the 5000 um switches and the damping pass gates. In resonant mode a kit buf_2 driving coil_on let it rise to 2.33 V in the first 20 ns of the loop bench's lead-in run (tt, schematic, run outside sign-off) and decay only slowly (1.83 V after 100 ns), while a buf_8 held it within 0.15 V of the rail after 20 ns. coil_on must therefore be driven by a buf_8 or stronger, and must not share a driver with any other control.
+## Coil switch gate driver
+
+The switch gates and the damping gates are driven by `coildrv` inside the sector, on `vdd_coilsw`, so the logic's `coil_on` sees one small input. Its output `on` drives both switch gates and the damping pfets, and `off` drives the damping nfets. The grid couples into the gates through the switches' gate-drain capacitance. In bypass mode the open switch's coil end swings from about -0.48 to +2.64 V at 700 MHz, and each switch has 1.23 pF from gate to drain, rising to 3.7 pF with the drain at -0.45 V. That is about 4.3 pC a half cycle into each gate, 19 mA peak for both. The damping pfets add 34 fF each while on. In resonant mode the coil ends stay within about 0.12 V of the midrail, and the switch channels (about 4.1 pF of gate capacitance each) carry that ripple into the gates.
+
+| device | size | reason |
+|---|---|---|
+| MN1, MP1 | 1 um, 2 um | one small input (2.9 fF low, 2.9 fF high, 6.3 fF at the switching point, tt) |
+| MN2, MP2 | 1 um, 2 um | keeps the driver non-inverting |
+| MN3, MP3 | 0.52 um, 1 um | weak, so that with CM the gates slew over about 10 ns |
+| CM | 0.3 pF MIM, 12 um by 12 um | Miller capacitor from `on` to the final stage's input |
+| MN4 | 400 um | 2.3 ohm at tt, holds the gates within 0.1 V of ground against the 19 mA from the coil ends |
+| MP4 | 400 um | 9.5 ohm at tt, holds the gates within 0.1 V of the rail in resonant mode |
+| MN5, MP5 | 16 um, 48 um | drive the damping nfet gates, and the pfet holds them within 0.1 V of the rail against the grid |
+
+The gate edge is slowed on purpose. A fast edge pushes the switches' channel charge into the coil ends while the grid is stopped at the midrail, and a first cut with a 0.4 ns edge left 7.8 mA in a coil after the switches opened. The final stage's devices conduct together for part of each slow edge, which draws up to 8 mA from `vdd_coilsw` for a few nanoseconds at each mode change or standby entry. The gate net carries an estimated 100 fF of wiring.
+
+Held at ground, the switch conducts while its coil end dips below about -0.3 V, up to 4.4 mA peak in bypass mode at 700 MHz. The gate-drain capacitance also stays on the coil end instead of moving with a gate that floats behind a weak driver. Together they cost about 1.6 mA of bypass current at 700 MHz and 3 points of bypass swing at tt (the note on the bypass swing of coil_on gives the measurements).
 
 ## Grid hold and fb tap
 
-A kit or2_1 of en and coil_on enables a kit ebufn_8 whose input is tied low, so the grid is pulled to ground only with the buffer stopped and the switches open. If a switch still conducts while its gate falls, its coil carries no more than the hold current, which stays under 1 mA. The fb tap is a kit and2_2 of the grid and en, so it is held low whenever the buffer is stopped and draws no crossover current while the grid rests at the midrail.
+A kit or2_1 of en and the driven switch gates enables a kit ebufn_8 whose input is tied low, so the grid is pulled to ground only with the buffer stopped and the switches open. If a switch still conducts while its gate falls, its coil carries no more than the hold current, which stays under 1 mA. The fb tap is a kit and2_2 of the grid and en, so it is held low whenever the buffer is stopped and draws no crossover current while the grid rests at the midrail.
 
 ## Coil model
 
@@ -59,7 +75,7 @@ Each coil is a pi model of ideal elements: 14.6 nH in series with r, and 60 fF i
 
 ## Testbench
 
-The `sector` testbench (`dorac/sector.py`) drives clk from the level shifter `ls`, whose input comes from a kit clkinv_1 on a 1.2 V vreg fed by a source with 50 ps edges, and which has its own vclkf instance. The logic inputs come through kit buf_2 cells. The filters and the midrail take about 100 ns to settle, far longer than a run, so every run starts with `.ic` on both vclk nodes at their loaded levels and on the midrail and the level shifter input at their running means. The loaded vclk is the rail less the filter resistance times the supply current, counting the charge the filter capacitor gives up during the window, with the capacitance and resistance taken from an ac run of vclkf at the same corner. A running point whose settled vclk lands more than 10 mV from its start is run again from the settled levels.
+The `sector` testbench (`dorac/sector.py`) drives clk from the level shifter `ls`, whose input comes from a kit clkinv_1 on a 1.2 V vreg fed by a source with 50 ps edges, and which has its own vclkf instance. The logic inputs, coil_on among them, come through kit buf_2 cells that stand for the logic's outputs. The filters and the midrail take about 100 ns to settle, far longer than a run, so every run starts with `.ic` on both vclk nodes at their loaded levels and on the midrail and the level shifter input at their running means. The loaded vclk is the rail less the filter resistance times the supply current, counting the charge the filter capacitor gives up during the window, with the capacitance and resistance taken from an ac run of vclkf at the same corner. A running point whose settled vclk lands more than 10 mV from its start is run again from the settled levels.
 
 Each running point measures the last six cycles after 20 ns. The swing is the smallest per-cycle peak-to-peak grid voltage as a share of the rail, and each swing row takes the worst over coil Q 10, 11 and 12. The buffer current is vdd_sbuf plus vdd_vclkf, and the current ratio is the largest over the three Q values. The coil power is the mean of the inductor current less the damping current, times the grid voltage less the midrail voltage, summed over both coils.
 
@@ -67,42 +83,52 @@ The edge shift is the peak-to-peak movement of the grid's rising crossings of ha
 
 The standby entry runs at 600 MHz in resonant mode, stops the buffer 10 ns after it starts, drives coil_on low 200 ns later and runs 80 ns more. The stopped currents are averaged over the 50 ns before coil_on falls and the held currents over the last 10 ns.
 
+The gate levels are the lowest and highest levels of the driven switch gates and of the damping nfet gates over the windows of every running point of a mode, at every coil Q (resonant at 600, 700 and 800 MHz, bypass at 700 and 500 MHz). In bypass mode the bench also prints the lowest coil end and the largest current through either open switch over the same windows.
+
 ## Results
 
-The figures below are from `signoff sim signoff/dorac.toml sector --corner tt` (and `--corner ss`, `--corner ff`) on the schematic. Swings and the current ratio are the worst over coil Q 10, 11 and 12, and the other running figures are at Q 11.
+The figures below are from `signoff sim signoff/dorac.toml sector --corner X --out build/runs/sector_X -j 1` at tt, ss and ff on dd04b7f (schematic). Swings and the current ratio are the worst over coil Q 10, 11 and 12, and the other running figures are at Q 11. The rails are 1.80, 1.71 and 1.89 V.
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
-| current ratio at 700 MHz (%) | 29.9 | 30.5 | 33.0 | 80 (stretch 50) |
-| swing, resonant, 700 MHz (%) | 107.3 | 99.5 | 112.5 | 90 |
-| swing, bypass, 700 MHz (%) | 102.0 | 96.8 | 103.0 | 90 |
-| swing, resonant, 600 MHz (%) | 114.3 | 108.7 | 118.5 | 90 |
-| swing, resonant, 800 MHz (%) | 99.7 | 90.4 | 106.2 | 90 |
-| swing, resonant, 800 MHz, Q 10 / 11 / 12 (%) | 99.7 / 100.0 / 100.3 | 90.4 / 90.7 / 91.0 | 106.2 / 106.5 / 106.8 | 90 |
-| buffer current, resonant, 700 MHz (mA) | 8.46 | 8.92 | 9.00 | |
-| buffer current, bypass, 700 MHz (mA) | 28.7 | 29.4 | 27.6 | |
-| buffer current, bypass, 500 MHz (mA) | 18.2 | 19.6 | 17.8 | |
-| coil branches, resonant, 700 MHz (mW) | 1.66 | 1.45 | 1.84 | |
-| coil branches, bypass, 700 MHz (mW) | 10.4 | 10.1 | 9.9 | |
-| coil branches, bypass, 500 MHz (mW) | 4.4 | 4.1 | 4.7 | |
-| edge shift, level shifter to grid (ps) | 3.53 | 4.77 | 2.31 | 5.5 |
+| current ratio at 700 MHz (%) | 28.3 | 29.8 | 30.5 | 80 (stretch 50) |
+| swing, resonant, 700 MHz (%) | 107.0 | 99.3 | 112.2 | 90 |
+| swing, bypass, 700 MHz (%) | 98.7 | 91.0 | 101.8 | 90 |
+| swing, resonant, 600 MHz (%) | 114.0 | 108.4 | 118.2 | 90 |
+| swing, resonant, 800 MHz (%) | 99.5 | 90.3 | 106.0 | 90 |
+| swing, resonant, 800 MHz, Q 10 / 11 / 12 (%) | 99.5 / 99.9 / 100.2 | 90.3 / 90.6 / 90.9 | 106.0 / 106.3 / 106.6 | 90 |
+| buffer current, resonant, 700 MHz (mA) | 8.51 | 8.95 | 9.05 | |
+| buffer current, bypass, 700 MHz (mA) | 30.3 | 30.1 | 29.9 | |
+| buffer current, bypass, 500 MHz (mA) | 19.7 | 21.2 | 19.0 | |
+| coil branches, resonant, 700 MHz (mW) | 1.63 | 1.43 | 1.80 | |
+| coil branches, bypass, 700 MHz (mW) | 14.7 | 13.5 | 14.6 | |
+| coil branches, bypass, 500 MHz (mW) | 5.7 | 5.3 | 5.9 | |
+| switch gates, resonant (V) | 1.762 to 1.840 | 1.677 to 1.746 | 1.848 to 1.933 | |
+| switch gates, bypass (V) | -0.059 to +0.047 | -0.069 to +0.058 | -0.043 to +0.032 | |
+| damping nfet gates, resonant (V) | -0.005 to +0.005 | -0.005 to +0.005 | -0.004 to +0.004 | |
+| damping nfet gates, bypass (V) | 1.762 to 1.848 | 1.683 to 1.747 | 1.841 to 1.948 | |
+| lowest coil end, bypass (V) | -0.46 | -0.43 | -0.45 | |
+| open switch current peak, bypass (mA) | 4.36 | 3.78 | 4.16 | |
+| edge shift, level shifter to grid (ps) | 2.85 | 3.91 | 2.23 | 5.5 |
 | edge shift, level shifter and pre-drivers (ps) | 1.04 | 1.18 | 0.85 | 1.5 |
-| edge drift before the step (ps/ns) | 0.007 | 0.042 | 0.001 | 0.1 |
-| vclk drop, bypass, 700 MHz (mV) | 112 | 125 | 100 | 200 |
+| edge drift before the step (ps/ns) | 0.007 | 0.045 | 0.001 | 0.1 |
+| vclk drop, bypass, 700 MHz (mV) | 111 | 124 | 100 | 200 |
 | vclkf capacitance (nF) | 3.52 | 3.49 | 3.55 | |
 | vclkf corner (MHz) | 1.48 | 1.26 | 1.74 | |
-| grid while stopped (V) | 0.90 | 0.83 | 0.96 | |
-| local buffers, stopped / held (uA) | 87 / 0.0006 | 92 / 0.024 | 126 / 0.00003 | |
+| grid while stopped (V) | 0.90 | 0.84 | 0.96 | |
+| local buffers, stopped / held (uA) | 86 / 0.0002 | 92 / 0.008 | 122 / 0.00003 | |
 | pre-drivers, stopped (uA) | 38 | 36 | 40 | |
-| buffer final stages, stopped / held (uA) | 0.0 / 0.09 | 0.74 / 2.3 | 0.0 / 0.01 | |
-| fb tap, stopped (uA) | 0.00001 | 0.00001 | 0.00002 | |
+| buffer final stages, stopped / held (uA) | 0.0 / 0.09 | 0.74 / 2.2 | 0.0 / 0.01 | |
+| fb tap, stopped (uA) | 0.00001 | 0.00001 | -0.00002 | |
 | fb tap edges after the stop | 0 | 0 | 0 | 0 |
-| grid fall after coil_on (ns) | 11.4 | 19.2 | 7.1 | |
-| grid held, 70 to 80 ns after coil_on (V) | 0.0003 | 0.014 | 0.00001 | 0.1 |
-| largest coil current after the switches open (mA) | 0.23 | 0.13 | 0.37 | 1 |
-| bench CPU (s) | 247 | 202 | 200 | 300 |
+| grid fall after coil_on (ns) | 19.0 | 28.2 | 13.9 | |
+| grid held, 70 to 80 ns after coil_on (V) | 0.0001 | 0.006 | 0.00001 | 0.1 |
+| largest coil current after the switches open (mA) | 0.45 | 0.32 | 0.62 | 1 |
+| bench CPU (s) | 65 | 60 | 79 | 300 |
 
-The same bench was run once at two crossings, with `signoff sim signoff/dorac.toml sector --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71` (schematic). Every row holds at the fast, hot, low-supply crossing. At ss and -40 C the edge shift misses its limits, and the note on that crossing gives the cause.
+Against the same bench with coil_on on the switch gates through a buf_2 (the design before the gate driver), the bypass swing at 700 MHz fell from 102.0, 96.8 and 103.0 % at tt, ss and ff, the bypass current at 700 MHz rose from 28.7 mA at tt, and the coil current after the switches open rose from 0.23, 0.13 and 0.37 mA. The edge shift fell from 3.53, 4.77 and 2.31 ps. The other rows moved by 0.3 points of swing or less. The same bench on the former design took 84 CPU-seconds at tt on the same machine that day.
+
+Before the gate driver, the same bench was run once at two crossings, with `signoff sim signoff/dorac.toml sector --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71` (schematic). Every row holds at the fast, hot, low-supply crossing. At ss and -40 C the edge shift misses its limits, and the note on that crossing gives the cause.
 
 | figure | ss, -40 C | ff, 125 C, 1.71 V | limit |
 |---|---|---|---|
@@ -133,7 +159,7 @@ The `sector_mode_change` bench runs two mode changes at tt with the edges that `
 
 The clock resonance lies at 597 MHz at tt, 566 MHz at ss and 632 MHz at ff, and the decoupling resonance at 181, 170 and 193 MHz. At ss the clock resonance is below the resonant range, and the resonant swing falls from 108.7 % of the rail at 600 MHz to 90.4 % at 800 MHz, the least of every point. With the switches open the grid presents 15.3 to 19.8 pF and no resonance. The grid duty cycle stays between 48.9 and 50.6 % at every point.
 
-While the coil switches move, the largest coil current is 0.23 mA toward bypass mode, which is the grid hold's current, and 0.51 mA toward resonant mode, where the switches charge the grid from ground to the midrail as they turn on. The restart into resonant mode with strong still high drives a coil to 32.3 mA, against 21.5 mA in steady resonant running at 600 MHz. Over the six cycles from 20 ns after the restart the grid swings 103.9 % of the rail in bypass mode and 111.4 % in resonant mode.
+While the coil switches move, the largest coil current is 0.46 mA toward bypass mode and 2.49 mA toward resonant mode (`signoff sim signoff/sweeps/modes.toml sector_mode_change --corner tt --out build/runs/mode_change_tt -j 1` on dd04b7f, schematic; 0.23 and 0.51 mA before the gate driver). Toward resonant mode the grid hold lets go only when the slowly rising gates pass the or2's threshold, and by then the switches already conduct from the midrail through the coils into the hold. The restart into resonant mode with strong still high drives a coil to 36.0 mA, against 21.5 mA in steady resonant running at 600 MHz. Over the six cycles from 20 ns after the restart the grid swings 104.9 % of the rail in bypass mode and 111.3 % in resonant mode. In these runs the switch gates stay within -0.047 to +0.044 V after the change to bypass mode and within 1.758 to 1.844 V after the change to resonant mode, while coil_on itself is a plain logic level.
 
 ![Mode change at tt](mode_change.png)
 
