@@ -53,7 +53,7 @@ The switch gates and the damping gates are driven by `coildrv` inside the sector
 
 | device | size | reason |
 |---|---|---|
-| MN1, MP1 | 1 um, 2 um | one small input (2.9 fF low, 2.9 fF high, 6.3 fF at the switching point, tt) |
+| MN1, MP1 | 1 um, 2 um | one small input (3.6 fF low, 2.9 fF high, 6.3 fF at the switching point, tt, ac run) |
 | MN2, MP2 | 1 um, 2 um | keeps the driver non-inverting |
 | MN3, MP3 | 0.52 um, 1 um | weak, so that with CM the gates slew over about 10 ns |
 | CM | 0.3 pF MIM, 12 um by 12 um | Miller capacitor from `on` to the final stage's input |

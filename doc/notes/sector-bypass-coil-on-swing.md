@@ -23,7 +23,7 @@ The coil end dipping below ground does turn the open switch on once its gate is 
 
 The sector now contains `coildrv` on `vdd_coilsw`, a driver whose final stage (nfet 400 um, pfet 400 um) holds the switch gates within 0.1 V of the rails, and whose weak third stage with a 0.3 pF Miller capacitor slews the gates over about 10 ns. A first cut with a tapered fast chain held the gates as well, but its 0.4 ns gate edge pushed the switches' channel charge into the coil ends at the standby entry, and the coil current after the switches opened was 7.77 mA against the 1 mA of `coil_current_open` (sector bench at tt on that first cut, schematic). The slewed edge gives 0.45 mA.
 
-With the driver the sector bench reads the switch gates from -0.059 to +0.047 V in bypass mode and from 1.762 to 1.840 V in resonant mode at tt, within 0.07 V of the rails at ss and ff too (`signoff sim signoff/dorac.toml sector --corner X --out build/runs/sector_X -j 1` on dd04b7f, schematic).
+With the driver the sector bench reads the switch gates from -0.059 to +0.047 V in bypass mode and from 1.762 to 1.840 V in resonant mode at tt, within 0.07 V of the rails at ss and ff too (`signoff sim signoff/dorac.toml sector --corner X --out build/runs/sector_X -j 1` on dd04b7f, schematic). With coil_on on the loop deck's shared logic-high tie and no buffer of its own, the loop bench at tt still locks and holds its rows: lock 19.1 ps, deterministic jitter 5.13 ps, model agreement 4.8 %, ripple-free control 1.12 ps (`signoff sim signoff/dorac.toml loop --corner tt --out build/runs/loop_tt -j 1` on dd04b7f, schematic with the extracted ring). Its whole-deck runs took the same time points and iterations as before.
 
 ## Still open
 
