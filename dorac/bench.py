@@ -19,6 +19,7 @@ BENCHES = {
     "sector_mode_change": "dorac.mode_change",
     "modes_loop": "dorac.modes_loop",
     "ripple_split": "dorac.ripple_split",
+    "wake": "dorac.wake_alone",
 }
 
 

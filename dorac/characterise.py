@@ -747,7 +747,6 @@ def block_figures(p, currents):
         ("c2_pf", p.c2_f * 1e12),
         ("pfd_reset_ps", p.pfd_reset_s * 1e12),
         ("latency_ns", p.latency_s * 1e9),
-        ("wake_start_ns", p.wake_delay_s * 1e9),
         ("wake_close_ns", model.wake_close_s(p) * 1e9),
         ("pump_leakage_na", p.pump_leakage_a * 1e9),
         ("pump_characteristic_points", len(p.charge_offsets_s)),

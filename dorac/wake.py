@@ -2,7 +2,7 @@ import numpy as np
 
 from dorac import dividers, model
 from dorac.measure import crossings
-from dorac.spice import SimulationError, read_table
+from dorac.spice import SimulationError, print_figures, read_table
 
 EDGE_S = 50e-12
 WAKE_AT_S = 2e-9
@@ -112,6 +112,13 @@ def grid_excursion(waves, begin, end):
     return {"coil_peak_a": peaks, "mid_min_v": float(np.min(mid)), "mid_max_v": float(np.max(mid))}
 
 
+def start_figures(start_delay_s, period=dividers.T_REF_S):
+    """the start delay against the logic's start count, and the share of the count left over"""
+    count = model.START_CYCLES * period
+    return [("wake_start_ns", start_delay_s * 1e9), ("wake_start_count_ns", count * 1e9),
+            ("wake_start_margin_pct", 100 * (1 - start_delay_s / count))]
+
+
 def sbuf_start(start_delay_s, period=dividers.T_REF_S):
     """the sector buffer's enable after a ring start in resonant mode, the logic's start count after the wake"""
     if start_delay_s > model.START_CYCLES * period:
@@ -216,6 +223,9 @@ def measure(sim, band, dac_code):
     started = start_delay(ring[ring < STRONG_OFF_S], settled_hz)
     if started > STRONG_OFF_S - SETTLED_S:
         raise SimulationError(f"the ring settles {started * 1e9:.1f} ns after the wake, too late for the bench")
+
+    # printed here, so that a start past the count still shows its delay when the grid deck refuses it
+    print_figures("wake", start_figures(started - WAKE_AT_S))
 
     # vreg less its running level, from the wake
     period = 1 / settled_hz
