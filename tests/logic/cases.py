@@ -3,8 +3,8 @@ from dataclasses import replace
 import cocotb
 
 from harness import (BAND, CODE_OVERRIDE, CONTROL, COUNT_HIGH, COUNT_LOW, DAC_CODE, ENABLE, F_REF_HZ, MODE,
-                     MODE_OVERRIDE, N_REGISTER, PUMP_CODE, RETRY, STANDBY, START_PS, STATUS, STOP_PS, WAKE, Harness,
-                     leaping, parameters, too_fast, unreachable)
+                     MODE_OVERRIDE, N_REGISTER, PUMP_CODE, RETRY, SLOWEST_START_S, STANDBY, START_COUNT, START_PS,
+                     START_SHARE, STATUS, STOP_PS, WAKE, Harness, leaping, parameters, too_fast, unreachable)
 from dorac import model
 
 SEARCH_CYCLES = 9000
@@ -516,7 +516,8 @@ async def ring_start_order(dut, n):
     for corner in ("tt", "ss", "ff"):
         delay = parameters(corner).wake_delay_s
         dut._log.info(f"{corner}: wake bench start delay {delay * 1e9:.1f} ns against {START_PS / 1e3:.0f} ns")
-        assert delay * 1e12 <= START_PS, f"the ring starts {delay * 1e9:.1f} ns after its enable at {corner}"
+        assert delay * 1e12 <= START_SHARE * START_PS, (f"the ring starts {delay * 1e9:.1f} ns after its enable "
+                                                        f"at {corner}, past {START_SHARE:.0%} of the start count")
 
     h, locked = await cold_start(dut, parameters("tt"), n)
     expect_lock(h, n, locked)
@@ -540,6 +541,45 @@ async def ring_start_order(dut, n):
     else:
         h.check(rises["en_ring"] == rises["en_sbuf"] and h.outputs["strong"], f"wake rises {rises}")
     expect_lock(h, n, locked)
+    finish(h)
+
+
+@cocotb.test()
+async def ring_start_count(dut):
+    """resonant mode: en_sbuf rises exactly the start count after en_ring at a wake, and no earlier at a POWER
+    start from reset or from standby; the count is the slowest ring start with its margin"""
+    assert model.START_CYCLES == START_COUNT, f"start count {model.START_CYCLES} cycles, {START_COUNT} expected"
+    assert SLOWEST_START_S * 1e12 <= START_SHARE * START_PS, (f"a ring start of {SLOWEST_START_S * 1e9:.1f} ns takes "
+                                                              f"more than {START_SHARE:.0%} of the start count")
+
+    h, locked = await cold_start(dut, parameters("ss"), 16)
+    expect_lock(h, 16, locked)
+    rises = same_edge(h.rises, 0)
+    h.check(rises["en_sbuf"] - rises["en_ring"] >= START_PS, f"POWER from reset rises {rises}")
+
+    # a wake with the codes kept
+    await h.write(CONTROL, ENABLE | STANDBY)
+    await h.wait_state("STANDBY", 10)
+    await h.cycles(40)
+    woke = h.now_ps
+    await h.pulse_wake()
+    locked = await h.wait_state("LOCKED", LOCK_CYCLES)
+    rises = same_edge(h.rises, woke)
+    h.check(rises["en_sbuf"] - rises["en_ring"] == START_PS, f"WAKE rises {rises}")
+    expect_lock(h, 16, locked)
+
+    # N written in standby clears the codes, so the wake runs POWER
+    await h.write(CONTROL, ENABLE | STANDBY)
+    await h.wait_state("STANDBY", 10)
+    await h.cycles(40)
+    await h.write(N_REGISTER, 16)
+    woke = h.now_ps
+    await h.pulse_wake()
+    locked = await h.wait_state("LOCKED", SEARCH_CYCLES)
+    h.check(any(name == "POWER" for time, name in h.states if time >= woke), "no POWER after the wake")
+    rises = same_edge(h.rises, woke)
+    h.check(rises["en_sbuf"] - rises["en_ring"] >= START_PS, f"POWER from standby rises {rises}")
+    expect_lock(h, 16, locked)
     finish(h)
 
 

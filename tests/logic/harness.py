@@ -14,6 +14,12 @@ F_REF_HZ = 50e6
 STOP_PS = 200_000
 START_PS = model.START_CYCLES * 2 * HALF_PS
 
+# The start count the logic must keep, and the wake deck's slowest ring start over the sign-off corners
+# and the crossings (Logic, ring start), which may take no more than START_SHARE of it.
+START_COUNT = 11
+SLOWEST_START_S = 157.6e-9
+START_SHARE = 0.8
+
 FIELDS = (("en_bias", 1), ("en_reg", 1), ("en_ring", 1), ("en_ls", 1), ("en_cp", 1), ("preset", 1),
           ("dac_en", 1), ("code", 6), ("icp", 4), ("band", 3), ("m", 3), ("odd", 1), ("div_rstb", 1),
           ("arm", 1), ("strong", 1), ("en_sbuf", 1), ("coil_on", 1), ("state", 4), ("locked", 1),
