@@ -58,8 +58,8 @@ module dorac_ctrl (
   localparam logic [11:0] CLOSE_TIMEOUT = 12'd2047;
   localparam logic [1:0] CLOSE_ATTEMPTS = 2'd3;
 
-  // The ring starts 206 ns after its enable at ss and -40 C, so the resonant sector buffer waits 220 ns
-  // and the grid is never driven through the 186 MHz decoupling resonance.
+  // The ring starts at most 158 ns after its enable (ss and -40 C), so the resonant sector buffer waits
+  // 220 ns and the grid is never driven through the 186 MHz decoupling resonance.
   localparam logic [3:0] START_CYCLES = 4'd11;
 
   localparam logic [5:0] DAC_MID = 6'd32;
