@@ -53,7 +53,23 @@ A write of a valid N restarts the sequence from POWER in every state except RESE
 
 POWER turns on the analog blocks with the DAC presetting both filter nodes and the dividers running. If the coils must move for the mode of N, the buffer is stopped first, and `coil_on` changes only after `en_sbuf` has been low for 12 reference cycles (240 ns). In bypass mode the buffer starts with the strong leg on, together with the ring or 12 cycles after the coil switches move. In resonant mode the strong leg is off, and the buffer starts only when the ring has been enabled for 11 cycles (220 ns), and no earlier than 12 cycles after the coil switches close. The logic then waits 16 cycles from the buffer's start for the preset to settle, and the strong leg is turned on for the search.
 
-The delay in resonant mode keeps the grid away from the decoupling resonance near 186 MHz, where the coils, their switches and the two buffer stages form a network of a few ohms. A ring that starts from zero sweeps through that frequency, and a buffer driving the closed coils then would put several times the normal coil current into the network. The count (`START_CYCLES`, 11 cycles) covers the start delay of the model bench's wake deck at each corner and at the crossing of ss and -40 C, which is the time from the enable to the first ring edge after which every ring cycle stays within 5 % of its settled frequency. The logic bench's parameter files (`make logic-params`) give 137.8 ns at tt, 182.4 ns at ss and 128.7 ns at ff, the model bench at ss and -40 C gives 205.6 ns (`signoff sim signoff/sweeps/crossings.toml model --corner ss_cold`), and the logic bench fails if any of the parameter files exceeds 220 ns.
+The delay in resonant mode keeps the grid away from the decoupling resonance near 186 MHz, where the coils, their switches and the two buffer stages form a network of a few ohms. A ring that starts from zero sweeps through that frequency, and a buffer driving the closed coils then would put several times the normal coil current into the network. The count (`START_CYCLES`, 11 cycles) must hold the wake deck's start delay at every corner and crossing with at least 20 % of the count to spare, so the start may take no more than 176 ns. The start delay is the time from the enable to the first ring edge after which every ring cycle stays within 5 % of its settled frequency. The model bench prints it with the share of the count left over (`wake_start_ns`, `wake_start_margin_pct`), and the row `ring_start_margin` holds the 20 %. At the corners that the sign-off runs do not cover, the deck runs alone as the bench `wake` of the crossings configuration, with the band and DAC code of N = 16 from that corner's own tuning table.
+
+| Corner | Start delay (ns) | Count left over (%) | Command |
+|---|---|---|---|
+| tt | 101.5 | 53.9 | `signoff sim signoff/dorac.toml model --corner tt -j 1` |
+| ss | 138.3 | 37.1 | `signoff sim signoff/dorac.toml model --corner ss -j 1` |
+| ff | 98.5 | 55.2 | `signoff sim signoff/dorac.toml model --corner ff -j 1` |
+| ss_cold | 157.6 | 28.4 | `signoff sim signoff/sweeps/crossings.toml model --corner ss_cold --samples 0 -j 1` |
+| ff_hot_low | 90.1 | 59.0 | `signoff sim signoff/sweeps/crossings.toml model --corner ff_hot_low --samples 0 -j 1` |
+| ss_low_rc | 106.4 | 51.6 | `signoff sim signoff/sweeps/crossings.toml wake --corner ss_low_rc --samples 0 -j 1` |
+| ff_high_rc | 142.2 | 35.3 | `signoff sim signoff/sweeps/crossings.toml wake --corner ff_high_rc --samples 0 -j 1` |
+| sf_hot | 124.2 | 43.6 | `signoff sim signoff/sweeps/crossings.toml wake --corner sf_hot --samples 0 -j 1` |
+| fs_hot | 122.1 | 44.5 | `signoff sim signoff/sweeps/crossings.toml wake --corner fs_hot --samples 0 -j 1` |
+| sf_cold | 97.6 | 55.6 | `signoff sim signoff/sweeps/crossings.toml wake --corner sf_cold --samples 0 -j 1` |
+| fs_cold | 89.8 | 59.2 | `signoff sim signoff/sweeps/crossings.toml wake --corner fs_cold --samples 0 -j 1` |
+
+All figures come from commit 167af81, with the extracted ring and the schematic bias and regulator (note "Regulator held at 0 V after its enable"). The logic bench fails if the parameter file of tt, ss or ff, or the slowest start above (`SLOWEST_START_S` in the harness), takes more than 80 % of the count.
 
 Each search step counts fb over a window of 256 reference cycles, after 16 cycles for the ring to settle on the new band or code. In lock the window holds exactly 256 fb edges.
 
@@ -221,7 +237,8 @@ The cocotb bench (`tests/logic/cases.py`, run by `tests/logic/run.py` as the `lo
 | new N in standby | codes cleared, the wake searches again and locks at N = 15 |
 | CLOSE timeout | with `near` never high CLOSE returns to BAND, and the third time-out raises FAIL with `arm` low |
 | reset after disable, N = 16 | disable while locked runs the stop sequence to RESET with `coil_on` falling 240 ns after `en_sbuf`; `rst_n` applied with the reference stopped returns the codes at once; the logic then locks again |
-| ring start order, N = 10 and 16 | bypass: `en_ring`, `en_sbuf` and `strong` rise on one edge at the cold start and the wake; resonant: `en_sbuf` rises 11 cycles after `en_ring` with `strong` low, `strong` rises only for the search and stays low through the wake; the wake deck's start delay at tt, ss and ff within 11 cycles |
+| ring start order, N = 10 and 16 | bypass: `en_ring`, `en_sbuf` and `strong` rise on one edge at the cold start and the wake; resonant: `en_sbuf` rises 11 cycles after `en_ring` with `strong` low, `strong` rises only for the search and stays low through the wake; the wake deck's start delay at tt, ss and ff within 80 % of 11 cycles |
+| ring start count, N = 16 | the count is 11 cycles and holds the slowest start within 80 %; `en_sbuf` rises exactly 11 cycles after `en_ring` at a wake, and no earlier at POWER from reset and at POWER from standby after a new N |
 | wake release against the model, N = 10 and 16 | a wake pin 1 ps after a reference edge releases the dividers exactly `wake_close_s` after it, less that 1 ps, and within 300 ns |
 | register access | reset values, write and read back, override start straight to CLOSE with bypass mode forced at N = 14, count of 256 in lock, disable through STANDBY to RESET |
 

@@ -16,7 +16,7 @@ The loop model (`dorac/model.py`) advances the PLL from one PFD event to the nex
 | pump charge for pulses of 2 ns | the same lock deck with fb 2 ns late and 2 ns early in every cycle (`characterise.with_long_pulses`) | 0.843 (UP) and 0.861 (DN) of ideal pulses of the static currents |
 | dac bleed into C1 | filter and dac alone, preset released and the dac switched off 20 ns later, current from the filter's charge over 3 us (`characterise.bleed`) | 476 nA at 100 ns, 54 nA at 1 us, 259 fC in all |
 | regulator crossover and vreg over vctrl | regulator with its feedback gate on an injection source, ring as load | 23.6 MHz, 1.16 |
-| start delay, vreg trajectory | wake deck | 146.1 ns |
+| start delay, vreg trajectory | wake deck | 101.5 ns |
 | loop latency, edge shift after the sector buffer starts | wake deck, grid deck and a divider deck | 2.25 ns, -6.5 ps |
 
 The pump's table holds the charge of the pulses alone. The model adds, at the end of each PFD cycle, the difference between the table and ideal pulses of the table's own currents, so the table sets the static offset near lock while large errors follow the long-pulse points, between which the difference is interpolated. The leakage flows through the whole cycle as a current of its own. The dac's bleed flows into C1 from the dac's switch-off, which the logic makes on the edge that releases the preset and the dividers.
@@ -157,7 +157,7 @@ The relock is the release plus each corner's settling, which does not depend on 
 
 In the earlier `make logic-params` run, before the grid deck and the shortened wake, the gain at lock at N = 16 was 1288, 842 and 1159 MHz/V at tt, ss and ff. At ss and ff that gain can be set beside the ring bench's own gain from 25 mV either side of its 800 MHz point (`signoff sim signoff/dorac.toml ring --corner X`), which lies in the same band within 2 mV. The ring bench gives 854 MHz/V at ss (band 0, 1.096 V) and 1149 MHz/V at ff (band 2, 1.035 V), so the model reads 1.4 % lower at ss and 0.9 % higher at ff. At tt the ring bench's point is in band 1, where the model has no pair at the same vctrl.
 
-At the crossing ss_cold (`make crossings` on 1221922, `doc/crossings.md`) the bench runs to its end. Bandwidth is 1.72 to 2.16 MHz and phase margin 57.7 to 60.9 degrees. Relock is 1.18 to 1.69 us, the worst at N = 10, which runs at pump code 2 on that code's own table (a static offset of 36.4 ps), and relock_stale is 3.19 us. The ring starts 218.5 ns after its enable there, 1.5 ns inside the logic's start count (`crossing_ring_start` in `signoff/pending`). The bench took 498 s of CPU there.
+At the crossing ss_cold (`make crossings` on 1221922, `doc/crossings.md`) the bench runs to its end. Bandwidth is 1.72 to 2.16 MHz and phase margin 57.7 to 60.9 degrees. Relock is 1.18 to 1.69 us, the worst at N = 10, which runs at pump code 2 on that code's own table (a static offset of 36.4 ps), and relock_stale is 3.19 us. The ring started 218.5 ns after its enable there, 1.5 ns inside the logic's start count, and after the regulator's faster start it starts at 157.6 ns (note "Regulator held at 0 V after its enable"). The bench took 498 s of CPU there.
 
 The jitter shares at tt are ring 1.83 ps, regulator 3.08 ps, filter 1.87 ps, bias 0.97 ps, pump 0.70 ps and dividers 0.10 ps (rms, each alone).
 
@@ -174,3 +174,17 @@ The closed-loop -3 dB bandwidth and the peaking for every N are printed as `clos
 | 14 | 1 | 4 | 1.031 | 980 | 961 | 1.96 | 61.0 | 3.46 | 1.24 | 1.22 |
 | 15 | 0 | 3 | 0.953 | 1211 | 1265 | 1.89 | 61.3 | 3.29 | 1.27 | 1.22 |
 | 16 | 0 | 4 | 0.995 | 1164 | 1095 | 2.03 | 60.6 | 3.65 | 1.21 | 1.14 |
+
+### Relock with the start as built
+
+The regulator now leaves 0 V within about 50 ns of its enable, and the ring starts at most 157.6 ns after it (ss_cold), so it has run for at least 62 ns when the sector buffer starts 220 ns after the enable. The start count stays at 11 cycles, and the release of the dividers stays 280 ns (bypass mode) and 300 ns (resonant mode) after the wake pin. The relock is that release plus the settling that the model gives from it. The model bench on commit 167af81 (`signoff sim signoff/dorac.toml model --corner X -j 1` at tt, ss and ff, `signoff sim signoff/sweeps/crossings.toml model --corner X --samples 0 -j 1` at the crossings) gives the following, each against the 2 us row and the 1.6 us that the relock budget holds (2 us with 20 % margin).
+
+| Corner | Start delay (ns) | Relock over N (us) | Worst N | Over 2 us | Over 1.6 us |
+|---|---|---|---|---|---|
+| tt | 101.5 | 1.02 to 1.48 | 16 | none | none |
+| ss | 138.3 | 1.46 to 2.34 | 11 | N = 10, 11, 13, 15, 16 | every N but 8 |
+| ff | 98.5 | 1.02 to 1.16 | 15 | none | none |
+| ss_cold | 157.6 | 1.13 to 1.59 | 9 | none | none |
+| ff_hot_low | 90.1 | 1.46 to 1.64 | 8 | none | N = 8 |
+
+The faster start moves the relock by at most 0.04 us against the earlier runs (tt 1.06 to 1.50 us and ss 1.50 to 2.34 us on 9029dc5, ss_cold 1.54 us and ff_hot_low 1.64 us on 082e3f2), because the release, and not the start, comes first. The misses at ss come from the settling after the release, 1.16 to 2.04 us there, which the start count cannot change. The start would allow a count of 10 cycles (200 ns, with 21 % of it left at ss_cold), which would take 20 ns from every resonant relock. That is too small to close ss, so the count keeps its wider margin.

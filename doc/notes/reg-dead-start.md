@@ -37,4 +37,8 @@ The model bench then read 157.6 ns at ss_cold (`signoff sim signoff/sweeps/cross
 
 The regulator's noise rises with the shorter mirror devices. The regulator deck's vreg noise over 10 kHz to 25 MHz at tt went from 61.2 to 63.8 uV, and the bias cell's share fell from 17.1 to 13.8 uV. The model bench's jitter estimate at tt went from 4.22 to 4.37 ps (regulator share 3.08 to 3.32 ps) against 12 ps. The crossover and phase margin of the regulator loop moved by less than 1 %.
 
+The ring bench at tt (`signoff sim signoff/dorac.toml ring --corner tt -j 1` on 167af81) reads a follower gain of 1.174 (1.165 before), a follower offset of 13.3 mV (12.0), a regulator bandwidth of 41.0 MHz (44.5, aim 30 or more), rail rejection at 80 MHz of -52.9 dB (-51.3), regulator power with the drop of 1.23 mW (1.16) and bias power of 0.160 mW (0.095). The bias power is now above the oscillator document's aim of 0.15 mW at tt, by the 30 uA of the regulator's reference and the start-up pull-up's 5 uA.
+
+The wake bench alone takes 222 to 292 s of CPU a corner. It is not part of CI.
+
 The rest of the ramp is set by the pass device, which at ss and -40 C has about 1.4 V of gate drive and little headroom at vreg near 1.4 V. Pulling pgate below the level that MD allows would shorten it further, but it needs a detector of the error and was not built.
