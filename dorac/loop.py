@@ -19,28 +19,29 @@ EDGE_S = 50e-12
 
 # settling run and the whole run: preset codes, 2 ns of phase error
 PHASE_ERROR_S = 2e-9
-RELEASE_S = 60e-9
+RELEASE_S = 3 * T_REF_S
 RING_START_S = 5e-9
-DAC_OFF_DELAY_S = 20e-9
+DAC_OFF_DELAY_S = T_REF_S
 CYCLES = 150
 WHOLE_RECORD = "whole_loop.json"
 WHOLE_RETRY_STEPS = 60
 SETTLING_CYCLES = 150
 LAST = 40
-SETTLING_STEP_S = 500e-12
+SETTLING_STEP_S = T_REF_S / 40
 
 # oscillator fit: a rising vctrl staircase in the chosen band around the model's locking vctrl
 FIT_SPAN_V = 0.12
+FIT_READ_PERIODS = 12
 FIT_LEVELS = 5
 FIT_RESIDUAL = 0.01
 FIT_TABLE_POINTS = 13
 
 # lock start on transistors
 LOCK_RING_START_S = 0.5e-9
-LOCK_RELEASE_S = 10e-9
-LEAD_IN_S = 60e-9
+LOCK_RELEASE_S = T_REF_S / 2
+LEAD_IN_S = 3 * T_REF_S
 LEAD_IN_STEPS = 50
-RESTART_S = 3e-9
+RESTART_PERIODS = 2
 STEP_S = 300e-12
 STEP_CYCLES = 10
 STOP_CLEARANCE_S = 250e-12
@@ -56,8 +57,7 @@ RIPPLE_SKIPPED = 1
 SOURCE_OHM = 0.1
 LOCK_STEPS = 50
 JITTER_STEPS = 200
-DISPERSION_PROBE_S = 18e-9
-DISPERSION_SETTLE_S = 3e-9
+DISPERSION_PERIODS = 12
 
 # long control run outside CI: reference cycles from the restart, and the last of them that are averaged
 LONG_CYCLES = 50
@@ -65,9 +65,10 @@ LONG_SETTLED = 20
 QUIET_BEFORE_S = 1e-9
 
 # whole run: a transient stops after POINT_LIMIT times the time points its largest steps would take
-# (the runs that ended took 1.01 to 1.07 times), and after a PROBE_S probe above ITERATIONS_PER_POINT
+# (the runs that ended took 1.01 to 1.07 times), and after a probe of PROBE_PERIODS grid periods above
+# ITERATIONS_PER_POINT
 POINT_LIMIT = 2.5
-PROBE_S = 10e-9
+PROBE_PERIODS = 8
 ITERATIONS_PER_POINT = 15
 
 PLL_SUPPLIES = ("cp", "lpf", "dac", "bias", "reg", "vclkf", "div")
@@ -162,8 +163,17 @@ def reference_source(vdd, first_ref_s, edge_s=EDGE_S):
             "xb_ref s_ref 0 0 logic logic ref sky130_fd_sc_hd__inv_2"]
 
 
+def grid_period(n=N):
+    return 1 / (n * F_REF_HZ)
+
+
 def grid_step(n=N, steps=LOCK_STEPS):
-    return 1 / (n * F_REF_HZ) / steps
+    return grid_period(n) / steps
+
+
+def restart_lead(n=N):
+    """time from a restart to the fb edge after it: the body nodes' kick and RESTART_PERIODS grid periods"""
+    return RESTART_KICK_S + RESTART_PERIODS * grid_period(n)
 
 
 # settling run: oscillator and dividers behavioural, fitted at the corner
@@ -172,8 +182,9 @@ def ring_fit(sim, band, centre_v, n=N):
     """grid frequency and ring current against vreg on the ring bench's chain, in the chosen band"""
     vctrls = [round(float(v), 4) for v in centre_v + np.linspace(-FIT_SPAN_V, FIT_SPAN_V, FIT_LEVELS)]
     start = ring.START_LEVEL_S
-    stop = start + len(vctrls) * (ring.SETTLE_S + ring.READ_S)
-    vctrl = f"vctrl vctrl 0 pwl({ring.staircase(vctrls, start)})"
+    read = FIT_READ_PERIODS * grid_period(n)
+    stop = start + len(vctrls) * (ring.SETTLE_S + read)
+    vctrl = f"vctrl vctrl 0 pwl({ring.staircase(vctrls, start, read)})"
     circuit = ring.chain(sim, band, vctrl).replace("xring vreg ", "vm_ring vreg vreg_ring 0\nxring vreg_ring ")
     if "vm_ring" not in circuit:
         raise SimulationError("ring supply meter not placed")
@@ -182,7 +193,7 @@ def ring_fit(sim, band, centre_v, n=N):
                "wrdata loop_fit.txt v(ls_out) v(vreg) v(vclk) i(vm_ring)"]
     sim.run("loop_fit", circuit, "\n".join(control))
     table = read_table(sim.path("loop_fit.txt"))
-    points = ring.read_points(table, ring.windows(len(vctrls), start))
+    points = ring.read_points(table, ring.windows(len(vctrls), start, read))
     vreg = np.array([p["vreg"] for p in points])
     frequency = np.array([p["frequency"] for p in points])
     current = np.array([float(np.mean(table["i(vm_ring)"][p["keep"]])) for p in points])
@@ -696,6 +707,8 @@ FILTERED_RAILS = {
     "xdut.vdiv": ("div", "vdivf", "phase"),
 }
 SETTLED_NODES = tuple(f"v({node})" for node in FILTERED_RAILS) + ("i(vi_cp)",)
+# the divider rail's slope is read between equal phases one fb period apart, so its span needs no whole grid
+# periods and stays in seconds
 RAIL_SPAN_S = 6e-9
 FILTER_PROBE_HZ = 2e6
 
@@ -712,7 +725,7 @@ LATENCY_STAGES = (
     ("fb", "fb", "rise", None),
 )
 LATENCY_NODES = tuple(dict.fromkeys(f"v({node})" for stage in LATENCY_STAGES for node in (stage[1], stage[3]) if node))
-SETTLED_WINDOW_S = 8e-9
+SETTLED_PERIODS = 6
 SETTLED_MARGIN_S = 0.2e-9
 
 # the uic restart leaves the device body nodes at 0 V, and a rail's equal-phase window starts this long after it
@@ -722,7 +735,14 @@ RESTART_KICK_S = 0.5e-9
 KICKED = ("xdut.xcore.xreg.", "xdut.xcore.xbias.", "xdut.xcore.ibias_")
 KICK_PROBE_S = 20e-12
 KICK_LIMIT_V = 0.01
-RAIL_PROBE_S = 3e-9
+RAIL_PROBE_PERIODS = 2
+RAIL_PROBE_TRIES = 3
+
+
+def settled_window(compared, n=N):
+    """(start, stop) of the whole grid periods read before the PFD's first comparison"""
+    stop = compared - SETTLED_MARGIN_S
+    return stop - SETTLED_PERIODS * grid_period(n), stop
 
 
 def last_before(edges, times):
@@ -759,6 +779,21 @@ def rail_label(node):
     return node.replace("xdut.", "").replace(".", "_")
 
 
+def phased_span(ring_edges, start, stop):
+    """(from, to) over which a rail is compared with itself one fb period earlier: the whole grid periods
+    between start and stop, or the time between them where less than a whole period lies there; None where
+    stop is not after start
+
+    Every fb period holds exactly N grid periods, so the comparison is at equal grid phase either way.
+    """
+    if stop <= start:
+        return None
+    inside = ring_edges[(ring_edges >= start) & (ring_edges <= stop)]
+    if len(inside) >= 2:
+        return float(inside[0]), float(inside[-1])
+    return float(start), float(stop)
+
+
 def settled_figures(sim, presets, waves, start, stop, name, pump_filter_f, n=N):
     """the pump's own supply current against the pump bench's at the same code, vctrl and supply, the drift
     of vreg a reference cycle from a line through its grid-period means, and the drift of every filtered
@@ -791,11 +826,11 @@ def settled_figures(sim, presets, waves, start, stop, name, pump_filter_f, n=N):
     }
 
     fb_period = n * (ring_edges[-1] - ring_edges[0]) / (len(ring_edges) - 1)
-    phased = ring_edges[ring_edges >= t[0] + fb_period + RESTART_KICK_S]
-    if len(phased) < 2:
-        raise SimulationError(f"{name}: no whole grid period lies an fb period after the waveform's start")
+    phased = phased_span(ring_edges, t[0] + fb_period + RESTART_KICK_S, stop)
+    if phased is None:
+        raise SimulationError(f"{name}: the settling window ends within an fb period of the waveform's start")
     for node in FILTERED_RAILS:
-        drift = phase_drift(t, waves[f"v({node})"], fb_period, phased[0], phased[-1])
+        drift = phase_drift(t, waves[f"v({node})"], fb_period, *phased)
         figures[f"{name}_{rail_label(node)}_drift_mv"] = drift * T_REF_S / fb_period * 1e3
     drifts = ", ".join(f"{key[len(name) + 1:-9]} {value:.4f} mV" for key, value in figures.items()
                        if key.endswith("_drift_mv"))
@@ -848,7 +883,8 @@ def move_lock(state, correction, gain):
 
 def restart_probe(sim, presets, state, n=N):
     """the step that a uic restart gives each bias and regulator node and vctrl in its first KICK_PROBE_S,
-    and the rail's mean over a whole grid period of the restart
+    and the rail's mean over the whole grid periods after the kick, from a probe of RAIL_PROBE_PERIODS grid
+    periods after it, lengthened by a period up to RAIL_PROBE_TRIES times while it holds none
 
     A restart cannot set the device body nodes, which start at 0 V. As they charge, the pfets' junction
     charge pulls the high-impedance gates of the bias cell and the regulator down by up to 2 mV (ff), and
@@ -857,20 +893,25 @@ def restart_probe(sim, presets, state, n=N):
     """
     nodes = [node for node in state if (node.startswith(KICKED) or node == "vctrl") and "#" not in node]
     saved = [f"v({node})" for node in nodes] + ["v(rail)", "v(vreg)", "v(xdut.xcore.ring_out)"]
-    circuit = lock_deck(sim, presets, "restart", RAIL_PROBE_S, grid_step(n), initial=state, n=n)
     control = [f"alter @{name[2:-1]}[ic]={value:.9g}" for name, value in state.items() if name.startswith("i(l.")]
     control += ["run", "set wr_singlescale", "set wr_vecnames", f"wrdata lock_kick.txt {' '.join(saved)}"]
-    sim.run("lock_kick", circuit + "\n.save " + " ".join(saved), "\n".join(control), includes=INCLUDES)
-    waves = read_table(sim.path("lock_kick.txt"))
-    t = waves["time"]
-    if t[-1] < RAIL_PROBE_S * (1 - 1e-6) or t[1] > KICK_PROBE_S / 2:
-        raise SimulationError(f"the restart probe ran to {t[-1] * 1e9:.2f} ns with its first step at "
-                              f"{t[1] * 1e12:.1f} ps")
+    for periods in range(RAIL_PROBE_PERIODS, RAIL_PROBE_PERIODS + RAIL_PROBE_TRIES):
+        stop = RESTART_KICK_S + periods * grid_period(n)
+        circuit = lock_deck(sim, presets, "restart", stop, grid_step(n), initial=state, n=n)
+        sim.run("lock_kick", circuit + "\n.save " + " ".join(saved), "\n".join(control), includes=INCLUDES)
+        waves = read_table(sim.path("lock_kick.txt"))
+        t = waves["time"]
+        if t[-1] < stop * (1 - 1e-6) or t[1] > KICK_PROBE_S / 2:
+            raise SimulationError(f"the restart probe ran to {t[-1] * 1e9:.2f} ns of {stop * 1e9:.2f} ns with its "
+                                  f"first step at {t[1] * 1e12:.1f} ps")
+        ring_edges = crossings(t, waves["v(xdut.xcore.ring_out)"], waves["v(vreg)"] / 2)
+        ring_edges = ring_edges[ring_edges > RESTART_KICK_S]
+        if len(ring_edges) >= 2:
+            break
+        print(f"restart probe: {len(ring_edges)} ring edges in {periods} grid periods after the kick")
+    else:
+        raise SimulationError(f"no whole grid period in the restart probe of {periods} grid periods after the kick")
     kicks = {node: float(np.interp(KICK_PROBE_S, t, waves[f"v({node})"]) - state[node]) for node in nodes}
-    ring_edges = crossings(t, waves["v(xdut.xcore.ring_out)"], waves["v(vreg)"] / 2)
-    ring_edges = ring_edges[ring_edges > RESTART_KICK_S]
-    if len(ring_edges) < 2:
-        raise SimulationError("no whole grid period in the restart probe")
     rail = float(period_means(t, waves["v(rail)"], ring_edges[[0, -1]])[0])
 
     # a node that moves further is switching, not kicked, and the restart leaves it alone
@@ -884,7 +925,8 @@ def lead_in(sim, presets, initial, fit, n=N):
     """the ring started from the lock start and run into lock with the PFD held clear; its last point, the
     next fb edge after it, the grid frequency and the latency"""
     vdd = sim.corner.vdd
-    save_from = LEAD_IN_S - T_REF_S - RESTART_S - 4e-9
+    lead = restart_lead(n)
+    save_from = LEAD_IN_S - T_REF_S - lead - 4e-9
     feeds = tuple(supply for supply, _, _ in FILTERED_RAILS.values())
     saved = tuple(dict.fromkeys(EDGE_NODES + LATENCY_NODES + SETTLED_NODES
                                 + tuple(f"i(vi_{name})" for name in SUPPLIES + feeds)))
@@ -913,12 +955,12 @@ def lead_in(sim, presets, initial, fit, n=N):
     # at ss the ring-to-tap chain is longer than a grid period, so each stage is traced to the one before
     delays = dict(zip((stage[0] for stage in LATENCY_STAGES[1:]), launch_delays(stage_edges(sim, waves))))
 
-    # The restart begins RESTART_S before the last fb edge that leaves room for it, and the reference comes
-    # one fb period later. The PFD is held clear through the first fb period.
-    usable = fb[fb - RESTART_S >= t[0]]
+    # The restart begins a restart lead before the last fb edge that leaves room for it, and the reference
+    # comes one fb period later. The PFD is held clear through the first fb period.
+    usable = fb[fb - lead >= t[0]]
     if len(usable) == 0:
         raise SimulationError("no fb edge in the lead-in run's saved window leaves room for the restart")
-    values = read_raw_point(sim.path("lock_lead_in.raw"), usable[-1] - RESTART_S)
+    values = read_raw_point(sim.path("lock_lead_in.raw"), usable[-1] - lead)
     state = snapshot(values)
 
     # The whole deck runs slightly off the ring chain's locking vctrl, and a frequency error would be
@@ -1048,8 +1090,7 @@ def stepped(sim, presets, p, state, locked, offset_s=0.0):
 
     # the window ends before the first edge after arm, whichever input it is, so that neither switch is on
     compared = min(ref_edges[0], fb_edges[0]) if len(fb_edges) else ref_edges[0]
-    settled = settled_figures(sim, presets, waves, compared - SETTLED_WINDOW_S, compared - SETTLED_MARGIN_S, "step",
-                              locked["pump_filter_f"])
+    settled = settled_figures(sim, presets, waves, *settled_window(compared), "step", locked["pump_filter_f"])
     if len(ref_edges) != STEP_CYCLES:
         raise SimulationError(f"{len(ref_edges)} reference edges in the step run, {STEP_CYCLES} expected")
     errors = indexed_errors(ref_edges, fb_edges)
@@ -1095,23 +1136,27 @@ def placed_restart(sim, presets, state, locked, ref_delay_s=None, n=N, steps=JIT
     state = dict(state)
     probes = []
     suffix = "" if steps == JITTER_STEPS else f"_{steps}"
+    settle = restart_lead(n)
+    stop = settle + DISPERSION_PERIODS * grid_period(n)
     for k in range(2 if gain_probe else 1):
         saved = ("v(fb)", "v(vreg)", "v(xdut.xcore.ring_out)")
         probe_ref = None
         if ref_delay_s is None:
-            probe_ref = DISPERSION_SETTLE_S
+            probe_ref = settle
             saved += ("v(ref)",)
         name = ("lock_ripple_probe" if k == 0 else "lock_ripple_probe_again") + suffix
-        probe = run_lock(sim, name, presets, "restart", state, DISPERSION_PROBE_S, steps, saved,
-                         first_ref_s=probe_ref, n=n)
+        probe = run_lock(sim, name, presets, "restart", state, stop, steps, saved, first_ref_s=probe_ref, n=n)
         t = probe["time"]
         if ref_delay_s is None:
+            # below N = 16 the probe is longer than a reference period and holds a second reference edge
             probe_refs = crossings(t, probe["v(ref)"], vdd / 2)
+            probe_refs = probe_refs[probe_refs < probe_ref + T_REF_S / 2]
             if len(probe_refs) != 1:
-                raise SimulationError(f"{len(probe_refs)} reference edges in the ripple run's probe, 1 expected")
+                raise SimulationError(f"{len(probe_refs)} reference edges in the ripple run's probe within half a "
+                                      "reference period of its source edge, 1 expected")
             ref_delay_s = float(probe_refs[0] - probe_ref)
         ring_edges = crossings(t, probe["v(xdut.xcore.ring_out)"], probe["v(vreg)"] / 2)
-        ring_edges = ring_edges[ring_edges > DISPERSION_SETTLE_S]
+        ring_edges = ring_edges[ring_edges > settle]
         fb = crossings(t, probe["v(fb)"], vdd / 2)
         if len(ring_edges) < 4 or len(fb) == 0:
             raise SimulationError("too few ring edges or no fb edge in the ripple run's probe")
@@ -1181,8 +1226,7 @@ def rippled(sim, presets, state, locked, ref_delay_s=None, n=N, rippled_supplies
     armed_fb = crossings(t, waves["v(fb)"], vdd / 2)
     armed_fb = armed_fb[armed_fb > locked["next_fb_s"] - T_REF_S / 2]
     before = min([float(compared[1]), ripple_at] + [float(edge) for edge in armed_fb[:1]])
-    settled = settled_figures(sim, presets, waves, before - SETTLED_WINDOW_S, before - SETTLED_MARGIN_S, "ripple",
-                              locked["pump_filter_f"], n)
+    settled = settled_figures(sim, presets, waves, *settled_window(before, n), "ripple", locked["pump_filter_f"], n)
     inside = (t >= judged[0]) & (t <= judged[1])
 
     figures = {
@@ -1485,13 +1529,14 @@ def iterations_per_point(log):
 
 
 def probe(sim, presets, nodesets, includes=INCLUDES):
-    """Newton iterations a time point over the first PROBE_S of the release deck"""
-    result, _ = run_loop(sim, presets, PROBE_S, name="loop_probe", includes=includes, nodesets=nodesets,
-                         usage=True)
+    """Newton iterations a time point over the first PROBE_PERIODS grid periods of the release deck"""
+    result, _ = run_loop(sim, presets, PROBE_PERIODS * grid_period(), name="loop_probe", includes=includes,
+                         nodesets=nodesets, usage=True)
     rate = iterations_per_point(result.log)
     if rate > ITERATIONS_PER_POINT:
         raise SimulationError(f"the whole-loop deck takes {rate:.1f} Newton iterations a time point over its "
-                              f"first {PROBE_S * 1e9:.0f} ns at {sim.corner.name}, above {ITERATIONS_PER_POINT}: "
+                              f"first {PROBE_PERIODS} grid periods at {sim.corner.name}, above "
+                              f"{ITERATIONS_PER_POINT}: "
                               "the loop run would not finish within the bench's time")
     return rate
 
@@ -1543,7 +1588,8 @@ def whole_loop(sim, presets=None, includes=INCLUDES):
     iterations = probe(sim, presets, nodesets, includes)
 
     # first fb edge after the dividers are released; the same deck without a reference
-    _, waves = run_loop(sim, presets, RELEASE_S + 60e-9, name="loop_release", includes=includes, nodesets=nodesets)
+    _, waves = run_loop(sim, presets, RELEASE_S + 3 * T_REF_S, name="loop_release", includes=includes,
+                        nodesets=nodesets)
     fb_edges = crossings(waves["time"], waves["v(fb)"], threshold)
     fb_edges = fb_edges[fb_edges > RELEASE_S + PHASE_ERROR_S + 1e-9]
     if len(fb_edges) == 0:
