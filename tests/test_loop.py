@@ -461,3 +461,25 @@ def test_long_table_needs_the_commit_beside_the_runs(tmp_path):
     (tmp_path / "loop_long.commit").write_text("abc1234\n")
     assert loop_long.main(["loop_long", str(runs), str(output)]) == 1
     assert "on abc1234." in output.read_text()
+
+
+def test_windows_at_n16_keep_their_lengths_in_grid_periods():
+    period = loop.grid_period(16)
+    assert period == pytest.approx(1.25e-9)
+    assert loop.restart_lead(16) == pytest.approx(3e-9)
+    assert loop.restart_lead(16) + loop.DISPERSION_PERIODS * period == pytest.approx(18e-9)
+    assert loop.FIT_READ_PERIODS * period == pytest.approx(15e-9)
+    assert loop.PROBE_PERIODS * period == pytest.approx(10e-9)
+
+
+def test_waits_are_whole_reference_periods():
+    for wait, periods in ((loop.RELEASE_S, 3), (loop.DAC_OFF_DELAY_S, 1), (loop.LEAD_IN_S, 3),
+                          (loop.LOCK_RELEASE_S, 0.5)):
+        assert wait / loop.T_REF_S == pytest.approx(periods)
+    assert loop.T_REF_S / loop.SETTLING_STEP_S == pytest.approx(40)
+
+
+def test_slower_grids_get_longer_windows():
+    assert loop.restart_lead(8) - loop.RESTART_KICK_S == pytest.approx(2 * (loop.restart_lead(16) - loop.RESTART_KICK_S))
+    start, stop = loop.settled_window(0.0, 8)
+    assert stop - start == pytest.approx(loop.SETTLED_PERIODS * 2.5e-9)

@@ -39,7 +39,7 @@ No node runs at the grid frequency, so the largest time step is 500 ps. The filt
 
 The whole transistor deck (`dorac`) is solved at the corner's own temperature, with the corner's models and supply, the preset released, vctrl held at the locked level, the ring stopped and the dividers held. The solution at 27 C is carried to the corner's temperature in equal steps of at most 25 C (three at ff, four at ss), each seeded through `.nodeset` by the one before, and every kit cell output is seeded at its logic level (the supply of its own cell or 0 V, as the 27 C solution has it). Seeded straight from 27 C, the -40 C solution at ff failed Newton iteration and both stepping methods, and the pseudo-transient that followed took 35 s with the lvt pass device and did not end with the regular-threshold one. The pump's bias nodes are the ones whose 27 C seeds are too far off. With the steps every solution converges by Newton iteration or gmin stepping (`lock_start_cpu_s` 6.4, 29.8 and 10.9 s at tt, ss and ff). The bench has no fall-back: a corner whose solution is not found fails the run, because a start left at 27 C holds the pump's bias loop at its 27 C levels past the step (`loop-corner-start.md`). The held dividers draw no current, so the solution draws their mean running current from their own supply pins through DC sources. That current comes from a short run of div23 and divm alone, clocked at N times the reference for two fb periods, and is read over the last one. vreg is then set to the fitted locked level.
 
-A lead-in run starts from that solution with `uic`, starts the ring and releases the dividers with the PFD held clear, and runs 60 ns at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead-in run's point 3 ns before an fb edge, with every node voltage and the coil currents of that point. vctrl and the C1 node are first moved by the lead-in run's frequency error over the fitted gain, and vreg and the regulator's feedback divider by the regulator's gain (dvreg/dvctrl of the ring fit, about 1.2) times that. Each filtered rail is then set to its settled level (below), and the restart is corrected for the device body nodes, which a `uic` start cannot set (below). The PFD is armed between fb edges, and the reference rises one fb period after the restart less the restart offset (Restart phase), delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
+A lead-in run starts from that solution with `uic`, starts the ring and releases the dividers with the PFD held clear, and runs three reference periods (60 ns) at 50 steps a grid cycle. coil_on has a buf_8 of its own, because on a shared tie the grid's kick through the coil switch gates moved the band bits and drew the ring up 3 % over 150 ns. The grid frequency and the latency are read over its last reference period. The step run restarts from the lead-in run's point 0.5 ns and two grid periods before an fb edge (3 ns at N = 16), with every node voltage and the coil currents of that point. vctrl and the C1 node are first moved by the lead-in run's frequency error over the fitted gain, and vreg and the regulator's feedback divider by the regulator's gain (dvreg/dvctrl of the ring fit, about 1.2) times that. Each filtered rail is then set to its settled level (below), and the restart is corrected for the device body nodes, which a `uic` start cannot set (below). The PFD is armed between fb edges, and the reference rises one fb period after the restart less the restart offset (Restart phase), delayed by 300 ps, for ten reference cycles at 50 steps a grid cycle.
 
 Phase errors are paired by reference-edge index. A reference edge with no fb edge within half a reference period fails the run, so a slipped cycle cannot shift the sequence.
 
@@ -61,9 +61,9 @@ The restarts must begin with the pump, bias, regulator and filtered rails at the
 | `xcore.vclk` | `vclkf` | level shifter | a line through the resistor's current against the rail's slope (`loop-filtered-rail-start.md`) |
 | `xsector.vclk` | `vclkf` | sector buffer's pre-drivers | the same |
 
-The pump idles in the start solution at the chosen code with vctrl held at its locked level, as it does in the lead-in run, so that solution holds the pump rail's settled drop. The divider rail's level is that of a first-order filter, the mean over the last fb period plus the time constant times its slope. The time constant comes from the filter cell alone at the corner, carrying its load's mean current, from its transfer at 2 MHz (40.5 ns for `vdivf` at ff, where the control run's means settled with 40.0 ns). A short probe then restarts from the corrected point. Its first 20 ps give the step that the body nodes, which start at 0 V, put on each node of the regulator and the bias cell as the pfets' junctions charge (up to 2 mV at ff), and every restart starts those nodes that much lower. The probe's first whole grid period gives the rail's level in the restarts, and every filtered rail moves with it (0.14 mV lower than in the lead-in run at ff). Notes `loop-pump-supply-settled.md`, `loop-divider-rail-drift.md` and `loop-restart-vreg.md` record how these were found.
+The pump idles in the start solution at the chosen code with vctrl held at its locked level, as it does in the lead-in run, so that solution holds the pump rail's settled drop. The divider rail's level is that of a first-order filter, the mean over the last fb period plus the time constant times its slope. The time constant comes from the filter cell alone at the corner, carrying its load's mean current, from its transfer at 2 MHz (40.5 ns for `vdivf` at ff, where the control run's means settled with 40.0 ns). A short probe then restarts from the corrected point. Its first 20 ps give the step that the body nodes, which start at 0 V, put on each node of the regulator and the bias cell as the pfets' junctions charge (up to 2 mV at ff), and every restart starts those nodes that much lower. The probe lasts 0.5 ns and two grid periods, and is lengthened by one grid period at a time, at most twice, until it holds a whole grid period after its first 0.5 ns. The rail's mean over those whole periods is its level in the restarts, and every filtered rail moves with it (0.14 mV lower than in the lead-in run at ff). Notes `loop-pump-supply-settled.md`, `loop-divider-rail-drift.md` and `loop-restart-vreg.md` record how these were found.
 
-The bench prints how well the restart has settled before the step and before the ripple, over the whole grid periods of the 8 ns that end 0.2 ns before the PFD's first comparison (the first reference or fb edge after arm), and over the lead-in run's last reference period. These figures are judged by no row.
+The bench prints how well the restart has settled before the step and before the ripple, over the six grid periods that end 0.2 ns before the PFD's first comparison (the first reference or fb edge after arm), and over the lead-in run's last reference period. These figures are judged by no row.
 
 | Figure | Meaning |
 |---|---|
@@ -108,7 +108,7 @@ The divider rail carries about 25 uA more once the reference runs and the PFD co
 
 ## Ripple run
 
-The ripple run restarts from the same point as the step run with no step. An 18 ns probe at 200 steps a grid cycle, restarted from that point with the PFD held clear, first measures the grid frequency at the ripple run's step, and vctrl and the C1 node are moved by its error over the fitted gain, with vreg and its divider as in the step run (`ripple_probe_error_ppm`). A second probe from the moved point gives the whole deck's own gain (`ripple_probe_gain_ratio`, against the ring chain's) and the remaining error (`ripple_probe_residual_ppm`), and the three nodes are moved once more. The reference's first edge is placed on the second probe's first fb edge, about 3 ns after the restart, less the reference inverter's delay measured in the step run and less the restart offset, so that the PFD first compares at the loop's lock phase. The PFD is armed 10 ns later, as in the step run, so its first comparison is at the next edge, one reference period on. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, about 2 ns after the PFD's first comparison. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
+The ripple run restarts from the same point as the step run with no step. A probe of 12 grid periods after the restart lead (18 ns at N = 16) at 200 steps a grid cycle, restarted from that point with the PFD held clear, first measures the grid frequency at the ripple run's step, and vctrl and the C1 node are moved by its error over the fitted gain, with vreg and its divider as in the step run (`ripple_probe_error_ppm`). A second probe from the moved point gives the whole deck's own gain (`ripple_probe_gain_ratio`, against the ring chain's) and the remaining error (`ripple_probe_residual_ppm`), and the three nodes are moved once more. The reference's first edge is placed on the second probe's first fb edge, about 3 ns after the restart, less the reference inverter's delay measured in the step run and less the restart offset, so that the PFD first compares at the loop's lock phase. The PFD is armed 10 ns later, as in the step run, so its first comparison is at the next edge, one reference period on. A square ripple of 50 mV peak to peak at 80 MHz with 50 ps edges is then added at the source, about 2 ns after the PFD's first comparison. The first ripple period is skipped and the next eight are judged. The whole run uses 200 steps a grid cycle.
 
 A control run repeats the ripple run from the same restart, with the same reference and arm, and with no ripple. The grid's time error in the control over the same eight judged periods is the loop's own motion, which `dj_pp_ps` holds as well, so `ripple_free_dj_ps` shows how much of `dj_pp_ps` is the ripple's own effect. The phase error at every reference edge of both runs is printed.
 
