@@ -44,7 +44,6 @@ TUNING_FAST_BANDS = range(3)
 TUNING_LEAST_PERIODS = 2
 TUNING_STEP_S = 25e-12
 VREG_SETTLED_V = 1e-4
-WAIT_STRETCHES = (1, 2, 4)
 
 # gain at lock
 # pairs sit on a 5 mV grid, so nearby locks in different bands share a vctrl level
@@ -190,13 +189,15 @@ def _period_mean(t, v, begin, end):
 def read_span(t, out, vclk, vreg, begin, end):
     """(frequency in Hz, vreg movement in V) over a read span: whole periods of out between its first
     and last rising edges, and the mean of vreg over the span's last period less that over its first"""
+    from dorac import ring
+
     keep = (t >= begin) & (t <= end)
     threshold = float(np.mean(vclk[keep])) / 2
     edges = crossings(t[keep], out[keep], threshold)
     frequency = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) > 1 else 0.0
     if frequency * (end - begin) < TUNING_LEAST_PERIODS:
-        raise SimulationError(f"the {1e9 * (end - begin):.0f} ns read window from {1e9 * begin:.1f} ns holds "
-                              f"fewer than {TUNING_LEAST_PERIODS} periods")
+        raise ring.ShortWindow(f"the {1e9 * (end - begin):.0f} ns read window from {1e9 * begin:.1f} ns holds "
+                               f"fewer than {TUNING_LEAST_PERIODS} periods")
     period = 1 / frequency
     movement = _period_mean(t, vreg, end - period, end) - _period_mean(t, vreg, begin, begin + period)
     return frequency, movement
@@ -219,17 +220,21 @@ def staircase(sim, name, points, reads, tau_s, start=START_WAIT):
     """frequency in Hz and vreg movement in V at each (vctrl, band) point of one rising run, each read
     for the time in reads at the same index, with waits for a regulator time constant tau_s
 
-    A run with a level still moving is repeated with every wait stretched, up to the last of
-    WAIT_STRETCHES, and fails after that."""
-    for stretch in WAIT_STRETCHES:
-        readings, unsettled = _staircase_run(sim, name, points, reads, tau_s, start, stretch)
-        if not unsettled:
-            if stretch > 1:
-                print(f"{name}: settled with every wait {stretch} times as long")
-            return readings
-    listed = ", ".join(f"band {band} at {vctrl:.3f} V {1e3 * movement:+.3f} mV" for vctrl, band, movement in unsettled)
-    raise SimulationError(f"{name}: vreg moves {VREG_SETTLED_V * 1e3:.1f} mV or more across the read window "
-                          f"with every wait {WAIT_STRETCHES[-1]} times as long ({listed})")
+    A run with a window holding fewer than TUNING_LEAST_PERIODS periods is repeated with every read
+    stretched, and one with a level still moving with every wait stretched, up to the last of the ring
+    bench's READ_STRETCHES and WAIT_STRETCHES, and fails after that."""
+    from dorac import ring
+
+    def attempt(read_stretch, wait_stretch):
+        stretched = [read_stretch * read for read in reads]
+        readings, unsettled = _staircase_run(sim, name, points, stretched, tau_s, start, wait_stretch)
+        if unsettled:
+            listed = ", ".join(f"band {band} at {vctrl:.3f} V {1e3 * movement:+.3f} mV"
+                               for vctrl, band, movement in unsettled)
+            raise ring.Unsettled(f"vreg moves {VREG_SETTLED_V * 1e3:.1f} mV or more across the read window ({listed})")
+        return readings
+
+    return ring.stretched(name, attempt)
 
 
 def _staircase_run(sim, name, points, reads, tau_s, start, stretch):
@@ -251,8 +256,8 @@ def _staircase_run(sim, name, points, reads, tau_s, start, stretch):
         try:
             readings.append(read_span(waves["time"], waves["v(ls_out)"], waves["v(vclk)"], waves["v(vreg)"],
                                       begin, end))
-        except SimulationError as error:
-            raise SimulationError(f"{name}, band {band} at vctrl {vctrl:.3f} V: {error}") from None
+        except ring.ShortWindow as error:
+            raise ring.ShortWindow(f"band {band} at vctrl {vctrl:.3f} V: {error}") from None
     unsettled = [(vctrl, band, movement) for (vctrl, band), (_, movement) in zip(points, readings)
                  if not abs(movement) < VREG_SETTLED_V]
     return readings, unsettled

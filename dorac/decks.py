@@ -75,18 +75,13 @@ def ring_run(sim, name, levels, fastest_hz):
     switched through kit buffers; returns the frequency in Hz read at each level
 
     A run whose read window holds fewer than two periods is repeated with every read two and then
-    four times as long, and fails after that."""
-    for stretch in ring.READ_STRETCHES:
-        try:
-            frequencies = _ring_run(sim, name, [(band, vctrl, settle, stretch * read)
-                                                for band, vctrl, settle, read in levels], fastest_hz)
-        except ValueError as error:
-            short = error
-            continue
-        if stretch > 1:
-            print(f"{name}: read windows {stretch} times as long")
-        return frequencies
-    raise SimulationError(f"{name}: {short} with read windows {ring.READ_STRETCHES[-1]} times as long")
+    four times as long, and one whose vreg still moves across a read window with every settle two and
+    then four times as long; it fails after that."""
+    def attempt(read_stretch, wait_stretch):
+        stretched = [(band, vctrl, wait_stretch * settle, read_stretch * read) for band, vctrl, settle, read in levels]
+        return [p["frequency"] for p in ring.check_settled(_ring_run(sim, name, stretched, fastest_hz))]
+
+    return ring.stretched(name, attempt)
 
 
 def _ring_run(sim, name, levels, fastest_hz):
@@ -124,4 +119,4 @@ def _ring_run(sim, name, levels, fastest_hz):
     control = "\n".join([f"tran {step:.3e} {time:.6e} 0 {step:.3e}", "set wr_singlescale", "set wr_vecnames",
                          f"wrdata {data} v(ls_out) v(vclk) v(vreg) v(vctrl)"])
     sim.run(name, "\n".join(lines), control)
-    return [p["frequency"] for p in ring.read_points(read_table(data), spans)]
+    return ring.read_points(read_table(data), spans)

@@ -50,6 +50,9 @@ START_SETTLE_S = 40e-9
 VCTRL_SETTLE_S = 30e-9
 BAND_SETTLE_S = 5e-9
 READ_S = 7e-9
+# first guesses for the slow bands, which at tt hold little more than two periods in READ_S
+SLOW_BANDS = range(4, BANDS)
+SLOW_READ_S = 14e-9
 SURVEY_FASTEST = 1.25
 STAIRCASE_ROUNDS = 3
 
@@ -542,15 +545,19 @@ def _ring_table(sim):
     return _cache.setdefault(("ring", str(sim.folder)), {})
 
 
+def read_time(band):
+    return SLOW_READ_S if band in SLOW_BANDS else READ_S
+
+
 def band_survey(sim):
     """frequency of every band at the two survey levels either side of the window middle, in one run:
     the bands are stepped at the lower level, vctrl is raised, and the bands are stepped back"""
     low, high = SURVEY_VCTRLS
     order = list(range(BANDS - 1, -1, -1))
-    levels = [(order[0], low, START_SETTLE_S, READ_S)]
-    levels += [(band, low, BAND_SETTLE_S, READ_S) for band in order[1:]]
-    levels += [(order[-1], high, VCTRL_SETTLE_S, READ_S)]
-    levels += [(band, high, BAND_SETTLE_S, READ_S) for band in reversed(order[:-1])]
+    levels = [(order[0], low, START_SETTLE_S, read_time(order[0]))]
+    levels += [(band, low, BAND_SETTLE_S, read_time(band)) for band in order[1:]]
+    levels += [(order[-1], high, VCTRL_SETTLE_S, read_time(order[-1]))]
+    levels += [(band, high, BAND_SETTLE_S, read_time(band)) for band in reversed(order[:-1])]
     frequencies = ring_run(sim, "ring_survey", levels, SURVEY_FASTEST * max(N_VALUES) * F_REF_HZ)
     table = _ring_table(sim)
     for (band, vctrl, _, _), frequency in zip(levels, frequencies):
@@ -562,8 +569,8 @@ def band_staircase(sim, band, vctrls, fastest_hz):
     """frequency of one band at vctrl levels, added to the table"""
     # rising steps only, because vreg falls at the pace of the ring load
     vctrls = sorted(vctrls)
-    levels = [(band, vctrls[0], START_SETTLE_S, READ_S)]
-    levels += [(band, v, VCTRL_SETTLE_S, READ_S) for v in vctrls[1:]]
+    levels = [(band, vctrls[0], START_SETTLE_S, read_time(band))]
+    levels += [(band, v, VCTRL_SETTLE_S, read_time(band)) for v in vctrls[1:]]
     frequencies = ring_run(sim, f"ring_band{band}", levels, fastest_hz)
     table = _ring_table(sim)
     for vctrl, frequency in zip(vctrls, frequencies):

@@ -1,6 +1,6 @@
 import numpy as np
 
-from dorac.measure import crossings, frequency, mean_power
+from dorac.measure import crossings, mean_power
 from dorac.spice import SimulationError, read_table
 
 BANDS = 8
@@ -14,6 +14,12 @@ SETTLE_S = 34e-9
 READ_S = 15e-9
 READ_STRETCHES = (1, 2, 4)
 START_LEVEL_S = 40e-9
+LEAST_PERIODS = 2
+
+# A level counts as settled while vreg moves less than this across its read window, about 0.5 % of the
+# frequency. vreg near the rail settles slowly, and the 1.30 V level moved 2.9 mV at tt.
+VREG_SETTLED_V = 5e-3
+WAIT_STRETCHES = (1, 2, 4)
 FASTEST_HZ = 2.0e9
 STEPS_PER_PERIOD = 50
 
@@ -23,6 +29,12 @@ STEP_VCTRL = 1.05
 STEP_SIZE = 0.02
 STEP_AT_S = 100e-9
 STEP_END_S = 170e-9
+BEFORE_STEP_CYCLES = 15
+AFTER_STEP_CYCLES = 21
+START_WAIT_S = 70e-9
+STEP_WAIT_S = 30e-9
+AVERAGE_CYCLES = 4
+STEP_SETTLED_V = 1e-4
 RIPPLE_HZ = 80e6
 RIPPLE_V = 0.025
 RIPPLE_CYCLES = 12
@@ -93,19 +105,27 @@ def chain(sim, band, vctrl_source, ripple=None):
     return "\n".join(lines)
 
 
-def staircase(levels, start, read_s=READ_S):
+class ShortWindow(ValueError):
+    pass
+
+
+class Unsettled(ValueError):
+    pass
+
+
+def staircase(levels, start, read_s=READ_S, settle_s=SETTLE_S):
     points = [(0.0, levels[0])]
     for index, level in enumerate(levels):
-        begin = start + index * (SETTLE_S + read_s)
+        begin = start + index * (settle_s + read_s)
         if index:
             points.append((begin, levels[index - 1]))
             points.append((begin + 1e-9, level))
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def windows(count, start, read_s=READ_S):
+def windows(count, start, read_s=READ_S, settle_s=SETTLE_S):
     """(from, to) of the read window at every staircase level"""
-    return [(start + index * (SETTLE_S + read_s) + SETTLE_S, start + (index + 1) * (SETTLE_S + read_s))
+    return [(start + index * (settle_s + read_s) + settle_s, start + (index + 1) * (settle_s + read_s))
             for index in range(count)]
 
 
@@ -113,11 +133,11 @@ def max_step(fastest_hz):
     return 1 / (STEPS_PER_PERIOD * fastest_hz)
 
 
-def run_staircase(sim, name, band, levels, start, fastest_hz=FASTEST_HZ, read_s=READ_S):
+def run_staircase(sim, name, band, levels, start, fastest_hz=FASTEST_HZ, read_s=READ_S, settle_s=SETTLE_S):
     """one transient per band, a vctrl staircase; returns the table and read windows"""
     step = max_step(fastest_hz)
-    vctrl = f"vctrl vctrl 0 pwl({staircase(levels, start, read_s)})"
-    stop = start + len(levels) * (SETTLE_S + read_s)
+    vctrl = f"vctrl vctrl 0 pwl({staircase(levels, start, read_s, settle_s)})"
+    stop = start + len(levels) * (settle_s + read_s)
     data = sim.path(f"{name}.txt")
     control = f"""
 tran {step:.3e} {stop:.6e} 0 {step:.3e}
@@ -126,26 +146,62 @@ set wr_vecnames
 wrdata {data} v(ls_out) v(ring_out) v(vreg) v(vclk) v(vctrl) i(vi_bias) i(vi_reg) i(vi_vclkf) i(vdd)
 """
     sim.run(name, chain(sim, band, vctrl), control)
-    return read_table(data), windows(len(levels), start, read_s)
+    return read_table(data), windows(len(levels), start, read_s, settle_s)
+
+
+def stretched(name, attempt):
+    """attempt(read_stretch, wait_stretch) run again with the reads stretched while it raises ShortWindow and
+    with the waits stretched while it raises Unsettled, each through its own list of stretches"""
+    read, wait = 0, 0
+    while True:
+        try:
+            result = attempt(READ_STRETCHES[read], WAIT_STRETCHES[wait])
+        except ShortWindow as error:
+            if read + 1 == len(READ_STRETCHES):
+                raise SimulationError(f"{name}: {error} with read windows {READ_STRETCHES[-1]} times as long") from None
+            read += 1
+            continue
+        except Unsettled as error:
+            if wait + 1 == len(WAIT_STRETCHES):
+                raise SimulationError(f"{name}: {error} with every wait {WAIT_STRETCHES[-1]} times as long") from None
+            wait += 1
+            continue
+        if READ_STRETCHES[read] > 1:
+            print(f"{name}: read windows {READ_STRETCHES[read]} times as long")
+        if WAIT_STRETCHES[wait] > 1:
+            print(f"{name}: every wait {WAIT_STRETCHES[wait]} times as long")
+        return result
+
+
+def check_settled(points, tolerance=VREG_SETTLED_V):
+    """raises Unsettled for the first point whose vreg moves tolerance or more across its window"""
+    for index, point in enumerate(points):
+        if not abs(point["movement"]) < tolerance:
+            raise Unsettled(f"vreg moves {1e3 * point['movement']:+.2f} mV across read window {index + 1}, "
+                            f"{1e3 * tolerance:.0f} mV allowed")
+    return points
 
 
 def read_staircase(sim, name, band, levels, start, fastest_hz=FASTEST_HZ):
     """read_points of a band's staircase, run again with every read window two and then four times as
-    long while a window holds fewer than two periods"""
-    for stretch in READ_STRETCHES:
-        data, spans = run_staircase(sim, name, band, levels, start, fastest_hz, stretch * READ_S)
-        try:
-            points = read_points(data, spans)
-        except ValueError as error:
-            short = error
-            continue
-        if stretch > 1:
-            print(f"{name}: read windows {stretch} times as long")
-        return points
-    raise SimulationError(f"{name}: {short} with read windows {READ_STRETCHES[-1]} times as long")
+    long while a window holds fewer than two periods, and with every wait two and then four times as
+    long while vreg still moves across a window"""
+    def attempt(read_stretch, wait_stretch):
+        data, spans = run_staircase(sim, name, band, levels, wait_stretch * start, fastest_hz,
+                                    read_stretch * READ_S, wait_stretch * SETTLE_S)
+        return check_settled(read_points(data, spans))
+
+    return stretched(name, attempt)
+
+
+def _period_mean(t, v, begin, end):
+    grid = np.linspace(begin, end, 101)
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (end - begin))
 
 
 def read_points(table, spans):
+    """frequency, vreg and vclk over each window, and vreg's movement from its first period to its last;
+    a window holding fewer than LEAST_PERIODS periods raises ShortWindow"""
     t = table["time"]
     rows = []
     for begin, end in spans:
@@ -154,11 +210,18 @@ def read_points(table, spans):
             raise SimulationError(f"read window {begin:.3e}..{end:.3e} s holds too few samples")
         time = t[keep]
         vclk = float(np.mean(table["v(vclk)"][keep]))
+        edges = crossings(time, table["v(ls_out)"][keep], vclk / 2)
+        if len(edges) < LEAST_PERIODS + 1:
+            raise ShortWindow(f"read window {begin:.3e}..{end:.3e} s holds {max(len(edges) - 1, 0)} periods, "
+                              f"{LEAST_PERIODS} needed")
+        period = float((edges[-1] - edges[0]) / (len(edges) - 1))
+        vreg = table["v(vreg)"]
         rows.append({
-            "frequency": frequency(time, table["v(ls_out)"][keep], vclk / 2),
-            "vreg": float(np.mean(table["v(vreg)"][keep])),
+            "frequency": 1 / period,
+            "vreg": float(np.mean(vreg[keep])),
             "vclk": vclk,
             "keep": keep,
+            "movement": _period_mean(t, vreg, end - period, end) - _period_mean(t, vreg, begin, begin + period),
         })
     return rows
 
@@ -212,23 +275,27 @@ def block_power(sim, table, point):
 
 def ring_power(sim, band, vctrl, fastest_hz=FASTEST_HZ):
     """block powers at one point, the ring's own from the regulator output current"""
-    levels = [vctrl]
     vctrl_line = f"vctrl vctrl 0 {vctrl:.4f}"
-    stop = START_LEVEL_S + SETTLE_S + READ_S
     step = max_step(fastest_hz)
-    data = sim.path(f"power_band{band}.txt")
-    control = f"""
-tran {step:.3e} {stop:.6e} 0 {step:.3e}
+    name = f"power_band{band}"
+    data = sim.path(f"{name}.txt")
+    circuit = chain(sim, band, vctrl_line).replace("xring vreg ", "vm_ring vreg vreg_ring 0\nxring vreg_ring ")
+    if "vm_ring" not in circuit:
+        raise SimulationError("ring supply meter not placed")
+
+    def attempt(read_stretch, wait_stretch):
+        start, read_s, settle_s = wait_stretch * START_LEVEL_S, read_stretch * READ_S, wait_stretch * SETTLE_S
+        control = f"""
+tran {step:.3e} {start + settle_s + read_s:.6e} 0 {step:.3e}
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(ls_out) v(vreg) v(vclk) i(vi_bias) i(vi_reg) i(vi_vclkf) i(vm_ring)
 """
-    circuit = chain(sim, band, vctrl_line).replace("xring vreg ", "vm_ring vreg vreg_ring 0\nxring vreg_ring ")
-    if "vm_ring" not in circuit:
-        raise SimulationError("ring supply meter not placed")
-    sim.run(f"power_band{band}", circuit, control)
-    table = read_table(data)
-    point = read_points(table, windows(len(levels), START_LEVEL_S))[0]
+        sim.run(name, circuit, control)
+        table = read_table(data)
+        return table, check_settled(read_points(table, windows(1, start, read_s, settle_s)))[0]
+
+    table, point = stretched(name, attempt)
     keep = point["keep"]
     t = table["time"][keep]
     ring_w = mean_power(t, table["i(vm_ring)"][keep], table["v(vreg)"][keep])
@@ -241,7 +308,7 @@ wrdata {data} v(ls_out) v(vreg) v(vclk) i(vi_bias) i(vi_reg) i(vi_vclkf) i(vm_ri
 def settled(t, v, period, begin, end):
     """mean of v over whole ring periods inside begin..end"""
     cycles = int((end - begin) / period)
-    if cycles < 4:
+    if cycles < AVERAGE_CYCLES:
         raise SimulationError("too few ring periods to average vreg")
     stop = begin + cycles * period
     grid = np.linspace(begin, stop, 20 * cycles + 1)
@@ -249,40 +316,74 @@ def settled(t, v, period, begin, end):
     return float(np.trapezoid(values, grid) / (stop - begin))
 
 
-def regulator(sim, band=3, fastest_hz=FASTEST_HZ):
-    """follower gain, bandwidth and time constant of vreg after a vctrl step, and rail rejection"""
+def window_drift(t, v, period, begin, end):
+    """mean of v over the last AVERAGE_CYCLES ring periods of begin..end less that over the first"""
+    span = AVERAGE_CYCLES * period
+    if end - begin < 2 * span:
+        raise SimulationError("too few ring periods to read vreg's drift")
+    return settled(t, v, period, end - span * 1.001, end) - settled(t, v, period, begin, begin + span * 1.001)
+
+
+def step_times(ring_hz, stretch=1):
+    """(step, end of the step's wait, first read before the step, first read after it) in s; each wait is
+    stretch times the nominal one, or its lead-in and read window where those take longer"""
+    before = BEFORE_STEP_CYCLES / ring_hz
+    after = AFTER_STEP_CYCLES / ring_hz
+    step_at = stretch * max(STEP_AT_S, START_WAIT_S + before)
+    end = step_at + stretch * max(STEP_END_S - STEP_AT_S, STEP_WAIT_S + after)
+    return step_at, end, step_at - before, end - after
+
+
+def regulator(sim, band=3, fastest_hz=FASTEST_HZ, ring_hz=None):
+    """follower gain, bandwidth and time constant of vreg after a vctrl step, and rail rejection; the
+    reads before and after the step span whole ring periods at ring_hz, and the waits are stretched
+    while vreg still drifts across either read"""
     key = ("regulator", str(sim.folder), sim.corner.name, band)
     if key in _cache:
         return _cache[key]
-    ripple_at = STEP_END_S
-    stop = ripple_at + (RIPPLE_CYCLES + 4) / RIPPLE_HZ
-    vctrl = (f"vctrl vctrl 0 pwl(0 {STEP_VCTRL:.4f} {STEP_AT_S:.4e} {STEP_VCTRL:.4f} "
-             f"{STEP_AT_S + EDGE_S:.4e} {STEP_VCTRL + STEP_SIZE:.4f})")
-    data = sim.path("regulator.txt")
+    if ring_hz is None:
+        ring_hz = BEFORE_STEP_CYCLES / (STEP_AT_S - START_WAIT_S)
     step = max_step(fastest_hz)
-    control = f"""
+    data = sim.path("regulator.txt")
+
+    def attempt(read_stretch, wait_stretch):
+        step_at, end, before_from, after_from = step_times(ring_hz, wait_stretch)
+        stop = end + (RIPPLE_CYCLES + 4) / RIPPLE_HZ
+        vctrl = (f"vctrl vctrl 0 pwl(0 {STEP_VCTRL:.4f} {step_at:.4e} {STEP_VCTRL:.4f} "
+                 f"{step_at + EDGE_S:.4e} {STEP_VCTRL + STEP_SIZE:.4f})")
+        control = f"""
 tran {step:.3e} {stop:.6e} 0 {step:.3e}
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(ring_out) v(vreg) v(vdd)
 """
-    sim.run("regulator", chain(sim, band, vctrl, ripple=(RIPPLE_V, RIPPLE_HZ, ripple_at)), control)
-    table = read_table(data)
-    t, vreg = table["time"], table["v(vreg)"]
+        sim.run("regulator", chain(sim, band, vctrl, ripple=(RIPPLE_V, RIPPLE_HZ, end)), control)
+        table = read_table(data)
+        t, vreg = table["time"], table["v(vreg)"]
 
-    # ring period, to average the ring's own ripple out of vreg
-    keep = (t > STEP_AT_S - 30e-9) & (t < STEP_AT_S)
-    ring_period = 1 / frequency(t[keep], table["v(ring_out)"][keep], float(np.mean(vreg[keep])) / 2)
-    before = settled(t, vreg, ring_period, STEP_AT_S - 30e-9, STEP_AT_S)
-    after = settled(t, vreg, ring_period, STEP_END_S - 40e-9, STEP_END_S)
+        # ring period, to average the ring's own ripple out of vreg
+        keep = (t > before_from) & (t < step_at)
+        edges = crossings(t[keep], table["v(ring_out)"][keep], float(np.mean(vreg[keep])) / 2)
+        if len(edges) < 2 * AVERAGE_CYCLES + 1:
+            raise ShortWindow(f"{len(edges)} ring edges in the read before the step")
+        ring_period = float((edges[-1] - edges[0]) / (len(edges) - 1))
+        for name, begin, stop_at in (("before", before_from, step_at), ("after", after_from, end)):
+            drift = window_drift(t, vreg, ring_period, begin, stop_at)
+            if not abs(drift) < STEP_SETTLED_V:
+                raise Unsettled(f"vreg drifts {1e3 * drift:+.3f} mV across the read {name} the step")
+        return t, vreg, table["v(vdd)"], ring_period, (step_at, end, before_from, after_from)
+
+    t, vreg, vdd, ring_period, (step_at, end, before_from, after_from) = stretched("regulator", attempt)
+    before = settled(t, vreg, ring_period, before_from, step_at)
+    after = settled(t, vreg, ring_period, after_from, end)
     follower = (after - before) / STEP_SIZE
 
     # moving average over one ring period, then the 10 % and 90 % crossings of the step
-    grid = np.arange(STEP_AT_S - 10e-9, STEP_END_S, ring_period / 20)
+    grid = np.arange(step_at - 10e-9, end, ring_period / 20)
     smooth = np.convolve(np.interp(grid, t, vreg), np.ones(20) / 20, mode="valid")
     centre = grid[19:] - ring_period / 2
     share = (smooth - before) / (after - before)
-    after_step = centre > STEP_AT_S
+    after_step = centre > step_at
     rise10 = crossings(centre[after_step], share[after_step], 0.1)
     rise90 = crossings(centre[after_step], share[after_step], 0.9)
     if len(rise10) == 0 or len(rise90) == 0:
@@ -291,10 +392,10 @@ wrdata {data} v(ring_out) v(vreg) v(vdd)
     tau = rise / np.log(9)
 
     # rail ripple against vreg ripple at the ripple frequency, whole cycles after 4 to settle
-    begin = ripple_at + 4 / RIPPLE_HZ
+    begin = end + 4 / RIPPLE_HZ
     grid = np.linspace(begin, begin + RIPPLE_CYCLES / RIPPLE_HZ, 200 * RIPPLE_CYCLES + 1)[:-1]
     phasor = np.exp(-2j * np.pi * RIPPLE_HZ * grid)
-    rail = 2 * abs(np.mean(np.interp(grid, t, table["v(vdd)"]) * phasor))
+    rail = 2 * abs(np.mean(np.interp(grid, t, vdd) * phasor))
     out = 2 * abs(np.mean(np.interp(grid, t, vreg) * phasor))
     if rail <= 0 or out <= 0:
         raise SimulationError("ripple component not found")
@@ -365,7 +466,8 @@ def measure(sim):
     fastest = 1.2 * max(table[band])
     frequency_hz, kvco = gain(sim, band, vctrl, fastest)
     power = ring_power(sim, band, vctrl, fastest)
-    reg = regulator(sim, REGULATOR_BAND, 1.2 * max(table[REGULATOR_BAND]))
+    ring_hz = float(np.interp(STEP_VCTRL, VCTRLS, table[REGULATOR_BAND]))
+    reg = regulator(sim, REGULATOR_BAND, 1.2 * max(table[REGULATOR_BAND]), ring_hz)
 
     figures = {
         "fmin_mhz": float(np.min(table[-1])) / 1e6,

@@ -13,7 +13,9 @@ ENABLES = ("en_bias", "en_reg", "en_ring", "en_ls", "en_sbuf", "coil_on")
 
 # the ring counts as started once every cycle stays within this share of its running frequency
 START_TOLERANCE = 0.05
-SETTLED_S = 30e-9
+SETTLED_CYCLES = 24
+TAP_CYCLES = 8
+VCLK_CYCLES = 8
 TRAJECTORY_STEP_S = 2e-9
 
 # grid at a ring start in resonant mode
@@ -134,10 +136,25 @@ def delayed_start(sim, band, dac_code, start_delay_s, threshold):
     # the first grid edge can come from the enable itself rather than from a clk edge, so its tap edge is left out
     tap, delays, _ = chain_delays(waves["time"], waves, threshold)
     tap, delays = tap[1:], delays[1:]
-    final = float(np.mean(delays[tap > stop - SETTLED_S / 3]))
+    final = final_mean(delays, TAP_CYCLES)
     result["shift_time_s"] = np.arange(0.0, GRID_RUN_S, TRAJECTORY_STEP_S)
     result["shift_s"] = np.interp(result["shift_time_s"] + enabled, tap, delays) - final
     return result
+
+
+def last_cycles(edges, end, cycles):
+    """first and last edge of the last cycles whole periods before end"""
+    before = np.asarray(edges)[np.asarray(edges) < end]
+    if len(before) < cycles + 1:
+        raise SimulationError(f"{max(len(before) - 1, 0)} ring periods before {end * 1e9:.1f} ns, {cycles} needed")
+    return float(before[-cycles - 1]), float(before[-1])
+
+
+def final_mean(values, count):
+    """mean of the last count values"""
+    if len(values) < count:
+        raise SimulationError(f"{len(values)} values to average, {count} needed")
+    return float(np.mean(values[-count:]))
 
 
 def preceding(edges, later):
@@ -209,32 +226,31 @@ def measure(sim, band, dac_code):
 
     ring = crossings(t, waves["v(ring_out)"], waves["v(vreg)"] / 2)
     ring = ring[ring > WAKE_AT_S]
-    before_off = ring[(ring > STRONG_OFF_S - SETTLED_S) & (ring < STRONG_OFF_S)]
-    if len(before_off) < 10:
-        raise SimulationError(f"{len(before_off)} ring edges before the strong leg turns off")
-    settled_hz = (len(before_off) - 1) / (before_off[-1] - before_off[0])
+    settled_from, last = last_cycles(ring, STRONG_OFF_S, SETTLED_CYCLES)
+    settled_hz = SETTLED_CYCLES / (last - settled_from)
     started = start_delay(ring[ring < STRONG_OFF_S], settled_hz)
-    if started > STRONG_OFF_S - SETTLED_S:
+    if started > settled_from:
         raise SimulationError(f"the ring settles {started * 1e9:.1f} ns after the wake, too late for the bench")
 
     # vreg less its running level, from the wake
     period = 1 / settled_hz
     centre, smooth = ring_average(t, waves["v(vreg)"], period, ring[0], STRONG_OFF_S)
-    final_vreg = float(np.mean(smooth[centre > STRONG_OFF_S - SETTLED_S]))
+    final_vreg = float(np.mean(smooth[centre > settled_from]))
     times = np.arange(0.0, STRONG_OFF_S - WAKE_AT_S, TRAJECTORY_STEP_S)
     excess = np.interp(times + WAKE_AT_S, centre, smooth) - final_vreg
 
     # ring to tap delay at the end, with the strong leg off
     tap, delays, _ = chain_delays(t, waves, threshold)
-    final_delay = float(np.mean(delays[tap > STOP_S - SETTLED_S / 3]))
+    final_delay = final_mean(delays, TAP_CYCLES)
     divider = divider_delay(sim)
 
     at_once = grid_excursion(waves, WAKE_AT_S, STRONG_OFF_S)
     delayed = delayed_start(sim, band, dac_code, started - WAKE_AT_S, threshold)
 
     vclk = waves["v(xsector.vclk)"]
-    vclk_on = float(np.mean(vclk[(t > STRONG_OFF_S - 10e-9) & (t < STRONG_OFF_S)]))
-    vclk_off = float(np.mean(vclk[t > STOP_S - 10e-9]))
+    vclk_span = VCLK_CYCLES * period
+    vclk_on = float(np.mean(vclk[(t > STRONG_OFF_S - vclk_span) & (t < STRONG_OFF_S)]))
+    vclk_off = float(np.mean(vclk[t > STOP_S - vclk_span]))
     return {
         "start_delay_s": started - WAKE_AT_S,
         "vreg_time_s": times,
@@ -247,7 +263,7 @@ def measure(sim, band, dac_code):
         "shift_s": delayed["shift_s"],
         "vclk_step_v": vclk_off - vclk_on,
         "ring_hz": settled_hz,
-        "vctrl_v": float(np.mean(waves["v(vctrl)"][t > STRONG_OFF_S - SETTLED_S])),
+        "vctrl_v": float(np.mean(waves["v(vctrl)"][t > settled_from])),
         "grid_delayed": delayed,
         "grid_at_once": at_once,
     }

@@ -248,8 +248,10 @@ def test_read_span_gives_frequency_and_vreg_movement():
 
 
 def test_read_span_with_less_than_two_periods_fails():
+    from dorac import ring
+
     t = np.arange(0, 60e-9, 2e-12)
-    with pytest.raises(characterise.SimulationError):
+    with pytest.raises(ring.ShortWindow):
         characterise.read_span(t, square(t, 80e6), np.full_like(t, 1.8), np.full_like(t, 1.2), 20e-9, 40e-9)
 
 
@@ -280,14 +282,14 @@ def test_staircase_fails_on_a_level_that_has_not_settled(monkeypatch, drifting):
 
     def transient(sim, name, circuit, stop, saved):
         stops.append(stop)
-        return staircase_waves(points, drifting, characterise.WAIT_STRETCHES[len(stops) - 1])
+        return staircase_waves(points, drifting, ring.WAIT_STRETCHES[len(stops) - 1])
 
     monkeypatch.setattr(characterise, "_transient", transient)
     sim = SimpleNamespace(corner=SimpleNamespace(vdd=1.8))
     if drifting:
         with pytest.raises(characterise.SimulationError, match="band 1 at 0.925"):
             characterise.staircase(sim, "table", points, characterise.read_times(points), TAU_S)
-        assert len(stops) == len(characterise.WAIT_STRETCHES) and stops == sorted(stops)
+        assert len(stops) == len(ring.WAIT_STRETCHES) and stops == sorted(stops)
         return
     readings = characterise.staircase(sim, "table", points, characterise.read_times(points), TAU_S)
     assert [f for f, _ in readings] == pytest.approx([400e6, 450e6, 575e6, 525e6], rel=1e-3)
@@ -306,13 +308,49 @@ def test_staircase_repeats_with_longer_waits_until_settled(monkeypatch):
         stops.append(stop)
         # settled from the second run on
         drifting = (0.925, 1) if len(stops) == 1 else None
-        return staircase_waves(points, drifting, characterise.WAIT_STRETCHES[len(stops) - 1])
+        return staircase_waves(points, drifting, ring.WAIT_STRETCHES[len(stops) - 1])
 
     monkeypatch.setattr(characterise, "_transient", transient)
     readings = characterise.staircase(SimpleNamespace(corner=SimpleNamespace(vdd=1.8)), "table", points,
                                       characterise.read_times(points), TAU_S)
     assert len(stops) == 2 and stops[1] > stops[0]
     assert [f for f, _ in readings] == pytest.approx([400e6, 450e6, 575e6, 525e6], rel=1e-3)
+
+
+@pytest.mark.parametrize("hz, runs", [(400e6, 1), (60e6, 3)])
+def test_staircase_stretches_every_read_until_two_periods_fit(monkeypatch, hz, runs):
+    from dorac import ring
+
+    points = [(0.80, 0), (0.80, 1), (0.925, 1)]
+    monkeypatch.setattr(ring, "chain", lambda sim, band, source: "xring vreg logic_low logic_low logic_low logic_start")
+    stops = []
+
+    def transient(sim, name, circuit, stop, saved):
+        stops.append(stop)
+        t = np.arange(0, stop + 1e-9, 5e-12)
+        return {"time": t, "v(ls_out)": square(t, hz), "v(vclk)": np.full_like(t, 1.8), "v(vreg)": np.full_like(t, 1.2)}
+
+    monkeypatch.setattr(characterise, "_transient", transient)
+    readings = characterise.staircase(SimpleNamespace(corner=SimpleNamespace(vdd=1.8)), "table", points,
+                                      characterise.read_times(points), TAU_S)
+    assert len(stops) == runs and stops == sorted(stops)
+    assert [f for f, _ in readings] == pytest.approx([hz] * len(points), rel=2e-3)
+
+
+def test_staircase_with_a_window_still_short_fails(monkeypatch):
+    from dorac import ring
+
+    points = [(0.80, 0), (0.925, 0)]
+    monkeypatch.setattr(ring, "chain", lambda sim, band, source: "xring vreg logic_low logic_low logic_low logic_start")
+
+    def transient(sim, name, circuit, stop, saved):
+        t = np.arange(0, stop + 1e-9, 5e-12)
+        return {"time": t, "v(ls_out)": square(t, 20e6), "v(vclk)": np.full_like(t, 1.8), "v(vreg)": np.full_like(t, 1.2)}
+
+    monkeypatch.setattr(characterise, "_transient", transient)
+    with pytest.raises(SimulationError, match="read windows 4 times as long"):
+        characterise.staircase(SimpleNamespace(corner=SimpleNamespace(vdd=1.8)), "table", points,
+                               characterise.read_times(points), TAU_S)
 
 
 def test_pairs_sit_either_side_of_each_lock(monkeypatch):
@@ -368,3 +406,16 @@ def test_bleed_table_needs_the_whole_span():
     t = np.linspace(0, 1e-6, 1001)
     with pytest.raises(SimulationError):
         characterise.bleed_table(t, np.zeros_like(t), 80e-9)
+
+
+def test_wake_windows_take_the_last_whole_cycles():
+    from dorac import wake
+
+    edges = np.arange(0, 40) * 1.25e-9
+    first, last = wake.last_cycles(edges, 40e-9, 24)
+    assert last == pytest.approx(38.75e-9) and (last - first) == pytest.approx(24 * 1.25e-9)
+    with pytest.raises(SimulationError, match="24 needed"):
+        wake.last_cycles(edges, 20e-9, 24)
+    assert wake.final_mean(np.arange(10.0), 4) == pytest.approx(7.5)
+    with pytest.raises(SimulationError):
+        wake.final_mean(np.arange(3.0), 4)

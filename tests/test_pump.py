@@ -205,3 +205,19 @@ def test_check_rail_refuses_a_filtered_rail_above_its_supply():
     waves = {"v(vdd_cp)": np.array([1.914, 1.914])}
     with pytest.raises(SimulationError, match="above its rail"):
         pump.check_rail("run", waves, 1.8)
+
+
+def test_survey_reads_the_slow_bands_longer(monkeypatch):
+    asked = []
+
+    def ring_run(sim, name, levels, fastest_hz):
+        asked.extend(levels)
+        return [400e6] * len(levels)
+
+    monkeypatch.setattr(pump, "ring_run", ring_run)
+    monkeypatch.setattr(pump, "_ring_table", lambda sim: {})
+    pump.band_survey(None)
+    assert len(asked) == 2 * pump.BANDS
+    for band, _, _, read in asked:
+        assert read == (pump.SLOW_READ_S if band in pump.SLOW_BANDS else pump.READ_S)
+    assert pump.read_time(0) == pump.READ_S and pump.read_time(pump.BANDS - 1) == pump.SLOW_READ_S
