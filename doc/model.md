@@ -45,7 +45,7 @@ Every wait is a fixed time plus a number of time constants of the regulator's lo
 | after a band switch | 8 ns | 1 |
 | after a vctrl step | 25 ns plus 250 ns per volt of step | 2 |
 
-Each read window holds at least two periods of its band. Bands 3 to 7 are read over 20 ns at the lowest level and every other point over 10 ns. The movement of vreg across a window is its mean over the window's last period less its mean over the first, and a run in which any window moves 0.1 mV or more is repeated with every wait twice and then four times as long, and fails after that. The bench prints the largest movement as `tuning_vreg_movement_mv` and the time constant as `tuning_settling_tau_ns`.
+Bands 3 to 7 are read over 20 ns at the lowest level and every other point over 10 ns. A run in which any window holds fewer than two periods of its band is repeated with every read window twice and then four times as long. The movement of vreg across a window is its mean over the window's last period less its mean over the first, and a run in which any window moves 0.1 mV or more is repeated with every wait twice and then four times as long. Each repeat is counted on its own, and the run fails when either count runs out. The bench prints the largest movement as `tuning_vreg_movement_mv` and the time constant as `tuning_settling_tau_ns`.
 
 The gain at lock comes from a pair of points 25 mV either side of each N's locking vctrl, with the pair centred on a 5 mV grid so that locks close together in different bands share a level. All pairs are read in one rising run with the same waits and the same check over 6 ns windows (`pairs_vreg_movement_mv`). In the band that calibration chooses for an N, the pair replaces any table point between its two points, so the DAC search, the locking vctrl, the gain and the relock all follow the pair there. The gain at lock is the slope between the two points, and `kvco_nN_mhz_per_v` prints it beside the table's own slope at the same vctrl (`kvco_table_nN_mhz_per_v`). The stale-code tables use the same staircase at their own rail and temperature, with the regulator's time constant measured there (`stale_vreg_movement_mv`).
 
@@ -53,7 +53,7 @@ The bench writes its parameters without the pairs as `loop_parameters.json`, whi
 
 ## Wake
 
-The wake deck starts from standby with every enable low and vctrl held on the filter (DAC enabled, preset closed at the N = 16 code). At 2 ns the bias, regulator, ring, level shifter, sector buffer with its strong leg and the coil switches are enabled together, each from its own kit buffer. At 330 ns the strong leg is turned off, and the deck runs to 390 ns. The deck holds the sector netlist (buffer, grid, coils and switches, local buffers, tap), so vclk and the grid edge move as they would in the loop. It gives the start delay, the vreg trajectory and the latency, and in resonant mode it is the control that shows a ring start with the buffer and its strong leg driving the grid from the wake.
+The wake deck starts from standby with every enable low and vctrl held on the filter (DAC enabled, preset closed at the N = 16 code). At 2 ns the bias, regulator, ring, level shifter, sector buffer with its strong leg and the coil switches are enabled together, each from its own kit buffer. At 330 ns the strong leg is turned off, and the deck runs to 390 ns. Its settled figures (ring frequency, vreg, vctrl) are read over the last 24 ring periods before the strong leg turns off, the ring-to-tap delay over the last 8 tap edges, and vclk over 8 ring periods. The deck holds the sector netlist (buffer, grid, coils and switches, local buffers, tap), so vclk and the grid edge move as they would in the loop. It gives the start delay, the vreg trajectory and the latency, and in resonant mode it is the control that shows a ring start with the buffer and its strong leg driving the grid from the wake.
 
 The grid deck repeats the start as the logic runs it in resonant mode. The coil switches close at the wake with the grid hold released, `strong` stays low, and the sector buffer is enabled after the logic's start count of 11 reference cycles, which the deck refuses when the start delay is longer. The deck runs 60 ns past the buffer's start with the same 40 ps largest step. Each coil's current is read across the series resistor of its model, and the midrail at `mid`. The bench prints the peak current of each coil and the midrail's lowest and highest level over three spans.
 

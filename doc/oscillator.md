@@ -75,7 +75,7 @@ The picture is made by `klayout -b -r doc/layout_plot.py` from the layout that `
 
 The ring in every bench is the extracted layout (capacitance only, from `build/layout/ring.gds`); bias, regulator and level shifter are schematics. The figures below are from the ring bench, run as `signoff sim signoff/dorac.toml ring --corner CORNER`. The crossings (ss at -40 C and 1.71 V, ff at 125 C and 1.71 V) come from the same bench, run as `signoff sim signoff/sweeps/crossings.toml ring --corner ss_cold --samples 0 -j 1` and the same with `--corner ff_hot_low`.
 
-The ring bench (dorac/ring.py) runs bias, regulator, ring, level shifter on its own vclkf, and an inv_4 input with 30 fF as load. Frequencies are read at the level shifter output after each vctrl level has settled for 34 ns.
+The ring bench (dorac/ring.py) runs bias, regulator, ring, level shifter on its own vclkf, and an inv_4 input with 30 fF as load. Frequencies are read at the level shifter output after each vctrl level has settled for 34 ns, over 15 ns. A band whose read window holds fewer than two periods is run again with every window twice and then four times as long. A band in which vreg moves 5 mV or more across a window (about 0.5 % of the frequency) is run again with every wait twice and then four times as long, and the bench fails when either count runs out. The regulator step is read over 15 ring periods before the step and 21 after it, at the frequency of band 3 at 1.05 V from the tuning table. Where vreg drifts 0.1 mV or more across either read, the waits before and after the step are doubled, up to four times.
 
 | figure | tt | ss | ff | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | aim |
 |---|---|---|---|---|---|---|

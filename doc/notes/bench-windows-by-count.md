@@ -1,0 +1,34 @@
+# Block benches: read windows and waits by count
+
+## Cause
+
+The ring, pump, dividers and model benches read frequencies over windows fixed in nanoseconds and waited fixed times before reading. A window that holds one period of a slow band at ss and -40 C (band 7 near 200 MHz, 130 MHz at 0.80 V) gives no reading, and a wait that is long enough at tt leaves vreg moving at fs and 125 C. The frequency reader also accepted a window with a single whole period, although the rule is two. The pump bench's band survey at tt read bands 6 and 7 over one whole period (7 ns windows at 330 to 360 MHz).
+
+## Fix
+
+Every frequency read now needs two whole periods between its first and last rising edge. A run with a shorter window is repeated with every read twice and then four times as long. A run in which vreg still moves across a read window is repeated with every wait twice and then four times as long. The two repeats are counted separately (`ring.stretched`), and the run fails with a message naming the count that ran out.
+
+| bench | reads | settle criterion |
+|---|---|---|
+| ring, tuning, gain and power points | 15 ns first, stretched | vreg moves less than 5 mV across the window |
+| ring, regulator step | 15 ring periods before the step, 21 after, at band 3's frequency at 1.05 V from the tuning table | vreg drifts less than 0.1 mV across either read |
+| pump, band survey and band staircases | 7 ns first, 14 ns for bands 4 to 7, stretched | vreg moves less than 5 mV across the window |
+| dividers, fastest ring point | 7 ns first, stretched | vreg moves less than 5 mV across the window |
+| model, tuning and pairs | 20, 10 and 6 ns first, stretched | vreg moves less than 0.1 mV across the window, as before |
+| model, wake deck | last 24 ring periods before the strong leg turns off, last 8 tap edges, vclk over 8 ring periods | ring within 5 % of its settled frequency before those periods |
+
+The 5 mV criterion of the ring chain is about 0.5 % of the frequency. At tt the 1.30 V level of the ring bench's staircase moves 2.9 mV across its window, the pump survey at most 0.73 mV, and the dividers bench's fastest point 1.1 mV, so none of them is repeated at tt. The pump bench's lock runs and droop run already count reference cycles.
+
+## Result
+
+Runs of `signoff sim signoff/dorac.toml BENCH --corner tt --out build/runs/NAME -j 1` (`--samples 0` for the pump) on 0d6f843 and on the fix.
+
+| bench | figures | CPU before (s) | CPU after (s) |
+|---|---|---|---|
+| ring | all 18 equal | 299 | 256 |
+| pump | spur and static offset equal; the survey's slow bands move the chord gains of N 8, 9, 12 and 13 by 0.5, -5.4, 1.5 and -1.1 % | 265 | 258 |
+| dividers | all 31 equal | 55 | 65 |
+
+The CPU figures move with the machine's load, and the ring and dividers benches ran the same decks before and after.
+
+At fs and 125 C (`signoff sim signoff/sweeps/crossings.toml ring --corner fs_hot --samples 0 -j 1`) every band of the ring bench's tuning is repeated once with its waits doubled, and the bench finishes in 632 s of CPU with a follower gain of 1.163, a regulator bandwidth of 33.9 MHz and a normalised gain of 0.977 per volt.
