@@ -28,7 +28,25 @@ Runs of `signoff sim signoff/dorac.toml BENCH --corner tt --out build/runs/NAME 
 | ring | all 18 equal | 299 | 256 |
 | pump | spur and static offset equal; the survey's slow bands move the chord gains of N 8, 9, 12 and 13 by 0.5, -5.4, 1.5 and -1.1 % | 265 | 258 |
 | dividers | all 31 equal | 55 | 65 |
+| model | 214 equal; `wake_vclk_step_mv` 19.823 to 19.838, read over 8 ring periods instead of 10 ns | 565 | 602 |
 
-The CPU figures move with the machine's load, and the ring and dividers benches ran the same decks before and after.
+The CPU figures move with the machine's load, and the ring, dividers and model benches ran the same decks before and after.
 
-At fs and 125 C (`signoff sim signoff/sweeps/crossings.toml ring --corner fs_hot --samples 0 -j 1`) every band of the ring bench's tuning is repeated once with its waits doubled, and the bench finishes in 632 s of CPU with a follower gain of 1.163, a regulator bandwidth of 33.9 MHz and a normalised gain of 0.977 per volt.
+At the crossing of ss and -40 C and at fs and 125 C, `signoff sim signoff/sweeps/crossings.toml BENCH --corner CORNER --samples 0 -j 1 --out build/runs/NAME` finished with no crash for the ring, pump and dividers benches. The ring bench's tuning doubled every band's waits at both corners (vreg moved 5 mV or more), and at ss and -40 C it also doubled the read windows of bands 4 to 7. The regulator step needed no repeat.
+
+| figure | ss_cold | fs_hot |
+|---|---|---|
+| `ring.fmin_mhz` | 116.8 | 182.9 |
+| `ring.fmax_mhz` | 993.7 | 906.1 |
+| `ring.kvco_norm_per_v` | 1.396 | 0.977 |
+| `ring.follower_gain` | 1.175 | 1.163 |
+| `ring.bandwidth_mhz` | 32.6 | 33.9 |
+| `ring.rejection_80mhz_db` | -54.3 | -53.3 |
+| ring CPU (s) | 642 | 632 |
+| `pump.static_offset_ps` | 6.17 | -299.2 |
+| `pump.spur_dbc` | -55.42 | -43.12 |
+| pump CPU (s) | 226 | 271 |
+| `dividers.speed_margin_mhz` | 298.1 | 272.6 |
+| dividers CPU (s) | 54 | 54 |
+
+The pump and dividers figures equal those of the crossings table. At ss and -40 C the ring bench's `fmax_mhz` rises from 974.2 to 993.7 MHz, because every level of band 0 is now read after waits twice as long. The ring bench's CPU there rises from about 296 s (the oscillator document's table) to 642 s, within the 30 minutes of a bench. The pump's static offset at fs and 125 C is the design's own miss listed in the crossings table, not a bench failure.
