@@ -50,3 +50,9 @@ At the crossing of ss and -40 C and at fs and 125 C, `signoff sim signoff/sweeps
 | dividers CPU (s) | 54 | 54 |
 
 The pump and dividers figures equal those of the crossings table. At ss and -40 C the ring bench's `fmax_mhz` rises from 974.2 to 993.7 MHz, because every level of band 0 is now read after waits twice as long. The ring bench's CPU there rises from about 296 s (the oscillator document's table) to 642 s, within the 30 minutes of a bench. The pump's static offset at fs and 125 C is the design's own miss listed in the crossings table, not a bench failure.
+
+The model bench at ss and -40 C (`signoff sim signoff/sweeps/crossings.toml model --corner ss_cold --samples 0 -j 1`) ran with no repeat and no crash in 747 s of CPU. Its rows equal the crossings table (bandwidth 1.723 to 2.156 MHz, phase margin 57.74 degrees, relock 1.541 us, jitter 4.744 ps, stale relock 3.023 us), and the wake deck's start delay is 218.5 ns.
+
+## Cost at ss
+
+At ss (`signoff sim signoff/dorac.toml ring --corner ss --out build/runs/after_ring_ss -j 1`) every band of the ring bench's tuning also moved 5 mV or more across a window and was run again with its waits doubled, and bands 6 and 7 with their read windows doubled. The bench took 562 s of CPU, against 295 s in the oscillator document's table, and its figures move with the longer waits: `fmax_mhz` 880.1 (863.8 in that table), `fmin_mhz` 157.9 (160.5), `kvco_norm_per_v` 0.936 (0.90), `follower_gain` 1.175 (1.148). That table comes from an earlier run, so the comparison is not exact. The regulator step needed no repeat.
