@@ -56,3 +56,5 @@ The model bench at ss and -40 C (`signoff sim signoff/sweeps/crossings.toml mode
 ## Cost at ss
 
 At ss (`signoff sim signoff/dorac.toml ring --corner ss --out build/runs/after_ring_ss -j 1`) every band of the ring bench's tuning also moved 5 mV or more across a window and was run again with its waits doubled, and bands 6 and 7 with their read windows doubled. The bench took 562 s of CPU, against 295 s in the oscillator document's table, and its figures move with the longer waits: `fmax_mhz` 880.1 (863.8 in that table), `fmin_mhz` 157.9 (160.5), `kvco_norm_per_v` 0.936 (0.90), `follower_gain` 1.175 (1.148). That table comes from an earlier run, so the comparison is not exact. The regulator step needed no repeat.
+
+At ff (`signoff sim signoff/dorac.toml ring --corner ff --out build/runs/after_ring_ff -j 1`) no band was repeated. The bench took 326 s of CPU, with `fmin_mhz` 279.0, `fmax_mhz` 1395.4 and `kvco_norm_per_v` 1.345.
