@@ -462,6 +462,50 @@ fast it gets there.
        the cycle from which the error stays within 100 ps at tt, ss and ff (7.0, 5.9 and 0.0 %
        on 082e3f2); rows
        ``relock_budget_ss`` and ``dac_bleed`` (``signoff/pending``)
+   * - R36
+     - Benches sized in nanoseconds crashed away from tt, ss and ff: the model bench's settle
+       check on fixed waits at six of eight crossings and skewed corners, the pump bench's 7 ns
+       band survey window at ss and -40 C (one period of band 7), the ring bench's regulator
+       step at fs and 125 C with vreg still settling, and the loop's 3 ns restart probe in
+       ``make modes-loop`` at ss at N = 8, 11 and 12.
+     - major
+     - A frequency read needs two whole periods of what it reads and is repeated with its window
+       doubled, then quadrupled, while it holds fewer. A wait is repeated longer while vreg
+       still moves across the read, with a bounded count and a failure that names the count
+       that ran out. The loop decks' restart lead, rail and frequency probes, settled window and
+       fit read are counted in grid periods, and their lead-in and release waits in reference
+       periods. ``make crossings`` runs the ring, sector, dividers, pump and model benches at
+       the four crossings and the four skewed corners, and the loop bench at ss_cold and fs_hot.
+     - the ring, sector, dividers and model benches at sf_hot, fs_hot, sf_cold and fs_cold and
+       the loop bench at fs_hot on 0d6f843 ran to their end; the block benches by count at
+       ss_cold and fs_hot (note "Block benches: read windows and waits by count"); ``make crossings`` on one
+       commit not yet run (``crossings`` in ``signoff/pending``)
+   * - R37
+     - At ss and -40 C the ring started 205.6 ns after its enable, after the 10 reference cycles
+       at which the logic started the sector buffer; at 11 cycles the margin was 1.5 ns.
+     - major
+     - vreg's dead start came from the bias cell's start-up kick letting go early, 1.2 pF of
+       mirror gates on the regulator's bias node charged by 13 uA, and a slow ``vpb``. The
+       kick is stronger, the mirrors are shorter and fed 40 uA, every current ratio kept. The
+       slowest start is 157.6 ns at ss_cold, 28.4 % inside the 11 cycles. The relock after the
+       release is unchanged by the start, and at ss it still misses 2 us at five N.
+     - the wake deck's start delay at tt, ss, ff and every crossing and skewed corner
+       (``doc/logic.md``), row ``ring_start_margin``, logic case ``ring_start_count``; rows
+       ``dorac:spec:relock`` and ``relock_budget_ss`` (``signoff/pending``)
+   * - R38
+     - ``coil_on`` came straight from a flip-flop timed for 20 fF and carried both 5000 um
+       switches and the damping gates, about 15 pF, with the grid coupling into it: 2.33 V
+       behind a buf_2 and -0.4 to +0.6 V in bypass mode behind a buf_8 of the benches' own.
+     - major
+     - The sector holds a gate driver (``coildrv``) on ``vdd_coilsw``. Its final stage is sized
+       for the 4.3 pC that the grid couples into each switch gate in a half cycle, its edge is
+       slowed to about 10 ns so that the switches' channel charge does not kick the coils, and
+       the damping gates have their own inverter. ``coil_on`` sees 6.3 fF, the flow's load on
+       the pin. The gates now stay within 0.07 V of the rails in both modes. The bypass swing
+       came from the switches' own gate-drain capacitance, and with the gate held the coil
+       end's dips below ground still turn the open switch on.
+     - sector bench gate levels at tt, ss and ff; flow bench timing rows; rows
+       ``sector_bypass_coil_on_swing`` and ``sector_bypass_coil_loss`` (``signoff/pending``)
    * - R39
      - A wake on the pin while the PLL was locked stayed held, because only STANDBY cleared it,
        and turned the next standby into STANDBY, WAKE, CLOSE.
@@ -471,3 +515,24 @@ fast it gets there.
        write is synchronised, so a wake from the standby write on is still kept.
      - logic bench cases "wake pin pulsed while locked" (fails on the former logic) and "wake 0,
        1, 2 and 3 cycles after the standby write"
+   * - R40
+     - ``doc/modes_loop.md`` came from a design before the rail filters, missed ``dj_pp_ps`` at
+       every N, mode and corner unlisted, and ``make modes-loop`` no longer ran at ss.
+     - major
+     - The restart probe and the loop decks' windows are counted in grid periods (R36). The
+       datasheet and the README say that the table predates the rail filters and the coil
+       driver.
+     - ``make modes-loop`` on the present design, not yet run (``modes_loop`` in
+       ``signoff/pending``)
+   * - R41
+     - At sf, 1.89 V and -40 C ``kvco_norm`` read 1.609 per volt and the pre-drivers' edge
+       shift 1.75 ps, and at fs, 1.89 V and -40 C the dividers had no speed margin over the
+       ring's fastest frequency.
+     - minor
+     - The dividers keep 272.6 to 425.2 MHz over the ring's fastest frequency at the four
+       skewed corners, with the rail filters in place. The gain and edge-shift misses at sf_cold
+       are listed with their figures. 800 MHz falls in band 1 at 1.06 V there, where the tuning
+       curve is steepest.
+     - dividers bench at the skewed corners on 0d6f843; rows ``crossing_kvco_norm``,
+       ``crossing_sector_edge_shift_drivers`` and ``crossing_band_overlap_max``
+       (``signoff/pending``)
