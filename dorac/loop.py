@@ -109,7 +109,7 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def logic_sources(vdd, levels, edges, edge_s=EDGE_S, digits=4):
+def logic_sources(vdd, levels, edges, edge_s=EDGE_S):
     """codes and controls through kit buffers as the logic would drive them
 
     Constant bits share one buffer for each level, to keep the device count of the whole-loop deck down.
@@ -130,8 +130,8 @@ def logic_sources(vdd, levels, edges, edge_s=EDGE_S, digits=4):
         if switch_time is None:
             lines.append(f"vs_{name} s_{name} 0 {start * vdd:.4f}")
         else:
-            lines.append(f"vs_{name} s_{name} 0 pwl(0 {start * vdd:.4f} {switch_time:.{digits}e} {start * vdd:.4f} "
-                         f"{switch_time + edge_s:.{digits}e} {end * vdd:.4f})")
+            lines.append(f"vs_{name} s_{name} 0 pwl(0 {start * vdd:.4f} {switch_time:.4e} {start * vdd:.4f} "
+                         f"{switch_time + edge_s:.4e} {end * vdd:.4f})")
         cell = "sky130_fd_sc_hd__buf_8" if name in STRONG_DRIVEN else "sky130_fd_sc_hd__buf_2"
         lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} {cell}")
         nodes[name] = name
@@ -154,15 +154,10 @@ def code_levels(presets, n=N):
     return levels
 
 
-def reference_source(vdd, first_ref_s, edge_s=EDGE_S, precise=False):
-    """the source idles high so ref idles low; ref rises a kit inverter delay after first_ref_s; precise prints
-    every time to 10 digits"""
+def reference_source(vdd, first_ref_s, edge_s=EDGE_S):
+    """the source idles high so ref idles low; ref rises a kit inverter delay after first_ref_s"""
     if first_ref_s is None:
         return [f"vs_ref s_ref 0 {vdd}", "xb_ref s_ref 0 0 logic logic ref sky130_fd_sc_hd__inv_2"]
-    if precise:
-        return [f"vs_ref s_ref 0 pulse({vdd} 0 {first_ref_s:.9e} {edge_s:.9e} {edge_s:.9e} "
-                f"{T_REF_S / 2 - edge_s:.9e} {T_REF_S:.9e})",
-                "xb_ref s_ref 0 0 logic logic ref sky130_fd_sc_hd__inv_2"]
     return [f"vs_ref s_ref 0 pulse({vdd} 0 {first_ref_s:.6e} {edge_s:.6g} {edge_s:.6g} "
             f"{T_REF_S / 2 - edge_s:.4e} {T_REF_S:.4e})",
             "xb_ref s_ref 0 0 logic logic ref sky130_fd_sc_hd__inv_2"]
@@ -376,15 +371,10 @@ def settling(sim, presets, fit, latency_s, rail_load_a):
 # transistor runs started in lock
 
 def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, arm_at_s=None, ripple_at_s=None,
-              initial=None, save_from_s=0.0, n=N, edge_s=EDGE_S, rippled_supplies=RIPPLED, loads=None,
-              aligned=False):
+              initial=None, save_from_s=0.0, n=N, edge_s=EDGE_S, rippled_supplies=RIPPLED, loads=None):
     """the whole deck in lock; stage is operating (the start's solution), lead_in (the ring's start from it) or
-    restart (from the lead-in run's last point); the supplies not in rippled_supplies stay on a clean rail; aligned
-    puts every source corner on a whole number of steps"""
+    restart (from the lead-in run's last point); the supplies not in rippled_supplies stay on a clean rail"""
     vdd = sim.corner.vdd
-    if aligned:
-        first_ref_s, arm_at_s, ripple_at_s = (None if time is None else on_steps(time, step_s)
-                                              for time in (first_ref_s, arm_at_s, ripple_at_s))
     levels = code_levels(presets, n)
     levels.update(preset=0, dac_en=0)
     edges = {"en_ring": (1, None), "div_rstb": (1, None), "arm": (0, None)}
@@ -399,7 +389,7 @@ def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, a
     if ripple_at_s is None:
         lines.append("vripple ripple supply 0")
     else:
-        lines.append(f"vripple ripple supply pwl({ripple_points(ripple_at_s, stop_s, edge_s, step_s if aligned else None)})")
+        lines.append(f"vripple ripple supply pwl({ripple_points(ripple_at_s, stop_s, edge_s)})")
     lines.append(f"rsource ripple rail {SOURCE_OHM}")
     lines.append(f"rquiet supply quiet {SOURCE_OHM}")
     unknown = set(rippled_supplies) - set(RIPPLED)
@@ -409,12 +399,12 @@ def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, a
     lines += [f"vi_{name} {rails[name]} vdd_{name} 0" for name in SUPPLIES]
 
     # the code and enable buffers sit on the rail, as the logic's outputs would
-    sources, nodes = logic_sources(vdd, levels, edges, edge_s, 9 if aligned else 4)
+    sources, nodes = logic_sources(vdd, levels, edges, edge_s)
     sources = sources.replace(f"vlogic logic 0 {vdd}", f"vi_logic {rails['logic']} logic 0", 1)
     if "vi_logic" not in sources:
         raise SimulationError("the logic supply line was not found")
     lines.append(sources)
-    lines += reference_source(vdd, first_ref_s, edge_s, aligned)
+    lines += reference_source(vdd, first_ref_s, edge_s)
     lines.append("xdut " + " ".join(nodes.get(port, port) for port in DORAC_PORTS) + " dorac")
 
     # rshunt puts 1 Tohm from every node to ground (1 pA at 1 V), so that a node that a disabled block leaves
@@ -431,20 +421,12 @@ def lock_deck(sim, presets, stage, stop_s=None, step_s=None, first_ref_s=None, a
     for node, volts in initial.items():
         if not node.startswith("i("):
             lines.append(f".ic v({node})={volts:.9g}")
-    if aligned:
-        lines.append(f".tran {step_s:.9e} {stop_s:.9e} {save_from_s:.9e} {step_s:.9e} uic")
-    else:
-        lines.append(f".tran {step_s:.4e} {stop_s:.6e} {save_from_s:.6e} {step_s:.4e} uic")
+    lines.append(f".tran {step_s:.4e} {stop_s:.6e} {save_from_s:.6e} {step_s:.4e} uic")
     return "\n".join(lines)
 
 
-def on_steps(time_s, step_s):
-    return round(time_s / step_s) * step_s
-
-
-def ripple_points(start_s, stop_s, edge_s=EDGE_S, step_s=None):
-    """square ripple of RIPPLE_V peak to peak from start_s, with 50 ps edges unless edge_s is given; with step_s
-    every corner lies on a whole number of steps"""
+def ripple_points(start_s, stop_s, edge_s=EDGE_S):
+    """square ripple of RIPPLE_V peak to peak from start_s, with 50 ps edges unless edge_s is given"""
     half = 1 / (2 * RIPPLE_HZ)
     points = [(0.0, 0.0), (start_s, 0.0)]
     level = RIPPLE_V / 2
@@ -454,9 +436,7 @@ def ripple_points(start_s, stop_s, edge_s=EDGE_S, step_s=None):
         points.append((time + half, level))
         level = -level
         time += half
-    if step_s is not None:
-        points = [(on_steps(t, step_s), v) for t, v in points]
-    return " ".join(f"{t:.9e} {v:.4f}" if step_s else f"{t:.6e} {v:.4f}" for t, v in points)
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
 def read_raw(path):
@@ -696,16 +676,14 @@ def run_lock(sim, name, presets, stage, initial, stop_s, steps, saved, first_ref
     except SimulationError:
         # Where a 50 ps source edge spans a fractional number of fixed steps (N = 9, 11 and 13 at 200 steps
         # a grid cycle), ngspice can stop at the edge's end with its time step too small. The run is then
-        # repeated with every source edge stretched to the next whole number of steps and every source corner
-        # on a whole step, because at ss and N = 11 the ripple run with stretched edges alone still stopped
-        # at a ripple corner.
+        # repeated with every source edge stretched to the next whole number of steps.
         edge = math.ceil(EDGE_S / step - 1e-6) * step
         log = sim.path(f"{name}.log")
         if abs(edge - EDGE_S) < 1e-15 or not log.exists() or "Timestep too small" not in log.read_text():
             raise
         print(f"{name}: time step too small; rerun with {edge * 1e12:.2f} ps source edges")
         circuit = lock_deck(sim, presets, stage, stop_s, step, first_ref_s, arm_at_s, ripple_at_s, initial,
-                            save_from_s, n, edge, rippled_supplies, aligned=True) + kept
+                            save_from_s, n, edge, rippled_supplies) + kept
         result = sim.run(name, circuit, "\n".join(control), includes=INCLUDES)
     waves = read_table(sim.path(f"{name}.txt"))
     if waves["time"][-1] < stop_s * (1 - 1e-6):
