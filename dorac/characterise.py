@@ -61,16 +61,24 @@ FILTER_BAND_HZ = (10e3, 200e6)
 VCTRL_WIRE_F = 40e-15
 DACOUT_WIRE_F = 30e-15
 
+# the fast-lock switch opening, read 12 filter time constants (R C2) later
+INJECTION_VCTRLS = (0.80, 1.05, 1.30)
+INJECTION_AT_S = 5e-9
+INJECTION_SPAN_S = 100e-9
+INJECTION_STEP_S = 10e-12
+
 
 # filter by small-signal admittance
 
-def filter_deck(vdd):
+def filter_deck(vdd, fast=False):
     lines = [
         f"vrail vdd_lpf 0 {vdd:.4f}",
         f"vlogic logic 0 {vdd:.4f}",
         "vs_preset s_preset 0 0",
         "xb_preset s_preset 0 0 logic logic preset sky130_fd_sc_hd__buf_2",
-        "xlpf vctrl preset dacout vdd_lpf 0 lpf",
+        f"vs_fast s_fast 0 {vdd if fast else 0:.4f}",
+        "xb_fast s_fast 0 0 logic logic fast sky130_fd_sc_hd__buf_2",
+        "xlpf vctrl preset fast dacout vdd_lpf 0 lpf",
         # dacout sits at the vctrl level, where the DAC leaves it after the preset
         f"vdacout dacout 0 {FILTER_BIAS_V}",
         f"vprobe vctrl 0 dc {FILTER_BIAS_V} ac 1",
@@ -111,20 +119,57 @@ def fit_filter(f_hz, admittance):
     return {"r_ohm": r, "c1_f": c1, "c2_f": c2, "fit_error": residual}
 
 
-def filter_values(sim):
+def filter_values(sim, fast=False):
+    """R, C1 and C2 fitted to the filter's admittance, with the fast-lock switch closed when fast is set"""
+    name = "model_filter_fast" if fast else "model_filter"
     control = ["run", "set wr_singlescale", "set wr_vecnames",
-               "wrdata model_filter.txt real(i(vprobe)) imag(i(vprobe))"]
-    sim.run("model_filter", filter_deck(sim.corner.vdd), "\n".join(control))
-    table = read_table(sim.path("model_filter.txt"))
+               f"wrdata {name}.txt real(i(vprobe)) imag(i(vprobe))"]
+    sim.run(name, filter_deck(sim.corner.vdd, fast), "\n".join(control))
+    table = read_table(sim.path(f"{name}.txt"))
     names = list(table)
     if len(names) != 3:
-        raise SimulationError(f"model_filter.txt holds columns {names}")
+        raise SimulationError(f"{name}.txt holds columns {names}")
     f_hz = table[names[0]]
     admittance = -(table[names[1]] + 1j * table[names[2]])
     values = fit_filter(f_hz, admittance)
     if values["fit_error"] > 0.05:
         raise SimulationError(f"filter admittance departs {100 * values['fit_error']:.1f} % from R, C1, C2")
     return values
+
+
+def injection_deck(vdd, vctrl, switched):
+    """the released filter floating at vctrl with the fast-lock switch closed, opened at INJECTION_AT_S when
+    switched is set; dacout is held at vctrl, where the dac leaves it"""
+    from dorac import pump
+
+    edges = {"fast": (1, INJECTION_AT_S)} if switched else {}
+    levels = {"preset": 0} if switched else {"preset": 0, "fast": 1}
+    lines = pump.logic_lines(vdd, levels, edges) + [
+        f"vrail vdd_lpf 0 {vdd:.4f}",
+        "xlpf vctrl preset fast dacout vdd_lpf 0 lpf",
+        f"vdacout dacout 0 {vctrl:.4f}",
+        f"cw_vctrl vctrl 0 {VCTRL_WIRE_F}",
+        f".ic v(vctrl)={vctrl:.4f} v(xlpf.nc1)={vctrl:.4f} v(xlpf.nfast)={vctrl:.4f}",
+    ]
+    return "\n".join(lines)
+
+
+def fast_injection(sim, filters, vctrls=INJECTION_VCTRLS):
+    """charge in C that the fast-lock switch leaves on the filter as it opens, at each of vctrls: the filter's
+    charge after the opening less that of a run with the switch held closed"""
+    stop = INJECTION_AT_S + INJECTION_SPAN_S
+    charges = []
+    for vctrl in vctrls:
+        held = []
+        for switched in (False, True):
+            name = f"model_injection_{'open' if switched else 'held'}_{vctrl * 1e3:.0f}mv"
+            control = [f"tran {INJECTION_STEP_S:.3e} {stop:.6e} 0 {INJECTION_STEP_S:.3e} uic", "set wr_singlescale",
+                       "set wr_vecnames", f"wrdata {name}.txt v(vctrl) v(xlpf.nc1)"]
+            sim.run(name, injection_deck(sim.corner.vdd, vctrl, switched), "\n".join(control))
+            waves = read_table(sim.path(f"{name}.txt"))
+            held.append(filters["c1_f"] * waves["v(xlpf.nc1)"][-1] + filters["c2_f"] * waves["v(vctrl)"][-1])
+        charges.append(float(held[1] - held[0]))
+    return charges
 
 
 # ring tuning and regulator, on the ring bench's chain
@@ -329,9 +374,10 @@ def release_run(sim, dac_code, name):
 
     vdd = sim.corner.vdd
     levels = {f"code{k}": bit for k, bit in enumerate(pump.bits(dac_code, 6))}
+    levels["fast"] = 0
     edges = {"preset": (1, RELEASE_S), "dac_en": (1, RELEASE_S + DAC_OFF_DELAY_S)}
     lines = pump.supply_lines(vdd) + pump.logic_lines(vdd, levels, edges)
-    lines += ["xlpf vctrl preset dacout vdd_lpf 0 lpf",
+    lines += ["xlpf vctrl preset fast dacout vdd_lpf 0 lpf",
               "xdac code0 code1 code2 code3 code4 code5 dac_en dacout vdd_dac 0 dac",
               f"cw_vctrl vctrl 0 {VCTRL_WIRE_F}", f"cw_dacout dacout 0 {DACOUT_WIRE_F}"]
     stop = RELEASE_S + DAC_OFF_DELAY_S + BLEED_SPAN_S
@@ -478,6 +524,11 @@ def parameters(sim, wake_deck=True):
     start = sim.cpu_seconds
     reset = pfd_reset_delay(sim)
     filters = filter_values(sim)
+    fast_filters = filter_values(sim, fast=True)
+
+    # the model applies the largest charge of the switch's opening over the vctrl window
+    injections = fast_injection(sim, filters)
+    injection = max(injections, key=abs)
     currents = [pump.pump_current(sim, code) for code in range(model.PUMP_CODES)]
     levels = pump.dac_levels(sim, list(range(model.DAC_CODES)))
     blocks = sim.cpu_seconds
@@ -498,6 +549,8 @@ def parameters(sim, wake_deck=True):
         pfd_reset_s=reset,
         dac_levels_v=tuple(float(v) for v in levels),
         icp_per_code_a=tuple(float((c[0] + c[1]) / 2) for c in currents),
+        fast_r_ohm=fast_filters["r_ohm"],
+        fast_injection_c=injection,
     )
     tuned = sim.cpu_seconds
     p, pair_movement = lock_pairs(sim, p, currents, tau)
@@ -526,6 +579,7 @@ def parameters(sim, wake_deck=True):
         "regulator": regulator_result, "wake": woke,
         "charge_table": (chosen["icp_code"], chosen["vctrl_v"]), "dacout_peak_v": dacout_peak,
         "vreg_movement": {"tuning": table_movement, "pairs": pair_movement}, "settling_tau": tau,
+        "fast_filter": fast_filters, "injections": injections,
         "cpu": {"blocks": blocks - start, "tuning": tuned - blocks, "pairs": paired - tuned,
                 "pump_charge": charged - paired, "regulator": regulated - charged,
                 "wake": sim.cpu_seconds - regulated},
@@ -623,7 +677,7 @@ def stale_tables(sim, band):
     return tables, movement
 
 
-def stale_relock(p, chosen, tables, vdd):
+def stale_relock(p, chosen, tables, vdd, fast=None):
     """for each way round, (relock in s or None, DAC code, ring frequency error at the wake in %):
     the code is found at one pair and the ring woken with it at the other"""
     band, n = chosen["band"], p.n
@@ -638,7 +692,7 @@ def stale_relock(p, chosen, tables, vdd):
         woken = replace(p, tuning_vctrl_v=np.array(STALE_VCTRLS), tuning_hz=table_wake,
                         dac_levels_v=tuple(float(v) for v in levels * vdd_wake / vdd))
         error = 100 * (float(model.ring_frequency(woken, band, woken.dac_levels_v[code])) / target - 1)
-        relocked, _ = relock(woken, dict(chosen, dac_code=code), n)
+        relocked, _ = relock(woken, dict(chosen, dac_code=code), n, fast)
         results.append((relocked, code, error))
     return results
 
@@ -650,16 +704,16 @@ def wake_errors(n):
     return tuple(swallowed + delay for delay in DIVIDER_DELAYS_S) + PRESET_ERRORS_S
 
 
-def relock(p, chosen, n):
+def relock(p, chosen, n, fast=None):
     """worst relock time in s over the starting errors and the error that gave it, or None with
-    the error that never relocked"""
+    the error that never relocked; fast is the FastLock of the release, or None with the mode off"""
     worst = None
     for error in wake_errors(n):
         time = None
         for cycles in (RELOCK_CYCLES, RELOCK_CYCLES_LONG):
             try:
                 time = model.relock_time(p, chosen["band"], chosen["dac_code"], chosen["icp_a"], error,
-                                         cycles=cycles)
+                                         cycles=cycles, fast=fast)
                 break
             except ValueError:
                 continue
@@ -671,12 +725,13 @@ def relock(p, chosen, n):
 
 
 def code_tables(sim, p, currents, n_values=N_VALUES):
-    """{pump code: p with that code's charge table} for every code that calibration picks over N, each
-    measured at the mean locking vctrl of the N that pick it; p's own table stands for its own code"""
+    """{pump code: p with that code's charge table} for every code that calibration picks over N and its fast-lock
+    code, each measured at the mean locking vctrl of the N that pick it; p's own table stands for its own code"""
     own_code = _measured.get(str(sim.folder), {}).get("charge_table", (None, None))[0]
     levels = {}
     for _, chosen in calibrated(p, currents, n_values):
         levels.setdefault(chosen["icp_code"], []).append(chosen["vctrl_v"])
+        levels.setdefault(model.fast_code(chosen["icp_code"]), []).append(chosen["vctrl_v"])
     tables = {}
     for code, vctrls in sorted(levels.items()):
         tables[code] = p if code == own_code else charge_table(sim, p, code, float(np.mean(vctrls)), currents)
@@ -712,17 +767,46 @@ def loop_figures(p, n, currents, tables=None):
     closed_hz, peaking = model.closed_loop_response(p, band, vctrl, chosen["icp_a"])
     detail += [(f"closed_loop_bw_n{n}_mhz", closed_hz / 1e6), (f"peaking_n{n}_db", peaking)]
 
-    relock_s, start_error = relock(p, chosen, n)
+    # the relock rows take the fast lock, which the control register enables from reset
+    fast = fast_lock(p, n, chosen["icp_code"], currents, tables)
+    fast_code = model.fast_code(chosen["icp_code"])
+    fast_bandwidth, fast_margin = model.crossover(fast.p, band, vctrl, fast.icp_a)
+    detail += [(f"fast_icp_code_n{n}", fast_code), (f"fast_bandwidth_n{n}_mhz", fast_bandwidth / 1e6),
+               (f"fast_phase_margin_n{n}_deg", fast_margin)]
+    normal_s, _ = relock(p, chosen, n)
+    bound_us = RELOCK_CYCLES_LONG / p.f_ref_hz * 1e6
+    detail.append((f"relock_normal_n{n}_us", bound_us if normal_s is None else normal_s * 1e6))
+
+    relock_s, start_error = relock(p, chosen, n, fast)
     # a loop that never relocks prints the simulated span as a lower bound, so the row fails and the bench
     # still judges the others
     if relock_s is None:
-        bound_us = RELOCK_CYCLES_LONG / p.f_ref_hz * 1e6
         judged.append(("relock_us", bound_us))
         detail += [(f"relock_failed_n{n}", 1), (f"relock_start_error_n{n}_ns", start_error * 1e9)]
         return judged, detail, None
     judged.append(("relock_us", relock_s * 1e6))
     detail += [(f"relock_n{n}_us", relock_s * 1e6), (f"relock_start_error_n{n}_ns", start_error * 1e9)]
+    before, after = switch_back(p, chosen, fast, start_error)
+    detail += [(f"fast_release_error_before_n{n}_ps", before * 1e12),
+               (f"fast_release_error_after_n{n}_ps", after * 1e12)]
     return judged, detail, None
+
+
+def fast_lock(p, n, icp_code, currents, tables=None):
+    """the FastLock of a release at icp_code, on its fast code's own charge table where tables holds one"""
+    code = model.fast_code(icp_code)
+    source = tables[code] if tables and code in tables else p
+    return model.fast_lock(p, _at_code(replace(source, n=n), currents, code), icp_code)
+
+
+def switch_back(p, chosen, fast, error):
+    """largest error in s over the last two reference cycles of the fast lock, and over the cycles from its end,
+    in the relock from error"""
+    _, ref, fb = model.relock_run(p, chosen["band"], chosen["dac_code"], chosen["icp_a"], error,
+                                  cycles=RELOCK_CYCLES_LONG, fast=fast)
+    errors = model.nearest_errors(ref, fb)
+    edge = fast.until_edge
+    return float(np.max(errors[edge - 2:edge])), float(np.max(errors[edge:]))
 
 
 def _table_only(p):
@@ -743,6 +827,8 @@ def block_figures(p, currents):
         ("dac_code0_v", p.dac_levels_v[0]),
         ("dac_code63_v", p.dac_levels_v[-1]),
         ("r_kohm", p.r_ohm / 1e3),
+        ("fast_r_kohm", p.fast_r_ohm / 1e3),
+        ("fast_injection_fc", p.fast_injection_c * 1e15),
         ("c1_pf", p.c1_f * 1e12),
         ("c2_pf", p.c2_f * 1e12),
         ("pfd_reset_ps", p.pfd_reset_s * 1e12),
@@ -827,9 +913,11 @@ def measure(sim):
     figures += [("pump_charge_icp_code", code), ("pump_charge_vctrl_v", vctrl)]
     figures += [(f"{stage}_vreg_movement_mv", 1e3 * moved) for stage, moved in measured["vreg_movement"].items()]
     figures.append(("tuning_settling_tau_ns", 1e9 * measured["settling_tau"]))
+    figures += [(f"fast_injection_{vctrl * 1e3:.0f}mv_fc", 1e15 * charge)
+                for vctrl, charge in zip(INJECTION_VCTRLS, measured["injections"])]
     # a small code's standing charge is a larger share of its pulses, so each N relocks on its own code's table
     before = sim.cpu_seconds
-    tables = code_tables(sim, p, currents)
+    tables = code_tables_by_code = code_tables(sim, p, currents)
     for code, table in tables.items():
         figures += [(f"pump_code{code}_{name[5:]}", value) for name, value in characteristic_figures(table)]
     code_cpu = sim.cpu_seconds - before
@@ -856,7 +944,8 @@ def measure(sim):
         p16, chosen = choose(p, WAKE_N, currents)
         tables, stale_movement = stale_tables(sim, chosen["band"])
         figures.append(("stale_vreg_movement_mv", 1e3 * stale_movement))
-        results = stale_relock(p16, chosen, tables, sim.corner.vdd)
+        results = stale_relock(p16, chosen, tables, sim.corner.vdd,
+                               fast_lock(p16, WAKE_N, chosen["icp_code"], currents, code_tables_by_code))
         # a wake that never relocks prints the simulated span as a lower bound, as the relock row does
         bound_s = RELOCK_CYCLES_LONG / p.f_ref_hz
         times = []

@@ -87,12 +87,12 @@ SUPPLY_GROUPS = {
 }
 RIPPLED = SUPPLIES + ("logic",)
 
-DORAC_PORTS = ("ref arm en_bias en_reg en_ring en_ls en_cp preset dac_en "
+DORAC_PORTS = ("ref arm en_bias en_reg en_ring en_ls en_cp preset fast_lock dac_en "
                "code0 code1 code2 code3 code4 code5 icp0 icp1 icp2 icp3 band0 band1 band2 "
                "m0 m1 m2 odd div_rstb strong en_sbuf coil_on near ref_lost vctrl vreg fb grid "
                "vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_vclkf vdd_div "
                "vdd_sbuf vdd_sbuf_vclkf vdd_coilsw vdd_local 0").split()
-SETTLING_PORTS = ("ref arm en_bias en_reg en_cp preset dac_en code0 code1 code2 code3 code4 code5 "
+SETTLING_PORTS = ("ref arm en_bias en_reg en_cp preset fast_lock dac_en code0 code1 code2 code3 code4 code5 "
                   "icp0 icp1 icp2 icp3 div_rstb near ref_lost vctrl vreg fb vdiv "
                   "vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_div 0").split()
 INCLUDES = ("pll_core.spice", "sector.spice", "dorac.spice")
@@ -149,7 +149,7 @@ def code_levels(presets, n=N):
         levels[f"m{k}"] = bit
     levels["odd"] = n % 2
     resonant = 1 if n >= 12 else 0
-    levels.update(en_bias=1, en_reg=1, en_ls=1, en_sbuf=1, en_cp=1, coil_on=resonant, strong=1 - resonant)
+    levels.update(en_bias=1, en_reg=1, en_ls=1, en_sbuf=1, en_cp=1, coil_on=resonant, strong=1 - resonant, fast_lock=0)
     return levels
 
 

@@ -1,6 +1,6 @@
 import bisect
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -22,6 +22,10 @@ WAKE_TAKEN_CYCLES = 3
 START_CYCLES = 11
 BUFFER_LEAD_CYCLES = 1
 
+# fast lock: from the divider release the logic triples the pump current and the filter's switch puts a
+# resistor across R that leaves R/sqrt(3), for this many reference cycles
+FAST_CYCLES = 100
+
 
 def _dac_levels(vdd_v=1.8):
     return tuple(vdd_v * (0.42 + 0.34 * code / (DAC_CODES - 1)) for code in range(DAC_CODES))
@@ -29,6 +33,11 @@ def _dac_levels(vdd_v=1.8):
 
 def _pump_codes():
     return tuple(15e-6 + 7e-6 * code for code in range(PUMP_CODES))
+
+
+def fast_code(icp_code):
+    """pump code of the fast lock: 3 c + 4 triples Icp = 7.5 uA x (2 + c), up to the top code"""
+    return min(3 * icp_code + 4, PUMP_CODES - 1)
 
 
 @dataclass
@@ -68,6 +77,8 @@ class LoopParameters:
     pair_vctrl_v: tuple = ()
     pair_low_hz: tuple = ()
     pair_high_hz: tuple = ()
+    fast_r_ohm: float = 0.0
+    fast_injection_c: float = 0.0
 
     def __post_init__(self):
         self.tuning_vctrl_v = vctrl = np.asarray(self.tuning_vctrl_v, dtype=float)
@@ -90,6 +101,8 @@ class LoopParameters:
             raise ValueError("pair_n, pair_band, pair_vctrl_v, pair_low_hz and pair_high_hz differ in length")
         if any(high <= low for low, high in zip(self.pair_low_hz, self.pair_high_hz)):
             raise ValueError("a pair's frequency does not rise with vctrl")
+        if not 0 <= self.fast_r_ohm < self.r_ohm:
+            raise ValueError(f"fast_r_ohm {self.fast_r_ohm:g} must be zero or below r_ohm {self.r_ohm:g}")
 
     @property
     def t_ref_s(self):
@@ -392,14 +405,34 @@ def first_reference_s(p, phase_error0_s, steps_per_cycle=200):
     return substep * math.ceil((max(p.latency_s - phase_error0_s, 0.0) + substep) / substep)
 
 
+@dataclass
+class FastLock:
+    """settings of the fast lock: p with the switched filter R and the fast code's charge table, the fast code's
+    mean current, and the index of simulate's ref edge on which the normal code and R return"""
+
+    p: LoopParameters
+    icp_a: float
+    until_edge: int
+
+
+def fast_lock(p, fast_p, icp_code, cycles=FAST_CYCLES):
+    """the FastLock of a release: the logic loads its count on the release edge, one edge before simulate's
+    first, and fast_p carries the fast code's charge table"""
+    if not p.fast_r_ohm:
+        raise ValueError("the loop parameters carry no fast-lock resistance")
+    code = fast_code(icp_code)
+    return FastLock(replace(fast_p, r_ohm=p.fast_r_ohm, fast_r_ohm=0.0), p.icp_per_code_a[code], cycles - 1)
+
+
 def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step_cycle=None, steps_per_cycle=200,
-             wake_at_s=None, dac_off_at_s=None):
+             wake_at_s=None, dac_off_at_s=None, fast=None):
     """ref edge times, fb edge times at the PFD and vctrl at each ref edge, both filter nodes preset to vctrl0
 
     With wake_at_s (the time from the blocks' enable to the dividers' release) vreg follows the wake bench's
     trajectory on top of the regulator's own lag, and in resonant mode the fb edges carry the shift
     that the sector buffer's start leaves. From dac_off_at_s, the time at which the dac is switched off,
-    the measured bleed from dacout flows into C1.
+    the measured bleed from dacout flows into C1. With fast (a FastLock) the filter has the switched R and
+    the pump the fast code until the ref edge fast.until_edge, where the switch's charge enters C1.
     """
     if (ref_step_s is None) != (step_cycle is None):
         raise ValueError("a reference step needs both ref_step_s and step_cycle")
@@ -408,8 +441,15 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
     frequency = _curve(p, band)
     gain = p.regulator_gain_v_per_v
     up_a, down_a = _pump_currents(p, icp)
-    transitions = {}
-    correction = _charge_correction(p, up_a, down_a)
+
+    # pump currents, charge correction and filter transitions of each setting, True for the fast lock
+    pumps = {False: (up_a, down_a, _charge_correction(p, up_a, down_a))}
+    filters = {False: p}
+    if fast is not None:
+        fast_up, fast_down = _pump_currents(fast.p, fast.icp_a)
+        pumps[True] = (fast_up, fast_down, _charge_correction(fast.p, fast_up, fast_down))
+        filters[True] = fast.p
+    transitions = {key: {} for key in filters}
     excess = shift = _table((), ())
     bleed = _table((), ())
     if dac_off_at_s is not None and len(p.bleed_time_s):
@@ -422,14 +462,15 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
         if p.n >= RESONANT_MIN_N:
             shift = _table(p.close_shift_time_s, p.close_shift_s)
 
-    def transition(step):
+    def transition(step, setting):
         key = round(step / substep * 2**20)
-        if key not in transitions:
-            transitions[key] = _propagator(p, step)
-        return transitions[key]
+        cache = transitions[setting]
+        if key not in cache:
+            cache[key] = _propagator(filters[setting], step)
+        return cache[key]
 
     def advance(step, state, current, time):
-        moved = _advance(transition(step), state, current)
+        moved = _advance(transition(step, time < switch_at), state, current)
 
         # the bleed enters C1 directly, a few nA to a few uA, so a step of it is small beside C1's charge
         moved[0] += (bleed(time) + bleed(time + step)) / 2 * step / p.c1_f
@@ -440,6 +481,9 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
     if ref_step_s is not None:
         ref_times[step_cycle:] += ref_step_s
     end_time = ref_times[-1] + period / 2
+    switch_at = -math.inf
+    if fast is not None:
+        switch_at = float(ref_times[fast.until_edge]) if fast.until_edge < cycles else math.inf
 
     # divided ring phase in fb cycles, placed so the first fb edge lands phase_error0_s after the first ref edge
     crossing = first_ref + phase_error0_s - p.latency_s
@@ -451,6 +495,7 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
     up = down = False
     reset_at = None
     up_from = down_from = None
+    cycle_fast = False
     fb_arrivals = []
     next_ref = 0
     ref_edges, fb_edges, vctrl_at_ref = [], [], []
@@ -463,9 +508,13 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
             events.append(fb_arrivals[0])
         if reset_at is not None:
             events.append(reset_at)
+        if time < switch_at:
+            events.append(switch_at)
         stop = min(events)
 
-        current = up * up_a - down * down_a + p.pump_leakage_a
+        # a PFD cycle keeps the pump code it started with, since the code changes on a ref edge
+        cycle_up_a, cycle_down_a, correction = pumps[cycle_fast]
+        current = up * cycle_up_a - down * cycle_down_a + p.pump_leakage_a
         start_rate = frequency((state[2] + excess(time)) / gain) / p.n
         new_state = advance(stop - time, state, current, time)
         end_rate = frequency((new_state[2] + excess(stop)) / gain) / p.n
@@ -490,9 +539,12 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
                 end_rate = frequency((new_state[2] + excess(stop)) / gain) / p.n
                 new_phase = phase + step * (start_rate + end_rate) / 2
 
+        if time < switch_at <= stop:
+            new_state[0] += p.fast_injection_c / p.c1_f
         time, state, phase = stop, new_state, new_phase
 
         # PFD events at this instant; edges during the reset pulse are lost
+        idle = not up and not down
         if next_ref < cycles and ref_times[next_ref] <= time:
             ref_edges.append(time)
             vctrl_at_ref.append(state[1])
@@ -505,11 +557,13 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
             if reset_at is None:
                 down = True
                 down_from = time if down_from is None else down_from
+        if idle and (up or down):
+            cycle_fast = time < switch_at
         if reset_at is not None and reset_at <= time:
             if correction is not None:
                 offset = down_from - up_from
-                delivered = up_a * (time - up_from) - down_a * (time - down_from)
-                state[1] += (correction(offset) + _ideal(p, up_a, down_a, offset) - delivered) / p.c2_f
+                delivered = cycle_up_a * (time - up_from) - cycle_down_a * (time - down_from)
+                state[1] += (correction(offset) + _ideal(p, cycle_up_a, cycle_down_a, offset) - delivered) / p.c2_f
             up = down = False
             reset_at = None
             up_from = down_from = None
@@ -541,9 +595,14 @@ def wake_close_s(p):
     return cycles * p.t_ref_s
 
 
-def relock_time(p, band, dac_code, icp, phase_error0_s, start_delay_s=None, cycles=150):
+def relock_time(p, band, dac_code, icp, phase_error0_s, start_delay_s=None, cycles=150, fast=None):
     """wake with stored codes: time from the wake pin to the last ref edge with more than 100 ps of
     error; start_delay_s is the pin to the release, and the wake bench's vreg runs from the enable"""
+    return relock_run(p, band, dac_code, icp, phase_error0_s, start_delay_s, cycles, fast)[0]
+
+
+def relock_run(p, band, dac_code, icp, phase_error0_s, start_delay_s=None, cycles=150, fast=None):
+    """(relock time as relock_time gives it, ref edges, fb edges)"""
     if start_delay_s is None:
         start_delay_s = wake_close_s(p)
     enabled_for_s = start_delay_s - wake_enable_s(p)
@@ -551,14 +610,17 @@ def relock_time(p, band, dac_code, icp, phase_error0_s, start_delay_s=None, cycl
         raise ValueError("the dividers are released before the blocks are enabled")
     # the logic switches the dac off as it releases the preset and the dividers
     ref, fb, _ = simulate(p, band, p.dac_levels_v[dac_code], icp, phase_error0_s, cycles, wake_at_s=enabled_for_s,
-                          dac_off_at_s=0.0)
+                          dac_off_at_s=0.0, fast=fast)
     if settled_error(ref, fb, SETTLED_CYCLES) > RELOCK_ERROR_S:
         raise ValueError(f"not relocked within {cycles} reference cycles")
+    late = np.flatnonzero(nearest_errors(ref, fb) > RELOCK_ERROR_S)
+    settled_from = ref[late[-1]] if len(late) else 0.0
+    return start_delay_s + settled_from, ref, fb
 
-    # nearest fb edge on either side, so a slipped cycle counts as a large error
+
+def nearest_errors(ref, fb):
+    """|error| of each ref edge to its nearest fb edge on either side, so a slipped cycle counts as large"""
     after = np.searchsorted(fb, ref)
     later = np.abs(fb[np.minimum(after, len(fb) - 1)] - ref)
     earlier = np.abs(fb[np.maximum(after - 1, 0)] - ref)
-    late = np.flatnonzero(np.minimum(later, earlier) > RELOCK_ERROR_S)
-    settled_from = ref[late[-1]] if len(late) else 0.0
-    return start_delay_s + settled_from
+    return np.minimum(later, earlier)

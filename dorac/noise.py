@@ -326,7 +326,7 @@ def filter_noise(sim, vctrl_v):
     """open-circuit noise density at vctrl of the released filter, in V^2/Hz"""
     vdd = sim.corner.vdd
     lines = [f"vdd vdd 0 {vdd:.4f}", f"vdac dacout 0 {vctrl_v:.4f} ac 1"] + tie_lines(vdd) + [
-        "xlpf vctrl tie0 dacout vdd 0 lpf", "cw_vctrl vctrl 0 40f", f".nodeset v(vctrl)={vctrl_v:.4f}"]
+        "xlpf vctrl tie0 tie0 dacout vdd 0 lpf", "cw_vctrl vctrl 0 40f", f".nodeset v(vctrl)={vctrl_v:.4f}"]
     sim.run("noise_filter", "\n".join(lines), "\n".join(noise_command("vctrl", "vdac", "noise_filter")))
     return read_spectrum(sim, "noise_filter")
 

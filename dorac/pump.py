@@ -200,7 +200,8 @@ def _lpf_devices(netlist):
         if not words or not words[0].upper().startswith("X"):
             continue
         params = {key.lower(): value for key, value in re.findall(r"(\w+)=([-+.\deE]+)", line)}
-        if "res_high_po" in line.lower() or "res_xhigh_po" in line.lower():
+        # the fast-lock resistor hangs from vctrl on a node of its own
+        if ("res_high_po" in line.lower() or "res_xhigh_po" in line.lower()) and set(words[1:3]) == {"vctrl", "nc1"}:
             resistors.append((words[1:3], params))
         elif "cap_mim_m3_1" in line.lower():
             capacitors.append((words[1:3], params))
@@ -311,7 +312,7 @@ def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None, i
     lines.append("xpfd ref fb arm up upb dn dnb near ref_lost vdd_pfd 0 pfd")
     levels = {0: "low", 1: "high"}
     lines.append(pump_line([levels[bit] for bit in bits(icp_code, 4)], "high"))
-    lines.append("xlpf vctrl low dacout vdd_lpf 0 lpf")
+    lines.append("xlpf vctrl low low dacout vdd_lpf 0 lpf")
 
     lines.append("xdac low low low low low low low dacout vdd_dac 0 dac")
 
@@ -667,7 +668,7 @@ def leakage(sim, vctrl=CURRENT_VCTRL, icp_code=ICP_CODE):
               "xload_ls ibias_ls ibias_ls 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1"]
     lines.append(f"xcp low high low high {' '.join(levels[bit] for bit in bits(icp_code, 4))} high ibias_cp "
                  "pin_cp vdd_cp 0 cp")
-    lines.append("xlpf pin_lpf low dacout vdd_lpf 0 lpf")
+    lines.append("xlpf pin_lpf low low dacout vdd_lpf 0 lpf")
     lines.append("xdac low low low low low low low pin_dac vdd_dac 0 dac")
     lines.append("vm_dac pin_dac dacout 0")
     lines.append("xreg pin_reg vreg high ibias_reg vdd_reg 0 reg")

@@ -70,7 +70,7 @@ def wake_deck(sim, band, dac_code, sbuf_at=WAKE_AT_S, strong=None):
         "xd_cp ibias_cp ibias_cp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
         "xd_ls ibias_ls ibias_ls 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=1 m=1",
         f"xdac {code_nets} high dacout vdd_dac 0 dac",
-        "xlpf vctrl high dacout vdd_lpf 0 lpf",
+        "xlpf vctrl high low dacout vdd_lpf 0 lpf",
         "xreg vctrl vreg en_reg ibias_reg vdd_reg 0 reg",
         f"xring vreg {band_nets} en_ring ring_out 0 ring",
         "xvclkf vdd_vclkf vclk 0 vclkf",

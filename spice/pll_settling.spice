@@ -1,7 +1,7 @@
 * dorac pll core for the settling run: pfd, pump, filter, dac, bias and regulator as transistors,
 * oscillator and dividers as the behavioural osc_divider that the loop bench fits at each corner
 
-.subckt pll_settling ref arm en_bias en_reg en_cp preset dac_en
+.subckt pll_settling ref arm en_bias en_reg en_cp preset fast_lock dac_en
 + code0 code1 code2 code3 code4 code5 icp0 icp1 icp2 icp3 div_rstb
 + near ref_lost vctrl vreg fb vdiv
 + vdd_cp vdd_lpf vdd_dac vdd_bias vdd_reg vdd_div vss
@@ -18,7 +18,7 @@ xpfd ref fb arm up upb dn dnb near ref_lost vdiv vss pfd
 xcp up upb dn dnb icp0 icp1 icp2 icp3 en_cp ibias_cp vctrl vcp vss cp
 
 * filter and its preset
-xlpf vctrl preset dacout vdd_lpf vss lpf
+xlpf vctrl preset fast_lock dacout vdd_lpf vss lpf
 xdac code0 code1 code2 code3 code4 code5 dac_en dacout vdd_dac vss dac
 
 * regulator

@@ -14,7 +14,7 @@ VCTRLS = np.array(characterise.TUNING_VCTRLS)
 def loop(band_step_hz=62e6, kvco_hz_per_v=700e6, low_hz=380e6):
     table = [[low_hz + band * band_step_hz + kvco_hz_per_v * (v - VCTRLS[0]) for v in VCTRLS] for band in range(8)]
     p = model.LoopParameters(tuning_vctrl_v=VCTRLS, tuning_hz=table, r_ohm=4.1e3, c1_f=116e-12, c2_f=2.1e-12,
-                             regulator_tau_s=4e-9)
+                             regulator_tau_s=4e-9, fast_r_ohm=4.1e3 / math.sqrt(3))
     currents = [(icp * 1.01, icp * 0.99) for icp in p.icp_per_code_a]
     return p, currents
 
@@ -60,19 +60,28 @@ def test_each_code_gets_its_own_table_at_its_mean_lock(monkeypatch):
     monkeypatch.setitem(characterise._measured, "folder", {"charge_table": (own, picked[16]["vctrl_v"])})
     tables = characterise.code_tables(SimpleNamespace(folder="folder"), p, currents)
     codes = {chosen["icp_code"] for chosen in picked.values()}
-    assert set(tables) == codes and tables[own] is p
+    fast_codes = {model.fast_code(code) for code in codes}
+    assert set(tables) == codes | fast_codes and tables[own] is p
     for code, vctrl in measured:
         assert code != own
-        assert vctrl == pytest.approx(np.mean([c["vctrl_v"] for c in picked.values() if c["icp_code"] == code]))
-    assert sorted(code for code, _ in measured) == sorted(codes - {own})
+        users = [c["vctrl_v"] for c in picked.values() if code in (c["icp_code"], model.fast_code(c["icp_code"]))]
+        assert vctrl == pytest.approx(np.mean(users))
+    assert sorted(code for code, _ in measured) == sorted((codes | fast_codes) - {own})
 
-    # each N relocks on its own code's table
+    # each N relocks on its own code's table, and the fast lock on its fast code's
     relocked = []
-    monkeypatch.setattr(characterise, "relock", lambda table_p, chosen, n: relocked.append(table_p) or (1e-6, 0.0))
+    monkeypatch.setattr(characterise, "relock",
+                        lambda table_p, chosen, n, fast=None: relocked.append((table_p, fast)) or (1e-6, 0.0))
+    monkeypatch.setattr(characterise, "switch_back", lambda *args: (0.0, 0.0))
     n = next(n for n, chosen in picked.items() if chosen["icp_code"] != own)
     characterise.loop_figures(p, n, currents, tables)
     code = picked[n]["icp_code"]
-    assert relocked[0].charge_c == (-1e-15 * code, 0.0, 1e-15) and relocked[0].n == n
+    table_p, fast = relocked[-1]
+    assert table_p.charge_c == (-1e-15 * code, 0.0, 1e-15) and table_p.n == n
+    fast_code = model.fast_code(code)
+    assert fast.p.charge_c == (-1e-15 * fast_code, 0.0, 1e-15) and fast.p.r_ohm == p.fast_r_ohm
+    assert fast.icp_a == p.icp_per_code_a[fast_code] and fast.until_edge == model.FAST_CYCLES - 1
+    assert relocked[0][1] is None
 
 
 def test_calibration_failure_gives_no_judged_figure():

@@ -18,7 +18,7 @@ CELL_PINS = {
     "div23": ("rstb",),
     "cp": ("icp0", "icp1", "icp2", "icp3", "en"),
     "dac": ("code0", "code1", "code2", "code3", "code4", "code5", "en"),
-    "lpf": ("preset",),
+    "lpf": ("preset", "fast"),
     "ring": ("band0", "band1", "band2", "en"),
     "ls": ("en",),
     "sbuf": ("strong", "en"),
