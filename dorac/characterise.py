@@ -58,6 +58,9 @@ RESET_ARM_S = 5e-9
 
 FILTER_BIAS_V = 1.05
 FILTER_BAND_HZ = (10e3, 200e6)
+# The closed fast-lock switch puts its own capacitance between R2 and vctrl, a line that the fit's three
+# elements miss above some tens of MHz, so the fast fit stops at 50 MHz, over ten times its crossover.
+FAST_FILTER_BAND_HZ = (10e3, 50e6)
 VCTRL_WIRE_F = 40e-15
 DACOUT_WIRE_F = 30e-15
 
@@ -71,6 +74,7 @@ INJECTION_STEP_S = 10e-12
 # filter by small-signal admittance
 
 def filter_deck(vdd, fast=False):
+    band = FAST_FILTER_BAND_HZ if fast else FILTER_BAND_HZ
     lines = [
         f"vrail vdd_lpf 0 {vdd:.4f}",
         f"vlogic logic 0 {vdd:.4f}",
@@ -84,7 +88,7 @@ def filter_deck(vdd, fast=False):
         f"vprobe vctrl 0 dc {FILTER_BIAS_V} ac 1",
         f"cw_vctrl vctrl 0 {VCTRL_WIRE_F}",
         f"cw_dacout dacout 0 {DACOUT_WIRE_F}",
-        f".ac dec 10 {FILTER_BAND_HZ[0]:.3e} {FILTER_BAND_HZ[1]:.3e}",
+        f".ac dec 10 {band[0]:.3e} {band[1]:.3e}",
     ]
     return "\n".join(lines)
 

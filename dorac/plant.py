@@ -1,9 +1,10 @@
 import math
+from dataclasses import replace
 
 from dorac import model
 
-OUTPUTS = ("en_bias", "en_reg", "en_ring", "en_ls", "en_cp", "preset", "dac_en", "code", "icp", "band",
-           "m", "odd", "div_rstb", "arm", "strong", "en_sbuf", "coil_on")
+OUTPUTS = ("en_bias", "en_reg", "en_ring", "en_ls", "en_cp", "preset", "fast_lock", "dac_en", "code", "icp",
+           "band", "m", "odd", "div_rstb", "arm", "strong", "en_sbuf", "coil_on")
 
 SUBSTEP_S = 1e-9
 FB_PULSE_S = 2e-9
@@ -117,9 +118,13 @@ class Plant:
         return current
 
     def _transition(self, step):
-        key = round(step * 1e15)
+        fast = bool(self.outputs["fast_lock"])
+        if fast and not self.p.fast_r_ohm:
+            raise ValueError("the logic closed the fast-lock switch and the plant's parameters carry no fast_r_ohm")
+        key = (fast, round(step * 1e15))
         if key not in self.transitions:
-            self.transitions[key] = model.filter_transition(self.p, key * 1e-15)
+            p = replace(self.p, r_ohm=self.p.fast_r_ohm, fast_r_ohm=0.0) if fast else self.p
+            self.transitions[key] = model.filter_transition(p, key[1] * 1e-15)
         return self.transitions[key]
 
     def _rate(self, vreg):

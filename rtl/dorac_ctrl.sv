@@ -19,6 +19,7 @@ module dorac_ctrl (
     output logic       en_ls,
     output logic       en_cp,
     output logic       preset,
+    output logic       fast_lock,
     output logic       dac_en,
     output logic [5:0] code,
     output logic [3:0] icp,
@@ -61,6 +62,9 @@ module dorac_ctrl (
   // The ring starts 206 ns after its enable at ss and -40 C, so the resonant sector buffer waits 220 ns
   // and the grid is never driven through the 186 MHz decoupling resonance.
   localparam logic [3:0] START_CYCLES = 4'd11;
+
+  // fast lock: from a divider release the pump code triples Icp and the filter's R falls to R/sqrt(3)
+  localparam logic [6:0] FAST_CYCLES = 7'd100;
 
   localparam logic [5:0] DAC_MID = 6'd32;
   localparam logic [2:0] BAND_RESET = 3'd4;
@@ -182,7 +186,8 @@ module dorac_ctrl (
 
   // registers
 
-  logic enable, standby_request, wake_request, retry_request, code_override, mode_override;
+  logic enable, standby_request, wake_request, retry_request, code_override, mode_override, fast_lock_enable;
+  logic [3:0] icp_code;
   logic mode_written;
   logic [4:0] n_value;
   logic n_error, fail_flag, locked_flag, codes_valid;
@@ -198,12 +203,13 @@ module dorac_ctrl (
 
   always_comb begin
     case (addr)
-      4'd0: rdata = {2'b00, mode_override, code_override, retry_request, wake_request, standby_request, enable};
+      4'd0: rdata = {1'b0, fast_lock_enable, mode_override, code_override, retry_request, wake_request,
+                     standby_request, enable};
       4'd1: rdata = {3'b000, n_value};
       4'd2: rdata = {codes_valid, n_error, fail_flag, locked_flag, state};
       4'd3: rdata = {5'b00000, band};
       4'd4: rdata = {2'b00, code};
-      4'd5: rdata = {4'h0, icp};
+      4'd5: rdata = {4'h0, icp_code};
       4'd6: rdata = {4'h0, mode_override, mode_written, \strong , coil_on};
       4'd7: rdata = last_count[7:0];
       4'd8: rdata = {2'b00, last_count[COUNT_BITS-1:8]};
@@ -328,6 +334,7 @@ module dorac_ctrl (
       retry_request <= 1'b0;
       code_override <= 1'b0;
       mode_override <= 1'b0;
+      fast_lock_enable <= 1'b1;
       mode_written <= 1'b0;
       n_value <= N_RESET;
       n_error <= 1'b0;
@@ -364,7 +371,7 @@ module dorac_ctrl (
       preset <= 1'b0;
       dac_en <= 1'b0;
       code <= DAC_MID;
-      icp <= ICP_RESET;
+      icp_code <= ICP_RESET;
       band <= BAND_RESET;
       div_rstb <= 1'b0;
       \strong  <= 1'b0;
@@ -391,6 +398,7 @@ module dorac_ctrl (
             enable <= wdata[0];
             code_override <= wdata[4];
             mode_override <= wdata[5];
+            fast_lock_enable <= wdata[6];
           end
           4'd1: begin
             n_error <= !n_valid;
@@ -401,7 +409,7 @@ module dorac_ctrl (
           end
           4'd3: band <= wdata[2:0];
           4'd4: code <= wdata[5:0];
-          4'd5: icp <= wdata[3:0];
+          4'd5: icp_code <= wdata[3:0];
           4'd6: mode_written <= wdata[2];
           default: ;
         endcase
@@ -615,7 +623,7 @@ module dorac_ctrl (
         end
 
         S_ICP: begin
-          if (!code_override) icp <= pump_code(gain);
+          if (!code_override) icp_code <= pump_code(gain);
           codes_valid <= 1'b1;
           wait_cycles <= wait_cycles + 1'b1;
           if (wait_cycles == SETTLE_CYCLES[3:0] - 1'b1) begin
@@ -799,5 +807,37 @@ module dorac_ctrl (
   always_ff @(negedge \ref  or negedge reset_fall_n)
     if (!reset_fall_n) arm <= 1'b0;
     else arm <= arm_request;
+
+  // fast lock
+
+  // The count loads on the release edge and runs while the loop stays closed, so the pump code and the
+  // filter switch return together on the edge FAST_CYCLES after the release.
+  logic [6:0] fast_left, fast_next;
+  logic closed_next;
+
+  function automatic logic [3:0] fast_code(input logic [3:0] normal);
+    if (normal > 4'd3) return 4'd15;
+    return 4'(3 * normal + 4);
+  endfunction
+
+  assign closed_next = (state == S_CLOSE || state == S_LOCKED) && !to_dac && !timeout && !disable_write
+                       && !(write_n && n_valid) && !(state == S_LOCKED && standby_request);
+
+  always_comb begin
+    fast_next = '0;
+    if (release_now) fast_next = fast_lock_enable ? FAST_CYCLES : '0;
+    else if (fast_left != 0 && closed_next) fast_next = fast_left - 1'b1;
+  end
+
+  always_ff @(posedge \ref  or negedge reset_n)
+    if (!reset_n) begin
+      fast_left <= '0;
+      fast_lock <= 1'b0;
+      icp <= ICP_RESET;
+    end else begin
+      fast_left <= fast_next;
+      fast_lock <= fast_next != 0;
+      icp <= fast_next != 0 ? fast_code(icp_code) : icp_code;
+    end
 
 endmodule

@@ -17,7 +17,7 @@ def loop(kvco_hz_per_v=1.2e9):
 
 def outputs(**changes):
     values = dict.fromkeys(OUTPUTS, 1)
-    values.update(code=32, icp=4, band=0, m=0, odd=0, arm=0, strong=1)
+    values.update(code=32, icp=4, band=0, m=0, odd=0, arm=0, strong=1, fast_lock=0)
     values.update(changes)
     return values
 
@@ -167,3 +167,21 @@ def test_collect_needs_exactly_one_file(tmp_path):
         parameters_file.collect(tmp_path, tmp_path / "out.json", "test")
     parameters_file.collect(tmp_path / "a", tmp_path / "out.json", "make logic-params")
     assert json.loads((tmp_path / "out.json").read_text())["generated_by"] == "make logic-params"
+
+
+def test_fast_lock_switches_the_filter_resistance():
+    from dataclasses import replace
+
+    p = replace(loop(), fast_r_ohm=loop().r_ohm / 3)
+    plain, fast = Plant(p), Plant(p)
+    assert plain._transition(1e-9) == model.filter_transition(p, 1e-9)
+    fast.outputs = outputs(fast_lock=1)
+    assert fast._transition(1e-9) == model.filter_transition(replace(p, r_ohm=p.fast_r_ohm, fast_r_ohm=0.0), 1e-9)
+    assert fast._transition(1e-9) != plain._transition(1e-9)
+
+
+def test_fast_lock_without_its_resistance_fails():
+    plant = Plant(loop())
+    plant.outputs = outputs(fast_lock=1)
+    with pytest.raises(ValueError, match="fast_r_ohm"):
+        plant._transition(1e-9)

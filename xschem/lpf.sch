@@ -71,9 +71,9 @@ C {lab_pin.sym} 20 270 0 1 {name=l37 lab=nc1}
 C {lab_pin.sym} -20 300 0 0 {name=l38 lab=preset}
 C {lab_pin.sym} 20 300 0 1 {name=l39 lab=vdd}
 C {ipin.sym} -400 -200 0 0 {name=p6 lab=fast}
-T {5.3k, with the switch r/sqrt(3) for the fast lock} 440 240 0 0 0.2 0.2 {}
+T {5.3k, with the switch r/sqrt(3) for the fast lock, off c1 so its open branch stays out of the fit} 440 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 300 0 0 {name=R2 W=1.41 L=21.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 400 270 0 1 {name=lR2a lab=vctrl}
+C {lab_pin.sym} 400 270 0 1 {name=lR2a lab=nc1}
 C {lab_pin.sym} 400 330 0 1 {name=lR2b lab=nfast}
 C {lab_pin.sym} 380 300 0 0 {name=lR2c lab=vss}
 T {drives the switch gates} 840 240 0 0 0.2 0.2 {}
@@ -103,24 +103,24 @@ C {lab_pin.sym} 2020 300 0 1 {name=lM12b lab=vss}
 T {lvt, r well below r2 at low vctrl} 2440 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 300 0 0 {name=M13 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=lM13d lab=nfast}
-C {lab_pin.sym} 2420 330 0 1 {name=lM13s lab=nc1}
+C {lab_pin.sym} 2420 330 0 1 {name=lM13s lab=vctrl}
 C {lab_pin.sym} 2380 300 0 0 {name=lM13g lab=fastg}
 C {lab_pin.sym} 2420 300 0 1 {name=lM13b lab=vss}
 T {lvt, r well below r2 at high vctrl} 2840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 300 0 0 {name=M14 L=0.35 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 270 0 1 {name=lM14d lab=nfast}
-C {lab_pin.sym} 2820 330 0 1 {name=lM14s lab=nc1}
+C {lab_pin.sym} 2820 330 0 1 {name=lM14s lab=vctrl}
 C {lab_pin.sym} 2780 300 0 0 {name=lM14g lab=fastb}
 C {lab_pin.sym} 2820 300 0 1 {name=lM14b lab=vdd}
 T {full-size dummy, takes back m13's charge} 3240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3200 300 0 0 {name=M15 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3220 270 0 1 {name=lM15d lab=nc1}
-C {lab_pin.sym} 3220 330 0 1 {name=lM15s lab=nc1}
+C {lab_pin.sym} 3220 270 0 1 {name=lM15d lab=nfast}
+C {lab_pin.sym} 3220 330 0 1 {name=lM15s lab=nfast}
 C {lab_pin.sym} 3180 300 0 0 {name=lM15g lab=fastb}
 C {lab_pin.sym} 3220 300 0 1 {name=lM15b lab=vss}
 T {full-size dummy, takes back m14's charge} 3640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 300 0 0 {name=M16 L=0.35 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3620 270 0 1 {name=lM16d lab=nc1}
-C {lab_pin.sym} 3620 330 0 1 {name=lM16s lab=nc1}
+C {lab_pin.sym} 3620 270 0 1 {name=lM16d lab=nfast}
+C {lab_pin.sym} 3620 330 0 1 {name=lM16s lab=nfast}
 C {lab_pin.sym} 3580 300 0 0 {name=lM16g lab=fastg}
 C {lab_pin.sym} 3620 300 0 1 {name=lM16b lab=vdd}

@@ -2,9 +2,9 @@ from dataclasses import replace
 
 import cocotb
 
-from harness import (BAND, CODE_OVERRIDE, CONTROL, COUNT_HIGH, COUNT_LOW, DAC_CODE, ENABLE, F_REF_HZ, MODE,
-                     MODE_OVERRIDE, N_REGISTER, PUMP_CODE, RETRY, STANDBY, START_PS, STATUS, STOP_PS, WAKE, Harness,
-                     leaping, parameters, too_fast, unreachable)
+from harness import (BAND, CODE_OVERRIDE, CONTROL, COUNT_HIGH, COUNT_LOW, DAC_CODE, ENABLE, F_REF_HZ, FAST_LOCK,
+                     HALF_PS, MODE, MODE_OVERRIDE, N_REGISTER, PUMP_CODE, RETRY, STANDBY, START_PS, STATUS, STOP_PS,
+                     WAKE, Harness, leaping, parameters, too_fast, unreachable)
 from dorac import model
 
 SEARCH_CYCLES = 9000
@@ -105,6 +105,66 @@ async def standby_and_wake(dut, corner):
     h.check(not visited & SEARCH_STATES, f"searched after wake: {sorted(visited)}")
     h.check({key: h.outputs[key] for key in codes} == codes, "codes changed by the wake")
     expect_lock(h, 16, locked)
+    finish(h)
+
+
+def fast_sequence(h, since_ps, icp_code):
+    """the fast-lock changes after since_ps: asserted with the fast code on the release edge, exactly
+    FAST_CYCLES reference cycles long, then the normal code with the switch open"""
+    releases = [time for time in h.releases if time > since_ps]
+    h.check(len(releases) == 1, f"{len(releases)} divider releases")
+    if not releases:
+        return
+    changes = [change for change in h.fast_changes if change[0] >= releases[0]]
+    fast = model.fast_code(icp_code)
+    h.check([change[1:] for change in changes] == [(1, fast, True), (0, icp_code, True)],
+            f"fast-lock changes {changes} with pump code {icp_code}")
+    if len(releases) == 1 and len(changes) == 2:
+        h.check(changes[0][0] == releases[0], "fast lock not asserted on the release edge")
+        cycles = (changes[1][0] - changes[0][0]) / (2 * HALF_PS)
+        h.check(cycles == model.FAST_CYCLES, f"fast lock held for {cycles} cycles")
+
+
+@cocotb.test()
+@cocotb.parametrize(n=[10, 16])
+async def fast_lock_after_each_release(dut, n):
+    p = parameters("tt")
+    h = Harness(dut, p)
+    await h.start()
+    await h.write(N_REGISTER, n)
+    started = h.now_ps
+    await h.write(CONTROL, ENABLE | FAST_LOCK)
+    locked = await h.wait_state("LOCKED", SEARCH_CYCLES)
+    expect_lock(h, n, locked)
+    icp_code = await h.read(PUMP_CODE)
+    fast_sequence(h, started, icp_code)
+
+    # a wake with the mode on, then one with it off
+    await h.write(CONTROL, ENABLE | FAST_LOCK | STANDBY)
+    h.check(await h.wait_state("STANDBY", 10), "standby not entered")
+    await h.cycles(40)
+    woke = h.now_ps
+    await h.pulse_wake()
+    locked = await h.wait_state("LOCKED", LOCK_CYCLES)
+    h.check(locked, "no relock after wake with the fast lock")
+    fast_sequence(h, woke, icp_code)
+    errors = [(time, error) for time, error in h.plant.comparisons if time > woke * 1e-12]
+    late = [time for time, error in errors if abs(error) > RELOCK_ERROR_S]
+    relock = (late[-1] if late else errors[0][0]) - woke * 1e-12
+    h.dut._log.info(f"N={n}: relock {relock * 1e6:.2f} us from the wake pulse with the fast lock")
+    h.check(relock <= RELOCK_S, f"relock took {relock * 1e6:.2f} us with the fast lock")
+
+    await h.write(CONTROL, ENABLE | STANDBY)
+    h.check(await h.wait_state("STANDBY", 10), "standby not entered")
+    control = await h.read(CONTROL)
+    h.check(not control & FAST_LOCK, f"control reads {control:#04x} after a write without the fast lock")
+    await h.cycles(40)
+    woke = h.now_ps
+    await h.pulse_wake()
+    h.check(await h.wait_state("LOCKED", LOCK_CYCLES), "no relock after wake without the fast lock")
+    changes = [change for change in h.fast_changes if change[0] > woke]
+    h.check(not changes, f"fast lock changed with the mode off: {changes}")
+    expect_lock(h, n, True)
     finish(h)
 
 
@@ -277,7 +337,7 @@ async def register_access(dut):
     p = parameters("tt")
     h = Harness(dut, p)
     await h.start()
-    resets = {CONTROL: 0x00, N_REGISTER: 16, STATUS: 0x00, BAND: 4, DAC_CODE: 32, PUMP_CODE: 8, MODE: 0x00}
+    resets = {CONTROL: FAST_LOCK, N_REGISTER: 16, STATUS: 0x00, BAND: 4, DAC_CODE: 32, PUMP_CODE: 8, MODE: 0x00}
     for address, value in resets.items():
         read = await h.read(address)
         h.check(read == value, f"register {address} reads {read:#04x} after reset, expected {value:#04x}")

@@ -17,12 +17,12 @@ START_PS = model.START_CYCLES * 2 * HALF_PS
 FIELDS = (("en_bias", 1), ("en_reg", 1), ("en_ring", 1), ("en_ls", 1), ("en_cp", 1), ("preset", 1),
           ("dac_en", 1), ("code", 6), ("icp", 4), ("band", 3), ("m", 3), ("odd", 1), ("div_rstb", 1),
           ("arm", 1), ("strong", 1), ("en_sbuf", 1), ("coil_on", 1), ("state", 4), ("locked", 1),
-          ("fail", 1))
+          ("fail", 1), ("fast_lock", 1))
 
 STATES = ("RESET", "POWER", "BAND", "DAC", "GAIN", "ICP", "CLOSE", "LOCKED", "STANDBY", "WAKE", "FAIL")
 
 CONTROL, N_REGISTER, STATUS, BAND, DAC_CODE, PUMP_CODE, MODE, COUNT_LOW, COUNT_HIGH, GAIN_LOW, GAIN_HIGH = range(11)
-ENABLE, STANDBY, WAKE, RETRY, CODE_OVERRIDE, MODE_OVERRIDE = (1 << bit for bit in range(6))
+ENABLE, STANDBY, WAKE, RETRY, CODE_OVERRIDE, MODE_OVERRIDE, FAST_LOCK = (1 << bit for bit in range(7))
 
 
 def parameters(corner):
@@ -65,6 +65,7 @@ class Harness:
         self.rises = {name: [] for name in ("en_ring", "en_sbuf", "strong")}
         self.ring_on_ps = None
         self.actions = []
+        self.fast_changes = []
 
     def check(self, condition, message):
         if not condition:
@@ -161,6 +162,8 @@ class Harness:
                        f"sector buffer or strong leg on with the coils closed, ring on for {ring_on} ns")
         if not before["en_sbuf"] and outputs["en_sbuf"] and outputs["coil_on"]:
             self.check(not outputs["strong"], "sector buffer started in resonant mode with the strong leg on")
+        if (before["fast_lock"], before["icp"]) != (outputs["fast_lock"], outputs["icp"]):
+            self.fast_changes.append((self.now_ps, outputs["fast_lock"], outputs["icp"], rising_edge))
         if before["coil_on"] != outputs["coil_on"]:
             self.coil_moves += 1
             self.coil_changes.append((self.now_ps, outputs["coil_on"], self.now_ps - self.sbuf_low_since))

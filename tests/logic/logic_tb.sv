@@ -11,22 +11,22 @@ module logic_tb (
     input  logic [7:0]  wdata,
     input  logic        we,
     output logic [7:0]  rdata,
-    output logic [34:0] outputs
+    output logic [35:0] outputs
 );
 
-  logic en_bias, en_reg, en_ring, en_ls, en_cp, preset, dac_en, odd, div_rstb, arm, strong_leg, en_sbuf, coil_on;
+  logic en_bias, en_reg, en_ring, en_ls, en_cp, preset, fast_lock, dac_en, odd, div_rstb, arm, strong_leg, en_sbuf, coil_on;
   logic [5:0] code;
   logic [3:0] icp;
   logic [2:0] band, m;
 
   dorac_ctrl ctrl (
       .\ref (reference), .rst_n, .fb, .near, .ref_lost, .wake, .addr, .wdata, .we, .rdata,
-      .en_bias, .en_reg, .en_ring, .en_ls, .en_cp, .preset, .dac_en, .code, .icp, .band, .m, .odd,
+      .en_bias, .en_reg, .en_ring, .en_ls, .en_cp, .preset, .fast_lock, .dac_en, .code, .icp, .band, .m, .odd,
       .div_rstb, .arm, .\strong (strong_leg), .en_sbuf, .coil_on
   );
 
   // one vector for the bench, so a cycle needs a single read
-  assign outputs = {ctrl.fail_flag, ctrl.locked_flag, ctrl.state, coil_on, en_sbuf, strong_leg, arm, div_rstb,
+  assign outputs = {fast_lock, ctrl.fail_flag, ctrl.locked_flag, ctrl.state, coil_on, en_sbuf, strong_leg, arm, div_rstb,
                     odd, m, band, icp, code, dac_en, preset, en_cp, en_ls, en_ring, en_reg, en_bias};
 
 endmodule

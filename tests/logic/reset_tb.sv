@@ -7,20 +7,20 @@ module reset_tb;
   logic [3:0] addr = 4'd0;
   logic [7:0] wdata = 8'd0;
   logic [7:0] rdata;
-  logic en_bias, en_reg, en_ring, en_ls, en_cp, preset, dac_en, odd, div_rstb, arm, strong_leg, en_sbuf, coil_on;
+  logic en_bias, en_reg, en_ring, en_ls, en_cp, preset, fast_lock, dac_en, odd, div_rstb, arm, strong_leg, en_sbuf, coil_on;
   logic [5:0] code;
   logic [3:0] icp;
   logic [2:0] band, m;
 
   dorac_ctrl ctrl (
       .\ref (reference), .rst_n, .fb, .near, .ref_lost, .wake, .addr, .wdata, .we, .rdata,
-      .en_bias, .en_reg, .en_ring, .en_ls, .en_cp, .preset, .dac_en, .code, .icp, .band, .m, .odd,
+      .en_bias, .en_reg, .en_ring, .en_ls, .en_cp, .preset, .fast_lock, .dac_en, .code, .icp, .band, .m, .odd,
       .div_rstb, .arm, .\strong (strong_leg), .en_sbuf, .coil_on
   );
 
   always #10 reference = ~reference;
 
-  localparam int OUTPUTS = 18;
+  localparam int OUTPUTS = 19;
   logic [OUTPUTS-1:0] unknown = '0;
   int wrong = 0;
 
@@ -28,13 +28,13 @@ module reset_tb;
   task automatic sample(input bit compare);
     logic [OUTPUTS-1:0] seen;
     seen = {$isunknown(rdata), $isunknown(en_bias), $isunknown(en_reg), $isunknown(en_ring),
-            $isunknown(en_ls), $isunknown(en_cp), $isunknown(preset), $isunknown(dac_en),
+            $isunknown(en_ls), $isunknown(en_cp), $isunknown(preset), $isunknown(fast_lock), $isunknown(dac_en),
             $isunknown(code), $isunknown(icp), $isunknown(band), $isunknown(m), $isunknown(odd),
             $isunknown(div_rstb), $isunknown(arm), $isunknown(strong_leg), $isunknown(en_sbuf),
             $isunknown(coil_on)};
     unknown |= seen;
-    if (compare && {en_bias, en_reg, en_ring, en_ls, en_cp, preset, dac_en, div_rstb, arm, strong_leg,
-                    en_sbuf, coil_on} !== 12'b0) begin
+    if (compare && {en_bias, en_reg, en_ring, en_ls, en_cp, preset, fast_lock, dac_en, div_rstb, arm, strong_leg,
+                    en_sbuf, coil_on} !== 13'b0) begin
       $display("reset: an enable is high");
       wrong++;
     end
