@@ -300,3 +300,66 @@ def test_bleed_needs_its_switch_off_time(loop):
 def test_bleed_table_length_mismatch_fails(loop):
     with pytest.raises(ValueError):
         replace(loop, bleed_time_s=(1e-9, 1e-6), bleed_a=(1e-6,))
+
+
+# fast lock
+
+def test_fast_code_triples_the_pump_current_up_to_the_top_code():
+    current = lambda code: 7.5e-6 * (2 + code)
+    for code in range(4):
+        assert current(model.fast_code(code)) == pytest.approx(3 * current(code))
+    assert [model.fast_code(code) for code in (4, 8, 15)] == [15, 15, 15]
+
+
+def test_fast_resistance_must_lie_below_r(loop):
+    with pytest.raises(ValueError, match="fast_r_ohm"):
+        replace(loop, fast_r_ohm=loop.r_ohm)
+    with pytest.raises(ValueError, match="fast-lock resistance"):
+        model.fast_lock(loop, loop, 3)
+
+
+def fast_loop(loop):
+    return replace(loop, fast_r_ohm=loop.r_ohm / math.sqrt(3))
+
+
+def test_fast_lock_keeps_the_margin_and_raises_the_bandwidth(loop):
+    p = fast_loop(loop)
+    band, _, icp_code = model.calibrate(p)
+    fast = model.fast_lock(p, p, icp_code)
+    assert fast.p.r_ohm == p.fast_r_ohm and fast.until_edge == model.FAST_CYCLES - 1
+    normal_hz, normal_deg = model.crossover(p, band, 1.05, p.icp_per_code_a[icp_code])
+    fast_hz, fast_deg = model.crossover(fast.p, band, 1.05, fast.icp_a)
+    ratio = fast.icp_a / p.icp_per_code_a[icp_code]
+    assert fast_hz / normal_hz == pytest.approx(math.sqrt(ratio), rel=0.15)
+    assert fast_deg > 45 and abs(fast_deg - normal_deg) < 15
+
+
+def test_fast_lock_shortens_a_relock_held_back_by_the_bleed(loop):
+    # a bleed into C1 like the dac's, 1.5 uA falling to 20 nA over 3 us
+    times = tuple(np.geomspace(20e-9, 3e-6, 12))
+    p = replace(fast_loop(loop), bleed_time_s=times, bleed_a=tuple(1.5e-6 * (20e-9 / t) ** 0.9 for t in times))
+    band, dac_code, icp_code = model.calibrate(p)
+    icp = p.icp_per_code_a[icp_code]
+    normal = model.relock_time(p, band, dac_code, icp, 2e-9)
+    fast = model.relock_time(p, band, dac_code, icp, 2e-9, fast=model.fast_lock(p, p, icp_code))
+    assert fast < 0.85 * normal
+
+
+def test_fast_lock_ended_at_once_is_the_normal_loop(loop):
+    p = fast_loop(loop)
+    fast = replace(model.fast_lock(p, p, 2), until_edge=0)
+    plain = model.simulate(p, 0, 1.05, 45e-6, 1e-9, 40)
+    ended = model.simulate(p, 0, 1.05, 45e-6, 1e-9, 40, fast=fast)
+    for a, b in zip(plain, ended):
+        assert np.allclose(a, b, atol=1e-15)
+
+
+def test_switch_charge_enters_at_the_switch_back(loop):
+    p = fast_loop(loop)
+    charge = 20e-15
+    fast = model.fast_lock(p, p, 2, cycles=6)
+    _, _, quiet = model.simulate(p, 0, 1.05, 1e-12, 0.0, 10, fast=fast)
+    _, _, kicked = model.simulate(replace(p, fast_injection_c=charge), 0, 1.05, 1e-12, 0.0, 10, fast=fast)
+    moved = kicked - quiet
+    assert np.allclose(moved[: fast.until_edge + 1], 0.0, atol=1e-12)
+    assert moved[-1] == pytest.approx(charge / (p.c1_f + p.c2_f), rel=0.05)
