@@ -343,16 +343,28 @@ def _operating_seeds(sim, icp_code):
         stop = FIRST_REF_S + LOCK_CYCLES * T_REF_S
         lines = [line for line in _loop_lines(sim, 1.0, 0.0, stop, icp_code=icp_code, seeded=False)
                  if not line.startswith(".ic ")]
-        path = sim.path(f"{name}.raw")
-        if path.exists():
-            path.unlink()
-        sim.run(name, "\n".join(lines), f"op\nset filetype=ascii\nwrite {name}.raw all")
-        nodes = read_operating_point(path)
-        vdd = sim.corner.vdd
-        outside = {node: volts for node, volts in nodes.items() if not -SEED_MARGIN_V <= volts <= vdd + SEED_MARGIN_V}
+        held = {"vctrl", "xlpf.nc1", *DAC_LADDER}
+
+        # At ss code 13 also fell on the false solution, so a failed solve is repeated once from the seeds of
+        # the nearest code already solved, which differs only in the switched current units.
+        solved = sorted((abs(cached[2] - icp_code), cached[2]) for cached in _cache
+                        if cached[0] == "seeds" and cached[1] == str(sim.folder))
+        starts = [{}] + [_cache[("seeds", str(sim.folder), other)] for _, other in solved[:1]]
+        for attempt, start in enumerate(starts):
+            path = sim.path(f"{name}.raw")
+            if path.exists():
+                path.unlink()
+            nodeset = [f".nodeset v({node})={volts:.6g}" for node, volts in start.items()]
+            sim.run(name if not attempt else f"{name}_reseeded", "\n".join(lines + nodeset),
+                    f"op\nset filetype=ascii\nwrite {name}.raw all")
+            nodes = read_operating_point(path)
+            vdd = sim.corner.vdd
+            outside = {node: volts for node, volts in nodes.items()
+                       if not -SEED_MARGIN_V <= volts <= vdd + SEED_MARGIN_V}
+            if not outside:
+                break
         if outside:
             raise SimulationError(f"{name}: nodes outside the rails: {dict(list(outside.items())[:5])}")
-        held = {"vctrl", "xlpf.nc1", *DAC_LADDER}
         _cache[key] = {node: volts for node, volts in nodes.items() if node not in held}
     return _cache[key]
 

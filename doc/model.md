@@ -9,6 +9,8 @@ The loop model (`dorac/model.py`) advances the PLL from one PFD event to the nex
 | f(band, vctrl), 8 bands at 0.85, 0.9875 and 1.125 V | ring, regulator and level shifter, one rising vctrl staircase that reads every band at each level | 233 to 942 MHz |
 | f either side of each N's locking vctrl | the same chain, one rising run of pairs 50 mV apart | 615 to 1211 MHz/V at lock over N |
 | R, C1, C2 | filter admittance from an AC run | 4.00 kOhm, 115.5 pF, 2.04 pF |
+| R with the fast-lock switch closed | the same AC run with `fast` high, fitted up to 50 MHz | 2.32 kOhm |
+| charge left by the fast-lock switch as it opens | filter floating at 0.80, 1.05 and 1.30 V, the switch opened against a run with it held closed | 0.04 fC or less |
 | pump current for each code, up and down | pump at vctrl 1.05 V | 14.9 to 125.4 uA |
 | DAC level for each code | DAC operating points | 0.753 to 1.371 V |
 | PFD reset delay | PFD with ref and fb in step | 279 ps |
@@ -27,7 +29,7 @@ Each measurement is taken at one operating point, listed below. Each N relocks o
 |---|---|
 | tuning table | every band at each level |
 | pair | the band that calibration chooses for that N, 25 mV either side of its locking vctrl rounded to 5 mV |
-| pump charge table | pump code and locking vctrl of the N = 16 calibration; for the relock, each other code that calibration picks at the mean locking vctrl of the N that pick it |
+| pump charge table | pump code and locking vctrl of the N = 16 calibration; for the relock, each other code that calibration picks and each fast-lock code, at the mean locking vctrl of the N that pick it, with the fast-lock switch open |
 | dac bleed | DAC code of the N = 16 calibration |
 | regulator crossover and noise | band and locking vctrl of the N = 16 calibration |
 | wake trajectory and latency | band and DAC code of the N = 16 calibration |
@@ -95,6 +97,12 @@ The pump conducts only for the reset overlap, so its white noise is scaled by th
 ## Stale DAC code
 
 The stored DAC code is kept through standby. The N = 16 band is tuned at 1.71 V and 125 C and at 1.89 V and -40 C (rail and `option temp` set in the deck, process and passives of the corner), at 0.80, 1.025 and 1.25 V on the staircase described above. The DAC code is found at one pair, its level scaled to the other rail, and the loop woken there with that code, in both directions. `model.relock_stale_us` is the slower of the two relock times. A correction of the code on a wake, from an open-loop count before the release and the gain that calibration stores, has been measured on the model alone (the note "Relock over 2 us with a stale DAC code").
+
+## Fast lock
+
+From the divider release the logic holds the fast code and the filter's fast-lock switch for `FAST_CYCLES` (100) reference cycles (document "Control logic", section Fast lock). `simulate` takes them as a `FastLock`: the filter's R is the fitted fast value and the pump runs the fast code's currents and charge table until the ref edge on which the logic returns them, index 99 of the model's ref edges with the first comparison as 0, since the logic loads its count on the release edge one period before the first comparison. A PFD cycle keeps the code it started with, and the filter's R changes at that ref edge. At the same edge the switch's measured charge enters C1, the largest over the three vctrl levels. The relock rows (`relock_us`, `relock_stale_us`) are computed with the mode on, because the control register enables it from reset. The bench also prints, for each N, the relock with the mode off (`relock_normal_nN_us`), the fast code with the crossover and phase margin of the fast settings (`fast_icp_code_nN`, `fast_bandwidth_nN_mhz`, `fast_phase_margin_nN_deg`), and the largest error at the PFD over the last two fast cycles and from the switch-back to 400 cycles (`fast_release_error_before_nN_ps`, `fast_release_error_after_nN_ps`), which show that the release leaves the lock alone.
+
+On a loop with no tail (ideal pump, no bleed) the fast settings settle a 2 ns error slightly later than the normal loop, because their phase margin is lower (about 50 against 61 degrees). The fast lock pays where a charge holds the error off for microseconds, as the dac's bleed and the pump's standing charge do at ss (note "What slows the relock at ss").
 
 ## Acquisition
 
