@@ -22,8 +22,10 @@ bcode code vss v = (v(icp0)>0.9) + 2*(v(icp1)>0.9) + 4*(v(icp2)>0.9) + 8*(v(icp3
 bpump vss vctrl i = (v(en)>0.9) * (15u + iunit*v(code)) * (v(up) - v(dn)) / 1.8
 .ends cp
 
-.subckt lpf vctrl preset dacout vdd vss
+.subckt lpf vctrl preset fast dacout vdd vss
 r1 vctrl zero 4k
+r2 zero nfast 5.3k
+s3 nfast vctrl fast vss preset_switch
 c1 zero vss 115p
 c2 vctrl vss 2p
 s1 vctrl dacout preset vss preset_switch
