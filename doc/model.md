@@ -129,7 +129,7 @@ The two additions move the relock, which starts with the same release. The model
 | phase_margin, every N (deg) | 55 or more | 60.62 to 61.87 | 59.66 to 61.93 | 59.87 to 60.23 |
 | CPU of the bench (s) | | 427 | 544 | 553 |
 
-The worst relock at ss, 1.90 us at N = 11, still meets the row but no longer the 1.6 us that the relock budget holds at ss. Since then the pump's lock decks start from their own operating point (note "Pump lock runs started on a false operating point"), and the clean-clone run of `.ci/run` on 1899bb2 reads relock 1.50 to 2.34 us at ss, over the 2 us row at N = 10, 11, 13, 15 and 16 (note "Relock at ss on the corrected charge tables"), with tt 1.06 to 1.50 us and ff 1.02 to 1.12 us. The phase margin does not change, because the additions act only at large errors and after a release.
+The worst relock at ss, 1.90 us at N = 11, still meets the row but no longer the 1.6 us that the relock budget holds at ss. Since then the pump's lock decks start from their own operating point (note "Pump lock runs started on a false operating point"), and the clean-clone run of `.ci/run` on 1899bb2 reads relock 1.50 to 2.34 us at ss, over the 2 us row at N = 10, 11, 13, 15 and 16 (note "Relock at ss on the corrected charge tables"), with tt 1.06 to 1.50 us and ff 1.02 to 1.12 us. The fast lock brings it to 0.72 to 0.90 us at tt, 0.74 to 1.24 us at ss and 0.68 to 0.74 us at ff (note "Fast lock for the relock"). The phase margin does not change, because the additions act only at large errors and after a release.
 
 The loop bench's step comparison uses the same charge table, and `model_agreement` reads 7.31 % at tt with it (`signoff sim signoff/dorac.toml loop --corner tt` on cd34c74), against about 12 % before. The two lock runs add about 6 s of CPU each at ss to every charge table, about 1 CPU-minute to the model bench at ss and less at tt and ff, and 12 s a corner to the loop bench, about 2 to 3 CPU-minutes of CI in all.
 
