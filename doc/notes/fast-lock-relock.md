@@ -43,3 +43,5 @@ The charge table of fast code 13 at ss first stopped the bench: its operating po
 The error after the switch-back is the largest over the 300 cycles that follow it, and mostly the normal code's static offset (-34 to -40 ps at ss). Before the switch-back it is 4 to 8 ps at tt and 18 to 31 ps at ss, so the return moves the error by some tens of ps and stays inside the 100 ps of the relock row and the 150 ps near window. The bench costs 90 s more at tt and 45 s more at ss, mostly for the fast codes' charge tables.
 
 `relock_stale` at ss stays over 2 us by 2.6 ns: at N = 16 the calibrated code is 7, so the fast code 15 raises the current only 1.9 times, and the cold wake starts 27 % fast.
+
+The loop bench at tt on c0c22b9 (`signoff sim signoff/dorac.toml loop --corner tt`, transistors with the extracted ring, lpf with its new switch held open through a kit buffer) builds and meets every row it judges: lock 18.9 ps, model agreement 4.95 %, deterministic jitter 5.53 ps, ripple-free control 0.99 ps, count 0 and a correction of the right sign, with 1453 s of CPU on a loaded machine.
