@@ -39,8 +39,9 @@ The charge table of fast code 13 at ss first stopped the bench: its operating po
 | ss | 0.74 to 1.24 | 1.48 to 2.32 | 2.00 (2.0026) | 48.6 to 57.9 | 56.3 | 2.79 | 0.040 | 878 |
 | ss_cold | 0.75 to 0.98 | 1.16 to 1.54 | 1.80 | 45.3 to 50.9 | 21.5 | 2.58 | | 1057 |
 | ff | 0.68 to 0.74 | 1.02 to 1.12 | 1.20 | 50.9 to 52.1 | 21.2 | 1.92 | 0.040 | 956 |
+| ff_hot_low | 0.80 to 0.86 | 1.46 to 1.64 | 1.16 | 51.7 to 53.3 | 72.4 | 2.12 | 0.048 | 738 |
 
-The error after the switch-back is the largest over the 300 cycles that follow it, and mostly the normal code's static offset (-34 to -40 ps at ss). Before the switch-back it is 4 to 8 ps at tt and 18 to 31 ps at ss, so the return moves the error by some tens of ps and stays inside the 100 ps of the relock row and the 150 ps near window. The bench costs 90 s more at tt and 45 s more at ss, mostly for the fast codes' charge tables.
+The error after the switch-back is the largest over the 300 cycles that follow it, and mostly the normal code's static offset (-34 to -40 ps at ss, larger at ff_hot_low, where the crossing's static offset is -69.7 ps on the pump bench). Before the switch-back it is 4 to 8 ps at tt and 18 to 31 ps at ss, so the return moves the error by some tens of ps and stays inside the 100 ps of the relock row and the 150 ps near window. The bench costs 90 s more at tt and 45 s more at ss, mostly for the fast codes' charge tables.
 
 `relock_stale` at ss stays over 2 us by 2.6 ns: at N = 16 the calibrated code is 7, so the fast code 15 raises the current only 1.9 times, and the cold wake starts 27 % fast.
 
