@@ -203,7 +203,8 @@ def _lpf_devices(netlist):
         if not words or not words[0].upper().startswith("X"):
             continue
         params = {key.lower(): value for key, value in re.findall(r"(\w+)=([-+.\deE]+)", line)}
-        if "res_high_po" in line.lower() or "res_xhigh_po" in line.lower():
+        # the fast-lock resistor hangs from vctrl on a node of its own
+        if ("res_high_po" in line.lower() or "res_xhigh_po" in line.lower()) and set(words[1:3]) == {"vctrl", "nc1"}:
             resistors.append((words[1:3], params))
         elif "cap_mim_m3_1" in line.lower():
             capacitors.append((words[1:3], params))
@@ -314,7 +315,7 @@ def _loop_lines(sim, vctrl, offset_s, stop_s, ref_stop_s=None, fb_stop_s=None, i
     lines.append("xpfd ref fb arm up upb dn dnb near ref_lost vdd_pfd 0 pfd")
     levels = {0: "low", 1: "high"}
     lines.append(pump_line([levels[bit] for bit in bits(icp_code, 4)], "high"))
-    lines.append("xlpf vctrl low dacout vdd_lpf 0 lpf")
+    lines.append("xlpf vctrl low low dacout vdd_lpf 0 lpf")
 
     lines.append("xdac low low low low low low low dacout vdd_dac 0 dac")
 
@@ -345,16 +346,28 @@ def _operating_seeds(sim, icp_code):
         stop = FIRST_REF_S + LOCK_CYCLES * T_REF_S
         lines = [line for line in _loop_lines(sim, 1.0, 0.0, stop, icp_code=icp_code, seeded=False)
                  if not line.startswith(".ic ")]
-        path = sim.path(f"{name}.raw")
-        if path.exists():
-            path.unlink()
-        sim.run(name, "\n".join(lines), f"op\nset filetype=ascii\nwrite {name}.raw all")
-        nodes = read_operating_point(path)
-        vdd = sim.corner.vdd
-        outside = {node: volts for node, volts in nodes.items() if not -SEED_MARGIN_V <= volts <= vdd + SEED_MARGIN_V}
+        held = {"vctrl", "xlpf.nc1", *DAC_LADDER}
+
+        # At ss code 13 also fell on the false solution, so a failed solve is repeated once from the seeds of
+        # the nearest code already solved, which differs only in the switched current units.
+        solved = sorted((abs(cached[2] - icp_code), cached[2]) for cached in _cache
+                        if cached[0] == "seeds" and cached[1] == str(sim.folder))
+        starts = [{}] + [_cache[("seeds", str(sim.folder), other)] for _, other in solved[:1]]
+        for attempt, start in enumerate(starts):
+            path = sim.path(f"{name}.raw")
+            if path.exists():
+                path.unlink()
+            nodeset = [f".nodeset v({node})={volts:.6g}" for node, volts in start.items()]
+            sim.run(name if not attempt else f"{name}_reseeded", "\n".join(lines + nodeset),
+                    f"op\nset filetype=ascii\nwrite {name}.raw all")
+            nodes = read_operating_point(path)
+            vdd = sim.corner.vdd
+            outside = {node: volts for node, volts in nodes.items()
+                       if not -SEED_MARGIN_V <= volts <= vdd + SEED_MARGIN_V}
+            if not outside:
+                break
         if outside:
             raise SimulationError(f"{name}: nodes outside the rails: {dict(list(outside.items())[:5])}")
-        held = {"vctrl", "xlpf.nc1", *DAC_LADDER}
         _cache[key] = {node: volts for node, volts in nodes.items() if node not in held}
     return _cache[key]
 
@@ -674,7 +687,7 @@ def leakage(sim, vctrl=CURRENT_VCTRL, icp_code=ICP_CODE):
               "xload_ls ibias_ls ibias_ls 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1"]
     lines.append(f"xcp low high low high {' '.join(levels[bit] for bit in bits(icp_code, 4))} high ibias_cp "
                  "pin_cp vdd_cp 0 cp")
-    lines.append("xlpf pin_lpf low dacout vdd_lpf 0 lpf")
+    lines.append("xlpf pin_lpf low low dacout vdd_lpf 0 lpf")
     lines.append("xdac low low low low low low low pin_dac vdd_dac 0 dac")
     lines.append("vm_dac pin_dac dacout 0")
     lines.append("xreg pin_reg vreg high ibias_reg vdd_reg 0 reg")
