@@ -487,11 +487,16 @@ fast it gets there.
      - vreg's dead start came from the bias cell's start-up kick letting go early, 1.2 pF of
        mirror gates on the regulator's bias node charged by 13 uA, and a slow ``vpb``. The
        kick is stronger, the mirrors are shorter and fed 40 uA, every current ratio kept. The
-       slowest start is 157.6 ns at ss_cold, 28.4 % inside the 11 cycles. The relock after the
-       release is unchanged by the start, and at ss it still misses 2 us at five N.
+       slowest start is 157.6 ns at ss_cold, 28.4 % inside the 11 cycles. The start did not
+       slow the relock at ss, the dac's bleed into C1 and the pump's standing charge did, so a
+       fast lock (control bit 6, set by reset) triples the pump current and puts R/sqrt(3) in
+       the filter for 100 reference cycles from each release, holding the zero and pole at the
+       same ratio to the crossover.
      - the wake deck's start delay at tt, ss, ff and every crossing and skewed corner
-       (``doc/logic.md``), row ``ring_start_margin``, logic case ``ring_start_count``; rows
-       ``dorac:spec:relock`` and ``relock_budget_ss`` (``signoff/pending``)
+       (``doc/logic.md``), row ``ring_start_margin``, logic cases ``ring_start_count`` and
+       ``fast_lock_after_each_release``; model bench ``relock`` within 1.6 us at tt, ss, ff,
+       ss_cold and ff_hot_low (note "Fast lock for the relock"); rows
+       ``dorac:spec:relock_stale`` and ``crossing_relock_stale`` (``signoff/pending``)
    * - R38
      - ``coil_on`` came straight from a flip-flop timed for 20 fF and carried both 5000 um
        switches and the damping gates, about 15 pF, with the grid coupling into it: 2.33 V

@@ -36,7 +36,7 @@ set_load 0.0063 [get_ports coil_on]
 set register_inputs [get_ports {addr[*] wdata[*] we}]
 set_input_delay [expr {0.2 * $ref_period}] -clock ref $register_inputs
 set_output_delay [expr {0.2 * $ref_period}] -clock ref [get_ports {rdata[*]}]
-set_output_delay 0 -clock ref [get_ports {en_* preset dac_en code[*] icp[*] band[*] m[*] odd div_rstb arm strong coil_on}]
+set_output_delay 0 -clock ref [get_ports {en_* preset dac_en code[*] icp[*] band[*] m[*] odd div_rstb arm strong coil_on fast_lock}]
 
 # near and ref_lost move with fb and enter through two-flop synchronisers
 set_false_path -from [get_ports {near ref_lost}]
