@@ -429,6 +429,16 @@ async def wake_after_the_standby_write(dut, delay):
     finish(h)
 
 
+async def wake_from_standby(h):
+    """standby, 40 cycles in it, then a wake pulse; (time of the wake, whether LOCKED was reached)"""
+    await h.write(CONTROL, ENABLE | STANDBY)
+    await h.wait_state("STANDBY", 10)
+    await h.cycles(40)
+    woke = h.now_ps
+    await h.pulse_wake()
+    return woke, await h.wait_state("LOCKED", LOCK_CYCLES)
+
+
 async def standby_kept_then_wake(h):
     """a standby written now stays in STANDBY for 200 cycles, and a wake pulse then relocks with the codes kept"""
     written = h.now_ps
@@ -588,12 +598,7 @@ async def ring_start_order(dut, n):
     else:
         h.check(first["en_ring"] == first["en_sbuf"] == first["strong"], f"cold start rises {first}")
 
-    await h.write(CONTROL, ENABLE | STANDBY)
-    await h.wait_state("STANDBY", 10)
-    await h.cycles(40)
-    woke = h.now_ps
-    await h.pulse_wake()
-    locked = await h.wait_state("LOCKED", LOCK_CYCLES)
+    woke, locked = await wake_from_standby(h)
     rises = same_edge(h.rises, woke)
     if resonant:
         h.check(rises["en_sbuf"] - rises["en_ring"] == START_PS and rises["strong"] is None,
@@ -618,12 +623,7 @@ async def ring_start_count(dut):
     h.check(rises["en_sbuf"] - rises["en_ring"] >= START_PS, f"POWER from reset rises {rises}")
 
     # a wake with the codes kept
-    await h.write(CONTROL, ENABLE | STANDBY)
-    await h.wait_state("STANDBY", 10)
-    await h.cycles(40)
-    woke = h.now_ps
-    await h.pulse_wake()
-    locked = await h.wait_state("LOCKED", LOCK_CYCLES)
+    woke, locked = await wake_from_standby(h)
     rises = same_edge(h.rises, woke)
     h.check(rises["en_sbuf"] - rises["en_ring"] == START_PS, f"WAKE rises {rises}")
     expect_lock(h, 16, locked)
