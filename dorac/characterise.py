@@ -1,6 +1,7 @@
 import math
 import re
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
@@ -63,12 +64,21 @@ FAST_FILTER_BAND_HZ = (10e3, 50e6)
 VCTRL_WIRE_F = 40e-15
 DACOUT_WIRE_F = 30e-15
 
-# the fast-lock switch opening, read 12 filter time constants (R C2) later
-INJECTION_VCTRLS = (0.80, 1.05, 1.30)
-INJECTION_AT_S = 5e-9
-INJECTION_SPAN_S = 100e-9
-INJECTION_STEP_S = 10e-12
+# Each edge of the fast-lock switch is read against a held run over SWITCH_TAUS filter time constants, and a
+# window whose vctrl has not settled is read again over a longer run, up to SWITCH_STRETCHES.
+SWITCH_LEVELS_V = (0.85, 0.95, 1.05, 1.15, 1.25)
+SWITCH_HOLD_S = 2e-9
+SWITCH_AT_S = 5e-9
+SWITCH_STEP_S = 10e-12
+SWITCH_TAUS = 12
+SWITCH_STRETCHES = (1, 2, 4)
+SWITCH_SETTLED = 1e-3
 
+# known charges on vctrl and C1 from current pulses, recovered to within SWITCH_CHECK_SHARE of the larger
+SWITCH_CHECK_C = (25e-15, -15e-15)
+SWITCH_CHECK_PULSE_S = 100e-12
+SWITCH_CHECK_V = 1.05
+SWITCH_CHECK_SHARE = 0.03
 
 # filter by small-signal admittance
 
@@ -140,39 +150,148 @@ def filter_values(sim, fast=False):
     return values
 
 
-def injection_deck(vdd, vctrl, switched):
-    """the released filter floating at vctrl with the fast-lock switch closed, opened at INJECTION_AT_S when
-    switched is set; dacout is held at vctrl, where the dac leaves it"""
+def probe_cell(netlist):
+    """the lpf subcircuit as lpf_probe, with C1's node nc1 as a port of its own"""
+    lines = Path(netlist).read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if re.match(r"\.subckt\s+lpf\s", line, re.I)]
+    if len(starts) != 1:
+        raise SimulationError(f"{len(starts)} lpf subcircuits in {netlist}")
+    start = starts[0]
+    end = next((k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")), None)
+    if end is None:
+        raise SimulationError(f"the lpf subcircuit in {netlist} has no .ends")
+    body = lines[start:end + 1]
+    header = 1
+    while header < len(body) and body[header].startswith("+"):
+        header += 1
+    if not any(re.search(r"\bnc1\b", line) for line in body[header:]):
+        raise SimulationError("the lpf subcircuit has no node nc1")
+    body[0] = re.sub(r"^(\.subckt\s+)lpf\b", r"\1lpf_probe", body[0], flags=re.I)
+    return "\n".join(body[:header] + ["+ nc1"] + body[header:])
+
+
+def switch_deck(netlist, vdd, vctrl, closed, toggled, injected=None):
+    """the filter at vctrl from its operating point, released by an ideal switch at SWITCH_HOLD_S, with the
+    fast-lock switch closed or open and toggled at SWITCH_AT_S when toggled is set; injected puts (charge on
+    vctrl, charge on C1) in at SWITCH_AT_S through triangular current pulses"""
     from dorac import pump
 
-    edges = {"fast": (1, INJECTION_AT_S)} if switched else {}
-    levels = {"preset": 0} if switched else {"preset": 0, "fast": 1}
+    edges = {"fast": (int(closed), SWITCH_AT_S)} if toggled else {}
+    levels = {"preset": 0} if toggled else {"preset": 0, "fast": int(closed)}
     lines = pump.logic_lines(vdd, levels, edges) + [
+        probe_cell(netlist),
         f"vrail vdd_lpf 0 {vdd:.4f}",
-        "xlpf vctrl preset fast dacout vdd_lpf 0 lpf",
+        "xlpf vctrl preset fast dacout vdd_lpf 0 nc1 lpf_probe",
         f"vdacout dacout 0 {vctrl:.4f}",
         f"cw_vctrl vctrl 0 {VCTRL_WIRE_F}",
-        f".ic v(vctrl)={vctrl:.4f} v(xlpf.nc1)={vctrl:.4f} v(xlpf.nfast)={vctrl:.4f}",
+        f"vhold held 0 {vctrl:.4f}",
+        "shold held vctrl hold 0 hold_switch",
+        ".model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e12",
+        f"vhold_control hold 0 pwl(0 1 {SWITCH_HOLD_S:.4e} 1 {SWITCH_HOLD_S + 10e-12:.4e} 0)",
     ]
+    if injected:
+        peak = SWITCH_CHECK_PULSE_S / 2
+        for node, charge in zip(("vctrl", "nc1"), injected):
+            lines.append(f"icheck_{node} 0 {node} pwl(0 0 {SWITCH_AT_S:.4e} 0 {SWITCH_AT_S + peak:.4e} "
+                         f"{2 * charge / SWITCH_CHECK_PULSE_S:.6e} {SWITCH_AT_S + 2 * peak:.4e} 0)")
     return "\n".join(lines)
 
 
-def fast_injection(sim, filters, vctrls=INJECTION_VCTRLS):
-    """charge in C that the fast-lock switch leaves on the filter as it opens, at each of vctrls: the filter's
-    charge after the opening less that of a run with the switch held closed"""
-    stop = INJECTION_AT_S + INJECTION_SPAN_S
-    charges = []
-    for vctrl in vctrls:
-        held = []
-        for switched in (False, True):
-            name = f"model_injection_{'open' if switched else 'held'}_{vctrl * 1e3:.0f}mv"
-            control = [f"tran {INJECTION_STEP_S:.3e} {stop:.6e} 0 {INJECTION_STEP_S:.3e} uic", "set wr_singlescale",
-                       "set wr_vecnames", f"wrdata {name}.txt v(vctrl) v(xlpf.nc1)"]
-            sim.run(name, injection_deck(sim.corner.vdd, vctrl, switched), "\n".join(control))
-            waves = read_table(sim.path(f"{name}.txt"))
-            held.append(filters["c1_f"] * waves["v(xlpf.nc1)"][-1] + filters["c2_f"] * waves["v(vctrl)"][-1])
-        charges.append(float(held[1] - held[0]))
-    return charges
+def switch_split(t, moved_vctrl, moved_c1, at_s, tau_s, c1_f, c2_f):
+    """(charge on vctrl, charge on C1, share of its peak that vctrl's deviation keeps at the end) from the
+    movement of both nodes against a held run. The total comes from the final levels and the vctrl share
+    from the area of vctrl's deviation from its final value, which for a charge q_v on C2 and q_c on C1 is
+    (q_v / C2 - (q_v + q_c) / (C1 + C2)) tau."""
+    keep = t >= at_s
+    t, moved_vctrl, moved_c1 = t[keep], moved_vctrl[keep], moved_c1[keep]
+    total = c1_f * moved_c1[-1] + c2_f * moved_vctrl[-1]
+    final = total / (c1_f + c2_f)
+    deviation = moved_vctrl - final
+    area = float(np.trapezoid(deviation, t))
+    on_vctrl = c2_f * (area / tau_s + final)
+    peak = float(np.max(np.abs(deviation)))
+    left = max(abs(deviation[-1]), abs(moved_c1[-1] - final)) / peak if peak > 0 else 0.0
+    return float(on_vctrl), float(total - on_vctrl), float(left)
+
+
+def _switch_pair(sim, name, vctrl, closed, toggled, injected, stop):
+    """vctrl's and C1's movement on a common grid from SWITCH_AT_S, the run against its held twin"""
+    waves = []
+    for kind, run_toggled, run_injected in (("held", False, None), ("moved", toggled, injected)):
+        run = f"{name}_{kind}"
+        control = [f"tran {SWITCH_STEP_S:.3e} {stop:.6e} 0 {SWITCH_STEP_S:.3e}", "set wr_singlescale",
+                   "set wr_vecnames", f"wrdata {run}.txt v(vctrl) v(nc1)"]
+        deck = switch_deck(sim.netlist, sim.corner.vdd, vctrl, closed, run_toggled, run_injected)
+        sim.run(run, deck, "\n".join(control))
+        waves.append(read_table(sim.path(f"{run}.txt")))
+    grid = np.arange(SWITCH_AT_S, stop, SWITCH_STEP_S)
+    held, moved = (
+        {node: np.interp(grid, wave["time"], wave[f"v({node})"]) for node in ("vctrl", "nc1")} for wave in waves)
+    return grid, moved["vctrl"] - held["vctrl"], moved["nc1"] - held["nc1"]
+
+
+def switch_edge(sim, name, vctrl, closed, toggled, tau_s, filters, injected=None):
+    """(charge on vctrl, charge on C1, settled share) of one edge or check, read again over longer runs while
+    vctrl's deviation has not settled"""
+    for stretch in SWITCH_STRETCHES:
+        stop = SWITCH_AT_S + stretch * SWITCH_TAUS * tau_s
+        grid, moved_vctrl, moved_c1 = _switch_pair(sim, f"{name}_x{stretch}", vctrl, closed, toggled, injected,
+                                                   stop)
+        split = switch_split(grid, moved_vctrl, moved_c1, SWITCH_AT_S, tau_s, filters["c1_f"], filters["c2_f"])
+        if split[2] < SWITCH_SETTLED:
+            return split
+    raise SimulationError(f"{name}: vctrl keeps {100 * split[2]:.2f} % of its deviation after "
+                          f"{SWITCH_STRETCHES[-1] * SWITCH_TAUS} filter time constants")
+
+
+def filter_tau(filters, r_ohm=None):
+    r_ohm = filters["r_ohm"] if r_ohm is None else r_ohm
+    return r_ohm * filters["c1_f"] * filters["c2_f"] / (filters["c1_f"] + filters["c2_f"])
+
+
+def switch_check(sim, filters, fast_filters):
+    """largest error of the charges recovered from known pulses, as a share of the larger pulse, with the
+    switch held open (R) and held closed (fast R)"""
+    worst = 0.0
+    scale = max(abs(charge) for charge in SWITCH_CHECK_C)
+    for closed, r_ohm in ((False, filters["r_ohm"]), (True, fast_filters["r_ohm"])):
+        name = f"model_switch_check_{'closed' if closed else 'open'}"
+        on_vctrl, on_c1, _ = switch_edge(sim, name, SWITCH_CHECK_V, closed, False, filter_tau(filters, r_ohm),
+                                         filters, injected=SWITCH_CHECK_C)
+        error = max(abs(on_vctrl - SWITCH_CHECK_C[0]), abs(on_c1 - SWITCH_CHECK_C[1])) / scale
+        if error > SWITCH_CHECK_SHARE:
+            raise SimulationError(
+                f"{name}: {1e15 * on_vctrl:.2f} fC on vctrl and {1e15 * on_c1:.2f} fC on C1 recovered for "
+                f"{1e15 * SWITCH_CHECK_C[0]:.2f} and {1e15 * SWITCH_CHECK_C[1]:.2f} fC")
+        worst = max(worst, error)
+    return worst
+
+
+def fast_switch(sim, filters, fast_filters, levels=SWITCH_LEVELS_V):
+    """charges in C that the fast-lock switch leaves on vctrl and on C1 at each level as it opens (from closed,
+    R after) and as it closes (from open, fast R after), the check's error and the largest settled share"""
+    result = {"levels": tuple(levels), "check": switch_check(sim, filters, fast_filters), "left": 0.0}
+    for edge, closed, r_ohm in (("open", True, filters["r_ohm"]), ("close", False, fast_filters["r_ohm"])):
+        on_vctrl, on_c1 = [], []
+        for vctrl in levels:
+            name = f"model_switch_{edge}_{vctrl * 1e3:.0f}mv"
+            charge_vctrl, charge_c1, left = switch_edge(sim, name, vctrl, closed, True, filter_tau(filters, r_ohm),
+                                                        filters)
+            on_vctrl.append(charge_vctrl)
+            on_c1.append(charge_c1)
+            result["left"] = max(result["left"], left)
+        result[f"{edge}_vctrl"], result[f"{edge}_c1"] = tuple(on_vctrl), tuple(on_c1)
+    return result
+
+
+def switch_figures(switch):
+    figures = [("fast_switch_check_error_pct", 100 * switch["check"]),
+               ("fast_switch_settled_share", switch["left"])]
+    for edge in ("open", "close"):
+        for node in ("vctrl", "c1"):
+            figures += [(f"fast_{edge}_{node}_{vctrl * 1e3:.0f}mv_fc", 1e15 * charge)
+                        for vctrl, charge in zip(switch["levels"], switch[f"{edge}_{node}"])]
+    return figures
 
 
 # ring tuning and regulator, on the ring bench's chain
@@ -535,9 +654,7 @@ def parameters(sim, wake_deck=True):
     filters = filter_values(sim)
     fast_filters = filter_values(sim, fast=True)
 
-    # the model applies the largest charge of the switch's opening over the vctrl window
-    injections = fast_injection(sim, filters)
-    injection = max(injections, key=abs)
+    switch = fast_switch(sim, filters, fast_filters)
     currents = [pump.pump_current(sim, code) for code in range(model.PUMP_CODES)]
     levels = pump.dac_levels(sim, list(range(model.DAC_CODES)))
     blocks = sim.cpu_seconds
@@ -559,7 +676,11 @@ def parameters(sim, wake_deck=True):
         dac_levels_v=tuple(float(v) for v in levels),
         icp_per_code_a=tuple(float((c[0] + c[1]) / 2) for c in currents),
         fast_r_ohm=fast_filters["r_ohm"],
-        fast_injection_c=injection,
+        fast_switch_levels_v=switch["levels"],
+        fast_open_vctrl_c=switch["open_vctrl"],
+        fast_open_c1_c=switch["open_c1"],
+        fast_close_vctrl_c=switch["close_vctrl"],
+        fast_close_c1_c=switch["close_c1"],
     )
     tuned = sim.cpu_seconds
     p, pair_movement = lock_pairs(sim, p, currents, tau)
@@ -588,7 +709,7 @@ def parameters(sim, wake_deck=True):
         "regulator": regulator_result, "wake": woke,
         "charge_table": (chosen["icp_code"], chosen["vctrl_v"]), "dacout_peak_v": dacout_peak,
         "vreg_movement": {"tuning": table_movement, "pairs": pair_movement}, "settling_tau": tau,
-        "fast_filter": fast_filters, "injections": injections,
+        "fast_filter": fast_filters, "fast_switch": switch,
         "cpu": {"blocks": blocks - start, "tuning": tuned - blocks, "pairs": paired - tuned,
                 "pump_charge": charged - paired, "regulator": regulated - charged,
                 "wake": sim.cpu_seconds - regulated},
@@ -782,6 +903,8 @@ def loop_figures(p, n, currents, tables=None):
     fast_bandwidth, fast_margin = model.crossover(fast.p, band, vctrl, fast.icp_a)
     detail += [(f"fast_icp_code_n{n}", fast_code), (f"fast_bandwidth_n{n}_mhz", fast_bandwidth / 1e6),
                (f"fast_phase_margin_n{n}_deg", fast_margin)]
+    detail += [(f"fast_switch_kick_{edge}_n{n}_ps", 1e12 * model.switch_kick(p, band, level, edge == "open"))
+               for edge, level in (("open", vctrl), ("close", chosen["dac_v"]))]
     normal_s, _ = relock(p, chosen, n)
     bound_us = RELOCK_CYCLES_LONG / p.f_ref_hz * 1e6
     detail.append((f"relock_normal_n{n}_us", bound_us if normal_s is None else normal_s * 1e6))
@@ -837,7 +960,6 @@ def block_figures(p, currents):
         ("dac_code63_v", p.dac_levels_v[-1]),
         ("r_kohm", p.r_ohm / 1e3),
         ("fast_r_kohm", p.fast_r_ohm / 1e3),
-        ("fast_injection_fc", p.fast_injection_c * 1e15),
         ("c1_pf", p.c1_f * 1e12),
         ("c2_pf", p.c2_f * 1e12),
         ("pfd_reset_ps", p.pfd_reset_s * 1e12),
@@ -921,8 +1043,7 @@ def measure(sim):
     figures += [("pump_charge_icp_code", code), ("pump_charge_vctrl_v", vctrl)]
     figures += [(f"{stage}_vreg_movement_mv", 1e3 * moved) for stage, moved in measured["vreg_movement"].items()]
     figures.append(("tuning_settling_tau_ns", 1e9 * measured["settling_tau"]))
-    figures += [(f"fast_injection_{vctrl * 1e3:.0f}mv_fc", 1e15 * charge)
-                for vctrl, charge in zip(INJECTION_VCTRLS, measured["injections"])]
+    figures += switch_figures(measured["fast_switch"])
     # a small code's standing charge is a larger share of its pulses, so each N relocks on its own code's table
     before = sim.cpu_seconds
     tables = code_tables_by_code = code_tables(sim, p, currents)
@@ -936,6 +1057,9 @@ def measure(sim):
         figures += judged + detail
         if failure:
             failed.append(failure)
+    kicks = [abs(value) for name, value in figures if name.startswith("fast_switch_kick_")]
+    if kicks:
+        figures.append(("fast_switch_kick_ps", max(kicks)))
 
     # random jitter at 800 MHz, an estimate
     before = sim.cpu_seconds

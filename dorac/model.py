@@ -26,6 +26,9 @@ BUFFER_LEAD_CYCLES = 1
 # resistor across R that leaves R/sqrt(3), for this many reference cycles
 FAST_CYCLES = 100
 
+# charge that the fast-lock switch leaves on vctrl (C2) and on C1 as it opens and as it closes
+SWITCH_CHARGES = ("fast_open_vctrl_c", "fast_open_c1_c", "fast_close_vctrl_c", "fast_close_c1_c")
+
 
 def _dac_levels(vdd_v=1.8):
     return tuple(vdd_v * (0.42 + 0.34 * code / (DAC_CODES - 1)) for code in range(DAC_CODES))
@@ -78,7 +81,11 @@ class LoopParameters:
     pair_low_hz: tuple = ()
     pair_high_hz: tuple = ()
     fast_r_ohm: float = 0.0
-    fast_injection_c: float = 0.0
+    fast_switch_levels_v: tuple = ()
+    fast_open_vctrl_c: tuple = ()
+    fast_open_c1_c: tuple = ()
+    fast_close_vctrl_c: tuple = ()
+    fast_close_c1_c: tuple = ()
 
     def __post_init__(self):
         self.tuning_vctrl_v = vctrl = np.asarray(self.tuning_vctrl_v, dtype=float)
@@ -103,6 +110,15 @@ class LoopParameters:
             raise ValueError("a pair's frequency does not rise with vctrl")
         if not 0 <= self.fast_r_ohm < self.r_ohm:
             raise ValueError(f"fast_r_ohm {self.fast_r_ohm:g} must be zero or below r_ohm {self.r_ohm:g}")
+        levels = np.asarray(self.fast_switch_levels_v, dtype=float)
+        if np.any(np.diff(levels) <= 0):
+            raise ValueError("fast_switch_levels_v must rise")
+        for name in SWITCH_CHARGES:
+            charges = getattr(self, name)
+            if len(charges) != len(levels):
+                raise ValueError(f"{name} holds {len(charges)} charges for {len(levels)} fast_switch_levels_v")
+            if not np.all(np.isfinite(np.asarray(charges, dtype=float))):
+                raise ValueError(f"{name} holds a charge that is not finite")
 
     @property
     def t_ref_s(self):
@@ -380,6 +396,64 @@ def filter_transition(p, step_s):
     return _propagator(p, step_s)
 
 
+def switch_charges(p, opening, vctrl):
+    """(charge on C1, charge on vctrl) in C that the fast-lock switch leaves as it opens or closes at vctrl,
+    interpolated between fast_switch_levels_v and held at the end levels"""
+    if not len(p.fast_switch_levels_v):
+        return 0.0, 0.0
+    edge = "open" if opening else "close"
+    levels = np.asarray(p.fast_switch_levels_v, dtype=float)
+    c1 = float(np.interp(vctrl, levels, getattr(p, f"fast_{edge}_c1_c")))
+    node = float(np.interp(vctrl, levels, getattr(p, f"fast_{edge}_vctrl_c")))
+    return c1, node
+
+
+def switched(p, opening, vctrl):
+    """(C1 step, vctrl step) in V that the fast-lock switch gives the filter's nodes as it opens or closes"""
+    c1, node = switch_charges(p, opening, vctrl)
+    return c1 / p.c1_f, node / p.c2_f
+
+
+KICK_STEPS_PER_TAU = 20
+KICK_TAUS = 400
+KICK_SETTLED = 1e-7
+
+
+def switch_kick(p, band, vctrl, opening):
+    """shift in s of the fb edges (fb minus ref) that the switch's charge at vctrl gives the ring through the
+    filter and the regulator, the ring held at its rate after the charge has spread over C1 and C2. After an
+    opening the filter has R, after a closing the fast R."""
+    if not opening and not p.fast_r_ohm:
+        raise ValueError("the loop parameters carry no fast-lock resistance")
+    after = p if opening else replace(p, r_ohm=p.fast_r_ohm, fast_r_ohm=0.0)
+    c1_step, vctrl_step = switched(p, opening, vctrl)
+    if not c1_step and not vctrl_step:
+        return 0.0
+    spread = (p.c1_f * c1_step + p.c2_f * vctrl_step) / (p.c1_f + p.c2_f)
+    frequency = _curve(p, band)
+    gain = p.regulator_gain_v_per_v
+    settled_rate = frequency(vctrl + spread)
+    if settled_rate <= 0:
+        raise ValueError(f"band {band} does not run at vctrl {vctrl:.3f} V")
+
+    tau = min(after.r_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f), p.regulator_tau_s)
+    step = tau / KICK_STEPS_PER_TAU
+    transition = _propagator(after, step)
+    state = [vctrl + c1_step, vctrl + vctrl_step, gain * vctrl]
+    rate = frequency(state[2] / gain) - settled_rate
+    cycles = 0.0
+    settled = max(KICK_SETTLED * max(abs(c1_step), abs(vctrl_step)), 1e-12)
+    for _ in range(KICK_STEPS_PER_TAU * KICK_TAUS):
+        state = _advance(transition, state, 0.0)
+        new_rate = frequency(state[2] / gain) - settled_rate
+        cycles += step * (rate + new_rate) / 2
+        rate = new_rate
+        moving = max(abs(state[1] - vctrl - spread), abs(state[2] - gain * (vctrl + spread)))
+        if moving < settled:
+            return -cycles / settled_rate
+    raise ValueError(f"the switch's charge has not spread within {KICK_TAUS} time constants")
+
+
 def _expm(matrix):
     """scaling and squaring with a Taylor series, ample for a 4x4 with small entries"""
     norm = np.max(np.sum(np.abs(matrix), axis=1))
@@ -432,7 +506,8 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
     trajectory on top of the regulator's own lag, and in resonant mode the fb edges carry the shift
     that the sector buffer's start leaves. From dac_off_at_s, the time at which the dac is switched off,
     the measured bleed from dacout flows into C1. With fast (a FastLock) the filter has the switched R and
-    the pump the fast code until the ref edge fast.until_edge, where the switch's charge enters C1.
+    the pump the fast code until the ref edge fast.until_edge. The switch's charge enters C1 and vctrl as it
+    closes at the start and as it opens on that edge.
     """
     if (ref_step_s is None) != (step_cycle is None):
         raise ValueError("a reference step needs both ref_step_s and step_cycle")
@@ -491,6 +566,10 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
     threshold = math.floor(phase) + 1
 
     state = [vctrl0, vctrl0, gain * vctrl0]
+    if fast is not None:
+        c1_step, vctrl_step = switched(p, False, vctrl0)
+        state[0] += c1_step
+        state[1] += vctrl_step
     time = 0.0
     up = down = False
     reset_at = None
@@ -540,7 +619,9 @@ def simulate(p, band, vctrl0, icp, phase_error0_s, cycles, ref_step_s=None, step
                 new_phase = phase + step * (start_rate + end_rate) / 2
 
         if time < switch_at <= stop:
-            new_state[0] += p.fast_injection_c / p.c1_f
+            c1_step, vctrl_step = switched(p, True, new_state[1])
+            new_state[0] += c1_step
+            new_state[1] += vctrl_step
         time, state, phase = stop, new_state, new_phase
 
         # PFD events at this instant; edges during the reset pulse are lost

@@ -10,7 +10,8 @@ from dorac.model import LoopParameters
 ARRAYS = ("tuning_vctrl_v", "tuning_hz")
 TUPLES = ("dac_levels_v", "icp_per_code_a", "wake_vreg_time_s", "wake_vreg_excess_v", "close_shift_time_s",
           "close_shift_s", "charge_offsets_s", "charge_c", "pair_n", "pair_band", "pair_vctrl_v", "pair_low_hz",
-          "pair_high_hz", "bleed_time_s", "bleed_a")
+          "pair_high_hz", "bleed_time_s", "bleed_a", "fast_switch_levels_v", "fast_open_vctrl_c", "fast_open_c1_c",
+          "fast_close_vctrl_c", "fast_close_c1_c")
 
 
 def to_dict(p):

@@ -85,6 +85,7 @@ class Plant:
         return events
 
     def _apply(self, outputs, time, events):
+        was_fast = bool(self.outputs["fast_lock"])
         self.outputs = dict(outputs)
         if not self.outputs["arm"]:
             self.up = self.down = False
@@ -100,6 +101,13 @@ class Plant:
         if self._presetting():
             level = self.p.dac_levels_v[self.outputs["code"]]
             self.state[0] = self.state[1] = level
+
+        # the switch's charge while the dac presets the filter is lost to the dac
+        fast = bool(self.outputs["fast_lock"])
+        if fast != was_fast and not self._presetting():
+            c1_step, vctrl_step = model.switched(self.p, not fast, self.state[1])
+            self.state[0] += c1_step
+            self.state[1] += vctrl_step
 
     def _presetting(self):
         return bool(self.outputs["preset"] and self.outputs["dac_en"])

@@ -354,12 +354,83 @@ def test_fast_lock_ended_at_once_is_the_normal_loop(loop):
         assert np.allclose(a, b, atol=1e-15)
 
 
-def test_switch_charge_enters_at_the_switch_back(loop):
-    p = fast_loop(loop)
-    charge = 20e-15
+def switched_loop(loop, open_vctrl=(20e-15, 20e-15), open_c1=(-20e-15, -20e-15), close_vctrl=(0.0, 0.0),
+                  close_c1=(0.0, 0.0), levels=(0.9, 1.2)):
+    return replace(fast_loop(loop), fast_switch_levels_v=levels, fast_open_vctrl_c=open_vctrl, fast_open_c1_c=open_c1,
+                   fast_close_vctrl_c=close_vctrl, fast_close_c1_c=close_c1)
+
+
+def test_switch_charge_enters_both_nodes_at_the_switch_back(loop):
+    p = switched_loop(loop, open_vctrl=(20e-15, 20e-15), open_c1=(5e-15, 5e-15))
     fast = model.fast_lock(p, p, 2, cycles=6)
-    _, _, quiet = model.simulate(p, 0, 1.05, 1e-12, 0.0, 10, fast=fast)
-    _, _, kicked = model.simulate(replace(p, fast_injection_c=charge), 0, 1.05, 1e-12, 0.0, 10, fast=fast)
+    _, _, quiet = model.simulate(fast_loop(loop), 0, 1.05, 1e-12, 0.0, 10, fast=fast)
+    _, _, kicked = model.simulate(p, 0, 1.05, 1e-12, 0.0, 10, fast=fast)
     moved = kicked - quiet
-    assert np.allclose(moved[: fast.until_edge + 1], 0.0, atol=1e-12)
-    assert moved[-1] == pytest.approx(charge / (p.c1_f + p.c2_f), rel=0.05)
+    assert np.allclose(moved[: fast.until_edge], 0.0, atol=1e-12)
+    assert moved[fast.until_edge] == pytest.approx(20e-15 / p.c2_f, rel=1e-6)
+    assert moved[-1] == pytest.approx(25e-15 / (p.c1_f + p.c2_f), rel=0.05)
+
+
+def test_switch_charge_enters_both_nodes_at_the_release(loop):
+    p = switched_loop(loop, close_vctrl=(10e-15, 10e-15), close_c1=(-10e-15, -10e-15))
+    fast = model.fast_lock(p, p, 2)
+    _, _, quiet = model.simulate(fast_loop(loop), 0, 1.05, 1e-12, 0.0, 4, fast=fast)
+    _, _, kicked = model.simulate(p, 0, 1.05, 1e-12, 0.0, 4, fast=fast)
+
+    # nothing pumps before the first ref edge, so vctrl relaxes with the fast R alone
+    tau = p.fast_r_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f)
+    first = model.first_reference_s(p, 0.0)
+    assert kicked[0] - quiet[0] == pytest.approx(10e-15 / p.c2_f * math.exp(-first / tau), rel=1e-3)
+
+
+def test_charge_on_c2_steps_vctrl_and_relaxes_into_c1(loop):
+    p = switched_loop(loop, open_vctrl=(20e-15, 20e-15), open_c1=(0.0, 0.0))
+    c1_step, vctrl_step = model.switched(p, True, 1.05)
+    assert c1_step == 0.0 and vctrl_step == pytest.approx(20e-15 / p.c2_f)
+    tau = p.r_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f)
+    state = [1.05 + c1_step, 1.05 + vctrl_step, p.regulator_gain_v_per_v * 1.05]
+    final = 1.05 + 20e-15 / (p.c1_f + p.c2_f)
+    row = model.filter_transition(p, tau)
+    after = [r[0] * state[0] + r[1] * state[1] + r[2] * state[2] for r in row]
+    assert after[1] - final == pytest.approx((state[1] - final) * math.exp(-1), rel=1e-6)
+
+
+def test_switch_kick_follows_the_vctrl_area(loop):
+    p = switched_loop(loop, open_vctrl=(20e-15, 20e-15), open_c1=(-20e-15, -20e-15))
+    kick = model.switch_kick(p, 0, 1.05, True)
+
+    # no net charge: vreg's area is vctrl's step times the filter's time constant through the regulator gain
+    tau = p.r_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f)
+    area = 20e-15 / p.c2_f * tau
+    expected = -model.kvco(p, 0, 1.05) * area / model.ring_frequency(p, 0, 1.05)
+    assert kick == pytest.approx(expected, rel=0.01)
+    assert kick < 0
+
+
+def test_switch_kick_after_a_closing_takes_the_fast_resistance(loop):
+    p = switched_loop(loop, close_vctrl=(20e-15, 20e-15), close_c1=(-20e-15, -20e-15))
+    assert model.switch_kick(p, 0, 1.05, False) == pytest.approx(model.switch_kick(
+        replace(p, r_ohm=p.fast_r_ohm, fast_r_ohm=0.0, fast_open_vctrl_c=p.fast_close_vctrl_c, fast_open_c1_c=p.fast_close_c1_c),
+        0, 1.05, True), rel=1e-6)
+
+
+def test_switch_charge_is_interpolated_and_held_at_the_ends(loop):
+    p = switched_loop(loop, open_vctrl=(10e-15, 30e-15), open_c1=(-10e-15, -30e-15), close_vctrl=(1e-15, 3e-15),
+                      close_c1=(2e-15, 4e-15))
+    assert model.switch_charges(p, True, 1.05) == pytest.approx((-20e-15, 20e-15))
+    assert model.switch_charges(p, False, 1.0) == pytest.approx((2e-15 + 2e-15 / 3, 1e-15 + 2e-15 / 3))
+    assert model.switch_charges(p, True, 0.5) == pytest.approx((-10e-15, 10e-15))
+    assert model.switch_charges(p, True, 1.5) == pytest.approx((-30e-15, 30e-15))
+    assert model.switched(fast_loop(loop), True, 1.05) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (dict(fast_switch_levels_v=(1.2, 0.9)), "must rise"),
+    (dict(fast_switch_levels_v=(0.9, 0.9)), "must rise"),
+    (dict(fast_open_c1_c=(0.0,)), "fast_open_c1_c holds 1"),
+    (dict(fast_close_vctrl_c=(0.0, 0.0, 0.0)), "fast_close_vctrl_c holds 3"),
+    (dict(fast_open_vctrl_c=(0.0, math.nan)), "not finite"),
+])
+def test_switch_tables_are_validated(loop, change, message):
+    with pytest.raises(ValueError, match=message):
+        replace(switched_loop(loop), **change)

@@ -185,3 +185,31 @@ def test_fast_lock_without_its_resistance_fails():
     plant.outputs = outputs(fast_lock=1)
     with pytest.raises(ValueError, match="fast_r_ohm"):
         plant._transition(1e-9)
+
+
+def switching_loop():
+    from dataclasses import replace
+
+    return replace(loop(), fast_r_ohm=loop().r_ohm / 3, fast_switch_levels_v=(0.9, 1.2),
+                   fast_open_vctrl_c=(20e-15, 30e-15), fast_open_c1_c=(-20e-15, -30e-15),
+                   fast_close_vctrl_c=(1e-15, 1e-15), fast_close_c1_c=(2e-15, 2e-15))
+
+
+@pytest.mark.parametrize("before, after", [(0, 1), (1, 0)])
+def test_switch_edges_step_the_filter_nodes_as_the_model_does(before, after):
+    p = switching_loop()
+    plant = Plant(p)
+    plant.outputs = outputs(fast_lock=before, preset=0, dac_en=0)
+    plant.state = [1.05, 1.05, 0.0]
+    plant._apply(outputs(fast_lock=after, preset=0, dac_en=0), 0.0, [])
+    c1_step, vctrl_step = model.switched(p, after == 0, 1.05)
+    assert plant.state[:2] == pytest.approx([1.05 + c1_step, 1.05 + vctrl_step], abs=1e-15)
+    assert vctrl_step != 0.0
+
+
+def test_switch_edge_while_presetting_leaves_the_dac_level():
+    plant = Plant(switching_loop())
+    plant.outputs = outputs(fast_lock=0)
+    plant._apply(outputs(fast_lock=1), 0.0, [])
+    level = plant.p.dac_levels_v[32]
+    assert plant.state[:2] == [level, level]
