@@ -428,3 +428,113 @@ def test_wake_windows_take_the_last_whole_cycles():
     assert wake.final_mean(np.arange(10.0), 4) == pytest.approx(7.5)
     with pytest.raises(SimulationError):
         wake.final_mean(np.arange(3.0), 4)
+
+
+# fast-lock switch charge
+
+def relaxed(t, on_vctrl, on_c1, at_s, r_ohm=4.1e3, c1_f=116e-12, c2_f=2.1e-12, spread_s=0.0):
+    """both nodes' movement for charges on vctrl and C1 arriving evenly over spread_s from at_s"""
+    tau = r_ohm * c1_f * c2_f / (c1_f + c2_f)
+    final = (on_vctrl + on_c1) / (c1_f + c2_f)
+    step = on_vctrl / c2_f - on_c1 / c1_f
+    pieces = max(int(spread_s / 1e-12), 1)
+    vctrl, c1 = np.zeros_like(t), np.zeros_like(t)
+    for k in range(pieces):
+        start = at_s + spread_s * (k + 0.5) / pieces if spread_s else at_s
+        after = t >= start
+        decay = np.exp(-(t[after] - start) / tau)
+        vctrl[after] += (final + step * c1_f / (c1_f + c2_f) * decay) / pieces
+        c1[after] += (final - step * c2_f / (c1_f + c2_f) * decay) / pieces
+    return vctrl, c1, tau
+
+
+@pytest.mark.parametrize("on_vctrl, on_c1, spread_s", [(20e-15, -20e-15, 0.0), (25e-15, -15e-15, 100e-12),
+                                                        (-3e-15, 40e-15, 300e-12), (0.0, 0.0, 0.0)])
+def test_switch_split_recovers_the_charge_on_each_node(on_vctrl, on_c1, spread_s):
+    at = 5e-9
+    t = np.arange(0.0, at + 14 * 8.46e-9, 5e-12)
+    vctrl, c1, tau = relaxed(t, on_vctrl, on_c1, at, spread_s=spread_s)
+    found_vctrl, found_c1, left = characterise.switch_split(t, vctrl, c1, at, tau, 116e-12, 2.1e-12)
+    assert found_vctrl == pytest.approx(on_vctrl, abs=2e-3 * 40e-15)
+    assert found_c1 == pytest.approx(on_c1, abs=2e-3 * 40e-15)
+    assert left < characterise.SWITCH_SETTLED
+
+
+def test_switch_split_reports_a_window_that_has_not_settled():
+    at = 5e-9
+    t = np.arange(0.0, at + 3 * 8.46e-9, 5e-12)
+    vctrl, c1, tau = relaxed(t, 20e-15, -20e-15, at)
+    assert characterise.switch_split(t, vctrl, c1, at, tau, 116e-12, 2.1e-12)[2] > 0.04
+
+
+LPF_NETLIST = """* cells
+.subckt lpf vctrl preset fast dacout vdd
++ vss
+XR1 nc1 vctrl vss sky130_fd_pr__res_high_po W=1.41 L=16.14 mult=1 m=1
+XC1 nc1 vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=63 m=63
+.ends
+.subckt ring vreg out
+.ends
+"""
+
+
+def test_probe_cell_brings_out_c1(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LPF_NETLIST)
+    lines = characterise.probe_cell(netlist).splitlines()
+    assert lines[:3] == [".subckt lpf_probe vctrl preset fast dacout vdd", "+ vss", "+ nc1"]
+    assert lines[-1] == ".ends" and "ring" not in "\n".join(lines)
+
+
+def test_probe_cell_without_c1_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(LPF_NETLIST.replace("nc1", "ncap"))
+    with pytest.raises(SimulationError, match="nc1"):
+        characterise.probe_cell(netlist)
+
+
+def fake_pair(lefts):
+    calls = []
+
+    def pair(sim, name, vctrl, closed, toggled, injected, stop):
+        at = characterise.SWITCH_AT_S
+        t = np.arange(at, stop, 10e-12)
+        vctrl_moved, c1_moved, _ = relaxed(t, 20e-15, -20e-15, at)
+        left = lefts[len(calls)]
+        calls.append(stop)
+        vctrl_moved[-1] += left * 20e-15 / 2.1e-12
+        return t, vctrl_moved, c1_moved
+
+    return pair, calls
+
+
+def test_switch_edge_reads_again_over_a_longer_run_until_settled(monkeypatch):
+    pair, calls = fake_pair([0.1, 0.0])
+    monkeypatch.setattr(characterise, "_switch_pair", pair)
+    filters = {"r_ohm": 4.1e3, "c1_f": 116e-12, "c2_f": 2.1e-12}
+    on_vctrl, on_c1, left = characterise.switch_edge(None, "edge", 1.05, True, True,
+                                                     characterise.filter_tau(filters), filters)
+    assert len(calls) == 2 and calls[1] - characterise.SWITCH_AT_S == pytest.approx(
+        2 * (calls[0] - characterise.SWITCH_AT_S))
+    assert on_vctrl == pytest.approx(20e-15, rel=0.01) and left < characterise.SWITCH_SETTLED
+
+
+def test_switch_edge_that_never_settles_fails(monkeypatch):
+    pair, _ = fake_pair([0.1] * len(characterise.SWITCH_STRETCHES))
+    monkeypatch.setattr(characterise, "_switch_pair", pair)
+    filters = {"r_ohm": 4.1e3, "c1_f": 116e-12, "c2_f": 2.1e-12}
+    with pytest.raises(SimulationError, match="keeps"):
+        characterise.switch_edge(None, "edge", 1.05, True, True, characterise.filter_tau(filters), filters)
+
+
+def test_switch_check_that_misses_the_known_charges_fails(monkeypatch):
+    monkeypatch.setattr(characterise, "switch_edge", lambda *args, **kwargs: (24e-15, -13e-15, 0.0))
+    filters = {"r_ohm": 4.1e3, "c1_f": 116e-12, "c2_f": 2.1e-12}
+    with pytest.raises(SimulationError, match="recovered"):
+        characterise.switch_check(None, filters, dict(filters, r_ohm=2.4e3))
+
+
+def test_switch_check_gives_its_largest_error(monkeypatch):
+    monkeypatch.setattr(characterise, "switch_edge", lambda *args, **kwargs: (25.2e-15, -15e-15, 0.0))
+    filters = {"r_ohm": 4.1e3, "c1_f": 116e-12, "c2_f": 2.1e-12}
+    assert characterise.switch_check(None, filters, dict(filters, r_ohm=2.4e3)) == pytest.approx(0.2e-15 / 25e-15)
