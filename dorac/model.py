@@ -439,17 +439,17 @@ def switch_kick(p, band, vctrl, opening):
     tau = min(after.r_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f), p.regulator_tau_s)
     step = tau / KICK_STEPS_PER_TAU
     transition = _propagator(after, step)
-    state = [vctrl + c1_step, vctrl + vctrl_step, gain * vctrl]
-    rate = frequency(state[2] / gain) - settled_rate
+    # the departure from the start is advanced, because at a volt the steps would drown in rounding
+    moved = [c1_step, vctrl_step, 0.0]
+    rate = frequency(vctrl) - settled_rate
     cycles = 0.0
-    settled = max(KICK_SETTLED * max(abs(c1_step), abs(vctrl_step)), 1e-12)
+    settled = KICK_SETTLED * max(abs(c1_step), abs(vctrl_step))
     for _ in range(KICK_STEPS_PER_TAU * KICK_TAUS):
-        state = _advance(transition, state, 0.0)
-        new_rate = frequency(state[2] / gain) - settled_rate
+        moved = _advance(transition, moved, 0.0)
+        new_rate = frequency(vctrl + moved[2] / gain) - settled_rate
         cycles += step * (rate + new_rate) / 2
         rate = new_rate
-        moving = max(abs(state[1] - vctrl - spread), abs(state[2] - gain * (vctrl + spread)))
-        if moving < settled:
+        if max(abs(moved[1] - spread), abs(moved[2] - gain * spread)) < settled:
             return -cycles / settled_rate
     raise ValueError(f"the switch's charge has not spread within {KICK_TAUS} time constants")
 
