@@ -213,3 +213,22 @@ def test_switch_edge_while_presetting_leaves_the_dac_level():
     plant._apply(outputs(fast_lock=1), 0.0, [])
     level = plant.p.dac_levels_v[32]
     assert plant.state[:2] == [level, level]
+
+
+def test_switch_tables_round_trip(tmp_path):
+    p = switching_loop()
+    path = tmp_path / "p.json"
+    parameters_file.write(p, path)
+    q = parameters_file.read(path)
+    assert q.fast_switch_levels_v == p.fast_switch_levels_v and q.fast_close_c1_c == p.fast_close_c1_c
+    assert model.switched(q, True, 1.0) == model.switched(p, True, 1.0)
+
+
+def test_the_former_single_switch_charge_is_refused(tmp_path):
+    path = tmp_path / "p.json"
+    parameters_file.write(loop(), path)
+    data = json.loads(path.read_text())
+    data["fast_injection_c"] = 3e-17
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="fast_injection_c"):
+        parameters_file.read(path)

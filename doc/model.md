@@ -106,30 +106,30 @@ The switch releases its channel charge mostly onto vctrl, where C2 (2 pF) turns 
 
 The bench measures the tables on the filter alone at 0.85, 0.95, 1.05, 1.15 and 1.25 V (`characterise.fast_switch`). The filter starts from its operating point at the corner's temperature with vctrl held by an ideal switch, which releases it 3 ns before the edge, and each edge is compared with a run in which the fast-lock switch stays put. The total charge comes from the final levels of both nodes. The share on vctrl comes from the area of vctrl's departure from its final value, which for a charge q_v on C2 and q_c on C1 is (q_v/C2 - (q_v + q_c)/(C1 + C2)) x R C1 C2/(C1 + C2), with the R that holds after the edge (the fitted R after an opening, the fast R after a closing). The area is read over 12 filter time constants. A run whose departure still holds 0.1 % of its peak at the end is repeated over 24 and then 48 time constants, and the bench fails after that. Known charges put in by triangular current pulses (+25 fC on vctrl and -15 fC on C1 at 1.05 V, once with the switch held open and once held closed) must be recovered within 3 % of the larger one, or the bench stops (`fast_switch_check_error_pct`). `model.switch_kick` gives the shift of the fb edges that one edge causes on its own, with no pump current and the ring's rate from the band's curve, and the bench prints it for each N at the locking vctrl (opening) and at the DAC level (closing) as `fast_switch_kick_open_nN_ps` and `fast_switch_kick_close_nN_ps`, with the largest magnitude as `fast_switch_kick_ps`. A negative shift is an early fb edge.
 
-The model bench on 08fdbb2 (`signoff sim signoff/dorac.toml model --corner X -j 1`, model with parameters from the block decks and the extracted ring, filter schematic with the switch as it stands) gives the charges below. The charge on C1 is the opposite of that on vctrl within 0.05 fC at every level, so the filter's net charge stays near the 0.03 to 0.04 fC that a single total gives. The known charges came back within 0.075 % at tt and 0.056 % at ss.
+The model bench on 08fdbb2 (`signoff sim signoff/dorac.toml model --corner X -j 1`, model with parameters from the block decks and the extracted ring, filter schematic with the switch as it stands) gives the charges below. The charge on C1 is the opposite of that on vctrl within 0.05 fC at every level, so the filter's net charge stays near the 0.03 to 0.04 fC that a single total gives. The known charges came back within 0.075 % at tt, 0.056 % at ss and 0.13 % at ff.
 
-| Edge and node | tt at 0.85, 0.95, 1.05, 1.15, 1.25 V (fC) | ss at the same levels (fC) |
-|---|---|---|
-| opening, vctrl | +12.0, +17.5, +19.4, +22.1, +29.5 | +15.3, +17.5, +19.6, +25.9, +33.7 |
-| opening, C1 | -12.0, -17.5, -19.4, -22.1, -29.5 | -15.3, -17.5, -19.5, -25.9, -33.7 |
-| closing, vctrl | +1.60, +0.86, +0.46, +0.21, +0.04 | +0.86, +0.36, +0.05, -0.14, -0.25 |
-| closing, C1 | -1.60, -0.86, -0.44, -0.19, -0.03 | -0.85, -0.33, -0.03, +0.16, +0.27 |
+| Edge and node | tt at 0.85, 0.95, 1.05, 1.15, 1.25 V (fC) | ss at the same levels (fC) | ff at the same levels (fC) |
+|---|---|---|---|
+| opening, vctrl | +12.0, +17.5, +19.4, +22.1, +29.5 | +15.3, +17.5, +19.6, +25.9, +33.7 | +10.4, +17.3, +23.8, +26.1, +28.9 |
+| opening, C1 | -12.0, -17.5, -19.4, -22.1, -29.5 | -15.3, -17.5, -19.5, -25.9, -33.7 | -10.4, -17.3, -23.8, -26.1, -28.8 |
+| closing, vctrl | +1.60, +0.86, +0.46, +0.21, +0.04 | +0.86, +0.36, +0.05, -0.14, -0.25 | +2.16, +1.27, +0.76, +0.45, +0.27 |
+| closing, C1 | -1.60, -0.86, -0.44, -0.19, -0.03 | -0.85, -0.33, -0.03, +0.16, +0.27 | -2.16, -1.27, -0.75, -0.44, -0.23 |
 
-The opening puts about 9 mV on C2 (12 mV peak at 1.05 V in the filter alone), which the regulator passes to the ring within tens of ns. It moves the fb edges early by the following amounts, and the loop then carries the error past 100 ps.
+The opening puts about 9 mV on C2 (12 mV peak at 1.05 V in the filter alone), which the regulator passes to the ring within tens of ns. It moves the fb edges early by the following amounts.
 
-| Figure (same runs) | tt | ss |
-|---|---|---|
-| kick of the opening over N (ps) | -104.8 to -115.1 | -114.4 to -145.1 |
-| kick of the closing over N (ps) | -1.5 to -3.2 | -3.2 to +0.5 |
-| kick of the opening and the closing at N = 16 (ps) | -104.9, -2.2 | -125.2, +0.5 |
-| largest error over the last two fast cycles over N (ps) | 3.8 to 8.3 | 17.8 to 30.0 |
-| largest error from the switch-back over N (ps) | 95.2 to 102.8 | 126.4 to 141.0 |
-| relock over N (us) | 0.74 to 2.32 | 2.36 to 2.38 |
-| relock with the mode off over N (us) | 1.02 to 1.50 | 1.42 to 2.32 |
-| relock_stale (us) | 2.32 | 2.38 |
-| CPU of the bench (s) | 854 | 999 |
+| Figure (same runs) | tt | ss | ff |
+|---|---|---|---|
+| kick of the opening over N (ps) | -104.8 to -115.1 | -114.4 to -145.1 | -101.9 to -115.2 |
+| kick of the closing over N (ps) | -1.5 to -3.2 | -3.2 to +0.5 | -1.3 to -4.6 |
+| kick of the opening and the closing at N = 16 (ps) | -104.9, -2.2 | -125.2, +0.5 | -106.6, -1.8 |
+| largest error over the last two fast cycles over N (ps) | 3.8 to 8.3 | 17.8 to 30.0 | 2.8 to 8.8 |
+| largest error from the switch-back over N (ps) | 95.2 to 102.8 | 126.4 to 141.0 | 79.3 to 86.8 |
+| relock over N (us) | 0.74 to 2.32 | 2.36 to 2.38 | 0.68 to 0.76 |
+| relock with the mode off over N (us) | 1.02 to 1.50 | 1.42 to 2.32 | 1.02 to 1.16 |
+| relock_stale (us) | 2.32 | 2.38 | 1.20 |
+| CPU of the bench (s) | 854 | 999 | 1135 |
 
-At tt the error after the switch-back passes 100 ps at N = 8 to 11 and 13, so those relock 2.30 to 2.32 us after the wake pin, and the others stay at 0.74 to 0.90 us. At ss every N passes 100 ps after the switch-back and relocks at 2.36 to 2.38 us. At N = 16, with band 0 and pump code 7, the model reads 2.365 us, close to the whole transistor loop's wake at ss with the same codes (note "Fast-lock switch charge carried on C1 alone"). The relock rows therefore miss as long as the switch leaves this charge on vctrl.
+At tt the error after the switch-back passes 100 ps at N = 8 to 11 and 13, so those relock 2.30 to 2.32 us after the wake pin, and the others stay at 0.74 to 0.90 us. At ss every N passes 100 ps after the switch-back and relocks at 2.36 to 2.38 us. At ff the error after the switch-back stays within 79.3 to 86.8 ps, so the relock is that of the fast lock alone. At N = 16, with band 0 and pump code 7, the model reads 2.365 us, close to the whole transistor loop's wake at ss with the same codes (note "Fast-lock switch charge carried on C1 alone"). The relock rows therefore miss as long as the switch leaves this charge on vctrl.
 
 On a loop with no tail (ideal pump, no bleed) the fast settings settle a 2 ns error slightly later than the normal loop, because their phase margin is lower (about 50 against 61 degrees). The fast lock pays where a charge holds the error off for microseconds, as the dac's bleed and the pump's standing charge do at ss (note "What slows the relock at ss").
 

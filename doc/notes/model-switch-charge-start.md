@@ -16,13 +16,13 @@ The model carries the charge that each edge of the switch leaves on vctrl and on
 
 `signoff sim signoff/dorac.toml model --corner X -j 1` on 08fdbb2 (model, parameters from the block decks and the extracted ring, lpf schematic as it stands):
 
-| Figure | tt | ss |
-|---|---|---|
-| kick of the opening over N (ps) | -104.8 to -115.1 | -114.4 to -145.1 |
-| kick of the opening at N = 16 (ps) | -104.9 | -125.2 |
-| largest error after the switch-back over N (ps) | 95.2 to 102.8 | 126.4 to 141.0 |
-| relock over N (us) | 0.74 to 2.32 | 2.36 to 2.38 |
-| relock at N = 16 (us) | 0.90 | 2.365 |
-| relock_stale (us) | 2.32 | 2.38 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| kick of the opening over N (ps) | -104.8 to -115.1 | -114.4 to -145.1 | -101.9 to -115.2 |
+| kick of the opening at N = 16 (ps) | -104.9 | -125.2 | -106.6 |
+| largest error after the switch-back over N (ps) | 95.2 to 102.8 | 126.4 to 141.0 | 79.3 to 86.8 |
+| relock over N (us) | 0.74 to 2.32 | 2.36 to 2.38 | 0.68 to 0.76 |
+| relock at N = 16 (us) | 0.90 | 2.365 | 0.72 |
+| relock_stale (us) | 2.32 | 2.38 | 1.20 |
 
 At ss and N = 16 the model now relocks 2.365 us after the wake pin, within 1 % of the transistor run, with +29.9 ps before the switch-back and 135.1 ps after it. The first bench run on 3ede284 stopped at ss and ff in the kick of the closing at N = 13 to 16. A vctrl step of some 10 uV was settled against 1e-12 V on states near a volt and never got there because of rounding, so the kick is now advanced as the departure from the start.
