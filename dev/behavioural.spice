@@ -24,8 +24,8 @@ bpump vss vctrl i = (v(en)>0.9) * (15u + iunit*v(code)) * (v(up) - v(dn)) / 1.8
 
 .subckt lpf vctrl preset fast dacout vdd vss
 r1 vctrl zero 4k
-r2 zero nfast 5.3k
-s3 nfast vctrl fast vss preset_switch
+r2 vctrl nfast 5.36k
+s3 nfast zero fast vss preset_switch
 c1 zero vss 115p
 c2 vctrl vss 2p
 s1 vctrl dacout preset vss preset_switch

@@ -57,8 +57,8 @@ RESET_ARM_S = 5e-9
 
 FILTER_BIAS_V = 1.05
 FILTER_BAND_HZ = (10e3, 200e6)
-# The closed fast-lock switch puts its own capacitance between R2 and vctrl, a line that the fit's three
-# elements miss above some tens of MHz, so the fast fit stops at 50 MHz, over ten times its crossover.
+# With the fast-lock switch closed, R2 and the switch's own capacitance form a line from vctrl to C1 that the
+# fit's three elements miss above some tens of MHz, so the fast fit stops at 50 MHz, over ten times its crossover.
 FAST_FILTER_BAND_HZ = (10e3, 50e6)
 VCTRL_WIRE_F = 40e-15
 DACOUT_WIRE_F = 30e-15

@@ -9,8 +9,8 @@ The loop model (`dorac/model.py`) advances the PLL from one PFD event to the nex
 | f(band, vctrl), 8 bands at 0.85, 0.9875 and 1.125 V | ring, regulator and level shifter, one rising vctrl staircase that reads every band at each level | 233 to 942 MHz |
 | f either side of each N's locking vctrl | the same chain, one rising run of pairs 50 mV apart | 615 to 1211 MHz/V at lock over N |
 | R, C1, C2 | filter admittance from an AC run | 4.00 kOhm, 115.5 pF, 2.04 pF |
-| R with the fast-lock switch closed | the same AC run with `fast` high, fitted up to 50 MHz | 2.32 kOhm |
-| charge left by the fast-lock switch as it opens | filter floating at 0.80, 1.05 and 1.30 V, the switch opened against a run with it held closed | 0.04 fC or less |
+| R with the fast-lock switch closed | the same AC run with `fast` high, fitted up to 50 MHz | 2.30 kOhm |
+| charge left by the fast-lock switch as it opens | filter floating at 0.80, 1.05 and 1.30 V, the switch opened against a run with it held closed | 0.21 fC or less |
 | pump current for each code, up and down | pump at vctrl 1.05 V | 14.9 to 125.4 uA |
 | DAC level for each code | DAC operating points | 0.753 to 1.371 V |
 | PFD reset delay | PFD with ref and fb in step | 279 ps |
@@ -20,6 +20,8 @@ The loop model (`dorac/model.py`) advances the PLL from one PFD event to the nex
 | regulator crossover and vreg over vctrl | regulator with its feedback gate on an injection source, ring as load | 23.6 MHz, 1.16 |
 | start delay, vreg trajectory | wake deck | 101.5 ns |
 | loop latency, edge shift after the sector buffer starts | wake deck, grid deck and a divider deck | 2.25 ns, -6.5 ps |
+
+The two fast-lock rows come from the model bench at tt on 3f6f41b (`signoff sim signoff/dorac.toml model --corner tt -j 1`, schematic filter).
 
 The pump's table holds the charge of the pulses alone. The model adds, at the end of each PFD cycle, the difference between the table and ideal pulses of the table's own currents, so the table sets the static offset near lock while large errors follow the long-pulse points, between which the difference is interpolated. The leakage flows through the whole cycle as a current of its own. The dac's bleed flows into C1 from the dac's switch-off, which the logic makes on the edge that releases the preset and the dividers.
 

@@ -6,7 +6,7 @@ The model bench on 0d6f843 read relock 1.50 to 2.34 us at ss, over the 2 us row 
 
 ## Design
 
-For 100 reference cycles from every divider release the logic drives the fast pump code 3c + 4 (code 15 above c = 3) and closes a switch in the filter that puts R2 (res_high_po 1.41 by 21.6 um, 5.3 kOhm) in series with a low-threshold transmission gate (nfet 12/0.15, pfet 24/0.35) across R. With the gate's resistance the pair leaves R/sqrt(3), so a tripled current raises the crossover by sqrt(3) and moves the zero and the pole with it. Full-size dummies on the switch's inner node take back its channel charge. The count, the fast code and the switch return on one edge. Control bit 6 enables the mode and is set by reset.
+For 100 reference cycles from every divider release the logic drives the fast pump code 3c + 4 (code 15 above c = 3) and closes a switch in the filter that puts R2 (res_high_po 1.41 by 21.6 um, 5.3 kOhm) in series with a low-threshold transmission gate (nfet 12/0.15, pfet 24/0.35) across R. With the gate's resistance the pair leaves R/sqrt(3), so a tripled current raises the crossover by sqrt(3) and moves the zero and the pole with it. Full-size dummies on the switch's inner node take back its channel charge (the switch was later moved to C1's node, note "Fast-lock switch kick on vctrl"). The count, the fast code and the switch return on one edge. Control bit 6 enables the mode and is set by reset.
 
 ## Attempts
 
