@@ -118,7 +118,7 @@ Leaf cells are xschem schematics in `xschem/`, and the ring is also drawn, by th
 |---|---|---|
 | `pfd` | tri-state PFD of kit flip-flops, 278 ps reset overlap at tt, `near` window 120 to 210 ps, `ref_lost` stops the pump, `arm` low holds it clear | ref fb arm up upb dn dnb near ref_lost vdd vss |
 | `cp` | current-steering pump with a unity-gain replica buffer, Icp = 7.5 uA x (2 + code) from VDD/4 across the filter's resistor type | up upb dn dnb icp0..icp3 en ibias vctrl vdd vss |
-| `lpf` | R 4.0 kOhm (res_high_po, W 1.41 um), C1 114.5 pF and C2 2.0 pF (MIM), preset switches with dummies, fast-lock branch of R2 (res_high_po, about 4.2 kOhm) from vctrl and a small transmission gate to C1 that leaves R/sqrt(3) | vctrl preset fast dacout vdd vss |
+| `lpf` | R 4.0 kOhm (res_high_po, W 1.41 um), C1 114.5 pF and C2 2.0 pF (MIM), preset switches with dummies, fast-lock branch of R2 (res_high_po, about 3.6 kOhm) from vctrl and a small transmission gate to C1 that leaves R/sqrt(3) | vctrl preset fast dacout vdd vss |
 | `dac` | 6-bit R-2R ladder from 0.42 to 0.76 of the rail, on only while presetting | code0..code5 en dacout vdd vss |
 | `bias` | constant-gm bias with start-up, 10 uA outputs | en ibias_cp ibias_reg ibias_ls vdd vss |
 | `reg` | folded-cascode error amplifier, PMOS pass device, 300 pF on vreg, vreg = 1.2 vctrl through a feedback divider, pull-down path while the ring is stopped | vin vreg en ibias vdd vss |

@@ -10,7 +10,7 @@ The transmission gate (nfet 12/0.15, pfet 24/0.35) sat between vctrl and R2, wit
 
 ## Fix
 
-The switch now sits on C1's node. R2 (res_high_po 1.41 by 14.6 um, about 4.2 kOhm) runs from vctrl to the inner node nfast, and a small gate (nfet_01v8_lvt 0.6/0.15, pfet_01v8_lvt 5/0.35) joins nfast to nc1. The pfet's well is tied to nc1, so no well junction hangs on vctrl or nfast. The kit's SPICE models do not carry the pfet well-to-substrate junction, so it loads nc1 unseen. Its capacitance is negligible beside C1 (115 pF), but its leakage at 125 C is not in the pump bench's leakage figure. The channel charge leaves mostly towards C1, where a shorted pfet (3.5/0.35, gate on the nfet's drive) takes it back.
+The switch now sits on C1's node. R2 (res_high_po 1.41 by 14.6 um, about 3.6 kOhm) runs from vctrl to the inner node nfast, and a small gate (nfet_01v8_lvt 0.6/0.15, pfet_01v8_lvt 5/0.35) joins nfast to nc1. The pfet's well is tied to nc1, so no well junction hangs on vctrl or nfast. The kit's SPICE models do not carry the pfet well-to-substrate junction, so it loads nc1 unseen. Its capacitance is negligible beside C1 (115 pF), but its leakage at 125 C is not in the pump bench's leakage figure. The channel charge leaves mostly towards C1, where a shorted pfet (3.5/0.35, gate on the nfet's drive) takes it back.
 
 Moving the switch alone left the charge that the gate overlap couples onto nfast while the switch is open. It drains through R2 onto vctrl, and with dummies switching together with the switch it drained in opening but was shunted to C1 in closing, so no dummy size served both. The switch is therefore closed only while fast and a copy delayed by about 0.8 ns are both high (NAND then inverter), and two trims on nfast (nfet 0.42/0.15, pfet 1.28/0.35) are driven while either is high (NOR then inverter). The trims switch before the switch closes and after it opens, always with the switch open, and cancel its overlap charge in both directions. The trims were sized over tt, ss and ff at 0.8 and 1.3 V on the filter alone.
 
