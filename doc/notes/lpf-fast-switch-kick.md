@@ -20,7 +20,7 @@ With the switch closed the filter fits 0.996, 1.004 and 0.970 of R/sqrt(3) at 1.
 
 `dev/lpf_switch.py` wires filter, dac, idle pump, bias and regulator as in the core, with 1.5 kOhm on vreg for the ring. Each run starts from the operating point at the corner's temperature with vctrl held at its level, and fast falls (opening) or rises (closing) through 300 Ohm with a 100 ps edge two reference cycles later. A run in which fast stays put is subtracted. Peaks and areas are read over five reference cycles (100 ns) from the edge, and the charge left on C1 and C2 ten cycles after it.
 
-`.venv/bin/python dev/lpf_switch.py build/dev_lpf_X X` at tt, ss and ff on 6f5a9b3 (filter of 3f6f41b), schematic. Opening is in the first five value columns and closing in the last five.
+`.venv/bin/python dev/lpf_switch.py build/dev_lpf_X X` at tt, ss and ff on 6f5a9b3 and at sf_hot and fs_hot (of the crossings sweep) on acf8c0b, the same filter and bench, schematic. Opening is in the first five value columns and closing in the last five.
 
 | Corner | vctrl (V) | vctrl peak (mV) | vctrl area (mV·ns) | vreg peak (mV) | vreg area (mV·ns) | charge left (fC) | vctrl peak (mV) | vctrl area (mV·ns) | vreg peak (mV) | vreg area (mV·ns) | charge left (fC) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -33,7 +33,13 @@ With the switch closed the filter fits 0.996, 1.004 and 0.970 of R/sqrt(3) at 1.
 | ff | 0.80 | 0.40 | -0.87 | -0.100 | -1.04 | 0.188 | 0.41 | -0.81 | -0.084 | -0.95 | -0.189 |
 | ff | 1.05 | 0.85 | -1.07 | -0.130 | -1.28 | 0.178 | 0.92 | -0.06 | 0.083 | -0.07 | -0.172 |
 | ff | 1.30 | 1.39 | -0.38 | 0.123 | -0.47 | 0.234 | 1.42 | 0.96 | 0.159 | 1.13 | -0.206 |
+| sf_hot | 0.80 | 0.45 | -0.53 | 0.051 | -0.63 | 0.054 | 0.38 | -1.16 | -0.100 | -1.37 | -0.058 |
+| sf_hot | 1.05 | 0.87 | 0.65 | 0.136 | 0.76 | 0.100 | 0.77 | -0.24 | 0.084 | -0.27 | -0.101 |
+| sf_hot | 1.30 | 1.17 | 0.22 | 0.045 | 0.13 | 0.187 | 1.16 | 1.11 | 0.043 | 0.83 | -0.172 |
+| fs_hot | 0.80 | 0.96 | -0.69 | 0.105 | -0.84 | 0.004 | 0.94 | -0.36 | 0.086 | -0.43 | -0.005 |
+| fs_hot | 1.05 | 1.45 | 1.07 | 0.213 | 1.25 | 0.099 | 1.34 | 0.84 | 0.168 | 0.99 | -0.075 |
+| fs_hot | 1.30 | 1.62 | -0.79 | 0.082 | -0.74 | 0.214 | 1.72 | 2.03 | 0.107 | 1.80 | -0.198 |
 
-Every vreg area is within 2.1 mV·ns, against 90.5 mV·ns before, and every charge left within 0.24 fC. The bias and regulator were settled, since vreg moved at most 3.2 uV over the window in the runs where fast stays put. The model bench at tt on 3f6f41b (`signoff sim signoff/dorac.toml model --corner tt -j 1`) reads a fast R of 2.296 kOhm against 2.305 kOhm for R/sqrt(3), a switch charge of 0.215 fC (0.027 fC before), fast phase margins of 51.8 to 53.3 degrees, relock 0.72 to 0.90 us and relock_stale 1.44 us, the same as before within 0.02 us.
+Every vreg area is within 2.1 mV·ns, against 90.5 mV·ns before, and every charge left within 0.24 fC. The bias and regulator were settled, since vreg moved at most 14 uV (fs_hot) over the window in the runs where fast stays put. The model bench at tt on 3f6f41b (`signoff sim signoff/dorac.toml model --corner tt -j 1`) reads a fast R of 2.296 kOhm against 2.305 kOhm for R/sqrt(3), a switch charge of 0.215 fC (0.027 fC before), fast phase margins of 51.8 to 53.3 degrees, relock 0.72 to 0.90 us and relock_stale 1.44 us, the same as before within 0.02 us.
 
 The loop bench at tt on 3f6f41b (`signoff sim signoff/dorac.toml loop --corner tt -j 1`, transistors with the extracted ring, 1911 s of CPU on a loaded machine) reads lock 18.96 ps, model agreement 4.65 %, deterministic jitter 5.33 ps, power 2.73 mW, count 0 and a correction of the right sign, all met, and ripple-free jitter 1.08 ps against 1 ps, a row already pending at 1.18 ps.
