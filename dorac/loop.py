@@ -111,6 +111,7 @@ def bits(value, width):
 def logic_sources(vdd, levels, edges, edge_s=EDGE_S):
     """codes and controls through kit buffers as the logic would drive them
 
+    edges maps an input to its level at 0 and the time or times at which it toggles (None for none).
     Constant bits share one buffer for each level, to keep the device count of the whole-loop deck down.
     Returns the source lines and the node that drives each input.
     """
@@ -120,16 +121,27 @@ def logic_sources(vdd, levels, edges, edge_s=EDGE_S):
         lines.append(f"xb_tie{level} s_tie{level} 0 0 logic logic tie{level} sky130_fd_sc_hd__buf_2")
     nodes = {name: f"tie{level}" for name, level in levels.items()}
 
-    for name, (start, switch_time) in edges.items():
-        end = 1 - start
-        if switch_time is None:
+    for name, (start, switch_times) in edges.items():
+        if switch_times is None:
             lines.append(f"vs_{name} s_{name} 0 {start * vdd:.4f}")
         else:
-            lines.append(f"vs_{name} s_{name} 0 pwl(0 {start * vdd:.4f} {switch_time:.4e} {start * vdd:.4f} "
-                         f"{switch_time + edge_s:.4e} {end * vdd:.4f})")
+            lines.append(f"vs_{name} s_{name} 0 pwl({toggles(start * vdd, switch_times, edge_s, vdd)})")
         lines.append(f"xb_{name} s_{name} 0 0 logic logic {name} sky130_fd_sc_hd__buf_2")
         nodes[name] = name
     return "\n".join(lines), nodes
+
+
+def toggles(level, switch_times, edge_s, vdd):
+    """pwl points of a logic level that toggles at each of switch_times (one time or several)"""
+    times = [switch_times] if np.isscalar(switch_times) else list(switch_times)
+    if any(later - earlier <= edge_s for earlier, later in zip(times, times[1:])) or times[0] <= 0:
+        raise ValueError("switch times must be positive and further apart than an edge")
+    points = [f"0 {level:.4f}"]
+    for time in times:
+        points.append(f"{time:.4e} {level:.4f}")
+        level = vdd - level
+        points.append(f"{time + edge_s:.4e} {level:.4f}")
+    return " ".join(points)
 
 
 def code_levels(presets, n=N):
