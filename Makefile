@@ -4,7 +4,7 @@ SCHEMATICS = $(wildcard xschem/*.sch)
 NETLISTS = $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS = $(wildcard signoff/*.toml)
 
-.PHONY: all setup netlist layout venv test signoff loop loop-whole loop-long logic-params logic logic-timing flow modes-sector modes-loop crossings crossing-runs ripple-split clean
+.PHONY: all setup netlist layout venv test signoff loop loop-whole relock-whole loop-long logic-params logic logic-timing flow modes-sector modes-loop crossings crossing-runs ripple-split clean
 
 all: netlist
 
@@ -74,6 +74,24 @@ build/loop_whole/%.log:
 	@mkdir -p build/loop_whole
 	@signoff sim signoff/sweeps/loop_whole.toml loop_whole --corner $* -j 1 --out build/loop_whole/$* \
 		> $@.partial 2>&1; status=$$?; mv $@.partial $@; tail -n 3 $@; exit $$status
+
+# the whole transistor loop from standby through the wake at N = 16, as built and with bias and pump ready,
+# at tt, ss and ff, three runs at a time; not run by CI
+RELOCK_WHOLE_CORNERS = tt ss ff
+RELOCK_WHOLE_RUNS = $(foreach bench,relock_whole relock_ready,$(foreach corner,$(RELOCK_WHOLE_CORNERS),$(bench)/$(corner)))
+
+relock-whole: venv netlist layout
+	rm -rf build/relock_whole
+	@mkdir -p build/relock_whole
+	git describe --always --dirty > build/relock_whole/commit
+	@status=0; $(MAKE) -j3 -k $(patsubst %,build/relock_whole/%.log,$(RELOCK_WHOLE_RUNS)) || status=$$?; \
+	$(PYTHON) -m dorac.relock_whole table doc/relock_whole.md "make relock-whole" build/relock_whole || status=1; \
+	exit $$status
+
+build/relock_whole/%.log:
+	@mkdir -p $(dir $@)
+	@signoff sim signoff/sweeps/relock.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) -j 1 \
+		--out build/relock_whole/$* > $@.partial 2>&1; status=$$?; mv $@.partial $@; tail -n 3 $@; exit $$status
 
 # the ripple-free control for 50 reference cycles from the restart offset at tt, ss and ff side by side,
 # about 40 CPU-minutes a corner; not run by CI

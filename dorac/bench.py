@@ -20,6 +20,8 @@ BENCHES = {
     "modes_loop": "dorac.modes_loop",
     "ripple_split": "dorac.ripple_split",
     "wake": "dorac.wake_alone",
+    "relock_whole": "dorac.relock_whole",
+    "relock_ready": "dorac.relock_whole:measure_ready",
 }
 
 
@@ -29,8 +31,8 @@ def main(argv):
         return 2
     name = argv[1]
     sim = Simulator.from_environment()
-    module = importlib.import_module(BENCHES[name])
-    figures = module.measure(sim)
+    module, _, function = BENCHES[name].partition(":")
+    figures = getattr(importlib.import_module(module), function or "measure")(sim)
     print_figures(name, figures)
     return 0
 

@@ -98,6 +98,7 @@ Both first run `make setup`, which installs the Debian packages that the project
 | `make loop` | the loop bench at tt |
 | `make layout` | draws the ring in Magic (`layout/ring.tcl`) into `build/layout/ring.gds` |
 | `make loop-whole` | the whole transistor loop from presets at tt, ss and ff side by side, 45 to 60 CPU-minutes a corner |
+| `make relock-whole` | the whole transistor loop from standby through the wake with the fast lock at N = 16 (benches `relock_whole` and `relock_ready` of `signoff/sweeps/relock.toml`, as built and with bias and pump held on through standby) at tt, ss and ff, three runs at a time, writing `doc/relock_whole.md`, 1 to 2 CPU-hours a run |
 | `make loop-long` | the loop bench's ripple-free control for 50 reference cycles from its restart offset at tt, ss and ff side by side (bench `loop_long` of `signoff/sweeps/long.toml`), writing `doc/loop_long.md`, about 55 CPU-minutes |
 | `make logic` | the logic bench (cocotb and Icarus around the loop model) outside sign-off |
 | `make logic-params` | the model bench at tt, ss and ff, writing `tests/cases/loop_parameters_*.json`, the logic bench's model parameters |
