@@ -79,9 +79,7 @@ def wake_edges(presets, plan, ready=False, n=N):
     levels = loop.code_levels(presets, n)
     resonant = n >= model.RESONANT_MIN_N
     on, release, fast_end = plan.time(plan.enable), plan.time(plan.release), plan.time(plan.fast_end)
-    edges = {}
-    for name in ("en_bias", "en_reg", "en_ring", "en_ls", "en_cp", "dac_en", "preset"):
-        edges[name] = (0, on)
+    edges = {name: (0, on) for name in ("en_bias", "en_reg", "en_ring", "en_ls", "en_cp")}
     if ready:
         edges.update(en_bias=(1, None), en_cp=(1, None))
     edges["preset"] = (0, [on, release])
