@@ -8,7 +8,7 @@ The model started from the same codes, release and vctrl reads 1.22 us, with 21 
 
 ## Cause
 
-The step comes from the switch's opening, which the model carries only as the charge measured at the filter's own bench. The run's C1 node moves by 0.1 mV at that edge, so the error is held on vctrl rather than in C1's charge.
+Not found by this run. At the edge where the switch opens, the model changes R and the pump code and puts the switch's charge from the filter bench into C1, and the run's C1 node moves by only 0.1 mV. The error therefore does not come from a charge step on C1 of the size that the model applies, and the waves of the run (`relock.txt` in its folder, vctrl and C1's node) hold the rest.
 
 ## Fix
 
