@@ -8,7 +8,7 @@ The model started from the same codes, release and vctrl reads 1.22 us, with 21 
 
 ## Cause
 
-Not found by this run. At the edge where the switch opens, the model changes R and the pump code and puts the switch's charge from the filter bench into C1, and the run's C1 node moves by only 0.1 mV. The error therefore does not come from a charge step on C1 of the size that the model applies, and the waves of the run (`relock.txt` in its folder, vctrl and C1's node) hold the rest.
+Not found by this run. At the edge where the switch opens, the model changes R and the pump code and puts 0.04 fC into C1, the switch's charge measured on the filter's own deck. In the run C1's node steps by -0.14 mV within 2 ns of that edge (about 18 fC on C1's 130 pF, the pump's pulse of that cycle included). The waves of the run (`relock.txt` in its folder, with vctrl and C1's node) hold the rest.
 
 ## Fix
 
