@@ -541,3 +541,9 @@ fast it gets there.
      - dividers bench at the skewed corners on 0d6f843; rows ``crossing_kvco_norm``,
        ``crossing_sector_edge_shift_drivers`` and ``crossing_band_overlap_max``
        (``signoff/pending``)
+   * - R42
+     - The fast-lock switch's opening put its channel charge on vctrl, a 105 to 145 ps step
+       (relock 2.38 us at ss).
+     - major
+     - Switch moved to C1's node, with trims. The model carries its charge on both nodes.
+     - ``fast_switch_kick``, ``make relock-whole``

@@ -10,7 +10,7 @@ The loop model (`dorac/model.py`) advances the PLL from one PFD event to the nex
 | f either side of each N's locking vctrl | the same chain, one rising run of pairs 50 mV apart | 615 to 1211 MHz/V at lock over N |
 | R, C1, C2 | filter admittance from an AC run | 4.00 kOhm, 115.5 pF, 2.04 pF |
 | R with the fast-lock switch closed | the same AC run with `fast` high, fitted up to 50 MHz | 2.30 kOhm |
-| charge that the fast-lock switch leaves on vctrl and on C1 as it opens and as it closes | filter alone from its operating point at 0.85 to 1.25 V, each edge against a run with the switch held (`characterise.fast_switch`) | opening at 1.05 V: +19.4 fC on vctrl, -19.4 fC on C1; closing: +0.46 and -0.44 fC |
+| charge that the fast-lock switch leaves on vctrl and on C1 as it opens and as it closes | filter alone from its operating point at 0.85 to 1.25 V, each edge against a run with the switch held (`characterise.fast_switch`) | 0.65 fC or less on either node over 0.85 to 1.25 V |
 | pump current for each code, up and down | pump at vctrl 1.05 V | 14.9 to 125.4 uA |
 | DAC level for each code | DAC operating points | 0.753 to 1.371 V |
 | PFD reset delay | PFD with ref and fb in step | 279 ps |
@@ -21,7 +21,7 @@ The loop model (`dorac/model.py`) advances the PLL from one PFD event to the nex
 | start delay, vreg trajectory | wake deck | 101.5 ns |
 | loop latency, edge shift after the sector buffer starts | wake deck, grid deck and a divider deck | 2.25 ns, -6.5 ps |
 
-The two fast-lock rows come from the model bench at tt on 3f6f41b (`signoff sim signoff/dorac.toml model --corner tt -j 1`, schematic filter).
+The two fast-lock rows come from the model bench at tt on e7a2117 (`signoff sim signoff/dorac.toml model --corner tt -j 1`, schematic filter).
 
 The pump's table holds the charge of the pulses alone. The model adds, at the end of each PFD cycle, the difference between the table and ideal pulses of the table's own currents, so the table sets the static offset near lock while large errors follow the long-pulse points, between which the difference is interpolated. The leakage flows through the whole cycle as a current of its own. The dac's bleed flows into C1 from the dac's switch-off, which the logic makes on the edge that releases the preset and the dividers.
 
@@ -104,34 +104,31 @@ The stored DAC code is kept through standby. The N = 16 band is tuned at 1.71 V 
 
 From the divider release the logic holds the fast code and the filter's fast-lock switch for `FAST_CYCLES` (100) reference cycles (document "Control logic", section Fast lock). `simulate` takes them as a `FastLock`: the filter's R is the fitted fast value and the pump runs the fast code's currents and charge table until the ref edge on which the logic returns them, index 99 of the model's ref edges with the first comparison as 0, since the logic loads its count on the release edge one period before the first comparison. A PFD cycle keeps the code it started with, and the filter's R changes at that ref edge. The relock rows (`relock_us`, `relock_stale_us`) are computed with the mode on, because the control register enables it from reset. The bench also prints, for each N, the relock with the mode off (`relock_normal_nN_us`), the fast code with the crossover and phase margin of the fast settings (`fast_icp_code_nN`, `fast_bandwidth_nN_mhz`, `fast_phase_margin_nN_deg`), and the largest error at the PFD over the last two fast cycles and from the switch-back to 400 cycles (`fast_release_error_before_nN_ps`, `fast_release_error_after_nN_ps`), which show what the return does to the lock.
 
-The switch releases its channel charge mostly onto vctrl, where C2 (2 pF) turns it into a pulse of some mV that relaxes into C1 through R within about 8 ns. The regulator passes that pulse to the ring, so it moves the ring's phase, although the net charge on the filter is almost zero. The model therefore carries the charge that each edge leaves on each of the two nodes, as a table against vctrl (`fast_switch_levels_v`, `fast_open_vctrl_c`, `fast_open_c1_c`, `fast_close_vctrl_c`, `fast_close_c1_c`). `simulate` adds the closing's charges at the release and the opening's at the switch-back as steps of both node voltages, interpolated at the vctrl of that instant and held beyond the end levels (`model.switched`). The filter, the regulator's lag and the ring's phase then carry the pulse as they carry the pump's. The logic bench's plant applies the same steps on the logic's `fast_lock` edges, except while the dac presets the filter.
+A charge that the switch leaves on vctrl is turned by C2 (2 pF) into a pulse that relaxes into C1 through R within about 8 ns, and the regulator passes that pulse to the ring, so it moves the ring's phase even when the net charge on the filter is zero. The model therefore carries the charge that each edge leaves on each of the two nodes, as a table against vctrl (`fast_switch_levels_v`, `fast_open_vctrl_c`, `fast_open_c1_c`, `fast_close_vctrl_c`, `fast_close_c1_c`). `simulate` adds the closing's charges at the release and the opening's at the switch-back as steps of both node voltages, interpolated at the vctrl of that instant and held beyond the end levels (`model.switched`). The filter, the regulator's lag and the ring's phase then carry the pulse as they carry the pump's. The logic bench's plant applies the same steps on the logic's `fast_lock` edges, except while the dac presets the filter.
 
-The bench measures the tables on the filter alone at 0.85, 0.95, 1.05, 1.15 and 1.25 V (`characterise.fast_switch`). The filter starts from its operating point at the corner's temperature with vctrl held by an ideal switch, which releases it 3 ns before the edge, and each edge is compared with a run in which the fast-lock switch stays put. The total charge comes from the final levels of both nodes. The share on vctrl comes from the area of vctrl's departure from its final value, which for a charge q_v on C2 and q_c on C1 is (q_v/C2 - (q_v + q_c)/(C1 + C2)) x R C1 C2/(C1 + C2), with the R that holds after the edge (the fitted R after an opening, the fast R after a closing). The area is read over 12 filter time constants. A run whose departure still holds 0.1 % of its peak at the end is repeated over 24 and then 48 time constants, and the bench fails after that. Known charges put in by triangular current pulses (+25 fC on vctrl and -15 fC on C1 at 1.05 V, once with the switch held open and once held closed) must be recovered within 3 % of the larger one, or the bench stops (`fast_switch_check_error_pct`). `model.switch_kick` gives the shift of the fb edges that one edge causes on its own, with no pump current and the ring's rate from the band's curve, and the bench prints it for each N at the locking vctrl (opening) and at the DAC level (closing) as `fast_switch_kick_open_nN_ps` and `fast_switch_kick_close_nN_ps`, with the largest magnitude as `fast_switch_kick_ps`. A negative shift is an early fb edge.
+The bench measures the tables on the filter alone at 0.85, 0.95, 1.05, 1.15 and 1.25 V (`characterise.fast_switch`). The filter starts from its operating point at the corner's temperature with vctrl held by an ideal switch, which releases it 3 ns before the edge, and each edge is compared with a run in which the fast-lock switch stays put. The total charge comes from the final levels of both nodes. The share on vctrl comes from the area of vctrl's departure from its final value, which for a charge q_v on C2 and q_c on C1 is (q_v/C2 - (q_v + q_c)/(C1 + C2)) x R C1 C2/(C1 + C2), with the R that holds after the edge (the fitted R after an opening, the fast R after a closing). The area is read over 12 filter time constants. A run whose departure still holds 0.1 % of its peak at the end is repeated over 24 and then 48 time constants, and the bench fails after that. Known charges put in by triangular current pulses (+25 fC on vctrl and -15 fC on C1 at 1.05 V, once with the switch held open and once held closed) must be recovered within 3 % of the larger one, or the bench stops (`fast_switch_check_error_pct`). `model.switch_kick` gives the shift of the fb edges that one edge causes on its own, with no pump current and the ring's rate from the band's curve, and the bench prints it for each N at the locking vctrl (opening) and at the DAC level (closing) as `fast_switch_kick_open_nN_ps` and `fast_switch_kick_close_nN_ps`, with the largest magnitude as `fast_switch_kick_ps`. A negative shift is an early fb edge. The row `fast_switch_kick` holds it within 5 ps.
 
-The model bench on 08fdbb2 (`signoff sim signoff/dorac.toml model --corner X -j 1`, model with parameters from the block decks and the extracted ring, filter schematic with the switch as it stands) gives the charges below. The charge on C1 is the opposite of that on vctrl within 0.05 fC at every level, so the filter's net charge stays near the 0.03 to 0.04 fC that a single total gives. The known charges came back within 0.075 % at tt, 0.056 % at ss and 0.13 % at ff.
+The switch sits on C1's node with trims on its inner node (document "DORAC clock generator datasheet", section Fast lock), so each edge leaves a fraction of a femtocoulomb on either node. The model bench on e7a2117 (`signoff sim signoff/dorac.toml model --corner X -j 1`, model with parameters from the block decks and the extracted ring, filter schematic) gives the charges below. The known charges came back within 0.13 % at tt, 0.27 % at ss and 0.06 % at ff.
 
 | Edge and node | tt at 0.85, 0.95, 1.05, 1.15, 1.25 V (fC) | ss at the same levels (fC) | ff at the same levels (fC) |
 |---|---|---|---|
-| opening, vctrl | +12.0, +17.5, +19.4, +22.1, +29.5 | +15.3, +17.5, +19.6, +25.9, +33.7 | +10.4, +17.3, +23.8, +26.1, +28.9 |
-| opening, C1 | -12.0, -17.5, -19.4, -22.1, -29.5 | -15.3, -17.5, -19.5, -25.9, -33.7 | -10.4, -17.3, -23.8, -26.1, -28.8 |
-| closing, vctrl | +1.60, +0.86, +0.46, +0.21, +0.04 | +0.86, +0.36, +0.05, -0.14, -0.25 | +2.16, +1.27, +0.76, +0.45, +0.27 |
-| closing, C1 | -1.60, -0.86, -0.44, -0.19, -0.03 | -0.85, -0.33, -0.03, +0.16, +0.27 | -2.16, -1.27, -0.75, -0.44, -0.23 |
-
-The opening puts about 9 mV on C2 (12 mV peak at 1.05 V in the filter alone), which the regulator passes to the ring within tens of ns. It moves the fb edges early by the following amounts.
+| opening, vctrl | -0.16, -0.07, +0.10, +0.13, -0.02 | +0.16, +0.28, +0.26, +0.10, +0.10 | -0.36, -0.42, -0.37, -0.18, -0.11 |
+| opening, C1 | +0.28, +0.20, +0.05, +0.04, +0.22 | -0.10, -0.20, -0.15, +0.04, +0.08 | +0.55, +0.59, +0.55, +0.37, +0.33 |
+| closing, vctrl | -0.28, -0.14, +0.04, +0.25, +0.47 | -0.31, -0.17, +0.01, +0.21, +0.41 | -0.28, -0.13, +0.06, +0.27, +0.51 |
+| closing, C1 | +0.16, +0.02, -0.18, -0.41, -0.65 | +0.26, +0.09, -0.12, -0.35, -0.59 | +0.11, -0.03, -0.23, -0.46, -0.73 |
 
 | Figure (same runs) | tt | ss | ff |
 |---|---|---|---|
-| kick of the opening over N (ps) | -104.8 to -115.1 | -114.4 to -145.1 | -101.9 to -115.2 |
-| kick of the closing over N (ps) | -1.5 to -3.2 | -3.2 to +0.5 | -1.3 to -4.6 |
-| kick of the opening and the closing at N = 16 (ps) | -104.9, -2.2 | -125.2, +0.5 | -106.6, -1.8 |
-| largest error over the last two fast cycles over N (ps) | 3.8 to 8.3 | 17.8 to 30.0 | 2.8 to 8.8 |
-| largest error from the switch-back over N (ps) | 95.2 to 102.8 | 126.4 to 141.0 | 79.3 to 86.8 |
-| relock over N (us) | 0.74 to 2.32 | 2.36 to 2.38 | 0.68 to 0.76 |
-| relock with the mode off over N (us) | 1.02 to 1.50 | 1.42 to 2.32 | 1.02 to 1.16 |
-| relock_stale (us) | 2.32 | 2.38 | 1.20 |
-| CPU of the bench (s) | 854 | 999 | 1135 |
+| kick of the opening over N (ps) | -0.52 to +0.45 | -2.17 to -0.44 | +1.09 to +2.66 |
+| kick of the closing over N (ps) | -0.13 to +0.48 | -0.72 to +1.24 | -0.49 to +0.45 |
+| largest error over the last two fast cycles over N (ps) | 3.8 to 8.2 | 17.9 to 31.2 | 2.8 to 8.8 |
+| largest error from the switch-back over N (ps) | 14.9 to 22.7 | 45.0 to 56.4 | 7.3 to 21.1 |
+| relock over N (us) | 0.72 to 0.90 | 0.74 to 1.24 | 0.68 to 0.76 |
+| relock with the mode off over N (us) | 1.02 to 1.48 | 1.46 to 2.32 | 1.02 to 1.16 |
+| relock_stale (us) | 1.44 | 1.98 | 1.20 |
+| CPU of the bench (s) | 953 | 1168 | 1317 |
 
-At tt the error after the switch-back passes 100 ps at N = 8 to 11 and 13, so those relock 2.30 to 2.32 us after the wake pin, and the others stay at 0.74 to 0.90 us. At ss every N passes 100 ps after the switch-back and relocks at 2.36 to 2.38 us. At ff the error after the switch-back stays within 79.3 to 86.8 ps, so the relock is that of the fast lock alone. At N = 16, with band 0 and pump code 7, the model reads 2.365 us, close to the whole transistor loop's wake at ss with the same codes (note "Fast-lock switch charge carried on C1 alone"). The relock rows therefore miss as long as the switch leaves this charge on vctrl.
+The error from the switch-back stays within 57 ps at every corner and N, so the relock is that of the fast lock alone. The whole transistor loop through a wake (`make relock-whole`, document "Whole transistor loop through a wake") checks the model through the switch-back.
 
 On a loop with no tail (ideal pump, no bleed) the fast settings settle a 2 ns error slightly later than the normal loop, because their phase margin is lower (about 50 against 61 degrees). The fast lock pays where a charge holds the error off for microseconds, as the dac's bleed and the pump's standing charge do at ss (note "What slows the relock at ss").
 
