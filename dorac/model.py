@@ -436,22 +436,24 @@ def switch_kick(p, band, vctrl, opening):
     if settled_rate <= 0:
         raise ValueError(f"band {band} does not run at vctrl {vctrl:.3f} V")
 
-    tau = min(after.r_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f), p.regulator_tau_s)
-    step = tau / KICK_STEPS_PER_TAU
+    # the steps resolve the faster of the filter's and the regulator's time constants, and the count runs
+    # KICK_TAUS of the slower one, which is what the settling waits for
+    taus = (after.r_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f), p.regulator_tau_s)
+    step = min(taus) / KICK_STEPS_PER_TAU
     transition = _propagator(after, step)
     # the departure from the start is advanced, because at a volt the steps would drown in rounding
     moved = [c1_step, vctrl_step, 0.0]
     rate = frequency(vctrl) - settled_rate
     cycles = 0.0
     settled = KICK_SETTLED * max(abs(c1_step), abs(vctrl_step))
-    for _ in range(KICK_STEPS_PER_TAU * KICK_TAUS):
+    for _ in range(math.ceil(KICK_TAUS * max(taus) / step)):
         moved = _advance(transition, moved, 0.0)
         new_rate = frequency(vctrl + moved[2] / gain) - settled_rate
         cycles += step * (rate + new_rate) / 2
         rate = new_rate
         if max(abs(moved[1] - spread), abs(moved[2] - gain * spread)) < settled:
             return -cycles / settled_rate
-    raise ValueError(f"the switch's charge has not spread within {KICK_TAUS} time constants")
+    raise ValueError(f"the switch's charge has not spread within {KICK_TAUS} of the slower time constant")
 
 
 def _expm(matrix):

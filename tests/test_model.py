@@ -407,6 +407,17 @@ def test_switch_kick_follows_the_vctrl_area(loop):
     assert kick < 0
 
 
+def test_switch_kick_settles_with_a_filter_much_faster_than_the_regulator(loop):
+    # R of 55 Ohm puts the filter's time constant some sixty times below the regulator's
+    p = replace(switched_loop(loop, open_vctrl=(20e-15, 20e-15), open_c1=(-20e-15, -20e-15)), r_ohm=55.0,
+                fast_r_ohm=55.0 / math.sqrt(3))
+    tau = p.r_ohm * p.c1_f * p.c2_f / (p.c1_f + p.c2_f)
+    assert p.regulator_tau_s > 30 * tau
+    kick = model.switch_kick(p, 0, 1.05, True)
+    expected = -model.kvco(p, 0, 1.05) * 20e-15 / p.c2_f * tau / model.ring_frequency(p, 0, 1.05)
+    assert kick == pytest.approx(expected, rel=0.01)
+
+
 def test_switch_kick_after_a_closing_takes_the_fast_resistance(loop):
     p = switched_loop(loop, close_vctrl=(20e-15, 20e-15), close_c1=(-20e-15, -20e-15))
     assert model.switch_kick(p, 0, 1.05, False) == pytest.approx(model.switch_kick(
