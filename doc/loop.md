@@ -153,7 +153,7 @@ Power is read in the control run over its eight judged ripple periods, five whol
 
 ## Results
 
-The table gives the bench's own runs on 16729d1 (`signoff sim signoff/dorac.toml loop --corner X --out build/runs/loop2_X -j 1`, the three corners at once on a machine shared with other runs). Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs with the extracted ring. The settled-start figures above come from earlier runs of the same restart. The README's table comes from the clean-clone sign-off run instead.
+The table gives the bench's own runs on 16729d1 (`signoff sim signoff/dorac.toml loop --corner X --out build/runs/loop2_X -j 1`, the three corners at once on a machine shared with other runs). Lock error comes from the settling run (oscillator and dividers behavioural), and every other figure from the transistor runs with the extracted ring. The settled-start figures above come from earlier runs of the same restart. The README's table comes from the clean-clone sign-off run instead. The runs on 16729d1 predate the 40 uA bias reference and the raised regulator currents, so their power rows are not the present design's, which the README's table gives.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
