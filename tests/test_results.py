@@ -254,6 +254,19 @@ def test_power_table_gives_the_sector_buffer_share(tmp_path):
     assert "| PFD | 50 MHz reference | `dividers.pfd_power_uw` | uW | 55.4 | 55.4 | 55.4 |" in text
 
 
+def test_power_caption_names_the_loop_benchs_band_at_each_corner(tmp_path):
+    folder = tmp_path / "dorac"
+    bands = {"tt": ["preset_band = 0"], "ss": [], "ff": ["preset_band = 2"]}
+    for corner in results.CORNERS:
+        write_log(folder, "loop", corner, ["power_mw = 2.5", *bands[corner]])
+        for bench in ("ring", "pump", "dividers", "sector"):
+            write_log(folder, bench, corner, ["unread_figure = 1"])
+    write_log(folder, "flow", "tt", ["power_estimate_mw = 2.468"])
+    (folder / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {}}))
+    text = results.power_block(folder, "a run", "command")
+    assert "at N = 16 in band 0 at tt, missing at ss, 2 at ff (`loop.preset_band`)" in text
+
+
 def test_markers_replace_only_their_block(tmp_path):
     text = "before\n<!-- generated area -->\nold\n<!-- end generated area -->\nafter\n"
     new = results.replace_block(text, "area", "new table", "doc")

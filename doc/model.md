@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model (`dorac/model.py`) advances the PLL from one PFD event to the next. Between events the filter follows its linear equations exactly, the regulator is a first-order lag at its measured loop-gain crossover with its measured follower gain, and the ring's phase integrates the measured frequency against vctrl of the chosen band. fb reaches the PFD one measured loop latency after the ring edge that completes the count. The PFD applies its measured reset delay, and the pump its measured charge against phase offset and its leakage on vctrl. Every parameter comes from transistor decks that the model bench (`signoff sim signoff/dorac.toml model`) runs at the corner being judged. The bench then calibrates band, DAC and pump code for every N from 8 to 16 as the logic does, with the pump code whose crossover lies nearest 1.9 MHz, and prints the rows below.
+The loop model (`dorac/model.py`) advances the PLL from one PFD event to the next. Between events the filter follows its linear equations exactly, the regulator is a first-order lag at its measured loop-gain crossover with its measured follower gain, and the ring's phase integrates the measured frequency against vctrl of the chosen band. fb reaches the PFD one measured loop latency after the ring edge that completes the count. The PFD applies its measured reset delay, and the pump its measured charge against phase offset and its leakage on vctrl. Every parameter comes from transistor decks that the model bench (`signoff sim signoff/dorac.toml model`) runs at the corner being judged. The bench then calibrates band, DAC and pump code for every N from 8 to 16 with searches of its own, which differ from the logic's as the datasheet's Loop dynamics section sets out, and prints the rows below.
 
 ## Parameters
 
