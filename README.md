@@ -145,4 +145,4 @@ The register port is 8 bits wide and synchronous to the reference (addr[3:0], wd
 
 ## CI time
 
-The last timed clean-clone runs of `.ci/run` were made on commits 54f2e0f and bdd54d5 at once, on one 8-core machine with each run pinned to four cores, an empty HOME and a copy of the locked limits beside each clone. The run on bdd54d5 took 49.2 minutes of wall time and 144.0 CPU-minutes (the shell's `times`, children included), and the run on 54f2e0f, before the settled start and the ripple-free control, 41.1 minutes and 116.8 CPU-minutes, so the settled start and the control take 20 % more wall time. The clean-clone run on 1221922, on an 8-core machine that also ran `make crossings` three runs at a time, took 35.1 minutes of wall time and 158.8 CPU-minutes. The benches took 134.1 CPU-minutes by their own `cpu_s` figures: loop 54.5, pump 26.8 with its ten mismatch samples, model 24.1, ring 14.1, flow 7.5, sector 3.2, dividers 2.9 and logic 1.1. The model bench's charge tables for the pump codes other than that of N = 16 take 27, 108 and 69 s of it at tt, ss and ff. The loop bench took 1052, 1025 and 1192 s at tt, ss and ff, within the 30 CPU-minutes that a bench may take at a corner, and the whole run is within the 180 CPU-minutes that a 2-core machine can finish in CI's 120 minutes. CPU figures differ between machines by more than two times, so `signoff/pending` keeps the comparison on one machine as `ci_time` (`doc/notes/ci-time-ripple-control.md`).
+The last timed clean-clone runs of `.ci/run`, each alone on eight cores with an empty HOME, are on commits 2759a0e and d0199c5, whose benches are the same. On 2759a0e the run took 52.2 minutes of wall time and 297.7 user CPU-minutes by the shell's `time`, with the loop bench at 2221, 1809 and 2062 s at tt, ss and ff and the model bench at 926, 1185 and 1278 s by their own `cpu_s` figures. On d0199c5, on a machine with Intel Xeon cores at 2.0 GHz (the machine of the run on 2759a0e was not recorded), it took 86.0 minutes and 509.5 user CPU-minutes, with the loop bench at 3353, 2806 and 3144 s, the model bench at 1639, 2008 and 2196 s and the pump bench at 510 to 534 s a corner: the loop and model figures are 1.5 to 1.8 times those on 2759a0e, and the pump's 1.7 to 1.8 times its 302 to 304 s on cef4666. The loop bench is therefore over the 30 CPU-minutes that a bench may take at a corner, at tt and ff on the first machine and at every corner on the second, and the whole run is over the 180 CPU-minutes that a 2-core machine can finish in CI's 120 minutes. CPU figures differ between machines by more than two times, so `signoff/pending` keeps the comparison on one machine as `ci_time` (`doc/notes/ci-time-ripple-control.md`), and the cut is open work.
